@@ -1,0 +1,388 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+namespace path ::alvos::logic
+
+# ---------------------------------------------------------------- parse and eval
+
+test logic-parse-inv {kit function "!(A)"} {
+    parse "!(A)"
+} {not {var A}}
+
+test logic-parse-a21o {kit function "((A1*A2)+B1)"} {
+    parse "((A1*A2)+B1)"
+} {or {and {var A1} {var A2}} {var B1}}
+
+test logic-parse-xor {kit function "(A^B)"} {
+    parse "(A^B)"
+} {xor {var A} {var B}}
+
+test logic-parse-a21oi {kit function "!((A1*A2)+B1)"} {
+    parse "!((A1*A2)+B1)"
+} {not {or {and {var A1} {var A2}} {var B1}}}
+
+test logic-parse-juxtaposition {a space is AND, ' inverts the term before it} {
+    parse "A B'"
+} {and {var A} {not {var B}}}
+
+test logic-parse-alt-operators {& and | spell AND and OR} {
+    parse "A&B|C"
+} {or {and {var A} {var B}} {var C}}
+
+# Liberty Reference Manual, function attribute: inversion, then XOR, then AND, then OR.
+test logic-parse-xor-over-and {^ binds tighter than *} {
+    parse "A*B^C"
+} {and {var A} {xor {var B} {var C}}}
+
+test logic-parse-and-over-or {* binds tighter than +} {
+    parse "A+B*C"
+} {or {var A} {and {var B} {var C}}}
+
+test logic-parse-constants {0 and 1} {
+    parse "A*1+0"
+} {or {and {var A} {const 1}} {const 0}}
+
+test logic-parse-garbage-operator {two operators in a row fail, naming the column} -body {
+    parse "A+*B"
+} -returnCodes error -match glob -result {ALVOS-301: *"A+\*B" at column 3*}
+
+test logic-parse-garbage-open {unbalanced ( fails} -body {
+    parse "(A*B"
+} -returnCodes error -match glob -result {ALVOS-301: *"(A\*B" at column 5*}
+
+test logic-parse-garbage-close {unbalanced ) fails} -body {
+    parse "A*B)"
+} -returnCodes error -match glob -result {ALVOS-301: *"A\*B)" at column 4*}
+
+test logic-parse-garbage-char {a character outside the grammar fails} -body {
+    parse "A\$B"
+} -returnCodes error -match glob -result {ALVOS-301: *column 2*}
+
+test logic-parse-garbage-empty {an empty expression fails} -body {
+    parse ""
+} -returnCodes error -match glob -result {ALVOS-301: *column 1*}
+
+test logic-parse-garbage-name {a name starting with a digit fails} -body {
+    parse "1A"
+} -returnCodes error -match glob -result {ALVOS-301: *'1A'*}
+
+proc truth {expr pins} {
+    set ast [parse $expr]
+    set out {}
+    foreach s [alvos::logic::Assignments $pins] { lappend out [alvos::logic::eval $ast $s] }
+    return $out
+}
+
+test logic-eval-inv {!(A) over A = 0, 1} {
+    truth "!(A)" A
+} {1 0}
+
+test logic-eval-xor {A^B over AB = 00 01 10 11} {
+    truth "A^B" {A B}
+} {0 1 1 0}
+
+test logic-eval-a21o {(A1*A2)+B1 over A1 A2 B1 = 000 .. 111} {
+    truth "(A1*A2)+B1" {A1 A2 B1}
+} {0 1 0 1 0 1 1 1}
+
+test logic-eval-a21oi {!((A1*A2)+B1) over A1 A2 B1 = 000 .. 111} {
+    truth "!((A1*A2)+B1)" {A1 A2 B1}
+} {1 0 1 0 1 0 0 0}
+
+test logic-eval-missing-pin {a pin without a value fails} -body {
+    alvos::logic::eval [parse "A*B"] {A 1}
+} -returnCodes error -match glob -result {ALVOS-302: pin B has no value*}
+
+test logic-eval-bad-value {a value other than 0/1 fails} -body {
+    alvos::logic::eval [parse "A"] {A 2}
+} -returnCodes error -match glob -result {ALVOS-302: pin A has value '2'*}
+
+test logic-vars-sorted-unique {vars are sorted, each once} {
+    vars [parse "(S*B)+(!S*A)+B"]
+} {A B S}
+
+test logic-support-redundant {a pin that only appears is no support} {
+    support "A*!A+B"
+} {B}
+
+test logic-equivalent-kit-when {kit when "(A1 * !A2)" equals "A1&!A2"} {
+    equivalent "(A1 * !A2)" "A1&!A2"
+} 1
+
+test logic-equivalent-xor {A^B equals its sum of products} {
+    equivalent "A^B" "(A*!B)+(!A*B)"
+} 1
+
+test logic-equivalent-differ {A*B differs from A+B} {
+    equivalent "A*B" "A+B"
+} 0
+
+test logic-equivalent-union-vars {A equals A*(B+!B) over A, B} {
+    equivalent "A" "A*(B+!B)"
+} 1
+
+# ---------------------------------------------------------------- side states and sense
+
+test logic-side-a21oi-B1 {B1 of a21oi is heard for A1 A2 = 00, 01, 10} {
+    side_states "!((A1*A2)+B1)" B1 {A1 A2 B1}
+} {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}
+
+test logic-side-nand2-A {A of nand2 has one state, B = 1} {
+    side_states "!(A*B)" A {A B}
+} {{B 1}}
+
+test logic-sense-nand2-A {A of nand2 under B = 1 is negative_unate} {
+    state_sense "!(A*B)" A {B 1}
+} negative_unate
+
+test logic-sense-xor-both {A of xor: positive under B = 0, negative under B = 1} {
+    list [state_sense "A^B" A {B 0}] [state_sense "A^B" A {B 1}]
+} {positive_unate negative_unate}
+
+test logic-sense-not-side-state {a state under which the output holds fails} -body {
+    state_sense "!(A*B)" A {B 0}
+} -returnCodes error -match glob -result {ALVOS-304: *no side state*}
+
+test logic-side-pin-not-input {a related pin outside the inputs fails} -body {
+    side_states "!(A*B)" C {A B}
+} -returnCodes error -match glob -result {ALVOS-303: pin 'C' is not among*}
+
+test logic-side-unknown-pin {a function naming a pin outside the inputs fails} -body {
+    side_states "!(A*B)" A {A}
+} -returnCodes error -match glob -result {ALVOS-303: *names pin B*}
+
+test logic-side-bad-option {an unknown option fails} -body {
+    side_states "!(A*B)" A {A B} -threestate B
+} -returnCodes error -match glob -result {ALVOS-309: *unknown option '-threestate'*}
+
+test logic-timing-sense-unate {equal senses give that sense} {
+    timing_sense {negative_unate negative_unate}
+} negative_unate
+
+test logic-timing-sense-mixed {mixed senses give non_unate, in both orders} {
+    list [timing_sense {positive_unate negative_unate}] \
+        [timing_sense {negative_unate positive_unate}]
+} {non_unate non_unate}
+
+test logic-timing-sense-empty {no sense fails} -body {
+    timing_sense {}
+} -returnCodes error -match glob -result {ALVOS-305:*}
+
+test logic-timing-sense-garbled {a word that is no sense fails} -body {
+    timing_sense {positive}
+} -returnCodes error -match glob -result {ALVOS-305:*}
+
+test logic-when-two {two pins, kit style} {
+    when {A1 1 A2 0} {A1 A2}
+} {(A1 * !A2)}
+
+test logic-when-one {one pin bare, kit style of xor2_1} {
+    list [when {B 0} B] [when {B 1} B]
+} {!B B}
+
+test logic-when-missing {a pin without a value fails} -body {
+    when {A1 1} {A1 A2}
+} -returnCodes error -match glob -result {ALVOS-306:*A2*}
+
+# ---------------------------------------------------------------- plan
+
+proc plan_of {cell pin} {
+    set out {}
+    foreach g [plan $cell] {
+        if {[dict get $g related_pin] eq $pin} {
+            lappend out [list [dict get $g timing_type] [dict get $g timing_sense] \
+                [dict get $g when] [dict get $g states]]
+        }
+    }
+    return $out
+}
+
+set ebufn {inputs {A TE_B} outputs {Z {function "A" three_state "TE_B"}}}
+
+test logic-ebufn-A-side {A -> Z only with TE_B = 0 (DR-10)} {
+    side_states "A" A {A TE_B} -three_state "TE_B"
+} {{TE_B 0}}
+
+test logic-ebufn-plan-A {A -> Z: one combinational group, state TE_B = 0} {
+    plan_of $ebufn A
+} {{combinational positive_unate {} {{TE_B 0}}}}
+
+test logic-ebufn-plan-TE_B {TE_B: enable negative_unate, disable positive_unate} {
+    plan_of $ebufn TE_B
+} {{three_state_enable negative_unate {} {{A 0} {A 1}}} {three_state_disable positive_unate {} {{A 0} {A 1}}}}
+
+test logic-plan-enable-high {three_state "!EN": EN rising enables} {
+    lmap g [plan_of {inputs {A EN} outputs {Z {function "A" three_state "!EN"}}} EN] {
+        lrange $g 0 1
+    }
+} {{three_state_enable positive_unate} {three_state_disable negative_unate}}
+
+test logic-plan-mux2-S {S of mux2: default non_unate, then one when group per state} {
+    plan_of {inputs {A0 A1 S} outputs {X {function "(!S*A0)+(S*A1)"}}} S
+} {{combinational non_unate {} {{A0 0 A1 1} {A0 1 A1 0}}} {combinational positive_unate {(!A0 * A1)} {{A0 0 A1 1}}} {combinational negative_unate {(A0 * !A1)} {{A0 1 A1 0}}}}
+
+test logic-plan-no-function {an output without function fails} -body {
+    plan {inputs {A} outputs {Y {three_state ""}}}
+} -returnCodes error -match glob -result {ALVOS-307: output Y has no function*}
+
+test logic-plan-always-floats {an output that floats for every state fails} -body {
+    plan {inputs {A} outputs {Z {function "A" three_state "1"}}}
+} -returnCodes error -match glob -result {ALVOS-307: A -> Z*}
+
+test logic-plan-unknown-pin {a function naming a pin outside the inputs fails} -body {
+    plan {inputs {A} outputs {Y {function "A*B"}}}
+} -returnCodes error -match glob -result {ALVOS-303: *names pin B*}
+
+test logic-plan-garbled-cell {a cell description that is no dict fails} -body {
+    plan {inputs}
+} -returnCodes error -match glob -result {ALVOS-307:*}
+
+# ---------------------------------------------------------------- slowest
+
+test logic-slowest-first-larger {slowest 2.0 1.0} {
+    slowest 2.0 1.0
+} 2.0
+
+test logic-slowest-second-larger {slowest 1.0 2.0} {
+    slowest 1.0 2.0
+} 2.0
+
+test logic-slowest-garbled {a delay that is no number fails} -body {
+    slowest 1.0 x
+} -returnCodes error -match glob -result {ALVOS-308:*'x'*}
+
+test logic-slowest-rows-both-orders {each table holds one larger element} {
+    list [slowest_rows {{1.0 4.0} {5.0 6.0}} {{3.0 2.0} {5.0 6.0}}] \
+        [slowest_rows {{3.0 2.0} {5.0 6.0}} {{1.0 4.0} {5.0 6.0}}]
+} {{{3.0 4.0} {5.0 6.0}} {{3.0 4.0} {5.0 6.0}}}
+
+test logic-slowest-rows-short-row {rows of different length fail} -body {
+    slowest_rows {{1.0 2.0}} {{1.0}}
+} -returnCodes error -match glob -result {ALVOS-308:*one shape*}
+
+test logic-slowest-rows-row-count {tables of different row count fail} -body {
+    slowest_rows {{1.0} {2.0}} {{1.0}}
+} -returnCodes error -match glob -result {ALVOS-308:*2 rows against 1*}
+
+# ---------------------------------------------------------------- planned against the kit
+
+# The kit's timing groups, read with a small scan of the cell's Liberty text so this file
+# does not lean on liberty.tcl: pins, direction, function, three_state, and each timing
+# group's related_pin, timing_type (combinational when absent) and when.
+set kit_lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+    sg13g2_stdcell_typ_1p20V_25C.lib]
+
+proc kit_text {} {
+    if {![info exists ::kit_text]} {
+        set ch [open $::kit_lib]
+        set ::kit_text [read $ch]
+        close $ch
+    }
+    return $::kit_text
+}
+
+# Index of the brace closing the one at OPEN.
+proc block_end {text open} {
+    set depth 0
+    set i $open
+    while {[regexp -start $i -indices {[{}]} $text at]} {
+        set i [lindex $at 0]
+        if {[string index $text $i] eq "\{"} { incr depth } else { incr depth -1 }
+        if {$depth == 0} { return $i }
+        incr i
+    }
+    error "unbalanced braces from offset $open"
+}
+
+# {name body} of every group matching RE (RE ends at the group's opening brace, one capture).
+proc groups_of {text re} {
+    set out {}
+    foreach {all name} [regexp -all -indices -inline $re $text] {
+        set open [lindex $all 1]
+        set body [string range $text $open [block_end $text $open]]
+        lappend out [string range $text {*}$name] $body
+    }
+    return $out
+}
+
+proc attr {body name} {
+    if {[regexp "\\m$name\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" $body -> value]} {
+        return [string trim $value]
+    }
+    return ""
+}
+
+proc kit_cell {cell} {
+    set text [kit_text]
+    set at [string first "cell ($cell)" $text]
+    if {$at < 0} { error "$cell not in $::kit_lib" }
+    set open [string first "\{" $text $at]
+    set body [string range $text $open [block_end $text $open]]
+    set inputs {}
+    set outputs {}
+    set groups {}
+    foreach {pin pbody} [groups_of $body {\mpin\s*\(\s*([A-Za-z0-9_]+)\s*\)\s*\{}] {
+        switch -- [attr $pbody direction] {
+            input { lappend inputs $pin }
+            output {
+                dict set outputs $pin [dict create function [attr $pbody function] \
+                    three_state [attr $pbody three_state]]
+                foreach {- tbody} [groups_of $pbody {\mtiming\s*\(()\s*\)\s*\{}] {
+                    set rp [attr $tbody related_pin]
+                    if {$rp eq ""} { error "$cell $pin: timing group without related_pin" }
+                    set type [attr $tbody timing_type]
+                    if {$type eq ""} { set type combinational }
+                    lappend groups [list $rp $pin $type [attr $tbody when]]
+                }
+            }
+            default { error "$cell $pin: no direction read" }
+        }
+    }
+    if {![llength $groups]} { error "$cell: no timing group read" }
+    list inputs $inputs outputs $outputs groups $groups
+}
+
+proc same_when {w1 w2} {
+    if {$w1 eq "" || $w2 eq ""} { return [expr {$w1 eq $w2}] }
+    equivalent $w1 $w2
+}
+
+# Planned groups without a kit group, and kit groups without a planned one; {} when equal.
+proc plan_vs_kit {cell} {
+    set k [kit_cell $cell]
+    set kit [dict get $k groups]
+    set unmatched {}
+    foreach g [plan [dict filter $k key inputs outputs]] {
+        set p [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type] \
+            [dict get $g when]]
+        set hit -1
+        for {set i 0} {$i < [llength $kit]} {incr i} {
+            set kg [lindex $kit $i]
+            if {[lrange $kg 0 2] eq [lrange $p 0 2] && [same_when [lindex $kg 3] [lindex $p 3]]} {
+                set hit $i
+                break
+            }
+        }
+        if {$hit < 0} {
+            lappend unmatched [list planned $p]
+        } else {
+            set kit [lreplace $kit $hit $hit]
+        }
+    }
+    foreach kg $kit { lappend unmatched [list kit $kg] }
+    return $unmatched
+}
+
+foreach cell {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1
+        sg13g2_xor2_1 sg13g2_ebufn_2} {
+    test logic-plan-kit-[string range $cell 7 end] "planned groups of $cell equal the kit's" {
+        plan_vs_kit $cell
+    } {}
+}
+
+test logic-kit-scan-a21oi {the scan reads the kit's B1 when groups of a21oi_1} {
+    lsort [lmap g [dict get [kit_cell sg13g2_a21oi_1] groups] {
+        if {[lindex $g 0] ne "B1"} continue
+        lindex $g 3
+    }]
+} {{} {(!A1 * !A2)} {(!A1 * A2)} {(A1 * !A2)}}
+
+cleanupTests
