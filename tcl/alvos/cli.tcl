@@ -1,0 +1,107 @@
+# Command line of `alvos` (architecture section 4). Each command parses `-key value`
+# options against its defaults and calls the part that does the work.
+#
+# Errors: 1001 command, 1002 option.
+
+namespace eval alvos::cli {
+    # The CI sample and the default of every command that takes -cells: the first cells of
+    # the founding issue (inv_1 and buf_1 are in every library anyway, DR-5).
+    variable default_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_2 sg13g2_a21oi_1}
+    variable usage {
+usage: alvos COMMAND ?-key value ...?
+  sweep      -cells {..} -corner C -jobs N -build DIR -grid kit|midpoints
+  write-lib  -cells {..} -corner C -jobs N -build DIR -out FILE
+  midpoints  -cells {..} -corner C -jobs N -build DIR -report FILE
+  hist       FILE
+}
+}
+
+proc alvos::cli::cores {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict [string trim $n]]} { return 2 }
+    return [string trim $n]
+}
+
+proc alvos::cli::options {cmd argv defaults} {
+    if {[llength $argv] % 2} {
+        alvos::err::raise 1002 "$cmd: options '$argv' are not -key value pairs"
+    }
+    foreach {key value} $argv {
+        if {![dict exists $defaults $key]} {
+            alvos::err::raise 1002 "$cmd: unknown option $key; known: [dict keys $defaults]"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+proc alvos::cli::main {argv} {
+    variable usage
+    if {[catch {Dispatch $argv} msg opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] eq "ALVOS"} {
+            puts stderr $msg
+            return 1
+        }
+        puts stderr [dict get $opts -errorinfo]
+        return 2
+    }
+    return $msg
+}
+
+proc alvos::cli::Dispatch {argv} {
+    variable usage
+    variable default_cells
+    set argv [lassign $argv cmd]
+    set common [dict create -cells $default_cells -corner typ_1p20V_25C -jobs [cores] \
+        -build build]
+    switch -- $cmd {
+        sweep {
+            set o [options sweep $argv [dict merge $common {-grid kit}]]
+            set failed [alvos::sweep::sweep {*}$o -progress puts]
+            return [Failed $failed]
+        }
+        write-lib {
+            set o [options write-lib $argv [dict merge $common \
+                [dict create -out build/lib/alvos_[dict get $common -corner].lib]]]
+            if {[dict get $o -out] eq "build/lib/alvos_typ_1p20V_25C.lib"} {
+                dict set o -out build/lib/alvos_[dict get $o -corner].lib
+            }
+            set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
+            set failed [alvos::sweep::sweep -cells $cells -corner [dict get $o -corner] \
+                -jobs [dict get $o -jobs] -build [dict get $o -build] -progress puts]
+            Failed $failed
+            set corner [dict get [alvos::kit::corner [dict get $o -corner]] name]
+            file mkdir [file dirname [dict get $o -out]]
+            set left [alvos::writelib::write -corner $corner -cells [dict get $o -cells] \
+                -sweep [file join [dict get $o -build] sweep] -out [dict get $o -out]]
+            puts "wrote [dict get $o -out]"
+            return [expr {[llength $failed] || [llength $left] ? 1 : 0}]
+        }
+        midpoints {
+            set o [options midpoints $argv [dict merge $common \
+                {-report reports/midpoints-typ_1p20V_25C.md}]]
+            alvos::report::midpoints {*}$o
+            return 0
+        }
+        hist {
+            if {[llength $argv] != 1} {
+                alvos::err::raise 1001 "hist takes one FILE, signoff's reference csv"
+            }
+            puts [alvos::report::hist [lindex $argv 0]]
+            return 0
+        }
+        "" - help - -help {
+            puts [string trim $usage]
+            return [expr {$cmd eq "" ? 1 : 0}]
+        }
+    }
+    alvos::err::raise 1001 "unknown command '$cmd'; [string trim $usage]"
+}
+
+# Prints each failed point, naming cell, arc, point and ngspice's message; 1 if any.
+proc alvos::cli::Failed {failed} {
+    foreach f $failed {
+        lassign $f cell label status
+        puts stderr "ALVOS-903: failed point: $cell $label: $status; the cell is left out"
+    }
+    return [expr {[llength $failed] ? 1 : 0}]
+}

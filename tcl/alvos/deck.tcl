@@ -1,0 +1,186 @@
+# SPICE decks from the templates in templates/ (architecture sections 2 and 3): blocks,
+# {{NAME}} fields, and the hash header of DR-9 that makes the deck text the cache key.
+#
+# Errors: 501 template, 502 field, 503 file reached from a deck, 504 ngspice version.
+
+package require sha256
+
+namespace eval alvos::deck {
+    variable blocks [dict create]
+    # The hash header, once per process (DR-13): the kit files do not change under a run.
+    variable header ""
+}
+
+proc alvos::deck::template {name} {
+    return [file join $::alvos::root templates $name]
+}
+
+# Blocks of a template: `*@ block NAME` starts one, the next such line ends it; the
+# lines before the first block are the template's own note.
+proc alvos::deck::blocks {file} {
+    variable blocks
+    if {[dict exists $blocks $file]} { return [dict get $blocks $file] }
+    if {[catch {open $file r} fh]} {
+        alvos::err::raise 501 "cannot read deck template $file: $fh"
+    }
+    set text [read $fh]
+    close $fh
+    set found [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp {^\*@ block (\w+)\s*$} $line -> next]} {
+            if {[dict exists $found $next]} {
+                alvos::err::raise 501 "template $file has two blocks '$next'; rename one"
+            }
+            set name $next
+            dict set found $name {}
+            continue
+        }
+        if {$name ne ""} { dict append found $name "$line\n" }
+    }
+    if {![dict size $found]} {
+        alvos::err::raise 501 "template $file has no `*@ block NAME` line"
+    }
+    # A block ends with one newline, however many blank lines separate it from the next.
+    dict for {k v} $found { dict set found $k "[string trimright $v \n]\n" }
+    dict set blocks $file $found
+    return $found
+}
+
+# BLOCK of TEMPLATE with each {{NAME}} replaced from FIELDS. A field the block names that
+# FIELDS lacks, or one FIELDS gives that the block does not name, is an error: either is
+# a deck that would run something other than was meant.
+proc alvos::deck::fill {template block fields} {
+    set all [blocks [template $template]]
+    if {![dict exists $all $block]} {
+        alvos::err::raise 501 "template $template has no block '$block' (has: [dict keys $all])"
+    }
+    set text [dict get $all $block]
+    set named [lsort -unique [lmap {- n} [regexp -all -inline {\{\{(\w+)\}\}} $text] {set n}]]
+    foreach n $named {
+        if {![dict exists $fields $n]} {
+            alvos::err::raise 502 "block '$block' of $template needs field $n; give it"
+        }
+    }
+    set map {}
+    dict for {k v} $fields {
+        if {$k ni $named} {
+            alvos::err::raise 502 "block '$block' of $template has no field $k; remove it"
+        }
+        lappend map "{{$k}}" $v
+    }
+    return [string map $map $text]
+}
+
+# ---------------------------------------------------------------- hash header (DR-9)
+
+proc alvos::deck::sha256 {file} {
+    if {![file readable $file]} {
+        alvos::err::raise 503 "cannot read $file to hash it; check the kit installation"
+    }
+    return [sha2::sha256 -hex -filename $file]
+}
+
+# Directories ngspice searches for a bare file name: the kit .spiceinit's sourcepath
+# entries, after expanding $PDK_ROOT and $PDK.
+proc alvos::deck::sourcepath {spiceinit} {
+    set fh [open $spiceinit r]
+    set text [read $fh]
+    close $fh
+    set dirs {}
+    foreach {- list} [regexp -all -inline -line {^\s*setcs\s+sourcepath\s*=\s*\((.*)\)} $text] {
+        foreach d $list {
+            if {$d eq {$sourcepath}} continue
+            lappend dirs [Expand $d]
+        }
+    }
+    set osdi {}
+    foreach {- f} [regexp -all -inline -line {^\s*osdi\s+'?([^'\s]+)'?} $text] {
+        lappend osdi [Expand $f]
+    }
+    return [list [lsort -unique $dirs] $osdi]
+}
+
+proc alvos::deck::Expand {path} {
+    return [string map [list {$PDK_ROOT} [alvos::kit::pdk_root] {$PDK} $alvos::kit::name] $path]
+}
+
+# Every file reached from FILE through .include/.inc/.lib, in any section: hashing a
+# section ngspice skips costs a few ms and cannot miss a change.
+proc alvos::deck::reached {file dirs seenVar} {
+    upvar 1 $seenVar seen
+    if {[dict exists $seen $file]} return
+    dict set seen $file 1
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?(\s+\S+)?} $line \
+                -> name section]} continue
+        # `.LIB mos_tt` opens a section of this file; it names no file.
+        if {$section eq "" && [string match -nocase {*.lib*} $line]
+                && ![string match *.* $name]} continue
+        set path ""
+        foreach d [concat [list [file dirname $file]] $dirs] {
+            if {[file exists [file join $d $name]]} { set path [file join $d $name]; break }
+        }
+        if {$path eq ""} {
+            alvos::err::raise 503 "$file reaches '$name', which is in no folder of the\
+                sourcepath; check the kit installation"
+        }
+        reached [file normalize $path] $dirs seen
+    }
+}
+
+proc alvos::deck::ngspice_version {} {
+    if {[catch {exec ngspice --version 2>@1} out]} {
+        alvos::err::raise 504 "ngspice --version failed: $out; install ngspice"
+    }
+    # The first line that names ngspice: some builds print a banner of asterisks first.
+    set line ""
+    foreach l [split $out \n] {
+        if {[string match -nocase *ngspice* $l]} { set line [string trim $l " *\t"]; break }
+    }
+    if {$line eq ""} {
+        alvos::err::raise 504 "ngspice --version printed nothing; check the ngspice install"
+    }
+    return $line
+}
+
+# Comment lines with the sha256 of each file a deck makes ngspice read, the templates
+# and ngspice's version. Paths are written under $PDK_ROOT so that the header, and with
+# it the cache key, does not depend on where the kit is installed.
+proc alvos::deck::header {} {
+    variable header
+    if {$header ne ""} { return $header }
+    set spiceinit [alvos::kit::path libs.tech ngspice .spiceinit]
+    lassign [sourcepath $spiceinit] dirs osdi
+    set seen [dict create]
+    foreach top {cornerMOSlv.lib sg13g2_stdcell.spice} {
+        set path ""
+        foreach d $dirs {
+            if {[file exists [file join $d $top]]} { set path [file join $d $top]; break }
+        }
+        if {$path eq ""} {
+            alvos::err::raise 503 "$top is in no folder of the kit's sourcepath\
+                ([join $dirs {, }]); check the kit installation"
+        }
+        reached [file normalize $path] $dirs seen
+    }
+    set files [concat [lsort [dict keys $seen]] $osdi [list $spiceinit]]
+    lappend files {*}[lsort [glob [file join $::alvos::root templates *.sp]]]
+    set lines {}
+    set root [alvos::kit::pdk_root]
+    foreach f $files {
+        set shown [string map [list $root {$PDK_ROOT} $::alvos::root {$ALVOS}] $f]
+        lappend lines "* sha256 [sha256 $f] $shown"
+    }
+    lappend lines "* ngspice [ngspice_version]"
+    set header [join $lines \n]
+    return $header
+}
+
+# Cache key of a deck text.
+proc alvos::deck::hash {text} {
+    return [sha2::sha256 -hex $text]
+}

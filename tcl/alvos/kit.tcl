@@ -1,0 +1,399 @@
+# The kit as ALVOS reads it (architecture section 2): corners from the shipped Liberty
+# files, their headers, the kit view of a cell (pins, function, three_state, timing groups
+# with their own index_1/index_2), area from the LEF and ports from the SPICE netlist.
+# Nothing here is typed in but the kit's name and the process mapping below.
+#
+# Errors: 401 kit, 402 corner, 403 cell, 404 supply or temperature, 405 kit file.
+
+namespace eval alvos::kit {
+    variable name ihp-sg13g2
+    # The one typed-in mapping: the library name's process word to the model section of
+    # cornerMOSlv.lib.
+    variable process_of {typ tt slow ss fast ff}
+    # Library-level attributes a written Liberty takes from the kit header, in this order.
+    variable header_attrs {
+        delay_model capacitive_load_unit current_unit leakage_power_unit
+        pulling_resistance_unit time_unit voltage_unit
+        input_threshold_pct_fall input_threshold_pct_rise
+        nom_process nom_temperature nom_voltage
+        output_threshold_pct_fall output_threshold_pct_rise slew_derate_from_library
+        slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+    }
+    variable numeric_attrs {
+        input_threshold_pct_fall input_threshold_pct_rise
+        output_threshold_pct_fall output_threshold_pct_rise slew_derate_from_library
+        slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+    }
+    # Parsed once per process: file -> header node; "file cell" -> cell node.
+    variable headers [dict create]
+    variable cells [dict create]
+    variable lef_sizes {}
+    variable ports [dict create]
+}
+
+proc alvos::kit::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        alvos::err::raise 401 "PDK_ROOT is not set; set it to the folder that holds\
+            ihp-sg13g2"
+    }
+    return $::env(PDK_ROOT)
+}
+
+# Kits under PDK_ROOT: folders that hold libs.ref.
+proc alvos::kit::installed {} {
+    set found {}
+    foreach dir [lsort [glob -nocomplain -type d [file join [pdk_root] *]]] {
+        if {[file isdirectory [file join $dir libs.ref]]} { lappend found [file tail $dir] }
+    }
+    return $found
+}
+
+proc alvos::kit::check {kit} {
+    variable name
+    set found [installed]
+    if {$kit ne $name || $kit ni $found} {
+        set have [expr {[llength $found] ? [join $found {, }] : "none"}]
+        alvos::err::raise 401 "kit '$kit' is not on this machine (kits under\
+            \$PDK_ROOT: $have); ALVOS reads $name"
+    }
+    return $kit
+}
+
+proc alvos::kit::root {} {
+    variable name
+    check $name
+    return [file join [pdk_root] $name]
+}
+
+proc alvos::kit::path {args} {
+    set file [file join [root] {*}$args]
+    if {![file exists $file]} {
+        alvos::err::raise 405 "kit file $file is missing; check the kit installation"
+    }
+    return $file
+}
+
+proc alvos::kit::stdcell {args} {
+    return [path libs.ref sg13g2_stdcell {*}$args]
+}
+
+# ---------------------------------------------------------------- corners
+
+# Name of a corner after the kit's files: typ_1p20V_25C. A supply that is not a whole
+# 10 mV keeps its further digits (1.196 V -> 1p196V), so that two supplies never share
+# records or a library name (issue 4, case 4). Supplies are resolved to 0.1 mV.
+proc alvos::kit::corner_name {process vdd temp} {
+    variable process_of
+    set word [lindex [dict keys [dict filter $process_of value $process]] 0]
+    if {$word eq ""} {
+        alvos::err::raise 402 "process '$process' is none of [dict values $process_of]"
+    }
+    foreach {what v} [list supply $vdd temperature $temp] {
+        if {![string is double -strict $v]} {
+            alvos::err::raise 404 "$what '$v' is not a number; give volts or degrees C"
+        }
+    }
+    if {$vdd <= 0 || $vdd >= 10} {
+        alvos::err::raise 404 "supply $vdd V is outside 0..10 V; give volts"
+    }
+    set tenths [expr {round($vdd * 1e4)}]
+    if {abs($tenths - $vdd * 1e4) > 1e-6} {
+        alvos::err::raise 404 "supply $vdd V has digits below 0.1 mV; round it to 0.1 mV"
+    }
+    set text [format %.4f [expr {$tenths / 1e4}]]
+    regexp {^(\d+)\.(\d\d)(\d*?)0*$} $text -> whole frac more
+    set v "${whole}p$frac$more"
+    set t [string map {- m . p} [regsub {\.?0+$} [format %.1f $temp] ""]]
+    return "${word}_${v}V_${t}C"
+}
+
+# Shipped corners, one dict each {name process vdd temp lib}, from the kit's Liberty
+# files: supply and temperature from operating_conditions, process from the library name.
+proc alvos::kit::corners {} {
+    variable process_of
+    set list {}
+    foreach file [lsort [glob -nocomplain [file join [stdcell lib] sg13g2_stdcell_*.lib]]] {
+        set lib [header_node $file]
+        set libname [lindex [dict get $lib args] 0]
+        if {![regexp {^sg13g2_stdcell_([a-z]+)_} $libname -> word]
+                || ![dict exists $process_of $word]} {
+            alvos::err::raise 405 "library $libname in $file has no process word of\
+                [dict keys $process_of]; the kit's naming changed"
+        }
+        set oc [alvos::liberty::group $lib operating_conditions]
+        set vdd [alvos::liberty::attr $oc voltage]
+        set temp [alvos::liberty::attr $oc temperature]
+        set process [dict get $process_of $word]
+        set name [corner_name $process $vdd $temp]
+        if {"sg13g2_stdcell_$name" ne $libname} {
+            alvos::err::raise 405 "library $libname holds $vdd V, $temp C, which ALVOS\
+                names $name; the kit's naming changed"
+        }
+        lappend list [dict create name $name process $process vdd $vdd temp $temp lib $file]
+    }
+    if {![llength $list]} {
+        alvos::err::raise 405 "no sg13g2_stdcell_*.lib under [stdcell lib]; check the kit"
+    }
+    return $list
+}
+
+# A corner by name: a shipped one, `mid` (the midpoint of the two typical supplies), or
+# any PROCESS-word name such as typ_1p196V_25C. A corner the kit does not ship takes its
+# header from the shipped file of its process with the lowest supply, then its own
+# supply and temperature; `lib` is that file.
+proc alvos::kit::corner {name} {
+    set shipped [corners]
+    if {$name eq "mid"} {
+        set typ [lsort -real [lmap c $shipped {
+            if {[dict get $c process] ne "tt"} continue
+            dict get $c vdd
+        }]]
+        if {[llength $typ] != 2} {
+            alvos::err::raise 402 "mid needs two typical supplies; the kit ships [llength $typ]"
+        }
+        set vdd [expr {([lindex $typ 0] + [lindex $typ 1]) / 2.0}]
+        foreach c $shipped {
+            if {[dict get $c process] eq "tt"} { set temp [dict get $c temp]; break }
+        }
+        return [make tt $vdd $temp]
+    }
+    foreach c $shipped {
+        if {[dict get $c name] eq $name} { return [dict set c shipped 1] }
+    }
+    variable process_of
+    if {![regexp {^([a-z]+)_(\d+)p(\d+)V_(m?)(\d+)(?:p(\d+))?C$} $name -> word w f neg t tf]
+            || ![dict exists $process_of $word]} {
+        alvos::err::raise 402 "corner '$name' is not shipped ([join [lmap c $shipped {dict\
+            get $c name}] {, }]) and is no name like typ_1p35V_25C"
+    }
+    set vdd "$w.$f"
+    set temp [expr {($neg eq "m" ? -1 : 1) * double("$t.[expr {$tf eq {} ? 0 : $tf}]")}]
+    set c [make [dict get $process_of $word] $vdd $temp]
+    if {[dict get $c name] ne $name} {
+        alvos::err::raise 402 "corner '$name' is written [dict get $c name] by ALVOS; use\
+            that name"
+    }
+    return $c
+}
+
+# A corner of PROCESS at VDD and TEMP: the shipped one where it exists.
+proc alvos::kit::make {process vdd temp} {
+    set name [corner_name $process $vdd $temp]
+    set base {}
+    foreach c [corners] {
+        if {[dict get $c name] eq $name} { return [dict set c shipped 1] }
+        if {[dict get $c process] ne $process} continue
+        if {$base eq "" || [dict get $c vdd] < [dict get $base vdd]} { set base $c }
+    }
+    if {$base eq ""} {
+        alvos::err::raise 402 "the kit ships no corner of process $process to take a\
+            header from"
+    }
+    return [dict create name $name process $process vdd [expr {double($vdd)}] \
+        temp [expr {double($temp)}] lib [dict get $base lib] shipped 0]
+}
+
+# ---------------------------------------------------------------- header
+
+# The library group without its cells: the header is all a corner needs, and parsing the
+# text before the first cell group of each of the six files is what keeps the corner list
+# cheap on a cached re-run (DR-13).
+proc alvos::kit::header_node {file} {
+    variable headers
+    if {![dict exists $headers $file]} {
+        if {[catch {open $file r} fh]} {
+            alvos::err::raise 405 "cannot read kit Liberty $file: $fh"
+        }
+        set text [read $fh]
+        close $fh
+        if {![regexp -indices -line {^\s*cell\s*\(} $text at]} {
+            alvos::err::raise 405 "kit Liberty $file holds no cell group; check the kit"
+        }
+        set head "[string range $text 0 [expr {[lindex $at 0] - 1}]]\n\}\n"
+        dict set headers $file [alvos::liberty::parse $head -file $file]
+    }
+    return [dict get $headers $file]
+}
+
+# Header of CORNER (a dict from `corner`): attrs, the library-level entries a written
+# Liberty copies (nom_voltage and nom_temperature set to the corner's own), and numbers:
+# the thresholds as fractions, derate, time_unit_s, cap_unit_F, vdd, temp, process.
+proc alvos::kit::header {corner} {
+    variable header_attrs
+    variable numeric_attrs
+    set lib [header_node [dict get $corner lib]]
+    set attrs {}
+    foreach want $header_attrs {
+        set found 0
+        foreach entry [dict get $lib attrs] {
+            if {[lindex $entry 0] ne $want} continue
+            set found 1
+            if {$want eq "nom_voltage"} { lset entry 2 [dict get $corner vdd] }
+            if {$want eq "nom_temperature"} { lset entry 2 [dict get $corner temp] }
+            lappend attrs $entry
+        }
+        if {!$found} {
+            alvos::err::raise 405 "the kit header in [dict get $corner lib] has no $want;\
+                ALVOS cannot write units or thresholds without it"
+        }
+    }
+    set h [dict create attrs $attrs vdd [dict get $corner vdd] temp [dict get $corner temp] \
+        process [dict get $corner process]]
+    foreach a $numeric_attrs {
+        set v [alvos::liberty::attr $lib $a]
+        if {![string is double -strict $v]} {
+            alvos::err::raise 405 "$a '$v' in [dict get $corner lib] is not a number"
+        }
+        dict set h $a [expr {[string match *_pct_* $a] ? $v / 100.0 : double($v)}]
+    }
+    dict set h time_unit_s [alvos::units::time_unit [alvos::liberty::attr $lib time_unit]]
+    dict set h cap_unit_F [alvos::units::cap_unit \
+        [alvos::liberty::attr $lib capacitive_load_unit]]
+    return $h
+}
+
+# ---------------------------------------------------------------- cells
+
+proc alvos::kit::cell_node {file cell} {
+    variable cells
+    set key [list $file $cell]
+    if {![dict exists $cells $key]} {
+        if {[catch {alvos::liberty::read $file -cells [list $cell]} lib opts]} {
+            if {[lindex [dict get $opts -errorcode] 1] eq "206"} {
+                alvos::err::raise 403 "cell $cell is not in the kit's [file tail $file];\
+                    give a sg13g2_stdcell cell name"
+            }
+            return -options $opts $lib
+        }
+        dict set cells $key [alvos::liberty::group $lib cell $cell]
+    }
+    return [dict get $cells $key]
+}
+
+# Cell names of the kit Liberty of CORNER, in file order.
+proc alvos::kit::cell_names {corner} {
+    set fh [open [dict get $corner lib] r]
+    set text [read $fh]
+    close $fh
+    return [lmap {- n} [regexp -all -inline -line {^\s*cell\s*\(\s*"?(\w+)"?\s*\)} $text] {
+        set n
+    }]
+}
+
+# Area from the LEF SIZE W BY H, in um^2 as the kit's Liberty writes area.
+proc alvos::kit::area {cell} {
+    variable lef_sizes
+    if {![llength $lef_sizes]} {
+        set fh [open [stdcell lef sg13g2_stdcell.lef] r]
+        set text [read $fh]
+        close $fh
+        set lef_sizes [dict create]
+        set macro ""
+        foreach line [split $text \n] {
+            if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} continue
+            if {$macro ne "" && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} {
+                dict set lef_sizes $macro [list $w $h]
+                set macro ""
+            }
+        }
+    }
+    if {![dict exists $lef_sizes $cell]} {
+        alvos::err::raise 403 "cell $cell has no MACRO with SIZE in the kit's LEF"
+    }
+    lassign [dict get $lef_sizes $cell] w h
+    return [expr {$w * $h}]
+}
+
+# Port order of the cell's .subckt in the kit's SPICE netlist.
+proc alvos::kit::ports {cell} {
+    variable ports
+    if {![dict size $ports]} {
+        set fh [open [stdcell spice sg13g2_stdcell.spice] r]
+        set text [read $fh]
+        close $fh
+        foreach {- name list} [regexp -all -inline -line -nocase \
+                {^\.subckt\s+(\S+)\s+(.*)$} $text] {
+            dict set ports $name [string trim $list]
+        }
+    }
+    if {![dict exists $ports $cell]} {
+        alvos::err::raise 403 "cell $cell has no .subckt in the kit's SPICE netlist"
+    }
+    return [dict get $ports $cell]
+}
+
+# Kit view of CELL at CORNER: {name area inputs outputs groups}. outputs: out ->
+# {function F three_state T}. groups: one dict per timing group {related_pin out
+# timing_type timing_sense when index_1 index_2}, indices in SI (s, F), from the group's
+# first table.
+proc alvos::kit::cell {name args} {
+    set o [dict merge {-corner typ_1p20V_25C} $args]
+    if {[dict size $o] != 1} {
+        alvos::err::raise 403 "kit::cell takes NAME ?-corner C?; got '$args'"
+    }
+    set corner [corner [dict get $o -corner]]
+    set h [header $corner]
+    set node [cell_node [dict get $corner lib] $name]
+    set inputs {}
+    set outputs [dict create]
+    set groups {}
+    foreach pin [alvos::liberty::groups $node pin] {
+        set pname [lindex [dict get $pin args] 0]
+        set dir [alvos::liberty::attr $pin direction]
+        if {$dir eq "input"} { lappend inputs $pname; continue }
+        if {$dir ne "output"} continue
+        dict set outputs $pname [dict create \
+            function [alvos::liberty::attr $pin function ""] \
+            three_state [alvos::liberty::attr $pin three_state ""]]
+        foreach t [alvos::liberty::groups $pin timing] {
+            set g [dict create related_pin [alvos::liberty::attr $t related_pin] \
+                out $pname \
+                timing_type [alvos::liberty::attr $t timing_type combinational] \
+                timing_sense [alvos::liberty::attr $t timing_sense ""] \
+                when [alvos::liberty::attr $t when ""] index_1 {} index_2 {}]
+            foreach table [dict get $t groups] {
+                if {[dict get $table type] ni {cell_rise cell_fall rise_transition
+                        fall_transition}} continue
+                set tab [alvos::liberty::table $table]
+                dict set g index_1 [lmap x [dict get $tab index_1] {
+                    Si $x [dict get $h time_unit_s]
+                }]
+                dict set g index_2 [lmap x [dict get $tab index_2] {
+                    Si $x [dict get $h cap_unit_F]
+                }]
+                break
+            }
+            lappend groups $g
+        }
+    }
+    return [dict create name $name area [area $name] inputs $inputs outputs $outputs \
+        groups $groups]
+}
+
+# A Liberty number in SI, rounded to 10 digits so that 0.0966 ns is 9.66e-11 and not
+# 9.660000000000001e-11 in decks and records.
+proc alvos::kit::Si {x unit} {
+    return [expr {double([format %.10g [expr {$x * $unit}]])}]
+}
+
+# Kit table TYPE (cell_rise ...) of the timing group of CELL matching RELATED_PIN, OUT
+# and WHEN, in SI. Read by compare and by tests; never written out.
+proc alvos::kit::table {cell corner related_pin out when type} {
+    set corner [corner $corner]
+    set h [header $corner]
+    set node [cell_node [dict get $corner lib] $cell]
+    set pin [alvos::liberty::group $node pin $out]
+    foreach t [alvos::liberty::groups $pin timing] {
+        if {[alvos::liberty::attr $t related_pin] ne $related_pin} continue
+        if {[alvos::liberty::attr $t when ""] ne $when} continue
+        set tab [alvos::liberty::table [alvos::liberty::group $t $type]]
+        set tu [dict get $h time_unit_s]
+        return [dict create \
+            index_1 [lmap x [dict get $tab index_1] { expr {$x * $tu} }] \
+            index_2 [lmap x [dict get $tab index_2] { expr {$x * [dict get $h cap_unit_F]} }] \
+            values [lmap row [dict get $tab values] { lmap x $row { expr {$x * $tu} } }]]
+    }
+    alvos::err::raise 403 "$cell has no timing group $related_pin -> $out when '$when'"
+}

@@ -1,0 +1,151 @@
+# Running ngspice (architecture section 3): run folders, the event-driven pool of
+# `-jobs N` workers, and the reader of `meas` results.
+#
+# Errors: 601 run folder, 602 measure reader, 603 pool.
+
+namespace eval alvos::ngspice {
+    variable jobs {}
+    variable running 0
+    variable done_count 0
+    variable queue {}
+    variable free {}
+    # Launch time of each running deck, for the cost figures of the midpoint report.
+    variable started_at [dict create]
+}
+
+# Wall seconds since deck ID was launched: one ngspice thread each, so on a machine
+# with a core per worker this is its CPU time.
+proc alvos::ngspice::elapsed {id} {
+    variable started_at
+    return [expr {([clock milliseconds] - [dict get $started_at $id]) / 1000.0}]
+}
+
+# build/run/PID-wNN with the kit's .spiceinit copied in: ngspice reads .spiceinit from
+# the folder it runs in, and two alvos processes never share a folder.
+proc alvos::ngspice::rundir {build worker} {
+    set dir [file join $build run [format %d-w%02d [pid] $worker]]
+    file mkdir $dir
+    file copy -force [alvos::kit::path libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    return $dir
+}
+
+# Results of `meas` and `echo "NAME = VALUE"` lines in LOG: a dict NAME -> number.
+# A line NAME = ... whose value is no number is an error, as is a NAME in WANT without a
+# value, unless it is in OPTIONAL (then the caller decides what its absence means).
+proc alvos::ngspice::measures {log want {optional {}}} {
+    set values [dict create]
+    foreach line [split [string map {\r \n} $log] \n] {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} continue
+        if {$name ni $want} continue
+        if {![string is double -strict $value]} {
+            alvos::err::raise 602 "ngspice result line '[string trim $line]' has no number\
+                for $name; the measure or the deck is broken"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    foreach name $want {
+        if {![dict exists $values $name] && $name ni $optional} {
+            alvos::err::raise 602 "ngspice printed no value for $name:\
+                [message $log]"
+        }
+    }
+    return $values
+}
+
+# The first error or failed-measure line of LOG, for a failed point's status.
+proc alvos::ngspice::message {log} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {error|failed|abort|not found|singular|too small} $line]} {
+            return [string trim $line]
+        }
+    }
+    set last [string trim [lindex [split [string trim $log] \n] end]]
+    return [expr {$last eq "" ? "no output" : $last}]
+}
+
+# Runs each task {id DECK_TEXT} in the pool; calls CALLBACK id LOG STATUS as each ends
+# (STATUS: ngspice's exit code, or -1 when it could not start). One worker a run folder,
+# at most JOBS at once. Returns when all have ended.
+proc alvos::ngspice::run_all {build tasks jobs callback} {
+    variable queue $tasks
+    variable running 0
+    variable free {}
+    variable finished 0
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        alvos::err::raise 603 "-jobs '$jobs' is not a positive count"
+    }
+    if {![llength $tasks]} return
+    for {set w 1} {$w <= min($jobs, [llength $tasks])} {incr w} {
+        lappend free [rundir $build $w]
+    }
+    variable failure {}
+    Next $callback
+    while {$running > 0} { vwait ::alvos::ngspice::finished }
+    # An error inside a callback runs in the event loop; it is raised here, after the
+    # runs still going have ended, so that no ngspice is left behind.
+    if {[llength $failure]} { return -options [lindex $failure 1] [lindex $failure 0] }
+}
+
+proc alvos::ngspice::Call {callback args} {
+    variable failure
+    if {[catch {{*}$callback {*}$args} msg opts] && ![llength $failure]} {
+        set failure [list $msg $opts]
+    }
+}
+
+proc alvos::ngspice::Next {callback} {
+    variable queue
+    variable free
+    variable running
+    while {[llength $queue] && [llength $free]} {
+        set queue [lassign $queue task]
+        set free [lassign $free dir]
+        lassign $task id text
+        set fh [open [file join $dir deck.sp] w]
+        puts -nonewline $fh $text
+        close $fh
+        set here [pwd]
+        cd $dir
+        set rc [catch {open [list | env PDK=$alvos::kit::name OMP_NUM_THREADS=1 \
+            ngspice -b deck.sp 2> ngspice.err] r} pipe]
+        cd $here
+        if {$rc} {
+            lappend free $dir
+            Call $callback $id "ngspice did not start: $pipe" -1
+            continue
+        }
+        incr running
+        dict set alvos::ngspice::started_at $id [clock milliseconds]
+        fconfigure $pipe -blocking 0 -translation auto
+        fileevent $pipe readable [list alvos::ngspice::Read $pipe $id $dir $callback ""]
+    }
+}
+
+proc alvos::ngspice::Read {pipe id dir callback log} {
+    variable running
+    variable free
+    append log [read $pipe]
+    if {![eof $pipe]} {
+        fileevent $pipe readable [list alvos::ngspice::Read $pipe $id $dir $callback $log]
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} err opts]} {
+        set code [dict get $opts -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        append log "\n$err"
+    }
+    # stderr goes to a file: merged into the pipe, its lines could split a result line.
+    set ef [file join $dir ngspice.err]
+    if {[file exists $ef]} {
+        set fh [open $ef r]
+        append log "\n" [read $fh]
+        close $fh
+    }
+    incr running -1
+    lappend free $dir
+    Call $callback $id $log $status
+    Next $callback
+    set ::alvos::ngspice::finished 1
+}

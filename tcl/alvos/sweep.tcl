@@ -1,0 +1,558 @@
+# The sweep (architecture sections 3 and 4): points of each arc and side state over the
+# cell's own grid, one arc deck and one pin-capacitance deck per cell and corner, the
+# deck-hash cache, the settle check and its one retry, and the measurement records.
+#
+# Errors: 901 options, 902 arc the sweep cannot measure yet, 903 failed points, 904 cache.
+
+namespace eval alvos::sweep {
+    variable record_fields {cell pin out timing_type out_edge side_state slew_s load_F
+        delay_s transition_s status}
+    # The least edge spacing after a ramp, before any transition has been measured: the
+    # first load of each slew is the smallest of the grid, whose output edges are short.
+    variable tw_min 300e-12
+    # Settling window of the pin-capacitance deck after each ramp.
+    variable pincap_window 2e-9
+    variable results [dict create]
+    variable deck_seconds [dict create]
+}
+
+proc alvos::sweep::num {x} { return [format %.7g $x] }
+
+# "A1=0,A2=1", or "-" for an arc with no side inputs, in the cell's input order.
+proc alvos::sweep::state_text {state inputs} {
+    set parts {}
+    foreach p $inputs {
+        if {[dict exists $state $p]} { lappend parts "$p=[dict get $state $p]" }
+    }
+    return [expr {[llength $parts] ? [join $parts ,] : "-"}]
+}
+
+# The kit's grid of the arc RELATED_PIN -> OUT: its default group's index_1 and index_2.
+proc alvos::sweep::kit_grid {kitcell pin out} {
+    foreach g [dict get $kitcell groups] {
+        if {[dict get $g related_pin] eq $pin && [dict get $g out] eq $out
+                && [dict get $g when] eq "" && [llength [dict get $g index_2]]} {
+            return [list [dict get $g index_1] [dict get $g index_2]]
+        }
+    }
+    foreach g [dict get $kitcell groups] {
+        if {[dict get $g related_pin] eq $pin && [dict get $g out] eq $out
+                && [llength [dict get $g index_2]]} {
+            return [list [dict get $g index_1] [dict get $g index_2]]
+        }
+    }
+    alvos::err::raise 902 "[dict get $kitcell name] has no kit table $pin -> $out to take\
+        its grid from"
+}
+
+# Arc-states of a cell: one dict per (related pin, output, side state) of its default
+# groups, with the state's own sense and the kit grid.
+proc alvos::sweep::arc_states {kitcell} {
+    set list {}
+    foreach g [alvos::logic::plan $kitcell] {
+        if {[dict get $g timing_type] ne "combinational"} {
+            alvos::err::raise 902 "[dict get $kitcell name]: [dict get $g timing_type] arcs\
+                are not measured yet (brief:three-state-disable-measure); leave the cell out"
+        }
+        if {[dict get $g when] ne ""} continue
+        set pin [dict get $g related_pin]
+        set out [dict get $g out]
+        set func [dict get $kitcell outputs $out function]
+        lassign [kit_grid $kitcell $pin $out] slews loads
+        foreach s [dict get $g states] {
+            lappend list [dict create pin $pin out $out state $s \
+                sense [alvos::logic::state_sense $func $pin $s] \
+                slews $slews loads $loads]
+        }
+    }
+    return $list
+}
+
+# Points of one arc-state over SLEWS x LOADS: slews outer, loads rising, so that each
+# point's edge spacing follows from the transition at the load before it (DR-8).
+proc alvos::sweep::points {as slews loads} {
+    set pts {}
+    foreach slew $slews {
+        set prev ""
+        foreach load [lsort -real $loads] {
+            set ratio [expr {$prev eq "" ? 1.0 : $load / $prev}]
+            lappend pts [dict merge $as [dict create slew $slew load $load ratio $ratio \
+                first [expr {$prev eq ""}]]]
+            set prev $load
+        }
+    }
+    return $pts
+}
+
+# Index values the midpoint run added at CORNER (grids/CORNER.tsv, written by
+# alvos::report::midpoints): a dict {cell pin out} -> {index_1 LIST index_2 LIST}.
+proc alvos::sweep::refinements {corner} {
+    set file [file join $::alvos::root grids $corner.tsv]
+    set d [dict create]
+    if {![file exists $file]} { return $d }
+    set fh [open $file r]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+    foreach line $lines {
+        if {[string match #* $line] || [string match cell\t* $line]} continue
+        set f [split $line \t]
+        lassign $f cell pin out axis values
+        set vals [split $values ,]
+        if {[llength $f] != 5 || $axis ni {index_1 index_2}
+                || [lsearch -not -regexp $vals {^[0-9.eE+-]+$}] >= 0} {
+            alvos::err::raise 901 "$file: line '$line' is garbled; regenerate it with\
+                alvos midpoints"
+        }
+        dict set d [list $cell $pin $out] $axis $vals
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------- decks
+
+proc alvos::sweep::common_fields {tpl kitcell corner h} {
+    set params ""
+    set sources ""
+    foreach p [dict get $kitcell inputs] {
+        append params [alvos::deck::fill $tpl param [dict create PIN $p]]
+        append sources [alvos::deck::fill $tpl source [dict create PIN $p]]
+    }
+    return [dict create CELL [dict get $kitcell name] CORNER [dict get $corner name] \
+        HASHES [alvos::deck::header] PROCESS mos_[dict get $corner process] \
+        TEMP [dict get $corner temp] VDD [dict get $corner vdd] \
+        PARAMS [string trimright $params \n] SOURCES [string trimright $sources \n] \
+        PORTS [alvos::kit::ports [dict get $kitcell name]]]
+}
+
+# Full 0-to-vdd ramp time whose lower-to-upper part is SLEW times the derate.
+proc alvos::sweep::ramp {h slew edge} {
+    set span [expr {[dict get $h slew_upper_threshold_pct_$edge]
+        - [dict get $h slew_lower_threshold_pct_$edge]}]
+    return [expr {$slew * [dict get $h slew_derate_from_library] / $span}]
+}
+
+proc alvos::sweep::alters {tpl kitcell h pt} {
+    set vdd [dict get $h vdd]
+    set text ""
+    foreach p [dict get $kitcell inputs] {
+        if {$p eq [dict get $pt pin]} {
+            set v0 0
+            set v1 $vdd
+        } else {
+            set v0 [expr {[dict get $pt state $p] ? $vdd : 0}]
+            set v1 $v0
+        }
+        append text [alvos::deck::fill $tpl alter [dict create NAME v0_$p VALUE $v0]]
+        append text [alvos::deck::fill $tpl alter [dict create NAME v1_$p VALUE $v1]]
+    }
+    foreach {name value} [list ramp_r [ramp $h [dict get $pt slew] rise] \
+            ramp_f [ramp $h [dict get $pt slew] fall]] {
+        append text [alvos::deck::fill $tpl alter [dict create NAME $name VALUE [num $value]]]
+    }
+    if {[dict exists $pt load]} {
+        dict for {o -} [dict get $kitcell outputs] {
+            set cl [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]
+            append text [alvos::deck::fill $tpl alter [dict create NAME cl_$o VALUE [num $cl]]]
+        }
+    }
+    return [string trimright $text \n]
+}
+
+# Output edges of a point: the input rises first, so a positive state's output rises
+# first and a negative one's falls.
+proc alvos::sweep::edges {pt} {
+    switch -- [dict get $pt sense] {
+        positive_unate { return {rise fall} }
+        negative_unate { return {fall rise} }
+    }
+    alvos::err::raise 902 "side state of [dict get $pt pin] -> [dict get $pt out] has sense\
+        '[dict get $pt sense]'; a state is positive_unate or negative_unate"
+}
+
+proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
+    set f [common_fields arc.sp $kitcell $corner $h]
+    set loads ""
+    dict for {o -} [dict get $kitcell outputs] {
+        append loads [alvos::deck::fill arc.sp load [dict create PIN $o]]
+    }
+    dict set f LOADS [string trimright $loads \n]
+    set vdd [dict get $h vdd]
+    set body ""
+    set k 0
+    foreach pt $pts {
+        if {[dict get $pt first] || [llength $trps]} {
+            set trp [expr {[llength $trps] ? [lindex $trps $k] : 0}]
+            append body [alvos::deck::fill arc.sp arc [dict create \
+                ARC "[dict get $pt pin]->[dict get $pt out] [state_text [dict get $pt state] \
+                [dict get $kitcell inputs]] slew [num [dict get $pt slew]]" TRP [num $trp]]]
+        }
+        lassign [edges $pt] e1 e2
+        set rr [ramp $h [dict get $pt slew] rise]
+        set rf [ramp $h [dict get $pt slew] fall]
+        set lo1 [expr {[dict get $h slew_lower_threshold_pct_$e1] * $vdd}]
+        set hi1 [expr {[dict get $h slew_upper_threshold_pct_$e1] * $vdd}]
+        set lo2 [expr {[dict get $h slew_lower_threshold_pct_$e2] * $vdd}]
+        set hi2 [expr {[dict get $h slew_upper_threshold_pct_$e2] * $vdd}]
+        append body [alvos::deck::fill arc.sp point [dict create \
+            K $k LABEL [label $kitcell $pt] ALTERS [alters arc.sp $kitcell $h $pt] \
+            LOAD_RATIO [num [dict get $pt ratio]] TW_MIN [num $alvos::sweep::tw_min] \
+            SPACING [num $spacing] RAMP_R [num $rr] RAMP_F [num $rf] \
+            RAMP_MIN [num [expr {min($rr, $rf)}]] \
+            PIN [dict get $pt pin] OUT [dict get $pt out] \
+            IN1 [num [expr {[dict get $h input_threshold_pct_rise] * $vdd}]] IN1_EDGE rise \
+            IN2 [num [expr {[dict get $h input_threshold_pct_fall] * $vdd}]] IN2_EDGE fall \
+            OUT1 [num [expr {[dict get $h output_threshold_pct_$e1] * $vdd}]] OUT1_EDGE $e1 \
+            OUT2 [num [expr {[dict get $h output_threshold_pct_$e2] * $vdd}]] OUT2_EDGE $e2 \
+            S1_TRIG [num [expr {$e1 eq "rise" ? $lo1 : $hi1}]] \
+            S1_TARG [num [expr {$e1 eq "rise" ? $hi1 : $lo1}]] \
+            S2_TRIG [num [expr {$e2 eq "rise" ? $lo2 : $hi2}]] \
+            S2_TARG [num [expr {$e2 eq "rise" ? $hi2 : $lo2}]]]]
+        incr k
+    }
+    dict set f POINTS [string trimright $body \n]
+    return [alvos::deck::fill arc.sp deck $f]
+}
+
+proc alvos::sweep::label {kitcell pt} {
+    set text "[dict get $pt pin]->[dict get $pt out]\
+        [state_text [dict get $pt state] [dict get $kitcell inputs]]\
+        slew [num [dict get $pt slew]] s"
+    if {[dict exists $pt load]} { append text " load [num [dict get $pt load]] F" }
+    return $text
+}
+
+# Pin capacitance points: each input at the first side state of its first arc, at the
+# middle slew of its grid.
+proc alvos::sweep::pincap_points {kitcell arcstates} {
+    set pts {}
+    foreach p [dict get $kitcell inputs] {
+        set as [lsearch -inline -index 1 $arcstates $p]
+        if {$as eq ""} {
+            alvos::err::raise 902 "[dict get $kitcell name]: input $p has no arc to take a\
+                side state from"
+        }
+        set slews [dict get $as slews]
+        lappend pts [dict create pin $p out [dict get $as out] state [dict get $as state] \
+            slew [lindex $slews [expr {[llength $slews] / 2}]]]
+    }
+    return $pts
+}
+
+proc alvos::sweep::pincap_deck {kitcell corner h pts} {
+    variable pincap_window
+    set f [common_fields pincap.sp $kitcell $corner $h]
+    set body ""
+    set k 0
+    foreach pt $pts {
+        set rr [ramp $h [dict get $pt slew] rise]
+        set rf [ramp $h [dict get $pt slew] fall]
+        set t2 [expr {20e-12 + $rr + $pincap_window}]
+        set tmax [expr {min(10e-12, max(0.5e-12, min($rr, $rf) / 40))}]
+        append body [alvos::deck::fill pincap.sp point [dict create K $k \
+            LABEL [label $kitcell $pt] ALTERS [alters pincap.sp $kitcell $h $pt] \
+            T2 [num $t2] TSTOP [num [expr {$t2 + $rf + $pincap_window}]] TMAX [num $tmax] \
+            PIN [dict get $pt pin]]]
+        incr k
+    }
+    dict set f POINTS [string trimright $body \n]
+    return [alvos::deck::fill pincap.sp deck $f]
+}
+
+# ---------------------------------------------------------------- cache and runs
+
+proc alvos::sweep::cache_dir {build hash} {
+    return [file join $build cache [string range $hash 0 1] $hash]
+}
+
+# measure.tsv of a cached deck: NAME value lines and the run's status and message.
+proc alvos::sweep::cached {build text} {
+    set dir [cache_dir $build [alvos::deck::hash $text]]
+    if {![file exists [file join $dir done]]} { return "" }
+    set fh [open [file join $dir measure.tsv] r]
+    set data [read $fh]
+    close $fh
+    set d [dict create]
+    foreach line [split [string trimright $data \n] \n] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2} {
+            alvos::err::raise 904 "cache entry $dir/measure.tsv has a garbled line\
+                '$line'; delete the folder"
+        }
+        dict set d {*}$fields
+    }
+    foreach key {#status #message} {
+        if {![dict exists $d $key]} {
+            alvos::err::raise 904 "cache entry $dir/measure.tsv lacks $key; delete the folder"
+        }
+    }
+    return $d
+}
+
+# Stores a run: every NAME = VALUE line of the log, the exit status and the first error
+# line. `done` is written last, after measure.tsv is complete under its own name.
+proc alvos::sweep::store {build text log status} {
+    set dir [cache_dir $build [alvos::deck::hash $text]]
+    file mkdir $dir
+    set fh [open [file join $dir deck.sp] w]
+    puts -nonewline $fh $text
+    close $fh
+    set d [dict create]
+    foreach line [split [string map {\r \n} $log] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set d $name $value
+        }
+    }
+    dict set d #status $status
+    dict set d #message [string map {\t " "} [alvos::ngspice::message $log]]
+    set tmp [file join $dir measure.tsv.tmp]
+    set fh [open $tmp w]
+    dict for {k v} $d { puts $fh "$k\t$v" }
+    close $fh
+    file rename -force $tmp [file join $dir measure.tsv]
+    close [open [file join $dir done] w]
+    return $d
+}
+
+# Runs the decks of TASKS {id text} that the cache lacks; returns id -> measure dict.
+proc alvos::sweep::run {build tasks jobs {progress {}}} {
+    variable results [dict create]
+    variable texts [dict create]
+    set torun {}
+    foreach t $tasks {
+        lassign $t id text
+        set d [cached $build $text]
+        if {$d ne ""} {
+            dict set results $id $d
+        } else {
+            lappend torun $t
+            dict set texts $id $text
+        }
+    }
+    variable started [clock milliseconds]
+    variable total [llength $torun]
+    variable count 0
+    variable progress_cb $progress
+    alvos::ngspice::run_all $build $torun $jobs [list alvos::sweep::Finished $build]
+    return $results
+}
+
+proc alvos::sweep::Finished {build id log status} {
+    variable results
+    variable texts
+    variable count
+    variable total
+    variable started
+    variable progress_cb
+    variable deck_seconds
+    dict set deck_seconds $id [alvos::ngspice::elapsed $id]
+    dict set results $id [store $build [dict get $texts $id] $log $status]
+    incr count
+    set s [dict get $deck_seconds $id]
+    if {$progress_cb ne ""} {
+        {*}$progress_cb [format {[%d/%d] %s %.0f s} $count $total [join $id " "] $s]
+    }
+}
+
+# ---------------------------------------------------------------- reading results
+
+# Status and numbers of arc point K from measure dict D: {status d1 s1 d2 s2 tw}.
+proc alvos::sweep::arc_result {d k pt h} {
+    if {[dict get $d #status] != 0 || ![dict exists $d tw_$k]} {
+        return [list "ngspice: [dict get $d #message]"]
+    }
+    set vals {}
+    foreach n {d1 s1 v1 d2 s2 v2} {
+        if {![dict exists $d ${n}_$k]} { return [list no-cross] }
+        set v [dict get $d ${n}_$k]
+        if {![string is double -strict $v]} {
+            alvos::err::raise 602 "ngspice result ${n}_$k = '$v' is no number; the measure\
+                or the deck is broken"
+        }
+        dict set vals $n $v
+    }
+    set vdd [dict get $h vdd]
+    lassign [edges $pt] e1 e2
+    set rail1 [expr {$e1 eq "rise" ? $vdd : 0.0}]
+    set rail2 [expr {$e2 eq "rise" ? $vdd : 0.0}]
+    if {abs([dict get $vals v1] - $rail1) > 0.01 * $vdd
+            || abs([dict get $vals v2] - $rail2) > 0.01 * $vdd} {
+        return [list unsettled]
+    }
+    set derate [dict get $h slew_derate_from_library]
+    return [list ok [dict get $vals d1] [expr {[dict get $vals s1] / $derate}] \
+        [dict get $vals d2] [expr {[dict get $vals s2] / $derate}]]
+}
+
+# ---------------------------------------------------------------- the sweep
+
+# Sweeps CELLS at CORNER (a name). -grid kit|midpoints picks the points: the cell's own
+# grid, or every point of the grid with interval midpoints added that is not a grid point.
+# Writes DIR/CELL.tsv and DIR/CELL.pincap.tsv; returns the failed points, each
+# {cell label status}.
+proc alvos::sweep::sweep {args} {
+    set o [dict merge {-cells {} -corner typ_1p20V_25C -jobs 2 -build build -grid kit
+        -progress {} -refine 1} $args]
+    if {[dict size $o] != 7} {
+        alvos::err::raise 901 "sweep takes -cells -corner -jobs -build -grid -progress\
+            -refine; got '$args'"
+    }
+    foreach key {cells corner jobs build grid progress refine} { set $key [dict get $o -$key] }
+    if {$grid ni {kit midpoints}} {
+        alvos::err::raise 901 "-grid '$grid' is neither kit nor midpoints"
+    }
+    if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
+    set corner_d [alvos::kit::corner $corner]
+    set h [alvos::kit::header $corner_d]
+    set outdir [file join $build [expr {$grid eq "kit" ? "sweep" : "midpoints"}] \
+        [dict get $corner_d name]]
+    set plan [dict create]
+    set tasks {}
+    set refined [expr {$refine ? [refinements [dict get $corner_d name]] : {}}]
+    foreach cell $cells {
+        set kc [alvos::kit::cell $cell -corner $corner]
+        set chunks {}
+        set grid_pts {}
+        set states [arc_states $kc]
+        foreach as $states {
+            set slews [dict get $as slews]
+            set loads [dict get $as loads]
+            set akey [list $cell [dict get $as pin] [dict get $as out]]
+            if {[dict exists $refined $akey]} {
+                set r [dict get $refined $akey]
+                if {[dict exists $r index_1]} {
+                    set slews [lsort -real -unique [concat $slews [dict get $r index_1]]]
+                }
+                if {[dict exists $r index_2]} {
+                    set loads [lsort -real -unique [concat $loads [dict get $r index_2]]]
+                }
+            }
+            # Midpoints run as three decks an arc-state (slew midpoints, load midpoints,
+            # centres), so that one cell's many points share the cores.
+            if {$grid eq "midpoints"} {
+                set ms [alvos::table::midpoints $slews]
+                set ml [alvos::table::midpoints $loads]
+                lappend chunks [points $as $ms $loads] [points $as $slews $ml] \
+                    [points $as $ms $ml]
+            } else {
+                lappend grid_pts {*}[points $as $slews $loads]
+            }
+        }
+        if {$grid eq "kit"} { set chunks [list $grid_pts] }
+        set cpts [pincap_points $kc $states]
+        set pts [concat {*}$chunks]
+        dict set plan $cell [dict create kc $kc pts $pts cpts $cpts \
+            sizes [lmap c $chunks {llength $c}]]
+        set n 0
+        foreach chunk $chunks {
+            lappend tasks [list [list $cell [dict get $corner_d name] arcs $n] \
+                [arc_deck $kc $corner_d $h $chunk 1]]
+            incr n
+        }
+        if {$grid eq "kit"} {
+            lappend tasks [list [list $cell [dict get $corner_d name] pincap] \
+                [pincap_deck $kc $corner_d $h $cpts]]
+        }
+    }
+    set res [run $build $tasks $jobs $progress]
+    # One retry deck per cell for its no-cross and unsettled points, with four times the
+    # edge spacing and stop time; what fails there has failed (DR-8).
+    set retry {}
+    dict for {cell p} $plan {
+        set again {}
+        set trps {}
+        set k 0
+        set prev_tr 0
+        # Point k of the cell is point j of deck n.
+        set n 0
+        set j 0
+        foreach pt [dict get $p pts] {
+            while {$j >= [lindex [dict get $p sizes] $n]} { incr n; set j 0 }
+            set d [dict get $res [list $cell [dict get $corner_d name] arcs $n]]
+            set r [arc_result $d $j $pt $h]
+            if {[dict get $pt first]} { set prev_tr 0 }
+            if {[lindex $r 0] in {no-cross unsettled}} {
+                # Only a measure that saw too short a window is run again (DR-8); a
+                # crashed run keeps its message.
+                lappend again $pt
+                lappend trps $prev_tr
+            } elseif {[lindex $r 0] eq "ok"} {
+                set prev_tr [expr {max([lindex $r 2], [lindex $r 4])}]
+            }
+            dict set plan $cell results $k $r
+            incr k
+            incr j
+        }
+        if {[llength $again]} {
+            dict set plan $cell again $again
+            lappend retry [list [list $cell [dict get $corner_d name] retry] \
+                [arc_deck [dict get $p kc] $corner_d $h $again 4 $trps]]
+        }
+    }
+    if {[llength $retry]} {
+        set res [dict merge $res [run $build $retry $jobs $progress]]
+    }
+    file mkdir $outdir
+    set failed {}
+    dict for {cell p} $plan {
+        set kc [dict get $p kc]
+        set rows {}
+        set idx [dict create]
+        if {[dict exists $p again]} {
+            set d [dict get $res [list $cell [dict get $corner_d name] retry]]
+            set j 0
+            foreach pt [dict get $p again] {
+                dict set idx [lsearch -exact [dict get $p pts] $pt] [arc_result $d $j $pt $h]
+                incr j
+            }
+        }
+        set k 0
+        foreach pt [dict get $p pts] {
+            set r [dict get $p results $k]
+            if {[dict exists $idx $k]} { set r [dict get $idx $k] }
+            lassign [edges $pt] e1 e2
+            set st [state_text [dict get $pt state] [dict get $kc inputs]]
+            set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
+            set tail [list $st [num [dict get $pt slew]] [num [dict get $pt load]]]
+            if {[lindex $r 0] eq "ok"} {
+                lassign $r - d1 s1 d2 s2
+                lappend rows [concat $head $e1 $tail [num $d1] [num $s1] ok]
+                lappend rows [concat $head $e2 $tail [num $d2] [num $s2] ok]
+            } else {
+                set status [lindex $r 0]
+                lappend failed [list $cell [label $kc $pt] $status]
+                lappend rows [concat $head $e1 $tail - - [list $status]]
+                lappend rows [concat $head $e2 $tail - - [list $status]]
+            }
+            incr k
+        }
+        write_tsv [file join $outdir $cell.tsv] $alvos::sweep::record_fields $rows
+        if {$grid ne "kit"} continue
+        set d [dict get $res [list $cell [dict get $corner_d name] pincap]]
+        set rows {}
+        set k 0
+        foreach pt [dict get $p cpts] {
+            foreach edge {rise fall} q {qr qf} {
+                if {[dict get $d #status] != 0 || ![dict exists $d ${q}_$k]} {
+                    set status "ngspice: [dict get $d #message]"
+                    lappend failed [list $cell "[label $kc $pt] pin capacitance $edge" $status]
+                    lappend rows [list $cell [dict get $pt pin] $edge - $status]
+                    continue
+                }
+                set c [expr {abs([dict get $d ${q}_$k]) / [dict get $h vdd]}]
+                lappend rows [list $cell [dict get $pt pin] $edge [num $c] ok]
+            }
+            incr k
+        }
+        write_tsv [file join $outdir $cell.pincap.tsv] {cell pin edge cap_F status} $rows
+    }
+    return $failed
+}
+
+proc alvos::sweep::write_tsv {file header rows} {
+    set tmp $file.tmp
+    set fh [open $tmp w]
+    puts $fh [join $header \t]
+    foreach r $rows { puts $fh [join $r \t] }
+    close $fh
+    file rename -force $tmp $file
+}

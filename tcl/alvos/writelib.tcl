@@ -1,0 +1,416 @@
+# write-lib (architecture section 4): Liberty of one corner from the measurement records
+# of the sweep. Each planned timing group gets cell_rise, rise_transition, cell_fall and
+# fall_transition over the arc's own measured grid; a default group holds, point by
+# point, the slowest of its side states, a `when` group its own. A cell with a failed or
+# missing point is not written; it is named with the reason (architecture section 3).
+#
+# Errors: 801 options, 802 missing records file, 803 garbled records, 804 cannot write.
+
+namespace eval alvos::writelib {
+    # DR-5: Yosys's ABC mapper cannot map a library without an inverter and a buffer.
+    variable always {sg13g2_inv_1 sg13g2_buf_1}
+    variable record_fields {cell pin out timing_type out_edge side_state slew_s load_F
+        delay_s transition_s status}
+    variable pincap_fields {cell pin edge cap_F status}
+    # The output edge names the tables: rise is cell_rise/rise_transition.
+    variable tables {rise {cell_rise rise_transition} fall {cell_fall fall_transition}}
+    variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+proc alvos::writelib::Options {cmd argv keys} {
+    if {[llength $argv] % 2} {
+        alvos::err::raise 801 "$cmd: options come as -key value pairs, got '$argv'"
+    }
+    set o [dict create]
+    foreach {key value} $argv {
+        if {$key ni $keys} {
+            alvos::err::raise 801 "$cmd: unknown option '$key'; known: [join $keys {, }]"
+        }
+        dict set o $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $o $key]} {
+            alvos::err::raise 801 "$cmd: option $key is missing; give [join $keys { }]"
+        }
+    }
+    return $o
+}
+
+# "A1=0,A2=1" in the cell's input order, or "-" without side inputs, as the sweep writes.
+proc alvos::writelib::StateText {state inputs} {
+    set parts {}
+    foreach p $inputs {
+        if {[dict exists $state $p]} { lappend parts "$p=[dict get $state $p]" }
+    }
+    return [expr {[llength $parts] ? [join $parts ,] : "-"}]
+}
+
+proc alvos::writelib::Num {text file line field} {
+    variable number_re
+    if {![regexp $number_re $text]} {
+        alvos::err::raise 803 "$file:$line: $field '$text' is not a number; the records are\
+            garbled, run `alvos sweep` again"
+    }
+    return [expr {double($text)}]
+}
+
+# Lines of a tab-separated records file after its header: {line fields} each.
+proc alvos::writelib::ReadTsv {file header corner cell} {
+    if {![file exists $file]} {
+        alvos::err::raise 802 "records file $file is missing; run `alvos sweep -cells $cell\
+            -corners $corner` first"
+    }
+    if {[catch {open $file r} fh]} {
+        alvos::err::raise 802 "cannot read records file $file: $fh"
+    }
+    set lines [split [read $fh] \n]
+    close $fh
+    if {[lindex $lines end] eq ""} { set lines [lrange $lines 0 end-1] }
+    if {[lindex $lines 0] ne [join $header \t]} {
+        alvos::err::raise 803 "$file:1: header is '[lindex $lines 0]', not '[join $header\
+            \t]'; the records are garbled or from another version, run `alvos sweep` again"
+    }
+    set rows {}
+    set n 1
+    foreach text [lrange $lines 1 end] {
+        incr n
+        set fields [split $text \t]
+        if {[llength $fields] != [llength $header]} {
+            alvos::err::raise 803 "$file:$n: [llength $fields] fields where the header has\
+                [llength $header]; the records are garbled, run `alvos sweep` again"
+        }
+        if {[lindex $fields 0] ne $cell} {
+            alvos::err::raise 803 "$file:$n: record of cell '[lindex $fields 0]' in the file\
+                of $cell; the records are garbled, run `alvos sweep` again"
+        }
+        if {[lindex $fields end] eq ""} {
+            alvos::err::raise 803 "$file:$n: status is empty; the records are garbled, run\
+                `alvos sweep` again"
+        }
+        lappend rows [list $n $fields]
+    }
+    return $rows
+}
+
+# Arc records of CELL: a dict {pin out timing_type} -> state text -> edge -> slew -> load
+# -> {status delay transition}, slews and loads as doubles in s and F.
+proc alvos::writelib::Records {dir corner cell} {
+    variable record_fields
+    set file [file join $dir $corner $cell.tsv]
+    set recs [dict create]
+    foreach row [ReadTsv $file $record_fields $corner $cell] {
+        lassign $row n fields
+        lassign $fields - pin out type edge state slew load delay tran status
+        if {$edge ni {rise fall}} {
+            alvos::err::raise 803 "$file:$n: out_edge '$edge' is neither rise nor fall; the\
+                records are garbled, run `alvos sweep` again"
+        }
+        set slew [Num $slew $file $n slew_s]
+        set load [Num $load $file $n load_F]
+        if {$slew <= 0 || $load < 0} {
+            alvos::err::raise 803 "$file:$n: slew $slew s or load $load F is below zero;\
+                the records are garbled, run `alvos sweep` again"
+        }
+        if {$status eq "ok"} {
+            set value [list ok [Num $delay $file $n delay_s] [Num $tran $file $n transition_s]]
+        } else {
+            set value [list $status]
+        }
+        set key [list [list $pin $out $type] $state $edge $slew $load]
+        if {[dict exists $recs {*}$key]} {
+            alvos::err::raise 803 "$file:$n: a second record of $pin->$out $state $edge slew\
+                $slew s load $load F; the records are garbled, run `alvos sweep` again"
+        }
+        dict set recs {*}$key $value
+    }
+    return $recs
+}
+
+# Pin capacitance records: pin -> edge -> {status cap_F}.
+proc alvos::writelib::Pincaps {dir corner cell} {
+    variable pincap_fields
+    set file [file join $dir $corner $cell.pincap.tsv]
+    set caps [dict create]
+    foreach row [ReadTsv $file $pincap_fields $corner $cell] {
+        lassign $row n fields
+        lassign $fields - pin edge cap status
+        if {$edge ni {rise fall}} {
+            alvos::err::raise 803 "$file:$n: edge '$edge' is neither rise nor fall; the\
+                records are garbled, run `alvos sweep` again"
+        }
+        if {[dict exists $caps $pin $edge]} {
+            alvos::err::raise 803 "$file:$n: a second record of pin $pin $edge; the records\
+                are garbled, run `alvos sweep` again"
+        }
+        dict set caps $pin $edge [expr {$status eq "ok"
+            ? [list ok [Num $cap $file $n cap_F]] : [list $status]}]
+    }
+    return $caps
+}
+
+proc alvos::writelib::ArcName {g} {
+    set name "[dict get $g related_pin]->[dict get $g out]"
+    if {[dict get $g timing_type] ne "combinational"} {
+        append name " [dict get $g timing_type]"
+    }
+    return $name
+}
+
+proc alvos::writelib::Fmt {x} { return [format %.7g $x] }
+
+# Measured tables of one arc (a default group of the plan): state text -> edge ->
+# {delay ROWS transition ROWS} in SI over SLEWS x LOADS, plus the problems found.
+proc alvos::writelib::ArcTables {recs g inputs} {
+    set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
+    set arc [ArcName $g]
+    if {![dict exists $recs $key]} {
+        return [list {} {} {} [list "$arc: no record"]]
+    }
+    set slews {}
+    set loads {}
+    dict for {st byedge} [dict get $recs $key] {
+        dict for {edge byslew} $byedge {
+            dict for {slew byload} $byslew {
+                lappend slews $slew
+                lappend loads {*}[dict keys $byload]
+            }
+        }
+    }
+    set slews [lsort -real -unique $slews]
+    set loads [lsort -real -unique $loads]
+    set planned [lmap s [dict get $g states] { StateText $s $inputs }]
+    set problems {}
+    foreach st [dict keys [dict get $recs $key]] {
+        if {$st ni $planned} {
+            alvos::err::raise 803 "records of $arc hold side state $st, which the plan does\
+                not have ([join $planned {, }]); run `alvos sweep` again"
+        }
+    }
+    set tabs [dict create]
+    foreach st $planned {
+        if {![dict exists $recs $key $st]} {
+            lappend problems "$arc $st: no record"
+            continue
+        }
+        foreach edge {rise fall} {
+            set delay {}
+            set tran {}
+            foreach slew $slews {
+                set drow {}
+                set trow {}
+                foreach load $loads {
+                    set point "$arc $st $edge slew [Fmt $slew] s load [Fmt $load] F"
+                    if {![dict exists $recs $key $st $edge $slew $load]} {
+                        lappend problems "$point: no record"
+                        continue
+                    }
+                    set r [dict get $recs $key $st $edge $slew $load]
+                    if {[lindex $r 0] ne "ok"} {
+                        lappend problems "$point: [lindex $r 0]"
+                        continue
+                    }
+                    lappend drow [lindex $r 1]
+                    lappend trow [lindex $r 2]
+                }
+                lappend delay $drow
+                lappend tran $trow
+            }
+            dict set tabs $st $edge [dict create delay $delay transition $tran]
+        }
+    }
+    return [list $slews $loads $tabs $problems]
+}
+
+proc alvos::writelib::TemplateName {n1 n2} { return "delay_template_${n1}x$n2" }
+
+# Liberty cell node of CELL, or the reasons it cannot be written: {node N reasons R
+# sizes {{n1 n2 index_1 index_2} ...}}, indices in the kit's units.
+proc alvos::writelib::Cell {cell corner h dir} {
+    variable tables
+    set tu [dict get $h time_unit_s]
+    set cu [dict get $h cap_unit_F]
+    set kc [alvos::kit::cell $cell -corner $corner]
+    set inputs [dict get $kc inputs]
+    set recs [Records $dir $corner $cell]
+    set caps [Pincaps $dir $corner $cell]
+    set reasons {}
+    foreach pin [dict keys $caps] {
+        if {$pin ni $inputs} {
+            alvos::err::raise 803 "pin capacitance records of $cell name pin $pin, which is no\
+                input of it ([join $inputs {, }]); run `alvos sweep` again"
+        }
+    }
+    set pins {}
+    foreach pin $inputs {
+        set c {}
+        foreach edge {rise fall} {
+            if {![dict exists $caps $pin $edge]} {
+                lappend reasons "pin $pin $edge capacitance: no record"
+            } elseif {[lindex [dict get $caps $pin $edge] 0] ne "ok"} {
+                lappend reasons "pin $pin $edge capacitance: [lindex [dict get $caps $pin $edge] 0]"
+            } else {
+                dict set c $edge [expr {[lindex [dict get $caps $pin $edge] 1] / $cu}]
+            }
+        }
+        if {[dict size $c] != 2} continue
+        lappend pins [alvos::liberty::node pin [list $pin] [list \
+            [alvos::liberty::simple direction input] \
+            [alvos::liberty::simple capacitance \
+                [Fmt [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]]] \
+            [alvos::liberty::simple rise_capacitance [Fmt [dict get $c rise]]] \
+            [alvos::liberty::simple fall_capacitance [Fmt [dict get $c fall]]]] {}]
+    }
+    # Measured arcs, from the default group of each (related_pin, out, timing_type).
+    set plan [alvos::logic::plan $kc]
+    set arcs [dict create]
+    foreach g $plan {
+        set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
+        if {[dict get $g when] ne "" || [dict exists $arcs $key]} continue
+        lassign [ArcTables $recs $g $inputs] slews loads tabs problems
+        lappend reasons {*}$problems
+        dict set arcs $key [list $slews $loads $tabs]
+    }
+    dict for {key -} $recs {
+        if {![dict exists $arcs $key]} {
+            alvos::err::raise 803 "records of $cell hold arc [lindex $key 0]->[lindex $key 1]\
+                [lindex $key 2], which the plan does not have; run `alvos sweep` again"
+        }
+    }
+    if {[llength $reasons]} {
+        return [dict create node {} reasons $reasons sizes {}]
+    }
+    set sizes {}
+    set timing [dict create]
+    foreach g $plan {
+        set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
+        lassign [dict get $arcs $key] slews loads tabs
+        set i1 [lmap x $slews { expr {$x / $tu} }]
+        set i2 [lmap x $loads { expr {$x / $cu} }]
+        set template [TemplateName [llength $i1] [llength $i2]]
+        lappend sizes [list [llength $i1] [llength $i2] $i1 $i2]
+        set attrs [list [alvos::liberty::simple related_pin [dict get $g related_pin]] \
+            [alvos::liberty::simple timing_sense [dict get $g timing_sense]]]
+        if {[dict get $g timing_type] ne "combinational"} {
+            lappend attrs [alvos::liberty::simple timing_type [dict get $g timing_type]]
+        }
+        if {[dict get $g when] ne ""} {
+            lappend attrs [alvos::liberty::simple when [dict get $g when] 1]
+        }
+        set groups {}
+        foreach edge {rise fall} {
+            foreach kind {delay transition} type [dict get $tables $edge] {
+                set rows {}
+                foreach s [dict get $g states] {
+                    set t [dict get $tabs [StateText $s $inputs] $edge $kind]
+                    set rows [expr {$rows eq "" ? $t : [alvos::logic::slowest_rows $rows $t]}]
+                }
+                set rows [lmap row $rows { lmap x $row { expr {$x / $tu} } }]
+                lappend groups [alvos::liberty::table_node $type $template $i1 $i2 $rows]
+            }
+        }
+        dict lappend timing [dict get $g out] [alvos::liberty::node timing {} $attrs $groups]
+    }
+    dict for {out spec} [dict get $kc outputs] {
+        set attrs [list [alvos::liberty::simple direction output] \
+            [alvos::liberty::simple function [dict get $spec function] 1]]
+        if {[dict get $spec three_state] ne ""} {
+            lappend attrs [alvos::liberty::simple three_state [dict get $spec three_state] 1]
+        }
+        set tg [expr {[dict exists $timing $out] ? [dict get $timing $out] : {}}]
+        lappend pins [alvos::liberty::node pin [list $out] $attrs $tg]
+    }
+    set node [alvos::liberty::node cell [list $cell] \
+        [list [alvos::liberty::simple area [Fmt [dict get $kc area]]]] $pins]
+    return [dict create node $node reasons {} sizes $sizes]
+}
+
+# Cells in the order they are written: inv_1 and buf_1 first (DR-5), then CELLS, each once.
+proc alvos::writelib::cell_order {cells} {
+    variable always
+    set out $always
+    foreach c $cells {
+        if {$c ni $out} { lappend out $c }
+    }
+    return $out
+}
+
+# -> {node LIBRARY left {{CELL REASONS} ...}}: the library of the cells that could be
+# written, and each cell left out with the list of its reasons (arc, point, status).
+proc alvos::writelib::library {args} {
+    set o [Options library $args {-corner -cells -sweep}]
+    set corner [alvos::kit::corner [dict get $o -corner]]
+    set name [dict get $corner name]
+    set h [alvos::kit::header $corner]
+    set lib alvos_$name
+    set cells {}
+    set left {}
+    set templates [dict create]
+    foreach cell [cell_order [dict get $o -cells]] {
+        set r [Cell $cell $name $h [dict get $o -sweep]]
+        if {[llength [dict get $r reasons]]} {
+            lappend left [list $cell [dict get $r reasons]]
+            continue
+        }
+        lappend cells [dict get $r node]
+        foreach size [dict get $r sizes] {
+            lassign $size n1 n2 i1 i2
+            set t [TemplateName $n1 $n2]
+            if {![dict exists $templates $t]} { dict set templates $t [list $i1 $i2] }
+        }
+    }
+    set attrs [dict get $h attrs]
+    lappend attrs [alvos::liberty::simple comment "sg13g2_inv_1 and sg13g2_buf_1 are always\
+        included: the ABC mapper of Yosys cannot map a library without an inverter and a\
+        buffer" 1]
+    lappend attrs [alvos::liberty::simple default_operating_conditions $lib]
+    set groups {}
+    dict for {t idx} $templates {
+        lassign $idx i1 i2
+        lappend groups [alvos::liberty::node lu_table_template [list $t] [list \
+            [alvos::liberty::simple variable_1 input_net_transition] \
+            [alvos::liberty::simple variable_2 total_output_net_capacitance] \
+            [alvos::liberty::complex index_1 [list [alvos::liberty::numbers $i1]]] \
+            [alvos::liberty::complex index_2 [list [alvos::liberty::numbers $i2]]]] {}]
+    }
+    set nom_process ""
+    foreach entry $attrs {
+        if {[lindex $entry 0] eq "nom_process"} { set nom_process [lindex $entry 2] }
+    }
+    lappend groups [alvos::liberty::node operating_conditions [list $lib] [list \
+        [alvos::liberty::simple process $nom_process] \
+        [alvos::liberty::simple temperature [dict get $h temp]] \
+        [alvos::liberty::simple voltage [dict get $h vdd]]] {}]
+    lappend groups {*}$cells
+    return [dict create node [alvos::liberty::node library [list $lib] $attrs $groups] \
+        left $left]
+}
+
+# Writes the library to FILE (by FILE.tmp and a rename, so that no half file stands under
+# its name), prints each cell left out with its reasons on stderr, and returns the names
+# of the cells left out.
+proc alvos::writelib::write {args} {
+    set o [Options write $args {-corner -cells -sweep -out}]
+    set r [library {*}[dict remove $o -out]]
+    set text [alvos::liberty::write [dict get $r node]]
+    set out [dict get $o -out]
+    set tmp $out.tmp
+    if {[catch {
+        file mkdir [file dirname $out]
+        set fh [open $tmp w]
+        puts -nonewline $fh $text
+        close $fh
+        file rename -force $tmp $out
+    } msg]} {
+        catch {file delete $tmp}
+        alvos::err::raise 804 "cannot write Liberty file $out: $msg; check the folder and its\
+            permissions"
+    }
+    set names {}
+    foreach item [dict get $r left] {
+        lassign $item cell reasons
+        lappend names $cell
+        puts stderr "$cell left out of $out:"
+        foreach reason $reasons { puts stderr "  $reason" }
+    }
+    return $names
+}

@@ -1,0 +1,44 @@
+* ALVOS input pin capacitance deck template (architecture section 4, sweep). deck.tcl fills
+* the {{NAME}} fields of one block at a time, as for arc.sp.
+*
+* Capacitance by charge: the charge the driving source delivers into the pin over one
+* straight ramp, divided by the swing, for the rising and the falling input edge. The
+* side inputs sit at one side state of the pin; the output is unloaded. The window after
+* each ramp lets the output and internal nodes settle, so that the Miller charge is in.
+
+*@ block deck
+* ALVOS pin capacitance deck: {{CELL}} at {{CORNER}}
+{{HASHES}}
+.lib cornerMOSlv.lib {{PROCESS}}
+.include sg13g2_stdcell.spice
+.temp {{TEMP}}
+.param vdd={{VDD}} t1=20p t2=1n ramp_r=10p ramp_f=10p
+{{PARAMS}}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+{{SOURCES}}
+X1 {{PORTS}} {{CELL}}
+.control
+set num_threads=1
+{{POINTS}}
+quit
+.endc
+.end
+
+*@ block param
+.param v0_{{PIN}}=0 v1_{{PIN}}=0
+
+*@ block source
+V{{PIN}} {{PIN}} 0 PWL(0 {v0_{{PIN}}} {t1} {v0_{{PIN}}} {t1+ramp_r} {v1_{{PIN}}} {t2} {v1_{{PIN}}} {t2+ramp_f} {v0_{{PIN}}})
+
+*@ block alter
+alterparam {{NAME}} = {{VALUE}}
+
+*@ block point
+* point {{K}}: {{LABEL}}
+{{ALTERS}}
+alterparam t2 = {{T2}}
+reset
+tran 0.5p {{TSTOP}} 0 {{TMAX}}
+meas tran qr_{{K}} integ i(V{{PIN}}) from=20p to={{T2}}
+meas tran qf_{{K}} integ i(V{{PIN}}) from={{T2}} to={{TSTOP}}

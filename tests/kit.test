@@ -1,0 +1,118 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# The kit as read from $PDK_ROOT/ihp-sg13g2: corners, names, the kit view of a cell and
+# the header. Every expected value below is a number of the installed kit.
+
+proc err_code {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [lindex [dict get $opts -errorcode] 1]
+    }
+    return "no error: $msg"
+}
+
+proc corner_row {c} {
+    list [dict get $c name] [dict get $c process] [dict get $c vdd] [dict get $c temp]
+}
+
+test kit-nokit {a kit that is not installed fails with 401 and names the one ALVOS reads} -body {
+    alvos::kit::check nokit
+} -returnCodes error -match glob -result {ALVOS-401: kit 'nokit' is not on this machine*ihp-sg13g2*}
+
+test kit-nokit-code {the error code is 401} {
+    err_code { alvos::kit::check nokit }
+} 401
+
+test kit-check-ihp {the installed kit passes} {
+    alvos::kit::check ihp-sg13g2
+} ihp-sg13g2
+
+# Six shipped Liberty files; process from the library name: typ -> tt, slow -> ss,
+# fast -> ff; supply and temperature from operating_conditions.
+test kit-corners-shipped {six corners with their process, supply and temperature} -body {
+    lsort -index 0 [lmap c [alvos::kit::corners] { corner_row $c }]
+} -result {{fast_1p32V_m40C ff 1.32 -40} {fast_1p65V_m40C ff 1.65 -40} {slow_1p08V_125C ss 1.08 125} {slow_1p35V_125C ss 1.35 125} {typ_1p20V_25C tt 1.2 25} {typ_1p50V_25C tt 1.5 25}}
+
+test kit-corner-slow {slow_1p08V_125C is ss at 1.08 V and 125 C, shipped} -body {
+    set c [alvos::kit::corner slow_1p08V_125C]
+    list {*}[corner_row $c] [dict get $c shipped] [file tail [dict get $c lib]]
+} -result {slow_1p08V_125C ss 1.08 125 1 sg13g2_stdcell_slow_1p08V_125C.lib}
+
+# (1.2 + 1.5) / 2 = 1.35 V at tt, 25 C; the kit ships 1.35 V only as slow at 125 C.
+test kit-corner-mid {mid is the midpoint of the two typical supplies} -body {
+    set c [alvos::kit::corner mid]
+    list {*}[corner_row $c] [dict get $c shipped]
+} -result {typ_1p35V_25C tt 1.35 25.0 0}
+
+# Issue 4, case 4: 1.197 - 1.196 = 1 mV apart, so two names; 1.20 is a whole 10 mV.
+test kit-corner-name-1mV-apart {supplies 1 mV apart get different names} -body {
+    lmap v {1.196 1.197 1.20} { alvos::kit::corner_name tt $v 25 }
+} -result {typ_1p196V_25C typ_1p197V_25C typ_1p20V_25C}
+
+test kit-corner-name-round-trip {a name with 1 mV digits reads back to its supply} -body {
+    corner_row [alvos::kit::corner typ_1p196V_25C]
+} -result {typ_1p196V_25C tt 1.196 25.0}
+
+# 0.1 mV is the resolution: 1.1961 V is at it, 1.19605 V is 0.05 mV below it.
+test kit-corner-name-0p1mV {a supply at the 0.1 mV resolution keeps four digits} {
+    alvos::kit::corner_name tt 1.1961 25
+} typ_1p1961V_25C
+
+test kit-corner-name-below-0p1mV {a supply with digits below 0.1 mV fails with 404} -body {
+    alvos::kit::corner_name tt 1.19605 25
+} -returnCodes error -match glob -result {ALVOS-404: supply 1.19605 V has digits below 0.1 mV*}
+
+test kit-corner-unknown {a name that is neither shipped nor of the form fails with 402} {
+    err_code { alvos::kit::corner nominal }
+} 402
+
+test kit-a21oi-pins {a21oi_1: inputs A1 A2 B1 and Y = !((A1*A2)+B1)} -body {
+    set c [alvos::kit::cell sg13g2_a21oi_1]
+    list [dict get $c inputs] [dict get $c outputs Y function] [dict get $c outputs Y three_state]
+} -result {{A1 A2 B1} !((A1*A2)+B1) {}}
+
+# LEF MACRO sg13g2_a21oi_1: SIZE 2.4 BY 3.78, 2.4 * 3.78 = 9.072 um^2.
+test kit-a21oi-area {area from the LEF SIZE} -body {
+    format %.6f [dict get [alvos::kit::cell sg13g2_a21oi_1] area]
+} -result 9.072000
+
+# B1 drives Y when A1*A2 = 0: three side states, each a when group, and a default group.
+test kit-a21oi-b1-groups {B1 has a default group and three when groups} -body {
+    set c [alvos::kit::cell sg13g2_a21oi_1]
+    lsort [lmap g [dict get $c groups] {
+        if {[dict get $g related_pin] ne "B1"} continue
+        dict get $g when
+    }]
+} -result {{} {(!A1 * !A2)} {(!A1 * A2)} {(A1 * !A2)}}
+
+# Kit index values in SI: 0.0186 ns * 1e-9 = 1.86e-11 s, 0.3 pF * 1e-12 = 3e-13 F.
+test kit-a21oi-grid {each group's own grid, in s and F} -body {
+    set g [lindex [dict get [alvos::kit::cell sg13g2_a21oi_1] groups] 0]
+    list [llength [dict get $g index_1]] [lindex [dict get $g index_1] 0] \
+        [llength [dict get $g index_2]] [lindex [dict get $g index_2] end]
+} -result {7 1.86e-11 7 3e-13}
+
+test kit-nand2-ports {port order of the SPICE subcircuit} {
+    alvos::kit::ports sg13g2_nand2_2
+} {Y A B VDD VSS}
+
+# Thresholds as fractions: 50 / 100 = 0.5, 20 / 100 = 0.2, 80 / 100 = 0.8; derate 1;
+# time_unit "1ns" = 1e-9 s, capacitive_load_unit (1, pf) = 1e-12 F.
+test kit-header-typ {thresholds and units of typ_1p20V_25C} -body {
+    set h [alvos::kit::header [alvos::kit::corner typ_1p20V_25C]]
+    lmap a {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+        output_threshold_pct_fall slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+        slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
+        slew_derate_from_library time_unit_s cap_unit_F vdd temp} {
+        format %g [dict get $h $a]
+    }
+} -result {0.5 0.5 0.5 0.5 0.2 0.8 0.2 0.8 1 1e-09 1e-12 1.2 25}
+
+test kit-cell-unknown {an unknown cell fails with 403} -body {
+    alvos::kit::cell sg13g2_nocell
+} -returnCodes error -match glob -result {ALVOS-403: cell sg13g2_nocell is not in the kit's*}
+
+test kit-area-unknown {a cell without a LEF MACRO fails with 403} {
+    err_code { alvos::kit::area sg13g2_nocell }
+} 403
+
+cleanupTests

@@ -1,0 +1,370 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Records of tests/cases/writelib/typ_1p20V_25C, a 2x2 grid: slews 1.86e-11 and
+# 9.66e-11 s (0.0186 and 0.0966 ns), loads 1e-15 and 4.68e-14 F (0.001 and 0.0468 pF).
+# Each file lists the slower slew first and, for the inverting cells, the fall record of
+# each point before the rise, so neither order can come from the file.
+set cases [file join $::test_dir cases writelib]
+set corner typ_1p20V_25C
+set tmp [file tempfile tmp_path alvos-writelib]
+close $tmp
+set work [file join [file dirname $tmp_path] alvos-writelib-[pid]]
+file delete $tmp_path
+file delete -force $work
+
+proc err_code {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [lindex [dict get $opts -errorcode] 1]
+    }
+    return "no error: $msg"
+}
+
+# A copy of the fixture records under a new sweep folder NAME, for a case to edit.
+proc variant {name {corner typ_1p20V_25C}} {
+    set dir [file join $::work $name]
+    file mkdir $dir
+    file copy [file join $::cases typ_1p20V_25C] [file join $dir $corner]
+    return $dir
+}
+
+proc read_lines {file} {
+    set fh [open $file r]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+    return $lines
+}
+
+proc write_lines {file lines} {
+    set fh [open $file w]
+    puts $fh [join $lines \n]
+    close $fh
+}
+
+# Does the line of fields FIELDS match MATCH {field value ...} under header HDR?
+proc matches {hdr fields match} {
+    foreach {k v} $match {
+        if {[lindex $fields [lsearch -exact $hdr $k]] ne $v} { return 0 }
+    }
+    return 1
+}
+
+# Sets fields SET {field value ...} of every record of FILE that matches MATCH; returns
+# how many lines changed, so a case can show it changed one.
+proc edit {file match set} {
+    set lines [read_lines $file]
+    set hdr [split [lindex $lines 0] \t]
+    set n 0
+    set out [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set f [split $line \t]
+        if {[matches $hdr $f $match]} {
+            foreach {k v} $set { lset f [lsearch -exact $hdr $k] $v }
+            incr n
+        }
+        lappend out [join $f \t]
+    }
+    write_lines $file $out
+    return $n
+}
+
+proc drop {file match} {
+    set lines [read_lines $file]
+    set hdr [split [lindex $lines 0] \t]
+    set out [list [lindex $lines 0]]
+    set n 0
+    foreach line [lrange $lines 1 end] {
+        if {[matches $hdr [split $line \t] $match]} { incr n; continue }
+        lappend out $line
+    }
+    write_lines $file $out
+    return $n
+}
+
+proc lib {cells {dir ""} {corner typ_1p20V_25C}} {
+    if {$dir eq ""} { set dir $::cases }
+    return [alvos::writelib::library -corner $corner -cells $cells -sweep $dir]
+}
+
+# The timing group of CELL's OUT related to PIN with condition WHEN.
+proc timing {node cell out pin when} {
+    set p [alvos::liberty::group [alvos::liberty::group $node cell $cell] pin $out]
+    foreach t [alvos::liberty::groups $p timing] {
+        if {[alvos::liberty::attr $t related_pin] eq $pin
+                && [alvos::liberty::attr $t when ""] eq $when} { return $t }
+    }
+    error "no timing group $pin -> $out when '$when' in $cell"
+}
+
+proc tab {node cell out pin when type} {
+    alvos::liberty::table [alvos::liberty::group [timing $node $cell $out $pin $when] $type]
+}
+
+proc values {node cell out pin when type} {
+    dict get [tab $node $cell $out $pin $when $type] values
+}
+
+proc cell_names {node} {
+    lmap c [alvos::liberty::groups $node cell] { lindex [dict get $c args] 0 }
+}
+
+set good [dict get [lib sg13g2_a21oi_1] node]
+set a21 {sg13g2_a21oi_1 Y}
+
+# ---------------------------------------------------------------- tables
+
+test writelib-rise-record-to-cell-rise {rise delays of inv_1 land in cell_rise} -body {
+    values $good sg13g2_inv_1 Y A "" cell_rise
+} -result {{0.011 0.012} {0.013 0.014}} ;# 11..14 ps = 0.011..0.014 ns
+
+test writelib-fall-record-to-cell-fall {fall delays land in cell_fall, not cell_rise} -body {
+    values $good sg13g2_inv_1 Y A "" cell_fall
+} -result {{0.031 0.032} {0.033 0.034}} ;# 31..34 ps
+
+test writelib-transitions {rise and fall transitions land in their own tables} -body {
+    list [values $good sg13g2_inv_1 Y A "" rise_transition] \
+        [values $good sg13g2_inv_1 Y A "" fall_transition]
+} -result {{{0.021 0.022} {0.023 0.024}} {{0.041 0.042} {0.043 0.044}}}
+
+test writelib-rows-slew-columns-load {index_1 slews are rows, index_2 loads columns} -body {
+    set t [tab $good sg13g2_inv_1 Y A "" cell_rise]
+    # slew 9.66e-11 s (row 2), load 1e-15 F (column 1): 13 ps
+    list [dict get $t index_1] [dict get $t index_2] [lindex [dict get $t values] 1 0]
+} -result {{0.0186 0.0966} {0.001 0.0468} 0.013}
+
+test writelib-default-one-state {a default group with one side state is that state} -body {
+    values $good {*}$a21 A1 "" cell_rise
+} -result {{0.111 0.112} {0.113 0.114}}
+
+# B1 cell_rise per state, ps, points (slew1,load1) (slew1,load2) (slew2,load1) (slew2,load2):
+#   A1=0,A2=0: 100 205 310 402;  A1=0,A2=1: 101 200 312 405;  A1=1,A2=0: 102 203 305 401.
+# Each pair of states has each member larger at some point.
+test writelib-default-slowest-of-three {B1's default group: the slowest state point by point} -body {
+    values $good {*}$a21 B1 "" cell_rise
+} -result {{0.102 0.205} {0.312 0.405}} ;# max(100,101,102) max(205,200,203) max(310,312,305) max(402,405,401)
+
+test writelib-when-own-state {a when group holds its own state} -body {
+    list [values $good {*}$a21 B1 "(!A1 * A2)" cell_rise] \
+        [values $good {*}$a21 B1 "(!A1 * !A2)" cell_rise] \
+        [values $good {*}$a21 B1 "(A1 * !A2)" cell_rise]
+} -result {{{0.101 0.2} {0.312 0.405}} {{0.1 0.205} {0.31 0.402}} {{0.102 0.203} {0.305 0.401}}}
+
+test writelib-timing-attrs {related_pin, timing_sense, when; no timing_type for combinational} -body {
+    set t [timing $good {*}$a21 B1 "(A1 * !A2)"]
+    lmap e [dict get $t attrs] { lrange $e 0 2 }
+} -result {{related_pin simple B1} {timing_sense simple negative_unate} {when simple {(A1 * !A2)}}}
+
+test writelib-pin-capacitance {capacitance is the mean of rise and fall} -body {
+    set p [alvos::liberty::group [alvos::liberty::group $good cell sg13g2_a21oi_1] pin B1]
+    lmap a {direction capacitance rise_capacitance fall_capacitance} {
+        alvos::liberty::attr $p $a
+    }
+} -result {input 0.0027 0.0029 0.0025} ;# (2.9 fF + 2.5 fF) / 2 = 2.7 fF = 0.0027 pF
+
+test writelib-output-pin {output: direction, function, area from the kit} -body {
+    set c [alvos::liberty::group $good cell sg13g2_a21oi_1]
+    set p [alvos::liberty::group $c pin Y]
+    list [alvos::liberty::attr $c area] [alvos::liberty::attr $p direction] \
+        [alvos::liberty::attr $p function] [alvos::liberty::attr $p three_state none]
+} -result {9.072 output !((A1*A2)+B1) none} ;# LEF SIZE 2.4 BY 3.78: 2.4 um * 3.78 um = 9.072 um^2
+
+# ---------------------------------------------------------------- library
+
+test writelib-inv-buf-always {inv_1 and buf_1 are written when LIST is only a21oi_1} -body {
+    cell_names $good
+} -result {sg13g2_inv_1 sg13g2_buf_1 sg13g2_a21oi_1}
+
+test writelib-inv-buf-once {inv_1 and buf_1 first and once when LIST names them} -body {
+    cell_names [dict get [lib {sg13g2_a21oi_1 sg13g2_buf_1}] node]
+} -result {sg13g2_inv_1 sg13g2_buf_1 sg13g2_a21oi_1}
+
+test writelib-comment-says-why {the library says why inv_1 and buf_1 are there} -body {
+    alvos::liberty::attr $good comment
+} -match glob -result {sg13g2_inv_1 and sg13g2_buf_1 are always included: the ABC mapper of Yosys*inverter and a buffer}
+
+test writelib-operating-conditions {named alvos_CORNER, default, process from nom_process} -body {
+    set oc [alvos::liberty::group $good operating_conditions]
+    list [dict get $good args] [dict get $oc args] \
+        [lmap a {process temperature voltage} { alvos::liberty::attr $oc $a }] \
+        [alvos::liberty::attr $good default_operating_conditions] \
+        [alvos::liberty::attr $good time_unit] [alvos::liberty::attr $good capacitive_load_unit]
+} -result {alvos_typ_1p20V_25C alvos_typ_1p20V_25C {1 25 1.2} alvos_typ_1p20V_25C 1ns {1 pf}}
+
+test writelib-corner-mid {-corner mid writes typ_1p35V_25C at its own supply} -body {
+    set n [dict get [lib sg13g2_a21oi_1 [variant mid typ_1p35V_25C] mid] node]
+    list [dict get $n args] [alvos::liberty::attr $n nom_voltage] \
+        [alvos::liberty::attr [alvos::liberty::group $n operating_conditions] voltage]
+} -result {alvos_typ_1p35V_25C 1.35 1.35} ;# (1.2 V + 1.5 V) / 2 = 1.35 V
+
+test writelib-units-text {1.2e-11 s is written 0.012 (ns), 4.68e-14 F 0.0468 (pF)} -body {
+    set text [alvos::liberty::write $good]
+    list [regexp {"0\.011, 0\.012"} $text] [regexp {index_2 \("0\.001, 0\.0468"\)} $text]
+} -result {1 1}
+
+test writelib-round-trip-one-template {the text parses; one lu_table_template for 2x2} -body {
+    set back [alvos::liberty::parse [alvos::liberty::write $good] -file written.lib]
+    set used {}
+    foreach c [alvos::liberty::groups $back cell] {
+        foreach p [alvos::liberty::groups $c pin] {
+            foreach t [alvos::liberty::groups $p timing] {
+                foreach g [dict get $t groups] { lappend used [dict get $g args] }
+            }
+        }
+    }
+    # inv_1 1 + buf_1 1 + a21oi_1 6 timing groups, 4 tables each: 32 tables
+    list [lmap t [alvos::liberty::groups $back lu_table_template] { dict get $t args }] \
+        [llength $used] [lsort -unique $used]
+} -result {delay_template_2x2 32 delay_template_2x2}
+
+test writelib-template-per-size {a 3x2 arc adds its own template with its indices} -body {
+    set dir [variant three_slews]
+    set f [file join $dir typ_1p20V_25C sg13g2_buf_1.tsv]
+    set lines [read_lines $f]
+    foreach line [lrange $lines 1 end] {
+        if {[string match *\t9.66e-11\t* $line]} {
+            lappend lines [string map {9.66e-11 1.74e-10} $line]
+        }
+    }
+    write_lines $f $lines
+    set n [dict get [lib sg13g2_a21oi_1 $dir] node]
+    lmap t [alvos::liberty::groups $n lu_table_template] {
+        list [dict get $t args] [alvos::liberty::attr $t index_1]
+    }
+} -result {{delay_template_2x2 {{0.0186, 0.0966}}} {delay_template_3x2 {{0.0186, 0.0966, 0.174}}}}
+
+# ---------------------------------------------------------------- cells left out
+
+test writelib-failed-record {a no-cross point leaves the cell out, named with arc and point} -body {
+    set dir [variant failed]
+    set n [edit [file join $dir typ_1p20V_25C sg13g2_a21oi_1.tsv] \
+        {pin B1 side_state A1=0,A2=1 out_edge rise slew_s 9.66e-11 load_F 4.68e-14} \
+        {delay_s - transition_s - status no-cross}]
+    set r [lib sg13g2_a21oi_1 $dir]
+    list $n [dict get $r left] [cell_names [dict get $r node]]
+} -result {1 {{sg13g2_a21oi_1 {{B1->Y A1=0,A2=1 rise slew 9.66e-11 s load 4.68e-14 F: no-cross}}}} {sg13g2_inv_1 sg13g2_buf_1}}
+
+test writelib-missing-point {a point missing from the grid leaves the cell out} -body {
+    set dir [variant missing_point]
+    set n [drop [file join $dir typ_1p20V_25C sg13g2_a21oi_1.tsv] \
+        {pin A2 out_edge fall slew_s 1.86e-11 load_F 1e-15}]
+    list $n [dict get [lib sg13g2_a21oi_1 $dir] left]
+} -result {1 {{sg13g2_a21oi_1 {{A2->Y A1=1,B1=0 fall slew 1.86e-11 s load 1e-15 F: no record}}}}}
+
+test writelib-missing-state {a side state without records leaves the cell out} -body {
+    set dir [variant missing_state]
+    set n [drop [file join $dir typ_1p20V_25C sg13g2_a21oi_1.tsv] {side_state A1=1,A2=0}]
+    list $n [dict get [lib sg13g2_a21oi_1 $dir] left]
+} -result {8 {{sg13g2_a21oi_1 {{B1->Y A1=1,A2=0: no record}}}}} ;# 2 slews x 2 loads x 2 edges
+
+test writelib-pincap-missing {a pin without a capacitance record leaves the cell out} -body {
+    set dir [variant pincap_missing]
+    set n [drop [file join $dir typ_1p20V_25C sg13g2_inv_1.pincap.tsv] {pin A edge fall}]
+    list $n [dict get [lib sg13g2_a21oi_1 $dir] left]
+} -result {1 {{sg13g2_inv_1 {{pin A fall capacitance: no record}}}}}
+
+test writelib-pincap-failed {a failed capacitance record leaves the cell out} -body {
+    set dir [variant pincap_failed]
+    edit [file join $dir typ_1p20V_25C sg13g2_buf_1.pincap.tsv] {pin A edge rise} \
+        {cap_F - status {ngspice: timestep too small}}
+    dict get [lib sg13g2_a21oi_1 $dir] left
+} -result {{sg13g2_buf_1 {{pin A rise capacitance: ngspice: timestep too small}}}}
+
+test writelib-missing-file {a missing records file fails with 802 and says to sweep} -body {
+    lib sg13g2_nor2_1
+} -returnCodes error -match glob -result {ALVOS-802: records file *typ_1p20V_25C*sg13g2_nor2_1.tsv is missing; run `alvos sweep*}
+
+test writelib-missing-pincap-file {a missing pin capacitance file fails with 802} -body {
+    set dir [variant no_pincap]
+    file delete [file join $dir typ_1p20V_25C sg13g2_a21oi_1.pincap.tsv]
+    err_code { lib sg13g2_a21oi_1 $dir }
+} -result 802
+
+# ---------------------------------------------------------------- garbled records
+
+test writelib-garbled-header {a header that is not the record fields} -body {
+    set dir [variant bad_header]
+    set f [file join $dir typ_1p20V_25C sg13g2_inv_1.tsv]
+    write_lines $f [lreplace [read_lines $f] 0 0 "cell\tpin"]
+    err_code { lib {} $dir }
+} -result 803
+
+test writelib-garbled-fields {a line with a field short} -body {
+    set dir [variant short_line]
+    set f [file join $dir typ_1p20V_25C sg13g2_inv_1.tsv]
+    set lines [read_lines $f]
+    write_lines $f [lreplace $lines 3 3 [join [lrange [split [lindex $lines 3] \t] 0 end-1] \t]]
+    err_code { lib {} $dir }
+} -result 803
+
+test writelib-garbled-number {a delay that is not a number} -body {
+    set dir [variant bad_number]
+    edit [file join $dir typ_1p20V_25C sg13g2_inv_1.tsv] {out_edge rise slew_s 1.86e-11 \
+        load_F 1e-15} {delay_s 1.1e-11x}
+    lib {} $dir
+} -returnCodes error -match glob -result {ALVOS-803: *sg13g2_inv_1.tsv:*: delay_s '1.1e-11x' is not a number*}
+
+test writelib-garbled-edge {an out_edge that is neither rise nor fall} -body {
+    set dir [variant bad_edge]
+    edit [file join $dir typ_1p20V_25C sg13g2_inv_1.tsv] {out_edge rise slew_s 1.86e-11 \
+        load_F 1e-15} {out_edge up}
+    err_code { lib {} $dir }
+} -result 803
+
+test writelib-duplicate-record {two records of one point} -body {
+    set dir [variant duplicate]
+    set f [file join $dir typ_1p20V_25C sg13g2_inv_1.tsv]
+    set lines [read_lines $f]
+    write_lines $f [linsert $lines 1 [lindex $lines 1]]
+    err_code { lib {} $dir }
+} -result 803
+
+test writelib-unplanned-state {a side state the plan does not have} -body {
+    set dir [variant unplanned]
+    edit [file join $dir typ_1p20V_25C sg13g2_a21oi_1.tsv] {pin B1 side_state A1=1,A2=0} \
+        {side_state A1=1,A2=1}
+    err_code { lib sg13g2_a21oi_1 $dir }
+} -result 803
+
+test writelib-unknown-option {an unknown option} -body {
+    err_code { alvos::writelib::library -corner typ_1p20V_25C -cells {} -sweep x -grid kit }
+} -result 801
+
+test writelib-missing-option {an option left out} -body {
+    err_code { alvos::writelib::write -corner typ_1p20V_25C -cells {} -sweep $cases }
+} -result 801
+
+# ---------------------------------------------------------------- write
+
+test writelib-write-file {write puts the library in FILE, no .tmp left, none left out} -body {
+    set out [file join $work out good.lib]
+    set left [alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $cases \
+        -out $out]
+    list $left [file exists $out] [file exists $out.tmp] \
+        [cell_names [alvos::liberty::read $out]]
+} -result {{} 1 0 {sg13g2_inv_1 sg13g2_buf_1 sg13g2_a21oi_1}}
+
+test writelib-write-left-out {write names the cell left out on stderr and returns it} -body {
+    set dir [variant write_failed]
+    edit [file join $dir typ_1p20V_25C sg13g2_a21oi_1.tsv] \
+        {pin A1 out_edge fall slew_s 1.86e-11 load_F 1e-15} {delay_s - transition_s - \
+        status unsettled}
+    set out [file join $work out failed.lib]
+    list [alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $dir -out $out] \
+        [cell_names [alvos::liberty::read $out]]
+} -errorOutput "sg13g2_a21oi_1 left out of [file join $work out failed.lib]:\n  A1->Y\
+    A2=1,B1=0 fall slew 1.86e-11 s load 1e-15 F: unsettled\n" \
+    -result {sg13g2_a21oi_1 {sg13g2_inv_1 sg13g2_buf_1}}
+
+# A check that cannot run fails: without sta on PATH this case fails.
+test writelib-sta-reads {OpenSTA reads the written library without a warning} -body {
+    if {[auto_execok sta] eq ""} { error "sta (OpenSTA) is not on PATH; install it" }
+    set out [file join $work out sta.lib]
+    alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $cases -out $out
+    set script [file join $work out read.tcl]
+    write_lines $script [list "read_liberty {$out}" \
+        {puts "cells [llength [get_lib_cells */*]]"} exit]
+    set log [exec sta -no_init -no_splash -exit $script 2>@1]
+    list [regexp -nocase {warning|error} $log] [regexp -inline {cells \d+} $log]
+} -result {0 {{cells 3}}}
+
+file delete -force $work
+cleanupTests
