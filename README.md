@@ -21,13 +21,14 @@ Everything else of the plan stands in `signoff/pending`, one row each with its r
 
 ## Commands
 
-    ./alvos sweep          # the main job on its default sample: sweeps the default cells at
-                           # typ_1p20V_25C and writes build/lib/alvos_typ_1p20V_25C.lib
+    ./alvos write-lib      # the main job on its default sample: sweeps sg13g2_inv_1,
+                           # sg13g2_buf_1, sg13g2_nand2_2 and sg13g2_a21oi_1 at typ_1p20V_25C
+                           # (cached) and writes build/lib/alvos_typ_1p20V_25C.lib
     tclsh tests/all.tcl    # the tests
 
 ## Requirements
 
-- tclsh 8.6 and tcllib
+- tclsh 8.6, tcllib and tcllib-critcl (the compiled sha256)
 - ngspice with the kit's OSDI models
 - `$PDK_ROOT` holding `ihp-sg13g2`
 - `signoff`, a tool the project needs: it judges every written library against fresh

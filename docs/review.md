@@ -16,6 +16,6 @@ otherwise the finding waits with the part named by its row in `signoff/pending`.
 | DR-8 | the second edge measured from an output still moving | ngspice.tcl and arc.sp: output within 1% of its rail before the second edge, else `unsettled`; spacing from the previous load's transition; one retry at four times, then fail; measure-reader tests (retry fires once, then fails) | built and tested now |
 | DR-9 | the cache key misses files that ngspice loads | deck.tcl: deck header with the sha256 of every .lib/.include file reached, each OSDI binary, .spiceinit, the template and ngspice's version; cache tests (one changed byte of an included model file changes the hash; a folder without `done` is run again) | built and tested now |
 | DR-10 | three-state arcs never planned; an enable pin taken as a side state | tests/logic.test: side states need `three_state` false (sg13g2_ebufn_2), enable and disable arcs planned with `timing_type`, planned set equal to the kit's | planner built and tested now; the three-state cells wait on their `brief:cell` rows and on `brief:three-state-disable-measure` |
-| DR-11 | midpoint checks and grid insertions missing from the budget | the run behind reports/midpoints-typ_1p20V_25C.md: error at every interval midpoint and cost per arc-state; insertion rule in table.tcl (tests/table.test midpoint and insert cases) | built and measured now at typ_1p20V_25C |
+| DR-11 | midpoint checks and grid insertions missing from the budget | the run behind reports/midpoints-typ_1p20V_25C.md: error at every interval midpoint and cost per arc-state; the insertions it finds go to grids/typ_1p20V_25C.tsv, which the sweep reads (report.tcl, sweep.tcl); the refined grid is judged by signoff's arcs check | built and measured now at typ_1p20V_25C |
 | DR-12 | two processes sharing a run folder; a bare load read as farads; points far off the grid | run folders build/run/PID-wNN (ngspice.tcl); bare `-load` in the kit's Liberty unit (tests/units.test); table lookup refuses a point outside the grid (tests/table.test) | run folders and units built and tested now; the refusal of `-slew`/`-load` more than twice beyond a cell's grid comes with the command that takes them: pending row `brief:sens` |
 | DR-13 | a cached re-run too slow when kit files are hashed for every deck | deck.tcl: the kit files' hashes computed once per process; the cached re-run of the sweep | built now; its time comes from the sweep run |
