@@ -16,7 +16,7 @@ grid points, while the verdict still reads ``SIGNOFF PASS``.
 seven corners. It is run whole outside CI before each release. A cell's ``brief:cell`` row
 is removed only after that run has passed for the cell at all seven corners.
 
-**Stands.** Pending, row ``brief:full-library-signoff``: only four cells are built.
+**Stands.** Pending, row ``brief:full-library-signoff``: three cells are in the written library (sg13g2_nand2_2 is characterised but left out).
 
 2. sens does not say which side state it measures
 -------------------------------------------------
@@ -62,4 +62,4 @@ temperature, adding supply digits when the supply is not a whole 10 mV: 1.196 V 
 typical process and 25 °C is ``typ_1p196V_25C``. ``tests/kit.test`` names two supplies
 1 mV apart and expects two names.
 
-**Stands.** Being fixed in this release, in ``kit.tcl`` with its test.
+**Stands.** Fixed: ``alvos::kit::corner_name`` in ``kit.tcl``; ``tests/kit.test`` checks 1.196 V and 1.197 V give two names, 1.20 V stays ``typ_1p20V_25C``, and a supply below 0.1 mV resolution fails.
