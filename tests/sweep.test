@@ -146,4 +146,16 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
     set alvos::deck::header ""
 } -result {{} 4.68e-14 {ok B=1} within}
 
+test store-crash-not-done {a run that exited 1 is stored without done, so it runs again} -body {
+    set b [file join $::alvos_root build test-store]
+    file delete -force $b
+    set text "* a deck text of this test only\n"
+    alvos::sweep::store $b $text "Error: something broke" 1
+    set dir [alvos::sweep::cache_dir $b [alvos::deck::hash $text]]
+    list [file exists [file join $dir measure.tsv]] [file exists [file join $dir done]] \
+        [alvos::sweep::cached $b $text]
+} -cleanup {
+    file delete -force [file join $::alvos_root build test-store]
+} -result {1 0 {}}
+
 cleanupTests

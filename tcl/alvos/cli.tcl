@@ -15,11 +15,14 @@ usage: alvos COMMAND ?-key value ...?
   write-lib  -cells {..} -corner C -jobs N -build DIR -out FILE
   midpoints  -cells {..} -corner C -jobs N -build DIR -report FILE
   hist       FILE
+  pending-gates FILE
 }
 }
 
 proc alvos::cli::cores {} {
-    if {[catch {exec nproc} n] || ![string is integer -strict [string trim $n]]} { return 2 }
+    if {[catch {exec nproc} n] || ![string is integer -strict [string trim $n]]} {
+        alvos::err::raise 1002 "cannot count the cores (nproc: $n); give -jobs N"
+    }
     return [string trim $n]
 }
 
@@ -53,7 +56,8 @@ proc alvos::cli::Dispatch {argv} {
     variable usage
     variable default_cells
     set argv [lassign $argv cmd]
-    set common [dict create -cells $default_cells -corner typ_1p20V_25C -jobs [cores] \
+    set common [dict create -cells $default_cells -corner typ_1p20V_25C \
+        -jobs [expr {"-jobs" in $argv ? 1 : [cores]}] \
         -build build]
     switch -- $cmd {
         sweep {
@@ -91,6 +95,17 @@ proc alvos::cli::Dispatch {argv} {
             }
             puts [alvos::report::hist [lindex $argv 0]]
             return 0
+        }
+        pending-gates {
+            if {[llength $argv] != 1} {
+                alvos::err::raise 1001 "pending-gates takes one FILE, the pending list"
+            }
+            set rows [alvos::report::gate_rows [lindex $argv 0]]
+            foreach r $rows {
+                puts stderr "ALVOS-1103: accuracy gate $r stands on [lindex $argv 0]; it must\
+                    pass, not wait"
+            }
+            return [expr {[llength $rows] ? 1 : 0}]
         }
         "" - help - -help {
             puts [string trim $usage]

@@ -1,7 +1,7 @@
 # Reports (architecture sections 4 and 6): the off-grid measurement of DR-11 and the
 # histogram of signoff's reference errors.
 #
-# Errors: 1101 records, 1102 reference csv.
+# Errors: 1101 records, 1102 reference csv, 1103 pending list.
 
 namespace eval alvos::report {
     # The arcs bar of the locked limits (signoff/alvos.limits.toml): 5% or 2 ps. A table
@@ -10,57 +10,72 @@ namespace eval alvos::report {
     variable bound_ps 2.0
 }
 
-# Records of one file as a dict {pin out state edge} -> {slew load} -> {delay transition}.
-proc alvos::report::records {file} {
-    if {![file exists $file]} {
-        alvos::err::raise 1101 "records $file are missing; run alvos sweep first"
-    }
-    set fh [open $file r]
-    set lines [split [string trimright [read $fh] \n] \n]
-    close $fh
-    if {[lindex $lines 0] ne [join $alvos::sweep::record_fields \t]} {
-        alvos::err::raise 1101 "$file does not start with the record header; rerun alvos sweep"
-    }
+# Records of CELL under DIR/CORNER (write-lib's reader) as a dict {pin out state edge} ->
+# {slew load} -> {delay transition}. A failed point is an error: no error can be reported
+# for it.
+proc alvos::report::records {dir corner cell} {
     set d [dict create]
-    foreach line [lrange $lines 1 end] {
-        set f [split $line \t]
-        if {[llength $f] != 11} {
-            alvos::err::raise 1101 "$file: line '$line' has [llength $f] fields, not 11"
+    dict for {arc states} [alvos::writelib::Records $dir $corner $cell] {
+        lassign $arc pin out
+        dict for {state edges} $states {
+            dict for {edge slews} $edges {
+                dict for {slew loads} $slews {
+                    dict for {load v} $loads {
+                        if {[lindex $v 0] ne "ok"} {
+                            alvos::err::raise 1101 "$cell $pin->$out $state $edge slew $slew\
+                                load $load failed ([lindex $v 0]); the report needs every point"
+                        }
+                        dict set d [list $pin $out $state $edge] [list $slew $load] \
+                            [lrange $v 1 2]
+                    }
+                }
+            }
         }
-        lassign $f cell pin out tt edge state slew load delay tran status
-        if {$status ne "ok"} {
-            alvos::err::raise 1101 "$file: $pin->$out $state slew $slew load $load failed\
-                ($status); no error can be reported for a failed point"
-        }
-        dict set d [list $pin $out $state $edge] [list $slew $load] [list $delay $tran]
     }
     return $d
 }
 
-# Interpolation error of every off-grid point of one arc-state and edge, against the
-# grid GRID (dict {slew load} -> {delay transition}). Returns per quantity (0 delay,
-# 1 transition) {worst_pct worst_ps over_half count}.
-proc alvos::report::errors {grid direct} {
-    variable bound_pct
-    variable bound_ps
+# Each off-grid point of DIRECT against the bilinear value of GRID (both dicts {slew load}
+# -> {delay transition}): one list {quantity slew load pct abs_ps on_slew on_load} a point
+# and quantity (0 delay, 1 transition).
+proc alvos::report::compare {grid direct} {
     set slews [lsort -real -unique [lmap k [dict keys $grid] {lindex $k 0}]]
     set loads [lsort -real -unique [lmap k [dict keys $grid] {lindex $k 1}]]
     set out {}
     foreach q {0 1} {
         set rows [lmap s $slews { lmap l $loads { lindex [dict get $grid [list $s $l]] $q } }]
-        set wp 0.0
-        set wa 0.0
-        set over 0
-        set n 0
         dict for {pt v} $direct {
             lassign $pt s l
             set want [lindex $v $q]
             set got [alvos::table::lookup $slews $loads $rows $s $l]
-            set abs_ps [expr {abs($got - $want) * 1e12}]
-            set pct [expr {100.0 * abs($got - $want) / abs($want)}]
+            lappend out [list $q $s $l [expr {100.0 * abs($got - $want) / abs($want)}] \
+                [expr {abs($got - $want) * 1e12}] \
+                [expr {[lsearch -real $slews $s] >= 0}] [expr {[lsearch -real $loads $l] >= 0}]]
+        }
+    }
+    return $out
+}
+
+# A point over half the arcs bound: over half of both the relative and the absolute bar.
+proc alvos::report::over_half {pct abs_ps} {
+    variable bound_pct
+    variable bound_ps
+    return [expr {$pct > $bound_pct / 2 && $abs_ps > $bound_ps / 2}]
+}
+
+# Per quantity (0 delay, 1 transition): {worst_pct worst_ps over_half count}.
+proc alvos::report::errors {grid direct} {
+    set out {}
+    foreach q {0 1} {
+        set wp 0.0
+        set wa 0.0
+        set over 0
+        set n 0
+        foreach c [lsearch -all -inline -index 0 [compare $grid $direct] $q] {
+            lassign $c - - - pct abs_ps
             if {$pct > $wp} { set wp $pct }
             if {$abs_ps > $wa} { set wa $abs_ps }
-            if {$pct > $bound_pct / 2 && $abs_ps > $bound_ps / 2} { incr over }
+            incr over [over_half $pct $abs_ps]
             incr n
         }
         lappend out [list $wp $wa $over $n]
@@ -72,26 +87,13 @@ proc alvos::report::errors {grid direct} {
 # midpoint of each slew interval where a point at that slew midpoint and a grid load
 # misses half the bound, and likewise for loads. Returns {slews loads}.
 proc alvos::report::insertions {grid direct} {
-    variable bound_pct
-    variable bound_ps
-    set slews [lsort -real -unique [lmap k [dict keys $grid] {lindex $k 0}]]
-    set loads [lsort -real -unique [lmap k [dict keys $grid] {lindex $k 1}]]
     set add_s {}
     set add_l {}
-    foreach q {0 1} {
-        set rows [lmap s $slews { lmap l $loads { lindex [dict get $grid [list $s $l]] $q } }]
-        dict for {pt v} $direct {
-            lassign $pt s l
-            set on_s [expr {[lsearch -real $slews $s] >= 0}]
-            set on_l [expr {[lsearch -real $loads $l] >= 0}]
-            if {$on_s == $on_l} continue
-            set want [lindex $v $q]
-            set got [alvos::table::lookup $slews $loads $rows $s $l]
-            set abs_ps [expr {abs($got - $want) * 1e12}]
-            set pct [expr {100.0 * abs($got - $want) / abs($want)}]
-            if {$pct <= $bound_pct / 2 || $abs_ps <= $bound_ps / 2} continue
-            if {$on_l} { lappend add_s $s } else { lappend add_l $l }
-        }
+    foreach c [compare $grid $direct] {
+        lassign $c q s l pct abs_ps on_s on_l
+        # A centre point shows no single axis; the slew and load midpoints do.
+        if {$on_s == $on_l || ![over_half $pct $abs_ps]} continue
+        if {$on_l} { lappend add_s $s } else { lappend add_l $l }
     }
     return [list [lsort -real -unique $add_s] [lsort -real -unique $add_l]]
 }
@@ -120,6 +122,10 @@ proc alvos::report::write_grids {file corner cmd adds} {
 proc alvos::report::midpoints {args} {
     set o [dict merge {-cells {} -corner typ_1p20V_25C -jobs 2 -build build
         -report reports/midpoints-typ_1p20V_25C.md} $args]
+    if {[dict size $o] != 5} {
+        alvos::err::raise 1101 "midpoints takes -cells -corner -jobs -build -report; got\
+            '$args'"
+    }
     set corner [dict get [alvos::kit::corner [dict get $o -corner]] name]
     set build [dict get $o -build]
     set cells [dict get $o -cells]
@@ -150,8 +156,8 @@ proc alvos::report::midpoints {args} {
     set total_over 0
     set adds [dict create]
     foreach cell $cells {
-        set g [records [file join $build sweep $corner $cell.tsv]]
-        set m [records [file join $build midpoints $corner $cell.tsv]]
+        set g [records [file join $build sweep] $corner $cell]
+        set m [records [file join $build midpoints] $corner $cell]
         dict for {key grid} $g {
             lassign $key pin out state edge
             if {![dict exists $m $key]} {
@@ -272,4 +278,30 @@ proc alvos::report::hist {file} {
         lappend out [format "%s %6d %s" $label $c [string repeat # [expr {int(ceil(60.0 * $c / $n))}]]]
     }
     return [join $out \n]
+}
+
+# Rows of the pending list FILE that hold an accuracy gate (architecture sections 6 and
+# 7), which must pass and may never wait: signoff's arcs and reference checks and goals,
+# and a listed miss of a gate suite (sens, ring, path, jtf). A line that is neither a
+# comment nor KEY then reason is an error.
+proc alvos::report::gate_rows {file} {
+    if {![file exists $file]} {
+        alvos::err::raise 1103 "pending list $file is missing; CI prints and checks it"
+    }
+    set rows {}
+    set n 0
+    foreach line [split [Read $file] \n] {
+        incr n
+        if {[string trim $line] eq "" || [string match #* [string trim $line]]} continue
+        if {![regexp {^(\S+)\s{2,}\S} $line -> key]} {
+            alvos::err::raise 1103 "$file:$n: '$line' is not KEY, two spaces, reason"
+        }
+        set parts [split $key :]
+        if {[lindex $parts 1] in {arcs reference goals}
+                || ([lindex $parts 0] eq "miss"
+                    && [lindex $parts 1] in {sens.test ring.test path.test jtf.test})} {
+            lappend rows $key
+        }
+    }
+    return $rows
 }

@@ -5,8 +5,10 @@
 # Errors: 901 options, 902 arc the sweep cannot measure yet, 903 failed points, 904 cache.
 
 namespace eval alvos::sweep {
+    # The record formats (architecture section 2), which write-lib and the reports read.
     variable record_fields {cell pin out timing_type out_edge side_state slew_s load_F
         delay_s transition_s status}
+    variable pincap_fields {cell pin edge cap_F status}
     # The least edge spacing after a ramp, before any transition has been measured: the
     # first load of each slew is the smallest of the grid, whose output edges are short.
     variable tw_min 300e-12
@@ -86,8 +88,8 @@ proc alvos::sweep::points {as slews loads} {
 
 # Index values the midpoint run added at CORNER (grids/CORNER.tsv, written by
 # alvos::report::midpoints): a dict {cell pin out} -> {index_1 LIST index_2 LIST}.
-proc alvos::sweep::refinements {corner} {
-    set file [file join $::alvos::root grids $corner.tsv]
+proc alvos::sweep::refinements {corner {file ""}} {
+    if {$file eq ""} { set file [file join $::alvos::root grids $corner.tsv] }
     set d [dict create]
     if {![file exists $file]} { return $d }
     set fh [open $file r]
@@ -289,7 +291,8 @@ proc alvos::sweep::cached {build text} {
 }
 
 # Stores a run: every NAME = VALUE line of the log, the exit status and the first error
-# line. `done` is written last, after measure.tsv is complete under its own name.
+# line. `done` is written last, after measure.tsv is complete under its own name, and only
+# for a run that exited 0.
 proc alvos::sweep::store {build text log status} {
     set dir [cache_dir $build [alvos::deck::hash $text]]
     file mkdir $dir
@@ -309,7 +312,9 @@ proc alvos::sweep::store {build text log status} {
     dict for {k v} $d { puts $fh "$k\t$v" }
     close $fh
     file rename -force $tmp [file join $dir measure.tsv]
-    close [open [file join $dir done] w]
+    # A run that did not end cleanly is kept for reading but not marked done: the next
+    # sweep runs it again rather than reading a crash back as a result.
+    if {$status == 0} { close [open [file join $dir done] w] }
     return $d
 }
 
@@ -543,7 +548,7 @@ proc alvos::sweep::sweep {args} {
             }
             incr k
         }
-        write_tsv [file join $outdir $cell.pincap.tsv] {cell pin edge cap_F status} $rows
+        write_tsv [file join $outdir $cell.pincap.tsv] $alvos::sweep::pincap_fields $rows
     }
     return $failed
 }

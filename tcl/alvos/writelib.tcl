@@ -9,9 +9,6 @@
 namespace eval alvos::writelib {
     # DR-5: Yosys's ABC mapper cannot map a library without an inverter and a buffer.
     variable always {sg13g2_inv_1 sg13g2_buf_1}
-    variable record_fields {cell pin out timing_type out_edge side_state slew_s load_F
-        delay_s transition_s status}
-    variable pincap_fields {cell pin edge cap_F status}
     # The output edge names the tables: rise is cell_rise/rise_transition.
     variable tables {rise {cell_rise rise_transition} fall {cell_fall fall_transition}}
     variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -36,15 +33,6 @@ proc alvos::writelib::Options {cmd argv keys} {
     return $o
 }
 
-# "A1=0,A2=1" in the cell's input order, or "-" without side inputs, as the sweep writes.
-proc alvos::writelib::StateText {state inputs} {
-    set parts {}
-    foreach p $inputs {
-        if {[dict exists $state $p]} { lappend parts "$p=[dict get $state $p]" }
-    }
-    return [expr {[llength $parts] ? [join $parts ,] : "-"}]
-}
-
 proc alvos::writelib::Num {text file line field} {
     variable number_re
     if {![regexp $number_re $text]} {
@@ -58,7 +46,7 @@ proc alvos::writelib::Num {text file line field} {
 proc alvos::writelib::ReadTsv {file header corner cell} {
     if {![file exists $file]} {
         alvos::err::raise 802 "records file $file is missing; run `alvos sweep -cells $cell\
-            -corners $corner` first"
+            -corner $corner` first"
     }
     if {[catch {open $file r} fh]} {
         alvos::err::raise 802 "cannot read records file $file: $fh"
@@ -95,10 +83,9 @@ proc alvos::writelib::ReadTsv {file header corner cell} {
 # Arc records of CELL: a dict {pin out timing_type} -> state text -> edge -> slew -> load
 # -> {status delay transition}, slews and loads as doubles in s and F.
 proc alvos::writelib::Records {dir corner cell} {
-    variable record_fields
     set file [file join $dir $corner $cell.tsv]
     set recs [dict create]
-    foreach row [ReadTsv $file $record_fields $corner $cell] {
+    foreach row [ReadTsv $file $alvos::sweep::record_fields $corner $cell] {
         lassign $row n fields
         lassign $fields - pin out type edge state slew load delay tran status
         if {$edge ni {rise fall}} {
@@ -128,10 +115,9 @@ proc alvos::writelib::Records {dir corner cell} {
 
 # Pin capacitance records: pin -> edge -> {status cap_F}.
 proc alvos::writelib::Pincaps {dir corner cell} {
-    variable pincap_fields
     set file [file join $dir $corner $cell.pincap.tsv]
     set caps [dict create]
-    foreach row [ReadTsv $file $pincap_fields $corner $cell] {
+    foreach row [ReadTsv $file $alvos::sweep::pincap_fields $corner $cell] {
         lassign $row n fields
         lassign $fields - pin edge cap status
         if {$edge ni {rise fall}} {
@@ -178,7 +164,7 @@ proc alvos::writelib::ArcTables {recs g inputs} {
     }
     set slews [lsort -real -unique $slews]
     set loads [lsort -real -unique $loads]
-    set planned [lmap s [dict get $g states] { StateText $s $inputs }]
+    set planned [lmap s [dict get $g states] { alvos::sweep::state_text $s $inputs }]
     set problems {}
     foreach st [dict keys [dict get $recs $key]] {
         if {$st ni $planned} {
@@ -301,7 +287,7 @@ proc alvos::writelib::Cell {cell corner h dir} {
             foreach kind {delay transition} type [dict get $tables $edge] {
                 set rows {}
                 foreach s [dict get $g states] {
-                    set t [dict get $tabs [StateText $s $inputs] $edge $kind]
+                    set t [dict get $tabs [alvos::sweep::state_text $s $inputs] $edge $kind]
                     set rows [expr {$rows eq "" ? $t : [alvos::logic::slowest_rows $rows $t]}]
                 }
                 set rows [lmap row $rows { lmap x $row { expr {$x / $tu} } }]

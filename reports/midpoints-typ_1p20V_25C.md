@@ -51,13 +51,13 @@ Index values added (one midpoint per interval that showed the error on its axis)
 
 | cell | arc | index_1 added (ns) | index_2 added (pF) |
 |---|---|---|---|
-| sg13g2_inv_1 | A->Y | 0.1 | 0.0 |
-| sg13g2_buf_1 | A->X |  | 0.0 |
-| sg13g2_nand2_2 | A->Y | 0.0576, 1.8852 | 0.0 |
-| sg13g2_nand2_2 | B->Y | 0.1 | 0.0 |
-| sg13g2_a21oi_1 | A1->Y | 0.1 | 0.0 |
-| sg13g2_a21oi_1 | A2->Y | 0.1 | 0.0 |
-| sg13g2_a21oi_1 | B1->Y | 0.1 | 0.0 |
+| sg13g2_inv_1 | A->Y | 0.0576 | 0.0122 |
+| sg13g2_buf_1 | A->X |  | 0.0122 |
+| sg13g2_nand2_2 | A->Y | 0.0576, 1.8852 | 0.0239 |
+| sg13g2_nand2_2 | B->Y | 0.0576 | 0.0239 |
+| sg13g2_a21oi_1 | A1->Y | 0.0576 | 0.0122 |
+| sg13g2_a21oi_1 | A2->Y | 0.0576 | 0.0122 |
+| sg13g2_a21oi_1 | B1->Y | 0.0576 | 0.0122 |
 
 The errors above are of the kit's grid; the refined grid's own between-point errors are judged by signoff's arcs check, not by this report.
 
@@ -67,7 +67,7 @@ Sum of the wall seconds of the single-threaded ngspice decks of each cell (grid:
 
 | cell | grid points | grid s | midpoint points | midpoint s | s per point |
 |---|---:|---:|---:|---:|---:|
-| sg13g2_inv_1 | 49 | 7.6 | 120 | 14.2 | 0.129 |
-| sg13g2_buf_1 | 49 | 9.7 | 120 | 20.8 | 0.181 |
-| sg13g2_nand2_2 | 98 | 28.0 | 240 | 60.4 | 0.261 |
-| sg13g2_a21oi_1 | 245 | 118.5 | 600 | 229.8 | 0.412 |
+| sg13g2_inv_1 | 49 | 6.6 | 120 | 10.7 | 0.102 |
+| sg13g2_buf_1 | 49 | 9.2 | 120 | 17.3 | 0.157 |
+| sg13g2_nand2_2 | 98 | 25.8 | 240 | 42.2 | 0.201 |
+| sg13g2_a21oi_1 | 245 | 107.7 | 600 | 177.2 | 0.337 |
