@@ -3,9 +3,10 @@
 * before the first block are this note and are not written out.
 *
 * One deck holds one cell at one corner: the models load once, and the .control part
-* runs one transient a point. Every input has a PWL source; the related pin moves from
-* v0_PIN to v1_PIN at t1 and back at t2, the side inputs sit at their state (v0 = v1).
-* ramp_r and ramp_f are the full 0-to-vdd times of the straight input ramps.
+* runs two transients a point, one an output edge, each from the DC state before its
+* input edge. Every input has a PWL source; the related pin moves from v0_PIN to v1_PIN
+* at t1 in a straight ramp of full 0-to-vdd time `ramp`, the side inputs sit at their
+* state (v0 = v1). The second transient swaps the related pin's v0 and v1.
 
 *@ block deck
 * ALVOS arc deck: {{CELL}} at {{CORNER}}
@@ -13,7 +14,7 @@
 .lib cornerMOSlv.lib {{PROCESS}}
 .include sg13g2_stdcell.spice
 .temp {{TEMP}}
-.param vdd={{VDD}} t1=20p t2=1n ramp_r=10p ramp_f=10p
+.param vdd={{VDD}} t1=20p ramp=10p
 {{PARAMS}}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -31,7 +32,7 @@ quit
 .param v0_{{PIN}}=0 v1_{{PIN}}=0
 
 *@ block source
-V{{PIN}} {{PIN}} 0 PWL(0 {v0_{{PIN}}} {t1} {v0_{{PIN}}} {t1+ramp_r} {v1_{{PIN}}} {t2} {v1_{{PIN}}} {t2+ramp_f} {v0_{{PIN}}})
+V{{PIN}} {{PIN}} 0 PWL(0 {v0_{{PIN}}} {t1} {v0_{{PIN}}} {t1+ramp} {v1_{{PIN}}})
 
 *@ block load
 .param cl_{{PIN}}=0
@@ -47,23 +48,24 @@ let trp = {{TRP}}
 *@ block point
 * point {{K}}: {{LABEL}}
 {{ALTERS}}
-* Edge spacing from the transition at the previous load, scaled by the load ratio
-* (DR-8); at least tw_min. The time step follows the faster of ramp and transition.
+* Window after each ramp from the transition at the previous load, scaled by the load
+* ratio (DR-8); at least tw_min. The time step follows the faster of ramp and transition.
 let est = trp * {{LOAD_RATIO}}
 let tw = 8 * est
 if tw < {{TW_MIN}}
   let tw = {{TW_MIN}}
 end
 let tw = tw * {{SPACING}}
-let t2v = 20p + {{RAMP_R}} + tw
-let tstop = t2v + {{RAMP_F}} + tw
-* The settle check of the second edge reads just inside the end: `find at` the
-* stop time itself is out of interval.
-let tend = tstop - 0.05 * tw
+* With no transition measured yet the output edge may be as short as the cell makes it:
+* a 10 ps step there put inv_1's transition at 1 fF 1.7% high against a 0.05 ps step.
 let tmax = {{RAMP_MIN}} / 40
 if est > 0
   if est / 40 < tmax
     let tmax = est / 40
+  end
+else
+  if tmax > 1p
+    let tmax = 1p
   end
 end
 if tmax < 0.5p
@@ -72,15 +74,26 @@ end
 if tmax > 10p
   let tmax = 10p
 end
-alterparam t2 = $&t2v
+* The settle check reads just inside the end: `find at` the stop time itself is out of
+* interval.
+let tstop = 20p + {{RAMP_R}} + tw
+let tend = tstop - 0.05 * tw
 reset
 echo "tw_{{K}} = $&tw"
 tran 0.5p $&tstop 0 $&tmax
 meas tran d1_{{K}} trig v({{PIN}}) val={{IN1}} {{IN1_EDGE}}=1 targ v({{OUT}}) val={{OUT1}} {{OUT1_EDGE}}=1
 meas tran s1_{{K}} trig v({{OUT}}) val={{S1_TRIG}} {{OUT1_EDGE}}=1 targ v({{OUT}}) val={{S1_TARG}} {{OUT1_EDGE}}=1
-meas tran v1_{{K}} find v({{OUT}}) at=$&t2v
-meas tran d2_{{K}} trig v({{PIN}}) val={{IN2}} td=$&t2v {{IN2_EDGE}}=1 targ v({{OUT}}) val={{OUT2}} td=$&t2v {{OUT2_EDGE}}=1
-meas tran s2_{{K}} trig v({{OUT}}) val={{S2_TRIG}} td=$&t2v {{OUT2_EDGE}}=1 targ v({{OUT}}) val={{S2_TARG}} td=$&t2v {{OUT2_EDGE}}=1
+meas tran v1_{{K}} find v({{OUT}}) at=$&tend
+* The second edge starts from the DC state at the input's new level, as the first does
+* from its old one: run on from the first edge, a series stack's inner node is still
+* drifting (nor2_1 A->Y rise came 3.8% fast at 1.6 fF after 0.3 ns, 2.7% after 5 ns).
+{{ALTERS2}}
+let tstop = 20p + {{RAMP_F}} + tw
+let tend = tstop - 0.05 * tw
+reset
+tran 0.5p $&tstop 0 $&tmax
+meas tran d2_{{K}} trig v({{PIN}}) val={{IN2}} {{IN2_EDGE}}=1 targ v({{OUT}}) val={{OUT2}} {{OUT2_EDGE}}=1
+meas tran s2_{{K}} trig v({{OUT}}) val={{S2_TRIG}} {{OUT2_EDGE}}=1 targ v({{OUT}}) val={{S2_TARG}} {{OUT2_EDGE}}=1
 meas tran v2_{{K}} find v({{OUT}}) at=$&tend
 let trp = 0
 let x1 = 0

@@ -80,7 +80,7 @@ test sweep-result-ngspice-failed {a run that exited non-zero is a failed point w
 # ---------------------------------------------------------------- one retry (DR-8)
 
 # The fake ngspice (tests/cases/fake-ngspice) prints tw_K and a failed d1_K for every
-# point: on the kit grid (-refine 0), each of inv_1's 7 slews x 7 loads = 49 points is no-cross in the first arc deck,
+# point: on the kit grid (-grids kit), each of inv_1's 7 slews x 7 loads = 49 points is no-cross in the first arc deck,
 # all 49 go to one retry deck with edge spacing 4, and fail there. The pin-capacitance
 # deck prints nothing: input A fails for both edges. Failed: 49 + 2 = 51.
 test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails} -setup {
@@ -92,7 +92,7 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
     set alvos::deck::header ""
 } -body {
     set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corner typ_1p20V_25C -jobs 1 \
-        -build $build -refine 0]
+        -build $build -grids kit]
     set records [read_lines [file join $build sweep typ_1p20V_25C sg13g2_inv_1.tsv]]
     set arc_failed [lsearch -all -inline -index 2 -exact $failed no-cross]
     list [lsort [read_lines $count]] [llength $failed] [llength $arc_failed] \
@@ -118,7 +118,7 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
     set alvos::deck::header ""
 } -body {
     set failed [alvos::sweep::sweep -cells sg13g2_nand2_2 -corner typ_1p20V_25C -jobs 2 \
-        -build $build]
+        -build $build -grids kit]
     set kc [alvos::kit::cell sg13g2_nand2_2]
     set loads [dict get [lindex [dict get $kc groups] 0] index_2]
     set swept ""

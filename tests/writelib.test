@@ -5,6 +5,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Each file lists the slower slew first and, for the inverting cells, the fall record of
 # each point before the rise, so neither order can come from the file.
 set cases [file join $::test_dir cases writelib]
+# The grids file that stands for a passing grid study of the fixture's 2x2 grid.
+set grids [file join $cases grids typ_1p20V_25C.tsv]
 set corner typ_1p20V_25C
 set tmp [file tempfile tmp_path alvos-writelib]
 close $tmp
@@ -82,7 +84,8 @@ proc drop {file match} {
 
 proc lib {cells {dir ""} {corner typ_1p20V_25C}} {
     if {$dir eq ""} { set dir $::cases }
-    return [alvos::writelib::library -corner $corner -cells $cells -sweep $dir]
+    return [alvos::writelib::library -corner $corner -cells $cells -sweep $dir \
+        -grids $::grids]
 }
 
 # The timing group of CELL's OUT related to PIN with condition WHEN.
@@ -225,7 +228,13 @@ test writelib-template-per-size {a 3x2 arc adds its own template with its indice
         }
     }
     write_lines $f $lines
-    set n [dict get [lib sg13g2_a21oi_1 $dir] node]
+    # The grids file names buf_1's studied grid, now with three slews.
+    set g [file join $dir grids.tsv]
+    write_lines $g [lmap line [read_lines $::grids] {
+        expr {[string match sg13g2_buf_1\t* $line]
+            ? [string map {1.86e-11,9.66e-11 1.86e-11,9.66e-11,1.74e-10} $line] : $line} }]
+    set n [dict get [alvos::writelib::library -corner $corner -cells sg13g2_a21oi_1 \
+        -sweep $dir -grids $g] node]
     lmap t [alvos::liberty::groups $n lu_table_template] {
         list [dict get $t args] [alvos::liberty::attr $t index_1]
     }
@@ -257,16 +266,31 @@ test writelib-missing-state {a side state without records leaves the cell out} -
 
 test writelib-pincap-missing {a pin without a capacitance record leaves the cell out} -body {
     set dir [variant pincap_missing]
-    set n [drop [file join $dir typ_1p20V_25C sg13g2_inv_1.pincap.tsv] {pin A edge fall}]
+    set n [drop [file join $dir typ_1p20V_25C sg13g2_a21oi_1.pincap.tsv] {pin B1 edge fall}]
     list $n [dict get [lib sg13g2_a21oi_1 $dir] left]
-} -result {1 {{sg13g2_inv_1 {{pin A fall capacitance: no record}}}}}
+} -result {1 {{sg13g2_a21oi_1 {{pin B1 fall capacitance: no record}}}}}
 
 test writelib-pincap-failed {a failed capacitance record leaves the cell out} -body {
     set dir [variant pincap_failed]
-    edit [file join $dir typ_1p20V_25C sg13g2_buf_1.pincap.tsv] {pin A edge rise} \
+    edit [file join $dir typ_1p20V_25C sg13g2_a21oi_1.pincap.tsv] {pin A2 edge rise} \
         {cap_F - status {ngspice: timestep too small}}
     dict get [lib sg13g2_a21oi_1 $dir] left
-} -result {{sg13g2_buf_1 {{pin A rise capacitance: ngspice: timestep too small}}}}
+} -result {{sg13g2_a21oi_1 {{pin A2 rise capacitance: ngspice: timestep too small}}}}
+
+# DR-5: ABC cannot map without an inverter and a buffer, so no library stands without them.
+test writelib-no-library-without-buf {a failed buf_1 record fails the library with 805} -body {
+    set dir [variant buf_failed]
+    edit [file join $dir typ_1p20V_25C sg13g2_buf_1.pincap.tsv] {pin A edge rise} \
+        {cap_F - status {ngspice: timestep too small}}
+    lib sg13g2_a21oi_1 $dir
+} -returnCodes error -match glob -result {ALVOS-805: sg13g2_buf_1 cannot be written*timestep too small}
+
+test writelib-no-library-without-inv {inv_1 missing from the grids file fails with 805} -body {
+    set g [file join $work grids-no-inv.tsv]
+    file mkdir $work
+    write_lines $g [lsearch -all -inline -not [read_lines $::grids] sg13g2_inv_1\t*]
+    alvos::writelib::library -corner $corner -cells {} -sweep $cases -grids $g
+} -returnCodes error -match glob -result {ALVOS-805: sg13g2_inv_1 *A->Y: no grid study at typ_1p20V_25C*}
 
 test writelib-missing-file {a missing records file fails with 802 and says to sweep} -body {
     lib sg13g2_nor2_1
@@ -337,7 +361,7 @@ test writelib-missing-option {an option left out} -body {
 test writelib-write-file {write puts the library in FILE, no .tmp left, none left out} -body {
     set out [file join $work out good.lib]
     set left [alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $cases \
-        -out $out]
+        -grids $grids -out $out]
     list $left [file exists $out] [file exists $out.tmp] \
         [cell_names [alvos::liberty::read $out]]
 } -result {{} 1 0 {sg13g2_inv_1 sg13g2_buf_1 sg13g2_a21oi_1}}
@@ -348,17 +372,113 @@ test writelib-write-left-out {write names the cell left out on stderr and return
         {pin A1 out_edge fall slew_s 1.86e-11 load_F 1e-15} {delay_s - transition_s - \
         status unsettled}
     set out [file join $work out failed.lib]
-    list [alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $dir -out $out] \
+    list [alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $dir \
+        -grids $grids -out $out] \
         [cell_names [alvos::liberty::read $out]]
 } -errorOutput "sg13g2_a21oi_1 left out of [file join $work out failed.lib]:\n  A1->Y\
     A2=1,B1=0 fall slew 1.86e-11 s load 1e-15 F: unsettled\n" \
     -result {sg13g2_a21oi_1 {sg13g2_inv_1 sg13g2_buf_1}}
 
+# ---------------------------------------------------------------- the grid study's verdict
+
+# A copy of the fixture's grids file with the lines of CELL edited by string map MAP.
+proc grids_variant {name cell map} {
+    file mkdir $::work
+    set g [file join $::work $name.tsv]
+    write_lines $g [lmap line [read_lines $::grids] {
+        expr {[string match $cell\t* $line] ? [string map $map $line] : $line} }]
+    return $g
+}
+
+test writelib-check-failed-left-out {an arc whose check round failed leaves its cell out, with the worst error} -body {
+    set g [grids_variant failed_check sg13g2_a21oi_1 {pass\t- fail\tcell_rise\ 9.1%}]
+    dict get [alvos::writelib::library -corner $corner -cells sg13g2_a21oi_1 -sweep $cases \
+        -grids $g] left
+} -result {{sg13g2_a21oi_1 {{A1->Y: failed the check round of the grid study (test fixture): cell_rise 9.1%} {A2->Y: failed the check round of the grid study (test fixture): cell_rise 9.1%} {B1->Y: failed the check round of the grid study (test fixture): cell_rise 9.1%}}}}
+
+test writelib-other-grid-left-out {records swept on another grid than the studied one leave the cell out} -body {
+    set g [grids_variant other_grid sg13g2_a21oi_1 {1e-15,4.68e-14 1e-15,2e-14,4.68e-14}]
+    set left [dict get [alvos::writelib::library -corner $corner -cells sg13g2_a21oi_1 \
+        -sweep $cases -grids $g] left]
+    string match "*A1->Y: the records' grid (2 x 2) is not the studied one*(2 x 3)*" $left
+} -result 1
+
+test writelib-missing-grids-fails {} -body {
+    alvos::writelib::library -corner $corner -cells {} -sweep $cases \
+        -grids [file join $work none.tsv]
+} -returnCodes error -match glob -result {ALVOS-1201: *missing*}
+
+# ---------------------------------------------------------------- limits (RV-10)
+
+# The fixture's grid ends at 0.0966 ns and 0.0468 pF: every output's max_capacitance and
+# the library defaults are those values, in the kit's units.
+test writelib-limits-from-grid {max_capacitance and the library defaults are the grid's ends} -body {
+    set y [alvos::liberty::group [alvos::liberty::group $good cell sg13g2_inv_1] pin Y]
+    list [alvos::liberty::attr $y max_capacitance] \
+        [alvos::liberty::attr $good default_max_transition] \
+        [alvos::liberty::attr $good default_max_capacitance]
+} -result {0.0468 0.0966 0.0468}
+
+# The least end over the cells, with the greater one first (buf_1 to 0.174 ns and 0.078 pF)
+# and then second (inv_1 so): the defaults stay 0.0966 ns and 0.0468 pF either way, while
+# the longer cell's own max_capacitance is its own 0.078 pF.
+proc longer {cell} {
+    set dir [variant longer_$cell]
+    set f [file join $dir typ_1p20V_25C $cell.tsv]
+    set lines [read_lines $f]
+    foreach line [lrange $lines 1 end] {
+        if {[string match *\t9.66e-11\t4.68e-14\t* $line]} {
+            lappend lines [string map {9.66e-11 1.74e-10 4.68e-14 7.8e-14} $line]
+            lappend lines [string map {4.68e-14 7.8e-14} $line]
+            lappend lines [string map {9.66e-11 1.74e-10} $line]
+        } elseif {[string match *\t9.66e-11\t1e-15\t* $line]} {
+            lappend lines [string map {9.66e-11 1.74e-10} $line]
+        } elseif {[string match *\t1.86e-11\t4.68e-14\t* $line]} {
+            lappend lines [string map {4.68e-14 7.8e-14} $line]
+        }
+    }
+    write_lines $f $lines
+    set g [grids_variant longer_$cell $cell {1.86e-11,9.66e-11 1.86e-11,9.66e-11,1.74e-10
+        1e-15,4.68e-14 1e-15,4.68e-14,7.8e-14}]
+    set n [dict get [alvos::writelib::library -corner $::corner -cells {} -sweep $dir \
+        -grids $g] node]
+    set out [expr {$cell eq "sg13g2_buf_1" ? "X" : "Y"}]
+    list [alvos::liberty::attr [alvos::liberty::group [alvos::liberty::group $n cell $cell] \
+        pin $out] max_capacitance] [alvos::liberty::attr $n default_max_transition] \
+        [alvos::liberty::attr $n default_max_capacitance]
+}
+
+test writelib-limits-least-second {the greater grid written second} -body {
+    longer sg13g2_buf_1
+} -result {0.078 0.0966 0.0468}
+
+test writelib-limits-least-first {the greater grid written first} -body {
+    longer sg13g2_inv_1
+} -result {0.078 0.0966 0.0468}
+
+# OpenSTA reports a load past the characterised grid: inv_1 driving 0.1 pF against its
+# max_capacitance of 0.0468 pF is short by 0.1 - 0.0468 = 0.0532 pF.
+test writelib-sta-max-capacitance {OpenSTA flags a load past max_capacitance} -body {
+    if {[auto_execok sta] eq ""} { error "sta (OpenSTA) is not on PATH; install it" }
+    set out [file join $work out limits.lib]
+    alvos::writelib::write -corner $corner -cells {} -sweep $cases -grids $grids -out $out
+    set v [file join $work out top.v]
+    write_lines $v [list "module top (a, y);" "input a;" "output y;" \
+        "sg13g2_inv_1 u1 (.A(a), .Y(y));" "endmodule"]
+    set script [file join $work out cap.tcl]
+    write_lines $script [list "read_liberty {$out}" "read_verilog {$v}" "link_design top" \
+        "set_load 0.1 \[get_ports y\]" "report_check_types -max_capacitance -violators -digits 4" exit]
+    set log [exec sta -no_init -no_splash -exit $script 2>@1]
+    list [regexp {0\.0468} $log] [regexp {0\.1000} $log] [regexp -- {-0\.0532} $log] \
+        [regexp {VIOLATED} $log]
+} -result {1 1 1 1}
+
 # A check that cannot run fails: without sta on PATH this case fails.
 test writelib-sta-reads {OpenSTA reads the written library without a warning} -body {
     if {[auto_execok sta] eq ""} { error "sta (OpenSTA) is not on PATH; install it" }
     set out [file join $work out sta.lib]
-    alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $cases -out $out
+    alvos::writelib::write -corner $corner -cells sg13g2_a21oi_1 -sweep $cases -grids $grids \
+        -out $out
     set script [file join $work out read.tcl]
     write_lines $script [list "read_liberty {$out}" \
         {puts "cells [llength [get_lib_cells */*]]"} exit]

@@ -4,18 +4,25 @@
 # Errors: 1001 command, 1002 option.
 
 namespace eval alvos::cli {
-    # The CI sample and the default of every command that takes -cells: the first cells of
-    # the founding issue (inv_1 and buf_1 are in every library anyway, DR-5), less
-    # sg13g2_nand2_2, whose A->Y rise table still misses signoff's between-point bound on
-    # the once-refined grid (signoff/pending). `midpoints` names it itself.
-    variable default_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_a21oi_1}
+    # The CI sample and the default of sweep and write-lib: a fixed list chosen by measured
+    # cost (README, "CI sample"): inv_1 and buf_1, which every library holds (DR-5);
+    # nand2_1, the two-input NAND without which ABC cannot map; and xnor2_1, the cheapest
+    # studied cell that is non-unate and has `when` groups.
+    variable default_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1}
+    # The grid study's default: the cells of the brief's typical session, with inv_1 and
+    # buf_1, and nand2_1 and nor2_1: ABC maps only to a library with a two-input NAND or
+    # NOR, and nand2_2 has failed its check round (reports/midpoints-typ_1p20V_25C.md).
+    variable study_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
+        sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1
+        sg13g2_buf_8}
     variable usage {
 usage: alvos COMMAND ?-key value ...?
-  sweep      -cells {..} -corner C -jobs N -build DIR -grid kit|midpoints
-  write-lib  -cells {..} -corner C -jobs N -build DIR -out FILE
-  midpoints  -cells {..} -corner C -jobs N -build DIR -report FILE
+  sweep      -cells {..} -corner C -jobs N -build DIR -grids FILE|kit
+  write-lib  -cells {..} -corner C -jobs N -build DIR -grids FILE -out FILE
+  midpoints  -cells {..} -corner C -jobs N -build DIR -grids FILE -report FILE
   hist       FILE
   pending-gates FILE
+-grids defaults to grids/CORNER.tsv, the grid study's file; -jobs to the cores.
 }
 }
 
@@ -26,7 +33,33 @@ proc alvos::cli::cores {} {
     return [string trim $n]
 }
 
+# The words of a braced list as bash hands them over, "{a" "b}", joined back into one Tcl
+# list {a b} (RV-10): the brief's command lines are typed in a shell.
+proc alvos::cli::rejoin {argv} {
+    set out {}
+    set acc ""
+    foreach w $argv {
+        if {$acc eq "" && !([string index $w 0] eq "\{" && ![info complete $w])} {
+            lappend out $w
+            continue
+        }
+        set acc [expr {$acc eq "" ? $w : "$acc $w"}]
+        if {![info complete $acc]} continue
+        if {[string index $acc end] ne "\}"} {
+            alvos::err::raise 1002 "'$acc' does not end where its brace closes; give a list\
+                as {a b c}"
+        }
+        lappend out [string range $acc 1 end-1]
+        set acc ""
+    }
+    if {$acc ne ""} {
+        alvos::err::raise 1002 "the brace of '$acc' is never closed; give a list as {a b c}"
+    }
+    return $out
+}
+
 proc alvos::cli::options {cmd argv defaults} {
+    set argv [rejoin $argv]
     if {[llength $argv] % 2} {
         alvos::err::raise 1002 "$cmd: options '$argv' are not -key value pairs"
     }
@@ -56,12 +89,13 @@ proc alvos::cli::Dispatch {argv} {
     variable usage
     variable default_cells
     set argv [lassign $argv cmd]
+    variable study_cells
     set common [dict create -cells $default_cells -corner typ_1p20V_25C \
         -jobs [expr {"-jobs" in $argv ? 1 : [cores]}] \
-        -build build]
+        -build build -grids ""]
     switch -- $cmd {
         sweep {
-            set o [options sweep $argv [dict merge $common {-grid kit}]]
+            set o [options sweep $argv $common]
             set failed [alvos::sweep::sweep {*}$o -progress puts]
             return [Failed $failed]
         }
@@ -73,21 +107,28 @@ proc alvos::cli::Dispatch {argv} {
             }
             set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
             set failed [alvos::sweep::sweep -cells $cells -corner [dict get $o -corner] \
-                -jobs [dict get $o -jobs] -build [dict get $o -build] -progress puts]
+                -jobs [dict get $o -jobs] -build [dict get $o -build] \
+                -grids [dict get $o -grids] -progress puts]
             Failed $failed
             set corner [dict get [alvos::kit::corner [dict get $o -corner]] name]
+            set grids [expr {[dict get $o -grids] eq "" ?
+                [alvos::grids::default_file $corner] : [dict get $o -grids]}]
             file mkdir [file dirname [dict get $o -out]]
             set left [alvos::writelib::write -corner $corner -cells [dict get $o -cells] \
-                -sweep [file join [dict get $o -build] sweep] -out [dict get $o -out]]
+                -sweep [file join [dict get $o -build] sweep] -grids $grids \
+                -out [dict get $o -out]]
             puts "wrote [dict get $o -out]"
             return [expr {[llength $failed] || [llength $left] ? 1 : 0}]
         }
         midpoints {
             set o [options midpoints $argv [dict merge $common [dict create \
-                -cells [linsert $default_cells 2 sg13g2_nand2_2] \
-                -report reports/midpoints-typ_1p20V_25C.md]]]
-            alvos::report::midpoints {*}$o
-            return 0
+                -cells $study_cells -report ""]]]
+            set left [alvos::study::run {*}$o]
+            foreach arc $left {
+                puts stderr "ALVOS-1207: [join $arc { }] failed its check round; its cell is\
+                    left out of what write-lib writes (see the report)"
+            }
+            return [expr {[llength $left] ? 1 : 0}]
         }
         hist {
             if {[llength $argv] != 1} {

@@ -1,7 +1,7 @@
 # Running ngspice (architecture section 3): run folders, the event-driven pool of
 # `-jobs N` workers, and the reader of `meas` results.
 #
-# Errors: 601 run folder, 602 measure reader, 603 pool.
+# Errors: 601 run folder, 602 measure reader, 603 pool, 604 CPU time.
 
 namespace eval alvos::ngspice {
     variable jobs {}
@@ -9,15 +9,22 @@ namespace eval alvos::ngspice {
     variable done_count 0
     variable queue {}
     variable free {}
-    # Launch time of each running deck, for the cost figures of the midpoint report.
+    # Launch time of each running deck, and the CPU seconds (user + system) of each ended
+    # one, for the cost figures of the grid study.
     variable started_at [dict create]
+    variable cpu [dict create]
 }
 
-# Wall seconds since deck ID was launched: one ngspice thread each, so on a machine
-# with a core per worker this is its CPU time.
+# Wall seconds since deck ID was launched.
 proc alvos::ngspice::elapsed {id} {
     variable started_at
     return [expr {([clock milliseconds] - [dict get $started_at $id]) / 1000.0}]
+}
+
+# CPU seconds of the ended deck ID, as GNU time measured its ngspice.
+proc alvos::ngspice::cpu_seconds {id} {
+    variable cpu
+    return [dict get $cpu $id]
 }
 
 # build/run/PID-wNN with the kit's .spiceinit copied in: ngspice reads .spiceinit from
@@ -106,8 +113,11 @@ proc alvos::ngspice::Next {callback} {
         close $fh
         set here [pwd]
         cd $dir
-        set rc [catch {open [list | env PDK=$alvos::kit::name OMP_NUM_THREADS=1 \
-            ngspice -b deck.sp 2> ngspice.err] r} pipe]
+        file delete cpu.txt
+        # GNU time gives the run's CPU seconds, which the study reports as its cost; Tcl
+        # cannot read a child's CPU time itself.
+        set rc [catch {open [list | time -f "%U %S" -o cpu.txt \
+            env PDK=$alvos::kit::name OMP_NUM_THREADS=1 ngspice -b deck.sp 2> ngspice.err] r} pipe]
         cd $here
         if {$rc} {
             lappend free $dir
@@ -119,6 +129,22 @@ proc alvos::ngspice::Next {callback} {
         fconfigure $pipe -blocking 0 -translation auto
         fileevent $pipe readable [list alvos::ngspice::Read $pipe $id $dir $callback ""]
     }
+}
+
+# "USER SYSTEM" seconds that time wrote; a run without the file cost an unknown time,
+# which is an error rather than a zero.
+proc alvos::ngspice::CpuFile {file id} {
+    if {![file exists $file]} {
+        alvos::err::raise 604 "deck $id: GNU time wrote no $file; install the Debian package\
+            time"
+    }
+    set fh [open $file r]
+    set text [string trim [read $fh]]
+    close $fh
+    if {![regexp {([0-9.]+) ([0-9.]+)$} $text -> user sys]} {
+        alvos::err::raise 604 "deck $id: $file reads '$text', not 'USER SYSTEM' seconds"
+    }
+    return [expr {$user + $sys}]
 }
 
 proc alvos::ngspice::Read {pipe id dir callback log} {
@@ -142,6 +168,14 @@ proc alvos::ngspice::Read {pipe id dir callback log} {
         set fh [open $ef r]
         append log "\n" [read $fh]
         close $fh
+    }
+    # Read inside the event loop: a failure is kept, like a callback's, and raised by
+    # run_all once every run has ended.
+    if {[catch {CpuFile [file join $dir cpu.txt] $id} c opts]} {
+        variable failure
+        if {![llength $failure]} { set failure [list $c $opts] }
+    } else {
+        dict set alvos::ngspice::cpu $id $c
     }
     incr running -1
     lappend free $dir

@@ -15,7 +15,11 @@ namespace eval alvos::sweep {
     # Settling window of the pin-capacitance deck after each ramp.
     variable pincap_window 2e-9
     variable results [dict create]
+    # Wall seconds of each deck run in this process (not of cached ones), by id; and the
+    # CPU seconds of every deck a run call returned, cached ones too ("" where an older
+    # cache entry holds none), for the cost figures of the grid study.
     variable deck_seconds [dict create]
+    variable deck_cost [dict create]
 }
 
 proc alvos::sweep::num {x} { return [format %.7g $x] }
@@ -86,28 +90,15 @@ proc alvos::sweep::points {as slews loads} {
     return $pts
 }
 
-# Index values the midpoint run added at CORNER (grids/CORNER.tsv, written by
-# alvos::report::midpoints): a dict {cell pin out} -> {index_1 LIST index_2 LIST}.
-proc alvos::sweep::refinements {corner {file ""}} {
-    if {$file eq ""} { set file [file join $::alvos::root grids $corner.tsv] }
-    set d [dict create]
-    if {![file exists $file]} { return $d }
-    set fh [open $file r]
-    set lines [split [string trimright [read $fh] \n] \n]
-    close $fh
-    foreach line $lines {
-        if {[string match #* $line] || [string match cell\t* $line]} continue
-        set f [split $line \t]
-        lassign $f cell pin out axis values
-        set vals [split $values ,]
-        if {[llength $f] != 5 || $axis ni {index_1 index_2}
-                || [lsearch -not -regexp $vals {^[0-9.eE+-]+$}] >= 0} {
-            alvos::err::raise 901 "$file: line '$line' is garbled; regenerate it with\
-                alvos midpoints"
-        }
-        dict set d [list $cell $pin $out] $axis $vals
+# The grid of arc-state AS at a corner: the arc's line of GRIDS (alvos::grids::read), which
+# holds the kit's index values and those the grid study added, else the kit's own.
+proc alvos::sweep::arc_grid {as cell grids} {
+    set key [list $cell [dict get $as pin] [dict get $as out]]
+    if {![dict exists $grids $key]} {
+        return [list [dict get $as slews] [dict get $as loads]]
     }
-    return $d
+    return [alvos::grids::with_kit [dict get $grids $key] [dict get $as slews] \
+        [dict get $as loads] $key]
 }
 
 # ---------------------------------------------------------------- decks
@@ -160,6 +151,36 @@ proc alvos::sweep::alters {tpl kitcell h pt} {
     return [string trimright $text \n]
 }
 
+# alterparam lines of arc point PT for its edge N (1: the related pin from 0 to vdd; 2:
+# back, from the DC state at vdd). The side inputs and loads are set once, for edge 1;
+# alterparam values hold for the rest of the deck until set again.
+proc alvos::sweep::arc_alters {kitcell h pt n} {
+    set vdd [dict get $h vdd]
+    set text ""
+    foreach p [dict get $kitcell inputs] {
+        if {$p eq [dict get $pt pin]} {
+            lassign [expr {$n == 1 ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+        } elseif {$n == 1} {
+            set v0 [expr {[dict get $pt state $p] ? $vdd : 0}]
+            set v1 $v0
+        } else {
+            continue
+        }
+        append text [alvos::deck::fill arc.sp alter [dict create NAME v0_$p VALUE $v0]]
+        append text [alvos::deck::fill arc.sp alter [dict create NAME v1_$p VALUE $v1]]
+    }
+    set edge [expr {$n == 1 ? "rise" : "fall"}]
+    append text [alvos::deck::fill arc.sp alter [dict create NAME ramp \
+        VALUE [num [ramp $h [dict get $pt slew] $edge]]]]
+    if {$n == 1} {
+        dict for {o -} [dict get $kitcell outputs] {
+            set cl [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]
+            append text [alvos::deck::fill arc.sp alter [dict create NAME cl_$o VALUE [num $cl]]]
+        }
+    }
+    return [string trimright $text \n]
+}
+
 # Output edges of a point: the input rises first, so a positive state's output rises
 # first and a negative one's falls.
 proc alvos::sweep::edges {pt} {
@@ -196,7 +217,8 @@ proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
         set lo2 [expr {[dict get $h slew_lower_threshold_pct_$e2] * $vdd}]
         set hi2 [expr {[dict get $h slew_upper_threshold_pct_$e2] * $vdd}]
         append body [alvos::deck::fill arc.sp point [dict create \
-            K $k LABEL [label $kitcell $pt] ALTERS [alters arc.sp $kitcell $h $pt] \
+            K $k LABEL [label $kitcell $pt] ALTERS [arc_alters $kitcell $h $pt 1] \
+            ALTERS2 [arc_alters $kitcell $h $pt 2] \
             LOAD_RATIO [num [dict get $pt ratio]] TW_MIN [num $alvos::sweep::tw_min] \
             SPACING [num $spacing] RAMP_R [num $rr] RAMP_F [num $rf] \
             RAMP_MIN [num [expr {min($rr, $rf)}]] \
@@ -290,10 +312,11 @@ proc alvos::sweep::cached {build text} {
     return $d
 }
 
-# Stores a run: every NAME = VALUE line of the log, the exit status and the first error
-# line. `done` is written last, after measure.tsv is complete under its own name, and only
-# for a run that exited 0.
-proc alvos::sweep::store {build text log status} {
+# Stores a run: every NAME = VALUE line of the log, the exit status, the first error line
+# and the CPU seconds it took (#cpu, so that a study read back from the cache still states
+# its cost). `done` is written last, after measure.tsv is complete under its own name, and
+# only for a run that exited 0.
+proc alvos::sweep::store {build text log status {cpu ""}} {
     set dir [cache_dir $build [alvos::deck::hash $text]]
     file mkdir $dir
     set fh [open [file join $dir deck.sp] w]
@@ -307,6 +330,7 @@ proc alvos::sweep::store {build text log status} {
     }
     dict set d #status $status
     dict set d #message [string map {\t " "} [alvos::ngspice::message $log]]
+    if {$cpu ne ""} { dict set d #cpu $cpu }
     set tmp [file join $dir measure.tsv.tmp]
     set fh [open $tmp w]
     dict for {k v} $d { puts $fh "$k\t$v" }
@@ -338,6 +362,10 @@ proc alvos::sweep::run {build tasks jobs {progress {}}} {
     variable count 0
     variable progress_cb $progress
     alvos::ngspice::run_all $build $torun $jobs [list alvos::sweep::Finished $build]
+    variable deck_cost
+    dict for {id d} $results {
+        dict set deck_cost $id [expr {[dict exists $d #cpu] ? [dict get $d #cpu] : ""}]
+    }
     return $results
 }
 
@@ -350,7 +378,8 @@ proc alvos::sweep::Finished {build id log status} {
     variable progress_cb
     variable deck_seconds
     dict set deck_seconds $id [alvos::ngspice::elapsed $id]
-    dict set results $id [store $build [dict get $texts $id] $log $status]
+    set cpu [expr {$status >= 0 ? [alvos::ngspice::cpu_seconds $id] : ""}]
+    dict set results $id [store $build [dict get $texts $id] $log $status $cpu]
     incr count
     set s [dict get $deck_seconds $id]
     if {$progress_cb ne ""} {
@@ -388,132 +417,115 @@ proc alvos::sweep::arc_result {d k pt h} {
         [dict get $vals d2] [expr {[dict get $vals s2] / $derate}]]
 }
 
-# ---------------------------------------------------------------- the sweep
+# ---------------------------------------------------------------- measuring points
 
-# Sweeps CELLS at CORNER (a name). -grid kit|midpoints picks the points: the cell's own
-# grid, or every point of the grid with interval midpoints added that is not a grid point.
-# Writes DIR/CELL.tsv and DIR/CELL.pincap.tsv; returns the failed points, each
-# {cell label status}.
-proc alvos::sweep::sweep {args} {
-    set o [dict merge {-cells {} -corner typ_1p20V_25C -jobs 2 -build build -grid kit
-        -progress {} -refine 1} $args]
-    if {[dict size $o] != 7} {
-        alvos::err::raise 901 "sweep takes -cells -corner -jobs -build -grid -progress\
-            -refine; got '$args'"
-    }
-    foreach key {cells corner jobs build grid progress refine} { set $key [dict get $o -$key] }
-    if {$grid ni {kit midpoints}} {
-        alvos::err::raise 901 "-grid '$grid' is neither kit nor midpoints"
-    }
-    if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
-    set corner_d [alvos::kit::corner $corner]
-    set h [alvos::kit::header $corner_d]
-    set outdir [file join $build [expr {$grid eq "kit" ? "sweep" : "midpoints"}] \
-        [dict get $corner_d name]]
-    set plan [dict create]
+# Runs arc decks DECKS, each {id kitcell points trps}. With TRPS empty a deck is a chain:
+# each point's edge spacing follows from the transition at the load before it at the same
+# slew (DR-8); else each point has its own starting transition in TRPS, scaled by the
+# point's load ratio. A no-cross or unsettled point runs once more, in one retry deck per
+# deck, with four times the window; what fails there has failed. Returns id -> one result
+# a point, as arc_result gives it.
+proc alvos::sweep::measure {build corner_d h decks jobs progress} {
     set tasks {}
-    set refined [expr {$refine ? [refinements [dict get $corner_d name]] : {}}]
-    foreach cell $cells {
-        set kc [alvos::kit::cell $cell -corner $corner]
-        set chunks {}
-        set grid_pts {}
-        set states [arc_states $kc]
-        foreach as $states {
-            set slews [dict get $as slews]
-            set loads [dict get $as loads]
-            set akey [list $cell [dict get $as pin] [dict get $as out]]
-            if {[dict exists $refined $akey]} {
-                set r [dict get $refined $akey]
-                if {[dict exists $r index_1]} {
-                    set slews [lsort -real -unique [concat $slews [dict get $r index_1]]]
-                }
-                if {[dict exists $r index_2]} {
-                    set loads [lsort -real -unique [concat $loads [dict get $r index_2]]]
-                }
-            }
-            # Midpoints run as three decks an arc-state (slew midpoints, load midpoints,
-            # centres), so that one cell's many points share the cores.
-            if {$grid eq "midpoints"} {
-                set ms [alvos::table::midpoints $slews]
-                set ml [alvos::table::midpoints $loads]
-                lappend chunks [points $as $ms $loads] [points $as $slews $ml] \
-                    [points $as $ms $ml]
-            } else {
-                lappend grid_pts {*}[points $as $slews $loads]
-            }
-        }
-        if {$grid eq "kit"} { set chunks [list $grid_pts] }
-        set cpts [pincap_points $kc $states]
-        set pts [concat {*}$chunks]
-        dict set plan $cell [dict create kc $kc pts $pts cpts $cpts \
-            sizes [lmap c $chunks {llength $c}]]
-        set n 0
-        foreach chunk $chunks {
-            lappend tasks [list [list $cell [dict get $corner_d name] arcs $n] \
-                [arc_deck $kc $corner_d $h $chunk 1]]
-            incr n
-        }
-        if {$grid eq "kit"} {
-            lappend tasks [list [list $cell [dict get $corner_d name] pincap] \
-                [pincap_deck $kc $corner_d $h $cpts]]
-        }
+    foreach dk $decks {
+        lassign $dk id kc pts trps
+        lappend tasks [list $id [arc_deck $kc $corner_d $h $pts 1 $trps]]
     }
     set res [run $build $tasks $jobs $progress]
-    # One retry deck per cell for its no-cross and unsettled points, with four times the
-    # edge spacing and stop time; what fails there has failed (DR-8).
+    set out [dict create]
     set retry {}
-    dict for {cell p} $plan {
-        set again {}
-        set trps {}
-        set k 0
+    set again [dict create]
+    foreach dk $decks {
+        lassign $dk id kc pts trps
+        set d [dict get $res $id]
+        set rs {}
+        set rpts {}
+        set rtrps {}
         set prev_tr 0
-        # Point k of the cell is point j of deck n.
-        set n 0
         set j 0
-        foreach pt [dict get $p pts] {
-            while {$j >= [lindex [dict get $p sizes] $n]} { incr n; set j 0 }
-            set d [dict get $res [list $cell [dict get $corner_d name] arcs $n]]
+        foreach pt $pts {
             set r [arc_result $d $j $pt $h]
             if {[dict get $pt first]} { set prev_tr 0 }
             if {[lindex $r 0] in {no-cross unsettled}} {
-                # Only a measure that saw too short a window is run again (DR-8); a
-                # crashed run keeps its message.
-                lappend again $pt
-                lappend trps $prev_tr
+                # Only a measure that saw too short a window runs again (DR-8); a crashed
+                # run keeps its message.
+                lappend rpts $pt
+                lappend rtrps [expr {[llength $trps] ? [lindex $trps $j] : $prev_tr}]
+                dict lappend again $id $j
             } elseif {[lindex $r 0] eq "ok"} {
                 set prev_tr [expr {max([lindex $r 2], [lindex $r 4])}]
             }
-            dict set plan $cell results $k $r
-            incr k
+            lappend rs $r
             incr j
         }
-        if {[llength $again]} {
-            dict set plan $cell again $again
-            lappend retry [list [list $cell [dict get $corner_d name] retry] \
-                [arc_deck [dict get $p kc] $corner_d $h $again 4 $trps]]
+        dict set out $id $rs
+        if {[llength $rpts]} {
+            lappend retry [list [list {*}$id retry] [arc_deck $kc $corner_d $h $rpts 4 $rtrps]]
+            dict set again $id [list [dict get $again $id] $rpts]
         }
     }
-    if {[llength $retry]} {
-        set res [dict merge $res [run $build $retry $jobs $progress]]
+    if {![llength $retry]} { return $out }
+    set res [run $build $retry $jobs $progress]
+    dict for {id v} $again {
+        lassign $v idx rpts
+        set d [dict get $res [list {*}$id retry]]
+        set rs [dict get $out $id]
+        foreach j $idx pt $rpts k [lsearch -all $idx *] {
+            lset rs $j [arc_result $d $k $pt $h]
+        }
+        dict set out $id $rs
     }
+    return $out
+}
+
+# ---------------------------------------------------------------- the sweep
+
+# Sweeps CELLS at CORNER (a name) over each arc's grid: the kit's, with the index values of
+# the grids file GRIDS (grids/CORNER.tsv by default, written by the grid study), or the
+# kit's alone with -grids kit. One arc deck and one pin-capacitance deck a cell. Writes
+# BUILD/sweep/CORNER/CELL.tsv and CELL.pincap.tsv; returns the failed points, each
+# {cell label status}.
+proc alvos::sweep::sweep {args} {
+    set o [dict merge {-cells {} -corner typ_1p20V_25C -jobs 2 -build build -grids ""
+        -progress {}} $args]
+    if {[dict size $o] != 6} {
+        alvos::err::raise 901 "sweep takes -cells -corner -jobs -build -grids -progress; got\
+            '$args'"
+    }
+    foreach key {cells corner jobs build grids progress} { set $key [dict get $o -$key] }
+    if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
+    set corner_d [alvos::kit::corner $corner]
+    set cname [dict get $corner_d name]
+    set h [alvos::kit::header $corner_d]
+    set outdir [file join $build sweep $cname]
+    if {$grids eq ""} { set grids [alvos::grids::default_file $cname] }
+    set refined [expr {$grids eq "kit" ? {} : [alvos::grids::read $grids]}]
+    set plan [dict create]
+    set decks {}
+    set tasks {}
+    foreach cell $cells {
+        set kc [alvos::kit::cell $cell -corner $corner]
+        set pts {}
+        set states [arc_states $kc]
+        foreach as $states {
+            lassign [arc_grid $as $cell $refined] slews loads
+            lappend pts {*}[points $as $slews $loads]
+        }
+        set cpts [pincap_points $kc $states]
+        dict set plan $cell [dict create kc $kc pts $pts cpts $cpts]
+        lappend decks [list [list $cell $cname arcs] $kc $pts {}]
+        lappend tasks [list [list $cell $cname pincap] [pincap_deck $kc $corner_d $h $cpts]]
+    }
+    # The pin-capacitance decks go first into the pool: they are short, and the arc decks'
+    # retries wait for every arc deck anyway.
+    set caps [run $build $tasks $jobs $progress]
+    set res [measure $build $corner_d $h $decks $jobs $progress]
     file mkdir $outdir
     set failed {}
     dict for {cell p} $plan {
         set kc [dict get $p kc]
         set rows {}
-        set idx [dict create]
-        if {[dict exists $p again]} {
-            set d [dict get $res [list $cell [dict get $corner_d name] retry]]
-            set j 0
-            foreach pt [dict get $p again] {
-                dict set idx [lsearch -exact [dict get $p pts] $pt] [arc_result $d $j $pt $h]
-                incr j
-            }
-        }
-        set k 0
-        foreach pt [dict get $p pts] {
-            set r [dict get $p results $k]
-            if {[dict exists $idx $k]} { set r [dict get $idx $k] }
+        foreach pt [dict get $p pts] r [dict get $res [list $cell $cname arcs]] {
             lassign [edges $pt] e1 e2
             set st [state_text [dict get $pt state] [dict get $kc inputs]]
             set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
@@ -528,11 +540,9 @@ proc alvos::sweep::sweep {args} {
                 lappend rows [concat $head $e1 $tail - - [list $status]]
                 lappend rows [concat $head $e2 $tail - - [list $status]]
             }
-            incr k
         }
         write_tsv [file join $outdir $cell.tsv] $alvos::sweep::record_fields $rows
-        if {$grid ne "kit"} continue
-        set d [dict get $res [list $cell [dict get $corner_d name] pincap]]
+        set d [dict get $caps [list $cell $cname pincap]]
         set rows {}
         set k 0
         foreach pt [dict get $p cpts] {

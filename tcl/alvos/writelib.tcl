@@ -4,7 +4,8 @@
 # point, the slowest of its side states, a `when` group its own. A cell with a failed or
 # missing point is not written; it is named with the reason (architecture section 3).
 #
-# Errors: 801 options, 802 missing records file, 803 garbled records, 804 cannot write.
+# Errors: 801 options, 802 missing records file, 803 garbled records, 804 cannot write,
+# 805 a cell every library holds cannot be written.
 
 namespace eval alvos::writelib {
     # DR-5: Yosys's ABC mapper cannot map a library without an inverter and a buffer.
@@ -209,9 +210,34 @@ proc alvos::writelib::ArcTables {recs g inputs} {
 
 proc alvos::writelib::TemplateName {n1 n2} { return "delay_template_${n1}x$n2" }
 
+# The reason an arc's measured grid may not be written, or "": the grids file must hold a
+# passing check round of the grid study on exactly this grid (architecture section 6).
+proc alvos::writelib::GridCheck {grids gfile cell corner key slews loads} {
+    lassign $key pin out
+    set arc "$pin->$out"
+    set gkey [list $cell $pin $out]
+    if {![dict exists $grids $gkey]} {
+        return "$arc: no grid study at $corner in $gfile; run `alvos midpoints -cells $cell\
+            -corner $corner`"
+    }
+    set g [dict get $grids $gkey]
+    if {![alvos::grids::same_index [dict get $g index_1] $slews]
+            || ![alvos::grids::same_index [dict get $g index_2] $loads]} {
+        return "$arc: the records' grid ([llength $slews] x [llength $loads]) is not the\
+            studied one in $gfile ([llength [dict get $g index_1]] x\
+            [llength [dict get $g index_2]]); sweep again with that grids file"
+    }
+    if {[dict get $g check] ne "pass"} {
+        return "$arc: failed the check round of the grid study ([dict get $g run]):\
+            [dict get $g worst]"
+    }
+    return ""
+}
+
 # Liberty cell node of CELL, or the reasons it cannot be written: {node N reasons R
-# sizes {{n1 n2 index_1 index_2} ...}}, indices in the kit's units.
-proc alvos::writelib::Cell {cell corner h dir} {
+# sizes {{n1 n2 index_1 index_2} ...} max_slew S max_load {OUT C ...}}, indices and limits
+# in the kit's units.
+proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     variable tables
     set tu [dict get $h time_unit_s]
     set cu [dict get $h cap_unit_F]
@@ -254,6 +280,10 @@ proc alvos::writelib::Cell {cell corner h dir} {
         if {[dict get $g when] ne "" || [dict exists $arcs $key]} continue
         lassign [ArcTables $recs $g $inputs] slews loads tabs problems
         lappend reasons {*}$problems
+        if {![llength $problems]} {
+            set why [GridCheck $grids $gfile $cell $corner $key $slews $loads]
+            if {$why ne ""} { lappend reasons $why }
+        }
         dict set arcs $key [list $slews $loads $tabs]
     }
     dict for {key -} $recs {
@@ -267,11 +297,21 @@ proc alvos::writelib::Cell {cell corner h dir} {
     }
     set sizes {}
     set timing [dict create]
+    set max_slew ""
+    set max_load [dict create]
     foreach g $plan {
         set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
         lassign [dict get $arcs $key] slews loads tabs
         set i1 [lmap x $slews { expr {$x / $tu} }]
         set i2 [lmap x $loads { expr {$x / $cu} }]
+        # The limits are the least greatest index of the cell's arcs: past any of them a
+        # table would be extrapolated.
+        set ms [lindex $i1 end]
+        if {$max_slew eq "" || $ms < $max_slew} { set max_slew $ms }
+        set out [dict get $g out]
+        if {![dict exists $max_load $out] || [lindex $i2 end] < [dict get $max_load $out]} {
+            dict set max_load $out [lindex $i2 end]
+        }
         set template [TemplateName [llength $i1] [llength $i2]]
         lappend sizes [list [llength $i1] [llength $i2] $i1 $i2]
         set attrs [list [alvos::liberty::simple related_pin [dict get $g related_pin]] \
@@ -299,6 +339,10 @@ proc alvos::writelib::Cell {cell corner h dir} {
     dict for {out spec} [dict get $kc outputs] {
         set attrs [list [alvos::liberty::simple direction output] \
             [alvos::liberty::simple function [dict get $spec function] 1]]
+        if {[dict exists $max_load $out]} {
+            lappend attrs [alvos::liberty::simple max_capacitance \
+                [Fmt [dict get $max_load $out]]]
+        }
         if {[dict get $spec three_state] ne ""} {
             lappend attrs [alvos::liberty::simple three_state [dict get $spec three_state] 1]
         }
@@ -307,7 +351,8 @@ proc alvos::writelib::Cell {cell corner h dir} {
     }
     set node [alvos::liberty::node cell [list $cell] \
         [list [alvos::liberty::simple area [Fmt [dict get $kc area]]]] $pins]
-    return [dict create node $node reasons {} sizes $sizes]
+    return [dict create node $node reasons {} sizes $sizes max_slew $max_slew \
+        max_load $max_load]
 }
 
 # Cells in the order they are written: inv_1 and buf_1 first (DR-5), then CELLS, each once.
@@ -323,21 +368,37 @@ proc alvos::writelib::cell_order {cells} {
 # -> {node LIBRARY left {{CELL REASONS} ...}}: the library of the cells that could be
 # written, and each cell left out with the list of its reasons (arc, point, status).
 proc alvos::writelib::library {args} {
-    set o [Options library $args {-corner -cells -sweep}]
+    variable always
+    set o [Options library $args {-corner -cells -sweep -grids}]
     set corner [alvos::kit::corner [dict get $o -corner]]
     set name [dict get $corner name]
     set h [alvos::kit::header $corner]
     set lib alvos_$name
+    set gfile [dict get $o -grids]
+    set grids [alvos::grids::read $gfile]
     set cells {}
     set left {}
     set templates [dict create]
+    set max_slew ""
+    set max_cap ""
     foreach cell [cell_order [dict get $o -cells]] {
-        set r [Cell $cell $name $h [dict get $o -sweep]]
+        set r [Cell $cell $name $h [dict get $o -sweep] $grids $gfile]
         if {[llength [dict get $r reasons]]} {
+            if {$cell in $always} {
+                alvos::err::raise 805 "$cell cannot be written at $name, and no library is\
+                    written without it (DR-5: ABC cannot map without an inverter and a\
+                    buffer): [join [dict get $r reasons] {; }]"
+            }
             lappend left [list $cell [dict get $r reasons]]
             continue
         }
         lappend cells [dict get $r node]
+        if {$max_slew eq "" || [dict get $r max_slew] < $max_slew} {
+            set max_slew [dict get $r max_slew]
+        }
+        foreach c [dict values [dict get $r max_load]] {
+            if {$max_cap eq "" || $c < $max_cap} { set max_cap $c }
+        }
         foreach size [dict get $r sizes] {
             lassign $size n1 n2 i1 i2
             set t [TemplateName $n1 $n2]
@@ -349,6 +410,10 @@ proc alvos::writelib::library {args} {
         included: the ABC mapper of Yosys cannot map a library without an inverter and a\
         buffer" 1]
     lappend attrs [alvos::liberty::simple default_operating_conditions $lib]
+    # The least of the written grids' greatest slew and load: OpenSTA then reports a slew or
+    # load past what was characterised instead of extrapolating without a word (RV-10).
+    lappend attrs [alvos::liberty::simple default_max_transition [Fmt $max_slew]]
+    lappend attrs [alvos::liberty::simple default_max_capacitance [Fmt $max_cap]]
     set groups {}
     dict for {t idx} $templates {
         lassign $idx i1 i2
@@ -375,11 +440,12 @@ proc alvos::writelib::library {args} {
 # its name), prints each cell left out with its reasons on stderr, and returns the names
 # of the cells left out.
 proc alvos::writelib::write {args} {
-    set o [Options write $args {-corner -cells -sweep -out}]
+    set o [Options write $args {-corner -cells -sweep -grids -out}]
     set r [library {*}[dict remove $o -out]]
     set text [alvos::liberty::write [dict get $r node]]
     set out [dict get $o -out]
-    set tmp $out.tmp
+    # The temporary name carries the process id: two write-libs to one file never share it.
+    set tmp $out.[pid].tmp
     if {[catch {
         file mkdir [file dirname $out]
         set fh [open $tmp w]
@@ -387,7 +453,7 @@ proc alvos::writelib::write {args} {
         close $fh
         file rename -force $tmp $out
     } msg]} {
-        catch {file delete $tmp}
+        file delete $tmp
         alvos::err::raise 804 "cannot write Liberty file $out: $msg; check the folder and its\
             permissions"
     }

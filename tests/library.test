@@ -1,0 +1,51 @@
+# The committed CI library (lib/alvos_typ_1p20V_25C.lib, rebuilt and compared by signoff's
+# [[rebuilt]] item in CI) against a second simulation: a hand-written single-point deck.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set lib [alvos::liberty::read [file join $::alvos_root lib alvos_typ_1p20V_25C.lib]]
+
+# The cell_rise value of CELL's timing group PIN -> OUT with `when` WHEN, at index values
+# SLEW (ns) and LOAD (pF), which must be grid points of that table.
+proc table_at {cell out pin when slew load} {
+    set p [alvos::liberty::group [alvos::liberty::group $::lib cell $cell] pin $out]
+    foreach t [alvos::liberty::groups $p timing] {
+        if {[alvos::liberty::attr $t related_pin] ne $pin
+                || [alvos::liberty::attr $t when ""] ne $when} continue
+        set tab [alvos::liberty::table [alvos::liberty::group $t cell_rise]]
+        set i [lsearch -real [dict get $tab index_1] $slew]
+        set j [lsearch -real [dict get $tab index_2] $load]
+        if {$i < 0 || $j < 0} { error "$slew ns, $load pF is no grid point of $cell $pin" }
+        return [lindex [dict get $tab values] $i $j]
+    }
+    error "no timing group $pin -> $out when '$when' in $cell"
+}
+
+proc own_run {deck name} {
+    set run [file join $::alvos_root build test-library-[pid]]
+    file delete -force $run
+    file mkdir $run
+    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
+    file copy $deck [file join $run deck.sp]
+    set here [pwd]
+    cd $run
+    set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
+    cd $here
+    file delete -force $run
+    if {$rc} { error "own ngspice run failed: $log" }
+    return [dict get [alvos::ngspice::measures $log $name] $name]
+}
+
+# xnor2_1 A->Y with B = 1 (when "B": Y follows A) at the kit grid point 0.0966 ns,
+# 0.0234 pF: the hand deck tests/cases/xnor2-point runs A rising with B at vdd. The "B"
+# table holds that delay within 0.5%; its twin "!B" (Y = !A, its cell_rise from A falling)
+# does not.
+test library-xnor2-when-B-own-run {the B=1 delay sits in the when "B" table, not in "!B"} -body {
+    set own [expr {[own_run [file join $::test_dir cases xnor2-point xnor2_1_A_rise_B1.sp] \
+        d_rise] * 1e9}]
+    set b [table_at sg13g2_xnor2_1 Y A B 0.0966 0.0234]
+    set nb [table_at sg13g2_xnor2_1 Y A !B 0.0966 0.0234]
+    list [expr {[rel_err $b $own] < 0.005 ? "within" : "B table $b ns, own $own ns"}] \
+        [expr {[rel_err $nb $own] > 0.005 ? "apart" : "!B table $nb ns equals own $own ns"}]
+} -result {within apart}
+
+cleanupTests

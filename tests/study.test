@@ -1,0 +1,239 @@
+# The grid study's loop (architecture section 6) on tables made here, no ngspice, and the
+# grids file it writes.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# One arc {c A Y} on a 2x2 kit grid: slews 0.1 and 0.4 ns, loads 1 and 16 fF.
+proc arc {states {judged {}} {slews {1e-10 4e-10}} {loads {1e-15 1.6e-14}}} {
+    dict create {c A Y} [dict create slews $slews loads $loads states $states judged $judged]
+}
+
+# A measure command from a function FN of {state slew load} -> delay in s; the transition
+# is 50 ps everywhere and both output edges are alike.
+proc by_fn {fn req store} {
+    set out {}
+    foreach q $req {
+        lassign $q arc st s l
+        set d [{*}$fn $st $s $l]
+        dict set out $q [list ok $d 50e-12 $d 50e-12]
+    }
+    return $out
+}
+
+# 100 ps everywhere but at the load midpoint (0.1 ns, 8.5 fF), where it is D ps.
+proc bump {d st s l} {
+    expr {$s == 1e-10 && $l == 8.5e-15 ? $d * 1e-12 : 100e-12}
+}
+
+proc study {arcs fn args} {
+    set r [alvos::study::loop $arcs [list by_fn $fn] {*}$args]
+    return [dict get $r arcs {c A Y}]
+}
+
+# ---------------------------------------------------------------- half the bound
+
+# The table interpolates 100 ps there; an error of p% against the direct run d is
+# (d - 100) / d, so d = 100 / (1 - p): 2.51% gives 102.5745 ps (2.57 ps), 2.49% 102.5536 ps.
+# The miss inserts sqrt(1 x 16) = 4 fF; then 2.5 and 10 fF read 100 ps and the loop ends.
+test study-insert-at-2.51pct {2.51% and 2.57 ps miss half the bound: one insertion} -body {
+    set r [study [arc -] [list bump [expr {100 / (1 - 0.0251)}]]]
+    list [dict get $r verdict] [dict get $r rounds] [dict get $r loads]
+} -result {pass 1 {1e-15 4e-15 1.6e-14}}
+
+test study-none-at-2.49pct {2.49% is within half the bound: no insertion} -body {
+    set r [study [arc -] [list bump [expr {100 / (1 - 0.0249)}]]]
+    list [dict get $r verdict] [dict get $r rounds] [dict get $r loads]
+} -result {pass 0 {1e-15 1.6e-14}}
+
+# On a 20 ps table 1.01 ps is 1.01 / 21.01 = 4.8% (over 2.5%): a miss; 0.99 ps is not.
+proc small {d st s l} { expr {$s == 1e-10 && $l == 8.5e-15 ? $d * 1e-12 : 20e-12} }
+
+test study-insert-at-1.01ps {1.01 ps and 4.8% miss: one insertion} -body {
+    dict get [study [arc -] {small 21.01}] rounds
+} -result 1
+
+test study-none-at-0.99ps {0.99 ps is within half the bound whatever the percentage} -body {
+    dict get [study [arc -] {small 20.99}] rounds
+} -result 0
+
+# ---------------------------------------------------------------- a square-root bend
+
+# The fit of the measured inv_1 falls in architecture section 6,
+# d = 0.5 + 59.06 sqrt(C + 1.3 fF) ps, plus 100 ps per ns of slew (linear, so bilinear
+# holds in slew), on nand2_2's kit loads. Round 1 inserts sqrt(1 x 46.8) = 6.8411 fF into
+# the first interval; round 2 sqrt(1 x 6.8411) = 2.6155 and sqrt(6.8411 x 46.8) = 17.893 fF;
+# then every midpoint is within half the bound.
+proc root {st s l} {
+    expr {(0.5 + 59.06 * sqrt($l * 1e15 + 1.3) + 100 * $s * 1e9) * 1e-12}
+}
+
+test study-sqrt-bend-two-rounds {two geometric rounds refine the first load interval} -body {
+    set r [study [arc - {} {1e-10 4e-10} {1e-15 4.68e-14 7.8e-14 1.296e-13 2.16e-13 3.6e-13
+        6e-13}] root]
+    list [dict get $r verdict] [dict get $r rounds] [lrange [dict get $r loads] 0 4] \
+        [lindex [alvos::study::added $r] 1]
+} -result {pass 2 {1e-15 2.615541e-15 6.841053e-15 1.789305e-14 4.68e-14} {2.615541e-15 6.841053e-15 1.789305e-14}}
+
+# ---------------------------------------------------------------- counts
+
+# A step from 100 to 200 ps at 1.5 fF never resolves: the insertions close in on it,
+# sqrt(1 x 16) = 4, sqrt(1 x 4) = 2, sqrt(1 x 2) = 1.414 and sqrt(1.414 x 2) = 1.682 fF,
+# and the midpoint 1.548 fF still misses: 100 ps interpolated halfway to 200, so 150 ps
+# against 200 (25%). The step does not depend on slew, so the centre at 1.548 fF misses
+# alike, and the tie goes to the first key, "centre" before "load".
+proc step {st s l} { expr {$l < 1.5e-15 ? 100e-12 : 200e-12} }
+
+test study-stops-after-four-rounds {a fifth round is not run; the arc fails with its error} -body {
+    set r [study [arc -] step]
+    set w [alvos::study::worst [dict get $r last] 5 2]
+    list [dict get $r verdict] [dict get $r rounds] [lindex [alvos::study::added $r] 1] \
+        [string match "*after 4 insertion rounds" [dict get $r why]] \
+        [dict get $w kind] [format %.4g [dict get $w load]]
+} -result {fail 4 {1.414214e-15 1.681793e-15 2e-15 4e-15} 1 centre 1.548e-15}
+
+test study-stops-at-four-in-one-interval {with rounds to spare the fifth insertion into 1..16 fF is refused} -body {
+    set r [study [arc -] step -rounds 9]
+    list [dict get $r verdict] [dict get $r rounds] \
+        [string match "*has had 4 insertions (index_2 1e-15..1.6e-14)" [dict get $r why]]
+} -result {fail 4 1}
+
+# ---------------------------------------------------------------- the default table
+
+# Two side states that cross inside the load interval, both straight in load:
+# B=0 100 -> 140 ps and B=1 140 -> 100 ps over 1..16 fF. Each state's table is exact; the
+# default (the slower state point by point) holds 140 ps at both ends, while the direct
+# runs give max(120, 120) = 120 ps at 8.5 fF: 16.7% off. Round 1 inserts 4 fF, round 2
+# sqrt(4 x 16) = 8 fF; at 12 fF the default then reads 121.33 + (140 - 121.33) / 2 =
+# 130.67 ps against 129.33 ps: 1.03%, within.
+proc cross {st s l} {
+    set x [expr {($l * 1e15 - 1) / 15.0}]
+    expr {($st eq "B=0" ? 100 + 40 * $x : 140 - 40 * $x) * 1e-12}
+}
+
+test study-crossing-states-default-misses {the default table misses where neither state does, and the loop inserts there} -body {
+    set r [study [arc {B=0 B=1} {B=0 B=1}] cross]
+    set first [dict get $r first]
+    set miss [lmap x $first { expr {[alvos::study::misses_half [dict get $x pct] \
+        [dict get $x ps] 5 2] ? [dict get $x table] : [continue]} }]
+    list [lsort -unique $miss] [dict get $r verdict] [dict get $r rounds] [dict get $r loads]
+} -result {default pass 2 {1e-15 4e-15 8e-15 1.6e-14}}
+
+# ---------------------------------------------------------------- the worst pick
+
+# Two misses: 10% and 3 ps is past the bar by min(10/5, 3/2) = 1.5; 6% and 10 ps by
+# min(6/5, 10/2) = 1.2. The first is the worse in either order.
+test study-worst-either-order {two unequal misses give the same worst in both orders} -body {
+    set a [dict create pct 10.0 ps 3.0 key a]
+    set b [dict create pct 6.0 ps 10.0 key b]
+    list [dict get [alvos::study::worst [list $a $b] 5 2] key] \
+        [dict get [alvos::study::worst [list $b $a] 5 2] key]
+} -result {a a}
+
+test study-worst-tie-by-key {equal errors give the first key in either order} -body {
+    set a [dict create pct 4.0 ps 3.0 key {default cell_rise load 0 1}]
+    set b [dict create pct 4.0 ps 3.0 key {default cell_rise load 0 0}]
+    list [dict get [alvos::study::worst [list $a $b] 5 2] key] \
+        [dict get [alvos::study::worst [list $b $a] 5 2] key]
+} -result {{default cell_rise load 0 0} {default cell_rise load 0 0}}
+
+# A 2x3 grid has 1 x 3 slew midpoints, 2 x 2 load midpoints and 1 x 2 centres: 9.
+test study-midpoint-count {every interval midpoint in slew, load and both} -body {
+    set m [alvos::study::midpoints {1e-10 3e-10} {1e-15 3e-15 5e-15}]
+    list [llength $m] [lsort -unique [lmap x $m { lindex $x 0 }]] [lindex $m end]
+} -result {9 {centre load slew} {centre 0 1 2e-10 4e-15}}
+
+# ---------------------------------------------------------------- bad inputs
+
+test study-failed-point-fails-the-arc {a point that failed in ngspice fails its arc with the message} -body {
+    set r [alvos::study::loop [arc -] {apply {{req store} {
+        set out {}
+        foreach q $req { dict set out $q [list "ngspice: timestep too small"] }
+        return $out
+    }}}]
+    dict get $r arcs {c A Y} why
+} -match glob -result {- slew 1e-10 s load 1e-15 F failed: ngspice: timestep too small}
+
+test study-missing-result-fails {a measure command that returns nothing for a point is an error} -body {
+    alvos::study::loop [arc -] {apply {{req store} { return {} }}}
+} -returnCodes error -match glob -result {ALVOS-1205: the measure command returned no result*}
+
+test study-no-state-fails {an arc without side states is an error} -body {
+    alvos::study::loop [arc {}] {by_fn root}
+} -returnCodes error -match glob -result {ALVOS-1205: *no side state}
+
+test study-bad-option-fails {} -body {
+    alvos::study::loop [arc -] {by_fn root} -rounds four
+} -returnCodes error -match glob -result {ALVOS-1203: -rounds 'four' is not a count}
+
+test study-limits-missing-fails {the bar comes from the locked limits; without them the study stops} -body {
+    alvos::study::bounds [file join $::test_dir cases study none.toml]
+} -returnCodes error -match glob -result {ALVOS-1204: *missing*}
+
+test study-limits-garbled-fails {} -body {
+    alvos::study::bounds [makeFile "\[limits\]\narc_error_pct = five\narc_error_ps = 2\n" limits.toml]
+} -returnCodes error -match glob -result {ALVOS-1204: *no positive arc_error_pct*}
+
+test study-limits-read {5% and 2 ps from the locked limits file} -body {
+    alvos::study::bounds
+} -result {5.0 2.0}
+
+# ---------------------------------------------------------------- the grids file
+
+set gdir [makeDirectory grids]
+proc grids_file {name lines} {
+    set f [file join $::gdir $name]
+    set fh [open $f w]
+    puts $fh "# a grids file of this test"
+    puts $fh [join $alvos::grids::fields \t]
+    foreach l $lines { puts $fh [join $l \t] }
+    close $fh
+    return $f
+}
+set inv {sg13g2_inv_1 A Y 1.86e-11,9.66e-11 1e-15,4.68e-14 pass - {run 1}}
+set buf {sg13g2_buf_1 A X 1.86e-11,9.66e-11 1e-15,4.68e-14 fail {cell_rise 9%} {run 1}}
+
+test grids-read {one line an arc} -body {
+    dict get [alvos::grids::read [grids_file a.tsv [list $inv $buf]]] {sg13g2_buf_1 A X}
+} -result {index_1 {1.86e-11 9.66e-11} index_2 {1e-15 4.68e-14} check fail worst {cell_rise 9%} run {run 1}}
+
+test grids-garbled-number-fails {a word for an index value} -body {
+    alvos::grids::read [grids_file b.tsv [list [lreplace $inv 3 3 1.86e-11,abc]]]
+} -returnCodes error -match glob -result {ALVOS-1202: *index_1_s holds 'abc'*}
+
+test grids-garbled-check-fails {} -body {
+    alvos::grids::read [grids_file c.tsv [list [lreplace $inv 5 5 ok]]]
+} -returnCodes error -match glob -result {ALVOS-1202: *neither pass nor fail*}
+
+test grids-falling-index-fails {} -body {
+    alvos::grids::read [grids_file d.tsv [list [lreplace $inv 4 4 4.68e-14,1e-15]]]
+} -returnCodes error -match glob -result {ALVOS-1202: *does not rise*}
+
+test grids-missing-fails {a missing grids file says how to make one} -body {
+    alvos::grids::read [file join $gdir none.tsv]
+} -returnCodes error -match glob -result {ALVOS-1201: *missing; run `alvos midpoints`*}
+
+test grids-sweep-missing-fails {the sweep stops on a missing grids file before any run} -body {
+    alvos::sweep::sweep -cells sg13g2_inv_1 -grids [file join $gdir none.tsv]
+} -returnCodes error -match glob -result {ALVOS-1201: *}
+
+test grids-lacks-kit-value-fails {a line without one of the kit's index values is refused} -body {
+    set line [dict get [alvos::grids::read [grids_file e.tsv [list $inv]]] {sg13g2_inv_1 A Y}]
+    alvos::grids::with_kit $line {1.86e-11 9.66e-11 1.74e-10} {1e-15 4.68e-14} {sg13g2_inv_1 A Y}
+} -returnCodes error -match glob -result {ALVOS-1202: *lacks the kit's index_1 value 1.74e-10*}
+
+# RV-5: a study of inv_1 alone replaces inv_1's line and keeps buf_1's.
+test grids-merge-keeps-other-cells {merging one cell's lines keeps every other cell's} -body {
+    set f [grids_file f.tsv [list $inv $buf]]
+    alvos::grids::merge $f typ_1p20V_25C [dict create {sg13g2_inv_1 A Y} [dict create \
+        index_1 {1.86e-11 4.238821e-11 9.66e-11} index_2 {1e-15 4.68e-14} check pass \
+        worst - run {run 2}]]
+    set g [alvos::grids::read $f]
+    list [dict keys $g] [dict get $g {sg13g2_inv_1 A Y} index_1] \
+        [dict get $g {sg13g2_buf_1 A X} run]
+} -result {{{sg13g2_buf_1 A X} {sg13g2_inv_1 A Y}} {1.86e-11 4.238821e-11 9.66e-11} {run 1}}
+
+test grids-merge-into-garbled-fails {a garbled file is not overwritten by a merge} -body {
+    set f [grids_file g.tsv [list [lreplace $inv 5 5 maybe]]]
+    alvos::grids::merge $f typ_1p20V_25C {}
+} -returnCodes error -match glob -result {ALVOS-1202: *}
+
+cleanupTests
