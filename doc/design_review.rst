@@ -16,7 +16,12 @@ grid points, while the verdict still reads ``SIGNOFF PASS``.
 seven corners. It is run whole outside CI before each release. A cell's ``brief:cell`` row
 is removed only after that run has passed for the cell at all seven corners.
 
-**Stands.** Pending, row ``brief:full-library-signoff``: three cells are in the written library (sg13g2_nand2_2 is characterised but left out).
+**Stands.** Built: ``signoff/full.toml`` names the ten studied cells at every corner; only
+typ_1p20V_25C has a written library yet, so its other six corners stand as
+``alvos-full:liberty:CORNER/present`` rows, and sg13g2_nand2_2, left out at
+typ_1p20V_25C, as ``alvos-full:liberty:sg13g2_nand2_2/typ_1p20V_25C/present``. Its last run
+is reports/full-signoff.md. Every ``brief:cell`` row stays until its cell has passed at all
+seven corners.
 
 2. sens does not say which side state it measures
 -------------------------------------------------

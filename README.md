@@ -12,32 +12,68 @@ transistors and libraries can be made for supplies the kit does not ship.
   Liberty, area from its LEF;
 - arc planner: side states, sense and `when` groups from each output's `function` and
   `three_state`;
-- ngspice sweep: one deck per cell and corner from `templates/arc.sp`, a job pool and a
-  cache keyed by the deck's hash;
-- write-lib at `typ_1p20V_25C` for sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_2 and
-  sg13g2_a21oi_1.
+- ngspice sweep: one deck per cell and corner from `templates/arc.sp` (each output edge a
+  transient of its own, from the DC state before its input edge), a job pool and a cache
+  keyed by the deck's hash;
+- the grid study (`alvos midpoints`): from the kit's grid, every interval midpoint of every
+  table write-lib writes is run directly, index values are inserted where a midpoint
+  misses half of signoff's arcs bar, and a check round on the sweep of the final grid
+  decides which arcs may be written; grids/typ_1p20V_25C.tsv holds the result and
+  reports/midpoints-typ_1p20V_25C.md the run;
+- write-lib at `typ_1p20V_25C`, with each output's `max_capacitance` and the library's
+  `default_max_transition` and `default_max_capacitance` from the characterised grid, for
+  the ten studied cells: sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1,
+  sg13g2_a21oi_1, sg13g2_nor3_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8 pass their
+  check round; sg13g2_nand2_2 does not and is left out;
+- a Yosys map test (tests/yosys.test) of every committed library.
 
 Everything else of the plan stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
-    ./alvos write-lib      # the main job on its default sample: sweeps sg13g2_inv_1,
-                           # sg13g2_buf_1, sg13g2_nand2_2 and sg13g2_a21oi_1 at typ_1p20V_25C
-                           # (cached) and writes build/lib/alvos_typ_1p20V_25C.lib
+    ./alvos write-lib      # the main job on its default, the CI sample: sweeps sg13g2_inv_1,
+                           # sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xnor2_1 at typ_1p20V_25C
+                           # on grids/typ_1p20V_25C.tsv (cached) and writes
+                           # build/lib/alvos_typ_1p20V_25C.lib
     tclsh tests/all.tcl    # the tests
+
+Other commands (`./alvos help`):
+
+    ./alvos midpoints -cells "{sg13g2_inv_1 sg13g2_xnor2_1}" -jobs 7
+                           # the grid study; merges its arcs into grids/CORNER.tsv, writes
+                           # reports/midpoints-CORNER.md (-grids and -report name others)
+    ./alvos sweep -cells {sg13g2_nor3_1 sg13g2_mux2_1} -grids kit
+                           # records under build/sweep/CORNER/, on the kit's grid alone
+
+A braced list may be typed as the shell splits it (`-cells {a b}`) or quoted. write-lib
+writes a cell only where the grids file holds a passing check round of the grid it was
+swept on; a cell without one is left out and named on stderr with the reason.
+
+## CI sample
+
+A fixed list chosen by measured cost: sg13g2_inv_1 and sg13g2_buf_1 (every library holds
+them: ABC cannot map without an inverter and a buffer), sg13g2_nand2_1 (ABC stops on an
+assertion without a two-input NAND or NOR: tests/yosys.test) and sg13g2_xnor2_1, the
+cheapest studied cell that is non-unate and has `when` groups (sweep CPU seconds of the
+final grids, from reports/midpoints-typ_1p20V_25C.md: inv_1 17.1, buf_1 9.4, nand2_1 60.0 and xnor2_1 201.4, against 241.5 for mux2_1 and 238.8 for a21oi_1, the other cells with `when` groups or a non-unate pin).
 
 ## Requirements
 
 - tclsh 8.6, tcllib and tcllib-critcl (the compiled sha256)
-- ngspice with the kit's OSDI models
+- ngspice with the kit's OSDI models, and GNU time (Debian package `time`), which measures
+  each run's CPU seconds
 - `$PDK_ROOT` holding `ihp-sg13g2`
+- OpenSTA (`sta`) and Yosys, for the tests
 - `signoff`, a tool the project needs: it judges every written library against fresh
   ngspice runs.
 
 ## Sign-off
 
-    signoff run signoff/alvos.toml
+    signoff run signoff/alvos.toml     # the CI sample (CI runs it)
+    signoff run signoff/full.toml      # every studied cell, outside CI, after
+                                       # ./alvos write-lib -cells "{...}" -out build/lib/full/alvos_typ_1p20V_25C.lib
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 item stands on `signoff/pending`. CI runs `.ci/run`: the tests, a fresh sweep and write-lib
-of the CI sample, and `signoff run` whole.
+of the CI sample, and `signoff run` whole. The last run of signoff/full.toml is
+reports/full-signoff.md.
