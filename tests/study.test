@@ -141,6 +141,72 @@ test study-midpoint-count {every interval midpoint in slew, load and both} -body
     list [llength $m] [lsort -unique [lmap x $m { lindex $x 0 }]] [lindex $m end]
 } -result {9 {centre load slew} {centre 0 1 2e-10 4e-15}}
 
+# ---------------------------------------------------------------- windows of lone points
+
+proc window {store s l} { lmap x [alvos::study::Estimate $store $s $l] { format %.4g $x } }
+
+# A point at 6 fF takes its window from the measured point at the greatest load not above
+# it, 4 fF (not 1 fF, nor 8 fF above it), whichever order the store holds them in: the
+# greater of its transitions, 30 ps, scaled by 6 / 4 = 1.5 in the deck.
+test study-estimate-greatest-load-below {the window comes from the greatest load not above} -body {
+    set a [dict create {1e-10 1e-15} {ok 10e-12 20e-12 11e-12 21e-12} \
+        {1e-10 4e-15} {ok 12e-12 30e-12 13e-12 25e-12} \
+        {1e-10 8e-15} {ok 14e-12 40e-12 15e-12 41e-12}]
+    set b [dict create {1e-10 8e-15} [dict get $a {1e-10 8e-15}] \
+        {1e-10 4e-15} {ok 12e-12 25e-12 13e-12 30e-12} {1e-10 1e-15} [dict get $a {1e-10 1e-15}]]
+    list [window $a 1e-10 6e-15] [window $b 1e-10 6e-15]
+} -result {{3e-11 1.5} {3e-11 1.5}}
+
+# At one load, the nearest slew in ratio: 0.2 ns is nearer 0.3 ns (x1.5) than 0.1 ns (x2).
+test study-estimate-nearest-slew {at one load the slew nearest in ratio gives the window} -body {
+    set a [dict create {1e-10 4e-15} {ok 0 20e-12 0 20e-12} {3e-10 4e-15} {ok 0 50e-12 0 50e-12}]
+    set b [dict create {3e-10 4e-15} {ok 0 50e-12 0 50e-12} {1e-10 4e-15} {ok 0 20e-12 0 20e-12}]
+    list [window $a 2e-10 4e-15] [window $b 2e-10 4e-15]
+} -result {{5e-11 1} {5e-11 1}}
+
+test study-estimate-none-below {no measured point at or below the load: no window, a chain deck} -body {
+    alvos::study::Estimate [dict create {1e-10 4e-15} {ok 0 20e-12 0 20e-12}] 1e-10 1e-15
+} -result {}
+
+test study-estimate-skips-failed {a failed point gives no window} -body {
+    window [dict create {1e-10 1e-15} {ok 0 20e-12 0 20e-12} {1e-10 4e-15} {no-cross}] \
+        1e-10 6e-15
+} -result {2e-11 6}
+
+# The sweep and the loop differ by 1 ps on 100 ps (1%) at one point and by 2 ps on 400 ps
+# (0.5%) at the other: the greatest relative difference is the first, the greatest in ps
+# the second, in either order of the states.
+test study-agreement-greatest-both-ways {greatest relative and absolute differences, apart} -body {
+    set own [dict create s1 [dict create {1e-10 1e-15} {ok 100e-12 1 1 1}] \
+        s2 [dict create {1e-10 1e-15} {ok 400e-12 1 1 1}]]
+    set sweep [dict create s1 [dict create {1e-10 1e-15} {ok 101e-12 1 1 1}] \
+        s2 [dict create {1e-10 1e-15} {ok 402e-12 1 1 1}]]
+    set r {}
+    foreach states {{s1 s2} {s2 s1}} {
+        set a [alvos::study::Agreement "" arc $sweep $own $states 1e-10 1e-15]
+        lappend r [lmap d $a { list [format %.2f [lindex $d 0]] [format %.2f [lindex $d 1]] \
+            [lindex $d 3] }]
+    }
+    set r
+} -result {{{1.00 1.00 s1} {0.50 2.00 s2}} {{1.00 1.00 s1} {0.50 2.00 s2}}}
+
+# The sweep gives the first output edge first; the loop keeps rise before fall. An
+# inverting state's first edge is its fall (input rising): 30 ps fall, 20 ps rise.
+test study-result-edges-by-sense {a negative state's first edge is its fall} -body {
+    list [alvos::study::Result {ok 30 3 20 2} [dict create sense negative_unate]] \
+        [alvos::study::Result {ok 30 3 20 2} [dict create sense positive_unate]] \
+        [alvos::study::Result {no-cross} [dict create sense positive_unate]]
+} -result {{ok 20 2 30 3} {ok 30 3 20 2} no-cross}
+
+# The sweep's records as the check round reads them: the fixture of tests/writelib.test
+# gives inv_1 at 0.0966 ns, 1 fF a rise of 13 ps (transition 23 ps) and a fall of 33 ps
+# (43 ps), listed fall first in the file.
+test study-sweep-records-by-edge {records land rise first, fall second} -body {
+    set st [alvos::study::SweepStore [file join $::test_dir cases writelib] typ_1p20V_25C \
+        sg13g2_inv_1]
+    dict get $st {sg13g2_inv_1 A Y} - {9.66e-11 1e-15}
+} -result {ok 1.3e-11 2.3e-11 3.3e-11 4.3e-11}
+
 # ---------------------------------------------------------------- bad inputs
 
 test study-failed-point-fails-the-arc {a point that failed in ngspice fails its arc with the message} -body {

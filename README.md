@@ -55,7 +55,7 @@ A fixed list chosen by measured cost: sg13g2_inv_1 and sg13g2_buf_1 (every libra
 them: ABC cannot map without an inverter and a buffer), sg13g2_nand2_1 (ABC stops on an
 assertion without a two-input NAND or NOR: tests/yosys.test) and sg13g2_xnor2_1, the
 cheapest studied cell that is non-unate and has `when` groups (sweep CPU seconds of the
-final grids, from reports/midpoints-typ_1p20V_25C.md: inv_1 17.1, buf_1 9.4, nand2_1 60.0 and xnor2_1 201.4, against 241.5 for mux2_1 and 238.8 for a21oi_1, the other cells with `when` groups or a non-unate pin).
+final grids, from reports/midpoints-typ_1p20V_25C.md: inv_1 16.5, buf_1 8.4, nand2_1 62.7 and xnor2_1 231.2, against 259.2 for mux2_1 and 248.8 for a21oi_1, the other cells with `when` groups or a non-unate pin).
 
 ## Requirements
 

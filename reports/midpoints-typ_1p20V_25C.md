@@ -1,6 +1,6 @@
 # Grid study at typ_1p20V_25C
 
-Run: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 7`, run id "midpoints 2026-12-22 21:36 UTC", 2 min 07 s wall on this machine (decks found in the cache are not run again), with ngspice-45. Grids file: grids/typ_1p20V_25C.tsv (merged by arc).
+Run: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 7`, run id "midpoints 2026-12-22 21:48 UTC", 15 min 34 s wall on this machine (decks found in the cache are not run again), with ngspice-45. Grids file: grids/typ_1p20V_25C.tsv (merged by arc).
 
 Method (architecture section 6): from the kit's grid of each arc, every interval midpoint of every table that write-lib writes (the default table, which holds the slowest side state point by point, and each `when` state's own) in slew, in load and in both is interpolated bilinearly and run directly in ngspice. The default table is judged against the greatest of the states' direct runs there. Where a midpoint misses half the arcs bar (5% and 2 ps, from signoff/alvos.limits.toml), the geometric mean of its interval's ends is inserted on the axis that shows it (both where only the centre misses); at most 4 insertion rounds and 4 insertions inside one kit interval. Each round runs only points not run before. The check round judges the final grid as the sweep runs it (one chain deck a cell, the deck write-lib uses) against the loop's direct runs at every midpoint; an arc whose check misses is not written.
 
@@ -158,19 +158,19 @@ Points are arc-state points (both output edges, a transient each). CPU seconds a
 
 | cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | sweep CPU s |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_1 | 1 | 210 | 1033 | 4.92 | 29 | 74.0 | 17.1 |
-| sg13g2_buf_1 | 1 | 63 | 247 | 3.92 | 8 | 29.6 | 9.4 |
-| sg13g2_nand2_1 | 2 | 421 | 2045 | 4.86 | 54 | 246.3 | 60.0 |
-| sg13g2_nor2_1 | 2 | 362 | 1742 | 4.81 | 45 | 234.9 | 68.6 |
-| sg13g2_nand2_2 | 2 | 508 | 2567 | 5.05 | 67 | 311.5 | 70.2 |
-| sg13g2_a21oi_1 | 5 | 834 | 3974 | 4.76 | 101 | 772.3 | 238.8 |
-| sg13g2_nor3_1 | 3 | 484 | 2316 | 4.79 | 60 | 616.1 | 159.8 |
-| sg13g2_xnor2_1 | 4 | 528 | 2464 | 4.67 | 63 | 744.3 | 201.4 |
-| sg13g2_mux2_1 | 6 | 600 | 2634 | 4.39 | 67 | 850.6 | 241.5 |
-| sg13g2_buf_8 | 1 | 70 | 286 | 4.09 | 10 | 45.2 | 7.9 |
-| all | | 4080 | 19308 | 4.73 | | 3924.9 | 1074.6 |
+| sg13g2_inv_1 | 1 | 210 | 1033 | 4.92 | 29 | 75.1 | 16.5 |
+| sg13g2_buf_1 | 1 | 63 | 247 | 3.92 | 8 | 33.8 | 8.4 |
+| sg13g2_nand2_1 | 2 | 421 | 2045 | 4.86 | 54 | 260.6 | 62.7 |
+| sg13g2_nor2_1 | 2 | 362 | 1742 | 4.81 | 45 | 273.3 | 65.8 |
+| sg13g2_nand2_2 | 2 | 508 | 2567 | 5.05 | 67 | 314.0 | 69.8 |
+| sg13g2_a21oi_1 | 5 | 834 | 3974 | 4.76 | 101 | 838.6 | 248.8 |
+| sg13g2_nor3_1 | 3 | 484 | 2316 | 4.79 | 60 | 627.2 | 171.7 |
+| sg13g2_xnor2_1 | 4 | 528 | 2464 | 4.67 | 63 | 811.4 | 231.2 |
+| sg13g2_mux2_1 | 6 | 600 | 2634 | 4.39 | 67 | 880.3 | 259.2 |
+| sg13g2_buf_8 | 1 | 70 | 286 | 4.09 | 10 | 42.3 | 8.9 |
+| all | | 4080 | 19308 | 4.73 | | 4156.4 | 1143.0 |
 
-This run ran 0 of the 514 decks (study and final sweep) and read the other 514 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+This run ran 514 of the 514 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
 
 ## Second simulation
 
