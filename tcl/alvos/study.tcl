@@ -99,8 +99,8 @@ proc alvos::study::grid_points {slews loads} {
 }
 
 proc alvos::study::midpoints {slews loads} {
-    set ms [lmap a [lrange $slews 0 end-1] b [lrange $slews 1 end] { Key [expr {($a + $b) / 2.0}] }]
-    set ml [lmap a [lrange $loads 0 end-1] b [lrange $loads 1 end] { Key [expr {($a + $b) / 2.0}] }]
+    set ms [lmap x [alvos::table::midpoints $slews] { Key $x }]
+    set ml [lmap x [alvos::table::midpoints $loads] { Key $x }]
     set out {}
     foreach s $ms i [lsearch -all $ms *] {
         foreach l $loads j [lsearch -all $loads *] { lappend out [list slew $i $j $s $l] }
@@ -336,8 +336,10 @@ proc alvos::study::loop {arcs measure args} {
                     insertions ([join $refused {, }])"
                 continue
             }
-            dict set res $arc slews [lsort -real [concat [dict get $r slews] $add_s]]
-            dict set res $arc loads [lsort -real [concat [dict get $r loads] $add_l]]
+            foreach axis {slews loads} add [list $add_s $add_l] {
+                foreach v $add { dict set res $arc $axis [alvos::table::insert \
+                    [dict get $res $arc $axis] $v] }
+            }
             dict set res $arc rounds [expr {[dict get $r rounds] + 1}]
             lappend still $arc
         }

@@ -470,8 +470,10 @@ proc alvos::sweep::measure {build corner_d h decks jobs progress} {
         lassign $v idx rpts
         set d [dict get $res [list {*}$id retry]]
         set rs [dict get $out $id]
-        foreach j $idx pt $rpts k [lsearch -all $idx *] {
+        set k 0
+        foreach j $idx pt $rpts {
             lset rs $j [arc_result $d $k $pt $h]
+            incr k
         }
         dict set out $id $rs
     }
