@@ -23,6 +23,10 @@ X1 {{PORTS}} {{CELL}}
 {{LOADS}}
 .control
 set num_threads=1
+* Vectors made before the first transient live in the const plot and outlive the
+* `destroy all` before each transient; x1 and x2 carry each point's transitions over.
+let x1 = 0
+let x2 = 0
 {{POINTS}}
 quit
 .endc
@@ -80,10 +84,21 @@ let tstop = 20p + {{RAMP_R}} + tw
 let tend = tstop - 0.05 * tw
 reset
 echo "tw_{{K}} = $&tw"
+* The plots of earlier points go first: a transient that stops before its first time
+* point leaves no plot, and the measures would read the last one. e1 is the part of the
+* span the transient did not run: under 5e-6 when it ran to its end (`$&tstop` hands tran
+* six digits), more when ngspice aborted it (RV-3).
+destroy all
+let e1 = 1
 tran 0.5p $&tstop 0 $&tmax
+let e1 = 1 - time[length(time) - 1] / tstop
+echo "e1_{{K}} = $&e1"
 meas tran d1_{{K}} trig v({{PIN}}) val={{IN1}} {{IN1_EDGE}}=1 targ v({{OUT}}) val={{OUT1}} {{OUT1_EDGE}}=1
 meas tran s1_{{K}} trig v({{OUT}}) val={{S1_TRIG}} {{OUT1_EDGE}}=1 targ v({{OUT}}) val={{S1_TARG}} {{OUT1_EDGE}}=1
 meas tran v1_{{K}} find v({{OUT}}) at=$&tend
+* The first edge's plot goes before the second transient: its transition is kept here.
+let x1 = 0
+let x1 = s1_{{K}}
 * The second edge starts from the DC state at the input's new level, as the first does
 * from its old one: run on from the first edge, a series stack's inner node is still
 * drifting (nor2_1 A->Y rise came 3.8% fast at 1.6 fF after 0.3 ns, 2.7% after 5 ns).
@@ -91,14 +106,15 @@ meas tran v1_{{K}} find v({{OUT}}) at=$&tend
 let tstop = 20p + {{RAMP_F}} + tw
 let tend = tstop - 0.05 * tw
 reset
+destroy all
+let e2 = 1
 tran 0.5p $&tstop 0 $&tmax
+let e2 = 1 - time[length(time) - 1] / tstop
+echo "e2_{{K}} = $&e2"
 meas tran d2_{{K}} trig v({{PIN}}) val={{IN2}} {{IN2_EDGE}}=1 targ v({{OUT}}) val={{OUT2}} {{OUT2_EDGE}}=1
 meas tran s2_{{K}} trig v({{OUT}}) val={{S2_TRIG}} {{OUT2_EDGE}}=1 targ v({{OUT}}) val={{S2_TARG}} {{OUT2_EDGE}}=1
 meas tran v2_{{K}} find v({{OUT}}) at=$&tend
-let trp = 0
-let x1 = 0
 let x2 = 0
-let x1 = s1_{{K}}
 let x2 = s2_{{K}}
 let trp = x1
 if x2 > x1

@@ -39,6 +39,12 @@ alterparam {{NAME}} = {{VALUE}}
 {{ALTERS}}
 alterparam t2 = {{T2}}
 reset
+* As in arc.sp: no plot of an earlier point is left to measure, and e1, the part of the
+* span not run, is more than 1e-5 only when ngspice aborted the transient.
+destroy all
+let e1 = 1
 tran 0.5p {{TSTOP}} 0 {{TMAX}}
+let e1 = 1 - time[length(time) - 1] / {{TSTOP}}
+echo "e1_{{K}} = $&e1"
 meas tran qr_{{K}} integ i(V{{PIN}}) from=20p to={{T2}}
 meas tran qf_{{K}} integ i(V{{PIN}}) from={{T2}} to={{TSTOP}}

@@ -38,6 +38,12 @@ foreach file $files {
         puts "ERROR: $name.test skipped $s cases; nothing may be skipped"
         incr fatal
     }
+    # Every case writes under its file's own temporary folder, removed at its end: a
+    # file left behind is state the next run could read.
+    if {[string match "*files left behind*" $out]} {
+        puts "ERROR: $name.test left files behind"
+        incr fatal
+    }
     foreach {-> case} [regexp -all -inline {==== (\S+) FAILED} $out] {
         if {[dict exists $misses $name:$case]} {
             lappend missed $name:$case
@@ -53,6 +59,11 @@ dict for {key reason} $misses {
         puts "ERROR: miss:$key is listed in signoff/pending but did not fail; remove its row"
         incr fatal
     }
+}
+set left [glob -nocomplain -directory [file join $root build] test-*]
+if {[llength $left]} {
+    puts "ERROR: the tests left [join $left {, }]; each test file removes its own folder"
+    incr fatal
 }
 foreach key $missed { puts "listed miss: miss:$key" }
 puts "$passed passed, $failed failed"

@@ -27,6 +27,70 @@ test cli-text-after-brace-fails {} -body {
 
 test cli-unknown-option-fails {} -body {
     alvos::cli::options sweep {-cell x} {-cells {}}
-} -returnCodes error -match glob -result {ALVOS-1002: sweep: unknown option -cell*}
+} -returnCodes error -match glob -result {ALVOS-1002: sweep: unknown option '-cell'*}
 
-cleanupTests
+# ---------------------------------------------------------------- the typical session (RV-10)
+
+# Runs ./alvos with ARGS as bash would hand them over; returns {exit code, stderr's first
+# line}.
+proc alvos_run {args} {
+    set rc [catch {exec [info nameofexecutable] [file join $::alvos_root alvos] {*}$args} out opts]
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    return [list $code [lindex [split $out \n] 0]]
+}
+
+# Each line of the specification's typical session, split as bash splits it (`->` quoted,
+# as the README says): the built commands parse, the others stop on their pending row.
+test cli-session-sweep-corners {the brief's sweep line stops on -corners, naming its row} -body {
+    alvos_run sweep -cells "{sg13g2_nand2_2" sg13g2_nor3_1 sg13g2_a21oi_1 sg13g2_xnor2_1 \
+        sg13g2_mux2_1 "sg13g2_buf_8}" -corners shipped -temp "{-40" 27 "125}"
+} -result {1 {ALVOS-1003: sweep -corners is not built yet; it waits as row brief:sweep-corners of signoff/pending}}
+
+test cli-session-sens {} -body {
+    alvos_run sens -arc sg13g2_a21oi_1/B1->Y -edge fall
+} -result {1 {ALVOS-1003: sens is not built yet; it waits as row brief:sens of signoff/pending}}
+
+test cli-session-ring {} -body {
+    alvos_run ring -cell sg13g2_nand2_2 -stages 21 -vdd shipped
+} -result {1 {ALVOS-1003: ring is not built yet; it waits as row brief:ring of signoff/pending}}
+
+test cli-session-jtf {} -body {
+    alvos_run jtf -delay 5n -h0 4.5p/mV -clk 333M -f "{1M" "1G}"
+} -result {1 {ALVOS-1003: jtf is not built yet; it waits as row brief:jtf of signoff/pending}}
+
+test cli-session-compare {} -body {
+    alvos_run compare -lib ihp-sg13g2 -report findings.txt
+} -result {1 {ALVOS-1003: compare is not built yet; it waits as row brief:compare of signoff/pending}}
+
+test cli-session-write-lib-vdd {} -body {
+    alvos_run write-lib -vdd mid -out lib/alvos_mid.lib
+} -result {1 {ALVOS-1003: write-lib -vdd is not built yet; it waits as row brief:sweep-corners of signoff/pending}}
+
+# Every row a not-built command or option names stands on the pending list.
+test cli-not-built-rows-pending {each named row is a row of signoff/pending} -body {
+    set rows [lmap line [read_lines [file join $::alvos_root signoff pending]] {
+        lindex [split $line] 0
+    }]
+    lmap {- row} $alvos::cli::not_built { expr {$row in $rows ? [continue] : $row} }
+} -result {}
+
+# RV-6: -out naming a folder is refused before the sweep starts (no ngspice run).
+test cli-write-lib-out-folder {write-lib -out FOLDER fails at once with 804} -body {
+    set dir [work_dir cli-out]
+    alvos_run write-lib -jobs 1 -out $dir
+} -match glob -result {1 {ALVOS-804: -out * is a folder; give a Liberty file name*}}
+
+test cli-hist-folder {hist on a folder is 1102, not a Tcl trace} -body {
+    alvos_run hist [work_dir cli-hist]
+} -match glob -result {1 {ALVOS-1102: reference csv * is a folder; give the file itself}}
+
+# A tree without one part of the package stops at load, naming the part.
+test cli-missing-part-fails-at-load {a missing tcl/alvos/report.tcl is named at load} -body {
+    set tree [work_dir tree]
+    file copy [file join $::alvos_root alvos] [file join $::alvos_root tcl] $tree
+    file delete [file join $tree tcl alvos report.tcl]
+    set rc [catch {exec [info nameofexecutable] [file join $tree alvos] help} out opts]
+    list $rc [lindex [split $out \n] 0]
+} -match glob -result {1 {ALVOS-001: part report of the alvos package is missing (*/tree/tcl/alvos/report.tcl); the installation is incomplete, check out the tree again}}
+
+finish

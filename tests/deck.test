@@ -3,21 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Deck templates, the hash header that makes the deck text the cache key (design review
 # DR-9, DR-13), and the cache's `done` rule (architecture section 2, Cache).
 
-proc err_code {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        return [lindex [dict get $opts -errorcode] 1]
-    }
-    return "no error: $msg"
-}
-
-# A build folder of this file's own, emptied by the case that needs it.
-proc build_dir {name} {
-    set dir [file join $::alvos_root build test-$name]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
-
 # FILE HASH pairs of the header's sha256 lines, with $PDK_ROOT and $ALVOS expanded.
 proc header_hashes {header} {
     concat {*}[lmap {- hash shown} [regexp -all -inline -line \
@@ -80,7 +65,7 @@ test deck-header-ngspice-version {the header ends with ngspice's version line} -
 # the same files give the same header (paths are written as $PDK_ROOT); one byte changed
 # in sg13g2_moslv_parm.lib gives another deck hash (DR-9).
 test deck-cache-kit-change {one byte changed in a reached model file changes the deck hash} -setup {
-    set build [build_dir deck]
+    set build [work_dir deck]
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
     set copy [file join $build pdk ihp-sg13g2]
     file mkdir [file join $copy libs.tech] [file join $copy libs.ref sg13g2_stdcell] \
@@ -140,7 +125,7 @@ quit
 }
 
 test deck-cache-without-done {a cache folder without done is not read; the deck runs again} -setup {
-    set build [build_dir deck-cache]
+    set build [work_dir deck-cache]
 } -body {
     alvos::sweep::store $build $tiny_deck "x_0 = 7" 0
     set dir [alvos::sweep::cache_dir $build [alvos::deck::hash $tiny_deck]]
@@ -151,7 +136,7 @@ test deck-cache-without-done {a cache folder without done is not read; the deck 
 } -result {{} 2 1}
 
 test deck-cache-with-done {a cache folder with done is read back, not run} -setup {
-    set build [build_dir deck-cache]
+    set build [work_dir deck-cache]
 } -body {
     alvos::sweep::store $build $tiny_deck "x_0 = 7" 0
     set cached [alvos::sweep::cached $build $tiny_deck]
@@ -160,4 +145,4 @@ test deck-cache-with-done {a cache folder with done is read back, not run} -setu
         [file exists [file join $build run]]
 } -result {7 0 7 0}
 
-cleanupTests
+finish

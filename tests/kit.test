@@ -3,13 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # The kit as read from $PDK_ROOT/ihp-sg13g2: corners, names, the kit view of a cell and
 # the header. Every expected value below is a number of the installed kit.
 
-proc err_code {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        return [lindex [dict get $opts -errorcode] 1]
-    }
-    return "no error: $msg"
-}
-
 proc corner_row {c} {
     list [dict get $c name] [dict get $c process] [dict get $c vdd] [dict get $c temp]
 }
@@ -111,8 +104,55 @@ test kit-cell-unknown {an unknown cell fails with 403} -body {
     alvos::kit::cell sg13g2_nocell
 } -returnCodes error -match glob -result {ALVOS-403: cell sg13g2_nocell is not in the kit's*}
 
+# ---------------------------------------------------------------- cells the sweep cannot do
+
+# sg13g2_dfrbp_1 stopped with 303 "IQ names pin IQ ... give every input pin" and
+# sg13g2_tiehi with a 307 naming no cell; each is now named for what it is.
+test kit-sequential-cell-named {a flip-flop is named sequential, out of scope} -body {
+    alvos::logic::plan [alvos::kit::cell sg13g2_dfrbp_1]
+} -returnCodes error -result {ALVOS-310: sg13g2_dfrbp_1 is sequential (it has a ff group); ALVOS characterises combinational cells only: leave it out}
+
+test kit-tie-cell-named {a tie cell is named as having no timing arc} -body {
+    alvos::logic::plan [alvos::kit::cell sg13g2_tiehi]
+} -returnCodes error -result {ALVOS-311: sg13g2_tiehi has no input pin and so no timing arc (a tie, fill or decap cell); there is nothing to characterise: leave it out}
+
+# ---------------------------------------------------------------- header ranges (RV-7)
+
+# The typical corner's header with the thresholds ENTRIES set (fractions, as header gives
+# them); the error number of the check, or "ok".
+proc thresholds {entries} {
+    set h [dict merge [alvos::kit::header [alvos::kit::corner typ_1p20V_25C]] $entries]
+    set code [err_code { alvos::kit::CheckThresholds $h kit.lib }]
+    expr {[string match "no error*" $code] ? "ok" : $code}
+}
+
+test kit-threshold-500-fails {a threshold of 500 % is refused} {
+    thresholds {input_threshold_pct_rise 5.0}
+} 405
+
+test kit-threshold-just-inside {0.1 % and 99.9 % are percentages} {
+    list [thresholds {slew_lower_threshold_pct_rise 0.001}] \
+        [thresholds {slew_upper_threshold_pct_fall 0.999}]
+} {ok ok}
+
+test kit-threshold-at-ends-fails {0 % and 100 % are no thresholds} {
+    list [thresholds {slew_lower_threshold_pct_rise 0.0}] \
+        [thresholds {output_threshold_pct_fall 1.0}]
+} {405 405}
+
+test kit-slew-thresholds-swapped-fails {a lower slew threshold at or over its upper one} {
+    list [thresholds {slew_lower_threshold_pct_fall 0.8 slew_upper_threshold_pct_fall 0.2}] \
+        [thresholds {slew_lower_threshold_pct_rise 0.5 slew_upper_threshold_pct_rise 0.5}] \
+        [thresholds {slew_lower_threshold_pct_rise 0.49 slew_upper_threshold_pct_rise 0.5}]
+} {405 405 ok}
+
+test kit-derate-range {derate 1 and 0.01 are taken; 1.01 and 0 are not} {
+    list [thresholds {slew_derate_from_library 1.0}] [thresholds {slew_derate_from_library 0.01}] \
+        [thresholds {slew_derate_from_library 1.01}] [thresholds {slew_derate_from_library 0.0}]
+} {ok ok 405 405}
+
 test kit-area-unknown {a cell without a LEF MACRO fails with 403} {
     err_code { alvos::kit::area sg13g2_nocell }
 } 403
 
-cleanupTests
+finish

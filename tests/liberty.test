@@ -3,18 +3,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace eval lib { namespace path ::alvos::liberty }
 set kit_lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
     sg13g2_stdcell_typ_1p20V_25C.lib]
-set tmp [file tempfile tmp_path alvos-liberty]
-close $tmp
-set ::tmp_dir [file dirname $tmp_path]
-file delete $tmp_path
+set ::tmp_dir [work_dir liberty]
 
-# The error number of SCRIPT (e.g. 203), or "no error: RESULT".
-proc err_code {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        return [lindex [dict get $opts -errorcode] 1]
-    }
-    return "no error: $msg"
-}
 # A node without line numbers, for comparing a parse with a parse of what was written.
 proc strip_lines {node} {
     dict set node line 0
@@ -156,6 +146,18 @@ test liberty-read-truncated-kit-cells {-cells on a cut copy still finds the cut}
     removeFile trunc.lib $::tmp_dir
 } -result 203
 
+# RV-7: the kit file cut between two cells, just before sg13g2_inv_1: every group but the
+# library is closed. Looking inv_1 up said "not in the kit, give a sg13g2_stdcell cell
+# name"; the file is truncated, and that is what is reported.
+test liberty-read-cut-before-inv {a file cut between cells is truncated, not short of a cell} -body {
+    set lines [read_lines $kit_lib]
+    set at [lsearch -exact $lines "  cell (sg13g2_inv_1) \{"]
+    makeFile [join [lrange $lines 0 [expr {$at - 1}]] \n] cut.lib $::tmp_dir
+    alvos::liberty::read [file join $::tmp_dir cut.lib] -cells {sg13g2_inv_1}
+} -cleanup {
+    removeFile cut.lib $::tmp_dir
+} -returnCodes error -match glob -result {ALVOS-203: *cut.lib: file ends inside the library group, which is never closed; the file is truncated*}
+
 test liberty-read-missing {a missing file is named} -body {
     alvos::liberty::read [file join $::test_dir cases nosuch.lib]
 } -returnCodes error -match glob -result {ALVOS-201: cannot read Liberty file *nosuch.lib*}
@@ -284,4 +286,4 @@ test liberty-round-trip-built {a built library with a table survives write and p
     expr {[strip_lines [parse [alvos::liberty::write $top]]] eq [strip_lines $top]}
 } -result 1
 
-cleanupTests
+finish

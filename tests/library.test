@@ -21,16 +21,13 @@ proc table_at {cell out pin when slew load} {
 }
 
 proc own_run {deck name} {
-    set run [file join $::alvos_root build test-library-[pid]]
-    file delete -force $run
-    file mkdir $run
+    set run [work_dir library-run]
     file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
     file copy $deck [file join $run deck.sp]
     set here [pwd]
     cd $run
     set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
     cd $here
-    file delete -force $run
     if {$rc} { error "own ngspice run failed: $log" }
     return [dict get [alvos::ngspice::measures $log $name] $name]
 }
@@ -48,4 +45,4 @@ test library-xnor2-when-B-own-run {the B=1 delay sits in the when "B" table, not
         [expr {[rel_err $nb $own] > 0.005 ? "apart" : "!B table $nb ns equals own $own ns"}]
 } -result {within apart}
 
-cleanupTests
+finish

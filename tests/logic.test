@@ -385,4 +385,4 @@ test logic-kit-scan-a21oi {the scan reads the kit's B1 when groups of a21oi_1} {
     }]
 } {{} {(!A1 * !A2)} {(!A1 * A2)} {(A1 * !A2)}}
 
-cleanupTests
+finish

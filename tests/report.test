@@ -37,4 +37,4 @@ test pending-gates-missing-fails {} -body {
     alvos::report::gate_rows [file join $::test_dir cases report nolist]
 } -returnCodes error -match glob -result {ALVOS-1103: *missing*}
 
-cleanupTests
+finish

@@ -302,4 +302,4 @@ test grids-merge-into-garbled-fails {a garbled file is not overwritten by a merg
     alvos::grids::merge $f typ_1p20V_25C {}
 } -returnCodes error -match glob -result {ALVOS-1202: *}
 
-cleanupTests
+finish

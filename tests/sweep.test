@@ -3,28 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # The measure reader, the settle check (design review DR-8), the one retry of a failed
 # point, and one swept point set against a second, hand-written ngspice deck.
 
-proc err_code {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        return [lindex [dict get $opts -errorcode] 1]
-    }
-    return "no error: $msg"
-}
-
-# A build folder of this file's own, emptied by the case that needs it.
-proc build_dir {name} {
-    set dir [file join $::alvos_root build test-$name]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
-
-proc read_lines {file} {
-    set fh [open $file r]
-    set lines [split [string trimright [read $fh] \n] \n]
-    close $fh
-    return $lines
-}
-
 # ---------------------------------------------------------------- measure reader
 
 test sweep-measure-failed {a failed meas and no value for d1_0 fails with 602 naming d1_0} -body {
@@ -47,8 +25,8 @@ test sweep-measure-values {values with their names; names not asked for are left
 set h [alvos::kit::header [alvos::kit::corner typ_1p20V_25C]]
 set pt {pin A out Y state {B 1} sense negative_unate}
 proc result {v1 v2} {
-    set d [dict create #status 0 #message "" tw_0 3e-10 d1_0 1.5e-10 s1_0 2e-10 \
-        v1_0 $v1 d2_0 1.2e-10 s2_0 2.5e-10 v2_0 $v2]
+    set d [dict create #status 0 #message "" tw_0 3e-10 e1_0 0 e2_0 0 d1_0 1.5e-10 \
+        s1_0 2e-10 v1_0 $v1 d2_0 1.2e-10 s2_0 2.5e-10 v2_0 $v2]
     alvos::sweep::arc_result $d 0 $::pt $::h
 }
 
@@ -66,11 +44,21 @@ test sweep-unsettled-second-edge {0.0121 V below 1.2 V at the end is unsettled} 
 } unsettled
 
 test sweep-result-no-d1 {a point without d1 is no-cross} {
-    alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10} 0 $pt $h
+    alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10 e1_0 0 e2_0 0} 0 $pt $h
 } no-cross
 
+test sweep-result-aborted {a point whose transient ngspice aborted fails with its line} {
+    alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10 e1_0 0.4 e2_0 0
+        #fail_0 {transient stopped short: doAnalyses: TRAN: Timestep too small}} 0 $pt $h
+} {{ngspice: transient stopped short: doAnalyses: TRAN: Timestep too small}}
+
+test sweep-result-no-e2 {a clean run that never reached the point's second edge fails} {
+    alvos::sweep::arc_result {#status 0 #message "x" tw_0 3e-10 e1_0 0} 0 $pt $h
+} {{ngspice: no e2_0 line, the deck stopped before point 0: x}}
+
 test sweep-result-garbled {a stored value that is no number fails with 602} {
-    err_code { alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10 d1_0 abc} 0 $pt $h }
+    err_code { alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10 e1_0 0 e2_0 0
+        d1_0 abc} 0 $pt $h }
 } 602
 
 test sweep-result-ngspice-failed {a run that exited non-zero is a failed point with its message} {
@@ -84,11 +72,12 @@ test sweep-result-ngspice-failed {a run that exited non-zero is a failed point w
 # all 49 go to one retry deck with edge spacing 4, and fail there. The pin-capacitance
 # deck prints nothing: input A fails for both edges. Failed: 49 + 2 = 51.
 test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails} -setup {
-    set build [build_dir sweep-retry]
+    set build [work_dir sweep-retry]
     set count [file join $build ngspice-runs]
     set saved_path $::env(PATH)
     set ::env(PATH) [file join $::test_dir cases fake-ngspice]:$::env(PATH)
     set ::env(ALVOS_FAKE_COUNT) $count
+    set ::env(ALVOS_FAKE_MODE) no-cross
     set alvos::deck::header ""
 } -body {
     set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corner typ_1p20V_25C -jobs 1 \
@@ -100,7 +89,7 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
         [llength $records] [llength [lsearch -all -regexp $records {\t-\t-\tno-cross$}]]
 } -cleanup {
     set ::env(PATH) $saved_path
-    unset ::env(ALVOS_FAKE_COUNT)
+    unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
     set alvos::deck::header ""
 } -result [list {{arc 1} {arc 4} other} 51 49 \
     {sg13g2_inv_1 {A->Y - slew 1.86e-11 s load 1e-15 F} no-cross} \
@@ -114,7 +103,7 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
 # index_2: 0.001 0.0468 0.078 ...). The hand-written deck tests/cases/nand2-point runs the
 # same point with one transient and a fixed 1 ps step; the two delays agree within 0.5 %.
 test sweep-nand2-second-simulation {a swept delay matches a hand-written single-point deck} -setup {
-    set build [build_dir sweep-nand2]
+    set build [work_dir sweep-nand2]
     set alvos::deck::header ""
 } -body {
     set failed [alvos::sweep::sweep -cells sg13g2_nand2_2 -corner typ_1p20V_25C -jobs 2 \
@@ -146,16 +135,191 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
     set alvos::deck::header ""
 } -result {{} 4.68e-14 {ok B=1} within}
 
-test store-crash-not-done {a run that exited 1 is stored without done, so it runs again} -body {
-    set b [file join $::alvos_root build test-store]
-    file delete -force $b
-    set text "* a deck text of this test only\n"
-    alvos::sweep::store $b $text "Error: something broke" 1
-    set dir [alvos::sweep::cache_dir $b [alvos::deck::hash $text]]
-    list [file exists [file join $dir measure.tsv]] [file exists [file join $dir done]] \
-        [alvos::sweep::cached $b $text]
-} -cleanup {
-    file delete -force [file join $::alvos_root build test-store]
-} -result {1 0 {}}
+# ---------------------------------------------------------------- what the cache keeps (RV-2, RV-3)
 
-cleanupTests
+# Runs a sweep of inv_1 on the kit grid (49 points) with the fake ngspice in MODE, in
+# the build folder BUILD; returns {runs failed}: the fake's count lines and the failed
+# points, each {cell label status}.
+proc fake_sweep {mode build} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::test_dir cases fake-ngspice]:$saved
+    file delete [file join $build runs-$mode]
+    set ::env(ALVOS_FAKE_COUNT) [file join $build runs-$mode]
+    set ::env(ALVOS_FAKE_MODE) $mode
+    set alvos::deck::header ""
+    try {
+        set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corner typ_1p20V_25C -jobs 2 \
+            -build $build -grids kit]
+    } finally {
+        set ::env(PATH) $saved
+        unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
+        set alvos::deck::header ""
+    }
+    set runs [expr {[file exists [file join $build runs-$mode]]
+        ? [llength [read_lines [file join $build runs-$mode]]] : 0}]
+    return [list $runs $failed]
+}
+
+# Distinct statuses of FAILED, each with its count.
+proc statuses {failed} {
+    set n [dict create]
+    foreach f $failed { dict incr n [lindex $f 2] }
+    return $n
+}
+
+# Exit 1: both decks (arc, pin capacitance) fail, 49 points + 2 pin edges = 51, and are not
+# cached; the good run after them runs both decks again (2 runs) and nothing fails.
+test sweep-exit1-not-cached {a run that exited 1 fails its points and runs again} -body {
+    set b [work_dir exit1]
+    lassign [fake_sweep exit1 $b] runs1 failed1
+    lassign [fake_sweep ok $b] runs2 failed2
+    list $runs1 [statuses $failed1] $runs2 [llength $failed2]
+} -result {2 {{ngspice: ngspice exited 1: Error: fake failure of this run} 51} 2 0}
+
+# GNU time passes on a child killed by SIGKILL as status 128 + 9.
+test sweep-killed-not-cached {a killed ngspice fails its points and runs again} -body {
+    set b [work_dir killed]
+    lassign [fake_sweep killed $b] runs1 failed1
+    lassign [fake_sweep ok $b] runs2 failed2
+    list $runs1 [dict keys [statuses $failed1]] [llength $failed1] $runs2 [llength $failed2]
+} -match glob -result {2 {{ngspice: ngspice ended by signal 9: *}} 51 2 0}
+
+# A nan in the arc deck fails its 49 points with the line (the pin deck is fine); the arc
+# deck runs again on the good run, the pin deck is read from the cache: 1 run.
+test sweep-nan-not-cached {a nan result fails the deck's points with its line, uncached} -body {
+    set b [work_dir nan]
+    lassign [fake_sweep nan $b] runs1 failed1
+    lassign [fake_sweep ok $b] runs2 failed2
+    list $runs1 [statuses $failed1] $runs2 [llength $failed2]
+} -result {2 {{ngspice: ngspice printed 'd1_0 = nan', which is no finite number} 49} 1 0}
+
+test sweep-garbage-pincap-not-cached {garbage in the pin deck fails both pin edges, uncached} -body {
+    set b [work_dir garbage]
+    lassign [fake_sweep garbage $b] runs1 failed1
+    lassign [fake_sweep ok $b] runs2 failed2
+    list $runs1 [statuses $failed1] $runs2 [llength $failed2]
+} -result {2 {{ngspice: ngspice printed 'qr_0 = garbage', which is no finite number} 2} 1 0}
+
+# Point 0's transient stops short: that point fails with ngspice's line and is not retried
+# (one arc run and one pin run, no run at spacing 4); the run is clean, so it is cached
+# with the failure (RV-14): the second sweep runs nothing and fails the same point.
+test sweep-aborted-transient-fails-cached {an aborted transient fails its point, no retry} -body {
+    set b [work_dir abort]
+    lassign [fake_sweep abort $b] runs1 failed1
+    lassign [fake_sweep abort $b] runs2 failed2
+    list $runs1 $failed1 $runs2 [expr {$failed2 eq $failed1}]
+} -result {2 {{sg13g2_inv_1 {A->Y - slew 1.86e-11 s load 1e-15 F} {ngspice: transient stopped short: doAnalyses: TRAN:  Timestep too small; time = 1e-14, timestep = 1e-25: trouble with fake-instance}}} 0 1}
+
+test store-crash-not-done {a run that exited 1 leaves no cache entry at all} -body {
+    set b [work_dir store]
+    set text "* a deck text of this test only\n"
+    set d [alvos::sweep::store $b $text "Error: something broke" 1]
+    set dir [alvos::sweep::cache_dir $b [alvos::deck::hash $text]]
+    list [dict get $d #status] [dict get $d #message] [file exists $dir] \
+        [alvos::sweep::cached $b $text]
+} -result {1 {ngspice exited 1: Error: something broke} 0 {}}
+
+test cache-done-without-measure-fails {a cache entry with done but no measure.tsv is 904} -body {
+    set b [work_dir cache-no-measure]
+    set text "* a deck text of this test only\n"
+    alvos::sweep::store $b $text "x_0 = 7" 0
+    file delete [file join [alvos::sweep::cache_dir $b [alvos::deck::hash $text]] measure.tsv]
+    alvos::sweep::cached $b $text
+} -returnCodes error -match glob -result {ALVOS-904: cache entry * is missing; its folder * holds done without it: delete the folder and run again}
+
+# Each abort line goes to the transient that stopped short in the same order: points 1
+# and 3 stop, each with its own line; a clean end (e = 0 or a rounding of 1e-16) is no abort.
+test outcome-aborts-in-order {the n-th abort line goes to the n-th short transient} -body {
+    set log "tw_0 = 1\ne1_0 = 0\ntw_1 = 1\ne1_1 = 0.5\ntw_2 = 1\ne1_2 = 2.22045e-16\n"
+    append log "tw_3 = 1\ne1_3 = 0.9\n" "one\n\ntran simulation(s) aborted\n"
+    append log "two\ntran simulation(s) aborted\n"
+    dict get [alvos::ngspice::outcome $log 0] fails
+} -result {1 {transient stopped short: one} 3 {transient stopped short: two}}
+
+test outcome-inf-not-clean {an inf result makes the run unclean} -body {
+    dict get [alvos::ngspice::outcome "d1_0 = inf\n" 0] status
+} -result -3
+
+# ---------------------------------------------------------------- two sweeps, one build (RV-8)
+
+# Two processes sweep five inverters at once on one build with the fake ngspice (ok mode,
+# every deck done in milliseconds), four times over in four builds: they write the same
+# cache entries and record files. With fixed temporary names, 4 of 60 decks failed to
+# rename in the review (and this case failed 1 of 3 runs with one build); each must end
+# with no failed point and no error.
+test sweep-two-at-once {two sweeps on one build both end whole} -body {
+    set b [work_dir two]
+    set script [write_text [file join $b child.tcl] [string map [list @ROOT@ $::alvos_root \
+        @B@ $b] {
+        lappend auto_path [file join {@ROOT@} tcl]
+        package require alvos
+        set f {}
+        foreach round {1 2 3 4} {
+            lappend f {*}[alvos::sweep::sweep -cells {sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4
+                sg13g2_inv_8 sg13g2_inv_16} -corner typ_1p20V_25C -jobs 4 \
+                -build [file join {@B@} $round] -grids kit]
+        }
+        puts "failed [llength $f]"
+    }]]
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::test_dir cases fake-ngspice]:$saved
+    set ::env(ALVOS_FAKE_COUNT) [file join $b runs]
+    set ::env(ALVOS_FAKE_MODE) ok
+    set p1 [open "|[list [info nameofexecutable] $script] 2>@1" r]
+    set p2 [open "|[list [info nameofexecutable] $script] 2>@1" r]
+    set out [list [read $p1] [read $p2]]
+    lappend out [catch {close $p1}] [catch {close $p2}]
+} -cleanup {
+    set ::env(PATH) $saved
+    unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
+} -result [list "failed 0\n" "failed 0\n" 0 0]
+
+# RV-6: a build folder that cannot be made is 601, naming the folder, not a Tcl trace.
+test sweep-build-under-file {-build under a file fails with 601} -body {
+    set f [write_text [file join [work_dir build-file] plain] "a file\n"]
+    alvos::sweep::sweep -cells sg13g2_inv_1 -build [file join $f b] -grids kit
+} -returnCodes error -match glob -result {ALVOS-601: cannot make run folder */plain/b/run/*-w01: *; give -build a folder you can write}
+
+# ---------------------------------------------------------------- thresholds and derate (RV-9)
+
+# A made-up header, every threshold apart from the kit's 50/50 and 20/80 and from each
+# other: derate 0.5, rise slews 10/90 %, fall slews 30/70 %, inputs 40 % (rise) and 60 %
+# (fall), outputs 45 % (rise) and 55 % (fall), at vdd 1.2 V. inv_1 at slew 100 ps: the
+# input rises first and the output falls first.
+set made_up [dict merge $h {slew_derate_from_library 0.5
+    slew_lower_threshold_pct_rise 0.1 slew_upper_threshold_pct_rise 0.9
+    slew_lower_threshold_pct_fall 0.3 slew_upper_threshold_pct_fall 0.7
+    input_threshold_pct_rise 0.4 input_threshold_pct_fall 0.6
+    output_threshold_pct_rise 0.45 output_threshold_pct_fall 0.55}]
+set inv_kc [alvos::kit::cell sg13g2_inv_1]
+set inv_pt [dict create pin A out Y state {} sense negative_unate slew 1e-10 load 1e-15 \
+    ratio 1.0 first 1]
+proc made_up_deck {} {
+    alvos::sweep::arc_deck $::inv_kc [alvos::kit::corner typ_1p20V_25C] $::made_up \
+        [list $::inv_pt] 1
+}
+
+# Full ramps: the rise's 10..90 % part is 100 ps x 0.5 = 50 ps, so 0 to vdd takes
+# 50 / 0.8 = 62.5 ps; the fall's 30..70 % part also 50 ps: 50 / 0.4 = 125 ps.
+test sweep-made-up-ramps {ramp times from the derate and each edge's own slew thresholds} -body {
+    regexp -all -inline {alterparam ramp = \S+} [made_up_deck]
+} -result {{alterparam ramp = 6.25e-11} {alterparam ramp = 1.25e-10}}
+
+# d1: input rise at 0.4 x 1.2 = 0.48 V to output fall at 0.55 x 1.2 = 0.66 V.
+# s1: output fall from 0.7 x 1.2 = 0.84 V to 0.3 x 1.2 = 0.36 V.
+# d2: input fall at 0.6 x 1.2 = 0.72 V to output rise at 0.45 x 1.2 = 0.54 V.
+# s2: output rise from 0.1 x 1.2 = 0.12 V to 0.9 x 1.2 = 1.08 V.
+test sweep-made-up-meas-lines {each meas line at its own threshold and edge} -body {
+    lmap line [regexp -all -inline -line {^meas tran [ds][12]_0 .*$} [made_up_deck]] {
+        regsub {^meas tran } $line {}
+    }
+} -result {{d1_0 trig v(A) val=0.48 rise=1 targ v(Y) val=0.66 fall=1} {s1_0 trig v(Y) val=0.84 fall=1 targ v(Y) val=0.36 fall=1} {d2_0 trig v(A) val=0.72 fall=1 targ v(Y) val=0.54 rise=1} {s2_0 trig v(Y) val=0.12 rise=1 targ v(Y) val=1.08 rise=1}}
+
+# A measured 30..70 % fall of 50 ps is a table transition of 50 / 0.5 = 100 ps; a measured
+# 10..90 % rise of 60 ps is 120 ps. Delays are not derated.
+test sweep-made-up-transitions {measured transitions are divided by the derate} -body {
+    alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10 e1_0 0 e2_0 0 d1_0 2e-11
+        s1_0 5e-11 v1_0 0 d2_0 3e-11 s2_0 6e-11 v2_0 1.2} 0 $inv_pt $made_up
+} -result {ok 2e-11 1e-10 3e-11 1.2e-10}
+
+finish

@@ -109,4 +109,4 @@ test table-bracket-past {just past the last value fails} -body {
     bracket {1 2 4} 4.001
 } -returnCodes error -match glob -result {ALVOS-701: point 4.001 lies outside*}
 
-cleanupTests
+finish

@@ -1,13 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Returns the error number of SCRIPT (e.g. 101), or "no error: RESULT".
-proc err_code {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        return [lindex [dict get $opts -errorcode] 1]
-    }
-    return "no error: $msg"
-}
-
 test units-si-mega {M is mega} -body {
     alvos::units::si 333M
 } -result [expr {3.33e8}] ;# 333 x 1e6
@@ -89,4 +81,4 @@ test units-fmt {seven significant digits} -body {
     list [alvos::units::fmt 1.23456789e-10] [alvos::units::fmt 0.5]
 } -result {1.234568e-10 0.5}
 
-cleanupTests
+finish

@@ -7,30 +7,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set small [file join $::test_dir cases yosys small.v]
 set libdir [file join $::alvos_root lib]
 set typ [file join $libdir alvos_typ_1p20V_25C.lib]
-set work [file join $::alvos_root build test-yosys-[pid]]
-file delete -force $work
-
-proc err_code {script} {
-    if {[catch {uplevel 1 $script} msg opts]} {
-        return [list [lindex [dict get $opts -errorcode] 1] $msg]
-    }
-    return [list "no error" $msg]
-}
-
-proc read_text {file} {
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc write_text {file text} {
-    file mkdir [file dirname $file]
-    set fh [open $file w]
-    puts -nonewline $fh $text
-    close $fh
-    return $file
-}
+set work [work_dir yosys]
 
 # LIB with only the cells CELLS, written to the work folder as NAME.lib.
 proc kept {lib cells name} {
@@ -126,18 +103,18 @@ test yosys-added-index-value-maps {a library with indices longer than the kit's 
 # sg13g2_nand2_1 is such a library.
 test yosys-abc-cannot-map-without-nand2 {ABC's own assertion line reaches the error} -body {
     set file [kept $typ {sg13g2_inv_1 sg13g2_buf_1 sg13g2_xnor2_1} three]
-    lassign [err_code { map $file three }] code msg
+    lassign [err_result { map $file three }] code msg
     list $code [lib_cells $file] [regexp {yosys-abc: [^;]*Assertion [^;]* failed} $msg]
 } -cleanup {
     file delete -force $work
 } -result {1304 {sg13g2_inv_1 sg13g2_buf_1 sg13g2_xnor2_1} 1}
 
 test yosys-missing-lib {a library that does not exist} -body {
-    err_code { map [file join $work nokit.lib] missing-lib }
+    err_result { map [file join $work nokit.lib] missing-lib }
 } -match glob -result {1303 {ALVOS-1303: Liberty file * does not exist;*}}
 
 test yosys-missing-design {a design that does not exist} -body {
-    err_code {
+    err_result {
         alvos::yosys::map -lib $typ -design [file join $work nokit.v] -top small \
             -work [file join $work missing-design]
     }
@@ -149,7 +126,7 @@ test yosys-missing-design {a design that does not exist} -body {
 test yosys-truncated-lib {a library cut before its closing brace is named truncated} -body {
     set text [string trimright [read_text $typ]]
     set file [write_text [file join $work cut.lib] [string range $text 0 end-1]]
-    lindex [err_code { map $file cut }] 0
+    lindex [err_result { map $file cut }] 0
 } -cleanup {
     file delete -force $work
 } -result 203
@@ -159,7 +136,7 @@ test yosys-garbled-design {a design cut before endmodule fails with Yosys's ERRO
     set text [string trimright [read_text $small]]
     set cut [string range $text 0 [string last endmodule $text]-1]
     set file [write_text [file join $work cut.v] $cut]
-    lassign [err_code {
+    lassign [err_result {
         alvos::yosys::map -lib $typ -design $file -top small -work [file join $work cut-design]
     }] code msg
     list $code [regexp {cut\.v:\d+: ERROR: } $msg]
@@ -169,13 +146,13 @@ test yosys-garbled-design {a design cut before endmodule fails with Yosys's ERRO
 
 # Just past the limit: no cell at all, the header and templates kept.
 test yosys-lib-without-cells {a library without cells} -body {
-    lindex [err_code { map [kept $typ {} none] none }] 0
+    lindex [err_result { map [kept $typ {} none] none }] 0
 } -cleanup {
     file delete -force $work
 } -result 1308
 
 test yosys-unknown-top {a top module the design lacks fails with Yosys's ERROR line} -body {
-    lassign [err_code {
+    lassign [err_result {
         alvos::yosys::map -lib $typ -design $small -top nokit -work [file join $work nokit]
     }] code msg
     list $code [regexp {ERROR: [^;]*nokit} $msg]
@@ -188,24 +165,24 @@ test yosys-not-on-path {no yosys on PATH} -setup {
     file mkdir [file join $work empty]
     set ::env(PATH) [file join $work empty]
 } -body {
-    lindex [err_code { map $typ no-yosys }] 0
+    lindex [err_result { map $typ no-yosys }] 0
 } -cleanup {
     set ::env(PATH) $path
     file delete -force $work
 } -result 1302
 
 test yosys-unknown-option {an option map does not take} -body {
-    err_code { alvos::yosys::map -lib $typ -design $small -top small -work $work -nokit 1 }
+    err_result { alvos::yosys::map -lib $typ -design $small -top small -work $work -nokit 1 }
 } -match glob -result {1301 {ALVOS-1301: map: unknown option '-nokit';*}}
 
 test yosys-missing-option {-top left out} -body {
-    err_code { alvos::yosys::map -lib $typ -design $small -work $work }
+    err_result { alvos::yosys::map -lib $typ -design $small -work $work }
 } -match glob -result {1301 {ALVOS-1301: map: option -top is missing;*}}
 
 # ---------------------------------------------------------------- the log and netlist checks
 
 test yosys-log-one-warning {one Warning line in the log fails the run} -body {
-    err_code { alvos::yosys::check_log "1. Executing\nWarning: nokit\nEnd of script.\n" x.log }
+    err_result { alvos::yosys::check_log "1. Executing\nWarning: nokit\nEnd of script.\n" x.log }
 } -match glob -result {1305 {ALVOS-1305: yosys logged 1 warning or error lines: Warning: nokit;*}}
 
 test yosys-log-clean {a log without Warning or ERROR passes} -body {
@@ -229,18 +206,18 @@ test yosys-netlist-own-cells {library cells only: counted by type} -body {
 
 # Just past the limit: one foreign cell among library cells.
 test yosys-netlist-foreign-cell {one cell nokit_inv the library lacks} -body {
-    err_code {
+    err_result {
         alvos::yosys::check_netlist [netlist {sg13g2_inv_1 nokit_inv sg13g2_buf_1}] $names
     }
 } -match glob -result {1306 {ALVOS-1306: <netlist>: cells not in the library: nokit_inv (1);*}}
 
 test yosys-netlist-internal-cell {a Yosys internal cell left unmapped} -body {
-    err_code { alvos::yosys::check_netlist [netlist {sg13g2_inv_1 {\$_AND_ }}] $names }
+    err_result { alvos::yosys::check_netlist [netlist {sg13g2_inv_1 {\$_AND_ }}] $names }
 } -match glob -result {1306 {*Yosys internal cells left unmapped: $_AND_ (1);*}}
 
 test yosys-netlist-no-cell {a netlist without cells} -body {
-    lindex [err_code { alvos::yosys::check_netlist [netlist {}] $names }] 0
+    lindex [err_result { alvos::yosys::check_netlist [netlist {}] $names }] 0
 } -result 1307
 
 file delete -force $work
-cleanupTests
+finish

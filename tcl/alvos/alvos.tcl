@@ -3,9 +3,16 @@ package require Tcl 8.6
 namespace eval alvos {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
-foreach alvos_part {err units liberty logic table kit deck ngspice grids sweep study writelib yosys report cli} {
+# Every part is needed: a missing one fails here, by name, rather than as an unknown
+# command deep inside a run.
+foreach alvos_part {err args files units liberty logic table kit deck ngspice grids sweep
+        study writelib yosys report cli} {
     set alvos_file [file join [file dirname [info script]] $alvos_part.tcl]
-    if {[file exists $alvos_file]} { source $alvos_file }
+    if {![file exists $alvos_file]} {
+        error "ALVOS-001: part $alvos_part of the alvos package is missing ($alvos_file);\
+            the installation is incomplete, check out the tree again" "" {ALVOS 001}
+    }
+    source $alvos_file
 }
 unset alvos_part alvos_file
 package provide alvos 0.1

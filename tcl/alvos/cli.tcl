@@ -1,7 +1,7 @@
 # Command line of `alvos` (architecture section 4). Each command parses `-key value`
 # options against its defaults and calls the part that does the work.
 #
-# Errors: 1001 command, 1002 option.
+# Errors: 1001 command, 1002 option, 1003 command or option not built yet.
 
 namespace eval alvos::cli {
     # The CI sample and the default of sweep and write-lib: a fixed list chosen by measured
@@ -15,6 +15,14 @@ namespace eval alvos::cli {
     variable study_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
         sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1
         sg13g2_buf_8}
+    # Commands and options of the plan (architecture section 4) not built yet, with the
+    # pending row each waits as: the brief's typical session parses as typed and stops
+    # there by name.
+    variable not_built {
+        sens brief:sens ring brief:ring jtf brief:jtf compare brief:compare
+        "sweep -corners" brief:sweep-corners "sweep -temp" brief:sweep-corners
+        "write-lib -vdd" brief:sweep-corners
+    }
     variable usage {
 usage: alvos COMMAND ?-key value ...?
   sweep      -cells {..} -corner C -jobs N -build DIR -grids FILE|kit
@@ -58,18 +66,18 @@ proc alvos::cli::rejoin {argv} {
     return $out
 }
 
+# Options of CMD: the shell's words joined back into braced lists, then `-key value` pairs
+# against DEFAULTS. An option of the plan that is not built yet names its pending row.
 proc alvos::cli::options {cmd argv defaults} {
+    variable not_built
     set argv [rejoin $argv]
-    if {[llength $argv] % 2} {
-        alvos::err::raise 1002 "$cmd: options '$argv' are not -key value pairs"
-    }
-    foreach {key value} $argv {
-        if {![dict exists $defaults $key]} {
-            alvos::err::raise 1002 "$cmd: unknown option $key; known: [dict keys $defaults]"
+    foreach {key -} $argv {
+        if {[dict exists $not_built "$cmd $key"]} {
+            alvos::err::raise 1003 "$cmd $key is not built yet; it waits as row\
+                [dict get $not_built "$cmd $key"] of signoff/pending"
         }
-        dict set defaults $key $value
     }
-    return $defaults
+    return [alvos::args::parse 1002 $cmd $argv $defaults]
 }
 
 proc alvos::cli::main {argv} {
@@ -105,6 +113,8 @@ proc alvos::cli::Dispatch {argv} {
             if {[dict get $o -out] eq "build/lib/alvos_typ_1p20V_25C.lib"} {
                 dict set o -out build/lib/alvos_[dict get $o -corner].lib
             }
+            # A bad -out is reported before the sweep, not after it.
+            alvos::writelib::check_out [dict get $o -out] [dict get $o -corner]
             set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
             set failed [alvos::sweep::sweep -cells $cells -corner [dict get $o -corner] \
                 -jobs [dict get $o -jobs] -build [dict get $o -build] \
@@ -113,7 +123,6 @@ proc alvos::cli::Dispatch {argv} {
             set corner [dict get [alvos::kit::corner [dict get $o -corner]] name]
             set grids [expr {[dict get $o -grids] eq "" ?
                 [alvos::grids::default_file $corner] : [dict get $o -grids]}]
-            file mkdir [file dirname [dict get $o -out]]
             set left [alvos::writelib::write -corner $corner -cells [dict get $o -cells] \
                 -sweep [file join [dict get $o -build] sweep] -grids $grids \
                 -out [dict get $o -out]]
@@ -147,6 +156,12 @@ proc alvos::cli::Dispatch {argv} {
                     pass, not wait"
             }
             return [expr {[llength $rows] ? 1 : 0}]
+        }
+        sens - ring - jtf - compare {
+            variable not_built
+            rejoin $argv
+            alvos::err::raise 1003 "$cmd is not built yet; it waits as row\
+                [dict get $not_built $cmd] of signoff/pending"
         }
         "" - help - -help {
             puts [string trim $usage]

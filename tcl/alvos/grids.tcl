@@ -121,16 +121,5 @@ proc alvos::grids::merge {file corner lines} {
         append text [join [list {*}$key [Fmt [dict get $v index_1]] [Fmt [dict get $v index_2]] \
             [dict get $v check] [dict get $v worst] [dict get $v run]] \t] \n
     }
-    set tmp $file.[pid].tmp
-    if {[catch {
-        file mkdir [file dirname $file]
-        set fh [open $tmp w]
-        puts -nonewline $fh $text
-        close $fh
-        file rename -force $tmp $file
-    } msg]} {
-        file delete $tmp
-        alvos::err::raise 1201 "cannot write grids file $file: $msg; check the folder and its\
-            permissions"
-    }
+    alvos::files::write $file $text 1201 "grids file"
 }

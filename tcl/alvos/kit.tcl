@@ -248,10 +248,38 @@ proc alvos::kit::header {corner} {
         }
         dict set h $a [expr {[string match *_pct_* $a] ? $v / 100.0 : double($v)}]
     }
+    CheckThresholds $h [dict get $corner lib]
     dict set h time_unit_s [alvos::units::time_unit [alvos::liberty::attr $lib time_unit]]
     dict set h cap_unit_F [alvos::units::cap_unit \
         [alvos::liberty::attr $lib capacitive_load_unit]]
     return $h
+}
+
+# The header's thresholds as fractions in H: each between 0 and 1 (a percentage of the
+# supply), each lower slew threshold under its upper one, and the derate in (0, 1]. A
+# threshold of 500% would end in no-cross failures at every point instead (RV-7).
+proc alvos::kit::CheckThresholds {h file} {
+    foreach a [dict keys $h *_pct_*] {
+        set v [dict get $h $a]
+        if {$v <= 0 || $v >= 1} {
+            alvos::err::raise 405 "$a [format %g [expr {100 * $v}]] in $file is no\
+                percentage between 0 and 100; check the kit's Liberty header"
+        }
+    }
+    foreach edge {rise fall} {
+        set lo [dict get $h slew_lower_threshold_pct_$edge]
+        set hi [dict get $h slew_upper_threshold_pct_$edge]
+        if {$lo >= $hi} {
+            alvos::err::raise 405 "slew_lower_threshold_pct_$edge [format %g [expr {100 * $lo}]]\
+                is not below slew_upper_threshold_pct_$edge [format %g [expr {100 * $hi}]] in\
+                $file; check the kit's Liberty header"
+        }
+    }
+    set d [dict get $h slew_derate_from_library]
+    if {$d <= 0 || $d > 1} {
+        alvos::err::raise 405 "slew_derate_from_library $d in $file is not in (0, 1]; check\
+            the kit's Liberty header"
+    }
 }
 
 # ---------------------------------------------------------------- cells
@@ -368,8 +396,14 @@ proc alvos::kit::cell {name args} {
             lappend groups $g
         }
     }
+    # A flip-flop, latch or state table makes the cell sequential: the planner of
+    # combinational arcs would stop on its internal pins (IQ) instead of naming it.
+    set sequential {}
+    foreach type {ff latch ff_bank latch_bank statetable} {
+        if {[llength [alvos::liberty::groups $node $type]]} { lappend sequential $type }
+    }
     return [dict create name $name area [area $name] inputs $inputs outputs $outputs \
-        groups $groups]
+        groups $groups sequential $sequential]
 }
 
 # A Liberty number in SI, rounded to 10 digits so that 0.0966 ns is 9.66e-11 and not

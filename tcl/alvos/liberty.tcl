@@ -93,22 +93,8 @@ proc alvos::liberty::unquote {tok} {
 }
 
 proc alvos::liberty::parse {text args} {
-    set file [opts $args {-file <text>}]
+    set file [alvos::args::parse 212 parse $args {-file <text>}]
     return [parse_segments [list 1 $text] [dict get $file -file]]
-}
-
-# Option parsing for `-key value` pairs against a dict of defaults.
-proc alvos::liberty::opts {argv defaults} {
-    if {[llength $argv] % 2} {
-        alvos::err::raise 212 "options '$argv' are not -key value pairs"
-    }
-    foreach {key value} $argv {
-        if {![dict exists $defaults $key]} {
-            alvos::err::raise 212 "unknown option $key; known: [dict keys $defaults]"
-        }
-        dict set defaults $key $value
-    }
-    return $defaults
 }
 
 proc alvos::liberty::parse_segments {segments file} {
@@ -250,7 +236,7 @@ proc alvos::liberty::truncated {file line depth typev argsv linev} {
 }
 
 proc alvos::liberty::read {file args} {
-    set o [opts $args {-cells {}}]
+    set o [alvos::args::parse 212 read $args {-cells {}}]
     if {[catch {open $file r} ch]} {
         alvos::err::raise 201 "cannot read Liberty file $file: $ch"
     }
@@ -294,6 +280,12 @@ proc alvos::liberty::keep_cells {text cells file} {
             }
             incr depth -1
         }
+    }
+    # A file cut between two cells leaves only its library group open: it is truncated,
+    # which is what to report, not the cells it no longer holds (RV-7).
+    if {$depth > 0 && $cell_start < 0} {
+        alvos::err::raise 203 "$file: file ends inside the library group, which is never\
+            closed; the file is truncated, check the kit installation"
     }
     set missing [lmap c $cells { if {$c in $found} continue; set c }]
     if {[llength $missing]} {

@@ -10,7 +10,8 @@
 #
 # An AST is a nested Tcl list: {var A}, {const 0}, {not X}, {and X Y}, {or X Y}, {xor X Y}.
 # A state is a dict pin -> 0/1. Errors: 301 parse, 302 evaluation, 303 pins, 304 side state,
-# 305 timing_sense, 306 when, 307 cell, 308 slowest, 309 options.
+# 305 timing_sense, 306 when, 307 cell, 308 slowest, 309 options, 310 sequential cell,
+# 311 cell without a timing arc.
 
 namespace eval alvos::logic {
     variable asts [dict create]
@@ -230,20 +231,6 @@ proc alvos::logic::IsDict {x} {
     expr {[string is list $x] && [llength $x] % 2 == 0}
 }
 
-proc alvos::logic::Options {cmd argv allowed} {
-    if {[llength $argv] % 2} {
-        alvos::err::raise 309 "$cmd: options come as -key value pairs, got '$argv'"
-    }
-    set opts [dict create]
-    foreach {key value} $argv {
-        if {$key ni $allowed} {
-            alvos::err::raise 309 "$cmd: unknown option '$key'; known: [join $allowed {, }]"
-        }
-        dict set opts $key $value
-    }
-    return $opts
-}
-
 # FUNC and THREE_STATE may name only INPUTS; PIN must be one of them.
 proc alvos::logic::CheckPins {func pin inputs {three_state ""}} {
     if {[llength [lsort -unique $inputs]] != [llength $inputs] || ![llength $inputs]} {
@@ -264,7 +251,7 @@ proc alvos::logic::CheckPins {func pin inputs {three_state ""}} {
 }
 
 proc alvos::logic::side_states {func pin inputs args} {
-    set three_state [Opt [Options side_states $args -three_state] -three_state ""]
+    set three_state [dict get [alvos::args::parse 309 side_states $args {-three_state ""}] -three_state]
     CheckPins $func $pin $inputs $three_state
     set f [Ast $func]
     set others [lsearch -all -inline -exact -not $inputs $pin]
@@ -384,7 +371,19 @@ proc alvos::logic::plan {cell} {
                 {inputs {A ...} outputs {Y {function F three_state T}}}"
         }
     }
+    # The kit's own cells are named by what they are, where the planner would stop on an
+    # internal pin (IQ of a flip-flop) or on a missing input.
+    set name [Opt $cell name "the cell"]
+    set sequential [Opt $cell sequential {}]
+    if {[llength $sequential]} {
+        alvos::err::raise 310 "$name is sequential (it has a [join $sequential {, }] group);\
+            ALVOS characterises combinational cells only: leave it out"
+    }
     set inputs [dict get $cell inputs]
+    if {![llength $inputs] && [dict exists $cell name]} {
+        alvos::err::raise 311 "$name has no input pin and so no timing arc (a tie, fill or\
+            decap cell); there is nothing to characterise: leave it out"
+    }
     set groups {}
     dict for {out spec} [dict get $cell outputs] {
         if {![IsDict $spec] || ![dict exists $spec function]

@@ -13,6 +13,14 @@ namespace eval alvos::ngspice {
     # one, for the cost figures of the grid study.
     variable started_at [dict create]
     variable cpu [dict create]
+    # A result line of a deck: NAME = VALUE, every result name of the templates ending in
+    # _K, the point's number (tw_3, d1_3, e2_3, qr_3).
+    variable result_re {^\s*([a-z]+[0-9]*_[0-9]+)\s*=\s*(\S+)}
+    # A finite number as ngspice prints it: no nan, no inf.
+    variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    # A transient whose unrun part of the span (e1_K, e2_K) exceeds this stopped short:
+    # `$&tstop` hands tran six digits, so a full run may end up to 5e-6 early.
+    variable short_limit 1e-5
 }
 
 # Wall seconds since deck ID was launched.
@@ -31,8 +39,14 @@ proc alvos::ngspice::cpu_seconds {id} {
 # the folder it runs in, and two alvos processes never share a folder.
 proc alvos::ngspice::rundir {build worker} {
     set dir [file join $build run [format %d-w%02d [pid] $worker]]
-    file mkdir $dir
-    file copy -force [alvos::kit::path libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set init [alvos::kit::path libs.tech ngspice .spiceinit]
+    if {[catch {
+        file mkdir $dir
+        file copy -force $init [file join $dir .spiceinit]
+    } msg]} {
+        alvos::err::raise 601 "cannot make run folder $dir: $msg; give -build a folder you\
+            can write"
+    }
     return $dir
 }
 
@@ -68,6 +82,59 @@ proc alvos::ngspice::message {log} {
     }
     set last [string trim [lindex [split [string trim $log] \n] end]]
     return [expr {$last eq "" ? "no output" : $last}]
+}
+
+# What one run left, as the cache keeps it: {status S message M values {NAME VALUE ...}
+# fails {K LINE ...}}. S is 0 only for a clean run: ngspice exited 0 and every result it
+# printed is a finite number. A clean run may hold failed measures and aborted transients:
+# they fail the same way when run again, so they are kept (RV-14). Anything else is no
+# result at all (RV-2): an exit other than 0 (GNU time passes on 128 + N for a signal N), a
+# run that never started (-1), or a result that is nan or garbage, whose line is the
+# message. FAILS names each point K whose transient stopped short (its e1_K or e2_K, the
+# part of the span not run, over short_limit) with ngspice's line before "simulation(s) aborted",
+# matched in order (RV-3): stderr follows stdout in LOG, each in its own order.
+proc alvos::ngspice::outcome {log status} {
+    variable result_re
+    variable number_re
+    variable short_limit
+    if {$status != 0} {
+        set why [expr {$status == -1 ? "" : $status > 128
+            ? "ngspice ended by signal [expr {$status - 128}]: "
+            : "ngspice exited $status: "}]
+        return [dict create status $status message "$why[message $log]" values {} fails {}]
+    }
+    set values [dict create]
+    set short {}
+    foreach line [split [string map {\r \n} $log] \n] {
+        if {![regexp $result_re $line -> name value]} continue
+        if {![regexp $number_re $value]} {
+            return [dict create status -3 message "ngspice printed '[string trim $line]',\
+                which is no finite number" values {} fails {}]
+        }
+        dict set values $name $value
+        if {[regexp {^e[0-9]+_([0-9]+)$} $name -> k] && $value > $short_limit} {
+            lappend short $k
+        }
+    }
+    set aborts {}
+    set prev ""
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[string match "*simulation(s) aborted" $line]} {
+            lappend aborts [expr {$prev eq "" ? $line : $prev}]
+        }
+        set prev $line
+    }
+    set fails [dict create]
+    set i 0
+    foreach k $short {
+        set line [expr {[llength $short] == [llength $aborts]
+            ? [lindex $aborts $i] : [message $log]}]
+        incr i
+        if {![dict exists $fails $k]} { dict set fails $k "transient stopped short: $line" }
+    }
+    return [dict create status 0 message [message $log] values $values fails $fails]
 }
 
 # Runs each task {id DECK_TEXT} in the pool; calls CALLBACK id LOG STATUS as each ends
@@ -147,6 +214,13 @@ proc alvos::ngspice::CpuFile {file id} {
     return [expr {$user + $sys}]
 }
 
+# The number of signal NAME (SIGKILL 9), as a shell reports 128 + N.
+proc alvos::ngspice::Signal {name} {
+    set n [lsearch -exact {- SIGHUP SIGINT SIGQUIT SIGILL SIGTRAP SIGABRT SIGBUS SIGFPE
+        SIGKILL SIGUSR1 SIGSEGV SIGUSR2 SIGPIPE SIGALRM SIGTERM} $name]
+    return [expr {$n > 0 ? $n : 0}]
+}
+
 proc alvos::ngspice::Read {pipe id dir callback log} {
     variable running
     variable free
@@ -159,7 +233,11 @@ proc alvos::ngspice::Read {pipe id dir callback log} {
     set status 0
     if {[catch {close $pipe} err opts]} {
         set code [dict get $opts -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status [lindex $code 2] }
+            CHILDKILLED { set status [expr {128 + [Signal [lindex $code 2]]}] }
+            default { set status 1 }
+        }
         append log "\n$err"
     }
     # stderr goes to a file: merged into the pipe, its lines could split a result line.

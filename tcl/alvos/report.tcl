@@ -5,21 +5,12 @@
 
 namespace eval alvos::report {}
 
-proc alvos::report::Read {file} {
-    set fh [open $file r]
-    set t [read $fh]
-    close $fh
-    return $t
-}
-
 # Histogram of the errors of the kit's tables against this project's (signoff's
 # models/reference.CORNER.csv: own_ps, kit_ps), in 5% bins from -25% to +25%, with the
 # count outside, the median and the file it read.
 proc alvos::report::hist {file} {
-    if {![file exists $file]} {
-        alvos::err::raise 1102 "reference csv $file is missing; run signoff run first"
-    }
-    set lines [split [string trim [Read $file]] \n]
+    set lines [split [string trim [alvos::files::read $file 1102 "reference csv" \
+        "run signoff run first"]] \n]
     set head [split [lindex $lines 0] ,]
     set io [lsearch -exact $head own_ps]
     set ik [lsearch -exact $head kit_ps]
@@ -63,12 +54,10 @@ proc alvos::report::hist {file} {
 # and a listed miss of a gate suite (sens, ring, path, jtf). A line that is neither a
 # comment nor KEY then reason is an error.
 proc alvos::report::gate_rows {file} {
-    if {![file exists $file]} {
-        alvos::err::raise 1103 "pending list $file is missing; CI prints and checks it"
-    }
+    set text [alvos::files::read $file 1103 "pending list" "CI prints and checks it"]
     set rows {}
     set n 0
-    foreach line [split [Read $file] \n] {
+    foreach line [split $text \n] {
         incr n
         if {[string trim $line] eq "" || [string match #* [string trim $line]]} continue
         if {![regexp {^(\S+)\s{2,}\S} $line -> key]} {

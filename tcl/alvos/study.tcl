@@ -233,11 +233,8 @@ proc alvos::study::insertions {misses slews loads kit_slews kit_loads per_interv
 # kit grid and of the last evaluation, verdict pass or fail, why the reason of a fail, and
 # points the requests made for the arc.
 proc alvos::study::loop {arcs measure args} {
-    set o [dict merge [dict create -rounds 4 -per_interval 4 -bound_pct "" -bound_ps ""] $args]
-    if {[dict size $o] != 4} {
-        alvos::err::raise 1203 "loop takes -rounds -per_interval -bound_pct -bound_ps; got\
-            '$args'"
-    }
+    set o [alvos::args::parse 1203 loop $args {-rounds 4 -per_interval 4 -bound_pct ""
+        -bound_ps ""}]
     if {[dict get $o -bound_pct] eq "" || [dict get $o -bound_ps] eq ""} {
         lassign [bounds] bp bs
         if {[dict get $o -bound_pct] eq ""} { dict set o -bound_pct $bp }
@@ -584,12 +581,8 @@ proc alvos::study::Cost {prefix} {
 # of the final grid, the grids file merged by arc (only the file given) and the report.
 # Returns the arcs whose check failed.
 proc alvos::study::run {args} {
-    set o [dict merge {-cells {} -corner typ_1p20V_25C -jobs 2 -build build -grids ""
-        -report ""} $args]
-    if {[dict size $o] != 6} {
-        alvos::err::raise 1203 "midpoints takes -cells -corner -jobs -build -grids -report;\
-            got '$args'"
-    }
+    set o [alvos::args::parse 1203 midpoints $args {-cells {} -corner typ_1p20V_25C -jobs 2
+        -build build -grids "" -report ""}]
     set corner_d [alvos::kit::corner [dict get $o -corner]]
     set corner [dict get $corner_d name]
     set cells [dict get $o -cells]
@@ -817,15 +810,7 @@ proc alvos::study::Report {file d} {
     } else {
         lappend L "None: every arc's check round passed."
     }
-    if {[catch {
-        file mkdir [file dirname $file]
-        set fh [open $file.[pid].tmp w]
-        puts $fh [join $L \n]
-        close $fh
-        file rename -force $file.[pid].tmp $file
-    } msg]} {
-        alvos::err::raise 1206 "cannot write report $file: $msg; check the folder"
-    }
+    alvos::files::write $file "[join $L \n]\n" 1206 "report"
 }
 
 proc alvos::study::Num {x} { format %g $x }

@@ -2,7 +2,8 @@
 # cell's own grid, one arc deck and one pin-capacitance deck per cell and corner, the
 # deck-hash cache, the settle check and its one retry, and the measurement records.
 #
-# Errors: 901 options, 902 arc the sweep cannot measure yet, 903 failed points, 904 cache.
+# Errors: 901 options, 902 arc the sweep cannot measure yet, 903 failed points, 904 cache,
+# 905 records file.
 
 namespace eval alvos::sweep {
     # The record formats (architecture section 2), which write-lib and the reports read.
@@ -288,13 +289,13 @@ proc alvos::sweep::cache_dir {build hash} {
     return [file join $build cache [string range $hash 0 1] $hash]
 }
 
-# measure.tsv of a cached deck: NAME value lines and the run's status and message.
+# measure.tsv of a cached deck as a dict: its results, #status, #message, #fail_K for each
+# point whose transient ngspice aborted, and #cpu; "" when the deck is not cached.
 proc alvos::sweep::cached {build text} {
     set dir [cache_dir $build [alvos::deck::hash $text]]
     if {![file exists [file join $dir done]]} { return "" }
-    set fh [open [file join $dir measure.tsv] r]
-    set data [read $fh]
-    close $fh
+    set data [alvos::files::read [file join $dir measure.tsv] 904 "cache entry" \
+        "its folder $dir holds done without it: delete the folder and run again"]
     set d [dict create]
     foreach line [split [string trimright $data \n] \n] {
         set fields [split $line \t]
@@ -312,33 +313,30 @@ proc alvos::sweep::cached {build text} {
     return $d
 }
 
-# Stores a run: every NAME = VALUE line of the log, the exit status, the first error line
-# and the CPU seconds it took (#cpu, so that a study read back from the cache still states
-# its cost). `done` is written last, after measure.tsv is complete under its own name, and
-# only for a run that exited 0.
+# The result dict of a run (as `cached` reads it back) from ngspice's LOG and exit STATUS.
+# Only a clean run (alvos::ngspice::outcome) is stored, with the CPU seconds it took (#cpu,
+# so that a study read back from the cache still states its cost); `done` is written last,
+# after measure.tsv stands whole under its own name. Any other run leaves no entry (RV-2):
+# the next sweep runs it again.
 proc alvos::sweep::store {build text log status {cpu ""}} {
-    set dir [cache_dir $build [alvos::deck::hash $text]]
-    file mkdir $dir
-    set fh [open [file join $dir deck.sp] w]
-    puts -nonewline $fh $text
-    close $fh
-    set d [dict create]
-    foreach line [split [string map {\r \n} $log] \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
-            dict set d $name $value
-        }
+    set o [alvos::ngspice::outcome $log $status]
+    set d [dict get $o values]
+    dict set d #status [dict get $o status]
+    dict set d #message [string map {\t " " \n " "} [dict get $o message]]
+    dict for {k line} [dict get $o fails] {
+        dict set d #fail_$k [string map {\t " " \n " "} $line]
     }
-    dict set d #status $status
-    dict set d #message [string map {\t " "} [alvos::ngspice::message $log]]
     if {$cpu ne ""} { dict set d #cpu $cpu }
-    set tmp [file join $dir measure.tsv.tmp]
-    set fh [open $tmp w]
-    dict for {k v} $d { puts $fh "$k\t$v" }
-    close $fh
-    file rename -force $tmp [file join $dir measure.tsv]
-    # A run that did not end cleanly is kept for reading but not marked done: the next
-    # sweep runs it again rather than reading a crash back as a result.
-    if {$status == 0} { close [open [file join $dir done] w] }
+    if {[dict get $o status] != 0} { return $d }
+    set dir [cache_dir $build [alvos::deck::hash $text]]
+    set tsv ""
+    dict for {k v} $d { append tsv "$k\t$v\n" }
+    alvos::files::write [file join $dir deck.sp] $text 904 "cache entry"
+    alvos::files::write [file join $dir measure.tsv] $tsv 904 "cache entry"
+    if {[catch {close [open [file join $dir done] w]} msg]} {
+        alvos::err::raise 904 "cannot write cache entry $dir/done: $msg; give -build a folder\
+            you can write"
+    }
     return $d
 }
 
@@ -389,10 +387,21 @@ proc alvos::sweep::Finished {build id log status} {
 
 # ---------------------------------------------------------------- reading results
 
-# Status and numbers of arc point K from measure dict D: {status d1 s1 d2 s2 tw}.
+# Status and numbers of arc point K from measure dict D: {status d1 s1 d2 s2}. A failed
+# run or an aborted transient fails the point with ngspice's line; only a clean run whose
+# transients ran their span and give no crossing is no-cross (RV-3).
 proc alvos::sweep::arc_result {d k pt h} {
-    if {[dict get $d #status] != 0 || ![dict exists $d tw_$k]} {
+    if {[dict get $d #status] != 0} {
         return [list "ngspice: [dict get $d #message]"]
+    }
+    if {[dict exists $d #fail_$k]} {
+        return [list "ngspice: [dict get $d #fail_$k]"]
+    }
+    foreach n {tw e1 e2} {
+        if {![dict exists $d ${n}_$k]} {
+            return [list "ngspice: no ${n}_$k line, the deck stopped before point $k:\
+                [dict get $d #message]"]
+        }
     }
     set vals {}
     foreach n {d1 s1 v1 d2 s2 v2} {
@@ -482,29 +491,11 @@ proc alvos::sweep::measure {build corner_d h decks jobs progress} {
 
 # ---------------------------------------------------------------- the sweep
 
-# Sweeps CELLS at CORNER (a name) over each arc's grid: the kit's, with the index values of
-# the grids file GRIDS (grids/CORNER.tsv by default, written by the grid study), or the
-# kit's alone with -grids kit. One arc deck and one pin-capacitance deck a cell. Writes
-# BUILD/sweep/CORNER/CELL.tsv and CELL.pincap.tsv; returns the failed points, each
-# {cell label status}.
-proc alvos::sweep::sweep {args} {
-    set o [dict merge {-cells {} -corner typ_1p20V_25C -jobs 2 -build build -grids ""
-        -progress {}} $args]
-    if {[dict size $o] != 6} {
-        alvos::err::raise 901 "sweep takes -cells -corner -jobs -build -grids -progress; got\
-            '$args'"
-    }
-    foreach key {cells corner jobs build grids progress} { set $key [dict get $o -$key] }
-    if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
-    set corner_d [alvos::kit::corner $corner]
-    set cname [dict get $corner_d name]
-    set h [alvos::kit::header $corner_d]
-    set outdir [file join $build sweep $cname]
-    if {$grids eq ""} { set grids [alvos::grids::default_file $cname] }
-    set refined [expr {$grids eq "kit" ? {} : [alvos::grids::read $grids]}]
+# The plan of CELLS at a corner: cell -> {kc pts cpts}, the kit view, the arc points over
+# each arc's grid (GRIDS, as alvos::grids::read gives it, or {} for the kit's own) and the
+# pin-capacitance points.
+proc alvos::sweep::plan {cells corner refined} {
     set plan [dict create]
-    set decks {}
-    set tasks {}
     foreach cell $cells {
         set kc [alvos::kit::cell $cell -corner $corner]
         set pts {}
@@ -513,63 +504,106 @@ proc alvos::sweep::sweep {args} {
             lassign [arc_grid $as $cell $refined] slews loads
             lappend pts {*}[points $as $slews $loads]
         }
-        set cpts [pincap_points $kc $states]
-        dict set plan $cell [dict create kc $kc pts $pts cpts $cpts]
-        lappend decks [list [list $cell $cname arcs] $kc $pts {}]
-        lappend tasks [list [list $cell $cname pincap] [pincap_deck $kc $corner_d $h $cpts]]
+        dict set plan $cell [dict create kc $kc pts $pts cpts [pincap_points $kc $states]]
+    }
+    return $plan
+}
+
+# Record rows of one cell's arc points PTS with results RES (measure's): two rows a point,
+# one an output edge. Failed points are appended to the caller's FAILED_VAR.
+proc alvos::sweep::arc_rows {cell kc pts res failed_var} {
+    upvar 1 $failed_var failed
+    set rows {}
+    foreach pt $pts r $res {
+        lassign [edges $pt] e1 e2
+        set st [state_text [dict get $pt state] [dict get $kc inputs]]
+        set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
+        set tail [list $st [num [dict get $pt slew]] [num [dict get $pt load]]]
+        if {[lindex $r 0] eq "ok"} {
+            lassign $r - d1 s1 d2 s2
+            lappend rows [concat $head $e1 $tail [num $d1] [num $s1] ok]
+            lappend rows [concat $head $e2 $tail [num $d2] [num $s2] ok]
+        } else {
+            set status [lindex $r 0]
+            lappend failed [list $cell [label $kc $pt] $status]
+            lappend rows [concat $head $e1 $tail - - [list $status]]
+            lappend rows [concat $head $e2 $tail - - [list $status]]
+        }
+    }
+    return $rows
+}
+
+# Pin capacitance rows of one cell from its deck's result dict D: the charge into the pin
+# over each input edge over vdd. Failed points are appended to FAILED_VAR.
+proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var} {
+    upvar 1 $failed_var failed
+    set rows {}
+    set k 0
+    foreach pt $cpts {
+        foreach edge {rise fall} q {qr qf} {
+            set status ""
+            if {[dict get $d #status] != 0} {
+                set status "ngspice: [dict get $d #message]"
+            } elseif {[dict exists $d #fail_$k]} {
+                set status "ngspice: [dict get $d #fail_$k]"
+            } elseif {![dict exists $d ${q}_$k]} {
+                set status "ngspice: no ${q}_$k: [dict get $d #message]"
+            }
+            if {$status ne ""} {
+                lappend failed [list $cell "[label $kc $pt] pin capacitance $edge" $status]
+                lappend rows [list $cell [dict get $pt pin] $edge - $status]
+                continue
+            }
+            set c [expr {abs([dict get $d ${q}_$k]) / [dict get $h vdd]}]
+            lappend rows [list $cell [dict get $pt pin] $edge [num $c] ok]
+        }
+        incr k
+    }
+    return $rows
+}
+
+# Sweeps CELLS at CORNER (a name) over each arc's grid: the kit's, with the index values of
+# the grids file GRIDS (grids/CORNER.tsv by default, written by the grid study), or the
+# kit's alone with -grids kit. One arc deck and one pin-capacitance deck a cell. Writes
+# BUILD/sweep/CORNER/CELL.tsv and CELL.pincap.tsv; returns the failed points, each
+# {cell label status}.
+proc alvos::sweep::sweep {args} {
+    set o [alvos::args::parse 901 sweep $args {-cells {} -corner typ_1p20V_25C -jobs 2
+        -build build -grids "" -progress {}}]
+    foreach key {cells corner jobs build grids progress} { set $key [dict get $o -$key] }
+    if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
+    set corner_d [alvos::kit::corner $corner]
+    set cname [dict get $corner_d name]
+    set h [alvos::kit::header $corner_d]
+    if {$grids eq ""} { set grids [alvos::grids::default_file $cname] }
+    set refined [expr {$grids eq "kit" ? {} : [alvos::grids::read $grids]}]
+    set plan [plan $cells $cname $refined]
+    set decks {}
+    set tasks {}
+    dict for {cell p} $plan {
+        lappend decks [list [list $cell $cname arcs] [dict get $p kc] [dict get $p pts] {}]
+        lappend tasks [list [list $cell $cname pincap] \
+            [pincap_deck [dict get $p kc] $corner_d $h [dict get $p cpts]]]
     }
     # The pin-capacitance decks go first into the pool: they are short, and the arc decks'
     # retries wait for every arc deck anyway.
     set caps [run $build $tasks $jobs $progress]
     set res [measure $build $corner_d $h $decks $jobs $progress]
-    file mkdir $outdir
+    set outdir [file join $build sweep $cname]
     set failed {}
     dict for {cell p} $plan {
         set kc [dict get $p kc]
-        set rows {}
-        foreach pt [dict get $p pts] r [dict get $res [list $cell $cname arcs]] {
-            lassign [edges $pt] e1 e2
-            set st [state_text [dict get $pt state] [dict get $kc inputs]]
-            set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
-            set tail [list $st [num [dict get $pt slew]] [num [dict get $pt load]]]
-            if {[lindex $r 0] eq "ok"} {
-                lassign $r - d1 s1 d2 s2
-                lappend rows [concat $head $e1 $tail [num $d1] [num $s1] ok]
-                lappend rows [concat $head $e2 $tail [num $d2] [num $s2] ok]
-            } else {
-                set status [lindex $r 0]
-                lappend failed [list $cell [label $kc $pt] $status]
-                lappend rows [concat $head $e1 $tail - - [list $status]]
-                lappend rows [concat $head $e2 $tail - - [list $status]]
-            }
-        }
-        write_tsv [file join $outdir $cell.tsv] $alvos::sweep::record_fields $rows
-        set d [dict get $caps [list $cell $cname pincap]]
-        set rows {}
-        set k 0
-        foreach pt [dict get $p cpts] {
-            foreach edge {rise fall} q {qr qf} {
-                if {[dict get $d #status] != 0 || ![dict exists $d ${q}_$k]} {
-                    set status "ngspice: [dict get $d #message]"
-                    lappend failed [list $cell "[label $kc $pt] pin capacitance $edge" $status]
-                    lappend rows [list $cell [dict get $pt pin] $edge - $status]
-                    continue
-                }
-                set c [expr {abs([dict get $d ${q}_$k]) / [dict get $h vdd]}]
-                lappend rows [list $cell [dict get $pt pin] $edge [num $c] ok]
-            }
-            incr k
-        }
-        write_tsv [file join $outdir $cell.pincap.tsv] $alvos::sweep::pincap_fields $rows
+        write_tsv [file join $outdir $cell.tsv] $alvos::sweep::record_fields \
+            [arc_rows $cell $kc [dict get $p pts] [dict get $res [list $cell $cname arcs]] failed]
+        write_tsv [file join $outdir $cell.pincap.tsv] $alvos::sweep::pincap_fields \
+            [pincap_rows $cell $kc [dict get $p cpts] [dict get $caps [list $cell $cname pincap]] \
+            $h failed]
     }
     return $failed
 }
 
 proc alvos::sweep::write_tsv {file header rows} {
-    set tmp $file.tmp
-    set fh [open $tmp w]
-    puts $fh [join $header \t]
-    foreach r $rows { puts $fh [join $r \t] }
-    close $fh
-    file rename -force $tmp $file
+    set text "[join $header \t]\n"
+    foreach r $rows { append text "[join $r \t]\n" }
+    alvos::files::write $file $text 905 "records file"
 }

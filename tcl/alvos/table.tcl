@@ -65,18 +65,10 @@ proc alvos::table::bracket {index x} {
 }
 
 proc alvos::table::lookup {i1 i2 rows x y args} {
-    if {[llength $args] % 2} {
-        alvos::err::raise 705 "lookup: options come as -key value pairs, got '$args'"
-    }
-    set extrapolate 0
-    foreach {key value} $args {
-        if {$key ne "-extrapolate"} {
-            alvos::err::raise 705 "lookup: unknown option '$key'; known: -extrapolate"
-        }
-        if {$value ni {0 1}} {
-            alvos::err::raise 705 "lookup: -extrapolate takes 0 or 1, got '$value'"
-        }
-        set extrapolate $value
+    set extrapolate [dict get [alvos::args::parse 705 lookup $args {-extrapolate 0}] \
+        -extrapolate]
+    if {$extrapolate ni {0 1}} {
+        alvos::err::raise 705 "lookup: -extrapolate takes 0 or 1, got '$extrapolate'"
     }
     CheckIndex $i1 index_1
     CheckIndex $i2 index_2

@@ -19,29 +19,10 @@ namespace eval alvos::yosys {
         tri parameter localparam defparam}
 }
 
-proc alvos::yosys::Options {argv keys} {
-    if {[llength $argv] % 2} {
-        alvos::err::raise 1301 "map: options come as -key value pairs, got '$argv'"
-    }
-    set o [dict create]
-    foreach {key value} $argv {
-        if {$key ni $keys} {
-            alvos::err::raise 1301 "map: unknown option '$key'; known: [join $keys {, }]"
-        }
-        dict set o $key $value
-    }
-    foreach key $keys {
-        if {![dict exists $o $key]} {
-            alvos::err::raise 1301 "map: option $key is missing; give [join $keys { }]"
-        }
-    }
-    return $o
-}
-
 # Maps the design of -design (top module -top) to the Liberty -lib in folder -work.
 # Returns {cells {TYPE COUNT ...} log FILE netlist FILE}.
 proc alvos::yosys::map {args} {
-    set o [Options $args {-lib -design -top -work}]
+    set o [alvos::args::parse 1301 map $args {} {-lib -design -top -work}]
     # auto_execok keeps what it found once, whatever PATH has become since
     unset -nocomplain ::auto_execs(yosys)
     set exe [auto_execok yosys]
@@ -188,16 +169,7 @@ proc alvos::yosys::check_log {text log} {
 # $_AND_ is named as left unmapped), or when no library cell is there.
 proc alvos::yosys::check_netlist {text names args} {
     variable keywords
-    set o {-file <netlist> -lib <library>}
-    if {[llength $args] % 2} {
-        alvos::err::raise 1301 "check_netlist: options come as -key value pairs, got '$args'"
-    }
-    foreach {key value} $args {
-        if {![dict exists $o $key]} {
-            alvos::err::raise 1301 "check_netlist: unknown option '$key'; known: -file, -lib"
-        }
-        dict set o $key $value
-    }
+    set o [alvos::args::parse 1301 check_netlist $args {-file <netlist> -lib <library>}]
     set text [regsub -all {/\*(?:[^*]|\*+[^*/])*\*+/|//[^\n]*} $text { }]
     set cells [dict create]
     set id {\\\S+|[A-Za-z_][A-Za-z0-9_$]*}

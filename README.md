@@ -45,9 +45,30 @@ Other commands (`./alvos help`):
     ./alvos sweep -cells {sg13g2_nor3_1 sg13g2_mux2_1} -grids kit
                            # records under build/sweep/CORNER/, on the kit's grid alone
 
-A braced list may be typed as the shell splits it (`-cells {a b}`) or quoted. write-lib
-writes a cell only where the grids file holds a passing check round of the grid it was
-swept on; a cell without one is left out and named on stderr with the reason.
+A braced list may be typed as the shell splits it (`-cells {a b}`) or quoted. In bash, an
+arc needs quotes, `'sg13g2_a21oi_1/B1->Y'`: unquoted, bash reads `>Y` as a redirection
+into a file named Y. write-lib writes a cell only where the grids file holds a passing
+check round of the grid it was swept on; a cell without one is left out and named on
+stderr with the reason.
+
+The specification's other commands (`sens`, `ring`, `jtf`, `compare`) and the options
+`sweep -corners`, `sweep -temp` and `write-lib -vdd` are not built yet: they stop with
+ALVOS-1003, naming the row of `signoff/pending` they wait as.
+
+## Failed runs, the cache and two runs at once
+
+A deck's results are cached under build/cache by the hash of its text only when ngspice
+ran cleanly: exit 0 and every printed result a finite number. Such a run may still hold a
+point without a crossing (`no-cross`, run once more with four times the window) or whose
+transient ngspice aborted (failed with ngspice's line, e.g. "Timestep too small"); these
+fail the same way again and stay cached. A run that exited non-zero, was killed or printed
+nan or garbage fails every point of its deck with ngspice's own line and is run again next
+time. Files are written whole: to a temporary name carrying the process id, then renamed.
+
+Two sweeps on one build folder do not wait for each other: each runs, in its own run
+folders, every deck not cached when it reaches it, so both may simulate the same decks.
+Each cache entry and record file is written whole, and the later copy stands; both copies
+come from the same deck text, so they hold the same results.
 
 ## CI sample
 

@@ -1,7 +1,8 @@
 # Design review findings and what carries them
 
-The findings are those of the design review (ALVOS design review, round 1, DR-1 to DR-13)
-and of its review of what landed (RV-n, in the second table).
+The findings are those of the design review (ALVOS design review, round 1, DR-1 to DR-13),
+of its review of what landed (RV-n, in the second table) and of the second review of the
+plan (the cases in the last section).
 "Built" means the part is in this release and its tests run with `tclsh tests/all.tcl`;
 otherwise the finding waits with the part named by its row in `signoff/pending`.
 
@@ -28,8 +29,81 @@ Only the findings taken up so far are listed; the others wait with their issues.
 | RV | finding | carried by | status |
 |---|---|---|---|
 | RV-1 | the once-refined grid misses the bound between grid points (up to -10.7% at loads under 10 fF) | the grid study's loop on the refined grid itself (study.tcl); tests/study.test: insertion at 2.51% and not at 2.49%, at 1.01 ps and not at 0.99 ps, the square-root bend of architecture section 6 refined in two rounds; the study's run at typ_1p20V_25C (reports/midpoints-typ_1p20V_25C.md) and signoff's arcs check of the written libraries (reports/full-signoff.md) | built and run at typ_1p20V_25C |
+| RV-2 | a failed run is cached as done: an exit 1, a killed ngspice, a nan or garbage result read back on every later run | only a clean run is cached (alvos::ngspice::outcome: exit 0 and every result a finite number), with its failed measures and aborted transients kept as failed (RV-14); anything else fails its points with ngspice's line and leaves no entry. tests/sweep.test with the fake ngspice: `sweep-exit1-not-cached`, `sweep-killed-not-cached`, `sweep-nan-not-cached`, `sweep-garbage-pincap-not-cached`, `store-crash-not-done`, `outcome-inf-not-clean` | built and tested now |
+| RV-3 | a crashed transient taken for a slow output (no-cross, retried) | arc.sp and pincap.sp echo the part of each transient's span left unrun (e1_K, e2_K) after clearing the plots before it; a point whose transient stopped short fails with the line ngspice printed before "simulation(s) aborted", in order, and is not retried; only a clean run without a crossing is no-cross. tests/sweep.test `sweep-aborted-transient-fails-cached`, `outcome-aborts-in-order`, `sweep-result-aborted`, `sweep-result-no-e2` | built and tested now |
+| RV-4 | write-lib replaces a good library with a partial one | the library goes to a temporary name with the process id and is renamed only when whole (files.tcl); no library without inv_1 and buf_1 (805). tests/writelib.test `writelib-failed-inv-keeps-good-file` | built and tested now |
+| RV-6 | output and input paths give wrong success or raw Tcl errors | -out naming a folder or lying under a file (804, checked before the sweep), a build folder that cannot be made (601), a cache entry with `done` and no measure.tsv (904), hist on a folder (1102). tests/writelib.test `writelib-out-folder-fails`, `writelib-out-under-file-fails`; tests/cli.test `cli-write-lib-out-folder`, `cli-hist-folder`; tests/sweep.test `sweep-build-under-file`, `cache-done-without-measure-fails`; tests/files.test. A read-only build folder was not tried: the tests run as root here, for whom the mode bits do not stop a write; the folder under a file takes the same path through the code | built and tested now |
+| RV-7 | a truncated kit Liberty reported as an unknown cell; a 500 % threshold accepted | a file whose library group is never closed is reported truncated (203) before any cell is looked up; the header's thresholds must lie strictly between 0 and 100 %, each lower slew threshold under its upper one, the derate in (0, 1] (405). tests/liberty.test `liberty-read-cut-before-inv`; tests/kit.test `kit-threshold-500-fails`, `kit-threshold-just-inside`, `kit-threshold-at-ends-fails`, `kit-slew-thresholds-swapped-fails`, `kit-derate-range` | built and tested now |
+| RV-8 | two sweeps on one build race on fixed temporary names | every temporary name carries the process id (files.tcl): cache entries, records, grids, reports, Liberty. tests/files.test `files-write-other-temporary` (deterministic); tests/sweep.test `sweep-two-at-once` (two processes, four builds each; with fixed names it failed in 1 of 3 runs here, so only the first case catches the race every time). What two sweeps on one build do is in the README | built and tested now |
+| RV-9 | thresholds and derate tested only at the kit's values | a made-up header (derate 0.5, rise slews 10/90 %, fall 30/70 %, inputs 40/60 %, outputs 45/55 %) against hand values: tests/sweep.test `sweep-made-up-ramps`, `sweep-made-up-meas-lines`, `sweep-made-up-transitions` | tested now |
 | RV-5 | a study of some cells rewrote every cell's committed grid | grids.tcl merges the study's lines by (cell, pin, output) into the file given by `-grids`; tests/study.test `grids-merge-keeps-other-cells` | built and tested now |
-| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
+| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test); each line of the specification's typical session parses as bash hands it over, and the commands and options not built yet (sens, ring, jtf, compare, sweep -corners and -temp, write-lib -vdd) stop with 1003 naming their pending row (tests/cli.test `cli-session-*`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
 | RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, 4 rounds and 4 insertions a kit interval by count, then the check round on the sweep of the final grid; an arc that misses there is left out (write-lib reads the grids file's check); tests/study.test `study-stops-after-four-rounds`, `study-stops-at-four-in-one-interval`, tests/writelib.test `writelib-check-failed-left-out` | built and tested now; sg13g2_nand2_2 A->Y fails its check and is left out (pending row `alvos-full:liberty:sg13g2_nand2_2/typ_1p20V_25C/present`) |
 | RV-12 | the written default tables are never checked between points | the loop judges each default table against the greatest of the side states' direct runs at every midpoint; tests/study.test `study-crossing-states-default-misses`; tests/library.test puts xnor2_1's B=1 delay in its own `when` table against a hand-written deck | built and tested now |
 | RV-14 | every round reruns the whole table; a repeatable failed point reruns on every write-lib | the loop runs only points not run before (its store, by arc, state, slew and load), and the report gives the points and CPU seconds run; the cache part is issue 7's (RV-2) | built; cost 4.7 times the final grid's points at typ_1p20V_25C, against the plan's 3 (pending row `brief:budget:grid-study`) |
+
+## Cases of the second review of the plan
+
+Cases from the second review of the plan that held, each with what the plan now says and
+where it stands. Rows named here stand in `signoff/pending`.
+
+### 1. Only the CI sample is ever judged
+
+**Case.** CI can afford to sweep and judge only a small fixed sample of cells. The full
+library (58 cells at seven corners) never passes through `signoff`, so a cell outside the
+sample could lose its pending row and reach users with tables that are badly off between
+grid points, while the verdict still reads `SIGNOFF PASS`.
+
+**Plan now.** A second configuration, `signoff/full.toml`, judges every built cell at all
+seven corners. It is run whole outside CI before each release. A cell's `brief:cell` row
+is removed only after that run has passed for the cell at all seven corners.
+
+**Stands.** Built: `signoff/full.toml` names the ten studied cells at every corner; only
+typ_1p20V_25C has a written library yet, so its other six corners stand as
+`alvos-full:liberty:CORNER/present` rows, and sg13g2_nand2_2, left out at
+typ_1p20V_25C, as `alvos-full:liberty:sg13g2_nand2_2/typ_1p20V_25C/present`. Its last run
+is reports/full-signoff.md. Every `brief:cell` row stays until its cell has passed at all
+seven corners.
+
+### 2. sens does not say which side state it measures
+
+**Case.** An arc with several side states (an XOR input, B1 of sg13g2_a21oi_1) has one
+delay per state. Without a named state, two users get different ps/mV figures for the same
+arc, and taking the slowest state at each supply separately can mix states and give a
+slope that belongs to neither. A NAND2 test, with one state per pin, cannot show this.
+
+**Plan now.** `sens` takes `-when`. By default it picks the slowest side state at V0,
+holds that state and the input edge at all three supplies, and prints the state with the
+result.
+
+**Stands.** Pending, row `brief:sens-when`: `sens` is not built.
+
+### 3. A three_state_disable arc cannot be measured as a delay
+
+**Case.** When the enable pin turns a three-state driver off, the load capacitor keeps the
+output at its rail, so the output never crosses a delay or slew threshold. Every disable
+point would end as `no-cross`, the retry cannot help, and no three-state cell could be
+written. A pull element chosen ad hoc would set the delay by its own value.
+
+**Plan now.** `arc.sp` gets a separate disable measurement: pull element and value,
+starting rail and thresholds, taken from the definition `signoff` uses and stated in the
+plan. `signoff`'s own help does not define this measurement: its arcs check says only
+that delays follow the library's thresholds and driver waveform and that an enabled output
+starts at the other rail. The definition is to be read from `signoff`'s first run on a
+three-state cell (sg13g2_ebufn_2) before the measurement is built.
+
+**Stands.** Pending, row `brief:three-state-disable-measure`. The planner already plans
+the enable and disable arcs (DR-10).
+
+### 4. Corner names keep only 10 mV of the supply
+
+**Case.** A numeric supply was named to 10 mV, so 1.196 V and 1.204 V both became
+`typ_1p20V_25C`, the name of the shipped 1.20 V corner. The two runs would overwrite each
+other's records and write libraries of one name.
+
+**Plan now.** `kit.tcl` builds a corner name from the process, the full supply and the
+temperature, adding supply digits when the supply is not a whole 10 mV: 1.196 V at the
+typical process and 25 °C is `typ_1p196V_25C`. `tests/kit.test` names two supplies
+1 mV apart and expects two names.
+
+**Stands.** Fixed: `alvos::kit::corner_name` in `kit.tcl`; `tests/kit.test` checks 1.196 V and 1.197 V give two names, 1.20 V stays `typ_1p20V_25C`, and a supply below 0.1 mV resolution fails.
