@@ -240,6 +240,29 @@ test outcome-inf-not-clean {an inf result makes the run unclean} -body {
     dict get [alvos::ngspice::outcome "d1_0 = inf\n" 0] status
 } -result -3
 
+# ---------------------------------------------------------------- the chain's window (DR-8)
+
+# buf_1 A->X at slew 18.6 ps, loads 50 fF then 100 fF (ratio 2), one ngspice run: the
+# second point's window is 8 x 2 = 16 times the greater transition of the first point.
+# buf_1's first output edge rises, its second falls; before this release the deck read
+# the first edge's transition from a plot already gone and took the second alone.
+test sweep-chain-window-from-greater-transition {tw of point 1 is 16 x max(s1_0, s2_0)} -body {
+    set b [work_dir chain]
+    set kc [alvos::kit::cell sg13g2_buf_1]
+    set corner [alvos::kit::corner typ_1p20V_25C]
+    set as [dict create pin A out X state {} sense positive_unate]
+    set pts [alvos::sweep::points $as {1.86e-11} {5e-14 1e-13}]
+    set text [alvos::sweep::arc_deck $kc $corner $h $pts 1]
+    set alvos::deck::header ""
+    set d [dict get [alvos::sweep::run $b [list [list chain $text]] 1] chain]
+    set s1 [dict get $d s1_0]
+    set s2 [dict get $d s2_0]
+    set want [expr {16 * max($s1, $s2)}]
+    list [expr {$s1 > $s2 ? "rise slower" : "fall slower"}] \
+        [expr {[rel_err [dict get $d tw_1] $want] < 1e-5 ? "16 x max" : \
+            "tw_1 [dict get $d tw_1], 16 x max $want, 16 x s2 [expr {16 * $s2}]"}]
+} -result {{rise slower} {16 x max}}
+
 # ---------------------------------------------------------------- two sweeps, one build (RV-8)
 
 # Two processes sweep five inverters at once on one build with the fake ngspice (ok mode,

@@ -15,12 +15,10 @@ proc alvos::files::write {file text code what} {
     if {[catch {
         file mkdir [file dirname $file]
         set fh [open $tmp w]
-        puts -nonewline $fh $text
-        close $fh
+        try { puts -nonewline $fh $text } finally { close $fh }
         file rename -force $tmp $file
     } msg]} {
-        catch {close $fh}
-        catch {file delete $tmp}
+        if {[file isfile $tmp]} { file delete $tmp }
         alvos::err::raise $code "cannot write $what $file: $msg; give a path in a folder you\
             can write"
     }

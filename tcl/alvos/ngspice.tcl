@@ -214,7 +214,8 @@ proc alvos::ngspice::CpuFile {file id} {
     return [expr {$user + $sys}]
 }
 
-# The number of signal NAME (SIGKILL 9), as a shell reports 128 + N.
+# The number of signal NAME (SIGKILL 9), as a shell reports 128 + N; 0 for a name not
+# listed, which is then reported as exit 1 with its words in the log.
 proc alvos::ngspice::Signal {name} {
     set n [lsearch -exact {- SIGHUP SIGINT SIGQUIT SIGILL SIGTRAP SIGABRT SIGBUS SIGFPE
         SIGKILL SIGUSR1 SIGSEGV SIGUSR2 SIGPIPE SIGALRM SIGTERM} $name]
@@ -235,7 +236,10 @@ proc alvos::ngspice::Read {pipe id dir callback log} {
         set code [dict get $opts -errorcode]
         switch -- [lindex $code 0] {
             CHILDSTATUS { set status [lindex $code 2] }
-            CHILDKILLED { set status [expr {128 + [Signal [lindex $code 2]]}] }
+            CHILDKILLED {
+                set n [Signal [lindex $code 2]]
+                set status [expr {$n ? 128 + $n : 1}]
+            }
             default { set status 1 }
         }
         append log "\n$err"

@@ -333,10 +333,7 @@ proc alvos::sweep::store {build text log status {cpu ""}} {
     dict for {k v} $d { append tsv "$k\t$v\n" }
     alvos::files::write [file join $dir deck.sp] $text 904 "cache entry"
     alvos::files::write [file join $dir measure.tsv] $tsv 904 "cache entry"
-    if {[catch {close [open [file join $dir done] w]} msg]} {
-        alvos::err::raise 904 "cannot write cache entry $dir/done: $msg; give -build a folder\
-            you can write"
-    }
+    alvos::files::write [file join $dir done] "" 904 "cache entry"
     return $d
 }
 

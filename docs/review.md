@@ -15,7 +15,7 @@ otherwise the finding waits with the part named by its row in `signoff/pending`.
 | DR-5 | Yosys cannot map a library without an inverter and a buffer, nor a table longer than its template | writelib.tcl: sg13g2_inv_1 and sg13g2_buf_1 in every library (a library without either is not written, error 805), one `lu_table_template` per table size; tests/yosys.test maps tests/cases/yosys/small.v with each committed library, whose tables are longer than the kit's, and shows that ABC also needs a two-input NAND or NOR (a library of inv_1, buf_1 and xnor2_1 stops on ABC's assertion), so the CI sample holds sg13g2_nand2_1 | built and tested now |
 | DR-6 | jtf -check too costly, too short at low frequency, blind to the period form | jtf -check: three frequencies in the main lobe on a 2 ns inv_1 chain, at least 16 edges and one ripple period, both \|H\| and \|Hperiod\|; fault period_factor_2 | pending rows `brief:jtf`, `brief:jtf-ripple-check`, `brief:fault:period_factor_2` |
 | DR-7 | compare would read a signoff report that does not exist yet | compare: histograms from its own sweep against the kit; `alvos hist` of signoff's reference csv in .ci/run | pending rows `brief:compare`, `brief:histograms` |
-| DR-8 | the second edge measured from an output still moving | ngspice.tcl and arc.sp: output within 1% of its rail before the second edge, else `unsettled`; spacing from the previous load's transition; one retry at four times, then fail; measure-reader tests (retry fires once, then fails) | built and tested now |
+| DR-8 | the second edge measured from an output still moving | ngspice.tcl and arc.sp: output within 1% of its rail before the second edge, else `unsettled`; spacing from the previous load's transition; one retry at four times, then fail; measure-reader tests (retry fires once, then fails). The chain had read the first edge's transition from a plot already gone, so each window followed the second edge's alone; it now takes the greater of the two (tests/sweep.test `sweep-chain-window-from-greater-transition`, which fails on the earlier deck) | built and tested now |
 | DR-9 | the cache key misses files that ngspice loads | deck.tcl: deck header with the sha256 of every .lib/.include file reached, each OSDI binary, .spiceinit, the template and ngspice's version; cache tests (one changed byte of an included model file changes the hash; a folder without `done` is run again) | built and tested now |
 | DR-10 | three-state arcs never planned; an enable pin taken as a side state | tests/logic.test: side states need `three_state` false (sg13g2_ebufn_2), enable and disable arcs planned with `timing_type`, planned set equal to the kit's | planner built and tested now; the three-state cells wait on their `brief:cell` rows and on `brief:three-state-disable-measure` |
 | DR-11 | midpoint checks and grid insertions missing from the budget | the grid study (study.tcl, `alvos midpoints`), revised by RV-1 and RV-11 to RV-14 below: reports/midpoints-typ_1p20V_25C.md gives the kit grid's midpoint errors, the final grids and the cost in points and CPU seconds per cell; the CI sample is chosen from the final sweep's measured cost (README) | built and measured now at typ_1p20V_25C; the study costs 4.7 times the final grid's points against the plan's 3 (pending row `brief:budget:grid-study`) |
