@@ -14,6 +14,10 @@ test sweep-measure-garbled {a value that is no number fails with 602} -body {
     alvos::ngspice::measures "d1_0 = abc\n" {d1_0}
 } -returnCodes error -match glob -result {ALVOS-602: ngspice result line 'd1_0 = abc' has no number for d1_0*}
 
+test sweep-measure-nan {a nan in a hand deck's result fails with 602, not a number read} -body {
+    alvos::ngspice::measures "d1_0 = nan\n" {d1_0}
+} -returnCodes error -match glob -result {ALVOS-602: ngspice result line 'd1_0 = nan' has no number*}
+
 test sweep-measure-values {values with their names; names not asked for are left out} -body {
     alvos::ngspice::measures "tw_0 = 3E-10\nd1_0  =  1.52e-10 targ= 2.5e-10\nx = 1\n" {tw_0 d1_0}
 } -result {tw_0 3e-10 d1_0 1.52e-10}

@@ -81,4 +81,8 @@ test units-fmt {seven significant digits} -body {
     list [alvos::units::fmt 1.23456789e-10] [alvos::units::fmt 0.5]
 } -result {1.234568e-10 0.5}
 
+test units-finite {numbers as ngspice prints them; nan, inf and trailing text are not} -body {
+    lmap t {1.5e-11 -3E-10 .5 7 1. nan inf -inf 1e5x {}} { alvos::units::finite $t }
+} -result {1 1 1 1 1 0 0 0 0 0}
+
 finish

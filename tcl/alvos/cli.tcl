@@ -159,7 +159,6 @@ proc alvos::cli::Dispatch {argv} {
         }
         sens - ring - jtf - compare {
             variable not_built
-            rejoin $argv
             alvos::err::raise 1003 "$cmd is not built yet; it waits as row\
                 [dict get $not_built $cmd] of signoff/pending"
         }

@@ -16,8 +16,6 @@ namespace eval alvos::ngspice {
     # A result line of a deck: NAME = VALUE, every result name of the templates ending in
     # _K, the point's number (tw_3, d1_3, e2_3, qr_3).
     variable result_re {^\s*([a-z]+[0-9]*_[0-9]+)\s*=\s*(\S+)}
-    # A finite number as ngspice prints it: no nan, no inf.
-    variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     # A transient whose unrun part of the span (e1_K, e2_K) exceeds this stopped short:
     # `$&tstop` hands tran six digits, so a full run may end up to 5e-6 early.
     variable short_limit 1e-5
@@ -58,7 +56,7 @@ proc alvos::ngspice::measures {log want {optional {}}} {
     foreach line [split [string map {\r \n} $log] \n] {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} continue
         if {$name ni $want} continue
-        if {![string is double -strict $value]} {
+        if {![alvos::units::finite $value]} {
             alvos::err::raise 602 "ngspice result line '[string trim $line]' has no number\
                 for $name; the measure or the deck is broken"
         }
@@ -95,7 +93,6 @@ proc alvos::ngspice::message {log} {
 # matched in order (RV-3): stderr follows stdout in LOG, each in its own order.
 proc alvos::ngspice::outcome {log status} {
     variable result_re
-    variable number_re
     variable short_limit
     if {$status != 0} {
         set why [expr {$status == -1 ? "" : $status > 128
@@ -107,7 +104,7 @@ proc alvos::ngspice::outcome {log status} {
     set short {}
     foreach line [split [string map {\r \n} $log] \n] {
         if {![regexp $result_re $line -> name value]} continue
-        if {![regexp $number_re $value]} {
+        if {![alvos::units::finite $value]} {
             return [dict create status -3 message "ngspice printed '[string trim $line]',\
                 which is no finite number" values {} fails {}]
         }

@@ -404,7 +404,7 @@ proc alvos::sweep::arc_result {d k pt h} {
     foreach n {d1 s1 v1 d2 s2 v2} {
         if {![dict exists $d ${n}_$k]} { return [list no-cross] }
         set v [dict get $d ${n}_$k]
-        if {![string is double -strict $v]} {
+        if {![alvos::units::finite $v]} {
             alvos::err::raise 602 "ngspice result ${n}_$k = '$v' is no number; the measure\
                 or the deck is broken"
         }

@@ -6,6 +6,13 @@ namespace eval alvos::units {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)}
 }
 
+# Is TEXT a finite decimal number, as ngspice prints results and the records hold them?
+# `string is double` would take nan and inf.
+proc alvos::units::finite {text} {
+    variable number
+    return [regexp "^$number\(?:\[eE\]\[-+\]?\[0-9\]+\)?\$" $text]
+}
+
 # Splits TEXT into mantissa, decimal exponent and suffix; returns {} if TEXT is not a
 # number followed by at most SUFFIXES (a regexp alternation).
 proc alvos::units::split_number {text suffixes} {

@@ -12,12 +12,10 @@ namespace eval alvos::writelib {
     variable always {sg13g2_inv_1 sg13g2_buf_1}
     # The output edge names the tables: rise is cell_rise/rise_transition.
     variable tables {rise {cell_rise rise_transition} fall {cell_fall fall_transition}}
-    variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 proc alvos::writelib::Num {text file line field} {
-    variable number_re
-    if {![regexp $number_re $text]} {
+    if {![alvos::units::finite $text]} {
         alvos::err::raise 803 "$file:$line: $field '$text' is not a number; the records are\
             garbled, run `alvos sweep` again"
     }
