@@ -41,10 +41,15 @@ proc alvos_run {args} {
 
 # Each line of the specification's typical session, split as bash splits it (`->` quoted,
 # as the README says): the built commands parse, the others stop on their pending row.
-test cli-session-sweep-corners {the brief's sweep line stops on -corners, naming its row} -body {
-    alvos_run sweep -cells "{sg13g2_nand2_2" sg13g2_nor3_1 sg13g2_a21oi_1 sg13g2_xnor2_1 \
-        sg13g2_mux2_1 "sg13g2_buf_8}" -corners shipped -temp "{-40" 27 "125}"
-} -result {1 {ALVOS-1003: sweep -corners is not built yet; it waits as row brief:sweep-corners of signoff/pending}}
+# The brief's sweep line as bash hands it over: six cells at the twenty corners of
+# `-corners shipped -temp {-40 27 125}` (their list: kit.test, kit-corner-set-brief-line).
+test cli-session-sweep-corners {the brief's sweep line parses into 6 cells and 20 corners} -body {
+    set o [alvos::cli::options sweep [list -cells "{sg13g2_nand2_2" sg13g2_nor3_1 \
+        sg13g2_a21oi_1 sg13g2_xnor2_1 sg13g2_mux2_1 "sg13g2_buf_8}" -corners shipped \
+        -temp "{-40" 27 "125}"] {-cells {} -corners typ_1p20V_25C -temp {}}]
+    list [llength [dict get $o -cells]] \
+        [llength [alvos::kit::corner_set [dict get $o -corners] [dict get $o -temp]]]
+} -result {6 20}
 
 test cli-session-sens {} -body {
     alvos_run sens -arc sg13g2_a21oi_1/B1->Y -edge fall
@@ -62,9 +67,47 @@ test cli-session-compare {} -body {
     alvos_run compare -lib ihp-sg13g2 -report findings.txt
 } -result {1 {ALVOS-1003: compare is not built yet; it waits as row brief:compare of signoff/pending}}
 
-test cli-session-write-lib-vdd {} -body {
-    alvos_run write-lib -vdd mid -out lib/alvos_mid.lib
-} -result {1 {ALVOS-1003: write-lib -vdd is not built yet; it waits as row brief:sweep-corners of signoff/pending}}
+# write-lib's corners (architecture section 2): -vdd at the process and temperature of
+# -corner, typ_1p20V_25C by default; mid is (1.2 + 1.5) / 2 = 1.35 V.
+proc write_corners {args} {
+    set o [alvos::cli::options write-lib $args {-cells {} -corners typ_1p20V_25C -temp {}
+        -vdd "" -corner "" -out x}]
+    lmap c [alvos::cli::WriteCorners $o $args] { dict get $c name }
+}
+
+test cli-session-write-lib-vdd {the brief's line: -vdd mid is typ_1p35V_25C} -body {
+    write_corners -vdd mid -out lib/alvos_mid.lib
+} -result typ_1p35V_25C
+
+test cli-write-lib-vdd-volts {a number at typ and 25 C, or at -corner's process and temperature} -body {
+    list [write_corners -vdd 1.3] [write_corners -vdd 1.3 -corner slow_1p08V_125C]
+} -result {typ_1p30V_25C slow_1p30V_125C}
+
+# The kit's six supplies, 1.08 1.2 1.32 1.35 1.5 1.65 V, each at typ and 25 C.
+test cli-write-lib-vdd-shipped {six supplies at -corner's process and temperature} -body {
+    write_corners -vdd shipped
+} -result {typ_1p08V_25C typ_1p20V_25C typ_1p32V_25C typ_1p35V_25C typ_1p50V_25C typ_1p65V_25C}
+
+test cli-write-lib-locked-corners {-corners {shipped mid} is the seven locked corners} -body {
+    lsort [write_corners -corners {shipped mid}]
+} -result {fast_1p32V_m40C fast_1p65V_m40C slow_1p08V_125C slow_1p35V_125C typ_1p20V_25C typ_1p35V_25C typ_1p50V_25C}
+
+test cli-write-lib-vdd-and-corners-fails {} -body {
+    err_result { write_corners -vdd mid -corners shipped }
+} -result {1002 {ALVOS-1002: -vdd and -corners both name corners; give one of them}}
+
+test cli-write-lib-corner-without-vdd-fails {} -body {
+    err_code { write_corners -corner typ_1p50V_25C }
+} -result 1002
+
+test cli-write-lib-vdd-word-fails {} -body {
+    err_code { write_corners -vdd high }
+} -result 1002
+
+# Seven libraries cannot share one file name; nothing is swept before this is said.
+test cli-write-lib-corners-one-out-fails {-out without CORNER for seven corners} -body {
+    alvos_run write-lib -corners "{shipped" "mid}" -out [file join $::test_tmp one.lib]
+} -match glob -result {1 {ALVOS-1002: -out * names one file and 7 corners are written*}}
 
 # Every row a not-built command or option names stands on the pending list.
 test cli-not-built-rows-pending {each named row is a row of signoff/pending} -body {

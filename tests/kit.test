@@ -155,4 +155,54 @@ test kit-area-unknown {a cell without a LEF MACRO fails with 403} {
     err_code { alvos::kit::area sg13g2_nocell }
 } 403
 
+# ---------------------------------------------------------------- corner sets (architecture section 2)
+
+proc names {cs} { lmap c $cs { dict get $c name } }
+
+# -corners shipped -temp {-40 27 125}: the six shipped, then each shipped process and
+# supply at the three temperatures, 6 x 3 = 18, less the four the kit ships
+# (fast_1p32V_m40C, fast_1p65V_m40C, slow_1p08V_125C, slow_1p35V_125C): 6 + 18 - 4 = 20.
+test kit-corner-set-brief-line {twenty distinct corners, the shipped ones once} {
+    names [alvos::kit::corner_set shipped {-40 27 125}]
+} {fast_1p32V_m40C fast_1p65V_m40C slow_1p08V_125C slow_1p35V_125C typ_1p20V_25C typ_1p50V_25C fast_1p32V_27C fast_1p32V_125C fast_1p65V_27C fast_1p65V_125C slow_1p08V_m40C slow_1p08V_27C slow_1p35V_m40C slow_1p35V_27C typ_1p20V_m40C typ_1p20V_27C typ_1p20V_125C typ_1p50V_m40C typ_1p50V_27C typ_1p50V_125C}
+
+test kit-corner-set-once {a corner named twice and made again by -temp is one corner} {
+    names [alvos::kit::corner_set {typ_1p20V_25C typ_1p20V_25C} {25 -40}]
+} {typ_1p20V_25C typ_1p20V_m40C}
+
+test kit-corner-set-mid {mid is typ_1p35V_25C, (1.2 + 1.5) / 2 = 1.35 V} {
+    set c [lindex [alvos::kit::corner_set mid] 0]
+    list [dict get $c name] [dict get $c process] [dict get $c vdd] [dict get $c temp] \
+        [dict get $c shipped]
+} {typ_1p35V_25C tt 1.35 25.0 0}
+
+test kit-corner-set-temp-garbled-fails {} {
+    err_code { alvos::kit::corner_set shipped {-40 warm} }
+} 404
+
+test kit-corner-set-empty-fails {} {
+    err_code { alvos::kit::corner_set {} {25} }
+} 402
+
+test kit-corner-set-nokit-name-fails {a name of no process word} {
+    err_code { alvos::kit::corner_set nokit_1p20V_25C }
+} 402
+
+# The models' range (SG13G2 Process Specification, sections 1.2 and 2.1): just inside each
+# limit no flag, just past it a flag.
+proc flagged {process vdd temp} {
+    expr {[alvos::kit::extrapolation [alvos::kit::make $process $vdd $temp]] ne ""}
+}
+test kit-extrapolation-temperature-limits {125 and -40 C not flagged; 126 and -41 C flagged} {
+    list [flagged tt 1.2 125] [flagged tt 1.2 126] [flagged tt 1.2 -40] [flagged tt 1.2 -41]
+} {0 1 0 1}
+
+test kit-extrapolation-supply-limit {1.65 V not flagged; 1.66 V flagged} {
+    list [flagged ff 1.65 -40] [flagged ff 1.66 -40]
+} {0 1}
+
+test kit-extrapolation-says-why {both limits named with their source} {
+    alvos::kit::extrapolation [alvos::kit::make ss 1.7 150]
+} {extrapolation beyond the model range: temperature 150 C is outside the models' -40 to 125 C (SG13G2 Process Specification, section 1.2); supply 1.7 V is over the LV devices' 1.65 V (SG13G2 Process Specification, section 2.1)}
+
 finish

@@ -84,21 +84,25 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
     set ::env(ALVOS_FAKE_MODE) no-cross
     set alvos::deck::header ""
 } -body {
-    set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corner typ_1p20V_25C -jobs 1 \
+    set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corners typ_1p20V_25C -jobs 1 \
         -build $build -grids kit]
     set records [read_lines [file join $build sweep typ_1p20V_25C sg13g2_inv_1.tsv]]
     set arc_failed [lsearch -all -inline -index 2 -exact $failed no-cross]
     list [lsort [read_lines $count]] [llength $failed] [llength $arc_failed] \
-        [lindex $arc_failed 0] [lindex $records 0] [lindex $records 1] \
+        [lindex $arc_failed 0] {*}[lrange $records 0 4] \
         [llength $records] [llength [lsearch -all -regexp $records {\t-\t-\tno-cross$}]]
 } -cleanup {
     set ::env(PATH) $saved_path
     unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
     set alvos::deck::header ""
 } -result [list {{arc 1} {arc 4} other} 51 49 \
-    {sg13g2_inv_1 {A->Y - slew 1.86e-11 s load 1e-15 F} no-cross} \
+    {sg13g2_inv_1 {typ_1p20V_25C A->Y - slew 1.86e-11 s load 1e-15 F} no-cross} \
+    "# alvos sweep records of sg13g2_inv_1 at typ_1p20V_25C" \
+    "# corner typ_1p20V_25C: process tt, supply 1.2 V, temperature 25 C" \
+    "# grid: the kit's own (-grids kit)" \
     "cell\tpin\tout\ttiming_type\tout_edge\tside_state\tslew_s\tload_F\tdelay_s\ttransition_s\tstatus" \
-    "sg13g2_inv_1\tA\tY\tcombinational\tfall\t-\t1.86e-11\t1e-15\t-\t-\tno-cross" 99 98]
+    "sg13g2_inv_1\tA\tY\tcombinational\tfall\t-\t1.86e-11\t1e-15\t-\t-\tno-cross" \
+    [expr {3 + 1 + 98}] 98]
 
 # ---------------------------------------------------------------- a second simulation
 
@@ -110,7 +114,7 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
     set build [work_dir sweep-nand2]
     set alvos::deck::header ""
 } -body {
-    set failed [alvos::sweep::sweep -cells sg13g2_nand2_2 -corner typ_1p20V_25C -jobs 2 \
+    set failed [alvos::sweep::sweep -cells sg13g2_nand2_2 -corners typ_1p20V_25C -jobs 2 \
         -build $build -grids kit]
     set kc [alvos::kit::cell sg13g2_nand2_2]
     set loads [dict get [lindex [dict get $kc groups] 0] index_2]
@@ -139,6 +143,148 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
     set alvos::deck::header ""
 } -result {{} 4.68e-14 {ok B=1} within}
 
+# ---------------------------------------------------------------- corners (issue: sweep over every corner)
+
+# Runs the hand-written deck FILE of tests/cases/corner-point in its own run folder;
+# returns its d_point in s.
+proc own_point {build file} {
+    set run [file join $build run own-[file rootname $file]]
+    file mkdir $run
+    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
+    file copy [file join $::test_dir cases corner-point $file] [file join $run deck.sp]
+    set here [pwd]
+    cd $run
+    set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
+    cd $here
+    if {$rc} { error "own ngspice run of $file failed: $log" }
+    return [dict get [alvos::ngspice::measures $log d_point] d_point]
+}
+
+# The swept delay of inv_1 A at slew 9.66e-11 s, load 2.34e-14 F, output EDGE at CORNER.
+proc swept_point {build corner edge} {
+    foreach line [read_lines [file join $build sweep $corner sg13g2_inv_1.tsv]] {
+        lassign [split $line \t] cell pin out type e state slew load delay tr status
+        if {$e eq $edge && $slew eq "9.66e-11" && $load eq "2.34e-14" && $status eq "ok"} {
+            return $delay
+        }
+    }
+    error "no ok $edge record of slew 9.66e-11 s, load 2.34e-14 F at $corner"
+}
+
+# One sweep of two corners at the ends of the kit's range; each of two points, one an
+# output edge (Y falling at slow_1p08V_125C, Y rising at fast_1p65V_m40C), equals a
+# hand-written single-point deck at that corner (mos_ss at 125 C and 1.08 V; mos_ff at
+# -40 C and 1.65 V) within 0.5 %. The two corners' delays differ about threefold, so a
+# deck run at the other corner's models, supply or temperature misses by far more.
+test sweep-corners-second-simulation {points at slow_1p08V_125C and fast_1p65V_m40C match own decks} -setup {
+    set build [work_dir sweep-corners]
+    set alvos::deck::header ""
+} -body {
+    set failed [alvos::sweep::sweep -cells sg13g2_inv_1 \
+        -corners {slow_1p08V_125C fast_1p65V_m40C} -jobs 2 -build $build -grids kit]
+    set out [list $failed]
+    foreach corner {slow_1p08V_125C fast_1p65V_m40C} edge {fall rise} \
+            file {inv_1_slow_1p08V_125C_Y_fall.sp inv_1_fast_1p65V_m40C_Y_rise.sp} {
+        set swept [swept_point $build $corner $edge]
+        set own [own_point $build $file]
+        set err [rel_err $swept $own]
+        lappend out [expr {$err < 0.005 ? "within" : "off by [format %.3f%% [expr {100 * $err}]]:\
+            swept $swept, own $own"}]
+    }
+    set out
+} -cleanup {
+    set alvos::deck::header ""
+} -result {{} within within}
+
+# The deck of slow_1p08V_125C sets its own models, temperature and supply.
+test sweep-deck-slow-corner-text {mos_ss, .temp 125, vdd=1.08} -body {
+    # In a proc's frame: the file's own h and kc stay as the later cases need them.
+    set text [apply {{} {
+        set cd [alvos::kit::corner slow_1p08V_125C]
+        set kc [alvos::kit::cell sg13g2_inv_1 -corner slow_1p08V_125C]
+        set pts [alvos::sweep::points [lindex [alvos::sweep::arc_states $kc] 0] \
+            {9.66e-11} {2.34e-14}]
+        alvos::sweep::arc_deck $kc $cd [alvos::kit::header $cd] $pts 1
+    }}]
+    list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $text] \
+        [regexp -line {^\.temp 125(\.0)?$} $text] [regexp -line {^\.param vdd=1\.08 } $text]
+} -result {1 1 1}
+
+# -temp beyond the model range: every line the sweep prints of that corner (its grid, its
+# range, its two decks) and each of its records files says so; the corner inside the range says nothing of it. The fake ngspice
+# answers as an inv_1 at 1.2 V, which both corners are.
+test sweep-extrapolated-corner-says-so {126 C flagged in every printed line and record, 25 C not} -setup {
+    set b [work_dir extrapolated]
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::test_dir cases fake-ngspice]:$saved
+    set ::env(ALVOS_FAKE_COUNT) [file join $b runs]
+    set ::env(ALVOS_FAKE_MODE) ok
+    set alvos::deck::header ""
+} -body {
+    set ::lines {}
+    set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corners typ_1p20V_25C -temp 126 \
+        -jobs 1 -build $b -grids kit -progress [list lappend ::lines]]
+    set hot [lsearch -all -inline $::lines *typ_1p20V_126C*]
+    set cool [lsearch -all -inline $::lines *typ_1p20V_25C*]
+    set rec [read_lines [file join $b sweep typ_1p20V_126C sg13g2_inv_1.tsv]]
+    set cap [read_lines [file join $b sweep typ_1p20V_126C sg13g2_inv_1.pincap.tsv]]
+    list $failed [llength $hot] \
+        [llength [lsearch -all -inline -not $hot *extrapolation\ beyond\ the\ model\ range*]] \
+        [llength [lsearch -all -inline $cool *extrapolation*]] \
+        [llength [lsearch -all $rec "# extrapolation beyond the model range: temperature 126 C*"]] \
+        [llength [lsearch -all $cap "# extrapolation beyond the model range: temperature 126 C*"]] \
+        [lindex $::lines end]
+} -cleanup {
+    set ::env(PATH) $saved
+    unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
+    set alvos::deck::header ""
+} -result {{} 4 0 0 1 1 {sweep: 4 decks run, 0 cached, 0 failed (2 corners, 1 cells)}}
+
+# The final count: a second sweep of the same corners finds all four decks (an arc and a
+# pin-capacitance deck a corner) in the cache.
+test sweep-count-cached {0 run, 4 cached} -setup {
+    set b [work_dir counted]
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::test_dir cases fake-ngspice]:$saved
+    set ::env(ALVOS_FAKE_COUNT) [file join $b runs]
+    set ::env(ALVOS_FAKE_MODE) ok
+    set alvos::deck::header ""
+} -body {
+    foreach round {1 2} {
+        set ::lines {}
+        alvos::sweep::sweep -cells sg13g2_inv_1 -corners typ_1p20V_25C -temp 27 -jobs 2 \
+            -build $b -grids kit -progress [list lappend ::lines]
+    }
+    list [llength [read_lines [file join $b runs]]] [lindex $::lines end]
+} -cleanup {
+    set ::env(PATH) $saved
+    unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
+    set alvos::deck::header ""
+} -result {4 {sweep: 0 decks run, 4 cached, 0 failed (2 corners, 1 cells)}}
+
+# A progress line names the deck as cell and corner, and the pin-capacitance deck as such.
+test sweep-deck-name {arc deck: cell corner; others say what they are} -body {
+    list [alvos::sweep::deck_name {sg13g2_a21oi_1 typ_1p20V_m40C arcs}] \
+        [alvos::sweep::deck_name {sg13g2_a21oi_1 typ_1p20V_m40C pincap}] \
+        [alvos::sweep::deck_name {sg13g2_a21oi_1 typ_1p20V_m40C arcs retry}] \
+        [alvos::sweep::deck_name {sg13g2_a21oi_1 typ_1p20V_m40C study 4}]
+} -result {{sg13g2_a21oi_1 typ_1p20V_m40C} {sg13g2_a21oi_1 typ_1p20V_m40C pin capacitance} {sg13g2_a21oi_1 typ_1p20V_m40C retry} {sg13g2_a21oi_1 typ_1p20V_m40C study 4}}
+
+test sweep-one-grids-file-many-corners-fails {-grids FILE with two corners} -body {
+    err_code {alvos::sweep::sweep -cells sg13g2_inv_1 -corners {typ_1p20V_25C mid} \
+        -grids [file join $::alvos_root grids typ_1p20V_25C.tsv]}
+} -result 901
+
+# Which study's grid a corner sweeps (architecture section 6): its own where it is locked,
+# that of the locked corner of its process and supply for a -temp corner, else the
+# typical corner's.
+test sweep-grid-source {own, same process and supply, typical} -body {
+    lmap n {slow_1p35V_125C typ_1p35V_25C slow_1p35V_m40C typ_1p35V_m40C fast_1p20V_27C} {
+        lassign [alvos::grids::source [alvos::kit::corner $n]] f why
+        list [file tail $f] [lindex $why 0]
+    }
+} -result {{slow_1p35V_125C.tsv its} {typ_1p35V_25C.tsv its} {slow_1p35V_125C.tsv the} {typ_1p35V_25C.tsv the} {typ_1p20V_25C.tsv the}}
+
 # ---------------------------------------------------------------- what the cache keeps (RV-2, RV-3)
 
 # Runs a sweep of inv_1 on the kit grid (49 points) with the fake ngspice in MODE, in
@@ -152,7 +298,7 @@ proc fake_sweep {mode build} {
     set ::env(ALVOS_FAKE_MODE) $mode
     set alvos::deck::header ""
     try {
-        set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corner typ_1p20V_25C -jobs 2 \
+        set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corners typ_1p20V_25C -jobs 2 \
             -build $build -grids kit]
     } finally {
         set ::env(PATH) $saved
@@ -212,7 +358,7 @@ test sweep-aborted-transient-fails-cached {an aborted transient fails its point,
     lassign [fake_sweep abort $b] runs1 failed1
     lassign [fake_sweep abort $b] runs2 failed2
     list $runs1 $failed1 $runs2 [expr {$failed2 eq $failed1}]
-} -result {2 {{sg13g2_inv_1 {A->Y - slew 1.86e-11 s load 1e-15 F} {ngspice: transient stopped short: doAnalyses: TRAN:  Timestep too small; time = 1e-14, timestep = 1e-25: trouble with fake-instance}}} 0 1}
+} -result {2 {{sg13g2_inv_1 {typ_1p20V_25C A->Y - slew 1.86e-11 s load 1e-15 F} {ngspice: transient stopped short: doAnalyses: TRAN:  Timestep too small; time = 1e-14, timestep = 1e-25: trouble with fake-instance}}} 0 1}
 
 test store-crash-not-done {a run that exited 1 leaves no cache entry at all} -body {
     set b [work_dir store]
@@ -283,7 +429,7 @@ test sweep-two-at-once {two sweeps on one build both end whole} -body {
         set f {}
         foreach round {1 2 3 4} {
             lappend f {*}[alvos::sweep::sweep -cells {sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4
-                sg13g2_inv_8 sg13g2_inv_16} -corner typ_1p20V_25C -jobs 4 \
+                sg13g2_inv_8 sg13g2_inv_16} -corners typ_1p20V_25C -jobs 4 \
                 -build [file join {@B@} $round] -grids kit]
         }
         puts "failed [llength $f]"

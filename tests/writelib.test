@@ -382,6 +382,31 @@ test writelib-failed-inv-keeps-good-file {a library without inv_1 leaves the goo
 } -result {805 1 {}}
 
 # RV-6: -out naming a folder printed "wrote DIR" and left the Liberty at DIR/DIR.tmp.
+# The mid corner's library (architecture section 2): 1.35 V at the typical process and
+# 25 C, a library the kit does not ship. The fixture records stand in for its sweep.
+test writelib-mid-header {nom_voltage 1.35, nom_temperature 25, operating_conditions, name} -body {
+    set dir [variant mid typ_1p35V_25C]
+    set r [alvos::writelib::library -corner typ_1p35V_25C -cells {sg13g2_inv_1 sg13g2_buf_1} \
+        -sweep $dir -grids $grids]
+    set text [alvos::liberty::write [dict get $r node]]
+    list [regexp -line {^library \(alvos_typ_1p35V_25C\) \{$} $text] \
+        [regexp -line {^\s*nom_voltage : 1\.35;$} $text] \
+        [regexp -line {^\s*nom_temperature : 25;$} $text] \
+        [regexp {operating_conditions \(alvos_typ_1p35V_25C\) \{\s*process : [^;]+;\s*temperature : 25;\s*voltage : 1\.35;} $text] \
+        [regexp -line {^\s*default_operating_conditions : alvos_typ_1p35V_25C;$} $text] \
+        [regexp {The kit ships no library at typ_1p35V_25C} $text] \
+        [regexp {extrapolation} $text]
+} -result {1 1 1 1 1 1 0}
+
+# Records opened by the sweep's note lines read as before.
+test writelib-records-with-notes {# lines before the field names are skipped} -body {
+    set dir [variant notes]
+    set f [file join $dir typ_1p20V_25C sg13g2_inv_1.tsv]
+    write_lines $f [concat {{# alvos sweep records of sg13g2_inv_1 at typ_1p20V_25C}
+        {# grid: x}} [read_lines $f]]
+    dict size [alvos::writelib::Records $dir typ_1p20V_25C sg13g2_inv_1]
+} -result 1
+
 test writelib-out-folder-fails {-out naming a folder fails with 804 before any writing} -body {
     set out [file join $work out-folder]
     file mkdir $out

@@ -12,6 +12,9 @@ namespace eval alvos::cli {
     # The grid study's default: the cells of the brief's typical session, with inv_1 and
     # buf_1, and nand2_1 and nor2_1: ABC maps only to a library with a two-input NAND or
     # NOR, and nand2_2 has failed its check round (reports/midpoints-typ_1p20V_25C.md).
+    # The cells of the brief's typical session (its sweep line).
+    variable session_cells {sg13g2_nand2_2 sg13g2_nor3_1 sg13g2_a21oi_1 sg13g2_xnor2_1
+        sg13g2_mux2_1 sg13g2_buf_8}
     variable study_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
         sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1
         sg13g2_buf_8}
@@ -20,17 +23,22 @@ namespace eval alvos::cli {
     # there by name.
     variable not_built {
         sens brief:sens ring brief:ring jtf brief:jtf compare brief:compare
-        "sweep -corners" brief:sweep-corners "sweep -temp" brief:sweep-corners
-        "write-lib -vdd" brief:sweep-corners
     }
     variable usage {
 usage: alvos COMMAND ?-key value ...?
-  sweep      -cells {..} -corner C -jobs N -build DIR -grids FILE|kit
-  write-lib  -cells {..} -corner C -jobs N -build DIR -grids FILE -out FILE
+  sweep      -cells {..} -corners shipped|mid|NAME.. -temp {..} -jobs N -build DIR
+             -grids FILE|kit
+  write-lib  -cells {..} -corners shipped|mid|NAME.. -temp {..} -jobs N -build DIR
+             -grids FILE -out FILE
+  write-lib  -cells {..} -vdd mid|shipped|VOLTS -corner C ... (the supplies at the
+             process and temperature of -corner, typ_1p20V_25C by default)
   midpoints  -cells {..} -corner C -jobs N -build DIR -grids FILE -report FILE
+  temperature-table -cells {..} -corners .. -temp {..} -build DIR -run TEXT -out FILE
   hist       FILE
   pending-gates FILE
--grids defaults to grids/CORNER.tsv, the grid study's file; -jobs to the cores.
+-corners defaults to typ_1p20V_25C; -grids to each corner's grids file (grids/CORNER.tsv,
+or that of the locked corner of its process and supply); -jobs to the cores; CORNER in
+-out stands for each corner's name (default build/lib/alvos_CORNER.lib).
 }
 }
 
@@ -98,9 +106,9 @@ proc alvos::cli::Dispatch {argv} {
     variable default_cells
     set argv [lassign $argv cmd]
     variable study_cells
-    set common [dict create -cells $default_cells -corner typ_1p20V_25C \
-        -jobs [expr {"-jobs" in $argv ? 1 : [cores]}] \
-        -build build -grids ""]
+    variable session_cells
+    set common [dict create -cells $default_cells -corners typ_1p20V_25C -temp {} \
+        -jobs [expr {"-jobs" in $argv ? 1 : [cores]}] -build build -grids ""]
     switch -- $cmd {
         sweep {
             set o [options sweep $argv $common]
@@ -108,36 +116,66 @@ proc alvos::cli::Dispatch {argv} {
             return [Failed $failed]
         }
         write-lib {
-            set o [options write-lib $argv [dict merge $common \
-                [dict create -out build/lib/alvos_[dict get $common -corner].lib]]]
-            if {[dict get $o -out] eq "build/lib/alvos_typ_1p20V_25C.lib"} {
-                dict set o -out build/lib/alvos_[dict get $o -corner].lib
+            set o [options write-lib $argv [dict merge $common [dict create \
+                -out build/lib/alvos_CORNER.lib -vdd "" -corner ""]]]
+            set cds [WriteCorners $o $argv]
+            set names [lmap c $cds { dict get $c name }]
+            set out [dict get $o -out]
+            if {[llength $cds] > 1 && [string first CORNER [file tail $out]] < 0} {
+                alvos::err::raise 1002 "-out $out names one file and [llength $cds] corners\
+                    are written ([join $names {, }]); put CORNER in its name, as in\
+                    build/lib/alvos_CORNER.lib"
             }
             # A bad -out is reported before the sweep, not after it.
-            alvos::writelib::check_out [dict get $o -out] [dict get $o -corner]
+            foreach c $names {
+                alvos::writelib::check_out [string map [list CORNER $c] $out] $c
+            }
             set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
-            set failed [alvos::sweep::sweep -cells $cells -corner [dict get $o -corner] \
+            set failed [alvos::sweep::sweep -cells $cells -corners $names \
                 -jobs [dict get $o -jobs] -build [dict get $o -build] \
                 -grids [dict get $o -grids] -progress puts]
             Failed $failed
-            set corner [dict get [alvos::kit::corner [dict get $o -corner]] name]
-            set grids [expr {[dict get $o -grids] eq "" ?
-                [alvos::grids::default_file $corner] : [dict get $o -grids]}]
-            set left [alvos::writelib::write -corner $corner -cells [dict get $o -cells] \
-                -sweep [file join [dict get $o -build] sweep] -grids $grids \
-                -out [dict get $o -out]]
-            puts "wrote [dict get $o -out]"
+            set left {}
+            foreach cd $cds {
+                set c [dict get $cd name]
+                set file [string map [list CORNER $c] $out]
+                set grids [expr {[dict get $o -grids] eq ""
+                    ? [lindex [alvos::grids::source $cd] 0] : [dict get $o -grids]}]
+                lappend left {*}[alvos::writelib::write -corner $c \
+                    -cells [dict get $o -cells] -sweep [file join [dict get $o -build] sweep] \
+                    -grids $grids -out $file]
+                puts "wrote $file[alvos::sweep::range_mark $c]"
+            }
             return [expr {[llength $failed] || [llength $left] ? 1 : 0}]
         }
         midpoints {
-            set o [options midpoints $argv [dict merge $common [dict create \
-                -cells $study_cells -report ""]]]
+            set o [options midpoints $argv [dict merge [dict remove $common -corners -temp] \
+                [dict create -cells $study_cells -corner typ_1p20V_25C -report ""]]]
             set left [alvos::study::run {*}$o]
             foreach arc $left {
                 puts stderr "ALVOS-1207: [join $arc { }] failed its check round; its cell is\
                     left out of what write-lib writes (see the report)"
             }
             return [expr {[llength $left] ? 1 : 0}]
+        }
+        temperature-table {
+            set o [options temperature-table $argv [dict create -cells $session_cells \
+                -corners shipped -temp {-40 27 125} -build build -run "" \
+                -out reports/temperature-session.md]]
+            set names [lmap c [alvos::kit::corner_set [dict get $o -corners] \
+                [dict get $o -temp]] { dict get $c name }]
+            set run [dict get $o -run]
+            if {$run eq ""} {
+                set run "records of \`alvos sweep -cells {[join [dict get $o -cells] { }]}\
+                    -corners {[join [dict get $o -corners] { }]} -temp\
+                    {[join [dict get $o -temp] { }]}\` read from\
+                    [file join [dict get $o -build] sweep] at\
+                    [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+            }
+            alvos::report::temperature -cells [dict get $o -cells] -corners $names \
+                -sweep [file join [dict get $o -build] sweep] -run $run -out [dict get $o -out]
+            puts "wrote [dict get $o -out]"
+            return 0
         }
         hist {
             if {[llength $argv] != 1} {
@@ -170,11 +208,51 @@ proc alvos::cli::Dispatch {argv} {
     alvos::err::raise 1001 "unknown command '$cmd'; [string trim $usage]"
 }
 
+# The corners write-lib writes (architecture sections 2 and 4): those of -corners and
+# -temp, or with -vdd the supplies at the process and temperature of -corner: mid (the
+# midpoint of the kit's two typical supplies), shipped (the supplies of the kit's six
+# corners) or one number in volts.
+proc alvos::cli::WriteCorners {o argv} {
+    set vdd [dict get $o -vdd]
+    if {$vdd eq ""} {
+        if {[dict get $o -corner] ne ""} {
+            alvos::err::raise 1002 "-corner sets the process and temperature of -vdd; name\
+                the corners to write with -corners"
+        }
+        return [alvos::kit::corner_set [dict get $o -corners] [dict get $o -temp]]
+    }
+    foreach key {-corners -temp} {
+        if {$key in $argv} {
+            alvos::err::raise 1002 "-vdd and $key both name corners; give one of them"
+        }
+    }
+    set base [alvos::kit::corner [expr {[dict get $o -corner] eq ""
+        ? "typ_1p20V_25C" : [dict get $o -corner]}]]
+    switch -- $vdd {
+        mid {
+            set v [dict get [alvos::kit::corner mid] vdd]
+        }
+        shipped {
+            set v [lsort -real -unique [lmap c [alvos::kit::corners] { dict get $c vdd }]]
+        }
+        default {
+            if {![string is double -strict $vdd]} {
+                alvos::err::raise 1002 "-vdd '$vdd' is none of mid, shipped or a supply in\
+                    volts"
+            }
+            set v [list $vdd]
+        }
+    }
+    return [lmap x $v { alvos::kit::make [dict get $base process] $x [dict get $base temp] }]
+}
+
 # Prints each failed point, naming cell, arc, point and ngspice's message; 1 if any.
 proc alvos::cli::Failed {failed} {
     foreach f $failed {
         lassign $f cell label status
-        puts stderr "ALVOS-903: failed point: $cell $label: $status; the cell is left out"
+        # The label starts with the corner's name.
+        puts stderr "ALVOS-903: failed point: $cell $label: $status; the cell is left\
+            out[alvos::sweep::range_mark [lindex $label 0]]"
     }
     return [expr {[llength $failed] ? 1 : 0}]
 }

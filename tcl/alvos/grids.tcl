@@ -14,6 +14,33 @@ proc alvos::grids::default_file {corner} {
     return [file join $::alvos::root grids $corner.tsv]
 }
 
+# The grids file a sweep at CORNER (a dict from alvos::kit) runs, and why that one:
+# {FILE WHY}. A locked corner (the kit's six and mid) has its own study; any other corner
+# takes the grid of the locked corner of its process and supply where there is one (a
+# -temp corner: delay bends where it does at the shipped temperature), else the typical
+# corner's, the shipped typical one of the lowest supply.
+proc alvos::grids::source {corner} {
+    set locked [alvos::kit::locked]
+    set name [dict get $corner name]
+    if {[lsearch -exact -index 1 $locked $name] >= 0} {
+        return [list [default_file $name] "its own grid study"]
+    }
+    foreach c $locked {
+        if {[dict get $c process] eq [dict get $corner process]
+                && [dict get $c vdd] == [dict get $corner vdd]} {
+            return [list [default_file [dict get $c name]] "the grid study of\
+                [dict get $c name], the locked corner of its process and supply"]
+        }
+    }
+    set typ ""
+    foreach c [alvos::kit::corners] {
+        if {[dict get $c process] ne "tt"} continue
+        if {$typ eq "" || [dict get $c vdd] < [dict get $typ vdd]} { set typ $c }
+    }
+    return [list [default_file [dict get $typ name]] "the grid study of the typical corner\
+        [dict get $typ name]: no locked corner has its process and supply"]
+}
+
 proc alvos::grids::Garbled {file n what} {
     alvos::err::raise 1202 "$file:$n: $what; the grids file is garbled, regenerate it with\
         `alvos midpoints`"

@@ -26,6 +26,11 @@ namespace eval alvos::kit {
         slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
         slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
     }
+    # The models' range (SG13G2 Process Specification, section 1.2 "Process Control": -40
+    # to 125 C; section 2.1: LV devices to 1.65 V). A corner beyond it is still run, and
+    # says so wherever it is named.
+    variable model_temp {-40.0 125.0}
+    variable model_vdd_max 1.65
     # Parsed once per process: file -> header node; "file cell" -> cell node.
     variable headers [dict create]
     variable cells [dict create]
@@ -195,6 +200,66 @@ proc alvos::kit::make {process vdd temp} {
         temp [expr {double($temp)}] lib [dict get $base lib] shipped 0]
 }
 
+# The corners a sweep runs, in order: each word of NAMES is `shipped` (the kit's six),
+# `mid` or a corner name; then, for each process and supply among those, one corner per
+# temperature of TEMPS (architecture section 2). A corner reached twice, as one the kit
+# ships or a name given twice, is one corner and is run once.
+proc alvos::kit::corner_set {names {temps {}}} {
+    set list {}
+    foreach n $names {
+        set new [expr {$n eq "shipped" ? [lmap c [corners] { dict set c shipped 1 }]
+            : [list [corner $n]]}]
+        foreach c $new {
+            if {[lsearch -exact -index 1 $list [dict get $c name]] < 0} { lappend list $c }
+        }
+    }
+    if {![llength $list]} {
+        alvos::err::raise 402 "no corner named; give -corners shipped, mid or corner names"
+    }
+    foreach t $temps {
+        if {![string is double -strict $t]} {
+            alvos::err::raise 404 "temperature '$t' of -temp is not a number; give degrees C"
+        }
+    }
+    set pairs {}
+    foreach c $list {
+        set pair [list [dict get $c process] [dict get $c vdd]]
+        if {$pair ni $pairs} { lappend pairs $pair }
+    }
+    foreach pair $pairs {
+        foreach t $temps {
+            set c [make {*}$pair $t]
+            if {[lsearch -exact -index 1 $list [dict get $c name]] < 0} { lappend list $c }
+        }
+    }
+    return $list
+}
+
+# Why CORNER (a dict) lies beyond the models' range, or "" where it lies inside.
+proc alvos::kit::extrapolation {corner} {
+    variable model_temp
+    variable model_vdd_max
+    lassign $model_temp lo hi
+    set t [dict get $corner temp]
+    set v [dict get $corner vdd]
+    set why {}
+    if {$t < $lo || $t > $hi} {
+        lappend why "temperature [format %g $t] C is outside the models' [format %g $lo] to\
+            [format %g $hi] C (SG13G2 Process Specification, section 1.2)"
+    }
+    if {$v > $model_vdd_max} {
+        lappend why "supply [format %g $v] V is over the LV devices' $model_vdd_max V (SG13G2 Process\
+            Specification, section 2.1)"
+    }
+    if {![llength $why]} { return "" }
+    return "extrapolation beyond the model range: [join $why {; }]"
+}
+
+# The corners whose libraries signoff judges: the kit's six and mid.
+proc alvos::kit::locked {} {
+    return [corner_set {shipped mid}]
+}
+
 # ---------------------------------------------------------------- header
 
 # The library group without its cells: the header is all a corner needs, and parsing the
@@ -230,8 +295,9 @@ proc alvos::kit::header {corner} {
         foreach entry [dict get $lib attrs] {
             if {[lindex $entry 0] ne $want} continue
             set found 1
-            if {$want eq "nom_voltage"} { lset entry 2 [dict get $corner vdd] }
-            if {$want eq "nom_temperature"} { lset entry 2 [dict get $corner temp] }
+            # As the kit writes them (25, not the 25.0 of a corner made here).
+            if {$want eq "nom_voltage"} { lset entry 2 [format %g [dict get $corner vdd]] }
+            if {$want eq "nom_temperature"} { lset entry 2 [format %g [dict get $corner temp]] }
             lappend attrs $entry
         }
         if {!$found} {

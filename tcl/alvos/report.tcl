@@ -1,9 +1,15 @@
-# Reports (architecture sections 4 and 7): the histogram of signoff's reference errors and
-# the accuracy gates on the pending list. The grid study's report is study.tcl's.
+# Reports (architecture sections 4 and 7): the histogram of signoff's reference errors,
+# the accuracy gates on the pending list and the delay against temperature table. The grid
+# study's report is study.tcl's.
 #
-# Errors: 1102 reference csv, 1103 pending list.
+# Errors: 1102 reference csv, 1103 pending list, 1104 temperature table.
 
-namespace eval alvos::report {}
+namespace eval alvos::report {
+    # Records hold 7 significant digits: a value rounded so lies within 5e-7 of the kit's
+    # index value, relative. Grid values lie far further apart; two records within this of
+    # one point are an error, not a choice.
+    variable index_match 1e-6
+}
 
 # Histogram of the errors of the kit's tables against this project's (signoff's
 # models/reference.CORNER.csv: own_ps, kit_ps), in 5% bins from -25% to +25%, with the
@@ -71,4 +77,201 @@ proc alvos::report::gate_rows {file} {
         }
     }
     return $rows
+}
+
+# ---------------------------------------------------------------- temperature table
+
+# The kit's middle point {slew load} of a grid {index_1 index_2}: the fourth value of
+# each, which the table promises; a grid of another length has no such point.
+proc alvos::report::middle {grid cell pin out} {
+    lassign $grid i1 i2
+    foreach name {index_1 index_2} values [list $i1 $i2] {
+        if {[llength $values] != 7} {
+            alvos::err::raise 1104 "$cell $pin->$out: the kit's $name has [llength $values]\
+                values, not 7, so it has no fourth of seven; leave the cell out of the\
+                temperature table"
+        }
+    }
+    return [list [lindex $i1 3] [lindex $i2 3]]
+}
+
+# Keys of dict D that equal X within index_match, relative.
+proc alvos::report::Matching {d x} {
+    variable index_match
+    set keys {}
+    foreach k [dict keys $d] {
+        if {abs($k - $x) <= $index_match * max(abs($k), abs($x))} { lappend keys $k }
+    }
+    return $keys
+}
+
+# The delay (s) of EDGE of arc PIN->OUT at SLEW and LOAD: the greatest over side STATES
+# (texts), as write-lib's default table holds it. A state, slew or load the records lack,
+# or a failed point, is an error naming the point; no value stands in for it.
+proc alvos::report::arc_delay {recs cell corner pin out states edge slew load} {
+    set where "$cell at $corner, arc $pin->$out $edge, slew\
+        [format %g [expr {$slew * 1e9}]] ns, load [format %g [expr {$load * 1e12}]] pF"
+    set again "run `alvos sweep -cells $cell -corners $corner` on a grid that holds the\
+        kit's index values"
+    set key [list $pin $out combinational]
+    if {![dict exists $recs $key]} {
+        alvos::err::raise 1104 "$where: the records hold no arc $pin->$out; $again"
+    }
+    dict for {st -} [dict get $recs $key] {
+        if {$st ni $states} {
+            alvos::err::raise 1104 "$where: the records hold side state '$st', which the\
+                plan ([join $states {, }]) does not have; $again"
+        }
+    }
+    set best ""
+    foreach st $states {
+        set at "$where, side state $st"
+        if {![dict exists $recs $key $st $edge]} {
+            alvos::err::raise 1104 "$at: no record; $again"
+        }
+        set slews [dict get $recs $key $st $edge]
+        set s [Matching $slews $slew]
+        set l {}
+        if {[llength $s] == 1} { set l [Matching [dict get $slews $s] $load] }
+        if {[llength $s] > 1 || [llength $l] > 1} {
+            alvos::err::raise 1104 "$at: more than one record at this point; the records\
+                are garbled, $again"
+        }
+        if {[llength $l] != 1} {
+            alvos::err::raise 1104 "$at: no record at this point; $again"
+        }
+        set r [dict get $slews $s $l]
+        if {[lindex $r 0] ne "ok"} {
+            alvos::err::raise 1104 "$at: the point failed ([lindex $r 0]); no value is\
+                filled in, run it again or leave the cell out"
+        }
+        if {$best eq "" || [lindex $r 1] > $best} { set best [lindex $r 1] }
+    }
+    return $best
+}
+
+# Supply text of a corner, 1.20 or 1.196, as the kit writes it in its names.
+proc alvos::report::Volts {v} {
+    set t [regsub {0+$} [format %.4f $v] ""]
+    if {[regexp {\.\d\d} $t]} { return $t }
+    return [format %.2f $v]
+}
+
+# The corners NAMES as the table lays them out: {temps TEMPS rows ROWS}, TEMPS every
+# temperature (C) rising, ROWS {process supply} -> temperature -> corner, processes in
+# the order they first come and supplies rising. A name twice, or one the records folders
+# spell otherwise (mid), is an error.
+proc alvos::report::corner_grid {names} {
+    set groups [dict create]
+    set temps {}
+    foreach name $names {
+        set c [alvos::kit::corner $name]
+        if {[dict get $c name] ne $name} {
+            alvos::err::raise 1104 "temperature: corner $name is named [dict get $c name]\
+                in the records folders; give that name"
+        }
+        set g [list [dict get $c process] [Volts [dict get $c vdd]]]
+        set t [format %g [dict get $c temp]]
+        if {[dict exists $groups $g $t]} {
+            alvos::err::raise 1104 "temperature: corners [dict get $groups $g $t] and\
+                $name are both [lindex $g 0] [lindex $g 1] V $t C; list each corner once"
+        }
+        dict set groups $g $t $name
+        if {$t ni $temps} { lappend temps $t }
+    }
+    set procs {}
+    foreach g [dict keys $groups] {
+        if {[lindex $g 0] ni $procs} { lappend procs [lindex $g 0] }
+    }
+    set rows [dict create]
+    foreach p $procs {
+        set vs [lmap g [dict keys $groups] {
+            if {[lindex $g 0] ne $p} continue
+            lindex $g 1
+        }]
+        foreach v [lsort -real $vs] {
+            dict set rows [list $p $v] [dict get $groups [list $p $v]]
+        }
+    }
+    return [dict create temps [lsort -real $temps] rows $rows]
+}
+
+# Records of CELL at CORNER under DIR, write-lib's reader; its errors are this table's.
+proc alvos::report::Records {dir corner cell} {
+    if {[catch {alvos::writelib::Records $dir $corner $cell} r opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "ALVOS"} { return -options $opts $r }
+        alvos::err::raise 1104 [regsub {^ALVOS-\d+: } $r ""]
+    }
+    return $r
+}
+
+# alvos::report::temperature -cells LIST -corners LIST -sweep DIR -run TEXT -out FILE
+# For each cell and output edge of its first arc, the delay at the kit's middle index
+# values of that arc (the fourth of seven, the same at every corner) against temperature,
+# one row per process and supply of CORNERS, from the records DIR/CORNER/CELL.tsv. RUN
+# names the command and run id that made the records. Writes FILE and returns its text.
+# A point the table needs that is missing or failed stops it (1104): a table with a hole
+# would read as measured.
+proc alvos::report::temperature {args} {
+    set o [alvos::args::parse 1104 temperature $args {} {-cells -corners -sweep -run -out}]
+    set cells [dict get $o -cells]
+    if {![llength $cells] || ![llength [dict get $o -corners]]} {
+        alvos::err::raise 1104 "temperature: -cells and -corners must each name at least\
+            one; give the cells and corners of the sweep"
+    }
+    set cg [corner_grid [dict get $o -corners]]
+    set temps [dict get $cg temps]
+    set rows [dict get $cg rows]
+    set recs [dict create]
+    set L [list "# Delay against temperature" "" "Run: [dict get $o -run]" ""]
+    lappend L "Each value is the delay in ps (input threshold to output threshold) of the\
+        cell's first arc at the kit's middle index values of that arc, the fourth of seven\
+        of index_1 (slew) and of index_2 (load), the same at every corner. It is the\
+        greatest over the arc's side states at that point, as write-lib's default\
+        cell_rise and cell_fall tables hold it, from this project's ngspice runs. The edge\
+        is the output edge. \"-\" is a process and supply without a corner at that\
+        temperature."
+    foreach cell $cells {
+        set kc [alvos::kit::cell $cell]
+        set arcs [alvos::sweep::arc_states $kc]
+        set pin [dict get [lindex $arcs 0] pin]
+        set out [dict get [lindex $arcs 0] out]
+        set states {}
+        foreach as $arcs {
+            if {[dict get $as pin] eq $pin && [dict get $as out] eq $out} {
+                lappend states [alvos::sweep::state_text [dict get $as state] \
+                    [dict get $kc inputs]]
+            }
+        }
+        lassign [middle [alvos::sweep::kit_grid $kc $pin $out] $cell $pin $out] slew load
+        set over [expr {$states eq "-" ? "the arc has no side inputs"
+            : "the greatest over side states [join $states {, }]"}]
+        lappend L "" "## $cell" "" "Delay in ps of arc $pin->$out at slew\
+            [format %g [expr {$slew * 1e9}]] ns and load [format %g [expr {$load * 1e12}]]\
+            pF; $over." ""
+        lappend L "| cell | arc | edge | process | supply (V) |[join [lmap t $temps {
+            string cat " $t C "
+        }] |]|"
+        lappend L "|---|---|---|---|---|[string repeat ---:| [llength $temps]]"
+        foreach edge {rise fall} {
+            dict for {g at} $rows {
+                set row [list $cell $pin->$out $edge {*}$g]
+                foreach t $temps {
+                    if {![dict exists $at $t]} { lappend row -; continue }
+                    set corner [dict get $at $t]
+                    if {![dict exists $recs $corner $cell]} {
+                        dict set recs $corner $cell \
+                            [Records [dict get $o -sweep] $corner $cell]
+                    }
+                    set d [arc_delay [dict get $recs $corner $cell] $cell $corner $pin \
+                        $out $states $edge $slew $load]
+                    lappend row [format %.2f [expr {$d * 1e12}]]
+                }
+                lappend L "| [join $row { | }] |"
+            }
+        }
+    }
+    set text "[join $L \n]\n"
+    alvos::files::write [dict get $o -out] $text 1104 "temperature table"
+    return $text
 }

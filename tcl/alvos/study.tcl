@@ -472,7 +472,7 @@ proc alvos::study::ngspice_measure {ctx req store} {
                     set prev $p
                 }
                 set id [list $cell [dict get $corner_d name] study [incr deck_n]]
-                lappend decks [list $id [dict get $cells $cell kc] $cpts {}]
+                lappend decks [list $id [dict get $cells $cell kc] $cpts {} $corner_d $h]
                 lappend order $id [lmap p $chain { list $arc $st {*}$p }]
             }
         }
@@ -480,14 +480,14 @@ proc alvos::study::ngspice_measure {ctx req store} {
             set id [list $cell [dict get $corner_d name] study [incr deck_n]]
             lappend decks [list $id [dict get $cells $cell kc] \
                 [lrange $solo $k [expr {$k + $chunk - 1}]] \
-                [lrange $trps $k [expr {$k + $chunk - 1}]]]
+                [lrange $trps $k [expr {$k + $chunk - 1}]] $corner_d $h]
             lappend order $id [lrange $sreq $k [expr {$k + $chunk - 1}]]
         }
     }
     # The longest decks first, so that the pool does not end on one long deck.
     set decks [lsort -decreasing -command {apply {{a b} {
         expr {[llength [lindex $a 2]] - [llength [lindex $b 2]]}}}} $decks]
-    set res [alvos::sweep::measure $build $corner_d $h $decks $jobs puts]
+    set res [alvos::sweep::measure $build $decks $jobs puts]
     set out [dict create]
     foreach {id qs} $order {
         foreach q $qs r [dict get $res $id] {
@@ -624,7 +624,7 @@ proc alvos::study::run {args} {
     file delete $tmpgrids
     alvos::grids::merge $tmpgrids $corner $lines
     set alvos::sweep::deck_cost [dict create]
-    set sfailed [alvos::sweep::sweep -cells $cells -corner $corner -jobs $jobs -build $build \
+    set sfailed [alvos::sweep::sweep -cells $cells -corners $corner -jobs $jobs -build $build \
         -grids $tmpgrids -progress puts]
     set sweep_cost [dict create]
     foreach cell $cells { dict set sweep_cost $cell [Cost [list $cell $corner arcs]] }

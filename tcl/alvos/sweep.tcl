@@ -21,6 +21,9 @@ namespace eval alvos::sweep {
     # cache entry holds none), for the cost figures of the grid study.
     variable deck_seconds [dict create]
     variable deck_cost [dict create]
+    # Decks of this process's runs found in the cache and run, for the sweep's last line.
+    variable tally {cached 0 run 0}
+    variable range_marks [dict create]
 }
 
 proc alvos::sweep::num {x} { return [format %.7g $x] }
@@ -337,10 +340,12 @@ proc alvos::sweep::store {build text log status {cpu ""}} {
     return $d
 }
 
-# Runs the decks of TASKS {id text} that the cache lacks; returns id -> measure dict.
+# Runs the decks of TASKS {id text} that the cache lacks; returns id -> measure dict. The
+# decks run and found in the cache are added to the tally.
 proc alvos::sweep::run {build tasks jobs {progress {}}} {
     variable results [dict create]
     variable texts [dict create]
+    variable tally
     set torun {}
     foreach t $tasks {
         lassign $t id text
@@ -352,6 +357,8 @@ proc alvos::sweep::run {build tasks jobs {progress {}}} {
             dict set texts $id $text
         }
     }
+    dict incr tally cached [expr {[llength $tasks] - [llength $torun]}]
+    dict incr tally run [llength $torun]
     variable started [clock milliseconds]
     variable total [llength $torun]
     variable count 0
@@ -378,8 +385,30 @@ proc alvos::sweep::Finished {build id log status} {
     incr count
     set s [dict get $deck_seconds $id]
     if {$progress_cb ne ""} {
-        {*}$progress_cb [format {[%d/%d] %s %.0f s} $count $total [join $id " "] $s]
+        {*}$progress_cb [format {[%d/%d] %s %.0f s%s} $count $total [deck_name $id] $s \
+            [range_mark [lindex $id 1]]]
     }
+}
+
+# A deck id as a progress line names it: "sg13g2_a21oi_1 typ_1p20V_m40C" for a cell's arc
+# deck, with what else it is after that (pin capacitance, retry, study round).
+proc alvos::sweep::deck_name {id} {
+    set rest [lrange $id 2 end]
+    if {[lindex $rest 0] eq "arcs"} { set rest [lrange $rest 1 end] }
+    if {[lindex $rest 0] eq "pincap"} { lset rest 0 "pin capacitance" }
+    return [join [concat [lrange $id 0 1] $rest] " "]
+}
+
+# ", extrapolation beyond the model range" for a corner beyond it, else "": every line a
+# sweep prints of such a corner says so (the reason stands in its first line and records).
+proc alvos::sweep::range_mark {cname} {
+    variable range_marks
+    if {![dict exists $range_marks $cname]} {
+        set c [alvos::kit::corner $cname]
+        dict set range_marks $cname [expr {[alvos::kit::extrapolation $c] eq ""
+            ? "" : ", extrapolation beyond the model range"}]
+    }
+    return [dict get $range_marks $cname]
 }
 
 # ---------------------------------------------------------------- reading results
@@ -425,24 +454,36 @@ proc alvos::sweep::arc_result {d k pt h} {
 
 # ---------------------------------------------------------------- measuring points
 
-# Runs arc decks DECKS, each {id kitcell points trps}. With TRPS empty a deck is a chain:
-# each point's edge spacing follows from the transition at the load before it at the same
-# slew (DR-8); else each point has its own starting transition in TRPS, scaled by the
-# point's load ratio. A no-cross or unsettled point runs once more, in one retry deck per
-# deck, with four times the window; what fails there has failed. Returns id -> one result
-# a point, as arc_result gives it.
-proc alvos::sweep::measure {build corner_d h decks jobs progress} {
+# Runs arc decks DECKS, each {id kitcell points trps corner header}. With TRPS empty a
+# deck is a chain: each point's edge spacing follows from the transition at the load
+# before it at the same slew (DR-8); else each point has its own starting transition in
+# TRPS, scaled by the point's load ratio. A no-cross or unsettled point runs once more, in
+# one retry deck per deck, with four times the window; what fails there has failed.
+# Returns id -> one result a point, as arc_result gives it.
+proc alvos::sweep::measure {build decks jobs progress} {
+    set res [run $build [arc_tasks $decks] $jobs $progress]
+    return [settle $build $decks $res $jobs $progress]
+}
+
+# {id text} of each arc deck of DECKS, for `run`.
+proc alvos::sweep::arc_tasks {decks} {
     set tasks {}
     foreach dk $decks {
-        lassign $dk id kc pts trps
+        lassign $dk id kc pts trps corner_d h
         lappend tasks [list $id [arc_deck $kc $corner_d $h $pts 1 $trps]]
     }
-    set res [run $build $tasks $jobs $progress]
+    return $tasks
+}
+
+# The points of DECKS from their runs RES (id -> measure dict), after the one retry.
+proc alvos::sweep::settle {build decks res jobs progress} {
     set out [dict create]
     set retry {}
     set again [dict create]
+    set hs [dict create]
     foreach dk $decks {
-        lassign $dk id kc pts trps
+        lassign $dk id kc pts trps corner_d h
+        dict set hs $id $h
         set d [dict get $res $id]
         set rs {}
         set rpts {}
@@ -478,7 +519,7 @@ proc alvos::sweep::measure {build corner_d h decks jobs progress} {
         set rs [dict get $out $id]
         set k 0
         foreach j $idx pt $rpts {
-            lset rs $j [arc_result $d $k $pt $h]
+            lset rs $j [arc_result $d $k $pt [dict get $hs $id]]
             incr k
         }
         dict set out $id $rs
@@ -508,7 +549,7 @@ proc alvos::sweep::plan {cells corner refined} {
 
 # Record rows of one cell's arc points PTS with results RES (measure's): two rows a point,
 # one an output edge. Failed points are appended to the caller's FAILED_VAR.
-proc alvos::sweep::arc_rows {cell kc pts res failed_var} {
+proc alvos::sweep::arc_rows {cell kc pts res failed_var {cname ""}} {
     upvar 1 $failed_var failed
     set rows {}
     foreach pt $pts r $res {
@@ -522,7 +563,7 @@ proc alvos::sweep::arc_rows {cell kc pts res failed_var} {
             lappend rows [concat $head $e2 $tail [num $d2] [num $s2] ok]
         } else {
             set status [lindex $r 0]
-            lappend failed [list $cell [label $kc $pt] $status]
+            lappend failed [list $cell [string trim "$cname [label $kc $pt]"] $status]
             lappend rows [concat $head $e1 $tail - - [list $status]]
             lappend rows [concat $head $e2 $tail - - [list $status]]
         }
@@ -532,7 +573,7 @@ proc alvos::sweep::arc_rows {cell kc pts res failed_var} {
 
 # Pin capacitance rows of one cell from its deck's result dict D: the charge into the pin
 # over each input edge over vdd. Failed points are appended to FAILED_VAR.
-proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var} {
+proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var {cname ""}} {
     upvar 1 $failed_var failed
     set rows {}
     set k 0
@@ -547,7 +588,8 @@ proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var} {
                 set status "ngspice: no ${q}_$k: [dict get $d #message]"
             }
             if {$status ne ""} {
-                lappend failed [list $cell "[label $kc $pt] pin capacitance $edge" $status]
+                lappend failed [list $cell [string trim "$cname [label $kc $pt] pin\
+                    capacitance $edge"] $status]
                 lappend rows [list $cell [dict get $pt pin] $edge - $status]
                 continue
             }
@@ -559,48 +601,104 @@ proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var} {
     return $rows
 }
 
-# Sweeps CELLS at CORNER (a name) over each arc's grid: the kit's, with the index values of
-# the grids file GRIDS (grids/CORNER.tsv by default, written by the grid study), or the
-# kit's alone with -grids kit. One arc deck and one pin-capacitance deck a cell. Writes
-# BUILD/sweep/CORNER/CELL.tsv and CELL.pincap.tsv; returns the failed points, each
-# {cell label status}.
+# Sweeps CELLS at each corner of CORNERS and TEMP (alvos::kit::corner_set: `shipped`, `mid`
+# or names, and -temp's temperatures) over each arc's grid: the kit's with the index
+# values of the grids file (alvos::grids::source picks it per corner; -grids FILE gives
+# one corner's, -grids kit the kit's own alone). One arc deck and one pin-capacitance deck
+# a cell and corner, all in one pool. Writes BUILD/sweep/CORNER/CELL.tsv and
+# CELL.pincap.tsv, each opened by note lines (corner, grid, extrapolation); prints one
+# line a finished deck and the count of decks run, cached and failed; returns the failed
+# points, each {cell label status} with the corner in the label.
 proc alvos::sweep::sweep {args} {
-    set o [alvos::args::parse 901 sweep $args {-cells {} -corner typ_1p20V_25C -jobs 2
-        -build build -grids "" -progress {}}]
-    foreach key {cells corner jobs build grids progress} { set $key [dict get $o -$key] }
+    set o [alvos::args::parse 901 sweep $args {-cells {} -corners typ_1p20V_25C -temp {}
+        -jobs 2 -build build -grids "" -progress {}}]
+    foreach key {cells corners temp jobs build grids progress} { set $key [dict get $o -$key] }
     if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
-    set corner_d [alvos::kit::corner $corner]
-    set cname [dict get $corner_d name]
-    set h [alvos::kit::header $corner_d]
-    if {$grids eq ""} { set grids [alvos::grids::default_file $cname] }
-    set refined [expr {$grids eq "kit" ? {} : [alvos::grids::read $grids]}]
-    set plan [plan $cells $cname $refined]
-    set decks {}
-    set tasks {}
-    dict for {cell p} $plan {
-        lappend decks [list [list $cell $cname arcs] [dict get $p kc] [dict get $p pts] {}]
-        lappend tasks [list [list $cell $cname pincap] \
-            [pincap_deck [dict get $p kc] $corner_d $h [dict get $p cpts]]]
+    set cds [alvos::kit::corner_set $corners $temp]
+    if {$grids ni {"" kit} && [llength $cds] > 1} {
+        alvos::err::raise 901 "-grids $grids is one corner's grid, and [llength $cds] corners\
+            are named; leave -grids out (each corner takes its own) or sweep one corner"
     }
-    # The pin-capacitance decks go first into the pool: they are short, and the arc decks'
-    # retries wait for every arc deck anyway.
-    set caps [run $build $tasks $jobs $progress]
-    set res [measure $build $corner_d $h $decks $jobs $progress]
-    set outdir [file join $build sweep $cname]
+    set runs {}
+    set arcdecks {}
+    set tasks {}
+    foreach cd $cds {
+        set cname [dict get $cd name]
+        set h [alvos::kit::header $cd]
+        lassign [expr {$grids eq "" ? [alvos::grids::source $cd]
+            : [list $grids "given by -grids"]}] gfile why
+        set notes [list "corner $cname: process [dict get $cd process], supply\
+            [dict get $cd vdd] V, temperature [dict get $cd temp] C"]
+        if {$gfile eq "kit"} {
+            lappend notes "grid: the kit's own (-grids kit)"
+            set refined {}
+        } else {
+            lappend notes "grid: [Relative $gfile] ($why)"
+            set refined [alvos::grids::read $gfile]
+        }
+        set range [alvos::kit::extrapolation $cd]
+        if {$range ne ""} { lappend notes $range }
+        if {$progress ne ""} {
+            {*}$progress "$cname: [lindex $notes 1][range_mark $cname]"
+            if {$range ne ""} { {*}$progress "$cname: $range" }
+        }
+        set plan [plan $cells $cname $refined]
+        dict for {cell p} $plan {
+            lappend arcdecks [list [list $cell $cname arcs] [dict get $p kc] [dict get $p pts] \
+                {} $cd $h]
+            # The pin-capacitance decks go first into the pool: they are short, and the arc
+            # decks' retries wait for every arc deck anyway.
+            lappend tasks [list [list $cell $cname pincap] \
+                [pincap_deck [dict get $p kc] $cd $h [dict get $p cpts]]]
+        }
+        lappend runs [list $cd $h $plan $notes]
+    }
+    # The longest arc decks first, so that the pool does not end on one long deck.
+    set arcdecks [lsort -decreasing -command {apply {{a b} {
+        expr {[llength [lindex $a 2]] - [llength [lindex $b 2]]}}}} $arcdecks]
+    variable tally {cached 0 run 0}
+    set all [run $build [concat $tasks [arc_tasks $arcdecks]] $jobs $progress]
+    set res [settle $build $arcdecks $all $jobs $progress]
     set failed {}
-    dict for {cell p} $plan {
-        set kc [dict get $p kc]
-        write_tsv [file join $outdir $cell.tsv] $alvos::sweep::record_fields \
-            [arc_rows $cell $kc [dict get $p pts] [dict get $res [list $cell $cname arcs]] failed]
-        write_tsv [file join $outdir $cell.pincap.tsv] $alvos::sweep::pincap_fields \
-            [pincap_rows $cell $kc [dict get $p cpts] [dict get $caps [list $cell $cname pincap]] \
-            $h failed]
+    set bad_decks 0
+    foreach r $runs {
+        lassign $r cd h plan notes
+        set cname [dict get $cd name]
+        set outdir [file join $build sweep $cname]
+        dict for {cell p} $plan {
+            set kc [dict get $p kc]
+            set before [llength $failed]
+            set head [concat [list "alvos sweep records of $cell at $cname"] $notes]
+            write_tsv [file join $outdir $cell.tsv] $alvos::sweep::record_fields \
+                [arc_rows $cell $kc [dict get $p pts] [dict get $res [list $cell $cname arcs]] \
+                failed $cname] $head
+            incr bad_decks [expr {[llength $failed] > $before}]
+            set before [llength $failed]
+            write_tsv [file join $outdir $cell.pincap.tsv] $alvos::sweep::pincap_fields \
+                [pincap_rows $cell $kc [dict get $p cpts] [dict get $all [list $cell $cname pincap]] \
+                $h failed $cname] $head
+            incr bad_decks [expr {[llength $failed] > $before}]
+        }
+    }
+    if {$progress ne ""} {
+        {*}$progress "sweep: [dict get $tally run] decks run, [dict get $tally cached] cached,\
+            $bad_decks failed ([llength $cds] corners, [llength $cells] cells)"
     }
     return $failed
 }
 
-proc alvos::sweep::write_tsv {file header rows} {
-    set text "[join $header \t]\n"
+# FILE under the project's root as a path from there; any other as given.
+proc alvos::sweep::Relative {file} {
+    set root [file normalize $::alvos::root]
+    set f [file normalize $file]
+    if {[string first $root/ $f] == 0} { return [string range $f [string length $root/] end] }
+    return $file
+}
+
+proc alvos::sweep::write_tsv {file header rows {notes {}}} {
+    set text ""
+    foreach n $notes { append text "# $n\n" }
+    append text "[join $header \t]\n"
     foreach r $rows { append text "[join $r \t]\n" }
     alvos::files::write $file $text 905 "records file"
 }
