@@ -99,8 +99,12 @@ come from the same deck text, so they hold the same results.
 A fixed list chosen by measured cost: sg13g2_inv_1 and sg13g2_buf_1 (every library holds
 them: ABC cannot map without an inverter and a buffer), sg13g2_nand2_1 (ABC stops on an
 assertion without a two-input NAND or NOR: tests/yosys.test) and sg13g2_xnor2_1, the
-cheapest studied cell that is non-unate and has `when` groups (sweep CPU seconds of the
-final grids, from reports/midpoints-typ_1p20V_25C.md: inv_1 16.5, buf_1 8.4, nand2_1 62.7 and xnor2_1 231.2, against 259.2 for mux2_1 and 248.8 for a21oi_1, the other cells with `when` groups or a non-unate pin).
+cheapest studied cell that is non-unate and has `when` groups. CI sweeps it at the seven
+locked corners. Sweep CPU seconds of the final grids, summed over the seven corners, from
+the grid studies of 2026-12-22 23:38 UTC (reports/midpoints-CORNER.md, measured while
+seven studies shared the 8 cores): inv_1 84.5, buf_1 65.0, nand2_1 324.0 and xnor2_1
+1141.6, 1615 in all; mux2_1, the other studied cell with a non-unate pin and `when` groups,
+1293.4.
 
 ## Requirements
 

@@ -1,6 +1,6 @@
 # Grid study at typ_1p20V_25C
 
-Run: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 7`, run id "midpoints 2026-12-22 21:48 UTC", 15 min 34 s wall on this machine (decks found in the cache are not run again), with ngspice-45. Grids file: grids/typ_1p20V_25C.tsv (merged by arc).
+Run: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 2`, run id "midpoints 2026-12-22 23:38 UTC", 70 min 18 s wall on this machine (decks found in the cache are not run again), with ngspice-45. Grids file: grids/typ_1p20V_25C.tsv (merged by arc).
 
 Method (architecture section 6): from the kit's grid of each arc, every interval midpoint of every table that write-lib writes (the default table, which holds the slowest side state point by point, and each `when` state's own) in slew, in load and in both is interpolated bilinearly and run directly in ngspice. The default table is judged against the greatest of the states' direct runs there. Where a midpoint misses half the arcs bar (5% and 2 ps, from signoff/alvos.limits.toml), the geometric mean of its interval's ends is inserted on the axis that shows it (both where only the centre misses); at most 4 insertion rounds and 4 insertions inside one kit interval. Each round runs only points not run before. The check round judges the final grid as the sweep runs it (one chain deck a cell, the deck write-lib uses) against the loop's direct runs at every midpoint; an arc whose check misses is not written.
 
@@ -39,16 +39,16 @@ Worst midpoint error of each table on the kit's grid (first round) and in the ch
 | sg13g2_inv_1 | A->Y | default | rise_transition | -11.82% 17.41 ps at 0.4851 ns, 12.2 fF | +1.91% 0.85 ps at 0.080295 ns, 7.7383 fF |
 | sg13g2_inv_1 | A->Y | default | cell_fall | -13.56% 24.34 ps at 0.4851 ns, 12.2 fF | -2.15% 5.60 ps at 0.77021 ns, 17.02 fF |
 | sg13g2_inv_1 | A->Y | default | fall_transition | -11.74% 15.18 ps at 0.4851 ns, 12.2 fF | +2.07% 1.28 ps at 0.11312 ns, 17.02 fF |
-| sg13g2_buf_1 | A->X | default | cell_rise | -5.07% 16.91 ps at 1.8852 ns, 12.2 fF | -2.02% 4.39 ps at 0.9519 ns, 2.9187 fF |
-| sg13g2_buf_1 | A->X | default | rise_transition | +5.15% 3.20 ps at 0.3294 ns, 12.2 fF | -2.05% 1.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_buf_1 | A->X | default | cell_rise | -5.07% 16.91 ps at 1.8852 ns, 12.2 fF | -2.03% 4.39 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_buf_1 | A->X | default | rise_transition | +5.15% 3.20 ps at 0.3294 ns, 12.2 fF | -2.07% 1.05 ps at 0.9519 ns, 2.9187 fF |
 | sg13g2_buf_1 | A->X | default | cell_fall | -5.36% 15.92 ps at 1.8852 ns, 12.2 fF | -2.13% 5.44 ps at 1.8852 ns, 2.9187 fF |
-| sg13g2_buf_1 | A->X | default | fall_transition | -3.74% 3.79 ps at 2.5074 ns, 12.2 fF | -1.93% 0.93 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_buf_1 | A->X | default | fall_transition | -3.74% 3.79 ps at 2.5074 ns, 12.2 fF | -1.92% 0.92 ps at 0.9519 ns, 2.9187 fF |
 | sg13g2_nand2_1 | A->Y | default | cell_rise | -13.17% 42.24 ps at 1.8852 ns, 12.2 fF | -2.12% 4.90 ps at 0.55012 ns, 17.02 fF |
-| sg13g2_nand2_1 | A->Y | default | rise_transition | -10.00% 15.13 ps at 0.4851 ns, 12.2 fF | +3.17% 0.77 ps at 0.030494 ns, 3.5184 fF |
-| sg13g2_nand2_1 | A->Y | default | cell_fall | -10.83% 23.89 ps at 0.4851 ns, 12.2 fF | -1.85% 4.99 ps at 0.55012 ns, 17.02 fF |
+| sg13g2_nand2_1 | A->Y | default | rise_transition | -10.00% 15.13 ps at 0.4851 ns, 12.2 fF | +3.19% 0.78 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand2_1 | A->Y | default | cell_fall | -10.83% 23.89 ps at 0.4851 ns, 12.2 fF | -1.85% 5.00 ps at 0.55012 ns, 17.02 fF |
 | sg13g2_nand2_1 | A->Y | default | fall_transition | -9.51% 22.52 ps at 0.9519 ns, 12.2 fF | +4.12% 0.81 ps at 0.030494 ns, 1 fF |
 | sg13g2_nand2_1 | B->Y | default | cell_rise | -10.18% 35.45 ps at 1.8852 ns, 12.2 fF | -2.00% 1.87 ps at 0.1353 ns, 7.7383 fF |
-| sg13g2_nand2_1 | B->Y | default | rise_transition | -9.57% 22.04 ps at 0.9519 ns, 12.2 fF | +2.26% 2.03 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand2_1 | B->Y | default | rise_transition | -9.57% 22.04 ps at 0.9519 ns, 12.2 fF | +2.28% 2.04 ps at 0.1353 ns, 17.02 fF |
 | sg13g2_nand2_1 | B->Y | default | cell_fall | -10.28% 30.56 ps at 0.9519 ns, 12.2 fF | -1.77% 7.50 ps at 1.5213 ns, 17.02 fF |
 | sg13g2_nand2_1 | B->Y | default | fall_transition | -7.43% 23.25 ps at 1.8852 ns, 12.2 fF | +1.43% 0.90 ps at 0.1353 ns, 7.7383 fF |
 | sg13g2_nor2_1 | A->Y | default | cell_rise | -10.65% 41.98 ps at 1.8852 ns, 12.2 fF | -1.43% 4.82 ps at 2.1435 ns, 7.7383 fF |
@@ -69,8 +69,8 @@ Worst midpoint error of each table on the kit's grid (first round) and in the ch
 | sg13g2_nand2_2 | B->Y | default | fall_transition | -9.02% 27.79 ps at 1.8852 ns, 23.9 fF | +1.26% 0.60 ps at 0.080295 ns, 12.367 fF |
 | sg13g2_a21oi_1 | A1->Y | default | cell_rise | -10.98% 43.45 ps at 1.8852 ns, 12.2 fF | -1.84% 8.99 ps at 2.1435 ns, 17.02 fF |
 | sg13g2_a21oi_1 | A1->Y | default | rise_transition | -5.65% 19.94 ps at 1.8852 ns, 12.2 fF | +1.57% 2.62 ps at 0.2517 ns, 17.02 fF |
-| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -8.13% 19.53 ps at 0.4851 ns, 12.2 fF | -1.99% 3.03 ps at 0.2517 ns, 7.7383 fF |
-| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -8.60% 21.15 ps at 0.9519 ns, 12.2 fF | +1.97% 2.67 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -8.13% 19.53 ps at 0.4851 ns, 12.2 fF | -2.00% 3.04 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -8.60% 21.15 ps at 0.9519 ns, 12.2 fF | +1.98% 2.67 ps at 0.2517 ns, 17.02 fF |
 | sg13g2_a21oi_1 | A2->Y | default | cell_rise | -8.50% 36.15 ps at 1.8852 ns, 12.2 fF | -2.24% 3.82 ps at 0.4851 ns, 2.9187 fF |
 | sg13g2_a21oi_1 | A2->Y | default | rise_transition | -6.25% 22.36 ps at 1.8852 ns, 12.2 fF | +2.50% 0.96 ps at 0.069494 ns, 1 fF |
 | sg13g2_a21oi_1 | A2->Y | default | cell_fall | -7.76% 34.21 ps at 1.8852 ns, 12.2 fF | -2.21% 3.65 ps at 0.4851 ns, 2.9187 fF |
@@ -126,9 +126,9 @@ Worst midpoint error of each table on the kit's grid (first round) and in the ch
 | sg13g2_xnor2_1 | B->Y | A=1 | cell_rise | -4.52% 16.53 ps at 1.8852 ns, 12.2 fF | -0.81% 3.26 ps at 2.1435 ns, 17.02 fF |
 | sg13g2_xnor2_1 | B->Y | A=1 | rise_transition | +3.98% 2.72 ps at 0.3294 ns, 12.2 fF | +1.17% 1.16 ps at 1.0813 ns, 17.02 fF |
 | sg13g2_xnor2_1 | B->Y | A=1 | cell_fall | -3.92% 13.92 ps at 1.8852 ns, 12.2 fF | -0.64% 2.49 ps at 2.1435 ns, 17.02 fF |
-| sg13g2_xnor2_1 | B->Y | A=1 | fall_transition | +2.79% 2.62 ps at 0.6408 ns, 12.2 fF | +0.97% 1.25 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_xnor2_1 | B->Y | A=1 | fall_transition | +2.79% 2.62 ps at 0.6408 ns, 12.2 fF | +0.97% 1.24 ps at 1.5213 ns, 17.02 fF |
 | sg13g2_mux2_1 | A0->X | default | cell_rise | -4.89% 19.55 ps at 1.8852 ns, 12.2 fF | -0.88% 1.08 ps at 0.1353 ns, 1.5997 fF |
-| sg13g2_mux2_1 | A0->X | default | rise_transition | +3.65% 2.56 ps at 0.3294 ns, 12.2 fF | +1.43% 0.68 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | +3.65% 2.56 ps at 0.3294 ns, 12.2 fF | +1.44% 0.68 ps at 0.1353 ns, 7.7383 fF |
 | sg13g2_mux2_1 | A0->X | default | cell_fall | -3.60% 16.04 ps at 1.8852 ns, 12.2 fF | -0.88% 4.29 ps at 2.1435 ns, 17.02 fF |
 | sg13g2_mux2_1 | A0->X | default | fall_transition | -3.90% 4.45 ps at 1.8852 ns, 12.2 fF | +2.83% 0.82 ps at 0.1353 ns, 1 fF |
 | sg13g2_mux2_1 | A1->X | default | cell_rise | -4.89% 19.53 ps at 1.8852 ns, 12.2 fF | -0.89% 1.08 ps at 0.1353 ns, 1.5997 fF |
@@ -144,13 +144,13 @@ Worst midpoint error of each table on the kit's grid (first round) and in the ch
 | sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -4.12% 17.49 ps at 1.8852 ns, 12.2 fF | -1.37% 4.36 ps at 0.9519 ns, 7.7383 fF |
 | sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -5.25% 5.13 ps at 2.5074 ns, 12.2 fF | -1.18% 0.50 ps at 0.9519 ns, 1.5997 fF |
 | sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -2.23% 3.69 ps at 0.0576 ns, 12.2 fF | -1.17% 3.23 ps at 0.9519 ns, 3.5184 fF |
-| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +2.18% 1.38 ps at 2.5074 ns, 12.2 fF | +0.46% 0.38 ps at 2.5074 ns, 17.02 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +2.18% 1.38 ps at 2.5074 ns, 12.2 fF | +0.45% 0.37 ps at 2.5074 ns, 17.02 fF |
 | sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -3.27% 6.18 ps at 0.0576 ns, 12.2 fF | -1.02% 3.33 ps at 0.9519 ns, 7.7383 fF |
-| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.78% 0.99 ps at 0.174 ns, 12.2 fF | -0.34% 0.11 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.78% 0.99 ps at 0.174 ns, 12.2 fF | -0.33% 0.10 ps at 0.2517 ns, 3.5184 fF |
 | sg13g2_buf_8 | A->X | default | cell_rise | -5.98% 22.07 ps at 1.8852 ns, 94.1 fF | -2.12% 5.25 ps at 0.9519 ns, 32.146 fF |
 | sg13g2_buf_8 | A->X | default | rise_transition | +5.09% 3.00 ps at 0.2517 ns, 94.1 fF | +7.75% 0.89 ps at 0.0576 ns, 1 fF |
 | sg13g2_buf_8 | A->X | default | cell_fall | -6.01% 20.98 ps at 1.8852 ns, 94.1 fF | -2.13% 5.23 ps at 0.9519 ns, 32.146 fF |
-| sg13g2_buf_8 | A->X | default | fall_transition | -4.34% 4.83 ps at 2.5074 ns, 94.1 fF | -1.77% 1.41 ps at 1.8852 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | -4.34% 4.83 ps at 2.5074 ns, 94.1 fF | -1.75% 1.40 ps at 1.8852 ns, 32.146 fF |
 
 ## Cost
 
@@ -158,19 +158,19 @@ Points are arc-state points (both output edges, a transient each). CPU seconds a
 
 | cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | sweep CPU s |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_1 | 1 | 210 | 1033 | 4.92 | 29 | 75.1 | 16.5 |
-| sg13g2_buf_1 | 1 | 63 | 247 | 3.92 | 8 | 33.8 | 8.4 |
-| sg13g2_nand2_1 | 2 | 421 | 2045 | 4.86 | 54 | 260.6 | 62.7 |
-| sg13g2_nor2_1 | 2 | 362 | 1742 | 4.81 | 45 | 273.3 | 65.8 |
-| sg13g2_nand2_2 | 2 | 508 | 2567 | 5.05 | 67 | 314.0 | 69.8 |
-| sg13g2_a21oi_1 | 5 | 834 | 3974 | 4.76 | 101 | 838.6 | 248.8 |
-| sg13g2_nor3_1 | 3 | 484 | 2316 | 4.79 | 60 | 627.2 | 171.7 |
-| sg13g2_xnor2_1 | 4 | 528 | 2464 | 4.67 | 63 | 811.4 | 231.2 |
-| sg13g2_mux2_1 | 6 | 600 | 2634 | 4.39 | 67 | 880.3 | 259.2 |
-| sg13g2_buf_8 | 1 | 70 | 286 | 4.09 | 10 | 42.3 | 8.9 |
-| all | | 4080 | 19308 | 4.73 | | 4156.4 | 1143.0 |
+| sg13g2_inv_1 | 1 | 210 | 1033 | 4.92 | 29 | 70.2 | 13.4 |
+| sg13g2_buf_1 | 1 | 63 | 247 | 3.92 | 8 | 32.5 | 8.2 |
+| sg13g2_nand2_1 | 2 | 421 | 2045 | 4.86 | 54 | 278.6 | 55.4 |
+| sg13g2_nor2_1 | 2 | 362 | 1742 | 4.81 | 45 | 270.7 | 61.6 |
+| sg13g2_nand2_2 | 2 | 508 | 2567 | 5.05 | 67 | 324.3 | 71.5 |
+| sg13g2_a21oi_1 | 5 | 834 | 3974 | 4.76 | 101 | 862.9 | 193.9 |
+| sg13g2_nor3_1 | 3 | 484 | 2316 | 4.79 | 60 | 651.2 | 156.3 |
+| sg13g2_xnor2_1 | 4 | 528 | 2464 | 4.67 | 63 | 817.6 | 172.8 |
+| sg13g2_mux2_1 | 6 | 600 | 2634 | 4.39 | 67 | 914.1 | 214.7 |
+| sg13g2_buf_8 | 1 | 70 | 286 | 4.09 | 10 | 53.2 | 9.2 |
+| all | | 4080 | 19308 | 4.73 | | 4275.3 | 957.1 |
 
-This run ran 514 of the 514 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+This run ran 510 of the 514 decks (study and final sweep) and read the other 4 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
 
 ## Second simulation
 
