@@ -171,20 +171,23 @@ proc swept_point {build corner edge} {
     error "no ok $edge record of slew 9.66e-11 s, load 2.34e-14 F at $corner"
 }
 
-# One sweep of two corners at the ends of the kit's range; each of two points, one an
-# output edge (Y falling at slow_1p08V_125C, Y rising at fast_1p65V_m40C), equals a
-# hand-written single-point deck at that corner (mos_ss at 125 C and 1.08 V; mos_ff at
-# -40 C and 1.65 V) within 0.5 %. The two corners' delays differ about threefold, so a
-# deck run at the other corner's models, supply or temperature misses by far more.
-test sweep-corners-second-simulation {points at slow_1p08V_125C and fast_1p65V_m40C match own decks} -setup {
+# One sweep of two corners at the ends of the kit's range and of one -temp corner the kit
+# does not ship; each of three points, one an output edge (Y falling at slow_1p08V_125C and
+# typ_1p20V_m40C, Y rising at fast_1p65V_m40C), equals a hand-written single-point deck at
+# that corner (mos_ss at 125 C and 1.08 V; mos_ff at -40 C and 1.65 V; mos_tt at -40 C and
+# 1.2 V) within 0.5 %. The end corners' delays differ about threefold, so a deck run at
+# another corner's models, supply or temperature misses by far more.
+test sweep-corners-second-simulation {points at slow_1p08V_125C, fast_1p65V_m40C and typ_1p20V_m40C match own decks} -setup {
     set build [work_dir sweep-corners]
     set alvos::deck::header ""
 } -body {
     set failed [alvos::sweep::sweep -cells sg13g2_inv_1 \
-        -corners {slow_1p08V_125C fast_1p65V_m40C} -jobs 2 -build $build -grids kit]
+        -corners {slow_1p08V_125C fast_1p65V_m40C typ_1p20V_25C} -temp -40 -jobs 2 \
+        -build $build -grids kit]
     set out [list $failed]
-    foreach corner {slow_1p08V_125C fast_1p65V_m40C} edge {fall rise} \
-            file {inv_1_slow_1p08V_125C_Y_fall.sp inv_1_fast_1p65V_m40C_Y_rise.sp} {
+    foreach corner {slow_1p08V_125C fast_1p65V_m40C typ_1p20V_m40C} edge {fall rise fall} \
+            file {inv_1_slow_1p08V_125C_Y_fall.sp inv_1_fast_1p65V_m40C_Y_rise.sp
+                inv_1_typ_1p20V_m40C_Y_fall.sp} {
         set swept [swept_point $build $corner $edge]
         set own [own_point $build $file]
         set err [rel_err $swept $own]
@@ -194,7 +197,7 @@ test sweep-corners-second-simulation {points at slow_1p08V_125C and fast_1p65V_m
     set out
 } -cleanup {
     set alvos::deck::header ""
-} -result {{} within within}
+} -result {{} within within within}
 
 # The deck of slow_1p08V_125C sets its own models, temperature and supply.
 test sweep-deck-slow-corner-text {mos_ss, .temp 125, vdd=1.08} -body {
