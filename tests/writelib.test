@@ -277,9 +277,9 @@ test writelib-missing-file {a missing records file fails with 802 and says to sw
 test writelib-missing-file-advice-parses {the sweep line 802 advises is a valid sweep} -body {
     catch {lib sg13g2_nor2_1} msg
     regexp {run `alvos sweep (.*)` first} $msg -> advice
-    dict keys [alvos::cli::options sweep $advice {-cells {} -corner "" -jobs 1 -build build
-        -grids ""}]
-} -result {-cells -corner -jobs -build -grids}
+    dict keys [alvos::cli::options sweep $advice {-cells {} -corners "" -temp {} -jobs 1
+        -build build -grids ""}]
+} -result {-cells -corners -temp -jobs -build -grids}
 
 test writelib-missing-pincap-file {a missing pin capacitance file fails with 802} -body {
     set dir [variant no_pincap]
