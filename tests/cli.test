@@ -109,6 +109,17 @@ test cli-write-lib-corners-one-out-fails {-out without CORNER for seven corners}
     alvos_run write-lib -corners "{shipped" "mid}" -out [file join $::test_tmp one.lib]
 } -match glob -result {1 {ALVOS-1002: -out * names one file and 7 corners are written*}}
 
+# The temperature table from the records of tests/cases/temperature/sweep (made-up values
+# of report.test's cases), through the command line: -build names the folder that holds
+# sweep/; -temp "" leaves out the default temperatures.
+test cli-temperature-table-writes {three corners of inv_1 into one table} -body {
+    set out [file join $::test_tmp temperature.md]
+    set r [alvos_run temperature-table -cells sg13g2_inv_1 \
+        -corners "{typ_1p20V_25C" typ_1p20V_m40C "slow_1p08V_125C}" -temp "" \
+        -build [file join $::test_dir cases temperature] -run "the fixture" -out $out]
+    list $r [regexp -line {^Run: the fixture$} [read_text $out]]
+} -match glob -result {{0 {wrote *temperature.md}} 1}
+
 # Every row a not-built command or option names stands on the pending list.
 test cli-not-built-rows-pending {each named row is a row of signoff/pending} -body {
     set rows [lmap line [read_lines [file join $::alvos_root signoff pending]] {

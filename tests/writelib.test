@@ -398,6 +398,15 @@ test writelib-mid-header {nom_voltage 1.35, nom_temperature 25, operating_condit
         [regexp {extrapolation} $text]
 } -result {1 1 1 1 1 1 0}
 
+# A library beyond the models' range says so in its comment.
+test writelib-extrapolated-comment {126 C: named an extrapolation} -body {
+    set dir [variant hot typ_1p20V_126C]
+    set r [alvos::writelib::library -corner typ_1p20V_126C -cells {sg13g2_inv_1 sg13g2_buf_1} \
+        -sweep $dir -grids $grids]
+    regexp {typ_1p20V_126C is an extrapolation beyond the model range: temperature 126 C} \
+        [alvos::liberty::write [dict get $r node]]
+} -result 1
+
 # Records opened by the sweep's note lines read as before.
 test writelib-records-with-notes {# lines before the field names are skipped} -body {
     set dir [variant notes]
