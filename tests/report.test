@@ -98,7 +98,7 @@ test temperature-missing-side-state-fails {records of B=1 only: B=0 has no recor
 
 test temperature-missing-records-file-fails {no typ_1p20V_27C folder in the fixtures} -body {
     temp_table sweep sg13g2_inv_1 typ_1p20V_27C
-} -returnCodes error -match glob -result {ALVOS-1104: records file *typ_1p20V_27C* is missing*}
+} -returnCodes error -match glob -result {ALVOS-802: records file *typ_1p20V_27C* is missing*}
 
 test temperature-missing-point-fails {records at 0.039 pF and at 0.174 ns, none at the middle} -body {
     temp_table missing-point sg13g2_inv_1 typ_1p20V_25C
@@ -110,7 +110,7 @@ test temperature-failed-point-fails {no-cross at the middle point gets no value}
 
 test temperature-garbled-record-fails {delay_s abc} -body {
     temp_table garbled sg13g2_inv_1 typ_1p20V_25C
-} -returnCodes error -match glob -result {ALVOS-1104: *delay_s 'abc' is not a number*}
+} -returnCodes error -match glob -result {ALVOS-803: *delay_s 'abc' is not a number*}
 
 # Slew 3.294001e-10 is (3.294001 - 3.294)/3.294 = 3.0e-7 off the kit's 3.294e-10: within
 # 1e-6, the same point; 3.294004e-10 is 4/3294000 = 1.21e-6 off: past it, no point.

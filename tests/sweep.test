@@ -106,6 +106,21 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
 
 # ---------------------------------------------------------------- a second simulation
 
+# Runs the hand-written deck DECK (a path) in its own run folder under BUILD, ngspice as the
+# sweep runs it; returns the value of its measure NAME in s.
+proc own_point {build deck name} {
+    set run [file join $build run own-[file rootname [file tail $deck]]]
+    file mkdir $run
+    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
+    file copy $deck [file join $run deck.sp]
+    set here [pwd]
+    cd $run
+    set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
+    cd $here
+    if {$rc} { error "own ngspice run of $deck failed: $log" }
+    return [dict get [alvos::ngspice::measures $log $name] $name]
+}
+
 # nand2_2 at typ_1p20V_25C, A rising with B = 1, Y falling, at the kit grid point slew
 # 0.0966 ns = 9.66e-11 s and load 0.0468 pF = 4.68e-14 F (second value of the cell's
 # index_2: 0.001 0.0468 0.078 ...). The hand-written deck tests/cases/nand2-point runs the
@@ -125,17 +140,8 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
             lappend swept $delay $status $state
         }
     }
-    set run [file join $build run own]
-    file mkdir $run
-    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
-    file copy [file join $::test_dir cases nand2-point nand2_2_A_fall.sp] \
-        [file join $run deck.sp]
-    set here [pwd]
-    cd $run
-    set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
-    cd $here
-    if {$rc} { error "own ngspice run failed: $log" }
-    set own [dict get [alvos::ngspice::measures $log d_fall] d_fall]
+    set own [own_point $build [file join $::test_dir cases nand2-point nand2_2_A_fall.sp] \
+        d_fall]
     set err [rel_err [lindex $swept 0] $own]
     list $failed [lindex $loads 1] [lrange $swept 1 end] [expr {$err < 0.005 ? "within" : \
         "off by [format %.3f%% [expr {100 * $err}]]: swept [lindex $swept 0], own $own"}]
@@ -144,21 +150,6 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
 } -result {{} 4.68e-14 {ok B=1} within}
 
 # ---------------------------------------------------------------- corners (issue: sweep over every corner)
-
-# Runs the hand-written deck FILE of tests/cases/corner-point in its own run folder;
-# returns its d_point in s.
-proc own_point {build file} {
-    set run [file join $build run own-[file rootname $file]]
-    file mkdir $run
-    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
-    file copy [file join $::test_dir cases corner-point $file] [file join $run deck.sp]
-    set here [pwd]
-    cd $run
-    set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
-    cd $here
-    if {$rc} { error "own ngspice run of $file failed: $log" }
-    return [dict get [alvos::ngspice::measures $log d_point] d_point]
-}
 
 # The swept delay of inv_1 A at slew 9.66e-11 s, load 2.34e-14 F, output EDGE at CORNER.
 proc swept_point {build corner edge} {
@@ -189,7 +180,7 @@ test sweep-corners-second-simulation {points at slow_1p08V_125C, fast_1p65V_m40C
             file {inv_1_slow_1p08V_125C_Y_fall.sp inv_1_fast_1p65V_m40C_Y_rise.sp
                 inv_1_typ_1p20V_m40C_Y_fall.sp} {
         set swept [swept_point $build $corner $edge]
-        set own [own_point $build $file]
+        set own [own_point $build [file join $::test_dir cases corner-point $file] d_point]
         set err [rel_err $swept $own]
         lappend out [expr {$err < 0.005 ? "within" : "off by [format %.3f%% [expr {100 * $err}]]:\
             swept $swept, own $own"}]

@@ -22,7 +22,7 @@ proc alvos::grids::default_file {corner} {
 proc alvos::grids::source {corner} {
     set locked [alvos::kit::locked]
     set name [dict get $corner name]
-    if {[lsearch -exact -index 1 $locked $name] >= 0} {
+    if {$name in [lmap c $locked { dict get $c name }]} {
         return [list [default_file $name] "its own grid study"]
     }
     foreach c $locked {

@@ -206,11 +206,15 @@ proc alvos::kit::make {process vdd temp} {
 # ships or a name given twice, is one corner and is run once.
 proc alvos::kit::corner_set {names {temps {}}} {
     set list {}
+    set seen {}
     foreach n $names {
         set new [expr {$n eq "shipped" ? [lmap c [corners] { dict set c shipped 1 }]
             : [list [corner $n]]}]
         foreach c $new {
-            if {[lsearch -exact -index 1 $list [dict get $c name]] < 0} { lappend list $c }
+            if {[dict get $c name] ni $seen} {
+                lappend list $c
+                lappend seen [dict get $c name]
+            }
         }
     }
     if {![llength $list]} {
@@ -229,7 +233,10 @@ proc alvos::kit::corner_set {names {temps {}}} {
     foreach pair $pairs {
         foreach t $temps {
             set c [make {*}$pair $t]
-            if {[lsearch -exact -index 1 $list [dict get $c name]] < 0} { lappend list $c }
+            if {[dict get $c name] ni $seen} {
+                lappend list $c
+                lappend seen [dict get $c name]
+            }
         }
     }
     return $list

@@ -196,21 +196,13 @@ proc alvos::report::corner_grid {names} {
     return [dict create temps [lsort -real $temps] rows $rows]
 }
 
-# Records of CELL at CORNER under DIR, write-lib's reader; its errors are this table's.
-proc alvos::report::Records {dir corner cell} {
-    if {[catch {alvos::writelib::Records $dir $corner $cell} r opts]} {
-        if {[lindex [dict get $opts -errorcode] 0] ne "ALVOS"} { return -options $opts $r }
-        alvos::err::raise 1104 [regsub {^ALVOS-\d+: } $r ""]
-    }
-    return $r
-}
-
 # alvos::report::temperature -cells LIST -corners LIST -sweep DIR -run TEXT -out FILE
 # For each cell and output edge of its first arc, the delay at the kit's middle index
 # values of that arc (the fourth of seven, the same at every corner) against temperature,
 # one row per process and supply of CORNERS, from the records DIR/CORNER/CELL.tsv. RUN
 # names the command and run id that made the records. Writes FILE and returns its text.
-# A point the table needs that is missing or failed stops it (1104): a table with a hole
+# A point the table needs that is missing or failed stops it (1104; a missing or garbled
+# records file stops it with write-lib's reader's 802 or 803): a table with a hole
 # would read as measured.
 proc alvos::report::temperature {args} {
     set o [alvos::args::parse 1104 temperature $args {} {-cells -corners -sweep -run -out}]
@@ -263,7 +255,7 @@ proc alvos::report::temperature {args} {
                     set corner [dict get $at $t]
                     if {![dict exists $recs $corner $cell]} {
                         dict set recs $corner $cell \
-                            [Records [dict get $o -sweep] $corner $cell]
+                            [alvos::writelib::Records [dict get $o -sweep] $corner $cell]
                     }
                     set d [arc_delay [dict get $recs $corner $cell] $cell $corner $pin \
                         $out $states $edge $slew $load]
