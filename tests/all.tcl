@@ -1,7 +1,9 @@
-# Runs every tests/*.test file in its own tclsh and sums the results. A failed case whose
-# key stands in signoff/pending as "miss:FILE:CASE" is a listed miss: printed, not fatal.
-# A listed miss that passes is an error, since its row must then be removed. The last line
-# is "N passed, N failed" (misses counted as failed), which CI reads.
+# ------------------------------------------------------------------------------
+# all.tcl: runs every test file and sums the results
+# ------------------------------------------------------------------------------
+# A failed case listed in signoff/pending as "miss:FILE:CASE" is printed, not fatal; a
+# listed miss that passes is an error, since its row must go. The last line, "N passed,
+# N failed" (misses counted as failed), is what CI reads.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
@@ -60,7 +62,13 @@ dict for {key reason} $misses {
         incr fatal
     }
 }
-set left [glob -nocomplain -directory [file join $root build] test-*]
+# A folder of a test process still running is another run's, not one left behind.
+set left {}
+foreach dir [glob -nocomplain -directory [file join $root build] test-*] {
+    if {[regexp {^test-tmp-(\d+)$} [file tail $dir] -> id]
+            && [file exists /proc/$id]} continue
+    lappend left $dir
+}
 if {[llength $left]} {
     puts "ERROR: the tests left [join $left {, }]; each test file removes its own folder"
     incr fatal

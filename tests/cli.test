@@ -1,4 +1,6 @@
-# The command line as a shell hands it over (RV-10).
+# ------------------------------------------------------------------------------
+# cli.test: the command line as a shell hands it over
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # bash splits -cells {sg13g2_nand2_2 sg13g2_nor3_1} into "{sg13g2_nand2_2" and
@@ -29,7 +31,7 @@ test cli-unknown-option-fails {} -body {
     alvos::cli::options sweep {-cell x} {-cells {}}
 } -returnCodes error -match glob -result {ALVOS-1002: sweep: unknown option '-cell'*}
 
-# ---------------------------------------------------------------- the typical session (RV-10)
+# ---------------------------------------------------------------- the typical session
 
 # Runs ./alvos with ARGS as bash would hand them over; returns {exit code, stderr's first
 # line}.
@@ -39,9 +41,10 @@ proc alvos_run {args} {
     return [list $code [lindex [split $out \n] 0]]
 }
 
-# Each line of the specification's typical session, split as bash splits it (`->` quoted,
-# as the README says): the built commands parse, the others stop on their pending row.
-# The brief's sweep line as bash hands it over: six cells at the twenty corners of
+# Each line of the typical session, split as bash splits it (`->` quoted, as the README
+# shows): the built commands run, the others stop on their pending row.
+
+# The session's sweep line as bash hands it over: six cells at the twenty corners of
 # `-corners shipped -temp {-40 27 125}` (their list: kit.test, kit-corner-set-brief-line).
 test cli-session-sweep-corners {the brief's sweep line parses into 6 cells and 20 corners} -body {
     set o [alvos::cli::options sweep [list -cells "{sg13g2_nand2_2" sg13g2_nor3_1 \
@@ -51,9 +54,14 @@ test cli-session-sweep-corners {the brief's sweep line parses into 6 cells and 2
         [llength [alvos::kit::corner_set [dict get $o -corners] [dict get $o -temp]]]
 } -result {6 20}
 
-test cli-session-sens {} -body {
-    alvos_run sens -arc sg13g2_a21oi_1/B1->Y -edge fall
-} -result {1 {ALVOS-1003: sens is not built yet; it waits as row brief:sens of signoff/pending}}
+# The quoted arc reaches sens whole and its figures are printed, exit 0.
+test cli-session-sens {the session's sens line runs} -body {
+    set b [work_dir cli-sens]
+    set out [exec [info nameofexecutable] [file join $::alvos_root alvos] sens \
+        -arc sg13g2_a21oi_1/B1->Y -edge fall -jobs 1 -build $b]
+    list [regexp -line {^sg13g2_a21oi_1 B1->Y at typ_1p20V_25C: output fall, input B1 rise} $out] \
+        [regexp -line {^H0 = \(d\(1.19 V\) - d\(1.2 V\)\) / 10 mV = \+0\.\d{4} ps/mV$} $out]
+} -result {1 1}
 
 test cli-session-ring {} -body {
     alvos_run ring -cell sg13g2_nand2_2 -stages 21 -vdd shipped
@@ -67,7 +75,7 @@ test cli-session-compare {} -body {
     alvos_run compare -lib ihp-sg13g2 -report findings.txt
 } -result {1 {ALVOS-1003: compare is not built yet; it waits as row brief:compare of signoff/pending}}
 
-# write-lib's corners (architecture section 2): -vdd at the process and temperature of
+# write-lib's corners: -vdd at the process and temperature of
 # -corner, typ_1p20V_25C by default; mid is (1.2 + 1.5) / 2 = 1.35 V.
 proc write_corners {args} {
     set o [alvos::cli::options write-lib $args {-cells {} -corners typ_1p20V_25C -temp {}
@@ -128,7 +136,7 @@ test cli-not-built-rows-pending {each named row is a row of signoff/pending} -bo
     lmap {- row} $alvos::cli::not_built { expr {$row in $rows ? [continue] : $row} }
 } -result {}
 
-# RV-6: -out naming a folder is refused before the sweep starts (no ngspice run).
+# -out naming a folder is refused before the sweep starts (no ngspice run).
 test cli-write-lib-out-folder {write-lib -out FOLDER fails at once with 804} -body {
     set dir [work_dir cli-out]
     alvos_run write-lib -jobs 1 -out $dir

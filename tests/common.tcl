@@ -1,6 +1,6 @@
-# Shared preamble of every *.test file: tcltest, the alvos package from this tree, the
-# paths tests use and the helpers more than one suite needs. Each test file ends with
-# `finish`, which reports and removes the file's temporary folder.
+# ------------------------------------------------------------------------------
+# common.tcl: shared setup and helpers of the test files
+# ------------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
 set ::test_dir [file dirname [file normalize [info script]]]
@@ -8,22 +8,23 @@ set ::alvos_root [file dirname $::test_dir]
 lappend auto_path [file join $::alvos_root tcl]
 package require alvos
 configure -verbose {body error}
-# Every file a case writes goes under one folder of this test process, removed by
-# `finish`: nothing is left in the tree, and no case reads what another run left. tcltest's
-# makeFile and makeDirectory write there too; in the current folder, a case's folder named
-# like one of the project's (grids/) would go with the project's files at cleanup.
+# Test folder
+# Case files go under one folder per test process, removed by `finish`, so no case reads
+# what another run left. tcltest's makeFile and makeDirectory write there too, because in
+# the current folder a case folder named like a project folder (grids/) would take the
+# project's files with it at cleanup.
 set ::test_tmp [file join $::alvos_root build test-tmp-[pid]]
 file mkdir $::test_tmp
 configure -tmpdir $::test_tmp
 
 proc finish {} {
-    # The cases' folders go first: tcltest names what it did not make as left behind.
+    # Case folders go first, because tcltest reports what it did not make as left behind.
     foreach f [glob -nocomplain -directory $::test_tmp *] { file delete -force $f }
     cleanupTests
     file delete -force $::test_tmp
 }
 
-# A new, empty folder NAME under the test process's folder.
+# Empty work folder
 proc work_dir {name} {
     set dir [file join $::test_tmp $name]
     file delete -force $dir
@@ -31,10 +32,10 @@ proc work_dir {name} {
     return $dir
 }
 
-# Relative error of a against b, for "within N%" expectations.
+# Relative error
 proc rel_err {a b} { expr {abs($a - $b) / abs($b)} }
 
-# The error number of SCRIPT (e.g. 203), or "no error: RESULT".
+# Error number of a script
 proc err_code {script} {
     if {[catch {uplevel 1 $script} msg opts]} {
         return [lindex [dict get $opts -errorcode] 1]
@@ -42,7 +43,7 @@ proc err_code {script} {
     return "no error: $msg"
 }
 
-# {NUMBER MESSAGE} of SCRIPT's error, or {"no error" RESULT}.
+# Error number and message
 proc err_result {script} {
     if {[catch {uplevel 1 $script} msg opts]} {
         return [list [lindex [dict get $opts -errorcode] 1] $msg]
@@ -50,6 +51,7 @@ proc err_result {script} {
     return [list "no error" $msg]
 }
 
+# File helpers
 proc read_text {file} {
     set fh [open $file r]
     set text [read $fh]
@@ -68,3 +70,17 @@ proc write_text {file text} {
 proc read_lines {file} { split [string trimright [read_text $file] \n] \n }
 
 proc write_lines {file lines} { write_text $file "[join $lines \n]\n" }
+
+# Hand-written deck run
+proc own_point {build deck name} {
+    set run [file join $build run own-[file rootname [file tail $deck]]]
+    file mkdir $run
+    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
+    file copy $deck [file join $run deck.sp]
+    set here [pwd]
+    cd $run
+    set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
+    cd $here
+    if {$rc} { error "own ngspice run of $deck failed: $log" }
+    return [dict get [alvos::ngspice::measures $log $name] $name]
+}

@@ -1,7 +1,9 @@
+# ------------------------------------------------------------------------------
+# kit.test: the kit's corners, cells and header
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# The kit as read from $PDK_ROOT/ihp-sg13g2: corners, names, the kit view of a cell and
-# the header. Every expected value below is a number of the installed kit.
+# Expected values are numbers of the installed kit
 
 proc corner_row {c} {
     list [dict get $c name] [dict get $c process] [dict get $c vdd] [dict get $c temp]
@@ -19,8 +21,8 @@ test kit-check-ihp {the installed kit passes} {
     alvos::kit::check ihp-sg13g2
 } ihp-sg13g2
 
-# Six shipped Liberty files; process from the library name: typ -> tt, slow -> ss,
-# fast -> ff; supply and temperature from operating_conditions.
+# Six Liberty files. Process from the library name (typ -> tt, slow -> ss, fast -> ff),
+# supply and temperature from operating_conditions.
 test kit-corners-shipped {six corners with their process, supply and temperature} -body {
     lsort -index 0 [lmap c [alvos::kit::corners] { corner_row $c }]
 } -result {{fast_1p32V_m40C ff 1.32 -40} {fast_1p65V_m40C ff 1.65 -40} {slow_1p08V_125C ss 1.08 125} {slow_1p35V_125C ss 1.35 125} {typ_1p20V_25C tt 1.2 25} {typ_1p50V_25C tt 1.5 25}}
@@ -30,13 +32,13 @@ test kit-corner-slow {slow_1p08V_125C is ss at 1.08 V and 125 C, shipped} -body 
     list {*}[corner_row $c] [dict get $c shipped] [file tail [dict get $c lib]]
 } -result {slow_1p08V_125C ss 1.08 125 1 sg13g2_stdcell_slow_1p08V_125C.lib}
 
-# (1.2 + 1.5) / 2 = 1.35 V at tt, 25 C; the kit ships 1.35 V only as slow at 125 C.
+# (1.2 + 1.5) / 2 = 1.35 V at tt, 25 C. The kit ships 1.35 V only as slow at 125 C.
 test kit-corner-mid {mid is the midpoint of the two typical supplies} -body {
     set c [alvos::kit::corner mid]
     list {*}[corner_row $c] [dict get $c shipped]
 } -result {typ_1p35V_25C tt 1.35 25.0 0}
 
-# Issue 4, case 4: 1.197 - 1.196 = 1 mV apart, so two names; 1.20 is a whole 10 mV.
+# 1.197 - 1.196 = 1 mV apart, so two names. 1.20 is a whole 10 mV.
 test kit-corner-name-1mV-apart {supplies 1 mV apart get different names} -body {
     lmap v {1.196 1.197 1.20} { alvos::kit::corner_name tt $v 25 }
 } -result {typ_1p196V_25C typ_1p197V_25C typ_1p20V_25C}
@@ -45,7 +47,7 @@ test kit-corner-name-round-trip {a name with 1 mV digits reads back to its suppl
     corner_row [alvos::kit::corner typ_1p196V_25C]
 } -result {typ_1p196V_25C tt 1.196 25.0}
 
-# 0.1 mV is the resolution: 1.1961 V is at it, 1.19605 V is 0.05 mV below it.
+# Resolution 0.1 mV: 1.1961 V is on it, 1.19605 V is 0.05 mV below it.
 test kit-corner-name-0p1mV {a supply at the 0.1 mV resolution keeps four digits} {
     alvos::kit::corner_name tt 1.1961 25
 } typ_1p1961V_25C
@@ -88,8 +90,8 @@ test kit-nand2-ports {port order of the SPICE subcircuit} {
     alvos::kit::ports sg13g2_nand2_2
 } {Y A B VDD VSS}
 
-# Thresholds as fractions: 50 / 100 = 0.5, 20 / 100 = 0.2, 80 / 100 = 0.8; derate 1;
-# time_unit "1ns" = 1e-9 s, capacitive_load_unit (1, pf) = 1e-12 F.
+# Thresholds 50 / 100 = 0.5, 20 / 100 = 0.2, 80 / 100 = 0.8, derate 1, time_unit "1ns" =
+# 1e-9 s, capacitive_load_unit (1, pf) = 1e-12 F.
 test kit-header-typ {thresholds and units of typ_1p20V_25C} -body {
     set h [alvos::kit::header [alvos::kit::corner typ_1p20V_25C]]
     lmap a {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
@@ -106,8 +108,8 @@ test kit-cell-unknown {an unknown cell fails with 403} -body {
 
 # ---------------------------------------------------------------- cells the sweep cannot do
 
-# sg13g2_dfrbp_1 stopped with 303 "IQ names pin IQ ... give every input pin" and
-# sg13g2_tiehi with a 307 naming no cell; each is now named for what it is.
+# dfrbp_1 used to stop with 303 on its internal pin IQ, and tiehi with a 307 that named no
+# cell.
 test kit-sequential-cell-named {a flip-flop is named sequential, out of scope} -body {
     alvos::logic::plan [alvos::kit::cell sg13g2_dfrbp_1]
 } -returnCodes error -result {ALVOS-310: sg13g2_dfrbp_1 is sequential (it has a ff group); ALVOS characterises combinational cells only: leave it out}
@@ -116,10 +118,9 @@ test kit-tie-cell-named {a tie cell is named as having no timing arc} -body {
     alvos::logic::plan [alvos::kit::cell sg13g2_tiehi]
 } -returnCodes error -result {ALVOS-311: sg13g2_tiehi has no input pin and so no timing arc (a tie, fill or decap cell); there is nothing to characterise: leave it out}
 
-# ---------------------------------------------------------------- header ranges (RV-7)
+# ---------------------------------------------------------------- header ranges
 
-# The typical corner's header with the thresholds ENTRIES set (fractions, as header gives
-# them); the error number of the check, or "ok".
+# Check of a patched typical header
 proc thresholds {entries} {
     set h [dict merge [alvos::kit::header [alvos::kit::corner typ_1p20V_25C]] $entries]
     set code [err_code { alvos::kit::CheckThresholds $h kit.lib }]
@@ -155,13 +156,13 @@ test kit-area-unknown {a cell without a LEF MACRO fails with 403} {
     err_code { alvos::kit::area sg13g2_nocell }
 } 403
 
-# ---------------------------------------------------------------- corner sets (architecture section 2)
+# ---------------------------------------------------------------- corner sets
 
 proc names {cs} { lmap c $cs { dict get $c name } }
 
 # -corners shipped -temp {-40 27 125}: the six shipped, then each shipped process and
 # supply at the three temperatures, 6 x 3 = 18, less the four the kit ships
-# (fast_1p32V_m40C, fast_1p65V_m40C, slow_1p08V_125C, slow_1p35V_125C): 6 + 18 - 4 = 20.
+# (fast_1p32V_m40C, fast_1p65V_m40C, slow_1p08V_125C, slow_1p35V_125C), 6 + 18 - 4 = 20.
 test kit-corner-set-brief-line {twenty distinct corners, the shipped ones once} {
     names [alvos::kit::corner_set shipped {-40 27 125}]
 } {fast_1p32V_m40C fast_1p65V_m40C slow_1p08V_125C slow_1p35V_125C typ_1p20V_25C typ_1p50V_25C fast_1p32V_27C fast_1p32V_125C fast_1p65V_27C fast_1p65V_125C slow_1p08V_m40C slow_1p08V_27C slow_1p35V_m40C slow_1p35V_27C typ_1p20V_m40C typ_1p20V_27C typ_1p20V_125C typ_1p50V_m40C typ_1p50V_27C typ_1p50V_125C}
@@ -188,8 +189,7 @@ test kit-corner-set-nokit-name-fails {a name of no process word} {
     err_code { alvos::kit::corner_set nokit_1p20V_25C }
 } 402
 
-# The models' range (SG13G2 Process Specification, sections 1.2 and 2.1): just inside each
-# limit no flag, just past it a flag.
+# Model range limits (SG13G2 Process Specification, sections 1.2 and 2.1)
 proc flagged {process vdd temp} {
     expr {[alvos::kit::extrapolation [alvos::kit::make $process $vdd $temp]] ne ""}
 }
@@ -204,5 +204,20 @@ test kit-extrapolation-supply-limit {1.65 V not flagged; 1.66 V flagged} {
 test kit-extrapolation-says-why {both limits named with their source} {
     alvos::kit::extrapolation [alvos::kit::make ss 1.7 150]
 } {extrapolation beyond the model range: temperature 150 C is outside the models' -40 to 125 C (SG13G2 Process Specification, section 1.2); supply 1.7 V is over the LV devices' 1.65 V (SG13G2 Process Specification, section 2.1)}
+
+# ---------------------------------------------------------------- middle point
+
+test kit-middle-is-fourth-of-seven {inv_1 A->Y: index_1 0.3294 ns, index_2 0.0648 pF, as the kit's Liberty holds} -body {
+    set kc [alvos::kit::cell sg13g2_inv_1]
+    alvos::kit::middle [alvos::sweep::kit_grid $kc A Y] sg13g2_inv_1 A Y
+} -result {3.294e-10 6.48e-14}
+
+test kit-middle-grid-of-six-fails {six index_1 values have no fourth of seven} -body {
+    err_code { alvos::kit::middle {{1 2 3 4 5 6} {1 2 3 4 5 6 7}} c A Y }
+} -result 406
+
+test kit-middle-grid-of-eight-fails {eight index_2 values have no fourth of seven} -body {
+    err_code { alvos::kit::middle {{1 2 3 4 5 6 7} {1 2 3 4 5 6 7 8}} c A Y }
+} -result 406
 
 finish

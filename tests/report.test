@@ -1,10 +1,12 @@
-# alvos hist: the histogram of signoff's reference csv.
+# ------------------------------------------------------------------------------
+# report.test: error histogram, pending gates, temperature table
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set cases [file join $::test_dir cases report]
 
-# Errors (kit - own) / own: (103-100)/100 = +3%, (188-200)/200 = -6%, (80-50)/50 = +60%;
-# median of {-6, 3, 60} is +3%.
+# Errors (kit - own) / own: (103-100)/100 = +3%, (188-200)/200 = -6%, (80-50)/50 = +60%.
+# Median of {-6, 3, 60} is +3%.
 test hist-bins-and-median {one entry each in -10..-5, 0..+5 and >= +25} -body {
     set h [alvos::report::hist [file join $cases reference.csv]]
     list [regexp {3 entries, median \+3.00%} $h] \
@@ -37,10 +39,9 @@ test pending-gates-missing-fails {} -body {
     alvos::report::gate_rows [file join $::test_dir cases report nolist]
 } -returnCodes error -match glob -result {ALVOS-1103: *missing*}
 
-
 # ---------------------------------------------------------------- temperature table
-# Records under tests/cases/temperature/ are made up, not ngspice's: each file holds the
-# kit's middle point of the cell's first arc and other points around it.
+# Records under tests/cases/temperature/ are made up, not ngspice output. Each file holds
+# the kit's middle point of the cell's first arc and other points around it.
 set tcases [file join $::test_dir cases temperature]
 proc temp_table {dir cells corners} {
     alvos::report::temperature -cells $cells -corners $corners \
@@ -48,23 +49,13 @@ proc temp_table {dir cells corners} {
         -out [file join [work_dir temperature] temperature.md]
 }
 
-test temperature-middle-is-fourth-of-seven {inv_1 A->Y: index_1 0.3294 ns, index_2 0.0648 pF, as the fixtures hold} -body {
-    set kc [alvos::kit::cell sg13g2_inv_1]
-    alvos::report::middle [alvos::sweep::kit_grid $kc A Y] sg13g2_inv_1 A Y
-} -result {3.294e-10 6.48e-14}
-
-test temperature-grid-of-six-fails {six index_1 values have no fourth of seven} -body {
-    err_code { alvos::report::middle {{1 2 3 4 5 6} {1 2 3 4 5 6 7}} c A Y }
-} -result 1104
-
-test temperature-grid-of-eight-fails {eight index_2 values have no fourth of seven} -body {
-    err_code { alvos::report::middle {{1 2 3 4 5 6 7} {1 2 3 4 5 6 7 8}} c A Y }
-} -result 1104
-
-# typ_1p20V_25C: rise 4.51234e-11 s x 1e12 = 45.1234 ps -> 45.12, fall 3.87654e-11 s ->
-# 38.77; typ_1p20V_m40C: rise 4.10004e-11 s -> 41.00, fall 3.5e-11 s -> 35.00;
-# slow_1p08V_125C: rise 7.25e-11 s -> 72.50, fall 6.4e-11 s -> 64.00. The other points
-# (slew 0.0966 ns; 0.3294 ns at 0.039 pF; 0.174 ns at 0.0648 pF) show nowhere.
+# Delay in s x 1e12, rounded to 0.01 ps (4.51234e-11 s = 45.1234 ps -> 45.12):
+#   corner            rise (s)      rise (ps)   fall (s)      fall (ps)
+#   typ_1p20V_25C     4.51234e-11   45.12       3.87654e-11   38.77
+#   typ_1p20V_m40C    4.10004e-11   41.00       3.5e-11       35.00
+#   slow_1p08V_125C   7.25e-11      72.50       6.4e-11       64.00
+# The other points (slew 0.0966 ns, 0.3294 ns at 0.039 pF, 0.174 ns at 0.0648 pF) show
+# nowhere.
 test temperature-value-is-delay-times-1e12 {inv_1 at three corners; the file holds the returned text} -body {
     set t [temp_table sweep sg13g2_inv_1 {typ_1p20V_25C typ_1p20V_m40C slow_1p08V_125C}]
     list [regexp -line {^Run: test run 1$} $t] \
@@ -82,9 +73,9 @@ test temperature-missing-temperature-is-dash {tt 1.20 V lacks 125 C, ss 1.08 V l
         [regexp -all -line {\| - \| - \| \d+\.\d\d \|$} $t] [regexp -all -line {\| - \|$} $t]
 } -result {1 2 2}
 
-# xnor2_1 A->Y at the middle point: rise B=0 6e-11 > B=1 5.5e-11 -> 60.00 ps; fall B=1
-# 5.8e-11 > B=0 5e-11 -> 58.00 ps (the greater state is the first at one edge, the second
-# at the other).
+# xnor2_1 A->Y at the middle point: rise B=0 6e-11 > B=1 5.5e-11 -> 60.00 ps, fall B=1
+# 5.8e-11 > B=0 5e-11 -> 58.00 ps. The greater state is the first at one edge and the
+# second at the other.
 test temperature-greater-side-state-both-orders {rise takes B=0, fall takes B=1} -body {
     set t [temp_table sweep sg13g2_xnor2_1 typ_1p20V_25C]
     list [regexp -line {^\| sg13g2_xnor2_1 \| A->Y \| rise \| tt \| 1.20 \| 60.00 \|$} $t] \
@@ -112,8 +103,8 @@ test temperature-garbled-record-fails {delay_s abc} -body {
     temp_table garbled sg13g2_inv_1 typ_1p20V_25C
 } -returnCodes error -match glob -result {ALVOS-803: *delay_s 'abc' is not a number*}
 
-# Slew 3.294001e-10 is (3.294001 - 3.294)/3.294 = 3.0e-7 off the kit's 3.294e-10: within
-# 1e-6, the same point; 3.294004e-10 is 4/3294000 = 1.21e-6 off: past it, no point.
+# Slew 3.294001e-10 is (3.294001 - 3.294)/3.294 = 3.0e-7 off the kit's 3.294e-10, within
+# 1e-6, so the same point. 3.294004e-10 is 4/3294000 = 1.21e-6 off, past it, so no point.
 test temperature-slew-within-1e-6-matches {3.294001e-10 s reads as 3.294e-10 s: 45.12} -body {
     regexp -line {\| rise \| tt \| 1.20 \| 45.12 \|$} [temp_table near sg13g2_inv_1 typ_1p20V_25C]
 } -result 1
@@ -122,8 +113,8 @@ test temperature-slew-past-1e-6-fails {3.294004e-10 s is another slew} -body {
     temp_table past sg13g2_inv_1 typ_1p20V_25C
 } -returnCodes error -match glob -result {ALVOS-1104: *no record at this point*}
 
-# The six shipped corners and -40, 27, 125 C at each shipped process and supply: 20
-# corners, 6 rows; typ has 25 C shipped, slow and fast at 1.08 V .. 1.65 V do not.
+# The six shipped corners and -40, 27, 125 C at each shipped process and supply make 20
+# corners in 6 rows. typ has 25 C shipped, slow and fast at 1.08 V .. 1.65 V do not.
 test temperature-twenty-corners-six-rows {} -body {
     set g [alvos::report::corner_grid {typ_1p20V_25C typ_1p50V_25C slow_1p08V_125C
         slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C typ_1p20V_m40C typ_1p20V_27C

@@ -1,7 +1,7 @@
+# ------------------------------------------------------------------------------
+# sweep.test: measures, settle check, retry, cache and corners
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-# The measure reader, the settle check (design review DR-8), the one retry of a failed
-# point, and one swept point set against a second, hand-written ngspice deck.
 
 # ---------------------------------------------------------------- measure reader
 
@@ -22,7 +22,7 @@ test sweep-measure-values {values with their names; names not asked for are left
     alvos::ngspice::measures "tw_0 = 3E-10\nd1_0  =  1.52e-10 targ= 2.5e-10\nx = 1\n" {tw_0 d1_0}
 } -result {tw_0 3e-10 d1_0 1.52e-10}
 
-# ---------------------------------------------------------------- settle check (DR-8)
+# ---------------------------------------------------------------- settle check
 
 # nand2_2 A -> Y with B = 1 is negative: the output falls first (rail 0 V) and then rises
 # (rail 1.2 V). Settled means within 1 % of 1.2 V = 0.012 V of the rail.
@@ -69,12 +69,12 @@ test sweep-result-ngspice-failed {a run that exited non-zero is a failed point w
     alvos::sweep::arc_result {#status 1 #message "Error: no such model"} 0 $pt $h
 } {{ngspice: Error: no such model}}
 
-# ---------------------------------------------------------------- one retry (DR-8)
+# ---------------------------------------------------------------- one retry
 
 # The fake ngspice (tests/cases/fake-ngspice) prints tw_K and a failed d1_K for every
-# point: on the kit grid (-grids kit), each of inv_1's 7 slews x 7 loads = 49 points is no-cross in the first arc deck,
-# all 49 go to one retry deck with edge spacing 4, and fail there. The pin-capacitance
-# deck prints nothing: input A fails for both edges. Failed: 49 + 2 = 51.
+# point. On the kit grid, each of inv_1's 7 slews x 7 loads = 49 points is no-cross in the
+# first arc deck, and all 49 go to one retry deck with edge spacing 4 and fail there. The
+# pin-capacitance deck prints nothing, so input A fails for both edges. Failed: 49 + 2 = 51.
 test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails} -setup {
     set build [work_dir sweep-retry]
     set count [file join $build ngspice-runs]
@@ -106,25 +106,11 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
 
 # ---------------------------------------------------------------- a second simulation
 
-# Runs the hand-written deck DECK (a path) in its own run folder under BUILD, ngspice as the
-# sweep runs it; returns the value of its measure NAME in s.
-proc own_point {build deck name} {
-    set run [file join $build run own-[file rootname [file tail $deck]]]
-    file mkdir $run
-    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
-    file copy $deck [file join $run deck.sp]
-    set here [pwd]
-    cd $run
-    set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
-    cd $here
-    if {$rc} { error "own ngspice run of $deck failed: $log" }
-    return [dict get [alvos::ngspice::measures $log $name] $name]
-}
-
 # nand2_2 at typ_1p20V_25C, A rising with B = 1, Y falling, at the kit grid point slew
 # 0.0966 ns = 9.66e-11 s and load 0.0468 pF = 4.68e-14 F (second value of the cell's
 # index_2: 0.001 0.0468 0.078 ...). The hand-written deck tests/cases/nand2-point runs the
-# same point with one transient and a fixed 1 ps step; the two delays agree within 0.5 %.
+# same point with one transient and a fixed 1 ps step. The two delays must agree within
+# 0.5 %.
 test sweep-nand2-second-simulation {a swept delay matches a hand-written single-point deck} -setup {
     set build [work_dir sweep-nand2]
     set alvos::deck::header ""
@@ -149,9 +135,9 @@ test sweep-nand2-second-simulation {a swept delay matches a hand-written single-
     set alvos::deck::header ""
 } -result {{} 4.68e-14 {ok B=1} within}
 
-# ---------------------------------------------------------------- corners (issue: sweep over every corner)
+# ---------------------------------------------------------------- corners
 
-# The swept delay of inv_1 A at slew 9.66e-11 s, load 2.34e-14 F, output EDGE at CORNER.
+# Swept inv_1 delay at one point
 proc swept_point {build corner edge} {
     foreach line [read_lines [file join $build sweep $corner sg13g2_inv_1.tsv]] {
         lassign [split $line \t] cell pin out type e state slew load delay tr status
@@ -162,12 +148,12 @@ proc swept_point {build corner edge} {
     error "no ok $edge record of slew 9.66e-11 s, load 2.34e-14 F at $corner"
 }
 
-# One sweep of two corners at the ends of the kit's range and of one -temp corner the kit
-# does not ship; each of three points, one an output edge (Y falling at slow_1p08V_125C and
-# typ_1p20V_m40C, Y rising at fast_1p65V_m40C), equals a hand-written single-point deck at
-# that corner (mos_ss at 125 C and 1.08 V; mos_ff at -40 C and 1.65 V; mos_tt at -40 C and
-# 1.2 V) within 0.5 %. The end corners' delays differ about threefold, so a deck run at
-# another corner's models, supply or temperature misses by far more.
+# One sweep of the two end corners of the kit's range and of one -temp corner the kit does
+# not ship. At each, one point (Y falling at slow_1p08V_125C and typ_1p20V_m40C, Y rising
+# at fast_1p65V_m40C) must equal a hand-written single-point deck at that corner (mos_ss at
+# 125 C and 1.08 V, mos_ff at -40 C and 1.65 V, mos_tt at -40 C and 1.2 V) within 0.5 %.
+# The end corners' delays differ about threefold, so a deck run at another corner's
+# models, supply or temperature misses by far more.
 test sweep-corners-second-simulation {points at slow_1p08V_125C, fast_1p65V_m40C and typ_1p20V_m40C match own decks} -setup {
     set build [work_dir sweep-corners]
     set alvos::deck::header ""
@@ -190,9 +176,9 @@ test sweep-corners-second-simulation {points at slow_1p08V_125C, fast_1p65V_m40C
     set alvos::deck::header ""
 } -result {{} within within within}
 
-# The deck of slow_1p08V_125C sets its own models, temperature and supply.
+# Slow corner deck text
 test sweep-deck-slow-corner-text {mos_ss, .temp 125, vdd=1.08} -body {
-    # In a proc's frame: the file's own h and kc stay as the later cases need them.
+    # Run in a proc frame so that the file-level h and kc, which later cases use, are kept.
     set text [apply {{} {
         set cd [alvos::kit::corner slow_1p08V_125C]
         set kc [alvos::kit::cell sg13g2_inv_1 -corner slow_1p08V_125C]
@@ -204,9 +190,9 @@ test sweep-deck-slow-corner-text {mos_ss, .temp 125, vdd=1.08} -body {
         [regexp -line {^\.temp 125(\.0)?$} $text] [regexp -line {^\.param vdd=1\.08 } $text]
 } -result {1 1 1}
 
-# -temp beyond the model range: every line the sweep prints of that corner (its grid, its
-# range, its two decks) and each of its records files says so; the corner inside the range says nothing of it. The fake ngspice
-# answers as an inv_1 at 1.2 V, which both corners are.
+# At -temp 126 C every line the sweep prints of that corner (its grid, its range, its two
+# decks) and each of its records files name the extrapolation, and the 25 C corner never
+# does. The fake ngspice answers as an inv_1 at 1.2 V, which both corners are.
 test sweep-extrapolated-corner-says-so {126 C flagged in every printed line and record, 25 C not} -setup {
     set b [work_dir extrapolated]
     set saved $::env(PATH)
@@ -234,8 +220,8 @@ test sweep-extrapolated-corner-says-so {126 C flagged in every printed line and 
     set alvos::deck::header ""
 } -result {{} 4 0 0 1 1 {sweep: 4 decks run, 0 cached, 0 failed (2 corners, 1 cells)}}
 
-# The final count: a second sweep of the same corners finds all four decks (an arc and a
-# pin-capacitance deck a corner) in the cache.
+# A second sweep of the same corners finds all four decks (an arc and a pin-capacitance
+# deck per corner) in the cache.
 test sweep-count-cached {0 run, 4 cached} -setup {
     set b [work_dir counted]
     set saved $::env(PATH)
@@ -256,7 +242,7 @@ test sweep-count-cached {0 run, 4 cached} -setup {
     set alvos::deck::header ""
 } -result {4 {sweep: 0 decks run, 4 cached, 0 failed (2 corners, 1 cells)}}
 
-# A progress line names the deck as cell and corner, and the pin-capacitance deck as such.
+# Progress line deck names
 test sweep-deck-name {arc deck: cell corner; others say what they are} -body {
     list [alvos::sweep::deck_name {sg13g2_a21oi_1 typ_1p20V_m40C arcs}] \
         [alvos::sweep::deck_name {sg13g2_a21oi_1 typ_1p20V_m40C pincap}] \
@@ -269,9 +255,8 @@ test sweep-one-grids-file-many-corners-fails {-grids FILE with two corners} -bod
         -grids [file join $::alvos_root grids typ_1p20V_25C.tsv]}
 } -result 901
 
-# Which study's grid a corner sweeps (architecture section 6): its own where it is locked,
-# that of the locked corner of its process and supply for a -temp corner, else the
-# typical corner's.
+# Grid a corner sweeps: its own where it is locked, that of the locked corner of its
+# process and supply for a -temp corner, else the typical corner's.
 test sweep-grid-source {own, same process and supply, typical} -body {
     lmap n {slow_1p35V_125C typ_1p35V_25C slow_1p35V_m40C typ_1p35V_m40C fast_1p20V_27C} {
         lassign [alvos::grids::source [alvos::kit::corner $n]] f why
@@ -279,11 +264,9 @@ test sweep-grid-source {own, same process and supply, typical} -body {
     }
 } -result {{slow_1p35V_125C.tsv its} {typ_1p35V_25C.tsv its} {slow_1p35V_125C.tsv the} {typ_1p35V_25C.tsv the} {typ_1p20V_25C.tsv the}}
 
-# ---------------------------------------------------------------- what the cache keeps (RV-2, RV-3)
+# ---------------------------------------------------------------- what the cache keeps
 
-# Runs a sweep of inv_1 on the kit grid (49 points) with the fake ngspice in MODE, in
-# the build folder BUILD; returns {runs failed}: the fake's count lines and the failed
-# points, each {cell label status}.
+# Fake sweep of inv_1 (49 points)
 proc fake_sweep {mode build} {
     set saved $::env(PATH)
     set ::env(PATH) [file join $::test_dir cases fake-ngspice]:$saved
@@ -304,7 +287,7 @@ proc fake_sweep {mode build} {
     return [list $runs $failed]
 }
 
-# Distinct statuses of FAILED, each with its count.
+# Count per failure status
 proc statuses {failed} {
     set n [dict create]
     foreach f $failed { dict incr n [lindex $f 2] }
@@ -312,7 +295,7 @@ proc statuses {failed} {
 }
 
 # Exit 1: both decks (arc, pin capacitance) fail, 49 points + 2 pin edges = 51, and are not
-# cached; the good run after them runs both decks again (2 runs) and nothing fails.
+# cached. The good run after them runs both decks again (2 runs) and nothing fails.
 test sweep-exit1-not-cached {a run that exited 1 fails its points and runs again} -body {
     set b [work_dir exit1]
     lassign [fake_sweep exit1 $b] runs1 failed1
@@ -328,8 +311,8 @@ test sweep-killed-not-cached {a killed ngspice fails its points and runs again} 
     list $runs1 [dict keys [statuses $failed1]] [llength $failed1] $runs2 [llength $failed2]
 } -match glob -result {2 {{ngspice: ngspice ended by signal 9: *}} 51 2 0}
 
-# A nan in the arc deck fails its 49 points with the line (the pin deck is fine); the arc
-# deck runs again on the good run, the pin deck is read from the cache: 1 run.
+# A nan in the arc deck fails its 49 points with the line (the pin deck is fine). On the
+# good run the arc deck runs again and the pin deck is read from the cache, 1 run.
 test sweep-nan-not-cached {a nan result fails the deck's points with its line, uncached} -body {
     set b [work_dir nan]
     lassign [fake_sweep nan $b] runs1 failed1
@@ -344,9 +327,9 @@ test sweep-garbage-pincap-not-cached {garbage in the pin deck fails both pin edg
     list $runs1 [statuses $failed1] $runs2 [llength $failed2]
 } -result {2 {{ngspice: ngspice printed 'qr_0 = garbage', which is no finite number} 2} 1 0}
 
-# Point 0's transient stops short: that point fails with ngspice's line and is not retried
-# (one arc run and one pin run, no run at spacing 4); the run is clean, so it is cached
-# with the failure (RV-14): the second sweep runs nothing and fails the same point.
+# Point 0's transient stops short. That point fails with ngspice's line and is not retried
+# (one arc run and one pin run, no run at spacing 4). The run is clean, so it is cached
+# with the failure, and the second sweep runs nothing and fails the same point.
 test sweep-aborted-transient-fails-cached {an aborted transient fails its point, no retry} -body {
     set b [work_dir abort]
     lassign [fake_sweep abort $b] runs1 failed1
@@ -371,8 +354,8 @@ test cache-done-without-measure-fails {a cache entry with done but no measure.ts
     alvos::sweep::cached $b $text
 } -returnCodes error -match glob -result {ALVOS-904: cache entry * is missing; its folder * holds done without it: delete the folder and run again}
 
-# Each abort line goes to the transient that stopped short in the same order: points 1
-# and 3 stop, each with its own line; a clean end (e = 0 or a rounding of 1e-16) is no abort.
+# Abort lines go to the short transients in order. Points 1 and 3 stop, each with its own
+# line, and a clean end (e = 0 or a rounding of 1e-16) is no abort.
 test outcome-aborts-in-order {the n-th abort line goes to the n-th short transient} -body {
     set log "tw_0 = 1\ne1_0 = 0\ntw_1 = 1\ne1_1 = 0.5\ntw_2 = 1\ne1_2 = 2.22045e-16\n"
     append log "tw_3 = 1\ne1_3 = 0.9\n" "one\n\ntran simulation(s) aborted\n"
@@ -384,12 +367,12 @@ test outcome-inf-not-clean {an inf result makes the run unclean} -body {
     dict get [alvos::ngspice::outcome "d1_0 = inf\n" 0] status
 } -result -3
 
-# ---------------------------------------------------------------- the chain's window (DR-8)
+# ---------------------------------------------------------------- the chain's window
 
-# buf_1 A->X at slew 18.6 ps, loads 50 fF then 100 fF (ratio 2), one ngspice run: the
+# buf_1 A->X at slew 18.6 ps, loads 50 fF then 100 fF (ratio 2), one ngspice run. The
 # second point's window is 8 x 2 = 16 times the greater transition of the first point.
-# buf_1's first output edge rises, its second falls; before this release the deck read
-# the first edge's transition from a plot already gone and took the second alone.
+# buf_1's first output edge rises and its second falls. An earlier deck read the first
+# edge's transition from a plot already gone and so took the second alone.
 test sweep-chain-window-from-greater-transition {tw of point 1 is 16 x max(s1_0, s2_0)} -body {
     set b [work_dir chain]
     set kc [alvos::kit::cell sg13g2_buf_1]
@@ -407,13 +390,13 @@ test sweep-chain-window-from-greater-transition {tw of point 1 is 16 x max(s1_0,
             "tw_1 [dict get $d tw_1], 16 x max $want, 16 x s2 [expr {16 * $s2}]"}]
 } -result {{rise slower} {16 x max}}
 
-# ---------------------------------------------------------------- two sweeps, one build (RV-8)
+# ---------------------------------------------------------------- two sweeps, one build
 
-# Two processes sweep five inverters at once on one build with the fake ngspice (ok mode,
-# every deck done in milliseconds), four times over in four builds: they write the same
-# cache entries and record files. With fixed temporary names, 4 of 60 decks failed to
-# rename in the review (and this case failed 1 of 3 runs with one build); each must end
-# with no failed point and no error.
+# Two processes sweep five inverters at once with the fake ngspice (ok mode, every deck
+# done in milliseconds), four rounds in four builds, and write the same cache entries and
+# record files. With fixed temporary names 4 of 60 decks failed to rename, and this case
+# failed 1 of 3 runs with one build. Each process must end with no failed point and no
+# error.
 test sweep-two-at-once {two sweeps on one build both end whole} -body {
     set b [work_dir two]
     set script [write_text [file join $b child.tcl] [string map [list @ROOT@ $::alvos_root \
@@ -441,18 +424,18 @@ test sweep-two-at-once {two sweeps on one build both end whole} -body {
     unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
 } -result [list "failed 0\n" "failed 0\n" 0 0]
 
-# RV-6: a build folder that cannot be made is 601, naming the folder, not a Tcl trace.
+# A build folder that cannot be made is 601 naming the folder, not a Tcl trace.
 test sweep-build-under-file {-build under a file fails with 601} -body {
     set f [write_text [file join [work_dir build-file] plain] "a file\n"]
     alvos::sweep::sweep -cells sg13g2_inv_1 -build [file join $f b] -grids kit
 } -returnCodes error -match glob -result {ALVOS-601: cannot make run folder */plain/b/run/*-w01: *; give -build a folder you can write}
 
-# ---------------------------------------------------------------- thresholds and derate (RV-9)
+# ---------------------------------------------------------------- thresholds and derate
 
-# A made-up header, every threshold apart from the kit's 50/50 and 20/80 and from each
+# Made-up header with every threshold apart from the kit's 50/50 and 20/80 and from each
 # other: derate 0.5, rise slews 10/90 %, fall slews 30/70 %, inputs 40 % (rise) and 60 %
-# (fall), outputs 45 % (rise) and 55 % (fall), at vdd 1.2 V. inv_1 at slew 100 ps: the
-# input rises first and the output falls first.
+# (fall), outputs 45 % (rise) and 55 % (fall), at vdd 1.2 V. inv_1 runs at slew 100 ps,
+# and its input rises first and its output falls first.
 set made_up [dict merge $h {slew_derate_from_library 0.5
     slew_lower_threshold_pct_rise 0.1 slew_upper_threshold_pct_rise 0.9
     slew_lower_threshold_pct_fall 0.3 slew_upper_threshold_pct_fall 0.7
@@ -467,7 +450,7 @@ proc made_up_deck {} {
 }
 
 # Full ramps: the rise's 10..90 % part is 100 ps x 0.5 = 50 ps, so 0 to vdd takes
-# 50 / 0.8 = 62.5 ps; the fall's 30..70 % part also 50 ps: 50 / 0.4 = 125 ps.
+# 50 / 0.8 = 62.5 ps. The fall's 30..70 % part is also 50 ps, so 50 / 0.4 = 125 ps.
 test sweep-made-up-ramps {ramp times from the derate and each edge's own slew thresholds} -body {
     regexp -all -inline {alterparam ramp = \S+} [made_up_deck]
 } -result {{alterparam ramp = 6.25e-11} {alterparam ramp = 1.25e-10}}

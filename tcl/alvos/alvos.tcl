@@ -1,12 +1,14 @@
-# Package alvos: loads one file per concern. The order follows the dependencies.
+# ------------------------------------------------------------------------------
+# alvos.tcl: package loader, one file per part
+# ------------------------------------------------------------------------------
 package require Tcl 8.6
 namespace eval alvos {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
-# Every part is needed: a missing one fails here, by name, rather than as an unknown
-# command deep inside a run.
+# Parts in dependency order. A missing part stops the load here by name, rather than
+# later as an unknown command deep inside a run.
 foreach alvos_part {err args files units liberty logic table kit deck ngspice grids sweep
-        study writelib yosys report cli} {
+        sens study writelib yosys report cli} {
     set alvos_file [file join [file dirname [info script]] $alvos_part.tcl]
     if {![file exists $alvos_file]} {
         error "ALVOS-001: part $alvos_part of the alvos package is missing ($alvos_file);\

@@ -22,7 +22,7 @@ namespace eval alvos::cli {
     # pending row each waits as: the brief's typical session parses as typed and stops
     # there by name.
     variable not_built {
-        sens brief:sens ring brief:ring jtf brief:jtf compare brief:compare
+        ring brief:ring jtf brief:jtf compare brief:compare
     }
     variable usage {
 usage: alvos COMMAND ?-key value ...?
@@ -34,6 +34,10 @@ usage: alvos COMMAND ?-key value ...?
              process and temperature of -corner, typ_1p20V_25C by default)
   midpoints  -cells {..} -corner C -jobs N -build DIR -grids FILE -report FILE
   temperature-table -cells {..} -corners .. -temp {..} -build DIR -run TEXT -out FILE
+  sens       -arc CELL/PIN->OUT -edge rise|fall -when STATE -corner C -dv 10m
+             -slew S -load L -jobs N -build DIR
+  sens       -cells {..} -corners shipped|mid|NAME.. -temp {..} -dv 10m -out FILE
+  sens       -points FILE
   hist       FILE
   pending-gates FILE
 -corners defaults to typ_1p20V_25C; -grids to each corner's grids file (grids/CORNER.tsv,
@@ -195,7 +199,13 @@ proc alvos::cli::Dispatch {argv} {
             }
             return [expr {[llength $rows] ? 1 : 0}]
         }
-        sens - ring - jtf - compare {
+        sens {
+            set o [options sens $argv [dict merge [dict remove $common -cells -corners \
+                -grids] [dict create -arc "" -edge "" -when "" -corner "" -cells "" \
+                -corners "" -dv 10m -slew "" -load "" -points "" -out ""]]]
+            return [alvos::sens::command $o]
+        }
+        ring - jtf - compare {
             variable not_built
             alvos::err::raise 1003 "$cmd is not built yet; it waits as row\
                 [dict get $not_built $cmd] of signoff/pending"

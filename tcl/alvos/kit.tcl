@@ -1,16 +1,15 @@
-# The kit as ALVOS reads it (architecture section 2): corners from the shipped Liberty
-# files, their headers, the kit view of a cell (pins, function, three_state, timing groups
-# with their own index_1/index_2), area from the LEF and ports from the SPICE netlist.
-# Nothing here is typed in but the kit's name and the process mapping below.
-#
-# Errors: 401 kit, 402 corner, 403 cell, 404 supply or temperature, 405 kit file.
+# ------------------------------------------------------------------------------
+# kit.tcl: the kit's corners, headers and cells
+# ------------------------------------------------------------------------------
+# Errors: 401 kit, 402 corner, 403 cell, 404 supply or temperature, 405 kit file, 406
+# middle point.
 
 namespace eval alvos::kit {
     variable name ihp-sg13g2
-    # The one typed-in mapping: the library name's process word to the model section of
-    # cornerMOSlv.lib.
+    # Library process word to model section of cornerMOSlv.lib. This and the kit name are
+    # the only values typed in, everything else is read from the kit.
     variable process_of {typ tt slow ss fast ff}
-    # Library-level attributes a written Liberty takes from the kit header, in this order.
+    # Header attributes copied, in order
     variable header_attrs {
         delay_model capacitive_load_unit current_unit leakage_power_unit
         pulling_resistance_unit time_unit voltage_unit
@@ -26,12 +25,12 @@ namespace eval alvos::kit {
         slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
         slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
     }
-    # The models' range (SG13G2 Process Specification, section 1.2 "Process Control": -40
-    # to 125 C; section 2.1: LV devices to 1.65 V). A corner beyond it is still run, and
-    # says so wherever it is named.
+    # Model range after the SG13G2 Process Specification, section 1.2 "Process Control"
+    # (-40 to 125 C) and section 2.1 (LV devices to 1.65 V). A corner outside it is still
+    # run, but is flagged wherever it is named.
     variable model_temp {-40.0 125.0}
     variable model_vdd_max 1.65
-    # Parsed once per process: file -> header node; "file cell" -> cell node.
+    # Parse caches
     variable headers [dict create]
     variable cells [dict create]
     variable lef_sizes {}
@@ -46,7 +45,7 @@ proc alvos::kit::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
-# Kits under PDK_ROOT: folders that hold libs.ref.
+# Kits under PDK_ROOT
 proc alvos::kit::installed {} {
     set found {}
     foreach dir [lsort [glob -nocomplain -type d [file join [pdk_root] *]]] {
@@ -86,9 +85,9 @@ proc alvos::kit::stdcell {args} {
 
 # ---------------------------------------------------------------- corners
 
-# Name of a corner after the kit's files: typ_1p20V_25C. A supply that is not a whole
-# 10 mV keeps its further digits (1.196 V -> 1p196V), so that two supplies never share
-# records or a library name (issue 4, case 4). Supplies are resolved to 0.1 mV.
+# Corner name (typ_1p20V_25C)
+# A supply off the 10 mV steps keeps its extra digits (1.196 V gives 1p196V) to avoid two
+# supplies sharing records or a library name. Supplies are resolved to 0.1 mV.
 proc alvos::kit::corner_name {process vdd temp} {
     variable process_of
     set word [lindex [dict keys [dict filter $process_of value $process]] 0]
@@ -114,8 +113,7 @@ proc alvos::kit::corner_name {process vdd temp} {
     return "${word}_${v}V_${t}C"
 }
 
-# Shipped corners, one dict each {name process vdd temp lib}, from the kit's Liberty
-# files: supply and temperature from operating_conditions, process from the library name.
+# Shipped corners from the Liberty files
 proc alvos::kit::corners {} {
     variable process_of
     set list {}
@@ -144,10 +142,7 @@ proc alvos::kit::corners {} {
     return $list
 }
 
-# A corner by name: a shipped one, `mid` (the midpoint of the two typical supplies), or
-# any PROCESS-word name such as typ_1p196V_25C. A corner the kit does not ship takes its
-# header from the shipped file of its process with the lowest supply, then its own
-# supply and temperature; `lib` is that file.
+# Corner by name
 proc alvos::kit::corner {name} {
     set shipped [corners]
     if {$name eq "mid"} {
@@ -183,7 +178,9 @@ proc alvos::kit::corner {name} {
     return $c
 }
 
-# A corner of PROCESS at VDD and TEMP: the shipped one where it exists.
+# Corner at any supply and temperature
+# A corner the kit does not ship borrows the header of the shipped file of its process
+# with the lowest supply, and `lib` names that file.
 proc alvos::kit::make {process vdd temp} {
     set name [corner_name $process $vdd $temp]
     set base {}
@@ -200,10 +197,9 @@ proc alvos::kit::make {process vdd temp} {
         temp [expr {double($temp)}] lib [dict get $base lib] shipped 0]
 }
 
-# The corners a sweep runs, in order: each word of NAMES is `shipped` (the kit's six),
-# `mid` or a corner name; then, for each process and supply among those, one corner per
-# temperature of TEMPS (architecture section 2). A corner reached twice, as one the kit
-# ships or a name given twice, is one corner and is run once.
+# Corners of a sweep, in order
+# Every process and supply among NAMES is also made at each of TEMPS. A corner reached
+# twice is run once.
 proc alvos::kit::corner_set {names {temps {}}} {
     set list {}
     set seen {}
@@ -242,7 +238,7 @@ proc alvos::kit::corner_set {names {temps {}}} {
     return $list
 }
 
-# Why CORNER (a dict) lies beyond the models' range, or "" where it lies inside.
+# Model range check
 proc alvos::kit::extrapolation {corner} {
     variable model_temp
     variable model_vdd_max
@@ -262,16 +258,15 @@ proc alvos::kit::extrapolation {corner} {
     return "extrapolation beyond the model range: [join $why {; }]"
 }
 
-# The corners whose libraries signoff judges: the kit's six and mid.
+# Corners signoff judges
 proc alvos::kit::locked {} {
     return [corner_set {shipped mid}]
 }
 
 # ---------------------------------------------------------------- header
 
-# The library group without its cells: the header is all a corner needs, and parsing the
-# text before the first cell group of each of the six files is what keeps the corner list
-# cheap on a cached re-run (DR-13).
+# Only the text before the first cell group is parsed, which keeps the corner list cheap
+# on a cached re-run.
 proc alvos::kit::header_node {file} {
     variable headers
     if {![dict exists $headers $file]} {
@@ -289,9 +284,7 @@ proc alvos::kit::header_node {file} {
     return [dict get $headers $file]
 }
 
-# Header of CORNER (a dict from `corner`): attrs, the library-level entries a written
-# Liberty copies (nom_voltage and nom_temperature set to the corner's own), and numbers:
-# the thresholds as fractions, derate, time_unit_s, cap_unit_F, vdd, temp, process.
+# Header of a corner
 proc alvos::kit::header {corner} {
     variable header_attrs
     variable numeric_attrs
@@ -302,7 +295,7 @@ proc alvos::kit::header {corner} {
         foreach entry [dict get $lib attrs] {
             if {[lindex $entry 0] ne $want} continue
             set found 1
-            # As the kit writes them (25, not the 25.0 of a corner made here).
+            # Written with %g because a made corner holds 25.0 where the kit writes 25.
             if {$want eq "nom_voltage"} { lset entry 2 [format %g [dict get $corner vdd]] }
             if {$want eq "nom_temperature"} { lset entry 2 [format %g [dict get $corner temp]] }
             lappend attrs $entry
@@ -328,9 +321,8 @@ proc alvos::kit::header {corner} {
     return $h
 }
 
-# The header's thresholds as fractions in H: each between 0 and 1 (a percentage of the
-# supply), each lower slew threshold under its upper one, and the derate in (0, 1]. A
-# threshold of 500% would end in no-cross failures at every point instead (RV-7).
+# Threshold range check
+# A threshold of 500 % would otherwise show up only as a no-cross failure at every point.
 proc alvos::kit::CheckThresholds {h file} {
     foreach a [dict keys $h *_pct_*] {
         set v [dict get $h $a]
@@ -373,7 +365,7 @@ proc alvos::kit::cell_node {file cell} {
     return [dict get $cells $key]
 }
 
-# Cell names of the kit Liberty of CORNER, in file order.
+# Cell names in file order
 proc alvos::kit::cell_names {corner} {
     set fh [open [dict get $corner lib] r]
     set text [read $fh]
@@ -383,7 +375,7 @@ proc alvos::kit::cell_names {corner} {
     }]
 }
 
-# Area from the LEF SIZE W BY H, in um^2 as the kit's Liberty writes area.
+# Cell area from the LEF (um^2)
 proc alvos::kit::area {cell} {
     variable lef_sizes
     if {![llength $lef_sizes]} {
@@ -407,7 +399,7 @@ proc alvos::kit::area {cell} {
     return [expr {$w * $h}]
 }
 
-# Port order of the cell's .subckt in the kit's SPICE netlist.
+# Subcircuit port order
 proc alvos::kit::ports {cell} {
     variable ports
     if {![dict size $ports]} {
@@ -425,10 +417,9 @@ proc alvos::kit::ports {cell} {
     return [dict get $ports $cell]
 }
 
-# Kit view of CELL at CORNER: {name area inputs outputs groups}. outputs: out ->
-# {function F three_state T}. groups: one dict per timing group {related_pin out
-# timing_type timing_sense when index_1 index_2}, indices in SI (s, F), from the group's
-# first table.
+# Kit view of a cell
+# Each timing group takes its index values, in s and F, from its first delay or transition
+# table.
 proc alvos::kit::cell {name args} {
     set o [dict merge {-corner typ_1p20V_25C} $args]
     if {[dict size $o] != 1} {
@@ -469,8 +460,8 @@ proc alvos::kit::cell {name args} {
             lappend groups $g
         }
     }
-    # A flip-flop, latch or state table makes the cell sequential: the planner of
-    # combinational arcs would stop on its internal pins (IQ) instead of naming it.
+    # Flip-flops, latches and state tables are flagged here, because the combinational
+    # planner would otherwise stop on an internal pin (IQ) without naming the cell.
     set sequential {}
     foreach type {ff latch ff_bank latch_bank statetable} {
         if {[llength [alvos::liberty::groups $node $type]]} { lappend sequential $type }
@@ -479,14 +470,27 @@ proc alvos::kit::cell {name args} {
         groups $groups sequential $sequential]
 }
 
-# A Liberty number in SI, rounded to 10 digits so that 0.0966 ns is 9.66e-11 and not
-# 9.660000000000001e-11 in decks and records.
+# Middle point of a kit grid
+proc alvos::kit::middle {grid cell pin out} {
+    lassign $grid i1 i2
+    foreach name {index_1 index_2} values [list $i1 $i2] {
+        if {[llength $values] != 7} {
+            alvos::err::raise 406 "$cell $pin->$out: the kit's $name has [llength $values]\
+                values, not 7, so it has no middle point (the fourth of seven); give the\
+                point, or leave the cell out"
+        }
+    }
+    return [list [lindex $i1 3] [lindex $i2 3]]
+}
+
+# Liberty value in SI
+# Rounded to 10 digits so that 0.0966 ns gives 9.66e-11, not 9.660000000000001e-11, in
+# decks and records.
 proc alvos::kit::Si {x unit} {
     return [expr {double([format %.10g [expr {$x * $unit}]])}]
 }
 
-# Kit table TYPE (cell_rise ...) of the timing group of CELL matching RELATED_PIN, OUT
-# and WHEN, in SI. Read by compare and by tests; never written out.
+# Kit timing table in SI
 proc alvos::kit::table {cell corner related_pin out when type} {
     set corner [corner $corner]
     set h [header $corner]

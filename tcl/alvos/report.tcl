@@ -1,19 +1,16 @@
-# Reports (architecture sections 4 and 7): the histogram of signoff's reference errors,
-# the accuracy gates on the pending list and the delay against temperature table. The grid
-# study's report is study.tcl's.
-#
+# ------------------------------------------------------------------------------
+# report.tcl: error histogram, pending gates, temperature table
+# ------------------------------------------------------------------------------
 # Errors: 1102 reference csv, 1103 pending list, 1104 temperature table.
 
 namespace eval alvos::report {
-    # Records hold 7 significant digits: a value rounded so lies within 5e-7 of the kit's
-    # index value, relative. Grid values lie far further apart; two records within this of
-    # one point are an error, not a choice.
+    # Records hold 7 significant digits, so a stored index value lies within 5e-7
+    # (relative) of the kit's. Grid values lie much further apart, and two records this
+    # close to one point are an error.
     variable index_match 1e-6
 }
 
-# Histogram of the errors of the kit's tables against this project's (signoff's
-# models/reference.CORNER.csv: own_ps, kit_ps), in 5% bins from -25% to +25%, with the
-# count outside, the median and the file it read.
+# Reference error histogram
 proc alvos::report::hist {file} {
     set lines [split [string trim [alvos::files::read $file 1102 "reference csv" \
         "run signoff run first"]] \n]
@@ -31,7 +28,7 @@ proc alvos::report::hist {file} {
         if {![string is double -strict $own] || ![string is double -strict $kit] || $own == 0} {
             alvos::err::raise 1102 "$file: line '$line' has no numbers in own_ps and kit_ps"
         }
-        # Positive when the kit's table is slower than this project's ngspice run.
+        # Positive when the kit is slower
         lappend errs [expr {100.0 * ($kit - $own) / $own}]
     }
     if {![llength $errs]} { alvos::err::raise 1102 "$file holds no rows" }
@@ -55,10 +52,8 @@ proc alvos::report::hist {file} {
     return [join $out \n]
 }
 
-# Rows of the pending list FILE that hold an accuracy gate (architecture sections 6 and
-# 7), which must pass and may never wait: signoff's arcs and reference checks and goals,
-# and a listed miss of a gate suite (sens, ring, path, jtf). A line that is neither a
-# comment nor KEY then reason is an error.
+# Accuracy gates on the pending list
+# A gate must pass and may never wait, so pending-gates fails on any row returned.
 proc alvos::report::gate_rows {file} {
     set text [alvos::files::read $file 1103 "pending list" "CI prints and checks it"]
     set rows {}
@@ -81,21 +76,7 @@ proc alvos::report::gate_rows {file} {
 
 # ---------------------------------------------------------------- temperature table
 
-# The kit's middle point {slew load} of a grid {index_1 index_2}: the fourth value of
-# each, which the table promises; a grid of another length has no such point.
-proc alvos::report::middle {grid cell pin out} {
-    lassign $grid i1 i2
-    foreach name {index_1 index_2} values [list $i1 $i2] {
-        if {[llength $values] != 7} {
-            alvos::err::raise 1104 "$cell $pin->$out: the kit's $name has [llength $values]\
-                values, not 7, so it has no fourth of seven; leave the cell out of the\
-                temperature table"
-        }
-    }
-    return [list [lindex $i1 3] [lindex $i2 3]]
-}
-
-# Keys of dict D that equal X within index_match, relative.
+# Keys within index_match
 proc alvos::report::Matching {d x} {
     variable index_match
     set keys {}
@@ -105,9 +86,8 @@ proc alvos::report::Matching {d x} {
     return $keys
 }
 
-# The delay (s) of EDGE of arc PIN->OUT at SLEW and LOAD: the greatest over side STATES
-# (texts), as write-lib's default table holds it. A state, slew or load the records lack,
-# or a failed point, is an error naming the point; no value stands in for it.
+# Arc delay at one point (s)
+# The greatest over the side states is taken, as in write-lib's default table.
 proc alvos::report::arc_delay {recs cell corner pin out states edge slew load} {
     set where "$cell at $corner, arc $pin->$out $edge, slew\
         [format %g [expr {$slew * 1e9}]] ns, load [format %g [expr {$load * 1e12}]] pF"
@@ -150,17 +130,14 @@ proc alvos::report::arc_delay {recs cell corner pin out states edge slew load} {
     return $best
 }
 
-# Supply text of a corner, 1.20 or 1.196, as the kit writes it in its names.
+# Supply text (1.20, 1.196)
 proc alvos::report::Volts {v} {
     set t [regsub {0+$} [format %.4f $v] ""]
     if {[regexp {\.\d\d} $t]} { return $t }
     return [format %.2f $v]
 }
 
-# The corners NAMES as the table lays them out: {temps TEMPS rows ROWS}, TEMPS every
-# temperature (C) rising, ROWS {process supply} -> temperature -> corner, processes in
-# the order they first come and supplies rising. A name twice, or one the records folders
-# spell otherwise (mid), is an error.
+# Table layout of the corners
 proc alvos::report::corner_grid {names} {
     set groups [dict create]
     set temps {}
@@ -196,14 +173,9 @@ proc alvos::report::corner_grid {names} {
     return [dict create temps [lsort -real $temps] rows $rows]
 }
 
-# alvos::report::temperature -cells LIST -corners LIST -sweep DIR -run TEXT -out FILE
-# For each cell and output edge of its first arc, the delay at the kit's middle index
-# values of that arc (the fourth of seven, the same at every corner) against temperature,
-# one row per process and supply of CORNERS, from the records DIR/CORNER/CELL.tsv. RUN
-# names the command and run id that made the records. Writes FILE and returns its text.
-# A point the table needs that is missing or failed stops it (1104; a missing or garbled
-# records file stops it with write-lib's reader's 802 or 803): a table with a hole
-# would read as measured.
+# Delay against temperature table
+# A missing or failed point stops the table, because a table with a hole would read as
+# measured.
 proc alvos::report::temperature {args} {
     set o [alvos::args::parse 1104 temperature $args {} {-cells -corners -sweep -run -out}]
     set cells [dict get $o -cells]
@@ -237,7 +209,7 @@ proc alvos::report::temperature {args} {
                     [dict get $kc inputs]]
             }
         }
-        lassign [middle [alvos::sweep::kit_grid $kc $pin $out] $cell $pin $out] slew load
+        lassign [alvos::kit::middle [alvos::sweep::kit_grid $kc $pin $out] $cell $pin $out] slew load
         set over [expr {$states eq "-" ? "the arc has no side inputs"
             : "the greatest over side states [join $states {, }]"}]
         lappend L "" "## $cell" "" "Delay in ps of arc $pin->$out at slew\

@@ -9,8 +9,8 @@ otherwise the finding waits with the part named by its row in `signoff/pending`.
 | DR | finding | carried by | status |
 |---|---|---|---|
 | DR-1 | a ring stage-count fault moves OpenSTA and ngspice together, so nothing fails | tests/ring.test: N = 21 against N = 7 period ratio, period against N (tpLH + tpHL), OpenSTA against hand lookups; fault ring_stages_pair | pending rows `brief:ring`, `brief:fault:ring_stages_pair` |
-| DR-2 | sens faults scale the quotient and the central difference alike and pass a relative gate | tests/sens.test: signed absolute values (paper's Table 2 by hand, one nand2_2 ngspice point); faults swap_supply_labels, mv_scale_1000 | pending rows `brief:sens`, `brief:fault:swap_supply_labels`, `brief:fault:mv_scale_1000` |
-| DR-3 | sens too coarse numerically: one-sided quotient, rounding, loose tolerances | sens: three supplies in one deck, reltol 1e-5, 1 ps step, 7 digits; a slow_1p08V_125C case in tests/sens.test | pending row `brief:sens` |
+| DR-2 | sens faults scale the quotient and the central difference alike and pass a relative gate | tests/sens.test holds signed absolute values: `sens-table2-hand-values` (the PSIJ correlation paper's Table 2, +13.78 ps/mV end points and +14.27 ps/mV central at 0.79 V, to 0.01 ps/mV) and `sens-nand2-second-simulation` (nand2_2 A->Y fall at 0.0966 ns, 0.0468 pF: each of the three delays against its own hand-written deck within 0.5 %, H0 against the decks' own quotient within 5 %, positive). The faults swap_supply_labels and mv_scale_1000 are `[[fault]]` entries of signoff/alvos.toml whose command is the sens test | built and tested now |
+| DR-3 | sens too coarse numerically: one-sided quotient, rounding, loose tolerances | templates/sens.sp: the three supplies in one deck, reltol 1e-5, a step of 1 ps or less, delays read with 7 digits; H0 printed beside the three-point central difference. tests/sens.test `sens-deck-supplies-and-ramp` (the deck's supplies, ramp, step and reltol), `sens-session-gate` (H0 within 5 % of the central difference for all 28 arcs and edges of the session's cells at typ_1p20V_25C) and `sens-slow-corner` (nand2_2 A->Y fall at slow_1p08V_125C within 5 %, more sensitive than at typ_1p20V_25C) | built and tested now |
 | DR-4 | temperature inversion looked for on the wrong side of 1.08 V | compare: supply sweep from the highest shipped supply down to 0.8 V, slope d(Tmax) - d(Tmin) per edge, one deck per temperature | pending rows `brief:compare`, `brief:temperature-inversion` |
 | DR-5 | Yosys cannot map a library without an inverter and a buffer, nor a table longer than its template | writelib.tcl: sg13g2_inv_1 and sg13g2_buf_1 in every library (a library without either is not written, error 805), one `lu_table_template` per table size; tests/yosys.test maps tests/cases/yosys/small.v with each committed library, whose tables are longer than the kit's, and shows that ABC also needs a two-input NAND or NOR (a library of inv_1, buf_1 and xnor2_1 stops on ABC's assertion), so the CI sample holds sg13g2_nand2_1 | built and tested now |
 | DR-6 | jtf -check too costly, too short at low frequency, blind to the period form | jtf -check: three frequencies in the main lobe on a 2 ns inv_1 chain, at least 16 edges and one ripple period, both \|H\| and \|Hperiod\|; fault period_factor_2 | pending rows `brief:jtf`, `brief:jtf-ripple-check`, `brief:fault:period_factor_2` |
@@ -19,7 +19,7 @@ otherwise the finding waits with the part named by its row in `signoff/pending`.
 | DR-9 | the cache key misses files that ngspice loads | deck.tcl: deck header with the sha256 of every .lib/.include file reached, each OSDI binary, .spiceinit, the template and ngspice's version; cache tests (one changed byte of an included model file changes the hash; a folder without `done` is run again) | built and tested now |
 | DR-10 | three-state arcs never planned; an enable pin taken as a side state | tests/logic.test: side states need `three_state` false (sg13g2_ebufn_2), enable and disable arcs planned with `timing_type`, planned set equal to the kit's | planner built and tested now; the three-state cells wait on their `brief:cell` rows and on `brief:three-state-disable-measure` |
 | DR-11 | midpoint checks and grid insertions missing from the budget | the grid study (study.tcl, `alvos midpoints`), revised by RV-1 and RV-11 to RV-14 below: reports/midpoints-typ_1p20V_25C.md gives the kit grid's midpoint errors, the final grids and the cost in points and CPU seconds per cell; the CI sample is chosen from the final sweep's measured cost (README) | built and measured now at typ_1p20V_25C; the study costs 4.7 times the final grid's points against the plan's 3 (pending row `brief:budget:grid-study`) |
-| DR-12 | two processes sharing a run folder; a bare load read as farads; points far off the grid | run folders build/run/PID-wNN (ngspice.tcl); bare `-load` in the kit's Liberty unit (tests/units.test); table lookup refuses a point outside the grid (tests/table.test) | run folders and units built and tested now; the refusal of `-slew`/`-load` more than twice beyond a cell's grid comes with the command that takes them: pending row `brief:sens` |
+| DR-12 | two processes sharing a run folder; a bare load read as farads; points far off the grid | run folders build/run/PID-wNN (ngspice.tcl); bare `-load` in the kit's Liberty unit (tests/units.test); table lookup refuses a point outside the grid (tests/table.test) | built and tested now; `sens -slew`/`-load` are refused more than twice beyond the arc's kit grid (tests/sens.test `sens-point-limits`, just inside and just past each end, and `sens-bare-values-in-kit-units`) |
 | DR-13 | a cached re-run too slow when kit files are hashed for every deck | deck.tcl: the kit files' hashes computed once per process; the cached re-run of the sweep | built now; its time comes from the sweep run |
 
 ## Review of what landed
@@ -40,6 +40,7 @@ Only the findings taken up so far are listed; the others wait with their issues.
 | RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test); each line of the specification's typical session parses as bash hands it over, and the commands and options not built yet (sens, ring, jtf, compare, sweep -corners and -temp, write-lib -vdd) stop with 1003 naming their pending row (tests/cli.test `cli-session-*`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
 | RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, 4 rounds and 4 insertions a kit interval by count, then the check round on the sweep of the final grid; an arc that misses there is left out (write-lib reads the grids file's check); tests/study.test `study-stops-after-four-rounds`, `study-stops-at-four-in-one-interval`, tests/writelib.test `writelib-check-failed-left-out` | built and tested now; sg13g2_nand2_2 A->Y fails its check and is left out (pending row `alvos-full:liberty:sg13g2_nand2_2/typ_1p20V_25C/present`) |
 | RV-12 | the written default tables are never checked between points | the loop judges each default table against the greatest of the side states' direct runs at every midpoint; tests/study.test `study-crossing-states-default-misses`; tests/library.test puts xnor2_1's B=1 delay in its own `when` table against a hand-written deck | built and tested now |
+| RV-13 | sens's default point moves with the grid, so a table across corners compares loads | sens takes the kit's own middle index values of the arc (the fourth of seven of its index_1 and index_2, from the typical corner's file), the same at every corner, and prints them with each result. tests/sens.test `sens-kit-point` (0.3294 ns with 0.0648 pF for a21oi_1 and 0.1296 pF for nand2_2) and `sens-slow-corner` (one point at both corners) | built and tested now |
 | RV-14 | every round reruns the whole table; a repeatable failed point reruns on every write-lib | the loop runs only points not run before (its store, by arc, state, slew and load), and the report gives the points and CPU seconds run; the cache part is issue 7's (RV-2) | built; cost 4.7 times the final grid's points at typ_1p20V_25C, against the plan's 3 (pending row `brief:budget:grid-study`) |
 
 ## Cases of the second review of the plan
@@ -76,7 +77,11 @@ slope that belongs to neither. A NAND2 test, with one state per pin, cannot show
 holds that state and the input edge at all three supplies, and prints the state with the
 result.
 
-**Stands.** Pending, row `brief:sens-when`: `sens` is not built.
+**Stands.** Built. `sens -when` names a state by its text (`A1=0,A2=1`) or by a Liberty
+expression true in it alone (`!A1 & A2`); by default the state of greatest delay at V0 is
+held, with its input edge, at all three supplies, and the delays of every state at V0 are
+printed with the result. tests/sens.test `sens-slowest-both-orders`, `sens-when-forms`,
+`sens-when-unknown`, `sens-when-two` and `sens-when-a21oi` (a21oi_1 B1->Y in ngspice).
 
 ### 3. A three_state_disable arc cannot be measured as a delay
 
