@@ -1,26 +1,21 @@
-# Command line of `alvos` (architecture section 4). Each command parses `-key value`
-# options against its defaults and calls the part that does the work.
-#
+# ------------------------------------------------------------------------------
+# cli.tcl: the alvos command line
+# ------------------------------------------------------------------------------
 # Errors: 1001 command, 1002 option, 1003 command or option not built yet.
 
 namespace eval alvos::cli {
-    # The CI sample and the default of sweep and write-lib: a fixed list chosen by measured
-    # cost (README, "CI sample"): inv_1 and buf_1, which every library holds (DR-5);
-    # nand2_1, the two-input NAND without which ABC cannot map; and xnor2_1, the cheapest
-    # studied cell that is non-unate and has `when` groups.
+    # CI sample, the default of sweep and write-lib
+    # ABC maps only with an inverter, a buffer and a two-input NAND or NOR; xnor2_1 is the
+    # cheapest studied cell that is non-unate and has `when` groups.
     variable default_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1}
-    # The grid study's default: the cells of the brief's typical session, with inv_1 and
-    # buf_1, and nand2_1 and nor2_1: ABC maps only to a library with a two-input NAND or
-    # NOR, and nand2_2 has failed its check round (reports/midpoints-typ_1p20V_25C.md).
-    # The cells of the brief's typical session (its sweep line).
+    # Cells of the typical session
     variable session_cells {sg13g2_nand2_2 sg13g2_nor3_1 sg13g2_a21oi_1 sg13g2_xnor2_1
         sg13g2_mux2_1 sg13g2_buf_8}
+    # Grid study's default: the session's cells with inv_1, buf_1, nand2_1 and nor2_1
     variable study_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
         sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1
         sg13g2_buf_8}
-    # Commands and options of the plan (architecture section 4) not built yet, with the
-    # pending row each waits as: the brief's typical session parses as typed and stops
-    # there by name.
+    # Commands not built yet, each with its pending row
     variable not_built {
         ring brief:ring jtf brief:jtf compare brief:compare
     }
@@ -53,8 +48,7 @@ proc alvos::cli::cores {} {
     return [string trim $n]
 }
 
-# The words of a braced list as bash hands them over, "{a" "b}", joined back into one Tcl
-# list {a b} (RV-10): the brief's command lines are typed in a shell.
+# Braced list split by bash ("{a" "b}") joined back into {a b}
 proc alvos::cli::rejoin {argv} {
     set out {}
     set acc ""
@@ -78,8 +72,7 @@ proc alvos::cli::rejoin {argv} {
     return $out
 }
 
-# Options of CMD: the shell's words joined back into braced lists, then `-key value` pairs
-# against DEFAULTS. An option of the plan that is not built yet names its pending row.
+# Options of CMD against DEFAULTS, after rejoining braced lists
 proc alvos::cli::options {cmd argv defaults} {
     variable not_built
     set argv [rejoin $argv]
@@ -130,7 +123,7 @@ proc alvos::cli::Dispatch {argv} {
                     are written ([join $names {, }]); put CORNER in its name, as in\
                     build/lib/alvos_CORNER.lib"
             }
-            # A bad -out is reported before the sweep, not after it.
+            # Bad -out caught before the sweep
             foreach c $names {
                 alvos::writelib::check_out [string map [list CORNER $c] $out] $c
             }
@@ -218,10 +211,8 @@ proc alvos::cli::Dispatch {argv} {
     alvos::err::raise 1001 "unknown command '$cmd'; [string trim $usage]"
 }
 
-# The corners write-lib writes (architecture sections 2 and 4): those of -corners and
-# -temp, or with -vdd the supplies at the process and temperature of -corner: mid (the
-# midpoint of the kit's two typical supplies), shipped (the supplies of the kit's six
-# corners) or one number in volts.
+# Corners write-lib writes: -corners and -temp, or -vdd at the process and temperature
+# of -corner (mid, shipped or volts)
 proc alvos::cli::WriteCorners {o argv} {
     set vdd [dict get $o -vdd]
     if {$vdd eq ""} {
@@ -256,11 +247,11 @@ proc alvos::cli::WriteCorners {o argv} {
     return [lmap x $v { alvos::kit::make [dict get $base process] $x [dict get $base temp] }]
 }
 
-# Prints each failed point, naming cell, arc, point and ngspice's message; 1 if any.
+# Failed points on stderr; 1 if any
 proc alvos::cli::Failed {failed} {
     foreach f $failed {
         lassign $f cell label status
-        # The label starts with the corner's name.
+        # Label starts with the corner
         puts stderr "ALVOS-903: failed point: $cell $label: $status; the cell is left\
             out[alvos::sweep::range_mark [lindex $label 0]]"
     }

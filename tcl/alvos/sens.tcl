@@ -783,7 +783,9 @@ proc alvos::sens::command {o} {
             [expr {[llength $names] > 1 ? "{[join $names { }]}" : $names}][expr {[llength [dict get $o -temp]] ? " -temp\
             {[join [dict get $o -temp] { }]}" : ""}] -dv [dict get $o -dv]`, started\
             [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC,\
-            [expr {[clock seconds] - $started}] s on [dict get $o -jobs] workers"
+            [expr {[clock seconds] - $started}] s on [dict get $o -jobs] workers,\
+            [dict get $alvos::sweep::tally run] decks run and\
+            [dict get $alvos::sweep::tally cached] found in the cache"
         alvos::files::write [dict get $o -out] \
             [report $results [lmap c $cds { dict get $c name }] $run] 1406 "sens report"
         puts "wrote [dict get $o -out]"
