@@ -641,6 +641,16 @@ proc alvos::sens::columns {rows} {
 
 # ---------------------------------------------------------------- report
 
+# One line a corner whose supplies run beyond the models' range
+proc alvos::sens::range_notes {results} {
+    set notes {}
+    foreach r $results {
+        set note "[dict get $r corner]: [dict get $r range]."
+        if {[dict get $r range] ne "" && $note ni $notes} { lappend notes $note }
+    }
+    return $notes
+}
+
 # Markdown of RESULTS (corners of CORNERS in order) for the session's report
 proc alvos::sens::report {results corners run} {
     set lines [list "# Supply sensitivity of the session's cells" ""]
@@ -701,11 +711,7 @@ proc alvos::sens::report {results corners run} {
             lappend lines "| $c | [Pct [lindex $worst 0]]% | [lindex $worst 1] |"
         }
     }
-    set notes {}
-    foreach r $results {
-        set note "[dict get $r corner]: [dict get $r range]."
-        if {[dict get $r range] ne "" && $note ni $notes} { lappend notes $note }
-    }
+    set notes [range_notes $results]
     if {[llength $notes]} { lappend lines "" "Supplies run beyond the models' range:" "" }
     foreach n $notes { lappend lines "- $n" }
     set full [lmap r $results {
@@ -778,6 +784,7 @@ proc alvos::sens::command {o} {
     set started [clock seconds]
     set results [sens -arcs $arcs -corners $cds {*}$common]
     puts [columns [rows $results]]
+    foreach note [range_notes $results] { puts $note }
     if {[dict get $o -out] ne ""} {
         set run "`alvos sens -cells {[join $cells { }]} -corners\
             [expr {[llength $names] > 1 ? "{[join $names { }]}" : $names}][expr {[llength [dict get $o -temp]] ? " -temp\
