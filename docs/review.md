@@ -37,7 +37,7 @@ Only the findings taken up so far are listed; the others wait with their issues.
 | RV-8 | two sweeps on one build race on fixed temporary names | every temporary name carries the process id (files.tcl): cache entries, records, grids, reports, Liberty. tests/files.test `files-write-other-temporary` (deterministic); tests/sweep.test `sweep-two-at-once` (two processes, four builds each; with fixed names it failed in 1 of 3 runs here, so only the first case catches the race every time). What two sweeps on one build do is in the README | built and tested now |
 | RV-9 | thresholds and derate tested only at the kit's values | a made-up header (derate 0.5, rise slews 10/90 %, fall 30/70 %, inputs 40/60 %, outputs 45/55 %) against hand values: tests/sweep.test `sweep-made-up-ramps`, `sweep-made-up-meas-lines`, `sweep-made-up-transitions` | tested now |
 | RV-5 | a study of some cells rewrote every cell's committed grid | grids.tcl merges the study's lines by (cell, pin, output) into the file given by `-grids`; tests/study.test `grids-merge-keeps-other-cells` | built and tested now |
-| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test); each line of the specification's typical session parses as bash hands it over, and the commands and options not built yet (sens, ring, jtf, compare, sweep -corners and -temp, write-lib -vdd) stop with 1003 naming their pending row (tests/cli.test `cli-session-*`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
+| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test); each line of the typical session parses as bash hands it over, the sens line runs, and the commands not built yet (ring, jtf, compare) stop with 1003 naming their pending row (tests/cli.test `cli-session-*`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
 | RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, 4 rounds and 4 insertions a kit interval by count, then the check round on the sweep of the final grid; an arc that misses there is left out (write-lib reads the grids file's check); tests/study.test `study-stops-after-four-rounds`, `study-stops-at-four-in-one-interval`, tests/writelib.test `writelib-check-failed-left-out` | built and tested now; sg13g2_nand2_2 A->Y fails its check and is left out (pending row `alvos-full:liberty:sg13g2_nand2_2/typ_1p20V_25C/present`) |
 | RV-12 | the written default tables are never checked between points | the loop judges each default table against the greatest of the side states' direct runs at every midpoint; tests/study.test `study-crossing-states-default-misses`; tests/library.test puts xnor2_1's B=1 delay in its own `when` table against a hand-written deck | built and tested now |
 | RV-13 | sens's default point moves with the grid, so a table across corners compares loads | sens takes the kit's own middle index values of the arc (the fourth of seven of its index_1 and index_2, from the typical corner's file), the same at every corner, and prints them with each result. tests/sens.test `sens-kit-point` (0.3294 ns with 0.0648 pF for a21oi_1 and 0.1296 pF for nand2_2) and `sens-slow-corner` (one point at both corners) | built and tested now |
