@@ -155,6 +155,14 @@ test sens-when-two {an expression true in two states fails with 1405} -body {
     err_code { alvos::sens::pick_when !A1 $a21 }
 } -result 1405
 
+test sens-when-related-pin {an expression on the arc's own pin fails with 1405 naming it} -body {
+    alvos::sens::pick_when {B1 & A1} $a21
+} -returnCodes error -match glob -result {ALVOS-1405: -when 'B1 & A1' names B1, which is no side input of the arc*}
+
+test sens-when-garbled {a garbled expression fails with the parser's 301} -body {
+    err_code { alvos::sens::pick_when {A1 &} $a21 }
+} -result 301
+
 test sens-no-arc {a pin with no arc fails with 1402 naming the arcs} -body {
     alvos::sens::states [alvos::kit::cell sg13g2_a21oi_1] C1 Y
 } -returnCodes error -result {ALVOS-1402: sg13g2_a21oi_1 has no arc C1->Y; its arcs are A1->Y, A2->Y, B1->Y}

@@ -191,14 +191,19 @@ proc alvos::sens::states {kc pin out} {
 proc alvos::sens::pick_when {when states} {
     set texts [lmap s $states { lindex $s 0 }]
     set hits {}
-    foreach s $states {
-        if {$when eq [lindex $s 0]} { return $s }
-    }
-    if {![catch {alvos::logic::parse $when} ast]} {
-        foreach s $states {
-            if {[catch {alvos::logic::eval $ast [lindex $s 1]} v] == 0 && $v} {
-                lappend hits $s
+    if {[string first = $when] >= 0} {
+        set hits [lsearch -all -inline -index 0 -exact $states $when]
+    } else {
+        set ast [alvos::logic::parse $when]
+        set pins [dict keys [lindex $states 0 1]]
+        foreach name [alvos::logic::vars $ast] {
+            if {$name ni $pins} {
+                alvos::err::raise 1405 "-when '$when' names $name, which is no side input of\
+                    the arc; name one of [join $texts {, }]"
             }
+        }
+        foreach s $states {
+            if {[alvos::logic::eval $ast [lindex $s 1]]} { lappend hits $s }
         }
     }
     if {[llength $hits] != 1} {
@@ -233,14 +238,12 @@ proc alvos::sens::points {pin out states edges v0 dv slew load} {
 
 # ---------------------------------------------------------------- deck
 
-proc alvos::sens::Num {x} { format %.7g $x }
-
 proc alvos::sens::Alter {name value} {
     alvos::deck::fill sens.sp alter [dict create NAME $name VALUE $value]
 }
 
 proc alvos::sens::alters {kc h pt} {
-    set text [Alter vdd [Num [dict get $pt vdd]]]
+    set text [Alter vdd [alvos::sweep::num [dict get $pt vdd]]]
     foreach p [dict get $kc inputs] {
         if {$p eq [dict get $pt pin]} {
             lassign [expr {[dict get $pt in_edge] eq "rise" ? {0 1} : {1 0}}] f0 f1
@@ -250,10 +253,10 @@ proc alvos::sens::alters {kc h pt} {
         }
         append text [Alter f0_$p $f0] [Alter f1_$p $f1]
     }
-    append text [Alter ramp [Num [alvos::sweep::ramp $h [dict get $pt slew] \
+    append text [Alter ramp [alvos::sweep::num [alvos::sweep::ramp $h [dict get $pt slew] \
         [dict get $pt in_edge]]]]
     dict for {o -} [dict get $kc outputs] {
-        append text [Alter cl_$o [Num [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]]]
+        append text [Alter cl_$o [alvos::sweep::num [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]]]
     }
     return [string trimright $text \n]
 }
@@ -261,8 +264,8 @@ proc alvos::sens::alters {kc h pt} {
 proc alvos::sens::label {kc pt} {
     format "%s->%s %s %s %s %s %s at %s V (%s) slew %s s load %s F" [dict get $pt pin] \
         [dict get $pt out] [dict get $pt text] [dict get $pt pin] [dict get $pt in_edge] \
-        [dict get $pt out] [dict get $pt out_edge] [Num [dict get $pt vdd]] \
-        [dict get $pt label] [Num [dict get $pt slew]] [Num [dict get $pt load]]
+        [dict get $pt out] [dict get $pt out_edge] [alvos::sweep::num [dict get $pt vdd]] \
+        [dict get $pt label] [alvos::sweep::num [dict get $pt slew]] [alvos::sweep::num [dict get $pt load]]
 }
 
 # Deck of points PTS of one cell at one corner; SPACING scales every window
@@ -287,13 +290,13 @@ proc alvos::sens::deck {kc corner h pts spacing} {
         set hi [expr {[dict get $h slew_upper_threshold_pct_$oe] * $v}]
         append body [alvos::deck::fill sens.sp point [dict create K $k \
             LABEL [label $kc $pt] ALTERS [alters $kc $h $pt] \
-            TW_MIN [Num $tw_min] SPACING [Num $spacing] RAMP [Num $ramp] \
-            TMAX [Num [expr {max($step_min, min($step_max, $ramp / 40.0))}]] \
+            TW_MIN [alvos::sweep::num $tw_min] SPACING [alvos::sweep::num $spacing] RAMP [alvos::sweep::num $ramp] \
+            TMAX [alvos::sweep::num [expr {max($step_min, min($step_max, $ramp / 40.0))}]] \
             PIN [dict get $pt pin] OUT [dict get $pt out] \
-            IN [Num [expr {[dict get $h input_threshold_pct_$ie] * $v}]] IN_EDGE $ie \
-            OUT_V [Num [expr {[dict get $h output_threshold_pct_$oe] * $v}]] OUT_EDGE $oe \
-            S_TRIG [Num [expr {$oe eq "rise" ? $lo : $hi}]] \
-            S_TARG [Num [expr {$oe eq "rise" ? $hi : $lo}]]]]
+            IN [alvos::sweep::num [expr {[dict get $h input_threshold_pct_$ie] * $v}]] IN_EDGE $ie \
+            OUT_V [alvos::sweep::num [expr {[dict get $h output_threshold_pct_$oe] * $v}]] OUT_EDGE $oe \
+            S_TRIG [alvos::sweep::num [expr {$oe eq "rise" ? $lo : $hi}]] \
+            S_TARG [alvos::sweep::num [expr {$oe eq "rise" ? $hi : $lo}]]]]
         incr k
     }
     dict set f POINTS [string trimright $body \n]
@@ -509,7 +512,7 @@ proc alvos::sens::Collect {p edge edges rs} {
         if {[lindex $rr 0] ne "ok"} {
             return [dict merge $r [dict create state [lindex $s 0] in_edge \
                 [in_edge [lindex $s 2] $edge] status "[lindex $rr 0] at\
-                [Num $v0] V, side state [lindex $s 0]"]]
+                [alvos::sweep::num $v0] V, side state [lindex $s 0]"]]
         }
         lappend cands [list [lindex $s 0] [lindex $rr 1]]
         incr i
@@ -525,7 +528,7 @@ proc alvos::sens::Collect {p edge edges rs} {
         set rr [lindex $rs [expr {$base + $i * $stride + $l}]]
         if {[lindex $rr 0] ne "ok"} {
             return [dict set r status "[lindex $rr 0] at\
-                [Num [expr {$v0 + $step * $dv}]] V"]
+                [alvos::sweep::num [expr {$v0 + $step * $dv}]] V"]
         }
         dict set delays $label [lindex $rr 1]
         incr l
@@ -562,7 +565,7 @@ proc alvos::sens::StateText {r} {
     set each [lmap c [dict get $r candidates] {
         string cat [lindex $c 0] " " [Ps [lindex $c 1]] " ps"
     }]
-    return "[dict get $r state], the slowest at [Num [dict get $r v0]] V of\
+    return "[dict get $r state], the slowest at [alvos::sweep::num [dict get $r v0]] V of\
         [join $each {, }]"
 }
 
@@ -583,12 +586,12 @@ proc alvos::sens::arc_text {r} {
     lappend lines [format "%-12s %s" "supply (V)" "delay (ps)"]
     variable supplies
     foreach {label step} $supplies {
-        lappend lines [format "%-12s %s" [Num [expr {$v0 + $step * $dv}]] \
+        lappend lines [format "%-12s %s" [alvos::sweep::num [expr {$v0 + $step * $dv}]] \
             [Ps [dict get $r delays $label]]]
     }
-    lappend lines "H0 = (d([Num [expr {$v0 - $dv}]] V) - d([Num $v0] V)) /\
+    lappend lines "H0 = (d([alvos::sweep::num [expr {$v0 - $dv}]] V) - d([alvos::sweep::num $v0] V)) /\
         [format %g [expr {$dv * 1e3}]] mV = [Mv [dict get $r h0]] ps/mV"
-    lappend lines "central difference at [Num $v0] V = [Mv [dict get $r central]] ps/mV\
+    lappend lines "central difference at [alvos::sweep::num $v0] V = [Mv [dict get $r central]] ps/mV\
         (H0 [Pct [dict get $r difference]]% from it)"
     return [join $lines \n]
 }
