@@ -46,7 +46,7 @@ proc alvos_run {args} {
 
 # The session's sweep line as bash hands it over: six cells at the twenty corners of
 # `-corners shipped -temp {-40 27 125}` (their list: kit.test, kit-corner-set-brief-line).
-test cli-session-sweep-corners {the brief's sweep line parses into 6 cells and 20 corners} -body {
+test cli-session-sweep-corners {the session's sweep line parses into 6 cells and 20 corners} -body {
     set o [alvos::cli::options sweep [list -cells "{sg13g2_nand2_2" sg13g2_nor3_1 \
         sg13g2_a21oi_1 sg13g2_xnor2_1 sg13g2_mux2_1 "sg13g2_buf_8}" -corners shipped \
         -temp "{-40" 27 "125}"] {-cells {} -corners typ_1p20V_25C -temp {}}]
@@ -83,7 +83,7 @@ proc write_corners {args} {
     lmap c [alvos::cli::WriteCorners $o $args] { dict get $c name }
 }
 
-test cli-session-write-lib-vdd {the brief's line: -vdd mid is typ_1p35V_25C} -body {
+test cli-session-write-lib-vdd {the session's line: -vdd mid is typ_1p35V_25C} -body {
     write_corners -vdd mid -out lib/alvos_mid.lib
 } -result typ_1p35V_25C
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# writelib.test: Liberty written from sweep records
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Records of tests/cases/writelib/typ_1p20V_25C, a 2x2 grid: slews 1.86e-11 and
@@ -253,8 +256,8 @@ test writelib-pincap-failed {a failed capacitance record leaves the cell out} -b
     dict get [lib sg13g2_a21oi_1 $dir] left
 } -result {{sg13g2_a21oi_1 {{pin A2 rise capacitance: ngspice: timestep too small}}}}
 
-# DR-5: ABC cannot map without an inverter and a buffer, so no library stands without them.
-test writelib-no-library-without-buf {a failed buf_1 record fails the library with 805} -body {
+# ABC cannot map without an inverter and a buffer, so no library stands without them.
+test writelib-no-library-without-buf {a failed buf_1 record fails the library with 803} -body {
     set dir [variant buf_failed]
     edit [file join $dir typ_1p20V_25C sg13g2_buf_1.pincap.tsv] {pin A edge rise} \
         {cap_F - status {ngspice: timestep too small}}
@@ -326,7 +329,7 @@ test writelib-duplicate-record {two records of one point} -body {
     err_code { lib {} $dir }
 } -result 803
 
-test writelib-unplanned-state {a side state the plan does not have} -body {
+test writelib-unplanned-state {a side state the planner does not give} -body {
     set dir [variant unplanned]
     edit [file join $dir typ_1p20V_25C sg13g2_a21oi_1.tsv] {pin B1 side_state A1=1,A2=0} \
         {side_state A1=1,A2=1}
@@ -364,7 +367,7 @@ test writelib-write-left-out {write names the cell left out on stderr and return
     A2=1,B1=0 fall slew 1.86e-11 s load 1e-15 F: unsettled\n" \
     -result {sg13g2_a21oi_1 {sg13g2_inv_1 sg13g2_buf_1}}
 
-# RV-4: inv_1's first point fails on a later sweep; write to the same file stops with 805
+# inv_1's first point fails on a later sweep; write to the same file stops with 805
 # and the good library written before stands under the name, byte for byte, with no
 # temporary file beside it.
 test writelib-failed-inv-keeps-good-file {a library without inv_1 leaves the good file} -body {
@@ -381,8 +384,7 @@ test writelib-failed-inv-keeps-good-file {a library without inv_1 leaves the goo
         [glob -nocomplain -directory [file dirname $out] *.tmp]
 } -result {805 1 {}}
 
-# RV-6: -out naming a folder printed "wrote DIR" and left the Liberty at DIR/DIR.tmp.
-# The mid corner's library (architecture section 2): 1.35 V at the typical process and
+# The mid corner's library: 1.35 V at the typical process and
 # 25 C, a library the kit does not ship. The fixture records stand in for its sweep.
 test writelib-mid-header {nom_voltage 1.35, nom_temperature 25, operating_conditions, name} -body {
     set dir [variant mid typ_1p35V_25C]
