@@ -117,6 +117,16 @@ test cli-write-lib-corners-one-out-fails {-out without CORNER for seven corners}
     alvos_run write-lib -corners "{shipped" "mid}" -out [file join $::test_tmp one.lib]
 } -match glob -result {1 {ALVOS-1002: -out * names one file and 7 corners are written*}}
 
+# Grids of another corner
+# typ_1p20V_25C's grids carry typ_1p20V_25C's check verdicts: written at typ_1p50V_25C
+# they would let xnor2_1 through on another corner's verdict. Refused before any run.
+test cli-write-lib-grids-of-another-corner-fails {-grids of typ 1.2 V at typ 1.5 V} -body {
+    set b [work_dir cli-foreign]
+    list {*}[alvos_run write-lib -cells sg13g2_xnor2_1 -corners typ_1p50V_25C -jobs 1 \
+        -build $b -grids [file join $::alvos_root grids typ_1p20V_25C.tsv] \
+        -out [file join $b x.lib]] [file exists [file join $b sweep]]
+} -match glob -result {1 {ALVOS-1002: -grids * holds the grids of typ_1p20V_25C, not of typ_1p50V_25C*} 0}
+
 # The temperature table from the records of tests/cases/temperature/sweep (made-up values
 # of report.test's cases), through the command line: -build names the folder that holds
 # sweep/; -temp "" leaves out the default temperatures.

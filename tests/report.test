@@ -133,4 +133,48 @@ test temperature-unknown-option-fails {} -body {
     err_code { alvos::report::temperature -cells sg13g2_inv_1 -corner typ_1p20V_25C }
 } -result 1104
 
+# ---------------------------------------------------------------- study report sections
+
+# One run's section over cells a and b, as the study writes it.
+set section {
+    {## Run: midpoints 1}
+    {}
+    {Cells: cell_a cell_b}
+    {| cell_a | A->Y | 7: | 7: | 0 | pass |}
+    {| cell_b | A->Y | 8: 0.1 | 7: | 1 | pass |}
+    {| all | | 98 | 400 | 4.08 | | 40.0 | 0.100 | 9.0 |}
+    {- 0.000%, 0.000 ps: rise_delay of cell_a A Y state - at slew 0.0186 ns, load 1 fF}
+    {- cell_b A Y: failed}
+}
+
+test report-sections-split {two run headings give two sections} -body {
+    set text "# Grid study at x\n\nMethod.\n\n[join $section \n]\n[join $section \n]\n"
+    lmap sec [alvos::report::Sections $text] { llength $sec }
+} -result {8 8}
+
+test report-prune-keeps-other-cell {cell_b studied again: cell_a's rows stay, totals go} -body {
+    set out [lindex [alvos::report::Prune $section cell_b {midpoints 2}] 0]
+    list [lsearch -all -inline -glob $out "| *"] [lsearch -all -inline -glob $out "- *"] \
+        [lsearch -inline -glob $out "Cells: *"] \
+        [string match "Rows of cell_b were taken out: midpoints 2 *" \
+            [lsearch -inline -glob $out "Rows of *"]]
+} -result {{{| cell_a | A->Y | 7: | 7: | 0 | pass |}} {{- 0.000%, 0.000 ps: rise_delay of cell_a A Y state - at slew 0.0186 ns, load 1 fF}} {Cells: cell_a} 1}
+
+test report-prune-other-order {cell_a studied again: cell_b's rows stay} -body {
+    set out [lindex [alvos::report::Prune $section cell_a {midpoints 2}] 0]
+    list [lsearch -all -inline -glob $out "| *"] [lsearch -inline -glob $out "Cells: *"]
+} -result {{{| cell_b | A->Y | 8: 0.1 | 7: | 1 | pass |}} {Cells: cell_b}}
+
+test report-prune-all-cells {a section whose cells were all studied again goes} -body {
+    alvos::report::Prune $section {cell_b cell_a} {midpoints 2}
+} -result {}
+
+test report-prune-untouched {a section of other cells stays whole} -body {
+    expr {[alvos::report::Prune $section cell_c {midpoints 2}] eq [list $section]}
+} -result 1
+
+test report-prune-no-cells-line-fails {a section without its Cells line is garbled} -body {
+    alvos::report::Prune [lreplace $section 2 2] cell_a {midpoints 2}
+} -returnCodes error -match glob -result {ALVOS-1206: *has no Cells line*}
+
 finish

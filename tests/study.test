@@ -73,28 +73,58 @@ test study-sqrt-bend-two-rounds {two geometric rounds refine the first load inte
         [lindex [alvos::study::added $r] 1]
 } -result {pass 2 {1e-15 2.615541e-15 6.841053e-15 1.789305e-14 4.68e-14} {2.615541e-15 6.841053e-15 1.789305e-14}}
 
-# ---------------------------------------------------------------- counts
+# ---------------------------------------------------------------- limits
 
 # A step from 100 to 200 ps at 1.5 fF never resolves: the insertions close in on it,
 # sqrt(1 x 16) = 4, sqrt(1 x 4) = 2, sqrt(1 x 2) = 1.414 and sqrt(1.414 x 2) = 1.682 fF,
 # and the midpoint 1.548 fF still misses: 100 ps interpolated halfway to 200, so 150 ps
-# against 200 (25%). The step does not depend on slew, so the centre at 1.548 fF misses
-# alike, and the tie goes to the first key, "centre" before "load".
+# against 200 (25%). 1.682 / 1.414 = 1.189 is within 1.2, so a fifth round is refused.
+# The step does not depend on slew, so the centre at 1.548 fF misses alike, and the tie
+# goes to the first key, "centre" before "load".
 proc step {st s l} { expr {$l < 1.5e-15 ? 100e-12 : 200e-12} }
 
-test study-stops-after-four-rounds {a fifth round is not run; the arc fails with its error} -body {
+test study-step-stops-at-ratio {the interval 1.414..1.682 fF (ratio 1.189) is not split} -body {
     set r [study [arc -] step]
     set w [alvos::study::worst [dict get $r last] 5 2]
     list [dict get $r verdict] [dict get $r rounds] [lindex [alvos::study::added $r] 1] \
-        [string match "*after 4 insertion rounds" [dict get $r why]] \
-        [dict get $w kind] [format %.4g [dict get $w load]]
+        [string match "*spans a ratio of 1.2 or less (index_2 1.414214e-15..1.681793e-15)" \
+        [dict get $r why]] [dict get $w kind] [format %.4g [dict get $w load]]
 } -result {fail 4 {1.414214e-15 1.681793e-15 2e-15 4e-15} 1 centre 1.548e-15}
 
-test study-stops-at-four-in-one-interval {with rounds to spare the fifth insertion into 1..16 fF is refused} -body {
-    set r [study [arc -] step -rounds 9]
+# With -ratio 1.01 the step is refined by rounds alone: 1.5 fF lies in 1.414..1.682, then
+# sqrt(1.414 x 1.682) = 1.542, sqrt(1.414 x 1.542) = 1.477 fF; a seventh round is not run.
+test study-stops-after-six-rounds {a seventh round is not run; the arc fails with its error} -body {
+    set r [study [arc -] step -ratio 1.01]
     list [dict get $r verdict] [dict get $r rounds] \
-        [string match "*has had 4 insertions (index_2 1e-15..1.6e-14)" [dict get $r why]]
-} -result {fail 4 1}
+        [string match "*after 6 insertion rounds" [dict get $r why]]
+} -result {fail 6 1}
+
+# A load miss in 1 .. 1.19 fF is refused (1.19 <= 1.2); in 1 .. 1.21 fF it inserts
+# sqrt(1 x 1.21) = 1.1 fF.
+test study-ratio-just-within {an interval of ratio 1.19 is not split} -body {
+    alvos::study::insertions [list [dict create kind load i 0 j 0]] {1e-10 2e-10} \
+        {1e-15 1.19e-15} 1.2
+} -result {{} {} {{index_2 1e-15..1.19e-15}}}
+
+test study-ratio-just-past {an interval of ratio 1.21 is split at its geometric mean} -body {
+    alvos::study::insertions [list [dict create kind load i 0 j 0]] {1e-10 2e-10} \
+        {1e-15 1.21e-15} 1.2
+} -result {{} 1.1e-15 {}}
+
+# The fit of measured falls plus a 40 ps bend 4 fF wide at 25 fF, where nand2_2 A->Y
+# bends between 17.9 and 46.8 fF: d = 0.5 + 59.06 sqrt(C + 1.3) + 40 tanh((C - 25) / 4) ps.
+# It takes five insertions inside the kit interval 1 .. 46.8 fF (2.6, 6.8, 17.9, 22.8 and
+# 28.9 fF) in four rounds and then passes; a cap of four in one kit interval refused the
+# fifth.
+proc bend {st s l} {
+    set c [expr {$l * 1e15}]
+    expr {(0.5 + 59.06 * sqrt($c + 1.3) + 40 * tanh(($c - 25.0) / 4)) * 1e-12}
+}
+
+test study-bend-five-in-one-interval {five insertions in 1 .. 46.8 fF, then a pass} -body {
+    set r [study [arc - {} {1e-10 4e-10} {1e-15 4.68e-14 7.8e-14}] bend]
+    list [dict get $r verdict] [dict get $r rounds] [lindex [alvos::study::added $r] 1]
+} -result {pass 4 {2.615541e-15 6.841053e-15 1.789305e-14 2.275489e-14 2.893777e-14}}
 
 # ---------------------------------------------------------------- the default table
 
@@ -230,6 +260,10 @@ test study-bad-option-fails {} -body {
     alvos::study::loop [arc -] {by_fn root} -rounds four
 } -returnCodes error -match glob -result {ALVOS-1203: -rounds 'four' is not a count}
 
+test study-ratio-one-fails {a ratio of 1 would split every interval for ever} -body {
+    alvos::study::loop [arc -] {by_fn root} -ratio 1
+} -returnCodes error -match glob -result {ALVOS-1203: -ratio '1' is no number over 1*}
+
 test study-limits-missing-fails {the bar comes from the locked limits; without them the study stops} -body {
     alvos::study::bounds [file join $::test_dir cases study none.toml]
 } -returnCodes error -match glob -result {ALVOS-1204: *missing*}
@@ -245,10 +279,10 @@ test study-limits-read {5% and 2 ps from the locked limits file} -body {
 # ---------------------------------------------------------------- the grids file
 
 set gdir [makeDirectory grids]
-proc grids_file {name lines} {
+proc grids_file {name lines {corner typ_1p20V_25C}} {
     set f [file join $::gdir $name]
     set fh [open $f w]
-    puts $fh "# a grids file of this test"
+    puts $fh "# a grids file of this test, for each arc at $corner"
     puts $fh [join $alvos::grids::fields \t]
     foreach l $lines { puts $fh [join $l \t] }
     close $fh
@@ -301,5 +335,70 @@ test grids-merge-into-garbled-fails {a garbled file is not overwritten by a merg
     set f [grids_file g.tsv [list [lreplace $inv 5 5 maybe]]]
     alvos::grids::merge $f typ_1p20V_25C {}
 } -returnCodes error -match glob -result {ALVOS-1202: *}
+
+# ---------------------------------------------------------------- corner of a grids file
+
+test grids-corner-of {the corner the header names} -body {
+    alvos::grids::corner_of [grids_file h.tsv [list $inv] typ_1p50V_25C]
+} -result typ_1p50V_25C
+
+test grids-corner-missing-fails {a header without its corner is garbled} -body {
+    set f [file join $gdir i.tsv]
+    write_lines $f [list "# no corner here" [join $alvos::grids::fields \t] [join $inv \t]]
+    alvos::grids::corner_of $f
+} -returnCodes error -match glob -result {ALVOS-1202: *names no corner in its header*}
+
+# A study at typ_1p50V_25C on a copy of typ_1p20V_25C's file would relabel it; refused
+# before any run, the file left as it was.
+test grids-study-of-another-corner-fails {midpoints refuses a grids file of another corner} -body {
+    set f [grids_file j.tsv [list $inv]]
+    set before [read_text $f]
+    list [err_code {alvos::study::run -cells sg13g2_inv_1 -corner typ_1p50V_25C \
+        -build [file join $gdir b] -grids $f -report [file join $gdir j.md]}] \
+        [expr {[read_text $f] eq $before}] [file exists [file join $gdir b]]
+} -result {1203 1 0}
+
+# Nearest study of the process
+# Studies at typ 1.2, 1.32 and 1.35 V and slow 1.08 V: typ 1.25 V is 0.05 V from 1.2 and
+# 0.07 V from 1.32, so takes 1.2; typ 1.28 V is 0.08 and 0.04 V away, so takes 1.32.
+proc source_of {process vdd temp} {
+    set keep $::alvos::root
+    set ::alvos::root [file join $::gdir studies]
+    try {
+        lassign [alvos::grids::source [alvos::kit::make $process $vdd $temp]] file
+    } finally {
+        set ::alvos::root $keep
+    }
+    return [file rootname [file tail $file]]
+}
+file mkdir [file join $gdir studies grids]
+foreach c {typ_1p20V_25C typ_1p32V_25C typ_1p35V_25C slow_1p08V_125C} {
+    write_lines [file join $gdir studies grids $c.tsv] {}
+}
+
+test grids-source-nearest-below {typ 1.25 V takes typ 1.2 V} -body {
+    source_of tt 1.25 25
+} -result typ_1p20V_25C
+
+test grids-source-nearest-above {typ 1.28 V takes typ 1.32 V} -body {
+    source_of tt 1.28 25
+} -result typ_1p32V_25C
+
+test grids-source-own-process {slow 1.2 V takes the slow study, not a nearer typical one} -body {
+    source_of ss 1.2 125
+} -result slow_1p08V_125C
+
+test grids-source-own-study {a corner with its own study takes it} -body {
+    source_of tt 1.32 25
+} -result typ_1p32V_25C
+
+test grids-source-foreign-name-fails {a file in grids/ not named after a corner} -body {
+    write_lines [file join $gdir studies grids notes.tsv] {}
+    try {
+        err_code { source_of tt 1.25 25 }
+    } finally {
+        file delete [file join $gdir studies grids notes.tsv]
+    }
+} -result 1202
 
 finish

@@ -61,10 +61,20 @@ proc drop {file match} {
     return $n
 }
 
+# The fixture's grids file relabelled as the grids of corner NAME
+proc grids_at {name} {
+    if {$name eq "typ_1p20V_25C"} { return $::grids }
+    set g [file join $::work grids-$name.tsv]
+    file mkdir $::work
+    write_text $g [string map [list "each arc at typ_1p20V_25C" "each arc at $name"] \
+        [read_text $::grids]]
+    return $g
+}
+
 proc lib {cells {dir ""} {corner typ_1p20V_25C}} {
     if {$dir eq ""} { set dir $::cases }
     return [alvos::writelib::library -corner $corner -cells $cells -sweep $dir \
-        -grids $::grids]
+        -grids [grids_at [dict get [alvos::kit::corner $corner] name]]]
 }
 
 # The timing group of CELL's OUT related to PIN with condition WHEN.
@@ -271,6 +281,15 @@ test writelib-no-library-without-inv {inv_1 missing from the grids file fails wi
     alvos::writelib::library -corner $corner -cells {} -sweep $cases -grids $g
 } -returnCodes error -match glob -result {ALVOS-805: sg13g2_inv_1 *A->Y: no grid study at typ_1p20V_25C*}
 
+# The fixture's grids relabelled as typ_1p50V_25C's: their verdicts are not this corner's.
+test writelib-grids-of-another-corner-fails {verdicts of typ 1.5 V at typ 1.2 V are refused} -body {
+    set g [file join $work grids-other.tsv]
+    file mkdir $work
+    write_text $g [string map {"each arc at typ_1p20V_25C" "each arc at typ_1p50V_25C"} \
+        [read_text $::grids]]
+    alvos::writelib::library -corner $corner -cells {} -sweep $cases -grids $g
+} -returnCodes error -match glob -result {ALVOS-806: grids file * holds the check verdicts of typ_1p50V_25C, not of typ_1p20V_25C*}
+
 test writelib-missing-file {a missing records file fails with 802 and says to sweep} -body {
     lib sg13g2_nor2_1
 } -returnCodes error -match glob -result {ALVOS-802: records file *typ_1p20V_25C*sg13g2_nor2_1.tsv is missing; run `alvos sweep*}
@@ -389,7 +408,7 @@ test writelib-failed-inv-keeps-good-file {a library without inv_1 leaves the goo
 test writelib-mid-header {nom_voltage 1.35, nom_temperature 25, operating_conditions, name} -body {
     set dir [variant mid typ_1p35V_25C]
     set r [alvos::writelib::library -corner typ_1p35V_25C -cells {sg13g2_inv_1 sg13g2_buf_1} \
-        -sweep $dir -grids $grids]
+        -sweep $dir -grids [grids_at typ_1p35V_25C]]
     set text [alvos::liberty::write [dict get $r node]]
     list [regexp -line {^library \(alvos_typ_1p35V_25C\) \{$} $text] \
         [regexp -line {^\s*nom_voltage : 1\.35;$} $text] \
@@ -404,7 +423,7 @@ test writelib-mid-header {nom_voltage 1.35, nom_temperature 25, operating_condit
 test writelib-extrapolated-comment {126 C: named an extrapolation} -body {
     set dir [variant hot typ_1p20V_126C]
     set r [alvos::writelib::library -corner typ_1p20V_126C -cells {sg13g2_inv_1 sg13g2_buf_1} \
-        -sweep $dir -grids $grids]
+        -sweep $dir -grids [grids_at typ_1p20V_126C]]
     regexp {typ_1p20V_126C is an extrapolation beyond the model range: temperature 126 C} \
         [alvos::liberty::write [dict get $r node]]
 } -result 1

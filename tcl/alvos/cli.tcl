@@ -28,6 +28,7 @@ usage: alvos COMMAND ?-key value ...?
   write-lib  -cells {..} -vdd mid|shipped|VOLTS -corner C ... (the supplies at the
              process and temperature of -corner, typ_1p20V_25C by default)
   midpoints  -cells {..} -corner C -jobs N -build DIR -grids FILE -report FILE
+             -rounds 6 -ratio 1.2
   temperature-table -cells {..} -corners .. -temp {..} -build DIR -run TEXT -out FILE
   sens       -arc CELL/PIN->OUT -edge rise|fall -when STATE -corner C -dv 10m
              -slew S -load L -jobs N -build DIR
@@ -127,6 +128,13 @@ proc alvos::cli::Dispatch {argv} {
             foreach c $names {
                 alvos::writelib::check_out [string map [list CORNER $c] $out] $c
             }
+
+            # Grids of each corner, checked before the sweep
+            set plan [dict create]
+            foreach cd $cds {
+                dict set plan [dict get $cd name] [GridsOf $cd [dict get $o -grids]]
+            }
+
             set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
             set failed [alvos::sweep::sweep -cells $cells -corners $names \
                 -jobs [dict get $o -jobs] -build [dict get $o -build] \
@@ -136,18 +144,32 @@ proc alvos::cli::Dispatch {argv} {
             foreach cd $cds {
                 set c [dict get $cd name]
                 set file [string map [list CORNER $c] $out]
-                set grids [expr {[dict get $o -grids] eq ""
-                    ? [lindex [alvos::grids::source $cd] 0] : [dict get $o -grids]}]
+                lassign [dict get $plan $c] grids held
+                set note "Index values: the grid study of $held ([file tail $grids])"
+
+                # Check round on another corner's grid
+                if {$held ne $c} {
+                    set ok [lmap cell $cells {
+                        expr {[lsearch -index 0 $failed $cell] >= 0 ? [continue] : $cell} }]
+                    puts "check round at $c on the grid of $held ([llength $ok] cells)"
+                    set grids [alvos::study::check -cells $ok -corner $c \
+                        -build [dict get $o -build] -jobs [dict get $o -jobs] -grids $grids \
+                        -out [file join [dict get $o -build] check $c.grids.tsv]]
+                    append note ", judged by a check round at $c"
+                }
+
                 lappend left {*}[alvos::writelib::write -corner $c \
                     -cells [dict get $o -cells] -sweep [file join [dict get $o -build] sweep] \
-                    -grids $grids -out $file]
+                    -grids $grids -out $file -grid_note $note]
                 puts "wrote $file[alvos::sweep::range_mark $c]"
+                puts "  [string tolower $note 0 0]"
             }
             return [expr {[llength $failed] || [llength $left] ? 1 : 0}]
         }
         midpoints {
             set o [options midpoints $argv [dict merge [dict remove $common -corners -temp] \
-                [dict create -cells $study_cells -corner typ_1p20V_25C -report ""]]]
+                [dict create -cells $study_cells -corner typ_1p20V_25C -report "" \
+                {*}[dict filter [alvos::study::limits] key -rounds -ratio]]]]
             set left [alvos::study::run {*}$o]
             foreach arc $left {
                 puts stderr "ALVOS-1207: [join $arc { }] failed its check round; its cell is\
@@ -245,6 +267,21 @@ proc alvos::cli::WriteCorners {o argv} {
         }
     }
     return [lmap x $v { alvos::kit::make [dict get $base process] $x [dict get $base temp] }]
+}
+
+# Grids file of a corner written and the corner it was studied at
+# A file of another corner is taken only where the corner has no study of its own and
+# the file is the nearest study's; write-lib then runs a check round on it.
+proc alvos::cli::GridsOf {cd given} {
+    set c [dict get $cd name]
+    set pick [lindex [alvos::grids::source $cd] 0]
+    set grids [expr {$given eq "" ? $pick : $given}]
+    set held [alvos::grids::corner_of $grids]
+    if {$held ne $c && [file normalize $grids] ne [file normalize $pick]} {
+        alvos::err::raise 1002 "-grids $grids holds the grids of $held, not of $c; at $c\
+            write-lib takes [file tail $pick], leave -grids out"
+    }
+    return [list $grids $held]
 }
 
 # Failed points on stderr; 1 if any

@@ -241,3 +241,198 @@ proc alvos::report::temperature {args} {
     alvos::files::write [dict get $o -out] $text 1104 "temperature table"
     return $text
 }
+
+# ---------------------------------------------------------------- grid study report
+
+# Study report of one corner
+# The newest run's section comes first. An older section whose cells were all studied
+# again goes; one with other cells too keeps their rows only.
+proc alvos::report::study {file d} {
+    set cells [dict get $d o -cells]
+    set new [study_section $d]
+    set kept {}
+    if {[file exists $file]} {
+        foreach section [Sections [alvos::files::read $file 1206 "report" ""]] {
+            lappend kept {*}[Prune $section $cells [dict get $d runid]]
+        }
+    }
+    lassign [alvos::study::bounds] bp bs
+    set L [list "# Grid study at [dict get $d corner]" ""]
+    lappend L "Method: from the kit's grid of each arc, every interval midpoint of every table\
+        that write-lib writes (the default table, which holds the slowest side state point by\
+        point, and each \`when\` state's own) in slew, in load and in both is interpolated\
+        bilinearly and run directly in ngspice. The default table is judged against the\
+        greatest of the states' direct runs there. Where a midpoint misses half the arcs bar\
+        ([format %g $bp]% and [format %g $bs] ps, from signoff/alvos.limits.toml), the\
+        geometric mean of its interval's ends is inserted on the axis that shows it (both\
+        where only the centre misses), within each run's limits. Each round runs only points\
+        not run before. The check round judges the final grid as the sweep runs it (one chain\
+        deck a cell, the deck write-lib uses) against the loop's direct runs at every\
+        midpoint; an arc whose check misses is not written." ""
+    lappend L "Each run below has its own section, the newest first. A later run of some of a\
+        run's cells takes their rows out of the earlier section." ""
+    lappend L {*}$new
+    foreach section $kept { lappend L {*}$section }
+    alvos::files::write $file "[join $L \n]\n" 1206 "report"
+}
+
+# Run sections of a report's text, each a list of lines from its "## Run: " heading
+proc alvos::report::Sections {text} {
+    set out {}
+    set cur {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[string match "## Run: *" $line]} {
+            if {[llength $cur]} { lappend out $cur }
+            set cur [list $line]
+        } elseif {[llength $cur]} {
+            lappend cur $line
+        }
+    }
+    if {[llength $cur]} { lappend out $cur }
+    return $out
+}
+
+# A section without the rows of CELLS, restudied by run RUNID: {} when it keeps no cell
+proc alvos::report::Prune {section cells runid} {
+    set own {}
+    foreach line $section {
+        if {[regexp {^Cells: (.*)$} $line -> list]} { set own $list }
+    }
+    if {![llength $own]} {
+        alvos::err::raise 1206 "a report section \"[lindex $section 0]\" has no Cells line;\
+            the report is garbled, delete it and run the study again"
+    }
+    set left [lmap c $own { expr {$c in $cells ? [continue] : $c} }]
+    if {![llength $left]} { return {} }
+    if {[llength $left] == [llength $own]} { return [list $section] }
+    set out {}
+    foreach line $section {
+        if {[regexp {^Cells: } $line]} {
+            lappend out "Cells: [join $left { }]" "" "Rows of [join [lmap c $own {
+                expr {$c in $cells ? $c : [continue]} }] {, }] were taken out: $runid studied\
+                them again. Totals of this run are left out with them."
+            continue
+        }
+        if {[string match "| all |*" $line]} continue
+        set drop 0
+        foreach c $cells {
+            if {[regexp "^(\\| $c \\||- .*\\m$c\\M)" $line]} { set drop 1 }
+        }
+        if {!$drop} { lappend out $line }
+    }
+    return [list $out]
+}
+
+proc alvos::report::Minutes {s} { format "%d min %02d s" [expr {$s / 60}] [expr {$s % 60}] }
+
+# One run's section of the study report, as lines
+proc alvos::report::study_section {d} {
+    set repeat_pct $alvos::study::repeat_pct
+    dict with d {}
+    set cells [dict get $o -cells]
+    set L {}
+    lappend L "## Run: $runid" ""
+    lappend L "Cells: [join $cells { }]" ""
+    lappend L "Command: \`alvos midpoints -corner $corner -cells {[join $cells { }]} -jobs\
+        [dict get $o -jobs] -rounds [dict get $o -rounds] -ratio [dict get $o -ratio]\`, run in\
+        [Minutes [expr {[clock seconds] - $started}]] wall on this machine (decks found in the\
+        cache are not run again) with [lindex [alvos::deck::ngspice_version] 0]. Its lines in\
+        grids/[file tail $gfile] name this run." ""
+    lappend L "Limits: at most [dict get $o -rounds] insertion rounds; an interval whose ends\
+        lie within a ratio of [dict get $o -ratio] is not split." ""
+    lappend L "### Arcs" ""
+    lappend L "| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds |\
+        check |"
+    lappend L "|---|---|---|---|---:|---|"
+    dict for {arc r} $res {
+        lassign [alvos::study::added $r] as al
+        lappend L "| [lindex $arc 0] | [lindex $arc 1]->[lindex $arc 2] |\
+            [llength [dict get $r slews]]: [join [lmap x $as { alvos::study::Ns $x }] {, }] |\
+            [llength [dict get $r loads]]: [join [lmap x $al { alvos::study::Pf $x }] {, }] |\
+            [dict get $r rounds] | [lindex [dict get $checks $arc] 0] |"
+    }
+    lappend L "" "### Tables" ""
+    lappend L "Worst midpoint error of each table on the kit's grid (first round) and in the\
+        check round; the worst is the point furthest past the bar (the smaller of its two\
+        ratios to 5% and 2 ps). Errors are table minus ngspice." ""
+    lappend L "| cell | arc | group | table | kit grid | check round |"
+    lappend L "|---|---|---|---|---|---|"
+    dict for {arc r} $res {
+        set c [dict get $checks $arc]
+        set ce [expr {[llength $c] > 3 ? [lindex $c 3] : [dict get $r last]}]
+        foreach table [concat default [dict get $ctx cells [lindex $arc 0] arcs $arc judged]] {
+            foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                set sel [list table $table name $name]
+                lappend L "| [lindex $arc 0] | [lindex $arc 1]->[lindex $arc 2] | $table |\
+                    $name | [alvos::study::short [alvos::study::worst [alvos::study::pick [dict get $r first] $sel] $bp $bs]] |\
+                    [alvos::study::short [alvos::study::worst [alvos::study::pick $ce $sel] $bp $bs]] |"
+            }
+        }
+    }
+    lappend L "" "### Cost" ""
+    lappend L "Points are arc-state points (both output edges, a coarse and a measured transient\
+        each). CPU seconds are\
+        GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry\
+        recorded them when it ran (so a study read back from the cache states the cost of\
+        the runs behind it), summed; the study's decks and the final sweep's are counted\
+        apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1)\
+        midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points." ""
+    lappend L "| cell | arc-states | final grid points | study points | study / grid | study\
+        decks | study CPU s | CPU s a point | sweep CPU s |"
+    lappend L "|---|---:|---:|---:|---:|---:|---:|---:|---:|"
+    set tg 0
+    set tp 0
+    set tc 0.0
+    set ts 0.0
+    foreach cell $cells {
+        set g 0
+        set p 0
+        set n 0
+        dict for {arc spec} [dict get $ctx cells $cell arcs] {
+            set r [dict get $res $arc]
+            set k [llength [dict get $spec states]]
+            incr n $k
+            incr g [expr {$k * [llength [dict get $r slews]] * [llength [dict get $r loads]]}]
+            incr p [dict get $r points]
+        }
+        lassign [dict get $study_cost $cell] decks cpu
+        lassign [dict get $sweep_cost $cell] - scpu
+        lappend L [format "| %s | %d | %d | %d | %.2f | %d | %.1f | %.3f | %.1f |" $cell $n \
+            $g $p [expr {double($p) / $g}] $decks $cpu [expr {$cpu / max($p, 1)}] $scpu]
+        incr tg $g
+        incr tp $p
+        set tc [expr {$tc + $cpu}]
+        set ts [expr {$ts + $scpu}]
+    }
+    lappend L [format "| all | | %d | %d | %.2f | | %.1f | %.3f | %.1f |" $tg $tp \
+        [expr {double($tp) / $tg}] $tc [expr {$tc / max($tp, 1)}] $ts]
+    set nd 0
+    set nr 0
+    foreach cost [concat [dict values $study_cost] [dict values $sweep_cost]] {
+        lassign $cost d - r
+        incr nd $d
+        incr nr $r
+    }
+    lappend L "" "This run ran $nr of the $nd decks (study and final sweep) and read the other\
+        [expr {$nd - $nr}] from the cache, where an earlier run of the same deck text left\
+        them with their CPU seconds."
+    lappend L "" "### Second simulation" ""
+    if {$second eq ""} {
+        lappend L "No arc reached the sweep: nothing to compare."
+    } else {
+        lappend L "Every grid point was run twice: in the loop (its own deck and window) and\
+            in the final sweep (a chain deck). The two must agree within $repeat_pct% at every\
+            grid point (an arc past it fails its check). Greatest differences:"
+        foreach d $second { lappend L "- [alvos::study::Spread $d]" }
+    }
+    set out [lmap {arc c} $checks { expr {[lindex $c 0] eq "pass" ? [continue] :
+        "- [join $arc { }]: [lindex $c 1]"} }]
+    lappend L "" "### Left out" ""
+    if {[llength $out]} {
+        lappend L "Arcs whose check failed; their cells are not written at $corner:" "" {*}$out
+    } else {
+        lappend L "None: every arc's check round passed."
+    }
+    return $L
+}
+

@@ -12,6 +12,8 @@
 namespace eval alvos::study {
     # Count of study decks made in this process, for unique deck ids.
     variable deck_n 0
+    # Greatest spread in percent between a grid point's loop run and its sweep run.
+    variable repeat_pct 0.25
     # Table kinds by output edge and quantity (0 delay, 1 transition): Liberty's names.
     variable tables {rise {cell_rise rise_transition} fall {cell_fall fall_transition}}
 }
@@ -79,13 +81,18 @@ proc alvos::study::Greater {k key bk bkey} {
     return [expr {[string compare $key $bkey] < 0}]
 }
 
+# Loop limits and their defaults
+proc alvos::study::limits {} {
+    return {-rounds 6 -ratio 1.2 -bound_pct "" -bound_ps ""}
+}
+
 # ---------------------------------------------------------------- grids and points
 
 # Index values are kept as they are written to decks and files, to 7 digits, so that a
 # value computed twice is the same key.
 proc alvos::study::Key {x} { format %.7g $x }
 
-proc alvos::study::gmean {a b} { Key [expr {sqrt($a * $b)}] }
+proc alvos::study::geometric_mean {a b} { Key [expr {sqrt($a * $b)}] }
 
 # Grid points and interval midpoints of SLEWS x LOADS. Each midpoint is {kind i j slew
 # load}: kind slew (slew interval i at load j), load (slew i, load interval j) or centre
@@ -166,12 +173,12 @@ proc alvos::study::evaluate {spec slews loads gridstore midstore} {
     return $out
 }
 
-# Index values to insert from the missed midpoints MISSES of one arc: the geometric mean
-# of each interval a slew or load midpoint missed in, on that axis; where only the centre
-# of an interval pair missed, on both axes. No kit interval takes more than PER_INTERVAL
-# insertions in all. -> {new_slews new_loads refused}, refused naming each interval that
-# had its count.
-proc alvos::study::insertions {misses slews loads kit_slews kit_loads per_interval} {
+# Index values to insert
+# The geometric mean of each interval a slew or load midpoint missed in, on that axis;
+# where only the centre of an interval pair missed, on both axes. An interval whose ends
+# lie within RATIO of each other is not split again. -> {new_slews new_loads refused},
+# refused naming each such interval.
+proc alvos::study::insertions {misses slews loads ratio} {
     set si {}
     set li {}
     foreach m $misses {
@@ -193,23 +200,18 @@ proc alvos::study::insertions {misses slews loads kit_slews kit_loads per_interv
     }
     set out {}
     set refused {}
-    foreach axis {index_1 index_2} idx [list $slews $loads] kit [list $kit_slews $kit_loads] \
-            ints [list [lsort -integer -unique [concat $si $sc]] [lsort -integer -unique [concat $li $lc]]] {
+    foreach axis {index_1 index_2} index [list $slews $loads] \
+            intervals [list [lsort -integer -unique [concat $si $sc]] \
+            [lsort -integer -unique [concat $li $lc]]] {
         set add {}
-        foreach i $ints {
-            set v [gmean [lindex $idx $i] [lindex $idx $i+1]]
-            set k [alvos::table::bracket $kit $v]
-            set lo [lindex $kit $k]
-            set hi [lindex $kit $k+1]
-            set inside 0
-            foreach x [concat $idx $add] {
-                if {$x > $lo && $x < $hi} { incr inside }
-            }
-            if {$inside >= $per_interval} {
-                lappend refused "$axis [lindex $kit $k]..[lindex $kit $k+1]"
+        foreach i $intervals {
+            set lo [lindex $index $i]
+            set hi [lindex $index $i+1]
+            if {$hi <= $ratio * $lo} {
+                lappend refused "$axis $lo..$hi"
                 continue
             }
-            lappend add $v
+            lappend add [geometric_mean $lo $hi]
         }
         lappend out [lsort -real $add]
     }
@@ -226,24 +228,25 @@ proc alvos::study::insertions {misses slews loads kit_slews kit_loads per_interv
 # (arc -> state -> {slew load} -> result); it returns request -> {status rise_delay
 # rise_transition fall_delay fall_transition}, status ok or why the point failed.
 #
-# Options: -rounds (insertion rounds, 4), -per_interval (insertions in one kit interval,
-# 4), -bound_pct and -bound_ps (the arcs bar; default from the locked limits).
+# Options: -rounds (insertion rounds, 6), -ratio (an interval within it is not split,
+# 1.2), -bound_pct and -bound_ps (the arcs bar; default from the locked limits).
 # Returns {arcs RESULT store STORE}; RESULT is arc -> {slews loads kit_slews kit_loads
 # rounds first last verdict why points}, where first and last are the error records of the
 # kit grid and of the last evaluation, verdict pass or fail, why the reason of a fail, and
 # points the requests made for the arc.
 proc alvos::study::loop {arcs measure args} {
-    set o [alvos::args::parse 1203 loop $args {-rounds 4 -per_interval 4 -bound_pct ""
-        -bound_ps ""}]
+    set o [alvos::args::parse 1203 loop $args [limits]]
     if {[dict get $o -bound_pct] eq "" || [dict get $o -bound_ps] eq ""} {
         lassign [bounds] bp bs
         if {[dict get $o -bound_pct] eq ""} { dict set o -bound_pct $bp }
         if {[dict get $o -bound_ps] eq ""} { dict set o -bound_ps $bs }
     }
-    foreach key {-rounds -per_interval} {
-        if {![string is integer -strict [dict get $o $key]] || [dict get $o $key] < 0} {
-            alvos::err::raise 1203 "$key '[dict get $o $key]' is not a count"
-        }
+    if {![string is integer -strict [dict get $o -rounds]] || [dict get $o -rounds] < 0} {
+        alvos::err::raise 1203 "-rounds '[dict get $o -rounds]' is not a count"
+    }
+    if {![string is double -strict [dict get $o -ratio]] || [dict get $o -ratio] <= 1} {
+        alvos::err::raise 1203 "-ratio '[dict get $o -ratio]' is no number over 1; an\
+            interval whose ends lie within it is not split"
     }
     set bp [dict get $o -bound_pct]
     set bs [dict get $o -bound_ps]
@@ -324,13 +327,12 @@ proc alvos::study::loop {arcs measure args} {
                 continue
             }
             lassign [insertions $misses [dict get $r slews] [dict get $r loads] \
-                [dict get $r kit_slews] [dict get $r kit_loads] [dict get $o -per_interval]] \
-                add_s add_l refused
+                [dict get $o -ratio]] add_s add_l refused
             if {![llength $add_s] && ![llength $add_l]} {
                 dict set res $arc verdict fail
                 dict set res $arc why "[llength $misses] midpoints miss half the bound and\
-                    every interval they lie in has had [dict get $o -per_interval]\
-                    insertions ([join $refused {, }])"
+                    every interval they lie in spans a ratio of [dict get $o -ratio] or less\
+                    ([join $refused {, }])"
                 continue
             }
             foreach axis {slews loads} add [list $add_s $add_l] {
@@ -581,8 +583,9 @@ proc alvos::study::Cost {prefix} {
 # of the final grid, the grids file merged by arc (only the file given) and the report.
 # Returns the arcs whose check failed.
 proc alvos::study::run {args} {
+    variable repeat_pct
     set o [alvos::args::parse 1203 midpoints $args {-cells {} -corner typ_1p20V_25C -jobs 2
-        -build build -grids "" -report ""}]
+        -build build -grids "" -report "" -rounds 6 -ratio 1.2}]
     set corner_d [alvos::kit::corner [dict get $o -corner]]
     set corner [dict get $corner_d name]
     set cells [dict get $o -cells]
@@ -593,8 +596,17 @@ proc alvos::study::run {args} {
         : [dict get $o -grids]}]
     set report [expr {[dict get $o -report] eq ""
         ? [file join $::alvos::root reports midpoints-$corner.md] : [dict get $o -report]}]
-    # A garbled grids file fails before any run, not after an hour of them.
-    if {[file exists $gfile]} { alvos::grids::read $gfile }
+    # Garbled or foreign grids file
+    # Checked before any run, not after an hour of them.
+    if {[file exists $gfile]} {
+        alvos::grids::read $gfile
+        set held [alvos::grids::corner_of $gfile]
+        if {$held ne $corner} {
+            alvos::err::raise 1203 "grids file $gfile holds the grids of $held, not of\
+                $corner; give $corner's own file ([alvos::grids::default_file $corner]) or a\
+                new one"
+        }
+    }
     lassign [bounds] bp bs
     set h [alvos::kit::header $corner_d]
     set started [clock seconds]
@@ -608,7 +620,8 @@ proc alvos::study::run {args} {
     }
     set alvos::sweep::deck_cost [dict create]
     set alvos::sweep::deck_seconds [dict create]
-    set lr [loop $arcs [list alvos::study::ngspice_measure $ctx] -bound_pct $bp -bound_ps $bs]
+    set lr [loop $arcs [list alvos::study::ngspice_measure $ctx] -bound_pct $bp -bound_ps $bs \
+        -rounds [dict get $o -rounds] -ratio [dict get $o -ratio]]
     set res [dict get $lr arcs]
     set store [dict get $lr store]
     set study_cost [dict create]
@@ -649,11 +662,19 @@ proc alvos::study::run {args} {
             set w [worst $e $bp $bs]
             set miss [llength [lmap x $e { expr {[misses_half [dict get $x pct] \
                 [dict get $x ps] $bp $bs] ? 1 : [continue]} }]]
+            set agree [Agreement "" $arc [dict get $sstore $arc] [dict get $store $arc] \
+                [dict get $spec states] [dict get $r slews] [dict get $r loads]]
+            set second [Greatest $second $agree]
+            set spread [lindex $agree 0 0]
+            if {$spread > $repeat_pct} {
+                dict set checks $arc [list fail "a grid point of the sweep differs from the\
+                    loop's run by [format %.3f $spread]% (over $repeat_pct%):\
+                    [Spread [lindex $agree 0]]" $w $e]
+                continue
+            }
             dict set checks $arc [list [expr {$miss ? "fail" : "pass"}] \
                 [expr {$miss ? "$miss midpoints miss half the bound on the swept grid;\
                 worst [Describe $w]" : [Describe $w]}] $w $e]
-            set second [Agreement $second $arc [dict get $sstore $arc] [dict get $store $arc] \
-                [dict get $spec states] [dict get $r slews] [dict get $r loads]]
         }
     }
     dict for {arc c} $checks {
@@ -661,16 +682,108 @@ proc alvos::study::run {args} {
         dict set lines $arc worst [lindex $c 1]
     }
     alvos::grids::merge $gfile $corner $lines
-    Report $report [dict create o $o runid $runid started $started corner $corner \
+    alvos::report::study $report [dict create o $o runid $runid started $started corner $corner \
         res $res checks $checks study_cost $study_cost sweep_cost $sweep_cost \
         second $second bp $bp bs $bs gfile $gfile ctx $ctx sfailed $sfailed]
     puts "wrote $gfile and $report"
     return [lmap {arc c} $checks { expr {[lindex $c 0] eq "pass" ? [continue] : $arc} }]
 }
 
+# Check round at a corner without a study of its own
+# Every midpoint of each arc's swept grid (GRIDS, another corner's study) is run directly
+# at CORNER and judged against the sweep's tables there. The verdicts go to OUT, a grids
+# file of CORNER that write-lib then reads. -> OUT
+proc alvos::study::check {args} {
+    set o [alvos::args::parse 1203 check $args {-jobs 2} {-cells -corner -build -grids -out}]
+    set corner_d [alvos::kit::corner [dict get $o -corner]]
+    set corner [dict get $corner_d name]
+    set gfile [dict get $o -grids]
+    set held [alvos::grids::corner_of $gfile]
+    set grids [alvos::grids::read $gfile]
+    lassign [bounds] bp bs
+    set runid "check round at $corner on the grid of $held,\
+        [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    set ctx [dict create corner_d $corner_d h [alvos::kit::header $corner_d] \
+        build [dict get $o -build] jobs [dict get $o -jobs] cells {}]
+
+    # midpoints of every swept grid
+    set store [dict create]
+    set grid [dict create]
+    set req {}
+    foreach cell [dict get $o -cells] {
+        set c [cell_arcs $cell $corner]
+        dict set ctx cells $cell $c
+        set swept [SweepStore [file join [dict get $o -build] sweep] $corner $cell]
+        dict for {arc spec} [dict get $c arcs] {
+            set key [list $cell [lindex $arc 1] [lindex $arc 2]]
+            lassign [expr {[dict exists $grids $key]
+                ? [alvos::grids::with_kit [dict get $grids $key] [dict get $spec slews] \
+                    [dict get $spec loads] $key]
+                : [list [dict get $spec slews] [dict get $spec loads]]}] slews loads
+            set slews [lmap x $slews { Key $x }]
+            set loads [lmap x $loads { Key $x }]
+            dict set grid $arc [list $slews $loads]
+            dict set store $arc [dict get $swept $arc]
+            foreach st [dict get $spec states] {
+                foreach m [midpoints $slews $loads] {
+                    lappend req [list $arc $st {*}[lrange $m 3 4]]
+                }
+            }
+        }
+    }
+    set req [lsort -unique $req]
+    set got [ngspice_measure $ctx $req $store]
+
+    # verdict of each arc
+    set direct [dict create]
+    foreach q $req {
+        lassign $q arc st s l
+        dict set direct $arc $st [list $s $l] [dict get $got $q]
+    }
+    set lines [dict create]
+    set failed {}
+    dict for {arc slews_loads} $grid {
+        lassign $slews_loads slews loads
+        set spec [dict get $ctx cells [lindex $arc 0] arcs $arc]
+        set bad [FailedMidpoint [dict get $direct $arc] [dict get $spec states] $slews $loads]
+        if {$bad ne ""} {
+            set verdict fail
+            set worst "midpoint $bad"
+        } else {
+            set e [evaluate $spec $slews $loads [dict get $store $arc] [dict get $direct $arc]]
+            set w [worst $e $bp $bs]
+            set miss [llength [lmap x $e { expr {[misses_half [dict get $x pct] \
+                [dict get $x ps] $bp $bs] ? 1 : [continue]} }]]
+            set verdict [expr {$miss ? "fail" : "pass"}]
+            set worst [expr {$miss ? "$miss midpoints miss half the bound; worst\
+                [Describe $w]" : [Describe $w]}]
+        }
+        if {$verdict eq "fail"} { lappend failed $arc }
+        dict set lines [list [lindex $arc 0] [lindex $arc 1] [lindex $arc 2]] [dict create \
+            index_1 $slews index_2 $loads check $verdict worst $worst run $runid]
+    }
+    file delete [dict get $o -out]
+    alvos::grids::merge [dict get $o -out] $corner $lines check
+    return [dict get $o -out]
+}
+
+# The first failed midpoint of an arc's direct runs, as text, or ""
+proc alvos::study::FailedMidpoint {astore states slews loads} {
+    foreach st $states {
+        foreach m [midpoints $slews $loads] {
+            set r [dict get $astore $st [lrange $m 3 4]]
+            if {[lindex $r 0] ne "ok"} {
+                return "$st slew [lindex $m 3] s load [lindex $m 4] F failed: [lindex $r 0]"
+            }
+        }
+    }
+    return ""
+}
+
+# Loop against sweep at the grid points
 # The greatest relative and the greatest absolute difference between the sweep's grid
-# points and the loop's own runs of the same points (a second simulation of each, in
-# another deck with another window): {{pct ps arc state slew load quantity} {...}}.
+# points and the loop's own runs of the same points, each in another deck:
+# {{pct ps arc state slew load quantity} {...}}.
 proc alvos::study::Agreement {best arc sweep own states slews loads} {
     if {$best eq ""} { set best {{} {}} }
     foreach st $states {
@@ -691,134 +804,24 @@ proc alvos::study::Agreement {best arc sweep own states slews loads} {
     return $best
 }
 
-proc alvos::study::Report {file d} {
-    dict with d {}
-    set cells [dict get $o -cells]
-    set L {}
-    lappend L "# Grid study at $corner" ""
-    lappend L "Run: \`alvos midpoints -corner $corner -cells {[join $cells { }]} -jobs\
-        [dict get $o -jobs]\`, run id \"$runid\", [Minutes [expr {[clock seconds] - $started}]]\
-        wall on this machine (decks found in the cache are not run again), with\
-        [lindex [alvos::deck::ngspice_version] 0]. Grids file: grids/[file tail $gfile]\
-        (merged by arc)." ""
-    lappend L "Method (architecture section 6): from the kit's grid of each arc, every interval\
-        midpoint of every table that write-lib writes (the default table, which holds the\
-        slowest side state point by point, and each \`when\` state's own) in slew, in load and\
-        in both is interpolated bilinearly and run directly in ngspice. The default table is\
-        judged against the greatest of the states' direct runs there. Where a midpoint misses\
-        half the arcs bar ([Num $bp]% and [Num $bs] ps, from signoff/alvos.limits.toml), the\
-        geometric mean of its interval's ends is inserted on the axis that shows it (both\
-        where only the centre misses); at most 4 insertion rounds and 4 insertions inside one\
-        kit interval. Each round runs only points not run before. The check round judges the\
-        final grid as the sweep runs it (one chain deck a cell, the deck write-lib uses)\
-        against the loop's direct runs at every midpoint; an arc whose check misses is not\
-        written." ""
-    lappend L "## Arcs" ""
-    lappend L "| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds |\
-        check |"
-    lappend L "|---|---|---|---|---:|---|"
-    dict for {arc r} $res {
-        lassign [added $r] as al
-        lappend L "| [lindex $arc 0] | [lindex $arc 1]->[lindex $arc 2] |\
-            [llength [dict get $r slews]]: [join [lmap x $as { Ns $x }] {, }] |\
-            [llength [dict get $r loads]]: [join [lmap x $al { Pf $x }] {, }] |\
-            [dict get $r rounds] | [lindex [dict get $checks $arc] 0] |"
+# The greater of two Agreement results, each figure apart
+proc alvos::study::Greatest {a b} {
+    if {$a eq ""} { return $b }
+    if {$b eq ""} { return $a }
+    foreach n {0 1} {
+        if {[lindex $b $n $n] > [lindex $a $n $n]} { lset a $n [lindex $b $n] }
     }
-    lappend L "" "## Tables" ""
-    lappend L "Worst midpoint error of each table on the kit's grid (first round) and in the\
-        check round; the worst is the point furthest past the bar (the smaller of its two\
-        ratios to 5% and 2 ps). Errors are table minus ngspice." ""
-    lappend L "| cell | arc | group | table | kit grid | check round |"
-    lappend L "|---|---|---|---|---|---|"
-    dict for {arc r} $res {
-        set c [dict get $checks $arc]
-        set ce [expr {[llength $c] > 3 ? [lindex $c 3] : [dict get $r last]}]
-        foreach table [concat default [dict get $ctx cells [lindex $arc 0] arcs $arc judged]] {
-            foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                set sel [list table $table name $name]
-                lappend L "| [lindex $arc 0] | [lindex $arc 1]->[lindex $arc 2] | $table |\
-                    $name | [Short [worst [Pick [dict get $r first] $sel] $bp $bs]] |\
-                    [Short [worst [Pick $ce $sel] $bp $bs]] |"
-            }
-        }
-    }
-    lappend L "" "## Cost" ""
-    lappend L "Points are arc-state points (both output edges, a transient each). CPU seconds are\
-        GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry\
-        recorded them when it ran (so a study read back from the cache states the cost of\
-        the runs behind it), summed; the study's decks and the final sweep's are counted\
-        apart. The plan's budget for the study is 3 times the final grid's points, but the check\
-        round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2\
-        grid: 120 on 7 x 7 (2.45 times its 49 points), 573 on 14 x 15 (2.73 times 210), so\
-        with the grid's own points no study can stay under 3.45 times." ""
-    lappend L "| cell | arc-states | final grid points | study points | study / grid | study\
-        decks | study CPU s | sweep CPU s |"
-    lappend L "|---|---:|---:|---:|---:|---:|---:|---:|"
-    set tg 0
-    set tp 0
-    set tc 0.0
-    set ts 0.0
-    foreach cell $cells {
-        set g 0
-        set p 0
-        set n 0
-        dict for {arc spec} [dict get $ctx cells $cell arcs] {
-            set r [dict get $res $arc]
-            set k [llength [dict get $spec states]]
-            incr n $k
-            incr g [expr {$k * [llength [dict get $r slews]] * [llength [dict get $r loads]]}]
-            incr p [dict get $r points]
-        }
-        lassign [dict get $study_cost $cell] decks cpu
-        lassign [dict get $sweep_cost $cell] - scpu
-        lappend L [format "| %s | %d | %d | %d | %.2f | %d | %.1f | %.1f |" $cell $n $g $p \
-            [expr {double($p) / $g}] $decks $cpu $scpu]
-        incr tg $g
-        incr tp $p
-        set tc [expr {$tc + $cpu}]
-        set ts [expr {$ts + $scpu}]
-    }
-    lappend L [format "| all | | %d | %d | %.2f | | %.1f | %.1f |" $tg $tp \
-        [expr {double($tp) / $tg}] $tc $ts]
-    set nd 0
-    set nr 0
-    foreach cost [concat [dict values $study_cost] [dict values $sweep_cost]] {
-        lassign $cost d - r
-        incr nd $d
-        incr nr $r
-    }
-    lappend L "" "This run ran $nr of the $nd decks (study and final sweep) and read the other\
-        [expr {$nd - $nr}] from the cache, where an earlier run of the same deck text left\
-        them with their CPU seconds."
-    lappend L "" "## Second simulation" ""
-    if {$second eq ""} {
-        lappend L "No arc reached the sweep: nothing to compare."
-    } else {
-        lappend L "Every grid point was run twice: in the loop (its own deck and window) and\
-            in the final sweep (a chain deck). Greatest differences:"
-        foreach d $second {
-            lassign $d pct ps arc st s l what
-            lappend L "- [format %.3f $pct]%, [format %.3f $ps] ps: $what of [join $arc { }]\
-                state $st at slew [Ns $s] ns, load [Ff $l] fF"
-        }
-    }
-    set out [lmap {arc c} $checks { expr {[lindex $c 0] eq "pass" ? [continue] :
-        "- [join $arc { }]: [lindex $c 1]"} }]
-    lappend L "" "## Left out" ""
-    if {[llength $out]} {
-        lappend L "Arcs whose check failed; their cells are not written at $corner:" "" {*}$out
-    } else {
-        lappend L "None: every arc's check round passed."
-    }
-    alvos::files::write $file "[join $L \n]\n" 1206 "report"
+    return $a
 }
 
-proc alvos::study::Num {x} { format %g $x }
+proc alvos::study::Spread {d} {
+    lassign $d pct ps arc st s l what
+    return "[format %.3f $pct]%, [format %.3f $ps] ps: $what of [join $arc { }] state $st at\
+        slew [Ns $s] ns, load [Ff $l] fF"
+}
 
-proc alvos::study::Minutes {s} { format "%d min %02d s" [expr {$s / 60}] [expr {$s % 60}] }
-
-# Records of LIST whose keys match the pairs of SEL.
-proc alvos::study::Pick {list sel} {
+# Records of LIST whose keys match the pairs of SEL
+proc alvos::study::pick {list sel} {
     lmap r $list {
         foreach {k v} $sel {
             if {[dict get $r $k] ne $v} { set r "" ; break }
@@ -828,7 +831,8 @@ proc alvos::study::Pick {list sel} {
     }
 }
 
-proc alvos::study::Short {r} {
+# Signed error of a record, short
+proc alvos::study::short {r} {
     if {$r eq ""} { return "-" }
     format "%+.2f%% %.2f ps at %s ns, %s fF" \
         [expr {100.0 * ([dict get $r got] - [dict get $r want]) / abs([dict get $r want])}] \

@@ -196,6 +196,11 @@ proc alvos::sweep::edges {pt} {
         '[dict get $pt sense]'; a state is positive_unate or negative_unate"
 }
 
+# Coarse run step
+# The coarse run only finds the transition that sets the measured run's step, so its
+# own step follows the ramp alone.
+proc alvos::sweep::coarse_step {ramp} { expr {max(10e-12, $ramp / 20.0)} }
+
 proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
     set f [common_fields arc.sp $kitcell $corner $h]
     set loads ""
@@ -225,7 +230,7 @@ proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
             ALTERS2 [arc_alters $kitcell $h $pt 2] \
             LOAD_RATIO [num [dict get $pt ratio]] TW_MIN [num $alvos::sweep::tw_min] \
             SPACING [num $spacing] RAMP_R [num $rr] RAMP_F [num $rf] \
-            RAMP_MIN [num [expr {min($rr, $rf)}]] \
+            COARSE_R [num [coarse_step $rr]] COARSE_F [num [coarse_step $rf]] \
             PIN [dict get $pt pin] OUT [dict get $pt out] \
             IN1 [num [expr {[dict get $h input_threshold_pct_rise] * $vdd}]] IN1_EDGE rise \
             IN2 [num [expr {[dict get $h input_threshold_pct_fall] * $vdd}]] IN2_EDGE fall \

@@ -353,13 +353,21 @@ proc alvos::writelib::cell_order {cells} {
 # written, and each cell left out with the list of its reasons (arc, point, status).
 proc alvos::writelib::library {args} {
     variable always
-    set o [alvos::args::parse 801 library $args {} {-corner -cells -sweep -grids}]
+    set o [alvos::args::parse 801 library $args {-grid_note ""} {-corner -cells -sweep -grids}]
     set corner [alvos::kit::corner [dict get $o -corner]]
     set name [dict get $corner name]
     set h [alvos::kit::header $corner]
     set lib alvos_$name
     set gfile [dict get $o -grids]
     set grids [alvos::grids::read $gfile]
+
+    # Verdicts of this corner only
+    set held [alvos::grids::corner_of $gfile]
+    if {$held ne $name} {
+        alvos::err::raise 806 "grids file $gfile holds the check verdicts of $held, not of\
+            $name; leave -grids out: write-lib takes $name's own study or, without one, runs\
+            a check round at $name on the nearest study's grid"
+    }
     set cells {}
     set left {}
     set templates [dict create]
@@ -397,6 +405,7 @@ proc alvos::writelib::library {args} {
     if {[dict get $corner shipped] == 0} {
         append comment ". The kit ships no library at $name"
     }
+    if {[dict get $o -grid_note] ne ""} { append comment ". [dict get $o -grid_note]" }
     set range [alvos::kit::extrapolation $corner]
     if {$range ne ""} { append comment ". $name is an $range" }
     lappend attrs [alvos::liberty::simple comment $comment 1]
@@ -445,7 +454,8 @@ proc alvos::writelib::check_out {out corner} {
 # reasons on stderr, and returns the names of the cells left out. Nothing is written when
 # the library cannot be made (805): an earlier good file under the name stays (RV-4).
 proc alvos::writelib::write {args} {
-    set o [alvos::args::parse 801 write $args {} {-corner -cells -sweep -grids -out}]
+    set o [alvos::args::parse 801 write $args {-grid_note ""} {-corner -cells -sweep -grids
+        -out}]
     set out [dict get $o -out]
     check_out $out [dict get $o -corner]
     set r [library {*}[dict remove $o -out]]
