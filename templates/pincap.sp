@@ -1,10 +1,12 @@
-* ALVOS input pin capacitance deck template (architecture section 4, sweep). deck.tcl fills
-* the {{NAME}} fields of one block at a time, as for arc.sp.
-*
-* Capacitance by charge: the charge the driving source delivers into the pin over one
-* straight ramp, divided by the swing, for the rising and the falling input edge. The
-* side inputs sit at one side state of the pin; the output is unloaded. The window after
-* each ramp lets the output and internal nodes settle, so that the Miller charge is in.
+* ------------------------------------------------------------------------------
+* pincap.sp: input pin capacitance by charge
+* ------------------------------------------------------------------------------
+* deck.tcl fills the {{NAME}} fields of one block at a time; lines before the first
+* block are not written out. The capacitance is the charge the driving source delivers
+* into the pin over one straight ramp, divided by the swing, for the rising and the
+* falling input edge. The side inputs sit at one side state of the pin and the output is
+* unloaded. The window after each ramp lets the output and internal nodes settle, so that
+* the Miller charge is in.
 
 *@ block deck
 * ALVOS pin capacitance deck: {{CELL}} at {{CORNER}}

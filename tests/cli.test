@@ -117,6 +117,23 @@ test cli-write-lib-corners-one-out-fails {-out without CORNER for seven corners}
     alvos_run write-lib -corners "{shipped" "mid}" -out [file join $::test_tmp one.lib]
 } -match glob -result {1 {ALVOS-1002: -out * names one file and 7 corners are written*}}
 
+# CI sample from signoff/alvos.toml
+test cli-ci-sample {the five cells of signoff/alvos.toml's [library] table} -body {
+    alvos::cli::ci_sample
+} -result {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2}
+
+test cli-ci-sample-garbled-fails {a name that is no cell in the list} -body {
+    set f [file join $::test_tmp garbled.toml]
+    write_lines $f {{[library]} {cells = ["sg13g2_inv_1", 3]}}
+    err_result { alvos::cli::ci_sample $f }
+} -match glob -result {1002 {*holds a name that is no sg13g2 cell*}}
+
+test cli-ci-sample-missing-fails {no cells line under [library]} -body {
+    set f [file join $::test_tmp nocells.toml]
+    write_lines $f {{[library]} {} {[[corner]]} {cells = ["sg13g2_inv_1"]}}
+    err_result { alvos::cli::ci_sample $f }
+} -match glob -result {1002 {*has no cells line in its \[library\] table*}}
+
 # Grids of another corner
 # typ_1p20V_25C's grids carry typ_1p20V_25C's check verdicts: written at typ_1p50V_25C
 # they would let xnor2_1 through on another corner's verdict. Refused before any run.

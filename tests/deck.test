@@ -1,9 +1,9 @@
+# ------------------------------------------------------------------------------
+# deck.test: deck templates, hash header and cache
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Deck templates, the hash header that makes the deck text the cache key (design review
-# DR-9, DR-13), and the cache's `done` rule (architecture section 2, Cache).
-
-# FILE HASH pairs of the header's sha256 lines, with $PDK_ROOT and $ALVOS expanded.
+# File and hash pairs of a header
 proc header_hashes {header} {
     concat {*}[lmap {- hash shown} [regexp -all -inline -line \
             {^\* sha256 ([0-9a-f]{64}) (.*)$} $header] {
@@ -13,6 +13,8 @@ proc header_hashes {header} {
 }
 
 proc header_files {header} { lmap {f -} [header_hashes $header] { set f } }
+
+# ---------------------------------------------------------------- templates
 
 test deck-fill {the alter block with both its fields} {
     alvos::deck::fill arc.sp alter {NAME v0_A VALUE 1.2}
@@ -29,6 +31,8 @@ test deck-fill-extra-field {a field the block does not name fails with 502} -bod
 test deck-fill-no-block {a block the template lacks fails with 501} {
     err_code { alvos::deck::fill arc.sp nosuchblock {} }
 } 501
+
+# ---------------------------------------------------------------- hash header
 
 test deck-header-one-line-a-file {one sha256 line per file, each the hash of that file} -body {
     set alvos::deck::header ""
@@ -61,9 +65,9 @@ test deck-header-ngspice-version {the header ends with ngspice's version line} -
     regexp {^\* ngspice .*ngspice-\d+} $last
 } -result 1
 
-# Copy of the kit's ngspice folder and stdcell views under a PDK_ROOT of the test's own:
-# the same files give the same header (paths are written as $PDK_ROOT); one byte changed
-# in sg13g2_moslv_parm.lib gives another deck hash (DR-9).
+# Copy of the kit's ngspice folder and stdcell views under a PDK_ROOT of the test's own.
+# The same files give the same header, because paths are written as $PDK_ROOT, and one
+# byte changed in sg13g2_moslv_parm.lib gives another deck hash.
 test deck-cache-kit-change {one byte changed in a reached model file changes the deck hash} -setup {
     set build [work_dir deck]
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
@@ -109,6 +113,8 @@ test deck-cache-kit-change {one byte changed in a reached model file changes the
     set ::env(PDK_ROOT) $saved_root
     set alvos::deck::header ""
 } -result {1 1 1}
+
+# ---------------------------------------------------------------- cache
 
 # The run writes x_0 = 2 * 1 V; the stored log says 7, so 2 can only come from a run.
 set tiny_deck {* ALVOS cache test deck

@@ -1,5 +1,6 @@
-# The shared option parser (tcl/alvos/args.tcl) and whole-file writes and reads
-# (tcl/alvos/files.tcl).
+# ------------------------------------------------------------------------------
+# files.test: option parser and whole-file writes and reads
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ---------------------------------------------------------------- options
@@ -33,7 +34,7 @@ test files-write-whole {the text stands under the name; no temporary is left} -b
 } -result [list "one\ntwo\n" {}]
 
 # Another process's temporary under the fixed name FILE.tmp (here a folder, so that it
-# cannot be overwritten) does not stop this one: each process has its own (RV-8).
+# cannot be overwritten) does not stop this one, because each process has its own.
 test files-write-other-temporary {a FILE.tmp of another writer is not this one's} -body {
     set d [work_dir other]
     file mkdir [file join $d f.txt.tmp]
@@ -41,7 +42,7 @@ test files-write-other-temporary {a FILE.tmp of another writer is not this one's
     read_text [file join $d f.txt]
 } -result "x\n"
 
-test files-write-folder-fails {a name that is a folder is refused (RV-6)} -body {
+test files-write-folder-fails {a name that is a folder is refused} -body {
     set d [work_dir folder]
     alvos::files::write $d "x\n" 999 "test file"
 } -returnCodes error -match glob -result {ALVOS-999: test file */folder is a folder; give a file name, such as */folder/folder}

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# liberty.test: Liberty reader and writer
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval lib { namespace path ::alvos::liberty }
@@ -5,12 +8,14 @@ set kit_lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
     sg13g2_stdcell_typ_1p20V_25C.lib]
 set ::tmp_dir [work_dir liberty]
 
-# A node without line numbers, for comparing a parse with a parse of what was written.
+# Node without line numbers
 proc strip_lines {node} {
     dict set node line 0
     dict set node groups [lmap g [dict get $node groups] { strip_lines $g }]
     return $node
 }
+
+# Parse of a text
 proc parse {text} { alvos::liberty::parse $text -file t.lib }
 
 set small {library (demo) {
@@ -146,9 +151,8 @@ test liberty-read-truncated-kit-cells {-cells on a cut copy still finds the cut}
     removeFile trunc.lib $::tmp_dir
 } -result 203
 
-# RV-7: the kit file cut between two cells, just before sg13g2_inv_1: every group but the
-# library is closed. Looking inv_1 up said "not in the kit, give a sg13g2_stdcell cell
-# name"; the file is truncated, and that is what is reported.
+# The kit file cut between two cells, just before sg13g2_inv_1, has every group but the
+# library closed. It is reported as truncated, not as lacking sg13g2_inv_1.
 test liberty-read-cut-before-inv {a file cut between cells is truncated, not short of a cell} -body {
     set lines [read_lines $kit_lib]
     set at [lsearch -exact $lines "  cell (sg13g2_inv_1) \{"]

@@ -1,11 +1,12 @@
-# The committed CI library (lib/alvos_typ_1p20V_25C.lib, rebuilt and compared by signoff's
-# [[rebuilt]] item in CI) against a second simulation: a hand-written single-point deck.
+# ------------------------------------------------------------------------------
+# library.test: committed library against a hand-written deck
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set lib [alvos::liberty::read [file join $::alvos_root lib alvos_typ_1p20V_25C.lib]]
 
-# The cell_rise value of CELL's timing group PIN -> OUT with `when` WHEN, at index values
-# SLEW (ns) and LOAD (pF), which must be grid points of that table.
+# cell_rise at a grid point
+# SLEW is in ns and LOAD in pF, as the table's index values.
 proc table_at {cell out pin when slew load} {
     set p [alvos::liberty::group [alvos::liberty::group $::lib cell $cell] pin $out]
     foreach t [alvos::liberty::groups $p timing] {
@@ -20,6 +21,7 @@ proc table_at {cell out pin when slew load} {
     error "no timing group $pin -> $out when '$when' in $cell"
 }
 
+# Own ngspice run of a deck
 proc own_run {deck name} {
     set run [work_dir library-run]
     file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run

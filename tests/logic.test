@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# logic.test: Liberty functions, side states and planned groups
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace path ::alvos::logic
 
@@ -64,6 +67,7 @@ test logic-parse-garbage-name {a name starting with a digit fails} -body {
     parse "1A"
 } -returnCodes error -match glob -result {ALVOS-301: *'1A'*}
 
+# Truth table over PINS
 proc truth {expr pins} {
     set ast [parse $expr]
     set out {}
@@ -184,6 +188,7 @@ test logic-when-missing {a pin without a value fails} -body {
 
 # ---------------------------------------------------------------- plan
 
+# Planned groups of one related pin
 proc plan_of {cell pin} {
     set out {}
     foreach g [plan $cell] {
@@ -197,7 +202,7 @@ proc plan_of {cell pin} {
 
 set ebufn {inputs {A TE_B} outputs {Z {function "A" three_state "TE_B"}}}
 
-test logic-ebufn-A-side {A -> Z only with TE_B = 0 (DR-10)} {
+test logic-ebufn-A-side {A -> Z only with TE_B = 0} {
     side_states "A" A {A TE_B} -three_state "TE_B"
 } {{TE_B 0}}
 
@@ -264,9 +269,9 @@ test logic-slowest-rows-row-count {tables of different row count fail} -body {
 
 # ---------------------------------------------------------------- planned against the kit
 
-# The kit's timing groups, read with a small scan of the cell's Liberty text so this file
-# does not lean on liberty.tcl: pins, direction, function, three_state, and each timing
-# group's related_pin, timing_type (combinational when absent) and when.
+# Kit's timing groups
+# A small scan of the cell's Liberty text reads them, so that this file does not lean on
+# liberty.tcl. A timing group without timing_type is combinational.
 set kit_lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
     sg13g2_stdcell_typ_1p20V_25C.lib]
 
@@ -279,7 +284,7 @@ proc kit_text {} {
     return $::kit_text
 }
 
-# Index of the brace closing the one at OPEN.
+# Index of the closing brace
 proc block_end {text open} {
     set depth 0
     set i $open
@@ -292,7 +297,8 @@ proc block_end {text open} {
     error "unbalanced braces from offset $open"
 }
 
-# {name body} of every group matching RE (RE ends at the group's opening brace, one capture).
+# Groups matching RE, as {name body}
+# RE ends at the group's opening brace and captures the name.
 proc groups_of {text re} {
     set out {}
     foreach {all name} [regexp -all -indices -inline $re $text] {
@@ -345,7 +351,8 @@ proc same_when {w1 w2} {
     equivalent $w1 $w2
 }
 
-# Planned groups without a kit group, and kit groups without a planned one; {} when equal.
+# Planned groups against the kit's
+# The result lists the groups without a match on the other side, and is {} when equal.
 proc plan_vs_kit {cell} {
     set k [kit_cell $cell]
     set kit [dict get $k groups]

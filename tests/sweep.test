@@ -255,14 +255,16 @@ test sweep-one-grids-file-many-corners-fails {-grids FILE with two corners} -bod
         -grids [file join $::alvos_root grids typ_1p20V_25C.tsv]}
 } -result 901
 
-# Grid a corner sweeps: its own where it is locked, that of the locked corner of its
-# process and supply for a -temp corner, else the typical corner's.
-test sweep-grid-source {own, same process and supply, typical} -body {
+# Grid a corner sweeps: its own where it is locked, else the study of its process
+# nearest in supply, then temperature. A -temp corner takes the study at its supply;
+# fast_1p20V_27C has no fast study at 1.2 V, and fast_1p32V_m40C is 0.12 V away where
+# fast_1p65V_m40C is 0.45 V.
+test sweep-grid-source {own, same process and supply, nearest of the process} -body {
     lmap n {slow_1p35V_125C typ_1p35V_25C slow_1p35V_m40C typ_1p35V_m40C fast_1p20V_27C} {
         lassign [alvos::grids::source [alvos::kit::corner $n]] f why
         list [file tail $f] [lindex $why 0]
     }
-} -result {{slow_1p35V_125C.tsv its} {typ_1p35V_25C.tsv its} {slow_1p35V_125C.tsv the} {typ_1p35V_25C.tsv the} {typ_1p20V_25C.tsv the}}
+} -result {{slow_1p35V_125C.tsv its} {typ_1p35V_25C.tsv its} {slow_1p35V_125C.tsv the} {typ_1p35V_25C.tsv the} {fast_1p32V_m40C.tsv the}}
 
 # ---------------------------------------------------------------- what the cache keeps
 

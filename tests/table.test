@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# table.test: NLDM lookup, midpoints and index insertion
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace path ::alvos::table
 

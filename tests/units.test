@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# units.test: engineering values and Liberty units
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 test units-si-mega {M is mega} -body {

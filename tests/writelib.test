@@ -434,7 +434,7 @@ test writelib-records-with-notes {# lines before the field names are skipped} -b
     set f [file join $dir typ_1p20V_25C sg13g2_inv_1.tsv]
     write_lines $f [concat {{# alvos sweep records of sg13g2_inv_1 at typ_1p20V_25C}
         {# grid: x}} [read_lines $f]]
-    dict size [alvos::writelib::Records $dir typ_1p20V_25C sg13g2_inv_1]
+    dict size [alvos::records::arcs $dir typ_1p20V_25C sg13g2_inv_1]
 } -result 1
 
 test writelib-out-folder-fails {-out naming a folder fails with 804 before any writing} -body {

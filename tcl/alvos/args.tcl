@@ -1,11 +1,11 @@
-# `-key value` options, parsed in one place for every command, in the manner of OpenSTA's
-# parse_key_args. Each caller passes its own error number, so that a bad option is
-# reported in the range of the part that took it.
+# ------------------------------------------------------------------------------
+# args.tcl: -key value options, after OpenSTA's parse_key_args
+# ------------------------------------------------------------------------------
 namespace eval alvos::args {}
 
-# ARGV of CMD against DEFAULTS (a dict -key -> default value): the defaults with ARGV's
-# values set. Each key of REQUIRED has no default and must be given. An odd word count, an
-# unknown key or a missing required key raises CODE.
+# Options over their defaults
+# DEFAULTS is a dict -key -> value, and each key of REQUIRED must be given. CODE is the
+# caller's own error number, so that a bad option is reported in the range of its part.
 proc alvos::args::parse {code cmd argv defaults {required {}}} {
     if {[llength $argv] % 2} {
         alvos::err::raise $code "$cmd: options come as -key value pairs, got '$argv'"

@@ -1,13 +1,8 @@
 # ------------------------------------------------------------------------------
 # cli.tcl: the alvos command line
 # ------------------------------------------------------------------------------
-# Errors: 1001 command, 1002 option, 1003 command or option not built yet.
 
 namespace eval alvos::cli {
-    # CI sample, the default of sweep and write-lib
-    # ABC maps only with an inverter, a buffer and a two-input NAND or NOR; xnor2_1 is the
-    # cheapest studied cell that is non-unate and has `when` groups.
-    variable default_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1}
     # Cells of the typical session
     variable session_cells {sg13g2_nand2_2 sg13g2_nor3_1 sg13g2_a21oi_1 sg13g2_xnor2_1
         sg13g2_mux2_1 sg13g2_buf_8}
@@ -40,6 +35,30 @@ usage: alvos COMMAND ?-key value ...?
 or that of the locked corner of its process and supply); -jobs to the cores; CORNER in
 -out stands for each corner's name (default build/lib/alvos_CORNER.lib).
 }
+}
+
+# CI sample, the default of sweep and write-lib
+# Named once, in signoff/alvos.toml, so that signoff judges the cells the command writes.
+proc alvos::cli::ci_sample {{file ""}} {
+    if {$file eq ""} { set file [file join $::alvos::root signoff alvos.toml] }
+    set text [alvos::files::read $file 1002 "signoff configuration" "copy it from the lock"]
+    set in_library 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[+([^]]+)\]+\s*$} $line -> table]} {
+            set in_library [expr {$table eq "library"}]
+            continue
+        }
+        if {$in_library && [regexp {^\s*cells\s*=\s*\[(.*)\]\s*$} $line -> list]} {
+            set cells [regexp -all -inline {sg13g2_\w+} $list]
+            if {[llength $cells] != [llength [split $list ,]]} {
+                alvos::err::raise 1002 "$file: cells = \[$list\] holds a name that is no\
+                    sg13g2 cell; the CI sample is a list of quoted cell names"
+            }
+            return $cells
+        }
+    }
+    alvos::err::raise 1002 "$file has no cells line in its \[library\] table; the CI sample\
+        is named there"
 }
 
 proc alvos::cli::cores {} {
@@ -75,19 +94,10 @@ proc alvos::cli::rejoin {argv} {
 
 # Options of CMD against DEFAULTS, after rejoining braced lists
 proc alvos::cli::options {cmd argv defaults} {
-    variable not_built
-    set argv [rejoin $argv]
-    foreach {key -} $argv {
-        if {[dict exists $not_built "$cmd $key"]} {
-            alvos::err::raise 1003 "$cmd $key is not built yet; it waits as row\
-                [dict get $not_built "$cmd $key"] of signoff/pending"
-        }
-    }
-    return [alvos::args::parse 1002 $cmd $argv $defaults]
+    return [alvos::args::parse 1002 $cmd [rejoin $argv] $defaults]
 }
 
 proc alvos::cli::main {argv} {
-    variable usage
     if {[catch {Dispatch $argv} msg opts]} {
         if {[lindex [dict get $opts -errorcode] 0] eq "ALVOS"} {
             puts stderr $msg
@@ -101,11 +111,10 @@ proc alvos::cli::main {argv} {
 
 proc alvos::cli::Dispatch {argv} {
     variable usage
-    variable default_cells
     set argv [lassign $argv cmd]
     variable study_cells
     variable session_cells
-    set common [dict create -cells $default_cells -corners typ_1p20V_25C -temp {} \
+    set common [dict create -cells [ci_sample] -corners typ_1p20V_25C -temp {} \
         -jobs [expr {"-jobs" in $argv ? 1 : [cores]}] -build build -grids ""]
     switch -- $cmd {
         sweep {
@@ -116,11 +125,11 @@ proc alvos::cli::Dispatch {argv} {
         write-lib {
             set o [options write-lib $argv [dict merge $common [dict create \
                 -out build/lib/alvos_CORNER.lib -vdd "" -corner ""]]]
-            set cds [WriteCorners $o $argv]
-            set names [lmap c $cds { dict get $c name }]
+            set corner_list [WriteCorners $o $argv]
+            set names [lmap c $corner_list { dict get $c name }]
             set out [dict get $o -out]
-            if {[llength $cds] > 1 && [string first CORNER [file tail $out]] < 0} {
-                alvos::err::raise 1002 "-out $out names one file and [llength $cds] corners\
+            if {[llength $corner_list] > 1 && [string first CORNER [file tail $out]] < 0} {
+                alvos::err::raise 1002 "-out $out names one file and [llength $corner_list] corners\
                     are written ([join $names {, }]); put CORNER in its name, as in\
                     build/lib/alvos_CORNER.lib"
             }
@@ -131,7 +140,7 @@ proc alvos::cli::Dispatch {argv} {
 
             # Grids of each corner, checked before the sweep
             set plan [dict create]
-            foreach cd $cds {
+            foreach cd $corner_list {
                 dict set plan [dict get $cd name] [GridsOf $cd [dict get $o -grids]]
             }
 
@@ -141,7 +150,7 @@ proc alvos::cli::Dispatch {argv} {
                 -grids [dict get $o -grids] -progress puts]
             Failed $failed
             set left {}
-            foreach cd $cds {
+            foreach cd $corner_list {
                 set c [dict get $cd name]
                 set file [string map [list CORNER $c] $out]
                 lassign [dict get $plan $c] grids held

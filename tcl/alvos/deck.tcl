@@ -1,22 +1,23 @@
-# SPICE decks from the templates in templates/ (architecture sections 2 and 3): blocks,
-# {{NAME}} fields, and the hash header of DR-9 that makes the deck text the cache key.
-#
-# Errors: 501 template, 502 field, 503 file reached from a deck, 504 ngspice version.
-
+# ------------------------------------------------------------------------------
+# deck.tcl: SPICE decks from templates, with their hash header
+# ------------------------------------------------------------------------------
 package require sha256
 
 namespace eval alvos::deck {
     variable blocks [dict create]
-    # The hash header, once per process (DR-13): the kit files do not change under a run.
+    # The hash header is built once per process, because the kit files do not change
+    # under a run.
     variable header ""
 }
 
+# Template file
 proc alvos::deck::template {name} {
     return [file join $::alvos::root templates $name]
 }
 
-# Blocks of a template: `*@ block NAME` starts one, the next such line ends it; the
-# lines before the first block are the template's own note.
+# Blocks of a template
+# `*@ block NAME` starts a block and the next such line ends it. The lines before the
+# first block are the template's own note and are not written into a deck.
 proc alvos::deck::blocks {file} {
     variable blocks
     if {[dict exists $blocks $file]} { return [dict get $blocks $file] }
@@ -47,9 +48,9 @@ proc alvos::deck::blocks {file} {
     return $found
 }
 
-# BLOCK of TEMPLATE with each {{NAME}} replaced from FIELDS. A field the block names that
-# FIELDS lacks, or one FIELDS gives that the block does not name, is an error: either is
-# a deck that would run something other than was meant.
+# Filled block
+# A field the block names that FIELDS lacks is an error, and so is a field of FIELDS the
+# block does not name, because either deck would run something other than was meant.
 proc alvos::deck::fill {template block fields} {
     set all [blocks [template $template]]
     if {![dict exists $all $block]} {
@@ -72,8 +73,10 @@ proc alvos::deck::fill {template block fields} {
     return [string map $map $text]
 }
 
-# ---------------------------------------------------------------- hash header (DR-9)
+# ---------------------------------------------------------------- hash header
+# The hash header makes the deck text the cache key.
 
+# File hash
 proc alvos::deck::sha256 {file} {
     if {![file readable $file]} {
         alvos::err::raise 503 "cannot read $file to hash it; check the kit installation"
@@ -81,8 +84,7 @@ proc alvos::deck::sha256 {file} {
     return [sha2::sha256 -hex -filename $file]
 }
 
-# Directories ngspice searches for a bare file name: the kit .spiceinit's sourcepath
-# entries, after expanding $PDK_ROOT and $PDK.
+# Sourcepath and OSDI files of .spiceinit
 proc alvos::deck::sourcepath {spiceinit} {
     set fh [open $spiceinit r]
     set text [read $fh]
@@ -105,8 +107,9 @@ proc alvos::deck::Expand {path} {
     return [string map [list {$PDK_ROOT} [alvos::kit::pdk_root] {$PDK} $alvos::kit::name] $path]
 }
 
-# Every file reached from FILE through .include/.inc/.lib, in any section: hashing a
-# section ngspice skips costs a few ms and cannot miss a change.
+# Files reached through .include and .lib
+# Every section is followed, even one ngspice skips, because hashing it costs a few ms
+# and cannot miss a change.
 proc alvos::deck::reached {file dirs seenVar} {
     upvar 1 $seenVar seen
     if {[dict exists $seen $file]} return
@@ -117,7 +120,7 @@ proc alvos::deck::reached {file dirs seenVar} {
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?(\s+\S+)?} $line \
                 -> name section]} continue
-        # `.LIB mos_tt` opens a section of this file; it names no file.
+        # `.LIB mos_tt` opens a section of this file and names no file.
         if {$section eq "" && [string match -nocase {*.lib*} $line]
                 && ![string match *.* $name]} continue
         set path ""
@@ -132,11 +135,13 @@ proc alvos::deck::reached {file dirs seenVar} {
     }
 }
 
+# ngspice version line
 proc alvos::deck::ngspice_version {} {
     if {[catch {exec ngspice --version 2>@1} out]} {
         alvos::err::raise 504 "ngspice --version failed: $out; install ngspice"
     }
-    # The first line that names ngspice: some builds print a banner of asterisks first.
+    # Take the first line that names ngspice, because some builds print a banner of
+    # asterisks first.
     set line ""
     foreach l [split $out \n] {
         if {[string match -nocase *ngspice* $l]} { set line [string trim $l " *\t"]; break }
@@ -147,9 +152,9 @@ proc alvos::deck::ngspice_version {} {
     return $line
 }
 
-# Comment lines with the sha256 of each file a deck makes ngspice read, the templates
-# and ngspice's version. Paths are written under $PDK_ROOT so that the header, and with
-# it the cache key, does not depend on where the kit is installed.
+# Hash header
+# Paths are written under $PDK_ROOT and $ALVOS, so the cache key does not depend on where
+# the kit is installed.
 proc alvos::deck::header {} {
     variable header
     if {$header ne ""} { return $header }
@@ -180,7 +185,7 @@ proc alvos::deck::header {} {
     return $header
 }
 
-# Cache key of a deck text.
+# Cache key of a deck
 proc alvos::deck::hash {text} {
     return [sha2::sha256 -hex $text]
 }

@@ -1,11 +1,13 @@
-# Files written whole (RV-4, RV-8): the text goes to a temporary name that carries the
-# process id and is renamed over the file, so that no half-written file ever stands under
-# its name and two processes writing one file never share a temporary.
+# ------------------------------------------------------------------------------
+# files.tcl: whole-file writes and reads
+# ------------------------------------------------------------------------------
 namespace eval alvos::files {}
 
-# Writes TEXT to FILE, making its folder. WHAT names the kind of file in the error, CODE
-# is the caller's error number. A FILE that is a folder is refused (RV-6): the rename would
-# move the text into the folder and report success.
+# Write through a temporary
+# The text goes to a temporary named with the process id and is renamed over FILE, so no
+# half-written file stands under its name and two processes never share a temporary. A
+# FILE that is a folder is refused, because the rename would move the text into it and
+# report success.
 proc alvos::files::write {file text code what} {
     if {[file isdirectory $file]} {
         alvos::err::raise $code "$what $file is a folder; give a file name, such as\
@@ -24,8 +26,7 @@ proc alvos::files::write {file text code what} {
     }
 }
 
-# The text of FILE; a missing file, a folder or an unreadable file raises CODE naming WHAT
-# and saying DO, what to do about it.
+# Whole text of a file
 proc alvos::files::read {file code what do} {
     if {[file isdirectory $file]} {
         alvos::err::raise $code "$what $file is a folder; give the file itself"

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # grids.tcl: the refined grid of each arc and its check
 # ------------------------------------------------------------------------------
-# Errors: 1201 grids file missing or unreadable, 1202 garbled grids file.
 
 namespace eval alvos::grids {
     variable fields {cell pin out index_1_s index_2_F check worst run}
@@ -143,7 +142,7 @@ proc alvos::grids::with_kit {line kit_slews kit_loads key} {
     return [list [dict get $line index_1] [dict get $line index_2]]
 }
 
-proc alvos::grids::Fmt {list} { join [lmap x $list { format %.7g $x }] , }
+proc alvos::grids::Joined {list} { join [lmap x $list { alvos::units::fmt $x }] , }
 
 # Writes LINES (a dict as read returns) into FILE, merged by arc with what FILE holds:
 # a line of an arc in LINES replaces the file's, every other line stays. Header comment
@@ -166,7 +165,7 @@ proc alvos::grids::merge {file corner lines {by study}} {
     append text [join $fields \t] \n
     foreach key [lsort -dictionary [dict keys $all]] {
         set v [dict get $all $key]
-        append text [join [list {*}$key [Fmt [dict get $v index_1]] [Fmt [dict get $v index_2]] \
+        append text [join [list {*}$key [Joined [dict get $v index_1]] [Joined [dict get $v index_2]] \
             [dict get $v check] [dict get $v worst] [dict get $v run]] \t] \n
     }
     alvos::files::write $file $text 1201 "grids file"

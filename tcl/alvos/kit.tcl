@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # kit.tcl: the kit's corners, headers and cells
 # ------------------------------------------------------------------------------
-# Errors: 401 kit, 402 corner, 403 cell, 404 supply or temperature, 405 kit file, 406
-# middle point.
 
 namespace eval alvos::kit {
     variable name ihp-sg13g2
@@ -450,10 +448,10 @@ proc alvos::kit::cell {name args} {
                         fall_transition}} continue
                 set tab [alvos::liberty::table $table]
                 dict set g index_1 [lmap x [dict get $tab index_1] {
-                    Si $x [dict get $h time_unit_s]
+                    InSi $x [dict get $h time_unit_s]
                 }]
                 dict set g index_2 [lmap x [dict get $tab index_2] {
-                    Si $x [dict get $h cap_unit_F]
+                    InSi $x [dict get $h cap_unit_F]
                 }]
                 break
             }
@@ -486,25 +484,6 @@ proc alvos::kit::middle {grid cell pin out} {
 # Liberty value in SI
 # Rounded to 10 digits so that 0.0966 ns gives 9.66e-11, not 9.660000000000001e-11, in
 # decks and records.
-proc alvos::kit::Si {x unit} {
+proc alvos::kit::InSi {x unit} {
     return [expr {double([format %.10g [expr {$x * $unit}]])}]
-}
-
-# Kit timing table in SI
-proc alvos::kit::table {cell corner related_pin out when type} {
-    set corner [corner $corner]
-    set h [header $corner]
-    set node [cell_node [dict get $corner lib] $cell]
-    set pin [alvos::liberty::group $node pin $out]
-    foreach t [alvos::liberty::groups $pin timing] {
-        if {[alvos::liberty::attr $t related_pin] ne $related_pin} continue
-        if {[alvos::liberty::attr $t when ""] ne $when} continue
-        set tab [alvos::liberty::table [alvos::liberty::group $t $type]]
-        set tu [dict get $h time_unit_s]
-        return [dict create \
-            index_1 [lmap x [dict get $tab index_1] { expr {$x * $tu} }] \
-            index_2 [lmap x [dict get $tab index_2] { expr {$x * [dict get $h cap_unit_F]} }] \
-            values [lmap row [dict get $tab values] { lmap x $row { expr {$x * $tu} } }]]
-    }
-    alvos::err::raise 403 "$cell has no timing group $related_pin -> $out when '$when'"
 }

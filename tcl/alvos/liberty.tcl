@@ -1,17 +1,17 @@
-# Liberty reader and writer, after the Liberty Reference Manual's syntax: groups
-# `name (args) { ... }`, simple attributes `name : value ;`, complex attributes
-# `name (a, b) ;` (define (...) is one of these), quoted strings, `\` line continuations
-# and /* */ comments.
-#
+# ------------------------------------------------------------------------------
+# liberty.tcl: Liberty reader and writer
+# ------------------------------------------------------------------------------
 # A node is a dict {type TYPE args LIST attrs LIST groups LIST line N}. Each attrs entry
-# is {name kind value quoted}: kind `simple` (value without quotes, quoted 1 if it was
-# quoted) or `complex` (value the list of arguments without quotes, quoted 0). The
-# order of attributes among child groups is not kept; Liberty gives it no meaning. A
-# string keeps its text as written, `\` line continuations inside it included.
+# is {name kind value quoted}, with one of two kinds:
+#   simple    value without quotes, quoted 1 if it was quoted
+#   complex   list of arguments without quotes, quoted 0
+# define (...) is read as a complex attribute. The order of attributes among child groups
+# is not kept, because Liberty gives it no meaning. A string keeps its text as written,
+# `\` line continuations included.
 namespace eval alvos::liberty {
-    # One token each: comment, string, continuation, newline, punctuation, a simple
-    # value with its ':' and ';' (so `function : !(A);` keeps its text), word; then the
-    # pieces left when a comment, string or continuation is not closed.
+    # Tokens, in order of trial
+    # A simple value is one token with its ':' and ';', so that `function : !(A);` keeps
+    # its text. The last three catch a comment, string or continuation left open.
     variable token_re [join {
         {/\*(?:[^*]|\*+[^*/])*\*+/}
         {"(?:[^"\\]|\\.)*"}
@@ -22,23 +22,23 @@ namespace eval alvos::liberty {
         {(?:[^\s(){}:;,"/\\]|/(?!\*))+}
         {/\*} {"} {\\}
     } |]
-    # What the cell scan of `read -cells` must see: strings and comments (so that a
-    # brace inside them is not counted) and braces.
+    # Cell scan of read -cells
+    # Strings and comments are matched so that a brace inside them is not counted.
     variable brace_re {"(?:[^"\\]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|[{}]}
-    # Written without quotes when the text is made only of these.
+    # Text written without quotes
     variable plain_re {^[A-Za-z0-9_.+-]+$}
-    # Table attributes are written quoted even when plain, as the kit writes them.
+    # Table attributes, quoted even when plain as the kit writes them
     variable table_attrs {index_1 index_2 index_3 values}
 }
 
-# "cell (sg13g2_inv_1)": how messages name a group.
+# Group name for messages
 proc alvos::liberty::describe {node} {
     return "[dict get $node type] ([join [dict get $node args] {, }])"
 }
 
-# Tokens that carry meaning, with the line of each, from SEGMENTS {line text ...}: the
-# parts of a file `read -cells` keeps, each with the line it starts on. Comments, newlines
-# and continuations are dropped.
+# Tokens and their lines
+# SEGMENTS is {line text ...}, the parts of a file that read -cells keeps, each with the
+# line it starts on.
 proc alvos::liberty::lex {segments file} {
     variable token_re
     set sig {}
@@ -80,11 +80,12 @@ proc alvos::liberty::lex {segments file} {
     return [list $sig $lines]
 }
 
+# Word token
 proc alvos::liberty::is_word {tok} {
     return [expr {$tok ne "" && [string first [string index $tok 0] "(){}:;,\""] < 0}]
 }
 
-# The text of a word or string token: quotes removed, and 1 if there were quotes.
+# Token text and quoted flag
 proc alvos::liberty::unquote {tok} {
     if {[string index $tok 0] eq "\""} {
         return [list [string range $tok 1 end-1] 1]
@@ -92,23 +93,28 @@ proc alvos::liberty::unquote {tok} {
     return [list $tok 0]
 }
 
+# Parse of a text
 proc alvos::liberty::parse {text args} {
     set file [alvos::args::parse 212 parse $args {-file <text>}]
     return [parse_segments [list 1 $text] [dict get $file -file]]
 }
 
+# Parse of text segments
 proc alvos::liberty::parse_segments {segments file} {
     lassign [lex $segments $file] sig lines
     set n [llength $sig]
     set i 0
     set depth 0
     set top ""
-    # Per open group, at its depth: type, args, line, attrs, groups.
+    # Open groups by depth
     array set g_type {}; array set g_args {}; array set g_line {}
     array set g_attrs {}; array set g_groups {}
+
     while {$i < $n} {
         set tok [lindex $sig $i]
         set line [lindex $lines $i]
+
+        # Group closed
         if {$tok eq "\}"} {
             if {$depth == 0} {
                 alvos::err::raise 202 "$file:$line: '\}' closes no group; the file is\
@@ -126,6 +132,8 @@ proc alvos::liberty::parse_segments {segments file} {
             lappend g_groups($depth) $node
             continue
         }
+
+        # Attribute or group name
         if {![is_word $tok]} {
             alvos::err::raise 202 "$file:$line: expected an attribute or group name, found\
                 '$tok'"
@@ -133,10 +141,12 @@ proc alvos::liberty::parse_segments {segments file} {
         set name $tok
         set next [lindex $sig [incr i]]
         if {$next eq ""} { truncated $file $line $depth g_type g_args g_line }
+
+        # Simple attribute
         if {[string index $next 0] eq ":"} {
             if {$depth == 0} { no_library $file $line $name }
             if {$next ne ":"} {
-                # ": value;" came as one token
+                # Value with its ':' and ';' in one token
                 set value [string trim [string range $next 1 end-1]]
                 if {$value eq ""} {
                     alvos::err::raise 202 "$file:$line: attribute $name has no value"
@@ -156,11 +166,12 @@ proc alvos::liberty::parse_segments {segments file} {
             incr i
             continue
         }
+
+        # Arguments (), (a), (a, b, ...)
         if {$next ne "("} {
             alvos::err::raise 202 "$file:$line: expected ':' or '(' after '$name', found\
                 '$next'"
         }
-        # arguments: (), (a), (a, b, ...)
         set argl {}
         set tok [lindex $sig [incr i]]
         if {$tok ne ")"} {
@@ -181,6 +192,8 @@ proc alvos::liberty::parse_segments {segments file} {
                 set tok [lindex $sig [incr i]]
             }
         }
+
+        # Group opened, or complex attribute
         set tok [lindex $sig [incr i]]
         incr i
         if {$tok eq "\{"} {
@@ -203,6 +216,8 @@ proc alvos::liberty::parse_segments {segments file} {
                 found '$tok'"
         }
     }
+
+    # One whole library group
     if {$depth > 0} {
         truncated $file [lindex $lines end] $depth g_type g_args g_line
     }
@@ -216,13 +231,15 @@ proc alvos::liberty::parse_segments {segments file} {
     return $top
 }
 
+# Statement outside the library group
 proc alvos::liberty::no_library {file line name} {
     alvos::err::raise 205 "$file:$line: '$name' stands outside the library group; a Liberty\
         file is one library (...) \{ ... \} group"
 }
 
-# The file ended while groups were open: names the cell (or the deepest group if no cell
-# is open) and where it opened.
+# File ended inside a group
+# The error names the open cell, or the library group when no cell is open, and the line
+# where it opened.
 proc alvos::liberty::truncated {file line depth typev argsv linev} {
     upvar 1 $typev type $argsv argl $linev gline
     set d [expr {$depth > 1 ? 2 : $depth}]
@@ -235,6 +252,7 @@ proc alvos::liberty::truncated {file line depth typev argsv linev} {
         again from the kit"
 }
 
+# Liberty file, whole or some cells
 proc alvos::liberty::read {file args} {
     set o [alvos::args::parse 212 read $args {-cells {}}]
     if {[catch {open $file r} ch]} {
@@ -249,10 +267,10 @@ proc alvos::liberty::read {file args} {
     return [parse_segments [keep_cells $text [dict get $o -cells] $file] $file]
 }
 
-# Segments {line text ...} of TEXT without the cells not in CELLS, found by one regexp
-# over strings, comments and braces. On a kit file a full parse took 0.5 to 0.7 s here,
-# this scan plus the header and four cells 0.1 s. A cell left open at the end of the
-# file is kept, so that the parse names it as truncated.
+# Segments without the other cells
+# One regexp over strings, comments and braces finds the cells. On a kit file a full
+# parse took 0.5 to 0.7 s, and this scan with the header and four cells 0.1 s. A cell
+# left open at the end of the file is kept, so that the parse names it as truncated.
 proc alvos::liberty::keep_cells {text cells file} {
     variable brace_re
     set depth 0
@@ -281,8 +299,8 @@ proc alvos::liberty::keep_cells {text cells file} {
             incr depth -1
         }
     }
-    # A file cut between two cells leaves only its library group open: it is truncated,
-    # which is what to report, not the cells it no longer holds (RV-7).
+    # A file cut between two cells leaves only its library group open. It is reported as
+    # truncated rather than as short of the cells it no longer holds.
     if {$depth > 0 && $cell_start < 0} {
         alvos::err::raise 203 "$file: file ends inside the library group, which is never\
             closed; the file is truncated, check the kit installation"
@@ -304,6 +322,7 @@ proc alvos::liberty::keep_cells {text cells file} {
     return $segments
 }
 
+# Attribute value, or DEFAULT
 proc alvos::liberty::attr {node name args} {
     if {[llength $args] > 1} {
         alvos::err::raise 212 "attr takes NODE NAME ?DEFAULT?"
@@ -316,6 +335,7 @@ proc alvos::liberty::attr {node name args} {
         attribute $name; the Liberty lacks it"
 }
 
+# Every value of an attribute
 proc alvos::liberty::attrs {node name} {
     set values {}
     foreach entry [dict get $node attrs] {
@@ -324,6 +344,7 @@ proc alvos::liberty::attrs {node name} {
     return $values
 }
 
+# Child groups of a type
 proc alvos::liberty::groups {node type args} {
     if {[llength $args] > 1} {
         alvos::err::raise 212 "groups takes NODE TYPE ?ARG?"
@@ -339,6 +360,7 @@ proc alvos::liberty::groups {node type args} {
     return $found
 }
 
+# The one child group of a type
 proc alvos::liberty::group {node type args} {
     set found [groups $node $type {*}$args]
     if {[llength $found] == 1} { return [lindex $found 0] }
@@ -351,7 +373,8 @@ proc alvos::liberty::group {node type args} {
         [llength $found] groups $what where one is expected; name it by its argument"
 }
 
-# "0.1, 0.2,0.3" -> {0.1 0.2 0.3}. A `\` continuation inside the string counts as space.
+# Numbers of a table string
+# A `\` continuation inside the string counts as a space.
 proc alvos::liberty::floats {text} {
     set text [regsub -all {\\[ \t\r]*\n} $text " "]
     set values {}
@@ -366,6 +389,7 @@ proc alvos::liberty::floats {text} {
     return $values
 }
 
+# Table of a group
 proc alvos::liberty::table {node} {
     set index_1 {}
     set index_2 {}
@@ -378,8 +402,10 @@ proc alvos::liberty::table {node} {
     return [dict create index_1 $index_1 index_2 $index_2 values $rows]
 }
 
-# Rows must match the indices: |index_1| rows of |index_2| values; one row of |index_1|
-# values without index_2; one value without either (a scalar table).
+# Table shape against its indices
+#   index_1 and index_2   |index_1| rows of |index_2| values
+#   index_1 only          one row of |index_1| values
+#   neither               one value (a scalar table)
 proc alvos::liberty::check_shape {index_1 index_2 rows what} {
     set n1 [llength $index_1]
     set n2 [llength $index_2]
@@ -407,6 +433,7 @@ proc alvos::liberty::check_shape {index_1 index_2 rows what} {
     }
 }
 
+# Node and attribute builders
 proc alvos::liberty::node {type argl attrs groups} {
     return [dict create type $type args $argl attrs $attrs groups $groups line 0]
 }
@@ -419,7 +446,7 @@ proc alvos::liberty::complex {name argl} {
     return [list $name complex $argl 0]
 }
 
-# A table group such as cell_rise (TIMING_DELAY_7x7ds1) from numbers: %.7g, joined ", ".
+# Table group from numbers
 proc alvos::liberty::table_node {type template index_1 index_2 rows} {
     check_shape $index_1 $index_2 $rows "$type ($template)"
     set attrs {}
@@ -429,17 +456,19 @@ proc alvos::liberty::table_node {type template index_1 index_2 rows} {
     return [node $type [list $template] $attrs {}]
 }
 
+# Numbers joined by commas
 proc alvos::liberty::numbers {list} {
-    return [join [lmap x $list { format %.7g $x }] ", "]
+    return [join [lmap x $list { alvos::units::fmt $x }] ", "]
 }
 
+# Liberty text of a node
 proc alvos::liberty::write {node} {
     set out {}
     write_group $node "" out
     return "[join $out \n]\n"
 }
 
-# TEXT as Liberty writes it: bare when plain (or not ALWAYS quoted), else in quotes.
+# Text, quoted where needed
 proc alvos::liberty::quote {text always what} {
     variable plain_re
     if {[string first \" $text] >= 0} {
@@ -449,6 +478,7 @@ proc alvos::liberty::quote {text always what} {
     return "\"$text\""
 }
 
+# Lines of a group
 proc alvos::liberty::write_group {node indent outv} {
     variable plain_re
     variable table_attrs
@@ -477,7 +507,7 @@ proc alvos::liberty::write_group {node indent outv} {
                 set always [expr {$name in $table_attrs}]
                 set argl [lmap a $value { quote $a $always "attribute $name" }]
                 if {$name eq "values" && [llength $argl]} {
-                    # one row a line, as the kit writes tables
+                    # One row a line, as the kit writes tables
                     lappend out "$in$name ( \\"
                     set k [llength $argl]
                     foreach a $argl {

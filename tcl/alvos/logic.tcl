@@ -1,17 +1,16 @@
-# Liberty `function` and `three_state` expressions (Liberty Reference Manual, pin group,
-# function and three_state attributes): parse, evaluate, side states, timing_sense, and the
-# planned timing groups of a cell (architecture section 2, DR-10).
-#
-# Operators: `!` prefix and `'` postfix NOT; `*`, `&` and juxtaposition AND; `+`, `|` OR;
-# `^` XOR; parentheses; constants 0 and 1; pin names [A-Za-z_][A-Za-z0-9_]*.
+# ------------------------------------------------------------------------------
+# logic.tcl: Liberty functions, side states and planned timing groups
+# ------------------------------------------------------------------------------
 # Precedence follows the Liberty Reference Manual, function attribute: "left to right, with
-# inversion performed first, then XOR, then AND, then OR", so NOT > XOR > AND > OR
-# ("A*B^C" is A*(B^C)). All binary operators group from the left.
-#
-# An AST is a nested Tcl list: {var A}, {const 0}, {not X}, {and X Y}, {or X Y}, {xor X Y}.
-# A state is a dict pin -> 0/1. Errors: 301 parse, 302 evaluation, 303 pins, 304 side state,
-# 305 timing_sense, 306 when, 307 cell, 308 slowest, 309 options, 310 sequential cell,
-# 311 cell without a timing arc.
+# inversion performed first, then XOR, then AND, then OR". The operators, tightest first:
+#   NOT   ! prefix or ' postfix
+#   XOR   ^
+#   AND   *, & or juxtaposition
+#   OR    + or |
+# "A*B^C" is A*(B^C), and every binary operator groups from the left. Operands are the
+# constants 0 and 1 and pin names [A-Za-z_][A-Za-z0-9_]*.
+# A tree is a nested list: {var A}, {const 0}, {not X}, {and X Y}, {or X Y}, {xor X Y}. A
+# state is a dict pin -> 0/1.
 
 namespace eval alvos::logic {
     variable asts [dict create]
@@ -27,15 +26,16 @@ proc alvos::logic::parse {expr} {
     return $ast
 }
 
-# Parsed once per expression string: plan and side_states evaluate the same few strings
-# many times.
+# Parse cache
+# Each expression string is parsed once, because plan and side_states evaluate the same
+# few strings many times.
 proc alvos::logic::Ast {expr} {
     variable asts
     if {![dict exists $asts $expr]} { dict set asts $expr [parse $expr] }
     return [dict get $asts $expr]
 }
 
-# Tokens {kind text position}; kind is name, const, end or the operator character itself.
+# Tokens {kind text position}
 proc alvos::logic::Tokens {expr} {
     set toks {}
     set n [string length $expr]
@@ -64,6 +64,7 @@ proc alvos::logic::Tokens {expr} {
     return $toks
 }
 
+# Parse error at a token
 proc alvos::logic::Fail {expr tok} {
     lassign $tok kind text pos
     alvos::err::raise 301 "cannot parse Liberty expression \"$expr\" at column\
@@ -80,7 +81,8 @@ proc alvos::logic::ParseOr {expr toks iVar} {
     return $left
 }
 
-# Juxtaposition is AND: a term that starts right after a term joins it.
+# AND, juxtaposition included
+# A term that starts right after a term joins it by AND.
 proc alvos::logic::ParseAnd {expr toks iVar} {
     upvar 1 $iVar i
     set left [ParseXor $expr $toks i]
@@ -133,6 +135,7 @@ proc alvos::logic::ParseUnary {expr toks iVar} {
 
 # ---------------------------------------------------------------- evaluate
 
+# Value under a state
 proc alvos::logic::eval {ast values} {
     dict for {pin v} $values {
         if {$v ni {0 1}} {
@@ -163,6 +166,7 @@ proc alvos::logic::Value {ast values} {
     }
 }
 
+# Pins named in a tree
 proc alvos::logic::vars {ast} {
     switch -- [lindex $ast 0] {
         var   { return [list [lindex $ast 1]] }
@@ -177,7 +181,8 @@ proc alvos::logic::vars {ast} {
     }
 }
 
-# Every assignment of PINS, binary counting, first pin most significant, all zeros first.
+# Assignments in binary order
+# The first pin is the most significant bit, and all zeros come first.
 proc alvos::logic::Assignments {pins} {
     set n [llength $pins]
     set out {}
@@ -193,8 +198,8 @@ proc alvos::logic::Assignments {pins} {
     return $out
 }
 
-# The pins EXPR depends on (its Boolean difference is not 0 somewhere), sorted; a pin that
-# only appears, as in "A*!A+B", is not one.
+# Pins the function depends on
+# A pin that only appears, as A in "A*!A+B", is not one.
 proc alvos::logic::support {expr} {
     set ast [Ast $expr]
     set names [vars $ast]
@@ -211,6 +216,7 @@ proc alvos::logic::support {expr} {
     return $out
 }
 
+# Equal truth tables
 proc alvos::logic::equivalent {e1 e2} {
     set a1 [Ast $e1]
     set a2 [Ast $e2]
@@ -222,16 +228,18 @@ proc alvos::logic::equivalent {e1 e2} {
 
 # ---------------------------------------------------------------- side states and sense
 
+# Dict value or default
 proc alvos::logic::Opt {d key default} {
     if {[dict exists $d $key]} { return [dict get $d $key] }
     return $default
 }
 
+# Even-length list
 proc alvos::logic::IsDict {x} {
     expr {[string is list $x] && [llength $x] % 2 == 0}
 }
 
-# FUNC and THREE_STATE may name only INPUTS; PIN must be one of them.
+# Pins against the inputs
 proc alvos::logic::CheckPins {func pin inputs {three_state ""}} {
     if {[llength [lsort -unique $inputs]] != [llength $inputs] || ![llength $inputs]} {
         alvos::err::raise 303 "inputs '$inputs' must be a list of distinct pin names"
@@ -250,6 +258,7 @@ proc alvos::logic::CheckPins {func pin inputs {three_state ""}} {
     }
 }
 
+# Side states of a pin
 proc alvos::logic::side_states {func pin inputs args} {
     set three_state [dict get [alvos::args::parse 309 side_states $args {-three_state ""}] -three_state]
     CheckPins $func $pin $inputs $three_state
@@ -260,7 +269,7 @@ proc alvos::logic::side_states {func pin inputs args} {
         set s0 [dict replace $s $pin 0]
         set s1 [dict replace $s $pin 1]
         if {[Value $f $s0] == [Value $f $s1]} continue
-        # DR-10: a floating output follows nothing, so it is no side state.
+        # A floating output follows nothing and is no side state.
         if {$three_state ne ""} {
             set t [Ast $three_state]
             if {[Value $t $s0] || [Value $t $s1]} continue
@@ -270,6 +279,7 @@ proc alvos::logic::side_states {func pin inputs args} {
     return $states
 }
 
+# Sense under one side state
 proc alvos::logic::state_sense {func pin state} {
     if {[dict exists $state $pin]} {
         alvos::err::raise 304 "side state {$state} holds the related pin $pin; give the other\
@@ -285,6 +295,7 @@ proc alvos::logic::state_sense {func pin state} {
     return [expr {$v1 ? "positive_unate" : "negative_unate"}]
 }
 
+# Sense over all side states
 proc alvos::logic::timing_sense {senses} {
     if {![llength $senses]} {
         alvos::err::raise 305 "no senses given; a timing group needs at least one side state"
@@ -299,7 +310,8 @@ proc alvos::logic::timing_sense {senses} {
     return non_unate
 }
 
-# The kit's style: one pin bare ("B", "!B"), several in parentheses joined by " * "
+# when condition in the kit's style
+# One pin is written bare ("B", "!B") and several in parentheses joined by " * "
 # ("(A1 * !A2)"), as in sg13g2_xor2_1 and sg13g2_a21oi_1 of the kit's Liberty.
 proc alvos::logic::when {state vars} {
     if {![llength $vars]} {
@@ -318,12 +330,12 @@ proc alvos::logic::when {state vars} {
 
 # ---------------------------------------------------------------- planned timing groups
 
-# The inputs, other than PIN and in INPUTS order, that change whether or how the output
-# follows PIN: a pin x counts if flipping x changes the class of some assignment, the class
-# being "no side state", "positive" or "negative". In sg13g2_mux2_1, A1 does not count for
+# Pins of the when conditions
+# An input other than PIN counts if flipping it changes the class of some assignment, the
+# class being "none", "positive" or "negative". In sg13g2_mux2_1, A1 does not count for
 # A0 (with S = 0 the output follows A0 whatever A1 is), while B counts for A of
 # sg13g2_xor2_1 (it flips the sense) and A1, A2 count for B1 of sg13g2_a21oi_1 (they
-# decide whether B1 is heard). Only the function's own support is looked at.
+# decide whether B1 is heard). Only pins of the function's own support can count.
 proc alvos::logic::WhenPins {func pin inputs} {
     set f [Ast $func]
     set sup [support $func]
@@ -345,6 +357,7 @@ proc alvos::logic::WhenPins {func pin inputs} {
     return $out
 }
 
+# Class of an assignment
 proc alvos::logic::Class {f pin s} {
     set v0 [Value $f [dict replace $s $pin 0]]
     set v1 [Value $f [dict replace $s $pin 1]]
@@ -352,25 +365,25 @@ proc alvos::logic::Class {f pin s} {
     return [expr {$v1 ? "positive" : "negative"}]
 }
 
+# Timing group record
 proc alvos::logic::Group {pin out type sense when states} {
     dict create related_pin $pin out $out timing_type $type timing_sense $sense \
         when $when states $states
 }
 
-# Timing groups of a cell, per output and related pin (inputs order): the default group
-# (when "") over all side states, then, where the side states fall in more than one class,
-# one `when` group per class in side-state order; then, per pin of three_state, its
-# three_state_enable and three_state_disable groups. A class is the states' values on the
-# pins WhenPins names that vary over the states. The plain projection onto every other pin
-# of the function would split A0 of sg13g2_mux2_1 by A1 into two `when` groups the kit
-# does not have.
+# Timing groups of a cell
+# Groups come per output and per related pin in inputs order, the default group first,
+# then the `when` groups, then the three-state groups.
 proc alvos::logic::plan {cell} {
+    # Cell description
     foreach key {inputs outputs} {
         if {![IsDict $cell] || ![dict exists $cell $key]} {
             alvos::err::raise 307 "cell description has no '$key'; give\
                 {inputs {A ...} outputs {Y {function F three_state T}}}"
         }
     }
+
+    # Cells with no arc to plan
     # The kit's own cells are named by what they are, where the planner would stop on an
     # internal pin (IQ of a flip-flop) or on a missing input.
     set name [Opt $cell name "the cell"]
@@ -384,8 +397,10 @@ proc alvos::logic::plan {cell} {
         alvos::err::raise 311 "$name has no input pin and so no timing arc (a tie, fill or\
             decap cell); there is nothing to characterise: leave it out"
     }
+
     set groups {}
     dict for {out spec} [dict get $cell outputs] {
+        # Output function
         if {![IsDict $spec] || ![dict exists $spec function]
                 || [dict get $spec function] eq ""} {
             alvos::err::raise 307 "output $out has no function; give {function F three_state T}"
@@ -397,6 +412,7 @@ proc alvos::logic::plan {cell} {
         }
         CheckPins $func [lindex $inputs 0] $inputs $three_state
         set sup [support $func]
+
         foreach pin $inputs {
             if {$pin ni $sup} continue
             set states [side_states $func $pin $inputs -three_state $three_state]
@@ -404,9 +420,13 @@ proc alvos::logic::plan {cell} {
                 alvos::err::raise 307 "$pin -> $out: \"$func\" never follows $pin while\
                     three_state \"$three_state\" is false; no arc can be measured"
             }
+
+            # Default group over all side states
             set senses {}
             foreach s $states { lappend senses [state_sense $func $pin $s] }
             lappend groups [Group $pin $out combinational [timing_sense $senses] "" $states]
+
+            # Pins of the when conditions
             # A pin that holds one value over all side states tells no class apart and is
             # left out of `when`, as the kit writes B1 of sg13g2_a22oi_1: "(A1 * !A2)",
             # with B2 = 1 in every state.
@@ -416,6 +436,11 @@ proc alvos::logic::plan {cell} {
                 foreach s $states { lappend seen [dict get $s $x] }
                 if {[llength [lsort -unique $seen]] > 1} { lappend wpins $x }
             }
+
+            # One when group per class, in side-state order
+            # A class is the states' values on these pins alone. Projecting onto every other
+            # pin of the function would split A0 of sg13g2_mux2_1 by A1 into two `when`
+            # groups the kit does not have.
             set classes [dict create]
             foreach s $states sense $senses {
                 set key [dict values [dict filter $s script {k v} {expr {$k in $wpins}}]]
@@ -434,6 +459,8 @@ proc alvos::logic::plan {cell} {
                 lappend groups [Group $pin $out combinational [timing_sense $csenses] $w $cstates]
             }
         }
+
+        # Enable and disable groups per pin of three_state
         if {$three_state eq ""} continue
         foreach pin $inputs {
             if {$pin ni [support $three_state]} continue
@@ -446,8 +473,8 @@ proc alvos::logic::plan {cell} {
                 set t1 [Value $t [dict replace $s $pin 1]]
                 if {$t0 == $t1} continue
                 lappend states $s
-                # three_state true floats the output: the edge of PIN that makes it true
-                # disables, the other enables.
+                # three_state true floats the output, so the edge of PIN that makes it true
+                # disables and the other enables.
                 lappend disable [expr {$t1 ? "positive_unate" : "negative_unate"}]
             }
             set enable [string map {positive_unate negative_unate negative_unate positive_unate} \
@@ -461,6 +488,7 @@ proc alvos::logic::plan {cell} {
 
 # ---------------------------------------------------------------- worst of two side states
 
+# Larger of two delays
 proc alvos::logic::slowest {a b} {
     foreach v [list $a $b] {
         if {![string is double -strict $v]} {
@@ -470,6 +498,7 @@ proc alvos::logic::slowest {a b} {
     return [expr {$b > $a ? $b : $a}]
 }
 
+# Larger of two tables, value by value
 proc alvos::logic::slowest_rows {r1 r2} {
     if {[llength $r1] != [llength $r2]} {
         alvos::err::raise 308 "slowest_rows: [llength $r1] rows against [llength $r2]; give\

@@ -1,40 +1,37 @@
-# Running ngspice (architecture section 3): run folders, the event-driven pool of
-# `-jobs N` workers, and the reader of `meas` results.
-#
-# Errors: 601 run folder, 602 measure reader, 603 pool, 604 CPU time.
-
+# ------------------------------------------------------------------------------
+# ngspice.tcl: run folders, worker pool and result reader
+# ------------------------------------------------------------------------------
 namespace eval alvos::ngspice {
-    variable jobs {}
     variable running 0
-    variable done_count 0
     variable queue {}
     variable free {}
-    # Launch time of each running deck, and the CPU seconds (user + system) of each ended
-    # one, for the cost figures of the grid study.
+    # Launch times and CPU seconds per deck
     variable started_at [dict create]
     variable cpu [dict create]
-    # A result line of a deck: NAME = VALUE, every result name of the templates ending in
-    # _K, the point's number (tw_3, d1_3, e2_3, qr_3).
+    # Result line of a point (tw_3, d1_3, e2_3, qr_3)
     variable result_re {^\s*([a-z]+[0-9]*_[0-9]+)\s*=\s*(\S+)}
-    # A transient whose unrun part of the span (e1_K, e2_K) exceeds this stopped short:
-    # `$&tstop` hands tran six digits, so a full run may end up to 5e-6 early.
+    # A transient stopped short when the unrun part of its span (e1_K, e2_K) exceeds this.
+    # The limit is not 0 because `$&tstop` hands tran six digits, and a full run may end
+    # up to 5e-6 early.
     variable short_limit 1e-5
 }
 
-# Wall seconds since deck ID was launched.
+# Wall seconds since launch
 proc alvos::ngspice::elapsed {id} {
     variable started_at
     return [expr {([clock milliseconds] - [dict get $started_at $id]) / 1000.0}]
 }
 
-# CPU seconds of the ended deck ID, as GNU time measured its ngspice.
+# CPU seconds of an ended deck
 proc alvos::ngspice::cpu_seconds {id} {
     variable cpu
     return [dict get $cpu $id]
 }
 
-# build/run/PID-wNN with the kit's .spiceinit copied in: ngspice reads .spiceinit from
-# the folder it runs in, and two alvos processes never share a folder.
+# Run folder of a worker
+# Each worker has build/run/PID-wNN with its own copy of the kit's .spiceinit, because
+# ngspice reads .spiceinit from the folder it runs in. The process id keeps two alvos
+# processes out of each other's folders.
 proc alvos::ngspice::rundir {build worker} {
     set dir [file join $build run [format %d-w%02d [pid] $worker]]
     set init [alvos::kit::path libs.tech ngspice .spiceinit]
@@ -48,9 +45,9 @@ proc alvos::ngspice::rundir {build worker} {
     return $dir
 }
 
-# Results of `meas` and `echo "NAME = VALUE"` lines in LOG: a dict NAME -> number.
-# A line NAME = ... whose value is no number is an error, as is a NAME in WANT without a
-# value, unless it is in OPTIONAL (then the caller decides what its absence means).
+# Measured values of a log
+# A name of WANT without a value is an error unless it is in OPTIONAL, and then the caller
+# decides what its absence means.
 proc alvos::ngspice::measures {log want {optional {}}} {
     set values [dict create]
     foreach line [split [string map {\r \n} $log] \n] {
@@ -71,7 +68,7 @@ proc alvos::ngspice::measures {log want {optional {}}} {
     return $values
 }
 
-# The first error or failed-measure line of LOG, for a failed point's status.
+# First error line of a log
 proc alvos::ngspice::message {log} {
     foreach line [split $log \n] {
         if {[regexp -nocase {error|failed|abort|not found|singular|too small} $line]} {
@@ -82,15 +79,15 @@ proc alvos::ngspice::message {log} {
     return [expr {$last eq "" ? "no output" : $last}]
 }
 
-# What one run left, as the cache keeps it: {status S message M values {NAME VALUE ...}
-# fails {K LINE ...}}. S is 0 only for a clean run: ngspice exited 0 and every result it
-# printed is a finite number. A clean run may hold failed measures and aborted transients:
-# they fail the same way when run again, so they are kept (RV-14). Anything else is no
-# result at all (RV-2): an exit other than 0 (GNU time passes on 128 + N for a signal N), a
-# run that never started (-1), or a result that is nan or garbage, whose line is the
-# message. FAILS names each point K whose transient stopped short (its e1_K or e2_K, the
-# part of the span not run, over short_limit) with ngspice's line before "simulation(s) aborted",
-# matched in order (RV-3): stderr follows stdout in LOG, each in its own order.
+# Outcome of one run
+# Status 0 marks a clean run, in which ngspice exited 0 and printed only finite results.
+# Failed measures and aborted transients of a clean run are kept, because they fail the
+# same way when run again. Any other run gives no result: an exit other than 0 (GNU time
+# passes on 128 + N for signal N), -1 for a run that never started, or -3 for a result
+# that is nan or garbage, whose line becomes the message.
+# Each point whose transient stopped short is named in `fails` with ngspice's line before
+# "simulation(s) aborted". The two are matched in order, which holds because stderr
+# follows stdout in the log, each in its own order.
 proc alvos::ngspice::outcome {log status} {
     variable result_re
     variable short_limit
@@ -134,9 +131,9 @@ proc alvos::ngspice::outcome {log status} {
     return [dict create status 0 message [message $log] values $values fails $fails]
 }
 
-# Runs each task {id DECK_TEXT} in the pool; calls CALLBACK id LOG STATUS as each ends
-# (STATUS: ngspice's exit code, or -1 when it could not start). One worker a run folder,
-# at most JOBS at once. Returns when all have ended.
+# Pool of JOBS workers
+# CALLBACK gets the id, log and exit status of each deck as it ends (-1 when ngspice could
+# not start). run_all returns once every deck has ended.
 proc alvos::ngspice::run_all {build tasks jobs callback} {
     variable queue $tasks
     variable running 0
@@ -152,11 +149,12 @@ proc alvos::ngspice::run_all {build tasks jobs callback} {
     variable failure {}
     Next $callback
     while {$running > 0} { vwait ::alvos::ngspice::finished }
-    # An error inside a callback runs in the event loop; it is raised here, after the
-    # runs still going have ended, so that no ngspice is left behind.
+    # An error inside a callback is raised here, after the runs still going have ended,
+    # so that no ngspice is left behind.
     if {[llength $failure]} { return -options [lindex $failure 1] [lindex $failure 0] }
 }
 
+# Callback, first error kept
 proc alvos::ngspice::Call {callback args} {
     variable failure
     if {[catch {{*}$callback {*}$args} msg opts] && ![llength $failure]} {
@@ -164,6 +162,7 @@ proc alvos::ngspice::Call {callback args} {
     }
 }
 
+# Launch on free workers
 proc alvos::ngspice::Next {callback} {
     variable queue
     variable free
@@ -178,8 +177,8 @@ proc alvos::ngspice::Next {callback} {
         set here [pwd]
         cd $dir
         file delete cpu.txt
-        # GNU time gives the run's CPU seconds, which the study reports as its cost; Tcl
-        # cannot read a child's CPU time itself.
+        # Run under GNU time for the CPU seconds the study reports as cost, because Tcl
+        # cannot read a child's CPU time.
         set rc [catch {open [list | time -f "%U %S" -o cpu.txt \
             env PDK=$alvos::kit::name OMP_NUM_THREADS=1 ngspice -b deck.sp 2> ngspice.err] r} pipe]
         cd $here
@@ -195,8 +194,8 @@ proc alvos::ngspice::Next {callback} {
     }
 }
 
-# "USER SYSTEM" seconds that time wrote; a run without the file cost an unknown time,
-# which is an error rather than a zero.
+# CPU seconds from GNU time
+# A missing file is an error rather than a zero, because the run's cost is unknown.
 proc alvos::ngspice::CpuFile {file id} {
     if {![file exists $file]} {
         alvos::err::raise 604 "deck $id: GNU time wrote no $file; install the Debian package\
@@ -211,14 +210,15 @@ proc alvos::ngspice::CpuFile {file id} {
     return [expr {$user + $sys}]
 }
 
-# The number of signal NAME (SIGKILL 9), as a shell reports 128 + N; 0 for a name not
-# listed, which is then reported as exit 1 with its words in the log.
+# Signal number of a name
+# A name not listed gives 0 and is reported as exit 1, with its words in the log.
 proc alvos::ngspice::Signal {name} {
     set n [lsearch -exact {- SIGHUP SIGINT SIGQUIT SIGILL SIGTRAP SIGABRT SIGBUS SIGFPE
         SIGKILL SIGUSR1 SIGSEGV SIGUSR2 SIGPIPE SIGALRM SIGTERM} $name]
     return [expr {$n > 0 ? $n : 0}]
 }
 
+# Output of a running deck
 proc alvos::ngspice::Read {pipe id dir callback log} {
     variable running
     variable free
@@ -241,14 +241,15 @@ proc alvos::ngspice::Read {pipe id dir callback log} {
         }
         append log "\n$err"
     }
-    # stderr goes to a file: merged into the pipe, its lines could split a result line.
+    # stderr goes to its own file, because merged into the pipe its lines could split a
+    # result line.
     set ef [file join $dir ngspice.err]
     if {[file exists $ef]} {
         set fh [open $ef r]
         append log "\n" [read $fh]
         close $fh
     }
-    # Read inside the event loop: a failure is kept, like a callback's, and raised by
+    # This runs inside the event loop. A failure is kept like a callback's and raised by
     # run_all once every run has ended.
     if {[catch {CpuFile [file join $dir cpu.txt] $id} c opts]} {
         variable failure

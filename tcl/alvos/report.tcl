@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
-# report.tcl: error histogram, pending gates, temperature table
+# report.tcl: error histogram, temperature table, study reports
 # ------------------------------------------------------------------------------
-# Errors: 1102 reference csv, 1103 pending list, 1104 temperature table.
 
 namespace eval alvos::report {
     # Records hold 7 significant digits, so a stored index value lies within 5e-7
@@ -198,18 +197,18 @@ proc alvos::report::temperature {args} {
         is the output edge. \"-\" is a process and supply without a corner at that\
         temperature."
     foreach cell $cells {
-        set kc [alvos::kit::cell $cell]
-        set arcs [alvos::sweep::arc_states $kc]
+        set kitcell [alvos::kit::cell $cell]
+        set arcs [alvos::sweep::arc_states $kitcell]
         set pin [dict get [lindex $arcs 0] pin]
         set out [dict get [lindex $arcs 0] out]
         set states {}
         foreach as $arcs {
             if {[dict get $as pin] eq $pin && [dict get $as out] eq $out} {
                 lappend states [alvos::sweep::state_text [dict get $as state] \
-                    [dict get $kc inputs]]
+                    [dict get $kitcell inputs]]
             }
         }
-        lassign [alvos::kit::middle [alvos::sweep::kit_grid $kc $pin $out] $cell $pin $out] slew load
+        lassign [alvos::kit::middle [alvos::sweep::kit_grid $kitcell $pin $out] $cell $pin $out] slew load
         set over [expr {$states eq "-" ? "the arc has no side inputs"
             : "the greatest over side states [join $states {, }]"}]
         lappend L "" "## $cell" "" "Delay in ps of arc $pin->$out at slew\
@@ -227,7 +226,7 @@ proc alvos::report::temperature {args} {
                     set corner [dict get $at $t]
                     if {![dict exists $recs $corner $cell]} {
                         dict set recs $corner $cell \
-                            [alvos::writelib::Records [dict get $o -sweep] $corner $cell]
+                            [alvos::records::arcs [dict get $o -sweep] $corner $cell]
                     }
                     set d [arc_delay [dict get $recs $corner $cell] $cell $corner $pin \
                         $out $states $edge $slew $load]
@@ -256,14 +255,14 @@ proc alvos::report::study {file d} {
             lappend kept {*}[Prune $section $cells [dict get $d runid]]
         }
     }
-    lassign [alvos::study::bounds] bp bs
+    lassign [alvos::study::bounds] bound_pct bound_ps
     set L [list "# Grid study at [dict get $d corner]" ""]
     lappend L "Method: from the kit's grid of each arc, every interval midpoint of every table\
         that write-lib writes (the default table, which holds the slowest side state point by\
         point, and each \`when\` state's own) in slew, in load and in both is interpolated\
         bilinearly and run directly in ngspice. The default table is judged against the\
         greatest of the states' direct runs there. Where a midpoint misses half the arcs bar\
-        ([format %g $bp]% and [format %g $bs] ps, from signoff/alvos.limits.toml), the\
+        ([format %g $bound_pct]% and [format %g $bound_ps] ps, from signoff/alvos.limits.toml), the\
         geometric mean of its interval's ends is inserted on the axis that shows it (both\
         where only the centre misses), within each run's limits. Each round runs only points\
         not run before. The check round judges the final grid as the sweep runs it (one chain\
@@ -347,8 +346,8 @@ proc alvos::report::study_section {d} {
     dict for {arc r} $res {
         lassign [alvos::study::added $r] as al
         lappend L "| [lindex $arc 0] | [lindex $arc 1]->[lindex $arc 2] |\
-            [llength [dict get $r slews]]: [join [lmap x $as { alvos::study::Ns $x }] {, }] |\
-            [llength [dict get $r loads]]: [join [lmap x $al { alvos::study::Pf $x }] {, }] |\
+            [llength [dict get $r slews]]: [join [lmap x $as { alvos::study::Nanoseconds $x }] {, }] |\
+            [llength [dict get $r loads]]: [join [lmap x $al { alvos::study::Picofarads $x }] {, }] |\
             [dict get $r rounds] | [lindex [dict get $checks $arc] 0] |"
     }
     lappend L "" "### Tables" ""
@@ -364,8 +363,8 @@ proc alvos::report::study_section {d} {
             foreach name {cell_rise rise_transition cell_fall fall_transition} {
                 set sel [list table $table name $name]
                 lappend L "| [lindex $arc 0] | [lindex $arc 1]->[lindex $arc 2] | $table |\
-                    $name | [alvos::study::short [alvos::study::worst [alvos::study::pick [dict get $r first] $sel] $bp $bs]] |\
-                    [alvos::study::short [alvos::study::worst [alvos::study::pick $ce $sel] $bp $bs]] |"
+                    $name | [alvos::study::short [alvos::study::worst [alvos::study::pick [dict get $r first] $sel] $bound_pct $bound_ps]] |\
+                    [alvos::study::short [alvos::study::worst [alvos::study::pick $ce $sel] $bound_pct $bound_ps]] |"
             }
         }
     }

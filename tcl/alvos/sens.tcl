@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # sens.tcl: delay sensitivity to the supply, in ps/mV
 # ------------------------------------------------------------------------------
-# Errors: 1401 options, 1402 arc, 1403 point, 1404 points file, 1405 side state,
-# 1406 report, 1407 failed point.
 
 namespace eval alvos::sens {
     # Supply of each label, in steps of dv from V0
@@ -152,8 +150,8 @@ proc alvos::sens::parse_arc {text} {
 # The kit's middle index values {slew load} of an arc, the fourth of seven, from the
 # typical corner's file: the same point at every corner
 proc alvos::sens::kit_point {cell pin out} {
-    set kc [alvos::kit::cell $cell -corner typ_1p20V_25C]
-    return [alvos::kit::middle [alvos::sweep::kit_grid $kc $pin $out] $cell $pin $out]
+    set kitcell [alvos::kit::cell $cell -corner typ_1p20V_25C]
+    return [alvos::kit::middle [alvos::sweep::kit_grid $kitcell $pin $out] $cell $pin $out]
 }
 
 # VALUE of WHAT against the arc's kit INDEX: refused more than twice beyond either end
@@ -169,18 +167,18 @@ proc alvos::sens::check_point {what value index} {
 }
 
 # Side states of CELL's arc PIN -> OUT: {text state sense} each, in plan order
-proc alvos::sens::states {kc pin out} {
+proc alvos::sens::states {kitcell pin out} {
     set list {}
-    foreach as [alvos::sweep::arc_states $kc] {
+    foreach as [alvos::sweep::arc_states $kitcell] {
         if {[dict get $as pin] ne $pin || [dict get $as out] ne $out} continue
         lappend list [list [alvos::sweep::state_text [dict get $as state] \
-            [dict get $kc inputs]] [dict get $as state] [dict get $as sense]]
+            [dict get $kitcell inputs]] [dict get $as state] [dict get $as sense]]
     }
     if {![llength $list]} {
-        set arcs [lsort -unique [lmap as [alvos::sweep::arc_states $kc] {
+        set arcs [lsort -unique [lmap as [alvos::sweep::arc_states $kitcell] {
             string cat [dict get $as pin]->[dict get $as out]
         }]]
-        alvos::err::raise 1402 "[dict get $kc name] has no arc $pin->$out; its arcs are\
+        alvos::err::raise 1402 "[dict get $kitcell name] has no arc $pin->$out; its arcs are\
             [join $arcs {, }]"
     }
     return $list
@@ -242,9 +240,9 @@ proc alvos::sens::Alter {name value} {
     alvos::deck::fill sens.sp alter [dict create NAME $name VALUE $value]
 }
 
-proc alvos::sens::alters {kc h pt} {
-    set text [Alter vdd [alvos::sweep::num [dict get $pt vdd]]]
-    foreach p [dict get $kc inputs] {
+proc alvos::sens::alters {kitcell h pt} {
+    set text [Alter vdd [alvos::units::fmt [dict get $pt vdd]]]
+    foreach p [dict get $kitcell inputs] {
         if {$p eq [dict get $pt pin]} {
             lassign [expr {[dict get $pt in_edge] eq "rise" ? {0 1} : {1 0}}] f0 f1
         } else {
@@ -253,29 +251,29 @@ proc alvos::sens::alters {kc h pt} {
         }
         append text [Alter f0_$p $f0] [Alter f1_$p $f1]
     }
-    append text [Alter ramp [alvos::sweep::num [alvos::sweep::ramp $h [dict get $pt slew] \
+    append text [Alter ramp [alvos::units::fmt [alvos::sweep::ramp $h [dict get $pt slew] \
         [dict get $pt in_edge]]]]
-    dict for {o -} [dict get $kc outputs] {
-        append text [Alter cl_$o [alvos::sweep::num [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]]]
+    dict for {o -} [dict get $kitcell outputs] {
+        append text [Alter cl_$o [alvos::units::fmt [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]]]
     }
     return [string trimright $text \n]
 }
 
-proc alvos::sens::label {kc pt} {
+proc alvos::sens::label {kitcell pt} {
     format "%s->%s %s %s %s %s %s at %s V (%s) slew %s s load %s F" [dict get $pt pin] \
         [dict get $pt out] [dict get $pt text] [dict get $pt pin] [dict get $pt in_edge] \
-        [dict get $pt out] [dict get $pt out_edge] [alvos::sweep::num [dict get $pt vdd]] \
-        [dict get $pt label] [alvos::sweep::num [dict get $pt slew]] [alvos::sweep::num [dict get $pt load]]
+        [dict get $pt out] [dict get $pt out_edge] [alvos::units::fmt [dict get $pt vdd]] \
+        [dict get $pt label] [alvos::units::fmt [dict get $pt slew]] [alvos::units::fmt [dict get $pt load]]
 }
 
 # Deck of points PTS of one cell at one corner; SPACING scales every window
-proc alvos::sens::deck {kc corner h pts spacing} {
+proc alvos::sens::deck {kitcell corner h pts spacing} {
     variable tw_min
     variable step_max
     variable step_min
-    set f [alvos::sweep::common_fields sens.sp $kc $corner $h]
+    set f [alvos::sweep::common_fields sens.sp $kitcell $corner $h]
     set loads ""
-    dict for {o -} [dict get $kc outputs] {
+    dict for {o -} [dict get $kitcell outputs] {
         append loads [alvos::deck::fill sens.sp load [dict create PIN $o]]
     }
     dict set f LOADS [string trimright $loads \n]
@@ -289,14 +287,14 @@ proc alvos::sens::deck {kc corner h pts spacing} {
         set lo [expr {[dict get $h slew_lower_threshold_pct_$oe] * $v}]
         set hi [expr {[dict get $h slew_upper_threshold_pct_$oe] * $v}]
         append body [alvos::deck::fill sens.sp point [dict create K $k \
-            LABEL [label $kc $pt] ALTERS [alters $kc $h $pt] \
-            TW_MIN [alvos::sweep::num $tw_min] SPACING [alvos::sweep::num $spacing] RAMP [alvos::sweep::num $ramp] \
-            TMAX [alvos::sweep::num [expr {max($step_min, min($step_max, $ramp / 40.0))}]] \
+            LABEL [label $kitcell $pt] ALTERS [alters $kitcell $h $pt] \
+            TW_MIN [alvos::units::fmt $tw_min] SPACING [alvos::units::fmt $spacing] RAMP [alvos::units::fmt $ramp] \
+            TMAX [alvos::units::fmt [expr {max($step_min, min($step_max, $ramp / 40.0))}]] \
             PIN [dict get $pt pin] OUT [dict get $pt out] \
-            IN [alvos::sweep::num [expr {[dict get $h input_threshold_pct_$ie] * $v}]] IN_EDGE $ie \
-            OUT_V [alvos::sweep::num [expr {[dict get $h output_threshold_pct_$oe] * $v}]] OUT_EDGE $oe \
-            S_TRIG [alvos::sweep::num [expr {$oe eq "rise" ? $lo : $hi}]] \
-            S_TARG [alvos::sweep::num [expr {$oe eq "rise" ? $hi : $lo}]]]]
+            IN [alvos::units::fmt [expr {[dict get $h input_threshold_pct_$ie] * $v}]] IN_EDGE $ie \
+            OUT_V [alvos::units::fmt [expr {[dict get $h output_threshold_pct_$oe] * $v}]] OUT_EDGE $oe \
+            S_TRIG [alvos::units::fmt [expr {$oe eq "rise" ? $lo : $hi}]] \
+            S_TARG [alvos::units::fmt [expr {$oe eq "rise" ? $hi : $lo}]]]]
         incr k
     }
     dict set f POINTS [string trimright $body \n]
@@ -332,19 +330,19 @@ proc alvos::sens::result {m k pt h} {
     return [list ok $d [expr {$s / [dict get $h slew_derate_from_library]}]]
 }
 
-# Runs DECKS {id kc corner h pts}; a no-cross or unsettled point runs once more with
+# Runs DECKS {id kitcell corner h pts}; a no-cross or unsettled point runs once more with
 # four times the window. -> id -> one result a point
 proc alvos::sens::run {build decks jobs progress} {
     set tasks [lmap dk $decks {
-        lassign $dk id kc cd h pts
-        list $id [deck $kc $cd $h $pts 1]
+        lassign $dk id kitcell cd h pts
+        list $id [deck $kitcell $cd $h $pts 1]
     }]
     set res [alvos::sweep::run $build $tasks $jobs $progress]
     set out [dict create]
     set retry {}
     set again [dict create]
     foreach dk $decks {
-        lassign $dk id kc cd h pts
+        lassign $dk id kitcell cd h pts
         set rs {}
         set idx {}
         set rpts {}
@@ -361,7 +359,7 @@ proc alvos::sens::run {build decks jobs progress} {
         dict set out $id $rs
         if {[llength $rpts]} {
             set rid [list {*}$id retry]
-            lappend retry [list $rid [deck $kc $cd $h $rpts 4]]
+            lappend retry [list $rid [deck $kitcell $cd $h $rpts 4]]
             dict set again $id [list $rid $idx $rpts $h]
         }
     }
@@ -448,20 +446,20 @@ proc alvos::sens::sens {args} {
             dict lappend bycell $cell [list $pin $out]
         }
         dict for {cell pairs} $bycell {
-            set kc [alvos::kit::cell $cell -corner $cname]
+            set kitcell [alvos::kit::cell $cell -corner $cname]
             set pts {}
             foreach pair $pairs {
                 lassign $pair pin out
-                set states [states $kc $pin $out]
+                set states [states $kitcell $pin $out]
                 if {$when ne ""} { set states [list [pick_when $when $states]] }
-                lassign [Point $kc $pin $out $slew $load $typ] s l
+                lassign [Point $kitcell $pin $out $slew $load $typ] s l
                 set first [llength $pts]
                 lappend pts {*}[points $pin $out $states $edges $v0 $dv $s $l]
                 lappend plans [dict create corner $cd cell $cell pin $pin out $out \
                     states $states id [list $cell $cname sens] first $first \
                     slew $s load $l dv $dv picked [expr {$when eq "" ? "slowest" : "when"}]]
             }
-            lappend decks [list [list $cell $cname sens] $kc $cd $h $pts]
+            lappend decks [list [list $cell $cname sens] $kitcell $cd $h $pts]
         }
     }
     set res [run $build $decks $jobs $progress]
@@ -475,9 +473,9 @@ proc alvos::sens::sens {args} {
 }
 
 # Slew and load of an arc: given (the kit's units bare, else SI) or the kit's middle
-proc alvos::sens::Point {kc pin out slew load typ} {
-    lassign [alvos::sweep::kit_grid $kc $pin $out] slews loads
-    lassign [kit_point [dict get $kc name] $pin $out] s l
+proc alvos::sens::Point {kitcell pin out slew load typ} {
+    lassign [alvos::sweep::kit_grid $kitcell $pin $out] slews loads
+    lassign [kit_point [dict get $kitcell name] $pin $out] s l
     if {$slew ne ""} {
         set s [check_point slew [alvos::units::quantity $slew -unit \
             [dict get $typ time_unit_s]] $slews]
@@ -512,7 +510,7 @@ proc alvos::sens::Collect {p edge edges rs} {
         if {[lindex $rr 0] ne "ok"} {
             return [dict merge $r [dict create state [lindex $s 0] in_edge \
                 [in_edge [lindex $s 2] $edge] status "[lindex $rr 0] at\
-                [alvos::sweep::num $v0] V, side state [lindex $s 0]"]]
+                [alvos::units::fmt $v0] V, side state [lindex $s 0]"]]
         }
         lappend cands [list [lindex $s 0] [lindex $rr 1]]
         incr i
@@ -528,7 +526,7 @@ proc alvos::sens::Collect {p edge edges rs} {
         set rr [lindex $rs [expr {$base + $i * $stride + $l}]]
         if {[lindex $rr 0] ne "ok"} {
             return [dict set r status "[lindex $rr 0] at\
-                [alvos::sweep::num [expr {$v0 + $step * $dv}]] V"]
+                [alvos::units::fmt [expr {$v0 + $step * $dv}]] V"]
         }
         dict set delays $label [lindex $rr 1]
         incr l
@@ -565,7 +563,7 @@ proc alvos::sens::StateText {r} {
     set each [lmap c [dict get $r candidates] {
         string cat [lindex $c 0] " " [Ps [lindex $c 1]] " ps"
     }]
-    return "[dict get $r state], the slowest at [alvos::sweep::num [dict get $r v0]] V of\
+    return "[dict get $r state], the slowest at [alvos::units::fmt [dict get $r v0]] V of\
         [join $each {, }]"
 }
 
@@ -586,12 +584,12 @@ proc alvos::sens::arc_text {r} {
     lappend lines [format "%-12s %s" "supply (V)" "delay (ps)"]
     variable supplies
     foreach {label step} $supplies {
-        lappend lines [format "%-12s %s" [alvos::sweep::num [expr {$v0 + $step * $dv}]] \
+        lappend lines [format "%-12s %s" [alvos::units::fmt [expr {$v0 + $step * $dv}]] \
             [Ps [dict get $r delays $label]]]
     }
-    lappend lines "H0 = (d([alvos::sweep::num [expr {$v0 - $dv}]] V) - d([alvos::sweep::num $v0] V)) /\
+    lappend lines "H0 = (d([alvos::units::fmt [expr {$v0 - $dv}]] V) - d([alvos::units::fmt $v0] V)) /\
         [format %g [expr {$dv * 1e3}]] mV = [Mv [dict get $r h0]] ps/mV"
-    lappend lines "central difference at [alvos::sweep::num $v0] V = [Mv [dict get $r central]] ps/mV\
+    lappend lines "central difference at [alvos::units::fmt $v0] V = [Mv [dict get $r central]] ps/mV\
         (H0 [Pct [dict get $r difference]]% from it)"
     return [join $lines \n]
 }
@@ -781,19 +779,19 @@ proc alvos::sens::command {o} {
         }
     }
     set names [expr {[dict get $o -corners] eq "" ? "typ_1p20V_25C" : [dict get $o -corners]}]
-    set cds [alvos::kit::corner_set $names [dict get $o -temp]]
+    set corner_list [alvos::kit::corner_set $names [dict get $o -temp]]
     # "{a b}" quoted whole is one word holding a list
     set cells [concat {*}[dict get $o -cells]]
     set arcs {}
     foreach cell $cells {
-        set kc [alvos::kit::cell $cell]
-        foreach as [alvos::sweep::arc_states $kc] {
+        set kitcell [alvos::kit::cell $cell]
+        foreach as [alvos::sweep::arc_states $kitcell] {
             set arc [list $cell [dict get $as pin] [dict get $as out]]
             if {$arc ni $arcs} { lappend arcs $arc }
         }
     }
     set started [clock seconds]
-    set results [sens -arcs $arcs -corners $cds {*}$common]
+    set results [sens -arcs $arcs -corners $corner_list {*}$common]
     puts [columns [rows $results]]
     foreach note [range_notes $results] { puts $note }
     if {[dict get $o -out] ne ""} {
@@ -805,7 +803,7 @@ proc alvos::sens::command {o} {
             [dict get $alvos::sweep::tally run] decks run and\
             [dict get $alvos::sweep::tally cached] found in the cache"
         alvos::files::write [dict get $o -out] \
-            [report $results [lmap c $cds { dict get $c name }] $run] 1406 "sens report"
+            [report $results [lmap c $corner_list { dict get $c name }] $run] 1406 "sens report"
         puts "wrote [dict get $o -out]"
     }
     return [Failed $results]

@@ -1,17 +1,14 @@
-# The grid study (architecture section 6; DR-11, RV-1, RV-5, RV-11 to RV-14): a loop that
-# refines each arc's grid until every interval midpoint of every table that is written
-# lies within half the arcs bound of a direct run there, then a check round of the grid
-# as the sweep runs it.
-#
-# The loop (`loop`) knows no ngspice: it asks a measure command for points, so that a test
-# can hand it a function. `run` measures with ngspice, checks the final grid against the
-# sweep itself, merges the grids file and writes the report.
-#
-# Errors: 1203 options, 1204 limits file, 1205 study input, 1206 report.
+# ------------------------------------------------------------------------------
+# study.tcl: grid study loop, check rounds, costs
+# ------------------------------------------------------------------------------
+# The loop knows no ngspice: it asks a measure command for points, so that a test can
+# hand it a function.
 
 namespace eval alvos::study {
     # Count of study decks made in this process, for unique deck ids.
     variable deck_n 0
+    # Costs of the study's decks: id -> {cpu ran}
+    variable costs [dict create]
     # Greatest spread in percent between a grid point's loop run and its sweep run.
     variable repeat_pct 0.25
     # Table kinds by output edge and quantity (0 delay, 1 transition): Liberty's names.
@@ -90,9 +87,8 @@ proc alvos::study::limits {} {
 
 # Index values are kept as they are written to decks and files, to 7 digits, so that a
 # value computed twice is the same key.
-proc alvos::study::Key {x} { format %.7g $x }
 
-proc alvos::study::geometric_mean {a b} { Key [expr {sqrt($a * $b)}] }
+proc alvos::study::geometric_mean {a b} { alvos::units::fmt [expr {sqrt($a * $b)}] }
 
 # Grid points and interval midpoints of SLEWS x LOADS. Each midpoint is {kind i j slew
 # load}: kind slew (slew interval i at load j), load (slew i, load interval j) or centre
@@ -106,8 +102,8 @@ proc alvos::study::grid_points {slews loads} {
 }
 
 proc alvos::study::midpoints {slews loads} {
-    set ms [lmap x [alvos::table::midpoints $slews] { Key $x }]
-    set ml [lmap x [alvos::table::midpoints $loads] { Key $x }]
+    set ms [lmap x [alvos::table::midpoints $slews] { alvos::units::fmt $x }]
+    set ml [lmap x [alvos::table::midpoints $loads] { alvos::units::fmt $x }]
     set out {}
     foreach s $ms i [lsearch -all $ms *] {
         foreach l $loads j [lsearch -all $loads *] { lappend out [list slew $i $j $s $l] }
@@ -222,7 +218,7 @@ proc alvos::study::insertions {misses slews loads ratio} {
 # ---------------------------------------------------------------- the loop
 
 # The refinement loop over ARCS, a dict arc -> {slews LIST loads LIST states LIST judged
-# LIST}: the kit's index values (as Key gives them), the side states (texts) of the arc,
+# LIST}: the kit's index values (as alvos::units::fmt gives them), the side states (texts) of the arc,
 # and those of them that get a table of their own (`when` groups). MEASURE is a command
 # prefix called with a list of requests {arc state slew load} and the store measured so far
 # (arc -> state -> {slew load} -> result); it returns request -> {status rise_delay
@@ -237,9 +233,9 @@ proc alvos::study::insertions {misses slews loads ratio} {
 proc alvos::study::loop {arcs measure args} {
     set o [alvos::args::parse 1203 loop $args [limits]]
     if {[dict get $o -bound_pct] eq "" || [dict get $o -bound_ps] eq ""} {
-        lassign [bounds] bp bs
-        if {[dict get $o -bound_pct] eq ""} { dict set o -bound_pct $bp }
-        if {[dict get $o -bound_ps] eq ""} { dict set o -bound_ps $bs }
+        lassign [bounds] bound_pct bound_ps
+        if {[dict get $o -bound_pct] eq ""} { dict set o -bound_pct $bound_pct }
+        if {[dict get $o -bound_ps] eq ""} { dict set o -bound_ps $bound_ps }
     }
     if {![string is integer -strict [dict get $o -rounds]] || [dict get $o -rounds] < 0} {
         alvos::err::raise 1203 "-rounds '[dict get $o -rounds]' is not a count"
@@ -248,8 +244,10 @@ proc alvos::study::loop {arcs measure args} {
         alvos::err::raise 1203 "-ratio '[dict get $o -ratio]' is no number over 1; an\
             interval whose ends lie within it is not split"
     }
-    set bp [dict get $o -bound_pct]
-    set bs [dict get $o -bound_ps]
+    set bound_pct [dict get $o -bound_pct]
+    set bound_ps [dict get $o -bound_ps]
+
+    # Arcs on the kit's grid
     set res [dict create]
     dict for {arc spec} $arcs {
         foreach key {slews loads states judged} {
@@ -260,15 +258,18 @@ proc alvos::study::loop {arcs measure args} {
         if {![llength [dict get $spec states]]} {
             alvos::err::raise 1205 "arc [join $arc { }] has no side state"
         }
-        set slews [lmap x [dict get $spec slews] { Key $x }]
-        set loads [lmap x [dict get $spec loads] { Key $x }]
+        set slews [lmap x [dict get $spec slews] { alvos::units::fmt $x }]
+        set loads [lmap x [dict get $spec loads] { alvos::units::fmt $x }]
         dict set res $arc [dict create slews $slews loads $loads kit_slews $slews \
             kit_loads $loads rounds 0 first {} last {} verdict open why "" points 0]
     }
+
+    # Rounds
     set store [dict create]
     set open [dict keys $res]
     while {[llength $open]} {
-        # Grid points first, so that each midpoint's run can take its window from a
+        # New points
+        # Grid points go first, so that each midpoint's run can take its window from a
         # measured neighbour.
         foreach phase {grid mid} {
             set req {}
@@ -299,6 +300,8 @@ proc alvos::study::loop {arcs measure args} {
                 dict set res $arc points [expr {[dict get $res $arc points] + 1}]
             }
         }
+
+        # Verdicts and insertions
         set still {}
         foreach arc $open {
             set r [dict get $res $arc]
@@ -315,7 +318,7 @@ proc alvos::study::loop {arcs measure args} {
             if {[dict get $r first] eq ""} { dict set res $arc first $e }
             dict set res $arc last $e
             set misses [lmap x $e { expr {[misses_half [dict get $x pct] [dict get $x ps] \
-                $bp $bs] ? $x : [continue]} }]
+                $bound_pct $bound_ps] ? $x : [continue]} }]
             if {![llength $misses]} {
                 dict set res $arc verdict pass
                 continue
@@ -327,15 +330,15 @@ proc alvos::study::loop {arcs measure args} {
                 continue
             }
             lassign [insertions $misses [dict get $r slews] [dict get $r loads] \
-                [dict get $o -ratio]] add_s add_l refused
-            if {![llength $add_s] && ![llength $add_l]} {
+                [dict get $o -ratio]] add_slews add_loads refused
+            if {![llength $add_slews] && ![llength $add_loads]} {
                 dict set res $arc verdict fail
                 dict set res $arc why "[llength $misses] midpoints miss half the bound and\
                     every interval they lie in spans a ratio of [dict get $o -ratio] or less\
                     ([join $refused {, }])"
                 continue
             }
-            foreach axis {slews loads} add [list $add_s $add_l] {
+            foreach axis {slews loads} add [list $add_slews $add_loads] {
                 foreach v $add { dict set res $arc $axis [alvos::table::insert \
                     [dict get $res $arc $axis] $v] }
             }
@@ -372,12 +375,12 @@ proc alvos::study::added {r} {
 
 # Arc specs of CELL for the loop, and its arc-states by arc and state text:
 # {arcs {arc -> spec} states {arc -> state text -> arc-state}}. A state is judged on its
-# own when the plan gives it a `when` group.
+# own when the planned timing groups give it a `when` group.
 proc alvos::study::cell_arcs {cell corner} {
-    set kc [alvos::kit::cell $cell -corner $corner]
-    set inputs [dict get $kc inputs]
+    set kitcell [alvos::kit::cell $cell -corner $corner]
+    set inputs [dict get $kitcell inputs]
     set whens [dict create]
-    foreach g [alvos::logic::plan $kc] {
+    foreach g [alvos::logic::plan $kitcell] {
         if {[dict get $g when] eq ""} continue
         foreach s [dict get $g states] {
             dict set whens [list $cell [dict get $g related_pin] [dict get $g out]] \
@@ -386,7 +389,7 @@ proc alvos::study::cell_arcs {cell corner} {
     }
     set arcs [dict create]
     set by [dict create]
-    foreach as [alvos::sweep::arc_states $kc] {
+    foreach as [alvos::sweep::arc_states $kitcell] {
         set arc [list $cell [dict get $as pin] [dict get $as out]]
         set st [alvos::sweep::state_text [dict get $as state] $inputs]
         dict set by $arc $st $as
@@ -399,7 +402,7 @@ proc alvos::study::cell_arcs {cell corner} {
             if {[dict exists $whens $arc $st]} { lappend judged $st }
         }
     }
-    return [dict create kc $kc arcs $arcs states $by]
+    return [dict create kitcell $kitcell arcs $arcs states $by]
 }
 
 # The starting transition of a point run on its own: the greater output transition of
@@ -427,8 +430,8 @@ proc alvos::study::Estimate {sstore s l} {
 # The loop's measure command on ngspice. CTX: {corner_d h build jobs cells} with cells
 # cell -> cell_arcs. Points with a measured neighbour run in decks of at most CHUNK points,
 # each with its own window; the others (the kit grid of the first round) run as chains,
-# one deck an arc-state. Deck ids {cell corner study N}; their cost stays in
-# alvos::sweep::deck_cost.
+# one deck an arc-state. Deck ids {cell corner study N}; their costs are added to the
+# study's costs.
 proc alvos::study::ngspice_measure {ctx req store} {
     variable deck_n
     set chunk 40
@@ -442,7 +445,7 @@ proc alvos::study::ngspice_measure {ctx req store} {
     set order {}
     foreach {cell -} [dict get $cells] {
         set solo {}
-        set trps {}
+        set transitions {}
         set sreq {}
         dict for {as_key pts} $groups {
             lassign $as_key arc st
@@ -456,7 +459,7 @@ proc alvos::study::ngspice_measure {ctx req store} {
                 if {[llength $e]} {
                     lappend solo [dict merge $as [dict create slew $s load $l \
                         ratio [lindex $e 1] first 1]]
-                    lappend trps [lindex $e 0]
+                    lappend transitions [lindex $e 0]
                     lappend sreq [list $arc $st $s $l]
                 } else {
                     lappend chain $p
@@ -474,22 +477,24 @@ proc alvos::study::ngspice_measure {ctx req store} {
                     set prev $p
                 }
                 set id [list $cell [dict get $corner_d name] study [incr deck_n]]
-                lappend decks [list $id [dict get $cells $cell kc] $cpts {} $corner_d $h]
+                lappend decks [list $id [dict get $cells $cell kitcell] $cpts {} $corner_d $h]
                 lappend order $id [lmap p $chain { list $arc $st {*}$p }]
             }
         }
         for {set k 0} {$k < [llength $solo]} {incr k $chunk} {
             set id [list $cell [dict get $corner_d name] study [incr deck_n]]
-            lappend decks [list $id [dict get $cells $cell kc] \
+            lappend decks [list $id [dict get $cells $cell kitcell] \
                 [lrange $solo $k [expr {$k + $chunk - 1}]] \
-                [lrange $trps $k [expr {$k + $chunk - 1}]] $corner_d $h]
+                [lrange $transitions $k [expr {$k + $chunk - 1}]] $corner_d $h]
             lappend order $id [lrange $sreq $k [expr {$k + $chunk - 1}]]
         }
     }
     # The longest decks first, so that the pool does not end on one long deck.
     set decks [lsort -decreasing -command {apply {{a b} {
         expr {[llength [lindex $a 2]] - [llength [lindex $b 2]]}}}} $decks]
-    set res [alvos::sweep::measure $build $decks $jobs puts]
+    variable costs
+    set res [alvos::sweep::measure $build $decks $jobs puts deck_costs]
+    set costs [dict merge $costs $deck_costs]
     set out [dict create]
     foreach {id qs} $order {
         foreach q $qs r [dict get $res $id] {
@@ -518,7 +523,7 @@ proc alvos::study::Result {r as} {
 # the loop's form.
 proc alvos::study::SweepStore {dir corner cell} {
     set out [dict create]
-    dict for {akey states} [alvos::writelib::Records $dir $corner $cell] {
+    dict for {akey states} [alvos::records::arcs $dir $corner $cell] {
         lassign $akey pin out_pin
         set arc [list $cell $pin $out_pin]
         dict for {st edges} $states {
@@ -526,7 +531,7 @@ proc alvos::study::SweepStore {dir corner cell} {
                 if {![dict exists $edges $edge]} continue
                 dict for {s loads} [dict get $edges $edge] {
                     dict for {l v} $loads {
-                        set p [list [Key $s] [Key $l]]
+                        set p [list [alvos::units::fmt $s] [alvos::units::fmt $l]]
                         set r [expr {[dict exists $out $arc $st $p]
                             ? [dict get $out $arc $st $p] : [list ok 0 0 0 0]}]
                         if {[lindex $v 0] ne "ok"} {
@@ -545,28 +550,30 @@ proc alvos::study::SweepStore {dir corner cell} {
     return $out
 }
 
-proc alvos::study::Ns {x} { format %.5g [expr {$x * 1e9}] }
-proc alvos::study::Ff {x} { format %.5g [expr {$x * 1e15}] }
-proc alvos::study::Pf {x} { format %.6g [expr {$x * 1e12}] }
+proc alvos::study::Nanoseconds {x} { format %.5g [expr {$x * 1e9}] }
+proc alvos::study::Femtofarads {x} { format %.5g [expr {$x * 1e15}] }
+proc alvos::study::Picofarads {x} { format %.6g [expr {$x * 1e12}] }
 
 # An error record as text: table, group, point, both values and the error.
 proc alvos::study::Describe {r} {
     if {$r eq ""} { return "-" }
     format "%s %s slew %s ns load %s fF: table %.2f ps, ngspice %.2f ps, %+.2f%% %.2f ps" \
-        [dict get $r name] [dict get $r table] [Ns [dict get $r slew]] \
-        [Ff [dict get $r load]] [expr {[dict get $r got] * 1e12}] \
+        [dict get $r name] [dict get $r table] [Nanoseconds [dict get $r slew]] \
+        [Femtofarads [dict get $r load]] [expr {[dict get $r got] * 1e12}] \
         [expr {[dict get $r want] * 1e12}] \
         [expr {100.0 * ([dict get $r got] - [dict get $r want]) / abs([dict get $r want])}] \
         [dict get $r ps]
 }
 
-# {decks cpu ran}: the decks whose id starts with PREFIX, their CPU seconds as recorded
-# when each ran, and how many of them ran in this process rather than from the cache.
-proc alvos::study::Cost {prefix} {
+# Cost of the decks whose id starts with PREFIX
+# {decks cpu ran}: their count, their CPU seconds as recorded when each ran, and how many
+# of them ran in this process rather than from the cache. COSTS: id -> {cpu ran}.
+proc alvos::study::Cost {costs prefix} {
     set cpu 0.0
     set decks 0
     set ran 0
-    dict for {id c} $alvos::sweep::deck_cost {
+    dict for {id cost} $costs {
+        lassign $cost c r
         if {[lrange $id 0 [llength $prefix]-1] ne $prefix} continue
         if {$c eq ""} {
             alvos::err::raise 1206 "deck [join $id { }] was read from a cache entry without\
@@ -574,7 +581,7 @@ proc alvos::study::Cost {prefix} {
         }
         set cpu [expr {$cpu + $c}]
         incr decks
-        incr ran [dict exists $alvos::sweep::deck_seconds $id]
+        incr ran $r
     }
     return [list $decks $cpu $ran]
 }
@@ -596,6 +603,7 @@ proc alvos::study::run {args} {
         : [dict get $o -grids]}]
     set report [expr {[dict get $o -report] eq ""
         ? [file join $::alvos::root reports midpoints-$corner.md] : [dict get $o -report]}]
+
     # Garbled or foreign grids file
     # Checked before any run, not after an hour of them.
     if {[file exists $gfile]} {
@@ -607,7 +615,9 @@ proc alvos::study::run {args} {
                 new one"
         }
     }
-    lassign [bounds] bp bs
+
+    # Loop
+    lassign [bounds] bound_pct bound_ps
     set h [alvos::kit::header $corner_d]
     set started [clock seconds]
     set runid "midpoints [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
@@ -618,16 +628,18 @@ proc alvos::study::run {args} {
         dict set ctx cells $cell $c
         set arcs [dict merge $arcs [dict get $c arcs]]
     }
-    set alvos::sweep::deck_cost [dict create]
-    set alvos::sweep::deck_seconds [dict create]
-    set lr [loop $arcs [list alvos::study::ngspice_measure $ctx] -bound_pct $bp -bound_ps $bs \
-        -rounds [dict get $o -rounds] -ratio [dict get $o -ratio]]
-    set res [dict get $lr arcs]
-    set store [dict get $lr store]
+    variable costs [dict create]
+    set loop_result [loop $arcs [list alvos::study::ngspice_measure $ctx] \
+        -bound_pct $bound_pct -bound_ps $bound_ps -rounds [dict get $o -rounds] \
+        -ratio [dict get $o -ratio]]
+    set res [dict get $loop_result arcs]
+    set store [dict get $loop_result store]
     set study_cost [dict create]
-    foreach cell $cells { dict set study_cost $cell [Cost [list $cell $corner study]] }
-    # The check round judges the tables as write-lib writes them: from the sweep of the
-    # final grid, one chain deck a cell, against the loop's direct runs at the midpoints.
+    foreach cell $cells { dict set study_cost $cell [Cost $costs [list $cell $corner study]] }
+
+    # Sweep of the final grid
+    # The check round judges the tables as write-lib writes them, from one chain deck a
+    # cell, against the loop's direct runs at the midpoints.
     set lines [dict create]
     dict for {arc r} $res {
         dict set lines $arc [dict create index_1 [dict get $r slews] \
@@ -636,11 +648,12 @@ proc alvos::study::run {args} {
     set tmpgrids [file join $build study $corner.grids.tsv]
     file delete $tmpgrids
     alvos::grids::merge $tmpgrids $corner $lines
-    set alvos::sweep::deck_cost [dict create]
     set sfailed [alvos::sweep::sweep -cells $cells -corners $corner -jobs $jobs -build $build \
-        -grids $tmpgrids -progress puts]
+        -grids $tmpgrids -progress puts -costs swept]
     set sweep_cost [dict create]
-    foreach cell $cells { dict set sweep_cost $cell [Cost [list $cell $corner arcs]] }
+    foreach cell $cells { dict set sweep_cost $cell [Cost $swept [list $cell $corner arcs]] }
+
+    # Check round
     set second ""
     set checks [dict create]
     foreach cell $cells {
@@ -653,15 +666,15 @@ proc alvos::study::run {args} {
                 continue
             }
             if {[dict get $r verdict] ne "pass"} {
-                set w [worst [dict get $r last] $bp $bs]
+                set w [worst [dict get $r last] $bound_pct $bound_ps]
                 dict set checks $arc [list fail "[dict get $r why]; worst [Describe $w]" $w]
                 continue
             }
             set e [evaluate $spec [dict get $r slews] [dict get $r loads] \
                 [dict get $sstore $arc] [dict get $store $arc]]
-            set w [worst $e $bp $bs]
+            set w [worst $e $bound_pct $bound_ps]
             set miss [llength [lmap x $e { expr {[misses_half [dict get $x pct] \
-                [dict get $x ps] $bp $bs] ? 1 : [continue]} }]]
+                [dict get $x ps] $bound_pct $bound_ps] ? 1 : [continue]} }]]
             set agree [Agreement "" $arc [dict get $sstore $arc] [dict get $store $arc] \
                 [dict get $spec states] [dict get $r slews] [dict get $r loads]]
             set second [Greatest $second $agree]
@@ -677,14 +690,17 @@ proc alvos::study::run {args} {
                 worst [Describe $w]" : [Describe $w]}] $w $e]
         }
     }
+
+    # Grids file and report
     dict for {arc c} $checks {
         dict set lines $arc check [lindex $c 0]
         dict set lines $arc worst [lindex $c 1]
     }
     alvos::grids::merge $gfile $corner $lines
-    alvos::report::study $report [dict create o $o runid $runid started $started corner $corner \
-        res $res checks $checks study_cost $study_cost sweep_cost $sweep_cost \
-        second $second bp $bp bs $bs gfile $gfile ctx $ctx sfailed $sfailed]
+    alvos::report::study $report [dict create o $o runid $runid started $started \
+        corner $corner res $res checks $checks study_cost $study_cost \
+        sweep_cost $sweep_cost second $second bound_pct $bound_pct bound_ps $bound_ps \
+        gfile $gfile ctx $ctx sfailed $sfailed]
     puts "wrote $gfile and $report"
     return [lmap {arc c} $checks { expr {[lindex $c 0] eq "pass" ? [continue] : $arc} }]
 }
@@ -700,7 +716,7 @@ proc alvos::study::check {args} {
     set gfile [dict get $o -grids]
     set held [alvos::grids::corner_of $gfile]
     set grids [alvos::grids::read $gfile]
-    lassign [bounds] bp bs
+    lassign [bounds] bound_pct bound_ps
     set runid "check round at $corner on the grid of $held,\
         [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
     set ctx [dict create corner_d $corner_d h [alvos::kit::header $corner_d] \
@@ -720,8 +736,8 @@ proc alvos::study::check {args} {
                 ? [alvos::grids::with_kit [dict get $grids $key] [dict get $spec slews] \
                     [dict get $spec loads] $key]
                 : [list [dict get $spec slews] [dict get $spec loads]]}] slews loads
-            set slews [lmap x $slews { Key $x }]
-            set loads [lmap x $loads { Key $x }]
+            set slews [lmap x $slews { alvos::units::fmt $x }]
+            set loads [lmap x $loads { alvos::units::fmt $x }]
             dict set grid $arc [list $slews $loads]
             dict set store $arc [dict get $swept $arc]
             foreach st [dict get $spec states] {
@@ -751,9 +767,9 @@ proc alvos::study::check {args} {
             set worst "midpoint $bad"
         } else {
             set e [evaluate $spec $slews $loads [dict get $store $arc] [dict get $direct $arc]]
-            set w [worst $e $bp $bs]
+            set w [worst $e $bound_pct $bound_ps]
             set miss [llength [lmap x $e { expr {[misses_half [dict get $x pct] \
-                [dict get $x ps] $bp $bs] ? 1 : [continue]} }]]
+                [dict get $x ps] $bound_pct $bound_ps] ? 1 : [continue]} }]]
             set verdict [expr {$miss ? "fail" : "pass"}]
             set worst [expr {$miss ? "$miss midpoints miss half the bound; worst\
                 [Describe $w]" : [Describe $w]}]
@@ -817,7 +833,7 @@ proc alvos::study::Greatest {a b} {
 proc alvos::study::Spread {d} {
     lassign $d pct ps arc st s l what
     return "[format %.3f $pct]%, [format %.3f $ps] ps: $what of [join $arc { }] state $st at\
-        slew [Ns $s] ns, load [Ff $l] fF"
+        slew [Nanoseconds $s] ns, load [Femtofarads $l] fF"
 }
 
 # Records of LIST whose keys match the pairs of SEL
@@ -836,5 +852,5 @@ proc alvos::study::short {r} {
     if {$r eq ""} { return "-" }
     format "%+.2f%% %.2f ps at %s ns, %s fF" \
         [expr {100.0 * ([dict get $r got] - [dict get $r want]) / abs([dict get $r want])}] \
-        [dict get $r ps] [Ns [dict get $r slew]] [Ff [dict get $r load]]
+        [dict get $r ps] [Nanoseconds [dict get $r slew]] [Femtofarads [dict get $r load]]
 }

@@ -1,32 +1,19 @@
-# The sweep (architecture sections 3 and 4): points of each arc and side state over the
-# cell's own grid, one arc deck and one pin-capacitance deck per cell and corner, the
-# deck-hash cache, the settle check and its one retry, and the measurement records.
-#
-# Errors: 901 options, 902 arc the sweep cannot measure yet, 903 failed points, 904 cache,
-# 905 records file.
+# ------------------------------------------------------------------------------
+# sweep.tcl: arc and pin-capacitance decks, cache, records
+# ------------------------------------------------------------------------------
 
 namespace eval alvos::sweep {
-    # The record formats (architecture section 2), which write-lib and the reports read.
-    variable record_fields {cell pin out timing_type out_edge side_state slew_s load_F
-        delay_s transition_s status}
-    variable pincap_fields {cell pin edge cap_F status}
     # The least edge spacing after a ramp, before any transition has been measured: the
     # first load of each slew is the smallest of the grid, whose output edges are short.
     variable tw_min 300e-12
     # Settling window of the pin-capacitance deck after each ramp.
     variable pincap_window 2e-9
     variable results [dict create]
-    # Wall seconds of each deck run in this process (not of cached ones), by id; and the
-    # CPU seconds of every deck a run call returned, cached ones too ("" where an older
-    # cache entry holds none), for the cost figures of the grid study.
-    variable deck_seconds [dict create]
-    variable deck_cost [dict create]
     # Decks of this process's runs found in the cache and run, for the sweep's last line.
     variable tally {cached 0 run 0}
     variable range_marks [dict create]
 }
 
-proc alvos::sweep::num {x} { return [format %.7g $x] }
 
 # "A1=0,A2=1", or "-" for an arc with no side inputs, in the cell's input order.
 proc alvos::sweep::state_text {state inputs} {
@@ -79,7 +66,7 @@ proc alvos::sweep::arc_states {kitcell} {
 }
 
 # Points of one arc-state over SLEWS x LOADS: slews outer, loads rising, so that each
-# point's edge spacing follows from the transition at the load before it (DR-8).
+# point's window follows from the transition at the load before it.
 proc alvos::sweep::points {as slews loads} {
     set pts {}
     foreach slew $slews {
@@ -144,12 +131,12 @@ proc alvos::sweep::alters {tpl kitcell h pt} {
     }
     foreach {name value} [list ramp_r [ramp $h [dict get $pt slew] rise] \
             ramp_f [ramp $h [dict get $pt slew] fall]] {
-        append text [alvos::deck::fill $tpl alter [dict create NAME $name VALUE [num $value]]]
+        append text [alvos::deck::fill $tpl alter [dict create NAME $name VALUE [alvos::units::fmt $value]]]
     }
     if {[dict exists $pt load]} {
         dict for {o -} [dict get $kitcell outputs] {
             set cl [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]
-            append text [alvos::deck::fill $tpl alter [dict create NAME cl_$o VALUE [num $cl]]]
+            append text [alvos::deck::fill $tpl alter [dict create NAME cl_$o VALUE [alvos::units::fmt $cl]]]
         }
     }
     return [string trimright $text \n]
@@ -175,11 +162,11 @@ proc alvos::sweep::arc_alters {kitcell h pt n} {
     }
     set edge [expr {$n == 1 ? "rise" : "fall"}]
     append text [alvos::deck::fill arc.sp alter [dict create NAME ramp \
-        VALUE [num [ramp $h [dict get $pt slew] $edge]]]]
+        VALUE [alvos::units::fmt [ramp $h [dict get $pt slew] $edge]]]]
     if {$n == 1} {
         dict for {o -} [dict get $kitcell outputs] {
             set cl [expr {$o eq [dict get $pt out] ? [dict get $pt load] : 0}]
-            append text [alvos::deck::fill arc.sp alter [dict create NAME cl_$o VALUE [num $cl]]]
+            append text [alvos::deck::fill arc.sp alter [dict create NAME cl_$o VALUE [alvos::units::fmt $cl]]]
         }
     }
     return [string trimright $text \n]
@@ -201,7 +188,7 @@ proc alvos::sweep::edges {pt} {
 # own step follows the ramp alone.
 proc alvos::sweep::coarse_step {ramp} { expr {max(10e-12, $ramp / 20.0)} }
 
-proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
+proc alvos::sweep::arc_deck {kitcell corner h pts spacing {transitions {}}} {
     set f [common_fields arc.sp $kitcell $corner $h]
     set loads ""
     dict for {o -} [dict get $kitcell outputs] {
@@ -212,11 +199,11 @@ proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
     set body ""
     set k 0
     foreach pt $pts {
-        if {[dict get $pt first] || [llength $trps]} {
-            set trp [expr {[llength $trps] ? [lindex $trps $k] : 0}]
+        if {[dict get $pt first] || [llength $transitions]} {
+            set trp [expr {[llength $transitions] ? [lindex $transitions $k] : 0}]
             append body [alvos::deck::fill arc.sp arc [dict create \
                 ARC "[dict get $pt pin]->[dict get $pt out] [state_text [dict get $pt state] \
-                [dict get $kitcell inputs]] slew [num [dict get $pt slew]]" TRP [num $trp]]]
+                [dict get $kitcell inputs]] slew [alvos::units::fmt [dict get $pt slew]]" TRP [alvos::units::fmt $trp]]]
         }
         lassign [edges $pt] e1 e2
         set rr [ramp $h [dict get $pt slew] rise]
@@ -228,18 +215,18 @@ proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
         append body [alvos::deck::fill arc.sp point [dict create \
             K $k LABEL [label $kitcell $pt] ALTERS [arc_alters $kitcell $h $pt 1] \
             ALTERS2 [arc_alters $kitcell $h $pt 2] \
-            LOAD_RATIO [num [dict get $pt ratio]] TW_MIN [num $alvos::sweep::tw_min] \
-            SPACING [num $spacing] RAMP_R [num $rr] RAMP_F [num $rf] \
-            COARSE_R [num [coarse_step $rr]] COARSE_F [num [coarse_step $rf]] \
+            LOAD_RATIO [alvos::units::fmt [dict get $pt ratio]] TW_MIN [alvos::units::fmt $alvos::sweep::tw_min] \
+            SPACING [alvos::units::fmt $spacing] RAMP_R [alvos::units::fmt $rr] RAMP_F [alvos::units::fmt $rf] \
+            COARSE_R [alvos::units::fmt [coarse_step $rr]] COARSE_F [alvos::units::fmt [coarse_step $rf]] \
             PIN [dict get $pt pin] OUT [dict get $pt out] \
-            IN1 [num [expr {[dict get $h input_threshold_pct_rise] * $vdd}]] IN1_EDGE rise \
-            IN2 [num [expr {[dict get $h input_threshold_pct_fall] * $vdd}]] IN2_EDGE fall \
-            OUT1 [num [expr {[dict get $h output_threshold_pct_$e1] * $vdd}]] OUT1_EDGE $e1 \
-            OUT2 [num [expr {[dict get $h output_threshold_pct_$e2] * $vdd}]] OUT2_EDGE $e2 \
-            S1_TRIG [num [expr {$e1 eq "rise" ? $lo1 : $hi1}]] \
-            S1_TARG [num [expr {$e1 eq "rise" ? $hi1 : $lo1}]] \
-            S2_TRIG [num [expr {$e2 eq "rise" ? $lo2 : $hi2}]] \
-            S2_TARG [num [expr {$e2 eq "rise" ? $hi2 : $lo2}]]]]
+            IN1 [alvos::units::fmt [expr {[dict get $h input_threshold_pct_rise] * $vdd}]] IN1_EDGE rise \
+            IN2 [alvos::units::fmt [expr {[dict get $h input_threshold_pct_fall] * $vdd}]] IN2_EDGE fall \
+            OUT1 [alvos::units::fmt [expr {[dict get $h output_threshold_pct_$e1] * $vdd}]] OUT1_EDGE $e1 \
+            OUT2 [alvos::units::fmt [expr {[dict get $h output_threshold_pct_$e2] * $vdd}]] OUT2_EDGE $e2 \
+            S1_TRIG [alvos::units::fmt [expr {$e1 eq "rise" ? $lo1 : $hi1}]] \
+            S1_TARG [alvos::units::fmt [expr {$e1 eq "rise" ? $hi1 : $lo1}]] \
+            S2_TRIG [alvos::units::fmt [expr {$e2 eq "rise" ? $lo2 : $hi2}]] \
+            S2_TARG [alvos::units::fmt [expr {$e2 eq "rise" ? $hi2 : $lo2}]]]]
         incr k
     }
     dict set f POINTS [string trimright $body \n]
@@ -249,8 +236,8 @@ proc alvos::sweep::arc_deck {kitcell corner h pts spacing {trps {}}} {
 proc alvos::sweep::label {kitcell pt} {
     set text "[dict get $pt pin]->[dict get $pt out]\
         [state_text [dict get $pt state] [dict get $kitcell inputs]]\
-        slew [num [dict get $pt slew]] s"
-    if {[dict exists $pt load]} { append text " load [num [dict get $pt load]] F" }
+        slew [alvos::units::fmt [dict get $pt slew]] s"
+    if {[dict exists $pt load]} { append text " load [alvos::units::fmt [dict get $pt load]] F" }
     return $text
 }
 
@@ -283,7 +270,7 @@ proc alvos::sweep::pincap_deck {kitcell corner h pts} {
         set tmax [expr {min(10e-12, max(0.5e-12, min($rr, $rf) / 40))}]
         append body [alvos::deck::fill pincap.sp point [dict create K $k \
             LABEL [label $kitcell $pt] ALTERS [alters pincap.sp $kitcell $h $pt] \
-            T2 [num $t2] TSTOP [num [expr {$t2 + $rf + $pincap_window}]] TMAX [num $tmax] \
+            T2 [alvos::units::fmt $t2] TSTOP [alvos::units::fmt [expr {$t2 + $rf + $pincap_window}]] TMAX [alvos::units::fmt $tmax] \
             PIN [dict get $pt pin]]]
         incr k
     }
@@ -324,7 +311,7 @@ proc alvos::sweep::cached {build text} {
 # The result dict of a run (as `cached` reads it back) from ngspice's LOG and exit STATUS.
 # Only a clean run (alvos::ngspice::outcome) is stored, with the CPU seconds it took (#cpu,
 # so that a study read back from the cache still states its cost); `done` is written last,
-# after measure.tsv stands whole under its own name. Any other run leaves no entry (RV-2):
+# after measure.tsv stands whole under its own name. Any other run leaves no entry, so
 # the next sweep runs it again.
 proc alvos::sweep::store {build text log status {cpu ""}} {
     set o [alvos::ngspice::outcome $log $status]
@@ -345,8 +332,9 @@ proc alvos::sweep::store {build text log status {cpu ""}} {
     return $d
 }
 
-# Runs the decks of TASKS {id text} that the cache lacks; returns id -> measure dict. The
-# decks run and found in the cache are added to the tally.
+# Runs the decks of TASKS {id text} that the cache lacks; returns id -> measure dict, each
+# with its cost: #cpu (CPU seconds, "" from an older cache entry) and #ran (1 when run
+# here, 0 when read from the cache). The decks run and cached are added to the tally.
 proc alvos::sweep::run {build tasks jobs {progress {}}} {
     variable results [dict create]
     variable texts [dict create]
@@ -356,7 +344,7 @@ proc alvos::sweep::run {build tasks jobs {progress {}}} {
         lassign $t id text
         set d [cached $build $text]
         if {$d ne ""} {
-            dict set results $id $d
+            dict set results $id [dict set d #ran 0]
         } else {
             lappend torun $t
             dict set texts $id $text
@@ -369,11 +357,17 @@ proc alvos::sweep::run {build tasks jobs {progress {}}} {
     variable count 0
     variable progress_cb $progress
     alvos::ngspice::run_all $build $torun $jobs [list alvos::sweep::Finished $build]
-    variable deck_cost
-    dict for {id d} $results {
-        dict set deck_cost $id [expr {[dict exists $d #cpu] ? [dict get $d #cpu] : ""}]
-    }
     return $results
+}
+
+# Costs of run results: id -> {cpu ran}
+proc alvos::sweep::costs {results} {
+    set out [dict create]
+    dict for {id d} $results {
+        dict set out $id [list [expr {[dict exists $d #cpu] ? [dict get $d #cpu] : ""}] \
+            [dict get $d #ran]]
+    }
+    return $out
 }
 
 proc alvos::sweep::Finished {build id log status} {
@@ -383,12 +377,11 @@ proc alvos::sweep::Finished {build id log status} {
     variable total
     variable started
     variable progress_cb
-    variable deck_seconds
-    dict set deck_seconds $id [alvos::ngspice::elapsed $id]
+    set s [alvos::ngspice::elapsed $id]
     set cpu [expr {$status >= 0 ? [alvos::ngspice::cpu_seconds $id] : ""}]
-    dict set results $id [store $build [dict get $texts $id] $log $status $cpu]
+    set d [store $build [dict get $texts $id] $log $status $cpu]
+    dict set results $id [dict set d #ran 1]
     incr count
-    set s [dict get $deck_seconds $id]
     if {$progress_cb ne ""} {
         {*}$progress_cb [format {[%d/%d] %s %.0f s%s} $count $total [deck_name $id] $s \
             [range_mark [lindex $id 1]]]
@@ -420,7 +413,7 @@ proc alvos::sweep::range_mark {cname} {
 
 # Status and numbers of arc point K from measure dict D: {status d1 s1 d2 s2}. A failed
 # run or an aborted transient fails the point with ngspice's line; only a clean run whose
-# transients ran their span and give no crossing is no-cross (RV-3).
+# transients ran their span and give no crossing is no-cross.
 proc alvos::sweep::arc_result {d k pt h} {
     if {[dict get $d #status] != 0} {
         return [list "ngspice: [dict get $d #message]"]
@@ -459,50 +452,54 @@ proc alvos::sweep::arc_result {d k pt h} {
 
 # ---------------------------------------------------------------- measuring points
 
-# Runs arc decks DECKS, each {id kitcell points trps corner header}. With TRPS empty a
-# deck is a chain: each point's edge spacing follows from the transition at the load
-# before it at the same slew (DR-8); else each point has its own starting transition in
-# TRPS, scaled by the point's load ratio. A no-cross or unsettled point runs once more, in
-# one retry deck per deck, with four times the window; what fails there has failed.
+# Arc decks with their one retry
+# DECKS: {id kitcell points transitions corner header} each. With no transitions a deck
+# is a chain, each point's window taken from the transition at the load before it at the
+# same slew; else each point starts from its own transition, scaled by its load ratio. A
+# no-cross or unsettled point runs once more, in one retry deck per deck, with four times
+# the window; what fails there has failed. COSTS_VAR gets id -> {cpu ran} of every deck.
 # Returns id -> one result a point, as arc_result gives it.
-proc alvos::sweep::measure {build decks jobs progress} {
+proc alvos::sweep::measure {build decks jobs progress {costs_var ""}} {
+    if {$costs_var ne ""} { upvar 1 $costs_var costs }
     set res [run $build [arc_tasks $decks] $jobs $progress]
-    return [settle $build $decks $res $jobs $progress]
+    set costs [costs $res]
+    return [settle $build $decks $res $jobs $progress costs]
 }
 
 # {id text} of each arc deck of DECKS, for `run`.
 proc alvos::sweep::arc_tasks {decks} {
     set tasks {}
     foreach dk $decks {
-        lassign $dk id kc pts trps corner_d h
-        lappend tasks [list $id [arc_deck $kc $corner_d $h $pts 1 $trps]]
+        lassign $dk id kitcell pts transitions corner_d h
+        lappend tasks [list $id [arc_deck $kitcell $corner_d $h $pts 1 $transitions]]
     }
     return $tasks
 }
 
 # The points of DECKS from their runs RES (id -> measure dict), after the one retry.
-proc alvos::sweep::settle {build decks res jobs progress} {
+proc alvos::sweep::settle {build decks res jobs progress {costs_var ""}} {
+    if {$costs_var ne ""} { upvar 1 $costs_var costs } else { set costs [dict create] }
     set out [dict create]
     set retry {}
     set again [dict create]
-    set hs [dict create]
+    set headers [dict create]
     foreach dk $decks {
-        lassign $dk id kc pts trps corner_d h
-        dict set hs $id $h
+        lassign $dk id kitcell pts transitions corner_d h
+        dict set headers $id $h
         set d [dict get $res $id]
         set rs {}
         set rpts {}
-        set rtrps {}
+        set retry_transitions {}
         set prev_tr 0
         set j 0
         foreach pt $pts {
             set r [arc_result $d $j $pt $h]
             if {[dict get $pt first]} { set prev_tr 0 }
             if {[lindex $r 0] in {no-cross unsettled}} {
-                # Only a measure that saw too short a window runs again (DR-8); a crashed
-                # run keeps its message.
+                # Only a measure that saw too short a window runs again. A crashed run
+                # keeps its message.
                 lappend rpts $pt
-                lappend rtrps [expr {[llength $trps] ? [lindex $trps $j] : $prev_tr}]
+                lappend retry_transitions [expr {[llength $transitions] ? [lindex $transitions $j] : $prev_tr}]
                 dict lappend again $id $j
             } elseif {[lindex $r 0] eq "ok"} {
                 set prev_tr [expr {max([lindex $r 2], [lindex $r 4])}]
@@ -512,19 +509,20 @@ proc alvos::sweep::settle {build decks res jobs progress} {
         }
         dict set out $id $rs
         if {[llength $rpts]} {
-            lappend retry [list [list {*}$id retry] [arc_deck $kc $corner_d $h $rpts 4 $rtrps]]
+            lappend retry [list [list {*}$id retry] [arc_deck $kitcell $corner_d $h $rpts 4 $retry_transitions]]
             dict set again $id [list [dict get $again $id] $rpts]
         }
     }
     if {![llength $retry]} { return $out }
     set res [run $build $retry $jobs $progress]
+    set costs [dict merge $costs [costs $res]]
     dict for {id v} $again {
         lassign $v idx rpts
         set d [dict get $res [list {*}$id retry]]
         set rs [dict get $out $id]
         set k 0
         foreach j $idx pt $rpts {
-            lset rs $j [arc_result $d $k $pt [dict get $hs $id]]
+            lset rs $j [arc_result $d $k $pt [dict get $headers $id]]
             incr k
         }
         dict set out $id $rs
@@ -534,41 +532,41 @@ proc alvos::sweep::settle {build decks res jobs progress} {
 
 # ---------------------------------------------------------------- the sweep
 
-# The plan of CELLS at a corner: cell -> {kc pts cpts}, the kit view, the arc points over
+# The plan of CELLS at a corner: cell -> {kitcell pts cpts}, the kit view, the arc points over
 # each arc's grid (GRIDS, as alvos::grids::read gives it, or {} for the kit's own) and the
 # pin-capacitance points.
 proc alvos::sweep::plan {cells corner refined} {
     set plan [dict create]
     foreach cell $cells {
-        set kc [alvos::kit::cell $cell -corner $corner]
+        set kitcell [alvos::kit::cell $cell -corner $corner]
         set pts {}
-        set states [arc_states $kc]
+        set states [arc_states $kitcell]
         foreach as $states {
             lassign [arc_grid $as $cell $refined] slews loads
             lappend pts {*}[points $as $slews $loads]
         }
-        dict set plan $cell [dict create kc $kc pts $pts cpts [pincap_points $kc $states]]
+        dict set plan $cell [dict create kitcell $kitcell pts $pts cpts [pincap_points $kitcell $states]]
     }
     return $plan
 }
 
 # Record rows of one cell's arc points PTS with results RES (measure's): two rows a point,
 # one an output edge. Failed points are appended to the caller's FAILED_VAR.
-proc alvos::sweep::arc_rows {cell kc pts res failed_var {cname ""}} {
+proc alvos::sweep::arc_rows {cell kitcell pts res failed_var {cname ""}} {
     upvar 1 $failed_var failed
     set rows {}
     foreach pt $pts r $res {
         lassign [edges $pt] e1 e2
-        set st [state_text [dict get $pt state] [dict get $kc inputs]]
+        set st [state_text [dict get $pt state] [dict get $kitcell inputs]]
         set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
-        set tail [list $st [num [dict get $pt slew]] [num [dict get $pt load]]]
+        set tail [list $st [alvos::units::fmt [dict get $pt slew]] [alvos::units::fmt [dict get $pt load]]]
         if {[lindex $r 0] eq "ok"} {
             lassign $r - d1 s1 d2 s2
-            lappend rows [concat $head $e1 $tail [num $d1] [num $s1] ok]
-            lappend rows [concat $head $e2 $tail [num $d2] [num $s2] ok]
+            lappend rows [concat $head $e1 $tail [alvos::units::fmt $d1] [alvos::units::fmt $s1] ok]
+            lappend rows [concat $head $e2 $tail [alvos::units::fmt $d2] [alvos::units::fmt $s2] ok]
         } else {
             set status [lindex $r 0]
-            lappend failed [list $cell [string trim "$cname [label $kc $pt]"] $status]
+            lappend failed [list $cell [string trim "$cname [label $kitcell $pt]"] $status]
             lappend rows [concat $head $e1 $tail - - [list $status]]
             lappend rows [concat $head $e2 $tail - - [list $status]]
         }
@@ -578,7 +576,7 @@ proc alvos::sweep::arc_rows {cell kc pts res failed_var {cname ""}} {
 
 # Pin capacitance rows of one cell from its deck's result dict D: the charge into the pin
 # over each input edge over vdd. Failed points are appended to FAILED_VAR.
-proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var {cname ""}} {
+proc alvos::sweep::pincap_rows {cell kitcell cpts d h failed_var {cname ""}} {
     upvar 1 $failed_var failed
     set rows {}
     set k 0
@@ -593,13 +591,13 @@ proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var {cname ""}} {
                 set status "ngspice: no ${q}_$k: [dict get $d #message]"
             }
             if {$status ne ""} {
-                lappend failed [list $cell [string trim "$cname [label $kc $pt] pin\
+                lappend failed [list $cell [string trim "$cname [label $kitcell $pt] pin\
                     capacitance $edge"] $status]
                 lappend rows [list $cell [dict get $pt pin] $edge - $status]
                 continue
             }
             set c [expr {abs([dict get $d ${q}_$k]) / [dict get $h vdd]}]
-            lappend rows [list $cell [dict get $pt pin] $edge [num $c] ok]
+            lappend rows [list $cell [dict get $pt pin] $edge [alvos::units::fmt $c] ok]
         }
         incr k
     }
@@ -616,18 +614,19 @@ proc alvos::sweep::pincap_rows {cell kc cpts d h failed_var {cname ""}} {
 # points, each {cell label status} with the corner in the label.
 proc alvos::sweep::sweep {args} {
     set o [alvos::args::parse 901 sweep $args {-cells {} -corners typ_1p20V_25C -temp {}
-        -jobs 2 -build build -grids "" -progress {}}]
+        -jobs 2 -build build -grids "" -progress {} -costs ""}]
     foreach key {cells corners temp jobs build grids progress} { set $key [dict get $o -$key] }
+    if {[dict get $o -costs] ne ""} { upvar 1 [dict get $o -costs] costs }
     if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
-    set cds [alvos::kit::corner_set $corners $temp]
-    if {$grids ni {"" kit} && [llength $cds] > 1} {
-        alvos::err::raise 901 "-grids $grids is one corner's grid, and [llength $cds] corners\
+    set corner_list [alvos::kit::corner_set $corners $temp]
+    if {$grids ni {"" kit} && [llength $corner_list] > 1} {
+        alvos::err::raise 901 "-grids $grids is one corner's grid, and [llength $corner_list] corners\
             are named; leave -grids out (each corner takes its own) or sweep one corner"
     }
     set runs {}
     set arcdecks {}
     set tasks {}
-    foreach cd $cds {
+    foreach cd $corner_list {
         set cname [dict get $cd name]
         set h [alvos::kit::header $cd]
         lassign [expr {$grids eq "" ? [alvos::grids::source $cd]
@@ -649,12 +648,12 @@ proc alvos::sweep::sweep {args} {
         }
         set plan [plan $cells $cname $refined]
         dict for {cell p} $plan {
-            lappend arcdecks [list [list $cell $cname arcs] [dict get $p kc] [dict get $p pts] \
+            lappend arcdecks [list [list $cell $cname arcs] [dict get $p kitcell] [dict get $p pts] \
                 {} $cd $h]
             # The pin-capacitance decks go first into the pool: they are short, and the arc
             # decks' retries wait for every arc deck anyway.
             lappend tasks [list [list $cell $cname pincap] \
-                [pincap_deck [dict get $p kc] $cd $h [dict get $p cpts]]]
+                [pincap_deck [dict get $p kitcell] $cd $h [dict get $p cpts]]]
         }
         lappend runs [list $cd $h $plan $notes]
     }
@@ -663,7 +662,8 @@ proc alvos::sweep::sweep {args} {
         expr {[llength [lindex $a 2]] - [llength [lindex $b 2]]}}}} $arcdecks]
     variable tally {cached 0 run 0}
     set all [run $build [concat $tasks [arc_tasks $arcdecks]] $jobs $progress]
-    set res [settle $build $arcdecks $all $jobs $progress]
+    set costs [costs $all]
+    set res [settle $build $arcdecks $all $jobs $progress costs]
     set failed {}
     set bad_decks 0
     foreach r $runs {
@@ -671,23 +671,23 @@ proc alvos::sweep::sweep {args} {
         set cname [dict get $cd name]
         set outdir [file join $build sweep $cname]
         dict for {cell p} $plan {
-            set kc [dict get $p kc]
+            set kitcell [dict get $p kitcell]
             set before [llength $failed]
             set head [concat [list "alvos sweep records of $cell at $cname"] $notes]
-            write_tsv [file join $outdir $cell.tsv] $alvos::sweep::record_fields \
-                [arc_rows $cell $kc [dict get $p pts] [dict get $res [list $cell $cname arcs]] \
+            alvos::records::write [file join $outdir $cell.tsv] $alvos::records::arc_fields \
+                [arc_rows $cell $kitcell [dict get $p pts] [dict get $res [list $cell $cname arcs]] \
                 failed $cname] $head
             incr bad_decks [expr {[llength $failed] > $before}]
             set before [llength $failed]
-            write_tsv [file join $outdir $cell.pincap.tsv] $alvos::sweep::pincap_fields \
-                [pincap_rows $cell $kc [dict get $p cpts] [dict get $all [list $cell $cname pincap]] \
+            alvos::records::write [file join $outdir $cell.pincap.tsv] $alvos::records::pincap_fields \
+                [pincap_rows $cell $kitcell [dict get $p cpts] [dict get $all [list $cell $cname pincap]] \
                 $h failed $cname] $head
             incr bad_decks [expr {[llength $failed] > $before}]
         }
     }
     if {$progress ne ""} {
         {*}$progress "sweep: [dict get $tally run] decks run, [dict get $tally cached] cached,\
-            $bad_decks failed ([llength $cds] corners, [llength $cells] cells)"
+            $bad_decks failed ([llength $corner_list] corners, [llength $cells] cells)"
     }
     return $failed
 }
@@ -698,12 +698,4 @@ proc alvos::sweep::Relative {file} {
     set f [file normalize $file]
     if {[string first $root/ $f] == 0} { return [string range $f [string length $root/] end] }
     return $file
-}
-
-proc alvos::sweep::write_tsv {file header rows {notes {}}} {
-    set text ""
-    foreach n $notes { append text "# $n\n" }
-    append text "[join $header \t]\n"
-    foreach r $rows { append text "[join $r \t]\n" }
-    alvos::files::write $file $text 905 "records file"
 }

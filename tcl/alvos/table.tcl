@@ -1,13 +1,10 @@
-# NLDM tables (Liberty Reference Manual, lu_table_template and timing group tables): rows
-# indexed [i1][i2] over index_1 and index_2. Bilinear inside the grid; a point outside is
-# refused unless extrapolation is asked for, and then the end interval is extended
-# linearly. Interval midpoints and index insertion serve the refinement rule of
-# architecture section 6 (DR-11).
-# Errors: 701 point outside the grid, 702 index, 703 rows, 704 insert, 705 options.
-
+# ------------------------------------------------------------------------------
+# table.tcl: NLDM table lookup and index refinement
+# ------------------------------------------------------------------------------
+# Rows are indexed [i1][i2] over index_1 and index_2.
 namespace eval alvos::table {}
 
-# An index: at least two numbers, strictly rising.
+# Index check
 proc alvos::table::CheckIndex {index name} {
     if {![string is list $index] || [llength $index] < 2} {
         alvos::err::raise 702 "$name '$index' needs at least two values"
@@ -24,6 +21,7 @@ proc alvos::table::CheckIndex {index name} {
     }
 }
 
+# Rows check
 proc alvos::table::CheckRows {rows n1 n2} {
     if {![string is list $rows] || [llength $rows] != $n1} {
         alvos::err::raise 703 "table has [llength $rows] rows, index_1 has $n1 values; give\
@@ -42,8 +40,9 @@ proc alvos::table::CheckRows {rows n1 n2} {
     }
 }
 
-# Interval i of [a_i, a_i+1] for X, clamped to the end intervals; X equal to the last value
-# falls in the last interval.
+# Interval of a point
+# A point past either end falls in the end interval, which extrapolation extends, and the
+# last index value falls in the last interval.
 proc alvos::table::Interval {index x} {
     set last [expr {[llength $index] - 2}]
     for {set i 0} {$i < $last} {incr i} {
@@ -52,6 +51,7 @@ proc alvos::table::Interval {index x} {
     return $last
 }
 
+# Interval holding a point
 proc alvos::table::bracket {index x} {
     CheckIndex $index index
     if {![string is double -strict $x]} {
@@ -64,6 +64,7 @@ proc alvos::table::bracket {index x} {
     return [Interval $index $x]
 }
 
+# Table value at a point
 proc alvos::table::lookup {i1 i2 rows x y args} {
     set extrapolate [dict get [alvos::args::parse 705 lookup $args {-extrapolate 0}] \
         -extrapolate]
@@ -84,6 +85,8 @@ proc alvos::table::lookup {i1 i2 rows x y args} {
             (index_1 [lindex $i1 0] .. [lindex $i1 end], index_2 [lindex $i2 0] ..\
             [lindex $i2 end]); give -extrapolate 1 to extend the end intervals"
     }
+
+    # Bilinear lookup
     set i [Interval $i1 $x]
     set j [Interval $i2 $y]
     set a0 [lindex $i1 $i]
@@ -100,6 +103,7 @@ proc alvos::table::lookup {i1 i2 rows x y args} {
           + (1 - $t) * $u * $v01 + $t * $u * $v11}
 }
 
+# Interval midpoints
 proc alvos::table::midpoints {index} {
     CheckIndex $index index
     set out {}
@@ -109,6 +113,7 @@ proc alvos::table::midpoints {index} {
     return $out
 }
 
+# Index with one value added
 proc alvos::table::insert {index value} {
     CheckIndex $index index
     if {![string is double -strict $value]} {

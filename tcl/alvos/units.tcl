@@ -1,20 +1,22 @@
-# Engineering values (5n, 333M, 4.5p/mV) and Liberty units. Inside ALVOS every quantity is
-# SI; Liberty units apply only where Liberty is read or written (architecture, section 2).
-# Suffixes are engineering, not SPICE: M is mega, m is milli, and there is no `meg`.
+# ------------------------------------------------------------------------------
+# units.tcl: engineering values and Liberty units
+# ------------------------------------------------------------------------------
+# Every quantity inside ALVOS is SI, and Liberty units apply only where Liberty is read or
+# written. Suffixes follow engineering notation rather than SPICE. M is mega, m is milli,
+# and meg is refused.
 namespace eval alvos::units {
     variable exp10 {f -15 p -12 n -9 u -6 m -3 {} 0 k 3 M 6 G 9 T 12}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)}
 }
 
-# Is TEXT a finite decimal number, as ngspice prints results and the records hold them?
-# `string is double` would take nan and inf.
+# Finite decimal number
+# A regexp is used because `string is double` accepts nan and inf.
 proc alvos::units::finite {text} {
     variable number
     return [regexp "^$number\(?:\[eE\]\[-+\]?\[0-9\]+\)?\$" $text]
 }
 
-# Splits TEXT into mantissa, decimal exponent and suffix; returns {} if TEXT is not a
-# number followed by at most SUFFIXES (a regexp alternation).
+# Mantissa, exponent and suffix
 proc alvos::units::split_number {text suffixes} {
     variable number
     if {![regexp "^($number)(?:\[eE\](\[-+\]?\[0-9\]+))?($suffixes)\$" $text -> mant exp suffix]} {
@@ -24,8 +26,9 @@ proc alvos::units::split_number {text suffixes} {
     return [list $mant [scan $exp %d] $suffix]
 }
 
-# The value MANT x 10^EXP, read from its decimal text so that 5n is the double nearest
-# 5e-9 and not 5 * 1e-9 rounded twice.
+# Mantissa times a power of ten
+# The value is read from its decimal text, because 5 * 1e-9 rounds twice and can miss the
+# double nearest 5e-9.
 proc alvos::units::decimal {mant exp} {
     return [expr {double("${mant}e$exp")}]
 }
@@ -41,8 +44,8 @@ proc alvos::units::si {text} {
     return [decimal $mant [expr {$exp + [dict get $exp10 $suffix]}]]
 }
 
-# Supply sensitivity in s/V. ps/mV is the unit of the PSIJ correlation paper's Table 1,
-# so a bare number is taken in ps/mV.
+# Supply sensitivity in s/V
+# A bare number is taken in ps/mV, the unit of Table 1 of the PSIJ correlation paper.
 proc alvos::units::sens {text} {
     set parts [split_number [string trim $text] {|p/mV|ps/mV}]
     if {$parts eq ""} {
@@ -54,8 +57,9 @@ proc alvos::units::sens {text} {
     return [decimal $mant [expr {$exp - 9}]]
 }
 
-# A bare number is in the Liberty unit SCALE (the kit's ns or pF, as its index values);
-# a suffixed one is SI.
+# Quantity in a Liberty unit
+# A bare number is in the Liberty unit SCALE (ns or pF, as the kit's index values), and a
+# suffixed one is SI.
 proc alvos::units::quantity {text args} {
     if {[llength $args] != 2 || [lindex $args 0] ne "-unit"} {
         alvos::err::raise 103 "units::quantity takes TEXT -unit SCALE, not '$args'"
@@ -74,7 +78,7 @@ proc alvos::units::quantity {text args} {
     return [expr {[decimal $mant $exp] * $scale}]
 }
 
-# Seconds per Liberty time unit, from the header's time_unit (1ps, 10ps, 100ps, 1ns).
+# Seconds per time_unit
 proc alvos::units::time_unit {text} {
     set parts [split_number [string trim $text] {fs|ps|ns|us|ms|s}]
     if {$parts eq "" || [lindex $parts 0] <= 0} {
@@ -86,7 +90,7 @@ proc alvos::units::time_unit {text} {
     return [decimal $mant [expr {$exp + $scale}]]
 }
 
-# Farads per Liberty capacitance unit, from capacitive_load_unit (VALUE, ff|pf).
+# Farads per capacitive_load_unit
 proc alvos::units::cap_unit {list} {
     set ok [expr {[string is list $list] && [llength $list] == 2}]
     if {$ok} {
@@ -103,7 +107,7 @@ proc alvos::units::cap_unit {list} {
     return [decimal $mant [expr {$exp + ($unit eq "pf" ? -12 : -15)}]]
 }
 
-# Measurement records carry 7 significant digits.
+# Number for decks and files
 proc alvos::units::fmt {x} {
     return [format %.7g $x]
 }

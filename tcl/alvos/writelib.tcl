@@ -1,122 +1,14 @@
-# write-lib (architecture section 4): Liberty of one corner from the measurement records
-# of the sweep. Each planned timing group gets cell_rise, rise_transition, cell_fall and
-# fall_transition over the arc's own measured grid; a default group holds, point by
-# point, the slowest of its side states, a `when` group its own. A cell with a failed or
-# missing point is not written; it is named with the reason (architecture section 3).
-#
-# Errors: 801 options, 802 missing records file, 803 garbled records, 804 cannot write,
-# 805 a cell every library holds cannot be written.
+# ------------------------------------------------------------------------------
+# writelib.tcl: Liberty of one corner from sweep records
+# ------------------------------------------------------------------------------
+# A default group holds, point by point, the slowest of its side states; a `when` group
+# its own.
 
 namespace eval alvos::writelib {
-    # DR-5: Yosys's ABC mapper cannot map a library without an inverter and a buffer.
+    # Yosys's ABC mapper cannot map a library without an inverter and a buffer.
     variable always {sg13g2_inv_1 sg13g2_buf_1}
     # The output edge names the tables: rise is cell_rise/rise_transition.
     variable tables {rise {cell_rise rise_transition} fall {cell_fall fall_transition}}
-}
-
-proc alvos::writelib::Num {text file line field} {
-    if {![alvos::units::finite $text]} {
-        alvos::err::raise 803 "$file:$line: $field '$text' is not a number; the records are\
-            garbled, run `alvos sweep` again"
-    }
-    return [expr {double($text)}]
-}
-
-# Lines of a tab-separated records file after its header: {line fields} each.
-proc alvos::writelib::ReadTsv {file header corner cell} {
-    if {![file exists $file]} {
-        alvos::err::raise 802 "records file $file is missing; run `alvos sweep -cells $cell\
-            -corners $corner` first"
-    }
-    if {[catch {open $file r} fh]} {
-        alvos::err::raise 802 "cannot read records file $file: $fh"
-    }
-    set lines [split [read $fh] \n]
-    close $fh
-    if {[lindex $lines end] eq ""} { set lines [lrange $lines 0 end-1] }
-    # The sweep's note lines (corner, grid, extrapolation) come before the field names.
-    set n 1
-    while {[string match #* [lindex $lines 0]]} {
-        set lines [lrange $lines 1 end]
-        incr n
-    }
-    if {[lindex $lines 0] ne [join $header \t]} {
-        alvos::err::raise 803 "$file:$n: header is '[lindex $lines 0]', not '[join $header\
-            \t]'; the records are garbled or from another version, run `alvos sweep` again"
-    }
-    set rows {}
-    foreach text [lrange $lines 1 end] {
-        incr n
-        set fields [split $text \t]
-        if {[llength $fields] != [llength $header]} {
-            alvos::err::raise 803 "$file:$n: [llength $fields] fields where the header has\
-                [llength $header]; the records are garbled, run `alvos sweep` again"
-        }
-        if {[lindex $fields 0] ne $cell} {
-            alvos::err::raise 803 "$file:$n: record of cell '[lindex $fields 0]' in the file\
-                of $cell; the records are garbled, run `alvos sweep` again"
-        }
-        if {[lindex $fields end] eq ""} {
-            alvos::err::raise 803 "$file:$n: status is empty; the records are garbled, run\
-                `alvos sweep` again"
-        }
-        lappend rows [list $n $fields]
-    }
-    return $rows
-}
-
-# Arc records of CELL: a dict {pin out timing_type} -> state text -> edge -> slew -> load
-# -> {status delay transition}, slews and loads as doubles in s and F.
-proc alvos::writelib::Records {dir corner cell} {
-    set file [file join $dir $corner $cell.tsv]
-    set recs [dict create]
-    foreach row [ReadTsv $file $alvos::sweep::record_fields $corner $cell] {
-        lassign $row n fields
-        lassign $fields - pin out type edge state slew load delay tran status
-        if {$edge ni {rise fall}} {
-            alvos::err::raise 803 "$file:$n: out_edge '$edge' is neither rise nor fall; the\
-                records are garbled, run `alvos sweep` again"
-        }
-        set slew [Num $slew $file $n slew_s]
-        set load [Num $load $file $n load_F]
-        if {$slew <= 0 || $load < 0} {
-            alvos::err::raise 803 "$file:$n: slew $slew s or load $load F is below zero;\
-                the records are garbled, run `alvos sweep` again"
-        }
-        if {$status eq "ok"} {
-            set value [list ok [Num $delay $file $n delay_s] [Num $tran $file $n transition_s]]
-        } else {
-            set value [list $status]
-        }
-        set key [list [list $pin $out $type] $state $edge $slew $load]
-        if {[dict exists $recs {*}$key]} {
-            alvos::err::raise 803 "$file:$n: a second record of $pin->$out $state $edge slew\
-                $slew s load $load F; the records are garbled, run `alvos sweep` again"
-        }
-        dict set recs {*}$key $value
-    }
-    return $recs
-}
-
-# Pin capacitance records: pin -> edge -> {status cap_F}.
-proc alvos::writelib::Pincaps {dir corner cell} {
-    set file [file join $dir $corner $cell.pincap.tsv]
-    set caps [dict create]
-    foreach row [ReadTsv $file $alvos::sweep::pincap_fields $corner $cell] {
-        lassign $row n fields
-        lassign $fields - pin edge cap status
-        if {$edge ni {rise fall}} {
-            alvos::err::raise 803 "$file:$n: edge '$edge' is neither rise nor fall; the\
-                records are garbled, run `alvos sweep` again"
-        }
-        if {[dict exists $caps $pin $edge]} {
-            alvos::err::raise 803 "$file:$n: a second record of pin $pin $edge; the records\
-                are garbled, run `alvos sweep` again"
-        }
-        dict set caps $pin $edge [expr {$status eq "ok"
-            ? [list ok [Num $cap $file $n cap_F]] : [list $status]}]
-    }
-    return $caps
 }
 
 proc alvos::writelib::ArcName {g} {
@@ -127,7 +19,6 @@ proc alvos::writelib::ArcName {g} {
     return $name
 }
 
-proc alvos::writelib::Fmt {x} { return [format %.7g $x] }
 
 # Measured tables of one arc (a default group of the plan): state text -> edge ->
 # {delay ROWS transition ROWS} in SI over SLEWS x LOADS, plus the problems found.
@@ -170,7 +61,7 @@ proc alvos::writelib::ArcTables {recs g inputs} {
                 set drow {}
                 set trow {}
                 foreach load $loads {
-                    set point "$arc $st $edge slew [Fmt $slew] s load [Fmt $load] F"
+                    set point "$arc $st $edge slew [alvos::units::fmt $slew] s load [alvos::units::fmt $load] F"
                     if {![dict exists $recs $key $st $edge $slew $load]} {
                         lappend problems "$point: no record"
                         continue
@@ -195,7 +86,7 @@ proc alvos::writelib::ArcTables {recs g inputs} {
 proc alvos::writelib::TemplateName {n1 n2} { return "delay_template_${n1}x$n2" }
 
 # The reason an arc's measured grid may not be written, or "": the grids file must hold a
-# passing check round of the grid study on exactly this grid (architecture section 6).
+# passing check round of the grid study on exactly this grid.
 proc alvos::writelib::GridCheck {grids gfile cell corner key slews loads} {
     lassign $key pin out
     set arc "$pin->$out"
@@ -223,12 +114,12 @@ proc alvos::writelib::GridCheck {grids gfile cell corner key slews loads} {
 # in the kit's units.
 proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     variable tables
-    set tu [dict get $h time_unit_s]
-    set cu [dict get $h cap_unit_F]
-    set kc [alvos::kit::cell $cell -corner $corner]
-    set inputs [dict get $kc inputs]
-    set recs [Records $dir $corner $cell]
-    set caps [Pincaps $dir $corner $cell]
+    set time_unit [dict get $h time_unit_s]
+    set cap_unit [dict get $h cap_unit_F]
+    set kitcell [alvos::kit::cell $cell -corner $corner]
+    set inputs [dict get $kitcell inputs]
+    set recs [alvos::records::arcs $dir $corner $cell]
+    set caps [alvos::records::pincaps $dir $corner $cell]
     set reasons {}
     foreach pin [dict keys $caps] {
         if {$pin ni $inputs} {
@@ -245,19 +136,19 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
             } elseif {[lindex [dict get $caps $pin $edge] 0] ne "ok"} {
                 lappend reasons "pin $pin $edge capacitance: [lindex [dict get $caps $pin $edge] 0]"
             } else {
-                dict set c $edge [expr {[lindex [dict get $caps $pin $edge] 1] / $cu}]
+                dict set c $edge [expr {[lindex [dict get $caps $pin $edge] 1] / $cap_unit}]
             }
         }
         if {[dict size $c] != 2} continue
         lappend pins [alvos::liberty::node pin [list $pin] [list \
             [alvos::liberty::simple direction input] \
             [alvos::liberty::simple capacitance \
-                [Fmt [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]]] \
-            [alvos::liberty::simple rise_capacitance [Fmt [dict get $c rise]]] \
-            [alvos::liberty::simple fall_capacitance [Fmt [dict get $c fall]]]] {}]
+                [alvos::units::fmt [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]]] \
+            [alvos::liberty::simple rise_capacitance [alvos::units::fmt [dict get $c rise]]] \
+            [alvos::liberty::simple fall_capacitance [alvos::units::fmt [dict get $c fall]]]] {}]
     }
     # Measured arcs, from the default group of each (related_pin, out, timing_type).
-    set plan [alvos::logic::plan $kc]
+    set plan [alvos::logic::plan $kitcell]
     set arcs [dict create]
     foreach g $plan {
         set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
@@ -286,8 +177,8 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     foreach g $plan {
         set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
         lassign [dict get $arcs $key] slews loads tabs
-        set i1 [lmap x $slews { expr {$x / $tu} }]
-        set i2 [lmap x $loads { expr {$x / $cu} }]
+        set i1 [lmap x $slews { expr {$x / $time_unit} }]
+        set i2 [lmap x $loads { expr {$x / $cap_unit} }]
         # The limits are the least greatest index of the cell's arcs: past any of them a
         # table would be extrapolated.
         set ms [lindex $i1 end]
@@ -314,18 +205,18 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
                     set t [dict get $tabs [alvos::sweep::state_text $s $inputs] $edge $kind]
                     set rows [expr {$rows eq "" ? $t : [alvos::logic::slowest_rows $rows $t]}]
                 }
-                set rows [lmap row $rows { lmap x $row { expr {$x / $tu} } }]
+                set rows [lmap row $rows { lmap x $row { expr {$x / $time_unit} } }]
                 lappend groups [alvos::liberty::table_node $type $template $i1 $i2 $rows]
             }
         }
         dict lappend timing [dict get $g out] [alvos::liberty::node timing {} $attrs $groups]
     }
-    dict for {out spec} [dict get $kc outputs] {
+    dict for {out spec} [dict get $kitcell outputs] {
         set attrs [list [alvos::liberty::simple direction output] \
             [alvos::liberty::simple function [dict get $spec function] 1]]
         if {[dict exists $max_load $out]} {
             lappend attrs [alvos::liberty::simple max_capacitance \
-                [Fmt [dict get $max_load $out]]]
+                [alvos::units::fmt [dict get $max_load $out]]]
         }
         if {[dict get $spec three_state] ne ""} {
             lappend attrs [alvos::liberty::simple three_state [dict get $spec three_state] 1]
@@ -334,12 +225,12 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
         lappend pins [alvos::liberty::node pin [list $out] $attrs $tg]
     }
     set node [alvos::liberty::node cell [list $cell] \
-        [list [alvos::liberty::simple area [Fmt [dict get $kc area]]]] $pins]
+        [list [alvos::liberty::simple area [alvos::units::fmt [dict get $kitcell area]]]] $pins]
     return [dict create node $node reasons {} sizes $sizes max_slew $max_slew \
         max_load $max_load]
 }
 
-# Cells in the order they are written: inv_1 and buf_1 first (DR-5), then CELLS, each once.
+# Cells in the order they are written: inv_1 and buf_1 first, then CELLS, each once.
 proc alvos::writelib::cell_order {cells} {
     variable always
     set out $always
@@ -378,7 +269,7 @@ proc alvos::writelib::library {args} {
         if {[llength [dict get $r reasons]]} {
             if {$cell in $always} {
                 alvos::err::raise 805 "$cell cannot be written at $name, and no library is\
-                    written without it (DR-5: ABC cannot map without an inverter and a\
+                    written without it (ABC cannot map without an inverter and a\
                     buffer): [join [dict get $r reasons] {; }]"
             }
             lappend left [list $cell [dict get $r reasons]]
@@ -411,9 +302,9 @@ proc alvos::writelib::library {args} {
     lappend attrs [alvos::liberty::simple comment $comment 1]
     lappend attrs [alvos::liberty::simple default_operating_conditions $lib]
     # The least of the written grids' greatest slew and load: OpenSTA then reports a slew or
-    # load past what was characterised instead of extrapolating without a word (RV-10).
-    lappend attrs [alvos::liberty::simple default_max_transition [Fmt $max_slew]]
-    lappend attrs [alvos::liberty::simple default_max_capacitance [Fmt $max_cap]]
+    # load past what was characterised instead of extrapolating without a word.
+    lappend attrs [alvos::liberty::simple default_max_transition [alvos::units::fmt $max_slew]]
+    lappend attrs [alvos::liberty::simple default_max_capacitance [alvos::units::fmt $max_cap]]
     set groups {}
     dict for {t idx} $templates {
         lassign $idx i1 i2
@@ -436,7 +327,7 @@ proc alvos::writelib::library {args} {
         left $left]
 }
 
-# Fails when OUT cannot take a Liberty file: a folder, or a path under a file (RV-6).
+# Fails when OUT cannot take a Liberty file: a folder, or a path under a file.
 proc alvos::writelib::check_out {out corner} {
     if {[file isdirectory $out]} {
         alvos::err::raise 804 "-out $out is a folder; give a Liberty file name, such as\
@@ -452,7 +343,7 @@ proc alvos::writelib::check_out {out corner} {
 
 # Writes the library to FILE whole (alvos::files::write), prints each cell left out with its
 # reasons on stderr, and returns the names of the cells left out. Nothing is written when
-# the library cannot be made (805): an earlier good file under the name stays (RV-4).
+# the library cannot be made (805): an earlier good file under the name stays.
 proc alvos::writelib::write {args} {
     set o [alvos::args::parse 801 write $args {-grid_note ""} {-corner -cells -sweep -grids
         -out}]

@@ -1,29 +1,25 @@
-# The Yosys map check of the brief's CI item "Yosys maps a small design with any cell
-# library written": Yosys synthesises a design, ABC maps it to a written library, and the
-# run counts only when Yosys exits 0, its log holds no warning or error, and the mapped
-# netlist is made of the library's cells alone.
-#
-# Errors: 1301 options, 1302 yosys not on PATH, 1303 input file missing, 1304 yosys
-# failed, 1305 warning or error in the log, 1306 netlist cell not in the library, 1307 no
-# library cell in the netlist, 1308 library without cells.
-
+# ------------------------------------------------------------------------------
+# yosys.tcl: Yosys map check of a written library
+# ------------------------------------------------------------------------------
 namespace eval alvos::yosys {
-    # Yosys's default ABC script for -liberty (help abc), less scorr and dretime. Both
-    # work on latches only, and scorr on a combinational network logs "ABC: Warning: The
-    # network is combinational", which the log check would take for a fault in the
-    # library. &nf, the mapper that reads the library, runs as in the default.
+    # scorr and dretime are left out of Yosys's default ABC script for -liberty (help
+    # abc). Both work on latches only, and scorr on a combinational network logs "ABC:
+    # Warning: The network is combinational", which the log check would take for a fault
+    # in the library. &nf, the mapper that reads the library, runs as in the default.
     variable abc_script {strash; &get -n; &fraig -x; &put; dc2; strash; &get -n; &dch -f;
         &nf; &put}
-    # Words that begin a Verilog statement that is not a cell instance.
+    # Verilog statements that are not instances
     variable keywords {module endmodule input output inout wire reg assign supply0 supply1
         tri parameter localparam defparam}
 }
 
-# Maps the design of -design (top module -top) to the Liberty -lib in folder -work.
-# Returns {cells {TYPE COUNT ...} log FILE netlist FILE}.
+# Map a design to a library
+# The map counts only when Yosys exits 0, its log holds no warning or error, and the
+# netlist holds the library's cells alone.
 proc alvos::yosys::map {args} {
     set o [alvos::args::parse 1301 map $args {} {-lib -design -top -work}]
-    # auto_execok keeps what it found once, whatever PATH has become since
+    # The cached path is dropped, because auto_execok keeps what it found once, whatever
+    # PATH has become since.
     unset -nocomplain ::auto_execs(yosys)
     set exe [auto_execok yosys]
     if {$exe eq ""} {
@@ -60,8 +56,9 @@ proc alvos::yosys::map {args} {
     return [dict create cells $cells log $log netlist $netlist]
 }
 
-# Cell names of the Liberty file LIB, read by ALVOS's own reader, so that a truncated or
-# garbled library is named as such before Yosys runs.
+# Cells of the library
+# The library is read with ALVOS's own reader, so that a truncated or garbled library is
+# named as such before Yosys runs.
 proc alvos::yosys::LibCells {lib} {
     set names [lmap c [alvos::liberty::groups [alvos::liberty::read $lib] cell] {
         lindex [dict get $c args] 0
@@ -73,6 +70,7 @@ proc alvos::yosys::LibCells {lib} {
     return $names
 }
 
+# ABC and Yosys scripts
 proc alvos::yosys::WriteScripts {work lib design top netlist} {
     variable abc_script
     set abc [file join $work abc.script]
@@ -81,8 +79,8 @@ proc alvos::yosys::WriteScripts {work lib design top netlist} {
     close $fh
     set ys [file join $work map.ys]
     set fh [open $ys w]
-    # -noabc: the map to the library's cells is the abc below; synth's own abc would map
-    # to generic gates first and log the same scorr warning.
+    # synth runs with -noabc because the abc below maps to the library's cells. synth's
+    # own abc would map to generic gates first and log the same scorr warning.
     puts $fh [join [list \
         "read_verilog \"$design\"" \
         "synth -flatten -noabc -top $top" \
@@ -94,12 +92,12 @@ proc alvos::yosys::WriteScripts {work lib design top netlist} {
     return $ys
 }
 
-# Runs yosys with a short TMPDIR and HOME of its own, made for this run. Yosys 0.69 keeps
-# the SCL it converts each Liberty into under TMPDIR, named by the Liberty's path and
-# reused while it is not older than the Liberty to the second: here a library rewritten
-# at the same path in the second of the previous run was mapped with the previous
-# library's cells. A fresh folder holds no such cache; HOME is set so nothing of the
-# user's is read.
+# Yosys run in a fresh folder
+# TMPDIR and HOME point to a short folder made for this run. Yosys 0.69 keeps the SCL it
+# converts each Liberty into under TMPDIR, named by the Liberty's path and reused while it
+# is not older than the Liberty to the second. A library rewritten at the same path in
+# the second of the previous run was mapped with the previous library's cells. HOME is
+# set so that nothing of the user's is read.
 proc alvos::yosys::Run {exe script log lib design} {
     close [file tempfile reserve alvos-yosys]
     set tmp $reserve.d
@@ -133,10 +131,11 @@ proc alvos::yosys::Run {exe script log lib design} {
         [join $said {; }]; fix what it names, the log is $log"
 }
 
-# What yosys said on failing: its printed lines (an ABC assertion reaches only these), or
+# Yosys's words on failing
+# Its printed lines are taken first, because an ABC assertion reaches only these, and
 # else the ERROR lines of its log.
 proc alvos::yosys::Said {out log} {
-    # exec adds its own last line when the child exits non-zero
+    # exec adds a last line of its own when the child exits non-zero.
     set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] \
         {^$|^child process exited abnormally$}]
     if {[llength $lines]} { return [lrange $lines end-9 end] }
@@ -147,6 +146,7 @@ proc alvos::yosys::Said {out log} {
     return $lines
 }
 
+# Text of a file
 proc alvos::yosys::ReadText {file} {
     set fh [open $file r]
     set text [read $fh]
@@ -154,8 +154,9 @@ proc alvos::yosys::ReadText {file} {
     return $text
 }
 
-# Any log line with "Warning" or "ERROR" fails the run, so that a Liberty Yosys or ABC
-# reads with a complaint never passes as mapped.
+# Log check
+# Any line with "Warning" or "ERROR" fails the run, so that a library Yosys or ABC reads
+# with a complaint does not pass as mapped.
 proc alvos::yosys::check_log {text log} {
     set bad [lsearch -all -inline -regexp [split $text \n] {Warning|ERROR}]
     if {[llength $bad]} {
@@ -164,9 +165,9 @@ proc alvos::yosys::check_log {text log} {
     }
 }
 
-# Cell types of the netlist TEXT (as write_verilog -noexpr writes it) with their counts.
-# Fails when a type is not in NAMES, the library's cells (a Yosys internal cell such as
-# $_AND_ is named as left unmapped), or when no library cell is there.
+# Netlist check
+# Cell types are counted in the netlist as write_verilog -noexpr writes it. A Yosys
+# internal cell such as $_AND_ is reported as left unmapped rather than as foreign.
 proc alvos::yosys::check_netlist {text names args} {
     variable keywords
     set o [alvos::args::parse 1301 check_netlist $args {-file <netlist> -lib <library>}]
@@ -200,6 +201,7 @@ proc alvos::yosys::check_netlist {text names args} {
     return $cells
 }
 
+# Types with their counts
 proc alvos::yosys::Counts {cells} {
     return [join [lmap {type n} $cells { format "%s (%d)" $type $n }] {, }]
 }

@@ -7,34 +7,156 @@ ngspice, arc by arc, and writes Liberty from its own runs. The kit's tables can 
 checked against the transistors, and libraries can be made for supplies the kit does not
 ship. It also gives each arc's delay sensitivity to the supply in ps/mV.
 
-## 1. Use
-
 The main job and the tests are run from the project's root.
 
-    ./alvos write-lib      # the main job on its default, the CI sample: sweeps sg13g2_inv_1,
-                           # sg13g2_buf_1, sg13g2_nand2_1 and sg13g2_xnor2_1 at typ_1p20V_25C
-                           # on grids/typ_1p20V_25C.tsv (cached) and writes
+    ./alvos write-lib      # the main job on its default: the CI sample (section 9) at
+                           # typ_1p20V_25C on grids/typ_1p20V_25C.tsv (cached), written to
                            # build/lib/alvos_typ_1p20V_25C.lib
     tclsh tests/all.tcl    # the tests
 
-The other commands are listed by `./alvos help`.
+`signoff` is a tool the project needs. Only a last line of `SIGNOFF PASS` is signed off.
+
+## 1. Design
+
+ALVOS reads the kit, runs every measurement in ngspice from its own deck templates, and
+writes records, grids and Liberty from the results. The table gives each stage of the data
+path with what it reads and writes. The code is in tcl/alvos/.
+
+| stage | reads | writes | code |
+|---|---|---|---|
+| kit | the kit's Liberty files, LEF and SPICE netlist under `$PDK_ROOT/ihp-sg13g2` | corners, header (units, thresholds, derate), pins, functions, arcs and grids, in memory | kit.tcl, liberty.tcl, units.tcl |
+| arc plan | each output's `function` and `three_state` | side states, `timing_sense` and `when` of every arc, in memory | logic.tcl |
+| decks | templates/arc.sp, templates/pincap.sp, templates/sens.sp and the planned points | one arc deck and one pin-capacitance deck per cell and corner, each headed by the hashes of the files ngspice reads | deck.tcl, sweep.tcl |
+| ngspice runs | the decks | logs in build/run/PID-wNN, one folder a worker | ngspice.tcl |
+| cache | each clean run | build/cache/HH/HASH/ | sweep.tcl |
+| records | the cached results | build/sweep/CORNER/CELL.tsv and CELL.pincap.tsv | sweep.tcl, records.tcl |
+| grid study | the kit's grid, direct runs at the interval midpoints, the sweep of the final grid | grids/CORNER.tsv, reports/midpoints-CORNER.md | study.tcl, grids.tcl, report.tcl |
+| check round | the grids file of another corner's study, the sweep, direct runs at the midpoints | build/check/CORNER.grids.tsv | study.tcl, cli.tcl |
+| Liberty | the records, the check verdicts of the corner's grids file, the kit's header | build/lib/alvos_CORNER.lib | writelib.tcl, liberty.tcl |
+| sign-off | the libraries, signoff/alvos.toml | build/signoff/NAME/report.json | `signoff` |
+| sens | runs of templates/sens.sp | the figures on stdout, reports/sens-session.md | sens.tcl |
+| temperature table | the records | reports/temperature-session.md | report.tcl |
+
+The plan's ring, jtf, compare and path timing are not built. Each waits as a row of
+signoff/pending with its reason, and the commands ring, jtf and compare stop naming it.
+
+### 1.1 Arc plan
+
+A side state of an arc is an assignment of the other inputs under which the output
+follows the related pin while the `three_state` expression is false. Each state is
+positive or negative unate, and the arc's `timing_sense` follows from its states. An arc
+with more than one state gets a `when` group per state. The planner also plans the
+`three_state_enable` and `three_state_disable` arcs, but the sweep does not measure them
+yet. Sequential cells and cells without a timing arc are refused by name.
+
+### 1.2 Arc deck
+
+One arc deck holds every point of a cell at a corner (each arc, side state, slew and
+load of the arc's grid). The models are loaded once, and the temperature is set in the
+deck and never changed inside it. Each input is a straight ramp whose part between the
+slew thresholds lasts the index slew times `slew_derate_from_library`. Delay is measured
+from the input threshold to the output threshold, and transition from the lower to the
+upper slew threshold, divided by the derate. All thresholds come from the kit's header.
+
+Each output edge of a point is a transient of its own from the DC state before its input
+edge. A coarse transient with a step of max(10 ps, ramp/20) finds the output transition
+first. The measured transient then runs with its largest step at min(ramp, coarse
+transition)/40, held between 0.5 and 10 ps. The window (the stop time) comes from the
+transition at the previous load, scaled by the load ratio, but it never moves a time
+point before it. A point therefore gives the same values in any deck. Before the second
+edge the output must lie within 1% of its rail.
+
+The first grid studies took the step from the previous point's estimate. In the studies
+of 2026-12-22 23:38 UTC a grid point run in the loop and the same point in the sweep
+differed by up to 0.76% at typ_1p20V_25C and by 2.2% (buf_8 at fast_1p65V_m40C).
+
+### 1.3 Runs
+
+Every deck of a sweep, for all its cells and corners, goes into one job pool of `-jobs`
+workers. Each worker runs
+ngspice in batch mode with one thread in its own run folder, build/run/PID-wNN, which
+holds a copy of the kit's `.spiceinit`. The pin-capacitance decks go first, then the arc
+decks, longest first. One progress line is printed per deck, and a last line gives the
+count of decks run, cached and failed.
+
+### 1.4 Liberty
+
+write-lib writes the kit header's units and thresholds, the corner's `nom_voltage`,
+`nom_temperature` and `operating_conditions`, and the library name `alvos_CORNER`. Each
+cell gets its area, pins, `function`, `three_state` and pin capacitances. Each arc gets a
+default timing group, which holds point by point the slowest side state, and one `when`
+group per side state where a pin has more than one. One `lu_table_template` is written for
+each table size, because ABC asserts that a table's index length equals its template's.
+Each output's `max_capacitance` is the greatest load of its grid. The library's
+`default_max_transition` and `default_max_capacitance` are the least over its cells.
+
+sg13g2_inv_1 and sg13g2_buf_1 are in every library, because ABC cannot map without an
+inverter and a buffer. No library is written without them. A cell with a failed point, or
+with an arc whose check verdict at the corner is not a pass, is left out and named on
+stderr, and write-lib exits 1. The library's comment names the grid study its index
+values come from.
+
+## 2. Commands and options
+
+The commands and their options are given in the table below (also printed by
+`./alvos help`). A braced list may be typed as the shell splits it (`-cells {a b}`) or
+quoted.
+
+| command | option | default | meaning |
+|---|---|---|---|
+| sweep, write-lib | `-cells {..}` | the CI sample | the cells |
+| sweep, write-lib, sens | `-corners shipped\|mid\|NAME..` | typ_1p20V_25C | the corners (section 8) |
+| sweep, write-lib, sens | `-temp {..}` | none | one more corner per temperature for each process and supply named |
+| sweep | `-grids FILE\|kit` | each corner's grids file (section 3.3) | a file serves one corner only, and `kit` runs the kit's own grid |
+| write-lib | `-grids FILE` | each corner's grids file | the corner's own file, or another corner's only where section 3.3 picks it |
+| write-lib | `-out FILE` | build/lib/alvos_CORNER.lib | CORNER stands for each corner's name |
+| write-lib | `-vdd mid\|shipped\|VOLTS` | none | supplies at the process and temperature of `-corner`, in place of `-corners` |
+| write-lib | `-corner C` | typ_1p20V_25C | the process and temperature of `-vdd` |
+| midpoints | `-cells {..}` | the ten studied cells (section 3.2) | the cells studied |
+| midpoints | `-corner C` | typ_1p20V_25C | the corner studied |
+| midpoints | `-grids FILE` | grids/CORNER.tsv | the grids file the study merges its arcs into |
+| midpoints | `-report FILE` | reports/midpoints-CORNER.md | the study report |
+| midpoints | `-rounds N` | 6 | the most insertion rounds |
+| midpoints | `-ratio R` | 1.2 | an interval whose two index values lie within R of each other is not split |
+| temperature-table | `-cells`, `-corners`, `-temp` | the session's six cells, `shipped`, `{-40 27 125}` | the records read |
+| temperature-table | `-run TEXT` | the sweep command and the time | the run named in the table |
+| temperature-table | `-out FILE` | reports/temperature-session.md | the table |
+| sens | `-arc CELL/PIN->OUT` | | one arc, quoted in a shell |
+| sens | `-edge rise\|fall` | both | the output edge |
+| sens | `-corner C` | typ_1p20V_25C | the corner of `-arc`, whose supply is V0 |
+| sens | `-cells {..}` | | every arc of each cell at each corner of `-corners` |
+| sens | `-dv` | 10m | the supply step, in volts |
+| sens | `-slew`, `-load` | the kit's middle index values | a bare number is in the kit's ns or pF, and more than twice beyond the arc's kit grid is refused |
+| sens | `-when` | the slowest state at V0 | a side state by its text (`A1=0,A2=1`) or by a Liberty expression true in it alone (`'!A1 & A2'`) |
+| sens | `-out FILE` | none | with `-cells`, the report |
+| sens | `-points FILE` | | measured pairs, one `SUPPLY DELAY` a line (`0.79 8.31ns`) |
+| all that run ngspice | `-jobs N` | the cores | the workers |
+| all that run ngspice | `-build DIR` | build | the folder of runs, cache, records and libraries |
+| hist | `FILE` | | the error histogram of signoff's models/reference.CORNER.csv |
+| pending-gates | `FILE` | | names every accuracy gate standing on the pending list, exit 1 if any |
+
+The commands below show common runs.
 
     ./alvos write-lib -corners "shipped mid"
                            # the CI sample at the seven locked corners, in one pool:
-                           # build/lib/alvos_CORNER.lib each (CORNER in -out stands for
-                           # the corner's name)
+                           # build/lib/alvos_CORNER.lib each
     ./alvos write-lib -vdd mid -out lib/alvos_mid.lib
-                           # 1.35 V at typ and 25 C; -vdd 1.3 gives typ_1p30V_25C, -vdd
-                           # shipped the kit's six supplies, each at the process and
-                           # temperature of -corner (typ_1p20V_25C by default)
+                           # typ_1p35V_25C (section 8); -vdd shipped gives the kit's six
+                           # supplies, each at the process and temperature of -corner
+    ./alvos write-lib -vdd 1.3
+                           # typ_1p30V_25C, which has no study of its own: a check round
+                           # on the nearest study's grid first (section 3.4)
     ./alvos sweep -cells {sg13g2_nand2_2 sg13g2_nor3_1 sg13g2_a21oi_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8} -corners shipped -temp {-40 27 125}
                            # the session's sweep: records of twenty corners under
                            # build/sweep/CORNER/, one progress line a deck
     ./alvos temperature-table
                            # reports/temperature-session.md from those records
-    ./alvos midpoints -corner slow_1p08V_125C -jobs 7
+    ./alvos midpoints -corner slow_1p08V_125C -jobs 7 -rounds 6 -ratio 1.2
                            # the grid study of the ten studied cells at one corner; merges
-                           # its arcs into grids/CORNER.tsv, writes reports/midpoints-CORNER.md
+                           # its arcs into grids/CORNER.tsv, adds a section to
+                           # reports/midpoints-CORNER.md
+    ./alvos midpoints -corner typ_1p08V_25C -cells {sg13g2_nand2_2 sg13g2_inv_1 sg13g2_buf_1}
+                           # a study of the ring's cells at a supply no locked corner holds
     ./alvos sweep -cells {sg13g2_nor3_1 sg13g2_mux2_1} -grids kit
                            # records on the kit's grid alone
     ./alvos sens -arc 'sg13g2_a21oi_1/B1->Y' -edge fall
@@ -46,108 +168,292 @@ The other commands are listed by `./alvos help`.
     ./alvos sens -points tests/fixtures/psij-table2.txt
                            # the same figures from measured supply and delay pairs
 
-A braced list may be typed as the shell splits it (`-cells {a b}`) or quoted. In bash an
-arc needs quotes (`'sg13g2_a21oi_1/B1->Y'`), because unquoted bash reads `>Y` as a
-redirection into a file named Y. sens then stops with ALVOS-1402 on the `B1-` that is left
-and says to quote the arc.
+In bash an arc needs quotes (`'sg13g2_a21oi_1/B1->Y'`), because unquoted bash reads `>Y` as
+a redirection into a file named Y. sens then stops on the `B1-` that is left and says to
+quote the arc.
 
-The plan's other commands (`ring`, `jtf`, `compare`) are not built yet. They stop with
-ALVOS-1003, naming the row of `signoff/pending` they wait as.
+## 3. Records, grids and cache
 
-## 2. What is built
+### 3.1 Records
 
-The parts below are built and tested. Everything else of the plan stands in
-`signoff/pending`, one row each with its reason.
+The sweep writes two records files per cell and corner under build/sweep/CORNER/, each
+opened by `#` note lines that name the corner, the grid it ran on and any extrapolation.
+Numbers are SI with 7 significant digits, and a failed point has no number. The fields are
+given in the table below.
 
-| part | what it does |
+| file | fields |
 |---|---|
-| kit reader | corners, thresholds, units, pins, functions, arcs and grids from the kit's Liberty, area from its LEF |
-| arc planner | side states, sense and `when` groups from each output's `function` and `three_state` |
-| sweep | one deck per cell and corner from templates/arc.sp, each output edge a transient of its own from the DC state before its input edge, in a job pool with a cache keyed by the deck's hash |
-| corners | `-corners shipped`, `mid` or names, and `-temp`, as in section 3 |
-| grid study | `alvos midpoints`, as in section 4 |
-| write-lib | Liberty at any corner and at `-vdd mid`, `shipped` or a supply in volts, for the ten studied cells, with each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the characterised grid |
-| temperature table | `alvos temperature-table`: the delay of the first arc of each session cell at the kit's middle index values against temperature at each shipped supply (reports/temperature-session.md) |
-| sens | `alvos sens`, as in section 5 |
-| Yosys map test | tests/yosys.test maps a small design with every committed library |
+| CELL.tsv, two lines a point (one per output edge) | `cell pin out timing_type out_edge side_state slew_s load_F delay_s transition_s status` |
+| CELL.pincap.tsv, one line per input and edge | `cell pin edge cap_F status` |
+
+`status` is `ok` or the reason the point failed, as listed below.
+
+| status | meaning |
+|---|---|
+| `ok` | measured |
+| `no-cross` | ngspice ran the whole span and the output never crossed a threshold |
+| `unsettled` | the output had not settled on its rail before the second edge |
+| `ngspice: MESSAGE` | the run failed or a transient was aborted, with ngspice's own line |
+
+The pin capacitance is the charge the driving source delivers into the pin over one
+ramp, divided by the swing, for the rising and the falling edge. The side inputs sit at
+the first side state of the pin's first arc, at the middle slew of its grid.
+
+### 3.2 Grid study
+
+`alvos midpoints` refines the grid of each arc at one corner until bilinear lookup holds
+between the grid points. From the kit's grid, every interval midpoint (in slew, in load
+and in both) of every table that write-lib writes is interpolated and run directly. Each
+`when` state's table is judged against its own runs. The default table, which holds the
+slowest state point by point, is judged against the greatest of the states' runs at
+that midpoint. Where a midpoint misses the study's bar (section 5), the geometric mean of
+its interval's two index values is inserted on the axis that shows the miss, or on both
+where only the centre misses. Each round runs only points not run before.
+
+The loop stops after `-rounds` insertion rounds and never splits an interval whose index
+values lie within `-ratio` of each other. The first studies capped insertions at 4 inside
+one interval of the kit's grid instead. The kit's first load interval spans a ratio of 23
+to 47, so that cap was spent below 7 fF.
+
+A check round then judges the final grid as write-lib will use it. The cells are swept on
+that grid (the sweep's own deck), and the swept tables are judged against the loop's
+direct runs at every midpoint. An arc also fails its check round when one of its grid
+points differs between the loop's run and the sweep's run by more than the repeatability
+bar. An arc that fails is not written, and midpoints names it on stderr.
 
 The ten studied cells are sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1,
 sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_nor3_1, sg13g2_xnor2_1, sg13g2_mux2_1 and
-sg13g2_buf_8. A cell whose check round failed at a corner is left out of that corner's
-library, and signoff/pending names it.
+sg13g2_buf_8.
 
-## 3. Corners
+Each study merges its arcs by (cell, pin, output) into the grids file and adds a section
+to reports/midpoints-CORNER.md. The report holds one section per run, newest first, with
+the arcs and their verdicts, the tables, the cost in points and CPU seconds, the greatest
+differences between the loop's runs and the sweep's ("Second simulation") and the arcs
+left out. A later run of some of a run's cells takes their rows out of the older
+section.
 
-The kit's six corners come from the `operating_conditions` of its Liberty files. `mid` is
-1.35 V, the midpoint of the two typical supplies, at the typical process and 25 C, which
-the kit does not ship. `-temp` adds one corner per temperature for each process and supply
-named. A corner beyond the models' range (-40 to 125 C, and LV supplies up to 1.65 V, SG13G2
-Process Specification, sections 1.2 and 2.1) is run, and every line and record of it says
-so.
+The committed grids files and reports are those of the studies of 2026-12-22 23:38 UTC at
+the seven locked corners, made under the first limits. New studies under the present
+limits are being run: the CI sample at the seven locked corners, then the other five
+studied cells, and nand2_2, inv_1 and buf_1 at typ_1p08V_25C, typ_1p32V_25C and
+typ_1p65V_25C (the ring's supplies that no locked corner holds).
 
-## 4. Grid study
+### 3.3 Grids files
 
-From the kit's grid, every interval midpoint of every table that write-lib writes is run
-directly. An index value is inserted where a midpoint misses half of signoff's arcs bar,
-and a check round on the sweep of the final grid decides which arcs may be written.
-grids/CORNER.tsv holds the result at each of the seven locked corners, and
-reports/midpoints-CORNER.md reports each run. A corner without a study of its own sweeps
-the grid of the locked corner of its process and supply, else the typical corner's, and
-its records say which. write-lib writes a cell only where the grids file holds a passing
-check round of the grid it was swept on, and names any cell it leaves out on stderr.
+A grids file, grids/CORNER.tsv, holds one line per arc of the studied cells. Its header
+comment names the corner, and its fields are given in the table below.
 
-## 5. Supply sensitivity
+| field | content |
+|---|---|
+| `cell pin out` | the arc |
+| `index_1_s`, `index_2_F` | the index values the sweep runs, the kit's and those the study added, comma-separated, in s and F |
+| `check` | `pass` or `fail`, the verdict of the check round at the file's corner |
+| `worst` | the worst midpoint of the check round, or why the arc failed |
+| `run` | the study run that made the line |
 
-H0 = (d(V0 - dv) - d(V0)) / dv in ps/mV, positive when the delay grows as the supply drops,
-as the PSIJ correlation paper defines it (section IV, Table 1). It is printed beside the
-three-point central difference at V0 and the three delays. One ngspice deck
-(templates/sens.sp) runs V0 - dv, V0 and V0 + dv for each point, with reltol 1e-5 and a
-step of 1 ps or less. The options are listed in the table below.
+A locked corner, or a corner with a grids file of its own, takes its own study. Any
+other corner takes the grids file of the studied corner of its process nearest in supply,
+then in temperature, and its records name that file. A grids file of another corner is
+refused by `midpoints -grids` and by `write-lib -grids`, except that write-lib accepts the
+file this rule picks. write-lib also refuses to read check verdicts of another corner.
 
-| option | default | meaning |
+### 3.4 Check round at a corner without a study
+
+At a corner without a study of its own (`write-lib -vdd 1.3` gives typ_1p30V_25C, for
+example), write-lib sweeps on the grid that section 3.3 picks and then runs a check round
+there. Every interval midpoint of each arc's swept grid is run directly at the corner and
+judged against the swept tables, on the study's bar. The verdicts go to
+build/check/CORNER.grids.tsv, and only the cells that pass are written. The library's
+comment then reads "Index values: the grid study of X (X.tsv), judged by a check round at
+Y".
+
+### 3.5 Cache
+
+A deck's results are kept under build/cache/HH/HASH/, where HASH is the sha256 of the
+deck's text and HH its first two characters. The folder holds `deck.sp`, `measure.tsv`
+and `done`, which is written last. A folder without `done` is not a result and is run
+again. Every deck begins with comment lines holding the sha256 of each file ngspice will
+read: every file reached through `.lib` and `.include`, each OSDI binary, the
+`.spiceinit`, the template, and the first line of `ngspice --version`. The kit files are
+hashed once per process. Which runs are kept is given in section 6.
+
+## 4. Error numbers
+
+Every error is printed on stderr as one line, `ALVOS-NNN: what went wrong; what to do`,
+and ends the command with exit 1. Numbers 903, 1207 and 1407, and 1103 from
+`pending-gates`, are printed once for each case while the command goes on, and the
+command then exits 1. A failure without a number is a fault of ALVOS and exits 2 with
+Tcl's trace. The hundreds name the part (0 load, 1 units, 2 Liberty, 3 logic, 4 kit, 5
+deck, 6 ngspice, 7 table, 8 write-lib, 9 sweep, 10 command line, 11 reports, 12 grid
+study, 13 Yosys, 14 sens). Every number is given in the table below.
+
+| number | meaning | what to do |
 |---|---|---|
-| `-arc CELL/PIN->OUT` | | one arc, quoted in a shell |
-| `-edge rise\|fall` | both | the output edge |
-| `-corner C` | typ_1p20V_25C | the corner of `-arc`; V0 is its supply |
-| `-cells {..}`, `-corners`, `-temp` | | every arc of each cell at each corner |
-| `-dv` | 10m | the supply step, in volts |
-| `-slew`, `-load` | the kit's middle index values | a bare number is in the kit's ns or pF; more than twice beyond the arc's kit grid is refused |
-| `-when` | the slowest state at V0 | a side state by its text (`A1=0,A2=1`) or a Liberty expression true in it alone (`'!A1 & A2'`) |
-| `-out FILE` | none | with `-cells`, the report (reports/sens-session.md) |
-| `-points FILE` | | measured pairs, one `SUPPLY DELAY` a line (`0.79 8.31ns`) |
+| 001 | a part of the alvos package is missing at load | check out the tree again |
+| 101 | a value is not an engineering value | give a number with at most one suffix of f p n u m k M G T (5n, 333M, 10m) |
+| 102 | a value is not a supply sensitivity | give ps per mV, as 4.5p/mV, 4.5ps/mV or 4.5 |
+| 103 | a Liberty unit scale is not a positive number | fix the caller |
+| 104 | a Liberty `time_unit` is no time unit | check the Liberty header |
+| 105 | a Liberty `capacitive_load_unit` is no capacitance unit | check the Liberty header |
+| 201 | a Liberty file cannot be read | give a readable file |
+| 202 | a Liberty syntax error, at the line given | copy the file again |
+| 203 | a Liberty file ends inside a statement, a group or its library group | copy the file again from the kit |
+| 204 | a Liberty comment or string is not closed | copy the file again |
+| 205 | a Liberty file has no library group, or text outside it | give a Liberty file of one library group |
+| 206 | a cell is not in the Liberty file | check the name against the kit's cells |
+| 207 | a Liberty group lacks an attribute ALVOS reads | check the Liberty file |
+| 208 | a Liberty group lacks a group ALVOS reads, or has several where one is expected | check the Liberty file |
+| 209 | a Liberty table value is not a number | the table is garbled, copy the file again |
+| 210 | a Liberty table does not fit its indices | the table is garbled, copy the file again |
+| 211 | a name or string that Liberty cannot write | fix the caller |
+| 212 | a bad option to the Liberty reader or writer | fix the caller |
+| 301 | a Liberty expression cannot be parsed | write it with `! ' * & + \| ^ ( ) 0 1` and pin names |
+| 302 | an expression is evaluated without a 0 or 1 for every pin | give every pin 0 or 1 |
+| 303 | an expression names a pin that is no input of the cell | give every input pin |
+| 304 | a state is no side state of the pin | give the other inputs only, under which the output follows the pin |
+| 305 | a `timing_sense` is not known, or none is given | use `positive_unate`, `negative_unate` or `non_unate` |
+| 306 | a `when` condition without pins or values | give a 0 or 1 for each pin |
+| 307 | a cell description is incomplete, or an output never follows a pin while enabled | give inputs and each output's `function` |
+| 308 | slowest-state tables of different shapes, or a value not a number | give tables of one shape |
+| 309 | a bad option to the side-state planner | fix the caller |
+| 310 | the cell is sequential | leave it out, ALVOS characterises combinational cells only |
+| 311 | the cell has no input pin and so no timing arc (tie, fill, decap) | leave it out |
+| 401 | `PDK_ROOT` is not set, or the kit is not on this machine | set `PDK_ROOT` to the folder that holds ihp-sg13g2 |
+| 402 | a corner is not known, is written under another name, or none is given | give `shipped`, `mid` or a name such as typ_1p35V_25C |
+| 403 | a cell is not in the kit's Liberty, LEF or SPICE netlist | give a sg13g2_stdcell cell name |
+| 404 | a supply or temperature is not a number, a supply lies outside 0 to 10 V or has digits below 0.1 mV | give volts to 0.1 mV and degrees C |
+| 405 | a kit file is missing, or its name or header cannot be used (thresholds outside 0 to 100%, slew thresholds swapped, derate outside (0, 1]) | check the kit installation |
+| 406 | a kit table without seven index values has no middle point | give `-slew` and `-load`, or leave the cell out |
+| 501 | a deck template cannot be read, or its blocks are wrong | fix the template |
+| 502 | a template field is missing or unknown | fix the template or its caller |
+| 503 | a file reached from a deck cannot be read or is on no folder of the sourcepath | check the kit installation |
+| 504 | `ngspice --version` failed or printed nothing | install ngspice |
+| 601 | a run folder cannot be made | give `-build` a folder you can write |
+| 602 | an ngspice result line has no number | the measure or the deck is broken |
+| 603 | `-jobs` is not a positive count | give a count |
+| 604 | GNU time wrote no CPU seconds for a deck | install the Debian package `time` |
+| 701 | a lookup point is not a number or lies outside the grid | give a point inside the grid |
+| 702 | an index has fewer than two values or does not rise strictly | fix the index |
+| 703 | table rows do not fit the indices | give one row per index_1 value |
+| 704 | an inserted index value is not a number or is already in the index | fix the caller |
+| 705 | a bad lookup option | fix the caller |
+| 801 | a bad option to the library writer | fix the caller |
+| 802 | a records file is missing or cannot be read | run the `alvos sweep` command the message gives |
+| 803 | a records file is garbled, or holds arcs, states or pins the plan does not have | run `alvos sweep` again |
+| 804 | the Liberty file cannot be written (`-out` is a folder or lies under a file) | give a Liberty file name in a folder |
+| 805 | sg13g2_inv_1 or sg13g2_buf_1 cannot be written at a corner, so no library is written | mend the failed points or check it names |
+| 806 | the grids file holds the check verdicts of another corner | leave `-grids` out |
+| 901 | `-cells` is empty, or one corner's `-grids` file is given for several corners | name a cell, leave `-grids` out or sweep one corner |
+| 902 | an arc the sweep cannot measure yet (three-state), or a kit table missing | leave the cell out |
+| 903 | a point failed, and its cell is left out | read ngspice's line in the message (section 6) |
+| 904 | a cache entry is garbled, lacks a result or has `done` without `measure.tsv` | delete the folder and run again |
+| 905 | a records file cannot be written | give `-build` a folder you can write |
+| 1001 | an unknown command, or `hist` or `pending-gates` without one file | see `./alvos help` |
+| 1002 | a bad option (unknown key, unclosed brace, `-out` without CORNER for several corners, `-vdd` with `-corners`, a grids file of another corner), no CI sample in signoff/alvos.toml, or no core count | give the option as the message says |
+| 1003 | a command that is not built yet | it waits as the row of signoff/pending it names |
+| 1102 | signoff's reference csv is missing, a folder or garbled | run `signoff run` first |
+| 1103 | the pending list is garbled, or an accuracy gate stands on it | an accuracy gate must pass, not wait |
+| 1104 | the temperature table lacks a record, or a corner is named twice | sweep again, and list each corner once |
+| 1201 | a grids file is missing or unreadable, or no study of the corner's process exists | run `alvos midpoints` at the corner, or sweep with `-grids kit` |
+| 1202 | a grids file is garbled, lacks a kit index value or is not named after a corner | regenerate it with `alvos midpoints` |
+| 1203 | a bad midpoints option (no cells, `-rounds` not a count, `-ratio` not over 1, `-grids` of another corner) | give the corner's own grids file or a new one |
+| 1204 | signoff/alvos.limits.toml is missing or has no positive arcs bar | copy it from the lock |
+| 1205 | a study input lacks a grid, a state or a result | fix the caller |
+| 1206 | the study report is garbled, or a cached deck lacks its CPU seconds | delete the report, or run with a fresh `-build` |
+| 1207 | an arc failed its check round, so its cell is left out | read the study report |
+| 1301 | a bad option to the Yosys mapping | fix the caller |
+| 1302 | yosys is not on PATH | install Yosys |
+| 1303 | the Liberty or design file to map does not exist | give the path of a written library or design |
+| 1304 | yosys failed or wrote no log or netlist | fix what its log names |
+| 1305 | Yosys logged a warning or an error | fix its cause |
+| 1306 | the mapped netlist holds a cell that is not in the library | map with the library's cells only |
+| 1307 | the mapped netlist holds no library cell | check that the design's outputs depend on its inputs |
+| 1308 | the library holds no cell | write the library again |
+| 1401 | a bad sens option or mix of modes | give one of `-points`, `-arc` or `-cells` with its options |
+| 1402 | an arc is not CELL/PIN->OUT, was cut by the shell, or is not an arc of the cell | quote the arc, as `'CELL/PIN->OUT'` |
+| 1403 | `-slew` or `-load` lies more than twice beyond the arc's grid | give a value inside the range the message gives |
+| 1404 | a points file or pair list is garbled, too short or names one supply twice | give lines `SUPPLY DELAY` at two supplies or more |
+| 1405 | `-when` names no side state or several, or a state has no delay | name one of the states listed |
+| 1406 | the sens report cannot be written | give a file in a folder you can write |
+| 1407 | an arc and edge failed, so no sensitivity is given for it | read ngspice's line in the message |
 
-The default point is the fourth of seven of the arc's own kit index_1 and index_2
-(0.3294 ns, and 0.0648 pF for most cells), the same at every corner. The side state is
-held, with its input edge, at all three supplies, and the delays of every state at V0 are
-printed with the result. With `-points` the end-point quotient is given, and the central
-difference at each inner supply with unequal spacing allowed.
+## 5. Verification bars
 
-## 6. Failed runs, the cache and two runs at once
+Every bar the project is judged by is given once in the table below, with where it is
+judged. The limits of signoff/alvos.limits.toml are the specification's. The test files
+run with `tclsh tests/all.tcl`.
 
-A deck's results are cached under build/cache by the hash of its text only when ngspice
-ran cleanly, that is exit 0 and every printed result a finite number. Such a run may still
-hold a point without a crossing (`no-cross`, run once more with four times the window) or
-a transient that ngspice aborted (failed with ngspice's line, e.g. "Timestep too small").
-These fail the same way again and stay cached. A run that exited non-zero, was killed or
-printed nan or garbage fails every point of its deck with ngspice's own line and is run
-again next time. Files are written whole, to a temporary name carrying the process id and
-then renamed.
+| figure | bar | judged by |
+|---|---|---|
+| delays and slews of each written library against the kit's tables, median per corner (plain netlists) | 25% | signoff `reference` (`reference_plain_pct`) |
+| written tables against direct ngspice runs, at grid points and between them | 5% or 2 ps | signoff `arcs` (`arc_error_pct`, `arc_error_ps`) |
+| grid study: each interval midpoint of a written table against its direct run, in the loop and in each check round | half the arcs bar, 2.5% and 1 ps (a midpoint misses only when past both) | the study's check round (reports/midpoints-CORNER.md, the `check` field of grids files) and write-lib's check round (section 3.4); tests/study.test |
+| a grid point run in the loop's deck against the same point in the sweep's deck | 0.25% | the study's check round, printed under "Second simulation" in every study report |
+| a swept or sens delay against a hand-written single-point deck | 0.5% | tests/sweep.test, tests/library.test, tests/sens.test |
+| sens: H0 against the three-point central difference | 5% | tests/sens.test |
+| sens: H0 against the hand-written decks' own quotient, sign included | 5% | tests/sens.test |
+| pin capacitance against signoff's own runs | a factor of 1.35 | signoff `arcs` (signoff's own bar) |
+| committed libraries in lib/ against the ones CI builds | 1% or 0.5 ps | signoff `rebuilt` (signoff's own bar) |
+| ring period, OpenSTA against ngspice | 10% | not built yet, pending row `brief:ring` |
+| mixed-cell path, OpenSTA against its write_path_spice deck in ngspice | 10% | not built yet, pending row `brief:path-vs-spice` |
+| jtf, \|H\| and \|Hperiod\| against ripple runs in the main lobe | 10% | not built yet, pending rows `brief:jtf` and `brief:jtf-ripple-check` |
+
+## 6. Failed and concurrent runs
+
+A deck's results are cached only when ngspice ran cleanly, that is exit 0 and every
+printed result a finite number. Such a run may still hold a point without a crossing
+(`no-cross`) or with an unsettled output (`unsettled`), which runs once more with four
+times the window and then fails. It may also hold a transient that ngspice aborted, which
+fails with ngspice's line (for example "Timestep too small"). These fail the same way
+again, so they stay cached. A run that exited non-zero, was killed or printed nan or
+garbage fails every point of its deck with ngspice's own line and is run again next time.
+Files are written whole, to a temporary name carrying the process id, and then renamed.
 
 Two sweeps on one build folder do not wait for each other. Each runs, in its own run
 folders, every deck not cached when it reaches it, so both may simulate the same decks.
 Each cache entry and record file is written whole and the later copy stands. Both copies
 come from the same deck text, so they hold the same results.
 
-## 7. CI sample
+## 7. Supply sensitivity
 
-The CI sample is a fixed list chosen by measured cost. sg13g2_inv_1 and sg13g2_buf_1 are
-in every library, because ABC cannot map without an inverter and a buffer. sg13g2_nand2_1
-is there because ABC stops on an assertion without a two-input NAND or NOR
-(tests/yosys.test), and sg13g2_xnor2_1 is the cheapest studied cell that is non-unate and
-has `when` groups. CI sweeps the sample at the seven locked corners. The table gives the
-sweep CPU seconds of the final grids, summed over the seven corners, from the grid studies
-of 2026-12-22 23:38 UTC (reports/midpoints-CORNER.md, measured while seven studies shared
-the 8 cores).
+H0 = (d(V0 - dv) - d(V0)) / dv in ps/mV, positive when the delay grows as the supply drops,
+as the PSIJ correlation paper defines it (section IV, Table 1). It is printed beside the
+three-point central difference at V0 and the three delays. One ngspice deck
+(templates/sens.sp) runs V0 - dv, V0 and V0 + dv for each point, with reltol 1e-5 and a
+step of 1 ps or less.
+
+The default point is the fourth of seven of the arc's own kit index_1 and index_2
+(0.3294 ns, and 0.0648 pF for most cells), the same at every corner. The side state is
+held, with its input edge, at all three supplies, and the delays of every state at V0 are
+printed with the result. With `-points` the end-point quotient is given, and the central
+difference at each inner supply with unequal spacing allowed. The report of `-cells`
+names, under its table, each corner whose supplies run beyond the models' range.
+
+## 8. Corners
+
+The kit's six corners come from the `operating_conditions` of its Liberty files. `mid` is
+1.35 V, the midpoint of the two typical supplies, at the typical process and 25 C, which
+the kit does not ship. The seven locked corners of signoff/alvos.limits.toml are the six
+and `mid`. `-temp` adds one corner per temperature for each process and supply named. A
+supply that is not a whole 10 mV keeps its digits down to 0.1 mV (typ_1p196V_25C). A
+corner beyond the models' range (-40 to 125 C, and LV supplies up to 1.65 V, SG13G2
+Process Specification, sections 1.2 and 2.1) is run, and every line and record of it says
+so.
+
+## 9. CI sample
+
+The CI sample is named once, as the `cells` of the `[library]` table in
+signoff/alvos.toml. sweep and write-lib read it from there as their default cells, so
+signoff judges the cells that CI writes. sg13g2_inv_1 and sg13g2_buf_1 are in every
+library (section 1.4). sg13g2_nand2_1 is there because ABC stops on an assertion without a
+two-input NAND or NOR (tests/yosys.test). sg13g2_xnor2_1 is the cheapest studied cell
+that is non-unate and has `when` groups. sg13g2_nand2_2 is the ring's cell, which must be
+judged at every locked corner. CI sweeps the sample at the seven locked corners.
+
+The table gives the sweep CPU seconds of the final grids, summed over the seven corners,
+from the grid studies of 2026-12-22 23:38 UTC (reports/midpoints-CORNER.md, measured while
+seven studies shared the 8 cores). nand2_2's final grids in those studies failed their
+check round at all seven corners.
 
 | cell | CPU seconds |
 |---|---:|
@@ -155,31 +461,49 @@ the 8 cores).
 | sg13g2_buf_1 | 65.0 |
 | sg13g2_nand2_1 | 324.0 |
 | sg13g2_xnor2_1 | 1141.6 |
-| sample | 1615 |
+| sg13g2_nand2_2 | 356.0 |
+| sample | 1971 |
 | sg13g2_mux2_1, not in the sample | 1293.4 |
 
-## 8. Requirements
+The plan budgets CI's sweep and write-lib at under 25 minutes on two cores, and CI as a
+whole at 60 minutes (the plan, section 8).
 
-The tools below must be installed; .ci/run installs the Debian packages.
+## 10. Requirements
+
+The tools below must be installed. .ci/run installs the Debian packages.
 
 | tool | use |
 |---|---|
-| tclsh 8.6, tcllib, tcllib-critcl | the program; the compiled sha256 |
+| tclsh 8.6, tcllib, tcllib-critcl | the program, and the compiled sha256 |
 | ngspice with the kit's OSDI models | every simulation |
 | GNU time (Debian package `time`) | each run's CPU seconds |
 | `$PDK_ROOT` holding `ihp-sg13g2` | the kit |
 | OpenSTA (`sta`), Yosys | the tests |
 | `signoff` | judges every written library against fresh ngspice runs |
 
-## 9. Sign-off
+## 11. Sign-off
 
-`signoff` is a tool the project needs. Only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
+`SIGNOFF OPEN` means that every failing item stands on signoff/pending. Two
+configurations are run.
 
     signoff run signoff/alvos.toml     # the CI sample at the seven locked corners (CI runs it)
     signoff run signoff/full.toml      # every studied cell at the seven corners, outside CI,
                                        # after ./alvos write-lib -cells "{...}" -corners "shipped mid" -out build/lib/full/alvos_CORNER.lib
 
-CI runs `.ci/run`: the tests, a fresh sweep and write-lib of the CI sample at the seven
-locked corners, and `signoff run` whole, whose planted faults include the two of sens. The
-last run of signoff/full.toml is reports/full-signoff.md.
+signoff/pending holds one row per unmet item, its key and then its reason. The keys are
+given in the table below.
+
+| key | item |
+|---|---|
+| `NAME:liberty:CELL/CORNER/present` | a cell write-lib left out of the library of configuration NAME at a corner |
+| `brief:ITEM` | a part, cell, fault or budget of the plan not built or not met yet |
+| `miss:FILE:CASE` | a failing test case, printed by tests/all.tcl and not fatal |
+
+No accuracy gate may stand on the pending list. CI runs `.ci/run`, which runs the tests,
+a fresh sweep and write-lib of the CI sample at the seven locked corners, and
+`signoff run` whole, whose planted faults include the two of sens. It then prints the
+reference histograms and the pending list, and fails when `pending-gates` finds an
+accuracy gate there or when signoff ends other than PASS or OPEN. Besides signoff, the
+tests map a small design with every committed library in Yosys (tests/yosys.test) and
+read the written Liberty in OpenSTA (tests/writelib.test). The last run of
+signoff/full.toml is reports/full-signoff.md.
