@@ -144,6 +144,28 @@ test cli-write-lib-grids-of-another-corner-fails {-grids of typ 1.2 V at typ 1.5
         -out [file join $b x.lib]] [file exists [file join $b sweep]]
 } -match glob -result {1 {ALVOS-1002: -grids * holds the grids of typ_1p20V_25C, not of typ_1p50V_25C*} 0}
 
+# A corner without its own study
+# typ_1p30V_25C lies 0.02 V from the study at typ_1p32V_25C and 0.05 V from typ_1p35V_25C,
+# so its sweep takes typ_1p32V_25C's grid and write-lib judges it by a check round at
+# 1.3 V. Every cell written passed that round; none that failed is written.
+test cli-write-lib-unstudied-corner {write-lib -vdd 1.3: check round on the nearest study's grid} -body {
+    set b [work_dir cli-vdd13]
+    set out [exec [info nameofexecutable] [file join $::alvos_root alvos] write-lib -vdd 1.3 \
+        -cells sg13g2_inv_1 -jobs 2 -build $b -out [file join $b alvos_CORNER.lib] 2>@1]
+    set verdicts [dict create]
+    foreach line [read_lines [file join $b check typ_1p30V_25C.grids.tsv]] {
+        set f [split $line \t]
+        if {[string match sg13g2_* [lindex $f 0]]} { dict set verdicts [lindex $f 0] [lindex $f 5] }
+    }
+    set lib [read_text [file join $b alvos_typ_1p30V_25C.lib]]
+    set written [lmap {c v} $verdicts { expr {[regexp "cell \\($c\\)" $lib] ? $c : [continue]} }]
+    list [regexp -line {^  index values: the grid study of typ_1p32V_25C \(typ_1p32V_25C.tsv\), judged by a check round at typ_1p30V_25C$} $out] \
+        [regexp {Index values: the grid study of typ_1p32V_25C} $lib] \
+        [lsort [dict keys $verdicts]] \
+        [lmap c $written { expr {[dict get $verdicts $c] eq "pass" ? [continue] : $c} }] \
+        [lmap {c v} $verdicts { expr {$v eq "pass" && $c ni $written ? $c : [continue]} }]
+} -result {1 1 {sg13g2_buf_1 sg13g2_inv_1} {} {}}
+
 # The temperature table from the records of tests/cases/temperature/sweep (made-up values
 # of report.test's cases), through the command line: -build names the folder that holds
 # sweep/; -temp "" leaves out the default temperatures.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# report.test: error histogram, pending gates, temperature table
+# report.test: histograms, pending gates, temperature table, studies
 # ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -1,5 +1,6 @@
-# The grid study's loop (architecture section 6) on tables made here, no ngspice, and the
-# grids file it writes.
+# ------------------------------------------------------------------------------
+# study.test: grid study loop on made-up tables, grids files
+# ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # One arc {c A Y} on a 2x2 kit grid: slews 0.1 and 0.4 ns, loads 1 and 16 fF.
@@ -57,7 +58,7 @@ test study-none-at-0.99ps {0.99 ps is within half the bound whatever the percent
 
 # ---------------------------------------------------------------- a square-root bend
 
-# The fit of the measured inv_1 falls in architecture section 6,
+# The fit of the measured inv_1 falls,
 # d = 0.5 + 59.06 sqrt(C + 1.3 fF) ps, plus 100 ps per ns of slew (linear, so bilinear
 # holds in slew), on nand2_2's kit loads. Round 1 inserts sqrt(1 x 46.8) = 6.8411 fF into
 # the first interval; round 2 sqrt(1 x 6.8411) = 2.6155 and sqrt(6.8411 x 46.8) = 17.893 fF;
@@ -320,7 +321,7 @@ test grids-lacks-kit-value-fails {a line without one of the kit's index values i
     alvos::grids::with_kit $line {1.86e-11 9.66e-11 1.74e-10} {1e-15 4.68e-14} {sg13g2_inv_1 A Y}
 } -returnCodes error -match glob -result {ALVOS-1202: *lacks the kit's index_1 value 1.74e-10*}
 
-# RV-5: a study of inv_1 alone replaces inv_1's line and keeps buf_1's.
+# A study of inv_1 alone replaces inv_1's line and keeps buf_1's.
 test grids-merge-keeps-other-cells {merging one cell's lines keeps every other cell's} -body {
     set f [grids_file f.tsv [list $inv $buf]]
     alvos::grids::merge $f typ_1p20V_25C [dict create {sg13g2_inv_1 A Y} [dict create \

@@ -392,6 +392,28 @@ test sweep-chain-window-from-greater-transition {tw of point 1 is 16 x max(s1_0,
             "tw_1 [dict get $d tw_1], 16 x max $want, 16 x s2 [expr {16 * $s2}]"}]
 } -result {{rise slower} {16 x max}}
 
+# ---------------------------------------------------------------- repeatability
+
+# inv_1 A->Y at slew 0.4594 ns and 10.64 fF, a grid point of the typical study, run twice:
+# third in the sweep's chain over 1, 4.84 and 10.64 fF, and alone as the loop runs it,
+# its window taken from a made-up 400 ps transition at 4.84 fF (a window and a start
+# unlike the chain's). The step follows each run's own coarse transient, so the four
+# values must agree within 0.25%; the first studies' deck gave up to 0.76%.
+test sweep-loop-and-chain-agree {one point in the loop's deck and in the sweep's chain} -body {
+    set b [work_dir repeat]
+    set kitcell [alvos::kit::cell sg13g2_inv_1]
+    set corner [alvos::kit::corner typ_1p20V_25C]
+    set as [dict create pin A out Y state {} sense negative_unate]
+    set chain [alvos::sweep::points $as {4.594339e-10} {1e-15 4.837355e-15 1.063927e-14}]
+    set alone [list [dict merge $as [dict create slew 4.594339e-10 load 1.063927e-14 \
+        ratio [expr {1.063927e-14 / 4.837355e-15}] first 1]]]
+    set res [alvos::sweep::measure $b [list [list chain $kitcell $chain {} $corner $h] \
+        [list alone $kitcell $alone {4e-10} $corner $h]] 2 {}]
+    set a [lrange [lindex [dict get $res chain] 2] 1 end]
+    set c [lrange [lindex [dict get $res alone] 0] 1 end]
+    lmap x $a y $c { expr {[rel_err $x $y] <= 0.0025 ? "within" : "$x against $y"} }
+} -result {within within within within}
+
 # ---------------------------------------------------------------- two sweeps, one build
 
 # Two processes sweep five inverters at once with the fake ngspice (ok mode, every deck

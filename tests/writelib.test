@@ -478,7 +478,7 @@ test writelib-missing-grids-fails {} -body {
         -grids [file join $work none.tsv]
 } -returnCodes error -match glob -result {ALVOS-1201: *missing*}
 
-# ---------------------------------------------------------------- limits (RV-10)
+# ---------------------------------------------------------------- limits
 
 # The fixture's grid ends at 0.0966 ns and 0.0468 pF: every output's max_capacitance and
 # the library defaults are those values, in the kit's units.

@@ -339,6 +339,7 @@ proc alvos::report::study_section {d} {
         grids/[file tail $gfile] name this run." ""
     lappend L "Limits: at most [dict get $o -rounds] insertion rounds; an interval whose ends\
         lie within a ratio of [dict get $o -ratio] is not split." ""
+
     lappend L "### Arcs" ""
     lappend L "| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds |\
         check |"
@@ -350,6 +351,7 @@ proc alvos::report::study_section {d} {
             [llength [dict get $r loads]]: [join [lmap x $al { alvos::study::Picofarads $x }] {, }] |\
             [dict get $r rounds] | [lindex [dict get $checks $arc] 0] |"
     }
+
     lappend L "" "### Tables" ""
     lappend L "Worst midpoint error of each table on the kit's grid (first round) and in the\
         check round; the worst is the point furthest past the bar (the smaller of its two\
@@ -368,6 +370,7 @@ proc alvos::report::study_section {d} {
             }
         }
     }
+
     lappend L "" "### Cost" ""
     lappend L "Points are arc-state points (both output edges, a coarse and a measured transient\
         each). CPU seconds are\
@@ -415,6 +418,7 @@ proc alvos::report::study_section {d} {
     lappend L "" "This run ran $nr of the $nd decks (study and final sweep) and read the other\
         [expr {$nd - $nr}] from the cache, where an earlier run of the same deck text left\
         them with their CPU seconds."
+
     lappend L "" "### Second simulation" ""
     if {$second eq ""} {
         lappend L "No arc reached the sweep: nothing to compare."
@@ -426,6 +430,7 @@ proc alvos::report::study_section {d} {
     }
     set out [lmap {arc c} $checks { expr {[lindex $c 0] eq "pass" ? [continue] :
         "- [join $arc { }]: [lindex $c 1]"} }]
+
     lappend L "" "### Left out" ""
     if {[llength $out]} {
         lappend L "Arcs whose check failed; their cells are not written at $corner:" "" {*}$out

@@ -121,6 +121,8 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     set recs [alvos::records::arcs $dir $corner $cell]
     set caps [alvos::records::pincaps $dir $corner $cell]
     set reasons {}
+
+    # Input pins
     foreach pin [dict keys $caps] {
         if {$pin ni $inputs} {
             alvos::err::raise 803 "pin capacitance records of $cell name pin $pin, which is no\
@@ -147,7 +149,9 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
             [alvos::liberty::simple rise_capacitance [alvos::units::fmt [dict get $c rise]]] \
             [alvos::liberty::simple fall_capacitance [alvos::units::fmt [dict get $c fall]]]] {}]
     }
-    # Measured arcs, from the default group of each (related_pin, out, timing_type).
+
+    # Measured arcs
+    # One from the default group of each (related_pin, out, timing_type).
     set plan [alvos::logic::plan $kitcell]
     set arcs [dict create]
     foreach g $plan {
@@ -170,6 +174,8 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     if {[llength $reasons]} {
         return [dict create node {} reasons $reasons sizes {}]
     }
+
+    # Timing groups
     set sizes {}
     set timing [dict create]
     set max_slew ""
@@ -181,8 +187,8 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
         set i2 [lmap x $loads { expr {$x / $cap_unit} }]
         # The limits are the least greatest index of the cell's arcs: past any of them a
         # table would be extrapolated.
-        set ms [lindex $i1 end]
-        if {$max_slew eq "" || $ms < $max_slew} { set max_slew $ms }
+        set greatest [lindex $i1 end]
+        if {$max_slew eq "" || $greatest < $max_slew} { set max_slew $greatest }
         set out [dict get $g out]
         if {![dict exists $max_load $out] || [lindex $i2 end] < [dict get $max_load $out]} {
             dict set max_load $out [lindex $i2 end]
@@ -211,6 +217,8 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
         }
         dict lappend timing [dict get $g out] [alvos::liberty::node timing {} $attrs $groups]
     }
+
+    # Output pins
     dict for {out spec} [dict get $kitcell outputs] {
         set attrs [list [alvos::liberty::simple direction output] \
             [alvos::liberty::simple function [dict get $spec function] 1]]

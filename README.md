@@ -73,9 +73,8 @@ differed by up to 0.76% at typ_1p20V_25C and by 2.2% (buf_8 at fast_1p65V_m40C).
 ### 1.3 Runs
 
 Every deck of a sweep, for all its cells and corners, goes into one job pool of `-jobs`
-workers. Each worker runs
-ngspice in batch mode with one thread in its own run folder, build/run/PID-wNN, which
-holds a copy of the kit's `.spiceinit`. The pin-capacitance decks go first, then the arc
+workers. Each worker runs ngspice in batch mode with one thread in its own run folder,
+build/run/PID-wNN, which holds a copy of the kit's `.spiceinit`. The pin-capacitance decks go first, then the arc
 decks, longest first. One progress line is printed per deck, and a last line gives the
 count of decks run, cached and failed.
 
@@ -213,7 +212,7 @@ where only the centre misses. Each round runs only points not run before.
 The loop stops after `-rounds` insertion rounds and never splits an interval whose index
 values lie within `-ratio` of each other. The first studies capped insertions at 4 inside
 one interval of the kit's grid instead. The kit's first load interval spans a ratio of 23
-to 47, so that cap was spent below 7 fF.
+to 47, so most of that cap was spent below 7 fF.
 
 A check round then judges the final grid as write-lib will use it. The cells are swept on
 that grid (the sweep's own deck), and the swept tables are judged against the loop's
@@ -388,7 +387,7 @@ run with `tclsh tests/all.tcl`.
 | delays and slews of each written library against the kit's tables, median per corner (plain netlists) | 25% | signoff `reference` (`reference_plain_pct`) |
 | written tables against direct ngspice runs, at grid points and between them | 5% or 2 ps | signoff `arcs` (`arc_error_pct`, `arc_error_ps`) |
 | grid study: each interval midpoint of a written table against its direct run, in the loop and in each check round | half the arcs bar, 2.5% and 1 ps (a midpoint misses only when past both) | the study's check round (reports/midpoints-CORNER.md, the `check` field of grids files) and write-lib's check round (section 3.4); tests/study.test |
-| a grid point run in the loop's deck against the same point in the sweep's deck | 0.25% | the study's check round, printed under "Second simulation" in every study report |
+| a grid point run in the loop's deck against the same point in the sweep's deck | 0.25% | the study's check round, printed under "Second simulation" in every study report; tests/sweep.test |
 | a swept or sens delay against a hand-written single-point deck | 0.5% | tests/sweep.test, tests/library.test, tests/sens.test |
 | sens: H0 against the three-point central difference | 5% | tests/sens.test |
 | sens: H0 against the hand-written decks' own quotient, sign included | 5% | tests/sens.test |

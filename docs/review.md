@@ -1,10 +1,13 @@
 # Design review findings and what carries them
 
-The findings are those of the design review (ALVOS design review, round 1, DR-1 to DR-13),
-of its review of what landed (RV-n, in the second table) and of the second review of the
-plan (the cases in the last section).
+The findings are those of the design review (ALVOS design review, round 1, DR-1 to DR-13,
+and its review of the plan's turn-3 changes, DR-14 to DR-18), of its review of what landed
+(RV-1 to RV-14, in the second table) and of the second review of the plan (the cases in
+the last section).
 "Built" means the part is in this release and its tests run with `tclsh tests/all.tcl`;
 otherwise the finding waits with the part named by its row in `signoff/pending`.
+
+The table gives each finding of the design review with what carries it and its status.
 
 | DR | finding | carried by | status |
 |---|---|---|---|
@@ -14,39 +17,45 @@ otherwise the finding waits with the part named by its row in `signoff/pending`.
 | DR-4 | temperature inversion looked for on the wrong side of 1.08 V | compare: supply sweep from the highest shipped supply down to 0.8 V, slope d(Tmax) - d(Tmin) per edge, one deck per temperature | pending rows `brief:compare`, `brief:temperature-inversion` |
 | DR-5 | Yosys cannot map a library without an inverter and a buffer, nor a table longer than its template | writelib.tcl: sg13g2_inv_1 and sg13g2_buf_1 in every library (a library without either is not written, error 805), one `lu_table_template` per table size; tests/yosys.test maps tests/cases/yosys/small.v with each committed library, whose tables are longer than the kit's, and shows that ABC also needs a two-input NAND or NOR (a library of inv_1, buf_1 and xnor2_1 stops on ABC's assertion), so the CI sample holds sg13g2_nand2_1 | built and tested now |
 | DR-6 | jtf -check too costly, too short at low frequency, blind to the period form | jtf -check: three frequencies in the main lobe on a 2 ns inv_1 chain, at least 16 edges and one ripple period, both \|H\| and \|Hperiod\|; fault period_factor_2 | pending rows `brief:jtf`, `brief:jtf-ripple-check`, `brief:fault:period_factor_2` |
-| DR-7 | compare would read a signoff report that does not exist yet | compare: histograms from its own sweep against the kit; `alvos hist` of signoff's reference csv in .ci/run | pending rows `brief:compare`, `brief:histograms` |
+| DR-7 | compare would read a signoff report that does not exist yet | compare: histograms from its own sweep against the kit; `alvos hist` of signoff's reference csv in .ci/run | `alvos hist` built and run by .ci/run right after `signoff run` (tests/report.test `hist-bins-and-median`, `hist-garbled-number-fails`; tests/cli.test `cli-hist-folder`); compare pending, row `brief:compare` |
 | DR-8 | the second edge measured from an output still moving | ngspice.tcl and arc.sp: output within 1% of its rail before the second edge, else `unsettled`; spacing from the previous load's transition; one retry at four times, then fail; measure-reader tests (retry fires once, then fails). The chain had read the first edge's transition from a plot already gone, so each window followed the second edge's alone; it now takes the greater of the two (tests/sweep.test `sweep-chain-window-from-greater-transition`, which fails on the earlier deck) | built and tested now |
 | DR-9 | the cache key misses files that ngspice loads | deck.tcl: deck header with the sha256 of every .lib/.include file reached, each OSDI binary, .spiceinit, the template and ngspice's version; cache tests (one changed byte of an included model file changes the hash; a folder without `done` is run again) | built and tested now |
 | DR-10 | three-state arcs never planned; an enable pin taken as a side state | tests/logic.test: side states need `three_state` false (sg13g2_ebufn_2), enable and disable arcs planned with `timing_type`, planned set equal to the kit's | planner built and tested now; the three-state cells wait on their `brief:cell` rows and on `brief:three-state-disable-measure` |
-| DR-11 | midpoint checks and grid insertions missing from the budget | the grid study (study.tcl, `alvos midpoints`), revised by RV-1 and RV-11 to RV-14 below: reports/midpoints-typ_1p20V_25C.md gives the kit grid's midpoint errors, the final grids and the cost in points and CPU seconds per cell; the CI sample is chosen from the final sweep's measured cost (README) | built and measured now at typ_1p20V_25C; the study costs 4.7 times the final grid's points against the plan's 3 (pending row `brief:budget:grid-study`) |
+| DR-11 | midpoint checks and grid insertions missing from the budget | the grid study (study.tcl, `alvos midpoints`), revised by RV-1 and RV-11 to RV-14 below: each study report (reports/midpoints-CORNER.md) gives the kit grid's midpoint errors, the final grids and the cost in points and CPU seconds per cell; the CI sample is chosen from the final sweep's measured cost (the README, section 9) | built; measured at the seven locked corners by the studies of 2026-12-22 23:38 UTC, at 4.60 to 4.73 times the final grid's points (budget: DR-18) |
 | DR-12 | two processes sharing a run folder; a bare load read as farads; points far off the grid | run folders build/run/PID-wNN (ngspice.tcl); bare `-load` in the kit's Liberty unit (tests/units.test); table lookup refuses a point outside the grid (tests/table.test) | built and tested now; `sens -slew`/`-load` are refused more than twice beyond the arc's kit grid (tests/sens.test `sens-point-limits`, just inside and just past each end, and `sens-bare-values-in-kit-units`) |
 | DR-13 | a cached re-run too slow when kit files are hashed for every deck | deck.tcl: the kit files' hashes computed once per process; the cached re-run of the sweep | built now; its time comes from the sweep run |
+| DR-14 | jtf's period null cannot be fitted: at f = 1/Tclk every launch sees the same ripple phase | jtf -check: at f = k/Tclk the peak-to-peak period displacement over the 16 edges is judged, under a tenth of 2 H0 a, and one more run on the null's flank at 0.8/Tclk (\|Hperiod\| = 0.24 H0) must agree with the formula within 10% (the plan, section 4) | not built; with the jtf issue (pending rows `brief:jtf`, `brief:jtf-ripple-check`) |
+| DR-15 | the ring's added supplies have no refined grid, so nand2_2 would be left out there | grid studies of sg13g2_nand2_2, sg13g2_inv_1 and sg13g2_buf_1 at typ_1p08V_25C, typ_1p32V_25C and typ_1p65V_25C; at any other corner without a study of its own, write-lib sweeps on the grids file of the studied corner of its process nearest in supply, then in temperature (grids.tcl), runs a check round there (every interval midpoint run directly and judged against the swept tables on half the arcs bar, study.tcl), writes the verdicts to build/check/CORNER.grids.tsv and writes only the cells that pass; a grids file of another corner is refused by midpoints (1203), by write-lib's `-grids` unless it is the file so picked (1002) and by write-lib's library reader (806) | built in this issue. tests/study.test `grids-source-nearest-below`, `grids-source-nearest-above`, `grids-source-own-process`, `grids-source-own-study`, `grids-study-of-another-corner-fails`; tests/cli.test `cli-write-lib-grids-of-another-corner-fails`; tests/writelib.test `writelib-grids-of-another-corner-fails`. No test runs the check round itself yet. The studies at the three supplies are being run, and no grids file of them is committed yet |
+| DR-16 | three-state enable arcs started from DC never cross, since the disabled output floats between the rails | arc.sp: a `three_state_enable` transient holds the output at the other rail before its edge (`.ic`), and every other arc keeps the DC start (the plan, section 3) | not built; the sweep refuses three-state arcs with 902 naming `brief:three-state-disable-measure`, and sg13g2_ebufn_2, _4, _8 and sg13g2_einvn_2, _4, _8 wait on their `brief:cell` rows |
+| DR-17 | a ring configuration inherits all seven locked corners, where the ring's cell is not written | sg13g2_nand2_2 joins the CI sample, named once in signoff/alvos.toml (`[library]` `cells`) and read from there as the default cells of sweep and write-lib (cli.tcl); tests/cli.test `cli-ci-sample`, `cli-ci-sample-garbled-fails`, `cli-ci-sample-missing-fails` | being built in this issue; the CI sample's grid studies at the seven locked corners are being run. The ring configuration itself is not built (pending row `brief:ring`) |
+| DR-18 | the full-library budget contradicts the measured study cost | the plan, section 8, restated from the measured cost: a grid study costs at most 6 times the final grid's points; the full library (58 cells at seven corners) sweeps in about 2.1 to 2.7 h on 8 cores, and its grid studies, run once and committed, take about 10 to 13 h on 8 cores, split by cell family across issues (scaled from 116 to 150 core-minutes per corner for ten cells in the first studies); the per-point line states two transients a point | plan restated. Each study report gives its points and CPU seconds per cell (its "Cost" section); the studies of 2026-12-22 23:38 UTC took 4.60 to 4.73 times. Since this issue each output edge runs a coarse transient before the measured one, so the plan's per-point figures predate the present deck. The pending row `brief:budget:grid-study` still gives the earlier budget of 3 times, which the plan no longer states |
 
 ## Review of what landed
 
-Only the findings taken up so far are listed; the others wait with their issues.
+The table gives each finding of the review of what landed with what carries it and its
+status.
 
 | RV | finding | carried by | status |
 |---|---|---|---|
-| RV-1 | the once-refined grid misses the bound between grid points (up to -10.7% at loads under 10 fF) | the grid study's loop on the refined grid itself (study.tcl); tests/study.test: insertion at 2.51% and not at 2.49%, at 1.01 ps and not at 0.99 ps, the square-root bend of architecture section 6 refined in two rounds; the study's run at typ_1p20V_25C (reports/midpoints-typ_1p20V_25C.md) and signoff's arcs check of the written libraries (reports/full-signoff.md) | built and run at typ_1p20V_25C |
+| RV-1 | the once-refined grid misses the bound between grid points (up to -10.7% at loads under 10 fF) | the grid study's loop on the refined grid itself (study.tcl); tests/study.test: insertion at 2.51% and not at 2.49%, at 1.01 ps and not at 0.99 ps (`study-insert-at-2.51pct`, `study-none-at-2.49pct`, `study-insert-at-1.01ps`, `study-none-at-0.99ps`), the square-root bend of the plan, section 6, refined in two rounds (`study-sqrt-bend-two-rounds`); the studies (reports/midpoints-CORNER.md) and signoff's arcs check of the written libraries (reports/full-signoff.md) | built; run at the seven locked corners by the studies of 2026-12-22 23:38 UTC under the first limits (RV-11); the last run of signoff/full.toml (2026-12-23 00:58 UTC) passed all 1247 arcs items, with the cells that failed their check round left out |
 | RV-2 | a failed run is cached as done: an exit 1, a killed ngspice, a nan or garbage result read back on every later run | only a clean run is cached (alvos::ngspice::outcome: exit 0 and every result a finite number), with its failed measures and aborted transients kept as failed (RV-14); anything else fails its points with ngspice's line and leaves no entry. tests/sweep.test with the fake ngspice: `sweep-exit1-not-cached`, `sweep-killed-not-cached`, `sweep-nan-not-cached`, `sweep-garbage-pincap-not-cached`, `store-crash-not-done`, `outcome-inf-not-clean` | built and tested now |
 | RV-3 | a crashed transient taken for a slow output (no-cross, retried) | arc.sp and pincap.sp echo the part of each transient's span left unrun (e1_K, e2_K) after clearing the plots before it; a point whose transient stopped short fails with the line ngspice printed before "simulation(s) aborted", in order, and is not retried; only a clean run without a crossing is no-cross. tests/sweep.test `sweep-aborted-transient-fails-cached`, `outcome-aborts-in-order`, `sweep-result-aborted`, `sweep-result-no-e2` | built and tested now |
 | RV-4 | write-lib replaces a good library with a partial one | the library goes to a temporary name with the process id and is renamed only when whole (files.tcl); no library without inv_1 and buf_1 (805). tests/writelib.test `writelib-failed-inv-keeps-good-file` | built and tested now |
+| RV-5 | a study of some cells rewrote every cell's committed grid | grids.tcl merges the study's lines by (cell, pin, output) into the file given by `-grids`; tests/study.test `grids-merge-keeps-other-cells` | built and tested now |
 | RV-6 | output and input paths give wrong success or raw Tcl errors | -out naming a folder or lying under a file (804, checked before the sweep), a build folder that cannot be made (601), a cache entry with `done` and no measure.tsv (904), hist on a folder (1102). tests/writelib.test `writelib-out-folder-fails`, `writelib-out-under-file-fails`; tests/cli.test `cli-write-lib-out-folder`, `cli-hist-folder`; tests/sweep.test `sweep-build-under-file`, `cache-done-without-measure-fails`; tests/files.test. A read-only build folder was not tried: the tests run as root here, for whom the mode bits do not stop a write; the folder under a file takes the same path through the code | built and tested now |
 | RV-7 | a truncated kit Liberty reported as an unknown cell; a 500 % threshold accepted | a file whose library group is never closed is reported truncated (203) before any cell is looked up; the header's thresholds must lie strictly between 0 and 100 %, each lower slew threshold under its upper one, the derate in (0, 1] (405). tests/liberty.test `liberty-read-cut-before-inv`; tests/kit.test `kit-threshold-500-fails`, `kit-threshold-just-inside`, `kit-threshold-at-ends-fails`, `kit-slew-thresholds-swapped-fails`, `kit-derate-range` | built and tested now |
-| RV-8 | two sweeps on one build race on fixed temporary names | every temporary name carries the process id (files.tcl): cache entries, records, grids, reports, Liberty. tests/files.test `files-write-other-temporary` (deterministic); tests/sweep.test `sweep-two-at-once` (two processes, four builds each; with fixed names it failed in 1 of 3 runs here, so only the first case catches the race every time). What two sweeps on one build do is in the README | built and tested now |
+| RV-8 | two sweeps on one build race on fixed temporary names | every temporary name carries the process id (files.tcl): cache entries, records, grids, reports, Liberty. tests/files.test `files-write-other-temporary` (deterministic); tests/sweep.test `sweep-two-at-once` (two processes, four builds each; with fixed names it failed in 1 of 3 runs here, so only the first case catches the race every time). What two sweeps on one build do is in the README, section 6 | built and tested now |
 | RV-9 | thresholds and derate tested only at the kit's values | a made-up header (derate 0.5, rise slews 10/90 %, fall 30/70 %, inputs 40/60 %, outputs 45/55 %) against hand values: tests/sweep.test `sweep-made-up-ramps`, `sweep-made-up-meas-lines`, `sweep-made-up-transitions` | tested now |
-| RV-5 | a study of some cells rewrote every cell's committed grid | grids.tcl merges the study's lines by (cell, pin, output) into the file given by `-grids`; tests/study.test `grids-merge-keeps-other-cells` | built and tested now |
-| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test); each line of the typical session parses as bash hands it over, the sens line runs, and the commands not built yet (ring, jtf, compare) stop with 1003 naming their pending row (tests/cli.test `cli-session-*`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
-| RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, 4 rounds and 4 insertions a kit interval by count, then the check round on the sweep of the final grid; an arc that misses there is left out (write-lib reads the grids file's check); tests/study.test `study-stops-after-four-rounds`, `study-stops-at-four-in-one-interval`, tests/writelib.test `writelib-check-failed-left-out` | built and tested now; sg13g2_nand2_2 A->Y fails its check and is left out (pending row `alvos-full:liberty:sg13g2_nand2_2/typ_1p20V_25C/present`) |
+| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test `cli-braced-list-split-by-shell` and the cases after it); each line of the typical session parses as bash hands it over: the sweep line gives six cells at twenty corners (`cli-session-sweep-corners`), which `sweep -corners` sweeps in one pool (the session's sweep of 2026-12-23 00:56 UTC, reports/temperature-session.md; one `-grids` file for several corners is refused with 901, tests/sweep.test `sweep-one-grids-file-many-corners-fails`), the sens line runs (`cli-session-sens`), `write-lib -vdd mid` writes typ_1p35V_25C (`cli-session-write-lib-vdd`), and the commands not built yet (ring, jtf, compare) stop with 1003 naming their pending row (`cli-session-ring`, `cli-session-jtf`, `cli-session-compare`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
+| RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, at most 6 rounds, and no split of an interval whose index values lie within a ratio of 1.2 (under the first limits, 4 rounds and 4 insertions inside one kit interval, three of the four insertions in nand2_2's first load interval, which spans a ratio of 47, went below 7 fF); then the check round on the sweep of the final grid, which also fails an arc whose grid points differ between the loop's deck and the sweep's by more than 0.25%; an arc that misses there is left out (write-lib reads the grids file's check). The arc deck's step now follows each point's own coarse run, so a point gives the same values in either deck (the first studies differed by up to 0.76% at typ_1p20V_25C and 2.2% for buf_8 at fast_1p65V_m40C). tests/study.test `study-stops-after-six-rounds`, `study-step-stops-at-ratio`, `study-ratio-just-within`, `study-ratio-just-past`, `study-bend-five-in-one-interval`, `study-agreement-greatest-both-ways`; tests/sweep.test `sweep-loop-and-chain-agree` (one inv_1 point in the sweep's chain and alone, as the loop runs it, within 0.25%); tests/writelib.test `writelib-check-failed-left-out` | built and tested in this issue; the check round's 0.25% gate itself has no test case yet. Under the first limits (studies of 2026-12-22 23:38 UTC) nand2_2 A->Y failed its check round at all seven locked corners; the studies under the present limits are being run |
 | RV-12 | the written default tables are never checked between points | the loop judges each default table against the greatest of the side states' direct runs at every midpoint; tests/study.test `study-crossing-states-default-misses`; tests/library.test puts xnor2_1's B=1 delay in its own `when` table against a hand-written deck | built and tested now |
 | RV-13 | sens's default point moves with the grid, so a table across corners compares loads | sens takes the kit's own middle index values of the arc (the fourth of seven of its index_1 and index_2, from the typical corner's file), the same at every corner, and prints them with each result. tests/sens.test `sens-kit-point` (0.3294 ns with 0.0648 pF for a21oi_1 and 0.1296 pF for nand2_2) and `sens-slow-corner` (one point at both corners) | built and tested now |
-| RV-14 | every round reruns the whole table; a repeatable failed point reruns on every write-lib | the loop runs only points not run before (its store, by arc, state, slew and load), and the report gives the points and CPU seconds run; the cache part is issue 7's (RV-2) | built; cost 4.7 times the final grid's points at typ_1p20V_25C, against the plan's 3 (pending row `brief:budget:grid-study`) |
+| RV-14 | every round reruns the whole table; a repeatable failed point reruns on every write-lib | the loop runs only points not run before (its store, by arc, state, slew and load), and the report gives the points and CPU seconds run; the cache part is issue 7's (RV-2) | built; the studies of 2026-12-22 23:38 UTC cost 4.60 to 4.73 times the final grid's points, within the plan's present budget of 6 times (DR-18) |
 
 ## Cases of the second review of the plan
 
 Cases from the second review of the plan that held, each with what the plan now says and
-where it stands. Rows named here stand in `signoff/pending`.
+where it stands. Rows named here are those of `signoff/pending`.
 
 ### 1. Only the CI sample is ever judged
 
@@ -59,12 +68,15 @@ grid points, while the verdict still reads `SIGNOFF PASS`.
 seven corners. It is run whole outside CI before each release. A cell's `brief:cell` row
 is removed only after that run has passed for the cell at all seven corners.
 
-**Stands.** Built: `signoff/full.toml` names the ten studied cells at every corner; only
-typ_1p20V_25C has a written library yet, so its other six corners stand as
-`alvos-full:liberty:CORNER/present` rows, and sg13g2_nand2_2, left out at
-typ_1p20V_25C, as `alvos-full:liberty:sg13g2_nand2_2/typ_1p20V_25C/present`. Its last run
-is reports/full-signoff.md. Every `brief:cell` row stays until its cell has passed at all
-seven corners.
+**Stands.** Built: `signoff/full.toml` names the ten studied cells at every corner. Its
+last run (2026-12-23 00:58 UTC, reports/full-signoff.md, on the grids of the studies of
+2026-12-22 23:38 UTC) had a library at each of the seven corners and ended SIGNOFF OPEN.
+write-lib left a cell out of a corner's library 17 times, and each stands as an
+`alvos-full:liberty:CELL/CORNER/present` row: sg13g2_nand2_2 at all seven corners,
+sg13g2_xnor2_1 at five, sg13g2_nor3_1 at two, and sg13g2_nand2_1, sg13g2_nor2_1 and
+sg13g2_a21oi_1 at fast_1p65V_m40C. sg13g2_inv_1, sg13g2_buf_1, sg13g2_mux2_1 and
+sg13g2_buf_8 passed at all seven, and their `brief:cell` rows are gone. The other six
+studied cells keep theirs, as does every cell not yet characterised.
 
 ### 2. sens does not say which side state it measures
 
