@@ -47,4 +47,25 @@ test library-xnor2-when-B-own-run {the B=1 delay sits in the when "B" table, not
         [expr {[rel_err $nb $own] > 0.005 ? "apart" : "!B table $nb ns equals own $own ns"}]
 } -result {within apart}
 
+# nand2_2 A->Y fall_transition at the worst midpoint of the typical study's check round,
+# 0.030494 ns and 3.42278 fF (halfway between grid points on both axes). The committed
+# table, interpolated there, must lie within half the arcs bar (2.5% or 1 ps) of the hand
+# deck tests/cases/nand2-point/nand2_2_A_fall_midpoint.sp, run at a 0.1 ps step.
+test library-nand2-worst-midpoint-own-run {the written table at its worst midpoint against a hand deck} -body {
+    set own [own_run [file join $::test_dir cases nand2-point nand2_2_A_fall_midpoint.sp] \
+        s_fall]
+    set p [alvos::liberty::group [alvos::liberty::group $::lib cell sg13g2_nand2_2] pin Y]
+    foreach t [alvos::liberty::groups $p timing] {
+        if {[alvos::liberty::attr $t related_pin] eq "A" && [alvos::liberty::attr $t when ""] eq ""} {
+            set tab [alvos::liberty::table [alvos::liberty::group $t fall_transition]]
+        }
+    }
+    set got [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
+        [dict get $tab values] 0.030494 0.00342278] * 1e-9}]
+    set ps [expr {abs($got - $own) * 1e12}]
+    set pct [expr {100 * [rel_err $got $own]}]
+    expr {$pct <= 2.5 || $ps <= 1.0 ? "within" : "table [format %.2f [expr {$got * 1e12}]] ps,\
+        own [format %.2f [expr {$own * 1e12}]] ps"}
+} -result within
+
 finish

@@ -32,8 +32,10 @@ usage: alvos COMMAND ?-key value ...?
   hist       FILE
   pending-gates FILE
 -corners defaults to typ_1p20V_25C; -grids to each corner's grids file (grids/CORNER.tsv,
-or that of the locked corner of its process and supply); -jobs to the cores; CORNER in
--out stands for each corner's name (default build/lib/alvos_CORNER.lib).
+else that of the studied corner of its process nearest in supply, then temperature, and
+write-lib runs a check round on it); -jobs to the cores; CORNER in -out stands for each
+corner's name (default build/lib/alvos_CORNER.lib); -cells to the CI sample of
+signoff/alvos.toml.
 }
 }
 
