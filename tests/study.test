@@ -221,6 +221,23 @@ test study-agreement-greatest-both-ways {greatest relative and absolute differen
     set r
 } -result {{{1.00 1.00 s1} {0.50 2.00 s2}} {{1.00 1.00 s1} {0.50 2.00 s2}}}
 
+# Repeatability bar of 0.25%: 100 ps in the loop against 100.251 ps in the sweep is
+# 0.251% and fails the arc; 100.249 ps is 0.249% and passes.
+proc spread_of {sweep_ps} {
+    set own [dict create - [dict create {1e-10 1e-15} {ok 100e-12 1 1 1}]]
+    set sweep [dict create - [dict create {1e-10 1e-15} \
+        [list ok [expr {$sweep_ps * 1e-12}] 1 1 1]]]
+    alvos::study::repeat_miss [alvos::study::Agreement "" {c A Y} $sweep $own - 1e-10 1e-15]
+}
+
+test study-repeat-just-past {0.251% between the loop and the sweep fails the arc} -body {
+    spread_of 100.251
+} -match glob -result {a grid point of the sweep differs from the loop's run by more than 0.25%: 0.251%, 0.251 ps: rise_delay of c A Y*}
+
+test study-repeat-just-within {0.249% passes} -body {
+    spread_of 100.249
+} -result {}
+
 # The sweep gives the first output edge first; the loop keeps rise before fall. An
 # inverting state's first edge is its fall (input rising): 30 ps fall, 20 ps rise.
 test study-result-edges-by-sense {a negative state's first edge is its fall} -body {

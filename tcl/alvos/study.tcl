@@ -678,11 +678,9 @@ proc alvos::study::run {args} {
             set agree [Agreement "" $arc [dict get $sstore $arc] [dict get $store $arc] \
                 [dict get $spec states] [dict get $r slews] [dict get $r loads]]
             set second [Greatest $second $agree]
-            set spread [lindex $agree 0 0]
-            if {$spread > $repeat_pct} {
-                dict set checks $arc [list fail "a grid point of the sweep differs from the\
-                    loop's run by [format %.3f $spread]% (over $repeat_pct%):\
-                    [Spread [lindex $agree 0]]" $w $e]
+            set spread [repeat_miss $agree]
+            if {$spread ne ""} {
+                dict set checks $arc [list fail $spread $w $e]
                 continue
             }
             dict set checks $arc [list [expr {$miss ? "fail" : "pass"}] \
@@ -818,6 +816,15 @@ proc alvos::study::Agreement {best arc sweep own states slews loads} {
         }
     }
     return $best
+}
+
+# Repeatability verdict of an Agreement result: "" within the bar, else why not
+proc alvos::study::repeat_miss {agree} {
+    variable repeat_pct
+    set spread [lindex $agree 0 0]
+    if {$spread <= $repeat_pct} { return "" }
+    return "a grid point of the sweep differs from the loop's run by more than\
+        $repeat_pct%: [Spread [lindex $agree 0]]"
 }
 
 # The greater of two Agreement results, each figure apart
