@@ -177,4 +177,53 @@ test report-prune-no-cells-line-fails {a section without its Cells line is garbl
     alvos::report::Prune [lreplace $section 2 2] cell_a {midpoints 2}
 } -returnCodes error -match glob -result {ALVOS-1206: *has no Cells line*}
 
+# ---------------------------------------------------------------- signoff run report
+
+# tests/cases/report/signoff.json is made up. At c1: 95 ps inside 90..100 ps is 0%;
+# 110 ps is 10 ps past 100, +10%; 96 ps against 100 ps is -4%. So +10% is furthest, and
+# it stays furthest read in either order. At c2: 80 against 100 ps is -20%.
+proc signoff_md {json} {
+    set out [file join $::test_tmp signoff.md]
+    alvos::report::signoff -json $json -run "made-up run" -out $out
+    return [read_text $out]
+}
+
+test report-arc-distance-range {inside a range 0, past it from the nearest end} -body {
+    list [alvos::report::arc_distance 95.0 {90.0 100.0}] \
+        [alvos::report::arc_distance 110.0 {100.0 90.0}] \
+        [alvos::report::arc_distance 80.0 {100.0}]
+} -result {{0.0 0.0} {10.0 10.0} {-20.0 -20.0}}
+
+test report-signoff-corners {kit median, item counts and the furthest item per corner} -body {
+    set text [signoff_md [file join $::test_dir cases report signoff.json]]
+    list [regexp -line {^\| c1 \| 3\.46% \| 3 \| \+10\.00% \+10\.00 ps: x/c1/delay/A-Y/fall \(t2\) \|$} $text] \
+        [regexp -line {^\| c2 \| not compared \| 2 \| -20\.00% -20\.00 ps: x/c2/delay/A-Y/rise \(t4\) \|$} $text] \
+        [regexp -line {^\| liberty \| open \| 1 of 2 \| +\|$} $text] \
+        [regexp -line {^- made-up:liberty:y/c2/present: y is not in the lib of corner c2$} $text] \
+        [regexp -line {^Verdict: SIGNOFF OPEN made-up\.$} $text]
+} -result {1 1 1 1 1}
+
+# tests/cases/report/signoff-reversed.json holds the same items, c1's in reverse order.
+test report-signoff-order {the furthest item is the same with the items reversed} -body {
+    regexp -line {^\| c1 \|.*$} \
+        [signoff_md [file join $::test_dir cases report signoff-reversed.json]] row
+    set row
+} -result {| c1 | 3.46% | 3 | +10.00% +10.00 ps: x/c1/delay/A-Y/fall (t2) |}
+
+test report-signoff-missing-fails {no report.json} -body {
+    err_code { signoff_md [file join $::test_tmp none.json] }
+} -result 1105
+
+test report-signoff-garbled-fails {a file that is no JSON} -body {
+    set f [file join $::test_tmp garbled.json]
+    write_text $f "not json, a \x7b never closed"
+    err_code { signoff_md $f }
+} -result 1105
+
+test report-signoff-not-a-report-fails {JSON without the report's keys} -body {
+    set f [file join $::test_tmp other.json]
+    write_text $f {{"name": "x"}}
+    err_result { signoff_md $f }
+} -match glob -result {1105 {*has no verdict*}}
+
 finish

@@ -29,6 +29,7 @@ usage: alvos COMMAND ?-key value ...?
              -slew S -load L -jobs N -build DIR
   sens       -cells {..} -corners shipped|mid|NAME.. -temp {..} -dv 10m -out FILE
   sens       -points FILE
+  signoff-report -json build/signoff/NAME/report.json -run TEXT -out FILE
   hist       FILE
   pending-gates FILE
 -corners defaults to typ_1p20V_25C; -grids to each corner's grids file (grids/CORNER.tsv,
@@ -204,6 +205,12 @@ proc alvos::cli::Dispatch {argv} {
             }
             alvos::report::temperature -cells [dict get $o -cells] -corners $names \
                 -sweep [file join [dict get $o -build] sweep] -run $run -out [dict get $o -out]
+            puts "wrote [dict get $o -out]"
+            return 0
+        }
+        signoff-report {
+            set o [options signoff-report $argv [dict create -json "" -run "" -out ""]]
+            alvos::report::signoff {*}$o
             puts "wrote [dict get $o -out]"
             return 0
         }
