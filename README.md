@@ -132,6 +132,7 @@ quoted.
 | all that run ngspice | `-jobs N` | the cores | the workers |
 | all that run ngspice | `-build DIR` | build | the folder of runs, cache, records and libraries |
 | hist | `FILE` | | the error histogram of signoff's models/reference.CORNER.csv |
+| signoff-report | `-json FILE -run TEXT -out FILE` | | Markdown of a signoff run from its report.json: checks, kit median and furthest arcs item per corner, failing items |
 | pending-gates | `FILE` | | names every accuracy gate standing on the pending list, exit 1 if any |
 
 The commands below show common runs.
@@ -353,6 +354,7 @@ study, 13 Yosys, 14 sens). Every number is given in the table below.
 | 1102 | signoff's reference csv is missing, a folder or garbled | run `signoff run` first |
 | 1103 | the pending list is garbled, or an accuracy gate stands on it | an accuracy gate must pass, not wait |
 | 1104 | the temperature table lacks a record, or a corner is named twice | sweep again, and list each corner once |
+| 1105 | signoff's report.json is missing, no JSON or lacks the report's keys | run `signoff run` first |
 | 1201 | a grids file is missing or unreadable, or no study of the corner's process exists | run `alvos midpoints` at the corner, or sweep with `-grids kit` |
 | 1202 | a grids file is garbled, lacks a kit index value or is not named after a corner | regenerate it with `alvos midpoints` |
 | 1203 | a bad midpoints option (no cells, `-rounds` not a count, `-ratio` not over 1, `-grids` of another corner) | give the corner's own grids file or a new one |
