@@ -86,9 +86,8 @@ proc alvos::deck::sha256 {file} {
 
 # Sourcepath and OSDI files of .spiceinit
 proc alvos::deck::sourcepath {spiceinit} {
-    set fh [open $spiceinit r]
-    set text [read $fh]
-    close $fh
+    set text [alvos::files::read $spiceinit 503 "the kit's .spiceinit" "check the kit\
+        installation"]
     set dirs {}
     foreach {- list} [regexp -all -inline -line {^\s*setcs\s+sourcepath\s*=\s*\((.*)\)} $text] {
         foreach d $list {
@@ -114,9 +113,8 @@ proc alvos::deck::reached {file dirs seenVar} {
     upvar 1 $seenVar seen
     if {[dict exists $seen $file]} return
     dict set seen $file 1
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
+    set text [alvos::files::read $file 503 "file reached from a deck" "check the kit\
+        installation"]
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?(\s+\S+)?} $line \
                 -> name section]} continue

@@ -67,15 +67,8 @@ proc alvos::grids::Index {text file n field} {
 # -> dict {cell pin out} -> {index_1 LIST index_2 LIST check pass|fail worst TEXT run TEXT}
 proc alvos::grids::read {file} {
     variable fields
-    if {![file exists $file]} {
-        alvos::err::raise 1201 "grids file $file is missing; run `alvos midpoints` at its\
-            corner to make it, or sweep with -grids kit for the kit's grid alone"
-    }
-    if {[file isdirectory $file] || [catch {open $file r} fh]} {
-        alvos::err::raise 1201 "grids file $file cannot be read; give the file itself"
-    }
-    set lines [split [::read $fh] \n]
-    close $fh
+    set lines [split [alvos::files::read $file 1201 "grids file" "run `alvos midpoints` at\
+        its corner to make it, or sweep with -grids kit for the kit's grid alone"] \n]
     set d [dict create]
     set header 0
     set n 0

@@ -365,9 +365,8 @@ proc alvos::kit::cell_node {file cell} {
 
 # Cell names in file order
 proc alvos::kit::cell_names {corner} {
-    set fh [open [dict get $corner lib] r]
-    set text [read $fh]
-    close $fh
+    set text [alvos::files::read [dict get $corner lib] 405 "kit Liberty" "check the kit\
+        installation"]
     return [lmap {- n} [regexp -all -inline -line {^\s*cell\s*\(\s*"?(\w+)"?\s*\)} $text] {
         set n
     }]
@@ -377,9 +376,8 @@ proc alvos::kit::cell_names {corner} {
 proc alvos::kit::area {cell} {
     variable lef_sizes
     if {![llength $lef_sizes]} {
-        set fh [open [stdcell lef sg13g2_stdcell.lef] r]
-        set text [read $fh]
-        close $fh
+        set text [alvos::files::read [stdcell lef sg13g2_stdcell.lef] 405 "kit LEF" "check\
+            the kit installation"]
         set lef_sizes [dict create]
         set macro ""
         foreach line [split $text \n] {
@@ -401,9 +399,8 @@ proc alvos::kit::area {cell} {
 proc alvos::kit::ports {cell} {
     variable ports
     if {![dict size $ports]} {
-        set fh [open [stdcell spice sg13g2_stdcell.spice] r]
-        set text [read $fh]
-        close $fh
+        set text [alvos::files::read [stdcell spice sg13g2_stdcell.spice] 405 "kit netlist" \
+            "check the kit installation"]
         foreach {- name list} [regexp -all -inline -line -nocase \
                 {^\.subckt\s+(\S+)\s+(.*)$} $text] {
             dict set ports $name [string trim $list]

@@ -201,9 +201,8 @@ proc alvos::ngspice::CpuFile {file id} {
         alvos::err::raise 604 "deck $id: GNU time wrote no $file; install the Debian package\
             time"
     }
-    set fh [open $file r]
-    set text [string trim [read $fh]]
-    close $fh
+    set text [string trim [alvos::files::read $file 604 "CPU time file" "install the Debian\
+        package time"]]
     if {![regexp {([0-9.]+) ([0-9.]+)$} $text -> user sys]} {
         alvos::err::raise 604 "deck $id: $file reads '$text', not 'USER SYSTEM' seconds"
     }

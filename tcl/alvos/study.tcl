@@ -22,13 +22,8 @@ namespace eval alvos::study {
 # is at most the percentage or at most the picoseconds.
 proc alvos::study::bounds {{file ""}} {
     if {$file eq ""} { set file [file join $::alvos::root signoff alvos.limits.toml] }
-    if {![file exists $file]} {
-        alvos::err::raise 1204 "limits file $file is missing; the study takes the arcs bar\
-            from the locked specification, copy it from the lock"
-    }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
+    set text [alvos::files::read $file 1204 "limits file" "the study takes the arcs bar from\
+        the locked specification, copy it from the lock"]
     set out {}
     foreach key {arc_error_pct arc_error_ps} {
         if {![regexp -line "^\\s*$key\\s*=\\s*(\\S+)\\s*$" $text -> v]

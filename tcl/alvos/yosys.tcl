@@ -148,10 +148,7 @@ proc alvos::yosys::Said {out log} {
 
 # Text of a file
 proc alvos::yosys::ReadText {file} {
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [alvos::files::read $file 1304 "Yosys output" "Yosys did not write it, read its log"]
 }
 
 # Log check
