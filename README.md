@@ -232,11 +232,30 @@ differences between the loop's runs and the sweep's ("Second simulation") and th
 left out. A later run of some of a run's cells takes their rows out of the older
 section.
 
-The committed grids files and reports are those of the studies of 2026-12-22 23:38 UTC at
-the seven locked corners, made under the first limits. New studies under the present
-limits are being run: the CI sample at the seven locked corners, then the other five
-studied cells, and nand2_2, inv_1 and buf_1 at typ_1p08V_25C, typ_1p32V_25C and
-typ_1p65V_25C (the ring's supplies that no locked corner holds).
+The committed grids files and reports of the CI sample are those of the studies run on
+2026-12-23 under the present limits and deck (each report section names its run): every
+arc of inv_1, buf_1, nand2_1, xnor2_1 and nand2_2 passed its check round at the seven
+locked corners, and nand2_2, inv_1 and buf_1 passed at typ_1p08V_25C, typ_1p32V_25C and
+typ_1p65V_25C, the ring's supplies that no locked corner holds. In every one of those
+studies the loop's run and the sweep's run of each grid point gave the same values to
+the 7 digits ngspice prints (0.000%). The first studies, whose deck took each point's
+step from its neighbour, differed by up to 0.76% at typ_1p20V_25C and 2.2% at
+fast_1p65V_m40C (runs of 2026-12-22 23:38 UTC).
+
+The table below gives the study CPU seconds a point of the CI sample's five cells, before
+and after the coarse run was added to the deck. Both are sums over the five cells of each
+report's cost table, the first studies (2026-12-22 23:38 UTC, seven studies sharing the 8
+cores) against the present ones (2026-12-23, two studies of three workers each).
+
+| corner | before, s a point | after, s a point | study points / final grid points, after |
+|---|---:|---:|---:|
+| typ_1p20V_25C | 0.182 | 0.201 | 4.84 |
+| typ_1p50V_25C | 0.175 | 0.197 | 4.69 |
+| slow_1p08V_125C | 0.213 | 0.233 | 4.77 |
+| slow_1p35V_125C | 0.213 | 0.227 | 4.72 |
+| fast_1p32V_m40C | 0.169 | 0.188 | 4.84 |
+| fast_1p65V_m40C | 0.171 | 0.191 | 4.80 |
+| typ_1p35V_25C | 0.184 | 0.205 | 4.77 |
 
 ### 3.3 Grids files
 
@@ -452,19 +471,17 @@ that is non-unate and has `when` groups. sg13g2_nand2_2 is the ring's cell, whic
 judged at every locked corner. CI sweeps the sample at the seven locked corners.
 
 The table gives the sweep CPU seconds of the final grids, summed over the seven corners,
-from the grid studies of 2026-12-22 23:38 UTC (reports/midpoints-CORNER.md, measured while
-seven studies shared the 8 cores). nand2_2's final grids in those studies failed their
-check round at all seven corners.
+from the grid studies of 2026-12-23 (reports/midpoints-CORNER.md, measured while two
+studies of three workers each shared the 8 cores).
 
 | cell | CPU seconds |
 |---|---:|
-| sg13g2_inv_1 | 84.5 |
-| sg13g2_buf_1 | 65.0 |
-| sg13g2_nand2_1 | 324.0 |
-| sg13g2_xnor2_1 | 1141.6 |
-| sg13g2_nand2_2 | 356.0 |
-| sample | 1971 |
-| sg13g2_mux2_1, not in the sample | 1293.4 |
+| sg13g2_inv_1 | 118.9 |
+| sg13g2_buf_1 | 83.2 |
+| sg13g2_nand2_1 | 409.6 |
+| sg13g2_xnor2_1 | 1416.1 |
+| sg13g2_nand2_2 | 477.2 |
+| sample | 2505.0 |
 
 The plan budgets CI's sweep and write-lib at under 25 minutes on two cores, and CI as a
 whole at 60 minutes (the plan, section 8).
