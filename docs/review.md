@@ -25,10 +25,10 @@ The table gives each finding of the design review with what carries it and its s
 | DR-12 | two processes sharing a run folder; a bare load read as farads; points far off the grid | run folders build/run/PID-wNN (ngspice.tcl); bare `-load` in the kit's Liberty unit (tests/units.test); table lookup refuses a point outside the grid (tests/table.test) | built and tested now; `sens -slew`/`-load` are refused more than twice beyond the arc's kit grid (tests/sens.test `sens-point-limits`, just inside and just past each end, and `sens-bare-values-in-kit-units`) |
 | DR-13 | a cached re-run too slow when kit files are hashed for every deck | deck.tcl: the kit files' hashes computed once per process; the cached re-run of the sweep | built now; its time comes from the sweep run |
 | DR-14 | jtf's period null cannot be fitted: at f = 1/Tclk every launch sees the same ripple phase | jtf -check: at f = k/Tclk the peak-to-peak period displacement over the 16 edges is judged, under a tenth of 2 H0 a, and one more run on the null's flank at 0.8/Tclk (\|Hperiod\| = 0.24 H0) must agree with the formula within 10% (the plan, section 4) | not built; with the jtf issue (pending rows `brief:jtf`, `brief:jtf-ripple-check`) |
-| DR-15 | the ring's added supplies have no refined grid, so nand2_2 would be left out there | grid studies of sg13g2_nand2_2, sg13g2_inv_1 and sg13g2_buf_1 at typ_1p08V_25C, typ_1p32V_25C and typ_1p65V_25C; at any other corner without a study of its own, write-lib sweeps on the grids file of the studied corner of its process nearest in supply, then in temperature (grids.tcl), runs a check round there (every interval midpoint run directly and judged against the swept tables on half the arcs bar, study.tcl), writes the verdicts to build/check/CORNER.grids.tsv and writes only the cells that pass; a grids file of another corner is refused by midpoints (1203), by write-lib's `-grids` unless it is the file so picked (1002) and by write-lib's library reader (806) | built in this issue. tests/study.test `grids-source-nearest-below`, `grids-source-nearest-above`, `grids-source-own-process`, `grids-source-own-study`, `grids-study-of-another-corner-fails`; tests/cli.test `cli-write-lib-grids-of-another-corner-fails`; tests/writelib.test `writelib-grids-of-another-corner-fails`. No test runs the check round itself yet. The studies at the three supplies are being run, and no grids file of them is committed yet |
+| DR-15 | the ring's added supplies have no refined grid, so nand2_2 would be left out there | grid studies of sg13g2_nand2_2, sg13g2_inv_1 and sg13g2_buf_1 at typ_1p08V_25C, typ_1p32V_25C and typ_1p65V_25C; at any other corner without a study of its own, write-lib sweeps on the grids file of the studied corner of its process nearest in supply, then in temperature (grids.tcl), runs a check round there (every interval midpoint run directly and judged against the swept tables on half the arcs bar, study.tcl), writes the verdicts to build/check/CORNER.grids.tsv and writes only the cells that pass; a grids file of another corner is refused by midpoints (1203), by write-lib's `-grids` unless it is the file so picked (1002) and by write-lib's library reader (806) | built in this issue. tests/study.test `grids-source-nearest-below`, `grids-source-nearest-above`, `grids-source-own-process`, `grids-source-own-study`, `grids-study-of-another-corner-fails`; tests/cli.test `cli-write-lib-grids-of-another-corner-fails`; tests/writelib.test `writelib-grids-of-another-corner-fails`. tests/cli.test `cli-write-lib-unstudied-corner` runs the check round (`write-lib -vdd 1.3` on typ_1p32V_25C's grid). The studies at the three supplies (runs of 2026-12-23 06:34 to 06:43 UTC) passed every arc, and their grids files are committed |
 | DR-16 | three-state enable arcs started from DC never cross, since the disabled output floats between the rails | arc.sp: a `three_state_enable` transient holds the output at the other rail before its edge (`.ic`), and every other arc keeps the DC start (the plan, section 3) | not built; the sweep refuses three-state arcs with 902 naming `brief:three-state-disable-measure`, and sg13g2_ebufn_2, _4, _8 and sg13g2_einvn_2, _4, _8 wait on their `brief:cell` rows |
-| DR-17 | a ring configuration inherits all seven locked corners, where the ring's cell is not written | sg13g2_nand2_2 joins the CI sample, named once in signoff/alvos.toml (`[library]` `cells`) and read from there as the default cells of sweep and write-lib (cli.tcl); tests/cli.test `cli-ci-sample`, `cli-ci-sample-garbled-fails`, `cli-ci-sample-missing-fails` | being built in this issue; the CI sample's grid studies at the seven locked corners are being run. The ring configuration itself is not built (pending row `brief:ring`) |
-| DR-18 | the full-library budget contradicts the measured study cost | the plan, section 8, restated from the measured cost: a grid study costs at most 6 times the final grid's points; the full library (58 cells at seven corners) sweeps in about 2.1 to 2.7 h on 8 cores, and its grid studies, run once and committed, take about 10 to 13 h on 8 cores, split by cell family across issues (scaled from 116 to 150 core-minutes per corner for ten cells in the first studies); the per-point line states two transients a point | plan restated. Each study report gives its points and CPU seconds per cell (its "Cost" section); the studies of 2026-12-22 23:38 UTC took 4.60 to 4.73 times. Since this issue each output edge runs a coarse transient before the measured one, so the plan's per-point figures predate the present deck. The pending row `brief:budget:grid-study` still gives the earlier budget of 3 times, which the plan no longer states |
+| DR-17 | a ring configuration inherits all seven locked corners, where the ring's cell is not written | sg13g2_nand2_2 joins the CI sample, named once in signoff/alvos.toml (`[library]` `cells`) and read from there as the default cells of sweep and write-lib (cli.tcl); tests/cli.test `cli-ci-sample`, `cli-ci-sample-garbled-fails`, `cli-ci-sample-missing-fails` | built in this issue: the CI sample's grid studies of 2026-12-23 passed every arc at the seven locked corners, and CI's signoff run writes nand2_2 at each of them. The ring configuration itself is not built (pending row `brief:ring`) |
+| DR-18 | the full-library budget contradicts the measured study cost | the plan, section 8, restated from the measured cost: a grid study costs at most 6 times the final grid's points; the full library (58 cells at seven corners) sweeps in about 2.1 to 2.7 h on 8 cores, and its grid studies, run once and committed, take about 10 to 13 h on 8 cores, split by cell family across issues (scaled from 116 to 150 core-minutes per corner for ten cells in the first studies); the per-point line states two transients a point | plan restated. Each study report gives its points and CPU seconds per cell (its "Cost" section); the studies of 2026-12-22 23:38 UTC took 4.60 to 4.73 times. Since this issue each output edge runs a coarse transient before the measured one, so the plan's per-point figures predate the present deck: the CI sample's studies of 2026-12-23 took 0.188 to 0.233 CPU seconds a point against 0.169 to 0.213 before, at 4.69 to 4.84 times the final grid's points (the README, section 3.2). The pending row `brief:budget:grid-study` is removed, since the plan's present budget of 6 times holds |
 
 ## Review of what landed
 
