@@ -4,6 +4,130 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-23 07:07 UTC
+
+Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 3 -rounds 6 -ratio 1.2`, run in 20 min 25 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_nor2_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_1 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_a21oi_1 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.00717398, 0.0106393 | 3 | pass |
+| sg13g2_a21oi_1 | A2->Y | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21oi_1 | B1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor3_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 15: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor3_1 | C->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_mux2_1 | A0->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | S->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_buf_8 | A->X | 8: 0.042388 | 10: 0.0136821, 0.0506092, 0.0973347 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_nor2_1 | A->Y | default | cell_rise | -10.67% 27.84 ps at 1.8852 ns, 12.2 fF | -1.48% 3.24 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | rise_transition | -5.53% 15.37 ps at 1.8852 ns, 12.2 fF | +3.25% 0.60 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2_1 | A->Y | default | cell_fall | -9.06% 9.67 ps at 0.2517 ns, 12.2 fF | -2.01% 1.37 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | fall_transition | -8.48% 9.83 ps at 0.4851 ns, 12.2 fF | +1.74% 1.40 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_rise | -10.43% 13.99 ps at 0.2517 ns, 12.2 fF | -1.00% 16.30 ps at 2.1435 ns, 240 fF |
+| sg13g2_nor2_1 | B->Y | default | rise_transition | -8.68% 13.41 ps at 0.4851 ns, 12.2 fF | +2.38% 0.81 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_fall | -13.58% 30.12 ps at 1.8852 ns, 12.2 fF | -1.32% 15.33 ps at 2.1435 ns, 240 fF |
+| sg13g2_nor2_1 | B->Y | default | fall_transition | -9.32% 6.96 ps at 0.2517 ns, 12.2 fF | +2.60% 0.60 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_rise | -11.93% 29.79 ps at 1.8852 ns, 12.2 fF | -2.00% 6.23 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | rise_transition | -5.33% 15.42 ps at 1.8852 ns, 12.2 fF | +1.31% 1.38 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -7.65% 10.47 ps at 0.2517 ns, 12.2 fF | -2.35% 3.67 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -7.59% 15.67 ps at 0.9519 ns, 12.2 fF | +1.85% 1.66 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_rise | -8.59% 23.89 ps at 1.8852 ns, 12.2 fF | -2.30% 5.82 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A2->Y | default | rise_transition | -5.76% 16.65 ps at 1.8852 ns, 12.2 fF | +1.94% 0.78 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_fall | -7.39% 22.66 ps at 1.8852 ns, 12.2 fF | -2.34% 6.07 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A2->Y | default | fall_transition | -6.55% 18.00 ps at 1.8852 ns, 12.2 fF | -1.73% 2.76 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_rise | -8.22% 11.79 ps at 0.2517 ns, 12.2 fF | -0.98% 15.96 ps at 2.1435 ns, 240 fF |
+| sg13g2_a21oi_1 | B1->Y | default | rise_transition | -7.94% 12.69 ps at 0.4851 ns, 12.2 fF | +2.84% 0.79 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_fall | -11.92% 15.97 ps at 0.4851 ns, 12.2 fF | -2.50% 0.53 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | default | fall_transition | +7.50% 2.78 ps at 0.0576 ns, 12.2 fF | +2.10% 0.57 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_rise | -11.12% 13.10 ps at 0.2517 ns, 12.2 fF | -2.52% 0.61 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | rise_transition | -9.10% 12.62 ps at 0.4851 ns, 12.2 fF | +2.20% 0.72 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_fall | -12.36% 28.57 ps at 1.8852 ns, 12.2 fF | -1.31% 15.18 ps at 2.1435 ns, 240 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | fall_transition | -9.48% 7.08 ps at 0.2517 ns, 12.2 fF | +2.60% 0.60 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_rise | -10.43% 13.95 ps at 0.2517 ns, 12.2 fF | -1.00% 16.29 ps at 2.1435 ns, 240 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | rise_transition | -8.65% 13.36 ps at 0.4851 ns, 12.2 fF | +2.29% 0.79 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_fall | -13.58% 30.12 ps at 1.8852 ns, 12.2 fF | -1.32% 15.33 ps at 2.1435 ns, 240 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | fall_transition | -9.33% 6.97 ps at 0.2517 ns, 12.2 fF | +2.59% 0.60 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_rise | -8.22% 11.79 ps at 0.2517 ns, 12.2 fF | -0.98% 15.96 ps at 2.1435 ns, 240 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | rise_transition | -7.94% 12.69 ps at 0.4851 ns, 12.2 fF | +2.84% 0.79 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_fall | -11.92% 15.97 ps at 0.4851 ns, 12.2 fF | -2.50% 0.53 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | fall_transition | +7.50% 2.78 ps at 0.0576 ns, 12.2 fF | +2.10% 0.57 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_rise | -8.14% 24.36 ps at 1.8852 ns, 12.2 fF | -1.14% 2.96 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | rise_transition | +4.77% 1.72 ps at 0.0576 ns, 1 fF | +0.83% 0.59 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_fall | -7.66% 11.50 ps at 0.4851 ns, 12.2 fF | -1.87% 1.35 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | fall_transition | -6.79% 12.61 ps at 0.9519 ns, 12.2 fF | +1.68% 1.37 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_rise | -7.68% 27.59 ps at 1.8852 ns, 12.2 fF | -1.03% 1.20 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | B->Y | default | rise_transition | +6.59% 2.45 ps at 0.0576 ns, 1 fF | -1.51% 0.89 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_fall | -10.00% 23.40 ps at 1.8852 ns, 12.2 fF | -1.98% 1.37 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | B->Y | default | fall_transition | -7.52% 13.72 ps at 0.9519 ns, 12.2 fF | +2.38% 0.58 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_rise | -8.05% 17.38 ps at 0.4851 ns, 12.2 fF | -1.04% 15.44 ps at 2.1435 ns, 144 fF |
+| sg13g2_nor3_1 | C->Y | default | rise_transition | -6.74% 12.86 ps at 0.4851 ns, 12.2 fF | +2.78% 0.98 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_fall | -14.71% 29.82 ps at 1.8852 ns, 12.2 fF | -1.49% 0.91 ps at 2.1435 ns, 1.5997 fF |
+| sg13g2_nor3_1 | C->Y | default | fall_transition | -8.17% 14.67 ps at 0.9519 ns, 12.2 fF | +2.44% 0.58 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_rise | -4.92% 13.86 ps at 1.8852 ns, 12.2 fF | -1.97% 5.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | -4.47% 3.91 ps at 1.8852 ns, 12.2 fF | -2.56% 0.98 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_fall | -3.73% 11.80 ps at 1.8852 ns, 12.2 fF | -1.73% 5.73 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | fall_transition | -4.10% 3.44 ps at 1.8852 ns, 12.2 fF | -2.20% 0.86 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_rise | -4.92% 13.86 ps at 1.8852 ns, 12.2 fF | -1.98% 5.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux2_1 | A1->X | default | rise_transition | -4.47% 3.91 ps at 1.8852 ns, 12.2 fF | -2.56% 0.98 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_fall | -3.73% 11.80 ps at 1.8852 ns, 12.2 fF | -1.73% 5.73 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux2_1 | A1->X | default | fall_transition | -4.10% 3.44 ps at 1.8852 ns, 12.2 fF | -2.21% 0.87 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_rise | -4.55% 12.50 ps at 1.8852 ns, 12.2 fF | -1.04% 1.04 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | default | rise_transition | -5.81% 4.64 ps at 2.5074 ns, 12.2 fF | -0.97% 0.63 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | default | cell_fall | -4.17% 5.36 ps at 0.0576 ns, 12.2 fF | -0.94% 1.16 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | default | fall_transition | -5.61% 3.77 ps at 1.8852 ns, 12.2 fF | -0.89% 0.55 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_rise | -4.55% 12.50 ps at 1.8852 ns, 12.2 fF | -1.39% 2.22 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | rise_transition | -5.81% 4.64 ps at 2.5074 ns, 12.2 fF | -0.97% 0.63 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -4.14% 11.93 ps at 1.8852 ns, 12.2 fF | -1.17% 2.01 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -5.61% 3.77 ps at 1.8852 ns, 12.2 fF | -0.89% 0.55 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -3.71% 4.27 ps at 0.0576 ns, 12.2 fF | -1.04% 1.04 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +1.66% 0.72 ps at 2.5074 ns, 12.2 fF | +0.45% 0.25 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -4.17% 5.36 ps at 0.0576 ns, 12.2 fF | -0.94% 1.16 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.92% 0.78 ps at 2.5074 ns, 12.2 fF | -0.56% 0.18 ps at 2.5074 ns, 7.7383 fF |
+| sg13g2_buf_8 | A->X | default | cell_rise | -5.64% 11.42 ps at 0.9519 ns, 94.1 fF | -2.26% 1.24 ps at 0.069494 ns, 7.3411 fF |
+| sg13g2_buf_8 | A->X | default | rise_transition | -4.76% 3.88 ps at 1.8852 ns, 94.1 fF | -1.85% 0.85 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | cell_fall | -5.79% 10.94 ps at 0.9519 ns, 94.1 fF | -2.17% 1.26 ps at 0.069494 ns, 7.3411 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | -4.44% 3.40 ps at 1.8852 ns, 94.1 fF | -1.68% 0.75 ps at 0.9519 ns, 32.146 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_nor2_1 | 2 | 381 | 1856 | 4.87 | 48 | 295.7 | 0.159 | 63.0 |
+| sg13g2_a21oi_1 | 5 | 936 | 4547 | 4.86 | 115 | 987.7 | 0.217 | 209.2 |
+| sg13g2_nor3_1 | 3 | 562 | 2733 | 4.86 | 70 | 717.3 | 0.262 | 156.1 |
+| sg13g2_mux2_1 | 6 | 452 | 1866 | 4.13 | 47 | 752.6 | 0.403 | 185.6 |
+| sg13g2_buf_8 | 1 | 80 | 340 | 4.25 | 11 | 72.4 | 0.213 | 13.9 |
+| all | | 2411 | 11342 | 4.70 | | 2825.7 | 0.249 | 627.8 |
+
+This run ran 296 of the 296 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:10 UTC
 
 Cells: sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2

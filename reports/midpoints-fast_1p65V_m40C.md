@@ -4,6 +4,130 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-23 07:47 UTC
+
+Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
+
+Command: `alvos midpoints -corner fast_1p65V_m40C -cells {sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 3 -rounds 6 -ratio 1.2`, run in 18 min 57 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p65V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_nor2_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_1 | B->Y | 13: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796, 2.1124 | 18: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427, 0.232379 | 3 | pass |
+| sg13g2_a21oi_1 | A1->Y | 10: 0.042388, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | A2->Y | 9: 0.042388, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | B1->Y | 13: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | B->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | C->Y | 14: 0.042388, 0.06399, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 19: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.00873647, 0.0106393, 0.0129565, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 4 | pass |
+| sg13g2_mux2_1 | A0->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | A1->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | S->X | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_buf_8 | A->X | 8: 0.042388 | 9: 0.0136821, 0.0506092 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_nor2_1 | A->Y | default | cell_rise | -8.98% 17.75 ps at 1.8852 ns, 12.2 fF | -1.99% 0.52 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2_1 | A->Y | default | rise_transition | -4.34% 7.09 ps at 0.9519 ns, 12.2 fF | +1.35% 0.51 ps at 0.030494 ns, 7.174 fF |
+| sg13g2_nor2_1 | A->Y | default | cell_fall | -10.27% 13.94 ps at 1.8852 ns, 12.2 fF | -1.76% 1.55 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor2_1 | A->Y | default | fall_transition | -6.82% 7.18 ps at 0.4851 ns, 12.2 fF | +1.41% 1.35 ps at 0.1353 ns, 51.9 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_rise | -8.35% 6.81 ps at 0.1353 ns, 12.2 fF | -2.40% 0.56 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2_1 | B->Y | default | rise_transition | -6.57% 6.18 ps at 0.2517 ns, 12.2 fF | +1.67% 0.63 ps at 0.030494 ns, 7.174 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_fall | -25.44% 19.32 ps at 2.5074 ns, 12.2 fF | -1.93% 0.87 ps at 0.2517 ns, 6.0057 fF |
+| sg13g2_nor2_1 | B->Y | default | fall_transition | -8.39% 8.53 ps at 0.4851 ns, 12.2 fF | +1.67% 0.57 ps at 0.030494 ns, 19.589 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_rise | -12.53% 19.96 ps at 1.8852 ns, 12.2 fF | -1.93% 1.22 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21oi_1 | A1->Y | default | rise_transition | -4.53% 7.85 ps at 0.9519 ns, 12.2 fF | +1.36% 0.58 ps at 0.069494 ns, 7.174 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -6.88% 8.93 ps at 0.4851 ns, 12.2 fF | -2.04% 0.83 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -6.43% 12.05 ps at 0.9519 ns, 12.2 fF | +1.75% 0.94 ps at 0.069494 ns, 13.209 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_rise | -7.51% 15.19 ps at 1.8852 ns, 12.2 fF | -2.06% 2.01 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | rise_transition | -4.73% 12.40 ps at 1.8852 ns, 12.2 fF | -1.35% 1.13 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_fall | -8.08% 14.17 ps at 1.8852 ns, 12.2 fF | -2.28% 1.95 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | fall_transition | -5.25% 13.87 ps at 1.8852 ns, 12.2 fF | -1.53% 1.26 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_rise | -6.45% 7.17 ps at 0.2517 ns, 12.2 fF | -1.50% 2.62 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a21oi_1 | B1->Y | default | rise_transition | -5.82% 5.74 ps at 0.2517 ns, 12.2 fF | +1.67% 0.65 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_fall | -16.32% 17.76 ps at 2.5074 ns, 12.2 fF | -2.13% 3.11 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | default | fall_transition | +5.54% 2.55 ps at 0.0576 ns, 23.4 fF | +1.50% 2.45 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_rise | -9.32% 6.52 ps at 0.1353 ns, 12.2 fF | -1.81% 2.62 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | rise_transition | -7.24% 5.98 ps at 0.2517 ns, 12.2 fF | -4.47% 0.67 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_fall | -16.87% 18.41 ps at 1.8852 ns, 12.2 fF | -2.10% 3.05 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | fall_transition | -8.16% 8.15 ps at 0.4851 ns, 12.2 fF | +1.50% 3.54 ps at 0.2517 ns, 144 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_rise | -8.34% 6.77 ps at 0.1353 ns, 12.2 fF | -1.60% 2.71 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | rise_transition | -6.53% 6.14 ps at 0.2517 ns, 12.2 fF | +1.64% 0.62 ps at 0.030494 ns, 7.174 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_fall | -25.44% 19.33 ps at 2.5074 ns, 12.2 fF | -2.16% 2.37 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | fall_transition | -8.40% 8.53 ps at 0.4851 ns, 12.2 fF | +1.52% 3.57 ps at 0.2517 ns, 144 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_rise | -6.45% 7.17 ps at 0.2517 ns, 12.2 fF | -1.50% 2.62 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | rise_transition | -5.82% 5.74 ps at 0.2517 ns, 12.2 fF | +1.67% 0.65 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_fall | -15.05% 14.85 ps at 1.8852 ns, 12.2 fF | -2.13% 3.11 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | fall_transition | +5.54% 2.55 ps at 0.0576 ns, 23.4 fF | +1.50% 2.45 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_rise | -6.72% 16.01 ps at 1.8852 ns, 12.2 fF | -0.76% 2.90 ps at 2.1435 ns, 31.2 fF |
+| sg13g2_nor3_1 | A->Y | default | rise_transition | +3.17% 0.95 ps at 0.0576 ns, 1 fF | +1.40% 0.38 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_fall | -9.74% 11.88 ps at 1.8852 ns, 12.2 fF | -1.73% 1.54 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor3_1 | A->Y | default | fall_transition | +5.49% 2.58 ps at 0.0576 ns, 23.4 fF | +1.41% 1.36 ps at 0.1353 ns, 51.9 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_rise | -6.09% 13.50 ps at 0.9519 ns, 12.2 fF | -1.19% 0.68 ps at 0.069494 ns, 4.0496 fF |
+| sg13g2_nor3_1 | B->Y | default | rise_transition | -3.66% 10.24 ps at 1.8852 ns, 12.2 fF | +2.81% 0.77 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_fall | -20.45% 13.93 ps at 2.5074 ns, 12.2 fF | -2.47% 0.97 ps at 0.069494 ns, 8.9066 fF |
+| sg13g2_nor3_1 | B->Y | default | fall_transition | -6.40% 11.00 ps at 0.9519 ns, 12.2 fF | +2.19% 1.24 ps at 0.069494 ns, 31.2 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_rise | -6.30% 8.37 ps at 0.2517 ns, 12.2 fF | -1.13% 1.88 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_nor3_1 | C->Y | default | rise_transition | -5.13% 15.02 ps at 1.8852 ns, 12.2 fF | -2.27% 0.93 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_fall | -119.39% 19.60 ps at 2.5074 ns, 12.2 fF | -2.22% 0.97 ps at 0.2517 ns, 6.0057 fF |
+| sg13g2_nor3_1 | C->Y | default | fall_transition | -7.62% 7.95 ps at 0.4851 ns, 12.2 fF | +1.64% 0.55 ps at 0.030494 ns, 19.589 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_rise | -5.39% 8.71 ps at 1.8852 ns, 12.2 fF | -2.00% 1.13 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | -4.81% 3.29 ps at 1.8852 ns, 12.2 fF | -0.88% 0.71 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_fall | -3.69% 2.87 ps at 0.0576 ns, 12.2 fF | -1.61% 1.07 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | fall_transition | -4.56% 3.03 ps at 1.8852 ns, 12.2 fF | +1.27% 0.36 ps at 0.069494 ns, 10.639 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_rise | -5.39% 8.71 ps at 1.8852 ns, 12.2 fF | -2.00% 1.13 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | rise_transition | -4.81% 3.29 ps at 1.8852 ns, 12.2 fF | -0.88% 0.71 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_fall | -3.68% 2.87 ps at 0.0576 ns, 12.2 fF | -1.61% 1.08 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | fall_transition | -4.57% 3.03 ps at 1.8852 ns, 12.2 fF | +1.27% 0.36 ps at 0.069494 ns, 10.639 fF |
+| sg13g2_mux2_1 | S->X | default | cell_rise | -4.17% 3.46 ps at 0.0576 ns, 12.2 fF | -1.22% 0.86 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | rise_transition | -4.43% 2.67 ps at 1.8852 ns, 12.2 fF | -1.58% 0.37 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_fall | -4.39% 4.03 ps at 0.0576 ns, 12.2 fF | +1.15% 1.42 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | default | fall_transition | -4.01% 2.26 ps at 1.8852 ns, 12.2 fF | -0.88% 0.38 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_rise | -5.09% 7.58 ps at 1.8852 ns, 12.2 fF | -1.69% 1.52 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | rise_transition | -4.43% 2.67 ps at 1.8852 ns, 12.2 fF | -1.58% 0.37 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -3.82% 2.94 ps at 0.0576 ns, 12.2 fF | -1.32% 1.50 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -4.01% 2.26 ps at 1.8852 ns, 12.2 fF | -0.88% 0.38 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -4.17% 3.46 ps at 0.0576 ns, 12.2 fF | -1.22% 0.86 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +0.93% 0.29 ps at 0.4851 ns, 12.2 fF | +0.70% 0.30 ps at 2.5074 ns, 17.02 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -4.39% 4.03 ps at 0.0576 ns, 12.2 fF | -1.09% 0.86 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.57% 0.50 ps at 2.5074 ns, 12.2 fF | -1.08% 0.18 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_buf_8 | A->X | default | cell_rise | -6.58% 3.59 ps at 0.0576 ns, 94.1 fF | -2.49% 3.40 ps at 0.9519 ns, 118.9 fF |
+| sg13g2_buf_8 | A->X | default | rise_transition | +3.76% 1.08 ps at 0.0966 ns, 94.1 fF | +2.18% 0.78 ps at 0.174 ns, 118.9 fF |
+| sg13g2_buf_8 | A->X | default | cell_fall | -7.22% 4.09 ps at 0.0576 ns, 94.1 fF | -2.26% 3.23 ps at 0.9519 ns, 118.9 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | -2.37% 1.50 ps at 1.8852 ns, 94.1 fF | -1.40% 0.94 ps at 1.8852 ns, 118.9 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_nor2_1 | 2 | 390 | 1892 | 4.85 | 50 | 261.6 | 0.138 | 55.8 |
+| sg13g2_a21oi_1 | 5 | 717 | 3404 | 4.75 | 88 | 646.0 | 0.190 | 141.2 |
+| sg13g2_nor3_1 | 3 | 565 | 2766 | 4.90 | 74 | 593.3 | 0.215 | 125.8 |
+| sg13g2_mux2_1 | 6 | 576 | 2538 | 4.41 | 64 | 925.9 | 0.365 | 214.0 |
+| sg13g2_buf_8 | 1 | 72 | 295 | 4.10 | 9 | 61.0 | 0.207 | 11.9 |
+| all | | 2320 | 10895 | 4.70 | | 2487.8 | 0.228 | 548.7 |
+
+This run ran 290 of the 290 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:35 UTC
 
 Cells: sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2

@@ -4,6 +4,130 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-23 07:32 UTC
+
+Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 3 -rounds 6 -ratio 1.2`, run in 27 min 08 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_nor2_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nor2_1 | B->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0836564 | 2 | pass |
+| sg13g2_a21oi_1 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21oi_1 | A2->Y | 9: 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | B1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0836564 | 3 | pass |
+| sg13g2_nor3_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nor3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nor3_1 | C->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0302093, 0.0836564 | 3 | pass |
+| sg13g2_mux2_1 | A0->X | 10: 0.23941, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | A1->X | 10: 0.23941, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | S->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_buf_8 | A->X | 7:  | 10: 0.0136821, 0.0506092, 0.0973347 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_nor2_1 | A->Y | default | cell_rise | -10.95% 62.60 ps at 1.8852 ns, 12.2 fF | -1.46% 6.36 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | rise_transition | -6.18% 27.01 ps at 1.8852 ns, 12.2 fF | +1.50% 0.76 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor2_1 | A->Y | default | cell_fall | -9.56% 49.77 ps at 1.8852 ns, 12.2 fF | -1.50% 1.43 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor2_1 | A->Y | default | fall_transition | -9.61% 38.62 ps at 1.8852 ns, 12.2 fF | +2.44% 1.57 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_rise | -11.67% 51.41 ps at 0.9519 ns, 12.2 fF | -1.99% 12.54 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nor2_1 | B->Y | default | rise_transition | -9.65% 48.83 ps at 1.8852 ns, 12.2 fF | -1.61% 8.22 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_fall | -12.82% 61.73 ps at 1.8852 ns, 12.2 fF | -2.12% 10.69 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nor2_1 | B->Y | default | fall_transition | -9.90% 24.78 ps at 0.9519 ns, 12.2 fF | +2.13% 2.29 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_rise | -10.87% 63.41 ps at 1.8852 ns, 12.2 fF | -1.86% 13.20 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | rise_transition | -5.63% 24.47 ps at 1.8852 ns, 12.2 fF | +1.66% 2.30 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -8.27% 36.81 ps at 0.9519 ns, 12.2 fF | -1.58% 2.64 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -8.92% 41.31 ps at 1.8852 ns, 12.2 fF | +2.05% 4.03 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_rise | -8.66% 53.65 ps at 1.8852 ns, 12.2 fF | -1.63% 4.98 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A2->Y | default | rise_transition | -5.85% 25.81 ps at 1.8852 ns, 12.2 fF | +1.48% 0.89 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_fall | -7.88% 49.53 ps at 1.8852 ns, 12.2 fF | -1.70% 4.82 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A2->Y | default | fall_transition | -6.93% 27.66 ps at 1.8852 ns, 12.2 fF | +1.66% 1.96 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_rise | -9.33% 43.71 ps at 0.9519 ns, 12.2 fF | -1.15% 14.99 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | default | rise_transition | -9.13% 46.98 ps at 1.8852 ns, 12.2 fF | +1.10% 0.73 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_fall | -12.52% 60.66 ps at 1.8852 ns, 12.2 fF | -1.26% 12.47 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | default | fall_transition | +14.93% 3.65 ps at 0.0576 ns, 1 fF | +1.63% 0.64 ps at 0.080295 ns, 3.5184 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_rise | -12.23% 48.68 ps at 0.9519 ns, 12.2 fF | -1.27% 14.56 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | rise_transition | -10.04% 31.21 ps at 0.9519 ns, 12.2 fF | +1.37% 0.53 ps at 0.053189 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_fall | -12.55% 60.61 ps at 1.8852 ns, 12.2 fF | -1.26% 12.44 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | fall_transition | -10.04% 25.11 ps at 0.9519 ns, 12.2 fF | +4.12% 0.69 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_rise | -11.68% 51.36 ps at 0.9519 ns, 12.2 fF | -1.21% 15.44 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | rise_transition | -9.63% 48.74 ps at 1.8852 ns, 12.2 fF | +1.55% 0.71 ps at 0.053189 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_fall | -12.83% 61.74 ps at 1.8852 ns, 12.2 fF | -1.27% 12.51 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | fall_transition | -9.91% 24.79 ps at 0.9519 ns, 12.2 fF | +1.86% 0.63 ps at 0.080295 ns, 3.5184 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_rise | -9.33% 43.71 ps at 0.9519 ns, 12.2 fF | -1.15% 14.99 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | rise_transition | -9.13% 46.98 ps at 1.8852 ns, 12.2 fF | +1.10% 0.73 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_fall | -12.52% 60.66 ps at 1.8852 ns, 12.2 fF | -1.26% 12.47 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | fall_transition | +14.93% 3.65 ps at 0.0576 ns, 1 fF | +1.63% 0.64 ps at 0.080295 ns, 3.5184 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_rise | -7.51% 49.77 ps at 1.8852 ns, 12.2 fF | -1.33% 5.87 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_nor3_1 | A->Y | default | rise_transition | -2.61% 12.63 ps at 1.8852 ns, 12.2 fF | +0.63% 0.82 ps at 0.2844 ns, 2.9187 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_fall | -7.80% 42.45 ps at 1.8852 ns, 12.2 fF | -1.71% 1.69 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_nor3_1 | A->Y | default | fall_transition | -7.84% 32.16 ps at 1.8852 ns, 12.2 fF | +2.16% 1.49 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_rise | -8.73% 61.61 ps at 1.8852 ns, 12.2 fF | -1.17% 6.37 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nor3_1 | B->Y | default | rise_transition | -5.10% 27.65 ps at 1.8852 ns, 12.2 fF | +1.74% 1.54 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_fall | -9.20% 47.39 ps at 1.8852 ns, 12.2 fF | -1.41% 1.39 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor3_1 | B->Y | default | fall_transition | -8.32% 33.91 ps at 1.8852 ns, 12.2 fF | +2.40% 1.56 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_rise | -9.39% 49.97 ps at 0.9519 ns, 12.2 fF | -1.73% 13.02 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nor3_1 | C->Y | default | rise_transition | -8.05% 48.05 ps at 1.8852 ns, 12.2 fF | -1.42% 10.39 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_fall | -12.08% 57.70 ps at 1.8852 ns, 12.2 fF | -2.10% 12.30 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nor3_1 | C->Y | default | fall_transition | -8.54% 34.54 ps at 1.8852 ns, 12.2 fF | +1.99% 2.13 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_rise | -4.55% 26.15 ps at 1.8852 ns, 12.2 fF | -1.41% 3.96 ps at 0.4851 ns, 1.5997 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | +4.87% 5.47 ps at 0.6408 ns, 12.2 fF | +1.47% 2.20 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_fall | -3.52% 22.06 ps at 1.8852 ns, 12.2 fF | -1.42% 5.76 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | fall_transition | -3.38% 5.99 ps at 2.5074 ns, 12.2 fF | -1.06% 1.28 ps at 1.5213 ns, 3.5184 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_rise | -4.56% 26.15 ps at 1.8852 ns, 12.2 fF | -1.41% 3.96 ps at 0.4851 ns, 1.5997 fF |
+| sg13g2_mux2_1 | A1->X | default | rise_transition | +4.86% 5.45 ps at 0.6408 ns, 12.2 fF | +1.47% 2.20 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_fall | -3.52% 22.08 ps at 1.8852 ns, 12.2 fF | -1.42% 5.75 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_mux2_1 | A1->X | default | fall_transition | -3.37% 5.97 ps at 2.5074 ns, 12.2 fF | -1.06% 1.28 ps at 1.5213 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | default | cell_rise | -4.07% 24.17 ps at 1.8852 ns, 12.2 fF | -2.43% 14.72 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux2_1 | S->X | default | rise_transition | +2.61% 2.65 ps at 0.6408 ns, 12.2 fF | -2.41% 1.99 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_fall | -2.93% 7.92 ps at 0.0186 ns, 12.2 fF | -1.46% 7.44 ps at 0.9519 ns, 14.119 fF |
+| sg13g2_mux2_1 | S->X | default | fall_transition | -3.46% 4.72 ps at 2.5074 ns, 12.2 fF | -2.25% 1.90 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_rise | -4.07% 24.17 ps at 1.8852 ns, 12.2 fF | -2.43% 14.72 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | rise_transition | +2.61% 2.65 ps at 0.6408 ns, 12.2 fF | -2.41% 1.99 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -3.95% 24.36 ps at 1.8852 ns, 12.2 fF | -2.38% 14.95 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -3.46% 4.72 ps at 2.5074 ns, 12.2 fF | -2.25% 1.90 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -2.05% 11.13 ps at 1.8852 ns, 12.2 fF | -1.45% 7.21 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +2.14% 2.07 ps at 2.5074 ns, 12.2 fF | +1.25% 1.35 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -2.93% 7.92 ps at 0.0186 ns, 12.2 fF | -1.48% 9.20 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -0.93% 0.83 ps at 0.4851 ns, 12.2 fF | -0.86% 0.40 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_buf_8 | A->X | default | cell_rise | -6.27% 32.32 ps at 1.8852 ns, 94.1 fF | -2.23% 7.64 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | rise_transition | +6.32% 5.88 ps at 0.4851 ns, 94.1 fF | -2.25% 2.42 ps at 1.8852 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | cell_fall | -6.05% 30.30 ps at 1.8852 ns, 94.1 fF | -2.23% 10.04 ps at 1.8852 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | +3.30% 2.95 ps at 0.6408 ns, 94.1 fF | +4.00% 0.81 ps at 0.1353 ns, 1 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_nor2_1 | 2 | 336 | 1604 | 4.77 | 43 | 379.7 | 0.237 | 85.9 |
+| sg13g2_a21oi_1 | 5 | 807 | 3860 | 4.78 | 99 | 1181.0 | 0.306 | 265.9 |
+| sg13g2_nor3_1 | 3 | 481 | 2307 | 4.80 | 61 | 1023.8 | 0.444 | 235.5 |
+| sg13g2_mux2_1 | 6 | 512 | 2184 | 4.27 | 55 | 1024.7 | 0.469 | 256.9 |
+| sg13g2_buf_8 | 1 | 70 | 286 | 4.09 | 10 | 73.1 | 0.256 | 14.6 |
+| all | | 2206 | 10241 | 4.64 | | 3682.3 | 0.360 | 858.8 |
+
+This run ran 274 of the 274 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:20 UTC
 
 Cells: sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2

@@ -4,6 +4,130 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-23 06:46 UTC
+
+Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
+
+Command: `alvos midpoints -corner slow_1p35V_125C -cells {sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 3 -rounds 6 -ratio 1.2`, run in 20 min 16 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p35V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_nor2_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | A1->Y | 10: 0.042388, 0.06399, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21oi_1 | A2->Y | 9: 0.042388, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | B1->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | C->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 14: 0.00148304, 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_mux2_1 | A0->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | S->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_buf_8 | A->X | 8: 0.042388 | 10: 0.0136821, 0.0506092, 0.0973347 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_nor2_1 | A->Y | default | cell_rise | -9.47% 34.55 ps at 1.8852 ns, 12.2 fF | -1.29% 4.05 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | rise_transition | +7.03% 2.29 ps at 0.0576 ns, 1 fF | +1.22% 1.14 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | cell_fall | -9.48% 28.64 ps at 1.8852 ns, 12.2 fF | -2.00% 1.72 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | fall_transition | -8.16% 11.63 ps at 0.4851 ns, 12.2 fF | +3.29% 0.63 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_rise | -9.86% 23.26 ps at 0.4851 ns, 12.2 fF | -1.22% 1.28 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_nor2_1 | B->Y | default | rise_transition | -7.83% 21.57 ps at 0.9519 ns, 12.2 fF | -2.21% 1.46 ps at 0.1353 ns, 2.7306 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_fall | -14.33% 37.80 ps at 1.8852 ns, 12.2 fF | -1.50% 1.25 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_nor2_1 | B->Y | default | fall_transition | -9.01% 12.46 ps at 0.4851 ns, 12.2 fF | +3.90% 0.70 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_rise | -10.21% 36.55 ps at 1.8852 ns, 12.2 fF | -2.28% 7.49 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | rise_transition | +6.89% 2.25 ps at 0.0576 ns, 1 fF | -1.63% 2.37 ps at 0.9519 ns, 1 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -7.74% 17.26 ps at 0.4851 ns, 12.2 fF | -2.48% 6.34 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -7.42% 18.76 ps at 0.9519 ns, 12.2 fF | -2.07% 5.90 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_rise | -7.60% 29.58 ps at 1.8852 ns, 12.2 fF | -1.75% 2.68 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | rise_transition | -5.20% 18.77 ps at 1.8852 ns, 12.2 fF | +2.33% 1.00 ps at 0.069494 ns, 1 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_fall | -7.73% 28.53 ps at 1.8852 ns, 12.2 fF | -2.06% 3.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | fall_transition | -6.31% 21.09 ps at 1.8852 ns, 12.2 fF | +2.01% 0.89 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_rise | -7.91% 19.98 ps at 0.4851 ns, 12.2 fF | -1.17% 1.21 ps at 0.1353 ns, 4.0496 fF |
+| sg13g2_a21oi_1 | B1->Y | default | rise_transition | -7.31% 20.81 ps at 0.9519 ns, 12.2 fF | -2.14% 1.28 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_fall | -12.67% 34.58 ps at 1.8852 ns, 12.2 fF | -1.49% 1.25 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | default | fall_transition | +6.51% 3.67 ps at 0.0576 ns, 12.2 fF | +2.73% 0.68 ps at 0.030494 ns, 3.2618 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_rise | -10.51% 21.79 ps at 0.4851 ns, 12.2 fF | -1.35% 1.23 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | rise_transition | -8.86% 15.69 ps at 0.4851 ns, 12.2 fF | +3.46% 0.92 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_fall | -13.17% 35.95 ps at 1.8852 ns, 12.2 fF | -1.48% 1.23 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | fall_transition | -9.15% 12.61 ps at 0.4851 ns, 12.2 fF | +3.18% 0.70 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_rise | -9.87% 23.22 ps at 0.4851 ns, 12.2 fF | -1.21% 1.26 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | rise_transition | -7.81% 21.51 ps at 0.9519 ns, 12.2 fF | +3.08% 0.97 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_fall | -14.33% 37.81 ps at 1.8852 ns, 12.2 fF | -1.50% 1.25 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | fall_transition | -9.03% 12.48 ps at 0.4851 ns, 12.2 fF | +3.86% 0.69 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_rise | -7.91% 19.98 ps at 0.4851 ns, 12.2 fF | -1.17% 1.21 ps at 0.1353 ns, 4.0496 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | rise_transition | -7.31% 20.81 ps at 0.9519 ns, 12.2 fF | -2.14% 1.28 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_fall | -12.50% 33.98 ps at 1.8852 ns, 12.2 fF | -1.49% 1.25 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | fall_transition | +6.51% 3.67 ps at 0.0576 ns, 12.2 fF | +2.73% 0.68 ps at 0.030494 ns, 3.2618 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_rise | -6.78% 28.28 ps at 1.8852 ns, 12.2 fF | -1.09% 1.21 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor3_1 | A->Y | default | rise_transition | -2.07% 8.08 ps at 1.8852 ns, 12.2 fF | +0.83% 1.30 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_fall | -8.04% 24.93 ps at 1.8852 ns, 12.2 fF | -2.12% 2.56 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | fall_transition | -6.36% 14.41 ps at 0.9519 ns, 12.2 fF | +1.88% 2.67 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_rise | -6.92% 33.88 ps at 1.8852 ns, 12.2 fF | -1.19% 1.31 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor3_1 | B->Y | default | rise_transition | -3.72% 15.69 ps at 1.8852 ns, 12.2 fF | +1.12% 0.69 ps at 0.080295 ns, 1 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_fall | -10.46% 29.37 ps at 1.8852 ns, 12.2 fF | -1.95% 1.70 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | B->Y | default | fall_transition | -7.12% 24.71 ps at 1.8852 ns, 12.2 fF | +3.32% 0.63 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_rise | -7.55% 22.26 ps at 0.4851 ns, 12.2 fF | -1.14% 1.20 ps at 0.1353 ns, 2.7306 fF |
+| sg13g2_nor3_1 | C->Y | default | rise_transition | -6.30% 21.16 ps at 0.9519 ns, 12.2 fF | -1.25% 1.29 ps at 0.2067 ns, 2.1994 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_fall | -15.15% 37.17 ps at 1.8852 ns, 12.2 fF | -1.50% 1.28 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_nor3_1 | C->Y | default | fall_transition | -7.74% 16.75 ps at 0.9519 ns, 12.2 fF | +3.44% 0.67 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_rise | -5.23% 17.79 ps at 1.8852 ns, 12.2 fF | -2.16% 6.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | +3.82% 2.83 ps at 0.3294 ns, 12.2 fF | -2.22% 1.44 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_fall | -3.50% 7.61 ps at 0.2517 ns, 12.2 fF | -1.55% 6.02 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | fall_transition | -3.59% 4.17 ps at 1.8852 ns, 12.2 fF | -2.30% 1.24 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_rise | -5.23% 17.78 ps at 1.8852 ns, 12.2 fF | -2.16% 6.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | rise_transition | +3.80% 2.82 ps at 0.3294 ns, 12.2 fF | -2.22% 1.44 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_fall | -3.52% 7.65 ps at 0.2517 ns, 12.2 fF | -1.55% 6.02 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | fall_transition | -3.58% 4.15 ps at 1.8852 ns, 12.2 fF | -2.30% 1.24 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_rise | -2.45% 4.11 ps at 0.0576 ns, 12.2 fF | -1.23% 3.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | rise_transition | -4.37% 4.73 ps at 2.5074 ns, 12.2 fF | -2.15% 1.05 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_fall | -3.72% 14.87 ps at 1.8852 ns, 12.2 fF | -1.20% 1.93 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | fall_transition | -4.62% 4.33 ps at 1.8852 ns, 12.2 fF | -1.83% 0.90 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_rise | -4.76% 16.15 ps at 1.8852 ns, 12.2 fF | -1.77% 4.13 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | rise_transition | -4.37% 4.73 ps at 2.5074 ns, 12.2 fF | -2.15% 1.05 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -3.86% 15.43 ps at 1.8852 ns, 12.2 fF | -1.37% 3.71 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -4.62% 4.33 ps at 1.8852 ns, 12.2 fF | -1.83% 0.90 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -2.45% 4.11 ps at 0.0576 ns, 12.2 fF | -1.23% 3.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +2.27% 1.55 ps at 2.5074 ns, 12.2 fF | -0.66% 0.22 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -3.38% 6.55 ps at 0.0576 ns, 12.2 fF | -1.20% 1.93 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.32% 0.81 ps at 0.2517 ns, 12.2 fF | -1.02% 0.36 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_buf_8 | A->X | default | cell_rise | -5.94% 18.42 ps at 1.8852 ns, 94.1 fF | -2.02% 4.27 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | rise_transition | +5.38% 3.48 ps at 0.3294 ns, 94.1 fF | -1.83% 1.07 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | cell_fall | -5.48% 13.93 ps at 0.9519 ns, 94.1 fF | -1.87% 4.17 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | -3.74% 3.71 ps at 1.8852 ns, 94.1 fF | -1.69% 0.96 ps at 0.9519 ns, 32.146 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_nor2_1 | 2 | 312 | 1484 | 4.76 | 40 | 281.5 | 0.190 | 60.3 |
+| sg13g2_a21oi_1 | 5 | 697 | 3278 | 4.70 | 84 | 869.4 | 0.265 | 201.0 |
+| sg13g2_nor3_1 | 3 | 471 | 2247 | 4.77 | 58 | 760.7 | 0.339 | 177.3 |
+| sg13g2_mux2_1 | 6 | 396 | 1578 | 3.98 | 40 | 780.5 | 0.495 | 190.6 |
+| sg13g2_buf_8 | 1 | 80 | 340 | 4.25 | 11 | 80.4 | 0.237 | 14.4 |
+| all | | 1956 | 8927 | 4.56 | | 2772.5 | 0.311 | 643.5 |
+
+This run ran 238 of the 238 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:10 UTC
 
 Cells: sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2

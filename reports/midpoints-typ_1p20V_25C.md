@@ -4,6 +4,130 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-23 06:47 UTC
+
+Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 3 -rounds 6 -ratio 1.2`, run in 24 min 22 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_nor2_1 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_1 | B->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564 | 2 | pass |
+| sg13g2_a21oi_1 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21oi_1 | A2->Y | 9: 0.042388, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | B1->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564 | 2 | pass |
+| sg13g2_nor3_1 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_nor3_1 | C->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564 | 2 | pass |
+| sg13g2_mux2_1 | A0->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | A1->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | S->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_buf_8 | A->X | 7:  | 10: 0.0136821, 0.0506092, 0.0973347 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_nor2_1 | A->Y | default | cell_rise | -10.65% 41.97 ps at 1.8852 ns, 12.2 fF | -1.43% 4.82 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | rise_transition | -6.15% 21.44 ps at 1.8852 ns, 12.2 fF | +1.27% 0.37 ps at 0.053189 ns, 1 fF |
+| sg13g2_nor2_1 | A->Y | default | cell_fall | -9.41% 25.54 ps at 0.9519 ns, 12.2 fF | -1.27% 11.94 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_nor2_1 | A->Y | default | fall_transition | -9.30% 19.39 ps at 0.9519 ns, 12.2 fF | +1.58% 0.62 ps at 0.080295 ns, 7.7383 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_rise | -11.24% 27.34 ps at 0.4851 ns, 12.2 fF | -1.91% 6.61 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_nor2_1 | B->Y | default | rise_transition | -9.44% 26.19 ps at 0.9519 ns, 12.2 fF | +2.30% 0.66 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_fall | -13.03% 43.72 ps at 1.8852 ns, 12.2 fF | -2.11% 6.52 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_nor2_1 | B->Y | default | fall_transition | -9.88% 12.98 ps at 0.4851 ns, 12.2 fF | +1.90% 1.20 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_rise | -10.98% 43.44 ps at 1.8852 ns, 12.2 fF | -1.84% 8.99 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | rise_transition | -5.63% 19.88 ps at 1.8852 ns, 12.2 fF | +1.57% 2.62 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -8.14% 19.55 ps at 0.4851 ns, 12.2 fF | -1.99% 3.02 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -8.57% 21.07 ps at 0.9519 ns, 12.2 fF | +1.93% 2.61 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_rise | -8.50% 36.16 ps at 1.8852 ns, 12.2 fF | -2.25% 3.84 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | rise_transition | -6.23% 22.31 ps at 1.8852 ns, 12.2 fF | +2.50% 0.96 ps at 0.069494 ns, 1 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_fall | -7.77% 34.27 ps at 1.8852 ns, 12.2 fF | -2.22% 3.68 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | fall_transition | -7.25% 23.44 ps at 1.8852 ns, 12.2 fF | -2.12% 3.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_rise | -8.94% 23.19 ps at 0.4851 ns, 12.2 fF | -1.67% 6.08 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | default | rise_transition | -8.79% 24.98 ps at 0.9519 ns, 12.2 fF | -1.55% 5.36 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_fall | -12.40% 31.34 ps at 0.9519 ns, 12.2 fF | -2.07% 6.45 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | default | fall_transition | +6.79% 3.37 ps at 0.0576 ns, 12.2 fF | +1.68% 1.29 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_rise | -11.82% 25.62 ps at 0.4851 ns, 12.2 fF | -2.00% 6.18 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | rise_transition | -9.81% 24.68 ps at 0.9519 ns, 12.2 fF | +3.62% 0.89 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_fall | -12.45% 42.23 ps at 1.8852 ns, 12.2 fF | -2.06% 6.40 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | fall_transition | -10.04% 13.20 ps at 0.4851 ns, 12.2 fF | +1.92% 1.22 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_rise | -11.25% 27.31 ps at 0.4851 ns, 12.2 fF | -1.92% 6.61 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | rise_transition | -9.42% 26.14 ps at 0.9519 ns, 12.2 fF | +2.55% 0.74 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_fall | -13.03% 43.72 ps at 1.8852 ns, 12.2 fF | -2.11% 6.52 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | fall_transition | -9.88% 12.99 ps at 0.4851 ns, 12.2 fF | +1.90% 1.20 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_rise | -8.94% 23.19 ps at 0.4851 ns, 12.2 fF | -1.67% 6.08 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | rise_transition | -8.79% 24.98 ps at 0.9519 ns, 12.2 fF | -1.55% 5.36 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_fall | -12.40% 31.34 ps at 0.9519 ns, 12.2 fF | -2.07% 6.45 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | fall_transition | +6.79% 3.37 ps at 0.0576 ns, 12.2 fF | +1.68% 1.29 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_rise | -7.81% 35.05 ps at 1.8852 ns, 12.2 fF | -1.33% 2.10 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor3_1 | A->Y | default | rise_transition | -3.00% 11.44 ps at 1.8852 ns, 12.2 fF | +1.05% 0.85 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_fall | -7.77% 22.05 ps at 0.9519 ns, 12.2 fF | -2.19% 2.31 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor3_1 | A->Y | default | fall_transition | -7.53% 25.34 ps at 1.8852 ns, 12.2 fF | +2.09% 2.61 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_rise | -8.17% 41.03 ps at 1.8852 ns, 12.2 fF | -1.20% 1.37 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor3_1 | B->Y | default | rise_transition | -5.17% 21.90 ps at 1.8852 ns, 12.2 fF | +1.14% 0.72 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_fall | -9.43% 33.86 ps at 1.8852 ns, 12.2 fF | -1.86% 1.67 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | B->Y | default | fall_transition | -8.06% 17.00 ps at 0.9519 ns, 12.2 fF | +1.69% 1.04 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_rise | -8.89% 34.83 ps at 0.9519 ns, 12.2 fF | -1.66% 6.98 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_nor3_1 | C->Y | default | rise_transition | -7.72% 25.87 ps at 0.9519 ns, 12.2 fF | -1.41% 6.80 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_fall | -12.86% 42.06 ps at 1.8852 ns, 12.2 fF | -2.15% 7.60 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nor3_1 | C->Y | default | fall_transition | -8.48% 17.64 ps at 0.9519 ns, 12.2 fF | +1.75% 1.10 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_rise | -4.91% 19.61 ps at 1.8852 ns, 12.2 fF | -0.88% 1.08 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | +4.63% 3.21 ps at 0.3294 ns, 12.2 fF | +1.41% 0.67 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_fall | -3.61% 16.10 ps at 1.8852 ns, 12.2 fF | -0.88% 4.28 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_mux2_1 | A0->X | default | fall_transition | -3.81% 4.34 ps at 1.8852 ns, 12.2 fF | +2.82% 0.81 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_rise | -4.91% 19.62 ps at 1.8852 ns, 12.2 fF | -0.89% 1.09 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_mux2_1 | A1->X | default | rise_transition | +4.61% 3.19 ps at 0.3294 ns, 12.2 fF | +1.40% 0.67 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_fall | -3.61% 16.11 ps at 1.8852 ns, 12.2 fF | -0.88% 4.28 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_mux2_1 | A1->X | default | fall_transition | -3.80% 4.32 ps at 1.8852 ns, 12.2 fF | +2.83% 0.82 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux2_1 | S->X | default | cell_rise | -4.43% 17.96 ps at 1.8852 ns, 12.2 fF | -1.03% 2.35 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | default | rise_transition | -4.48% 4.62 ps at 2.5074 ns, 12.2 fF | -1.40% 0.58 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_mux2_1 | S->X | default | cell_fall | -3.27% 6.18 ps at 0.0576 ns, 12.2 fF | -1.02% 3.33 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | default | fall_transition | -5.16% 5.04 ps at 2.5074 ns, 12.2 fF | -1.20% 0.58 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_rise | -4.43% 17.96 ps at 1.8852 ns, 12.2 fF | -1.60% 4.76 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | rise_transition | -4.48% 4.62 ps at 2.5074 ns, 12.2 fF | -1.40% 0.58 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -4.12% 17.50 ps at 1.8852 ns, 12.2 fF | -1.37% 4.36 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -5.16% 5.04 ps at 2.5074 ns, 12.2 fF | -1.20% 0.58 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -2.23% 3.68 ps at 0.0576 ns, 12.2 fF | -1.18% 3.24 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +2.22% 1.41 ps at 2.5074 ns, 12.2 fF | +0.46% 0.37 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -3.27% 6.18 ps at 0.0576 ns, 12.2 fF | -1.02% 3.33 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.41% 0.78 ps at 0.2517 ns, 12.2 fF | -0.36% 0.11 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_buf_8 | A->X | default | cell_rise | -6.00% 22.14 ps at 1.8852 ns, 94.1 fF | -2.11% 5.24 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | rise_transition | +6.00% 3.63 ps at 0.3294 ns, 94.1 fF | +7.58% 0.87 ps at 0.0576 ns, 1 fF |
+| sg13g2_buf_8 | A->X | default | cell_fall | -6.03% 21.04 ps at 1.8852 ns, 94.1 fF | -2.12% 5.20 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | -4.21% 4.67 ps at 2.5074 ns, 94.1 fF | -1.96% 1.56 ps at 1.8852 ns, 32.146 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_nor2_1 | 2 | 362 | 1742 | 4.81 | 45 | 330.6 | 0.190 | 75.5 |
+| sg13g2_a21oi_1 | 5 | 834 | 3974 | 4.76 | 101 | 1027.3 | 0.259 | 235.4 |
+| sg13g2_nor3_1 | 3 | 484 | 2313 | 4.78 | 61 | 846.0 | 0.366 | 186.2 |
+| sg13g2_mux2_1 | 6 | 600 | 2634 | 4.39 | 67 | 1119.7 | 0.425 | 265.0 |
+| sg13g2_buf_8 | 1 | 70 | 286 | 4.09 | 10 | 65.4 | 0.229 | 13.7 |
+| all | | 2350 | 10949 | 4.66 | | 3389.0 | 0.310 | 775.8 |
+
+This run ran 289 of the 289 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:10 UTC
 
 Cells: sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2

@@ -4,6 +4,130 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-23 07:27 UTC
+
+Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
+
+Command: `alvos midpoints -corner typ_1p35V_25C -cells {sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 3 -rounds 6 -ratio 1.2`, run in 19 min 53 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p35V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_nor2_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_1 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | A2->Y | 9: 0.042388, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | B1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.00148304, 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 15: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor3_1 | C->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_mux2_1 | A0->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | S->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_buf_8 | A->X | 8: 0.042388 | 10: 0.0136821, 0.0506092, 0.0973347 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_nor2_1 | A->Y | default | cell_rise | -9.91% 31.06 ps at 1.8852 ns, 12.2 fF | -1.35% 3.62 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | rise_transition | -5.30% 16.26 ps at 1.8852 ns, 12.2 fF | +0.97% 0.75 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | cell_fall | -9.44% 25.49 ps at 1.8852 ns, 12.2 fF | -2.01% 1.49 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | fall_transition | -8.36% 10.40 ps at 0.4851 ns, 12.2 fF | +1.67% 1.55 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_rise | -9.97% 20.33 ps at 0.4851 ns, 12.2 fF | -1.18% 16.75 ps at 2.1435 ns, 144 fF |
+| sg13g2_nor2_1 | B->Y | default | rise_transition | -8.57% 15.12 ps at 0.4851 ns, 12.2 fF | +3.34% 0.95 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_fall | -14.37% 33.78 ps at 1.8852 ns, 12.2 fF | -2.44% 0.57 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2_1 | B->Y | default | fall_transition | -9.18% 11.11 ps at 0.4851 ns, 12.2 fF | +3.00% 0.63 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_rise | -10.77% 32.91 ps at 1.8852 ns, 12.2 fF | -1.67% 2.13 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A1->Y | default | rise_transition | +7.83% 2.07 ps at 0.0576 ns, 1 fF | +1.14% 0.87 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -7.78% 15.19 ps at 0.4851 ns, 12.2 fF | -1.98% 2.48 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -7.64% 16.92 ps at 0.9519 ns, 12.2 fF | +1.65% 2.81 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_rise | -7.95% 26.59 ps at 1.8852 ns, 12.2 fF | -1.86% 3.02 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | rise_transition | -5.54% 17.67 ps at 1.8852 ns, 12.2 fF | +2.06% 0.95 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_fall | -7.78% 25.43 ps at 1.8852 ns, 12.2 fF | -2.08% 3.37 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | fall_transition | -6.58% 19.37 ps at 1.8852 ns, 12.2 fF | -2.04% 2.85 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_rise | -7.97% 17.42 ps at 0.4851 ns, 12.2 fF | -1.16% 16.56 ps at 2.1435 ns, 144 fF |
+| sg13g2_a21oi_1 | B1->Y | default | rise_transition | -7.65% 13.97 ps at 0.4851 ns, 12.2 fF | +1.93% 0.62 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_fall | -12.79% 31.20 ps at 1.8852 ns, 12.2 fF | -2.37% 0.53 ps at 0.030494 ns, 1.2415 fF |
+| sg13g2_a21oi_1 | B1->Y | default | fall_transition | +7.59% 3.23 ps at 0.0576 ns, 12.2 fF | +5.06% 0.71 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_rise | -10.95% 15.04 ps at 0.2517 ns, 12.2 fF | -1.25% 15.59 ps at 2.1435 ns, 144 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | rise_transition | -9.28% 14.50 ps at 0.4851 ns, 12.2 fF | +2.94% 0.78 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_fall | -13.15% 32.07 ps at 1.8852 ns, 12.2 fF | -1.31% 12.84 ps at 2.1435 ns, 144 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | fall_transition | -9.28% 11.18 ps at 0.4851 ns, 12.2 fF | +3.00% 0.63 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_rise | -9.98% 20.31 ps at 0.4851 ns, 12.2 fF | -1.18% 16.75 ps at 2.1435 ns, 144 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | rise_transition | -8.53% 15.06 ps at 0.4851 ns, 12.2 fF | +2.97% 0.90 ps at 0.030494 ns, 1.8412 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_fall | -14.37% 33.78 ps at 1.8852 ns, 12.2 fF | -1.34% 9.95 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | fall_transition | -9.19% 11.13 ps at 0.4851 ns, 12.2 fF | +2.99% 0.62 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_rise | -7.97% 17.42 ps at 0.4851 ns, 12.2 fF | -1.16% 16.56 ps at 2.1435 ns, 144 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | rise_transition | -7.65% 13.97 ps at 0.4851 ns, 12.2 fF | +1.93% 0.62 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_fall | -12.48% 23.73 ps at 0.9519 ns, 12.2 fF | -2.37% 0.53 ps at 0.030494 ns, 1.2415 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | fall_transition | +7.59% 3.23 ps at 0.0576 ns, 12.2 fF | +5.06% 0.71 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_rise | -7.37% 26.33 ps at 1.8852 ns, 12.2 fF | -1.03% 3.24 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | rise_transition | -2.66% 9.08 ps at 1.8852 ns, 12.2 fF | +0.87% 0.56 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_fall | -7.99% 22.10 ps at 1.8852 ns, 12.2 fF | -1.86% 1.46 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | fall_transition | -6.63% 13.20 ps at 0.9519 ns, 12.2 fF | +1.59% 1.49 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_rise | -7.24% 30.71 ps at 1.8852 ns, 12.2 fF | -1.13% 1.23 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor3_1 | B->Y | default | rise_transition | +4.91% 2.31 ps at 0.0576 ns, 1 fF | +1.05% 0.84 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_fall | -10.50% 26.20 ps at 1.8852 ns, 12.2 fF | -1.97% 1.48 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | B->Y | default | fall_transition | -7.37% 14.38 ps at 0.9519 ns, 12.2 fF | +1.49% 1.03 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_rise | -8.05% 20.50 ps at 0.4851 ns, 12.2 fF | -0.99% 0.66 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_nor3_1 | C->Y | default | rise_transition | -6.50% 18.91 ps at 0.9519 ns, 12.2 fF | -1.09% 1.14 ps at 0.2067 ns, 4.0496 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_fall | -15.33% 33.32 ps at 1.8852 ns, 12.2 fF | -1.38% 4.94 ps at 1.5213 ns, 31.2 fF |
+| sg13g2_nor3_1 | C->Y | default | fall_transition | -8.02% 15.37 ps at 0.9519 ns, 12.2 fF | +2.76% 0.60 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_rise | -5.22% 15.59 ps at 1.8852 ns, 12.2 fF | -2.14% 5.47 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | -3.94% 3.91 ps at 1.8852 ns, 12.2 fF | -2.48% 1.06 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_fall | -3.35% 9.63 ps at 0.9519 ns, 12.2 fF | -1.58% 5.28 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | fall_transition | -3.53% 3.39 ps at 1.8852 ns, 12.2 fF | -2.40% 1.09 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_rise | -5.22% 15.59 ps at 1.8852 ns, 12.2 fF | -2.13% 5.47 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | rise_transition | -3.95% 3.92 ps at 1.8852 ns, 12.2 fF | -2.48% 1.06 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_fall | -3.35% 9.63 ps at 0.9519 ns, 12.2 fF | -1.58% 5.28 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | fall_transition | -3.50% 3.36 ps at 1.8852 ns, 12.2 fF | -2.41% 1.09 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_rise | -3.11% 9.22 ps at 1.8852 ns, 12.2 fF | -1.85% 2.04 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | rise_transition | -5.24% 4.77 ps at 2.5074 ns, 12.2 fF | -2.40% 0.99 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_fall | -3.88% 5.99 ps at 0.0576 ns, 12.2 fF | -1.81% 2.35 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | fall_transition | -5.19% 3.95 ps at 1.8852 ns, 12.2 fF | -1.93% 0.78 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_rise | -4.77% 14.17 ps at 1.8852 ns, 12.2 fF | -1.79% 3.64 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | rise_transition | -5.24% 4.77 ps at 2.5074 ns, 12.2 fF | -2.40% 0.99 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -3.94% 13.42 ps at 1.8852 ns, 12.2 fF | -1.46% 3.41 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -5.19% 3.95 ps at 1.8852 ns, 12.2 fF | -1.93% 0.78 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -2.95% 3.99 ps at 0.0576 ns, 12.2 fF | -1.85% 2.04 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +2.23% 1.20 ps at 2.5074 ns, 12.2 fF | +0.50% 0.34 ps at 1.7796 ns, 17.02 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -3.88% 5.99 ps at 0.0576 ns, 12.2 fF | -1.81% 2.35 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.57% 0.72 ps at 0.3294 ns, 12.2 fF | -1.43% 0.39 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_buf_8 | A->X | default | cell_rise | -5.88% 12.76 ps at 0.9519 ns, 94.1 fF | -2.06% 1.24 ps at 0.069494 ns, 7.3411 fF |
+| sg13g2_buf_8 | A->X | default | rise_transition | +5.22% 2.52 ps at 0.174 ns, 94.1 fF | -1.91% 0.97 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | cell_fall | -5.59% 12.25 ps at 0.9519 ns, 94.1 fF | -1.90% 2.89 ps at 0.4851 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | -4.32% 3.64 ps at 1.8852 ns, 94.1 fF | -1.70% 0.83 ps at 0.9519 ns, 32.146 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_nor2_1 | 2 | 325 | 1550 | 4.77 | 41 | 282.5 | 0.182 | 62.0 |
+| sg13g2_a21oi_1 | 5 | 810 | 3839 | 4.74 | 97 | 894.1 | 0.233 | 199.6 |
+| sg13g2_nor3_1 | 3 | 533 | 2586 | 4.85 | 66 | 740.4 | 0.286 | 173.6 |
+| sg13g2_mux2_1 | 6 | 396 | 1578 | 3.98 | 40 | 656.7 | 0.416 | 175.6 |
+| sg13g2_buf_8 | 1 | 80 | 340 | 4.25 | 11 | 77.1 | 0.227 | 16.3 |
+| all | | 2144 | 9893 | 4.61 | | 2650.9 | 0.268 | 627.0 |
+
+This run ran 260 of the 260 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:21 UTC
 
 Cells: sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2

@@ -4,6 +4,130 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-23 07:12 UTC
+
+Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8} -jobs 3 -rounds 6 -ratio 1.2`, run in 20 min 16 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_nor2_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_1 | B->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | A1->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21oi_1 | A2->Y | 9: 0.042388, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a21oi_1 | B1->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor3_1 | C->Y | 15: 0.028079, 0.042388, 0.06399, 0.12965, 0.45943, 0.89963, 1.7796, 2.1124 | 15: 0.0021994, 0.00326179, 0.00397221, 0.00483736, 0.00589093, 0.00717398, 0.0106393, 0.0157784 | 4 | pass |
+| sg13g2_mux2_1 | A0->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux2_1 | S->X | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_buf_8 | A->X | 8: 0.042388 | 10: 0.0136821, 0.0506092, 0.0973347 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_nor2_1 | A->Y | default | cell_rise | -9.20% 24.86 ps at 1.8852 ns, 12.2 fF | -1.24% 2.91 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | rise_transition | -4.71% 13.26 ps at 1.8852 ns, 12.2 fF | +3.01% 0.64 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2_1 | A->Y | default | cell_fall | -10.00% 20.13 ps at 1.8852 ns, 12.2 fF | -2.01% 1.28 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_1 | A->Y | default | fall_transition | -7.53% 13.57 ps at 0.9519 ns, 12.2 fF | +1.60% 1.36 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_rise | -9.24% 12.75 ps at 0.2517 ns, 12.2 fF | -1.08% 7.62 ps at 1.0813 ns, 86.4 fF |
+| sg13g2_nor2_1 | B->Y | default | rise_transition | -7.49% 11.91 ps at 0.4851 ns, 12.2 fF | +2.36% 0.81 ps at 0.030494 ns, 3.2618 fF |
+| sg13g2_nor2_1 | B->Y | default | cell_fall | -17.20% 27.64 ps at 1.8852 ns, 12.2 fF | -1.42% 0.62 ps at 1.0813 ns, 1.5997 fF |
+| sg13g2_nor2_1 | B->Y | default | fall_transition | -8.60% 9.82 ps at 0.4851 ns, 12.2 fF | +2.52% 0.62 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_rise | -10.69% 27.00 ps at 1.8852 ns, 12.2 fF | -1.94% 3.61 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | rise_transition | -4.67% 13.79 ps at 1.8852 ns, 12.2 fF | +1.83% 0.72 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a21oi_1 | A1->Y | default | cell_fall | -7.54% 9.51 ps at 0.2517 ns, 12.2 fF | -2.35% 4.44 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a21oi_1 | A1->Y | default | fall_transition | -6.93% 21.82 ps at 1.8852 ns, 12.2 fF | +2.44% 1.20 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_rise | -7.49% 21.30 ps at 1.8852 ns, 12.2 fF | -1.97% 2.72 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | rise_transition | -5.04% 14.87 ps at 1.8852 ns, 12.2 fF | +1.76% 0.75 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | cell_fall | -8.10% 20.24 ps at 1.8852 ns, 12.2 fF | -2.23% 2.74 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | A2->Y | default | fall_transition | -6.02% 16.94 ps at 1.8852 ns, 12.2 fF | -1.75% 2.37 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_rise | -7.27% 10.75 ps at 0.2517 ns, 12.2 fF | -1.05% 7.50 ps at 1.0813 ns, 86.4 fF |
+| sg13g2_a21oi_1 | B1->Y | default | rise_transition | -6.86% 11.35 ps at 0.4851 ns, 12.2 fF | +2.51% 0.80 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | default | cell_fall | -13.61% 23.89 ps at 1.8852 ns, 12.2 fF | -2.29% 0.53 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_a21oi_1 | B1->Y | default | fall_transition | +6.93% 2.70 ps at 0.0576 ns, 12.2 fF | +2.08% 0.60 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_rise | -9.96% 11.92 ps at 0.2517 ns, 12.2 fF | -2.52% 0.62 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | rise_transition | -7.94% 11.23 ps at 0.4851 ns, 12.2 fF | +1.96% 0.72 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | cell_fall | -14.76% 25.91 ps at 1.8852 ns, 12.2 fF | -2.32% 0.52 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=0 | fall_transition | -8.60% 6.53 ps at 0.2517 ns, 12.2 fF | +2.52% 0.62 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_rise | -9.23% 12.71 ps at 0.2517 ns, 12.2 fF | -1.08% 7.61 ps at 1.0813 ns, 86.4 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | rise_transition | -7.47% 11.88 ps at 0.4851 ns, 12.2 fF | +2.04% 0.79 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | cell_fall | -17.19% 27.63 ps at 1.8852 ns, 12.2 fF | -1.41% 0.62 ps at 1.0813 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=0,A2=1 | fall_transition | -8.62% 9.83 ps at 0.4851 ns, 12.2 fF | +2.51% 0.61 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_rise | -7.27% 10.75 ps at 0.2517 ns, 12.2 fF | -1.05% 7.50 ps at 1.0813 ns, 86.4 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | rise_transition | -6.86% 11.35 ps at 0.4851 ns, 12.2 fF | +2.51% 0.80 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | cell_fall | -12.81% 22.01 ps at 1.8852 ns, 12.2 fF | -2.29% 0.53 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_a21oi_1 | B1->Y | A1=1,A2=0 | fall_transition | +6.93% 2.70 ps at 0.0576 ns, 12.2 fF | +2.08% 0.60 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_rise | -6.93% 21.66 ps at 1.8852 ns, 12.2 fF | -0.95% 2.64 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | rise_transition | +4.31% 1.78 ps at 0.0576 ns, 1 fF | -0.98% 0.54 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor3_1 | A->Y | default | cell_fall | -8.74% 17.39 ps at 1.8852 ns, 12.2 fF | -1.92% 1.29 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor3_1 | A->Y | default | fall_transition | +6.48% 2.61 ps at 0.0576 ns, 12.2 fF | +1.58% 1.36 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_rise | -6.46% 25.08 ps at 1.8852 ns, 12.2 fF | -0.80% 0.55 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_nor3_1 | B->Y | default | rise_transition | +5.79% 2.46 ps at 0.0576 ns, 1 fF | -1.81% 1.10 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor3_1 | B->Y | default | cell_fall | -12.76% 21.34 ps at 1.8852 ns, 12.2 fF | -1.64% 0.79 ps at 2.1435 ns, 1.5997 fF |
+| sg13g2_nor3_1 | B->Y | default | fall_transition | -6.84% 12.77 ps at 0.9519 ns, 12.2 fF | +1.62% 1.36 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_rise | -6.90% 15.65 ps at 0.4851 ns, 12.2 fF | -1.15% 2.08 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_nor3_1 | C->Y | default | rise_transition | -5.71% 11.42 ps at 0.4851 ns, 12.2 fF | -1.56% 1.96 ps at 0.2517 ns, 7.174 fF |
+| sg13g2_nor3_1 | C->Y | default | cell_fall | -22.02% 26.96 ps at 2.5074 ns, 12.2 fF | -2.20% 3.13 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor3_1 | C->Y | default | fall_transition | -7.81% 14.25 ps at 0.9519 ns, 12.2 fF | +1.79% 3.47 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_rise | -5.52% 12.57 ps at 1.8852 ns, 12.2 fF | -2.33% 4.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | rise_transition | -5.24% 4.58 ps at 1.8852 ns, 12.2 fF | +5.67% 0.92 ps at 0.0576 ns, 1 fF |
+| sg13g2_mux2_1 | A0->X | default | cell_fall | -3.57% 3.44 ps at 0.0186 ns, 12.2 fF | -1.44% 3.25 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A0->X | default | fall_transition | -3.67% 3.09 ps at 1.8852 ns, 12.2 fF | -1.84% 0.92 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_rise | -5.53% 12.57 ps at 1.8852 ns, 12.2 fF | -2.33% 4.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | rise_transition | -5.24% 4.59 ps at 1.8852 ns, 12.2 fF | +5.62% 0.91 ps at 0.0576 ns, 1 fF |
+| sg13g2_mux2_1 | A1->X | default | cell_fall | -3.63% 3.50 ps at 0.0186 ns, 12.2 fF | -1.45% 3.26 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | A1->X | default | fall_transition | -3.67% 3.09 ps at 1.8852 ns, 12.2 fF | -1.85% 0.93 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_rise | -3.44% 3.97 ps at 0.0576 ns, 12.2 fF | -1.26% 1.23 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | rise_transition | -4.93% 3.70 ps at 1.8852 ns, 12.2 fF | -1.83% 0.53 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | cell_fall | -4.20% 5.51 ps at 0.0576 ns, 12.2 fF | -1.11% 1.26 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | default | fall_transition | -4.83% 3.32 ps at 1.8852 ns, 12.2 fF | -1.26% 0.64 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_rise | -5.05% 11.24 ps at 1.8852 ns, 12.2 fF | -1.68% 2.14 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | rise_transition | -4.93% 3.70 ps at 1.8852 ns, 12.2 fF | -1.83% 0.53 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | cell_fall | -3.68% 8.35 ps at 0.9519 ns, 12.2 fF | -1.19% 1.84 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=0,A1=1 | fall_transition | -4.83% 3.32 ps at 1.8852 ns, 12.2 fF | -1.26% 0.64 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_rise | -3.44% 3.97 ps at 0.0576 ns, 12.2 fF | -1.26% 1.23 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | rise_transition | +2.04% 0.97 ps at 2.5074 ns, 12.2 fF | +0.58% 0.35 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | cell_fall | -4.20% 5.51 ps at 0.0576 ns, 12.2 fF | -1.11% 1.26 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux2_1 | S->X | A0=1,A1=0 | fall_transition | -1.94% 0.81 ps at 1.8852 ns, 12.2 fF | -1.37% 0.33 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_buf_8 | A->X | default | cell_rise | -5.71% 10.00 ps at 0.9519 ns, 94.1 fF | -2.24% 1.17 ps at 0.069494 ns, 7.3411 fF |
+| sg13g2_buf_8 | A->X | default | rise_transition | +4.94% 2.11 ps at 0.174 ns, 94.1 fF | -1.44% 0.65 ps at 0.9519 ns, 32.146 fF |
+| sg13g2_buf_8 | A->X | default | cell_fall | -5.79% 4.40 ps at 0.0576 ns, 94.1 fF | -2.08% 1.19 ps at 0.069494 ns, 7.3411 fF |
+| sg13g2_buf_8 | A->X | default | fall_transition | -3.48% 2.65 ps at 1.8852 ns, 94.1 fF | -1.35% 0.59 ps at 0.9519 ns, 32.146 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_nor2_1 | 2 | 351 | 1691 | 4.82 | 46 | 293.5 | 0.174 | 56.9 |
+| sg13g2_a21oi_1 | 5 | 814 | 3890 | 4.78 | 99 | 855.1 | 0.220 | 195.0 |
+| sg13g2_nor3_1 | 3 | 563 | 2772 | 4.92 | 72 | 810.7 | 0.292 | 169.2 |
+| sg13g2_mux2_1 | 6 | 432 | 1770 | 4.10 | 45 | 741.2 | 0.419 | 191.6 |
+| sg13g2_buf_8 | 1 | 80 | 340 | 4.25 | 11 | 74.6 | 0.219 | 13.2 |
+| all | | 2240 | 10463 | 4.67 | | 2775.1 | 0.265 | 625.9 |
+
+This run ran 278 of the 278 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_nor2_1 A Y state B=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:10 UTC
 
 Cells: sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_nand2_2
