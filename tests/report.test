@@ -179,9 +179,11 @@ test report-prune-no-cells-line-fails {a section without its Cells line is garbl
 
 # ---------------------------------------------------------------- signoff run report
 
-# tests/cases/report/signoff.json is made up. At c1: 95 ps inside 90..100 ps is 0%;
-# 110 ps is 10 ps past 100, +10%; 96 ps against 100 ps is -4%. So +10% is furthest, and
-# it stays furthest read in either order. At c2: 80 against 100 ps is -20%.
+# tests/cases/report/signoff.json is made up; an item lies past the 5% or 2 ps bar by the
+# smaller of its two ratios to them. At c1: 95 ps inside 90..100 ps is 0; 110 ps is 10 ps
+# past 100, +10%, min(10/5, 10/2) = 2; 96 against 100 ps is -4%, min(0.8, 2) = 0.8;
+# -1.633 against -1.465 ps is -0.168 ps, -11.47%, min(2.29, 0.084) = 0.084. So 110 ps is
+# furthest, read in either order. At c2: 80 against 100 ps is -20%, min(4, 10) = 4.
 proc signoff_md {json} {
     set out [file join $::test_tmp signoff.md]
     alvos::report::signoff -json $json -run "made-up run" -out $out
@@ -191,12 +193,13 @@ proc signoff_md {json} {
 test report-arc-distance-range {inside a range 0, past it from the nearest end} -body {
     list [alvos::report::arc_distance 95.0 {90.0 100.0}] \
         [alvos::report::arc_distance 110.0 {100.0 90.0}] \
-        [alvos::report::arc_distance 80.0 {100.0}]
-} -result {{0.0 0.0} {10.0 10.0} {-20.0 -20.0}}
+        [alvos::report::arc_distance 80.0 {100.0}] \
+        [lmap x [alvos::report::arc_distance -1.633 {-1.465}] { format %.3f $x }]
+} -result {{0.0 0.0} {10.0 10.0} {-20.0 -20.0} {-11.468 -0.168}}
 
 test report-signoff-corners {kit median, item counts and the furthest item per corner} -body {
     set text [signoff_md [file join $::test_dir cases report signoff.json]]
-    list [regexp -line {^\| c1 \| 3\.46% \| 3 \| \+10\.00% \+10\.00 ps: x/c1/delay/A-Y/fall \(t2\) \|$} $text] \
+    list [regexp -line {^\| c1 \| 3\.46% \| 4 \| \+10\.00% \+10\.00 ps: x/c1/delay/A-Y/fall \(t2\) \|$} $text] \
         [regexp -line {^\| c2 \| not compared \| 2 \| -20\.00% -20\.00 ps: x/c2/delay/A-Y/rise \(t4\) \|$} $text] \
         [regexp -line {^\| liberty \| open \| 1 of 2 \| +\|$} $text] \
         [regexp -line {^- made-up:liberty:y/c2/present: y is not in the lib of corner c2$} $text] \
@@ -208,7 +211,7 @@ test report-signoff-order {the furthest item is the same with the items reversed
     regexp -line {^\| c1 \|.*$} \
         [signoff_md [file join $::test_dir cases report signoff-reversed.json]] row
     set row
-} -result {| c1 | 3.46% | 3 | +10.00% +10.00 ps: x/c1/delay/A-Y/fall (t2) |}
+} -result {| c1 | 3.46% | 4 | +10.00% +10.00 ps: x/c1/delay/A-Y/fall (t2) |}
 
 test report-signoff-missing-fails {no report.json} -body {
     err_code { signoff_md [file join $::test_tmp none.json] }

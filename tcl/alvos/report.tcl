@@ -443,13 +443,14 @@ proc alvos::report::study_section {d} {
 
 # ---------------------------------------------------------------- signoff run report
 
-# Distance of an arcs item from ngspice, in percent of ngspice
-# NGSPICE is one value or a range, measured from its nearest end; inside it is 0.
+# Distance of an arcs item from ngspice: {percent ps}
+# NGSPICE is one value or a range, measured from its nearest end; inside it is 0. The
+# percentage is of the size of that end, so a negative delay keeps the sign of the miss.
 proc alvos::report::arc_distance {table ngspice} {
     set lo [tcl::mathfunc::min {*}$ngspice]
     set hi [tcl::mathfunc::max {*}$ngspice]
     set near [expr {$table < $lo ? $lo : $table > $hi ? $hi : $table}]
-    return [list [expr {100.0 * ($table - $near) / $near}] [expr {$table - $near}]]
+    return [list [expr {100.0 * ($table - $near) / abs($near)}] [expr {$table - $near}]]
 }
 
 # Markdown of a signoff run from its report.json
@@ -495,6 +496,7 @@ proc alvos::report::signoff {args} {
             lappend corners $corner
         }
     }
+    lassign [alvos::study::bounds] bound_pct bound_ps
     set worst [dict create]
     set count [dict create]
     if {[dict exists $d checks arcs]} {
@@ -504,15 +506,18 @@ proc alvos::report::signoff {args} {
             dict incr count $corner
             if {![dict exists $i table_ps]} continue
             lassign [arc_distance [dict get $i table_ps] [dict get $i ngspice_ps]] pct ps
-            if {![dict exists $worst $corner]
-                    || abs($pct) > abs([lindex [dict get $worst $corner] 0])} {
-                dict set worst $corner [list $pct $ps [dict get $i name] [dict get $i text]]
+            set past [alvos::study::severity [expr {abs($pct)}] [expr {abs($ps)}] \
+                $bound_pct $bound_ps]
+            if {![dict exists $worst $corner] || $past > [lindex [dict get $worst $corner] 4]} {
+                dict set worst $corner [list $pct $ps [dict get $i name] [dict get $i text] \
+                    $past]
             }
         }
     }
     lappend L "" "Per corner, the kit-median error of the plain netlists (bar 25%) and the\
-        arcs item furthest from ngspice (from the nearest end of its range), table minus\
-        ngspice:" ""
+        arcs item furthest past the arcs bar ([format %g $bound_pct]% or [format %g $bound_ps]\
+        ps, by the smaller of its two ratios to them), measured from the nearest end of\
+        ngspice's range, table minus ngspice:" ""
     lappend L "| corner | kit median | arcs items | furthest arcs item |" "|---|---:|---:|---|"
     foreach corner $corners {
         set key kit_median_error_${corner}_plain_pct

@@ -524,4 +524,6 @@ reference histograms and the pending list, and fails when `pending-gates` finds 
 accuracy gate there or when signoff ends other than PASS or OPEN. Besides signoff, the
 tests map a small design with every committed library in Yosys (tests/yosys.test) and
 read the written Liberty in OpenSTA (tests/writelib.test). The last run of
-signoff/full.toml is reports/full-signoff.md.
+signoff/full.toml is reports/full-signoff.md, written by `alvos signoff-report` from the
+run's report.json. That run of 2026-12-23 08:24 UTC ended SIGNOFF PASS: the ten studied
+cells at the seven locked corners, 1764 of 1764 arcs items.
