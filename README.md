@@ -484,7 +484,14 @@ studies of three workers each shared the 8 cores).
 | sample | 2505.0 |
 
 The plan budgets CI's sweep and write-lib at under 25 minutes on two cores, and CI as a
-whole at 60 minutes (the plan, section 8).
+whole at 60 minutes (the plan, section 8). The table below gives CI's times with the
+five cells, each from `.ci/run` on a clean clone with an empty HOME.
+
+| run | cores | sweep and write-lib | signoff run | CI whole |
+|---|---:|---:|---:|---:|
+| 91da2bc, 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | 107 s | 9 min 28 s |
+| e8f4a5d, 2026-12-23 07:31 UTC, `taskset -c 0,1` while six grid-study workers ran on the other cores | 2 | 1442 s | 121 s | 28 min 37 s |
+
 
 ## 10. Requirements
 
