@@ -489,7 +489,7 @@ five cells, each from `.ci/run` on a clean clone with an empty HOME.
 
 | run | cores | sweep and write-lib | signoff run | CI whole |
 |---|---:|---:|---:|---:|
-| 91da2bc, 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | 107 s | 9 min 28 s |
+| 91da2bc, 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | 108 s | 9 min 28 s |
 | e8f4a5d, 2026-12-23 07:31 UTC, `taskset -c 0,1` while six grid-study workers ran on the other cores | 2 | 1442 s | 121 s | 28 min 37 s |
 
 
