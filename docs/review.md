@@ -47,7 +47,7 @@ status.
 | RV-8 | two sweeps on one build race on fixed temporary names | every temporary name carries the process id (files.tcl): cache entries, records, grids, reports, Liberty. tests/files.test `files-write-other-temporary` (deterministic); tests/sweep.test `sweep-two-at-once` (two processes, four builds each; with fixed names it failed in 1 of 3 runs here, so only the first case catches the race every time). What two sweeps on one build do is in the README, section 6 | built and tested now |
 | RV-9 | thresholds and derate tested only at the kit's values | a made-up header (derate 0.5, rise slews 10/90 %, fall 30/70 %, inputs 40/60 %, outputs 45/55 %) against hand values: tests/sweep.test `sweep-made-up-ramps`, `sweep-made-up-meas-lines`, `sweep-made-up-transitions` | tested now |
 | RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test `cli-braced-list-split-by-shell` and the cases after it); each line of the typical session parses as bash hands it over: the sweep line gives six cells at twenty corners (`cli-session-sweep-corners`), which `sweep -corners` sweeps in one pool (the session's sweep of 2026-12-23 00:56 UTC, reports/temperature-session.md; one `-grids` file for several corners is refused with 901, tests/sweep.test `sweep-one-grids-file-many-corners-fails`), the sens line runs (`cli-session-sens`), `write-lib -vdd mid` writes typ_1p35V_25C (`cli-session-write-lib-vdd`), and the commands not built yet (ring, jtf, compare) stop with 1003 naming their pending row (`cli-session-ring`, `cli-session-jtf`, `cli-session-compare`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
-| RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, at most 6 rounds, and no split of an interval whose index values lie within a ratio of 1.2 (under the first limits, 4 rounds and 4 insertions inside one kit interval, three of the four insertions in nand2_2's first load interval, which spans a ratio of 47, went below 7 fF); then the check round on the sweep of the final grid, which also fails an arc whose grid points differ between the loop's deck and the sweep's by more than 0.25%; an arc that misses there is left out (write-lib reads the grids file's check). The arc deck's step now follows each point's own coarse run, so a point gives the same values in either deck (the first studies differed by up to 0.76% at typ_1p20V_25C and 2.2% for buf_8 at fast_1p65V_m40C). tests/study.test `study-stops-after-six-rounds`, `study-step-stops-at-ratio`, `study-ratio-just-within`, `study-ratio-just-past`, `study-bend-five-in-one-interval`, `study-agreement-greatest-both-ways`; tests/sweep.test `sweep-loop-and-chain-agree` (one inv_1 point in the sweep's chain and alone, as the loop runs it, within 0.25%); tests/writelib.test `writelib-check-failed-left-out` | built and tested in this issue; the check round's 0.25% gate itself has no test case yet. Under the first limits (studies of 2026-12-22 23:38 UTC) nand2_2 A->Y failed its check round at all seven locked corners; the studies under the present limits are being run |
+| RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, at most 6 rounds, and no split of an interval whose index values lie within a ratio of 1.2 (under the first limits, 4 rounds and 4 insertions inside one kit interval, three of the four insertions in nand2_2's first load interval, which spans a ratio of 47, went below 7 fF); then the check round on the sweep of the final grid, which also fails an arc whose grid points differ between the loop's deck and the sweep's by more than 0.25%; an arc that misses there is left out (write-lib reads the grids file's check). The arc deck's step now follows each point's own coarse run, so a point gives the same values in either deck (the first studies differed by up to 0.76% at typ_1p20V_25C and 2.2% for buf_8 at fast_1p65V_m40C). tests/study.test `study-stops-after-six-rounds`, `study-step-stops-at-ratio`, `study-ratio-just-within`, `study-ratio-just-past`, `study-bend-five-in-one-interval`, `study-agreement-greatest-both-ways`; tests/sweep.test `sweep-loop-and-chain-agree` (one inv_1 point in the sweep's chain and alone, as the loop runs it, within 0.25%); tests/writelib.test `writelib-check-failed-left-out` | built and tested in this issue; the check round's 0.25% gate has tests/study.test `study-repeat-just-past` and `study-repeat-just-within`. Under the first limits (studies of 2026-12-22 23:38 UTC) nand2_2 A->Y failed its check round at all seven locked corners; under the present limits (studies of 2026-12-23) every arc of the ten studied cells passed at the seven locked corners, and signoff/full.toml ended SIGNOFF PASS (reports/full-signoff.md) |
 | RV-12 | the written default tables are never checked between points | the loop judges each default table against the greatest of the side states' direct runs at every midpoint; tests/study.test `study-crossing-states-default-misses`; tests/library.test puts xnor2_1's B=1 delay in its own `when` table against a hand-written deck | built and tested now |
 | RV-13 | sens's default point moves with the grid, so a table across corners compares loads | sens takes the kit's own middle index values of the arc (the fourth of seven of its index_1 and index_2, from the typical corner's file), the same at every corner, and prints them with each result. tests/sens.test `sens-kit-point` (0.3294 ns with 0.0648 pF for a21oi_1 and 0.1296 pF for nand2_2) and `sens-slow-corner` (one point at both corners) | built and tested now |
 | RV-14 | every round reruns the whole table; a repeatable failed point reruns on every write-lib | the loop runs only points not run before (its store, by arc, state, slew and load), and the report gives the points and CPU seconds run; the cache part is issue 7's (RV-2) | built; the studies of 2026-12-22 23:38 UTC cost 4.60 to 4.73 times the final grid's points, within the plan's present budget of 6 times (DR-18) |
