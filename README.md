@@ -490,6 +490,7 @@ five cells, each from `.ci/run` on a clean clone with an empty HOME.
 | run | cores | sweep and write-lib | signoff run | CI whole |
 |---|---:|---:|---:|---:|
 | 91da2bc, 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | 108 s | 9 min 28 s |
+| 2121ff7, 2026-12-23 08:44 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 1360 s | 116 s | 26 min 55 s |
 | e8f4a5d, 2026-12-23 07:31 UTC, `taskset -c 0,1` while six grid-study workers ran on the other cores | 2 | 1442 s | 121 s | 28 min 37 s |
 
 
