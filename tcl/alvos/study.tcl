@@ -750,14 +750,18 @@ proc alvos::study::check {args} {
         dict set direct $arc $st [list $s $l] [dict get $got $q]
     }
     set lines [dict create]
-    set failed {}
     dict for {arc slews_loads} $grid {
         lassign $slews_loads slews loads
         set spec [dict get $ctx cells [lindex $arc 0] arcs $arc]
-        set bad [FailedMidpoint [dict get $direct $arc] [dict get $spec states] $slews $loads]
+        set both [dict create]
+        foreach st [dict get $spec states] {
+            dict set both $st [dict merge [dict get $store $arc $st] \
+                [dict get $direct $arc $st]]
+        }
+        set bad [Failed $both [dict get $spec states] $slews $loads]
         if {$bad ne ""} {
             set verdict fail
-            set worst "midpoint $bad"
+            set worst $bad
         } else {
             set e [evaluate $spec $slews $loads [dict get $store $arc] [dict get $direct $arc]]
             set w [worst $e $bound_pct $bound_ps]
@@ -767,26 +771,12 @@ proc alvos::study::check {args} {
             set worst [expr {$miss ? "$miss midpoints miss half the bound; worst\
                 [Describe $w]" : [Describe $w]}]
         }
-        if {$verdict eq "fail"} { lappend failed $arc }
         dict set lines [list [lindex $arc 0] [lindex $arc 1] [lindex $arc 2]] [dict create \
             index_1 $slews index_2 $loads check $verdict worst $worst run $runid]
     }
     file delete [dict get $o -out]
     alvos::grids::merge [dict get $o -out] $corner $lines check
     return [dict get $o -out]
-}
-
-# The first failed midpoint of an arc's direct runs, as text, or ""
-proc alvos::study::FailedMidpoint {astore states slews loads} {
-    foreach st $states {
-        foreach m [midpoints $slews $loads] {
-            set r [dict get $astore $st [lrange $m 3 4]]
-            if {[lindex $r 0] ne "ok"} {
-                return "$st slew [lindex $m 3] s load [lindex $m 4] F failed: [lindex $r 0]"
-            }
-        }
-    }
-    return ""
 }
 
 # Loop against sweep at the grid points

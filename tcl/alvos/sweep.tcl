@@ -532,7 +532,7 @@ proc alvos::sweep::settle {build decks res jobs progress {costs_var ""}} {
 
 # ---------------------------------------------------------------- the sweep
 
-# The plan of CELLS at a corner: cell -> {kitcell pts cpts}, the kit view, the arc points over
+# Points of CELLS at a corner: cell -> {kitcell pts cpts}, the kit view, the arc points over
 # each arc's grid (GRIDS, as alvos::grids::read gives it, or {} for the kit's own) and the
 # pin-capacitance points.
 proc alvos::sweep::plan {cells corner refined} {

@@ -20,7 +20,8 @@ proc alvos::writelib::ArcName {g} {
 }
 
 
-# Measured tables of one arc (a default group of the plan): state text -> edge ->
+# Measured tables of one arc
+# A default group of the planned timing groups: state text -> edge ->
 # {delay ROWS transition ROWS} in SI over SLEWS x LOADS, plus the problems found.
 proc alvos::writelib::ArcTables {recs g inputs} {
     set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
@@ -44,8 +45,8 @@ proc alvos::writelib::ArcTables {recs g inputs} {
     set problems {}
     foreach st [dict keys [dict get $recs $key]] {
         if {$st ni $planned} {
-            alvos::err::raise 803 "records of $arc hold side state $st, which the plan does\
-                not have ([join $planned {, }]); run `alvos sweep` again"
+            alvos::err::raise 803 "records of $arc hold side state $st, which the planned\
+                timing groups do not have ([join $planned {, }]); run `alvos sweep` again"
         }
     }
     set tabs [dict create]
@@ -168,7 +169,7 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     dict for {key -} $recs {
         if {![dict exists $arcs $key]} {
             alvos::err::raise 803 "records of $cell hold arc [lindex $key 0]->[lindex $key 1]\
-                [lindex $key 2], which the plan does not have; run `alvos sweep` again"
+                [lindex $key 2], which the planned timing groups lack; run `alvos sweep` again"
         }
     }
     if {[llength $reasons]} {
