@@ -347,8 +347,8 @@ proc alvos::report::study_section {d} {
     dict for {arc r} $res {
         lassign [alvos::study::added $r] as al
         lappend L "| [lindex $arc 0] | [lindex $arc 1]->[lindex $arc 2] |\
-            [llength [dict get $r slews]]: [join [lmap x $as { alvos::study::Nanoseconds $x }] {, }] |\
-            [llength [dict get $r loads]]: [join [lmap x $al { alvos::study::Picofarads $x }] {, }] |\
+            [llength [dict get $r slews]]: [join [lmap x $as { alvos::study::nanoseconds $x }] {, }] |\
+            [llength [dict get $r loads]]: [join [lmap x $al { alvos::study::picofarads $x }] {, }] |\
             [dict get $r rounds] | [lindex [dict get $checks $arc] 0] |"
     }
 
@@ -426,7 +426,7 @@ proc alvos::report::study_section {d} {
         lappend L "Every grid point was run twice: in the loop (its own deck and window) and\
             in the final sweep (a chain deck). The two must agree within $repeat_pct% at every\
             grid point (an arc past it fails its check). Greatest differences:"
-        foreach d $second { lappend L "- [alvos::study::Spread $d]" }
+        foreach d $second { lappend L "- [alvos::study::spread $d]" }
     }
     set out [lmap {arc c} $checks { expr {[lindex $c 0] eq "pass" ? [continue] :
         "- [join $arc { }]: [lindex $c 1]"} }]

@@ -545,16 +545,16 @@ proc alvos::study::SweepStore {dir corner cell} {
     return $out
 }
 
-proc alvos::study::Nanoseconds {x} { format %.5g [expr {$x * 1e9}] }
-proc alvos::study::Femtofarads {x} { format %.5g [expr {$x * 1e15}] }
-proc alvos::study::Picofarads {x} { format %.6g [expr {$x * 1e12}] }
+proc alvos::study::nanoseconds {x} { format %.5g [expr {$x * 1e9}] }
+proc alvos::study::femtofarads {x} { format %.5g [expr {$x * 1e15}] }
+proc alvos::study::picofarads {x} { format %.6g [expr {$x * 1e12}] }
 
 # An error record as text: table, group, point, both values and the error.
 proc alvos::study::Describe {r} {
     if {$r eq ""} { return "-" }
     format "%s %s slew %s ns load %s fF: table %.2f ps, ngspice %.2f ps, %+.2f%% %.2f ps" \
-        [dict get $r name] [dict get $r table] [Nanoseconds [dict get $r slew]] \
-        [Femtofarads [dict get $r load]] [expr {[dict get $r got] * 1e12}] \
+        [dict get $r name] [dict get $r table] [nanoseconds [dict get $r slew]] \
+        [femtofarads [dict get $r load]] [expr {[dict get $r got] * 1e12}] \
         [expr {[dict get $r want] * 1e12}] \
         [expr {100.0 * ([dict get $r got] - [dict get $r want]) / abs([dict get $r want])}] \
         [dict get $r ps]
@@ -809,7 +809,7 @@ proc alvos::study::repeat_miss {agree} {
     set spread [lindex $agree 0 0]
     if {$spread <= $repeat_pct} { return "" }
     return "a grid point of the sweep differs from the loop's run by more than\
-        $repeat_pct%: [Spread [lindex $agree 0]]"
+        $repeat_pct%: [spread [lindex $agree 0]]"
 }
 
 # The greater of two Agreement results, each figure apart
@@ -822,10 +822,10 @@ proc alvos::study::Greatest {a b} {
     return $a
 }
 
-proc alvos::study::Spread {d} {
+proc alvos::study::spread {d} {
     lassign $d pct ps arc st s l what
     return "[format %.3f $pct]%, [format %.3f $ps] ps: $what of [join $arc { }] state $st at\
-        slew [Nanoseconds $s] ns, load [Femtofarads $l] fF"
+        slew [nanoseconds $s] ns, load [femtofarads $l] fF"
 }
 
 # Records of LIST whose keys match the pairs of SEL
@@ -844,5 +844,5 @@ proc alvos::study::short {r} {
     if {$r eq ""} { return "-" }
     format "%+.2f%% %.2f ps at %s ns, %s fF" \
         [expr {100.0 * ([dict get $r got] - [dict get $r want]) / abs([dict get $r want])}] \
-        [dict get $r ps] [Nanoseconds [dict get $r slew]] [Femtofarads [dict get $r load]]
+        [dict get $r ps] [nanoseconds [dict get $r slew]] [femtofarads [dict get $r load]]
 }
