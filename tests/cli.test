@@ -63,9 +63,15 @@ test cli-session-sens {the session's sens line runs} -body {
         [regexp -line {^H0 = \(d\(1.19 V\) - d\(1.2 V\)\) / 10 mV = \+0\.\d{4} ps/mV$} $out]
 } -result {1 1}
 
-test cli-session-ring {} -body {
-    alvos_run ring -cell sg13g2_nand2_2 -stages 21 -vdd shipped
-} -result {1 {ALVOS-1003: ring is not built yet; it waits as row brief:ring of signoff/pending}}
+# The ring line runs in tests/ring.test (rows at the ten corners of its libraries); here
+# it is parsed as bash hands it over.
+test cli-session-ring {the session's ring line: 21 stages of nand2_2 at the six typical supplies} -body {
+    set argv {-cell sg13g2_nand2_2 -stages 21 -vdd shipped}
+    set o [alvos::cli::options ring $argv {-cell "" -stages "" -vdd "" -corner ""
+        -corners "" -temp {}}]
+    list [dict get $o -cell] [dict get $o -stages] \
+        [lmap c [alvos::cli::WriteCorners $o $argv] { dict get $c name }]
+} -result {sg13g2_nand2_2 21 {typ_1p08V_25C typ_1p20V_25C typ_1p32V_25C typ_1p35V_25C typ_1p50V_25C typ_1p65V_25C}}
 
 test cli-session-jtf {} -body {
     alvos_run jtf -delay 5n -h0 4.5p/mV -clk 333M -f "{1M" "1G}"
@@ -90,6 +96,14 @@ test cli-session-write-lib-vdd {the session's line: -vdd mid is typ_1p35V_25C} -
 test cli-write-lib-vdd-volts {a number at typ and 25 C, or at -corner's process and temperature} -body {
     list [write_corners -vdd 1.3] [write_corners -vdd 1.3 -corner slow_1p08V_125C]
 } -result {typ_1p30V_25C slow_1p30V_125C}
+
+test cli-write-lib-vdd-list {a list of supplies at -corner's process and temperature} -body {
+    write_corners -vdd "{1.08" "1.35}" -corner slow_1p08V_125C
+} -result {slow_1p08V_125C slow_1p35V_125C}
+
+test cli-write-lib-vdd-list-garbled {a list with a word that is no supply fails} -body {
+    err_code { write_corners -vdd {1.08 x} }
+} -result 1002
 
 # The kit's six supplies, 1.08 1.2 1.32 1.35 1.5 1.65 V, each at typ and 25 C.
 test cli-write-lib-vdd-shipped {six supplies at -corner's process and temperature} -body {

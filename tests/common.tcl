@@ -73,14 +73,19 @@ proc write_lines {file lines} { write_text $file "[join $lines \n]\n" }
 
 # Hand-written deck run
 proc own_point {build deck name} {
+    return [dict get [own_points $build $deck [list $name]] $name]
+}
+
+# Hand-written deck run, several measures
+proc own_points {build deck names} {
     set run [file join $build run own-[file rootname [file tail $deck]]]
     file mkdir $run
-    file copy [alvos::kit::path libs.tech ngspice .spiceinit] $run
-    file copy $deck [file join $run deck.sp]
+    file copy -force [alvos::kit::path libs.tech ngspice .spiceinit] $run
+    file copy -force $deck [file join $run deck.sp]
     set here [pwd]
     cd $run
     set rc [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log]
     cd $here
     if {$rc} { error "own ngspice run of $deck failed: $log" }
-    return [dict get [alvos::ngspice::measures $log $name] $name]
+    return [alvos::ngspice::measures $log $names]
 }

@@ -27,6 +27,11 @@ test pending-gates-found {an arcs row and a sens miss are gates; a liberty prese
     alvos::report::gate_rows $f
 } -result {alvos:arcs:sg13g2_inv_1/x miss:sens.test:nand2-point}
 
+test pending-gates-miss-keys {a miss is read as tests/all.tcl names it, with or without .test; ring's gate cases only} -body {
+    set f [makeFile "miss:sens:sens-table2-hand-values  off\nmiss:ring:ring-opensta-within-10pct  11%\nmiss:ring.test:ring-opensta-own-lookups  2%\nmiss:ring:ring-stage-load-delay  +14%\nmiss:jtf:jtf-hand-value  off\nmiss:yosys:yosys-map  off\n" pending-d]
+    alvos::report::gate_rows $f
+} -result {miss:sens:sens-table2-hand-values miss:ring:ring-opensta-within-10pct miss:ring.test:ring-opensta-own-lookups miss:jtf:jtf-hand-value}
+
 test pending-gates-none {a list of corners and brief rows holds no gate} -body {
     alvos::report::gate_rows [makeFile "alvos:liberty:sg13g2_nand2_2/typ_1p20V_25C/present  left out\nbrief:ring  not built\n" pending-b]
 } -result {}

@@ -12,7 +12,7 @@ namespace eval alvos::cli {
         sg13g2_buf_8}
     # Commands not built yet, each with its pending row
     variable not_built {
-        ring brief:ring jtf brief:jtf compare brief:compare
+        jtf brief:jtf compare brief:compare
     }
     variable usage {
 usage: alvos COMMAND ?-key value ...?
@@ -128,55 +128,18 @@ proc alvos::cli::Dispatch {argv} {
         write-lib {
             set o [options write-lib $argv [dict merge $common [dict create \
                 -out build/lib/alvos_CORNER.lib -vdd "" -corner ""]]]
-            set corner_list [WriteCorners $o $argv]
-            set names [lmap c $corner_list { dict get $c name }]
-            set out [dict get $o -out]
-            if {[llength $corner_list] > 1 && [string first CORNER [file tail $out]] < 0} {
-                alvos::err::raise 1002 "-out $out names one file and [llength $corner_list] corners\
-                    are written ([join $names {, }]); put CORNER in its name, as in\
-                    build/lib/alvos_CORNER.lib"
+            set written [write_libraries $o [WriteCorners $o $argv]]
+            set bad 0
+            dict for {c w} $written {
+                if {[llength [dict get $w failed]] || [llength [dict get $w left]]} { set bad 1 }
             }
-            # Bad -out caught before the sweep
-            foreach c $names {
-                alvos::writelib::check_out [string map [list CORNER $c] $out] $c
-            }
-
-            # Grids of each corner, checked before the sweep
-            set plan [dict create]
-            foreach cd $corner_list {
-                dict set plan [dict get $cd name] [GridsOf $cd [dict get $o -grids]]
-            }
-
-            set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
-            set failed [alvos::sweep::sweep -cells $cells -corners $names \
-                -jobs [dict get $o -jobs] -build [dict get $o -build] \
-                -grids [dict get $o -grids] -progress puts]
-            Failed $failed
-            set left {}
-            foreach cd $corner_list {
-                set c [dict get $cd name]
-                set file [string map [list CORNER $c] $out]
-                lassign [dict get $plan $c] grids held
-                set note "Index values: the grid study of $held ([file tail $grids])"
-
-                # Check round on another corner's grid
-                if {$held ne $c} {
-                    set ok [lmap cell $cells {
-                        expr {[lsearch -index 0 $failed $cell] >= 0 ? [continue] : $cell} }]
-                    puts "check round at $c on the grid of $held ([llength $ok] cells)"
-                    set grids [alvos::study::check -cells $ok -corner $c \
-                        -build [dict get $o -build] -jobs [dict get $o -jobs] -grids $grids \
-                        -out [file join [dict get $o -build] check $c.grids.tsv]]
-                    append note ", judged by a check round at $c"
-                }
-
-                lappend left {*}[alvos::writelib::write -corner $c \
-                    -cells [dict get $o -cells] -sweep [file join [dict get $o -build] sweep] \
-                    -grids $grids -out $file -grid_note $note]
-                puts "wrote $file[alvos::sweep::range_mark $c]"
-                puts "  [string tolower $note 0 0]"
-            }
-            return [expr {[llength $failed] || [llength $left] ? 1 : 0}]
+            return $bad
+        }
+        ring {
+            set o [options ring $argv [dict merge [dict remove $common -cells] [dict create \
+                -cell "" -stages "" -vdd "" -corner "" -corners "" -lib "" -measured "" \
+                -report ""]]]
+            return [alvos::ring::command $o $argv]
         }
         midpoints {
             set o [options midpoints $argv [dict merge [dict remove $common -corners -temp] \
@@ -238,7 +201,7 @@ proc alvos::cli::Dispatch {argv} {
                 -corners "" -dv 10m -slew "" -load "" -points "" -out ""]]]
             return [alvos::sens::command $o]
         }
-        ring - jtf - compare {
+        jtf - compare {
             variable not_built
             alvos::err::raise 1003 "$cmd is not built yet; it waits as row\
                 [dict get $not_built $cmd] of signoff/pending"
@@ -251,8 +214,63 @@ proc alvos::cli::Dispatch {argv} {
     alvos::err::raise 1001 "unknown command '$cmd'; [string trim $usage]"
 }
 
+# Libraries of write-lib, one a corner of CORNER_LIST
+# O holds -cells -jobs -build -grids -out. Bad -out and grids stop before the sweep.
+# -> corner -> {file FILE failed {failed points of the sweep} left {cells left out}}
+proc alvos::cli::write_libraries {o corner_list} {
+    set names [lmap c $corner_list { dict get $c name }]
+    set out [dict get $o -out]
+    if {[llength $corner_list] > 1 && [string first CORNER [file tail $out]] < 0} {
+        alvos::err::raise 1002 "-out $out names one file and [llength $corner_list] corners\
+            are written ([join $names {, }]); put CORNER in its name, as in\
+            build/lib/alvos_CORNER.lib"
+    }
+    foreach c $names {
+        alvos::writelib::check_out [string map [list CORNER $c] $out] $c
+    }
+
+    # Grids of each corner
+    set plan [dict create]
+    foreach cd $corner_list {
+        dict set plan [dict get $cd name] [GridsOf $cd [dict get $o -grids]]
+    }
+
+    set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
+    set failed [alvos::sweep::sweep -cells $cells -corners $names \
+        -jobs [dict get $o -jobs] -build [dict get $o -build] \
+        -grids [dict get $o -grids] -progress puts]
+    Failed $failed
+    set written [dict create]
+    foreach cd $corner_list {
+        set c [dict get $cd name]
+        set file [string map [list CORNER $c] $out]
+        lassign [dict get $plan $c] grids held
+        set note "Index values: the grid study of $held ([file tail $grids])"
+
+        # Check round on another corner's grid
+        if {$held ne $c} {
+            set ok [lmap cell $cells {
+                expr {[lsearch -index 0 $failed $cell] >= 0 ? [continue] : $cell} }]
+            puts "check round at $c on the grid of $held ([llength $ok] cells)"
+            set grids [alvos::study::check -cells $ok -corner $c \
+                -build [dict get $o -build] -jobs [dict get $o -jobs] -grids $grids \
+                -out [file join [dict get $o -build] check $c.grids.tsv]]
+            append note ", judged by a check round at $c"
+        }
+
+        set left [alvos::writelib::write -corner $c -cells [dict get $o -cells] \
+            -sweep [file join [dict get $o -build] sweep] -grids $grids -out $file \
+            -grid_note $note]
+        puts "wrote $file[alvos::sweep::range_mark $c]"
+        puts "  [string tolower $note 0 0]"
+        set here [lmap f $failed { expr {[lindex $f 1 0] eq $c ? $f : [continue]} }]
+        dict set written $c [dict create file $file failed $here left $left]
+    }
+    return $written
+}
+
 # Corners write-lib writes: -corners and -temp, or -vdd at the process and temperature
-# of -corner (mid, shipped or volts)
+# of -corner (mid, shipped or a list of volts)
 proc alvos::cli::WriteCorners {o argv} {
     set vdd [dict get $o -vdd]
     if {$vdd eq ""} {
@@ -277,11 +295,13 @@ proc alvos::cli::WriteCorners {o argv} {
             set v [lsort -real -unique [lmap c [alvos::kit::corners] { dict get $c vdd }]]
         }
         default {
-            if {![string is double -strict $vdd]} {
-                alvos::err::raise 1002 "-vdd '$vdd' is none of mid, shipped or a supply in\
-                    volts"
+            set v [concat {*}$vdd]
+            foreach x $v {
+                if {![string is double -strict $x]} {
+                    alvos::err::raise 1002 "-vdd '$vdd' is none of mid, shipped or supplies\
+                        in volts"
+                }
             }
-            set v [list $vdd]
         }
     }
     return [lmap x $v { alvos::kit::make [dict get $base process] $x [dict get $base temp] }]

@@ -7,6 +7,10 @@ namespace eval alvos::report {
     # (relative) of the kit's. Grid values lie much further apart, and two records this
     # close to one point are an error.
     variable index_match 1e-6
+    # Test cases that judge an accuracy gate, by file and case pattern: every case of
+    # sens, path and jtf, and ring's OpenSTA against ngspice and against its lookups.
+    # ring's other cases check figures by hand or by a second deck.
+    variable gate_cases {sens * path * jtf * ring ring-opensta-*}
 }
 
 # Reference error histogram
@@ -54,6 +58,7 @@ proc alvos::report::hist {file} {
 # Accuracy gates on the pending list
 # A gate must pass and may never wait, so pending-gates fails on any row returned.
 proc alvos::report::gate_rows {file} {
+    variable gate_cases
     set text [alvos::files::read $file 1103 "pending list" "CI prints and checks it"]
     set rows {}
     set n 0
@@ -64,10 +69,19 @@ proc alvos::report::gate_rows {file} {
             alvos::err::raise 1103 "$file:$n: '$line' is not KEY, two spaces, reason"
         }
         set parts [split $key :]
-        if {[lindex $parts 1] in {arcs reference goals}
-                || ([lindex $parts 0] eq "miss"
-                    && [lindex $parts 1] in {sens.test ring.test path.test jtf.test})} {
+        if {[lindex $parts 1] in {arcs reference goals}} {
             lappend rows $key
+            continue
+        }
+        if {[lindex $parts 0] ne "miss"} continue
+        # FILE as tests/all.tcl reads it, without .test
+        set file [regsub {\.test$} [lindex $parts 1] ""]
+        set case [join [lrange $parts 2 end] :]
+        foreach {f pattern} $gate_cases {
+            if {$file eq $f && [string match $pattern $case]} {
+                lappend rows $key
+                break
+            }
         }
     }
     return $rows

@@ -5,11 +5,13 @@ SG13G2 test chips and must know whether the supply and temperature behaviour of
 sg13g2_stdcell can be trusted. It characterises the library's combinational cells in
 ngspice, arc by arc, and writes Liberty from its own runs. The kit's tables can then be
 checked against the transistors, and libraries can be made for supplies the kit does not
-ship. It also gives each arc's delay sensitivity to the supply in ps/mV.
+ship. It also gives each arc's delay sensitivity to the supply in ps/mV, and the period of
+a ring oscillator against supply from ngspice and from OpenSTA through ALVOS's Liberty
+and the kit's.
 
 The main job and the tests are run from the project's root.
 
-    ./alvos write-lib      # the main job on its default: the CI sample (section 9) at
+    ./alvos write-lib      # the main job on its default: the CI sample (section 10) at
                            # typ_1p20V_25C on grids/typ_1p20V_25C.tsv (cached), written to
                            # build/lib/alvos_typ_1p20V_25C.lib
     tclsh tests/all.tcl    # the tests
@@ -36,9 +38,10 @@ path with what it reads and writes. The code is in tcl/alvos/.
 | sign-off | the libraries, signoff/alvos.toml | build/signoff/NAME/report.json | `signoff` |
 | sens | runs of templates/sens.sp | the figures on stdout, reports/sens-session.md | sens.tcl |
 | temperature table | the records | reports/temperature-session.md | report.tcl |
+| ring | templates/ring.sp, sta/ring.tcl, the libraries of the ring's cell | the period table on stdout, reports/ring-sg13g2_nand2_2.md | ring.tcl |
 
-The plan's ring, jtf, compare and path timing are not built. Each waits as a row of
-signoff/pending with its reason, and the commands ring, jtf and compare stop naming it.
+The plan's jtf, compare and path timing are not built. Each waits as a row of
+signoff/pending with its reason, and the commands jtf and compare stop naming it.
 
 ### 1.1 Arc plan
 
@@ -104,13 +107,13 @@ quoted.
 | command | option | default | meaning |
 |---|---|---|---|
 | sweep, write-lib | `-cells {..}` | the CI sample | the cells |
-| sweep, write-lib, sens | `-corners shipped\|mid\|NAME..` | typ_1p20V_25C | the corners (section 8) |
+| sweep, write-lib, sens, ring | `-corners shipped\|mid\|NAME..` | typ_1p20V_25C (ring: `-vdd shipped`) | the corners (section 9) |
 | sweep, write-lib, sens | `-temp {..}` | none | one more corner per temperature for each process and supply named |
 | sweep | `-grids FILE\|kit` | each corner's grids file (section 3.3) | a file serves one corner only, and `kit` runs the kit's own grid |
 | write-lib | `-grids FILE` | each corner's grids file | the corner's own file, or another corner's only where section 3.3 picks it |
 | write-lib | `-out FILE` | build/lib/alvos_CORNER.lib | CORNER stands for each corner's name |
-| write-lib | `-vdd mid\|shipped\|VOLTS` | none | supplies at the process and temperature of `-corner`, in place of `-corners` |
-| write-lib | `-corner C` | typ_1p20V_25C | the process and temperature of `-vdd` |
+| write-lib, ring | `-vdd mid\|shipped\|{VOLTS..}` | none | supplies at the process and temperature of `-corner`, in place of `-corners` |
+| write-lib, ring | `-corner C` | typ_1p20V_25C | the process and temperature of `-vdd` |
 | midpoints | `-cells {..}` | the ten studied cells (section 3.2) | the cells studied |
 | midpoints | `-corner C` | typ_1p20V_25C | the corner studied |
 | midpoints | `-grids FILE` | grids/CORNER.tsv | the grids file the study merges its arcs into |
@@ -129,6 +132,11 @@ quoted.
 | sens | `-when` | the slowest state at V0 | a side state by its text (`A1=0,A2=1`) or by a Liberty expression true in it alone (`'!A1 & A2'`) |
 | sens | `-out FILE` | none | with `-cells`, the report |
 | sens | `-points FILE` | | measured pairs, one `SUPPLY DELAY` a line (`0.79 8.31ns`) |
+| ring | `-cell CELL` | | the ring's cell, one with an inverting arc |
+| ring | `-stages N` | | odd, 3 or more |
+| ring | `-lib FILE` | build/ring/CELL/alvos_CORNER.lib, written by write-lib | ALVOS's Liberty at each corner, CORNER standing for its name; given, it is read and nothing is written |
+| ring | `-measured FILE` | none | measured frequencies, one `SUPPLY FREQUENCY` a line (`1.2 712MHz`) |
+| ring | `-report FILE` | none | the Markdown report |
 | all that run ngspice | `-jobs N` | the cores | the workers |
 | all that run ngspice | `-build DIR` | build | the folder of runs, cache, records and libraries |
 | hist | `FILE` | | the error histogram of signoff's models/reference.CORNER.csv |
@@ -141,7 +149,7 @@ The commands below show common runs.
                            # the CI sample at the seven locked corners, in one pool:
                            # build/lib/alvos_CORNER.lib each
     ./alvos write-lib -vdd mid -out lib/alvos_mid.lib
-                           # typ_1p35V_25C (section 8); -vdd shipped gives the kit's six
+                           # typ_1p35V_25C (section 9); -vdd shipped gives the kit's six
                            # supplies, each at the process and temperature of -corner
     ./alvos write-lib -vdd 1.3
                            # typ_1p30V_25C, which has no study of its own: a check round
@@ -167,6 +175,11 @@ The commands below show common runs.
                            # corner's supply, and the committed report
     ./alvos sens -points tests/fixtures/psij-table2.txt
                            # the same figures from measured supply and delay pairs
+    ./alvos ring -cell sg13g2_nand2_2 -stages 21 -vdd shipped
+                           # the 21-stage ring at the kit's six supplies, typical process,
+                           # 25 C: ngspice, OpenSTA through ALVOS's and the kit's Liberty
+    ./alvos ring -cell sg13g2_nand2_2 -stages 21 -corners "shipped mid typ_1p08V_25C typ_1p32V_25C typ_1p65V_25C" -report reports/ring-sg13g2_nand2_2.md
+                           # the same at the ring's ten corners, and the committed report
 
 In bash an arc needs quotes (`'sg13g2_a21oi_1/B1->Y'`), because unquoted bash reads `>Y` as
 a redirection into a file named Y. sens then stops on the `B1-` that is left and says to
@@ -396,6 +409,13 @@ study, 13 Yosys, 14 sens). Every number is given in the table below.
 | 1405 | `-when` names no side state or several, or a state has no delay | name one of the states listed |
 | 1406 | the sens report cannot be written | give a file in a folder you can write |
 | 1407 | an arc and edge failed, so no sensitivity is given for it | read ngspice's line in the message |
+| 1501 | no `-cell`, a stage count that is not odd and 3 or more, or a bad option to the ring's procedures | give an odd `-stages` of 3 or more |
+| 1502 | the cell has no inverting arc, so it cannot make a ring | give a cell such as sg13g2_inv_1 or sg13g2_nand2_2 |
+| 1503 | the `-measured` file is missing or garbled, names a supply twice or a supply the ring does not run | give lines `SUPPLY FREQUENCY` (`1.2 712MHz`) at the ring's supplies |
+| 1504 | a library under `-lib` is missing, or a library lacks the cell or its driven arc | write the library with `alvos write-lib` |
+| 1505 | OpenSTA is missing, failed, printed a warning, an error or another line, or left a figure out | fix what the line names |
+| 1506 | the ring's ngspice run failed, stopped short, or left a measure out (it did not oscillate) | read ngspice's line, check the cell and corner |
+| 1508 | the `-report` file cannot be written | give a file in a folder you can write |
 
 ## 5. Verification bars
 
@@ -414,7 +434,12 @@ run with `tclsh tests/all.tcl`.
 | sens: H0 against the hand-written decks' own quotient, sign included | 5% | tests/sens.test |
 | pin capacitance against signoff's own runs | a factor of 1.35 | signoff `arcs` (signoff's own bar) |
 | committed libraries in lib/ against the ones CI builds | 1% or 0.5 ps | signoff `rebuilt` (signoff's own bar) |
-| ring period, OpenSTA against ngspice | 10% | not built yet, pending row `brief:ring` |
+| ring period, OpenSTA through ALVOS's Liberty against ngspice, at the ten corners of the ring's libraries | 10% | tests/ring.test, `ring-opensta-within-10pct` |
+| ngspice ring periods at 21 and 7 stages, their ratio against 3.00 | 3% | tests/ring.test |
+| ngspice ring period against 21 (tplh + tphl) of its own run | 2% | tests/ring.test |
+| OpenSTA's ring period against the test's own 21 lookups per edge in the written tables | 1% | tests/ring.test |
+| the ring's stage load against the charge into a stage's input in a second deck | 1% | tests/ring.test |
+| the ring stage's delays against a stage driving a capacitor of the stage load | 5% | tests/ring.test, a listed miss (section 8) |
 | mixed-cell path, OpenSTA against its write_path_spice deck in ngspice | 10% | not built yet, pending row `brief:path-vs-spice` |
 | jtf, \|H\| and \|Hperiod\| against ripple runs in the main lobe | 10% | not built yet, pending rows `brief:jtf` and `brief:jtf-ripple-check` |
 
@@ -449,7 +474,79 @@ printed with the result. With `-points` the end-point quotient is given, and the
 difference at each inner supply with unequal spacing allowed. The report of `-cells`
 names, under its table, each corner whose supplies run beyond the models' range.
 
-## 8. Corners
+## 8. Ring oscillator
+
+`alvos ring` runs a ring of N stages of one cell in ngspice and times the same ring, opened
+into a chain of N stages, in OpenSTA. The first input with an inverting side state drives
+the next stage, and the other inputs sit at that state (sg13g2_nand2_2: A driven, B at
+vdd). A cell without an inverting arc is refused, and N must be odd and at least 3.
+
+The ngspice deck (templates/ring.sp) repeats the cell N times. Its nodes start
+alternately low and high, with r0 low against its driver (`.ic` and `uic`), so that one
+edge runs round the ring. A coarse run finds the period, and the measured run steps at a
+twentieth of the coarse stage delay. The period is the time from the 5th to the 15th rise
+of r0, over 10. The same run measures one stage's tplh and tphl and output transitions at
+the thresholds of the kit's header, and the charge into the next stage's driven input over
+one rise and one fall. That charge over the supply is the stage load.
+
+OpenSTA (sta/ring.tcl) reads the chain's Verilog, written by ALVOS with the side inputs
+tied to 1'b0 or 1'b1, and the Liberty of the corner. The load on `out` is the driven
+input's `rise_capacitance` and `fall_capacitance`. A rising and a falling edge are timed
+from `in` to `out`, and the period is the sum of the two arrivals. The first pass starts
+from a step, and the second takes the chain's own output transitions as its input
+transitions. Any line OpenSTA prints besides its banner and the figures fails the run.
+
+Without `-lib`, ring writes the Liberty of its cell (with inv_1 and buf_1) at each corner
+to build/ring/CELL/alvos_CORNER.lib, as write-lib does, on each corner's grid (section
+3.3) and with a check round where the corner has no study of its own (section 3.4). A
+corner whose library leaves the cell out is named, and ring exits 1, because OpenSTA
+cannot time it there. The kit's own Liberty is timed at the corners the kit ships.
+
+The columns of the period table are given in the table below. Each difference is taken
+against ngspice's period.
+
+| column | content |
+|---|---|
+| `ngspice_ns`, `ngspice_MHz` | the ring's period and frequency |
+| `alvos_sta_ns`, `alvos_diff` | OpenSTA through ALVOS's Liberty |
+| `kit_sta_ns`, `kit_diff` | OpenSTA through the kit's Liberty, where the kit ships the corner |
+| `load_part` | the chain's period from the written tables at the Liberty pin capacitance, less the same at the ring's stage load |
+| `table_part` | the chain's period from the written tables at the ring's stage load, less N (tplh + tphl) of ngspice |
+| `measured_MHz`, `measured/ngspice` | with `-measured`, the measured frequency and its ratio to ngspice's |
+
+The table below gives the 21-stage sg13g2_nand2_2 ring at the ten corners of its
+libraries, from reports/ring-sg13g2_nand2_2.md (the run of 2026-12-23 10:09 UTC, whose
+decks came from the cache of runs made the same morning).
+
+| corner | ngspice, MHz | ALVOS | kit | load part | table part |
+|---|---:|---:|---:|---:|---:|
+| typ_1p08V_25C | 553.8 | +1.43% | | -0.02% | +1.47% |
+| typ_1p20V_25C | 707.2 | +2.37% | +9.82% | -0.03% | +2.40% |
+| typ_1p32V_25C | 857.8 | +2.79% | | -0.03% | +2.82% |
+| typ_1p35V_25C | 894.6 | +2.81% | | -0.03% | +2.85% |
+| typ_1p50V_25C | 1072.2 | +3.13% | +14.69% | -0.01% | +3.13% |
+| typ_1p65V_25C | 1237.1 | +3.92% | | -0.01% | +3.94% |
+| slow_1p08V_125C | 446.3 | +1.63% | +8.97% | -0.03% | +1.66% |
+| slow_1p35V_125C | 709.5 | +3.91% | +10.82% | -0.02% | +3.92% |
+| fast_1p32V_m40C | 1043.4 | +2.20% | +14.75% | -0.01% | +2.21% |
+| fast_1p65V_m40C | 1500.1 | +5.49% | +20.68% | +0.07% | +5.41% |
+
+OpenSTA times the ring slow through both libraries at every corner. Through ALVOS's
+Liberty the whole difference is in the tables: the written pin capacitance equals the
+ring's charge per swing within 0.4%. The kit's pin capacitance of A is 13% to 18% below
+that charge, so the kit's difference lies in its tables, which are slower still at the
+lower load. A stage that drives a capacitor
+equal to the stage load is 11% to 14% slower than the ring's own stage at typ_1p20V_25C
+(the listed miss ring-stage-load-delay). By the 50% crossing the next stage has drawn only
+69% of that capacitor's charge, because most of its Miller charge comes after its own
+output starts to move.
+
+`-measured FILE` adds the measured frequency and its ratio to ngspice's. The file holds
+one `SUPPLY FREQUENCY` a line, volts and then a frequency with its unit (`1.2 712MHz`,
+`1.5V 0.9GHz`), and `#` starts a comment. A garbled line, a supply named twice and a
+supply the ring does not run are refused before any run.
+
+## 9. Corners
 
 The kit's six corners come from the `operating_conditions` of its Liberty files. `mid` is
 1.35 V, the midpoint of the two typical supplies, at the typical process and 25 C, which
@@ -460,7 +557,7 @@ corner beyond the models' range (-40 to 125 C, and LV supplies up to 1.65 V, SG1
 Process Specification, sections 1.2 and 2.1) is run, and every line and record of it says
 so.
 
-## 9. CI sample
+## 10. CI sample
 
 The CI sample is named once, as the `cells` of the `[library]` table in
 signoff/alvos.toml. sweep and write-lib read it from there as their default cells, so
@@ -494,7 +591,7 @@ five cells, each from `.ci/run` on a clean clone with an empty HOME.
 | e8f4a5d, 2026-12-23 07:31 UTC, `taskset -c 0,1` while six grid-study workers ran on the other cores | 2 | 1442 s | 121 s | 28 min 37 s |
 
 
-## 10. Requirements
+## 11. Requirements
 
 The tools below must be installed. .ci/run installs the Debian packages.
 
@@ -504,15 +601,18 @@ The tools below must be installed. .ci/run installs the Debian packages.
 | ngspice with the kit's OSDI models | every simulation |
 | GNU time (Debian package `time`) | each run's CPU seconds |
 | `$PDK_ROOT` holding `ihp-sg13g2` | the kit |
-| OpenSTA (`sta`), Yosys | the tests |
+| OpenSTA (`sta`), Yosys | ring, and the tests |
 | `signoff` | judges every written library against fresh ngspice runs |
 
-## 11. Sign-off
+## 12. Sign-off
 
-`SIGNOFF OPEN` means that every failing item stands on signoff/pending. Two
+`SIGNOFF OPEN` means that every failing item stands on signoff/pending. Three
 configurations are run.
 
     signoff run signoff/alvos.toml     # the CI sample at the seven locked corners (CI runs it)
+    signoff run signoff/ring.toml      # the ring's libraries (nand2_2, inv_1, buf_1) at the
+                                       # seven and at typ_1p08V_25C, typ_1p32V_25C and
+                                       # typ_1p65V_25C (CI runs it)
     signoff run signoff/full.toml      # every studied cell at the seven corners, outside CI,
                                        # after ./alvos write-lib -cells "{...}" -corners "shipped mid" -out build/lib/full/alvos_CORNER.lib
 
@@ -523,13 +623,16 @@ given in the table below.
 |---|---|
 | `NAME:liberty:CELL/CORNER/present` | a cell write-lib left out of the library of configuration NAME at a corner |
 | `brief:ITEM` | a part, cell, fault or budget of the plan not built or not met yet |
-| `miss:FILE:CASE` | a failing test case, printed by tests/all.tcl and not fatal |
+| `miss:FILE:CASE` | a failing test case of tests/FILE.test, printed by tests/all.tcl and not fatal |
 
-No accuracy gate may stand on the pending list. CI runs `.ci/run`, which runs the tests,
-a fresh sweep and write-lib of the CI sample at the seven locked corners, and
-`signoff run` whole, whose planted faults include the two of sens. It then prints the
-reference histograms and the pending list, and fails when `pending-gates` finds an
-accuracy gate there or when signoff ends other than PASS or OPEN. Besides signoff, the
+No accuracy gate may stand on the pending list: a miss of sens, path or jtf, or of
+ring's OpenSTA cases (`ring-opensta-*`), is a gate. CI runs `.ci/run`, which runs a fresh
+sweep and write-lib of the CI sample at the seven locked corners, then write-lib of the
+ring's libraries at its ten corners, the tests, and `signoff run` whole on alvos.toml
+and ring.toml. The planted faults of alvos.toml are the two of sens and
+ring_stages_pair. CI then prints the reference histograms and the pending list, and fails
+when `pending-gates` finds an accuracy gate there or when signoff ends other than PASS or
+OPEN. Besides signoff, the
 tests map a small design with every committed library in Yosys (tests/yosys.test) and
 read the written Liberty in OpenSTA (tests/writelib.test). The last run of
 signoff/full.toml is reports/full-signoff.md, written by `alvos signoff-report` from the
