@@ -20,7 +20,7 @@ usage: alvos COMMAND ?-key value ...?
              -grids FILE|kit
   write-lib  -cells {..} -corners shipped|mid|NAME.. -temp {..} -jobs N -build DIR
              -grids FILE -out FILE
-  write-lib  -cells {..} -vdd mid|shipped|VOLTS -corner C ... (the supplies at the
+  write-lib  -cells {..} -vdd mid|shipped|{VOLTS..} -corner C ... (the supplies at the
              process and temperature of -corner, typ_1p20V_25C by default)
   midpoints  -cells {..} -corner C -jobs N -build DIR -grids FILE -report FILE
              -rounds 6 -ratio 1.2
@@ -29,6 +29,8 @@ usage: alvos COMMAND ?-key value ...?
              -slew S -load L -jobs N -build DIR
   sens       -cells {..} -corners shipped|mid|NAME.. -temp {..} -dv 10m -out FILE
   sens       -points FILE
+  ring       -cell CELL -stages N -vdd shipped|{VOLTS..} -corner C | -corners ..
+             -lib FILE -measured FILE -report FILE -jobs N -build DIR
   signoff-report -json build/signoff/NAME/report.json -run TEXT -out FILE
   hist       FILE
   pending-gates FILE
