@@ -581,14 +581,18 @@ studies of three workers each shared the 8 cores).
 | sample | 2505.0 |
 
 The plan budgets CI's sweep and write-lib at under 25 minutes on two cores, and CI as a
-whole at 60 minutes (the plan, section 8). The table below gives CI's times with the
-five cells, each from `.ci/run` on a clean clone with an empty HOME.
+whole at 60 minutes (the plan, section 8). The table below gives CI's times, each from
+`.ci/run` on a clean clone with an empty HOME. Since the ring was added, CI also writes
+the ring's libraries at its ten corners (three of them swept afresh, the rest from the
+cache), runs the tests after the sweeps and runs signoff on signoff/ring.toml too; the
+signoff column adds both configurations.
 
-| run | cores | sweep and write-lib | signoff run | CI whole |
-|---|---:|---:|---:|---:|
-| 91da2bc, 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | 108 s | 9 min 28 s |
-| 2121ff7, 2026-12-23 08:44 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 1360 s | 116 s | 26 min 55 s |
-| e8f4a5d, 2026-12-23 07:31 UTC, `taskset -c 0,1` while six grid-study workers ran on the other cores | 2 | 1442 s | 121 s | 28 min 37 s |
+| run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
+|---|---:|---:|---:|---:|---:|---:|
+| fba37e5, 2026-12-23 10:26 UTC, machine otherwise idle | 8 | 336 s | 91 s | 187 s | 172 s | 13 min 8 s |
+| d8c568d, 2026-12-23 10:54 UTC, `taskset -c 0,1` while test runs used the other cores | 2 | 1344 s | 173 s | 243 s | 276 s | 33 min 57 s |
+| 91da2bc (before the ring), 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | | | 108 s | 9 min 28 s |
+| 2121ff7 (before the ring), 2026-12-23 08:44 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 1360 s | | | 116 s | 26 min 55 s |
 
 
 ## 11. Requirements
