@@ -98,8 +98,22 @@ proc alvos::cli::rejoin {argv} {
 }
 
 # Options of CMD against DEFAULTS, after rejoining braced lists
+# An option given twice is refused, because the last would silently win. The values of
+# list options must be Tcl lists: a stray quote would otherwise end in a Tcl trace.
 proc alvos::cli::options {cmd argv defaults} {
-    return [alvos::args::parse 1002 $cmd [rejoin $argv] $defaults]
+    set words [rejoin $argv]
+    set seen {}
+    foreach {key value} $words {
+        if {$key in $seen} {
+            alvos::err::raise 1002 "$cmd: option $key is given twice; give it once"
+        }
+        lappend seen $key
+        if {$key in {-cells -corners -temp -vdd} && ![string is list $value]} {
+            alvos::err::raise 1002 "$cmd: $key '$value' is no list (a stray quote or\
+                brace); give names or numbers separated by spaces"
+        }
+    }
+    return [alvos::args::parse 1002 $cmd $words $defaults]
 }
 
 proc alvos::cli::main {argv} {
@@ -133,7 +147,7 @@ proc alvos::cli::Dispatch {argv} {
             set written [write_libraries $o [WriteCorners $o $argv]]
             set bad 0
             dict for {c w} $written {
-                if {[llength [dict get $w failed]] || [llength [dict get $w left]]} { set bad 1 }
+                if {[llength [dict get $w left]]} { set bad 1 }
             }
             return $bad
         }
@@ -217,31 +231,39 @@ proc alvos::cli::Dispatch {argv} {
 }
 
 # Libraries of write-lib, one a corner of CORNER_LIST
-# O holds -cells -jobs -build -grids -out. Bad -out and grids stop before the sweep.
-# -> corner -> {file FILE failed {failed points of the sweep} left {cells left out}}
+# O holds -cells -jobs -build -grids -out. A bad -out, grids file or unstudied cell stops
+# before the sweep, and a failed point after it, before anything is written.
+# -> corner -> {file FILE left {cells left out by the check verdicts}}
 proc alvos::cli::write_libraries {o corner_list} {
     set names [lmap c $corner_list { dict get $c name }]
     set out [dict get $o -out]
-    if {[llength $corner_list] > 1 && [string first CORNER [file tail $out]] < 0} {
-        alvos::err::raise 1002 "-out $out names one file and [llength $corner_list] corners\
-            are written ([join $names {, }]); put CORNER in its name, as in\
-            build/lib/alvos_CORNER.lib"
-    }
-    foreach c $names {
-        alvos::writelib::check_out [string map [list CORNER $c] $out] $c
+    check_outs $out $names
+    if {[dict get $o -grids] eq "kit"} {
+        alvos::err::raise 1002 "write-lib -grids kit: a library is written only on a studied\
+            grid; leave -grids out, or record the kit's grid with alvos sweep -grids kit"
     }
 
-    # Grids of each corner
+    # Grids of each corner, and a study of every cell there
+    set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
     set plan [dict create]
     foreach cd $corner_list {
-        dict set plan [dict get $cd name] [GridsOf $cd [dict get $o -grids]]
+        set c [dict get $cd name]
+        dict set plan $c [GridsOf $cd [dict get $o -grids]]
+        alvos::writelib::check_studied $cells $c {*}[dict get $plan $c]
     }
 
-    set cells [lsort -unique [concat {sg13g2_inv_1 sg13g2_buf_1} [dict get $o -cells]]]
     set failed [alvos::sweep::sweep -cells $cells -corners $names \
         -jobs [dict get $o -jobs] -build [dict get $o -build] \
         -grids [dict get $o -grids] -progress puts]
-    Failed $failed
+
+    # A failed run stops write-lib before it writes, so a good earlier file stays
+    if {[Failed $failed]} {
+        lassign [lindex $failed 0] cell label status
+        alvos::err::raise 808 "[llength $failed] points failed\
+            ([join [lsort -unique [lmap f $failed { lindex $f 0 }]] {, }]), so no library\
+            is written and the files under -out stay as they were; the first: $cell $label:\
+            $status; mend what ngspice's line names and run again"
+    }
     set written [dict create]
     foreach cd $corner_list {
         set c [dict get $cd name]
@@ -265,10 +287,21 @@ proc alvos::cli::write_libraries {o corner_list} {
             -grid_note $note]
         puts "wrote $file[alvos::sweep::range_mark $c]"
         puts "  [string tolower $note 0 0]"
-        set here [lmap f $failed { expr {[lindex $f 1 0] eq $c ? $f : [continue]} }]
-        dict set written $c [dict create file $file failed $here left $left]
+        dict set written $c [dict create file $file left $left]
     }
     return $written
+}
+
+# -out of write-lib at the corners NAMES, checked before any run
+# CORNER may stand anywhere in the path; with several corners it must stand somewhere.
+proc alvos::cli::check_outs {out names} {
+    if {[llength $names] > 1 && [string first CORNER $out] < 0} {
+        alvos::err::raise 1002 "-out $out names one file and [llength $names] corners are\
+            written ([join $names {, }]); put CORNER in it, as in build/lib/alvos_CORNER.lib"
+    }
+    foreach c $names {
+        alvos::writelib::check_out [string map [list CORNER $c] $out] $c
+    }
 }
 
 # Corners write-lib writes: -corners and -temp, or -vdd at the process and temperature
@@ -299,7 +332,7 @@ proc alvos::cli::WriteCorners {o argv} {
         default {
             set v [concat {*}$vdd]
             foreach x $v {
-                if {![string is double -strict $x]} {
+                if {![alvos::units::finite $x]} {
                     alvos::err::raise 1002 "-vdd '$vdd' is none of mid, shipped or supplies\
                         in volts"
                 }
@@ -329,8 +362,8 @@ proc alvos::cli::Failed {failed} {
     foreach f $failed {
         lassign $f cell label status
         # Label starts with the corner
-        puts stderr "ALVOS-903: failed point: $cell $label: $status; the cell is left\
-            out[alvos::sweep::range_mark [lindex $label 0]]"
+        puts stderr "ALVOS-903: failed point: $cell $label:\
+            $status[alvos::sweep::range_mark [lindex $label 0]]"
     }
     return [expr {[llength $failed] ? 1 : 0}]
 }

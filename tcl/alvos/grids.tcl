@@ -55,7 +55,7 @@ proc alvos::grids::Index {text file n field} {
     if {[llength $vals] < 2} { Garbled $file $n "$field '$text' has fewer than two values" }
     set prev ""
     foreach v $vals {
-        if {![string is double -strict $v] || $v <= 0} {
+        if {![alvos::units::finite $v] || $v <= 0} {
             Garbled $file $n "$field holds '$v', not a positive number"
         }
         if {$prev ne "" && $v <= $prev} { Garbled $file $n "$field does not rise at $v" }

@@ -92,10 +92,19 @@ proc alvos::kit::corner_name {process vdd temp} {
     if {$word eq ""} {
         alvos::err::raise 402 "process '$process' is none of [dict values $process_of]"
     }
+    # nan, inf and 0x1 pass `string is double`
     foreach {what v} [list supply $vdd temperature $temp] {
-        if {![string is double -strict $v]} {
-            alvos::err::raise 404 "$what '$v' is not a number; give volts or degrees C"
+        if {![alvos::units::finite $v]} {
+            alvos::err::raise 404 "$what '$v' is not a decimal number; give volts or degrees C"
         }
+    }
+    if {$temp < -273.15} {
+        alvos::err::raise 404 "temperature $temp C lies below absolute zero (-273.15 C);\
+            give degrees C"
+    }
+    if {abs(round($temp * 10) - $temp * 10) > 1e-6} {
+        alvos::err::raise 404 "temperature $temp C has digits below 0.1 C, which the corner's\
+            name cannot hold; round it to 0.1 C"
     }
     if {$vdd <= 0 || $vdd >= 10} {
         alvos::err::raise 404 "supply $vdd V is outside 0..10 V; give volts"
@@ -215,8 +224,9 @@ proc alvos::kit::corner_set {names {temps {}}} {
         alvos::err::raise 402 "no corner named; give -corners shipped, mid or corner names"
     }
     foreach t $temps {
-        if {![string is double -strict $t]} {
-            alvos::err::raise 404 "temperature '$t' of -temp is not a number; give degrees C"
+        if {![alvos::units::finite $t]} {
+            alvos::err::raise 404 "temperature '$t' of -temp is not a decimal number; give\
+                degrees C"
         }
     }
     set pairs {}
@@ -307,7 +317,7 @@ proc alvos::kit::header {corner} {
         process [dict get $corner process]]
     foreach a $numeric_attrs {
         set v [alvos::liberty::attr $lib $a]
-        if {![string is double -strict $v]} {
+        if {![alvos::units::finite $v]} {
             alvos::err::raise 405 "$a '$v' in [dict get $corner lib] is not a number"
         }
         dict set h $a [expr {[string match *_pct_* $a] ? $v / 100.0 : double($v)}]

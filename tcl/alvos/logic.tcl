@@ -491,7 +491,7 @@ proc alvos::logic::plan {cell} {
 # Larger of two delays
 proc alvos::logic::slowest {a b} {
     foreach v [list $a $b] {
-        if {![string is double -strict $v]} {
+        if {![alvos::units::finite $v]} {
             alvos::err::raise 308 "slowest: '$v' is not a number"
         }
     }

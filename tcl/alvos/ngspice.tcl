@@ -171,9 +171,25 @@ proc alvos::ngspice::Next {callback} {
         set queue [lassign $queue task]
         set free [lassign $free dir]
         lassign $task id text
-        set fh [open [file join $dir deck.sp] w]
-        puts -nonewline $fh $text
-        close $fh
+
+        # A deck that cannot be written ends the run
+        # This may run inside the event loop, where an error would be lost as a background
+        # error and run_all would wait for ever, so it is kept like a callback's and no
+        # further deck is launched.
+        set file [file join $dir deck.sp]
+        if {[catch {
+            set fh [open $file w]
+            try { puts -nonewline $fh $text } finally { close $fh }
+        } msg]} {
+            variable failure
+            if {![llength $failure]} {
+                set failure [list "ALVOS-601: cannot write deck $file: $msg; give -build a\
+                    folder you can write" [list -code error -errorcode {ALVOS 601}]]
+            }
+            set queue {}
+            lappend free $dir
+            break
+        }
         set here [pwd]
         cd $dir
         file delete cpu.txt
@@ -242,14 +258,19 @@ proc alvos::ngspice::Read {pipe id dir callback log} {
     }
     # stderr goes to its own file, because merged into the pipe its lines could split a
     # result line.
-    set ef [file join $dir ngspice.err]
-    if {[file exists $ef]} {
-        set fh [open $ef r]
-        append log "\n" [read $fh]
-        close $fh
-    }
     # This runs inside the event loop. A failure is kept like a callback's and raised by
     # run_all once every run has ended.
+    set ef [file join $dir ngspice.err]
+    if {[file exists $ef] && [catch {
+        set fh [open $ef r]
+        try { append log "\n" [read $fh] } finally { close $fh }
+    } msg]} {
+        variable failure
+        if {![llength $failure]} {
+            set failure [list "ALVOS-601: cannot read $ef: $msg; give -build a folder you can\
+                write" [list -code error -errorcode {ALVOS 601}]]
+        }
+    }
     if {[catch {CpuFile [file join $dir cpu.txt] $id} c opts]} {
         variable failure
         if {![llength $failure]} { set failure [list $c $opts] }

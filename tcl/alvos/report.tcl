@@ -28,7 +28,7 @@ proc alvos::report::hist {file} {
         set f [split $line ,]
         set own [lindex $f $io]
         set kit [lindex $f $ik]
-        if {![string is double -strict $own] || ![string is double -strict $kit] || $own == 0} {
+        if {![alvos::units::finite $own] || ![alvos::units::finite $kit] || $own == 0} {
             alvos::err::raise 1102 "$file: line '$line' has no numbers in own_ps and kit_ps"
         }
         # Positive when the kit is slower
@@ -68,7 +68,8 @@ proc alvos::report::gate_rows {file} {
         if {![regexp {^(\S+)\s{2,}\S} $line -> key]} {
             alvos::err::raise 1103 "$file:$n: '$line' is not KEY, two spaces, reason"
         }
-        set parts [split $key :]
+        # Empty fields are dropped, so that alvos::arcs:x reads as alvos:arcs:x
+        set parts [lsearch -all -inline -not -exact [split $key :] ""]
         if {[lindex $parts 1] in {arcs reference goals}} {
             lappend rows $key
             continue

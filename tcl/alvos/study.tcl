@@ -27,7 +27,7 @@ proc alvos::study::bounds {{file ""}} {
     set out {}
     foreach key {arc_error_pct arc_error_ps} {
         if {![regexp -line "^\\s*$key\\s*=\\s*(\\S+)\\s*$" $text -> v]
-                || ![string is double -strict $v] || $v <= 0} {
+                || ![alvos::units::finite $v] || $v <= 0} {
             alvos::err::raise 1204 "$file has no positive $key; the study cannot take the\
                 arcs bar from it"
         }
@@ -235,7 +235,7 @@ proc alvos::study::loop {arcs measure args} {
     if {![string is integer -strict [dict get $o -rounds]] || [dict get $o -rounds] < 0} {
         alvos::err::raise 1203 "-rounds '[dict get $o -rounds]' is not a count"
     }
-    if {![string is double -strict [dict get $o -ratio]] || [dict get $o -ratio] <= 1} {
+    if {![alvos::units::finite [dict get $o -ratio]] || [dict get $o -ratio] <= 1} {
         alvos::err::raise 1203 "-ratio '[dict get $o -ratio]' is no number over 1; an\
             interval whose ends lie within it is not split"
     }

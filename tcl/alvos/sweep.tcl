@@ -291,6 +291,16 @@ proc alvos::sweep::cached {build text} {
     if {![file exists [file join $dir done]]} { return "" }
     set data [alvos::files::read [file join $dir measure.tsv] 904 "cache entry" \
         "its folder $dir holds done without it: delete the folder and run again"]
+
+    # Results as stored
+    # done holds the sha256 of measure.tsv, so a value changed after the run is never used.
+    set stored [string trim [alvos::files::read [file join $dir done] 904 "cache entry" \
+        "delete the folder $dir and run again"]]
+    if {$stored ne [alvos::deck::hash $data]} {
+        alvos::err::raise 904 "cache entry $dir: measure.tsv does not match the hash in its\
+            done file[expr {$stored eq "" ? " (none: an entry of an older ALVOS)" : ""}], so\
+            it was changed after the run; delete the folder $dir and run again"
+    }
     set d [dict create]
     foreach line [split [string trimright $data \n] \n] {
         set fields [split $line \t]
@@ -310,9 +320,9 @@ proc alvos::sweep::cached {build text} {
 
 # The result dict of a run (as `cached` reads it back) from ngspice's LOG and exit STATUS.
 # Only a clean run (alvos::ngspice::outcome) is stored, with the CPU seconds it took (#cpu,
-# so that a study read back from the cache still states its cost); `done` is written last,
-# after measure.tsv stands whole under its own name. Any other run leaves no entry, so
-# the next sweep runs it again.
+# so that a study read back from the cache still states its cost); `done`, holding the
+# sha256 of measure.tsv, is written last, after measure.tsv stands whole under its own
+# name. Any other run leaves no entry, so the next sweep runs it again.
 proc alvos::sweep::store {build text log status {cpu ""}} {
     set o [alvos::ngspice::outcome $log $status]
     set d [dict get $o values]
@@ -328,7 +338,7 @@ proc alvos::sweep::store {build text log status {cpu ""}} {
     dict for {k v} $d { append tsv "$k\t$v\n" }
     alvos::files::write [file join $dir deck.sp] $text 904 "cache entry"
     alvos::files::write [file join $dir measure.tsv] $tsv 904 "cache entry"
-    alvos::files::write [file join $dir done] "" 904 "cache entry"
+    alvos::files::write [file join $dir done] "[alvos::deck::hash $tsv]\n" 904 "cache entry"
     return $d
 }
 

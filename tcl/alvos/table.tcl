@@ -11,7 +11,7 @@ proc alvos::table::CheckIndex {index name} {
     }
     set prev ""
     foreach a $index {
-        if {![string is double -strict $a]} {
+        if {![alvos::units::finite $a]} {
             alvos::err::raise 702 "$name '$index' holds '$a', not a number"
         }
         if {$prev ne "" && $a <= $prev} {
@@ -33,7 +33,7 @@ proc alvos::table::CheckRows {rows n1 n2} {
                 give one value per index_2 value"
         }
         foreach v $row {
-            if {![string is double -strict $v]} {
+            if {![alvos::units::finite $v]} {
                 alvos::err::raise 703 "row {$row} holds '$v', not a number"
             }
         }
@@ -54,7 +54,7 @@ proc alvos::table::Interval {index x} {
 # Interval holding a point
 proc alvos::table::bracket {index x} {
     CheckIndex $index index
-    if {![string is double -strict $x]} {
+    if {![alvos::units::finite $x]} {
         alvos::err::raise 701 "point '$x' is not a number"
     }
     if {$x < [lindex $index 0] || $x > [lindex $index end]} {
@@ -75,7 +75,7 @@ proc alvos::table::lookup {i1 i2 rows x y args} {
     CheckIndex $i2 index_2
     CheckRows $rows [llength $i1] [llength $i2]
     foreach v [list $x $y] {
-        if {![string is double -strict $v]} {
+        if {![alvos::units::finite $v]} {
             alvos::err::raise 701 "point ($x, $y) is not a pair of numbers"
         }
     }
@@ -116,7 +116,7 @@ proc alvos::table::midpoints {index} {
 # Index with one value added
 proc alvos::table::insert {index value} {
     CheckIndex $index index
-    if {![string is double -strict $value]} {
+    if {![alvos::units::finite $value]} {
         alvos::err::raise 704 "insert: '$value' is not a number"
     }
     foreach a $index {

@@ -348,6 +348,39 @@ proc alvos::writelib::check_out {out corner} {
         alvos::err::raise 804 "-out $out lies under $dir, which is a file; give a path in a\
             folder"
     }
+
+    # Write test
+    # A file is made and deleted, because permission bits do not stop root and say
+    # nothing of a read-only file system.
+    set probe [file join $dir .alvos-write-test-[pid]]
+    if {[catch {
+        set fh [open $probe w]
+        close $fh
+        file delete $probe
+    } msg]} {
+        alvos::err::raise 804 "-out $out cannot be written: $msg; give a path in a folder\
+            you can write"
+    }
+}
+
+# Cells of CELLS without a study in grids file GFILE (of corner HELD) fail before any run,
+# rather than after the sweep.
+proc alvos::writelib::check_studied {cells corner gfile held} {
+    set grids [alvos::grids::read $gfile]
+    set missing {}
+    foreach cell $cells {
+        foreach as [alvos::sweep::arc_states [alvos::kit::cell $cell]] {
+            if {![dict exists $grids [list $cell [dict get $as pin] [dict get $as out]]]} {
+                lappend missing $cell
+                break
+            }
+        }
+    }
+    if {[llength $missing]} {
+        alvos::err::raise 807 "[llength $missing] cells have no grid study in $gfile, which\
+            write-lib takes at $corner: [join $missing {, }]; study them with alvos midpoints\
+            -cells {[join $missing { }]} -corner $held, or leave them out"
+    }
 }
 
 # Writes the library to FILE whole (alvos::files::write), prints each cell left out with its

@@ -93,10 +93,13 @@ Each output's `max_capacitance` is the greatest load of its grid. The library's
 `default_max_transition` and `default_max_capacitance` are the least over its cells.
 
 sg13g2_inv_1 and sg13g2_buf_1 are in every library, because ABC cannot map without an
-inverter and a buffer. No library is written without them. A cell with a failed point, or
-with an arc whose check verdict at the corner is not a pass, is left out and named on
-stderr, and write-lib exits 1. The library's comment names the grid study its index
-values come from.
+inverter and a buffer. No library is written without them. A cell with an arc whose check
+verdict at the corner is not a pass is left out and named on stderr, and write-lib exits
+1. A failed point is different: a run that crashed or failed says nothing of the cell, so
+write-lib then writes no library at all (808), and a good earlier file under `-out` stays.
+Before any run, write-lib refuses a cell without a grid study in the grids file it takes
+(807), an `-out` it cannot write (804) and `-grids kit` (1002). The library's comment
+names the grid study its index values come from.
 
 ## 2. Commands and options
 
@@ -303,8 +306,9 @@ Y".
 
 A deck's results are kept under build/cache/HH/HASH/, where HASH is the sha256 of the
 deck's text and HH its first two characters. The folder holds `deck.sp`, `measure.tsv`
-and `done`, which is written last. A folder without `done` is not a result and is run
-again. Every deck begins with comment lines holding the sha256 of each file ngspice will
+and `done`, which is written last and holds the sha256 of `measure.tsv`. A folder without
+`done` is not a result and is run again. A `measure.tsv` that does not match its hash was
+changed after the run, and reading it is refused (904) rather than used. Every deck begins with comment lines holding the sha256 of each file ngspice will
 read: every file reached through `.lib` and `.include`, each OSDI binary, the
 `.spiceinit`, the template, and the first line of `ngspice --version`. The kit files are
 hashed once per process. Which runs are kept is given in section 6.
@@ -353,14 +357,14 @@ study, 13 Yosys, 14 sens). Every number is given in the table below.
 | 401 | `PDK_ROOT` is not set, or the kit is not on this machine | set `PDK_ROOT` to the folder that holds ihp-sg13g2 |
 | 402 | a corner is not known, is written under another name, or none is given | give `shipped`, `mid` or a name such as typ_1p35V_25C |
 | 403 | a cell is not in the kit's Liberty, LEF or SPICE netlist | give a sg13g2_stdcell cell name |
-| 404 | a supply or temperature is not a number, a supply lies outside 0 to 10 V or has digits below 0.1 mV | give volts to 0.1 mV and degrees C |
+| 404 | a supply or temperature is not a decimal number (nan, inf and hex are refused), a supply lies outside 0 to 10 V or has digits below 0.1 mV, a temperature lies below -273.15 C or has digits below 0.1 C | give volts to 0.1 mV and degrees C to 0.1 C |
 | 405 | a kit file is missing, or its name or header cannot be used (thresholds outside 0 to 100%, slew thresholds swapped, derate outside (0, 1]) | check the kit installation |
 | 406 | a kit table without seven index values has no middle point | give `-slew` and `-load`, or leave the cell out |
 | 501 | a deck template cannot be read, or its blocks are wrong | fix the template |
 | 502 | a template field is missing or unknown | fix the template or its caller |
 | 503 | a file reached from a deck cannot be read or is on no folder of the sourcepath | check the kit installation |
 | 504 | `ngspice --version` failed or printed nothing | install ngspice |
-| 601 | a run folder cannot be made | give `-build` a folder you can write |
+| 601 | a run folder cannot be made, or a deck or ngspice's error file in it cannot be written or read; the runs still going end first | give `-build` a folder you can write |
 | 602 | an ngspice result line has no number | the measure or the deck is broken |
 | 603 | `-jobs` is not a positive count | give a count |
 | 604 | GNU time wrote no CPU seconds for a deck | install the Debian package `time` |
@@ -372,16 +376,18 @@ study, 13 Yosys, 14 sens). Every number is given in the table below.
 | 801 | a bad option to the library writer | fix the caller |
 | 802 | a records file is missing or cannot be read | run the `alvos sweep` command the message gives |
 | 803 | a records file is garbled, or holds arcs, states or pins the plan does not have | run `alvos sweep` again |
-| 804 | the Liberty file cannot be written (`-out` is a folder or lies under a file) | give a Liberty file name in a folder |
+| 804 | the Liberty file cannot be written (`-out` is a folder, lies under a file or in a folder that takes no new file), checked before any run | give a Liberty file name in a folder you can write |
 | 805 | sg13g2_inv_1 or sg13g2_buf_1 cannot be written at a corner, so no library is written | mend the failed points or check it names |
 | 806 | the grids file holds the check verdicts of another corner | leave `-grids` out |
+| 807 | a cell has no grid study in the grids file write-lib takes at a corner, checked before any run | study the cell with `alvos midpoints`, or leave it out |
+| 808 | points failed in write-lib's sweep, so no library is written and the files under `-out` stay as they were | mend what ngspice's line names and run again |
 | 901 | `-cells` is empty, or one corner's `-grids` file is given for several corners | name a cell, leave `-grids` out or sweep one corner |
 | 902 | an arc the sweep cannot measure yet (three-state), or a kit table missing | leave the cell out |
-| 903 | a point failed, and its cell is left out | read ngspice's line in the message (section 6) |
-| 904 | a cache entry is garbled, lacks a result or has `done` without `measure.tsv` | delete the folder and run again |
+| 903 | a point failed (printed for each, by sweep and by write-lib before its 808) | read ngspice's line in the message (section 6) |
+| 904 | a cache entry is garbled, lacks a result, has `done` without `measure.tsv`, or its `measure.tsv` does not match the hash in `done` (changed after the run, or an entry of an older ALVOS) | delete the folder it names, or build/cache, and run again |
 | 905 | a records file cannot be written | give `-build` a folder you can write |
 | 1001 | an unknown command, or `hist` or `pending-gates` without one file | see `./alvos help` |
-| 1002 | a bad option (unknown key, unclosed brace, `-out` without CORNER for several corners, `-vdd` with `-corners`, a grids file of another corner), no CI sample in signoff/alvos.toml, or no core count | give the option as the message says |
+| 1002 | a bad option (unknown key, a key given twice, a list option that is no Tcl list, unclosed brace, `write-lib -grids kit`, `-out` without CORNER for several corners, `-vdd` with `-corners`, a grids file of another corner), no CI sample in signoff/alvos.toml, or no core count | give the option as the message says |
 | 1003 | a command that is not built yet | it waits as the row of signoff/pending it names |
 | 1102 | signoff's reference csv is missing, a folder or garbled | run `signoff run` first |
 | 1103 | the pending list is garbled, or an accuracy gate stands on it | an accuracy gate must pass, not wait |
