@@ -73,9 +73,9 @@ test cli-session-ring {the session's ring line: 21 stages of nand2_2 at the six 
         [lmap c [alvos::cli::WriteCorners $o $argv] { dict get $c name }]
 } -result {sg13g2_nand2_2 21 {typ_1p08V_25C typ_1p20V_25C typ_1p32V_25C typ_1p35V_25C typ_1p50V_25C typ_1p65V_25C}}
 
-test cli-session-jtf {} -body {
+test cli-session-jtf {the session's jtf line prints its table} -body {
     alvos_run jtf -delay 5n -h0 4.5p/mV -clk 333M -f "{1M" "1G}"
-} -result {1 {ALVOS-1003: jtf is not built yet; it waits as row brief:jtf of signoff/pending}}
+} -result {0 {jtf: td 5 ns, H0 4.5000 ps/mV, clock 333 MHz (Tclk 3.0030 ns), 200 frequencies from 1 to 1000 MHz}}
 
 test cli-session-compare {} -body {
     alvos_run compare -lib ihp-sg13g2 -report findings.txt

@@ -12,7 +12,7 @@ namespace eval alvos::cli {
         sg13g2_buf_8}
     # Commands not built yet, each with its pending row
     variable not_built {
-        jtf brief:jtf compare brief:compare
+        compare brief:compare
     }
     variable usage {
 usage: alvos COMMAND ?-key value ...?
@@ -31,6 +31,8 @@ usage: alvos COMMAND ?-key value ...?
   sens       -points FILE
   ring       -cell CELL -stages N -vdd shipped|{VOLTS..} -corner C | -corners ..
              -lib FILE -measured FILE -report FILE -jobs N -build DIR
+  jtf        -delay 5n -h0 4.5p/mV -clk 333M -f {1M 1G} -points 200
+  jtf        -check -corner C -report FILE -jobs N -build DIR
   signoff-report -json build/signoff/NAME/report.json -run TEXT -out FILE
   hist       FILE
   pending-gates FILE
@@ -217,7 +219,19 @@ proc alvos::cli::Dispatch {argv} {
                 -corners "" -dv 10m -slew "" -load "" -points "" -out ""]]]
             return [alvos::sens::command $o]
         }
-        jtf - compare {
+        jtf {
+            set check [expr {"-check" in $argv}]
+            set words [lsearch -all -inline -not -exact $argv -check]
+            if {[llength $words] != [llength $argv] - $check} {
+                alvos::err::raise 1601 "jtf: -check is given twice; give it once"
+            }
+            set o [options jtf $words [dict merge [dict remove $common -cells -corners \
+                -temp -grids] [dict create -delay "" -h0 "" -clk "" -f "" -points 200 \
+                -corner "" -report ""]]]
+            dict set o -check $check
+            return [alvos::jtf::command $o $argv]
+        }
+        compare {
             variable not_built
             alvos::err::raise 1003 "$cmd is not built yet; it waits as row\
                 [dict get $not_built $cmd] of signoff/pending"

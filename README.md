@@ -39,9 +39,10 @@ path with what it reads and writes. The code is in tcl/alvos/.
 | sens | runs of templates/sens.sp | the figures on stdout, reports/sens-session.md | sens.tcl |
 | temperature table | the records | reports/temperature-session.md | report.tcl |
 | ring | templates/ring.sp, sta/ring.tcl, the libraries of the ring's cell | the period table on stdout, reports/ring-sg13g2_nand2_2.md | ring.tcl |
+| jtf | its options; with `-check`, runs of templates/ripple.sp | the transfer table and its nulls on stdout; with `-check`, the ripple table and reports/jtf-check.md | jtf.tcl |
 
-The plan's jtf, compare and path timing are not built. Each waits as a row of
-signoff/pending with its reason, and the commands jtf and compare stop naming it.
+The plan's compare and path timing are not built. Each waits as a row of signoff/pending
+with its reason, and the command compare stops naming it.
 
 ### 1.1 Arc plan
 
@@ -140,6 +141,12 @@ quoted.
 | ring | `-lib FILE` | build/ring/CELL/alvos_CORNER.lib, written by write-lib | ALVOS's Liberty at each corner, CORNER standing for its name; given, it is read and nothing is written |
 | ring | `-measured FILE` | none | measured frequencies, one `SUPPLY FREQUENCY` a line (`1.2 712MHz`) |
 | ring | `-report FILE` | none | the Markdown report |
+| jtf | `-delay`, `-h0`, `-clk` | | the path delay td (`5n`), its DC sensitivity H0 (`4.5p/mV`) and the clock frequency (`333M`, 333 MHz) |
+| jtf | `-f {F1 F2}` | | the frequency range (`{1M 1G}`) |
+| jtf | `-points N` | 200 | frequencies on the log grid, 2 to 100000 |
+| jtf | `-check` | | the ripple runs of section 7.1 in place of the formula table |
+| jtf | `-corner C` | typ_1p20V_25C | with `-check`, the corner of the chains |
+| jtf | `-report FILE` | none | with `-check`, the Markdown report |
 | all that run ngspice | `-jobs N` | the cores | the workers |
 | all that run ngspice | `-build DIR` | build | the folder of runs, cache, records and libraries |
 | hist | `FILE` | | the error histogram of signoff's models/reference.CORNER.csv |
@@ -183,6 +190,11 @@ The commands below show common runs.
                            # 25 C: ngspice, OpenSTA through ALVOS's and the kit's Liberty
     ./alvos ring -cell sg13g2_nand2_2 -stages 21 -corners "shipped mid typ_1p08V_25C typ_1p32V_25C typ_1p65V_25C" -report reports/ring-sg13g2_nand2_2.md
                            # the same at the ring's ten corners, and the committed report
+    ./alvos jtf -delay 5n -h0 4.5p/mV -clk 333M -f {1M 1G}
+                           # |H| and |Hperiod| at 200 frequencies from 1 MHz to 1 GHz, and
+                           # the nulls in the range
+    ./alvos jtf -check -report reports/jtf-check.md
+                           # the ripple runs against the formulas, and the committed report
 
 In bash an arc needs quotes (`'sg13g2_a21oi_1/B1->Y'`), because unquoted bash reads `>Y` as
 a redirection into a file named Y. sens then stops on the `B1-` that is left and says to
@@ -321,7 +333,7 @@ and ends the command with exit 1. Numbers 903, 1207 and 1407, and 1103 from
 command then exits 1. A failure without a number is a fault of ALVOS and exits 2 with
 Tcl's trace. The hundreds name the part (0 load, 1 units, 2 Liberty, 3 logic, 4 kit, 5
 deck, 6 ngspice, 7 table, 8 write-lib, 9 sweep, 10 command line, 11 reports, 12 grid
-study, 13 Yosys, 14 sens). Every number is given in the table below.
+study, 13 Yosys, 14 sens, 15 ring, 16 jtf). Every number is given in the table below.
 
 | number | meaning | what to do |
 |---|---|---|
@@ -422,6 +434,12 @@ study, 13 Yosys, 14 sens). Every number is given in the table below.
 | 1505 | OpenSTA is missing, failed, printed a warning, an error or another line, or left a figure out | fix what the line names |
 | 1506 | the ring's ngspice run failed, stopped short, or left a measure out (it did not oscillate) | read ngspice's line, check the cell and corner |
 | 1508 | the `-report` file cannot be written | give a file in a folder you can write |
+| 1601 | a jtf input is missing, not an engineering value, not above zero, a range that does not rise, a `-points` that is no count from 2 to 100000, or an option of the other mode | give `-delay 5n -h0 4.5p/mV -clk 333M -f {1M 1G}`, or `-check` alone |
+| 1602 | a fit is refused: fewer than 16 edges, less than one ripple period, or launches that see one ripple phase or alternate phases (the message says which) | launch more edges, or move the frequency off k/Tclk and (k + 1/2)/Tclk |
+| 1603 | a ripple chain's cell has more than one input or output, or is neither an inverter nor a buffer | give a cell such as sg13g2_inv_1 |
+| 1604 | a ripple or calibration run failed, stopped short, or left a crossing out | read ngspice's line, check the cell and corner |
+| 1605 | a judged ripple run missed its bar, or the documented chain's td is off (printed for each, then exit 1) | read the run table |
+| 1606 | the jtf `-report` file cannot be written | give a file in a folder you can write |
 
 ## 5. Verification bars
 
@@ -447,7 +465,12 @@ run with `tclsh tests/all.tcl`.
 | the ring's stage load against the charge into a stage's input in a second deck | 1% | tests/ring.test |
 | the ring stage's delays against a stage driving a capacitor of the stage load | 5% | tests/ring.test, a listed miss (section 8) |
 | mixed-cell path, OpenSTA against its write_path_spice deck in ngspice | 10% | not built yet, pending row `brief:path-vs-spice` |
-| jtf, \|H\| and \|Hperiod\| against ripple runs in the main lobe | 10% | not built yet, pending rows `brief:jtf` and `brief:jtf-ripple-check` |
+| jtf: \|H\| and \|Hperiod\| against the hand value of section 7.1 | 0.1% | tests/jtf.test, `jtf-hand-value` |
+| jtf: fitted edge and period amplitudes against \|H\| a and \|Hperiod\| a, main lobe (f td = 0.1, 0.25, 0.5), the documented chain at f td = 0.25 and on the flank (f Tclk = 0.8) | 10% | tests/jtf.test, `jtf-ripple-runs` |
+| jtf: fitted amplitudes at the null of \|H\| (f = 1/td) against H0 a and 2 H0 a | under 0.1 | tests/jtf.test, `jtf-ripple-runs` |
+| jtf: peak-to-peak period displacement at the null of \|Hperiod\| (f = 1/Tclk) against 2 H0 a | under 0.1 | tests/jtf.test, `jtf-ripple-runs` |
+| jtf: the documented chain's td against 5 ns | 2% | tests/jtf.test, `jtf-ripple-documented-chain` |
+| jtf: each chain's td and H0 against its stage count times the calibration chain's stage delay and stage H0 | 1% and 2% | tests/jtf.test, `jtf-ripple-second-simulation` |
 
 ## 6. Failed and concurrent runs
 
@@ -479,6 +502,84 @@ held, with its input edge, at all three supplies, and the delays of every state 
 printed with the result. With `-points` the end-point quotient is given, and the central
 difference at each inner supply with unequal spacing allowed. The report of `-cells`
 names, under its table, each corner whose supplies run beyond the models' range.
+
+### 7.1 Jitter transfer functions
+
+A sinusoidal ripple of amplitude a and frequency f on the supply of a path of delay td
+moves each edge by a |H(f)| and each clock period by a |Hperiod(f)|, as the PSIJ
+correlation paper gives them (section II, eq. (2) and (4)), with sinc(x) = sin(x)/x:
+
+    |H(f)|       = H0 |sinc(pi f td)|
+    |Hperiod(f)| = 2 H0 |sinc(pi f td)| |sin(pi f Tclk)|
+
+`alvos jtf` prints both on a log grid of `-points` frequencies, with the nulls in the
+range: k/td for |H|, and k/td and k/Tclk for |Hperiod|. Values take engineering suffixes,
+never SPICE's: `333M` is 333 MHz, `m` is milli, and `meg` is refused. At H0 = 4.5 ps/mV,
+td = 5 ns, f = 100 MHz and a 333 MHz clock, |H| = 4.5 x sin(pi/2)/(pi/2) = 2.8648 ps/mV
+and |Hperiod| = 2 x 2.8648 x |sin(pi 100/333)| = 4.6385 ps/mV.
+
+`alvos jtf -check` runs the formulas against ngspice (templates/ripple.sp). Each chain is
+a string of identical stages of one cell, each stage loaded with a fixed 8 fF capacitor.
+Stage 0 takes an ideal 333 MHz clock, and its output is the launch node, so every path
+stage is driven by a stage of the chain. One more stage loads the path's last node as
+every other node is loaded. The stage count comes from a calibration deck of 8 path
+stages of the same cell, so that td lies near the chain's target. The chains are given in
+the table below.
+
+| chain | cell | target td | stages | judged |
+|---|---|---:|---:|---|
+| main | sg13g2_inv_1 | 2 ns | 32 | f td = 0.1, 0.25 and 0.5, both forms within 10% |
+| documented | sg13g2_inv_1 | 5 ns (td within 2%) | 80 | f = 1/td, both fitted amplitudes under 0.1 H0 a and 0.2 H0 a; f = 1/Tclk, peak-to-peak period displacement under 0.2 H0 a; f Tclk = 0.8 and f td = 0.25, both forms within 10% |
+| delay_cell | sg13g2_dlygate4sd3_1 | 2.4 ns | 6 | a finding, not judged: f td = 0.1, 0.25, 0.5 and 1 |
+
+Each chain's deck without ripple runs V0 with every launch, and V0 - 10 mV and V0 + 10 mV
+up to the first fitted launch. td is that launch's delay at V0, from the rise of the
+launch node to the rise of the path's output at the header's 50% threshold of V0, and H0
+is the three-point central difference of the three delays. Each ripple deck runs the
+supply V0 + a sin(2 pi f t) with a = 10 mV. An edge's displacement is its launch-to-output
+time less the same launch's time without ripple. Its period displacement is that less the
+previous launch's displacement. After 4 settling launches and one more, 16 launches are
+fitted by least squares with a sinusoid at f and an offset. A fit is refused over fewer
+than 16 edges or less than one ripple period. It is also refused where the Gram
+determinant of the sine, cosine and offset columns, scaled to 1 for launches spread
+evenly over the ripple's phase, is under 0.1. That happens near f Tclk = k, where every
+launch sees one phase, and near f Tclk = k + 1/2, where the launches see alternate
+phases, and the error names the case.
+
+The table below gives the runs from reports/jtf-check.md (the chain decks run at
+2026-12-23 19:27 UTC and the calibration decks at 19:37 UTC, on 8 cores, 444 ngspice CPU
+seconds in all; the report was written at 19:37 UTC). The ratios of a lobe or flank run are the fitted amplitude over a |H| and
+a |Hperiod|. At f = 1/td they are the fitted amplitudes over H0 a and 2 H0 a, and at
+f = 1/Tclk the peak-to-peak period displacement over 2 H0 a.
+
+| chain | run | f, MHz | f td | f Tclk | edge ratio | period ratio |
+|---|---|---:|---:|---:|---:|---:|
+| main (td 2.0197 ns, H0 3.4755 ps/mV) | lobe | 50 | 0.1010 | 0.1502 | 1.0007 | 1.0007 |
+| main | lobe | 125 | 0.2525 | 0.3754 | 1.0010 | 1.0009 |
+| main | lobe | 250 | 0.5049 | 0.7508 | 1.0024 | 1.0024 |
+| documented (td 5.0505 ns, H0 8.6880 ps/mV) | null of \|H\| | 200 | 1.0101 | 0.6006 | 0.0106 | 0.0100 |
+| documented | null of \|Hperiod\| | 333 | 1.6818 | 1.0000 | | 0.0008 |
+| documented | flank | 266.4 | 1.3455 | 0.8000 | 1.0031 | 1.0028 |
+| documented | lobe | 50 | 0.2525 | 0.1502 | 0.9990 | 0.9993 |
+| delay_cell (td 2.3347 ns, H0 3.1250 ps/mV) | finding | 41.67 | 0.0973 | 0.1251 | 1.0003 | 1.0003 |
+| delay_cell | finding | 104.2 | 0.2432 | 0.3128 | 1.0019 | 1.0020 |
+| delay_cell | finding | 208.3 | 0.4864 | 0.6256 | 1.0089 | 1.0089 |
+| delay_cell | finding | 416.7 | 0.9728 | 1.2513 | 1.0405 | 1.0406 |
+
+The delay-cell chain departs from the formulas by at most 0.9% in the main lobe. Near its
+null (f td = 0.97) the fitted edge amplitude is 0.91 ps, 2.9% of H0 a and 1.04 times the
+formula's. The ALVOS architecture (section 4, jtf) gives a review run of six of the same
+cells 11% to 13% above the formula at f td = 0.5 and at 11% of H0 at f td = 1. This chain
+does not reproduce that. The load and launch of the review's chain are not recorded, so
+the cause of the difference is not known.
+
+The largest step is 5 ps. A run of the same chains at a 2 ps step with 20 fitted
+launches (2026-12-23 19:20 UTC, 956 ngspice CPU seconds) gave every ratio of the table
+within 0.3% of these, and td and H0 within 0.1%. The check's decks go to the job pool
+(`-jobs`), the two calibration decks first and then the fourteen chain decks. On 8
+cores the longest deck, the documented chain's without ripple, took 72 s. The wall time
+on 2 cores has not been measured alone; with both cores busy it should be near half of
+the CPU seconds.
 
 ## 8. Ring oscillator
 
@@ -639,8 +740,8 @@ No accuracy gate may stand on the pending list: a miss of sens, path or jtf, or 
 ring's OpenSTA cases (`ring-opensta-*`), is a gate. CI runs `.ci/run`, which runs a fresh
 sweep and write-lib of the CI sample at the seven locked corners, then write-lib of the
 ring's libraries at its ten corners, the tests, and `signoff run` whole on alvos.toml
-and ring.toml. The planted faults of alvos.toml are the two of sens and
-ring_stages_pair. CI then prints the reference histograms and the pending list, and fails
+and ring.toml. The planted faults of alvos.toml are the two of sens, ring_stages_pair and
+period_factor_2 (jtf). CI then prints the reference histograms and the pending list, and fails
 when `pending-gates` finds an accuracy gate there or when signoff ends other than PASS or
 OPEN. Besides signoff, the
 tests map a small design with every committed library in Yosys (tests/yosys.test) and

@@ -16,7 +16,7 @@ The table gives each finding of the design review with what carries it and its s
 | DR-3 | sens too coarse numerically: one-sided quotient, rounding, loose tolerances | templates/sens.sp: the three supplies in one deck, reltol 1e-5, a step of 1 ps or less, delays read with 7 digits; H0 printed beside the three-point central difference. tests/sens.test `sens-deck-supplies-and-ramp` (the deck's supplies, ramp, step and reltol), `sens-session-gate` (H0 within 5 % of the central difference for all 28 arcs and edges of the session's cells at typ_1p20V_25C) and `sens-slow-corner` (nand2_2 A->Y fall at slow_1p08V_125C within 5 %, more sensitive than at typ_1p20V_25C) | built and tested now |
 | DR-4 | temperature inversion looked for on the wrong side of 1.08 V | compare: supply sweep from the highest shipped supply down to 0.8 V, slope d(Tmax) - d(Tmin) per edge, one deck per temperature | pending rows `brief:compare`, `brief:temperature-inversion` |
 | DR-5 | Yosys cannot map a library without an inverter and a buffer, nor a table longer than its template | writelib.tcl: sg13g2_inv_1 and sg13g2_buf_1 in every library (a library without either is not written, error 805), one `lu_table_template` per table size; tests/yosys.test maps tests/cases/yosys/small.v with each committed library, whose tables are longer than the kit's, and shows that ABC also needs a two-input NAND or NOR (a library of inv_1, buf_1 and xnor2_1 stops on ABC's assertion), so the CI sample holds sg13g2_nand2_1 | built and tested now |
-| DR-6 | jtf -check too costly, too short at low frequency, blind to the period form | jtf -check: three frequencies in the main lobe on a 2 ns inv_1 chain, at least 16 edges and one ripple period, both \|H\| and \|Hperiod\|; fault period_factor_2 | pending rows `brief:jtf`, `brief:jtf-ripple-check`, `brief:fault:period_factor_2` |
+| DR-6 | jtf -check too costly, too short at low frequency, blind to the period form | jtf -check (templates/ripple.sp): three frequencies in the main lobe (f td = 0.1, 0.25, 0.5) on a 32-stage inv_1 chain of td 2.02 ns, 16 fitted edges over at least one ripple period, both \|H\| and \|Hperiod\| within 10% (tests/jtf.test `jtf-ripple-runs`), 434 ngspice CPU seconds for all three chains; fault period_factor_2 fails `jtf-hand-value` | built and tested now |
 | DR-7 | compare would read a signoff report that does not exist yet | compare: histograms from its own sweep against the kit; `alvos hist` of signoff's reference csv in .ci/run | `alvos hist` built and run by .ci/run right after `signoff run` (tests/report.test `hist-bins-and-median`, `hist-garbled-number-fails`; tests/cli.test `cli-hist-folder`); compare pending, row `brief:compare` |
 | DR-8 | the second edge measured from an output still moving | ngspice.tcl and arc.sp: output within 1% of its rail before the second edge, else `unsettled`; spacing from the previous load's transition; one retry at four times, then fail; measure-reader tests (retry fires once, then fails). The chain had read the first edge's transition from a plot already gone, so each window followed the second edge's alone; it now takes the greater of the two (tests/sweep.test `sweep-chain-window-from-greater-transition`, which fails on the earlier deck) | built and tested now |
 | DR-9 | the cache key misses files that ngspice loads | deck.tcl: deck header with the sha256 of every .lib/.include file reached, each OSDI binary, .spiceinit, the template and ngspice's version; cache tests (one changed byte of an included model file changes the hash; a folder without `done` is run again) | built and tested now |
@@ -24,7 +24,7 @@ The table gives each finding of the design review with what carries it and its s
 | DR-11 | midpoint checks and grid insertions missing from the budget | the grid study (study.tcl, `alvos midpoints`), revised by RV-1 and RV-11 to RV-14 below: each study report (reports/midpoints-CORNER.md) gives the kit grid's midpoint errors, the final grids and the cost in points and CPU seconds per cell; the CI sample is chosen from the final sweep's measured cost (the README, section 9) | built; measured at the seven locked corners by the studies of 2026-12-22 23:38 UTC, at 4.60 to 4.73 times the final grid's points (budget: DR-18) |
 | DR-12 | two processes sharing a run folder; a bare load read as farads; points far off the grid | run folders build/run/PID-wNN (ngspice.tcl); bare `-load` in the kit's Liberty unit (tests/units.test); table lookup refuses a point outside the grid (tests/table.test) | built and tested now; `sens -slew`/`-load` are refused more than twice beyond the arc's kit grid (tests/sens.test `sens-point-limits`, just inside and just past each end, and `sens-bare-values-in-kit-units`) |
 | DR-13 | a cached re-run too slow when kit files are hashed for every deck | deck.tcl: the kit files' hashes computed once per process; the cached re-run of the sweep | built now; its time comes from the sweep run |
-| DR-14 | jtf's period null cannot be fitted: at f = 1/Tclk every launch sees the same ripple phase | jtf -check: at f = k/Tclk the peak-to-peak period displacement over the 16 edges is judged, under a tenth of 2 H0 a, and one more run on the null's flank at 0.8/Tclk (\|Hperiod\| = 0.24 H0) must agree with the formula within 10% (the plan, section 4) | not built; with the jtf issue (pending rows `brief:jtf`, `brief:jtf-ripple-check`) |
+| DR-14 | jtf's period null cannot be fitted: at f = 1/Tclk every launch sees the same ripple phase | the fit is refused where the Gram determinant of its columns is under 0.1, naming the one-phase or alternate-phase case (tests/jtf.test `jtf-fit-one-phase`, `jtf-fit-alternate`, `jtf-fit-gram-limit`); at f = 1/Tclk the peak-to-peak period displacement over 16 edges is judged, under a tenth of 2 H0 a, and the flank run at f Tclk = 0.8 within 10% (`jtf-ripple-runs`; reports/jtf-check.md: 0.0008 and 1.0028) | built and tested now |
 | DR-15 | the ring's added supplies have no refined grid, so nand2_2 would be left out there | grid studies of sg13g2_nand2_2, sg13g2_inv_1 and sg13g2_buf_1 at typ_1p08V_25C, typ_1p32V_25C and typ_1p65V_25C; at any other corner without a study of its own, write-lib sweeps on the grids file of the studied corner of its process nearest in supply, then in temperature (grids.tcl), runs a check round there (every interval midpoint run directly and judged against the swept tables on half the arcs bar, study.tcl), writes the verdicts to build/check/CORNER.grids.tsv and writes only the cells that pass; a grids file of another corner is refused by midpoints (1203), by write-lib's `-grids` unless it is the file so picked (1002) and by write-lib's library reader (806) | built in this issue. tests/study.test `grids-source-nearest-below`, `grids-source-nearest-above`, `grids-source-own-process`, `grids-source-own-study`, `grids-study-of-another-corner-fails`; tests/cli.test `cli-write-lib-grids-of-another-corner-fails`; tests/writelib.test `writelib-grids-of-another-corner-fails`. tests/cli.test `cli-write-lib-unstudied-corner` runs the check round (`write-lib -vdd 1.3` on typ_1p32V_25C's grid). The studies at the three supplies (runs of 2026-12-23 06:34 to 06:43 UTC) passed every arc, and their grids files are committed. CI writes the ring's libraries there and signoff/ring.toml judges them; the ring at those supplies is in reports/ring-sg13g2_nand2_2.md |
 | DR-16 | three-state enable arcs started from DC never cross, since the disabled output floats between the rails | arc.sp: a `three_state_enable` transient holds the output at the other rail before its edge (`.ic`), and every other arc keeps the DC start (the plan, section 3) | not built; the sweep refuses three-state arcs with 902 naming `brief:three-state-disable-measure`, and sg13g2_ebufn_2, _4, _8 and sg13g2_einvn_2, _4, _8 wait on their `brief:cell` rows |
 | DR-17 | a ring configuration inherits all seven locked corners, where the ring's cell is not written | sg13g2_nand2_2 joins the CI sample, named once in signoff/alvos.toml (`[library]` `cells`) and read from there as the default cells of sweep and write-lib (cli.tcl); tests/cli.test `cli-ci-sample`, `cli-ci-sample-garbled-fails`, `cli-ci-sample-missing-fails` | built in this issue: the CI sample's grid studies of 2026-12-23 passed every arc at the seven locked corners, and CI's signoff run writes nand2_2 at each of them. signoff/ring.toml judges the ring's libraries (nand2_2, inv_1 and buf_1) at the seven locked corners and at typ_1p08V_25C, typ_1p32V_25C and typ_1p65V_25C, the same cells at all ten, and CI runs it |
@@ -46,7 +46,7 @@ status.
 | RV-7 | a truncated kit Liberty reported as an unknown cell; a 500 % threshold accepted | a file whose library group is never closed is reported truncated (203) before any cell is looked up; the header's thresholds must lie strictly between 0 and 100 %, each lower slew threshold under its upper one, the derate in (0, 1] (405). tests/liberty.test `liberty-read-cut-before-inv`; tests/kit.test `kit-threshold-500-fails`, `kit-threshold-just-inside`, `kit-threshold-at-ends-fails`, `kit-slew-thresholds-swapped-fails`, `kit-derate-range` | built and tested now |
 | RV-8 | two sweeps on one build race on fixed temporary names | every temporary name carries the process id (files.tcl): cache entries, records, grids, reports, Liberty. tests/files.test `files-write-other-temporary` (deterministic); tests/sweep.test `sweep-two-at-once` (two processes, four builds each; with fixed names it failed in 1 of 3 runs here, so only the first case catches the race every time). What two sweeps on one build do is in the README, section 6 | built and tested now |
 | RV-9 | thresholds and derate tested only at the kit's values | a made-up header (derate 0.5, rise slews 10/90 %, fall 30/70 %, inputs 40/60 %, outputs 45/55 %) against hand values: tests/sweep.test `sweep-made-up-ramps`, `sweep-made-up-meas-lines`, `sweep-made-up-transitions` | tested now |
-| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test `cli-braced-list-split-by-shell` and the cases after it); each line of the typical session parses as bash hands it over: the sweep line gives six cells at twenty corners (`cli-session-sweep-corners`), which `sweep -corners` sweeps in one pool (the session's sweep of 2026-12-23 00:56 UTC, reports/temperature-session.md; one `-grids` file for several corners is refused with 901, tests/sweep.test `sweep-one-grids-file-many-corners-fails`), the sens line runs (`cli-session-sens`), `write-lib -vdd mid` writes typ_1p35V_25C (`cli-session-write-lib-vdd`), and the ring line parses into 21 stages at the six typical supplies (`cli-session-ring`) and runs in tests/ring.test, the commands not built yet (jtf, compare) stop with 1003 naming their pending row (`cli-session-jtf`, `cli-session-compare`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
+| RV-10 | braced lists split by the shell; no limits in the written Liberty | cli.tcl joins a braced list back (tests/cli.test `cli-braced-list-split-by-shell` and the cases after it); each line of the typical session parses as bash hands it over: the sweep line gives six cells at twenty corners (`cli-session-sweep-corners`), which `sweep -corners` sweeps in one pool (the session's sweep of 2026-12-23 00:56 UTC, reports/temperature-session.md; one `-grids` file for several corners is refused with 901, tests/sweep.test `sweep-one-grids-file-many-corners-fails`), the sens line runs (`cli-session-sens`), `write-lib -vdd mid` writes typ_1p35V_25C (`cli-session-write-lib-vdd`), and the ring line parses into 21 stages at the six typical supplies (`cli-session-ring`) and runs in tests/ring.test, the session's jtf line prints its table (`cli-session-jtf`), and compare, not built yet, stops with 1003 naming its pending row (`cli-session-compare`, `cli-not-built-rows-pending`); write-lib writes each output's `max_capacitance` and the library's `default_max_transition` and `default_max_capacitance` from the grid (tests/writelib.test, with OpenSTA reporting a load past `max_capacitance`) | built and tested now |
 | RV-11 | the loop runs out of rounds and its last grid is never checked | geometric-mean insertion, at most 6 rounds, and no split of an interval whose index values lie within a ratio of 1.2 (under the first limits, 4 rounds and 4 insertions inside one kit interval, three of the four insertions in nand2_2's first load interval, which spans a ratio of 47, went below 7 fF); then the check round on the sweep of the final grid, which also fails an arc whose grid points differ between the loop's deck and the sweep's by more than 0.25%; an arc that misses there is left out (write-lib reads the grids file's check). The arc deck's step now follows each point's own coarse run, so a point gives the same values in either deck (the first studies differed by up to 0.76% at typ_1p20V_25C and 2.2% for buf_8 at fast_1p65V_m40C). tests/study.test `study-stops-after-six-rounds`, `study-step-stops-at-ratio`, `study-ratio-just-within`, `study-ratio-just-past`, `study-bend-five-in-one-interval`, `study-agreement-greatest-both-ways`; tests/sweep.test `sweep-loop-and-chain-agree` (one inv_1 point in the sweep's chain and alone, as the loop runs it, within 0.25%); tests/writelib.test `writelib-check-failed-left-out` | built and tested in this issue; the check round's 0.25% gate has tests/study.test `study-repeat-just-past` and `study-repeat-just-within`. Under the first limits (studies of 2026-12-22 23:38 UTC) nand2_2 A->Y failed its check round at all seven locked corners; under the present limits (studies of 2026-12-23) every arc of the ten studied cells passed at the seven locked corners, and signoff/full.toml ended SIGNOFF PASS (reports/full-signoff.md) |
 | RV-12 | the written default tables are never checked between points | the loop judges each default table against the greatest of the side states' direct runs at every midpoint; tests/study.test `study-crossing-states-default-misses`; tests/library.test puts xnor2_1's B=1 delay in its own `when` table against a hand-written deck | built and tested now |
 | RV-13 | sens's default point moves with the grid, so a table across corners compares loads | sens takes the kit's own middle index values of the arc (the fourth of seven of its index_1 and index_2, from the typical corner's file), the same at every corner, and prints them with each result. tests/sens.test `sens-kit-point` (0.3294 ns with 0.0648 pF for a21oi_1 and 0.1296 pF for nand2_2) and `sens-slow-corner` (one point at both corners) | built and tested now |
