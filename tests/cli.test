@@ -77,9 +77,12 @@ test cli-session-jtf {the session's jtf line prints its table} -body {
     alvos_run jtf -delay 5n -h0 4.5p/mV -clk 333M -f "{1M" "1G}"
 } -result {0 {jtf: td 5 ns, H0 4.5000 ps/mV, clock 333 MHz (Tclk 3.0030 ns), 200 frequencies from 1 to 1000 MHz}}
 
-test cli-session-compare {} -body {
-    alvos_run compare -lib ihp-sg13g2 -report findings.txt
-} -result {1 {ALVOS-1003: compare is not built yet; it waits as row brief:compare of signoff/pending}}
+test cli-session-compare {the session's compare line stops on a build without records} -body {
+    set dir [work_dir cli-compare]
+    lassign [alvos_run compare -lib ihp-sg13g2 -report [file join $dir findings.txt] \
+        -build $dir -inversion none] code line
+    list $code [string match "ALVOS-802: *alvos sweep*" $line]
+} -result {1 1}
 
 # write-lib's corners: -vdd at the process and temperature of
 # -corner, typ_1p20V_25C by default; mid is (1.2 + 1.5) / 2 = 1.35 V.
@@ -190,14 +193,6 @@ test cli-temperature-table-writes {three corners of inv_1 into one table} -body 
         -build [file join $::test_dir cases temperature] -run "the fixture" -out $out]
     list $r [regexp -line {^Run: the fixture$} [read_text $out]]
 } -match glob -result {{0 {wrote *temperature.md}} 1}
-
-# Every row a not-built command or option names stands on the pending list.
-test cli-not-built-rows-pending {each named row is a row of signoff/pending} -body {
-    set rows [lmap line [read_lines [file join $::alvos_root signoff pending]] {
-        lindex [split $line] 0
-    }]
-    lmap {- row} $alvos::cli::not_built { expr {$row in $rows ? [continue] : $row} }
-} -result {}
 
 # -out naming a folder is refused before the sweep starts (no ngspice run).
 test cli-write-lib-out-folder {write-lib -out FOLDER fails at once with 804} -body {

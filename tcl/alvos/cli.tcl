@@ -10,10 +10,6 @@ namespace eval alvos::cli {
     variable study_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
         sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1
         sg13g2_buf_8}
-    # Commands not built yet, each with its pending row
-    variable not_built {
-        compare brief:compare
-    }
     variable usage {
 usage: alvos COMMAND ?-key value ...?
   sweep      -cells {..} -corners shipped|mid|NAME.. -temp {..} -jobs N -build DIR
@@ -33,6 +29,8 @@ usage: alvos COMMAND ?-key value ...?
              -lib FILE -measured FILE -report FILE -jobs N -build DIR
   jtf        -delay 5n -h0 4.5p/mV -clk 333M -f {1M 1G} -points 200
   jtf        -check -corner C -report FILE -jobs N -build DIR
+  compare    -lib ihp-sg13g2 -report FILE -cells {..} -temp {..} -inversion all|none|{..}
+             -run TEXT -jobs N -build DIR
   signoff-report -json build/signoff/NAME/report.json -run TEXT -out FILE
   hist       FILE
   pending-gates FILE
@@ -232,9 +230,9 @@ proc alvos::cli::Dispatch {argv} {
             return [alvos::jtf::command $o $argv]
         }
         compare {
-            variable not_built
-            alvos::err::raise 1003 "$cmd is not built yet; it waits as row\
-                [dict get $not_built $cmd] of signoff/pending"
+            set o [options compare $argv [dict merge [dict remove $common -corners -grids] \
+                [dict create -lib "" -report "" -inversion all -run ""]]]
+            return [alvos::compare::command $o $argv]
         }
         "" - help - -help {
             puts [string trim $usage]

@@ -35,6 +35,11 @@ proc alvos::report::hist {file} {
         lappend errs [expr {100.0 * ($kit - $own) / $own}]
     }
     if {![llength $errs]} { alvos::err::raise 1102 "$file holds no rows" }
+    return [histogram $errs "kit table error against own ngspice, $file"]
+}
+
+# Histogram of errors in %, 5% bins from -25% to +25%, under TITLE with its median
+proc alvos::report::histogram {errs title} {
     set bins [dict create]
     foreach e $errs {
         set b [expr {$e < -25 ? "below" : ($e >= 25 ? "above" : int(floor($e / 5.0)) * 5)}]
@@ -44,8 +49,7 @@ proc alvos::report::hist {file} {
     set n [llength $s]
     set med [expr {$n % 2 ? [lindex $s [expr {$n / 2}]]
         : ([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
-    set out [list "kit table error against own ngspice, $file: $n entries, median\
-        [format %+.2f $med]%"]
+    set out [list "$title: $n entries, median [format %+.2f $med]%"]
     foreach b [concat below [lmap i {-5 -4 -3 -2 -1 0 1 2 3 4} {expr {$i * 5}}] above] {
         set c [expr {[dict exists $bins $b] ? [dict get $bins $b] : 0}]
         set label [expr {$b eq "below" ? "   < -25%" : ($b eq "above" ? "  >= +25%" :

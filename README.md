@@ -40,9 +40,10 @@ path with what it reads and writes. The code is in tcl/alvos/.
 | temperature table | the records | reports/temperature-session.md | report.tcl |
 | ring | templates/ring.sp, sta/ring.tcl, the libraries of the ring's cell | the period table on stdout, reports/ring-sg13g2_nand2_2.md | ring.tcl |
 | jtf | its options; with `-check`, runs of templates/ripple.sp | the transfer table and its nulls on stdout; with `-check`, the ripple table and reports/jtf-check.md | jtf.tcl |
+| compare | the kit's Liberty tables, the records, runs of templates/sens.sp for the inversion search | the findings on stdout, the report (reports/compare-session.md) | compare.tcl |
 
-The plan's compare and path timing are not built. Each waits as a row of signoff/pending
-with its reason, and the command compare stops naming it.
+The plan's path timing is not built. It waits as a row of signoff/pending with its
+reason.
 
 ### 1.1 Arc plan
 
@@ -147,6 +148,12 @@ quoted.
 | jtf | `-check` | | the ripple runs of section 7.1 in place of the formula table |
 | jtf | `-corner C` | typ_1p20V_25C | with `-check`, the corner of the chains |
 | jtf | `-report FILE` | none | with `-check`, the Markdown report |
+| compare | `-lib ihp-sg13g2` | | the kit, which must be on the machine |
+| compare | `-report FILE` | | the findings and tables, in Markdown |
+| compare | `-cells {..}` | the CI sample | the swept cells, whose records must hold the kit's six corners |
+| compare | `-temp {..}` | none | the temperatures of the sweep's `-temp`, for the temperature table |
+| compare | `-inversion all\|none\|{CELLS}` | all | the cells of the inversion search (`all` is `-cells`) |
+| compare | `-run TEXT` | the command and the time | the run named in the report |
 | all that run ngspice | `-jobs N` | the cores | the workers |
 | all that run ngspice | `-build DIR` | build | the folder of runs, cache, records and libraries |
 | hist | `FILE` | | the error histogram of signoff's models/reference.CORNER.csv |
@@ -195,6 +202,11 @@ The commands below show common runs.
                            # the nulls in the range
     ./alvos jtf -check -report reports/jtf-check.md
                            # the ripple runs against the formulas, and the committed report
+    ./alvos compare -lib ihp-sg13g2 -report findings.txt
+                           # the CI sample's records against the kit, and the inversion
+                           # search of its cells
+    ./alvos compare -lib ihp-sg13g2 -cells {sg13g2_nand2_2 sg13g2_nor3_1 sg13g2_a21oi_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_buf_8} -temp {-40 27 125} -report reports/compare-session.md
+                           # the session's cells, after the session's sweep line above
 
 In bash an arc needs quotes (`'sg13g2_a21oi_1/B1->Y'`), because unquoted bash reads `>Y` as
 a redirection into a file named Y. sens then stops on the `B1-` that is left and says to
@@ -333,7 +345,7 @@ and ends the command with exit 1. Numbers 903, 1207 and 1407, and 1103 from
 command then exits 1. A failure without a number is a fault of ALVOS and exits 2 with
 Tcl's trace. The hundreds name the part (0 load, 1 units, 2 Liberty, 3 logic, 4 kit, 5
 deck, 6 ngspice, 7 table, 8 write-lib, 9 sweep, 10 command line, 11 reports, 12 grid
-study, 13 Yosys, 14 sens, 15 ring, 16 jtf). Every number is given in the table below.
+study, 13 Yosys, 14 sens, 15 ring, 16 jtf, 17 compare). Every number is given in the table below.
 
 | number | meaning | what to do |
 |---|---|---|
@@ -400,7 +412,6 @@ study, 13 Yosys, 14 sens, 15 ring, 16 jtf). Every number is given in the table b
 | 905 | a records file cannot be written | give `-build` a folder you can write |
 | 1001 | an unknown command, or `hist` or `pending-gates` without one file | see `./alvos help` |
 | 1002 | a bad option (unknown key, a key given twice, a list option that is no Tcl list, unclosed brace, `write-lib -grids kit`, `-out` without CORNER for several corners, `-vdd` with `-corners`, a grids file of another corner), no CI sample in signoff/alvos.toml, or no core count | give the option as the message says |
-| 1003 | a command that is not built yet | it waits as the row of signoff/pending it names |
 | 1102 | signoff's reference csv is missing, a folder or garbled | run `signoff run` first |
 | 1103 | the pending list is garbled, or an accuracy gate stands on it | an accuracy gate must pass, not wait |
 | 1104 | the temperature table lacks a record, or a corner is named twice | sweep again, and list each corner once |
@@ -440,6 +451,11 @@ study, 13 Yosys, 14 sens, 15 ring, 16 jtf). Every number is given in the table b
 | 1604 | a ripple or calibration run failed, stopped short, or left a crossing out | read ngspice's line, check the cell and corner |
 | 1605 | a judged ripple run missed its bar, or the documented chain's td is off (printed for each, then exit 1) | read the run table |
 | 1606 | the jtf `-report` file cannot be written | give a file in a folder you can write |
+| 1701 | compare lacks `-cells` or `-report`, `-temp` names fewer than two temperatures, or the limits file has no positive `reference_plain_pct` | give the options as the message says, copy the limits file from the lock |
+| 1702 | the kit's Liberty has no timing group of the arc without `when` | leave the cell out |
+| 1703 | a quotient or inversion input is not a number, or names one supply | fix the caller |
+| 1704 | a point of the inversion search failed, so no value is filled in | read ngspice's line, or leave the cell out |
+| 1705 | the compare `-report` file cannot be written, checked before any run | give a file in a folder you can write |
 
 ## 5. Verification bars
 
@@ -580,6 +596,31 @@ within 0.3% of these, and td and H0 within 0.1%. The check's decks go to the job
 cores the longest deck, the documented chain's without ripple, took 72 s. The wall time
 on 2 cores has not been measured alone; with both cores busy it should be near half of
 the CPU seconds.
+
+### 7.2 Kit against ngspice
+
+`alvos compare` reads the kit's six Liberty files and the project's records of the same
+cells and sets how the kit scales with supply and temperature against ngspice. Every
+figure is taken at the arc's middle point (section 7), the kit's value by lookup in its
+timing group without `when` and ngspice's as the greatest over the arc's side states,
+as write-lib's default table holds it. The report's parts are given in the table below.
+
+| part | content |
+|---|---|
+| findings | each arc and edge whose kit and ngspice two-supply quotients differ in sign, or in size by more than the kit-median bar of the specification (25% of ngspice's), worst first, one line each naming its records and run |
+| supply scaling | (d(Vlow) - d(Vhigh)) / (Vhigh - Vlow) in ps/mV of the kit and of ngspice at each shipped process and temperature with two supplies (typ 25 C: 1.2 and 1.5 V; slow 125 C: 1.08 and 1.35 V; fast -40 C: 1.32 and 1.65 V) |
+| corner ratios | each shipped corner's delay over typ_1p20V_25C's, kit and ngspice |
+| temperature | with `-temp`, ngspice's delay at each temperature of the sweep and the slope d(Tmax) - d(Tmin) per process, supply, arc and edge, with each inner temperature whose delay lies outside the two ends |
+| inversion supply | the supply where the slope d(125 C) - d(-40 C) changes sign, by linear interpolation, from 18 supplies from 1.65 V down to 0.8 V in 50 mV steps at the typical process, or "no sign change between 0.8 and 1.65 V" |
+| kit tables | a histogram a shipped corner of (kit - ngspice) / ngspice at every index point of the kit's tables |
+| extrapolation | each corner of the report beyond the models' range |
+
+The inversion search runs decks of its own (templates/sens.sp, one a cell and
+temperature), every side state, edge and supply at the arc's middle point. compare never
+reads signoff's reports. A corner without records stops it with 802, naming the sweep to
+run, before any deck runs. CI runs it on the CI sample's records with the inversion search
+of sg13g2_nand2_2, two decks of 72 points each. That run took 68 CPU seconds for the whole
+command and 43 s on 2 workers (GNU time, 2026-12-23 20:16 UTC, from an empty cache).
 
 ## 8. Ring oscillator
 

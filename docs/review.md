@@ -14,10 +14,10 @@ The table gives each finding of the design review with what carries it and its s
 | DR-1 | a ring stage-count fault moves OpenSTA and ngspice together, so nothing fails | tests/ring.test: `ring-ngspice-stage-ratio` (N = 21 against N = 7, 3.00 within 3%), `ring-ngspice-period-sum` (period against 21 (tplh + tphl) within 2%), `ring-opensta-own-lookups` (OpenSTA against 21 lookups per edge within 1%); the [[fault]] ring_stages_pair of signoff/alvos.toml builds the deck two stages short and must fail `ring-ngspice-stage-ratio` | built in the ring's issue; CI's signoff run applies the fault |
 | DR-2 | sens faults scale the quotient and the central difference alike and pass a relative gate | tests/sens.test holds signed absolute values: `sens-table2-hand-values` (the PSIJ correlation paper's Table 2, +13.78 ps/mV end points and +14.27 ps/mV central at 0.79 V, to 0.01 ps/mV) and `sens-nand2-second-simulation` (nand2_2 A->Y fall at 0.0966 ns, 0.0468 pF: each of the three delays against its own hand-written deck within 0.5 %, H0 against the decks' own quotient within 5 %, positive). The faults swap_supply_labels and mv_scale_1000 are `[[fault]]` entries of signoff/alvos.toml whose command is the sens test | built and tested now |
 | DR-3 | sens too coarse numerically: one-sided quotient, rounding, loose tolerances | templates/sens.sp: the three supplies in one deck, reltol 1e-5, a step of 1 ps or less, delays read with 7 digits; H0 printed beside the three-point central difference. tests/sens.test `sens-deck-supplies-and-ramp` (the deck's supplies, ramp, step and reltol), `sens-session-gate` (H0 within 5 % of the central difference for all 28 arcs and edges of the session's cells at typ_1p20V_25C) and `sens-slow-corner` (nand2_2 A->Y fall at slow_1p08V_125C within 5 %, more sensitive than at typ_1p20V_25C) | built and tested now |
-| DR-4 | temperature inversion looked for on the wrong side of 1.08 V | compare: supply sweep from the highest shipped supply down to 0.8 V, slope d(Tmax) - d(Tmin) per edge, one deck per temperature | pending rows `brief:compare`, `brief:temperature-inversion` |
+| DR-4 | temperature inversion looked for on the wrong side of 1.08 V | compare: a supply sweep at the typical process from 1.65 V down to 0.8 V in 17 steps, the slope d(125 C) - d(-40 C) per arc and edge, located by linear interpolation (tests/compare.test `compare-crossing-*`, `compare-inversion-nand2`, and `compare-inversion-second-simulation`, decks of their own 50 mV either side) | built and tested now |
 | DR-5 | Yosys cannot map a library without an inverter and a buffer, nor a table longer than its template | writelib.tcl: sg13g2_inv_1 and sg13g2_buf_1 in every library (a library without either is not written, error 805), one `lu_table_template` per table size; tests/yosys.test maps tests/cases/yosys/small.v with each committed library, whose tables are longer than the kit's, and shows that ABC also needs a two-input NAND or NOR (a library of inv_1, buf_1 and xnor2_1 stops on ABC's assertion), so the CI sample holds sg13g2_nand2_1 | built and tested now |
 | DR-6 | jtf -check too costly, too short at low frequency, blind to the period form | jtf -check (templates/ripple.sp): three frequencies in the main lobe (f td = 0.1, 0.25, 0.5) on a 32-stage inv_1 chain of td 2.02 ns, 16 fitted edges over at least one ripple period, both \|H\| and \|Hperiod\| within 10% (tests/jtf.test `jtf-ripple-runs`), 434 ngspice CPU seconds for all three chains; fault period_factor_2 fails `jtf-hand-value` | built and tested now |
-| DR-7 | compare would read a signoff report that does not exist yet | compare: histograms from its own sweep against the kit; `alvos hist` of signoff's reference csv in .ci/run | `alvos hist` built and run by .ci/run right after `signoff run` (tests/report.test `hist-bins-and-median`, `hist-garbled-number-fails`; tests/cli.test `cli-hist-folder`); compare pending, row `brief:compare` |
+| DR-7 | compare would read a signoff report that does not exist yet | compare reads the records and the kit only, its histograms included (tcl/alvos/compare.tcl); `alvos hist` prints signoff's reference csv in .ci/run right after `signoff run` (tests/report.test `hist-bins-and-median`, `hist-garbled-number-fails`; tests/cli.test `cli-hist-folder`) | built and tested now |
 | DR-8 | the second edge measured from an output still moving | ngspice.tcl and arc.sp: output within 1% of its rail before the second edge, else `unsettled`; spacing from the previous load's transition; one retry at four times, then fail; measure-reader tests (retry fires once, then fails). The chain had read the first edge's transition from a plot already gone, so each window followed the second edge's alone; it now takes the greater of the two (tests/sweep.test `sweep-chain-window-from-greater-transition`, which fails on the earlier deck) | built and tested now |
 | DR-9 | the cache key misses files that ngspice loads | deck.tcl: deck header with the sha256 of every .lib/.include file reached, each OSDI binary, .spiceinit, the template and ngspice's version; cache tests (one changed byte of an included model file changes the hash; a folder without `done` is run again) | built and tested now |
 | DR-10 | three-state arcs never planned; an enable pin taken as a side state | tests/logic.test: side states need `three_state` false (sg13g2_ebufn_2), enable and disable arcs planned with `timing_type`, planned set equal to the kit's | planner built and tested now; the three-state cells wait on their `brief:cell` rows and on `brief:three-state-disable-measure` |
