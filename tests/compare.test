@@ -222,7 +222,8 @@ test compare-report-sections {a report of made-up rows opens with its findings} 
         finding [alvos::compare::judge 0.3024 0.2265 0.25]]]
     set ratios [list [dict create cell sg13g2_inv_1 pin A out Y edge fall \
         corner typ_1p50V_25C kit 0.73 spice 0.77]]
-    set result [dict create cells sg13g2_inv_1 sweep build/sweep run "a test run" bar 0.25 \
+    set result [dict create cells sg13g2_inv_1 sweep build/sweep run "a test run" \
+        short "the test run" bar 0.25 \
         supply $supply ratios $ratios temperature {} temps {} inversion {}]
     set text [alvos::compare::report $result]
     list [regexp -line {^1\. sg13g2_inv_1 A->Y fall, typical 25 C, 1.2 to 1.5 V: the kit says \+0.3024 ps/mV, ngspice \+0.2265 ps/mV; the kit's is 34% larger} $text] \

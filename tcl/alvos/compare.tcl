@@ -505,7 +505,7 @@ proc alvos::compare::report {result} {
     variable inversion_steps
     set run [dict get $result run]
     set sweep [dict get $result sweep]
-    set f [findings [dict get $result supply] $sweep $run]
+    set f [findings [dict get $result supply] $sweep [dict get $result short]]
     set out [list "# Kit against ngspice: supply and temperature scaling" ""]
     lappend out "Made by $run. Cells: [join [dict get $result cells] {, }]. Each figure is\
         taken at the kit's middle index values of its arc (the fourth of seven of index_1\
@@ -623,11 +623,12 @@ proc alvos::compare::command {o argv} {
         append run ", inversion decks [dict get $alvos::sweep::tally run] run and\
             [dict get $alvos::sweep::tally cached] found in the cache"
     }
-    set result [dict create cells $cells sweep $sweep run $run bar $bar supply $supply \
+    set short "the compare run of [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    set result [dict create cells $cells sweep $sweep run $run short $short bar $bar supply $supply \
         ratios $ratios temperature $temperature temps $temps inversion $inv errors $errors]
     set text [report $result]
     alvos::files::write $report $text 1705 "compare report"
-    set f [findings $supply $sweep $run]
+    set f [findings $supply $sweep $short]
     puts "[llength $f] findings; wrote $report"
     foreach line [lrange $f 0 9] { puts "  $line" }
     return 0

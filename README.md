@@ -615,6 +615,28 @@ as write-lib's default table holds it. The report's parts are given in the table
 | kit tables | a histogram a shipped corner of (kit - ngspice) / ngspice at every index point of the kit's tables |
 | extrapolation | each corner of the report beyond the models' range |
 
+The session's cells (reports/compare-session.md, on the records of the session's
+sweep line above, run 2026-12-23 20:09 to 21:09 UTC, 242 decks on 6 workers) give four
+findings. At typ 25 C between 1.2 and 1.5 V the kit's quotient of a falling output is 33%
+to 34% larger than ngspice's for nor3_1 A->Y, B->Y and C->Y (+0.3073 against +0.2300
+ps/mV for A) and a21oi_1 B1->Y. The CI sample gives one of the same kind, inv_1 A->Y fall
+(+0.3024 against +0.2265 ps/mV). The inversion supplies found by the same run are given in
+the table below, the least and greatest over each cell's arcs.
+
+| cell | output rise, V | output fall, V |
+|---|---|---|
+| sg13g2_nand2_2 | 1.235 to 1.241 | 1.130 to 1.154 |
+| sg13g2_nor3_1 | 1.150 to 1.189 | 1.230 to 1.257 |
+| sg13g2_a21oi_1 | 1.158 to 1.208 | 1.124 to 1.226 |
+| sg13g2_xnor2_1 | 1.157 to 1.200 | 1.138 to 1.143 |
+| sg13g2_mux2_1 | 1.190 to 1.192 | 1.177 to 1.191 |
+| sg13g2_buf_8 | 1.249 | 1.211 |
+
+Below its inversion supply every arc is faster at 125 C than at -40 C, and above it
+slower. The search of the six cells took 1463 CPU seconds (308 s on 8 workers). In 52 of
+the 168 rows of the temperature table the 27 C delay lies outside the -40 C and 125 C
+ends, so a two-temperature slope does not bound the delay between them.
+
 The inversion search runs decks of its own (templates/sens.sp, one a cell and
 temperature), every side state, edge and supply at the arc's middle point. compare never
 reads signoff's reports. A corner without records stops it with 802, naming the sweep to
