@@ -755,10 +755,14 @@ whole at 60 minutes (the plan, section 8). The table below gives CI's times, eac
 `.ci/run` on a clean clone with an empty HOME. Since the ring was added, CI also writes
 the ring's libraries at its ten corners (three of them swept afresh, the rest from the
 cache), runs the tests after the sweeps and runs signoff on signoff/ring.toml too; the
-signoff column adds both configurations.
+signoff column adds both configurations. Since jtf and compare were added, the tests run
+the ripple check afresh (444 ngspice CPU seconds) and the inversion search of nand2_2,
+and CI runs compare on the CI sample from the cache (4 s). The two-core time of that
+content has not been measured yet.
 
 | run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
 |---|---:|---:|---:|---:|---:|---:|
+| 6f0b8ac (jtf and compare added), 2026-12-23 21:29 UTC, a helper's test runs sharing the machine | 8 | 544 s | 109 s | 413 s | 216 s | 21 min 28 s |
 | fba37e5, 2026-12-23 10:26 UTC, machine otherwise idle | 8 | 336 s | 91 s | 187 s | 172 s | 13 min 8 s |
 | d8c568d, 2026-12-23 10:54 UTC, `taskset -c 0,1` while test runs used the other cores | 2 | 1344 s | 173 s | 243 s | 276 s | 33 min 57 s |
 | 91da2bc (before the ring), 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | | | 108 s | 9 min 28 s |
