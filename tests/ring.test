@@ -60,7 +60,7 @@ test ring-refuse-stages {even, one, zero and no counts are refused} -body {
 
 test ring-stages-three {three stages, the least ring, is taken} -body {
     alvos::ring::check_stages 3
-} -result {}
+} -result 3
 
 test ring-deck-stages {five stages: ports in the kit's order (Y A B VDD VSS), r2 through Vq} -body {
     set kitcell [alvos::kit::cell sg13g2_nand2_2]

@@ -10,6 +10,8 @@ namespace eval alvos::cli {
     variable study_cells {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
         sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_xnor2_1 sg13g2_mux2_1
         sg13g2_buf_8}
+    # Exit code of a command whose standard output was closed, as a shell gives SIGPIPE
+    variable closed_pipe 141
     # Commands not built yet, each with its pending row
     variable not_built {
         compare brief:compare
@@ -119,15 +121,36 @@ proc alvos::cli::options {cmd argv defaults} {
 }
 
 proc alvos::cli::main {argv} {
+    variable closed_pipe
     if {[catch {Dispatch $argv} msg opts]} {
+        if {[Closed $msg $opts]} {
+            Discard stdout
+            return $closed_pipe
+        }
         if {[lindex [dict get $opts -errorcode] 0] eq "ALVOS"} {
-            puts stderr $msg
+            catch { puts stderr $msg }
             return 1
         }
-        puts stderr [dict get $opts -errorinfo]
+        catch { puts stderr [dict get $opts -errorinfo] }
         return 2
     }
+    if {[catch { flush stdout } error opts] && [Closed $error $opts]} {
+        Discard stdout
+        return $closed_pipe
+    }
     return $msg
+}
+
+# Whether an error is a write to a closed standard output (a reader that quit, as head)
+proc alvos::cli::Closed {msg opts} {
+    return [expr {[lrange [dict get $opts -errorcode] 0 1] eq {POSIX EPIPE}
+        && [string match {*"stdout"*} $msg]}]
+}
+
+# Output still buffered for a closed channel is dropped, so that exit does not write it
+proc alvos::cli::Discard {channel} {
+    catch { chan configure $channel -blocking 0 -buffering none }
+    catch { close $channel }
 }
 
 proc alvos::cli::Dispatch {argv} {
@@ -236,9 +259,13 @@ proc alvos::cli::Dispatch {argv} {
             alvos::err::raise 1003 "$cmd is not built yet; it waits as row\
                 [dict get $not_built $cmd] of signoff/pending"
         }
-        "" - help - -help {
+        help - -help {
             puts [string trim $usage]
-            return [expr {$cmd eq "" ? 1 : 0}]
+            return 0
+        }
+        "" {
+            set text [string trim $usage]
+            alvos::err::raise 1001 "no command given; give one of the commands below\n$text"
         }
     }
     alvos::err::raise 1001 "unknown command '$cmd'; [string trim $usage]"
@@ -268,7 +295,9 @@ proc alvos::cli::write_libraries {o corner_list} {
 
     set failed [alvos::sweep::sweep -cells $cells -corners $names \
         -jobs [dict get $o -jobs] -build [dict get $o -build] \
-        -grids [dict get $o -grids] -progress puts]
+        -grids [dict get $o -grids] -progress puts -counts counts]
+
+    check_corners $corner_list $counts $failed
 
     # A failed run stops write-lib before it writes, so a good earlier file stays
     if {[Failed $failed]} {
@@ -287,10 +316,8 @@ proc alvos::cli::write_libraries {o corner_list} {
 
         # Check round on another corner's grid
         if {$held ne $c} {
-            set ok [lmap cell $cells {
-                expr {[lsearch -index 0 $failed $cell] >= 0 ? [continue] : $cell} }]
-            puts "check round at $c on the grid of $held ([llength $ok] cells)"
-            set grids [alvos::study::check -cells $ok -corner $c \
+            puts "check round at $c on the grid of $held ([llength $cells] cells)"
+            set grids [alvos::study::check -cells $cells -corner $c \
                 -build [dict get $o -build] -jobs [dict get $o -jobs] -grids $grids \
                 -out [file join [dict get $o -build] check $c.grids.tsv]]
             append note ", judged by a check round at $c"
@@ -304,6 +331,26 @@ proc alvos::cli::write_libraries {o corner_list} {
         dict set written $c [dict create file $file left $left]
     }
     return $written
+}
+
+# A corner whose timing points all failed stops write-lib with one line (809)
+# COUNTS is the sweep's -counts, FAILED its failed points; the first such corner of
+# CORNER_LIST is named. A corner where some points ran goes on to 903 and 808.
+proc alvos::cli::check_corners {corner_list counts failed} {
+    foreach cd $corner_list {
+        set c [dict get $cd name]
+        if {![dict exists $counts $c]} continue
+        set count [dict get $counts $c]
+        if {![dict get $count points] || [dict get $count failed] < [dict get $count points]} {
+            continue
+        }
+        set first [lsearch -inline -glob -index 1 $failed "$c *"]
+        alvos::err::raise 809 "every one of the [dict get $count points] timing points at\
+            $c ([format %g [dict get $cd vdd]] V, [format %g [dict get $cd temp]] C) failed, so\
+            no library is written[alvos::sweep::range_mark $c]; the first:\
+            [lindex $first 0] [lindex $first 1]: [lindex $first 2]; leave this supply or\
+            temperature out, or mend what ngspice's line names"
+    }
 }
 
 # -out of write-lib at the corners NAMES, checked before any run
@@ -353,7 +400,18 @@ proc alvos::cli::WriteCorners {o argv} {
             }
         }
     }
-    return [lmap x $v { alvos::kit::make [dict get $base process] $x [dict get $base temp] }]
+    set out {}
+    foreach x $v {
+        set c [alvos::kit::make [dict get $base process] $x [dict get $base temp]]
+        foreach d $out {
+            if {[dict get $d name] eq [dict get $c name]} {
+                alvos::err::raise 1002 "-vdd '$vdd' names supply [format %g $x] V twice\
+                    ([dict get $c name]); give each supply once"
+            }
+        }
+        lappend out $c
+    }
+    return $out
 }
 
 # Grids file of a corner written and the corner it was studied at

@@ -41,3 +41,28 @@ proc alvos::files::read {file code what do} {
     close $fh
     return $text
 }
+
+# A file that a command will write, checked before any run
+# A file is made and deleted in the nearest folder that exists, because permission bits
+# do not stop root and say nothing of a read-only file system. WHAT names the option,
+# NAME the kind of file it takes and EXAMPLE a path to offer for a folder.
+proc alvos::files::check_out {file code what name example} {
+    if {[file isdirectory $file]} {
+        alvos::err::raise $code "$what $file is a folder; give $name, such as $example"
+    }
+    set dir [file dirname $file]
+    while {![file exists $dir] && $dir ne [file dirname $dir]} { set dir [file dirname $dir] }
+    if {![file isdirectory $dir]} {
+        alvos::err::raise $code "$what $file lies under $dir, which is a file; give a path in\
+            a folder"
+    }
+    set probe [file join $dir .alvos-write-test-[pid]]
+    if {[catch {
+        set fh [open $probe w]
+        close $fh
+        file delete $probe
+    } msg]} {
+        alvos::err::raise $code "$what $file cannot be written: $msg; give a path in a folder\
+            you can write"
+    }
+}

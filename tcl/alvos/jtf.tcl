@@ -183,7 +183,7 @@ proc alvos::jtf::text {in} {
     set out [list "jtf: td [format %g [expr {$td * 1e9}]] ns, H0 [Mv [dict get $in h0]]\
         ps/mV, clock [Mhz [expr {1.0 / $tclk}]] MHz (Tclk [format %.4f [expr {$tclk * 1e9}]]\
         ns), [dict get $in points] frequencies from [Mhz [dict get $in f1]] to\
-        [Mhz [dict get $in f2]] MHz" [alvos::sens::columns $lines]]
+        [Mhz [dict get $in f2]] MHz" [alvos::report::columns $lines]]
     foreach {what list} [list |H| [nulls $td [dict get $in f1] [dict get $in f2]] \
             |Hperiod| [period_nulls $td $tclk [dict get $in f1] [dict get $in f2]]] {
         lappend out "nulls of $what: [expr {[llength $list]
@@ -753,8 +753,8 @@ proc alvos::jtf::rules {} {
 # Terminal text of a check result
 proc alvos::jtf::check_text {result} {
     set out [list "jtf -check at [dict get $result corner]" \
-        [alvos::sens::columns [chain_columns $result]] "" \
-        [alvos::sens::columns [run_columns $result]]]
+        [alvos::report::columns [chain_columns $result]] "" \
+        [alvos::report::columns [run_columns $result]]]
     set m [misses $result]
     lappend out "" [expr {[llength $m] ? "[llength $m] checks missed" : "every check passed"}]
     return [join $out \n]

@@ -167,6 +167,9 @@ proc alvos::ngspice::Next {callback} {
     variable queue
     variable free
     variable running
+    variable failure
+    # After a failure no deck is launched, so the run ends once the runs going have ended
+    if {[llength $failure]} { set queue {} }
     while {[llength $queue] && [llength $free]} {
         set queue [lassign $queue task]
         set free [lassign $free dir]
@@ -181,7 +184,6 @@ proc alvos::ngspice::Next {callback} {
             set fh [open $file w]
             try { puts -nonewline $fh $text } finally { close $fh }
         } msg]} {
-            variable failure
             if {![llength $failure]} {
                 set failure [list "ALVOS-601: cannot write deck $file: $msg; give -build a\
                     folder you can write" [list -code error -errorcode {ALVOS 601}]]

@@ -14,22 +14,53 @@ namespace eval alvos::report {
 }
 
 # Reference error histogram
+# The csv is read with tcllib's csv package, so that a quoted field may hold a comma.
 proc alvos::report::hist {file} {
-    set lines [split [string trim [alvos::files::read $file 1102 "reference csv" \
-        "run signoff run first"]] \n]
-    set head [split [lindex $lines 0] ,]
+    package require csv
+    set text [string trim [alvos::files::read $file 1102 "reference csv" \
+        "run signoff run first"]]
+    set records {}
+    set record ""
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set record [expr {$record eq "" ? $line : "$record\n$line"}]
+        if {![csv::iscomplete $record]} continue
+        lappend records [list $n $record]
+        set record ""
+    }
+    if {$record ne ""} {
+        alvos::err::raise 1102 "$file: a quoted field opened before line $n is never closed"
+    }
+    set head [csv::split [lindex $records 0 1]]
     set io [lsearch -exact $head own_ps]
     set ik [lsearch -exact $head kit_ps]
     if {$io < 0 || $ik < 0} {
         alvos::err::raise 1102 "$file has no own_ps and kit_ps columns (header: $head)"
     }
+    set lines {}
+    foreach r [lrange $records 1 end] {
+        lassign $r n line
+        set f [csv::split $line]
+        if {[llength $f] != [llength $head]} {
+            alvos::err::raise 1102 "$file:$n: '$line' has [llength $f] fields, the header\
+                [llength $head]"
+        }
+        lappend lines [list $n $line $f]
+    }
     set errs {}
-    foreach line [lrange $lines 1 end] {
-        set f [split $line ,]
+    foreach r $lines {
+        lassign $r n line f
         set own [lindex $f $io]
         set kit [lindex $f $ik]
-        if {![alvos::units::finite $own] || ![alvos::units::finite $kit] || $own == 0} {
-            alvos::err::raise 1102 "$file: line '$line' has no numbers in own_ps and kit_ps"
+        foreach {name value} [list own_ps $own kit_ps $kit] {
+            if {![alvos::units::finite $value]} {
+                alvos::err::raise 1102 "$file:$n: '$line' has no numbers in own_ps and\
+                    kit_ps ($name is '$value')"
+            }
+        }
+        if {$own == 0} {
+            alvos::err::raise 1102 "$file:$n: '$line' has own_ps 0, so no relative error"
         }
         # Positive when the kit is slower
         lappend errs [expr {100.0 * ($kit - $own) / $own}]
@@ -456,6 +487,34 @@ proc alvos::report::study_section {d} {
 }
 
 
+# ---------------------------------------------------------------- text columns
+
+# ROWS of fields as text columns, two spaces apart, aligned left or right
+proc alvos::report::columns {rows {align left}} {
+    set widths {}
+    foreach row $rows {
+        set i 0
+        foreach field $row {
+            set w [string length $field]
+            if {$i >= [llength $widths]} {
+                lappend widths $w
+            } elseif {$w > [lindex $widths $i]} {
+                lset widths $i $w
+            }
+            incr i
+        }
+    }
+    set pad [dict get {left - right ""} $align]
+    set lines {}
+    foreach row $rows {
+        set i -1
+        lappend lines [string trimright [join [lmap field $row {
+            format %${pad}*s [lindex $widths [incr i]] $field
+        }] "  "]]
+    }
+    return [join $lines \n]
+}
+
 # ---------------------------------------------------------------- signoff run report
 
 # Distance of an arcs item from ngspice: {percent ps}
@@ -472,6 +531,14 @@ proc alvos::report::arc_distance {table ngspice} {
 proc alvos::report::signoff {args} {
     package require json
     set o [alvos::args::parse 1105 signoff-report $args {} {-json -run -out}]
+    # report.json names no time or command, so the run must be named by -run
+    foreach {key what} {-json "the run's report.json" -run "the run it reports (the command\
+            and its time)" -out "the Markdown file"} {
+        if {[string trim [dict get $o $key]] eq ""} {
+            alvos::err::raise 1106 "signoff-report needs $key, $what; give -json FILE -run\
+                TEXT -out FILE"
+        }
+    }
     set file [dict get $o -json]
     set text [alvos::files::read $file 1105 "signoff report" "run `signoff run` first"]
     if {[catch {::json::json2dict $text} d]} {

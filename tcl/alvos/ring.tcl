@@ -18,6 +18,18 @@ namespace eval alvos::ring {
     variable coarse_tries 4
     # Figures of a ring run and the measures they come from
     variable measures {e1_0 ta_0 tb_0 hi_0 ho_0 li_0 lo_0 sf_0 sr_0 qr_0 qf_0}
+    # Memory of one ring run, fitted to ngspice-45 runs of inv_1, nand2_2 and mux4_1
+    # rings. ngspice keeps every node of the measured transient, 8 bytes a vector a time
+    # point, and a time point comes every twentieth of a stage delay, so the memory grows
+    # with the square of the stage count.
+    variable memory_base      [expr {14 * 2**20}]
+    variable memory_device    [expr {80 * 2**10}]
+    variable memory_value     8
+    variable points_per_stage 700
+    # Eight workers, the cores of this machine, in 20 of its 24 GiB
+    variable memory_budget    [expr {5 * 2**29}]
+    # Vectors and devices of each cell's stage
+    variable stage_sizes [dict create]
 }
 
 # ---------------------------------------------------------------- stage
@@ -43,11 +55,89 @@ proc alvos::ring::state_text {drive} {
     return [expr {[llength $parts] ? [join $parts ,] : "-"}]
 }
 
-# Stage count check
+# Stage count check -> the count as a decimal integer
+# Only decimal digits are taken, because Tcl reads 011 as octal 9 and 0x3 as 3.
 proc alvos::ring::check_stages {stages} {
-    if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
-        alvos::err::raise 1501 "-stages '$stages' is no odd count of 3 or more; a ring of\
-            inverting stages oscillates only with an odd count"
+    set n [string trimleft $stages 0]
+    if {![regexp {^[0-9]+$} $stages] || $n eq "" || $n < 3 || $n % 2 == 0} {
+        alvos::err::raise 1501 "-stages '$stages' is no odd count of 3 or more in decimal\
+            digits; a ring of inverting stages oscillates only with an odd count"
+    }
+    return $n
+}
+
+# Vectors a time point and devices of one stage of KITCELL, from the kit's netlist
+# Each device keeps three internal nodes of its model, and each net of the cell that is
+# neither an input nor a rail is a node of the stage.
+proc alvos::ring::stage_size {kitcell} {
+    variable stage_sizes
+    set cell [dict get $kitcell name]
+    if {[dict exists $stage_sizes $cell]} { return [dict get $stage_sizes $cell] }
+    set file [alvos::kit::stdcell spice sg13g2_stdcell.spice]
+    set text [alvos::files::read $file 405 "kit netlist" "check the kit installation"]
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set inside 1; continue }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {[string index $line 0] eq "+" && [llength $body]} {
+            lset body end "[lindex $body end] [string range $line 1 end]"
+        } else {
+            lappend body $line
+        }
+    }
+    set skip [concat [dict get $kitcell inputs] VDD VSS]
+    set devices 0
+    set nets {}
+    foreach line $body {
+        if {![regexp -nocase {^[xm]} $line]} continue
+        incr devices
+        set words [regexp -all -inline {\S+} $line]
+        set model [llength $words]
+        while {[string first = [lindex $words [incr model -1]]] >= 0} {}
+        foreach net [lrange $words 1 [expr {$model - 1}]] {
+            if {$net ni $skip && $net ni $nets} { lappend nets $net }
+        }
+    }
+    if {!$devices} {
+        alvos::err::raise 405 "the kit's netlist $file holds no device in $cell; check the\
+            kit installation"
+    }
+    set size [dict create devices $devices vectors [expr {3 * $devices + [llength $nets]}]]
+    dict set stage_sizes $cell $size
+    return $size
+}
+
+# Bytes of ngspice's ring run of STAGES stages of KITCELL
+proc alvos::ring::memory {kitcell stages} {
+    variable memory_base
+    variable memory_device
+    variable memory_value
+    variable points_per_stage
+    set size [stage_size $kitcell]
+    return [expr {$memory_base + $memory_device * [dict get $size devices] * $stages
+        + $memory_value * [dict get $size vectors] * $points_per_stage * $stages * $stages}]
+}
+
+# Largest odd stage count of KITCELL whose ring run fits the memory budget
+proc alvos::ring::most_stages {kitcell} {
+    variable memory_budget
+    set n 3
+    while {[memory $kitcell [expr {$n + 2}]] <= $memory_budget} { incr n 2 }
+    return $n
+}
+
+# Stage count limit, checked before any run
+proc alvos::ring::check_memory {kitcell stages} {
+    variable memory_budget
+    set most [most_stages $kitcell]
+    if {$stages > $most} {
+        alvos::err::raise 1501 "-stages $stages: a ring of [dict get $kitcell name] holds at\
+            most $most stages, because ngspice's run would take\
+            [format %.1f [expr {[memory $kitcell $stages] / 2.0**30}]] GiB, over the\
+            [format %g [expr {$memory_budget / 2.0**30}]] GiB a worker may take; give\
+            -stages $most or fewer"
     }
 }
 
@@ -83,7 +173,8 @@ proc alvos::ring::deck {kitcell corner h stages drive} {
     variable coarse_periods
     variable coarse_step
     variable coarse_tries
-    check_stages $stages
+    set stages [check_stages $stages]
+    check_memory $kitcell $stages
     set cell [dict get $kitcell name]
     set vdd [dict get $corner vdd]
     set lines ""
@@ -190,7 +281,7 @@ proc alvos::ring::simulate {args} {
 
 # Verilog of the opened ring, from port `in` to port `out`
 proc alvos::ring::verilog {kitcell drive stages} {
-    check_stages $stages
+    set stages [check_stages $stages]
     set cell [dict get $kitcell name]
     set lines [list "// ring_chain: $stages stages of $cell, the ring opened, written by\
         alvos ring" "module ring_chain (in, out);" "  input in;" "  output out;"]
@@ -282,6 +373,38 @@ proc alvos::ring::sta {lib kitcell drive stages loads dir} {
             [string trim $log]"
     }
     return [sta_figures $log $lib]
+}
+
+# ---------------------------------------------------------------- library corner
+
+# A library under -lib must be of the ring's corner: its nom_voltage and nom_temperature,
+# and the process word of its library name (alvos_typ_1p20V_25C,
+# sg13g2_stdcell_slow_1p08V_125C).
+proc alvos::ring::check_corner {file corner} {
+    set lib [alvos::liberty::read $file -cells {}]
+    set libname [lindex [dict get $lib args] 0]
+    set vdd [alvos::liberty::attr $lib nom_voltage]
+    set temp [alvos::liberty::attr $lib nom_temperature]
+    set word ""
+    regexp {(?:^|_)(typ|slow|fast)_[0-9]+p[0-9]+V_m?[0-9]+(?:p[0-9]+)?C$} $libname -> word
+    foreach {what value} [list nom_voltage $vdd nom_temperature $temp] {
+        if {![alvos::units::finite $value]} {
+            alvos::err::raise 1509 "-lib $file: $what '$value' is no number, so its corner\
+                cannot be told; give the library of [dict get $corner name]"
+        }
+    }
+    set want [lindex [dict keys [dict filter $alvos::kit::process_of value \
+        [dict get $corner process]]] 0]
+    set vc [dict get $corner vdd]
+    set tc [dict get $corner temp]
+    if {$word ne $want || abs($vdd - $vc) > 5e-5 || abs($temp - $tc) > 0.05} {
+        set has [expr {$word eq "" ? "no process word" : "process $word"}]
+        alvos::err::raise 1509 "-lib $file is library $libname ($has in its name,\
+            nom_voltage [format %g $vdd] V, nom_temperature [format %g $temp] C), and the\
+            ring runs [dict get $corner name] (process $want, [format %g $vc] V,\
+            [format %g $tc] C); give the library of [dict get $corner name], or put CORNER\
+            in -lib for each corner's name"
+    }
 }
 
 # ---------------------------------------------------------------- lookups
@@ -386,12 +509,14 @@ proc alvos::ring::steady_period {tables stages loads} {
 # ---------------------------------------------------------------- measured frequencies
 
 # Frequency in Hz from text with its unit (812MHz, 0.812GHz, 812M)
+# A bare number is refused, because 712 would read as 712 Hz.
 proc alvos::ring::Hertz {text} {
     set t [string trim $text]
-    if {![regexp {^(.*?)(Hz)?$} $t -> number]} { return "" }
+    if {![regexp {^(.*?)(Hz)?$} $t -> number hz]} { return "" }
     set parts [alvos::units::split_number $number {[kMG]?}]
     if {$parts eq ""} { return "" }
     lassign $parts mant exp suffix
+    if {$suffix eq "" && $hz eq ""} { return "" }
     set hz [alvos::units::decimal $mant [expr {$exp + [dict get {{} 0 k 3 M 6 G 9} $suffix]}]]
     return [expr {$hz > 0 ? $hz : ""}]
 }
@@ -410,6 +535,11 @@ proc alvos::ring::read_measured {file} {
         set words [regexp -all -inline {\S+} $line]
         set v [regsub {V$} [lindex $words 0] ""]
         set f [expr {[llength $words] == 2 ? [Hertz [lindex $words 1]] : ""}]
+        if {[llength $words] == 2 && [alvos::units::finite [lindex $words 1]]} {
+            alvos::err::raise 1503 "$file line $n '$line': the frequency\
+                [lindex $words 1] has no unit; write it as `1.2 712MHz` (volts, then a\
+                frequency with its unit)"
+        }
         if {$f eq "" || ![alvos::units::finite $v] || $v <= 0} {
             alvos::err::raise 1503 "$file line $n '$line' is not SUPPLY FREQUENCY; write\
                 it as `1.2 712MHz` (volts, then a frequency with its unit)"
@@ -436,9 +566,9 @@ proc alvos::ring::rows {args} {
     set o [alvos::args::parse 1501 rows $args {-jobs 1 -build build -progress {}} \
         {-cell -stages -corners -libs}]
     set cell [dict get $o -cell]
-    set stages [dict get $o -stages]
-    check_stages $stages
+    set stages [check_stages [dict get $o -stages]]
     set kitcell [alvos::kit::cell $cell]
+    check_memory $kitcell $stages
     set drive [drive $kitcell]
     set runs [lmap c [dict get $o -corners] { list $c $stages }]
     set rings [simulate -cell $cell -runs $runs -jobs [dict get $o -jobs] \
@@ -573,24 +703,6 @@ proc alvos::ring::stage_columns {rows} {
     return $lines
 }
 
-# Aligned text of columns
-proc alvos::ring::aligned {lines} {
-    set widths {}
-    foreach line $lines {
-        set i 0
-        foreach f $line {
-            set w [string length $f]
-            if {$i >= [llength $widths]} { lappend widths $w }
-            if {$w > [lindex $widths $i]} { lset widths $i $w }
-            incr i
-        }
-    }
-    return [join [lmap line $lines {
-        set i -1
-        join [lmap f $line { format %[lindex $widths [incr i]]s $f }] "  "
-    }] \n]
-}
-
 # Markdown table of columns
 proc alvos::ring::markdown {lines} {
     set head [lindex $lines 0]
@@ -638,8 +750,8 @@ proc alvos::ring::text {rows measured} {
         ([dict get $r0 pin] driven, [dict get $r0 state]); differences against ngspice's\
         period"
     dict for {name list} [groups $rows] {
-        lappend out "" $name [aligned [period_columns $list $measured]] "" \
-            [aligned [stage_columns $list]]
+        lappend out "" $name [alvos::report::columns [period_columns $list $measured] right] \
+            "" [alvos::report::columns [stage_columns $list] right]
     }
     set n [notes $rows]
     if {[llength $n]} { lappend out "" {*}$n }
@@ -687,10 +799,10 @@ proc alvos::ring::command {o argv} {
         alvos::err::raise 1501 "ring needs -cell, a sg13g2_stdcell cell with an inverting\
             arc (sg13g2_nand2_2)"
     }
-    check_stages [dict get $o -stages]
-    set stages [dict get $o -stages]
+    set stages [check_stages [dict get $o -stages]]
     set kitcell [alvos::kit::cell $cell]
     set drive [drive $kitcell]
+    check_memory $kitcell $stages
     if {[dict get $o -vdd] eq "" && [dict get $o -corners] eq ""} { dict set o -vdd shipped }
     set corner_list [alvos::cli::WriteCorners $o $argv]
 
@@ -724,6 +836,7 @@ proc alvos::ring::command {o argv} {
                     OpenSTA cannot time the ring there; write it with alvos write-lib, or\
                     put CORNER in -lib for the corner's name"
             }
+            check_corner $file $c
             dict set libs $name [list $file ""]
         }
     } else {

@@ -90,6 +90,10 @@ proc alvos::sens::read_points {file} {
             alvos::err::raise 1404 "$file:$n: '$line' is not SUPPLY DELAY; write the supply in\
                 volts and the delay with its unit, as 0.79 8.31ns"
         }
+        if {$d <= 0} {
+            alvos::err::raise 1404 "$file:$n: '$line' gives a delay of $dtext, which is not\
+                above zero; a path delay is positive, as 0.79 8.31ns"
+        }
         lappend pairs [list $v $d]
     }
     if {[llength $pairs] < 2} {
@@ -616,30 +620,6 @@ proc alvos::sens::rows {results} {
     return $rows
 }
 
-# ROWS in aligned columns
-proc alvos::sens::columns {rows} {
-    set widths {}
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            set w [string length $cell]
-            if {$i >= [llength $widths]} { lappend widths $w
-            } elseif {$w > [lindex $widths $i]} { lset widths $i $w }
-            incr i
-        }
-    }
-    set lines {}
-    foreach row $rows {
-        set line ""
-        foreach cell $row w $widths {
-            if {$cell eq ""} continue
-            append line [format "%-*s  " $w $cell]
-        }
-        lappend lines [string trimright $line]
-    }
-    return [join $lines \n]
-}
-
 # ---------------------------------------------------------------- report
 
 # One line a corner whose supplies run beyond the models' range
@@ -778,6 +758,10 @@ proc alvos::sens::command {o} {
             alvos::err::raise 1401 "$k goes with -arc; with -cells give -corners"
         }
     }
+    if {[dict get $o -out] ne ""} {
+        alvos::files::check_out [dict get $o -out] 1406 "sens -out" "a report file name" \
+            [file join [dict get $o -out] sens.md]
+    }
     set names [expr {[dict get $o -corners] eq "" ? "typ_1p20V_25C" : [dict get $o -corners]}]
     set corner_list [alvos::kit::corner_set $names [dict get $o -temp]]
     # "{a b}" quoted whole is one word holding a list
@@ -792,7 +776,7 @@ proc alvos::sens::command {o} {
     }
     set started [clock seconds]
     set results [sens -arcs $arcs -corners $corner_list {*}$common]
-    puts [columns [rows $results]]
+    puts [alvos::report::columns [rows $results]]
     foreach note [range_notes $results] { puts $note }
     if {[dict get $o -out] ne ""} {
         set run "`alvos sens -cells {[join $cells { }]} -corners\

@@ -621,12 +621,15 @@ proc alvos::sweep::pincap_rows {cell kitcell cpts d h failed_var {cname ""}} {
 # a cell and corner, all in one pool. Writes BUILD/sweep/CORNER/CELL.tsv and
 # CELL.pincap.tsv, each opened by note lines (corner, grid, extrapolation); prints one
 # line a finished deck and the count of decks run, cached and failed; returns the failed
-# points, each {cell label status} with the corner in the label.
+# points, each {cell label status} with the corner in the label. -counts names a variable
+# that gets, for each corner, the count of its arc points and of those that failed.
 proc alvos::sweep::sweep {args} {
     set o [alvos::args::parse 901 sweep $args {-cells {} -corners typ_1p20V_25C -temp {}
-        -jobs 2 -build build -grids "" -progress {} -costs ""}]
+        -jobs 2 -build build -grids "" -progress {} -costs "" -counts ""}]
     foreach key {cells corners temp jobs build grids progress} { set $key [dict get $o -$key] }
     if {[dict get $o -costs] ne ""} { upvar 1 [dict get $o -costs] costs }
+    if {[dict get $o -counts] ne ""} { upvar 1 [dict get $o -counts] counts }
+    set counts [dict create]
     if {![llength $cells]} { alvos::err::raise 901 "-cells is empty; name at least one cell" }
     set corner_list [alvos::kit::corner_set $corners $temp]
     if {$grids ni {"" kit} && [llength $corner_list] > 1} {
@@ -688,6 +691,11 @@ proc alvos::sweep::sweep {args} {
                 [arc_rows $cell $kitcell [dict get $p pts] [dict get $res [list $cell $cname arcs]] \
                 failed $cname] $head
             incr bad_decks [expr {[llength $failed] > $before}]
+            set count [expr {[dict exists $counts $cname] ? [dict get $counts $cname]
+                : {points 0 failed 0}}]
+            dict incr count points [llength [dict get $p pts]]
+            dict incr count failed [expr {[llength $failed] - $before}]
+            dict set counts $cname $count
             set before [llength $failed]
             alvos::records::write [file join $outdir $cell.pincap.tsv] $alvos::records::pincap_fields \
                 [pincap_rows $cell $kitcell [dict get $p cpts] [dict get $all [list $cell $cname pincap]] \

@@ -338,29 +338,8 @@ proc alvos::writelib::library {args} {
 
 # Fails when OUT cannot take a Liberty file: a folder, or a path under a file.
 proc alvos::writelib::check_out {out corner} {
-    if {[file isdirectory $out]} {
-        alvos::err::raise 804 "-out $out is a folder; give a Liberty file name, such as\
-            [file join $out alvos_$corner.lib]"
-    }
-    set dir [file dirname $out]
-    while {![file exists $dir] && $dir ne [file dirname $dir]} { set dir [file dirname $dir] }
-    if {![file isdirectory $dir]} {
-        alvos::err::raise 804 "-out $out lies under $dir, which is a file; give a path in a\
-            folder"
-    }
-
-    # Write test
-    # A file is made and deleted, because permission bits do not stop root and say
-    # nothing of a read-only file system.
-    set probe [file join $dir .alvos-write-test-[pid]]
-    if {[catch {
-        set fh [open $probe w]
-        close $fh
-        file delete $probe
-    } msg]} {
-        alvos::err::raise 804 "-out $out cannot be written: $msg; give a path in a folder\
-            you can write"
-    }
+    alvos::files::check_out $out 804 -out "a Liberty file name" \
+        [file join $out alvos_$corner.lib]
 }
 
 # Cells of CELLS without a study in grids file GFILE (of corner HELD) fail before any run,

@@ -116,7 +116,7 @@ quoted.
 | sweep | `-grids FILE\|kit` | each corner's grids file (section 3.3) | a file serves one corner only, and `kit` runs the kit's own grid |
 | write-lib | `-grids FILE` | each corner's grids file | the corner's own file, or another corner's only where section 3.3 picks it |
 | write-lib | `-out FILE` | build/lib/alvos_CORNER.lib | CORNER stands for each corner's name |
-| write-lib, ring | `-vdd mid\|shipped\|{VOLTS..}` | none | supplies at the process and temperature of `-corner`, in place of `-corners` |
+| write-lib, ring | `-vdd mid\|shipped\|{VOLTS..}` | none | supplies at the process and temperature of `-corner`, in place of `-corners`, each named once |
 | write-lib, ring | `-corner C` | typ_1p20V_25C | the process and temperature of `-vdd` |
 | midpoints | `-cells {..}` | the ten studied cells (section 3.2) | the cells studied |
 | midpoints | `-corner C` | typ_1p20V_25C | the corner studied |
@@ -137,8 +137,8 @@ quoted.
 | sens | `-out FILE` | none | with `-cells`, the report |
 | sens | `-points FILE` | | measured pairs, one `SUPPLY DELAY` a line (`0.79 8.31ns`) |
 | ring | `-cell CELL` | | the ring's cell, one with an inverting arc |
-| ring | `-stages N` | | odd, 3 or more |
-| ring | `-lib FILE` | build/ring/CELL/alvos_CORNER.lib, written by write-lib | ALVOS's Liberty at each corner, CORNER standing for its name; given, it is read and nothing is written |
+| ring | `-stages N` | | odd, 3 or more, up to the cell's limit (section 8.1) |
+| ring | `-lib FILE` | build/ring/CELL/alvos_CORNER.lib, written by write-lib | ALVOS's Liberty at each corner, CORNER standing for its name; given, it is read and nothing is written, and it must be of the corner (section 8) |
 | ring | `-measured FILE` | none | measured frequencies, one `SUPPLY FREQUENCY` a line (`1.2 712MHz`) |
 | ring | `-report FILE` | none | the Markdown report |
 | jtf | `-delay`, `-h0`, `-clk` | | the path delay td (`5n`), its DC sensitivity H0 (`4.5p/mV`) and the clock frequency (`333M`, 333 MHz) |
@@ -150,7 +150,7 @@ quoted.
 | all that run ngspice | `-jobs N` | the cores | the workers |
 | all that run ngspice | `-build DIR` | build | the folder of runs, cache, records and libraries |
 | hist | `FILE` | | the error histogram of signoff's models/reference.CORNER.csv |
-| signoff-report | `-json FILE -run TEXT -out FILE` | | Markdown of a signoff run from its report.json: checks, kit median and furthest arcs item per corner, failing items |
+| signoff-report | `-json FILE -run TEXT -out FILE` | | Markdown of a signoff run from its report.json: checks, kit median and furthest arcs item per corner, failing items; all three must be given, because report.json names no time or command |
 | pending-gates | `FILE` | | names every accuracy gate standing on the pending list, exit 1 if any |
 
 The commands below show common runs.
@@ -328,12 +328,18 @@ hashed once per process. Which runs are kept is given in section 6.
 ## 4. Error numbers
 
 Every error is printed on stderr as one line, `ALVOS-NNN: what went wrong; what to do`,
-and ends the command with exit 1. Numbers 903, 1207 and 1407, and 1103 from
+and ends the command with exit 1. `alvos` without a command is error 1001, and the usage
+follows its line on stderr. Numbers 903, 1207 and 1407, and 1103 from
 `pending-gates`, are printed once for each case while the command goes on, and the
 command then exits 1. A failure without a number is a fault of ALVOS and exits 2 with
 Tcl's trace. The hundreds name the part (0 load, 1 units, 2 Liberty, 3 logic, 4 kit, 5
 deck, 6 ngspice, 7 table, 8 write-lib, 9 sweep, 10 command line, 11 reports, 12 grid
 study, 13 Yosys, 14 sens, 15 ring, 16 jtf). Every number is given in the table below.
+
+A command whose standard output is closed (its reader, such as `head` or `true`, has
+quit) ends at its next write to it with exit 141, as a shell reports a process ended by
+SIGPIPE, and prints nothing more. The ngspice runs still going end first, and no further
+deck is started.
 
 | number | meaning | what to do |
 |---|---|---|
@@ -393,18 +399,20 @@ study, 13 Yosys, 14 sens, 15 ring, 16 jtf). Every number is given in the table b
 | 806 | the grids file holds the check verdicts of another corner | leave `-grids` out |
 | 807 | a cell has no grid study in the grids file write-lib takes at a corner, checked before any run | study the cell with `alvos midpoints`, or leave it out |
 | 808 | points failed in write-lib's sweep, so no library is written and the files under `-out` stay as they were | mend what ngspice's line names and run again |
+| 809 | every timing point of write-lib's sweep failed at a corner (section 9), named in one line without the 903 lines, so no library is written; the first such corner of the list is named | leave the supply or temperature out, or mend what ngspice's line names |
 | 901 | `-cells` is empty, or one corner's `-grids` file is given for several corners | name a cell, leave `-grids` out or sweep one corner |
 | 902 | an arc the sweep cannot measure yet (three-state), or a kit table missing | leave the cell out |
 | 903 | a point failed (printed for each, by sweep and by write-lib before its 808) | read ngspice's line in the message (section 6) |
 | 904 | a cache entry is garbled, lacks a result, has `done` without `measure.tsv`, or its `measure.tsv` does not match the hash in `done` (changed after the run, or an entry of an older ALVOS) | delete the folder it names, or build/cache, and run again |
 | 905 | a records file cannot be written | give `-build` a folder you can write |
-| 1001 | an unknown command, or `hist` or `pending-gates` without one file | see `./alvos help` |
-| 1002 | a bad option (unknown key, a key given twice, a list option that is no Tcl list, unclosed brace, `write-lib -grids kit`, `-out` without CORNER for several corners, `-vdd` with `-corners`, a grids file of another corner), no CI sample in signoff/alvos.toml, or no core count | give the option as the message says |
+| 1001 | no command, an unknown command, or `hist` or `pending-gates` without one file | see `./alvos help` |
+| 1002 | a bad option (unknown key, a key given twice, a list option that is no Tcl list, unclosed brace, `write-lib -grids kit`, `-out` without CORNER for several corners, `-vdd` with `-corners`, a supply named twice in `-vdd`, a grids file of another corner), no CI sample in signoff/alvos.toml, or no core count | give the option as the message says |
 | 1003 | a command that is not built yet | it waits as the row of signoff/pending it names |
-| 1102 | signoff's reference csv is missing, a folder or garbled | run `signoff run` first |
+| 1102 | signoff's reference csv is missing, a folder or garbled (a row whose field count differs from the header's, a quoted field never closed, no number in `own_ps` or `kit_ps`, `own_ps` 0), with the line | run `signoff run` first |
 | 1103 | the pending list is garbled, or an accuracy gate stands on it | an accuracy gate must pass, not wait |
 | 1104 | the temperature table lacks a record, or a corner is named twice | sweep again, and list each corner once |
 | 1105 | signoff's report.json is missing, no JSON or lacks the report's keys | run `signoff run` first |
+| 1106 | signoff-report without `-json`, `-run` or `-out`, or with one of them empty | give `-json FILE -run TEXT -out FILE`, `-run` naming the command and its time |
 | 1201 | a grids file is missing or unreadable, or no study of the corner's process exists | run `alvos midpoints` at the corner, or sweep with `-grids kit` |
 | 1202 | a grids file is garbled, lacks a kit index value or is not named after a corner | regenerate it with `alvos midpoints` |
 | 1203 | a bad midpoints option (no cells, `-rounds` not a count, `-ratio` not over 1, `-grids` of another corner) | give the corner's own grids file or a new one |
@@ -423,17 +431,18 @@ study, 13 Yosys, 14 sens, 15 ring, 16 jtf). Every number is given in the table b
 | 1401 | a bad sens option or mix of modes | give one of `-points`, `-arc` or `-cells` with its options |
 | 1402 | an arc is not CELL/PIN->OUT, was cut by the shell, or is not an arc of the cell | quote the arc, as `'CELL/PIN->OUT'` |
 | 1403 | `-slew` or `-load` lies more than twice beyond the arc's grid | give a value inside the range the message gives |
-| 1404 | a points file or pair list is garbled, too short or names one supply twice | give lines `SUPPLY DELAY` at two supplies or more |
+| 1404 | a points file or pair list is garbled, too short, names one supply twice or gives a delay at or below zero | give lines `SUPPLY DELAY` at two supplies or more, each delay positive and with its unit |
 | 1405 | `-when` names no side state or several, or a state has no delay | name one of the states listed |
-| 1406 | the sens report cannot be written | give a file in a folder you can write |
+| 1406 | the sens report cannot be written (`-out` is a folder, lies under a file or in a folder that takes no new file), checked before any run | give a file in a folder you can write |
 | 1407 | an arc and edge failed, so no sensitivity is given for it | read ngspice's line in the message |
-| 1501 | no `-cell`, a stage count that is not odd and 3 or more, or a bad option to the ring's procedures | give an odd `-stages` of 3 or more |
+| 1501 | no `-cell`, a stage count that is not decimal digits, odd and 3 or more, one past the cell's limit (section 8.1), or a bad option to the ring's procedures | give an odd `-stages` from 3 to the limit the message gives |
 | 1502 | the cell has no inverting arc, so it cannot make a ring | give a cell such as sg13g2_inv_1 or sg13g2_nand2_2 |
-| 1503 | the `-measured` file is missing or garbled, names a supply twice or a supply the ring does not run | give lines `SUPPLY FREQUENCY` (`1.2 712MHz`) at the ring's supplies |
+| 1503 | the `-measured` file is missing or garbled, gives a frequency without its unit, names a supply twice or a supply the ring does not run | give lines `SUPPLY FREQUENCY` (`1.2 712MHz`) at the ring's supplies |
 | 1504 | a library under `-lib` is missing, or a library lacks the cell or its driven arc | write the library with `alvos write-lib` |
 | 1505 | OpenSTA is missing, failed, printed a warning, an error or another line, or left a figure out | fix what the line names |
 | 1506 | the ring's ngspice run failed, stopped short, or left a measure out (it did not oscillate) | read ngspice's line, check the cell and corner |
 | 1508 | the `-report` file cannot be written | give a file in a folder you can write |
+| 1509 | a library under `-lib` is of another corner: its `nom_voltage`, its `nom_temperature` or the process word of its library name differs from the ring's corner, or it has none (both are named) | give the corner's library, or put CORNER in `-lib` |
 | 1601 | a jtf input is missing, not an engineering value, not above zero, a range that does not rise, a `-points` that is no count from 2 to 100000, or an option of the other mode | give `-delay 5n -h0 4.5p/mV -clk 333M -f {1M 1G}`, or `-check` alone |
 | 1602 | a fit is refused: fewer than 16 edges, less than one ripple period, or launches that see one ripple phase or alternate phases (the message says which) | launch more edges, or move the frequency off k/Tclk and (k + 1/2)/Tclk |
 | 1603 | a ripple chain's cell has more than one input or output, or is neither an inverter nor a buffer | give a cell such as sg13g2_inv_1 |
@@ -500,8 +509,11 @@ The default point is the fourth of seven of the arc's own kit index_1 and index_
 (0.3294 ns, and 0.0648 pF for most cells), the same at every corner. The side state is
 held, with its input edge, at all three supplies, and the delays of every state at V0 are
 printed with the result. With `-points` the end-point quotient is given, and the central
-difference at each inner supply with unequal spacing allowed. The report of `-cells`
-names, under its table, each corner whose supplies run beyond the models' range.
+difference at each inner supply with unequal spacing allowed. A delay in a points file
+must carry its unit and lie above zero, so `0.79 8.31`, `0.79 0ns` and `0.79 -8.31ns` are
+refused (1404). The least delay taken is 1 fs, the least positive one that sens prints
+(0.001 ps). The report of `-cells` names, under its table, each corner whose supplies
+run beyond the models' range, and its `-out` is checked before any run (1406).
 
 ### 7.1 Jitter transfer functions
 
@@ -586,7 +598,9 @@ the CPU seconds.
 `alvos ring` runs a ring of N stages of one cell in ngspice and times the same ring, opened
 into a chain of N stages, in OpenSTA. The first input with an inverting side state drives
 the next stage, and the other inputs sit at that state (sg13g2_nand2_2: A driven, B at
-vdd). A cell without an inverting arc is refused, and N must be odd and at least 3.
+vdd). A cell without an inverting arc is refused. N is read as decimal digits alone (011
+is eleven, 0x3 is refused), and it must be odd, at least 3 and within the cell's limit
+(section 8.1).
 
 The ngspice deck (templates/ring.sp) repeats the cell N times. Its nodes start
 alternately low and high, with r0 low against its driver (`.ic` and `uic`), so that one
@@ -608,6 +622,13 @@ to build/ring/CELL/alvos_CORNER.lib, as write-lib does, on each corner's grid (s
 3.3) and with a check round where the corner has no study of its own (section 3.4). A
 corner whose library leaves the cell out is named, and ring exits 1, because OpenSTA
 cannot time it there. The kit's own Liberty is timed at the corners the kit ships.
+
+A library given by `-lib` must be of the ring's corner. Its `nom_voltage` must equal the
+corner's supply to 0.1 mV, its `nom_temperature` the corner's temperature to 0.1 C, and
+the process word of its library name (typ in alvos_typ_1p20V_25C, slow in
+sg13g2_stdcell_slow_1p08V_125C) the corner's process. Any other library is refused
+before any run (1509), because OpenSTA would time another corner's tables and report
+them as ALVOS's figure.
 
 The columns of the period table are given in the table below. Each difference is taken
 against ngspice's period.
@@ -650,8 +671,59 @@ output starts to move.
 
 `-measured FILE` adds the measured frequency and its ratio to ngspice's. The file holds
 one `SUPPLY FREQUENCY` a line, volts and then a frequency with its unit (`1.2 712MHz`,
-`1.5V 0.9GHz`), and `#` starts a comment. A garbled line, a supply named twice and a
-supply the ring does not run are refused before any run.
+`1.5V 0.9GHz`), and `#` starts a comment. A frequency without its unit (`1.2 712`), a
+garbled line, a supply named twice and a supply the ring does not run are refused before
+any run.
+
+### 8.1 Stage limit
+
+ngspice keeps every node of the ring's measured transient in memory, 8 bytes a vector at
+each time point. A stage of sg13g2_inv_1 adds 7 vectors (its output and three internal
+nodes of each of its two transistor models), and the measured run takes about 640 time
+points a stage, a twentieth of a stage delay over 16 periods of 2N stage delays. The
+memory therefore grows with the square of the stage count. ring takes as its model, with
+D devices and V vectors a stage counted from the cell's subcircuit in the kit's netlist
+(V is 3 D plus the cell's nets that are neither inputs nor rails):
+
+    memory = 14 MiB + 80 KiB x D x N + 8 B x V x 700 x N^2
+
+The largest odd N whose memory stays within 2.5 GiB is the cell's limit, and a count past
+it is refused before any run (1501). The budget lets eight rings, one for each worker of
+`-jobs` on the 8 cores of this machine, share 20 of its 24 GiB. The limits of some cells
+are given in the table below.
+
+| cell | D | V | most stages | memory there |
+|---|---:|---:|---:|---:|
+| sg13g2_inv_1 | 2 | 7 | 257 | 2.46 GiB |
+| sg13g2_nand2_2 | 4 | 14 | 181 | 2.46 GiB |
+| sg13g2_xnor2_1 | 10 | 35 | 113 | 2.43 GiB |
+| sg13g2_mux4_1 | 26 | 92 | 69 | 2.44 GiB |
+
+The figures come from runs of tests/cases/ring/memory-runs.tcl (2026-12-23, 21:50 to
+22:01 UTC, ngspice-45, one thread, while a sweep used other cores), which builds the
+ring deck at typ_1p20V_25C and reads the peak resident memory from GNU time. The table
+below gives them. A cut run replaces the control block by one transient at a 1 ps step,
+to 1 ns or 4 ns, so that a large ring stays short. The difference of the two cut runs
+gives 56.0 B a stage and time point for inv_1 (7 vectors) and 738 B for mux4_1 (92
+vectors). The cut runs at two stage counts give 80 KiB a device and 13.2 MiB for the
+rest. The full runs took 641 to 682 time points a stage, so 700 is taken, and the model
+lies 1.7% to 7.4% above every full run. A hand run of a 21-stage ring of each of the 30
+cells of the kit with an inverting arc, to 10 ps (2026-12-23 20:55 UTC), found V of the
+formula in the vectors ngspice listed, for every cell.
+
+| cell | stages | run | peak, KiB | time points | model, KiB |
+|---|---:|---|---:|---:|---:|
+| sg13g2_inv_1 | 21 | full | 34012 | 13469 | 34578 |
+| sg13g2_inv_1 | 61 | full | 155412 | 39069 | 166541 |
+| sg13g2_nand2_2 | 21 | full | 51052 | 13471 | 54820 |
+| sg13g2_mux4_1 | 21 | full | 265900 | 14328 | 279894 |
+| sg13g2_inv_1 | 101 | to 1 ns, to 4 ns | 35296, 52120 | 1016, 4016 | |
+| sg13g2_inv_1 | 501 | to 1 ns, to 4 ns | 121472, 203664 | 1016, 4016 | |
+| sg13g2_mux4_1 | 21 | to 1 ns, to 4 ns | 72352, 117780 | 1016, 4016 | |
+| sg13g2_mux4_1 | 61 | to 1 ns | 184436 | 1016 | |
+
+The run time grows with the square of N too. The full runs of 21 stages took 11 s of wall
+time for inv_1 and 306 s for mux4_1.
 
 ## 9. Corners
 
@@ -662,7 +734,17 @@ and `mid`. `-temp` adds one corner per temperature for each process and supply n
 supply that is not a whole 10 mV keeps its digits down to 0.1 mV (typ_1p196V_25C). A
 corner beyond the models' range (-40 to 125 C, and LV supplies up to 1.65 V, SG13G2
 Process Specification, sections 1.2 and 2.1) is run, and every line and record of it says
-so.
+so. A supply over 1.65 V is therefore flagged (5 V is), and a low one is not (0.1 V is
+not), because the range ALVOS takes from those sections has no lower supply.
+
+A corner at which every timing point of write-lib's sweep fails says nothing of its
+cells. write-lib, and ring through it, then stops after the sweep with one line (809)
+naming the first such corner of the list, in place of a 903 line for each point. At
+0.1 V no output crosses its threshold within the window (`no-cross`).
+`alvos ring -cell sg13g2_inv_1 -stages 3 -vdd "0.1 1.2 5" -jobs 2` on an empty `-build`
+(2026-12-23 22:02 UTC) ran 14 decks in 135 s and stopped with 809 naming typ_0p10V_25C
+and its 287 points. A corner where some points ran goes on to the 903 lines
+and 808 of section 1.4, so no bar is eased.
 
 ## 10. CI sample
 
