@@ -177,9 +177,9 @@ test compare-garbled-records {a garbled records line fails} -body {
         sg13g2_inv_1 $arc rise }
 } -result 803
 
-test compare-report-unwritable {-report in a folder that does not exist is refused first} -body {
+test compare-report-unwritable {-report in a folder that takes no file is refused first} -body {
     err_code { alvos::compare::command [dict create -lib ihp-sg13g2 -cells sg13g2_inv_1 \
-        -report /nonexistent/x.md -inversion none -temp {} -build build -jobs 1 -run ""] {} }
+        -report /proc/alvos-test/x.md -inversion none -temp {} -build build -jobs 1 -run ""] {} }
 } -result 1705
 
 # ---------------------------------------------------------------- inversion runs

@@ -597,11 +597,7 @@ proc alvos::compare::command {o argv} {
     if {$report eq ""} {
         alvos::err::raise 1701 "compare needs -report FILE, the findings file"
     }
-    set dir [file dirname $report]
-    if {[file isdirectory $report] || ![file isdirectory $dir] || ![file writable $dir]} {
-        alvos::err::raise 1705 "-report $report cannot be written; give a file in a folder\
-            you can write"
-    }
+    alvos::files::check_out $report 1705 -report "a report file" reports/compare.md
     set sweep [file join [dict get $o -build] sweep]
     set started [clock seconds]
     set run [dict get $o -run]
