@@ -844,6 +844,7 @@ content has not been measured yet.
 
 | run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
 |---|---:|---:|---:|---:|---:|---:|
+| f04f603 (the fourth probe's repairs), 2026-12-23 22:14 UTC, machine otherwise idle | 8 | 445 s | 109 s | 415 s | 251 s | 20 min 29 s |
 | 6f0b8ac (jtf and compare added), 2026-12-23 21:29 UTC, a helper's test runs sharing the machine | 8 | 544 s | 109 s | 413 s | 216 s | 21 min 28 s |
 | fba37e5, 2026-12-23 10:26 UTC, machine otherwise idle | 8 | 336 s | 91 s | 187 s | 172 s | 13 min 8 s |
 | d8c568d, 2026-12-23 10:54 UTC, `taskset -c 0,1` while test runs used the other cores | 2 | 1344 s | 173 s | 243 s | 276 s | 33 min 57 s |
