@@ -185,8 +185,9 @@ test compare-report-unwritable {-report in a folder that takes no file is refuse
 # ---------------------------------------------------------------- inversion runs
 
 test compare-inversion-nand2 {nand2_2 A->Y rise turns from faster hot to slower hot} -body {
-    # The brief's sweep line: 328.58 ps at -40 C and 326.49 ps at 125 C at 1.2 V, and
-    # 252.72 and 260.75 ps at 1.5 V, so the crossing lies between 1.2 and 1.5 V.
+    # The session's sweep (reports/temperature-session.md): 328.58 ps at -40 C and
+    # 326.49 ps at 125 C at 1.2 V, and 252.72 and 260.75 ps at 1.5 V, so the crossing
+    # lies between 1.2 and 1.5 V.
     foreach r [inversion] {
         if {[dict get $r pin] eq "A" && [dict get $r edge] eq "rise"} { set row $r }
     }
