@@ -234,4 +234,8 @@ test report-signoff-not-a-report-fails {JSON without the report's keys} -body {
     err_result { signoff_md $f }
 } -match glob -result {1105 {*has no verdict*}}
 
+test report-markdown-alignment {the first LEFT columns left, the rest right} -body {
+    split [alvos::report::markdown {{a b c} {1 2 3}} 2] \n
+} -result {{| a | b | c |} |---|---|---:| {| 1 | 2 | 3 |}}
+
 finish

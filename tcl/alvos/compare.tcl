@@ -425,16 +425,6 @@ proc alvos::compare::findings {rows sweep run} {
     return [lmap s [lsort -real -decreasing -index 0 $scored] { lindex $s 1 }]
 }
 
-# Markdown table of LINES, the first four columns left-aligned
-proc alvos::compare::markdown {lines left} {
-    set head [lindex $lines 0]
-    set i -1
-    set out [list "| [join $head { | }] |" \
-        "|[join [lmap h $head { expr {[incr i] < $left ? "---" : "---:"} }] |]|"]
-    foreach line [lrange $lines 1 end] { lappend out "| [join $line { | }] |" }
-    return [join $out \n]
-}
-
 proc alvos::compare::supply_table {rows} {
     set lines [list {cell arc edge supplies kit_ps/mV ngspice_ps/mV kit/ngspice finding}]
     foreach r $rows {
@@ -525,10 +515,10 @@ proc alvos::compare::report {result} {
     }
     lappend out "" "## 2. Supply scaling" "" "The table gives each arc's two-supply\
         quotient at each shipped process and temperature with two supplies." ""
-    lappend out [markdown [supply_table [dict get $result supply]] 4] ""
+    lappend out [alvos::report::markdown [supply_table [dict get $result supply]] 4] ""
     lappend out "## 3. Corner ratios" "" "The table gives each shipped corner's delay over\
         its delay at typ_1p20V_25C." ""
-    lappend out [markdown [ratio_table [dict get $result ratios]] 4] ""
+    lappend out [alvos::report::markdown [ratio_table [dict get $result ratios]] 4] ""
     set k 4
     set names {}
     if {[llength [dict get $result temperature]]} {
@@ -537,7 +527,7 @@ proc alvos::compare::report {result} {
             [dict get $result temps]] end] C) - d([lindex [lsort -real \
             [dict get $result temps]] 0] C). The kit ships each process at one\
             temperature, so it has no such column." ""
-        lappend out [markdown [temperature_table [dict get $result temperature] \
+        lappend out [alvos::report::markdown [temperature_table [dict get $result temperature] \
             [dict get $result temps]] 5] ""
         foreach r [dict get $result temperature] { lappend names {*}[dict get $r corners] }
         incr k
@@ -552,7 +542,7 @@ proc alvos::compare::report {result} {
             one a cell and temperature). The inversion supply is where the slope changes\
             sign, by linear interpolation between the two supplies around it. A negative\
             slope means the arc is faster hot." ""
-        lappend out [markdown [inversion_table [dict get $result inversion]] 3] ""
+        lappend out [alvos::report::markdown [inversion_table [dict get $result inversion]] 3] ""
         foreach v $supplies {
             foreach t $inversion_temps {
                 lappend names [dict get [alvos::kit::make $inversion_process $v $t] name]

@@ -711,16 +711,6 @@ proc alvos::jtf::run_columns {result} {
     return $lines
 }
 
-# Markdown table of columns, the first two left-aligned
-proc alvos::jtf::markdown {lines} {
-    set head [lindex $lines 0]
-    set out [list "| [join $head { | }] |"]
-    set i -1
-    lappend out "|[join [lmap h $head { expr {[incr i] < 2 ? "---" : "---:"} }] |]|"
-    foreach line [lrange $lines 1 end] { lappend out "| [join $line { | }] |" }
-    return [join $out \n]
-}
-
 # Rules of the check, as sentences
 proc alvos::jtf::rules {} {
     variable amplitude
@@ -772,9 +762,9 @@ proc alvos::jtf::check_report {result run} {
     lappend out "## 2. Chains" "" "The table gives each chain's stages, td and H0, and\
         the calibration of its cell: the delay and H0 a stage of a short chain of the same\
         stages, in a deck of its own, times the stage count against the chain's own." ""
-    lappend out [markdown [chain_columns $result]] ""
+    lappend out [alvos::report::markdown [chain_columns $result] 2] ""
     lappend out "## 3. Runs" "" "The table gives each ripple run against the formulas." ""
-    lappend out [markdown [run_columns $result]] ""
+    lappend out [alvos::report::markdown [run_columns $result] 2] ""
     set m [misses $result]
     lappend out "## 4. Verdict" "" [expr {[llength $m]
         ? "[llength $m] checks missed: [join $m {; }]."

@@ -519,6 +519,17 @@ proc alvos::report::columns {rows {align left}} {
     return [join $lines \n]
 }
 
+# Markdown table of LINES, a header row first; the first LEFT columns are left-aligned
+# and the rest right-aligned
+proc alvos::report::markdown {lines left} {
+    set head [lindex $lines 0]
+    set i -1
+    set out [list "| [join $head { | }] |" \
+        "|[join [lmap h $head { expr {[incr i] < $left ? "---" : "---:"} }] |]|"]
+    foreach line [lrange $lines 1 end] { lappend out "| [join $line { | }] |" }
+    return [join $out \n]
+}
+
 # ---------------------------------------------------------------- signoff run report
 
 # Distance of an arcs item from ngspice: {percent ps}

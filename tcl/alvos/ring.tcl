@@ -703,15 +703,6 @@ proc alvos::ring::stage_columns {rows} {
     return $lines
 }
 
-# Markdown table of columns
-proc alvos::ring::markdown {lines} {
-    set head [lindex $lines 0]
-    set out [list "| [join $head { | }] |" \
-        "|[join [lmap h $head { expr {$h eq "supply_V" ? "---" : "---:"} }] |]|"]
-    foreach line [lrange $lines 1 end] { lappend out "| [join $line { | }] |" }
-    return [join $out \n]
-}
-
 # Rows grouped by process (typical, slow, fast) and temperature, by supply in each
 proc alvos::ring::groups {rows} {
     set order {tt 0 ss 1 ff 2}
@@ -776,11 +767,11 @@ proc alvos::ring::report {rows measured run} {
     dict for {name list} [groups $rows] {
         lappend out "## $k. $name" ""
         lappend out "The table gives the period at each supply." ""
-        lappend out [markdown [period_columns $list $measured]] ""
+        lappend out [alvos::report::markdown [period_columns $list $measured] 1] ""
         lappend out "The table gives ngspice's stage figures and the driven input's\
             capacitance: the ring's charge per swing over the supply, and the Liberty\
             `rise_capacitance` and `fall_capacitance` of ALVOS and of the kit." ""
-        lappend out [markdown [stage_columns $list]] ""
+        lappend out [alvos::report::markdown [stage_columns $list] 1] ""
         incr k
     }
     set n [notes $rows]
