@@ -28,6 +28,8 @@ let x2 = 0
 let c1 = 0
 let c2 = 0
 let tmax = 0
+let tcross = 0
+let tlast = 0
 {{POINTS}}
 quit
 .endc
@@ -53,8 +55,8 @@ let trp = {{TRP}}
 *@ block point
 * point {{K}}: {{LABEL}}
 {{ALTERS}}
-* The window only sets the stop time, which never moves a time point before it. It
-* comes from the transition at the previous load, scaled by the load ratio.
+* The window sets the coarse run's stop time and the settle check. It comes from the
+* transition at the previous load, scaled by the load ratio.
 let est = trp * {{LOAD_RATIO}}
 let tw = 8 * est
 if tw < {{TW_MIN}}
@@ -71,12 +73,28 @@ echo "tw_{{K}} = $&tw"
 * first edge, coarse run
 * The step of the measured run follows this run's transition and the ramp, never the
 * deck's earlier points: a step taken from a neighbour's estimate moved transitions by
-* up to 2.2% between the same point in two decks.
+* up to 2.2% between the same point in two decks. This run also reads the settle check
+* and sets the measured run's stop, tlast: two transitions and two coarse steps past its
+* last slew crossing, or the whole window when it saw none.
 destroy all
 tran 0.5p $&tstop 0 {{COARSE_R}}
 let c1 = 0
 meas tran c1_{{K}} trig v({{OUT}}) val={{S1_TRIG}} {{OUT1_EDGE}}=1 targ v({{OUT}}) val={{S1_TARG}} {{OUT1_EDGE}}=1
 let c1 = c1_{{K}}
+meas tran v1_{{K}} find v({{OUT}}) at=$&tend
+let tcross = 0
+meas tran z1_{{K}} when v({{OUT}})={{S1_TARG}} {{OUT1_EDGE}}=1
+let tcross = z1_{{K}}
+let tlast = tstop
+if tcross > 0
+  let tlast = tcross + 2 * c1 + 2 * {{COARSE_R}}
+  if tlast > tstop
+    let tlast = tstop
+  end
+  if tlast < 60p
+    let tlast = 60p
+  end
+end
 let tmax = {{RAMP_R}} / 40
 if c1 > 0
   if c1 / 40 < tmax
@@ -93,17 +111,17 @@ if tmax > 10p
 end
 
 * first edge, measured run
-* e1 is the part of the span the transient did not run: under 5e-6 when it ran to its
-* end (`$&tstop` hands tran six digits), more when ngspice aborted it.
-reset
+* A stop time never moves a time point before it, so the early stop leaves delay and
+* transition as they were; so does running without a reset, since nothing changed since
+* the coarse run. e1 is the part of the span the transient did not run: under 5e-6 when
+* it ran to its end (`$&tlast` hands tran six digits), more when ngspice aborted it.
 destroy all
 let e1 = 1
-tran 0.5p $&tstop 0 $&tmax
-let e1 = 1 - time[length(time) - 1] / tstop
+tran 0.5p $&tlast 0 $&tmax
+let e1 = 1 - time[length(time) - 1] / tlast
 echo "e1_{{K}} = $&e1"
 meas tran d1_{{K}} trig v({{PIN}}) val={{IN1}} {{IN1_EDGE}}=1 targ v({{OUT}}) val={{OUT1}} {{OUT1_EDGE}}=1
 meas tran s1_{{K}} trig v({{OUT}}) val={{S1_TRIG}} {{OUT1_EDGE}}=1 targ v({{OUT}}) val={{S1_TARG}} {{OUT1_EDGE}}=1
-meas tran v1_{{K}} find v({{OUT}}) at=$&tend
 let x1 = 0
 let x1 = s1_{{K}}
 
@@ -120,6 +138,20 @@ tran 0.5p $&tstop 0 {{COARSE_F}}
 let c2 = 0
 meas tran c2_{{K}} trig v({{OUT}}) val={{S2_TRIG}} {{OUT2_EDGE}}=1 targ v({{OUT}}) val={{S2_TARG}} {{OUT2_EDGE}}=1
 let c2 = c2_{{K}}
+meas tran v2_{{K}} find v({{OUT}}) at=$&tend
+let tcross = 0
+meas tran z2_{{K}} when v({{OUT}})={{S2_TARG}} {{OUT2_EDGE}}=1
+let tcross = z2_{{K}}
+let tlast = tstop
+if tcross > 0
+  let tlast = tcross + 2 * c2 + 2 * {{COARSE_F}}
+  if tlast > tstop
+    let tlast = tstop
+  end
+  if tlast < 60p
+    let tlast = 60p
+  end
+end
 let tmax = {{RAMP_F}} / 40
 if c2 > 0
   if c2 / 40 < tmax
@@ -136,15 +168,13 @@ if tmax > 10p
 end
 
 * second edge, measured run
-reset
 destroy all
 let e2 = 1
-tran 0.5p $&tstop 0 $&tmax
-let e2 = 1 - time[length(time) - 1] / tstop
+tran 0.5p $&tlast 0 $&tmax
+let e2 = 1 - time[length(time) - 1] / tlast
 echo "e2_{{K}} = $&e2"
 meas tran d2_{{K}} trig v({{PIN}}) val={{IN2}} {{IN2_EDGE}}=1 targ v({{OUT}}) val={{OUT2}} {{OUT2_EDGE}}=1
 meas tran s2_{{K}} trig v({{OUT}}) val={{S2_TRIG}} {{OUT2_EDGE}}=1 targ v({{OUT}}) val={{S2_TARG}} {{OUT2_EDGE}}=1
-meas tran v2_{{K}} find v({{OUT}}) at=$&tend
 let x2 = 0
 let x2 = s2_{{K}}
 let trp = x1

@@ -25,11 +25,13 @@ set only [lindex $argv 0]
 set files [lsort [glob -directory $here *.test]]
 if {$only ne ""} { set files [lsearch -all -inline -glob $files *$only*] }
 set misses [listed_misses $root]
-set passed 0; set failed 0; set fatal 0; set missed {}
+set passed 0; set failed 0; set fatal 0; set missed {}; set times {}
 foreach file $files {
     set name [file rootname [file tail $file]]
+    set start [clock milliseconds]
     set rc [catch {exec [info nameofexecutable] $file 2>@1} out]
     puts $out
+    lappend times $name [expr {([clock milliseconds] - $start) / 1000}]
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s f]} {
         puts "ERROR: $name.test printed no tcltest total; it crashed or never ran its cases"
         incr failed; incr fatal
@@ -74,5 +76,6 @@ if {[llength $left]} {
     incr fatal
 }
 foreach key $missed { puts "listed miss: miss:$key" }
+foreach {name seconds} $times { puts "time: $name.test $seconds s" }
 puts "$passed passed, $failed failed"
 exit [expr {$fatal ? 1 : 0}]
