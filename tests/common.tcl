@@ -8,6 +8,10 @@ set ::alvos_root [file dirname $::test_dir]
 lappend auto_path [file join $::alvos_root tcl]
 package require alvos
 configure -verbose {body error}
+# Case selection
+# An explicit configure drops tcltest's own reading of the command line, so `-match NAME`
+# is passed on here.
+configure {*}$::argv
 # Test folder
 # Case files go under one folder per test process, removed by `finish`, so no case reads
 # what another run left. tcltest's makeFile and makeDirectory write there too, because in

@@ -64,12 +64,14 @@ from the input threshold to the output threshold, and transition from the lower 
 upper slew threshold, divided by the derate. All thresholds come from the kit's header.
 
 Each output edge of a point is a transient of its own from the DC state before its input
-edge. A coarse transient with a step of max(10 ps, ramp/20) finds the output transition
-first. The measured transient then runs with its largest step at min(ramp, coarse
-transition)/40, held between 0.5 and 10 ps. The window (the stop time) comes from the
-transition at the previous load, scaled by the load ratio, but it never moves a time
-point before it. A point therefore gives the same values in any deck. Before the second
-edge the output must lie within 1% of its rail.
+edge. A coarse transient with a step of max(10 ps, ramp/20) runs the whole window, which
+comes from the transition at the previous load, scaled by the load ratio. It finds the
+output transition, reads the settle check (before the second edge the output must lie
+within 1% of its rail) and sets the measured run's stop: two coarse transitions and two
+coarse steps past its last slew crossing. The measured transient then runs with its
+largest step at min(ramp, coarse transition)/40, held between 0.5 and 10 ps. A stop time
+never moves a time point before it, so a point gives the same values in any deck and
+with any window.
 
 The first grid studies took the step from the previous point's estimate. In the studies
 of 2026-12-22 23:38 UTC a grid point run in the loop and the same point in the sweep
