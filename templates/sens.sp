@@ -2,8 +2,9 @@
 * sens.sp: one arc point at three supplies
 * ------------------------------------------------------------------------------
 * deck.tcl fills the {{NAME}} fields of one block at a time; lines before the first
-* block are not written out. Every point is one transient from the DC state before its
-* input edge, at its own supply: input levels follow vdd, the ramp time does not.
+* block are not written out. Every point is measured in one transient from the DC state
+* before its input edge, at its own supply: input levels follow vdd, the ramp time does
+* not.
 
 *@ block deck
 * ALVOS sens deck: {{CELL}} at {{CORNER}}
@@ -25,6 +26,9 @@ X1 {{PORTS}} {{CELL}}
 set num_threads=1
 * Greatest output transition so far; sizes each later window
 let trp = 0
+let c = 0
+let tcross = 0
+let tlast = 0
 {{POINTS}}
 quit
 .endc
@@ -55,16 +59,43 @@ let tstop = 20p + {{RAMP}} + tw
 * The settle check reads just inside the end: `find at` the stop time is out of range.
 let tend = tstop - 0.05 * tw
 reset
+
+* coarse run
+* It reads the settle check and sets the measured run's stop, tlast: two transitions and
+* two coarse steps past its last slew crossing, or the whole window when it saw none.
 * Earlier plots go first, so that a transient that stops at once leaves no old plot for
-* the measures. e1 is the part of the span left unrun: over 1e-5 only when aborted.
+* the measures.
+destroy all
+tran 0.5p $&tstop 0 {{COARSE}}
+let c = 0
+meas tran c_{{K}} trig v({{OUT}}) val={{S_TRIG}} {{OUT_EDGE}}=1 targ v({{OUT}}) val={{S_TARG}} {{OUT_EDGE}}=1
+let c = c_{{K}}
+meas tran v_{{K}} find v({{OUT}}) at=$&tend
+let tcross = 0
+meas tran z_{{K}} when v({{OUT}})={{S_TARG}} {{OUT_EDGE}}=1
+let tcross = z_{{K}}
+let tlast = tstop
+if tcross > 0
+  let tlast = tcross + 2 * c + 2 * {{COARSE}}
+  if tlast > tstop
+    let tlast = tstop
+  end
+  if tlast < 60p
+    let tlast = 60p
+  end
+end
+
+* measured run
+* A stop time never moves a time point before it, so the early stop leaves delay and
+* transition as they were. e1 is the part of the span left unrun: over 1e-5 only when
+* aborted.
 destroy all
 let e1 = 1
-tran 0.5p $&tstop 0 {{TMAX}}
-let e1 = 1 - time[length(time) - 1] / tstop
+tran 0.5p $&tlast 0 {{TMAX}}
+let e1 = 1 - time[length(time) - 1] / tlast
 echo "e1_{{K}} = $&e1"
 meas tran d_{{K}} trig v({{PIN}}) val={{IN}} {{IN_EDGE}}=1 targ v({{OUT}}) val={{OUT_V}} {{OUT_EDGE}}=1
 meas tran s_{{K}} trig v({{OUT}}) val={{S_TRIG}} {{OUT_EDGE}}=1 targ v({{OUT}}) val={{S_TARG}} {{OUT_EDGE}}=1
-meas tran v_{{K}} find v({{OUT}}) at=$&tend
 let x = 0
 let x = s_{{K}}
 if x > trp

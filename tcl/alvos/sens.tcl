@@ -294,6 +294,7 @@ proc alvos::sens::deck {kitcell corner h pts spacing} {
             LABEL [label $kitcell $pt] ALTERS [alters $kitcell $h $pt] \
             TW_MIN [alvos::units::fmt $tw_min] SPACING [alvos::units::fmt $spacing] RAMP [alvos::units::fmt $ramp] \
             TMAX [alvos::units::fmt [expr {max($step_min, min($step_max, $ramp / 40.0))}]] \
+            COARSE [alvos::units::fmt [alvos::sweep::coarse_step $ramp]] \
             PIN [dict get $pt pin] OUT [dict get $pt out] \
             IN [alvos::units::fmt [expr {[dict get $h input_threshold_pct_$ie] * $v}]] IN_EDGE $ie \
             OUT_V [alvos::units::fmt [expr {[dict get $h output_threshold_pct_$oe] * $v}]] OUT_EDGE $oe \

@@ -521,7 +521,8 @@ H0 = (d(V0 - dv) - d(V0)) / dv in ps/mV, positive when the delay grows as the su
 as the PSIJ correlation paper defines it (section IV, Table 1). It is printed beside the
 three-point central difference at V0 and the three delays. One ngspice deck
 (templates/sens.sp) runs V0 - dv, V0 and V0 + dv for each point, with reltol 1e-5 and a
-step of 1 ps or less.
+step of 1 ps or less. As in the arc deck, a coarse run over the whole window reads the
+settle check and sets the measured run's stop.
 
 The default point is the fourth of seven of the arc's own kit index_1 and index_2
 (0.3294 ns, and 0.0648 pF for most cells), the same at every corner. The side state is
