@@ -117,7 +117,7 @@ if {[llength $select] && $passed + $failed == 0} {
     incr fatal
 }
 foreach key $missed { puts "listed miss: miss:$key" }
-puts "time: wall seconds of each file, $cores files at a time"
+puts "time: wall seconds of each file, run $cores at a time"
 foreach file $files { puts "time: [file tail $file] [dict get $seconds $file] s" }
 puts "$passed passed, $failed failed"
 exit [expr {$fatal ? 1 : 0}]

@@ -472,7 +472,10 @@ deck is started.
 
 Every bar the project is judged by is given once in the table below, with where it is
 judged. The limits of signoff/alvos.limits.toml are the specification's. The test files
-run with `tclsh tests/all.tcl`.
+run with `tclsh tests/all.tcl`, as many side by side as there are cores, each printed
+whole with its wall time. `tclsh tests/all.tcl sens -match CASE` runs the named cases of
+the files whose names hold `sens`, as each `[[fault]]` of signoff/alvos.toml does; a
+selection that matches no case fails.
 
 | figure | bar | judged by |
 |---|---|---|
