@@ -194,8 +194,9 @@ test sens-deck-meas-lines {each supply's own thresholds, the input edge from the
 } -result {{d_0 trig v(A) val=0.714 fall=1 targ v(Y) val=0.5355 rise=1} {s_0 trig v(Y) val=0.119 rise=1 targ v(Y) val=1.071 rise=1} {d_2 trig v(A) val=0.726 fall=1 targ v(Y) val=0.5445 rise=1} {s_2 trig v(Y) val=0.121 rise=1 targ v(Y) val=1.089 rise=1}}
 
 # The fall's 30..70 % part is 100 ps x 0.5 = 50 ps, so 0 to vdd takes 50 / 0.4 = 125 ps,
-# at every supply; A starts high (f0 = 1) and ends low (f1 = 0); the step is 125 / 40 =
-# 3.1 ps, held at 1 ps.
+# at every supply; A starts high (f0 = 1) and ends low (f1 = 0); the measured step is
+# 125 / 40 = 3.1 ps, held at 1 ps, and the coarse step max(10 ps, 125 / 20 = 6.25 ps) =
+# 10 ps over the whole window.
 test sens-deck-supplies-and-ramp {vdd of each point, the ramp and the levels} -body {
     set text [inv_deck]
     list [regexp -all -inline {alterparam vdd = \S+} $text] \
@@ -203,7 +204,7 @@ test sens-deck-supplies-and-ramp {vdd of each point, the ramp and the levels} -b
         [lsort -unique [regexp -all -inline {alterparam f[01]_A = \S+} $text]] \
         [lsort -unique [regexp -all -inline -line {^tran .*$} $text]] \
         [regexp -line {^\.options reltol=1e-5$} $text]
-} -result {{{alterparam vdd = 1.19} {alterparam vdd = 1.2} {alterparam vdd = 1.21}} {{alterparam ramp = 1.25e-10}} {{alterparam f0_A = 1} {alterparam f1_A = 0}} {{tran 0.5p $&tstop 0 1e-12}} 1}
+} -result {{{alterparam vdd = 1.19} {alterparam vdd = 1.2} {alterparam vdd = 1.21}} {{alterparam ramp = 1.25e-10}} {{alterparam f0_A = 1} {alterparam f1_A = 0}} {{tran 0.5p $&tlast 0 1e-12} {tran 0.5p $&tstop 0 1e-11}} 1}
 
 # A measured 10..90 % rise of 60 ps is a transition of 60 / 0.5 = 120 ps; settled means
 # within 1 % of 1.21 V = 0.0121 V of the rail.

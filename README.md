@@ -845,8 +845,9 @@ the ring's libraries at its ten corners (three of them swept afresh, the rest fr
 cache), runs the tests after the sweeps and runs signoff on signoff/ring.toml too; the
 signoff column adds both configurations. Since jtf and compare were added, the tests run
 the ripple check afresh (444 ngspice CPU seconds) and the inversion search of nand2_2,
-and CI runs compare on the CI sample from the cache (4 s). The two-core time of that
-content has not been measured yet.
+and CI runs compare on the CI sample from the cache (4 s). Since @CUT@, the arc and sens
+decks stop each measured run just past its edge, the test files run side by side and
+each `[[fault]]` runs only its named case (section 10.1).
 
 | run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
 |---|---:|---:|---:|---:|---:|---:|
