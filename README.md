@@ -827,7 +827,8 @@ judged at every locked corner. CI sweeps the sample at the seven locked corners.
 
 The table gives the sweep CPU seconds of the final grids, summed over the seven corners,
 from the grid studies of 2026-12-23 (reports/midpoints-CORNER.md, measured while two
-studies of three workers each shared the 8 cores).
+studies of three workers each shared the 8 cores). They predate the early stop of the
+measured run, which about halves them (section 10.1).
 
 | cell | CPU seconds |
 |---|---:|
@@ -858,6 +859,77 @@ each `[[fault]]` runs only its named case (section 10.1).
 | 91da2bc (before the ring), 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | | | 108 s | 9 min 28 s |
 | 2121ff7 (before the ring), 2026-12-23 08:44 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 1360 s | | | 116 s | 26 min 55 s |
 
+
+### 10.1 Where CI's time goes
+
+The two-core CI of 9080f76 (2026-12-23 23:53 UTC, `taskset -c 0,1`, machine otherwise
+idle) took 43 min 49 s. Its sweep spent most of its time in the measured transients of the
+arc decks, which ran the whole window at the fine step although delay and transition are
+read within a few transitions of the edge, and in the `reset` before every transient.
+Signoff spent 297 of its 316 s in the faults, which ran whole test files on copies of the
+project.
+
+The tables below give ngspice's own split of the arc deck of each CI-sample cell at
+typ_1p20V_25C, before and after the cut. Each deck is the one its CI run cached, run again
+with `rusage all` after every transient, on one core, two decks at a time, 2026-12-24
+00:40 to 01:05 UTC. Model load is the netlist and model parsing, operating points are the
+DC solutions before each transient, and the rest is mostly the circuit rebuilt by each
+`reset` after `alterparam`, with the measures. All figures are CPU seconds.
+
+| cell (before) | transients | CPU | model load | operating points | coarse runs | measured runs | rest |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_1 | 952 | 21.2 | 0.15 | 0.2 | 2.1 | 12.2 | 6.6 |
+| sg13g2_buf_1 | 252 | 10.7 | 0.12 | 0.1 | 1.0 | 7.1 | 2.4 |
+| sg13g2_nand2_1 | 1684 | 73.4 | 0.21 | 0.8 | 8.1 | 46.9 | 17.4 |
+| sg13g2_xnor2_1 | 2200 | 253.1 | 0.35 | 3.5 | 30.7 | 173.5 | 45.0 |
+| sg13g2_nand2_2 | 2288 | 96.4 | 0.22 | 1.7 | 10.5 | 60.2 | 23.8 |
+
+After the cut, each measured run stops two coarse transitions and two coarse steps past
+the coarse run's last slew crossing, and runs without a `reset`, since nothing was altered
+after the coarse run. The operating point of a measured run then counts in the coarse
+run's statistics, so its figures below are the differences of ngspice's running totals.
+
+| cell (after) | transients | CPU | model load | operating points | coarse runs | measured runs | rest |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_1 | 952 | 11.6 | 0.17 | 0.2 | 2.0 | 5.5 | 3.7 |
+| sg13g2_buf_1 | 252 | 5.9 | 0.13 | 0.1 | 1.0 | 3.4 | 1.3 |
+| sg13g2_nand2_1 | 1684 | 41.9 | 0.30 | 0.8 | 8.5 | 22.3 | 10.1 |
+| sg13g2_xnor2_1 | 2200 | 127.4 | 0.27 | 3.2 | 28.8 | 72.4 | 22.7 |
+| sg13g2_nand2_2 | 2288 | 57.0 | 0.23 | 1.8 | 11.4 | 29.4 | 14.2 |
+
+The cut leaves every record of the CI sample as it was. The records of the 9080f76
+two-core run and those of `alvos sweep -corners "shipped mid" -jobs 6` with the new arc
+deck (2026-12-24 00:15 UTC, 277 s on 6 cores, 70 decks whose own times add up to 1572 s
+against 3178 s in the 8-core CI of 9080f76) are identical: `diff -r` of the two
+build/sweep folders finds no difference in 22,424 rows at the seven corners, all `ok`.
+The sens deck got the same coarse run and early stop. The sens run of
+reports/sens-session.md, repeated with the old and the new deck (2026-12-24 00:45 UTC, 41
+decks on 3 workers each), printed the same delays and figures, in 109 s and 61 s.
+
+The table below gives CI's steps on two cores before and after, each from `.ci/run` on a
+clean clone with an empty HOME under `taskset -c 0,1`. Before, the test files ran one after
+another and the faults ran whole files; after, two test files run at a time and each fault
+runs its named case.
+
+| step | 9080f76, 2026-12-23 23:53 UTC | @RUNA@ | @RUNB@ |
+|---|---:|---:|---:|
+| sweep and write-lib | 1545 s | @A1@ | @B1@ |
+| ring libraries | 184 s | @A2@ | @B2@ |
+| tests | 564 s | @A3@ | @B3@ |
+| compare | 4 s | @A4@ | @B4@ |
+| signoff alvos.toml (of which faults) | 316 s (297 s) | @A5@ | @B5@ |
+| signoff ring.toml | 14 s | @A6@ | @B6@ |
+| CI whole | 43 min 49 s | @A7@ | @B7@ |
+
+The test files cost as the table below gives. Before, each file ran alone on `taskset -c
+2,3`, one after another, with the build folder of the 9080f76 run from which its ripple,
+ring and sens decks were removed, as CI's tests find it (2026-12-24 00:58 UTC, while a CI
+run used two other cores). After, the wall time of each file in CI, two at a time. Files
+under half a second in both are left out.
+
+| test file | before, alone | @RUNA@, two at a time |
+|---|---:|---:|
+@FILES@
 
 ## 11. Requirements
 

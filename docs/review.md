@@ -21,7 +21,7 @@ The table gives each finding of the design review with what carries it and its s
 | DR-8 | the second edge measured from an output still moving | ngspice.tcl and arc.sp: output within 1% of its rail before the second edge, else `unsettled`; spacing from the previous load's transition; one retry at four times, then fail; measure-reader tests (retry fires once, then fails). The chain had read the first edge's transition from a plot already gone, so each window followed the second edge's alone; it now takes the greater of the two (tests/sweep.test `sweep-chain-window-from-greater-transition`, which fails on the earlier deck) | built and tested now |
 | DR-9 | the cache key misses files that ngspice loads | deck.tcl: deck header with the sha256 of every .lib/.include file reached, each OSDI binary, .spiceinit, the template and ngspice's version; cache tests (one changed byte of an included model file changes the hash; a folder without `done` is run again) | built and tested now |
 | DR-10 | three-state arcs never planned; an enable pin taken as a side state | tests/logic.test: side states need `three_state` false (sg13g2_ebufn_2), enable and disable arcs planned with `timing_type`, planned set equal to the kit's | planner built and tested now; the three-state cells wait on their `brief:cell` rows and on `brief:three-state-disable-measure` |
-| DR-11 | midpoint checks and grid insertions missing from the budget | the grid study (study.tcl, `alvos midpoints`), revised by RV-1 and RV-11 to RV-14 below: each study report (reports/midpoints-CORNER.md) gives the kit grid's midpoint errors, the final grids and the cost in points and CPU seconds per cell; the CI sample is chosen from the final sweep's measured cost (the README, section 9) | built; measured at the seven locked corners by the studies of 2026-12-22 23:38 UTC, at 4.60 to 4.73 times the final grid's points (budget: DR-18) |
+| DR-11 | midpoint checks and grid insertions missing from the budget | the grid study (study.tcl, `alvos midpoints`), revised by RV-1 and RV-11 to RV-14 below: each study report (reports/midpoints-CORNER.md) gives the kit grid's midpoint errors, the final grids and the cost in points and CPU seconds per cell; the CI sample is chosen from the final sweep's measured cost (the README, section 10), and CI's time on two cores is split by step, deck and test file in the README, section 10.1 | built; measured at the seven locked corners by the studies of 2026-12-22 23:38 UTC, at 4.60 to 4.73 times the final grid's points (budget: DR-18) |
 | DR-12 | two processes sharing a run folder; a bare load read as farads; points far off the grid | run folders build/run/PID-wNN (ngspice.tcl); bare `-load` in the kit's Liberty unit (tests/units.test); table lookup refuses a point outside the grid (tests/table.test) | built and tested now; `sens -slew`/`-load` are refused more than twice beyond the arc's kit grid (tests/sens.test `sens-point-limits`, just inside and just past each end, and `sens-bare-values-in-kit-units`) |
 | DR-13 | a cached re-run too slow when kit files are hashed for every deck | deck.tcl: the kit files' hashes computed once per process; the cached re-run of the sweep | built now; its time comes from the sweep run |
 | DR-14 | jtf's period null cannot be fitted: at f = 1/Tclk every launch sees the same ripple phase | the fit is refused where the Gram determinant of its columns is under 0.1, naming the one-phase or alternate-phase case (tests/jtf.test `jtf-fit-one-phase`, `jtf-fit-alternate`, `jtf-fit-gram-limit`); at f = 1/Tclk the peak-to-peak period displacement over 16 edges is judged, under a tenth of 2 H0 a, and the flank run at f Tclk = 0.8 within 10% (`jtf-ripple-runs`; reports/jtf-check.md: 0.0008 and 1.0028) | built and tested now |
