@@ -846,12 +846,15 @@ the ring's libraries at its ten corners (three of them swept afresh, the rest fr
 cache), runs the tests after the sweeps and runs signoff on signoff/ring.toml too; the
 signoff column adds both configurations. Since jtf and compare were added, the tests run
 the ripple check afresh (444 ngspice CPU seconds) and the inversion search of nand2_2,
-and CI runs compare on the CI sample from the cache (4 s). Since @CUT@, the arc and sens
+and CI runs compare on the CI sample from the cache (4 s). Since 592e15d, the arc and sens
 decks stop each measured run just past its edge, the test files run side by side and
 each `[[fault]]` runs only its named case (section 10.1).
 
 | run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
 |---|---:|---:|---:|---:|---:|---:|
+| 2246dac (the cut of section 10.1, with its README), 2026-12-24 02:37 UTC, machine otherwise idle | 8 | 204 s | 53 s | 106 s | 28 s | 6 min 37 s |
+| 592e15d (the cut of section 10.1), 2026-12-24 02:05 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 824 s | 109 s | 360 s | 46 s | 22 min 25 s |
+| 9080f76, 2026-12-23 23:53 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 1545 s | 184 s | 564 s | 330 s | 43 min 49 s |
 | f04f603 (the fourth probe's repairs), 2026-12-23 22:14 UTC, machine otherwise idle | 8 | 445 s | 109 s | 415 s | 251 s | 20 min 29 s |
 | 6f0b8ac (jtf and compare added), 2026-12-23 21:29 UTC, a helper's test runs sharing the machine | 8 | 544 s | 109 s | 413 s | 216 s | 21 min 28 s |
 | fba37e5, 2026-12-23 10:26 UTC, machine otherwise idle | 8 | 336 s | 91 s | 187 s | 172 s | 13 min 8 s |
@@ -911,15 +914,15 @@ clean clone with an empty HOME under `taskset -c 0,1`. Before, the test files ra
 another and the faults ran whole files; after, two test files run at a time and each fault
 runs its named case.
 
-| step | 9080f76, 2026-12-23 23:53 UTC | @RUNA@ | @RUNB@ |
+| step | 9080f76, 2026-12-23 23:53 UTC | 592e15d, 2026-12-24 02:05 UTC | @RUNB@ |
 |---|---:|---:|---:|
-| sweep and write-lib | 1545 s | @A1@ | @B1@ |
-| ring libraries | 184 s | @A2@ | @B2@ |
-| tests | 564 s | @A3@ | @B3@ |
-| compare | 4 s | @A4@ | @B4@ |
-| signoff alvos.toml (of which faults) | 316 s (297 s) | @A5@ | @B5@ |
-| signoff ring.toml | 14 s | @A6@ | @B6@ |
-| CI whole | 43 min 49 s | @A7@ | @B7@ |
+| sweep and write-lib | 1545 s | 824 s | @B1@ |
+| ring libraries | 184 s | 109 s | @B2@ |
+| tests | 564 s | 360 s | @B3@ |
+| compare | 4 s | 4 s | @B4@ |
+| signoff alvos.toml (of which faults) | 316 s (297 s) | 35 s (18 s) | @B5@ |
+| signoff ring.toml | 14 s | 11 s | @B6@ |
+| CI whole | 43 min 49 s | 22 min 25 s | @B7@ |
 
 The test files cost as the table below gives. Before, each file ran alone on `taskset -c
 2,3`, one after another, with the build folder of the 9080f76 run from which its ripple,
@@ -927,9 +930,22 @@ ring and sens decks were removed, as CI's tests find it (2026-12-24 00:58 UTC, w
 run used two other cores). After, the wall time of each file in CI, two at a time. Files
 under half a second in both are left out.
 
-| test file | before, alone | @RUNA@, two at a time |
+| test file | before, alone | 592e15d, 2026-12-24 02:05 UTC, two at a time |
 |---|---:|---:|
-@FILES@
+| tests/cli.test | 67.7 s | 70 s |
+| tests/compare.test | 30.5 s | 19 s |
+| tests/deck.test | 0.6 s | 0 s |
+| tests/jtf.test | 185.9 s | 296 s |
+| tests/kit.test | 0.6 s | 1 s |
+| tests/liberty.test | 0.7 s | 1 s |
+| tests/library.test | 0.8 s | 1 s |
+| tests/repairs.test | 26.1 s | 30 s |
+| tests/ring.test | 120.7 s | 223 s |
+| tests/sens.test | 34.2 s | 27 s |
+| tests/sweep.test | 52.0 s | 30 s |
+| tests/writelib.test | 0.8 s | 0 s |
+| tests/yosys.test | 1.0 s | 0 s |
+| all files | 522.6 s | 360 s (the step) |
 
 ## 11. Requirements
 
