@@ -499,4 +499,16 @@ test repairs-columns-both-alignments {ring's right-aligned and sens's left-align
 ccc  d} {  a  bb
 ccc   d}}
 
+# ---------------------------------------------------------------- decimal counts
+
+test repairs-jobs-decimal {-jobs 010 is ten workers; 0x3 and 0 are refused with 603} -body {
+    list [err_code { alvos::ngspice::run_all [work_dir jobs] {} 010 {} }] \
+        [err_code { alvos::ngspice::run_all [work_dir jobs] {} 0x3 {} }] \
+        [err_code { alvos::ngspice::run_all [work_dir jobs] {} 0 {} }]
+} -result {{no error: } 603 603}
+
+test repairs-rounds-decimal {-rounds 0x1 is refused with 1203 before any run} -body {
+    err_result { alvos::study::loop {} {} -rounds 0x1 }
+} -result {1203 {ALVOS-1203: -rounds '0x1' is not a count in decimal digits}}
+
 finish

@@ -88,4 +88,9 @@ test units-finite {numbers as ngspice prints them; nan, inf and trailing text ar
     lmap t {1.5e-11 -3E-10 .5 7 1. nan inf -inf 1e5x {}} { alvos::units::finite $t }
 } -result {1 1 1 1 1 0 0 0 0 0}
 
+# 010 is ten, where Tcl's own reading makes it octal 8; hex, signs and blanks are no count.
+test units-count-decimal {counts in decimal digits only} -body {
+    lmap t {010 007 1 0 0x3 -1 +2 1.0 {} { 4}} { alvos::units::count $t }
+} -result {10 7 1 0 {} {} {} {} {} {}}
+
 finish

@@ -139,9 +139,11 @@ proc alvos::ngspice::run_all {build tasks jobs callback} {
     variable running 0
     variable free {}
     variable finished 0
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        alvos::err::raise 603 "-jobs '$jobs' is not a positive count"
+    set count [alvos::units::count $jobs]
+    if {$count eq "" || $count < 1} {
+        alvos::err::raise 603 "-jobs '$jobs' is not a positive count in decimal digits"
     }
+    set jobs $count
     if {![llength $tasks]} return
     for {set w 1} {$w <= min($jobs, [llength $tasks])} {incr w} {
         lappend free [rundir $build $w]

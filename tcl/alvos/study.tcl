@@ -232,9 +232,11 @@ proc alvos::study::loop {arcs measure args} {
         if {[dict get $o -bound_pct] eq ""} { dict set o -bound_pct $bound_pct }
         if {[dict get $o -bound_ps] eq ""} { dict set o -bound_ps $bound_ps }
     }
-    if {![string is integer -strict [dict get $o -rounds]] || [dict get $o -rounds] < 0} {
-        alvos::err::raise 1203 "-rounds '[dict get $o -rounds]' is not a count"
+    set rounds [alvos::units::count [dict get $o -rounds]]
+    if {$rounds eq ""} {
+        alvos::err::raise 1203 "-rounds '[dict get $o -rounds]' is not a count in decimal digits"
     }
+    dict set o -rounds $rounds
     if {![alvos::units::finite [dict get $o -ratio]] || [dict get $o -ratio] <= 1} {
         alvos::err::raise 1203 "-ratio '[dict get $o -ratio]' is no number over 1; an\
             interval whose ends lie within it is not split"

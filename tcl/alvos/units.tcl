@@ -111,3 +111,11 @@ proc alvos::units::cap_unit {list} {
 proc alvos::units::fmt {x} {
     return [format %.7g $x]
 }
+
+# Count in decimal digits
+# Tcl reads 010 as octal 8 and 0x3 as 3, so only digits are taken, and read as decimal.
+proc alvos::units::count {text} {
+    if {![regexp {^[0-9]+$} $text]} { return "" }
+    scan $text %d n
+    return $n
+}

@@ -398,7 +398,7 @@ deck is started.
 | 504 | `ngspice --version` failed or printed nothing | install ngspice |
 | 601 | a run folder cannot be made, or a deck or ngspice's error file in it cannot be written or read; the runs still going end first | give `-build` a folder you can write |
 | 602 | an ngspice result line has no number | the measure or the deck is broken |
-| 603 | `-jobs` is not a positive count | give a count |
+| 603 | `-jobs` is not a positive count in decimal digits (`010` is ten, `0x3` is refused) | give a count |
 | 604 | GNU time wrote no CPU seconds for a deck | install the Debian package `time` |
 | 701 | a lookup point is not a number or lies outside the grid | give a point inside the grid |
 | 702 | an index has fewer than two values or does not rise strictly | fix the index |
@@ -428,7 +428,7 @@ deck is started.
 | 1106 | signoff-report without `-json`, `-run` or `-out`, or with one of them empty | give `-json FILE -run TEXT -out FILE`, `-run` naming the command and its time |
 | 1201 | a grids file is missing or unreadable, or no study of the corner's process exists | run `alvos midpoints` at the corner, or sweep with `-grids kit` |
 | 1202 | a grids file is garbled, lacks a kit index value or is not named after a corner | regenerate it with `alvos midpoints` |
-| 1203 | a bad midpoints option (no cells, `-rounds` not a count, `-ratio` not over 1, `-grids` of another corner) | give the corner's own grids file or a new one |
+| 1203 | a bad midpoints option (no cells, `-rounds` not a count in decimal digits, `-ratio` not over 1, `-grids` of another corner) | give the corner's own grids file or a new one |
 | 1204 | signoff/alvos.limits.toml is missing or has no positive arcs bar | copy it from the lock |
 | 1205 | a study input lacks a grid, a state or a result | fix the caller |
 | 1206 | the study report is garbled, or a cached deck lacks its CPU seconds | delete the report, or run with a fresh `-build` |
