@@ -852,6 +852,7 @@ each `[[fault]]` runs only its named case (section 10.1).
 
 | run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
 |---|---:|---:|---:|---:|---:|---:|
+| 138d3e1 (the same, with its README), 2026-12-24 02:48 UTC, `taskset -c 0,1`, path trial runs on four other cores for its first minute | 2 | 846 s | 118 s | 396 s | 48 s | 23 min 37 s |
 | 2246dac (the cut of section 10.1, with its README), 2026-12-24 02:37 UTC, machine otherwise idle | 8 | 204 s | 53 s | 106 s | 28 s | 6 min 37 s |
 | 592e15d (the cut of section 10.1), 2026-12-24 02:05 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 824 s | 109 s | 360 s | 46 s | 22 min 25 s |
 | 9080f76, 2026-12-23 23:53 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 1545 s | 184 s | 564 s | 330 s | 43 min 49 s |
@@ -912,17 +913,18 @@ decks on 3 workers each), printed the same delays and figures, in 109 s and 61 s
 The table below gives CI's steps on two cores before and after, each from `.ci/run` on a
 clean clone with an empty HOME under `taskset -c 0,1`. Before, the test files ran one after
 another and the faults ran whole files; after, two test files run at a time and each fault
-runs its named case.
+runs its named case. The 138d3e1 run shared the machine for its first minute with path
+trial runs of OpenSTA and ngspice on four other cores.
 
-| step | 9080f76, 2026-12-23 23:53 UTC | 592e15d, 2026-12-24 02:05 UTC | @RUNB@ |
+| step | 9080f76, 2026-12-23 23:53 UTC | 592e15d, 2026-12-24 02:05 UTC | 138d3e1, 2026-12-24 02:48 UTC |
 |---|---:|---:|---:|
-| sweep and write-lib | 1545 s | 824 s | @B1@ |
-| ring libraries | 184 s | 109 s | @B2@ |
-| tests | 564 s | 360 s | @B3@ |
-| compare | 4 s | 4 s | @B4@ |
-| signoff alvos.toml (of which faults) | 316 s (297 s) | 35 s (18 s) | @B5@ |
-| signoff ring.toml | 14 s | 11 s | @B6@ |
-| CI whole | 43 min 49 s | 22 min 25 s | @B7@ |
+| sweep and write-lib | 1545 s | 824 s | 846 s |
+| ring libraries | 184 s | 109 s | 118 s |
+| tests | 564 s | 360 s | 396 s |
+| compare | 4 s | 4 s | 6 s |
+| signoff alvos.toml (of which faults) | 316 s (297 s) | 35 s (18 s) | 36 s (18 s) |
+| signoff ring.toml | 14 s | 11 s | 12 s |
+| CI whole | 43 min 49 s | 22 min 25 s | 23 min 37 s |
 
 The test files cost as the table below gives. Before, each file ran alone on `taskset -c
 2,3`, one after another, with the build folder of the 9080f76 run from which its ripple,
