@@ -276,7 +276,7 @@ test study-no-state-fails {an arc without side states is an error} -body {
 
 test study-bad-option-fails {} -body {
     alvos::study::loop [arc -] {by_fn root} -rounds four
-} -returnCodes error -match glob -result {ALVOS-1203: -rounds 'four' is not a count}
+} -returnCodes error -match glob -result {ALVOS-1203: -rounds 'four' is not a count in decimal digits}
 
 test study-ratio-one-fails {a ratio of 1 would split every interval for ever} -body {
     alvos::study::loop [arc -] {by_fn root} -ratio 1
