@@ -312,9 +312,9 @@ test repairs-ring-lib-corner-figures {voltage, temperature, process word each re
             alvos_slow_1p20V_25C 1.2 25 mylib 1.2 25 alvos_typ_1p20V_25C 1.2 x} {
         set f [write_text [file join $d h.lib] "library ($name) {\n  nom_voltage : $v;\n\
             nom_temperature : $t;\n}\n"]
-        lappend out [err_code { alvos::ring::check_corner $f $c }]
+        lappend out [err_code { alvos::liberty::check_corner $f $c 1509 ring }]
     }
-    lappend out [alvos::ring::check_corner [file join $::alvos_root lib alvos_typ_1p20V_25C.lib] $c]
+    lappend out [alvos::liberty::check_corner [file join $::alvos_root lib alvos_typ_1p20V_25C.lib] $c 1509 ring]
 } -result {1509 1509 1509 1509 1509 {}}
 
 # ---------------------------------------------------------------- 4 frequency without its unit

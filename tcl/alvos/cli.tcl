@@ -29,6 +29,8 @@ usage: alvos COMMAND ?-key value ...?
   sens       -points FILE
   ring       -cell CELL -stages N -vdd shipped|{VOLTS..} -corner C | -corners ..
              -lib FILE -measured FILE -report FILE -jobs N -build DIR
+  path       -netlist FILE.v -spef FILE -corner C|{C ..} -paths N -lib FILE -slew 100p
+             -report FILE -jobs N -build DIR
   jtf        -delay 5n -h0 4.5p/mV -clk 333M -f {1M 1G} -points 200
   jtf        -check -corner C -report FILE -jobs N -build DIR
   compare    -lib ihp-sg13g2 -report FILE -cells {..} -temp {..} -inversion all|none|{..}
@@ -179,6 +181,12 @@ proc alvos::cli::Dispatch {argv} {
                 -cell "" -stages "" -vdd "" -corner "" -corners "" -lib "" -measured "" \
                 -report ""]]]
             return [alvos::ring::command $o $argv]
+        }
+        path {
+            set o [options path $argv [dict merge [dict remove $common -cells -corners -temp \
+                -grids] [dict create -netlist "" -spef "" -corner typ_1p20V_25C -paths 1 \
+                -lib "" -slew 100p -report ""]]]
+            return [alvos::path::command $o $argv]
         }
         midpoints {
             set o [options midpoints $argv [dict merge [dict remove $common -corners -temp] \

@@ -529,3 +529,35 @@ proc alvos::liberty::write_group {node indent outv} {
     }
     lappend out "$indent\}"
 }
+
+# ---------------------------------------------------------------- library corner
+
+# A library under -lib must be of the corner WHAT runs (ring, path): its nom_voltage and
+# nom_temperature, and the process word of its library name (alvos_typ_1p20V_25C,
+# sg13g2_stdcell_slow_1p08V_125C). CODE is the caller's error number.
+proc alvos::liberty::check_corner {file corner code what} {
+    set lib [read $file -cells {}]
+    set libname [lindex [dict get $lib args] 0]
+    set vdd [attr $lib nom_voltage]
+    set temp [attr $lib nom_temperature]
+    set word ""
+    regexp {(?:^|_)(typ|slow|fast)_[0-9]+p[0-9]+V_m?[0-9]+(?:p[0-9]+)?C$} $libname -> word
+    foreach {name value} [list nom_voltage $vdd nom_temperature $temp] {
+        if {![alvos::units::finite $value]} {
+            alvos::err::raise $code "-lib $file: $name '$value' is no number, so its corner\
+                cannot be told; give the library of [dict get $corner name]"
+        }
+    }
+    set want [lindex [dict keys [dict filter $alvos::kit::process_of value \
+        [dict get $corner process]]] 0]
+    set vc [dict get $corner vdd]
+    set tc [dict get $corner temp]
+    if {$word ne $want || abs($vdd - $vc) > 5e-5 || abs($temp - $tc) > 0.05} {
+        set has [expr {$word eq "" ? "no process word" : "process $word"}]
+        alvos::err::raise $code "-lib $file is library $libname ($has in its name,\
+            nom_voltage [format %g $vdd] V, nom_temperature [format %g $temp] C), and the\
+            $what runs [dict get $corner name] (process $want, [format %g $vc] V,\
+            [format %g $tc] C); give the library of [dict get $corner name], or put CORNER\
+            in -lib for each corner's name"
+    }
+}

@@ -312,6 +312,12 @@ proc alvos::ring::Range {from to} {
     return $out
 }
 
+# Whether a line is one of OpenSTA's banner lines
+proc alvos::ring::banner {line} {
+    return [regexp {^(OpenSTA \S+|License GPLv3|This is free software|under certain\
+        conditions|This program comes with ABSOLUTELY NO WARRANTY)} $line]
+}
+
 # Figures OpenSTA printed
 # Every line is one of OpenSTA's banner lines or a `ring_NAME = VALUE` line; a warning,
 # an error or any other line fails the run with that line.
@@ -330,10 +336,7 @@ proc alvos::ring::sta_figures {log lib} {
             dict set values $name [expr {double($value) * 1e-9}]
             continue
         }
-        if {[regexp {^(OpenSTA \S+|License GPLv3|This is free software|under certain\
-                conditions|This program comes with ABSOLUTELY NO WARRANTY)} $line]} {
-            continue
-        }
+        if {[banner $line]} continue
         alvos::err::raise 1505 "OpenSTA, timing the ring through $lib: $line; fix what the\
             line names"
     }
@@ -373,38 +376,6 @@ proc alvos::ring::sta {lib kitcell drive stages loads dir} {
             [string trim $log]"
     }
     return [sta_figures $log $lib]
-}
-
-# ---------------------------------------------------------------- library corner
-
-# A library under -lib must be of the ring's corner: its nom_voltage and nom_temperature,
-# and the process word of its library name (alvos_typ_1p20V_25C,
-# sg13g2_stdcell_slow_1p08V_125C).
-proc alvos::ring::check_corner {file corner} {
-    set lib [alvos::liberty::read $file -cells {}]
-    set libname [lindex [dict get $lib args] 0]
-    set vdd [alvos::liberty::attr $lib nom_voltage]
-    set temp [alvos::liberty::attr $lib nom_temperature]
-    set word ""
-    regexp {(?:^|_)(typ|slow|fast)_[0-9]+p[0-9]+V_m?[0-9]+(?:p[0-9]+)?C$} $libname -> word
-    foreach {what value} [list nom_voltage $vdd nom_temperature $temp] {
-        if {![alvos::units::finite $value]} {
-            alvos::err::raise 1509 "-lib $file: $what '$value' is no number, so its corner\
-                cannot be told; give the library of [dict get $corner name]"
-        }
-    }
-    set want [lindex [dict keys [dict filter $alvos::kit::process_of value \
-        [dict get $corner process]]] 0]
-    set vc [dict get $corner vdd]
-    set tc [dict get $corner temp]
-    if {$word ne $want || abs($vdd - $vc) > 5e-5 || abs($temp - $tc) > 0.05} {
-        set has [expr {$word eq "" ? "no process word" : "process $word"}]
-        alvos::err::raise 1509 "-lib $file is library $libname ($has in its name,\
-            nom_voltage [format %g $vdd] V, nom_temperature [format %g $temp] C), and the\
-            ring runs [dict get $corner name] (process $want, [format %g $vc] V,\
-            [format %g $tc] C); give the library of [dict get $corner name], or put CORNER\
-            in -lib for each corner's name"
-    }
 }
 
 # ---------------------------------------------------------------- lookups
@@ -827,7 +798,7 @@ proc alvos::ring::command {o argv} {
                     OpenSTA cannot time the ring there; write it with alvos write-lib, or\
                     put CORNER in -lib for the corner's name"
             }
-            check_corner $file $c
+            alvos::liberty::check_corner $file $c 1509 ring
             dict set libs $name [list $file ""]
         }
     } else {

@@ -5,9 +5,10 @@ SG13G2 test chips and must know whether the supply and temperature behaviour of
 sg13g2_stdcell can be trusted. It characterises the library's combinational cells in
 ngspice, arc by arc, and writes Liberty from its own runs. The kit's tables can then be
 checked against the transistors, and libraries can be made for supplies the kit does not
-ship. It also gives each arc's delay sensitivity to the supply in ps/mV, and the period of
-a ring oscillator against supply from ngspice and from OpenSTA through ALVOS's Liberty
-and the kit's.
+ship. It also gives each arc's delay sensitivity to the supply in ps/mV, the period of a
+ring oscillator against supply from ngspice and from OpenSTA through ALVOS's Liberty and
+the kit's, and the delay of whole timed paths in OpenSTA against the same paths in
+ngspice.
 
 The main job and the tests are run from the project's root.
 
@@ -144,6 +145,13 @@ quoted.
 | ring | `-lib FILE` | build/ring/CELL/alvos_CORNER.lib, written by write-lib | ALVOS's Liberty at each corner, CORNER standing for its name; given, it is read and nothing is written, and it must be of the corner (section 8) |
 | ring | `-measured FILE` | none | measured frequencies, one `SUPPLY FREQUENCY` a line (`1.2 712MHz`) |
 | ring | `-report FILE` | none | the Markdown report |
+| path | `-netlist FILE.v` | | a flat gate-level netlist of kit cells, its side inputs ports |
+| path | `-spef FILE` | none | the netlist's parasitics; the paths are timed without wires and with them |
+| path | `-corner C\|{C ..}` | typ_1p20V_25C | the corners, `shipped` and `mid` included |
+| path | `-paths N` | 1 | the worst paths of each launch edge, in decimal digits |
+| path | `-lib FILE` | build/path/lib/alvos_CORNER.lib, written by write-lib | ALVOS's Liberty at each corner, CORNER standing for its name; given, it must hold the netlist's cells and be of the corner |
+| path | `-slew S` | 100p | the input transition of every input port (a bare number in ns) |
+| path | `-report FILE` | none | the Markdown report |
 | jtf | `-delay`, `-h0`, `-clk` | | the path delay td (`5n`), its DC sensitivity H0 (`4.5p/mV`) and the clock frequency (`333M`, 333 MHz) |
 | jtf | `-f {F1 F2}` | | the frequency range (`{1M 1G}`) |
 | jtf | `-points N` | 200 | frequencies on the log grid, 2 to 100000 |
@@ -199,6 +207,9 @@ The commands below show common runs.
                            # 25 C: ngspice, OpenSTA through ALVOS's and the kit's Liberty
     ./alvos ring -cell sg13g2_nand2_2 -stages 21 -corners "shipped mid typ_1p08V_25C typ_1p32V_25C typ_1p65V_25C" -report reports/ring-sg13g2_nand2_2.md
                            # the same at the ring's ten corners, and the committed report
+    ./alvos path -netlist tests/cases/path/chain.v -spef tests/cases/path/chain.spef -corner "shipped mid" -report reports/path.md
+                           # the CI chain's worst rising and falling paths at the seven
+                           # locked corners, with and without its wires, against ngspice
     ./alvos jtf -delay 5n -h0 4.5p/mV -clk 333M -f {1M 1G}
                            # |H| and |Hperiod| at 200 frequencies from 1 MHz to 1 GHz, and
                            # the nulls in the range
@@ -343,12 +354,13 @@ hashed once per process. Which runs are kept is given in section 6.
 
 Every error is printed on stderr as one line, `ALVOS-NNN: what went wrong; what to do`,
 and ends the command with exit 1. `alvos` without a command is error 1001, and the usage
-follows its line on stderr. Numbers 903, 1207 and 1407, and 1103 from
-`pending-gates`, are printed once for each case while the command goes on, and the
-command then exits 1. A failure without a number is a fault of ALVOS and exits 2 with
+follows its line on stderr. Numbers 903, 1207 and 1407, 1103 from `pending-gates`, and
+1804, 1808, 1810 and 1811 from `path` once its paths are timed, are printed once for each
+case while the command goes on, and the command then exits 1. A failure without a number is a fault of ALVOS and exits 2 with
 Tcl's trace. The hundreds name the part (0 load, 1 units, 2 Liberty, 3 logic, 4 kit, 5
 deck, 6 ngspice, 7 table, 8 write-lib, 9 sweep, 10 command line, 11 reports, 12 grid
-study, 13 Yosys, 14 sens, 15 ring, 16 jtf, 17 compare). Every number is given in the table below.
+study, 13 Yosys, 14 sens, 15 ring, 16 jtf, 17 compare, 18 path). Every number is given
+in the table below.
 
 A command whose standard output is closed (its reader, such as `head` or `true`, has
 quit) ends at its next write to it with exit 141, as a shell reports a process ended by
@@ -467,6 +479,17 @@ deck is started.
 | 1703 | a quotient or inversion input is not a number, or names one supply | fix the caller |
 | 1704 | a point of the inversion search failed, so no value is filled in | read ngspice's line, or leave the cell out |
 | 1705 | the compare `-report` file cannot be written, checked before any run | give a file in a folder you can write |
+| 1801 | path without `-netlist`, a `-paths` that is no count of 1 or more in decimal digits, a `-slew` not above zero, or a bad option to the path's procedures | give the options as the message says |
+| 1802 | the netlist is missing, holds other than one module, a statement that is no instance with pins connected by name, no input or no output port, or a cell that is no kit cell (nokit_inv) | give a flat gate-level netlist of the kit's cells |
+| 1803 | the `-spef` file is missing, checked before any run | give the netlist's parasitics |
+| 1804 | a library under `-lib` is missing, lacks a netlist cell or is of another corner, checked before any run; or write-lib left a netlist cell out at a corner, which is then not timed | write the library with `alvos write-lib` |
+| 1805 | OpenSTA is missing, failed, printed a warning, an error or another line (a garbled SPEF or SDF shows here, with OpenSTA's line), or a figure that is no number | fix what the line names |
+| 1806 | a stage's side input is open, no side state gives the stage's edges with the netlist's ties, one port is wanted at 0 and 1 on one path, or the timed path crosses other pins or edges than the path found | give each side input a port of its own, and check the netlist |
+| 1807 | write_path_spice's deck lacks its includes, `.tran` or `.print`, or the path's ngspice run failed or left a measure out | read ngspice's line, or check OpenSTA's write_path_spice |
+| 1808 | a path point moves otherwise in ngspice than in the STA path (the stage is named), so the path fails | give the stage's side input a port, so that its state is set |
+| 1809 | the path `-report` file cannot be written, checked before any run | give a file in a folder you can write |
+| 1810 | a path's OpenSTA arrival lies more than 10% from its ngspice delay, or a judged figure is no number | read the path table |
+| 1811 | an SDF is missing or garbled, or an IOPATH value lies more than 0.1% from OpenSTA's delay of its arc | read the message |
 
 ## 5. Verification bars
 
@@ -494,7 +517,9 @@ selection that matches no case fails.
 | OpenSTA's ring period against the test's own 21 lookups per edge in the written tables | 1% | tests/ring.test |
 | the ring's stage load against the charge into a stage's input in a second deck | 1% | tests/ring.test |
 | the ring stage's delays against a stage driving a capacitor of the stage load | 5% | tests/ring.test, a listed miss (section 8) |
-| mixed-cell path, OpenSTA against its write_path_spice deck in ngspice | 10% | not built yet, pending row `brief:path-vs-spice` |
+| mixed-cell path, OpenSTA through ALVOS's Liberty against its write_path_spice deck in ngspice, at the seven locked corners, both launches, with and without the SPEF | 10% | tests/path.test, `path-opensta-within-10pct` |
+| the path's own deck (tests/cases/path/path.sp) against the write_path_spice deck with the SPEF, both launches, typ_1p20V_25C | 1% | tests/path.test, `path-second-simulation` |
+| each IOPATH of the path's SDF against OpenSTA's delay of its arc | 0.1% | tests/path.test, `path-sdf-iopaths` |
 | jtf: \|H\| and \|Hperiod\| against the hand value of section 7.1 | 0.1% | tests/jtf.test, `jtf-hand-value` |
 | jtf: fitted edge and period amplitudes against \|H\| a and \|Hperiod\| a, main lobe (f td = 0.1, 0.25, 0.5), the documented chain at f td = 0.25 and on the flank (f Tclk = 0.8) | 10% | tests/jtf.test, `jtf-ripple-runs` |
 | jtf: fitted amplitudes at the null of \|H\| (f = 1/td) against H0 a and 2 H0 a | under 0.1 | tests/jtf.test, `jtf-ripple-runs` |
@@ -959,7 +984,7 @@ The tools below must be installed. .ci/run installs the Debian packages.
 | ngspice with the kit's OSDI models | every simulation |
 | GNU time (Debian package `time`) | each run's CPU seconds |
 | `$PDK_ROOT` holding `ihp-sg13g2` | the kit |
-| OpenSTA (`sta`), Yosys | ring, and the tests |
+| OpenSTA (`sta`), Yosys | ring, path, and the tests |
 | `signoff` | judges every written library against fresh ngspice runs |
 
 ## 12. Sign-off
@@ -996,3 +1021,98 @@ read the written Liberty in OpenSTA (tests/writelib.test). The last run of
 signoff/full.toml is reports/full-signoff.md, written by `alvos signoff-report` from the
 run's report.json. That run of 2026-12-23 08:24 UTC ended SIGNOFF PASS: the ten studied
 cells at the seven locked corners, 1764 of 1764 arcs items.
+
+## 13. Timed paths
+
+`alvos path` times the worst paths of a gate-level netlist in OpenSTA through ALVOS's
+Liberty, and through the kit's where the kit ships the corner, and runs the same paths at
+transistor level in ngspice. The netlist is flat Verilog of kit cells with every pin
+connected by name. Each side input of a path stage should be a port of its own, so that
+its state can be set.
+
+The steps below are run at each corner, once without wires and, with `-spef`, once more
+with the SPEF's.
+
+1. OpenSTA finds the worst paths from the input ports to the output ports, `-paths` of
+   each launch edge, with every side input free.
+2. Each stage takes the planner's side state for its arc whose sense gives the stage's
+   edges and which agrees with pins the netlist ties to 1'b0 or 1'b1. Where several
+   remain, the slowest is taken, the one whose `when` group OpenSTA times slowest for
+   those edges (the state the default table holds there). Each side port is set with
+   `set_case_analysis`.
+3. The path is timed again through each stage's output pin with its edge
+   (`-rise_through`, `-fall_through`). Every timing edge that OpenSTA's constants disable
+   is also set with `set_disable_timing`, because the delay calculator of OpenSTA 3.1.0
+   still merges the slews of such edges into the output pin.
+4. write_path_spice writes the path's deck against a stub of the kit cells' `.subckt` and
+   `.ends` lines, since OpenSTA reads every X line of a kit cell as a call and the kit's
+   transistor lines end in `m=1`. The deck is edited in three places: the includes of the
+   stub and the model file become the kit's netlist and the corner's model section,
+   `.print` becomes a crossing time and two voltages (at t = 0 and at the end) of each
+   path point at the library's thresholds, and the 1e-4 ohm links of nets without
+   parasitics become 1 ohm (at 1e-4 ohm ngspice stops at a femtosecond step). The deck
+   runs in the pool and is cached like every deck.
+5. Every path point must move in ngspice as the STA path has it. A point that moves the
+   other way, or not at all, fails the path with its stage named (1808). The ngspice delay
+   runs from the first point's crossing to the last.
+6. The same path is timed through the kit's Liberty where the kit ships the corner, with
+   the same side states.
+7. Under plain case analysis (no `set_disable_timing`), `write_sdf -digits 6` writes the
+   SDF, and each IOPATH value must equal OpenSTA's delay of the same arc within 0.1%. A
+   fresh OpenSTA reads the SDF back without the SPEF and times the same path.
+
+A side input on a net that is no input port cannot be set, so write_path_spice ties it by
+its own choice, low where free. Through xnor2_1 that simulates the other sense, and step 5
+fails the path (tests/path.test `path-edge-check`, on tests/cases/path/chain-loose.v).
+
+The SDF is written under plain case analysis, because write_sdf writes a disabled arc as
+0, and read_sdf, which takes the last IOPATH of a pin pair where no COND is written, would
+then give xnor2_1 no delay from B. Its arrival is printed beside the plain Liberty arrival
+and not judged.
+
+The columns of the path table are given in the table below. Each difference is taken
+against ngspice's delay.
+
+| column | content |
+|---|---|
+| `launch`, `end` | the path's input port and output port with their edges |
+| `alvos_sta_ns`, `alvos_diff` | OpenSTA through ALVOS's Liberty, with the disabled edges set (judged on 10%) |
+| `kit_sta_ns`, `kit_diff` | OpenSTA through the kit's Liberty, where the kit ships the corner |
+| `ngspice_ns` | the edited write_path_spice deck |
+| `plain_diff` | OpenSTA through ALVOS's Liberty under plain case analysis |
+| `sdf_vs_plain` | the SDF read back, against the plain Liberty arrival |
+| `worst_stage` | the stage whose share differs most, OpenSTA and ngspice in ps, each from the previous stage's output (or the path's start) to its own output |
+
+The CI case is tests/cases/path/chain.v: inv_1, nand2_2, xnor2_1, nand2_1 and buf_1 in
+series, each stage driving one more inv_1, with the hand-written pi wires of chain.spef
+(1 to 10 fF and 20 to 200 ohm a net). The table below sums up reports/path.md (the run of
+2026-12-24 04:35 UTC, whose decks came from the cache of the tests/path.test run of the
+same hour); each cell gives the rising launch, then the falling one.
+
+| corner | ALVOS, no wires | ALVOS, chain.spef | kit, no wires | plain, no wires |
+|---|---:|---:|---:|---:|
+| typ_1p20V_25C | +1.80%, +1.89% | -2.02%, -1.38% | -0.79%, -2.31% | +9.71%, +2.27% |
+| typ_1p35V_25C | +3.03%, +3.09% | -0.90%, -0.63% | | +11.45%, +3.92% |
+| typ_1p50V_25C | +3.77%, +3.73% | +0.03%, +0.17% | -1.08%, -3.24% | +12.69%, +5.12% |
+| slow_1p08V_125C | +1.20%, +1.17% | -2.45%, -1.98% | -0.33%, -1.80% | +8.21%, +1.21% |
+| slow_1p35V_125C | +2.83%, +2.75% | -0.89%, -0.49% | -0.70%, -2.12% | +10.36%, +3.17% |
+| fast_1p32V_m40C | +3.13%, +2.99% | -0.75%, -0.71% | -0.46%, -3.08% | +12.00%, +4.76% |
+| fast_1p65V_m40C | +3.72%, +3.73% | +0.69%, +0.44% | +0.86%, -2.63% | +13.82%, +6.96% |
+
+Every path lies within 3.8% of ngspice through ALVOS's Liberty. Under plain case analysis
+the rising launch lies 8.2% to 13.8% slow without wires. That path holds xnor2_1 with
+A = 1, and OpenSTA merges into Y the slew of the disabled `when "!A"` group, 0.0950 ns at
+typ_1p20V_25C where the path's own group gives 0.0457 ns, so nand2_1 after it is timed
+81.8 ps against 61.7 ps in ngspice. A designer timing with case analysis in OpenSTA 3.1.0
+should disable such edges as step 3 does. The first stage, inv_1 at a 100 ps input, is
+13% to 16% slow without wires at every corner. This was not measured further; it matches
+the mechanism of the listed miss ring-stage-load-delay, in which a gate load has drawn
+less charge by its driver's 50% crossing than its Liberty capacitance gives.
+
+The SDF read back lies -0.17% to +1.30% from the plain arrival without wires, and +4.55%
+to +6.43% on the rising launch with them: at typ_1p20V_25C its xnor2_1 stage takes
+158.9 ps against 127.9 ps, because read_sdf picks among the three B to Y IOPATH lines,
+written without COND, otherwise than the Liberty timing does. The IOPATH values equal
+OpenSTA's arc delays at the six digits written. The own deck path.sp gives 0.4647 and
+0.5663 ns for the two launches with the wires at typ_1p20V_25C, within 0.004% of the
+write_path_spice deck.
