@@ -284,6 +284,17 @@ test path-iopath-swapped {a rise and fall swapped, a disabled group with a delay
     list [llength $a] [llength $b] [llength $c]
 } -result {2 1 1}
 
+# A non_unate group's IOPATH holds one value an output edge, which may be either input
+# edge's arc: 0.12 ns matches the fall-to-rise arc, whichever order the arcs come in.
+test path-iopath-non-unate {the nearest arc of a non_unate group is taken, in both orders} -body {
+    set arcs {{u2 B Y {} non_unate rise rise 0.10 0.10} {u2 B Y {} non_unate fall rise 0.12 0.12}
+        {u2 B Y {} non_unate rise fall 0.2 0.2}}
+    set swapped [list [lindex $arcs 1] [lindex $arcs 0] [lindex $arcs 2]]
+    lmap e [list $arcs $swapped] {
+        alvos::path::check_iopaths {{u2 B Y 0.12 0.12 0.2 0.2}} $e {}
+    }
+} -result {{0.0 {}} {0.0 {}}}
+
 test path-iopath-read {IOPATH lines of two triples and of one, garbled and missing files fail} -body {
     set d [work_dir sdf]
     set f [write_text [file join $d a.sdf] "(DELAYFILE\n (CELL\n  (INSTANCE s3)\n  (DELAY\n\
