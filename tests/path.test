@@ -158,16 +158,16 @@ test path-edit-deck {includes, .print and 1e-4 ohm links are edited, SPEF resist
     list $stop $edits [lsearch -all -inline -regexp $lines {^\.(lib|include|temp)}] \
         [lsearch -all -inline -regexp $lines {^\.meas .*_2 }] \
         [lsearch -all -inline -regexp $lines {^R}] [llength [lsearch -all $lines {+*}]]
-} -result {4e-10 {includes 2 print 1 links 1} {{.lib cornerMOSlv.lib mos_tt} {.temp 25} {.include sg13g2_stdcell.spice}} {{.meas tran ta_2 when v(u1/Y)=0.6 fall=1} {.meas tran va_2 find v(u1/Y) at=0} {.meas tran vb_2 find v(u1/Y) at=3.996e-10}} {{R1 in u1/A 1} {R2 in u1/B 2.000e+01}} 2}
+} -result {4e-10 {includes 2 print 1 links 1 end 1} {{.lib cornerMOSlv.lib mos_tt} {.temp 25} {.include sg13g2_stdcell.spice}} {{.meas tran ta_2 when v(u1/Y)=0.6 fall=1} {.meas tran va_2 find v(u1/Y) at=0} {.meas tran vb_2 find v(u1/Y) at=3.996e-10}} {{R1 in u1/A 1} {R2 in u1/B 2.000e+01}} 2}
 
-test path-edit-unknown {a deck without its includes, .tran or .print fails} -body {
+test path-edit-unknown {a deck without its includes, .tran, .print or .end fails} -body {
     set c [alvos::kit::corner typ_1p20V_25C]
     lmap {from to} [list {.include "path_1.subckt"} "" {.tran 1e-13 4e-10} "" \
-            {.print tran v(in) v(u1/A)} "* no print"] {
+            {.print tran v(in) v(u1/A)} "* no print" ".end\n" "* no end\n"] {
         err_code { alvos::path::edit [string map [list $from $to] $::deck] $::three $c \
             $::header models.sp path_1.subckt }
     }
-} -result {1807 1807 1807}
+} -result {1807 1807 1807 1807}
 
 test path-stub {the stub holds only the kit cells' .subckt and .ends lines} -body {
     alvos::path::stub {sg13g2_inv_1 sg13g2_xnor2_1}
@@ -339,9 +339,9 @@ test path-side-states {the planner's side ports: B = 1 at s2 and s4, A = 1 at s3
     lmap e {rise fall} { dict get [row_at typ_1p20V_25C none $e] cases }
 } -result {{b2 1 a3 1 b4 1} {b2 1 a3 0 b4 1}}
 
-test path-deck-edits {the deck of each path was edited in its includes and .print, and its 11 links without a SPEF} -body {
+test path-deck-edits {the deck of each path was edited in its includes, .print and .end, and its 11 links without a SPEF} -body {
     lsort -unique [lmap r [path_rows] { list [dict get $r wires] [dict get $r edits] }]
-} -result {{chain.spef {includes 2 print 1 links 0}} {none {includes 2 print 1 links 11}}}
+} -result {{chain.spef {includes 2 print 1 links 0 end 1}} {none {includes 2 print 1 links 11 end 1}}}
 
 test path-sdf-iopaths {every IOPATH of every SDF equals OpenSTA's delay of its arc within 0.1%} -body {
     set out {}

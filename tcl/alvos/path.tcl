@@ -345,13 +345,14 @@ proc alvos::path::through {path} {
 # write_path_spice's deck, edited to run
 # The stub include becomes the kit's netlist and the model include the corner's section,
 # `.print` becomes one crossing time and two voltages a path point at the library's
-# thresholds, and links without parasitics become LINK_OHMS. -> {text stop edits}
+# thresholds, links without parasitics become LINK_OHMS, and a control block before `.end`
+# runs the transient on one thread. -> {text stop edits}
 proc alvos::path::edit {text points corner h model_file subckt_file} {
     variable link_ohms
     set lines [split [string trimright $text \n] \n]
     set stop ""
     set out {}
-    set edits {includes 0 print 0 links 0}
+    set edits {includes 0 print 0 links 0 end 0}
     set i 0
     set skip 0
     foreach line $lines {
@@ -389,17 +390,25 @@ proc alvos::path::edit {text points corner h model_file subckt_file} {
             dict incr edits links
             continue
         }
+        # One thread a run: without num_threads ngspice spreads over every core, and under
+        # CI's two cores a 5 s deck took 390 CPU seconds.
+        if {[string tolower $line] eq ".end"} {
+            lappend out ".control" "set num_threads=1" "run" ".endc" $line
+            dict incr edits end
+            continue
+        }
         lappend out $line
     }
     if {$stop eq "" || ![alvos::units::finite $stop]} {
         alvos::err::raise 1807 "write_path_spice's deck has no .tran line with a stop time;\
             check OpenSTA's write_path_spice"
     }
-    if {[dict get $edits includes] != 2 || [dict get $edits print] != 1} {
+    if {[dict get $edits includes] != 2 || [dict get $edits print] != 1
+            || [dict get $edits end] != 1} {
         alvos::err::raise 1807 "write_path_spice's deck has [dict get $edits includes] of its\
-            two includes (\"$model_file\", \"$subckt_file\") and [dict get $edits print]\
-            .print lines, not one, so it cannot be edited to run; check OpenSTA's\
-            write_path_spice"
+            two includes (\"$model_file\", \"$subckt_file\"), [dict get $edits print]\
+            .print lines and [dict get $edits end] .end lines, not one each, so it cannot be\
+            edited to run; check OpenSTA's write_path_spice"
     }
     return [list "[join $out \n]\n" $stop $edits]
 }
@@ -920,12 +929,13 @@ proc alvos::path::report {rows netlist spef run} {
         several give them. OpenSTA's delay calculator merges into an output pin the slews\
         of timing edges that its own constants disable, so every such edge is also set\
         with `set_disable_timing`. The plain_diff column times the path without that step." ""
-    lappend out "write_path_spice's deck is edited in three places before it runs: its\
+    lappend out "write_path_spice's deck is edited in four places before it runs: its\
         includes of OpenSTA's subcircuit stub and model file become the kit's netlist and\
         the corner's model section, `.print` becomes one `.meas` crossing a path point at\
-        the library's thresholds, and the links of nets without parasitics become\
-        $link_ohms ohm in place of 1e-4 ohm. Every point must move in ngspice as the STA\
-        path has it, else the path fails with its stage named." ""
+        the library's thresholds, the links of nets without parasitics become $link_ohms\
+        ohm in place of 1e-4 ohm, and a control block before `.end` runs the transient on\
+        one thread. Every point must move in ngspice as the STA path has it, else the path\
+        fails with its stage named." ""
     lappend out "The SDF is written with `write_sdf -digits 6` under plain case analysis and\
         read back by a fresh OpenSTA; sdf_vs_plain is its arrival against the plain\
         Liberty arrival (printed, not judged). Each IOPATH value must equal OpenSTA's\

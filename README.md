@@ -42,9 +42,7 @@ path with what it reads and writes. The code is in tcl/alvos/.
 | ring | templates/ring.sp, sta/ring.tcl, the libraries of the ring's cell | the period table on stdout, reports/ring-sg13g2_nand2_2.md | ring.tcl |
 | jtf | its options; with `-check`, runs of templates/ripple.sp | the transfer table and its nulls on stdout; with `-check`, the ripple table and reports/jtf-check.md | jtf.tcl |
 | compare | the kit's Liberty tables, the records, runs of templates/sens.sp for the inversion search | the findings on stdout, the report (reports/compare-session.md) | compare.tcl |
-
-The plan's path timing is not built. It waits as a row of signoff/pending with its
-reason.
+| path | a gate-level netlist, its SPEF, sta/path.tcl, the libraries of its cells, OpenSTA's write_path_spice decks | the path table on stdout, reports/path.md | path.tcl |
 
 ### 1.1 Arc plan
 
@@ -1046,12 +1044,14 @@ with the SPEF's.
    still merges the slews of such edges into the output pin.
 4. write_path_spice writes the path's deck against a stub of the kit cells' `.subckt` and
    `.ends` lines, since OpenSTA reads every X line of a kit cell as a call and the kit's
-   transistor lines end in `m=1`. The deck is edited in three places: the includes of the
+   transistor lines end in `m=1`. The deck is edited in four places: the includes of the
    stub and the model file become the kit's netlist and the corner's model section,
    `.print` becomes a crossing time and two voltages (at t = 0 and at the end) of each
-   path point at the library's thresholds, and the 1e-4 ohm links of nets without
-   parasitics become 1 ohm (at 1e-4 ohm ngspice stops at a femtosecond step). The deck
-   runs in the pool and is cached like every deck.
+   path point at the library's thresholds, the 1e-4 ohm links of nets without parasitics
+   become 1 ohm (at 1e-4 ohm ngspice stops at a femtosecond step), and a control block
+   before `.end` runs the transient with `num_threads=1`. Without it ngspice spread over
+   every core, and on CI's two cores a deck that runs in 5 s alone took 390 CPU seconds.
+   The deck runs in the pool and is cached like every deck.
 5. Every path point must move in ngspice as the STA path has it. A point that moves the
    other way, or not at all, fails the path with its stage named (1808). The ngspice delay
    runs from the first point's crossing to the last.
@@ -1086,7 +1086,7 @@ against ngspice's delay.
 The CI case is tests/cases/path/chain.v: inv_1, nand2_2, xnor2_1, nand2_1 and buf_1 in
 series, each stage driving one more inv_1, with the hand-written pi wires of chain.spef
 (1 to 10 fF and 20 to 200 ohm a net). The table below sums up reports/path.md (the run of
-2026-12-24 04:35 UTC, whose decks came from the cache of the tests/path.test run of the
+2026-12-24 05:41 UTC, whose decks came from the cache of the tests/path.test run of the
 same hour); each cell gives the rising launch, then the falling one.
 
 | corner | ALVOS, no wires | ALVOS, chain.spef | kit, no wires | plain, no wires |

@@ -1,12 +1,12 @@
 # Timed paths: chain.v
 
-Made by `alvos path -netlist tests/cases/path/chain.v -spef tests/cases/path/chain.spef -corner {shipped mid} -report reports/path.md` at 2026-12-24 04:35 UTC, 0 decks run and 98 found in the cache. Each worst path of chain.v from an input port to an output port is timed in OpenSTA through the Liberty that ALVOS writes at the corner and, where the kit ships the corner, through the kit's own, without wires and with the wires of chain.spef. The same path, written by OpenSTA's write_path_spice, runs in ngspice.
+Made by `alvos path -netlist tests/cases/path/chain.v -spef tests/cases/path/chain.spef -corner {shipped mid} -report reports/path.md` at 2026-12-24 05:41 UTC, 0 decks run and 98 found in the cache. Each worst path of chain.v from an input port to an output port is timed in OpenSTA through the Liberty that ALVOS writes at the corner and, where the kit ships the corner, through the kit's own, without wires and with the wires of chain.spef. The same path, written by OpenSTA's write_path_spice, runs in ngspice.
 
 ## 1. Method
 
 Each side input of a stage is a port set with `set_case_analysis` to the side state the ALVOS planner gives for the stage's arc and edges, the slowest where several give them. OpenSTA's delay calculator merges into an output pin the slews of timing edges that its own constants disable, so every such edge is also set with `set_disable_timing`. The plain_diff column times the path without that step.
 
-write_path_spice's deck is edited in three places before it runs: its includes of OpenSTA's subcircuit stub and model file become the kit's netlist and the corner's model section, `.print` becomes one `.meas` crossing a path point at the library's thresholds, and the links of nets without parasitics become 1 ohm in place of 1e-4 ohm. Every point must move in ngspice as the STA path has it, else the path fails with its stage named.
+write_path_spice's deck is edited in four places before it runs: its includes of OpenSTA's subcircuit stub and model file become the kit's netlist and the corner's model section, `.print` becomes one `.meas` crossing a path point at the library's thresholds, the links of nets without parasitics become 1 ohm in place of 1e-4 ohm, and a control block before `.end` runs the transient on one thread. Every point must move in ngspice as the STA path has it, else the path fails with its stage named.
 
 The SDF is written with `write_sdf -digits 6` under plain case analysis and read back by a fresh OpenSTA; sdf_vs_plain is its arrival against the plain Liberty arrival (printed, not judged). Each IOPATH value must equal OpenSTA's delay of the same arc within 0.1%; the largest difference was 0.0000%.
 
