@@ -30,6 +30,9 @@ let c2 = 0
 let tmax = 0
 let tcross = 0
 let tlast = 0
+let tpow = 0
+let y1 = 0
+let y2 = 0
 {{POINTS}}
 quit
 .endc
@@ -95,6 +98,20 @@ if tcross > 0
     let tlast = 60p
   end
 end
+* The energy window ends once the input ramp has ended and the output lies within 1%
+* of its rail; the measured run runs at least one coarse step past it.
+meas tran y1_{{K}} when v({{OUT}})={{SETTLE1}} {{OUT1_EDGE}}=1
+let y1 = y1_{{K}}
+let tpow = 20p + {{RAMP_R}}
+if y1 > tpow
+  let tpow = y1
+end
+if tlast < tpow + {{COARSE_R}}
+  let tlast = tpow + {{COARSE_R}}
+end
+if tlast > tstop
+  let tlast = tstop
+end
 let tmax = {{RAMP_R}} / 40
 if c1 > 0
   if c1 / 40 < tmax
@@ -122,6 +139,12 @@ let e1 = 1 - time[length(time) - 1] / tlast
 echo "e1_{{K}} = $&e1"
 meas tran d1_{{K}} trig v({{PIN}}) val={{IN1}} {{IN1_EDGE}}=1 targ v({{OUT}}) val={{OUT1}} {{OUT1_EDGE}}=1
 meas tran s1_{{K}} trig v({{OUT}}) val={{S1_TRIG}} {{OUT1_EDGE}}=1 targ v({{OUT}}) val={{S1_TARG}} {{OUT1_EDGE}}=1
+* energy: VDD's charge over the window, the output at its ends, the leakage before it
+meas tran q1_{{K}} integ i(VDD) from=20p to=$&tpow
+meas tran w1_{{K}} find v({{OUT}}) at=20p
+meas tran u1_{{K}} find v({{OUT}}) at=$&tpow
+meas tran l1_{{K}} find i(VDD) at=10p
+echo "p1_{{K}} = $&tpow"
 let x1 = 0
 let x1 = s1_{{K}}
 
@@ -152,6 +175,20 @@ if tcross > 0
     let tlast = 60p
   end
 end
+* The energy window ends once the input ramp has ended and the output lies within 1%
+* of its rail; the measured run runs at least one coarse step past it.
+meas tran y2_{{K}} when v({{OUT}})={{SETTLE2}} {{OUT2_EDGE}}=1
+let y2 = y2_{{K}}
+let tpow = 20p + {{RAMP_F}}
+if y2 > tpow
+  let tpow = y2
+end
+if tlast < tpow + {{COARSE_F}}
+  let tlast = tpow + {{COARSE_F}}
+end
+if tlast > tstop
+  let tlast = tstop
+end
 let tmax = {{RAMP_F}} / 40
 if c2 > 0
   if c2 / 40 < tmax
@@ -175,6 +212,12 @@ let e2 = 1 - time[length(time) - 1] / tlast
 echo "e2_{{K}} = $&e2"
 meas tran d2_{{K}} trig v({{PIN}}) val={{IN2}} {{IN2_EDGE}}=1 targ v({{OUT}}) val={{OUT2}} {{OUT2_EDGE}}=1
 meas tran s2_{{K}} trig v({{OUT}}) val={{S2_TRIG}} {{OUT2_EDGE}}=1 targ v({{OUT}}) val={{S2_TARG}} {{OUT2_EDGE}}=1
+* energy: VDD's charge over the window, the output at its ends, the leakage before it
+meas tran q2_{{K}} integ i(VDD) from=20p to=$&tpow
+meas tran w2_{{K}} find v({{OUT}}) at=20p
+meas tran u2_{{K}} find v({{OUT}}) at=$&tpow
+meas tran l2_{{K}} find i(VDD) at=10p
+echo "p2_{{K}} = $&tpow"
 let x2 = 0
 let x2 = s2_{{K}}
 let trp = x1

@@ -6,7 +6,9 @@
 * into the pin over one straight ramp, divided by the swing, for the rising and the
 * falling input edge. The side inputs sit at one side state of the pin and the output is
 * unloaded. The window after each ramp lets the output and internal nodes settle, so that
-* the Miller charge is in.
+* the Miller charge is in. A still point ramps a pin, in a state that leaves every output
+* where it is, up and then down in a transient each, and integrates VDD's current over
+* each edge's window; a leakage block is one operating point of one input state.
 
 *@ block deck
 * ALVOS pin capacitance deck: {{CELL}} at {{CORNER}}
@@ -50,3 +52,35 @@ let e1 = 1 - time[length(time) - 1] / {{TSTOP}}
 echo "e1_{{K}} = $&e1"
 meas tran qr_{{K}} integ i(V{{PIN}}) from=20p to={{T2}}
 meas tran qf_{{K}} integ i(V{{PIN}}) from={{T2}} to={{TSTOP}}
+
+*@ block still
+* still point {{K}}: {{LABEL}}
+* Each edge starts from the DC state before it, as every arc edge does: run on from the
+* rise, a floating stack node would keep the charge the fall must otherwise draw.
+{{ALTERS}}
+alterparam t2 = 1
+reset
+destroy all
+let e1 = 1
+tran 0.5p {{TSTOP_R}} 0 {{TMAX}}
+let e1 = 1 - time[length(time) - 1] / {{TSTOP_R}}
+echo "e1_{{K}} = $&e1"
+meas tran gr_{{K}} integ i(VDD) from=20p to={{END_R}}
+meas tran hr_{{K}} find i(VDD) at=10p
+{{ALTERS_FALL}}
+reset
+destroy all
+let e2 = 1
+tran 0.5p {{TSTOP_F}} 0 {{TMAX}}
+let e2 = 1 - time[length(time) - 1] / {{TSTOP_F}}
+echo "e2_{{K}} = $&e2"
+meas tran gf_{{K}} integ i(VDD) from=20p to={{END_F}}
+meas tran hf_{{K}} find i(VDD) at=10p
+
+*@ block leakage
+* leakage {{K}}: {{STATE}}
+{{ALTERS}}
+reset
+op
+let lk = i(VDD)
+echo "lk_{{K}} = $&lk"

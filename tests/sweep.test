@@ -27,11 +27,14 @@ test sweep-measure-values {values with their names; names not asked for are left
 # nand2_2 A -> Y with B = 1 is negative: the output falls first (rail 0 V) and then rises
 # (rail 1.2 V). Settled means within 1 % of 1.2 V = 0.012 V of the rail.
 set h [alvos::kit::header [alvos::kit::corner typ_1p20V_25C]]
-set pt {pin A out Y state {B 1} sense negative_unate}
+set pt {pin A out Y state {B 1} sense negative_unate load 1e-14}
+# Delay and transition only; the energies that follow are power.test's.
 proc result {v1 v2} {
     set d [dict create #status 0 #message "" tw_0 3e-10 e1_0 0 e2_0 0 d1_0 1.5e-10 \
-        s1_0 2e-10 v1_0 $v1 d2_0 1.2e-10 s2_0 2.5e-10 v2_0 $v2]
-    alvos::sweep::arc_result $d 0 $::pt $::h
+        s1_0 2e-10 v1_0 $v1 d2_0 1.2e-10 s2_0 2.5e-10 v2_0 $v2 \
+        q1_0 -1e-14 w1_0 1.2 u1_0 0 l1_0 -1e-10 p1_0 5.2e-10 \
+        q2_0 -2e-14 w2_0 0 u2_0 1.2 l2_0 -1e-10 p2_0 5.2e-10]
+    lrange [alvos::sweep::arc_result $d 0 $::pt $::h] 0 4
 }
 
 # s1 / derate = 2e-10 / 1 and s2 / derate = 2.5e-10 / 1.
@@ -74,7 +77,8 @@ test sweep-result-ngspice-failed {a run that exited non-zero is a failed point w
 # The fake ngspice (tests/cases/fake-ngspice) prints tw_K and a failed d1_K for every
 # point. On the kit grid, each of inv_1's 7 slews x 7 loads = 49 points is no-cross in the
 # first arc deck, and all 49 go to one retry deck with edge spacing 4 and fail there. The
-# pin-capacitance deck prints nothing, so input A fails for both edges. Failed: 49 + 2 = 51.
+# pin-capacitance deck prints nothing, so input A fails for both edges and each of the two
+# leakage states fails. Failed: 49 + 2 + 2 = 53.
 test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails} -setup {
     set build [work_dir sweep-retry]
     set count [file join $build ngspice-runs]
@@ -95,7 +99,7 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
     set ::env(PATH) $saved_path
     unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
     set alvos::deck::header ""
-} -result [list {{arc 1} {arc 4} other} 51 49 \
+} -result [list {{arc 1} {arc 4} other} 53 49 \
     {sg13g2_inv_1 {typ_1p20V_25C A->Y - slew 1.86e-11 s load 1e-15 F} no-cross} \
     "# alvos sweep records of sg13g2_inv_1 at typ_1p20V_25C" \
     "# corner typ_1p20V_25C: process tt, supply 1.2 V, temperature 25 C" \
@@ -296,14 +300,14 @@ proc statuses {failed} {
     return $n
 }
 
-# Exit 1: both decks (arc, pin capacitance) fail, 49 points + 2 pin edges = 51, and are not
-# cached. The good run after them runs both decks again (2 runs) and nothing fails.
+# Exit 1: both decks (arc, pin capacitance) fail, 49 points + 2 pin edges + 2 leakage
+# states = 53, and are not cached. The good run after them runs both decks again (2 runs) and nothing fails.
 test sweep-exit1-not-cached {a run that exited 1 fails its points and runs again} -body {
     set b [work_dir exit1]
     lassign [fake_sweep exit1 $b] runs1 failed1
     lassign [fake_sweep ok $b] runs2 failed2
     list $runs1 [statuses $failed1] $runs2 [llength $failed2]
-} -result {2 {{ngspice: ngspice exited 1: Error: fake failure of this run} 51} 2 0}
+} -result {2 {{ngspice: ngspice exited 1: Error: fake failure of this run} 53} 2 0}
 
 # GNU time passes on a child killed by SIGKILL as status 128 + 9.
 test sweep-killed-not-cached {a killed ngspice fails its points and runs again} -body {
@@ -311,7 +315,7 @@ test sweep-killed-not-cached {a killed ngspice fails its points and runs again} 
     lassign [fake_sweep killed $b] runs1 failed1
     lassign [fake_sweep ok $b] runs2 failed2
     list $runs1 [dict keys [statuses $failed1]] [llength $failed1] $runs2 [llength $failed2]
-} -match glob -result {2 {{ngspice: ngspice ended by signal 9: *}} 51 2 0}
+} -match glob -result {2 {{ngspice: ngspice ended by signal 9: *}} 53 2 0}
 
 # A nan in the arc deck fails its 49 points with the line (the pin deck is fine). On the
 # good run the arc deck runs again and the pin deck is read from the cache, 1 run.
@@ -322,12 +326,13 @@ test sweep-nan-not-cached {a nan result fails the deck's points with its line, u
     list $runs1 [statuses $failed1] $runs2 [llength $failed2]
 } -result {2 {{ngspice: ngspice printed 'd1_0 = nan', which is no finite number} 49} 1 0}
 
+# The deck's garbage fails all it holds: both pin edges and the two leakage states.
 test sweep-garbage-pincap-not-cached {garbage in the pin deck fails both pin edges, uncached} -body {
     set b [work_dir garbage]
     lassign [fake_sweep garbage $b] runs1 failed1
     lassign [fake_sweep ok $b] runs2 failed2
     list $runs1 [statuses $failed1] $runs2 [llength $failed2]
-} -result {2 {{ngspice: ngspice printed 'qr_0 = garbage', which is no finite number} 2} 1 0}
+} -result {2 {{ngspice: ngspice printed 'qr_0 = garbage', which is no finite number} 4} 1 0}
 
 # Point 0's transient stops short. That point fails with ngspice's line and is not retried
 # (one arc run and one pin run, no run at spacing 4). The run is clean, so it is cached
@@ -398,7 +403,8 @@ test sweep-chain-window-from-greater-transition {tw of point 1 is 16 x max(s1_0,
 # third in the sweep's chain over 1, 4.84 and 10.64 fF, and alone as the loop runs it,
 # its window taken from a made-up 400 ps transition at 4.84 fF (a window and a start
 # unlike the chain's). The step follows each run's own coarse transient, so the four
-# values must agree within 0.25%; the first studies' deck gave up to 0.76%.
+# values and the two edges' energies must agree within 0.25%; the first studies' deck gave
+# up to 0.76%.
 test sweep-loop-and-chain-agree {one point in the loop's deck and in the sweep's chain} -body {
     set b [work_dir repeat]
     set kitcell [alvos::kit::cell sg13g2_inv_1]
@@ -412,7 +418,7 @@ test sweep-loop-and-chain-agree {one point in the loop's deck and in the sweep's
     set a [lrange [lindex [dict get $res chain] 2] 1 end]
     set c [lrange [lindex [dict get $res alone] 0] 1 end]
     lmap x $a y $c { expr {[rel_err $x $y] <= 0.0025 ? "within" : "$x against $y"} }
-} -result {within within within within}
+} -result {within within within within within within}
 
 # ---------------------------------------------------------------- two sweeps, one build
 
@@ -492,8 +498,10 @@ test sweep-made-up-meas-lines {each meas line at its own threshold and edge} -bo
 # A measured 30..70 % fall of 50 ps is a table transition of 50 / 0.5 = 100 ps; a measured
 # 10..90 % rise of 60 ps is 120 ps. Delays are not derated.
 test sweep-made-up-transitions {measured transitions are divided by the derate} -body {
-    alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10 e1_0 0 e2_0 0 d1_0 2e-11
-        s1_0 5e-11 v1_0 0 d2_0 3e-11 s2_0 6e-11 v2_0 1.2} 0 $inv_pt $made_up
+    lrange [alvos::sweep::arc_result {#status 0 #message "" tw_0 3e-10 e1_0 0 e2_0 0 d1_0 2e-11
+        s1_0 5e-11 v1_0 0 d2_0 3e-11 s2_0 6e-11 v2_0 1.2 q1_0 -1e-15 w1_0 1.2 u1_0 0
+        l1_0 -1e-11 p1_0 1e-10 q2_0 -1e-15 w2_0 0 u2_0 1.2 l2_0 -1e-11 p2_0 1e-10} 0 \
+        $inv_pt $made_up] 0 4
 } -result {ok 2e-11 1e-10 3e-11 1.2e-10}
 
 finish

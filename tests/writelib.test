@@ -209,14 +209,16 @@ test writelib-round-trip-one-template {the text parses; one lu_table_template fo
 
 test writelib-template-per-size {a 3x2 arc adds its own template with its indices} -body {
     set dir [variant three_slews]
-    set f [file join $dir typ_1p20V_25C sg13g2_buf_1.tsv]
-    set lines [read_lines $f]
-    foreach line [lrange $lines 1 end] {
-        if {[string match *\t9.66e-11\t* $line]} {
-            lappend lines [string map {9.66e-11 1.74e-10} $line]
+    foreach kind {tsv power.tsv} {
+        set f [file join $dir typ_1p20V_25C sg13g2_buf_1.$kind]
+        set lines [read_lines $f]
+        foreach line [lrange $lines 1 end] {
+            if {[string match *\t9.66e-11\t* $line]} {
+                lappend lines [string map {9.66e-11 1.74e-10} $line]
+            }
         }
+        write_lines $f $lines
     }
-    write_lines $f $lines
     # The grids file names buf_1's studied grid, now with three slews.
     set g [file join $dir grids.tsv]
     write_lines $g [lmap line [read_lines $::grids] {
@@ -228,6 +230,98 @@ test writelib-template-per-size {a 3x2 arc adds its own template with its indice
         list [dict get $t args] [alvos::liberty::attr $t index_1]
     }
 } -result {{delay_template_2x2 {{0.0186, 0.0966}}} {delay_template_3x2 {{0.0186, 0.0966, 0.174}}}}
+
+# ---------------------------------------------------------------- power
+
+# The fixture's energy records are made up as each point's delay times 1e-5, so 1 ns of
+# delay is 1e-14 J = 0.01 pJ in the energy unit of 1 V^2 x 1 pF: each written power value
+# is its delay in ns over 100. Leakage is made up too: inv_1 20 and 40 pW, a21oi_1 10 to
+# 80 pW over its eight states in order.
+proc power_group {node cell out pin when} {
+    set p [alvos::liberty::group [alvos::liberty::group $node cell $cell] pin $out]
+    foreach t [alvos::liberty::groups $p internal_power] {
+        if {[alvos::liberty::attr $t related_pin ""] eq $pin
+                && [alvos::liberty::attr $t when ""] eq $when} { return $t }
+    }
+    error "no internal_power $pin -> $out when '$when' in $cell"
+}
+
+proc power_values {node cell out pin when type} {
+    dict get [alvos::liberty::table [alvos::liberty::group \
+        [power_group $node $cell $out $pin $when] $type]] values
+}
+
+test writelib-power-units {inv_1 rise energies of 1.1e-16 to 1.4e-16 J are 0.00011 to 0.00014 pJ} -body {
+    power_values $good sg13g2_inv_1 Y A "" rise_power
+} -result {{0.00011 0.00012} {0.00013 0.00014}}
+
+test writelib-power-default-slowest {every internal_power group holds its timing group's delays over 100} -body {
+    set out {}
+    foreach pin {A1 A2 B1} {
+        foreach t [alvos::liberty::groups [alvos::liberty::group [alvos::liberty::group \
+                $good cell sg13g2_a21oi_1] pin Y] timing] {
+            if {[alvos::liberty::attr $t related_pin] ne $pin} continue
+            set when [alvos::liberty::attr $t when ""]
+            foreach {delay energy} {cell_rise rise_power cell_fall fall_power} {
+                set d [values $good sg13g2_a21oi_1 Y $pin $when $delay]
+                set e [power_values $good sg13g2_a21oi_1 Y $pin $when $energy]
+                foreach drow $d erow $e {
+                    foreach x $drow y $erow {
+                        if {abs($x / 100.0 - $y) > 1e-9} { lappend out "$pin '$when' $energy $x $y" }
+                    }
+                }
+            }
+        }
+    }
+    set out
+} -result {}
+
+# (20 + 40) / 2 = 30 pW; (10 + 20 + ... + 80) / 8 = 360 / 8 = 45 pW
+test writelib-leakage-mean {cell_leakage_power is the mean of the states' leakage_power} -body {
+    set inv [alvos::liberty::group $good cell sg13g2_inv_1]
+    set a21 [alvos::liberty::group $good cell sg13g2_a21oi_1]
+    list [alvos::liberty::attr $inv cell_leakage_power] \
+        [lmap g [alvos::liberty::groups $inv leakage_power] {
+            list [alvos::liberty::attr $g when] [alvos::liberty::attr $g value] }] \
+        [alvos::liberty::attr $a21 cell_leakage_power] \
+        [llength [alvos::liberty::groups $a21 leakage_power]]
+} -result {30 {{!A 20} {A 40}} 45 8}
+
+# a21oi_1's B1 is still only with A1 = A2 = 1: made-up records -1.3e-15 and -1.4e-15 J
+# rising at 96.6 and 18.6 ps, 1.4e-15 and 1.5e-15 J falling, written by rising slew.
+test writelib-pin-power {an input's energy in each state that leaves the output still} -body {
+    set pin [alvos::liberty::group [alvos::liberty::group $good cell sg13g2_a21oi_1] pin B1]
+    set g [alvos::liberty::group $pin internal_power]
+    set a1 [alvos::liberty::group [alvos::liberty::group $good cell sg13g2_a21oi_1] pin A1]
+    list [alvos::liberty::attr $g when] \
+        [dict get [alvos::liberty::table [alvos::liberty::group $g rise_power]] values] \
+        [dict get [alvos::liberty::table [alvos::liberty::group $g fall_power]] values] \
+        [lmap x [alvos::liberty::groups $a1 internal_power] { alvos::liberty::attr $x when }]
+} -result {{(A1 * A2)} {{-0.0014 -0.0013}} {{0.0015 0.0014}} {{(!A2 * !B1)} {(!A2 * B1)} {(A2 * B1)}}}
+
+test writelib-power-templates {each power table names a power_lut_template of its own size} -body {
+    set names [lmap t [alvos::liberty::groups $good power_lut_template] { dict get $t args }]
+    list $names [lmap t [alvos::liberty::groups $good power_lut_template] {
+        llength [alvos::liberty::attrs $t variable_2] }]
+} -result {{power_template_2x2 power_template_2} {1 0}}
+
+test writelib-power-missing {a missing energy, leakage or input-pin record leaves the cell out} -body {
+    set out {}
+    foreach {name file match} {energy sg13g2_a21oi_1.power.tsv {pin A1 out_edge rise slew_s 1.86e-11 load_F 1e-15}
+            leakage sg13g2_a21oi_1.leakage.tsv {state A1=1,A2=1,B1=1}
+            pin sg13g2_a21oi_1.pinpower.tsv {pin B1 edge fall slew_s 1.86e-11}} {
+        set dir [variant power_$name]
+        set n [drop [file join $dir typ_1p20V_25C $file] $match]
+        lappend out $n [dict get [lib sg13g2_a21oi_1 $dir] left]
+    }
+    set out
+} -result {1 {{sg13g2_a21oi_1 {{A1->Y A2=1,B1=0 rise slew 1.86e-11 s load 1e-15 F energy: no record}}}} 1 {{sg13g2_a21oi_1 {{leakage A1=1,A2=1,B1=1: no record}}}} 1 {{sg13g2_a21oi_1 {{pin B1 still at A1=1,A2=1 fall slew 1.86e-11 s: no energy record}}}}}
+
+test writelib-power-garbled {an energy that is no number fails} -body {
+    set dir [variant power_garbled]
+    edit [file join $dir typ_1p20V_25C sg13g2_inv_1.power.tsv] {out_edge rise slew_s 1.86e-11 load_F 1e-15} {energy_J x}
+    err_code { lib {} $dir }
+} -result 803
 
 # ---------------------------------------------------------------- cells left out
 
@@ -494,20 +588,22 @@ test writelib-limits-from-grid {max_capacitance and the library defaults are the
 # the longer cell's own max_capacitance is its own 0.078 pF.
 proc longer {cell} {
     set dir [variant longer_$cell]
-    set f [file join $dir typ_1p20V_25C $cell.tsv]
-    set lines [read_lines $f]
-    foreach line [lrange $lines 1 end] {
-        if {[string match *\t9.66e-11\t4.68e-14\t* $line]} {
-            lappend lines [string map {9.66e-11 1.74e-10 4.68e-14 7.8e-14} $line]
-            lappend lines [string map {4.68e-14 7.8e-14} $line]
-            lappend lines [string map {9.66e-11 1.74e-10} $line]
-        } elseif {[string match *\t9.66e-11\t1e-15\t* $line]} {
-            lappend lines [string map {9.66e-11 1.74e-10} $line]
-        } elseif {[string match *\t1.86e-11\t4.68e-14\t* $line]} {
-            lappend lines [string map {4.68e-14 7.8e-14} $line]
+    foreach kind {tsv power.tsv} {
+        set f [file join $dir typ_1p20V_25C $cell.$kind]
+        set lines [read_lines $f]
+        foreach line [lrange $lines 1 end] {
+            if {[string match *\t9.66e-11\t4.68e-14\t* $line]} {
+                lappend lines [string map {9.66e-11 1.74e-10 4.68e-14 7.8e-14} $line]
+                lappend lines [string map {4.68e-14 7.8e-14} $line]
+                lappend lines [string map {9.66e-11 1.74e-10} $line]
+            } elseif {[string match *\t9.66e-11\t1e-15\t* $line]} {
+                lappend lines [string map {9.66e-11 1.74e-10} $line]
+            } elseif {[string match *\t1.86e-11\t4.68e-14\t* $line]} {
+                lappend lines [string map {4.68e-14 7.8e-14} $line]
+            }
         }
+        write_lines $f $lines
     }
-    write_lines $f $lines
     set g [grids_variant longer_$cell $cell {1.86e-11,9.66e-11 1.86e-11,9.66e-11,1.74e-10
         1e-15,4.68e-14 1e-15,4.68e-14,7.8e-14}]
     set n [dict get [alvos::writelib::library -corner $::corner -cells {} -sweep $dir \

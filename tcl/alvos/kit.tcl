@@ -326,6 +326,10 @@ proc alvos::kit::header {corner} {
     dict set h time_unit_s [alvos::units::time_unit [alvos::liberty::attr $lib time_unit]]
     dict set h cap_unit_F [alvos::units::cap_unit \
         [alvos::liberty::attr $lib capacitive_load_unit]]
+    dict set h leakage_unit_W [alvos::units::power_unit \
+        [alvos::liberty::attr $lib leakage_power_unit]]
+    dict set h voltage_unit_V [alvos::units::voltage_unit \
+        [alvos::liberty::attr $lib voltage_unit]]
     return $h
 }
 

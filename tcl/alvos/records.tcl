@@ -6,6 +6,10 @@ namespace eval alvos::records {
     variable arc_fields {cell pin out timing_type out_edge side_state slew_s load_F
         delay_s transition_s status}
     variable pincap_fields {cell pin edge cap_F status}
+    variable power_fields {cell pin out timing_type out_edge side_state slew_s load_F
+        energy_J status}
+    variable leakage_fields {cell state leakage_W status}
+    variable pin_power_fields {cell pin side_state edge slew_s energy_J status}
 }
 
 # Records file, written whole
@@ -116,4 +120,67 @@ proc alvos::records::pincaps {dir corner cell} {
             ? [list ok [Number $cap $file $n cap_F]] : [list $status]}]
     }
     return $caps
+}
+
+# Energy records of a cell, keyed as the arc records
+# {pin out timing_type} -> state text -> edge -> slew -> load -> {status energy_J}.
+proc alvos::records::powers {dir corner cell} {
+    set file [file join $dir $corner $cell.power.tsv]
+    set recs [dict create]
+    foreach row [Rows $file $alvos::records::power_fields $corner $cell] {
+        lassign $row n fields
+        lassign $fields - pin out type edge state slew load energy status
+        if {$edge ni {rise fall}} {
+            alvos::err::raise 803 "$file:$n: out_edge '$edge' is neither rise nor fall; the\
+                records are garbled, run `alvos sweep` again"
+        }
+        set key [list [list $pin $out $type] $state $edge [Number $slew $file $n slew_s] \
+            [Number $load $file $n load_F]]
+        if {[dict exists $recs {*}$key]} {
+            alvos::err::raise 803 "$file:$n: a second energy record of $pin->$out $state $edge\
+                slew $slew s load $load F; the records are garbled, run `alvos sweep` again"
+        }
+        dict set recs {*}$key [expr {$status eq "ok"
+            ? [list ok [Number $energy $file $n energy_J]] : [list $status]}]
+    }
+    return $recs
+}
+
+# Leakage records: state text -> {status leakage_W}
+proc alvos::records::leakages {dir corner cell} {
+    set file [file join $dir $corner $cell.leakage.tsv]
+    set recs [dict create]
+    foreach row [Rows $file $alvos::records::leakage_fields $corner $cell] {
+        lassign $row n fields
+        lassign $fields - state value status
+        if {[dict exists $recs $state]} {
+            alvos::err::raise 803 "$file:$n: a second leakage record of $state; the records\
+                are garbled, run `alvos sweep` again"
+        }
+        dict set recs $state [expr {$status eq "ok"
+            ? [list ok [Number $value $file $n leakage_W]] : [list $status]}]
+    }
+    return $recs
+}
+
+# Input-pin energy records: pin -> state text -> edge -> slew -> {status energy_J}
+proc alvos::records::pin_powers {dir corner cell} {
+    set file [file join $dir $corner $cell.pinpower.tsv]
+    set recs [dict create]
+    foreach row [Rows $file $alvos::records::pin_power_fields $corner $cell] {
+        lassign $row n fields
+        lassign $fields - pin state edge slew energy status
+        if {$edge ni {rise fall}} {
+            alvos::err::raise 803 "$file:$n: edge '$edge' is neither rise nor fall; the\
+                records are garbled, run `alvos sweep` again"
+        }
+        set key [list $pin $state $edge [Number $slew $file $n slew_s]]
+        if {[dict exists $recs {*}$key]} {
+            alvos::err::raise 803 "$file:$n: a second record of pin $pin $state $edge slew\
+                $slew s; the records are garbled, run `alvos sweep` again"
+        }
+        dict set recs {*}$key [expr {$status eq "ok"
+            ? [list ok [Number $energy $file $n energy_J]] : [list $status]}]
+    }
+    return $recs
 }

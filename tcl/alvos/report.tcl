@@ -8,9 +8,9 @@ namespace eval alvos::report {
     # close to one point are an error.
     variable index_match 1e-6
     # Test cases that judge an accuracy gate, by file and case pattern: every case of
-    # sens, path and jtf, and ring's OpenSTA against ngspice and against its lookups.
-    # ring's other cases check figures by hand or by a second deck.
-    variable gate_cases {sens * path * jtf * ring ring-opensta-*}
+    # sens, path, power and jtf, and ring's OpenSTA against ngspice and against its
+    # lookups. ring's other cases check figures by hand or by a second deck.
+    variable gate_cases {sens * path * power * jtf * ring ring-opensta-*}
 }
 
 # Reference error histogram

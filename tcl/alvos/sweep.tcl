@@ -6,6 +6,8 @@ namespace eval alvos::sweep {
     # The least edge spacing after a ramp, before any transition has been measured: the
     # first load of each slew is the smallest of the grid, whose output edges are short.
     variable tw_min 300e-12
+    # The input edge's start, t1 of arc.sp and pincap.sp
+    variable edge_start 20e-12
     # Settling window of the pin-capacitance deck after each ramp.
     variable pincap_window 2e-9
     variable results [dict create]
@@ -226,11 +228,17 @@ proc alvos::sweep::arc_deck {kitcell corner h pts spacing {transitions {}}} {
             S1_TRIG [alvos::units::fmt [expr {$e1 eq "rise" ? $lo1 : $hi1}]] \
             S1_TARG [alvos::units::fmt [expr {$e1 eq "rise" ? $hi1 : $lo1}]] \
             S2_TRIG [alvos::units::fmt [expr {$e2 eq "rise" ? $lo2 : $hi2}]] \
-            S2_TARG [alvos::units::fmt [expr {$e2 eq "rise" ? $hi2 : $lo2}]]]]
+            S2_TARG [alvos::units::fmt [expr {$e2 eq "rise" ? $hi2 : $lo2}]] \
+            SETTLE1 [Settled $e1 $vdd] SETTLE2 [Settled $e2 $vdd]]]
         incr k
     }
     dict set f POINTS [string trimright $body \n]
     return [alvos::deck::fill arc.sp deck $f]
+}
+
+# Output level within 1% of the rail of EDGE
+proc alvos::sweep::Settled {edge vdd} {
+    return [alvos::units::fmt [expr {$edge eq "rise" ? 0.99 * $vdd : 0.01 * $vdd}]]
 }
 
 proc alvos::sweep::label {kitcell pt} {
@@ -258,7 +266,57 @@ proc alvos::sweep::pincap_points {kitcell arcstates} {
     return $pts
 }
 
-proc alvos::sweep::pincap_deck {kitcell corner h pts} {
+# Still points: each input in each state of the other inputs that leaves every output
+# where it is (nand2_1 A with B = 0), at each slew of the input's arc grid
+proc alvos::sweep::still_points {kitcell arcstates refined} {
+    set cell [dict get $kitcell name]
+    set inputs [dict get $kitcell inputs]
+    set funcs {}
+    dict for {o spec} [dict get $kitcell outputs] {
+        lappend funcs [alvos::logic::parse [dict get $spec function]]
+    }
+    set pts {}
+    foreach p $inputs {
+        set as [lsearch -inline -index 1 $arcstates $p]
+        if {$as eq ""} continue
+        set slews [lindex [arc_grid $as $cell $refined] 0]
+        foreach state [alvos::logic::Assignments [lsearch -all -inline -exact -not $inputs $p]] {
+            set still 1
+            foreach f $funcs {
+                if {[alvos::logic::eval $f [dict replace $state $p 0]]
+                        != [alvos::logic::eval $f [dict replace $state $p 1]]} { set still 0 }
+            }
+            if {!$still} continue
+            foreach slew $slews {
+                lappend pts [dict create pin $p state $state slew $slew]
+            }
+        }
+    }
+    return $pts
+}
+
+# Input states of a cell for its leakage, every assignment of its inputs
+proc alvos::sweep::leakage_states {kitcell} {
+    return [alvos::logic::Assignments [dict get $kitcell inputs]]
+}
+
+# Ends of a still point's rise and fall windows, each the ramp and the settling window
+# after the edge's start
+proc alvos::sweep::still_ends {h pt} {
+    variable pincap_window
+    variable edge_start
+    return [list [expr {$edge_start + [ramp $h [dict get $pt slew] rise] + $pincap_window}] \
+        [expr {$edge_start + [ramp $h [dict get $pt slew] fall] + $pincap_window}]]
+}
+
+proc alvos::sweep::still_label {kitcell pt} {
+    return "[dict get $pt pin] still at\
+        [state_text [dict get $pt state] [dict get $kitcell inputs]]\
+        slew [alvos::units::fmt [dict get $pt slew]] s"
+}
+
+# Pin-capacitance deck, with the still points and leakage states
+proc alvos::sweep::pincap_deck {kitcell corner h pts {still {}} {states {}}} {
     variable pincap_window
     set f [common_fields pincap.sp $kitcell $corner $h]
     set body ""
@@ -273,6 +331,40 @@ proc alvos::sweep::pincap_deck {kitcell corner h pts} {
             T2 [alvos::units::fmt $t2] TSTOP [alvos::units::fmt [expr {$t2 + $rf + $pincap_window}]] TMAX [alvos::units::fmt $tmax] \
             PIN [dict get $pt pin]]]
         incr k
+    }
+    foreach pt $still {
+        set rr [ramp $h [dict get $pt slew] rise]
+        set rf [ramp $h [dict get $pt slew] fall]
+        lassign [still_ends $h $pt] end_r end_f
+        set tmax [expr {min(10e-12, max(0.5e-12, min($rr, $rf) / 40))}]
+        set fall ""
+        foreach {name value} [list v0_[dict get $pt pin] [dict get $h vdd] \
+                v1_[dict get $pt pin] 0 ramp_r [alvos::units::fmt $rf]] {
+            append fall [alvos::deck::fill pincap.sp alter [dict create NAME $name VALUE $value]]
+        }
+        append body [alvos::deck::fill pincap.sp still [dict create K $k \
+            LABEL [still_label $kitcell $pt] ALTERS [alters pincap.sp $kitcell $h $pt] \
+            ALTERS_FALL [string trimright $fall \n] \
+            END_R [alvos::units::fmt $end_r] END_F [alvos::units::fmt $end_f] \
+            TSTOP_R [alvos::units::fmt [expr {$end_r + 10e-12}]] \
+            TSTOP_F [alvos::units::fmt [expr {$end_f + 10e-12}]] \
+            TMAX [alvos::units::fmt $tmax]]]
+        incr k
+    }
+    set j 0
+    set vdd [dict get $h vdd]
+    foreach state $states {
+        set alters ""
+        foreach p [dict get $kitcell inputs] {
+            set v [expr {[dict get $state $p] ? $vdd : 0}]
+            foreach name [list v0_$p v1_$p] {
+                append alters [alvos::deck::fill pincap.sp alter [dict create NAME $name VALUE $v]]
+            }
+        }
+        append body [alvos::deck::fill pincap.sp leakage [dict create K $j \
+            STATE [state_text $state [dict get $kitcell inputs]] \
+            ALTERS [string trimright $alters \n]]]
+        incr j
     }
     dict set f POINTS [string trimright $body \n]
     return [alvos::deck::fill pincap.sp deck $f]
@@ -456,8 +548,36 @@ proc alvos::sweep::arc_result {d k pt h} {
         return [list unsettled]
     }
     set derate [dict get $h slew_derate_from_library]
+    set energy {}
+    foreach n {1 2} edge [list $e1 $e2] {
+        set m {}
+        foreach x {q w u l p} {
+            if {![dict exists $d $x${n}_$k] || ![alvos::units::finite [dict get $d $x${n}_$k]]} {
+                return [list "ngspice: no energy measure $x${n}_$k of edge $n:\
+                    [dict get $d #message]"]
+            }
+            lappend m [dict get $d $x${n}_$k]
+        }
+        lassign $m q w u l p
+        lappend energy [energy $q $l $p $w $u [dict get $pt load] $vdd $edge]
+    }
     return [list ok [dict get $vals d1] [expr {[dict get $vals s1] / $derate}] \
-        [dict get $vals d2] [expr {[dict get $vals s2] / $derate}]]
+        [dict get $vals d2] [expr {[dict get $vals s2] / $derate}] {*}$energy]
+}
+
+# Internal energy of one output edge, in J
+# VDD's charge Q over the window from the input edge's start to T_END (ngspice's source
+# current is negative where VDD delivers), less the leakage current I_LEAK of the DC state
+# before the edge over the window, less on an output rise the charge the load took from
+# VDD within the window, C VDD (v_end - v_start). A fall takes its load's charge from the
+# load, so nothing is subtracted there.
+proc alvos::sweep::energy {q i_leak t_end v_start v_end load vdd edge} {
+    variable edge_start
+    set e [expr {-$vdd * $q + $vdd * $i_leak * ($t_end - $edge_start)}]
+    if {$edge eq "rise"} {
+        set e [expr {$e - $load * $vdd * ($v_end - $v_start)}]
+    }
+    return $e
 }
 
 # ---------------------------------------------------------------- measuring points
@@ -555,7 +675,9 @@ proc alvos::sweep::plan {cells corner refined} {
             lassign [arc_grid $as $cell $refined] slews loads
             lappend pts {*}[points $as $slews $loads]
         }
-        dict set plan $cell [dict create kitcell $kitcell pts $pts cpts [pincap_points $kitcell $states]]
+        dict set plan $cell [dict create kitcell $kitcell pts $pts \
+            cpts [pincap_points $kitcell $states] \
+            spts [still_points $kitcell $states $refined] lstates [leakage_states $kitcell]]
     }
     return $plan
 }
@@ -579,6 +701,27 @@ proc alvos::sweep::arc_rows {cell kitcell pts res failed_var {cname ""}} {
             lappend failed [list $cell [string trim "$cname [label $kitcell $pt]"] $status]
             lappend rows [concat $head $e1 $tail - - [list $status]]
             lappend rows [concat $head $e2 $tail - - [list $status]]
+        }
+    }
+    return $rows
+}
+
+# Energy rows of one cell's arc points PTS with results RES, as arc_rows gives delays: two
+# rows a point, one an output edge, a failed point with its status and no energy.
+proc alvos::sweep::power_rows {cell kitcell pts res} {
+    set rows {}
+    foreach pt $pts r $res {
+        lassign [edges $pt] e1 e2
+        set st [state_text [dict get $pt state] [dict get $kitcell inputs]]
+        set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
+        set tail [list $st [alvos::units::fmt [dict get $pt slew]] [alvos::units::fmt [dict get $pt load]]]
+        if {[lindex $r 0] eq "ok"} {
+            lassign $r - - - - - n1 n2
+            lappend rows [concat $head $e1 $tail [alvos::units::fmt $n1] ok]
+            lappend rows [concat $head $e2 $tail [alvos::units::fmt $n2] ok]
+        } else {
+            lappend rows [concat $head $e1 $tail - [list [lindex $r 0]]]
+            lappend rows [concat $head $e2 $tail - [list [lindex $r 0]]]
         }
     }
     return $rows
@@ -610,6 +753,73 @@ proc alvos::sweep::pincap_rows {cell kitcell cpts d h failed_var {cname ""}} {
             lappend rows [list $cell [dict get $pt pin] $edge [alvos::units::fmt $c] ok]
         }
         incr k
+    }
+    return $rows
+}
+
+# Status of a pin-capacitance deck's point K from its result dict D, "" when it ran
+proc alvos::sweep::PincapStatus {d k names} {
+    if {[dict get $d #status] != 0} { return "ngspice: [dict get $d #message]" }
+    if {[dict exists $d #fail_$k]} { return "ngspice: [dict get $d #fail_$k]" }
+    foreach n $names {
+        if {![dict exists $d ${n}_$k] || ![alvos::units::finite [dict get $d ${n}_$k]]} {
+            return "ngspice: no ${n}_$k: [dict get $d #message]"
+        }
+    }
+    return ""
+}
+
+# Input-pin energy rows of the still points SPTS, which follow the FIRST capacitance
+# points in the deck: the rise and the fall energy of each, VDD's supply energy less the
+# leakage of the DC state before the edge over the window.
+proc alvos::sweep::still_rows {cell kitcell spts first d h failed_var {cname ""}} {
+    variable edge_start
+    upvar 1 $failed_var failed
+    set vdd [dict get $h vdd]
+    set rows {}
+    set k $first
+    foreach pt $spts {
+        set st [state_text [dict get $pt state] [dict get $kitcell inputs]]
+        set slew [alvos::units::fmt [dict get $pt slew]]
+        set status [PincapStatus $d $k {gr gf hr hf}]
+        lassign [still_ends $h $pt] end_r end_f
+        foreach edge {rise fall} q {gr gf} i {hr hf} to [list $end_r $end_f] {
+            set from $edge_start
+            if {$status ne ""} {
+                lappend failed [list $cell [string trim "$cname [still_label $kitcell $pt]\
+                    $edge energy"] $status]
+                lappend rows [list $cell [dict get $pt pin] $st $edge $slew - $status]
+                continue
+            }
+            set e [expr {-$vdd * [dict get $d ${q}_$k]
+                + $vdd * [dict get $d ${i}_$k] * ($to - $from)}]
+            lappend rows [list $cell [dict get $pt pin] $st $edge $slew [alvos::units::fmt $e] ok]
+        }
+        incr k
+    }
+    return $rows
+}
+
+# Leakage rows: VDD times the DC supply current of each input state
+proc alvos::sweep::leakage_rows {cell kitcell states d h failed_var {cname ""}} {
+    upvar 1 $failed_var failed
+    set vdd [dict get $h vdd]
+    set rows {}
+    set j 0
+    foreach state $states {
+        set st [state_text $state [dict get $kitcell inputs]]
+        set status [expr {[dict get $d #status] != 0 ? "ngspice: [dict get $d #message]" : ""}]
+        if {$status eq "" && (![dict exists $d lk_$j]
+                || ![alvos::units::finite [dict get $d lk_$j]])} {
+            set status "ngspice: no lk_$j: [dict get $d #message]"
+        }
+        if {$status ne ""} {
+            lappend failed [list $cell [string trim "$cname leakage $st"] $status]
+            lappend rows [list $cell $st - $status]
+        } else {
+            lappend rows [list $cell $st [alvos::units::fmt [expr {-$vdd * [dict get $d lk_$j]}]] ok]
+        }
+        incr j
     }
     return $rows
 }
@@ -666,7 +876,8 @@ proc alvos::sweep::sweep {args} {
             # The pin-capacitance decks go first into the pool: they are short, and the arc
             # decks' retries wait for every arc deck anyway.
             lappend tasks [list [list $cell $cname pincap] \
-                [pincap_deck [dict get $p kitcell] $cd $h [dict get $p cpts]]]
+                [pincap_deck [dict get $p kitcell] $cd $h [dict get $p cpts] \
+                [dict get $p spts] [dict get $p lstates]]]
         }
         lappend runs [list $cd $h $plan $notes]
     }
@@ -690,6 +901,9 @@ proc alvos::sweep::sweep {args} {
             alvos::records::write [file join $outdir $cell.tsv] $alvos::records::arc_fields \
                 [arc_rows $cell $kitcell [dict get $p pts] [dict get $res [list $cell $cname arcs]] \
                 failed $cname] $head
+            alvos::records::write [file join $outdir $cell.power.tsv] \
+                $alvos::records::power_fields [power_rows $cell $kitcell [dict get $p pts] \
+                [dict get $res [list $cell $cname arcs]]] $head
             incr bad_decks [expr {[llength $failed] > $before}]
             set count [expr {[dict exists $counts $cname] ? [dict get $counts $cname]
                 : {points 0 failed 0}}]
@@ -700,6 +914,13 @@ proc alvos::sweep::sweep {args} {
             alvos::records::write [file join $outdir $cell.pincap.tsv] $alvos::records::pincap_fields \
                 [pincap_rows $cell $kitcell [dict get $p cpts] [dict get $all [list $cell $cname pincap]] \
                 $h failed $cname] $head
+            set d [dict get $all [list $cell $cname pincap]]
+            alvos::records::write [file join $outdir $cell.pinpower.tsv] \
+                $alvos::records::pin_power_fields [still_rows $cell $kitcell \
+                [dict get $p spts] [llength [dict get $p cpts]] $d $h failed $cname] $head
+            alvos::records::write [file join $outdir $cell.leakage.tsv] \
+                $alvos::records::leakage_fields [leakage_rows $cell $kitcell \
+                [dict get $p lstates] $d $h failed $cname] $head
             incr bad_decks [expr {[llength $failed] > $before}]
         }
     }

@@ -107,6 +107,29 @@ proc alvos::units::cap_unit {list} {
     return [decimal $mant [expr {$exp + ($unit eq "pf" ? -12 : -15)}]]
 }
 
+# Watts per leakage_power_unit
+proc alvos::units::power_unit {text} {
+    set parts [split_number [string trim $text] {fW|pW|nW|uW|mW|W}]
+    if {$parts eq "" || [lindex $parts 0] <= 0} {
+        alvos::err::raise 106 "leakage_power_unit '$text' is not a power unit; the Liberty\
+            header must give one such as \"1pW\" or \"1nW\""
+    }
+    lassign $parts mant exp suffix
+    set scale [dict get {fW -15 pW -12 nW -9 uW -6 mW -3 W 0} $suffix]
+    return [decimal $mant [expr {$exp + $scale}]]
+}
+
+# Volts per voltage_unit
+proc alvos::units::voltage_unit {text} {
+    set parts [split_number [string trim $text] {mV|V}]
+    if {$parts eq "" || [lindex $parts 0] <= 0} {
+        alvos::err::raise 107 "voltage_unit '$text' is not a voltage unit; the Liberty header\
+            must give one such as \"1V\""
+    }
+    lassign $parts mant exp suffix
+    return [decimal $mant [expr {$exp + ($suffix eq "mV" ? -3 : 0)}]]
+}
+
 # Number for decks and files
 proc alvos::units::fmt {x} {
     return [format %.7g $x]

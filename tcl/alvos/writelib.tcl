@@ -86,6 +86,107 @@ proc alvos::writelib::ArcTables {recs g inputs} {
 
 proc alvos::writelib::TemplateName {n1 n2} { return "delay_template_${n1}x$n2" }
 
+# Power templates: a power table naming an lu_table_template draws OpenSTA's warning 1253.
+proc alvos::writelib::PowerTemplateName {n1 {n2 ""}} {
+    return [expr {$n2 eq "" ? "power_template_$n1" : "power_template_${n1}x$n2"}]
+}
+
+# Energy tables of one arc over the arc's SLEWS x LOADS: state text -> edge -> ROWS in J,
+# plus the problems found
+proc alvos::writelib::PowerTables {precs g inputs slews loads} {
+    set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
+    set arc [ArcName $g]
+    set tabs [dict create]
+    set problems {}
+    foreach s [dict get $g states] {
+        set st [alvos::sweep::state_text $s $inputs]
+        foreach edge {rise fall} {
+            set rows {}
+            foreach slew $slews {
+                set row {}
+                foreach load $loads {
+                    set point "$arc $st $edge slew [alvos::units::fmt $slew] s load\
+                        [alvos::units::fmt $load] F energy"
+                    if {![dict exists $precs $key $st $edge $slew $load]} {
+                        lappend problems "$point: no record"
+                        continue
+                    }
+                    set r [dict get $precs $key $st $edge $slew $load]
+                    if {[lindex $r 0] ne "ok"} {
+                        lappend problems "$point: [lindex $r 0]"
+                        continue
+                    }
+                    lappend row [lindex $r 1]
+                }
+                lappend rows $row
+            }
+            dict set tabs $st $edge $rows
+        }
+    }
+    return [list $tabs $problems]
+}
+
+# Leakage of every input state, in W -> {values problems}, values in state order
+proc alvos::writelib::Leakage {lrecs kitcell} {
+    set values {}
+    set problems {}
+    foreach state [alvos::sweep::leakage_states $kitcell] {
+        set st [alvos::sweep::state_text $state [dict get $kitcell inputs]]
+        if {![dict exists $lrecs $st]} {
+            lappend problems "leakage $st: no record"
+        } elseif {[lindex [dict get $lrecs $st] 0] ne "ok"} {
+            lappend problems "leakage $st: [lindex [dict get $lrecs $st] 0]"
+        } else {
+            lappend values [list $state [lindex [dict get $lrecs $st] 1]]
+        }
+    }
+    return [list $values $problems]
+}
+
+# Input-pin energy of PIN in each still state: {state slews rise fall} each, in s and J,
+# plus the problems found
+proc alvos::writelib::PinPower {srecs kitcell pin} {
+    set inputs [dict get $kitcell inputs]
+    set states {}
+    foreach pt [alvos::sweep::still_points $kitcell [alvos::sweep::arc_states $kitcell] {}] {
+        if {[dict get $pt pin] ne $pin} continue
+        if {[dict get $pt state] ni $states} { lappend states [dict get $pt state] }
+    }
+    set out {}
+    set problems {}
+    foreach state $states {
+        set st [alvos::sweep::state_text $state $inputs]
+        if {![dict exists $srecs $pin $st]} {
+            lappend problems "pin $pin still at $st: no energy record"
+            continue
+        }
+        set slews [lsort -real [dict keys [dict get $srecs $pin $st rise]]]
+        set before [llength $problems]
+        set tab [dict create]
+        foreach edge {rise fall} {
+            set row {}
+            foreach slew $slews {
+                if {![dict exists $srecs $pin $st $edge $slew]} {
+                    lappend problems "pin $pin still at $st $edge slew\
+                        [alvos::units::fmt $slew] s: no energy record"
+                    continue
+                }
+                set r [dict get $srecs $pin $st $edge $slew]
+                if {[lindex $r 0] ne "ok"} {
+                    lappend problems "pin $pin still at $st $edge slew\
+                        [alvos::units::fmt $slew] s: [lindex $r 0]"
+                    continue
+                }
+                lappend row [lindex $r 1]
+            }
+            dict set tab $edge $row
+        }
+        if {[llength $problems] > $before} continue
+        lappend out [list $state $slews [dict get $tab rise] [dict get $tab fall]]
+    }
+    return [list $out $problems]
+}
+
 # The reason an arc's measured grid may not be written, or "": the grids file must hold a
 # passing check round of the grid study on exactly this grid.
 proc alvos::writelib::GridCheck {grids gfile cell corner key slews loads} {
@@ -121,7 +222,15 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     set inputs [dict get $kitcell inputs]
     set recs [alvos::records::arcs $dir $corner $cell]
     set caps [alvos::records::pincaps $dir $corner $cell]
+    set precs [alvos::records::powers $dir $corner $cell]
+    set lrecs [alvos::records::leakages $dir $corner $cell]
+    set srecs [alvos::records::pin_powers $dir $corner $cell]
+    set energy_unit [expr {[dict get $h voltage_unit_V] ** 2 * $cap_unit}]
     set reasons {}
+
+    # Leakage
+    lassign [Leakage $lrecs $kitcell] leakage problems
+    lappend reasons {*}$problems
 
     # Input pins
     foreach pin [dict keys $caps] {
@@ -131,6 +240,7 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
         }
     }
     set pins {}
+    set power_sizes {}
     foreach pin $inputs {
         set c {}
         foreach edge {rise fall} {
@@ -142,13 +252,30 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
                 dict set c $edge [expr {[lindex [dict get $caps $pin $edge] 1] / $cap_unit}]
             }
         }
+        lassign [PinPower $srecs $kitcell $pin] still problems
+        lappend reasons {*}$problems
         if {[dict size $c] != 2} continue
+        set power {}
+        foreach item $still {
+            lassign $item state slews rise fall
+            set i1 [lmap x $slews { expr {$x / $time_unit} }]
+            set template [PowerTemplateName [llength $i1]]
+            lappend power_sizes [list [llength $i1] "" $i1 {}]
+            set others [lsearch -all -inline -exact -not $inputs $pin]
+            lappend power [alvos::liberty::node internal_power {} [list \
+                [alvos::liberty::simple when [alvos::logic::when $state $others] 1]] [list \
+                [alvos::liberty::table_node rise_power $template $i1 {} \
+                    [list [lmap x $rise { expr {$x / $energy_unit} }]]] \
+                [alvos::liberty::table_node fall_power $template $i1 {} \
+                    [list [lmap x $fall { expr {$x / $energy_unit} }]]]]]
+        }
         lappend pins [alvos::liberty::node pin [list $pin] [list \
             [alvos::liberty::simple direction input] \
             [alvos::liberty::simple capacitance \
                 [alvos::units::fmt [expr {([dict get $c rise] + [dict get $c fall]) / 2.0}]]] \
             [alvos::liberty::simple rise_capacitance [alvos::units::fmt [dict get $c rise]]] \
-            [alvos::liberty::simple fall_capacitance [alvos::units::fmt [dict get $c fall]]]] {}]
+            [alvos::liberty::simple fall_capacitance [alvos::units::fmt [dict get $c fall]]]] \
+            $power]
     }
 
     # Measured arcs
@@ -164,7 +291,9 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
             set why [GridCheck $grids $gfile $cell $corner $key $slews $loads]
             if {$why ne ""} { lappend reasons $why }
         }
-        dict set arcs $key [list $slews $loads $tabs]
+        lassign [PowerTables $precs $g $inputs $slews $loads] ptabs problems
+        lappend reasons {*}$problems
+        dict set arcs $key [list $slews $loads $tabs $ptabs]
     }
     dict for {key -} $recs {
         if {![dict exists $arcs $key]} {
@@ -179,11 +308,12 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
     # Timing groups
     set sizes {}
     set timing [dict create]
+    set internal [dict create]
     set max_slew ""
     set max_load [dict create]
     foreach g $plan {
         set key [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type]]
-        lassign [dict get $arcs $key] slews loads tabs
+        lassign [dict get $arcs $key] slews loads tabs ptabs
         set i1 [lmap x $slews { expr {$x / $time_unit} }]
         set i2 [lmap x $loads { expr {$x / $cap_unit} }]
         # The limits are the least greatest index of the cell's arcs: past any of them a
@@ -217,6 +347,26 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
             }
         }
         dict lappend timing [dict get $g out] [alvos::liberty::node timing {} $attrs $groups]
+
+        # Internal power of the group: the largest energy of its states, point by point
+        set template [PowerTemplateName [llength $i1] [llength $i2]]
+        lappend power_sizes [list [llength $i1] [llength $i2] $i1 $i2]
+        set pattrs [list [alvos::liberty::simple related_pin [dict get $g related_pin]]]
+        if {[dict get $g when] ne ""} {
+            lappend pattrs [alvos::liberty::simple when [dict get $g when] 1]
+        }
+        set pgroups {}
+        foreach edge {rise fall} {
+            set rows {}
+            foreach s [dict get $g states] {
+                set t [dict get $ptabs [alvos::sweep::state_text $s $inputs] $edge]
+                set rows [expr {$rows eq "" ? $t : [alvos::logic::slowest_rows $rows $t]}]
+            }
+            set rows [lmap row $rows { lmap x $row { expr {$x / $energy_unit} } }]
+            lappend pgroups [alvos::liberty::table_node ${edge}_power $template $i1 $i2 $rows]
+        }
+        dict lappend internal [dict get $g out] [alvos::liberty::node internal_power {} \
+            $pattrs $pgroups]
     }
 
     # Output pins
@@ -231,12 +381,27 @@ proc alvos::writelib::Cell {cell corner h dir grids gfile} {
             lappend attrs [alvos::liberty::simple three_state [dict get $spec three_state] 1]
         }
         set tg [expr {[dict exists $timing $out] ? [dict get $timing $out] : {}}]
+        if {[dict exists $internal $out]} { lappend tg {*}[dict get $internal $out] }
         lappend pins [alvos::liberty::node pin [list $out] $attrs $tg]
     }
-    set node [alvos::liberty::node cell [list $cell] \
-        [list [alvos::liberty::simple area [alvos::units::fmt [dict get $kitcell area]]]] $pins]
-    return [dict create node $node reasons {} sizes $sizes max_slew $max_slew \
-        max_load $max_load]
+
+    # Leakage, each state and their mean
+    set unit [dict get $h leakage_unit_W]
+    set groups {}
+    set sum 0.0
+    foreach item $leakage {
+        lassign $item state w
+        set sum [expr {$sum + $w}]
+        lappend groups [alvos::liberty::node leakage_power {} [list \
+            [alvos::liberty::simple value [alvos::units::fmt [expr {$w / $unit}]]] \
+            [alvos::liberty::simple when [alvos::logic::when $state $inputs] 1]] {}]
+    }
+    set attrs [list [alvos::liberty::simple area [alvos::units::fmt [dict get $kitcell area]]] \
+        [alvos::liberty::simple cell_leakage_power \
+            [alvos::units::fmt [expr {$sum / [llength $leakage] / $unit}]]]]
+    set node [alvos::liberty::node cell [list $cell] $attrs [concat $groups $pins]]
+    return [dict create node $node reasons {} sizes $sizes power_sizes $power_sizes \
+        max_slew $max_slew max_load $max_load]
 }
 
 # Cells in the order they are written: inv_1 and buf_1 first, then CELLS, each once.
@@ -271,6 +436,7 @@ proc alvos::writelib::library {args} {
     set cells {}
     set left {}
     set templates [dict create]
+    set power_templates [dict create]
     set max_slew ""
     set max_cap ""
     foreach cell [cell_order [dict get $o -cells]] {
@@ -295,6 +461,11 @@ proc alvos::writelib::library {args} {
             lassign $size n1 n2 i1 i2
             set t [TemplateName $n1 $n2]
             if {![dict exists $templates $t]} { dict set templates $t [list $i1 $i2] }
+        }
+        foreach size [dict get $r power_sizes] {
+            lassign $size n1 n2 i1 i2
+            set t [PowerTemplateName $n1 $n2]
+            if {![dict exists $power_templates $t]} { dict set power_templates $t [list $i1 $i2] }
         }
     }
     set attrs [dict get $h attrs]
@@ -322,6 +493,18 @@ proc alvos::writelib::library {args} {
             [alvos::liberty::simple variable_2 total_output_net_capacitance] \
             [alvos::liberty::complex index_1 [list [alvos::liberty::numbers $i1]]] \
             [alvos::liberty::complex index_2 [list [alvos::liberty::numbers $i2]]]] {}]
+    }
+    dict for {t idx} $power_templates {
+        lassign $idx i1 i2
+        set tattrs [list [alvos::liberty::simple variable_1 input_transition_time]]
+        if {[llength $i2]} {
+            lappend tattrs [alvos::liberty::simple variable_2 total_output_net_capacitance]
+        }
+        lappend tattrs [alvos::liberty::complex index_1 [list [alvos::liberty::numbers $i1]]]
+        if {[llength $i2]} {
+            lappend tattrs [alvos::liberty::complex index_2 [list [alvos::liberty::numbers $i2]]]
+        }
+        lappend groups [alvos::liberty::node power_lut_template [list $t] $tattrs {}]
     }
     set nom_process ""
     foreach entry $attrs {

@@ -32,7 +32,7 @@ path with what it reads and writes. The code is in tcl/alvos/.
 | decks | templates/arc.sp, templates/pincap.sp, templates/sens.sp and the planned points | one arc deck and one pin-capacitance deck per cell and corner, each headed by the hashes of the files ngspice reads | deck.tcl, sweep.tcl |
 | ngspice runs | the decks | logs in build/run/PID-wNN, one folder a worker | ngspice.tcl |
 | cache | each clean run | build/cache/HH/HASH/ | sweep.tcl |
-| records | the cached results | build/sweep/CORNER/CELL.tsv and CELL.pincap.tsv | sweep.tcl, records.tcl |
+| records | the cached results | build/sweep/CORNER/CELL.tsv, CELL.power.tsv, CELL.pincap.tsv, CELL.pinpower.tsv and CELL.leakage.tsv | sweep.tcl, records.tcl |
 | grid study | the kit's grid, direct runs at the interval midpoints, the sweep of the final grid | grids/CORNER.tsv, reports/midpoints-CORNER.md | study.tcl, grids.tcl, report.tcl |
 | check round | the grids file of another corner's study, the sweep, direct runs at the midpoints | build/check/CORNER.grids.tsv | study.tcl, cli.tcl |
 | Liberty | the records, the check verdicts of the corner's grids file, the kit's header | build/lib/alvos_CORNER.lib | writelib.tcl, liberty.tcl |
@@ -72,6 +72,24 @@ largest step at min(ramp, coarse transition)/40, held between 0.5 and 10 ps. A s
 never moves a time point before it, so a point gives the same values in any deck and
 with any window.
 
+The same measured transient gives the edge's internal energy. Its window runs from the
+input edge's start until both the input ramp has ended and the output lies within 1% of
+its rail (the coarse run's crossing of that level), and the measured run runs at least
+one coarse step past it. The energy is VDD's supply energy over the window, less the
+leakage current of the DC state before the edge over the window, and on an output rise
+less the charge the load took from VDD within the window, C VDD (v_end - v_start). A fall
+takes its load's charge from the load, so nothing is subtracted there; OpenSTA adds 0.5 C
+VDD^2 a toggle as switching power, which this split matches. Subtracting C VDD^2 in full
+would drop the 1% of the load's charge still to come, which at 0.3 pF is as large as the
+internal energy, and a window that ended with the output but before a slow input ramp
+would drop the first stage's crowbar current (tests/power.test).
+
+The pin-capacitance deck also runs one operating point in each input state, whose supply
+current times VDD is the state's leakage, and a still point for each input in each state
+of the other inputs that leaves every output where it is (nand2_1 A with B = 0), at each
+slew of the input's arc grid. A still point's rise and fall energy is VDD's supply energy
+over each edge's window less the leakage before it.
+
 The first grid studies took the step from the previous point's estimate. In the studies
 of 2026-12-22 23:38 UTC a grid point run in the loop and the same point in the sweep
 differed by up to 0.76% at typ_1p20V_25C and by 2.2% (buf_8 at fast_1p65V_m40C).
@@ -94,6 +112,39 @@ group per side state where a pin has more than one. One `lu_table_template` is w
 each table size, because ABC asserts that a table's index length equals its template's.
 Each output's `max_capacitance` is the greatest load of its grid. The library's
 `default_max_transition` and `default_max_capacitance` are the least over its cells.
+
+Power follows the kit's form. Each cell has a `leakage_power` group with a `when` for
+every input state and a `cell_leakage_power` of their mean, in the header's
+`leakage_power_unit`. Each timing group has an `internal_power` group of the same
+`related_pin` and `when`, whose `rise_power` and `fall_power` hold, point by point on the
+arc's own grid, the largest energy of its side states for that output edge. An input pin
+has one `internal_power` group for each still state, with its `when`, indexed by input
+transition alone. Energy is in the unit `voltage_unit`^2 x `capacitive_load_unit` (1 V^2 x
+1 pF = 1 pJ), and each power table size has a `power_lut_template` of its own, because a
+power table naming an `lu_table_template` draws OpenSTA's warning 1253.
+
+The figures below check the power definition. Each comes from tests/power.test at
+typ_1p20V_25C (runs of 2026-12-24 06:20 to 06:45 UTC), and the table gives each with its
+second simulation.
+
+| figure | ALVOS | second simulation | difference |
+|---|---:|---:|---:|
+| nand2_1 A->Y rise at 0.0186 ns and 0.3 pF, energy | 5.662 fJ | 5.702 fJ, a deck integrated to 60 ns | -0.70% |
+| buf_1 A->X fall at 2.5074 ns and 1 fF, energy (window to the ramp's end, 4.199 ns) | 14.507 fJ | 14.513 fJ, a deck integrated to 60 ns | -0.04% |
+| nand2_1 leakage, A B = 00, 01, 10, 11 | 47.18, 40.66, 38.31, 108.19 pW | the same to 6 digits, an operating point by hand | 0.00% |
+| one inv_1 at 0.0186 ns and 0.001 pF, 0.2 toggles a 10 ns cycle: OpenSTA's internal power | 2.992439e-8 W | 1e7 /s x (0.004246717 - 0.001254278) pJ, by hand | 0.00% |
+| the same: switching power | 1.44e-8 W | 0.5 x 1 fF x 1.44 V^2 x 2e7 /s | 0.00% |
+
+Integrating nand2_1's rise only until the output settles and subtracting the full C VDD^2
+gives 1.36 fJ in a run of the same deck, a quarter of the energy. The kit's nand2_1
+leakage in the same four states is 49.06, 67.78, 43.36 and 164.79 pW (mean 81.25 pW, ours
+58.58 pW), a comparison and not a bar. An input's still energy is judged against a hand
+deck of the same window, not one integrated to 60 ns: after nand2_1's A rises with B = 0
+the supply current settles to the new state's leakage, 7.4 pA below the old, and a window
+to 60 ns moves that edge's energy by 7% (-2.087 against -2.252 fJ; the rise returns charge
+to VDD and the fall, +2.909 fJ from its own DC state, draws it back). OpenSTA's report_power of the Yosys test
+design mapped with lib/alvos_typ_1p20V_25C.lib gives 2.818 uW internal, 2.989 uW switching
+and 2.283 nW leakage, with no warning.
 
 sg13g2_inv_1 and sg13g2_buf_1 are in every library, because ABC cannot map without an
 inverter and a buffer. No library is written without them. A cell with an arc whose check
@@ -227,7 +278,7 @@ quote the arc.
 
 ### 3.1 Records
 
-The sweep writes two records files per cell and corner under build/sweep/CORNER/, each
+The sweep writes five records files per cell and corner under build/sweep/CORNER/, each
 opened by `#` note lines that name the corner, the grid it ran on and any extrapolation.
 Numbers are SI with 7 significant digits, and a failed point has no number. The fields are
 given in the table below.
@@ -235,7 +286,10 @@ given in the table below.
 | file | fields |
 |---|---|
 | CELL.tsv, two lines a point (one per output edge) | `cell pin out timing_type out_edge side_state slew_s load_F delay_s transition_s status` |
+| CELL.power.tsv, the same lines | `cell pin out timing_type out_edge side_state slew_s load_F energy_J status` |
 | CELL.pincap.tsv, one line per input and edge | `cell pin edge cap_F status` |
+| CELL.pinpower.tsv, one line per still point and edge | `cell pin side_state edge slew_s energy_J status` |
+| CELL.leakage.tsv, one line per input state | `cell state leakage_W status` |
 
 `status` is `ok` or the reason the point failed, as listed below.
 
@@ -373,6 +427,8 @@ deck is started.
 | 103 | a Liberty unit scale is not a positive number | fix the caller |
 | 104 | a Liberty `time_unit` is no time unit | check the Liberty header |
 | 105 | a Liberty `capacitive_load_unit` is no capacitance unit | check the Liberty header |
+| 106 | a Liberty `leakage_power_unit` is no power unit | check the Liberty header |
+| 107 | a Liberty `voltage_unit` is no voltage unit | check the Liberty header |
 | 201 | a Liberty file cannot be read | give a readable file |
 | 202 | a Liberty syntax error, at the line given | copy the file again |
 | 203 | a Liberty file ends inside a statement, a group or its library group | copy the file again from the kit |
@@ -508,6 +564,10 @@ selection that matches no case fails.
 | sens: H0 against the three-point central difference | 5% | tests/sens.test |
 | sens: H0 against the hand-written decks' own quotient, sign included | 5% | tests/sens.test |
 | pin capacitance against signoff's own runs | a factor of 1.35 | signoff `arcs` (signoff's own bar) |
+| leakage of three states and each pin's rise plus fall energy against signoff's own runs | a factor of 1.35 | signoff `arcs` (signoff's own bar, a rough comparison) |
+| internal energy against a hand-written deck integrated to 60 ns: nand2_1 A->Y rise at 0.0186 ns and 0.3 pF, buf_1 A->X fall at 2.5074 ns and 1 fF | 1% | tests/power.test, `power-nand2-rise-60ns`, `power-buf-fall-60ns` |
+| leakage of every state of nand2_1 against an operating point by hand | 1% | tests/power.test, `power-leakage-by-hand` |
+| OpenSTA's internal and switching power of one inv_1 against the table's energy times its toggle rate, by hand | 1% | tests/power.test, `power-report-power-by-hand` |
 | committed libraries in lib/ against the ones CI builds | 1% or 0.5 ps | signoff `rebuilt` (signoff's own bar) |
 | ring period, OpenSTA through ALVOS's Liberty against ngspice, at the ten corners of the ring's libraries | 10% | tests/ring.test, `ring-opensta-within-10pct` |
 | ngspice ring periods at 21 and 7 stages, their ratio against 3.00 | 3% | tests/ring.test |
@@ -1006,7 +1066,7 @@ given in the table below.
 | `brief:ITEM` | a part, cell, fault or budget of the plan not built or not met yet |
 | `miss:FILE:CASE` | a failing test case of tests/FILE.test, printed by tests/all.tcl and not fatal |
 
-No accuracy gate may stand on the pending list: a miss of sens, path or jtf, or of
+No accuracy gate may stand on the pending list: a miss of sens, path, power or jtf, or of
 ring's OpenSTA cases (`ring-opensta-*`), is a gate. CI runs `.ci/run`, which runs a fresh
 sweep and write-lib of the CI sample at the seven locked corners, then write-lib of the
 ring's libraries at its ten corners, the tests, and `signoff run` whole on alvos.toml

@@ -30,12 +30,12 @@ The table gives each finding of the design review with what carries it and its s
 | DR-16 | three-state enable arcs started from DC never cross, since the disabled output floats between the rails | arc.sp: a `three_state_enable` transient holds the output at the other rail before its edge (`.ic`), and every other arc keeps the DC start (the plan, section 3) | not built; the sweep refuses three-state arcs with 902 naming `brief:three-state-disable-measure`, and sg13g2_ebufn_2, _4, _8 and sg13g2_einvn_2, _4, _8 wait on their `brief:cell` rows |
 | DR-17 | a ring configuration inherits all seven locked corners, where the ring's cell is not written | sg13g2_nand2_2 joins the CI sample, named once in signoff/alvos.toml (`[library]` `cells`) and read from there as the default cells of sweep and write-lib (cli.tcl); tests/cli.test `cli-ci-sample`, `cli-ci-sample-garbled-fails`, `cli-ci-sample-missing-fails` | built in this issue: the CI sample's grid studies of 2026-12-23 passed every arc at the seven locked corners, and CI's signoff run writes nand2_2 at each of them. signoff/ring.toml judges the ring's libraries (nand2_2, inv_1 and buf_1) at the seven locked corners and at typ_1p08V_25C, typ_1p32V_25C and typ_1p65V_25C, the same cells at all ten, and CI runs it |
 | DR-18 | the full-library budget contradicts the measured study cost | the plan, section 8, restated from the measured cost: a grid study costs at most 6 times the final grid's points; the full library (58 cells at seven corners) sweeps in about 2.1 to 2.7 h on 8 cores, and its grid studies, run once and committed, take about 10 to 13 h on 8 cores, split by cell family across issues (scaled from 116 to 150 core-minutes per corner for ten cells in the first studies); the per-point line states two transients a point | plan restated. Each study report gives its points and CPU seconds per cell (its "Cost" section); the studies of 2026-12-22 23:38 UTC took 4.60 to 4.73 times. Since this issue each output edge runs a coarse transient before the measured one, so the plan's per-point figures predate the present deck: the CI sample's studies of 2026-12-23 took 0.188 to 0.233 CPU seconds a point against 0.169 to 0.213 before, at 4.69 to 4.84 times the final grid's points (the README, section 3.2). The pending row `brief:budget:grid-study` is removed, since the plan's present budget of 6 times holds |
-| DR-19 | the power window drops energy at large loads and slow slews (nand2_1 at 0.3 pF 4.8 times low) | the power measures of templates/arc.sp and tests/power.test: supply energy less leakage and C VDD (v_end - v_start) on a rise, the window ending no earlier than the input ramp, against a deck integrated to 60 ns | not built; the issue "Power in the Liberty" (issue 26) builds it |
+| DR-19 | the power window drops energy at large loads and slow slews (nand2_1 at 0.3 pF 4.8 times low) | templates/arc.sp: each measured transient integrates VDD's current from the edge's start until the input ramp has ended and the output lies within 1% of its rail; the energy is that supply energy less the leakage before the edge over the window and, on a rise, C VDD (v_end - v_start) (sweep.tcl `energy`); tests/power.test `power-energy-by-hand`, `power-energy-rail`, `power-window-ends`, and against decks integrated to 60 ns `power-nand2-rise-60ns`, `power-buf-fall-60ns` | built in the power issue |
 | DR-20 | write_path_spice's deck cannot run as planned: the kit's netlist as `-lib_subckt_file` stops OpenSTA, the stub is included, `.print` of every node, 1e-4 ohm links | tcl/alvos/path.tcl: OpenSTA is given a stub of the kit cells' `.subckt` and `.ends` lines, and the deck's includes become the kit's netlist and the corner's model section, `.print` becomes a crossing and two voltages a path point, the 1e-4 ohm links 1 ohm, and a control block runs the deck on one thread; tests/path.test `path-stub`, `path-edit-deck`, `path-edit-unknown`, `path-deck-edits` (11 links edited without the SPEF, none with it), `path-opensta-within-10pct` | built in this issue: the 28 paths of reports/path.md (seven corners, both launches, with and without chain.spef) lie within -2.45% and +3.77% of their decks |
 | DR-21 | the path deck simulates the other sense through xnor2_1, tying a free side pin low | each side input a port set by `set_case_analysis` to the planner's state for the stage's edges (`path-side-states`: b2 = b4 = 1, a3 = 1 on the rising launch and 0 on the falling one); every path point must move in ngspice as in the STA path (`path-figures-edge`, and `path-edge-check`: chain-loose.v, whose s3/A is no port, fails on the rising launch naming s3); the own deck tests/cases/path/path.sp takes its side values from the planner (`path-second-simulation`, within 0.004% of the write_path_spice deck) | built in this issue |
 | DR-22 | the SDF round trip misses 0.1% on a path with `when` arcs | `write_sdf -digits 6` under plain case analysis; each IOPATH against OpenSTA's delay of its arc within 0.1% (`path-sdf-iopaths`, `path-iopath-bar` just past and just inside the bar); the SDF's whole-path arrival printed beside the plain Liberty arrival, not judged | built in this issue: every IOPATH equals its arc's delay at the six digits written; the arrivals differ by -0.17% to +1.30% without wires and +4.55% to +6.43% on the rising launch with them (the README, section 13) |
 | DR-23 | the growth plan's counts and costs: mux4_1 alone 64 arc-states, 4.0 to 5.2 h on 8 cores | the plan, sections 8 and 10, names each family's cells and budgets them by arc-states, mux4_1 a family of its own | not built; issues 27 to 30 grow the library, and every cell not yet written stands on its `brief:cell` row |
-| DR-24 | einvn timing types, leakage states and power templates | the einvn rows of signoff/pending list the kit's `three_state_enable_rise` and `three_state_disable_rise` against the planner's types, as `when` differences are listed; a `power_lut_template` per power table size and the energy unit are write-lib's part of the power issue | the timing-type differences are listed now; the power templates and leakage states wait on issue 26, the three-state cells on issue 31 |
+| DR-24 | einvn timing types, leakage states and power templates | the einvn rows of signoff/pending list the kit's `three_state_enable_rise` and `three_state_disable_rise` against the planner's types, as `when` differences are listed; write-lib writes a `power_lut_template` per power table size (tests/writelib.test `writelib-power-templates`) in the energy unit `voltage_unit`^2 x `capacitive_load_unit` (`writelib-power-units`, `power-report-power-by-hand`), and leakage in every input state with `cell_leakage_power` their mean (`writelib-leakage-mean`) | the power templates, unit and leakage states are built in the power issue; the three-state cells wait on issue 31, where einvn's leakage in its disabled states is listed as a kit difference |
 
 ## Review of what landed
 
