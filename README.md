@@ -922,6 +922,18 @@ measured run, which about halves them (section 10.1).
 | sg13g2_nand2_2 | 477.2 |
 | sample | 2505.0 |
 
+The power measures cost no measurable CPU. The CI sample's 70 arc and pin-capacitance
+decks at the seven corners took 2083.6 CPU seconds without them (the 8-core CI of
+0c0c6c9, 2026-12-24 05:41 UTC) and 2039.6 s with the first power decks (the same decks
+on 8 workers, machine otherwise idle, 2026-12-24 05:55 UTC), of which the
+pin-capacitance decks took 7.2 s and 61.4 s. The final pin-capacitance deck, which runs
+each still edge from its own DC state, took 63.6 s in the run of reports/full-signoff.md.
+Both runs wrote the same delay, transition and capacitance records at every corner
+(`cmp` of each file). On two cores, though, CI's sweep and write-lib took 951 s at 70aa407
+against 824 s and 846 s at 592e15d and 138d3e1 (the table below), 12% to 15% more, past
+the plan's budget of 10% for power. The two measures disagree, and the cause was not
+found in this release.
+
 The plan budgets CI's sweep and write-lib at under 25 minutes on two cores, and CI as a
 whole at 60 minutes (the plan, section 8). The table below gives CI's times, each from
 `.ci/run` on a clean clone with an empty HOME. Since the ring was added, CI also writes
@@ -931,10 +943,15 @@ signoff column adds both configurations. Since jtf and compare were added, the t
 the ripple check afresh (444 ngspice CPU seconds) and the inversion search of nand2_2,
 and CI runs compare on the CI sample from the cache (4 s). Since 592e15d, the arc and sens
 decks stop each measured run just past its edge, the test files run side by side and
-each `[[fault]]` runs only its named case (section 10.1).
+each `[[fault]]` runs only its named case (section 10.1). Since 0c0c6c9 the tests time the
+CI chain's paths (tests/path.test, 30 path decks), and since 70aa407 every arc deck also
+measures energy and every pin-capacitance deck leakage and still-input energy.
 
 | run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
 |---|---:|---:|---:|---:|---:|---:|
+| 70aa407 (power), 2026-12-24 07:01 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 951 s | 123 s | 471 s | 73 s | 27 min 5 s |
+| 70aa407 (power), 2026-12-24 06:50 UTC, machine otherwise idle | 8 | 231 s | 58 s | 142 s | 34 s | 7 min 51 s |
+| 0c0c6c9 (path), 2026-12-24 05:41 UTC, machine otherwise idle | 8 | 307 s | 85 s | 182 s | 40 s | 10 min 22 s |
 | 138d3e1 (the same, with its README), 2026-12-24 02:48 UTC, `taskset -c 0,1`, path trial runs on four other cores for its first minute | 2 | 846 s | 118 s | 396 s | 48 s | 23 min 37 s |
 | 2246dac (the cut of section 10.1, with its README), 2026-12-24 02:37 UTC, machine otherwise idle | 8 | 204 s | 53 s | 106 s | 28 s | 6 min 37 s |
 | 592e15d (the cut of section 10.1), 2026-12-24 02:05 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 824 s | 109 s | 360 s | 46 s | 22 min 25 s |
