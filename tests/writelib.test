@@ -317,6 +317,14 @@ test writelib-power-missing {a missing energy, leakage or input-pin record leave
     set out
 } -result {1 {{sg13g2_a21oi_1 {{A1->Y A2=1,B1=0 rise slew 1.86e-11 s load 1e-15 F energy: no record}}}} 1 {{sg13g2_a21oi_1 {{leakage A1=1,A2=1,B1=1: no record}}}} 1 {{sg13g2_a21oi_1 {{pin B1 still at A1=1,A2=1 fall slew 1.86e-11 s: no energy record}}}}}
 
+# Every rise line of B1's still state dropped: the fall lines name the slews, and each
+# missing rise is a reason.
+test writelib-pin-power-no-rise {an input's still state without any rise record leaves the cell out} -body {
+    set dir [variant power_no_rise]
+    set n [drop [file join $dir typ_1p20V_25C sg13g2_a21oi_1.pinpower.tsv] {pin B1 edge rise}]
+    list $n [dict get [lib sg13g2_a21oi_1 $dir] left]
+} -result {2 {{sg13g2_a21oi_1 {{pin B1 still at A1=1,A2=1 rise slew 1.86e-11 s: no energy record} {pin B1 still at A1=1,A2=1 rise slew 9.66e-11 s: no energy record}}}}}
+
 test writelib-power-garbled {an energy that is no number fails} -body {
     set dir [variant power_garbled]
     edit [file join $dir typ_1p20V_25C sg13g2_inv_1.power.tsv] {out_edge rise slew_s 1.86e-11 load_F 1e-15} {energy_J x}

@@ -682,16 +682,22 @@ proc alvos::sweep::plan {cells corner refined} {
     return $plan
 }
 
+# Leading and trailing fields of a point's two record rows: {e1 e2 head tail}
+proc alvos::sweep::RowKeys {cell kitcell pt} {
+    lassign [edges $pt] e1 e2
+    set st [state_text [dict get $pt state] [dict get $kitcell inputs]]
+    set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
+    set tail [list $st [alvos::units::fmt [dict get $pt slew]] [alvos::units::fmt [dict get $pt load]]]
+    return [list $e1 $e2 $head $tail]
+}
+
 # Record rows of one cell's arc points PTS with results RES (measure's): two rows a point,
 # one an output edge. Failed points are appended to the caller's FAILED_VAR.
 proc alvos::sweep::arc_rows {cell kitcell pts res failed_var {cname ""}} {
     upvar 1 $failed_var failed
     set rows {}
     foreach pt $pts r $res {
-        lassign [edges $pt] e1 e2
-        set st [state_text [dict get $pt state] [dict get $kitcell inputs]]
-        set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
-        set tail [list $st [alvos::units::fmt [dict get $pt slew]] [alvos::units::fmt [dict get $pt load]]]
+        lassign [RowKeys $cell $kitcell $pt] e1 e2 head tail
         if {[lindex $r 0] eq "ok"} {
             lassign $r - d1 s1 d2 s2
             lappend rows [concat $head $e1 $tail [alvos::units::fmt $d1] [alvos::units::fmt $s1] ok]
@@ -706,15 +712,12 @@ proc alvos::sweep::arc_rows {cell kitcell pts res failed_var {cname ""}} {
     return $rows
 }
 
-# Energy rows of one cell's arc points PTS with results RES, as arc_rows gives delays: two
-# rows a point, one an output edge, a failed point with its status and no energy.
+# Energy rows of the same points, keyed as arc_rows keys delays; a failed point keeps its
+# status and has no energy (arc_rows has named it).
 proc alvos::sweep::power_rows {cell kitcell pts res} {
     set rows {}
     foreach pt $pts r $res {
-        lassign [edges $pt] e1 e2
-        set st [state_text [dict get $pt state] [dict get $kitcell inputs]]
-        set head [list $cell [dict get $pt pin] [dict get $pt out] combinational]
-        set tail [list $st [alvos::units::fmt [dict get $pt slew]] [alvos::units::fmt [dict get $pt load]]]
+        lassign [RowKeys $cell $kitcell $pt] e1 e2 head tail
         if {[lindex $r 0] eq "ok"} {
             lassign $r - - - - - n1 n2
             lappend rows [concat $head $e1 $tail [alvos::units::fmt $n1] ok]

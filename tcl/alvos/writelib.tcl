@@ -160,7 +160,13 @@ proc alvos::writelib::PinPower {srecs kitcell pin} {
             lappend problems "pin $pin still at $st: no energy record"
             continue
         }
-        set slews [lsort -real [dict keys [dict get $srecs $pin $st rise]]]
+        set slews {}
+        foreach edge {rise fall} {
+            if {[dict exists $srecs $pin $st $edge]} {
+                lappend slews {*}[dict keys [dict get $srecs $pin $st $edge]]
+            }
+        }
+        set slews [lsort -real -unique $slews]
         set before [llength $problems]
         set tab [dict create]
         foreach edge {rise fall} {
