@@ -4,6 +4,171 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 15:19 UTC
+
+Cells: sg13g2_buf_16
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_buf_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_8`, run in 1 min 19 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_8's arc of the same pins in grids/fast_1p32V_m40C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_16 | A->X | 8: 0.042388 | 10: 0.0193494, 0.0851142, 0.178513 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_16 | A->X | default | cell_rise | -2.21% 1.33 ps at 0.069494 ns, 52.232 fF | -2.21% 1.33 ps at 0.069494 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | rise_transition | -1.73% 0.76 ps at 0.9519 ns, 52.232 fF | -1.73% 0.76 ps at 0.9519 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | cell_fall | -2.17% 1.37 ps at 0.069494 ns, 52.232 fF | -2.17% 1.37 ps at 0.069494 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | fall_transition | -1.59% 0.68 ps at 0.9519 ns, 52.232 fF | -1.59% 0.68 ps at 0.9519 ns, 52.232 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_16 | 1 | 80 | 285 | 3.56 | 7 | 34.7 | 0.122 | 9.2 |
+| all | | 80 | 285 | 3.56 | | 34.7 | 0.122 | 9.2 |
+
+This run ran 7 of the 8 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:15 UTC
+
+Cells: sg13g2_buf_2 sg13g2_buf_4
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_buf_2 sg13g2_buf_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_1`, run in 4 min 08 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_1's arc of the same pins in grids/fast_1p32V_m40C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_2 | A->X | 8: 0.042388 | 9: 0.00684105, 0.0178931 | 0 | pass |
+| sg13g2_buf_4 | A->X | 10: 0.042388, 0.89963, 1.7796 | 11: 0.00967471, 0.0170627, 0.0300924, 0.0530721 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_2 | A->X | default | cell_rise | -2.32% 1.36 ps at 0.069494 ns, 3.9205 fF | -2.32% 1.36 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | rise_transition | -1.75% 0.88 ps at 0.9519 ns, 12.367 fF | -1.75% 0.88 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_buf_2 | A->X | default | cell_fall | -2.34% 1.42 ps at 0.069494 ns, 3.9205 fF | -2.34% 1.42 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | fall_transition | -1.57% 0.75 ps at 0.9519 ns, 12.367 fF | -1.57% 0.75 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_buf_4 | A->X | default | cell_rise | -1.91% 5.09 ps at 0.9519 ns, 61.846 fF | -1.49% 1.76 ps at 0.2517 ns, 5.3374 fF |
+| sg13g2_buf_4 | A->X | default | rise_transition | -1.78% 1.68 ps at 1.8852 ns, 61.846 fF | +4.95% 0.58 ps at 0.069494 ns, 1 fF |
+| sg13g2_buf_4 | A->X | default | cell_fall | -3.21% 6.69 ps at 1.8852 ns, 61.846 fF | -2.28% 1.36 ps at 0.069494 ns, 5.3374 fF |
+| sg13g2_buf_4 | A->X | default | fall_transition | -1.77% 1.52 ps at 1.8852 ns, 61.846 fF | +2.00% 0.41 ps at 0.069494 ns, 23.578 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_2 | 1 | 72 | 255 | 3.54 | 6 | 26.2 | 0.103 | 7.9 |
+| sg13g2_buf_4 | 1 | 110 | 459 | 4.17 | 12 | 48.9 | 0.107 | 13.6 |
+| all | | 182 | 714 | 3.92 | | 75.2 | 0.105 | 21.5 |
+
+This run ran 19 of the 20 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:02 UTC
+
+Cells: sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 13 min 20 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_inv_1's arc of the same pins in grids/fast_1p32V_m40C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_inv_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.167313, 0.278855, 0.464758 | 0 | pass |
+| sg13g2_inv_4 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00311042, 0.00548565, 0.00967471, 0.0170627, 0.0300924, 0.0530721, 0.334626, 0.55771, 0.929516 | 0 | pass |
+| sg13g2_inv_8 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00369893, 0.00711402, 0.0136821, 0.0263143, 0.0506092, 0.0973346, 0.669251, 1.11542, 1.85903 | 0 | pass |
+| sg13g2_inv_16 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.0043988, 0.00922574, 0.0193494, 0.0405821, 0.0851141, 0.178512, 1.3385, 2.23084, 3.71806 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | A->Y | default | cell_rise | -2.62% 0.55 ps at 0.030494 ns, 5.5355 fF | -2.62% 0.55 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_inv_2 | A->Y | default | rise_transition | +1.93% 0.65 ps at 0.030494 ns, 23.415 fF | +1.93% 0.65 ps at 0.030494 ns, 23.415 fF |
+| sg13g2_inv_2 | A->Y | default | cell_fall | -2.15% 0.51 ps at 0.030494 ns, 8.9524 fF | -2.15% 0.51 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_inv_2 | A->Y | default | fall_transition | +2.30% 0.61 ps at 0.030494 ns, 23.415 fF | +2.30% 0.61 ps at 0.030494 ns, 23.415 fF |
+| sg13g2_inv_4 | A->Y | default | cell_rise | -2.68% 0.60 ps at 0.030494 ns, 13.369 fF | -2.68% 0.60 ps at 0.030494 ns, 13.369 fF |
+| sg13g2_inv_4 | A->Y | default | rise_transition | +2.32% 0.70 ps at 0.030494 ns, 41.582 fF | +2.32% 0.70 ps at 0.030494 ns, 41.582 fF |
+| sg13g2_inv_4 | A->Y | default | cell_fall | -1.39% 0.72 ps at 0.080295 ns, 41.582 fF | -1.39% 0.72 ps at 0.080295 ns, 41.582 fF |
+| sg13g2_inv_4 | A->Y | default | fall_transition | +2.69% 0.65 ps at 0.030494 ns, 41.582 fF | +2.69% 0.65 ps at 0.030494 ns, 41.582 fF |
+| sg13g2_inv_8 | A->Y | default | cell_rise | -1.80% 4.65 ps at 2.1435 ns, 142.27 fF | -1.80% 4.65 ps at 2.1435 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | rise_transition | +2.69% 0.74 ps at 0.030494 ns, 73.972 fF | +2.69% 0.74 ps at 0.030494 ns, 73.972 fF |
+| sg13g2_inv_8 | A->Y | default | cell_fall | -1.63% 0.80 ps at 0.080295 ns, 73.972 fF | -1.63% 0.80 ps at 0.080295 ns, 73.972 fF |
+| sg13g2_inv_8 | A->Y | default | fall_transition | +3.13% 0.69 ps at 0.030494 ns, 73.972 fF | +3.13% 0.69 ps at 0.030494 ns, 73.972 fF |
+| sg13g2_inv_16 | A->Y | default | cell_rise | -2.16% 5.48 ps at 2.1435 ns, 276.46 fF | -2.16% 5.48 ps at 2.1435 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | rise_transition | +3.11% 0.78 ps at 0.030494 ns, 131.81 fF | +3.11% 0.78 ps at 0.030494 ns, 131.81 fF |
+| sg13g2_inv_16 | A->Y | default | cell_fall | -1.94% 2.68 ps at 0.39442 ns, 276.46 fF | -1.94% 2.68 ps at 0.39442 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | fall_transition | +1.88% 0.82 ps at 0.080295 ns, 276.46 fF | +1.88% 0.82 ps at 0.080295 ns, 276.46 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_2 | 1 | 224 | 837 | 3.74 | 17 | 53.0 | 0.063 | 16.9 |
+| sg13g2_inv_4 | 1 | 224 | 837 | 3.74 | 17 | 53.3 | 0.064 | 16.1 |
+| sg13g2_inv_8 | 1 | 224 | 837 | 3.74 | 17 | 51.7 | 0.062 | 13.4 |
+| sg13g2_inv_16 | 1 | 224 | 837 | 3.74 | 17 | 51.6 | 0.062 | 13.2 |
+| all | | 896 | 3348 | 3.74 | | 209.7 | 0.063 | 59.5 |
+
+This run ran 68 of the 72 decks (study and final sweep) and read the other 4 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 07:07 UTC
 
 Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8

@@ -4,6 +4,171 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 15:16 UTC
+
+Cells: sg13g2_buf_16
+
+Command: `alvos midpoints -corner fast_1p65V_m40C -cells {sg13g2_buf_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_8`, run in 3 min 20 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p65V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_8's arc of the same pins in grids/fast_1p65V_m40C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_16 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 10: 0.0193494, 0.0851142, 0.178513 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_16 | A->X | default | cell_rise | -2.75% 3.67 ps at 0.9519 ns, 229.76 fF | -2.27% 1.01 ps at 0.069494 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | rise_transition | +2.56% 0.89 ps at 0.174 ns, 229.76 fF | +1.02% 0.42 ps at 0.2517 ns, 276.46 fF |
+| sg13g2_buf_16 | A->X | default | cell_fall | -2.49% 3.50 ps at 0.9519 ns, 229.76 fF | -2.23% 1.05 ps at 0.069494 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | fall_transition | -1.53% 1.01 ps at 1.8852 ns, 229.76 fF | +5.32% 0.33 ps at 0.030494 ns, 1 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_16 | 1 | 110 | 462 | 4.20 | 12 | 50.0 | 0.108 | 16.8 |
+| all | | 110 | 462 | 4.20 | | 50.0 | 0.108 | 16.8 |
+
+This run ran 13 of the 13 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:13 UTC
+
+Cells: sg13g2_buf_2 sg13g2_buf_4
+
+Command: `alvos midpoints -corner fast_1p65V_m40C -cells {sg13g2_buf_2 sg13g2_buf_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_1`, run in 3 min 39 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p65V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_1's arc of the same pins in grids/fast_1p65V_m40C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_2 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 0 | pass |
+| sg13g2_buf_4 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00967471, 0.0300924 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_2 | A->X | default | cell_rise | -2.20% 0.95 ps at 0.069494 ns, 3.9205 fF | -2.20% 0.95 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | rise_transition | +1.43% 0.58 ps at 0.2517 ns, 32.347 fF | +1.43% 0.58 ps at 0.2517 ns, 32.347 fF |
+| sg13g2_buf_2 | A->X | default | cell_fall | -2.17% 0.98 ps at 0.069494 ns, 3.9205 fF | -2.17% 0.98 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | fall_transition | +0.98% 0.33 ps at 0.174 ns, 32.347 fF | +0.98% 0.33 ps at 0.174 ns, 32.347 fF |
+| sg13g2_buf_4 | A->X | default | cell_rise | -1.98% 1.01 ps at 0.069494 ns, 5.3374 fF | -1.98% 1.01 ps at 0.069494 ns, 5.3374 fF |
+| sg13g2_buf_4 | A->X | default | rise_transition | +1.46% 0.57 ps at 0.174 ns, 61.846 fF | +1.46% 0.57 ps at 0.174 ns, 61.846 fF |
+| sg13g2_buf_4 | A->X | default | cell_fall | -2.25% 0.99 ps at 0.069494 ns, 5.3374 fF | -2.25% 0.99 ps at 0.069494 ns, 5.3374 fF |
+| sg13g2_buf_4 | A->X | default | fall_transition | +1.25% 0.41 ps at 0.174 ns, 61.846 fF | +1.25% 0.41 ps at 0.174 ns, 61.846 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_2 | 1 | 99 | 357 | 3.61 | 8 | 38.3 | 0.107 | 11.0 |
+| sg13g2_buf_4 | 1 | 99 | 357 | 3.61 | 8 | 38.5 | 0.108 | 11.0 |
+| all | | 198 | 714 | 3.61 | | 76.8 | 0.108 | 22.0 |
+
+This run ran 16 of the 18 decks (study and final sweep) and read the other 2 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:02 UTC
+
+Cells: sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16
+
+Command: `alvos midpoints -corner fast_1p65V_m40C -cells {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 10 min 46 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p65V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_inv_1's arc of the same pins in grids/fast_1p65V_m40C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_inv_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 0 | pass |
+| sg13g2_inv_4 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00311042, 0.00548565, 0.00967471, 0.0170627, 0.0300924, 0.0530721 | 0 | pass |
+| sg13g2_inv_8 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00369893, 0.00711402, 0.0136821, 0.0263143, 0.0506092, 0.0973346 | 0 | pass |
+| sg13g2_inv_16 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0043988, 0.00922574, 0.0193494, 0.0405821, 0.0851141, 0.178512 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | A->Y | default | cell_rise | -2.20% 0.52 ps at 0.030494 ns, 14.478 fF | -2.20% 0.52 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_inv_2 | A->Y | default | rise_transition | +1.60% 0.64 ps at 0.030494 ns, 37.869 fF | +1.60% 0.64 ps at 0.030494 ns, 37.869 fF |
+| sg13g2_inv_2 | A->Y | default | cell_fall | -2.30% 0.51 ps at 0.030494 ns, 14.478 fF | -2.30% 0.51 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_inv_2 | A->Y | default | fall_transition | +1.89% 0.60 ps at 0.030494 ns, 37.869 fF | +1.89% 0.60 ps at 0.030494 ns, 37.869 fF |
+| sg13g2_inv_4 | A->Y | default | cell_rise | -1.46% 0.80 ps at 0.080295 ns, 73.336 fF | -1.46% 0.80 ps at 0.080295 ns, 73.336 fF |
+| sg13g2_inv_4 | A->Y | default | rise_transition | +1.73% 0.67 ps at 0.030494 ns, 73.336 fF | +1.73% 0.67 ps at 0.030494 ns, 73.336 fF |
+| sg13g2_inv_4 | A->Y | default | cell_fall | -1.43% 0.73 ps at 0.080295 ns, 73.336 fF | -1.43% 0.73 ps at 0.080295 ns, 73.336 fF |
+| sg13g2_inv_4 | A->Y | default | fall_transition | +2.08% 0.64 ps at 0.030494 ns, 73.336 fF | +2.08% 0.64 ps at 0.030494 ns, 73.336 fF |
+| sg13g2_inv_8 | A->Y | default | cell_rise | -1.75% 0.94 ps at 0.080295 ns, 142.27 fF | -1.75% 0.94 ps at 0.080295 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | rise_transition | +1.92% 0.72 ps at 0.030494 ns, 142.27 fF | +1.92% 0.72 ps at 0.030494 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | cell_fall | -1.71% 2.94 ps at 2.1435 ns, 142.27 fF | -1.71% 2.94 ps at 2.1435 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | fall_transition | +2.30% 0.69 ps at 0.030494 ns, 142.27 fF | +2.30% 0.69 ps at 0.030494 ns, 142.27 fF |
+| sg13g2_inv_16 | A->Y | default | cell_rise | -2.06% 1.09 ps at 0.080295 ns, 276.46 fF | -2.06% 1.09 ps at 0.080295 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | rise_transition | +2.12% 0.77 ps at 0.030494 ns, 276.46 fF | +2.12% 0.77 ps at 0.030494 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | cell_fall | -2.05% 3.46 ps at 2.1435 ns, 276.46 fF | -2.05% 3.46 ps at 2.1435 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | fall_transition | +2.53% 0.74 ps at 0.030494 ns, 276.46 fF | +2.53% 0.74 ps at 0.030494 ns, 276.46 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_2 | 1 | 182 | 675 | 3.71 | 14 | 39.5 | 0.059 | 12.5 |
+| sg13g2_inv_4 | 1 | 182 | 675 | 3.71 | 14 | 39.2 | 0.058 | 11.6 |
+| sg13g2_inv_8 | 1 | 182 | 675 | 3.71 | 14 | 41.9 | 0.062 | 12.5 |
+| sg13g2_inv_16 | 1 | 182 | 675 | 3.71 | 14 | 40.2 | 0.060 | 11.8 |
+| all | | 728 | 2700 | 3.71 | | 160.8 | 0.060 | 48.3 |
+
+This run ran 56 of the 60 decks (study and final sweep) and read the other 4 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 07:47 UTC
 
 Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8

@@ -4,6 +4,171 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 15:18 UTC
+
+Cells: sg13g2_buf_16
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_buf_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_8`, run in 1 min 36 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_8's arc of the same pins in grids/slow_1p08V_125C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_16 | A->X | 7:  | 10: 0.0193494, 0.0851142, 0.178513 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_16 | A->X | default | cell_rise | -2.29% 7.60 ps at 0.9519 ns, 52.232 fF | -2.29% 7.60 ps at 0.9519 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | rise_transition | -2.34% 2.42 ps at 1.8852 ns, 52.232 fF | -2.34% 2.42 ps at 1.8852 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | cell_fall | -2.26% 7.54 ps at 0.9519 ns, 52.232 fF | -2.26% 7.54 ps at 0.9519 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | fall_transition | -2.13% 2.14 ps at 1.8852 ns, 52.232 fF | -2.13% 2.14 ps at 1.8852 ns, 52.232 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_16 | 1 | 70 | 247 | 3.53 | 6 | 33.5 | 0.136 | 11.4 |
+| all | | 70 | 247 | 3.53 | | 33.5 | 0.136 | 11.4 |
+
+This run ran 6 of the 7 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:16 UTC
+
+Cells: sg13g2_buf_2 sg13g2_buf_4
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_buf_2 sg13g2_buf_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_1`, run in 2 min 30 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_1's arc of the same pins in grids/slow_1p08V_125C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 0 | pass |
+| sg13g2_buf_4 | A->X | 7:  | 9: 0.00967471, 0.0300924 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_2 | A->X | default | cell_rise | -2.17% 7.25 ps at 0.9519 ns, 3.9205 fF | -2.17% 7.25 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | rise_transition | -2.16% 1.44 ps at 0.9519 ns, 3.9205 fF | -2.16% 1.44 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | cell_fall | -2.21% 7.24 ps at 0.9519 ns, 3.9205 fF | -2.21% 7.24 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | fall_transition | -2.07% 1.96 ps at 1.8852 ns, 3.9205 fF | -2.07% 1.96 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_buf_4 | A->X | default | cell_rise | -2.11% 13.74 ps at 1.8852 ns, 61.846 fF | -2.11% 13.74 ps at 1.8852 ns, 61.846 fF |
+| sg13g2_buf_4 | A->X | default | rise_transition | +2.37% 1.27 ps at 0.2517 ns, 19.884 fF | +2.37% 1.27 ps at 0.2517 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | cell_fall | -2.49% 12.77 ps at 1.8852 ns, 61.846 fF | -2.49% 12.77 ps at 1.8852 ns, 61.846 fF |
+| sg13g2_buf_4 | A->X | default | fall_transition | +3.60% 0.77 ps at 0.1353 ns, 1 fF | +3.60% 0.77 ps at 0.1353 ns, 1 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_2 | 1 | 63 | 221 | 3.51 | 5 | 26.7 | 0.121 | 8.4 |
+| sg13g2_buf_4 | 1 | 63 | 221 | 3.51 | 5 | 27.1 | 0.123 | 8.5 |
+| all | | 126 | 442 | 3.51 | | 53.8 | 0.122 | 16.9 |
+
+This run ran 10 of the 12 decks (study and final sweep) and read the other 2 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:02 UTC
+
+Cells: sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 13 min 42 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_inv_1's arc of the same pins in grids/slow_1p08V_125C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_inv_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313 | 0 | pass |
+| sg13g2_inv_4 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00311042, 0.00548565, 0.00967471, 0.0170627, 0.0300924, 0.0530721, 0.120837, 0.201085, 0.334626 | 0 | pass |
+| sg13g2_inv_8 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00369893, 0.00711402, 0.0136821, 0.0263143, 0.0506092, 0.0973346, 0.241674, 0.40217, 0.669251 | 0 | pass |
+| sg13g2_inv_16 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.0043988, 0.00922574, 0.0193494, 0.0405821, 0.0851141, 0.178512, 0.483348, 0.80434, 1.3385 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | A->Y | default | cell_rise | -1.23% 6.36 ps at 1.5213 ns, 37.869 fF | -1.23% 6.36 ps at 1.5213 ns, 37.869 fF |
+| sg13g2_inv_2 | A->Y | default | rise_transition | +5.73% 0.83 ps at 0.030494 ns, 1.8078 fF | +5.73% 0.83 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_inv_2 | A->Y | default | cell_fall | -2.06% 0.53 ps at 0.030494 ns, 1 fF | -2.06% 0.53 ps at 0.030494 ns, 1 fF |
+| sg13g2_inv_2 | A->Y | default | fall_transition | +5.04% 0.75 ps at 0.030494 ns, 3.4228 fF | +5.04% 0.75 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_inv_4 | A->Y | default | cell_rise | -2.81% 0.69 ps at 0.030494 ns, 1 fF | -2.81% 0.69 ps at 0.030494 ns, 1 fF |
+| sg13g2_inv_4 | A->Y | default | rise_transition | +4.14% 0.81 ps at 0.030494 ns, 7.5802 fF | +4.14% 0.81 ps at 0.030494 ns, 7.5802 fF |
+| sg13g2_inv_4 | A->Y | default | cell_fall | -2.33% 0.58 ps at 0.030494 ns, 2.0552 fF | -2.33% 0.58 ps at 0.030494 ns, 2.0552 fF |
+| sg13g2_inv_4 | A->Y | default | fall_transition | +4.81% 0.75 ps at 0.030494 ns, 7.5802 fF | +4.81% 0.75 ps at 0.030494 ns, 7.5802 fF |
+| sg13g2_inv_8 | A->Y | default | cell_rise | -1.87% 9.32 ps at 1.5213 ns, 142.27 fF | -1.87% 9.32 ps at 1.5213 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | rise_transition | +4.89% 0.79 ps at 0.030494 ns, 10.398 fF | +4.89% 0.79 ps at 0.030494 ns, 10.398 fF |
+| sg13g2_inv_8 | A->Y | default | cell_fall | -1.76% 8.76 ps at 1.5213 ns, 142.27 fF | -1.76% 8.76 ps at 1.5213 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | fall_transition | +4.03% 0.73 ps at 0.030494 ns, 19.998 fF | +4.03% 0.73 ps at 0.030494 ns, 19.998 fF |
+| sg13g2_inv_16 | A->Y | default | cell_rise | -2.24% 10.99 ps at 1.5213 ns, 276.46 fF | -2.24% 10.99 ps at 1.5213 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | rise_transition | +4.30% 0.82 ps at 0.030494 ns, 29.966 fF | +4.30% 0.82 ps at 0.030494 ns, 29.966 fF |
+| sg13g2_inv_16 | A->Y | default | cell_fall | -2.11% 10.37 ps at 1.5213 ns, 276.46 fF | -2.11% 10.37 ps at 1.5213 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | fall_transition | +2.15% 2.26 ps at 0.2067 ns, 276.46 fF | +2.15% 2.26 ps at 0.2067 ns, 276.46 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_2 | 1 | 224 | 837 | 3.74 | 17 | 57.3 | 0.068 | 16.7 |
+| sg13g2_inv_4 | 1 | 224 | 837 | 3.74 | 17 | 59.5 | 0.071 | 17.8 |
+| sg13g2_inv_8 | 1 | 224 | 837 | 3.74 | 17 | 58.4 | 0.070 | 15.4 |
+| sg13g2_inv_16 | 1 | 224 | 837 | 3.74 | 17 | 56.0 | 0.067 | 16.0 |
+| all | | 896 | 3348 | 3.74 | | 231.2 | 0.069 | 65.8 |
+
+This run ran 68 of the 72 decks (study and final sweep) and read the other 4 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 07:32 UTC
 
 Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8

@@ -4,6 +4,171 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 15:17 UTC
+
+Cells: sg13g2_buf_16
+
+Command: `alvos midpoints -corner slow_1p35V_125C -cells {sg13g2_buf_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_8`, run in 1 min 51 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p35V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_8's arc of the same pins in grids/slow_1p35V_125C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_16 | A->X | 8: 0.042388 | 10: 0.0193494, 0.0851142, 0.178513 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_16 | A->X | default | cell_rise | -2.05% 3.26 ps at 0.4851 ns, 52.232 fF | -2.05% 3.26 ps at 0.4851 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | rise_transition | -1.80% 1.00 ps at 0.9519 ns, 52.232 fF | -1.80% 1.00 ps at 0.9519 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | cell_fall | -1.90% 3.18 ps at 0.4851 ns, 52.232 fF | -1.90% 3.18 ps at 0.4851 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | fall_transition | -1.72% 0.93 ps at 0.9519 ns, 52.232 fF | -1.72% 0.93 ps at 0.9519 ns, 52.232 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_16 | 1 | 80 | 285 | 3.56 | 7 | 34.9 | 0.122 | 10.0 |
+| all | | 80 | 285 | 3.56 | | 34.9 | 0.122 | 10.0 |
+
+This run ran 7 of the 8 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:14 UTC
+
+Cells: sg13g2_buf_2 sg13g2_buf_4
+
+Command: `alvos midpoints -corner slow_1p35V_125C -cells {sg13g2_buf_2 sg13g2_buf_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_1`, run in 3 min 29 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p35V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_1's arc of the same pins in grids/slow_1p35V_125C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 0 | pass |
+| sg13g2_buf_4 | A->X | 8: 1.7796 | 10: 0.00967471, 0.0300924, 0.0530721 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_2 | A->X | default | cell_rise | -2.08% 7.05 ps at 1.8852 ns, 32.347 fF | -2.08% 7.05 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_buf_2 | A->X | default | rise_transition | +6.24% 0.89 ps at 0.0576 ns, 1 fF | +6.24% 0.89 ps at 0.0576 ns, 1 fF |
+| sg13g2_buf_2 | A->X | default | cell_fall | -2.05% 6.81 ps at 1.8852 ns, 32.347 fF | -2.05% 6.81 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_buf_2 | A->X | default | fall_transition | +4.75% 0.70 ps at 0.0576 ns, 1 fF | +4.75% 0.70 ps at 0.0576 ns, 1 fF |
+| sg13g2_buf_4 | A->X | default | cell_rise | -2.00% 8.57 ps at 1.8852 ns, 61.846 fF | -1.71% 3.60 ps at 0.4851 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | rise_transition | +1.95% 1.69 ps at 0.4851 ns, 61.846 fF | +1.79% 0.65 ps at 0.1353 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | cell_fall | -2.72% 8.26 ps at 1.8852 ns, 61.846 fF | -2.11% 4.55 ps at 0.9519 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | fall_transition | +5.10% 0.72 ps at 0.0576 ns, 1 fF | +5.10% 0.72 ps at 0.0576 ns, 1 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_2 | 1 | 63 | 221 | 3.51 | 5 | 25.0 | 0.113 | 7.7 |
+| sg13g2_buf_4 | 1 | 80 | 314 | 3.92 | 8 | 34.8 | 0.111 | 9.6 |
+| all | | 143 | 535 | 3.74 | | 59.8 | 0.112 | 17.3 |
+
+This run ran 14 of the 15 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:02 UTC
+
+Cells: sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16
+
+Command: `alvos midpoints -corner slow_1p35V_125C -cells {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 11 min 52 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p35V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_inv_1's arc of the same pins in grids/slow_1p35V_125C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_inv_2 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 0 | pass |
+| sg13g2_inv_4 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00311042, 0.00548565, 0.00967471, 0.0170627, 0.0300924, 0.0530721 | 0 | pass |
+| sg13g2_inv_8 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00369893, 0.00711402, 0.0136821, 0.0263143, 0.0506092, 0.0973346 | 0 | pass |
+| sg13g2_inv_16 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0043988, 0.00922574, 0.0193494, 0.0405821, 0.0851141, 0.123264, 0.178512 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | A->Y | default | cell_rise | -1.74% 1.65 ps at 0.1353 ns, 23.415 fF | -1.74% 1.65 ps at 0.1353 ns, 23.415 fF |
+| sg13g2_inv_2 | A->Y | default | rise_transition | +2.88% 0.73 ps at 0.030494 ns, 8.9524 fF | +2.88% 0.73 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_inv_2 | A->Y | default | cell_fall | -1.77% 1.56 ps at 0.1353 ns, 23.415 fF | -1.77% 1.56 ps at 0.1353 ns, 23.415 fF |
+| sg13g2_inv_2 | A->Y | default | fall_transition | +1.81% 1.42 ps at 0.1353 ns, 37.869 fF | +1.81% 1.42 ps at 0.1353 ns, 37.869 fF |
+| sg13g2_inv_4 | A->Y | default | cell_rise | -2.03% 1.80 ps at 0.1353 ns, 41.582 fF | -2.03% 1.80 ps at 0.1353 ns, 41.582 fF |
+| sg13g2_inv_4 | A->Y | default | rise_transition | +2.41% 0.74 ps at 0.030494 ns, 23.578 fF | +2.41% 0.74 ps at 0.030494 ns, 23.578 fF |
+| sg13g2_inv_4 | A->Y | default | cell_fall | -1.99% 1.66 ps at 0.1353 ns, 41.582 fF | -1.99% 1.66 ps at 0.1353 ns, 41.582 fF |
+| sg13g2_inv_4 | A->Y | default | fall_transition | +1.93% 1.49 ps at 0.1353 ns, 73.336 fF | +1.93% 1.49 ps at 0.1353 ns, 73.336 fF |
+| sg13g2_inv_8 | A->Y | default | cell_rise | -2.28% 1.92 ps at 0.1353 ns, 73.972 fF | -2.28% 1.92 ps at 0.1353 ns, 73.972 fF |
+| sg13g2_inv_8 | A->Y | default | rise_transition | +1.94% 1.78 ps at 0.1353 ns, 142.27 fF | +1.94% 1.78 ps at 0.1353 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | cell_fall | -2.24% 1.76 ps at 0.1353 ns, 73.972 fF | -2.24% 1.76 ps at 0.1353 ns, 73.972 fF |
+| sg13g2_inv_8 | A->Y | default | fall_transition | +2.02% 1.52 ps at 0.1353 ns, 142.27 fF | +2.02% 1.52 ps at 0.1353 ns, 142.27 fF |
+| sg13g2_inv_16 | A->Y | default | cell_rise | -2.54% 2.02 ps at 0.1353 ns, 131.81 fF | -2.00% 3.64 ps at 0.39442 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | rise_transition | +2.11% 1.90 ps at 0.1353 ns, 276.46 fF | +3.28% 0.75 ps at 0.030494 ns, 62.848 fF |
+| sg13g2_inv_16 | A->Y | default | cell_fall | -2.50% 1.86 ps at 0.1353 ns, 131.81 fF | -2.03% 6.94 ps at 2.1435 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | fall_transition | +2.09% 1.55 ps at 0.1353 ns, 276.46 fF | +1.81% 1.16 ps at 0.080295 ns, 276.46 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_2 | 1 | 169 | 625 | 3.70 | 13 | 40.6 | 0.065 | 12.8 |
+| sg13g2_inv_4 | 1 | 169 | 625 | 3.70 | 13 | 40.6 | 0.065 | 13.4 |
+| sg13g2_inv_8 | 1 | 169 | 625 | 3.70 | 13 | 40.2 | 0.064 | 12.2 |
+| sg13g2_inv_16 | 1 | 196 | 778 | 3.97 | 18 | 50.5 | 0.065 | 12.7 |
+| all | | 703 | 2653 | 3.77 | | 171.9 | 0.065 | 51.1 |
+
+This run ran 58 of the 61 decks (study and final sweep) and read the other 3 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:46 UTC
 
 Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8

@@ -4,6 +4,210 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 15:17 UTC
+
+Cells: sg13g2_buf_16
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_buf_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_8`, run in 1 min 43 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_8's arc of the same pins in grids/typ_1p20V_25C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_16 | A->X | 7:  | 10: 0.0193494, 0.0851142, 0.178513 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_16 | A->X | default | cell_rise | -2.17% 3.91 ps at 0.4851 ns, 52.232 fF | -2.17% 3.91 ps at 0.4851 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | rise_transition | +8.49% 0.93 ps at 0.0576 ns, 1 fF | +8.49% 0.93 ps at 0.0576 ns, 1 fF |
+| sg13g2_buf_16 | A->X | default | cell_fall | -2.14% 5.09 ps at 0.9519 ns, 52.232 fF | -2.14% 5.09 ps at 0.9519 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | fall_transition | -2.08% 1.13 ps at 0.9519 ns, 52.232 fF | -2.08% 1.13 ps at 0.9519 ns, 52.232 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_16 | 1 | 70 | 247 | 3.53 | 6 | 27.6 | 0.112 | 8.0 |
+| all | | 70 | 247 | 3.53 | | 27.6 | 0.112 | 8.0 |
+
+This run ran 6 of the 7 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:13 UTC
+
+Cells: sg13g2_buf_2 sg13g2_buf_4
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_buf_2 sg13g2_buf_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_1`, run in 3 min 31 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_1's arc of the same pins in grids/typ_1p20V_25C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 0 | pass |
+| sg13g2_buf_4 | A->X | 8: 1.7796 | 10: 0.00967471, 0.0300924, 0.0530721 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_2 | A->X | default | cell_rise | -2.06% 8.11 ps at 1.8852 ns, 32.347 fF | -2.06% 8.11 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_buf_2 | A->X | default | rise_transition | -2.02% 1.05 ps at 0.9519 ns, 3.9205 fF | -2.02% 1.05 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | cell_fall | -2.21% 7.89 ps at 1.8852 ns, 32.347 fF | -2.21% 7.89 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_buf_2 | A->X | default | fall_transition | -1.91% 0.97 ps at 0.9519 ns, 3.9205 fF | -1.91% 0.97 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_buf_4 | A->X | default | cell_rise | -2.08% 10.01 ps at 1.8852 ns, 61.846 fF | -1.87% 4.29 ps at 0.4851 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | rise_transition | +2.10% 1.82 ps at 0.6408 ns, 61.846 fF | -1.89% 1.28 ps at 0.9519 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | cell_fall | -2.78% 9.58 ps at 1.8852 ns, 61.846 fF | -2.28% 5.57 ps at 0.9519 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | fall_transition | -1.93% 1.67 ps at 1.8852 ns, 19.884 fF | -1.67% 1.02 ps at 0.9519 ns, 19.884 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_2 | 1 | 63 | 221 | 3.51 | 5 | 24.6 | 0.111 | 7.7 |
+| sg13g2_buf_4 | 1 | 80 | 314 | 3.92 | 8 | 34.6 | 0.110 | 9.1 |
+| all | | 143 | 535 | 3.74 | | 59.2 | 0.111 | 16.9 |
+
+This run ran 14 of the 15 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:02 UTC
+
+Cells: sg13g2_inv_2 sg13g2_inv_8 sg13g2_inv_16
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_2 sg13g2_inv_8 sg13g2_inv_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 11 min 19 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_inv_1's arc of the same pins in grids/typ_1p20V_25C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_inv_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313, 0.278855 | 0 | pass |
+| sg13g2_inv_8 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.00369893, 0.00711402, 0.0136821, 0.0263143, 0.0506092, 0.0973346, 0.241674, 0.40217, 0.669251, 1.11542 | 0 | pass |
+| sg13g2_inv_16 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.0043988, 0.00922574, 0.0193494, 0.0405821, 0.0851141, 0.178512, 0.483348, 0.80434, 1.3385, 2.23084 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | A->Y | default | cell_rise | -2.92% 0.64 ps at 0.030494 ns, 1.8078 fF | -2.92% 0.64 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_inv_2 | A->Y | default | rise_transition | +3.06% 0.72 ps at 0.030494 ns, 8.9524 fF | +3.06% 0.72 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_inv_2 | A->Y | default | cell_fall | -2.29% 0.53 ps at 0.030494 ns, 3.4228 fF | -2.29% 0.53 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_inv_2 | A->Y | default | fall_transition | +3.67% 0.65 ps at 0.030494 ns, 8.9524 fF | +3.67% 0.65 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_inv_8 | A->Y | default | cell_rise | -1.80% 4.74 ps at 0.77021 ns, 142.27 fF | -1.80% 4.74 ps at 0.77021 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | rise_transition | +3.08% 0.75 ps at 0.030494 ns, 38.462 fF | +3.08% 0.75 ps at 0.030494 ns, 38.462 fF |
+| sg13g2_inv_8 | A->Y | default | cell_fall | -1.71% 4.47 ps at 0.77021 ns, 142.27 fF | -1.71% 4.47 ps at 0.77021 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | fall_transition | +3.72% 0.68 ps at 0.030494 ns, 38.462 fF | +3.72% 0.68 ps at 0.030494 ns, 38.462 fF |
+| sg13g2_inv_16 | A->Y | default | cell_rise | -2.15% 5.60 ps at 0.77021 ns, 276.46 fF | -2.15% 5.60 ps at 0.77021 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | rise_transition | +3.56% 0.75 ps at 0.030494 ns, 62.848 fF | +3.56% 0.75 ps at 0.030494 ns, 62.848 fF |
+| sg13g2_inv_16 | A->Y | default | cell_fall | -2.06% 5.30 ps at 0.77021 ns, 276.46 fF | -2.06% 5.30 ps at 0.77021 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | fall_transition | +1.96% 1.21 ps at 0.11312 ns, 276.46 fF | +1.96% 1.21 ps at 0.11312 ns, 276.46 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_2 | 1 | 238 | 891 | 3.74 | 18 | 56.3 | 0.063 | 17.3 |
+| sg13g2_inv_8 | 1 | 238 | 891 | 3.74 | 18 | 58.0 | 0.065 | 17.4 |
+| sg13g2_inv_16 | 1 | 238 | 891 | 3.74 | 18 | 57.5 | 0.065 | 16.7 |
+| all | | 714 | 2673 | 3.74 | | 171.8 | 0.064 | 51.4 |
+
+This run ran 54 of the 57 decks (study and final sweep) and read the other 3 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 14:57 UTC
+
+Cells: sg13g2_inv_4
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_4} -jobs 2 -rounds 6 -ratio 1.2`, run in 4 min 19 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_inv_4 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.00311042, 0.00548565, 0.00967471, 0.0170627, 0.0300924, 0.0530721, 0.120837, 0.201085, 0.334626, 0.55771 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_inv_4 | A->Y | default | cell_rise | -18.31% 32.22 ps at 0.4851 ns, 47.3 fF | -2.03% 1.86 ps at 0.1353 ns, 41.582 fF |
+| sg13g2_inv_4 | A->Y | default | rise_transition | -15.33% 22.00 ps at 0.4851 ns, 47.3 fF | +1.96% 1.71 ps at 0.1353 ns, 73.336 fF |
+| sg13g2_inv_4 | A->Y | default | cell_fall | -17.69% 30.65 ps at 0.4851 ns, 47.3 fF | -1.95% 1.68 ps at 0.1353 ns, 41.582 fF |
+| sg13g2_inv_4 | A->Y | default | fall_transition | -15.39% 19.44 ps at 0.4851 ns, 47.3 fF | +2.19% 1.50 ps at 0.1353 ns, 73.336 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_4 | 1 | 221 | 1081 | 4.89 | 30 | 87.9 | 0.081 | 19.1 |
+| all | | 221 | 1081 | 4.89 | | 87.9 | 0.081 | 19.1 |
+
+This run ran 31 of the 31 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_4 A Y state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_4 A Y state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 06:47 UTC
 
 Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8

@@ -4,6 +4,171 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 15:16 UTC
+
+Cells: sg13g2_buf_16
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_buf_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_8`, run in 1 min 53 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_8's arc of the same pins in grids/typ_1p50V_25C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_16 | A->X | 8: 0.042388 | 10: 0.0193494, 0.0851142, 0.178513 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_16 | A->X | default | cell_rise | -2.24% 1.29 ps at 0.069494 ns, 52.232 fF | -2.24% 1.29 ps at 0.069494 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | rise_transition | -1.30% 0.56 ps at 0.9519 ns, 52.232 fF | -1.30% 0.56 ps at 0.9519 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | cell_fall | -2.19% 1.37 ps at 0.069494 ns, 52.232 fF | -2.19% 1.37 ps at 0.069494 ns, 52.232 fF |
+| sg13g2_buf_16 | A->X | default | fall_transition | -1.29% 0.54 ps at 0.9519 ns, 52.232 fF | -1.29% 0.54 ps at 0.9519 ns, 52.232 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_16 | 1 | 80 | 285 | 3.56 | 7 | 30.9 | 0.108 | 8.8 |
+| all | | 80 | 285 | 3.56 | | 30.9 | 0.108 | 8.8 |
+
+This run ran 7 of the 8 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_16 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:13 UTC
+
+Cells: sg13g2_buf_2 sg13g2_buf_4
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_buf_2 sg13g2_buf_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_buf_1`, run in 3 min 52 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_buf_1's arc of the same pins in grids/typ_1p50V_25C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_buf_2 | A->X | 8: 0.042388 | 9: 0.00684105, 0.0178931 | 0 | pass |
+| sg13g2_buf_4 | A->X | 9: 0.042388, 1.7796 | 10: 0.00967471, 0.0300924, 0.0530721 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_buf_2 | A->X | default | cell_rise | -2.35% 1.33 ps at 0.069494 ns, 3.9205 fF | -2.35% 1.33 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | rise_transition | +1.67% 1.02 ps at 0.4851 ns, 32.347 fF | +1.67% 1.02 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_buf_2 | A->X | default | cell_fall | -2.30% 1.39 ps at 0.069494 ns, 3.9205 fF | -2.30% 1.39 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_buf_2 | A->X | default | fall_transition | -1.28% 0.61 ps at 0.9519 ns, 12.367 fF | -1.28% 0.61 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_buf_4 | A->X | default | cell_rise | -1.88% 4.54 ps at 0.9519 ns, 61.846 fF | -1.61% 1.05 ps at 0.069494 ns, 5.3374 fF |
+| sg13g2_buf_4 | A->X | default | rise_transition | +1.87% 1.09 ps at 0.3294 ns, 61.846 fF | -1.37% 0.55 ps at 0.4851 ns, 19.884 fF |
+| sg13g2_buf_4 | A->X | default | cell_fall | -2.85% 5.79 ps at 1.8852 ns, 61.846 fF | -2.25% 1.32 ps at 0.069494 ns, 5.3374 fF |
+| sg13g2_buf_4 | A->X | default | fall_transition | -1.52% 1.30 ps at 1.8852 ns, 61.846 fF | -1.36% 0.65 ps at 0.9519 ns, 19.884 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_buf_2 | 1 | 72 | 255 | 3.54 | 6 | 28.4 | 0.111 | 8.5 |
+| sg13g2_buf_4 | 1 | 90 | 354 | 3.93 | 10 | 39.5 | 0.112 | 10.5 |
+| all | | 162 | 609 | 3.76 | | 67.9 | 0.112 | 19.0 |
+
+This run ran 17 of the 18 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_buf_2 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
+## Run: midpoints 2026-12-24 15:02 UTC
+
+Cells: sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 10 min 44 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+Start: each arc starts from the final grid of sg13g2_inv_1's arc of the same pins in grids/typ_1p50V_25C.tsv, not from the kit's grid. Each of its index values keeps its place between the two kit values around it, on a log scale, carried onto the studied cell's kit grid (its loads scale by the ratio of the two kit load grids interval by interval). The loop and the check round are unchanged from there.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_inv_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 0 | pass |
+| sg13g2_inv_4 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00311042, 0.00548565, 0.00967471, 0.0170627, 0.0300924, 0.0530721 | 0 | pass |
+| sg13g2_inv_8 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00369893, 0.00711402, 0.0136821, 0.0263143, 0.0506092, 0.0973346 | 0 | pass |
+| sg13g2_inv_16 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0043988, 0.00922574, 0.0193494, 0.0405821, 0.0851141, 0.178512 | 0 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the start grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | start grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_inv_2 | A->Y | default | cell_rise | -2.54% 0.54 ps at 0.030494 ns, 5.5355 fF | -2.54% 0.54 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_inv_2 | A->Y | default | rise_transition | +1.70% 0.65 ps at 0.030494 ns, 23.415 fF | +1.70% 0.65 ps at 0.030494 ns, 23.415 fF |
+| sg13g2_inv_2 | A->Y | default | cell_fall | -2.27% 0.53 ps at 0.030494 ns, 8.9524 fF | -2.27% 0.53 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_inv_2 | A->Y | default | fall_transition | +2.25% 0.63 ps at 0.030494 ns, 23.415 fF | +2.25% 0.63 ps at 0.030494 ns, 23.415 fF |
+| sg13g2_inv_4 | A->Y | default | cell_rise | -2.58% 0.58 ps at 0.030494 ns, 13.369 fF | -2.58% 0.58 ps at 0.030494 ns, 13.369 fF |
+| sg13g2_inv_4 | A->Y | default | rise_transition | +2.03% 0.70 ps at 0.030494 ns, 41.582 fF | +2.03% 0.70 ps at 0.030494 ns, 41.582 fF |
+| sg13g2_inv_4 | A->Y | default | cell_fall | -1.42% 3.48 ps at 2.1435 ns, 73.336 fF | -1.42% 3.48 ps at 2.1435 ns, 73.336 fF |
+| sg13g2_inv_4 | A->Y | default | fall_transition | +2.59% 0.66 ps at 0.030494 ns, 41.582 fF | +2.59% 0.66 ps at 0.030494 ns, 41.582 fF |
+| sg13g2_inv_8 | A->Y | default | cell_rise | -1.64% 0.84 ps at 0.080295 ns, 73.972 fF | -1.64% 0.84 ps at 0.080295 ns, 73.972 fF |
+| sg13g2_inv_8 | A->Y | default | rise_transition | +2.33% 0.72 ps at 0.030494 ns, 73.972 fF | +2.33% 0.72 ps at 0.030494 ns, 73.972 fF |
+| sg13g2_inv_8 | A->Y | default | cell_fall | -1.73% 4.16 ps at 2.1435 ns, 142.27 fF | -1.73% 4.16 ps at 2.1435 ns, 142.27 fF |
+| sg13g2_inv_8 | A->Y | default | fall_transition | +2.98% 0.69 ps at 0.030494 ns, 73.972 fF | +2.98% 0.69 ps at 0.030494 ns, 73.972 fF |
+| sg13g2_inv_16 | A->Y | default | cell_rise | -1.89% 0.92 ps at 0.080295 ns, 131.81 fF | -1.89% 0.92 ps at 0.080295 ns, 131.81 fF |
+| sg13g2_inv_16 | A->Y | default | rise_transition | +2.69% 0.76 ps at 0.030494 ns, 131.81 fF | +2.69% 0.76 ps at 0.030494 ns, 131.81 fF |
+| sg13g2_inv_16 | A->Y | default | cell_fall | -2.09% 4.92 ps at 2.1435 ns, 276.46 fF | -2.09% 4.92 ps at 2.1435 ns, 276.46 fF |
+| sg13g2_inv_16 | A->Y | default | fall_transition | +3.38% 0.72 ps at 0.030494 ns, 131.81 fF | +3.38% 0.72 ps at 0.030494 ns, 131.81 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_inv_2 | 1 | 182 | 675 | 3.71 | 14 | 39.6 | 0.059 | 10.9 |
+| sg13g2_inv_4 | 1 | 182 | 675 | 3.71 | 14 | 42.8 | 0.063 | 13.3 |
+| sg13g2_inv_8 | 1 | 182 | 675 | 3.71 | 14 | 43.3 | 0.064 | 12.5 |
+| sg13g2_inv_16 | 1 | 182 | 675 | 3.71 | 14 | 41.4 | 0.061 | 12.3 |
+| all | | 728 | 2700 | 3.71 | | 167.0 | 0.062 | 49.1 |
+
+This run ran 56 of the 60 decks (study and final sweep) and read the other 4 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_inv_2 A Y state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-23 07:12 UTC
 
 Cells: sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_buf_8
