@@ -4,6 +4,229 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 14:45 UTC
+
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 121 min 02 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd1_1 | A->X | 8: 0.042388 | 9: 0.0021994, 0.00483736 | 2 | pass |
+| sg13g2_dlygate4sd2_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_nand2b_1 | A_N->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand2b_2 | A_N->Y | 8: 0.042388 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nand2b_2 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 15: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.01407, 0.0178931, 0.0289378 | 4 | pass |
+| sg13g2_nand3_1 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.00148304, 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3_1 | C->Y | 10: 0.042388, 0.06399, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3b_1 | A_N->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand3b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3b_1 | C->Y | 10: 0.042388, 0.06399, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | A->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | D->Y | 9: 0.042388, 0.06399 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor2_2 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_nor2_2 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 17: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor2b_1 | A->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2b_1 | B_N->Y | 9: 0.042388, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor2b_2 | A->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 14: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185 | 3 | pass |
+| sg13g2_nor2b_2 | B_N->Y | 8: 0.042388 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nor3_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | B->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | C->Y | 14: 0.042388, 0.06399, 0.078622, 0.45943, 0.89963, 1.7796, 2.1124 | 15: 0.00261554, 0.00423002, 0.00684105, 0.00869988, 0.0110638, 0.0178931, 0.0289378, 0.0604185 | 4 | pass |
+| sg13g2_nor4_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor4_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_nor4_1 | C->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | D->Y | 14: 0.042388, 0.06399, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 15: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.100542, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_nor4_2 | B->Y | 17: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | C->Y | 14: 0.042388, 0.06399, 0.12965, 0.45943, 0.89963, 1.7796, 2.1124 | 14: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | D->Y | 18: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.75926, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 17: 0.00261554, 0.00423002, 0.00684105, 0.00869988, 0.0110638, 0.01407, 0.0178931, 0.0289378, 0.0368007, 0.0604185 | 4 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_rise | -2.87% 3.14 ps at 0.0576 ns, 12.2 fF | -1.92% 2.77 ps at 1.8852 ns, 1.5997 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | rise_transition | +3.37% 1.45 ps at 2.5074 ns, 12.2 fF | +1.44% 0.70 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_fall | -1.92% 2.30 ps at 0.0576 ns, 12.2 fF | -0.98% 2.58 ps at 0.9519 ns, 14.119 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | fall_transition | +2.27% 0.75 ps at 2.5074 ns, 12.2 fF | +1.27% 0.47 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_rise | -2.03% 5.02 ps at 1.8852 ns, 12.2 fF | -1.68% 3.80 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +3.04% 1.34 ps at 2.5074 ns, 12.2 fF | +1.38% 0.68 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.88% 3.59 ps at 0.1353 ns, 12.2 fF | -1.14% 3.77 ps at 0.9519 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | -0.39% 0.15 ps at 1.263 ns, 12.2 fF | +0.42% 0.17 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | -1.77% 8.14 ps at 1.8852 ns, 12.2 fF | -1.32% 6.15 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | -1.11% 0.23 ps at 1.8852 ns, 1 fF | -1.25% 0.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | -1.65% 6.07 ps at 0.2517 ns, 12.2 fF | -1.14% 7.19 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | -3.10% 1.51 ps at 2.5074 ns, 12.2 fF | -1.24% 0.65 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.73% 9.35 ps at 1.8852 ns, 12.2 fF | -1.87% 3.95 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +4.98% 2.35 ps at 0.2517 ns, 12.2 fF | -1.37% 0.57 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -3.88% 8.52 ps at 1.8852 ns, 12.2 fF | -1.73% 1.12 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | fall_transition | +3.54% 2.20 ps at 0.4851 ns, 12.2 fF | -1.07% 0.46 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_rise | -9.10% 20.89 ps at 1.8852 ns, 12.2 fF | -1.98% 1.36 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | rise_transition | -7.77% 10.09 ps at 0.4851 ns, 12.2 fF | +2.02% 0.69 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_fall | -10.40% 24.58 ps at 1.8852 ns, 12.2 fF | -1.42% 1.03 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | fall_transition | -6.08% 10.51 ps at 0.9519 ns, 12.2 fF | +2.02% 0.49 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_rise | -4.32% 10.56 ps at 1.8852 ns, 23.9 fF | -2.01% 5.17 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | rise_transition | -5.63% 4.97 ps at 1.8852 ns, 23.9 fF | -1.91% 0.84 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_fall | -4.03% 10.96 ps at 1.8852 ns, 23.9 fF | -1.67% 4.79 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | fall_transition | +4.21% 2.54 ps at 0.4851 ns, 23.9 fF | +1.12% 0.91 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_rise | -16.95% 31.26 ps at 1.8852 ns, 23.9 fF | -2.18% 3.42 ps at 0.2517 ns, 62.4 fF |
+| sg13g2_nand2b_2 | B->Y | default | rise_transition | -10.53% 9.10 ps at 0.2517 ns, 23.9 fF | +2.12% 0.62 ps at 0.030494 ns, 15.982 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_fall | -11.80% 13.34 ps at 0.2517 ns, 23.9 fF | -1.75% 2.49 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_nand2b_2 | B->Y | default | fall_transition | -9.51% 12.34 ps at 0.4851 ns, 23.9 fF | +2.55% 0.65 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_rise | -14.07% 26.15 ps at 1.8852 ns, 12.2 fF | -2.48% 0.58 ps at 0.030494 ns, 1.2415 fF |
+| sg13g2_nand3_1 | A->Y | default | rise_transition | -7.26% 6.66 ps at 0.2517 ns, 12.2 fF | +2.36% 0.66 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_fall | -7.71% 10.81 ps at 0.2517 ns, 12.2 fF | -1.03% 12.67 ps at 2.1435 ns, 144 fF |
+| sg13g2_nand3_1 | A->Y | default | fall_transition | -6.21% 20.00 ps at 1.8852 ns, 12.2 fF | +2.59% 0.75 ps at 0.030494 ns, 1.8412 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_rise | -9.89% 21.33 ps at 1.8852 ns, 12.2 fF | -1.92% 1.38 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | rise_transition | -6.95% 9.38 ps at 0.4851 ns, 12.2 fF | +1.74% 0.63 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_fall | -7.77% 24.33 ps at 1.8852 ns, 12.2 fF | -1.14% 1.05 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | fall_transition | -5.26% 15.70 ps at 1.8852 ns, 12.2 fF | +1.83% 0.45 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_rise | -7.41% 18.05 ps at 1.8852 ns, 12.2 fF | -2.33% 11.53 ps at 0.9519 ns, 86.4 fF |
+| sg13g2_nand3_1 | C->Y | default | rise_transition | -6.56% 9.03 ps at 0.4851 ns, 12.2 fF | -1.75% 6.00 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_fall | -8.46% 22.20 ps at 1.8852 ns, 12.2 fF | -1.80% 3.02 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | fall_transition | -4.26% 11.93 ps at 1.8852 ns, 12.2 fF | -1.38% 1.91 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_rise | -4.46% 8.91 ps at 1.8852 ns, 12.2 fF | -1.83% 3.91 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | rise_transition | +4.83% 2.44 ps at 0.3294 ns, 12.2 fF | -1.23% 0.54 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_fall | -2.91% 6.94 ps at 1.8852 ns, 12.2 fF | -1.47% 2.87 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | fall_transition | +2.90% 2.60 ps at 0.6408 ns, 12.2 fF | +0.71% 0.92 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_rise | -9.90% 21.33 ps at 1.8852 ns, 12.2 fF | -1.94% 1.38 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | rise_transition | -6.82% 9.22 ps at 0.4851 ns, 12.2 fF | +1.78% 0.65 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_fall | -7.79% 24.38 ps at 1.8852 ns, 12.2 fF | -1.10% 1.03 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | fall_transition | -5.28% 15.77 ps at 1.8852 ns, 12.2 fF | +1.50% 0.38 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_rise | -7.39% 17.99 ps at 1.8852 ns, 12.2 fF | -2.33% 11.53 ps at 0.9519 ns, 86.4 fF |
+| sg13g2_nand3b_1 | C->Y | default | rise_transition | -6.44% 8.87 ps at 0.4851 ns, 12.2 fF | -1.74% 5.99 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_fall | -8.45% 22.19 ps at 1.8852 ns, 12.2 fF | -1.79% 3.00 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | fall_transition | -4.30% 12.04 ps at 1.8852 ns, 12.2 fF | -1.38% 1.91 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_rise | -14.43% 25.64 ps at 1.8852 ns, 12.2 fF | -1.53% 1.30 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_nand4_1 | A->Y | default | rise_transition | +6.59% 3.28 ps at 0.0576 ns, 12.2 fF | +2.16% 0.65 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_fall | -6.27% 13.36 ps at 0.4851 ns, 12.2 fF | -0.92% 0.90 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_nand4_1 | A->Y | default | fall_transition | +5.91% 2.44 ps at 0.0576 ns, 1 fF | +1.82% 0.69 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_rise | -10.43% 21.42 ps at 1.8852 ns, 12.2 fF | -1.89% 1.40 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | rise_transition | -6.24% 12.99 ps at 0.9519 ns, 12.2 fF | +2.38% 0.63 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_fall | -6.24% 23.77 ps at 1.8852 ns, 12.2 fF | -0.84% 2.47 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | fall_transition | +5.34% 2.15 ps at 0.0576 ns, 1 fF | -1.14% 0.68 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_rise | -8.03% 18.55 ps at 1.8852 ns, 12.2 fF | -1.97% 1.97 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | rise_transition | -5.86% 12.33 ps at 0.9519 ns, 12.2 fF | +2.07% 0.61 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_fall | -6.53% 22.11 ps at 1.8852 ns, 12.2 fF | -0.88% 2.70 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | fall_transition | +4.60% 1.80 ps at 0.0576 ns, 1 fF | +0.84% 0.60 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_rise | -6.39% 16.30 ps at 1.8852 ns, 12.2 fF | -2.45% 28.35 ps at 1.8852 ns, 240 fF |
+| sg13g2_nand4_1 | D->Y | default | rise_transition | -5.47% 11.67 ps at 0.9519 ns, 12.2 fF | -1.86% 2.99 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_fall | -6.87% 19.77 ps at 1.8852 ns, 12.2 fF | -2.03% 6.72 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand4_1 | D->Y | default | fall_transition | -2.95% 8.84 ps at 1.8852 ns, 12.2 fF | -1.68% 2.23 ps at 0.9519 ns, 1 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_rise | -7.45% 14.40 ps at 1.8852 ns, 12.2 fF | -1.71% 0.49 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2_2 | A->Y | default | rise_transition | +4.05% 1.96 ps at 0.0576 ns, 12.2 fF | +2.67% 0.59 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_fall | -9.35% 3.64 ps at 0.0576 ns, 12.2 fF | -2.05% 2.74 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nor2_2 | A->Y | default | fall_transition | +7.20% 2.56 ps at 0.0576 ns, 23.4 fF | +1.79% 3.16 ps at 0.2517 ns, 144 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_rise | -7.70% 5.87 ps at 0.1353 ns, 12.2 fF | -2.85% 0.71 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2_2 | B->Y | default | rise_transition | -6.56% 4.80 ps at 0.174 ns, 12.2 fF | +2.09% 0.78 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_fall | -18.98% 15.20 ps at 2.5074 ns, 12.2 fF | -1.96% 0.75 ps at 2.1435 ns, 6.0057 fF |
+| sg13g2_nor2_2 | B->Y | default | fall_transition | -7.30% 6.65 ps at 0.4851 ns, 12.2 fF | +2.42% 0.61 ps at 0.030494 ns, 19.589 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_rise | -9.26% 12.77 ps at 0.2517 ns, 12.2 fF | -1.08% 7.62 ps at 1.0813 ns, 86.4 fF |
+| sg13g2_nor2b_1 | A->Y | default | rise_transition | -7.49% 11.90 ps at 0.4851 ns, 12.2 fF | +2.16% 0.83 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_fall | -17.20% 27.64 ps at 1.8852 ns, 12.2 fF | -1.42% 0.62 ps at 1.0813 ns, 1.5997 fF |
+| sg13g2_nor2b_1 | A->Y | default | fall_transition | -8.60% 9.81 ps at 0.4851 ns, 12.2 fF | +2.52% 0.62 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_rise | -3.34% 7.64 ps at 1.8852 ns, 12.2 fF | -1.53% 2.30 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | rise_transition | +3.55% 3.24 ps at 0.9519 ns, 12.2 fF | +0.88% 0.30 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_fall | -3.95% 2.91 ps at 0.0576 ns, 12.2 fF | -1.87% 1.14 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | fall_transition | -3.75% 3.11 ps at 2.5074 ns, 12.2 fF | -1.53% 0.60 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_rise | -11.40% 15.10 ps at 0.2517 ns, 23.9 fF | -3.01% 0.76 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nor2b_2 | A->Y | default | rise_transition | -9.07% 13.97 ps at 0.4851 ns, 23.9 fF | +2.17% 0.81 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_fall | -20.50% 32.74 ps at 1.8852 ns, 23.9 fF | -2.36% 5.91 ps at 0.4851 ns, 103.8 fF |
+| sg13g2_nor2b_2 | A->Y | default | fall_transition | -10.79% 12.15 ps at 0.4851 ns, 23.9 fF | +1.92% 6.70 ps at 0.4851 ns, 288 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_rise | -3.89% 10.02 ps at 1.8852 ns, 23.9 fF | -1.68% 3.46 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | rise_transition | +4.35% 3.69 ps at 0.6408 ns, 23.9 fF | +1.11% 1.27 ps at 1.263 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_fall | -4.21% 9.91 ps at 1.8852 ns, 23.9 fF | -1.93% 4.74 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | fall_transition | -5.39% 4.20 ps at 1.8852 ns, 23.9 fF | -1.81% 0.74 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_rise | -8.93% 26.21 ps at 1.8852 ns, 23.9 fF | -0.74% 3.67 ps at 2.1435 ns, 62.4 fF |
+| sg13g2_nor3_2 | A->Y | default | rise_transition | +5.59% 1.69 ps at 0.0576 ns, 1 fF | +0.71% 0.32 ps at 0.053189 ns, 4.7283 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_fall | -10.20% 20.27 ps at 1.8852 ns, 23.9 fF | -1.29% 14.19 ps at 2.1435 ns, 480 fF |
+| sg13g2_nor3_2 | A->Y | default | fall_transition | -7.32% 13.87 ps at 0.9519 ns, 23.9 fF | +2.07% 0.55 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_rise | -8.23% 30.27 ps at 1.8852 ns, 23.9 fF | -0.90% 0.59 ps at 0.080295 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | rise_transition | +6.10% 1.97 ps at 0.0576 ns, 1 fF | -1.36% 0.81 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_fall | -15.08% 25.18 ps at 1.8852 ns, 23.9 fF | -1.73% 0.76 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | fall_transition | -8.67% 15.95 ps at 0.9519 ns, 23.9 fF | +1.65% 1.39 ps at 0.1353 ns, 62.4 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_rise | -8.69% 18.76 ps at 0.4851 ns, 23.9 fF | -1.39% 2.29 ps at 0.2517 ns, 23.415 fF |
+| sg13g2_nor3_2 | C->Y | default | rise_transition | -7.06% 13.48 ps at 0.4851 ns, 23.9 fF | +2.30% 0.89 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_fall | -27.01% 33.54 ps at 2.5074 ns, 23.9 fF | -2.16% 2.40 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_nor3_2 | C->Y | default | fall_transition | -9.94% 17.87 ps at 0.9519 ns, 23.9 fF | +1.77% 3.54 ps at 0.2517 ns, 172.8 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_rise | -5.50% 19.04 ps at 1.8852 ns, 12.2 fF | -0.99% 1.12 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor4_1 | A->Y | default | rise_transition | -1.33% 2.06 ps at 0.9519 ns, 1 fF | +0.58% 0.40 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_fall | -7.74% 16.74 ps at 1.8852 ns, 12.2 fF | -1.85% 1.34 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor4_1 | A->Y | default | fall_transition | +6.22% 2.79 ps at 0.0576 ns, 12.2 fF | +1.53% 1.41 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_rise | -5.44% 22.61 ps at 1.8852 ns, 12.2 fF | -0.97% 1.11 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor4_1 | B->Y | default | rise_transition | +1.74% 3.42 ps at 0.174 ns, 12.2 fF | +0.74% 0.54 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_fall | -10.01% 19.18 ps at 1.8852 ns, 12.2 fF | -1.88% 1.34 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor4_1 | B->Y | default | fall_transition | +6.61% 2.82 ps at 0.0576 ns, 12.2 fF | +2.52% 0.56 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_rise | -5.36% 25.31 ps at 1.8852 ns, 12.2 fF | -0.83% 0.95 ps at 0.1353 ns, 3.2618 fF |
+| sg13g2_nor4_1 | C->Y | default | rise_transition | +3.42% 2.24 ps at 0.0576 ns, 1 fF | -1.05% 1.07 ps at 0.2067 ns, 2.1994 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_fall | -13.74% 22.55 ps at 1.8852 ns, 12.2 fF | -1.49% 1.22 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_nor4_1 | C->Y | default | fall_transition | +6.80% 2.70 ps at 0.0576 ns, 12.2 fF | +1.61% 1.40 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_rise | -5.89% 15.73 ps at 0.4851 ns, 12.2 fF | -1.00% 1.80 ps at 0.2517 ns, 8.9066 fF |
+| sg13g2_nor4_1 | D->Y | default | rise_transition | -4.68% 11.54 ps at 0.4851 ns, 12.2 fF | -1.95% 2.48 ps at 0.2517 ns, 4.0496 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_fall | -23.17% 27.27 ps at 2.5074 ns, 12.2 fF | -2.19% 3.21 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor4_1 | D->Y | default | fall_transition | -7.23% 13.67 ps at 0.9519 ns, 12.2 fF | +1.75% 3.54 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_rise | -7.07% 23.27 ps at 1.8852 ns, 23.9 fF | -0.57% 2.44 ps at 2.1435 ns, 37.869 fF |
+| sg13g2_nor4_2 | A->Y | default | rise_transition | +2.09% 1.00 ps at 0.0576 ns, 1 fF | +0.67% 0.36 ps at 0.080295 ns, 1.8078 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_fall | -9.44% 19.11 ps at 1.8852 ns, 23.9 fF | -1.30% 14.28 ps at 2.1435 ns, 480 fF |
+| sg13g2_nor4_2 | A->Y | default | fall_transition | +6.05% 2.54 ps at 0.0576 ns, 23.9 fF | +1.86% 0.54 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_rise | -6.84% 27.19 ps at 1.8852 ns, 23.9 fF | -0.49% 0.49 ps at 0.11312 ns, 4.7283 fF |
+| sg13g2_nor4_2 | B->Y | default | rise_transition | +3.78% 1.81 ps at 0.0576 ns, 1 fF | -0.85% 0.55 ps at 0.15182 ns, 1.8078 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_fall | -12.43% 22.05 ps at 1.8852 ns, 23.9 fF | -1.24% 5.03 ps at 0.77021 ns, 172.8 fF |
+| sg13g2_nor4_2 | B->Y | default | fall_transition | -6.95% 21.76 ps at 1.8852 ns, 23.9 fF | +2.00% 0.55 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_rise | -6.67% 30.31 ps at 1.8852 ns, 23.9 fF | -0.83% 0.57 ps at 0.080295 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | rise_transition | +5.21% 2.55 ps at 0.0576 ns, 1 fF | -1.35% 1.62 ps at 0.2517 ns, 8.9524 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_fall | -17.53% 24.99 ps at 2.5074 ns, 23.9 fF | -2.13% 3.16 ps at 0.2517 ns, 62.4 fF |
+| sg13g2_nor4_2 | C->Y | default | fall_transition | -8.07% 24.50 ps at 1.8852 ns, 23.9 fF | +1.74% 3.54 ps at 0.2517 ns, 172.8 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_rise | -7.31% 18.61 ps at 0.4851 ns, 23.9 fF | -0.80% 0.54 ps at 0.080295 ns, 4.23 fF |
+| sg13g2_nor4_2 | D->Y | default | rise_transition | -5.70% 13.27 ps at 0.4851 ns, 23.9 fF | -2.48% 1.49 ps at 0.11312 ns, 1 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_fall | -32.65% 33.64 ps at 2.5074 ns, 23.9 fF | -1.76% 1.86 ps at 2.3099 ns, 23.415 fF |
+| sg13g2_nor4_2 | D->Y | default | fall_transition | -9.26% 17.07 ps at 0.9519 ns, 23.9 fF | +2.39% 0.56 ps at 0.030494 ns, 15.982 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd1_1 | 1 | 72 | 295 | 4.10 | 9 | 70.1 | 0.237 | 16.5 |
+| sg13g2_dlygate4sd2_1 | 1 | 56 | 208 | 3.71 | 6 | 54.1 | 0.260 | 13.9 |
+| sg13g2_dlygate4sd3_1 | 1 | 56 | 208 | 3.71 | 6 | 55.7 | 0.268 | 15.4 |
+| sg13g2_nand2b_1 | 2 | 215 | 968 | 4.50 | 26 | 162.9 | 0.168 | 35.8 |
+| sg13g2_nand2b_2 | 2 | 252 | 1178 | 4.67 | 33 | 188.3 | 0.160 | 36.1 |
+| sg13g2_nand3_1 | 3 | 449 | 2121 | 4.72 | 55 | 341.3 | 0.161 | 62.9 |
+| sg13g2_nand3b_1 | 3 | 325 | 1470 | 4.52 | 39 | 338.8 | 0.230 | 64.5 |
+| sg13g2_nand4_1 | 4 | 547 | 2569 | 4.70 | 68 | 591.0 | 0.230 | 120.4 |
+| sg13g2_nor2_2 | 2 | 348 | 1673 | 4.81 | 45 | 160.2 | 0.096 | 29.2 |
+| sg13g2_nor2b_1 | 2 | 289 | 1361 | 4.71 | 37 | 220.2 | 0.162 | 42.0 |
+| sg13g2_nor2b_2 | 2 | 226 | 1034 | 4.58 | 28 | 179.4 | 0.173 | 37.7 |
+| sg13g2_nor3_2 | 3 | 546 | 2670 | 4.89 | 71 | 461.5 | 0.173 | 88.7 |
+| sg13g2_nor4_1 | 4 | 689 | 3337 | 4.84 | 85 | 785.6 | 0.235 | 176.8 |
+| sg13g2_nor4_2 | 4 | 916 | 4561 | 4.98 | 116 | 1053.0 | 0.231 | 224.0 |
+| all | | 4986 | 23653 | 4.74 | | 4662.1 | 0.197 | 964.0 |
+
+This run ran 638 of the 638 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 15:16 UTC
 
 Cells: sg13g2_buf_16
