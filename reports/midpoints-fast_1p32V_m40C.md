@@ -4,6 +4,229 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 14:45 UTC
+
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 127 min 22 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd1_1 | A->X | 8: 0.042388 | 9: 0.0021994, 0.00483736 | 2 | pass |
+| sg13g2_dlygate4sd2_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_nand2b_1 | A_N->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0836564, 0.139427, 0.232379 | 2 | pass |
+| sg13g2_nand2b_2 | A_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nand2b_2 | B->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 18: 0.00261554, 0.00423002, 0.00684105, 0.00869988, 0.0110638, 0.01407, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313 | 4 | pass |
+| sg13g2_nand3_1 | A->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nand3_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427, 0.232379 | 3 | pass |
+| sg13g2_nand3b_1 | A_N->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand3b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nand3b_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427, 0.232379 | 3 | pass |
+| sg13g2_nand4_1 | A->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_nand4_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nand4_1 | D->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427, 0.232379 | 3 | pass |
+| sg13g2_nor2_2 | A->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_nor2_2 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427, 0.232379 | 3 | pass |
+| sg13g2_nor2b_1 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor2b_1 | B_N->Y | 9: 0.042388, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor2b_2 | A->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 17: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_nor2b_2 | B_N->Y | 8: 0.042388 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nor3_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | B->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 16: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_nor3_2 | C->Y | 13: 0.042388, 0.06399, 0.078622, 0.45943, 0.89963, 1.7796 | 14: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_1 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor4_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | D->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 15: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.100542, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_nor4_2 | C->Y | 18: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.75926, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 14: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542 | 3 | pass |
+| sg13g2_nor4_2 | D->Y | 14: 0.042388, 0.06399, 0.12965, 0.45943, 0.89963, 1.7796, 2.1124 | 14: 0.00261554, 0.00332623, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 4 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_rise | -3.04% 3.29 ps at 0.0576 ns, 12.2 fF | -1.62% 3.12 ps at 1.8852 ns, 1.5997 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | rise_transition | +3.13% 1.21 ps at 2.5074 ns, 12.2 fF | +1.40% 0.60 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_fall | -1.85% 2.18 ps at 0.0576 ns, 12.2 fF | -1.10% 3.72 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | fall_transition | +2.42% 0.76 ps at 2.5074 ns, 12.2 fF | +1.17% 0.41 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_rise | -2.03% 2.97 ps at 0.0576 ns, 12.2 fF | -1.53% 4.19 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +2.79% 1.10 ps at 2.5074 ns, 12.2 fF | +1.31% 0.58 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.93% 4.22 ps at 0.2517 ns, 12.2 fF | -1.26% 4.13 ps at 0.9519 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | -0.54% 0.19 ps at 1.263 ns, 12.2 fF | -1.08% 0.19 ps at 1.263 ns, 2.9187 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | -1.69% 8.43 ps at 1.8852 ns, 12.2 fF | -1.30% 6.54 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | +0.37% 0.17 ps at 2.5074 ns, 12.2 fF | +0.56% 0.27 ps at 0.4851 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | -1.84% 7.56 ps at 0.4851 ns, 12.2 fF | -1.29% 7.91 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | -3.43% 1.61 ps at 2.5074 ns, 12.2 fF | -1.26% 0.63 ps at 1.263 ns, 14.119 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.44% 10.55 ps at 1.8852 ns, 12.2 fF | -1.91% 1.09 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +5.07% 2.24 ps at 0.3294 ns, 12.2 fF | -1.70% 0.71 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -4.57% 9.77 ps at 1.8852 ns, 12.2 fF | -1.90% 3.34 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | fall_transition | +4.14% 2.62 ps at 0.4851 ns, 12.2 fF | -1.33% 0.58 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_rise | -10.48% 23.16 ps at 1.8852 ns, 12.2 fF | -2.44% 2.26 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | rise_transition | -8.68% 11.06 ps at 0.4851 ns, 12.2 fF | +2.29% 0.69 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_fall | -9.62% 20.29 ps at 0.9519 ns, 12.2 fF | -1.65% 5.80 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | fall_transition | -6.41% 16.80 ps at 1.8852 ns, 12.2 fF | +1.32% 1.09 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_rise | -4.18% 9.19 ps at 0.9519 ns, 23.9 fF | -2.21% 1.35 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | rise_transition | -6.61% 5.70 ps at 1.8852 ns, 23.9 fF | -2.13% 0.94 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_fall | -4.57% 12.49 ps at 1.8852 ns, 23.9 fF | -1.86% 4.23 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | fall_transition | +4.31% 2.73 ps at 0.6408 ns, 23.9 fF | +1.24% 1.01 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_rise | -18.82% 33.98 ps at 1.8852 ns, 23.9 fF | -2.43% 0.94 ps at 0.4851 ns, 1.8078 fF |
+| sg13g2_nand2b_2 | B->Y | default | rise_transition | -11.54% 9.61 ps at 0.2517 ns, 23.9 fF | +1.82% 7.26 ps at 0.4851 ns, 288 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_fall | -12.20% 15.02 ps at 0.2517 ns, 23.9 fF | -1.85% 3.79 ps at 0.4851 ns, 37.869 fF |
+| sg13g2_nand2b_2 | B->Y | default | fall_transition | -10.46% 13.84 ps at 0.4851 ns, 23.9 fF | +2.38% 0.66 ps at 0.030494 ns, 9.8818 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_rise | -15.13% 28.31 ps at 1.8852 ns, 12.2 fF | -2.48% 0.59 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand3_1 | A->Y | default | rise_transition | -7.97% 6.98 ps at 0.2517 ns, 12.2 fF | +2.65% 0.65 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_fall | -7.96% 12.05 ps at 0.2517 ns, 12.2 fF | -1.05% 9.09 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_nand3_1 | A->Y | default | fall_transition | -7.01% 11.19 ps at 0.4851 ns, 12.2 fF | +2.71% 0.78 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_rise | -10.94% 23.38 ps at 1.8852 ns, 12.2 fF | -2.05% 1.47 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | rise_transition | -7.70% 10.12 ps at 0.4851 ns, 12.2 fF | +1.98% 0.62 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_fall | -7.53% 19.57 ps at 0.9519 ns, 12.2 fF | -1.12% 1.13 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | fall_transition | -5.44% 16.32 ps at 1.8852 ns, 12.2 fF | +0.94% 0.67 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_rise | -8.47% 20.12 ps at 1.8852 ns, 12.2 fF | -1.93% 1.45 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | rise_transition | -7.32% 9.77 ps at 0.4851 ns, 12.2 fF | +2.51% 0.59 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_fall | -7.88% 24.67 ps at 1.8852 ns, 12.2 fF | -1.06% 2.96 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | fall_transition | -4.43% 12.35 ps at 1.8852 ns, 12.2 fF | +0.76% 0.52 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_rise | -4.15% 9.96 ps at 1.8852 ns, 12.2 fF | -1.78% 1.04 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | rise_transition | +4.98% 2.28 ps at 0.3294 ns, 12.2 fF | -1.45% 0.63 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_fall | -3.29% 7.71 ps at 1.8852 ns, 12.2 fF | -1.77% 3.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | fall_transition | +3.54% 3.43 ps at 0.9519 ns, 12.2 fF | +0.94% 1.25 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_rise | -10.94% 23.36 ps at 1.8852 ns, 12.2 fF | -2.07% 1.47 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | rise_transition | -7.56% 9.96 ps at 0.4851 ns, 12.2 fF | +2.02% 0.64 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_fall | -7.54% 19.60 ps at 0.9519 ns, 12.2 fF | -1.09% 1.10 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | fall_transition | -5.47% 16.42 ps at 1.8852 ns, 12.2 fF | +0.88% 0.63 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_rise | -8.45% 20.07 ps at 1.8852 ns, 12.2 fF | -1.93% 1.45 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | rise_transition | -7.19% 9.62 ps at 0.4851 ns, 12.2 fF | +1.48% 1.51 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_fall | -7.87% 24.65 ps at 1.8852 ns, 12.2 fF | -1.06% 2.96 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | fall_transition | -4.46% 12.45 ps at 1.8852 ns, 12.2 fF | +0.70% 0.49 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_rise | -15.06% 27.64 ps at 1.8852 ns, 12.2 fF | -1.49% 0.82 ps at 1.5213 ns, 1.5997 fF |
+| sg13g2_nand4_1 | A->Y | default | rise_transition | +7.45% 3.28 ps at 0.0576 ns, 12.2 fF | +2.43% 0.64 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_fall | -6.67% 15.41 ps at 0.4851 ns, 12.2 fF | -0.96% 9.49 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_nand4_1 | A->Y | default | fall_transition | +6.21% 2.65 ps at 0.0576 ns, 1 fF | -1.17% 0.62 ps at 0.11312 ns, 1 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_rise | -11.15% 23.28 ps at 1.8852 ns, 12.2 fF | -1.99% 1.47 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | rise_transition | +7.01% 3.27 ps at 0.0576 ns, 12.2 fF | +2.71% 0.63 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_fall | -6.15% 25.96 ps at 1.8852 ns, 12.2 fF | -0.82% 2.68 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | fall_transition | +5.24% 2.18 ps at 0.0576 ns, 1 fF | -1.15% 0.61 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_rise | -8.84% 20.44 ps at 1.8852 ns, 12.2 fF | -1.88% 1.46 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | rise_transition | +6.57% 3.23 ps at 0.0576 ns, 12.2 fF | +2.37% 0.61 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_fall | -6.30% 24.21 ps at 1.8852 ns, 12.2 fF | -0.84% 2.97 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | fall_transition | -3.72% 11.88 ps at 1.8852 ns, 12.2 fF | -0.78% 0.38 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_rise | -7.27% 18.30 ps at 1.8852 ns, 12.2 fF | -2.07% 2.17 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | rise_transition | -6.15% 12.82 ps at 0.9519 ns, 12.2 fF | +1.69% 2.89 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_fall | -6.35% 21.55 ps at 1.8852 ns, 12.2 fF | -0.87% 2.67 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | fall_transition | -2.92% 8.70 ps at 1.8852 ns, 12.2 fF | +0.68% 0.38 ps at 0.2517 ns, 1 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_rise | -9.00% 16.15 ps at 1.8852 ns, 12.2 fF | -1.73% 1.60 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_nor2_2 | A->Y | default | rise_transition | +4.48% 1.93 ps at 0.0576 ns, 12.2 fF | -1.51% 1.34 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_fall | -9.07% 3.67 ps at 0.0576 ns, 12.2 fF | -2.27% 5.58 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_nor2_2 | A->Y | default | fall_transition | -6.68% 6.23 ps at 0.4851 ns, 12.2 fF | +2.06% 5.95 ps at 0.4851 ns, 240 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_rise | -8.58% 6.37 ps at 0.1353 ns, 12.2 fF | -2.79% 0.68 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2_2 | B->Y | default | rise_transition | -7.38% 6.07 ps at 0.2517 ns, 12.2 fF | +2.77% 0.84 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_fall | -12.12% 17.55 ps at 1.8852 ns, 12.2 fF | -1.77% 2.03 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor2_2 | B->Y | default | fall_transition | -7.78% 4.58 ps at 0.2517 ns, 12.2 fF | +2.50% 0.60 ps at 0.030494 ns, 19.589 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_rise | -10.45% 14.01 ps at 0.2517 ns, 12.2 fF | -1.00% 16.30 ps at 2.1435 ns, 240 fF |
+| sg13g2_nor2b_1 | A->Y | default | rise_transition | -8.66% 13.39 ps at 0.4851 ns, 12.2 fF | +2.41% 0.82 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_fall | -13.59% 30.13 ps at 1.8852 ns, 12.2 fF | -1.32% 15.33 ps at 2.1435 ns, 240 fF |
+| sg13g2_nor2b_1 | A->Y | default | fall_transition | -9.32% 6.96 ps at 0.2517 ns, 12.2 fF | +2.60% 0.60 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_rise | -3.40% 9.12 ps at 1.8852 ns, 12.2 fF | -1.54% 2.69 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | rise_transition | +3.81% 3.12 ps at 0.9519 ns, 12.2 fF | +0.82% 0.90 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_fall | -4.46% 8.95 ps at 1.8852 ns, 12.2 fF | -1.96% 1.19 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | fall_transition | -4.46% 3.62 ps at 2.5074 ns, 12.2 fF | -1.72% 0.67 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_rise | -12.80% 16.51 ps at 0.2517 ns, 23.9 fF | -2.96% 0.73 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nor2b_2 | A->Y | default | rise_transition | -10.46% 15.71 ps at 0.4851 ns, 23.9 fF | +2.39% 0.80 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_fall | -16.17% 35.59 ps at 1.8852 ns, 23.9 fF | -2.42% 0.53 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_nor2b_2 | A->Y | default | fall_transition | -11.66% 8.61 ps at 0.2517 ns, 23.9 fF | +3.11% 0.61 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_rise | -4.00% 12.09 ps at 1.8852 ns, 23.9 fF | -1.60% 3.04 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | rise_transition | +4.57% 3.50 ps at 0.6408 ns, 23.9 fF | +1.29% 1.28 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_fall | -4.79% 11.11 ps at 1.8852 ns, 23.9 fF | -2.18% 5.28 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | fall_transition | -6.27% 5.50 ps at 2.5074 ns, 23.9 fF | -2.08% 0.83 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_rise | -10.46% 29.45 ps at 1.8852 ns, 23.9 fF | -1.61% 3.52 ps at 2.1435 ns, 12.367 fF |
+| sg13g2_nor3_2 | A->Y | default | rise_transition | +6.03% 1.60 ps at 0.0576 ns, 1 fF | +0.76% 0.30 ps at 0.053189 ns, 4.7283 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_fall | -9.15% 10.01 ps at 0.2517 ns, 23.9 fF | -1.50% 0.77 ps at 0.080295 ns, 12.367 fF |
+| sg13g2_nor3_2 | A->Y | default | fall_transition | -8.44% 15.43 ps at 0.9519 ns, 23.9 fF | +2.60% 0.60 ps at 0.030494 ns, 12.367 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_rise | -9.75% 33.15 ps at 1.8852 ns, 23.9 fF | -0.88% 0.57 ps at 0.080295 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | rise_transition | -5.52% 17.55 ps at 1.8852 ns, 23.9 fF | -1.12% 0.37 ps at 0.080295 ns, 1 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_fall | -11.83% 27.51 ps at 1.8852 ns, 23.9 fF | -2.20% 0.49 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nor3_2 | B->Y | default | fall_transition | -9.42% 16.93 ps at 0.9519 ns, 23.9 fF | +2.43% 0.55 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_rise | -10.04% 20.66 ps at 0.4851 ns, 23.9 fF | -1.57% 2.49 ps at 0.2517 ns, 23.415 fF |
+| sg13g2_nor3_2 | C->Y | default | rise_transition | -8.37% 15.31 ps at 0.4851 ns, 23.9 fF | +2.57% 0.88 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_fall | -17.74% 35.83 ps at 1.8852 ns, 23.9 fF | -2.18% 3.29 ps at 0.2517 ns, 62.4 fF |
+| sg13g2_nor3_2 | C->Y | default | fall_transition | -10.36% 11.73 ps at 0.4851 ns, 23.9 fF | +1.87% 1.45 ps at 0.1353 ns, 62.4 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_rise | -6.38% 21.01 ps at 1.8852 ns, 12.2 fF | -0.99% 1.10 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor4_1 | A->Y | default | rise_transition | -1.69% 5.71 ps at 1.8852 ns, 12.2 fF | +0.72% 0.43 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_fall | -6.87% 11.11 ps at 0.4851 ns, 12.2 fF | -2.04% 2.14 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | A->Y | default | fall_transition | +6.58% 2.77 ps at 0.0576 ns, 12.2 fF | +1.88% 2.68 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_rise | -6.49% 25.07 ps at 1.8852 ns, 12.2 fF | -1.02% 1.14 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor4_1 | B->Y | default | rise_transition | -2.55% 9.16 ps at 1.8852 ns, 12.2 fF | +0.84% 0.54 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_fall | -8.02% 20.98 ps at 1.8852 ns, 12.2 fF | -2.10% 2.13 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | B->Y | default | fall_transition | +7.01% 2.80 ps at 0.0576 ns, 12.2 fF | +1.88% 2.63 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_rise | -6.40% 27.75 ps at 1.8852 ns, 12.2 fF | -1.09% 1.22 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor4_1 | C->Y | default | rise_transition | +3.86% 2.20 ps at 0.0576 ns, 1 fF | +0.88% 0.80 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_fall | -10.28% 24.33 ps at 1.8852 ns, 12.2 fF | -1.93% 1.40 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor4_1 | C->Y | default | fall_transition | -6.96% 20.92 ps at 1.8852 ns, 12.2 fF | +1.73% 1.42 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_rise | -6.95% 17.60 ps at 0.4851 ns, 12.2 fF | -0.90% 7.53 ps at 1.5213 ns, 51.9 fF |
+| sg13g2_nor4_1 | D->Y | default | rise_transition | -5.37% 15.74 ps at 0.9519 ns, 12.2 fF | -1.33% 1.07 ps at 0.15182 ns, 1.5997 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_fall | -14.63% 30.26 ps at 1.8852 ns, 12.2 fF | -1.39% 4.70 ps at 1.5213 ns, 31.2 fF |
+| sg13g2_nor4_1 | D->Y | default | fall_transition | -7.56% 14.08 ps at 0.9519 ns, 12.2 fF | +2.82% 0.57 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_rise | -8.25% 25.79 ps at 1.8852 ns, 23.9 fF | -1.29% 3.22 ps at 2.1435 ns, 12.367 fF |
+| sg13g2_nor4_2 | A->Y | default | rise_transition | +2.19% 0.92 ps at 0.0576 ns, 1 fF | +0.74% 0.34 ps at 0.080295 ns, 1.8078 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_fall | -8.28% 9.45 ps at 0.2517 ns, 23.9 fF | -1.38% 0.74 ps at 0.080295 ns, 12.367 fF |
+| sg13g2_nor4_2 | A->Y | default | fall_transition | -7.11% 13.67 ps at 0.9519 ns, 23.9 fF | +2.18% 0.55 ps at 0.030494 ns, 12.367 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_rise | -8.14% 30.05 ps at 1.8852 ns, 23.9 fF | -0.71% 4.34 ps at 2.1435 ns, 62.4 fF |
+| sg13g2_nor4_2 | B->Y | default | rise_transition | +4.09% 1.72 ps at 0.0576 ns, 1 fF | +0.78% 0.48 ps at 0.080295 ns, 4.7283 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_fall | -9.73% 24.08 ps at 1.8852 ns, 23.9 fF | -1.31% 15.28 ps at 2.1435 ns, 480 fF |
+| sg13g2_nor4_2 | B->Y | default | fall_transition | -7.82% 14.72 ps at 0.9519 ns, 23.9 fF | +2.61% 0.53 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_rise | -7.94% 32.99 ps at 1.8852 ns, 23.9 fF | -0.84% 0.56 ps at 0.080295 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | rise_transition | +5.92% 2.54 ps at 0.0576 ns, 1 fF | +1.24% 0.52 ps at 0.053189 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_fall | -12.69% 28.29 ps at 1.8852 ns, 23.9 fF | -2.11% 0.48 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | fall_transition | -8.70% 16.07 ps at 0.9519 ns, 23.9 fF | +2.27% 0.53 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_rise | -8.55% 20.64 ps at 0.4851 ns, 23.9 fF | -1.30% 1.94 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_nor4_2 | D->Y | default | rise_transition | -6.57% 18.39 ps at 0.9519 ns, 23.9 fF | +2.50% 0.99 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_fall | -18.49% 35.91 ps at 1.8852 ns, 23.9 fF | -2.18% 3.31 ps at 0.2517 ns, 62.4 fF |
+| sg13g2_nor4_2 | D->Y | default | fall_transition | -9.56% 17.38 ps at 0.9519 ns, 23.9 fF | +1.86% 3.54 ps at 0.2517 ns, 172.8 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd1_1 | 1 | 72 | 295 | 4.10 | 9 | 72.0 | 0.244 | 15.2 |
+| sg13g2_dlygate4sd2_1 | 1 | 56 | 208 | 3.71 | 6 | 49.1 | 0.236 | 11.5 |
+| sg13g2_dlygate4sd3_1 | 1 | 56 | 208 | 3.71 | 6 | 53.7 | 0.258 | 12.0 |
+| sg13g2_nand2b_1 | 2 | 241 | 1094 | 4.54 | 28 | 188.8 | 0.173 | 37.0 |
+| sg13g2_nand2b_2 | 2 | 261 | 1223 | 4.69 | 33 | 197.3 | 0.161 | 36.9 |
+| sg13g2_nand3_1 | 3 | 533 | 2583 | 4.85 | 67 | 416.4 | 0.161 | 87.7 |
+| sg13g2_nand3b_1 | 3 | 410 | 1926 | 4.70 | 51 | 439.3 | 0.228 | 89.2 |
+| sg13g2_nand4_1 | 4 | 688 | 3319 | 4.82 | 86 | 745.2 | 0.225 | 146.9 |
+| sg13g2_nor2_2 | 2 | 356 | 1724 | 4.84 | 46 | 168.2 | 0.098 | 31.4 |
+| sg13g2_nor2b_1 | 2 | 319 | 1523 | 4.77 | 40 | 238.2 | 0.156 | 45.3 |
+| sg13g2_nor2b_2 | 2 | 344 | 1652 | 4.80 | 43 | 251.5 | 0.152 | 49.2 |
+| sg13g2_nor3_2 | 3 | 592 | 2913 | 4.92 | 75 | 476.9 | 0.164 | 90.9 |
+| sg13g2_nor4_1 | 4 | 626 | 3001 | 4.79 | 77 | 732.0 | 0.244 | 148.6 |
+| sg13g2_nor4_2 | 4 | 812 | 4006 | 4.93 | 104 | 898.7 | 0.224 | 183.7 |
+| all | | 5366 | 25675 | 4.78 | | 4927.5 | 0.192 | 985.2 |
+
+This run ran 685 of the 685 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 15:19 UTC
 
 Cells: sg13g2_buf_16

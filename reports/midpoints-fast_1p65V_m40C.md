@@ -4,6 +4,229 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 14:45 UTC
+
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Command: `alvos midpoints -corner fast_1p65V_m40C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 125 min 05 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p65V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd1_1 | A->X | 9: 0.042388, 1.7796 | 7:  | 1 | pass |
+| sg13g2_dlygate4sd2_1 | A->X | 8: 0.042388 | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 7:  | 0 | pass |
+| sg13g2_nand2b_1 | A_N->Y | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand2b_1 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.00717398, 0.0106393 | 3 | pass |
+| sg13g2_nand2b_2 | A_N->Y | 8: 0.042388 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nand2b_2 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 17: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0227549, 0.0289378, 0.0604185, 0.100542, 0.167313 | 4 | pass |
+| sg13g2_nand3_1 | A->Y | 13: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796, 2.1124 | 18: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.00873647, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 4 | pass |
+| sg13g2_nand3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3_1 | C->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3b_1 | A_N->Y | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand3b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3b_1 | C->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | A->Y | 14: 0.042388, 0.06399, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 15: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.00873647, 0.0106393, 0.0157784, 0.0302093 | 4 | pass |
+| sg13g2_nand4_1 | B->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand4_1 | D->Y | 10: 0.042388, 0.06399, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_2 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_2 | B->Y | 16: 0.028079, 0.042388, 0.06399, 0.45943, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 17: 0.0021994, 0.00483736, 0.00717398, 0.00873647, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 4 | pass |
+| sg13g2_nor2b_1 | A->Y | 13: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796, 2.1124 | 18: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427, 0.232379 | 3 | pass |
+| sg13g2_nor2b_1 | B_N->Y | 9: 0.042388, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor2b_2 | A->Y | 14: 0.028079, 0.042388, 0.06399, 0.45943, 0.89963, 1.7796, 2.1124 | 20: 0.00261554, 0.00423002, 0.00684105, 0.00869988, 0.0110638, 0.0178931, 0.0227549, 0.0289378, 0.0604185, 0.100542, 0.167313, 0.278855, 0.464758 | 4 | pass |
+| sg13g2_nor2b_2 | B_N->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nor3_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | B->Y | 16: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 16: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0227549, 0.0289378, 0.0604185, 0.100542, 0.167313 | 4 | pass |
+| sg13g2_nor3_2 | C->Y | 14: 0.042388, 0.06399, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 19: 0.00261554, 0.00684105, 0.0110638, 0.01407, 0.0178931, 0.0227549, 0.0289378, 0.0368007, 0.0604185, 0.100542, 0.167313, 0.278855 | 4 | pass |
+| sg13g2_nor4_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | B->Y | 15: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor4_1 | C->Y | 17: 0.042388, 0.06399, 0.23941, 0.45943, 0.75926, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | D->Y | 15: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 19: 0.0021994, 0.00326179, 0.00483736, 0.00589093, 0.00717398, 0.00873647, 0.0106393, 0.0129565, 0.0157784, 0.019215, 0.0302093, 0.0502713 | 4 | pass |
+| sg13g2_nor4_2 | A->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.100542 | 3 | pass |
+| sg13g2_nor4_2 | B->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 15: 0.00261554, 0.00684105, 0.0110638, 0.01407, 0.0178931, 0.0227549, 0.0289378, 0.0604185 | 4 | pass |
+| sg13g2_nor4_2 | C->Y | 16: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 15: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0227549, 0.0289378, 0.0604185, 0.100542 | 4 | pass |
+| sg13g2_nor4_2 | D->Y | 16: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 18: 0.00261554, 0.00684105, 0.0110638, 0.01407, 0.0178931, 0.0227549, 0.0289378, 0.0368007, 0.0604185, 0.100542, 0.167313 | 4 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_rise | -3.59% 2.79 ps at 0.0576 ns, 12.2 fF | -2.38% 2.45 ps at 0.9519 ns, 12.2 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | rise_transition | +3.26% 0.96 ps at 2.5074 ns, 12.2 fF | +3.26% 0.96 ps at 2.5074 ns, 12.2 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_fall | -3.10% 2.70 ps at 0.0576 ns, 12.2 fF | -1.93% 1.74 ps at 0.069494 ns, 12.2 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | fall_transition | +3.06% 0.73 ps at 2.5074 ns, 12.2 fF | +3.06% 0.73 ps at 2.5074 ns, 12.2 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_rise | -2.72% 2.95 ps at 0.0576 ns, 12.2 fF | -1.98% 2.74 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +3.07% 0.92 ps at 2.5074 ns, 12.2 fF | +1.64% 0.55 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -2.43% 2.93 ps at 0.0576 ns, 12.2 fF | -1.15% 1.46 ps at 0.069494 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | -0.52% 0.14 ps at 0.6408 ns, 12.2 fF | +0.49% 0.15 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | -1.89% 5.97 ps at 1.8852 ns, 12.2 fF | -1.89% 5.97 ps at 1.8852 ns, 12.2 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | +0.16% 0.11 ps at 0.4851 ns, 31.2 fF | +0.16% 0.11 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | -1.52% 4.15 ps at 0.2517 ns, 12.2 fF | -1.52% 4.15 ps at 0.2517 ns, 12.2 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | -2.60% 0.91 ps at 0.2517 ns, 12.2 fF | -2.60% 0.91 ps at 0.2517 ns, 12.2 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.77% 2.47 ps at 0.0576 ns, 12.2 fF | -1.76% 0.72 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +4.27% 1.37 ps at 0.174 ns, 12.2 fF | +1.00% 0.42 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -4.35% 1.78 ps at 0.0576 ns, 1 fF | -1.49% 0.71 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | fall_transition | +3.06% 1.38 ps at 0.2517 ns, 12.2 fF | +0.72% 0.44 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_rise | -9.48% 14.70 ps at 1.8852 ns, 12.2 fF | -2.43% 2.18 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | rise_transition | -6.90% 7.58 ps at 0.4851 ns, 12.2 fF | -1.86% 1.61 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_fall | -9.94% 17.28 ps at 1.8852 ns, 12.2 fF | -1.89% 1.80 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | fall_transition | -5.56% 8.57 ps at 0.9519 ns, 12.2 fF | -1.17% 0.50 ps at 0.2517 ns, 1.5997 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_rise | -4.62% 2.79 ps at 0.0576 ns, 23.9 fF | -1.93% 3.63 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | rise_transition | -5.05% 3.67 ps at 1.8852 ns, 23.9 fF | -1.50% 1.19 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_fall | -3.97% 2.98 ps at 0.0576 ns, 23.9 fF | -1.76% 0.98 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | fall_transition | +4.34% 1.94 ps at 0.3294 ns, 23.9 fF | +1.07% 0.62 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_rise | -23.56% 22.32 ps at 2.5074 ns, 23.9 fF | -2.09% 1.17 ps at 2.1435 ns, 14.478 fF |
+| sg13g2_nand2b_2 | B->Y | default | rise_transition | -9.46% 6.83 ps at 0.2517 ns, 23.9 fF | +1.53% 0.62 ps at 0.030494 ns, 37.869 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_fall | -10.76% 12.93 ps at 0.4851 ns, 23.9 fF | -1.50% 1.71 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_nand2b_2 | B->Y | default | fall_transition | -8.66% 9.72 ps at 0.4851 ns, 23.9 fF | +1.65% 0.58 ps at 0.030494 ns, 20.324 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_rise | -27.67% 18.87 ps at 2.5074 ns, 12.2 fF | -1.98% 0.81 ps at 1.5213 ns, 6.0057 fF |
+| sg13g2_nand3_1 | A->Y | default | rise_transition | -7.05% 8.05 ps at 0.4851 ns, 12.2 fF | +1.89% 0.62 ps at 0.030494 ns, 13.209 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_fall | -6.88% 10.47 ps at 0.4851 ns, 12.2 fF | -1.19% 1.69 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_nand3_1 | A->Y | default | fall_transition | -5.95% 11.27 ps at 0.9519 ns, 12.2 fF | +1.64% 0.63 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_rise | -13.01% 15.61 ps at 1.8852 ns, 12.2 fF | -2.02% 0.94 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_nand3_1 | B->Y | default | rise_transition | -6.48% 11.50 ps at 0.9519 ns, 12.2 fF | +1.68% 0.59 ps at 0.030494 ns, 13.209 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_fall | -7.05% 13.35 ps at 0.9519 ns, 12.2 fF | -0.85% 4.48 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_nand3_1 | B->Y | default | fall_transition | -4.69% 8.37 ps at 0.9519 ns, 12.2 fF | +2.14% 0.62 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_rise | -7.92% 12.58 ps at 1.8852 ns, 12.2 fF | -2.24% 6.24 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_nand3_1 | C->Y | default | rise_transition | -5.71% 10.30 ps at 0.9519 ns, 12.2 fF | +1.46% 7.27 ps at 0.4851 ns, 240 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_fall | -8.01% 15.79 ps at 1.8852 ns, 12.2 fF | -1.22% 0.92 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_nand3_1 | C->Y | default | fall_transition | -3.56% 6.00 ps at 0.9519 ns, 12.2 fF | -1.18% 0.89 ps at 0.4851 ns, 1.5997 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_rise | -4.44% 2.36 ps at 0.0576 ns, 12.2 fF | -1.61% 1.26 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | rise_transition | +4.15% 1.38 ps at 0.174 ns, 12.2 fF | +0.93% 0.40 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_fall | -3.59% 1.69 ps at 0.0576 ns, 1 fF | -1.27% 1.18 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | fall_transition | +2.24% 1.54 ps at 0.4851 ns, 12.2 fF | +0.48% 0.44 ps at 0.89963 ns, 17.02 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_rise | -13.01% 15.62 ps at 1.8852 ns, 12.2 fF | -1.97% 0.91 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | B->Y | default | rise_transition | -6.42% 11.40 ps at 0.9519 ns, 12.2 fF | +1.68% 0.59 ps at 0.030494 ns, 13.209 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_fall | -7.07% 13.40 ps at 0.9519 ns, 12.2 fF | -0.85% 4.48 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_nand3b_1 | B->Y | default | fall_transition | -4.72% 8.43 ps at 0.9519 ns, 12.2 fF | +2.02% 0.60 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_rise | -7.90% 12.55 ps at 1.8852 ns, 12.2 fF | -2.24% 6.24 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_nand3b_1 | C->Y | default | rise_transition | -5.62% 10.15 ps at 0.9519 ns, 12.2 fF | +1.46% 7.28 ps at 0.4851 ns, 240 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_fall | -8.01% 15.81 ps at 1.8852 ns, 12.2 fF | -1.21% 0.91 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | C->Y | default | fall_transition | -3.60% 6.07 ps at 0.9519 ns, 12.2 fF | -1.18% 0.89 ps at 0.4851 ns, 1.5997 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_rise | -50.44% 18.53 ps at 2.5074 ns, 12.2 fF | -2.23% 3.53 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nand4_1 | A->Y | default | rise_transition | -6.47% 11.90 ps at 0.9519 ns, 12.2 fF | +1.79% 0.61 ps at 0.030494 ns, 13.209 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_fall | -5.52% 13.95 ps at 0.9519 ns, 12.2 fF | -1.07% 1.78 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_nand4_1 | A->Y | default | fall_transition | -5.10% 15.77 ps at 1.8852 ns, 12.2 fF | +1.75% 0.67 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_rise | -18.35% 14.56 ps at 2.5074 ns, 12.2 fF | -2.48% 1.10 ps at 0.069494 ns, 8.9066 fF |
+| sg13g2_nand4_1 | B->Y | default | rise_transition | -6.01% 11.25 ps at 0.9519 ns, 12.2 fF | +1.93% 1.04 ps at 0.069494 ns, 19.589 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_fall | -5.58% 13.15 ps at 0.9519 ns, 12.2 fF | -0.94% 0.53 ps at 0.069494 ns, 3.2618 fF |
+| sg13g2_nand4_1 | B->Y | default | fall_transition | -4.20% 12.45 ps at 1.8852 ns, 12.2 fF | +2.05% 0.61 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_rise | -10.61% 13.39 ps at 1.8852 ns, 12.2 fF | -2.48% 2.37 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_nand4_1 | C->Y | default | rise_transition | -5.35% 10.22 ps at 0.9519 ns, 12.2 fF | +2.11% 0.61 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_fall | -5.76% 11.84 ps at 0.9519 ns, 12.2 fF | -1.11% 3.24 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nand4_1 | C->Y | default | fall_transition | -3.33% 9.66 ps at 1.8852 ns, 12.2 fF | -0.74% 2.54 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_rise | -7.04% 11.26 ps at 1.8852 ns, 12.2 fF | -2.34% 11.46 ps at 0.9519 ns, 144 fF |
+| sg13g2_nand4_1 | D->Y | default | rise_transition | +5.37% 2.31 ps at 0.0576 ns, 12.2 fF | +1.94% 0.60 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_fall | -6.56% 14.48 ps at 1.8852 ns, 12.2 fF | -1.53% 2.18 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | fall_transition | +3.35% 1.04 ps at 0.0576 ns, 1 fF | -1.35% 1.10 ps at 0.4851 ns, 1 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_rise | -7.19% 7.66 ps at 0.9519 ns, 12.2 fF | -1.45% 0.77 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor2_2 | A->Y | default | rise_transition | -3.00% 2.62 ps at 0.4851 ns, 12.2 fF | +1.20% 0.46 ps at 0.030494 ns, 15.778 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_fall | -8.43% 7.41 ps at 1.8852 ns, 12.2 fF | -2.05% 2.73 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_nor2_2 | A->Y | default | fall_transition | +6.02% 2.38 ps at 0.0576 ns, 39 fF | +1.56% 3.19 ps at 0.2517 ns, 240 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_rise | -7.58% 3.17 ps at 0.0576 ns, 12.2 fF | -1.22% 1.94 ps at 0.2517 ns, 57.536 fF |
+| sg13g2_nor2_2 | B->Y | default | rise_transition | -6.25% 2.84 ps at 0.0966 ns, 12.2 fF | -1.85% 0.51 ps at 0.053189 ns, 6.0057 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_fall | -37.26% 11.22 ps at 1.8852 ns, 12.2 fF | -2.00% 0.90 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_nor2_2 | B->Y | default | fall_transition | -7.02% 3.72 ps at 0.2517 ns, 12.2 fF | +1.60% 3.24 ps at 0.2517 ns, 240 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_rise | -8.37% 6.83 ps at 0.1353 ns, 12.2 fF | -2.46% 0.57 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2b_1 | A->Y | default | rise_transition | -6.56% 6.17 ps at 0.2517 ns, 12.2 fF | +1.70% 0.64 ps at 0.030494 ns, 7.174 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_fall | -25.43% 19.32 ps at 2.5074 ns, 12.2 fF | -1.93% 0.87 ps at 0.2517 ns, 6.0057 fF |
+| sg13g2_nor2b_1 | A->Y | default | fall_transition | -8.39% 8.52 ps at 0.4851 ns, 12.2 fF | +1.67% 0.57 ps at 0.030494 ns, 19.589 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_rise | -3.71% 1.67 ps at 0.0576 ns, 1 fF | -1.50% 1.62 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | rise_transition | +3.33% 2.05 ps at 0.6408 ns, 12.2 fF | +0.63% 0.52 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_fall | -5.12% 2.76 ps at 0.0576 ns, 12.2 fF | -1.61% 0.72 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | fall_transition | -3.81% 2.36 ps at 1.8852 ns, 12.2 fF | -1.48% 0.50 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_rise | -10.35% 8.10 ps at 0.1353 ns, 23.9 fF | -1.46% 1.85 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_nor2b_2 | A->Y | default | rise_transition | -7.97% 7.25 ps at 0.2517 ns, 23.9 fF | -1.87% 0.50 ps at 0.053189 ns, 5.5355 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_fall | -29.43% 23.12 ps at 2.5074 ns, 23.9 fF | -2.15% 1.05 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_nor2b_2 | A->Y | default | fall_transition | -10.36% 10.40 ps at 0.4851 ns, 23.9 fF | -1.23% 0.69 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_rise | -4.04% 1.86 ps at 0.0576 ns, 1 fF | -1.55% 0.82 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | rise_transition | +4.07% 2.37 ps at 0.4851 ns, 23.9 fF | +0.98% 0.74 ps at 0.77021 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_fall | -5.39% 3.20 ps at 0.0576 ns, 23.9 fF | -1.84% 0.89 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | fall_transition | -5.01% 3.31 ps at 1.8852 ns, 23.9 fF | -1.06% 0.47 ps at 1.5213 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_rise | -8.53% 18.87 ps at 1.8852 ns, 23.9 fF | -0.81% 3.00 ps at 2.1435 ns, 62.4 fF |
+| sg13g2_nor3_2 | A->Y | default | rise_transition | +2.38% 2.02 ps at 0.0576 ns, 23.9 fF | +2.35% 0.52 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_fall | -10.98% 13.75 ps at 1.8852 ns, 23.9 fF | -1.29% 7.91 ps at 2.1435 ns, 288 fF |
+| sg13g2_nor3_2 | A->Y | default | fall_transition | -6.40% 11.43 ps at 0.9519 ns, 23.9 fF | +1.99% 0.54 ps at 0.030494 ns, 23.415 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_rise | -7.72% 16.25 ps at 0.9519 ns, 23.9 fF | -1.34% 0.40 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor3_2 | B->Y | default | rise_transition | -4.27% 11.66 ps at 1.8852 ns, 23.9 fF | +2.48% 0.75 ps at 0.030494 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_fall | -23.21% 16.94 ps at 2.5074 ns, 23.9 fF | -1.74% 1.20 ps at 0.1353 ns, 37.869 fF |
+| sg13g2_nor3_2 | B->Y | default | fall_transition | -7.98% 13.54 ps at 0.9519 ns, 23.9 fF | +1.53% 0.54 ps at 0.030494 ns, 37.869 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_rise | -7.94% 10.04 ps at 0.2517 ns, 23.9 fF | -2.49% 0.63 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nor3_2 | C->Y | default | rise_transition | -6.24% 17.87 ps at 1.8852 ns, 23.9 fF | -3.06% 0.82 ps at 0.053189 ns, 1 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_fall | -112.98% 24.08 ps at 2.5074 ns, 23.9 fF | -2.48% 0.89 ps at 0.2517 ns, 8.9524 fF |
+| sg13g2_nor3_2 | C->Y | default | fall_transition | -9.69% 9.99 ps at 0.4851 ns, 23.9 fF | -1.45% 0.65 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_rise | -5.68% 15.16 ps at 1.8852 ns, 12.2 fF | -0.77% 1.59 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nor4_1 | A->Y | default | rise_transition | +3.43% 1.51 ps at 0.0576 ns, 1 fF | -0.70% 0.42 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_fall | -8.92% 11.36 ps at 1.8852 ns, 12.2 fF | -1.92% 1.06 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor4_1 | A->Y | default | fall_transition | +5.15% 2.64 ps at 0.0576 ns, 23.4 fF | +1.40% 1.42 ps at 0.1353 ns, 51.9 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_rise | -5.12% 17.31 ps at 1.8852 ns, 12.2 fF | -0.89% 2.56 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_nor4_1 | B->Y | default | rise_transition | +4.29% 1.93 ps at 0.0576 ns, 1 fF | -1.30% 0.83 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_fall | -14.00% 11.65 ps at 2.5074 ns, 12.2 fF | -2.32% 1.65 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nor4_1 | B->Y | default | fall_transition | +5.25% 2.59 ps at 0.0576 ns, 23.4 fF | +1.41% 1.41 ps at 0.1353 ns, 51.9 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_rise | -4.94% 13.49 ps at 0.9519 ns, 12.2 fF | -0.52% 0.59 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_nor4_1 | C->Y | default | rise_transition | +4.06% 1.89 ps at 0.0576 ns, 1 fF | -1.98% 1.34 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_fall | -35.94% 14.76 ps at 2.5074 ns, 12.2 fF | -1.82% 0.72 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor4_1 | C->Y | default | fall_transition | -6.03% 10.78 ps at 0.9519 ns, 12.2 fF | +1.44% 1.41 ps at 0.1353 ns, 51.9 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_rise | -5.08% 14.78 ps at 0.9519 ns, 12.2 fF | -0.96% 0.41 ps at 0.053189 ns, 1 fF |
+| sg13g2_nor4_1 | D->Y | default | rise_transition | -4.40% 7.18 ps at 0.3294 ns, 12.2 fF | -2.50% 1.77 ps at 0.1353 ns, 2.7306 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_fall | -64.06% 21.03 ps at 1.8852 ns, 12.2 fF | -1.68% 0.66 ps at 1.0813 ns, 7.9552 fF |
+| sg13g2_nor4_1 | D->Y | default | fall_transition | -7.13% 12.27 ps at 0.9519 ns, 12.2 fF | +1.89% 0.53 ps at 0.030494 ns, 14.367 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_rise | -6.95% 17.74 ps at 1.8852 ns, 23.9 fF | -0.60% 2.18 ps at 1.5213 ns, 62.4 fF |
+| sg13g2_nor4_2 | A->Y | default | rise_transition | +4.05% 1.36 ps at 0.0576 ns, 1 fF | +0.64% 0.30 ps at 0.053189 ns, 4.7283 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_fall | -10.92% 12.85 ps at 1.8852 ns, 23.9 fF | -1.32% 5.24 ps at 1.5213 ns, 172.8 fF |
+| sg13g2_nor4_2 | A->Y | default | fall_transition | +5.33% 2.64 ps at 0.0576 ns, 46.8 fF | +1.84% 0.54 ps at 0.030494 ns, 23.415 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_rise | -6.22% 20.30 ps at 1.8852 ns, 23.9 fF | -0.55% 1.90 ps at 1.5213 ns, 37.869 fF |
+| sg13g2_nor4_2 | B->Y | default | rise_transition | +4.47% 1.57 ps at 0.0576 ns, 1 fF | -1.10% 0.72 ps at 0.1353 ns, 6.8411 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_fall | -19.34% 13.90 ps at 2.5074 ns, 23.9 fF | -3.03% 0.69 ps at 1.5213 ns, 4.7283 fF |
+| sg13g2_nor4_2 | B->Y | default | fall_transition | -6.25% 11.43 ps at 0.9519 ns, 23.9 fF | +1.43% 1.41 ps at 0.1353 ns, 103.8 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_rise | -6.15% 16.17 ps at 0.9519 ns, 23.9 fF | -0.78% 0.36 ps at 0.053189 ns, 1.8078 fF |
+| sg13g2_nor4_2 | C->Y | default | rise_transition | -3.74% 11.34 ps at 1.8852 ns, 23.9 fF | +2.36% 0.76 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_fall | -59.94% 17.78 ps at 2.5074 ns, 23.9 fF | -1.78% 1.25 ps at 0.1353 ns, 37.869 fF |
+| sg13g2_nor4_2 | C->Y | default | fall_transition | -7.54% 13.18 ps at 0.9519 ns, 23.9 fF | +1.44% 0.52 ps at 0.030494 ns, 37.869 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_rise | -6.33% 17.78 ps at 0.9519 ns, 23.9 fF | -0.81% 0.52 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor4_2 | D->Y | default | rise_transition | -5.44% 16.92 ps at 1.8852 ns, 23.9 fF | -2.49% 1.01 ps at 0.080295 ns, 1 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_fall | -106.61% 24.79 ps at 1.8852 ns, 23.9 fF | -22.78% 0.76 ps at 0.77021 ns, 4.7283 fF |
+| sg13g2_nor4_2 | D->Y | default | fall_transition | -8.99% 9.47 ps at 0.4851 ns, 23.9 fF | +1.78% 0.53 ps at 0.030494 ns, 32.869 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd1_1 | 1 | 63 | 247 | 3.92 | 7 | 61.0 | 0.247 | 12.3 |
+| sg13g2_dlygate4sd2_1 | 1 | 64 | 250 | 3.91 | 7 | 56.7 | 0.227 | 11.6 |
+| sg13g2_dlygate4sd3_1 | 1 | 49 | 169 | 3.45 | 4 | 45.0 | 0.266 | 15.0 |
+| sg13g2_nand2b_1 | 2 | 222 | 1007 | 4.54 | 27 | 158.7 | 0.158 | 30.5 |
+| sg13g2_nand2b_2 | 2 | 276 | 1301 | 4.71 | 36 | 186.9 | 0.144 | 36.2 |
+| sg13g2_nand3_1 | 3 | 522 | 2532 | 4.85 | 66 | 372.9 | 0.147 | 71.4 |
+| sg13g2_nand3b_1 | 3 | 378 | 1761 | 4.66 | 46 | 360.0 | 0.204 | 78.4 |
+| sg13g2_nand4_1 | 4 | 583 | 2779 | 4.77 | 71 | 572.5 | 0.206 | 103.6 |
+| sg13g2_nor2_2 | 2 | 404 | 1985 | 4.91 | 52 | 193.3 | 0.097 | 34.8 |
+| sg13g2_nor2b_1 | 2 | 315 | 1490 | 4.73 | 40 | 237.7 | 0.160 | 45.5 |
+| sg13g2_nor2b_2 | 2 | 379 | 1850 | 4.88 | 49 | 284.9 | 0.154 | 60.6 |
+| sg13g2_nor3_2 | 3 | 690 | 3429 | 4.97 | 90 | 494.8 | 0.144 | 90.9 |
+| sg13g2_nor4_1 | 4 | 782 | 3835 | 4.90 | 99 | 755.0 | 0.197 | 155.8 |
+| sg13g2_nor4_2 | 4 | 933 | 4657 | 4.99 | 119 | 905.6 | 0.194 | 185.0 |
+| all | | 5660 | 27292 | 4.82 | | 4684.9 | 0.172 | 931.7 |
+
+This run ran 726 of the 727 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 15:16 UTC
 
 Cells: sg13g2_buf_16

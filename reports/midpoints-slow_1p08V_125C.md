@@ -4,6 +4,231 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 14:45 UTC
+
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 136 min 50 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd1_1 | A->X | 7:  | 7:  | 0 | pass |
+| sg13g2_dlygate4sd2_1 | A->X | 7:  | 7:  | 0 | pass |
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 7:  | 0 | fail |
+| sg13g2_nand2b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713 | 2 | pass |
+| sg13g2_nand2b_2 | A_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nand2b_2 | B->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 16: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313 | 3 | pass |
+| sg13g2_nand3_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713 | 2 | pass |
+| sg13g2_nand3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_nand3_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand3b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_nand3b_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713 | 2 | pass |
+| sg13g2_nand4_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | C->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | D->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_2 | A->Y | 13: 0.042388, 0.06399, 0.12965, 0.45943, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_2 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_nor2b_1 | A->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0836564 | 2 | pass |
+| sg13g2_nor2b_1 | B_N->Y | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_nor2b_2 | A->Y | 15: 0.042388, 0.06399, 0.078622, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 15: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.167313 | 3 | pass |
+| sg13g2_nor2b_2 | B_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nor3_2 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.167313 | 3 | pass |
+| sg13g2_nor3_2 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0178931, 0.0289378, 0.167313 | 3 | pass |
+| sg13g2_nor3_2 | C->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.00261554, 0.00684105, 0.0178931, 0.0289378, 0.0604185, 0.167313 | 3 | pass |
+| sg13g2_nor4_1 | A->Y | 12: 0.042388, 0.06399, 0.23941, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | B->Y | 12: 0.042388, 0.06399, 0.23941, 0.89963, 1.7796 | 11: 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nor4_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nor4_1 | D->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0302093, 0.0836564 | 3 | pass |
+| sg13g2_nor4_2 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.167313 | 3 | pass |
+| sg13g2_nor4_2 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.167313 | 3 | pass |
+| sg13g2_nor4_2 | D->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.00261554, 0.00684105, 0.0178931, 0.0289378, 0.0604185, 0.167313 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_rise | -1.76% 9.64 ps at 1.8852 ns, 12.2 fF | -1.76% 9.64 ps at 1.8852 ns, 12.2 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | rise_transition | +2.38% 2.18 ps at 2.5074 ns, 12.2 fF | +2.38% 2.18 ps at 2.5074 ns, 12.2 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_fall | -1.59% 8.35 ps at 0.9519 ns, 12.2 fF | -1.59% 8.35 ps at 0.9519 ns, 12.2 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | fall_transition | +1.71% 1.28 ps at 2.5074 ns, 12.2 fF | +1.71% 1.28 ps at 2.5074 ns, 12.2 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_rise | -1.74% 11.78 ps at 1.8852 ns, 12.2 fF | -1.74% 11.78 ps at 1.8852 ns, 12.2 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +2.23% 2.09 ps at 2.5074 ns, 12.2 fF | +2.23% 2.09 ps at 2.5074 ns, 12.2 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.88% 12.15 ps at 0.9519 ns, 12.2 fF | -1.88% 12.15 ps at 0.9519 ns, 12.2 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | +0.24% 0.20 ps at 1.8852 ns, 12.2 fF | +0.24% 0.20 ps at 1.8852 ns, 12.2 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | - | - |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.20% 20.28 ps at 1.8852 ns, 12.2 fF | -1.93% 8.13 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +5.81% 6.00 ps at 0.6408 ns, 12.2 fF | -1.75% 1.71 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -3.34% 15.93 ps at 1.8852 ns, 12.2 fF | -2.00% 8.05 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | fall_transition | +5.33% 8.08 ps at 1.263 ns, 12.2 fF | +1.37% 2.73 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_rise | -10.47% 53.12 ps at 1.8852 ns, 12.2 fF | -1.93% 11.94 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | rise_transition | -9.69% 41.65 ps at 1.8852 ns, 12.2 fF | +2.17% 1.69 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_fall | -10.49% 60.92 ps at 1.8852 ns, 12.2 fF | -1.81% 12.76 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | fall_transition | -7.60% 29.72 ps at 1.8852 ns, 12.2 fF | +1.48% 0.77 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_rise | -4.24% 24.31 ps at 1.8852 ns, 23.9 fF | -1.83% 9.87 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | rise_transition | +3.83% 4.10 ps at 0.6408 ns, 23.9 fF | -2.40% 2.40 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_fall | -3.90% 23.20 ps at 1.8852 ns, 23.9 fF | -2.01% 10.10 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | fall_transition | +4.53% 6.55 ps at 1.263 ns, 23.9 fF | +1.40% 2.63 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_rise | -16.34% 74.30 ps at 1.8852 ns, 23.9 fF | -1.21% 6.32 ps at 1.5213 ns, 37.869 fF |
+| sg13g2_nand2b_2 | B->Y | default | rise_transition | -12.38% 33.35 ps at 0.9519 ns, 23.9 fF | +4.84% 0.85 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_fall | -13.65% 54.82 ps at 0.9519 ns, 23.9 fF | -1.04% 6.40 ps at 1.5213 ns, 37.869 fF |
+| sg13g2_nand2b_2 | B->Y | default | fall_transition | -11.89% 52.81 ps at 1.8852 ns, 23.9 fF | +1.17% 0.52 ps at 0.053189 ns, 5.5355 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_rise | -11.85% 57.84 ps at 1.8852 ns, 12.2 fF | -2.10% 12.63 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand3_1 | A->Y | default | rise_transition | -8.43% 23.76 ps at 0.9519 ns, 12.2 fF | +2.39% 1.85 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_fall | -9.12% 43.44 ps at 0.9519 ns, 12.2 fF | -1.67% 11.31 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nand3_1 | A->Y | default | fall_transition | -8.17% 41.92 ps at 1.8852 ns, 12.2 fF | +1.58% 1.53 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_rise | -9.66% 50.24 ps at 1.8852 ns, 12.2 fF | -1.34% 6.15 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | rise_transition | -8.52% 37.56 ps at 1.8852 ns, 12.2 fF | +2.06% 1.68 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_fall | -8.68% 58.45 ps at 1.8852 ns, 12.2 fF | -1.16% 6.04 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | fall_transition | -6.27% 28.84 ps at 1.8852 ns, 12.2 fF | +1.46% 1.03 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_rise | -8.41% 45.96 ps at 1.8852 ns, 12.2 fF | -1.92% 3.42 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | rise_transition | -8.28% 36.64 ps at 1.8852 ns, 12.2 fF | +1.90% 1.21 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_fall | -8.01% 51.81 ps at 1.8852 ns, 12.2 fF | -1.13% 6.62 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | fall_transition | -4.11% 16.94 ps at 1.8852 ns, 12.2 fF | +1.51% 0.93 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_rise | -3.71% 18.10 ps at 1.8852 ns, 12.2 fF | -1.82% 7.81 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | rise_transition | +5.57% 6.40 ps at 0.9519 ns, 12.2 fF | -1.44% 1.46 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_fall | -1.88% 9.83 ps at 1.8852 ns, 12.2 fF | -1.73% 7.41 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | fall_transition | +5.00% 11.57 ps at 2.5074 ns, 12.2 fF | +0.99% 1.70 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_rise | -9.67% 50.25 ps at 1.8852 ns, 12.2 fF | -1.34% 1.39 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | B->Y | default | rise_transition | -8.44% 37.26 ps at 1.8852 ns, 12.2 fF | +2.05% 1.68 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_fall | -8.67% 58.41 ps at 1.8852 ns, 12.2 fF | -1.16% 6.04 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | fall_transition | -6.30% 29.04 ps at 1.8852 ns, 12.2 fF | +1.37% 1.01 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_rise | -8.40% 45.86 ps at 1.8852 ns, 12.2 fF | -1.92% 3.42 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | rise_transition | -8.20% 36.35 ps at 1.8852 ns, 12.2 fF | +1.86% 1.21 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_fall | -7.97% 51.62 ps at 1.8852 ns, 12.2 fF | -1.12% 6.60 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | fall_transition | -4.18% 17.27 ps at 1.8852 ns, 12.2 fF | +1.46% 0.94 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_rise | -10.84% 54.36 ps at 1.8852 ns, 12.2 fF | -2.00% 12.27 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | rise_transition | +8.85% 3.07 ps at 0.0576 ns, 1 fF | +2.19% 1.78 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_fall | -7.70% 56.37 ps at 1.8852 ns, 12.2 fF | -1.48% 11.31 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | fall_transition | -6.81% 39.36 ps at 1.8852 ns, 12.2 fF | -1.24% 8.66 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_rise | -8.97% 47.79 ps at 1.8852 ns, 12.2 fF | -1.27% 1.25 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nand4_1 | B->Y | default | rise_transition | -7.50% 33.87 ps at 1.8852 ns, 12.2 fF | +1.92% 1.64 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_fall | -7.34% 56.06 ps at 1.8852 ns, 12.2 fF | -1.00% 5.94 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | fall_transition | -5.05% 26.83 ps at 1.8852 ns, 12.2 fF | +1.30% 1.27 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_rise | -7.88% 43.97 ps at 1.8852 ns, 12.2 fF | -2.19% 5.65 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | rise_transition | -7.32% 33.20 ps at 1.8852 ns, 12.2 fF | +2.12% 5.69 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_fall | -6.68% 49.79 ps at 1.8852 ns, 12.2 fF | -1.02% 2.77 ps at 0.4851 ns, 1 fF |
+| sg13g2_nand4_1 | C->Y | default | fall_transition | -3.29% 18.77 ps at 2.5074 ns, 12.2 fF | +1.24% 2.86 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_rise | -7.17% 41.58 ps at 1.8852 ns, 12.2 fF | -2.17% 4.86 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nand4_1 | D->Y | default | rise_transition | -7.11% 32.34 ps at 1.8852 ns, 12.2 fF | +2.09% 5.69 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_fall | -5.62% 40.60 ps at 1.8852 ns, 12.2 fF | -1.11% 3.46 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nand4_1 | D->Y | default | fall_transition | -2.34% 12.12 ps at 2.5074 ns, 12.2 fF | +1.15% 1.16 ps at 0.2517 ns, 1 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_rise | -9.17% 37.20 ps at 1.8852 ns, 12.2 fF | -1.87% 2.44 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor2_2 | A->Y | default | rise_transition | -5.13% 17.53 ps at 1.8852 ns, 12.2 fF | +1.37% 0.59 ps at 0.080295 ns, 2.9187 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_fall | -7.33% 20.90 ps at 0.9519 ns, 12.2 fF | -2.03% 2.19 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor2_2 | A->Y | default | fall_transition | -7.79% 16.11 ps at 0.9519 ns, 12.2 fF | +2.14% 3.27 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_rise | -9.81% 23.12 ps at 0.4851 ns, 12.2 fF | -1.31% 2.72 ps at 0.55012 ns, 7.7383 fF |
+| sg13g2_nor2_2 | B->Y | default | rise_transition | +10.79% 3.57 ps at 0.0576 ns, 1 fF | -1.64% 0.78 ps at 0.11312 ns, 1 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_fall | -10.95% 37.49 ps at 1.8852 ns, 12.2 fF | -1.49% 4.42 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor2_2 | B->Y | default | fall_transition | +9.22% 3.61 ps at 0.0576 ns, 12.2 fF | +5.85% 0.76 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_rise | -11.68% 51.44 ps at 0.9519 ns, 12.2 fF | -1.97% 10.72 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_nor2b_1 | A->Y | default | rise_transition | -9.64% 48.81 ps at 1.8852 ns, 12.2 fF | +1.59% 4.28 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_fall | -12.83% 61.75 ps at 1.8852 ns, 12.2 fF | -2.08% 8.87 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_nor2b_1 | A->Y | default | fall_transition | -9.91% 24.78 ps at 0.9519 ns, 12.2 fF | +2.13% 2.29 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_rise | -2.34% 13.18 ps at 1.8852 ns, 12.2 fF | -1.67% 7.86 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | rise_transition | +3.88% 7.79 ps at 2.5074 ns, 12.2 fF | +2.31% 5.14 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_fall | -3.60% 16.17 ps at 1.8852 ns, 12.2 fF | -2.37% 10.81 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | fall_transition | +2.26% 2.11 ps at 0.6408 ns, 12.2 fF | +1.78% 1.93 ps at 0.9519 ns, 14.119 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_rise | -14.55% 61.54 ps at 0.9519 ns, 23.9 fF | -1.23% 15.66 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_nor2b_2 | A->Y | default | rise_transition | -11.78% 58.06 ps at 1.8852 ns, 23.9 fF | -1.61% 0.76 ps at 0.11312 ns, 1 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_fall | -15.74% 74.56 ps at 1.8852 ns, 23.9 fF | -1.29% 12.78 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_nor2b_2 | A->Y | default | fall_transition | -12.62% 31.19 ps at 0.9519 ns, 23.9 fF | +5.76% 0.78 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_rise | -3.35% 20.37 ps at 1.8852 ns, 23.9 fF | -1.85% 9.26 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | rise_transition | +4.64% 8.74 ps at 1.8852 ns, 23.9 fF | +1.31% 3.17 ps at 2.5074 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_fall | -4.20% 21.32 ps at 1.8852 ns, 23.9 fF | -1.91% 8.50 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | fall_transition | -3.06% 4.41 ps at 2.5074 ns, 23.9 fF | -2.24% 2.00 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_rise | -10.03% 62.38 ps at 1.8852 ns, 23.9 fF | -1.53% 4.96 ps at 1.5213 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | rise_transition | -3.36% 15.71 ps at 1.8852 ns, 23.9 fF | +1.71% 1.04 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_fall | -9.44% 50.43 ps at 1.8852 ns, 23.9 fF | -1.89% 1.69 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | fall_transition | -10.04% 40.57 ps at 1.8852 ns, 23.9 fF | +1.93% 1.25 ps at 0.1353 ns, 14.478 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_rise | -11.26% 75.12 ps at 1.8852 ns, 23.9 fF | -1.63% 7.60 ps at 1.5213 ns, 12.367 fF |
+| sg13g2_nor3_2 | B->Y | default | rise_transition | -6.47% 33.88 ps at 1.8852 ns, 23.9 fF | +1.62% 1.55 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_fall | -11.26% 56.99 ps at 1.8852 ns, 23.9 fF | -1.63% 6.84 ps at 2.1435 ns, 12.367 fF |
+| sg13g2_nor3_2 | B->Y | default | fall_transition | -10.69% 42.90 ps at 1.8852 ns, 23.9 fF | +2.35% 1.34 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_rise | -12.05% 60.99 ps at 0.9519 ns, 23.9 fF | -1.81% 6.29 ps at 0.77021 ns, 12.367 fF |
+| sg13g2_nor3_2 | C->Y | default | rise_transition | -10.08% 57.98 ps at 1.8852 ns, 23.9 fF | -1.52% 5.09 ps at 1.0813 ns, 12.367 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_fall | -15.09% 70.99 ps at 1.8852 ns, 23.9 fF | -2.18% 6.07 ps at 1.0813 ns, 12.367 fF |
+| sg13g2_nor3_2 | C->Y | default | fall_transition | -10.99% 27.32 ps at 0.9519 ns, 23.9 fF | +2.29% 1.01 ps at 0.080295 ns, 12.367 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_rise | -4.95% 38.09 ps at 1.8852 ns, 12.2 fF | -1.15% 4.17 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nor4_1 | A->Y | default | rise_transition | -1.32% 6.43 ps at 1.263 ns, 12.2 fF | +0.84% 2.05 ps at 0.4851 ns, 4.8374 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_fall | -6.74% 39.70 ps at 1.8852 ns, 12.2 fF | -2.11% 4.62 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nor4_1 | A->Y | default | fall_transition | -6.73% 28.66 ps at 1.8852 ns, 12.2 fF | +2.33% 5.34 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_rise | -6.35% 50.72 ps at 1.8852 ns, 12.2 fF | -1.23% 4.34 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nor4_1 | B->Y | default | rise_transition | -2.15% 14.64 ps at 2.5074 ns, 12.2 fF | +1.08% 2.71 ps at 0.4851 ns, 4.8374 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_fall | -7.46% 42.25 ps at 1.8852 ns, 12.2 fF | -2.19% 4.60 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nor4_1 | B->Y | default | fall_transition | -7.09% 29.94 ps at 1.8852 ns, 12.2 fF | +2.30% 5.19 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_rise | -7.51% 61.81 ps at 1.8852 ns, 12.2 fF | -1.02% 6.53 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nor4_1 | C->Y | default | rise_transition | -3.90% 25.23 ps at 1.8852 ns, 12.2 fF | +0.73% 2.45 ps at 0.55012 ns, 7.7383 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_fall | -8.72% 46.92 ps at 1.8852 ns, 12.2 fF | -1.25% 1.18 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor4_1 | C->Y | default | fall_transition | -7.50% 31.45 ps at 1.8852 ns, 12.2 fF | +2.23% 1.54 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_rise | -8.26% 66.87 ps at 1.8852 ns, 12.2 fF | -1.56% 15.51 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nor4_1 | D->Y | default | rise_transition | -6.49% 44.85 ps at 1.8852 ns, 12.2 fF | -1.17% 9.91 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_fall | -11.28% 56.43 ps at 1.8852 ns, 12.2 fF | -2.02% 12.35 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nor4_1 | D->Y | default | fall_transition | -7.71% 32.12 ps at 1.8852 ns, 12.2 fF | +1.79% 2.02 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_rise | -6.99% 54.38 ps at 2.5074 ns, 23.9 fF | -1.14% 6.63 ps at 2.1435 ns, 12.367 fF |
+| sg13g2_nor4_2 | A->Y | default | rise_transition | -1.66% 7.62 ps at 1.263 ns, 23.9 fF | +0.59% 0.59 ps at 0.2067 ns, 1 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_fall | -8.25% 32.81 ps at 0.9519 ns, 23.9 fF | -1.71% 1.61 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_nor4_2 | A->Y | default | fall_transition | -8.61% 35.64 ps at 1.8852 ns, 23.9 fF | +2.37% 1.55 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_rise | -8.41% 62.97 ps at 1.8852 ns, 23.9 fF | -1.17% 4.71 ps at 1.5213 ns, 3.9205 fF |
+| sg13g2_nor4_2 | B->Y | default | rise_transition | -2.77% 18.11 ps at 2.5074 ns, 23.9 fF | -0.79% 1.29 ps at 0.45943 ns, 3.9205 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_fall | -9.20% 49.62 ps at 1.8852 ns, 23.9 fF | -1.77% 1.65 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_nor4_2 | B->Y | default | fall_transition | -9.09% 37.33 ps at 1.8852 ns, 23.9 fF | +1.99% 1.11 ps at 0.1353 ns, 8.9524 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_rise | -9.60% 74.59 ps at 1.8852 ns, 23.9 fF | -0.81% 10.51 ps at 2.1435 ns, 62.4 fF |
+| sg13g2_nor4_2 | C->Y | default | rise_transition | -5.22% 32.33 ps at 1.8852 ns, 23.9 fF | +1.55% 1.53 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_fall | -10.90% 55.82 ps at 1.8852 ns, 23.9 fF | -1.49% 1.36 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor4_2 | C->Y | default | fall_transition | -9.65% 39.41 ps at 1.8852 ns, 23.9 fF | +2.01% 1.26 ps at 0.1353 ns, 14.478 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_rise | -10.32% 79.27 ps at 1.8852 ns, 23.9 fF | -1.56% 6.28 ps at 0.77021 ns, 12.367 fF |
+| sg13g2_nor4_2 | D->Y | default | rise_transition | -8.35% 55.11 ps at 1.8852 ns, 23.9 fF | -1.62% 2.26 ps at 0.2844 ns, 1.8078 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_fall | -14.38% 68.56 ps at 1.8852 ns, 23.9 fF | -2.17% 8.20 ps at 2.1435 ns, 12.367 fF |
+| sg13g2_nor4_2 | D->Y | default | fall_transition | -9.94% 40.34 ps at 1.8852 ns, 23.9 fF | +2.03% 0.93 ps at 0.080295 ns, 12.367 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd1_1 | 1 | 49 | 169 | 3.45 | 4 | 54.6 | 0.323 | 18.5 |
+| sg13g2_dlygate4sd2_1 | 1 | 49 | 169 | 3.45 | 5 | 57.2 | 0.339 | 20.5 |
+| sg13g2_dlygate4sd3_1 | 1 | 49 | 169 | 3.45 | 7 | 70.3 | 0.416 | 33.6 |
+| sg13g2_nand2b_1 | 2 | 219 | 983 | 4.49 | 26 | 197.6 | 0.201 | 49.1 |
+| sg13g2_nand2b_2 | 2 | 303 | 1436 | 4.74 | 38 | 275.0 | 0.191 | 68.3 |
+| sg13g2_nand3_1 | 3 | 444 | 2097 | 4.72 | 56 | 449.6 | 0.214 | 94.8 |
+| sg13g2_nand3b_1 | 3 | 351 | 1608 | 4.58 | 43 | 496.1 | 0.309 | 108.2 |
+| sg13g2_nand4_1 | 4 | 530 | 2473 | 4.67 | 68 | 819.7 | 0.331 | 185.4 |
+| sg13g2_nor2_2 | 2 | 312 | 1490 | 4.78 | 39 | 171.0 | 0.115 | 35.1 |
+| sg13g2_nor2b_1 | 2 | 248 | 1130 | 4.56 | 30 | 258.6 | 0.229 | 66.5 |
+| sg13g2_nor2b_2 | 2 | 288 | 1355 | 4.70 | 37 | 286.5 | 0.211 | 79.2 |
+| sg13g2_nor3_2 | 3 | 520 | 2505 | 4.82 | 65 | 632.4 | 0.252 | 131.2 |
+| sg13g2_nor4_1 | 4 | 590 | 2803 | 4.75 | 76 | 1170.7 | 0.418 | 253.3 |
+| sg13g2_nor4_2 | 4 | 637 | 3046 | 4.78 | 82 | 1183.0 | 0.388 | 256.2 |
+| all | | 4589 | 21433 | 4.67 | | 6122.3 | 0.286 | 1400.0 |
+
+This run ran 590 of the 595 decks (study and final sweep) and read the other 5 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+Arcs whose check failed; their cells are not written at slow_1p08V_125C:
+
+- sg13g2_dlygate4sd3_1 A X: sweep failed: sg13g2_dlygate4sd3_1 slow_1p08V_125C A->X - slew 1.86e-11 s load 3.9e-14 F unsettled
 ## Run: midpoints 2026-12-24 15:18 UTC
 
 Cells: sg13g2_buf_16

@@ -4,6 +4,231 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 14:45 UTC
+
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Command: `alvos midpoints -corner slow_1p35V_125C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 127 min 43 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p35V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd1_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd2_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 7:  | 0 | fail |
+| sg13g2_nand2b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand2b_2 | A_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nand2b_2 | B->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 15: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_nand3_1 | A->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 2 | pass |
+| sg13g2_nand3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.139427 | 3 | pass |
+| sg13g2_nand3_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand3b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand3b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.139427 | 3 | pass |
+| sg13g2_nand3b_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand4_1 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand4_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nand4_1 | D->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_2 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_2 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.00148304, 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2b_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2b_1 | B_N->Y | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor2b_2 | A->Y | 17: 0.028079, 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 14: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor2b_2 | B_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nor3_2 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | B->Y | 17: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | C->Y | 14: 0.042388, 0.06399, 0.12965, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_1 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_nor4_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | D->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_2 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_nor4_2 | C->Y | 18: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.75926, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 13: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185 | 3 | pass |
+| sg13g2_nor4_2 | D->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 13: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_rise | -1.92% 5.54 ps at 1.8852 ns, 12.2 fF | -1.66% 4.30 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | rise_transition | +2.92% 1.85 ps at 2.5074 ns, 12.2 fF | +1.17% 0.84 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_fall | -1.47% 3.46 ps at 0.2517 ns, 12.2 fF | -1.06% 4.49 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | fall_transition | +2.11% 1.08 ps at 2.5074 ns, 12.2 fF | +1.03% 0.59 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_rise | -1.86% 7.28 ps at 1.8852 ns, 12.2 fF | -1.50% 5.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +2.64% 1.72 ps at 2.5074 ns, 12.2 fF | +1.24% 0.90 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.89% 5.83 ps at 0.2517 ns, 12.2 fF | -1.19% 6.75 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | +0.29% 0.06 ps at 0.9519 ns, 1 fF | +0.45% 0.28 ps at 1.263 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | - | - |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.66% 13.40 ps at 1.8852 ns, 12.2 fF | -1.80% 3.42 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +5.27% 3.80 ps at 0.4851 ns, 12.2 fF | +3.80% 0.72 ps at 0.0576 ns, 1 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -3.82% 11.54 ps at 1.8852 ns, 12.2 fF | -1.73% 4.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | fall_transition | +4.09% 3.89 ps at 0.6408 ns, 12.2 fF | -1.29% 0.98 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_rise | -9.29% 13.14 ps at 0.2517 ns, 12.2 fF | -2.02% 1.84 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | rise_transition | -8.50% 13.42 ps at 0.4851 ns, 12.2 fF | +2.80% 0.68 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_fall | -10.07% 34.46 ps at 1.8852 ns, 12.2 fF | -1.36% 4.03 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | fall_transition | -6.51% 20.64 ps at 1.8852 ns, 12.2 fF | +1.08% 0.75 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_rise | -4.44% 15.48 ps at 1.8852 ns, 23.9 fF | -1.91% 6.99 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | rise_transition | -5.23% 6.66 ps at 2.5074 ns, 23.9 fF | -2.00% 1.53 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_fall | -4.18% 15.67 ps at 1.8852 ns, 23.9 fF | -1.72% 5.35 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | fall_transition | +4.42% 4.04 ps at 0.6408 ns, 23.9 fF | +1.26% 1.48 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_rise | -15.84% 43.52 ps at 1.8852 ns, 23.9 fF | -2.76% 0.65 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nand2b_2 | B->Y | default | rise_transition | -11.09% 16.64 ps at 0.4851 ns, 23.9 fF | +2.68% 0.74 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_fall | -12.31% 24.55 ps at 0.4851 ns, 23.9 fF | -1.12% 6.68 ps at 1.0813 ns, 103.8 fF |
+| sg13g2_nand2b_2 | B->Y | default | fall_transition | -10.37% 16.91 ps at 0.4851 ns, 23.9 fF | +3.62% 0.82 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_rise | -12.19% 35.36 ps at 1.8852 ns, 12.2 fF | -2.04% 6.62 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nand3_1 | A->Y | default | rise_transition | -7.73% 12.29 ps at 0.4851 ns, 12.2 fF | +3.37% 0.75 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_fall | -8.15% 19.89 ps at 0.4851 ns, 12.2 fF | -1.49% 4.45 ps at 0.55012 ns, 17.02 fF |
+| sg13g2_nand3_1 | A->Y | default | fall_transition | +7.30% 2.93 ps at 0.0576 ns, 1 fF | -1.21% 3.44 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_rise | -9.26% 29.54 ps at 1.8852 ns, 12.2 fF | -1.86% 1.76 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | rise_transition | -7.46% 12.09 ps at 0.4851 ns, 12.2 fF | +2.74% 0.67 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_fall | -7.86% 33.28 ps at 1.8852 ns, 12.2 fF | -1.05% 3.96 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | fall_transition | +5.98% 2.31 ps at 0.0576 ns, 1 fF | +1.19% 1.16 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_rise | -7.54% 15.21 ps at 0.4851 ns, 12.2 fF | -2.06% 2.69 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | rise_transition | +9.07% 2.89 ps at 0.0576 ns, 1 fF | +1.61% 2.83 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_fall | -8.03% 30.39 ps at 1.8852 ns, 12.2 fF | -1.09% 3.63 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | fall_transition | -4.21% 14.24 ps at 1.8852 ns, 12.2 fF | +0.97% 1.43 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_rise | -4.26% 12.37 ps at 1.8852 ns, 12.2 fF | -1.72% 4.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | rise_transition | +5.04% 3.79 ps at 0.4851 ns, 12.2 fF | +2.63% 0.58 ps at 0.0576 ns, 1 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_fall | -2.49% 8.22 ps at 1.8852 ns, 12.2 fF | -1.59% 4.24 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | fall_transition | +3.46% 4.93 ps at 1.263 ns, 12.2 fF | +0.88% 1.63 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_rise | -9.26% 29.53 ps at 1.8852 ns, 12.2 fF | -1.89% 1.78 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | rise_transition | -7.31% 11.89 ps at 0.4851 ns, 12.2 fF | +2.71% 0.68 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_fall | -7.86% 33.30 ps at 1.8852 ns, 12.2 fF | -1.05% 3.96 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | fall_transition | -5.47% 19.97 ps at 1.8852 ns, 12.2 fF | +1.07% 1.06 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_rise | -7.53% 15.18 ps at 0.4851 ns, 12.2 fF | -2.06% 2.69 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | rise_transition | +8.69% 2.86 ps at 0.0576 ns, 1 fF | +1.60% 2.83 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_fall | -8.01% 30.34 ps at 1.8852 ns, 12.2 fF | -1.09% 3.63 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | fall_transition | -4.26% 14.41 ps at 1.8852 ns, 12.2 fF | +0.92% 1.38 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_rise | -11.77% 34.27 ps at 1.8852 ns, 12.2 fF | -2.13% 7.72 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | rise_transition | -6.73% 10.99 ps at 0.4851 ns, 12.2 fF | +2.08% 2.06 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_fall | -6.59% 24.56 ps at 0.9519 ns, 12.2 fF | -1.29% 5.10 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | fall_transition | -5.50% 17.26 ps at 0.9519 ns, 12.2 fF | +1.24% 1.67 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_rise | -9.14% 29.18 ps at 1.8852 ns, 12.2 fF | -2.13% 2.73 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | rise_transition | +8.85% 2.80 ps at 0.0576 ns, 1 fF | +1.67% 2.92 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_fall | -6.40% 31.91 ps at 1.8852 ns, 12.2 fF | -1.00% 1.91 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | fall_transition | -4.48% 18.44 ps at 1.8852 ns, 12.2 fF | +1.11% 0.76 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_rise | -7.56% 25.98 ps at 1.8852 ns, 12.2 fF | -2.03% 2.74 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | rise_transition | +8.66% 3.02 ps at 0.0576 ns, 1 fF | +1.62% 2.90 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_fall | -6.38% 29.39 ps at 1.8852 ns, 12.2 fF | -0.86% 0.99 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand4_1 | C->Y | default | fall_transition | -3.41% 13.28 ps at 1.8852 ns, 12.2 fF | +0.99% 1.42 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_rise | -6.59% 14.07 ps at 0.4851 ns, 12.2 fF | -1.97% 2.27 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | D->Y | default | rise_transition | +8.20% 3.10 ps at 0.0576 ns, 1 fF | +1.59% 2.90 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_fall | -6.20% 25.83 ps at 1.8852 ns, 12.2 fF | -0.94% 1.47 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | D->Y | default | fall_transition | -2.33% 8.48 ps at 1.8852 ns, 12.2 fF | +0.86% 0.71 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_rise | -7.97% 20.56 ps at 1.8852 ns, 12.2 fF | -1.47% 1.52 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor2_2 | A->Y | default | rise_transition | +7.04% 1.71 ps at 0.0576 ns, 1 fF | +1.03% 1.70 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_fall | -7.52% 15.98 ps at 1.8852 ns, 12.2 fF | -1.98% 2.84 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor2_2 | A->Y | default | fall_transition | -6.55% 7.44 ps at 0.4851 ns, 12.2 fF | +1.92% 3.28 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_rise | -8.32% 10.62 ps at 0.2517 ns, 12.2 fF | -1.16% 0.51 ps at 0.053189 ns, 2.7306 fF |
+| sg13g2_nor2_2 | B->Y | default | rise_transition | -6.72% 9.74 ps at 0.4851 ns, 12.2 fF | +3.47% 1.00 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_fall | -13.58% 22.48 ps at 1.8852 ns, 12.2 fF | -2.50% 0.57 ps at 0.030494 ns, 1.8412 fF |
+| sg13g2_nor2_2 | B->Y | default | fall_transition | -7.68% 5.51 ps at 0.2517 ns, 12.2 fF | +3.20% 0.68 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_rise | -9.87% 23.29 ps at 0.4851 ns, 12.2 fF | -1.23% 1.29 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_nor2b_1 | A->Y | default | rise_transition | -7.82% 21.55 ps at 0.9519 ns, 12.2 fF | +2.88% 0.90 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_fall | -14.34% 37.81 ps at 1.8852 ns, 12.2 fF | -1.50% 1.25 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_nor2b_1 | A->Y | default | fall_transition | -9.01% 12.46 ps at 0.4851 ns, 12.2 fF | +3.91% 0.70 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_rise | -2.99% 10.01 ps at 1.8852 ns, 12.2 fF | -1.51% 3.29 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | rise_transition | +3.68% 4.91 ps at 1.263 ns, 12.2 fF | +0.84% 0.45 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_fall | -3.89% 11.11 ps at 1.8852 ns, 12.2 fF | -1.62% 3.19 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | fall_transition | -2.94% 3.14 ps at 2.5074 ns, 12.2 fF | -1.33% 0.68 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_rise | -12.22% 27.62 ps at 0.4851 ns, 23.9 fF | -1.12% 7.69 ps at 1.0813 ns, 103.8 fF |
+| sg13g2_nor2b_2 | A->Y | default | rise_transition | -9.58% 25.62 ps at 0.9519 ns, 23.9 fF | -2.52% 0.97 ps at 0.080295 ns, 2.1164 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_fall | -17.40% 45.28 ps at 1.8852 ns, 23.9 fF | -1.29% 8.15 ps at 1.0813 ns, 172.8 fF |
+| sg13g2_nor2b_2 | A->Y | default | fall_transition | -11.37% 15.49 ps at 0.4851 ns, 23.9 fF | +1.17% 0.59 ps at 0.080295 ns, 23.415 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_rise | -3.84% 14.16 ps at 1.8852 ns, 23.9 fF | -1.69% 4.95 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | rise_transition | +4.55% 5.86 ps at 1.263 ns, 23.9 fF | +1.28% 2.15 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_fall | -4.36% 14.14 ps at 1.8852 ns, 23.9 fF | -1.88% 6.37 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | fall_transition | -4.91% 5.60 ps at 2.5074 ns, 23.9 fF | -2.01% 1.42 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_rise | -9.03% 35.35 ps at 1.8852 ns, 23.9 fF | -1.10% 1.20 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | A->Y | default | rise_transition | +2.95% 1.24 ps at 0.0576 ns, 1 fF | +0.84% 0.59 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_fall | -9.58% 29.28 ps at 1.8852 ns, 23.9 fF | -1.60% 1.06 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | A->Y | default | fall_transition | -8.10% 18.01 ps at 0.9519 ns, 23.9 fF | +1.59% 1.40 ps at 0.1353 ns, 37.869 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_rise | -8.96% 41.50 ps at 1.8852 ns, 23.9 fF | -0.65% 1.17 ps at 0.77021 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | rise_transition | +6.03% 2.56 ps at 0.0576 ns, 1 fF | -1.02% 0.64 ps at 0.15182 ns, 1.8078 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_fall | -12.63% 34.97 ps at 1.8852 ns, 23.9 fF | -1.21% 6.50 ps at 0.77021 ns, 172.8 fF |
+| sg13g2_nor3_2 | B->Y | default | fall_transition | -9.09% 19.77 ps at 0.9519 ns, 23.9 fF | +3.02% 0.62 ps at 0.030494 ns, 4.7283 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_rise | -9.68% 27.12 ps at 0.4851 ns, 23.9 fF | -1.39% 2.40 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_nor3_2 | C->Y | default | rise_transition | -7.85% 25.25 ps at 0.9519 ns, 23.9 fF | -2.12% 1.22 ps at 0.11312 ns, 1 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_fall | -18.66% 45.28 ps at 1.8852 ns, 23.9 fF | -2.07% 3.13 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_nor3_2 | C->Y | default | fall_transition | -10.04% 13.80 ps at 0.4851 ns, 23.9 fF | +1.89% 3.64 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_rise | -4.96% 25.59 ps at 2.5074 ns, 12.2 fF | -1.11% 2.22 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor4_1 | A->Y | default | rise_transition | -1.54% 4.28 ps at 1.8852 ns, 1 fF | +0.92% 0.90 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_fall | -7.09% 18.78 ps at 0.9519 ns, 12.2 fF | -2.13% 2.26 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor4_1 | A->Y | default | fall_transition | +9.44% 2.89 ps at 0.0576 ns, 1 fF | +1.92% 2.89 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_rise | -5.36% 28.46 ps at 1.8852 ns, 12.2 fF | -1.02% 2.06 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_nor4_1 | B->Y | default | rise_transition | +1.83% 5.28 ps at 0.2517 ns, 12.2 fF | +1.22% 1.20 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_fall | -8.41% 26.62 ps at 1.8852 ns, 12.2 fF | -2.09% 2.65 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | B->Y | default | fall_transition | +10.27% 2.93 ps at 0.0576 ns, 1 fF | +1.60% 2.17 ps at 0.2517 ns, 26.805 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_rise | -5.74% 33.70 ps at 1.8852 ns, 12.2 fF | -0.78% 4.10 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor4_1 | C->Y | default | rise_transition | -2.91% 14.49 ps at 1.8852 ns, 12.2 fF | +0.94% 1.33 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_fall | -10.55% 30.47 ps at 1.8852 ns, 12.2 fF | -1.84% 1.69 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor4_1 | C->Y | default | fall_transition | -6.59% 23.86 ps at 1.8852 ns, 12.2 fF | +1.57% 1.15 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_rise | -6.40% 28.98 ps at 0.9519 ns, 12.2 fF | -1.17% 1.24 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | D->Y | default | rise_transition | -5.00% 20.10 ps at 0.9519 ns, 12.2 fF | -1.37% 2.03 ps at 0.2844 ns, 2.1994 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_fall | -14.74% 37.57 ps at 1.8852 ns, 12.2 fF | -1.76% 1.19 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor4_1 | D->Y | default | fall_transition | -7.12% 25.37 ps at 1.8852 ns, 12.2 fF | +3.58% 0.67 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_rise | -6.70% 32.61 ps at 2.5074 ns, 23.9 fF | -0.99% 2.58 ps at 2.1435 ns, 3.9205 fF |
+| sg13g2_nor4_2 | A->Y | default | rise_transition | +1.47% 3.91 ps at 0.2517 ns, 23.9 fF | +1.04% 0.99 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_fall | -8.68% 16.51 ps at 0.4851 ns, 23.9 fF | -1.92% 1.33 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_nor4_2 | A->Y | default | fall_transition | -6.70% 15.62 ps at 0.9519 ns, 23.9 fF | +1.61% 1.16 ps at 0.1353 ns, 23.415 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_rise | -7.05% 35.49 ps at 1.8852 ns, 23.9 fF | -0.57% 1.85 ps at 2.1435 ns, 4.7283 fF |
+| sg13g2_nor4_2 | B->Y | default | rise_transition | +2.17% 5.78 ps at 0.2517 ns, 23.9 fF | -0.57% 0.48 ps at 0.2067 ns, 1 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_fall | -10.42% 30.90 ps at 1.8852 ns, 23.9 fF | -1.28% 18.75 ps at 2.1435 ns, 480 fF |
+| sg13g2_nor4_2 | B->Y | default | fall_transition | -7.50% 26.91 ps at 1.8852 ns, 23.9 fF | +2.78% 0.61 ps at 0.030494 ns, 2.6155 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_rise | -7.31% 40.86 ps at 1.8852 ns, 23.9 fF | -0.53% 0.71 ps at 0.15182 ns, 4.7283 fF |
+| sg13g2_nor4_2 | C->Y | default | rise_transition | -3.63% 17.19 ps at 1.8852 ns, 23.9 fF | -1.22% 1.12 ps at 0.2067 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_fall | -13.30% 35.89 ps at 1.8852 ns, 23.9 fF | -1.16% 4.16 ps at 0.55012 ns, 103.8 fF |
+| sg13g2_nor4_2 | C->Y | default | fall_transition | -8.41% 29.62 ps at 1.8852 ns, 23.9 fF | +3.42% 0.60 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_rise | -7.96% 34.27 ps at 0.9519 ns, 23.9 fF | -1.38% 4.49 ps at 0.4851 ns, 23.415 fF |
+| sg13g2_nor4_2 | D->Y | default | rise_transition | -6.24% 23.78 ps at 0.9519 ns, 23.9 fF | -2.18% 2.72 ps at 0.2517 ns, 4.23 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_fall | -19.06% 45.24 ps at 1.8852 ns, 23.9 fF | -3.72% 0.99 ps at 2.1435 ns, 1.8078 fF |
+| sg13g2_nor4_2 | D->Y | default | fall_transition | -9.19% 19.99 ps at 0.9519 ns, 23.9 fF | +2.13% 7.01 ps at 0.4851 ns, 172.8 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd1_1 | 1 | 56 | 208 | 3.71 | 6 | 59.0 | 0.284 | 12.8 |
+| sg13g2_dlygate4sd2_1 | 1 | 56 | 208 | 3.71 | 6 | 60.8 | 0.292 | 14.2 |
+| sg13g2_dlygate4sd3_1 | 1 | 49 | 169 | 3.45 | 7 | 56.4 | 0.334 | 20.6 |
+| sg13g2_nand2b_1 | 2 | 206 | 920 | 4.47 | 25 | 169.8 | 0.185 | 34.7 |
+| sg13g2_nand2b_2 | 2 | 288 | 1352 | 4.69 | 36 | 236.8 | 0.175 | 46.5 |
+| sg13g2_nand3_1 | 3 | 498 | 2394 | 4.81 | 62 | 455.2 | 0.190 | 91.4 |
+| sg13g2_nand3b_1 | 3 | 351 | 1617 | 4.61 | 42 | 393.9 | 0.244 | 83.5 |
+| sg13g2_nand4_1 | 4 | 538 | 2518 | 4.68 | 65 | 702.7 | 0.279 | 152.7 |
+| sg13g2_nor2_2 | 2 | 328 | 1571 | 4.79 | 41 | 163.1 | 0.104 | 29.2 |
+| sg13g2_nor2b_1 | 2 | 241 | 1106 | 4.59 | 29 | 192.8 | 0.174 | 41.7 |
+| sg13g2_nor2b_2 | 2 | 301 | 1403 | 4.66 | 37 | 250.6 | 0.179 | 51.4 |
+| sg13g2_nor3_2 | 3 | 542 | 2628 | 4.85 | 68 | 519.3 | 0.198 | 104.5 |
+| sg13g2_nor4_1 | 4 | 599 | 2854 | 4.76 | 77 | 878.3 | 0.308 | 183.1 |
+| sg13g2_nor4_2 | 4 | 744 | 3631 | 4.88 | 93 | 1034.0 | 0.285 | 212.8 |
+| all | | 4797 | 22579 | 4.71 | | 5172.7 | 0.229 | 1079.2 |
+
+This run ran 608 of the 610 decks (study and final sweep) and read the other 2 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+Arcs whose check failed; their cells are not written at slow_1p35V_125C:
+
+- sg13g2_dlygate4sd3_1 A X: sweep failed: sg13g2_dlygate4sd3_1 slow_1p35V_125C A->X - slew 1.86e-11 s load 6.48e-14 F unsettled
 ## Run: midpoints 2026-12-24 15:17 UTC
 
 Cells: sg13g2_buf_16

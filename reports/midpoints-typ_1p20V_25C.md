@@ -4,6 +4,231 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 14:45 UTC
+
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 130 min 56 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd1_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd2_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 7:  | 0 | fail |
+| sg13g2_nand2b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0502713, 0.0836564, 0.139427 | 2 | pass |
+| sg13g2_nand2b_2 | A_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nand2b_2 | B->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 15: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542 | 3 | pass |
+| sg13g2_nand3_1 | A->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 2 | pass |
+| sg13g2_nand3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand3_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nand3b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand3b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand3b_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nand4_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 2 | pass |
+| sg13g2_nand4_1 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 15: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand4_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 12: 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_nand4_1 | D->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.00483736, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nor2_2 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2_2 | B->Y | 14: 0.028079, 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0502713, 0.0836564, 0.139427 | 2 | pass |
+| sg13g2_nor2b_1 | A->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564 | 2 | pass |
+| sg13g2_nor2b_1 | B_N->Y | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor2b_2 | A->Y | 15: 0.028079, 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313 | 3 | pass |
+| sg13g2_nor2b_2 | B_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nor3_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | B->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 14: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.100542, 0.167313 | 3 | pass |
+| sg13g2_nor3_2 | C->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 17: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313 | 3 | pass |
+| sg13g2_nor4_1 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_nor4_1 | D->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_nor4_2 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | C->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 14: 0.00261554, 0.00684105, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313 | 3 | pass |
+| sg13g2_nor4_2 | D->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 12: 0.00261554, 0.00684105, 0.0178931, 0.0289378, 0.0604185 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_rise | -1.82% 6.37 ps at 1.8852 ns, 12.2 fF | -1.60% 5.16 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | rise_transition | +2.71% 1.60 ps at 2.5074 ns, 12.2 fF | +1.12% 0.75 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_fall | -1.58% 4.63 ps at 0.4851 ns, 12.2 fF | -1.23% 5.48 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | fall_transition | +2.05% 0.94 ps at 2.5074 ns, 12.2 fF | +0.86% 0.44 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_rise | -1.76% 7.94 ps at 1.8852 ns, 12.2 fF | -1.50% 6.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +2.55% 1.54 ps at 2.5074 ns, 12.2 fF | +1.07% 0.72 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.92% 5.87 ps at 0.2517 ns, 12.2 fF | -1.35% 6.25 ps at 0.9519 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | -0.32% 0.16 ps at 2.5074 ns, 12.2 fF | -0.66% 0.17 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | - | - |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | - | - |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.55% 15.34 ps at 1.8852 ns, 12.2 fF | -1.86% 4.13 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +5.73% 3.87 ps at 0.4851 ns, 12.2 fF | -1.81% 1.35 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -4.19% 13.50 ps at 1.8852 ns, 12.2 fF | -1.97% 5.35 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | fall_transition | +4.71% 4.24 ps at 0.6408 ns, 12.2 fF | -1.64% 1.25 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_rise | -10.19% 35.47 ps at 1.8852 ns, 12.2 fF | -2.02% 1.88 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | rise_transition | -9.42% 21.72 ps at 0.9519 ns, 12.2 fF | +2.26% 2.04 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_fall | -10.27% 30.60 ps at 0.9519 ns, 12.2 fF | -1.76% 7.48 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | fall_transition | -7.47% 23.37 ps at 1.8852 ns, 12.2 fF | -1.34% 5.07 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_rise | -4.37% 17.78 ps at 1.8852 ns, 23.9 fF | -1.90% 8.04 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | rise_transition | -5.54% 6.88 ps at 2.5074 ns, 23.9 fF | -2.35% 1.81 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_fall | -4.47% 18.29 ps at 1.8852 ns, 23.9 fF | -1.93% 6.67 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | fall_transition | +4.23% 3.85 ps at 0.9519 ns, 23.9 fF | -1.28% 0.76 ps at 1.8852 ns, 1 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_rise | -16.45% 50.28 ps at 1.8852 ns, 23.9 fF | -2.61% 0.63 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nand2b_2 | B->Y | default | rise_transition | -12.23% 18.05 ps at 0.4851 ns, 23.9 fF | +3.60% 0.70 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_fall | -13.27% 28.74 ps at 0.4851 ns, 23.9 fF | -1.02% 8.25 ps at 1.0813 ns, 172.8 fF |
+| sg13g2_nand2b_2 | B->Y | default | fall_transition | -11.60% 27.08 ps at 0.9519 ns, 23.9 fF | +3.70% 0.78 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_rise | -12.31% 40.26 ps at 1.8852 ns, 12.2 fF | -2.09% 7.52 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_nand3_1 | A->Y | default | rise_transition | -8.46% 13.10 ps at 0.4851 ns, 12.2 fF | +3.63% 0.74 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_fall | -8.95% 23.23 ps at 0.4851 ns, 12.2 fF | -1.63% 6.00 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_nand3_1 | A->Y | default | fall_transition | -7.99% 21.89 ps at 0.9519 ns, 12.2 fF | -1.43% 4.76 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_rise | -9.72% 34.39 ps at 1.8852 ns, 12.2 fF | -1.84% 1.78 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | rise_transition | -8.33% 19.74 ps at 0.9519 ns, 12.2 fF | +2.87% 0.63 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_fall | -8.43% 29.68 ps at 0.9519 ns, 12.2 fF | -1.13% 3.06 ps at 0.77021 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | fall_transition | -6.38% 23.08 ps at 1.8852 ns, 12.2 fF | +1.26% 1.16 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_rise | -8.21% 30.94 ps at 1.8852 ns, 12.2 fF | -2.24% 2.46 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand3_1 | C->Y | default | rise_transition | -8.04% 19.23 ps at 0.9519 ns, 12.2 fF | -1.94% 1.47 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_fall | -8.30% 36.94 ps at 1.8852 ns, 12.2 fF | -1.43% 1.94 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand3_1 | C->Y | default | fall_transition | -4.79% 15.78 ps at 1.8852 ns, 12.2 fF | +1.09% 1.33 ps at 0.2517 ns, 10.639 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_rise | -4.12% 14.02 ps at 1.8852 ns, 12.2 fF | -1.75% 3.95 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | rise_transition | +5.57% 4.10 ps at 0.6408 ns, 12.2 fF | -1.62% 1.25 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_fall | -2.75% 9.61 ps at 1.8852 ns, 12.2 fF | -1.81% 5.21 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | fall_transition | +4.45% 6.06 ps at 1.263 ns, 12.2 fF | +1.16% 2.07 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_rise | -9.72% 34.40 ps at 1.8852 ns, 12.2 fF | -1.86% 1.79 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | rise_transition | -8.21% 19.48 ps at 0.9519 ns, 12.2 fF | +2.88% 0.65 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_fall | -8.42% 29.67 ps at 0.9519 ns, 12.2 fF | -1.12% 3.05 ps at 0.77021 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | fall_transition | -6.42% 23.25 ps at 1.8852 ns, 12.2 fF | +1.15% 0.74 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_rise | -8.19% 30.87 ps at 1.8852 ns, 12.2 fF | -2.13% 2.90 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | rise_transition | -7.93% 19.00 ps at 0.9519 ns, 12.2 fF | +1.82% 2.96 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_fall | -8.27% 36.86 ps at 1.8852 ns, 12.2 fF | -1.08% 3.73 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | fall_transition | -4.84% 15.94 ps at 1.8852 ns, 12.2 fF | +1.06% 0.54 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_rise | -11.54% 38.51 ps at 1.8852 ns, 12.2 fF | -2.09% 8.64 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | rise_transition | -7.37% 17.72 ps at 0.9519 ns, 12.2 fF | +2.32% 2.13 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_fall | -7.49% 29.81 ps at 0.9519 ns, 12.2 fF | -1.45% 6.06 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | fall_transition | -6.59% 20.61 ps at 0.9519 ns, 12.2 fF | +1.34% 1.74 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_rise | -9.27% 33.37 ps at 1.8852 ns, 12.2 fF | -2.18% 2.92 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | rise_transition | -7.35% 17.85 ps at 0.9519 ns, 12.2 fF | +1.48% 2.20 ps at 0.2517 ns, 26.805 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_fall | -7.08% 28.64 ps at 0.9519 ns, 12.2 fF | -1.07% 1.76 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_nand4_1 | B->Y | default | fall_transition | -5.49% 22.51 ps at 1.8852 ns, 12.2 fF | +1.36% 1.91 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_rise | -7.92% 30.28 ps at 1.8852 ns, 12.2 fF | -2.12% 2.44 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | C->Y | default | rise_transition | +9.63% 2.99 ps at 0.0576 ns, 1 fF | +1.81% 2.98 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_fall | -6.86% 35.58 ps at 1.8852 ns, 12.2 fF | -1.10% 1.83 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | C->Y | default | fall_transition | -4.11% 15.70 ps at 1.8852 ns, 12.2 fF | +1.10% 1.49 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_rise | -7.03% 28.24 ps at 1.8852 ns, 12.2 fF | -2.04% 2.47 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | D->Y | default | rise_transition | +9.07% 3.03 ps at 0.0576 ns, 1 fF | +1.77% 2.96 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_fall | -6.53% 31.87 ps at 1.8852 ns, 12.2 fF | -1.00% 1.69 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | D->Y | default | fall_transition | -2.51% 8.69 ps at 1.8852 ns, 12.2 fF | +0.97% 0.76 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_rise | -8.97% 24.74 ps at 1.8852 ns, 12.2 fF | -1.81% 2.06 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor2_2 | A->Y | default | rise_transition | -4.61% 8.43 ps at 0.9519 ns, 12.2 fF | +1.24% 1.91 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_fall | -7.13% 10.69 ps at 0.4851 ns, 12.2 fF | -2.01% 1.94 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor2_2 | A->Y | default | fall_transition | -7.44% 8.08 ps at 0.4851 ns, 12.2 fF | +2.13% 3.21 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_rise | -9.35% 12.34 ps at 0.2517 ns, 12.2 fF | -1.97% 1.69 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor2_2 | B->Y | default | rise_transition | -8.04% 11.71 ps at 0.4851 ns, 12.2 fF | +2.01% 1.87 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_fall | -11.29% 26.09 ps at 1.8852 ns, 12.2 fF | -2.49% 2.05 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nor2_2 | B->Y | default | fall_transition | -8.32% 8.79 ps at 0.4851 ns, 12.2 fF | +1.91% 1.21 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_rise | -11.25% 27.37 ps at 0.4851 ns, 12.2 fF | -1.91% 6.62 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_nor2b_1 | A->Y | default | rise_transition | -9.43% 26.18 ps at 0.9519 ns, 12.2 fF | +2.40% 0.70 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_fall | -13.04% 43.73 ps at 1.8852 ns, 12.2 fF | -2.11% 6.52 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_nor2b_1 | A->Y | default | fall_transition | -9.88% 12.98 ps at 0.4851 ns, 12.2 fF | +1.90% 1.20 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_rise | -2.93% 11.35 ps at 1.8852 ns, 12.2 fF | -1.55% 3.89 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | rise_transition | +3.84% 5.02 ps at 1.8852 ns, 12.2 fF | +0.86% 1.45 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_fall | -4.05% 12.37 ps at 1.8852 ns, 12.2 fF | -1.77% 3.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | fall_transition | -3.27% 3.29 ps at 2.5074 ns, 12.2 fF | -1.45% 0.70 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_rise | -13.85% 32.40 ps at 0.4851 ns, 23.9 fF | -1.13% 0.50 ps at 0.053189 ns, 2.6155 fF |
+| sg13g2_nor2b_2 | A->Y | default | rise_transition | -11.46% 30.94 ps at 0.9519 ns, 23.9 fF | -2.27% 0.81 ps at 0.080295 ns, 1.8078 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_fall | -15.79% 52.24 ps at 1.8852 ns, 23.9 fF | -1.30% 15.53 ps at 2.1435 ns, 288 fF |
+| sg13g2_nor2b_2 | A->Y | default | fall_transition | -12.44% 16.16 ps at 0.4851 ns, 23.9 fF | +1.30% 11.07 ps at 1.5213 ns, 480 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_rise | -3.87% 16.55 ps at 1.8852 ns, 23.9 fF | -1.76% 6.22 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | rise_transition | +4.69% 5.68 ps at 1.263 ns, 23.9 fF | +1.47% 2.32 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_fall | -4.54% 15.91 ps at 1.8852 ns, 23.9 fF | -2.01% 7.30 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | fall_transition | -5.33% 5.79 ps at 2.5074 ns, 23.9 fF | -2.31% 1.61 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_rise | -10.24% 43.29 ps at 1.8852 ns, 23.9 fF | -0.80% 5.73 ps at 2.1435 ns, 62.4 fF |
+| sg13g2_nor3_2 | A->Y | default | rise_transition | -3.69% 13.66 ps at 1.8852 ns, 23.9 fF | +1.07% 0.42 ps at 0.080295 ns, 1 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_fall | -9.36% 18.82 ps at 0.4851 ns, 23.9 fF | -1.25% 11.89 ps at 2.1435 ns, 172.8 fF |
+| sg13g2_nor3_2 | A->Y | default | fall_transition | -9.48% 20.00 ps at 0.9519 ns, 23.9 fF | +2.69% 0.55 ps at 0.030494 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_rise | -10.45% 49.77 ps at 1.8852 ns, 23.9 fF | -0.92% 6.50 ps at 1.5213 ns, 62.4 fF |
+| sg13g2_nor3_2 | B->Y | default | rise_transition | -6.28% 25.66 ps at 1.8852 ns, 23.9 fF | +1.10% 0.68 ps at 0.080295 ns, 4.7283 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_fall | -11.36% 40.22 ps at 1.8852 ns, 23.9 fF | -1.23% 12.15 ps at 1.5213 ns, 288 fF |
+| sg13g2_nor3_2 | B->Y | default | fall_transition | -10.25% 21.33 ps at 0.9519 ns, 23.9 fF | +3.25% 0.58 ps at 0.030494 ns, 4.7283 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_rise | -11.13% 41.50 ps at 0.9519 ns, 23.9 fF | -0.95% 0.64 ps at 0.080295 ns, 2.6155 fF |
+| sg13g2_nor3_2 | C->Y | default | rise_transition | -9.60% 30.96 ps at 0.9519 ns, 23.9 fF | -2.14% 1.17 ps at 0.11312 ns, 1 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_fall | -15.82% 51.10 ps at 1.8852 ns, 23.9 fF | -2.29% 0.53 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor3_2 | C->Y | default | fall_transition | -10.85% 22.28 ps at 0.9519 ns, 23.9 fF | +4.00% 0.62 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_rise | -5.86% 32.34 ps at 2.5074 ns, 12.2 fF | -1.09% 2.31 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor4_1 | A->Y | default | rise_transition | +1.17% 3.14 ps at 0.2517 ns, 12.2 fF | +0.78% 0.97 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_fall | -6.82% 20.87 ps at 0.9519 ns, 12.2 fF | -2.03% 2.34 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor4_1 | A->Y | default | fall_transition | +10.15% 2.64 ps at 0.0576 ns, 1 fF | +2.12% 2.80 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_rise | -6.48% 35.82 ps at 1.8852 ns, 12.2 fF | -1.24% 2.54 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor4_1 | B->Y | default | rise_transition | -2.56% 11.88 ps at 1.8852 ns, 12.2 fF | +1.28% 1.15 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_fall | -7.63% 30.40 ps at 1.8852 ns, 12.2 fF | -2.09% 2.34 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor4_1 | B->Y | default | fall_transition | -6.92% 24.15 ps at 1.8852 ns, 12.2 fF | +2.13% 2.77 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_rise | -6.99% 41.44 ps at 1.8852 ns, 12.2 fF | -1.11% 2.18 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_nor4_1 | C->Y | default | rise_transition | -4.48% 22.28 ps at 1.8852 ns, 12.2 fF | +1.17% 1.52 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_fall | -9.20% 34.34 ps at 1.8852 ns, 12.2 fF | -2.12% 2.74 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | C->Y | default | fall_transition | -7.38% 25.49 ps at 1.8852 ns, 12.2 fF | +2.14% 2.72 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_rise | -7.83% 35.56 ps at 0.9519 ns, 12.2 fF | -1.09% 3.28 ps at 0.55012 ns, 7.7383 fF |
+| sg13g2_nor4_1 | D->Y | default | rise_transition | -6.25% 32.89 ps at 1.8852 ns, 12.2 fF | -1.22% 2.05 ps at 0.3294 ns, 3.5184 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_fall | -12.27% 41.88 ps at 1.8852 ns, 12.2 fF | -1.75% 5.03 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nor4_1 | D->Y | default | fall_transition | -7.69% 16.47 ps at 0.9519 ns, 12.2 fF | +1.73% 0.67 ps at 0.080295 ns, 7.7383 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_rise | -7.83% 40.60 ps at 2.5074 ns, 23.9 fF | -1.10% 4.17 ps at 2.1435 ns, 12.367 fF |
+| sg13g2_nor4_2 | A->Y | default | rise_transition | -1.51% 3.46 ps at 1.8852 ns, 1 fF | -0.58% 1.48 ps at 2.1435 ns, 1 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_fall | -8.29% 17.39 ps at 0.4851 ns, 23.9 fF | -1.23% 14.80 ps at 2.1435 ns, 288 fF |
+| sg13g2_nor4_2 | A->Y | default | fall_transition | -8.12% 27.87 ps at 1.8852 ns, 23.9 fF | +1.51% 0.60 ps at 0.080295 ns, 12.367 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_rise | -8.33% 43.49 ps at 1.8852 ns, 23.9 fF | -0.70% 6.16 ps at 2.1435 ns, 62.4 fF |
+| sg13g2_nor4_2 | B->Y | default | rise_transition | -3.18% 14.13 ps at 1.8852 ns, 23.9 fF | +0.59% 0.38 ps at 0.11312 ns, 1 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_fall | -9.31% 35.26 ps at 1.8852 ns, 23.9 fF | -1.26% 12.01 ps at 2.1435 ns, 172.8 fF |
+| sg13g2_nor4_2 | B->Y | default | fall_transition | -8.66% 29.40 ps at 1.8852 ns, 23.9 fF | +2.99% 0.56 ps at 0.030494 ns, 2.6155 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_rise | -8.78% 49.46 ps at 1.8852 ns, 23.9 fF | -1.25% 3.82 ps at 0.77021 ns, 12.367 fF |
+| sg13g2_nor4_2 | C->Y | default | rise_transition | -5.42% 25.78 ps at 1.8852 ns, 23.9 fF | -1.26% 1.05 ps at 0.2067 ns, 1 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_fall | -11.38% 40.33 ps at 1.8852 ns, 23.9 fF | -1.64% 4.14 ps at 1.5213 ns, 12.367 fF |
+| sg13g2_nor4_2 | C->Y | default | fall_transition | -9.29% 31.29 ps at 1.8852 ns, 23.9 fF | +1.62% 0.58 ps at 0.080295 ns, 12.367 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_rise | -9.66% 41.76 ps at 0.9519 ns, 23.9 fF | -1.46% 3.35 ps at 0.39442 ns, 12.367 fF |
+| sg13g2_nor4_2 | D->Y | default | rise_transition | -7.65% 38.52 ps at 1.8852 ns, 23.9 fF | -1.74% 2.13 ps at 0.23941 ns, 4.7283 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_fall | -15.51% 50.29 ps at 1.8852 ns, 23.9 fF | -2.20% 4.30 ps at 1.0813 ns, 12.367 fF |
+| sg13g2_nor4_2 | D->Y | default | fall_transition | -9.82% 20.51 ps at 0.9519 ns, 23.9 fF | +4.10% 0.65 ps at 0.030494 ns, 4.7283 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd1_1 | 1 | 56 | 208 | 3.71 | 6 | 59.9 | 0.288 | 13.1 |
+| sg13g2_dlygate4sd2_1 | 1 | 56 | 208 | 3.71 | 6 | 61.1 | 0.294 | 13.9 |
+| sg13g2_dlygate4sd3_1 | 1 | 49 | 169 | 3.45 | 6 | 54.2 | 0.321 | 16.5 |
+| sg13g2_nand2b_1 | 2 | 232 | 1052 | 4.53 | 27 | 197.5 | 0.188 | 39.9 |
+| sg13g2_nand2b_2 | 2 | 303 | 1430 | 4.72 | 38 | 242.7 | 0.170 | 49.0 |
+| sg13g2_nand3_1 | 3 | 524 | 2517 | 4.80 | 65 | 462.3 | 0.184 | 90.8 |
+| sg13g2_nand3b_1 | 3 | 389 | 1815 | 4.67 | 48 | 441.7 | 0.243 | 97.5 |
+| sg13g2_nand4_1 | 4 | 638 | 3037 | 4.76 | 78 | 826.8 | 0.272 | 171.3 |
+| sg13g2_nor2_2 | 2 | 314 | 1493 | 4.75 | 38 | 159.8 | 0.107 | 33.6 |
+| sg13g2_nor2b_1 | 2 | 280 | 1307 | 4.67 | 34 | 227.2 | 0.174 | 48.2 |
+| sg13g2_nor2b_2 | 2 | 303 | 1436 | 4.74 | 38 | 247.1 | 0.172 | 55.2 |
+| sg13g2_nor3_2 | 3 | 616 | 3012 | 4.89 | 78 | 555.7 | 0.185 | 111.4 |
+| sg13g2_nor4_1 | 4 | 592 | 2815 | 4.76 | 76 | 879.2 | 0.312 | 181.5 |
+| sg13g2_nor4_2 | 4 | 710 | 3442 | 4.85 | 88 | 1008.4 | 0.293 | 208.4 |
+| all | | 5062 | 23941 | 4.73 | | 5423.6 | 0.227 | 1130.4 |
+
+This run ran 640 of the 642 decks (study and final sweep) and read the other 2 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+Arcs whose check failed; their cells are not written at typ_1p20V_25C:
+
+- sg13g2_dlygate4sd3_1 A X: sweep failed: sg13g2_dlygate4sd3_1 typ_1p20V_25C A->X - slew 1.86e-11 s load 1.08e-13 F unsettled
 ## Run: midpoints 2026-12-24 15:17 UTC
 
 Cells: sg13g2_buf_16

@@ -4,6 +4,229 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 14:45 UTC
+
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Command: `alvos midpoints -corner typ_1p35V_25C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 127 min 33 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p35V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd1_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd2_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_nand2b_1 | A_N->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.139427 | 2 | pass |
+| sg13g2_nand2b_2 | A_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nand2b_2 | B->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 15: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.100542, 0.167313 | 3 | pass |
+| sg13g2_nand3_1 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0836564 | 3 | pass |
+| sg13g2_nand3_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand3_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.139427 | 3 | pass |
+| sg13g2_nand3b_1 | A_N->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nand3b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand3b_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.139427 | 3 | pass |
+| sg13g2_nand4_1 | A->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0502713, 0.0836564 | 2 | pass |
+| sg13g2_nand4_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand4_1 | C->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 13: 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nand4_1 | D->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.139427 | 3 | pass |
+| sg13g2_nor2_2 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.00483736, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_nor2_2 | B->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0836564 | 3 | pass |
+| sg13g2_nor2b_1 | A->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor2b_1 | B_N->Y | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_nor2b_2 | A->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 14: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor2b_2 | B_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_nor3_2 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | B->Y | 18: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.75926, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor3_2 | C->Y | 15: 0.028079, 0.042388, 0.06399, 0.12965, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_1 | A->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | B->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 15: 0.0021994, 0.00483736, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564, 0.139427 | 3 | pass |
+| sg13g2_nor4_1 | C->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_1 | D->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_nor4_2 | A->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_nor4_2 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_nor4_2 | C->Y | 18: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.75926, 0.89963, 1.0659, 1.4992, 1.7796, 2.1124 | 14: 0.00261554, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542 | 3 | pass |
+| sg13g2_nor4_2 | D->Y | 12: 0.042388, 0.06399, 0.12965, 0.89963, 1.7796 | 15: 0.00261554, 0.00423002, 0.00684105, 0.00869988, 0.0110638, 0.0178931, 0.0227549, 0.0289378 | 4 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_rise | -2.40% 3.07 ps at 0.0576 ns, 12.2 fF | -1.96% 2.06 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | rise_transition | +3.02% 1.49 ps at 2.5074 ns, 12.2 fF | +1.24% 0.69 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | cell_fall | -1.52% 2.98 ps at 0.2517 ns, 12.2 fF | -1.08% 3.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_dlygate4sd1_1 | A->X | default | fall_transition | +2.29% 0.86 ps at 2.5074 ns, 12.2 fF | +1.23% 0.52 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_rise | -1.86% 6.11 ps at 1.8852 ns, 12.2 fF | -1.56% 4.77 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +2.65% 1.33 ps at 1.8852 ns, 12.2 fF | +1.39% 0.79 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.92% 4.89 ps at 0.2517 ns, 12.2 fF | -1.23% 4.67 ps at 0.9519 ns, 14.119 fF |
+| sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | -0.36% 0.15 ps at 1.8852 ns, 12.2 fF | -0.96% 0.21 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | -1.69% 9.64 ps at 1.8852 ns, 12.2 fF | -1.27% 7.26 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | +0.14% 0.17 ps at 0.9519 ns, 31.2 fF | -0.70% 0.21 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | -1.79% 8.70 ps at 0.4851 ns, 12.2 fF | -1.24% 8.91 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | -3.20% 1.77 ps at 1.8852 ns, 12.2 fF | -1.20% 0.72 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.68% 11.89 ps at 1.8852 ns, 12.2 fF | -1.80% 3.02 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +5.42% 2.97 ps at 0.3294 ns, 12.2 fF | -1.63% 0.75 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -4.21% 10.75 ps at 1.8852 ns, 12.2 fF | -1.78% 3.78 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | A_N->Y | default | fall_transition | +4.10% 2.94 ps at 0.4851 ns, 12.2 fF | -1.32% 0.86 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_rise | -9.61% 26.18 ps at 1.8852 ns, 12.2 fF | -2.08% 1.65 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand2b_1 | B->Y | default | rise_transition | -8.69% 12.24 ps at 0.4851 ns, 12.2 fF | +1.76% 1.44 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | cell_fall | -10.15% 30.83 ps at 1.8852 ns, 12.2 fF | -1.74% 6.49 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nand2b_1 | B->Y | default | fall_transition | -6.63% 18.56 ps at 1.8852 ns, 12.2 fF | +1.39% 1.28 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_rise | -4.39% 13.59 ps at 1.8852 ns, 23.9 fF | -1.96% 6.34 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | rise_transition | -5.99% 6.57 ps at 2.5074 ns, 23.9 fF | -2.14% 1.04 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | cell_fall | -4.39% 14.09 ps at 1.8852 ns, 23.9 fF | -1.76% 4.73 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nand2b_2 | A_N->Y | default | fall_transition | +4.34% 3.11 ps at 0.6408 ns, 23.9 fF | +1.27% 1.17 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_rise | -16.57% 38.24 ps at 1.8852 ns, 23.9 fF | -2.54% 0.59 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_nand2b_2 | B->Y | default | rise_transition | -11.17% 15.01 ps at 0.4851 ns, 23.9 fF | +2.21% 0.68 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nand2b_2 | B->Y | default | cell_fall | -12.56% 16.63 ps at 0.2517 ns, 23.9 fF | -2.31% 0.58 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_nand2b_2 | B->Y | default | fall_transition | -10.72% 15.23 ps at 0.4851 ns, 23.9 fF | +2.38% 0.70 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_rise | -12.96% 31.39 ps at 1.8852 ns, 12.2 fF | -1.53% 1.44 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_nand3_1 | A->Y | default | rise_transition | -7.89% 11.21 ps at 0.4851 ns, 12.2 fF | +2.72% 0.68 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_nand3_1 | A->Y | default | cell_fall | -8.27% 17.64 ps at 0.4851 ns, 12.2 fF | -1.11% 1.06 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_nand3_1 | A->Y | default | fall_transition | -6.88% 16.48 ps at 0.9519 ns, 12.2 fF | +2.79% 0.80 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_rise | -9.71% 26.13 ps at 1.8852 ns, 12.2 fF | -1.97% 1.62 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | rise_transition | -7.68% 11.13 ps at 0.4851 ns, 12.2 fF | +2.39% 0.65 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand3_1 | B->Y | default | cell_fall | -7.95% 29.84 ps at 1.8852 ns, 12.2 fF | -1.06% 3.03 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand3_1 | B->Y | default | fall_transition | -5.60% 17.96 ps at 1.8852 ns, 12.2 fF | +1.25% 0.97 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_rise | -7.77% 22.75 ps at 1.8852 ns, 12.2 fF | -1.85% 1.60 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | rise_transition | -7.33% 10.79 ps at 0.4851 ns, 12.2 fF | +2.58% 0.62 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand3_1 | C->Y | default | cell_fall | -8.25% 27.49 ps at 1.8852 ns, 12.2 fF | -1.11% 3.29 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3_1 | C->Y | default | fall_transition | -4.53% 13.48 ps at 1.8852 ns, 12.2 fF | +0.93% 0.70 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_rise | -4.32% 11.09 ps at 1.8852 ns, 12.2 fF | -1.73% 4.69 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | rise_transition | +5.07% 3.05 ps at 0.4851 ns, 12.2 fF | -1.36% 0.91 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | cell_fall | -2.99% 8.30 ps at 1.8852 ns, 12.2 fF | -1.66% 3.75 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_nand3b_1 | A_N->Y | default | fall_transition | +3.64% 3.94 ps at 0.9519 ns, 12.2 fF | +0.98% 1.45 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_rise | -9.72% 26.14 ps at 1.8852 ns, 12.2 fF | -1.99% 1.63 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | rise_transition | -7.54% 10.94 ps at 0.4851 ns, 12.2 fF | +2.38% 0.66 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_nand3b_1 | B->Y | default | cell_fall | -7.96% 29.88 ps at 1.8852 ns, 12.2 fF | -1.06% 3.03 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | B->Y | default | fall_transition | -5.64% 18.10 ps at 1.8852 ns, 12.2 fF | +1.16% 0.91 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_rise | -7.75% 22.70 ps at 1.8852 ns, 12.2 fF | -1.85% 1.60 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | rise_transition | -7.17% 10.59 ps at 0.4851 ns, 12.2 fF | +2.45% 0.61 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand3b_1 | C->Y | default | cell_fall | -8.23% 27.46 ps at 1.8852 ns, 12.2 fF | -1.11% 3.28 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand3b_1 | C->Y | default | fall_transition | -4.58% 13.62 ps at 1.8852 ns, 12.2 fF | +0.85% 0.65 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_rise | -12.61% 30.50 ps at 1.8852 ns, 12.2 fF | -2.13% 1.70 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | A->Y | default | rise_transition | +6.93% 3.86 ps at 0.0576 ns, 12.2 fF | +1.96% 1.61 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | cell_fall | -6.97% 17.18 ps at 0.4851 ns, 12.2 fF | -1.34% 4.02 ps at 0.55012 ns, 17.02 fF |
+| sg13g2_nand4_1 | A->Y | default | fall_transition | +5.97% 2.80 ps at 0.0576 ns, 1 fF | -1.68% 1.03 ps at 0.1353 ns, 1 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_rise | -9.66% 25.87 ps at 1.8852 ns, 12.2 fF | -1.90% 1.62 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nand4_1 | B->Y | default | rise_transition | -6.73% 10.01 ps at 0.4851 ns, 12.2 fF | +2.69% 0.63 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nand4_1 | B->Y | default | cell_fall | -6.51% 28.70 ps at 1.8852 ns, 12.2 fF | -0.87% 0.93 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nand4_1 | B->Y | default | fall_transition | -4.69% 16.86 ps at 1.8852 ns, 12.2 fF | +1.06% 0.79 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_rise | -7.88% 22.89 ps at 1.8852 ns, 12.2 fF | -2.07% 1.94 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | C->Y | default | rise_transition | -6.48% 14.53 ps at 0.9519 ns, 12.2 fF | -1.70% 1.28 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | C->Y | default | cell_fall | -6.59% 26.74 ps at 1.8852 ns, 12.2 fF | -1.17% 1.51 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nand4_1 | C->Y | default | fall_transition | -3.77% 12.84 ps at 1.8852 ns, 12.2 fF | +0.96% 1.31 ps at 0.2517 ns, 10.639 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_rise | -6.68% 20.73 ps at 1.8852 ns, 12.2 fF | -1.99% 2.43 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | rise_transition | +8.80% 2.74 ps at 0.0576 ns, 1 fF | +2.28% 0.62 ps at 0.030494 ns, 1 fF |
+| sg13g2_nand4_1 | D->Y | default | cell_fall | -6.57% 23.87 ps at 1.8852 ns, 12.2 fF | -0.88% 2.88 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_nand4_1 | D->Y | default | fall_transition | -2.85% 9.01 ps at 1.8852 ns, 12.2 fF | +0.77% 1.03 ps at 0.2517 ns, 10.639 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_rise | -8.29% 18.26 ps at 1.8852 ns, 12.2 fF | -1.64% 1.11 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_nor2_2 | A->Y | default | rise_transition | +4.21% 2.29 ps at 0.0576 ns, 12.2 fF | +3.62% 0.61 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2_2 | A->Y | default | cell_fall | -7.94% 3.51 ps at 0.0576 ns, 12.2 fF | -2.04% 3.15 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nor2_2 | A->Y | default | fall_transition | -6.67% 6.66 ps at 0.4851 ns, 12.2 fF | +1.83% 2.49 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_rise | -8.34% 9.21 ps at 0.2517 ns, 12.2 fF | -1.18% 15.12 ps at 2.1435 ns, 240 fF |
+| sg13g2_nor2_2 | B->Y | default | rise_transition | -7.44% 7.00 ps at 0.2517 ns, 12.2 fF | +2.58% 0.86 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nor2_2 | B->Y | default | cell_fall | -13.34% 19.92 ps at 1.8852 ns, 12.2 fF | -1.59% 1.13 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_nor2_2 | B->Y | default | fall_transition | -7.75% 4.88 ps at 0.2517 ns, 12.2 fF | +2.94% 0.62 ps at 0.030494 ns, 13.209 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_rise | -9.98% 20.35 ps at 0.4851 ns, 12.2 fF | -1.18% 16.75 ps at 2.1435 ns, 144 fF |
+| sg13g2_nor2b_1 | A->Y | default | rise_transition | -8.55% 15.10 ps at 0.4851 ns, 12.2 fF | +3.40% 0.97 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2b_1 | A->Y | default | cell_fall | -14.37% 33.79 ps at 1.8852 ns, 12.2 fF | -2.46% 0.57 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_nor2b_1 | A->Y | default | fall_transition | -9.18% 11.11 ps at 0.4851 ns, 12.2 fF | +3.01% 0.63 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_rise | -3.24% 9.49 ps at 1.8852 ns, 12.2 fF | -2.26% 1.63 ps at 0.0576 ns, 1 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | rise_transition | +3.76% 3.99 ps at 1.263 ns, 12.2 fF | +0.83% 1.19 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | cell_fall | -4.09% 9.87 ps at 1.8852 ns, 12.2 fF | -2.50% 1.64 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_nor2b_1 | B_N->Y | default | fall_transition | -3.97% 3.56 ps at 2.5074 ns, 12.2 fF | +3.98% 0.63 ps at 0.0576 ns, 1 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_rise | -12.35% 18.64 ps at 0.2517 ns, 23.9 fF | -2.08% 0.55 ps at 0.030494 ns, 1 fF |
+| sg13g2_nor2b_2 | A->Y | default | rise_transition | -10.45% 17.89 ps at 0.4851 ns, 23.9 fF | +2.79% 0.89 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_nor2b_2 | A->Y | default | cell_fall | -17.28% 40.18 ps at 1.8852 ns, 23.9 fF | -2.45% 0.53 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_nor2b_2 | A->Y | default | fall_transition | -11.50% 13.75 ps at 0.4851 ns, 23.9 fF | +2.77% 0.63 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_rise | -3.99% 12.99 ps at 1.8852 ns, 23.9 fF | -1.67% 4.41 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | rise_transition | +4.56% 4.55 ps at 0.9519 ns, 23.9 fF | +1.27% 1.71 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | cell_fall | -4.49% 12.41 ps at 1.8852 ns, 23.9 fF | -1.99% 5.74 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_nor2b_2 | B_N->Y | default | fall_transition | -5.85% 5.65 ps at 2.5074 ns, 23.9 fF | -2.02% 1.24 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_rise | -9.62% 32.36 ps at 1.8852 ns, 23.9 fF | -0.94% 0.86 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | A->Y | default | rise_transition | +5.14% 1.71 ps at 0.0576 ns, 1 fF | -0.91% 0.45 ps at 0.1353 ns, 2.6155 fF |
+| sg13g2_nor3_2 | A->Y | default | cell_fall | -9.43% 15.05 ps at 0.4851 ns, 23.9 fF | -1.60% 0.93 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor3_2 | A->Y | default | fall_transition | -8.35% 16.36 ps at 0.9519 ns, 23.9 fF | +1.62% 1.53 ps at 0.1353 ns, 62.4 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_rise | -9.27% 37.22 ps at 1.8852 ns, 23.9 fF | -1.21% 2.22 ps at 0.55012 ns, 12.367 fF |
+| sg13g2_nor3_2 | B->Y | default | rise_transition | +7.45% 2.56 ps at 0.0576 ns, 1 fF | +1.35% 0.50 ps at 0.053189 ns, 1.8078 fF |
+| sg13g2_nor3_2 | B->Y | default | cell_fall | -12.55% 31.00 ps at 1.8852 ns, 23.9 fF | -1.64% 0.88 ps at 0.080295 ns, 12.367 fF |
+| sg13g2_nor3_2 | B->Y | default | fall_transition | -9.33% 17.93 ps at 0.9519 ns, 23.9 fF | +2.50% 0.61 ps at 0.030494 ns, 12.367 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_rise | -10.08% 24.43 ps at 0.4851 ns, 23.9 fF | -1.43% 2.13 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_nor3_2 | C->Y | default | rise_transition | -7.99% 22.36 ps at 0.9519 ns, 23.9 fF | -1.65% 0.93 ps at 0.11312 ns, 2.6155 fF |
+| sg13g2_nor3_2 | C->Y | default | cell_fall | -18.69% 40.34 ps at 1.8852 ns, 23.9 fF | -2.13% 3.52 ps at 0.2517 ns, 62.4 fF |
+| sg13g2_nor3_2 | C->Y | default | fall_transition | -10.24% 19.34 ps at 0.9519 ns, 23.9 fF | +2.06% 3.10 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_rise | -5.45% 23.89 ps at 2.5074 ns, 12.2 fF | -0.87% 1.87 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | A->Y | default | rise_transition | -1.64% 4.02 ps at 1.8852 ns, 1 fF | +0.80% 0.87 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_nor4_1 | A->Y | default | cell_fall | -7.06% 12.37 ps at 0.4851 ns, 12.2 fF | -2.05% 2.33 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | A->Y | default | fall_transition | +5.78% 2.86 ps at 0.0576 ns, 12.2 fF | +1.88% 3.03 ps at 0.2517 ns, 51.9 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_rise | -5.88% 26.89 ps at 1.8852 ns, 12.2 fF | -0.95% 2.02 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | B->Y | default | rise_transition | -1.94% 7.91 ps at 1.8852 ns, 12.2 fF | -1.00% 1.01 ps at 0.2517 ns, 1.5997 fF |
+| sg13g2_nor4_1 | B->Y | default | cell_fall | -8.40% 23.58 ps at 1.8852 ns, 12.2 fF | -2.11% 2.32 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_nor4_1 | B->Y | default | fall_transition | +6.35% 2.99 ps at 0.0576 ns, 12.2 fF | +1.57% 1.16 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_rise | -6.05% 30.76 ps at 1.8852 ns, 12.2 fF | -1.10% 1.22 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_1 | C->Y | default | rise_transition | -3.34% 14.36 ps at 1.8852 ns, 12.2 fF | -1.03% 0.98 ps at 0.2067 ns, 1 fF |
+| sg13g2_nor4_1 | C->Y | default | cell_fall | -10.67% 27.22 ps at 1.8852 ns, 12.2 fF | -1.90% 1.50 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_nor4_1 | C->Y | default | fall_transition | +7.02% 3.08 ps at 0.0576 ns, 12.2 fF | +1.62% 1.53 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_rise | -6.54% 19.53 ps at 0.4851 ns, 12.2 fF | -1.07% 1.10 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_nor4_1 | D->Y | default | rise_transition | -5.53% 18.98 ps at 0.9519 ns, 12.2 fF | -1.44% 1.53 ps at 0.2067 ns, 1.5997 fF |
+| sg13g2_nor4_1 | D->Y | default | cell_fall | -15.04% 33.73 ps at 1.8852 ns, 12.2 fF | -1.53% 0.77 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_nor4_1 | D->Y | default | fall_transition | +7.66% 3.10 ps at 0.0576 ns, 12.2 fF | +1.73% 1.58 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_rise | -7.24% 27.10 ps at 1.8852 ns, 23.9 fF | -1.03% 1.15 ps at 0.1353 ns, 1.8078 fF |
+| sg13g2_nor4_2 | A->Y | default | rise_transition | -1.42% 3.17 ps at 1.8852 ns, 1 fF | +0.70% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_nor4_2 | A->Y | default | cell_fall | -8.57% 14.32 ps at 0.4851 ns, 23.9 fF | -1.56% 0.97 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor4_2 | A->Y | default | fall_transition | -6.95% 14.27 ps at 0.9519 ns, 23.9 fF | +1.66% 1.21 ps at 0.1353 ns, 37.869 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_rise | -7.55% 32.87 ps at 1.8852 ns, 23.9 fF | -1.08% 1.21 ps at 0.1353 ns, 2.6155 fF |
+| sg13g2_nor4_2 | B->Y | default | rise_transition | -2.41% 9.41 ps at 1.8852 ns, 23.9 fF | +0.82% 0.45 ps at 0.080295 ns, 1 fF |
+| sg13g2_nor4_2 | B->Y | default | cell_fall | -10.30% 27.21 ps at 1.8852 ns, 23.9 fF | -1.59% 0.96 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_nor4_2 | B->Y | default | fall_transition | -7.75% 24.64 ps at 1.8852 ns, 23.9 fF | +1.64% 1.16 ps at 0.1353 ns, 37.869 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_rise | -7.58% 36.89 ps at 1.8852 ns, 23.9 fF | -0.53% 7.77 ps at 2.3099 ns, 172.8 fF |
+| sg13g2_nor4_2 | C->Y | default | rise_transition | +4.13% 2.24 ps at 0.0576 ns, 1 fF | +0.91% 0.72 ps at 0.080295 ns, 4.7283 fF |
+| sg13g2_nor4_2 | C->Y | default | cell_fall | -13.29% 31.83 ps at 1.8852 ns, 23.9 fF | -1.14% 4.51 ps at 0.55012 ns, 172.8 fF |
+| sg13g2_nor4_2 | C->Y | default | fall_transition | -8.64% 27.06 ps at 1.8852 ns, 23.9 fF | +3.33% 0.56 ps at 0.030494 ns, 4.7283 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_rise | -8.26% 23.47 ps at 0.4851 ns, 23.9 fF | -1.33% 3.02 ps at 0.4851 ns, 14.478 fF |
+| sg13g2_nor4_2 | D->Y | default | rise_transition | -6.75% 22.06 ps at 0.9519 ns, 23.9 fF | -2.00% 2.57 ps at 0.2517 ns, 7.7705 fF |
+| sg13g2_nor4_2 | D->Y | default | cell_fall | -19.22% 40.31 ps at 1.8852 ns, 23.9 fF | -2.47% 1.37 ps at 0.4851 ns, 1.8078 fF |
+| sg13g2_nor4_2 | D->Y | default | fall_transition | -9.44% 18.25 ps at 0.9519 ns, 23.9 fF | +2.05% 3.10 ps at 0.2517 ns, 103.8 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd1_1 | 1 | 56 | 208 | 3.71 | 6 | 51.9 | 0.250 | 12.8 |
+| sg13g2_dlygate4sd2_1 | 1 | 56 | 208 | 3.71 | 6 | 57.4 | 0.276 | 12.3 |
+| sg13g2_dlygate4sd3_1 | 1 | 56 | 208 | 3.71 | 9 | 60.0 | 0.289 | 13.6 |
+| sg13g2_nand2b_1 | 2 | 215 | 962 | 4.47 | 26 | 172.8 | 0.180 | 34.8 |
+| sg13g2_nand2b_2 | 2 | 303 | 1430 | 4.72 | 38 | 231.8 | 0.162 | 44.0 |
+| sg13g2_nand3_1 | 3 | 507 | 2448 | 4.83 | 62 | 399.4 | 0.163 | 85.3 |
+| sg13g2_nand3b_1 | 3 | 397 | 1860 | 4.69 | 50 | 465.5 | 0.250 | 87.6 |
+| sg13g2_nand4_1 | 4 | 650 | 3109 | 4.78 | 80 | 737.4 | 0.237 | 147.9 |
+| sg13g2_nor2_2 | 2 | 328 | 1580 | 4.82 | 41 | 150.4 | 0.095 | 29.1 |
+| sg13g2_nor2b_1 | 2 | 254 | 1172 | 4.61 | 31 | 193.4 | 0.165 | 40.8 |
+| sg13g2_nor2b_2 | 2 | 287 | 1334 | 4.65 | 35 | 217.2 | 0.163 | 44.5 |
+| sg13g2_nor3_2 | 3 | 549 | 2670 | 4.86 | 69 | 485.0 | 0.182 | 93.4 |
+| sg13g2_nor4_1 | 4 | 637 | 3052 | 4.79 | 79 | 810.9 | 0.266 | 172.2 |
+| sg13g2_nor4_2 | 4 | 796 | 3925 | 4.93 | 102 | 980.2 | 0.250 | 197.9 |
+| all | | 5091 | 24166 | 4.75 | | 5013.4 | 0.207 | 1016.3 |
+
+This run ran 648 of the 649 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd1_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 15:17 UTC
 
 Cells: sg13g2_buf_16
