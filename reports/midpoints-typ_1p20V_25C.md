@@ -4,9 +4,56 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 17:02 UTC
+
+Cells: sg13g2_dlygate4sd3_1
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_dlygate4sd3_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 1 min 15 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | -1.65% 11.94 ps at 1.8852 ns, 12.2 fF | -1.24% 9.08 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | +0.22% 0.15 ps at 0.9519 ns, 12.2 fF | -0.57% 0.20 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | -1.89% 10.80 ps at 0.4851 ns, 12.2 fF | -1.37% 11.80 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | -3.09% 2.05 ps at 1.263 ns, 12.2 fF | -1.09% 0.79 ps at 1.8852 ns, 14.119 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd3_1 | 1 | 56 | 208 | 3.71 | 10 | 71.2 | 0.342 | 23.4 |
+| all | | 56 | 208 | 3.71 | | 71.2 | 0.342 | 23.4 |
+
+This run ran 7 of the 13 decks (study and final sweep) and read the other 6 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd3_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd3_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 14:45 UTC
 
-Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Rows of sg13g2_dlygate4sd3_1 were taken out: midpoints 2026-12-24 17:02 UTC studied them again. Totals of this run are left out with them.
 
 Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 130 min 56 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
 
@@ -18,7 +65,6 @@ Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of
 |---|---|---|---|---:|---|
 | sg13g2_dlygate4sd1_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
 | sg13g2_dlygate4sd2_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
-| sg13g2_dlygate4sd3_1 | A->X | 7:  | 7:  | 0 | fail |
 | sg13g2_nand2b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
 | sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0502713, 0.0836564, 0.139427 | 2 | pass |
 | sg13g2_nand2b_2 | A_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
@@ -65,10 +111,6 @@ Worst midpoint error of each table on the kit's grid (first round) and in the ch
 | sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +2.55% 1.54 ps at 2.5074 ns, 12.2 fF | +1.07% 0.72 ps at 2.5074 ns, 14.119 fF |
 | sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.92% 5.87 ps at 0.2517 ns, 12.2 fF | -1.35% 6.25 ps at 0.9519 ns, 14.119 fF |
 | sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | -0.32% 0.16 ps at 2.5074 ns, 12.2 fF | -0.66% 0.17 ps at 2.5074 ns, 2.9187 fF |
-| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | - | - |
-| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | - | - |
-| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | - | - |
-| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | - | - |
 | sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.55% 15.34 ps at 1.8852 ns, 12.2 fF | -1.86% 4.13 ps at 0.9519 ns, 2.9187 fF |
 | sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +5.73% 3.87 ps at 0.4851 ns, 12.2 fF | -1.81% 1.35 ps at 1.8852 ns, 2.9187 fF |
 | sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -4.19% 13.50 ps at 1.8852 ns, 12.2 fF | -1.97% 5.35 ps at 1.8852 ns, 2.9187 fF |
@@ -202,7 +244,6 @@ Points are arc-state points (both output edges, a coarse and a measured transien
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | sg13g2_dlygate4sd1_1 | 1 | 56 | 208 | 3.71 | 6 | 59.9 | 0.288 | 13.1 |
 | sg13g2_dlygate4sd2_1 | 1 | 56 | 208 | 3.71 | 6 | 61.1 | 0.294 | 13.9 |
-| sg13g2_dlygate4sd3_1 | 1 | 49 | 169 | 3.45 | 6 | 54.2 | 0.321 | 16.5 |
 | sg13g2_nand2b_1 | 2 | 232 | 1052 | 4.53 | 27 | 197.5 | 0.188 | 39.9 |
 | sg13g2_nand2b_2 | 2 | 303 | 1430 | 4.72 | 38 | 242.7 | 0.170 | 49.0 |
 | sg13g2_nand3_1 | 3 | 524 | 2517 | 4.80 | 65 | 462.3 | 0.184 | 90.8 |
@@ -214,7 +255,6 @@ Points are arc-state points (both output edges, a coarse and a measured transien
 | sg13g2_nor3_2 | 3 | 616 | 3012 | 4.89 | 78 | 555.7 | 0.185 | 111.4 |
 | sg13g2_nor4_1 | 4 | 592 | 2815 | 4.76 | 76 | 879.2 | 0.312 | 181.5 |
 | sg13g2_nor4_2 | 4 | 710 | 3442 | 4.85 | 88 | 1008.4 | 0.293 | 208.4 |
-| all | | 5062 | 23941 | 4.73 | | 5423.6 | 0.227 | 1130.4 |
 
 This run ran 640 of the 642 decks (study and final sweep) and read the other 2 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
 
@@ -228,7 +268,6 @@ Every grid point was run twice: in the loop (its own deck and window) and in the
 
 Arcs whose check failed; their cells are not written at typ_1p20V_25C:
 
-- sg13g2_dlygate4sd3_1 A X: sweep failed: sg13g2_dlygate4sd3_1 typ_1p20V_25C A->X - slew 1.86e-11 s load 1.08e-13 F unsettled
 ## Run: midpoints 2026-12-24 15:17 UTC
 
 Cells: sg13g2_buf_16
