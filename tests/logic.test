@@ -343,7 +343,9 @@ proc kit_cell {cell} {
         }
     }
     if {![llength $groups]} { error "$cell: no timing group read" }
-    list inputs $inputs outputs $outputs groups $groups
+    set leakage [lmap {- lbody} [groups_of $body {\mleakage_power\s*\(()\s*\)\s*\{}] {
+        attr $lbody when }]
+    list inputs $inputs outputs $outputs groups $groups leakage $leakage
 }
 
 proc same_when {w1 w2} {
@@ -383,6 +385,60 @@ foreach cell {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux
     test logic-plan-kit-[string range $cell 7 end] "planned groups of $cell equal the kit's" {
         plan_vs_kit $cell
     } {}
+}
+
+# Leakage states against the kit's
+# Each kit `when`, which may name the output ("A&!Y"), is read as the input assignments it
+# holds; a planned state matches a kit group that holds it alone. The result lists the
+# unmatched on each side, and is {} when equal.
+proc leakage_vs_kit {cell} {
+    set k [kit_cell $cell]
+    set inputs [dict get $k inputs]
+    set held {}
+    foreach w [dict get $k leakage] {
+        set ast [alvos::logic::parse $w]
+        set in {}
+        foreach s [alvos::logic::Assignments $inputs] {
+            set values $s
+            dict for {out o} [dict get $k outputs] {
+                dict set values $out [alvos::logic::eval [alvos::logic::parse \
+                    [dict get $o function]] $s]
+            }
+            if {[alvos::logic::eval $ast $values]} { lappend in $s }
+        }
+        lappend held [list $w $in]
+    }
+    set unmatched {}
+    foreach s [alvos::sweep::leakage_states [dict create inputs $inputs]] {
+        set hit [lsearch -exact -index 1 $held [list $s]]
+        if {$hit < 0} {
+            lappend unmatched [list planned [alvos::sweep::state_text $s $inputs]]
+        } else {
+            set held [lreplace $held $hit $hit]
+        }
+    }
+    foreach h $held { lappend unmatched [list kit [lindex $h 0]] }
+    return $unmatched
+}
+
+# The family of inverters, buffers, delay cells, NAND and NOR: the same groups and the
+# same leakage states as the kit, but in nor3_2 (as in nor3_1), whose kit group "B&C" holds
+# both values of A.
+set family {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_buf_2 sg13g2_buf_4
+    sg13g2_buf_16 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+    sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1
+    sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2}
+set merged {{planned A=0,B=1,C=1} {planned A=1,B=1,C=1} {kit B&C}}
+foreach cell $family {
+    test logic-plan-kit-[string range $cell 7 end] "planned groups of $cell equal the kit's" {
+        plan_vs_kit $cell
+    } {}
+}
+foreach cell [list sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 {*}$family] {
+    set expected [expr {$cell in {sg13g2_nor3_1 sg13g2_nor3_2} ? $merged : {}}]
+    test logic-leakage-kit-[string range $cell 7 end] "leakage states of $cell against the kit's" {
+        leakage_vs_kit $cell
+    } $expected
 }
 
 test logic-kit-scan-a21oi {the scan reads the kit's B1 when groups of a21oi_1} {

@@ -294,6 +294,69 @@ test study-limits-read {5% and 2 ps from the locked limits file} -body {
     alvos::study::bounds
 } -result {5.0 2.0}
 
+# ---------------------------------------------------------------- the scaled start
+
+# From the kit index {1 2 8} fF onto {1 3 6} fF, intervals of unequal ratios. 1.5 fF lies
+# at t = ln 1.5 / ln 2 = 0.58496 of its interval, so 3^0.58496 = 1.90151 fF; 4 fF at
+# t = ln 2 / ln 4 = 0.5 of the last interval, so 3 x 2^0.5 = 4.24264 fF.
+proc fF {list} { lmap x $list { format %.6g [expr {$x * 1e15}] } }
+
+test study-scaled-kit-on-kit {a kit value lands on the other cell's kit value} -body {
+    fF [alvos::study::scaled_index {1e-15 2e-15 8e-15} {1e-15 2e-15 8e-15} {1e-15 3e-15 6e-15}]
+} -result {1 3 6}
+
+test study-scaled-first-interval {1.5 fF in 1..2 fF lands at 1.90151 fF} -body {
+    fF [alvos::study::scaled_index {1.5e-15} {1e-15 2e-15 8e-15} {1e-15 3e-15 6e-15}]
+} -result 1.90151
+
+test study-scaled-last-interval {4 fF in 2..8 fF lands at 4.24264 fF} -body {
+    fF [alvos::study::scaled_index {4e-15} {1e-15 2e-15 8e-15} {1e-15 3e-15 6e-15}]
+} -result 4.24264
+
+# inv_1's kit loads run 1, 23.4, 39 .. 300 fF and inv_4's 1, 93.6, 156 .. 1200 fF: past the
+# first point four times inv_1's. inv_1's geometric midpoint sqrt(1 x 23.4) = 4.83735 fF
+# lands at sqrt(1 x 93.6) = 9.67471 fF.
+test study-scaled-inv-loads {inv_1's first-interval midpoint onto inv_4's kit grid} -body {
+    fF [alvos::study::scaled_index {4.837355e-15 3e-13} \
+        {1e-15 2.34e-14 3.9e-14 6.48e-14 1.08e-13 1.8e-13 3e-13} \
+        {1e-15 9.36e-14 1.56e-13 2.592e-13 4.32e-13 7.2e-13 1.2e-12}]
+} -result {9.67471 1200}
+
+test study-scaled-outside-fails {a value past the kit's index is refused} -body {
+    alvos::study::scaled_index {9e-15} {1e-15 2e-15 8e-15} {1e-15 3e-15 6e-15}
+} -returnCodes error -match glob -result {ALVOS-1208: index value 9e-15 lies outside*}
+
+test study-scaled-unequal-kits-fail {kit indexes of 3 and 2 values cannot be mapped} -body {
+    alvos::study::scaled_index {1.5e-15} {1e-15 2e-15 8e-15} {1e-15 6e-15}
+} -returnCodes error -match glob -result {ALVOS-1208: kit indexes of 3 and 2 values*}
+
+# inv_1's committed grid at typ_1p20V_25C: 14 slews and 17 loads, every kit value kept.
+test study-scaled-start-from-grids {inv_4 starts from inv_1's 14 x 17 final grid} -body {
+    set arcs [dict get [alvos::study::cell_arcs sg13g2_inv_4 typ_1p20V_25C] arcs]
+    set a [dict get [alvos::study::scaled_start $arcs sg13g2_inv_1 typ_1p20V_25C] \
+        {sg13g2_inv_4 A Y}]
+    list [llength [dict get $a start_slews]] [llength [dict get $a start_loads]] \
+        [fF [lrange [dict get $a start_loads] end-1 end]]
+} -result {14 17 {720 1200}}
+
+test study-scaled-start-unstudied-fails {a cell without a study at the corner is no start} -body {
+    set arcs [dict get [alvos::study::cell_arcs sg13g2_inv_4 typ_1p20V_25C] arcs]
+    alvos::study::scaled_start $arcs sg13g2_inv_16 typ_1p20V_25C
+} -returnCodes error -match glob -result {ALVOS-1208: sg13g2_inv_16 has no studied arc A->Y*}
+
+test study-scaled-start-other-pins-fail {buf_1 has no A->Y to start an inverter from} -body {
+    set arcs [dict get [alvos::study::cell_arcs sg13g2_inv_4 typ_1p20V_25C] arcs]
+    alvos::study::scaled_start $arcs sg13g2_buf_1 typ_1p20V_25C
+} -returnCodes error -match glob -result {ALVOS-1208: sg13g2_buf_1 has no studied arc A->Y*}
+
+test study-scaled-loop-starts-there {the loop's first round runs the start grid} -body {
+    set a [arc - {} {1e-10 4e-10} {1e-15 1.6e-14}]
+    dict set a {c A Y} start_slews {1e-10 4e-10}
+    dict set a {c A Y} start_loads {1e-15 4e-15 1.6e-14}
+    set r [study $a root]
+    list [dict get $r kit_loads] [lindex [dict get $r loads] 1]
+} -result {{1e-15 1.6e-14} 4e-15}
+
 # ---------------------------------------------------------------- the grids file
 
 set gdir [makeDirectory grids]
@@ -308,6 +371,11 @@ proc grids_file {name lines {corner typ_1p20V_25C}} {
 }
 set inv {sg13g2_inv_1 A Y 1.86e-11,9.66e-11 1e-15,4.68e-14 pass - {run 1}}
 set buf {sg13g2_buf_1 A X 1.86e-11,9.66e-11 1e-15,4.68e-14 fail {cell_rise 9%} {run 1}}
+
+test study-scaled-start-failed-check-fails {buf_1's grid failed its check: no start for buf_4} -body {
+    set arcs [dict get [alvos::study::cell_arcs sg13g2_buf_4 typ_1p20V_25C] arcs]
+    alvos::study::scaled_start $arcs sg13g2_buf_1 typ_1p20V_25C [grids_file f.tsv [list $buf]]
+} -returnCodes error -match glob -result {ALVOS-1208: sg13g2_buf_1 A->X failed its check round*}
 
 test grids-read {one line an arc} -body {
     dict get [alvos::grids::read [grids_file a.tsv [list $inv $buf]]] {sg13g2_buf_1 A X}

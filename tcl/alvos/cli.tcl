@@ -21,7 +21,7 @@ usage: alvos COMMAND ?-key value ...?
   write-lib  -cells {..} -vdd mid|shipped|{VOLTS..} -corner C ... (the supplies at the
              process and temperature of -corner, typ_1p20V_25C by default)
   midpoints  -cells {..} -corner C -jobs N -build DIR -grids FILE -report FILE
-             -rounds 6 -ratio 1.2
+             -rounds 6 -ratio 1.2 -from CELL
   temperature-table -cells {..} -corners .. -temp {..} -build DIR -run TEXT -out FILE
   sens       -arc CELL/PIN->OUT -edge rise|fall -when STATE -corner C -dv 10m
              -slew S -load L -jobs N -build DIR
@@ -190,7 +190,7 @@ proc alvos::cli::Dispatch {argv} {
         }
         midpoints {
             set o [options midpoints $argv [dict merge [dict remove $common -corners -temp] \
-                [dict create -cells $study_cells -corner typ_1p20V_25C -report "" \
+                [dict create -cells $study_cells -corner typ_1p20V_25C -report "" -from "" \
                 {*}[dict filter [alvos::study::limits] key -rounds -ratio]]]]
             set left [alvos::study::run {*}$o]
             foreach arc $left {

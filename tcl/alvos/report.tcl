@@ -325,6 +325,14 @@ proc alvos::report::study {file d} {
     alvos::files::write $file "[join $L \n]\n" 1206 "report"
 }
 
+# grids/CORNER.tsv for a corner's own file (in this checkout or another), else the path
+proc alvos::report::GridsName {gfile corner} {
+    if {[file tail $gfile] eq "$corner.tsv" && [file tail [file dirname $gfile]] eq "grids"} {
+        return grids/$corner.tsv
+    }
+    return $gfile
+}
+
 # Run sections of a report's text, each a list of lines from its "## Run: " heading
 proc alvos::report::Sections {text} {
     set out {}
@@ -382,13 +390,22 @@ proc alvos::report::study_section {d} {
     set L {}
     lappend L "## Run: $runid" ""
     lappend L "Cells: [join $cells { }]" ""
+    set from [dict get $o -from]
     lappend L "Command: \`alvos midpoints -corner $corner -cells {[join $cells { }]} -jobs\
-        [dict get $o -jobs] -rounds [dict get $o -rounds] -ratio [dict get $o -ratio]\`, run in\
+        [dict get $o -jobs] -rounds [dict get $o -rounds] -ratio [dict get $o\
+        -ratio][expr {$from eq "" ? "" : " -from $from"}]\`, run in\
         [Minutes [expr {[clock seconds] - $started}]] wall on this machine (decks found in the\
         cache are not run again) with [lindex [alvos::deck::ngspice_version] 0]. Its lines in\
-        grids/[file tail $gfile] name this run." ""
+        [GridsName $gfile $corner] name this run." ""
     lappend L "Limits: at most [dict get $o -rounds] insertion rounds; an interval whose ends\
         lie within a ratio of [dict get $o -ratio] is not split." ""
+    if {$from ne ""} {
+        lappend L "Start: each arc starts from the final grid of $from's arc of the same pins\
+            in grids/$corner.tsv, not from the kit's grid. Each of its index values keeps its\
+            place between the two kit values around it, on a log scale, carried onto the\
+            studied cell's kit grid (its loads scale by the ratio of the two kit load grids\
+            interval by interval). The loop and the check round are unchanged from there." ""
+    }
 
     lappend L "### Arcs" ""
     lappend L "| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds |\
@@ -403,10 +420,12 @@ proc alvos::report::study_section {d} {
     }
 
     lappend L "" "### Tables" ""
-    lappend L "Worst midpoint error of each table on the kit's grid (first round) and in the\
-        check round; the worst is the point furthest past the bar (the smaller of its two\
-        ratios to 5% and 2 ps). Errors are table minus ngspice." ""
-    lappend L "| cell | arc | group | table | kit grid | check round |"
+    set first [expr {$from eq "" ? "kit grid" : "start grid"}]
+    lappend L "Worst midpoint error of each table on the [expr {$from eq "" ? "kit's grid"
+        : "start grid"}] (first round) and in the check round; the worst is the point\
+        furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are\
+        table minus ngspice." ""
+    lappend L "| cell | arc | group | table | $first | check round |"
     lappend L "|---|---|---|---|---|---|"
     dict for {arc r} $res {
         set c [dict get $checks $arc]

@@ -257,8 +257,15 @@ proc alvos::study::loop {arcs measure args} {
         }
         set slews [lmap x [dict get $spec slews] { alvos::units::fmt $x }]
         set loads [lmap x [dict get $spec loads] { alvos::units::fmt $x }]
-        dict set res $arc [dict create slews $slews loads $loads kit_slews $slews \
-            kit_loads $loads rounds 0 first {} last {} verdict open why "" points 0]
+        set start_slews $slews
+        set start_loads $loads
+        if {[dict exists $spec start_slews]} {
+            set start_slews [lmap x [dict get $spec start_slews] { alvos::units::fmt $x }]
+            set start_loads [lmap x [dict get $spec start_loads] { alvos::units::fmt $x }]
+        }
+        dict set res $arc [dict create slews $start_slews loads $start_loads \
+            kit_slews $slews kit_loads $loads rounds 0 first {} last {} verdict open why "" \
+            points 0]
     }
 
     # Rounds
@@ -366,6 +373,75 @@ proc alvos::study::Failed {astore states slews loads} {
 proc alvos::study::added {r} {
     list [lmap x [dict get $r slews] { expr {$x in [dict get $r kit_slews] ? [continue] : $x} }] \
         [lmap x [dict get $r loads] { expr {$x in [dict get $r kit_loads] ? [continue] : $x} }]
+}
+
+# ---------------------------------------------------------------- scaled start
+
+# VALUES, a grid over the kit index FROM, carried onto the kit index TO of another cell:
+# each value keeps its place between the two kit values around it on a log scale, so a
+# kit value lands on a kit value. -> list
+proc alvos::study::scaled_index {values from to} {
+    if {[llength $from] != [llength $to] || [llength $from] < 2} {
+        alvos::err::raise 1208 "kit indexes of [llength $from] and [llength $to] values\
+            cannot be mapped one onto the other; study the cell from the kit's grid"
+    }
+    set out {}
+    foreach v $values {
+        set i -1
+        for {set k 0} {$k < [llength $from] - 1} {incr k} {
+            if {$v >= [lindex $from $k] * (1 - 1e-6)
+                    && $v <= [lindex $from $k+1] * (1 + 1e-6)} {
+                set i $k
+                break
+            }
+        }
+        if {$i < 0} {
+            alvos::err::raise 1208 "index value $v lies outside the kit's index\
+                [lindex $from 0] .. [lindex $from end]; study the cell from the kit's grid"
+        }
+        lassign [lrange $from $i $i+1] a b
+        lassign [lrange $to $i $i+1] a2 b2
+        if {[alvos::grids::same_index [list $v] [list $a]]} {
+            lappend out [alvos::units::fmt $a2]
+        } elseif {[alvos::grids::same_index [list $v] [list $b]]} {
+            lappend out [alvos::units::fmt $b2]
+        } else {
+            set t [expr {log($v / $a) / log($b / $a)}]
+            lappend out [alvos::units::fmt [expr {$a2 * pow($b2 / $a2, $t)}]]
+        }
+    }
+    return $out
+}
+
+# ARCS of the studied cells, each given the start grid of FROM's arc of the same pins: its
+# final grid in the corner's grids file (or FILE), carried onto the arc's kit grid. FROM's
+# arc must have passed its check round there. -> ARCS with start_slews and start_loads
+proc alvos::study::scaled_start {arcs from corner {file ""}} {
+    if {$file eq ""} { set file [alvos::grids::default_file $corner] }
+    if {![file exists $file]} {
+        alvos::err::raise 1208 "-from $from needs the grid study of $corner ($file), which\
+            does not exist; study $from there first"
+    }
+    set lines [alvos::grids::read $file]
+    set kit [dict get [cell_arcs $from $corner] arcs]
+    dict for {arc spec} $arcs {
+        set key [list $from {*}[lrange $arc 1 2]]
+        if {![dict exists $lines $key] || ![dict exists $kit $key]} {
+            alvos::err::raise 1208 "$from has no studied arc [lindex $arc 1]->[lindex $arc 2]\
+                in $file to start [lindex $arc 0] from; name a studied cell of the same pins"
+        }
+        set line [dict get $lines $key]
+        if {[dict get $line check] ne "pass"} {
+            alvos::err::raise 1208 "$from [lindex $arc 1]->[lindex $arc 2] failed its check\
+                round in $file; a failed grid is no start, study [lindex $arc 0] from the\
+                kit's grid"
+        }
+        dict set arcs $arc start_slews [scaled_index [dict get $line index_1] \
+            [dict get $kit $key slews] [dict get $spec slews]]
+        dict set arcs $arc start_loads [scaled_index [dict get $line index_2] \
+            [dict get $kit $key loads] [dict get $spec loads]]
+    }
+    return $arcs
 }
 
 # ---------------------------------------------------------------- ngspice
@@ -589,7 +665,7 @@ proc alvos::study::Cost {costs prefix} {
 proc alvos::study::run {args} {
     variable repeat_pct
     set o [alvos::args::parse 1203 midpoints $args {-cells {} -corner typ_1p20V_25C -jobs 2
-        -build build -grids "" -report "" -rounds 6 -ratio 1.2}]
+        -build build -grids "" -report "" -rounds 6 -ratio 1.2 -from ""}]
     set corner_d [alvos::kit::corner [dict get $o -corner]]
     set corner [dict get $corner_d name]
     set cells [dict get $o -cells]
@@ -624,6 +700,9 @@ proc alvos::study::run {args} {
         set c [cell_arcs $cell $corner]
         dict set ctx cells $cell $c
         set arcs [dict merge $arcs [dict get $c arcs]]
+    }
+    if {[dict get $o -from] ne ""} {
+        set arcs [scaled_start $arcs [dict get $o -from] $corner]
     }
     variable costs [dict create]
     set loop_result [loop $arcs [list alvos::study::ngspice_measure $ctx] \

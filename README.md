@@ -53,6 +53,19 @@ with more than one state gets a `when` group per state. The planner also plans t
 `three_state_enable` and `three_state_disable` arcs, but the sweep does not measure them
 yet. Sequential cells and cells without a timing arc are refused by name.
 
+The leakage states are every assignment of the inputs. tests/logic.test compares the
+planned (`related_pin`, `timing_type`, `when`) groups and leakage states with the kit's
+typ_1p20V_25C library: the groups of inv_1, buf_1, nand2_2, a21oi_1, mux2_1, xor2_1,
+ebufn_2 and the 21 cells of the inverter, buffer, delay, NAND and NOR family, and the
+leakage states of inv_1, nand2_1, nor3_1 and that family. A kit leakage `when` that names
+the output ("A&!Y" in inv_2) is read with the output's function, so it holds the one state
+the planned `when` holds. The table below gives every difference found in those
+comparisons.
+
+| cell | planned | kit |
+|---|---|---|
+| sg13g2_nor3_1, sg13g2_nor3_2 | 8 leakage states, one for each assignment of A, B and C | 7 leakage groups: "B&C" holds both A=0 and A=1 |
+
 ### 1.2 Arc deck
 
 One arc deck holds every point of a cell at a corner (each arc, side state, slew and
@@ -177,6 +190,7 @@ quoted.
 | midpoints | `-report FILE` | reports/midpoints-CORNER.md | the study report |
 | midpoints | `-rounds N` | 6 | the most insertion rounds |
 | midpoints | `-ratio R` | 1.2 | an interval whose two index values lie within R of each other is not split |
+| midpoints | `-from CELL` | none: the kit's grid | each arc starts from CELL's final grid of the same pins in grids/CORNER.tsv, carried onto the arc's kit grid (section 3.2) |
 | temperature-table | `-cells`, `-corners`, `-temp` | the session's six cells, `shipped`, `{-40 27 125}` | the records read |
 | temperature-table | `-run TEXT` | the sweep command and the time | the run named in the table |
 | temperature-table | `-out FILE` | reports/temperature-session.md | the table |
@@ -329,6 +343,30 @@ bar. An arc that fails is not written, and midpoints names it on stderr.
 The ten studied cells are sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1,
 sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_nor3_1, sg13g2_xnor2_1, sg13g2_mux2_1 and
 sg13g2_buf_8.
+
+A study may start from a studied cell's final grid instead of the kit's (`-from CELL`).
+Each index value of CELL's arc of the same pins keeps its place between the two kit values
+around it, on a log scale, and is carried onto the studied cell's kit grid. A larger
+drive's loads so scale by the ratio of the two cells' kit load grids, interval by
+interval. The loop and the check round are unchanged from there. The table below gives
+the trial of sg13g2_inv_4 at typ_1p20V_25C, run both ways side by side at 14:57 UTC on
+2026-12-24 while seven studies shared the 8 cores. The kit's-grid run is in
+reports/midpoints-typ_1p20V_25C.md. The other wrote its grid to a scratch file, and its
+report, reports/scaled-start-typ_1p20V_25C.md, was written again from the trial's cache
+by the run of 15:07 UTC (no deck ran; the CPU seconds are those of the trial's runs).
+The worst midpoint is the one furthest past the bar by the smaller of its two ratios to
+5% and 2 ps.
+
+| start | rounds | study points | study CPU s | final grid | sweep CPU s | worst check-round midpoint |
+|---|---:|---:|---:|---|---:|---|
+| the kit's grid | 3 | 1081 | 87.9 | 13 x 17 | 19.1 | fall_transition +2.19% 1.50 ps at 0.1353 ns, 73.336 fF |
+| inv_1's final grid | 0 | 891 | 72.1 | 14 x 17 | 19.7 | rise_transition +2.44% 0.70 ps at 0.030494 ns, 23.578 fF |
+
+Both final grids hold the same 17 loads; the scaled one holds one more slew (0.12965 ns).
+The scaled start passed the same check round for 18% less study CPU. The other larger
+drives of the family were therefore studied from it: inv_2, inv_8 and inv_16 from inv_1,
+and inv_4 from inv_1 at the six other corners. buf_2 and buf_4 start from buf_1, and
+buf_16 from buf_8.
 
 Each study merges its arcs by (cell, pin, output) into the grids file and adds a section
 to reports/midpoints-CORNER.md. The report holds one section per run, newest first, with
@@ -499,6 +537,7 @@ deck is started.
 | 1205 | a study input lacks a grid, a state or a result | fix the caller |
 | 1206 | the study report is garbled, or a cached deck lacks its CPU seconds | delete the report, or run with a fresh `-build` |
 | 1207 | an arc failed its check round, so its cell is left out | read the study report |
+| 1208 | a `-from` cell that cannot start the study: no grids file at the corner, no arc of the same pins there, an arc that failed its check round, kit grids of unequal length, or an index value outside the kit's | study the cell from the kit's grid, or study the `-from` cell first |
 | 1301 | a bad option to the Yosys mapping | fix the caller |
 | 1302 | yosys is not on PATH | install Yosys |
 | 1303 | the Liberty or design file to map does not exist | give the path of a written library or design |
