@@ -336,7 +336,8 @@ proc kit_cell {cell} {
                     if {$rp eq ""} { error "$cell $pin: timing group without related_pin" }
                     set type [attr $tbody timing_type]
                     if {$type eq ""} { set type combinational }
-                    lappend groups [list $rp $pin $type [attr $tbody when]]
+                    lappend groups [list $rp $pin $type [attr $tbody when] \
+                        [attr $tbody timing_sense]]
                 }
             }
             default { error "$cell $pin: no direction read" }
@@ -376,8 +377,26 @@ proc plan_vs_kit {cell} {
             set kit [lreplace $kit $hit $hit]
         }
     }
-    foreach kg $kit { lappend unmatched [list kit $kg] }
+    foreach kg $kit { lappend unmatched [list kit [lrange $kg 0 3]] }
     return $unmatched
+}
+
+# Planned timing_sense of each group against the kit's group of the same pins and when:
+# {related_pin planned kit} for each group whose senses differ.
+proc sense_vs_kit {cell} {
+    set k [kit_cell $cell]
+    set out {}
+    foreach g [plan [dict filter $k key inputs outputs]] {
+        foreach kg [dict get $k groups] {
+            if {[lindex $kg 0] eq [dict get $g related_pin] && [lindex $kg 1] eq [dict get $g out]
+                    && [same_when [lindex $kg 3] [dict get $g when]]
+                    && [lindex $kg 4] ne [dict get $g timing_sense]} {
+                lappend out [list [dict get $g related_pin] [dict get $g timing_sense] \
+                    [lindex $kg 4]]
+            }
+        }
+    }
+    return $out
 }
 
 foreach cell {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1
@@ -434,6 +453,24 @@ foreach cell $family {
         plan_vs_kit $cell
     } {}
 }
+# nand2b and nor2b drive Y from A_N (B_N) through an inner inverter: positive unate there,
+# negative from the other inputs, as in the kit.
+test logic-sense-nand2b {A_N->Y positive, B->Y negative} -body {
+    list [lmap g [plan [dict filter [kit_cell sg13g2_nand2b_1] key inputs outputs]] {
+        list [dict get $g related_pin] [dict get $g timing_sense] }] [sense_vs_kit sg13g2_nand2b_1]
+} -result {{{A_N positive_unate} {B negative_unate}} {}}
+
+test logic-sense-nor2b {A->Y negative, B_N->Y positive} -body {
+    list [lmap g [plan [dict filter [kit_cell sg13g2_nor2b_1] key inputs outputs]] {
+        list [dict get $g related_pin] [dict get $g timing_sense] }] [sense_vs_kit sg13g2_nor2b_1]
+} -result {{{A negative_unate} {B_N positive_unate}} {}}
+
+foreach cell $family {
+    test logic-sense-kit-[string range $cell 7 end] "timing_sense of $cell as the kit's" {
+        sense_vs_kit $cell
+    } {}
+}
+
 foreach cell [list sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 {*}$family] {
     set expected [expr {$cell in {sg13g2_nor3_1 sg13g2_nor3_2} ? $merged : {}}]
     test logic-leakage-kit-[string range $cell 7 end] "leakage states of $cell against the kit's" {

@@ -95,6 +95,27 @@ test yosys-added-index-value-maps {a library with indices longer than the kit's 
     file delete -force $work
 } -result {1 1 {} {{} 1}}
 
+# ---------------------------------------------------------------- the full library
+
+# lib/full/alvos_typ_1p20V_25C.lib holds every cell signed off at the seven locked corners
+# (signoff/full.toml), the CI sample and the inverter, buffer, delay, NAND and NOR family
+# among them; ABC maps the comparator with some of that family's cells.
+set full [file join $libdir full alvos_typ_1p20V_25C.lib]
+set family {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_buf_2 sg13g2_buf_4
+    sg13g2_buf_16 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+    sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1
+    sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2}
+
+test yosys-full-library-uses-family {the full library maps small.v with a cell of the family} -body {
+    set r [map $full full]
+    lassign [own_cells $full [dict get $r cells]] foreign any
+    set used [lmap c [dict keys [dict get $r cells]] { expr {$c in $family ? $c : [continue]} }]
+    list $foreign $any [expr {[llength $used] ? "family cells used" : "no family cell in\
+        [dict keys [dict get $r cells]]"}] [expr {[llength [lib_cells $full]] >= 31}]
+} -cleanup {
+    file delete -force $work
+} -result {{} 1 {family cells used} 1}
+
 # ---------------------------------------------------------------- failures
 
 # ABC stops on an assertion in its &nf mapper when a library has no two-input NAND, NOR,

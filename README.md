@@ -340,9 +340,13 @@ direct runs at every midpoint. An arc also fails its check round when one of its
 points differs between the loop's run and the sweep's run by more than the repeatability
 bar. An arc that fails is not written, and midpoints names it on stderr.
 
-The ten studied cells are sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1,
-sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_nor3_1, sg13g2_xnor2_1, sg13g2_mux2_1 and
-sg13g2_buf_8.
+The ten studied cells, `midpoints`' default, are sg13g2_inv_1, sg13g2_buf_1,
+sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_nor3_1,
+sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8. The 21 cells of the inverter, buffer,
+delay, NAND and NOR family were studied after them, on 2026-12-24: sg13g2_inv_2, inv_4,
+inv_8, inv_16, buf_2, buf_4, buf_16, dlygate4sd1_1, dlygate4sd2_1, dlygate4sd3_1,
+nand2b_1, nand2b_2, nand3_1, nand3b_1, nand4_1, nor2_2, nor2b_1, nor2b_2, nor3_2, nor4_1
+and nor4_2.
 
 A study may start from a studied cell's final grid instead of the kit's (`-from CELL`).
 Each index value of CELL's arc of the same pins keeps its place between the two kit values
