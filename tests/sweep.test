@@ -72,14 +72,14 @@ test sweep-result-ngspice-failed {a run that exited non-zero is a failed point w
     alvos::sweep::arc_result {#status 1 #message "Error: no such model"} 0 $pt $h
 } {{ngspice: Error: no such model}}
 
-# ---------------------------------------------------------------- one retry
+# ---------------------------------------------------------------- retries
 
 # The fake ngspice (tests/cases/fake-ngspice) prints tw_K and a failed d1_K for every
 # point. On the kit grid, each of inv_1's 7 slews x 7 loads = 49 points is no-cross in the
-# first arc deck, and all 49 go to one retry deck with edge spacing 4 and fail there. The
-# pin-capacitance deck prints nothing, so input A fails for both edges and each of the two
-# leakage states fails. Failed: 49 + 2 + 2 = 53.
-test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails} -setup {
+# first arc deck; all 49 go to one retry deck with edge spacing 4, then to one with 16, and
+# fail there. The pin-capacitance deck prints nothing, so input A fails for both edges and
+# each of the two leakage states fails. Failed: 49 + 2 + 2 = 53.
+test sweep-retry-twice {a no-cross point runs again at spacing 4 and 16, then fails} -setup {
     set build [work_dir sweep-retry]
     set count [file join $build ngspice-runs]
     set saved_path $::env(PATH)
@@ -99,7 +99,7 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
     set ::env(PATH) $saved_path
     unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
     set alvos::deck::header ""
-} -result [list {{arc 1} {arc 4} other} 53 49 \
+} -result [list {{arc 1} {arc 16} {arc 4} other} 53 49 \
     {sg13g2_inv_1 {typ_1p20V_25C A->Y - slew 1.86e-11 s load 1e-15 F} no-cross} \
     "# alvos sweep records of sg13g2_inv_1 at typ_1p20V_25C" \
     "# corner typ_1p20V_25C: process tt, supply 1.2 V, temperature 25 C" \
@@ -107,6 +107,28 @@ test sweep-retry-once {a no-cross point runs once more at spacing 4, then fails}
     "cell\tpin\tout\ttiming_type\tout_edge\tside_state\tslew_s\tload_F\tdelay_s\ttransition_s\tstatus" \
     "sg13g2_inv_1\tA\tY\tcombinational\tfall\t-\t1.86e-11\t1e-15\t-\t-\tno-cross" \
     [expr {3 + 1 + 98}] 98]
+
+# The fake answers no-cross at spacings 1 and 4 and as inv_1 at 16: every one of the 49
+# points runs three times and passes at the last, and nothing fails.
+test sweep-retry-second-passes {a point that fails at 4 x the window is measured at 16 x} -setup {
+    set build [work_dir sweep-retry-wide]
+    set count [file join $build ngspice-runs]
+    set saved_path $::env(PATH)
+    set ::env(PATH) [file join $::test_dir cases fake-ngspice]:$::env(PATH)
+    set ::env(ALVOS_FAKE_COUNT) $count
+    set ::env(ALVOS_FAKE_MODE) wide
+    set alvos::deck::header ""
+} -body {
+    set failed [alvos::sweep::sweep -cells sg13g2_inv_1 -corners typ_1p20V_25C -jobs 1 \
+        -build $build -grids kit]
+    set records [read_lines [file join $build sweep typ_1p20V_25C sg13g2_inv_1.tsv]]
+    list [lsort [read_lines $count]] [llength $failed] \
+        [llength [lsearch -all -regexp $records {\tok$}]]
+} -cleanup {
+    set ::env(PATH) $saved_path
+    unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
+    set alvos::deck::header ""
+} -result {{{arc 1} {arc 16} {arc 4} other} 0 98}
 
 # ---------------------------------------------------------------- a second simulation
 

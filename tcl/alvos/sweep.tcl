@@ -10,6 +10,11 @@ namespace eval alvos::sweep {
     variable edge_start 20e-12
     # Settling window of the pin-capacitance deck after each ramp.
     variable pincap_window 2e-9
+    # Window factors of the retries, in turn
+    # The window comes from the transition before a point, which says nothing of a delay
+    # cell's nanoseconds: dlygate4sd3_1 at slow_1p35V_125C, 18.6 ps and 64.8 fF, lay 0.14
+    # mV short of its 1% band at the end of 4 x 300 ps.
+    variable retry_spacings {4 16}
     variable results [dict create]
     # Decks of this process's runs found in the cache and run, for the sweep's last line.
     variable tally {cached 0 run 0}
@@ -582,12 +587,13 @@ proc alvos::sweep::energy {q i_leak t_end v_start v_end load vdd edge} {
 
 # ---------------------------------------------------------------- measuring points
 
-# Arc decks with their one retry
+# Arc decks with their retries
 # DECKS: {id kitcell points transitions corner header} each. With no transitions a deck
 # is a chain, each point's window taken from the transition at the load before it at the
 # same slew; else each point starts from its own transition, scaled by its load ratio. A
-# no-cross or unsettled point runs once more, in one retry deck per deck, with four times
-# the window; what fails there has failed. COSTS_VAR gets id -> {cpu ran} of every deck.
+# no-cross or unsettled point runs again in one retry deck per deck at each factor of
+# retry_spacings in turn, four and then sixteen times the window, while it still fails
+# so; what fails at the last has failed. COSTS_VAR gets id -> {cpu ran} of every deck.
 # Returns id -> one result a point, as arc_result gives it.
 proc alvos::sweep::measure {build decks jobs progress {costs_var ""}} {
     if {$costs_var ne ""} { upvar 1 $costs_var costs }
@@ -606,20 +612,20 @@ proc alvos::sweep::arc_tasks {decks} {
     return $tasks
 }
 
-# The points of DECKS from their runs RES (id -> measure dict), after the one retry.
+# The points of DECKS from their runs RES (id -> measure dict), after the retries. The
+# first retry deck of a deck is {ID retry}, a later one {ID retry FACTOR}.
 proc alvos::sweep::settle {build decks res jobs progress {costs_var ""}} {
+    variable retry_spacings
     if {$costs_var ne ""} { upvar 1 $costs_var costs } else { set costs [dict create] }
     set out [dict create]
-    set retry {}
-    set again [dict create]
     set headers [dict create]
+    # Points to run again: id -> {index point transition} each
+    set again [dict create]
     foreach dk $decks {
         lassign $dk id kitcell pts transitions corner_d h
-        dict set headers $id $h
+        dict set headers $id [list $kitcell $corner_d $h]
         set d [dict get $res $id]
         set rs {}
-        set rpts {}
-        set retry_transitions {}
         set prev_tr 0
         set j 0
         foreach pt $pts {
@@ -628,9 +634,8 @@ proc alvos::sweep::settle {build decks res jobs progress {costs_var ""}} {
             if {[lindex $r 0] in {no-cross unsettled}} {
                 # Only a measure that saw too short a window runs again. A crashed run
                 # keeps its message.
-                lappend rpts $pt
-                lappend retry_transitions [expr {[llength $transitions] ? [lindex $transitions $j] : $prev_tr}]
-                dict lappend again $id $j
+                dict lappend again $id [list $j $pt [expr {[llength $transitions]
+                    ? [lindex $transitions $j] : $prev_tr}]]
             } elseif {[lindex $r 0] eq "ok"} {
                 set prev_tr [expr {max([lindex $r 2], [lindex $r 4])}]
             }
@@ -638,24 +643,37 @@ proc alvos::sweep::settle {build decks res jobs progress {costs_var ""}} {
             incr j
         }
         dict set out $id $rs
-        if {[llength $rpts]} {
-            lappend retry [list [list {*}$id retry] [arc_deck $kitcell $corner_d $h $rpts 4 $retry_transitions]]
-            dict set again $id [list [dict get $again $id] $rpts]
-        }
     }
-    if {![llength $retry]} { return $out }
-    set res [run $build $retry $jobs $progress]
-    set costs [dict merge $costs [costs $res]]
-    dict for {id v} $again {
-        lassign $v idx rpts
-        set d [dict get $res [list {*}$id retry]]
-        set rs [dict get $out $id]
-        set k 0
-        foreach j $idx pt $rpts {
-            lset rs $j [arc_result $d $k $pt [dict get $headers $id]]
-            incr k
+    set n 0
+    foreach spacing $retry_spacings {
+        if {![dict size $again]} break
+        set retry {}
+        dict for {id list} $again {
+            lassign [dict get $headers $id] kitcell corner_d h
+            set rid [expr {$n ? [list {*}$id retry $spacing] : [list {*}$id retry]}]
+            lappend retry [list $rid [arc_deck $kitcell $corner_d $h \
+                [lmap x $list { lindex $x 1 }] $spacing [lmap x $list { lindex $x 2 }]]]
         }
-        dict set out $id $rs
+        set res [run $build $retry $jobs $progress]
+        set costs [dict merge $costs [costs $res]]
+        set still [dict create]
+        foreach task $retry {
+            set rid [lindex $task 0]
+            set id [lrange $rid 0 end-[expr {$n ? 2 : 1}]]
+            set d [dict get $res $rid]
+            set rs [dict get $out $id]
+            set k 0
+            foreach x [dict get $again $id] {
+                lassign $x j pt tr
+                set r [arc_result $d $k $pt [lindex [dict get $headers $id] 2]]
+                lset rs $j $r
+                if {[lindex $r 0] in {no-cross unsettled}} { dict lappend still $id $x }
+                incr k
+            }
+            dict set out $id $rs
+        }
+        set again $still
+        incr n
     }
     return $out
 }
