@@ -130,6 +130,34 @@ test sweep-retry-second-passes {a point that fails at 4 x the window is measured
     set alvos::deck::header ""
 } -result {{{arc 1} {arc 16} {arc 4} other} 0 98}
 
+# A chain at one slew, loads 1, 2, 4 and 8 fF, then a new slew at 1 and 2 fF. Points 0, 2
+# and 4 passed with transitions {10 12}, {20 25} and {30 30} ps; 1, 3, 5 failed. Point 1
+# takes 12 ps at 2 / 1 = 2, point 3 takes 25 ps at 8 / 4 = 2, point 5 takes 30 ps at 2 / 1.
+proc chain_pt {load first} { dict create load $load ratio 1.0 first $first }
+set chain [list [chain_pt 1e-15 1] [chain_pt 2e-15 0] [chain_pt 4e-15 0] [chain_pt 8e-15 0] \
+    [chain_pt 1e-15 1] [chain_pt 2e-15 0]]
+set chain_rs {{ok 1 10e-12 1 12e-12} {unsettled} {ok 1 20e-12 1 25e-12} {no-cross}
+    {ok 1 30e-12 1 30e-12} {unsettled}}
+proc rechained {rs failed {given 0}} {
+    lmap x [alvos::sweep::Rechained $::chain $given $rs [lmap j $failed {
+        list $j [lindex $::chain $j] 0 }]] {
+        lassign $x j pt tr
+        list $j [format %g [dict get $pt ratio]] [format %g [expr {$tr * 1e12}]]
+    }
+}
+
+test sweep-rechained-from-passed {each failed point takes the last passed transition before it} -body {
+    rechained $chain_rs {1 3 5}
+} -result {{1 2 12} {3 2 25} {5 2 30}}
+
+test sweep-rechained-new-slew {a point with no passed point before it in its chain keeps its own} -body {
+    rechained [lreplace $chain_rs 4 4 {no-cross}] {1 3 4 5}
+} -result {{1 2 12} {3 2 25} {4 1 0} {5 1 0}}
+
+test sweep-rechained-given {points of a deck of given transitions keep theirs} -body {
+    rechained $chain_rs {1 3} 1
+} -result {{1 1 0} {3 1 0}}
+
 # ---------------------------------------------------------------- a second simulation
 
 # nand2_2 at typ_1p20V_25C, A rising with B = 1, Y falling, at the kit grid point slew

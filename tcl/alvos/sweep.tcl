@@ -613,17 +613,20 @@ proc alvos::sweep::arc_tasks {decks} {
 }
 
 # The points of DECKS from their runs RES (id -> measure dict), after the retries. The
-# first retry deck of a deck is {ID retry}, a later one {ID retry FACTOR}.
+# first retry deck of a deck is {ID retry}, a later one {ID retry FACTOR}. A later retry
+# takes each point's window from the points of its chain that passed before it.
 proc alvos::sweep::settle {build decks res jobs progress {costs_var ""}} {
     variable retry_spacings
     if {$costs_var ne ""} { upvar 1 $costs_var costs } else { set costs [dict create] }
     set out [dict create]
     set headers [dict create]
+    set decks_by [dict create]
     # Points to run again: id -> {index point transition} each
     set again [dict create]
     foreach dk $decks {
         lassign $dk id kitcell pts transitions corner_d h
         dict set headers $id [list $kitcell $corner_d $h]
+        dict set decks_by $id [list $pts [expr {[llength $transitions] > 0}]]
         set d [dict get $res $id]
         set rs {}
         set prev_tr 0
@@ -672,10 +675,44 @@ proc alvos::sweep::settle {build decks res jobs progress {costs_var ""}} {
             }
             dict set out $id $rs
         }
-        set again $still
+        set again [dict create]
+        dict for {id list} $still {
+            dict set again $id [Rechained [lindex [dict get $decks_by $id] 0] \
+                [lindex [dict get $decks_by $id] 1] [dict get $out $id] $list]
+        }
         incr n
     }
     return $out
+}
+
+# Failed points LIST ({index point transition} each) of a chain deck of points PTS, with
+# results RS so far, each given the transition of the nearest point before it in its chain
+# that has now passed, scaled by the ratio of the two loads. A point of a deck of given
+# transitions, or with no such point before it, keeps its own. -> list
+proc alvos::sweep::Rechained {pts given rs list} {
+    if {$given} { return $list }
+    set known [dict create]
+    set prev_tr 0
+    set prev_load ""
+    set j 0
+    foreach pt $pts r $rs {
+        if {[dict get $pt first]} {
+            set prev_tr 0
+            set prev_load ""
+        }
+        if {[lindex $r 0] eq "ok"} {
+            set prev_tr [expr {max([lindex $r 2], [lindex $r 4])}]
+            set prev_load [dict get $pt load]
+        } elseif {$prev_load ne ""} {
+            dict set known $j [list [dict replace $pt ratio \
+                [expr {[dict get $pt load] / $prev_load}]] $prev_tr]
+        }
+        incr j
+    }
+    return [lmap x $list {
+        lassign $x j pt tr
+        expr {[dict exists $known $j] ? [list $j {*}[dict get $known $j]] : $x}
+    }]
 }
 
 # ---------------------------------------------------------------- the sweep
