@@ -635,9 +635,12 @@ printed result a finite number. Such a run may still hold a point without a cros
 (`no-cross`) or with an unsettled output (`unsettled`), which runs again with four times
 the window, then with sixteen times while it still fails so, and then fails. The window
 comes from the transition before a point (or 300 ps before any), which says nothing of a
-delay cell's delay: in the study of 2026-12-24 at slow_1p35V_125C, dlygate4sd3_1 at 18.6
-ps and 64.8 fF lay 0.14 mV short of its 1% band at the end of four times 300 ps. Sens
-decks still run once more only. It may also hold a transient that ngspice aborted, which
+delay cell's delay: in the studies of 2026-12-24, dlygate4sd3_1 at slow_1p35V_125C, 18.6
+ps and 64.8 fF, lay 0.14 mV short of its 1% band at the end of four times 300 ps. The
+sixteen-times run therefore takes each point's window from the last point of its chain
+(its arc-state and slew, loads rising) that has passed by then, scaled by the ratio of
+the two loads; at sixteen times 300 ps, dlygate4sd3_1 at slow_1p08V_125C and 300 fF was
+still unsettled. Sens decks still run once more only. It may also hold a transient that ngspice aborted, which
 fails with ngspice's line (for example "Timestep too small"). These fail the same way
 again, so they stay cached. A run that exited non-zero, was killed or printed nan or
 garbage fails every point of its deck with ngspice's own line and is run again next time.
