@@ -336,14 +336,17 @@ proc kit_cell {cell} {
                     if {$rp eq ""} { error "$cell $pin: timing group without related_pin" }
                     set type [attr $tbody timing_type]
                     if {$type eq ""} { set type combinational }
-                    lappend groups [list $rp $pin $type [attr $tbody when]]
+                    lappend groups [list $rp $pin $type [attr $tbody when] \
+                        [attr $tbody timing_sense]]
                 }
             }
             default { error "$cell $pin: no direction read" }
         }
     }
     if {![llength $groups]} { error "$cell: no timing group read" }
-    list inputs $inputs outputs $outputs groups $groups
+    set leakage [lmap {- lbody} [groups_of $body {\mleakage_power\s*\(()\s*\)\s*\{}] {
+        attr $lbody when }]
+    list inputs $inputs outputs $outputs groups $groups leakage $leakage
 }
 
 proc same_when {w1 w2} {
@@ -374,8 +377,26 @@ proc plan_vs_kit {cell} {
             set kit [lreplace $kit $hit $hit]
         }
     }
-    foreach kg $kit { lappend unmatched [list kit $kg] }
+    foreach kg $kit { lappend unmatched [list kit [lrange $kg 0 3]] }
     return $unmatched
+}
+
+# Planned timing_sense of each group against the kit's group of the same pins and when:
+# {related_pin planned kit} for each group whose senses differ.
+proc sense_vs_kit {cell} {
+    set k [kit_cell $cell]
+    set out {}
+    foreach g [plan [dict filter $k key inputs outputs]] {
+        foreach kg [dict get $k groups] {
+            if {[lindex $kg 0] eq [dict get $g related_pin] && [lindex $kg 1] eq [dict get $g out]
+                    && [same_when [lindex $kg 3] [dict get $g when]]
+                    && [lindex $kg 4] ne [dict get $g timing_sense]} {
+                lappend out [list [dict get $g related_pin] [dict get $g timing_sense] \
+                    [lindex $kg 4]]
+            }
+        }
+    }
+    return $out
 }
 
 foreach cell {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1
@@ -383,6 +404,78 @@ foreach cell {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux
     test logic-plan-kit-[string range $cell 7 end] "planned groups of $cell equal the kit's" {
         plan_vs_kit $cell
     } {}
+}
+
+# Leakage states against the kit's
+# Each kit `when`, which may name the output ("A&!Y"), is read as the input assignments it
+# holds; a planned state matches a kit group that holds it alone. The result lists the
+# unmatched on each side, and is {} when equal.
+proc leakage_vs_kit {cell} {
+    set k [kit_cell $cell]
+    set inputs [dict get $k inputs]
+    set held {}
+    foreach w [dict get $k leakage] {
+        set ast [alvos::logic::parse $w]
+        set in {}
+        foreach s [alvos::logic::Assignments $inputs] {
+            set values $s
+            dict for {out o} [dict get $k outputs] {
+                dict set values $out [alvos::logic::eval [alvos::logic::parse \
+                    [dict get $o function]] $s]
+            }
+            if {[alvos::logic::eval $ast $values]} { lappend in $s }
+        }
+        lappend held [list $w $in]
+    }
+    set unmatched {}
+    foreach s [alvos::sweep::leakage_states [dict create inputs $inputs]] {
+        set hit [lsearch -exact -index 1 $held [list $s]]
+        if {$hit < 0} {
+            lappend unmatched [list planned [alvos::sweep::state_text $s $inputs]]
+        } else {
+            set held [lreplace $held $hit $hit]
+        }
+    }
+    foreach h $held { lappend unmatched [list kit [lindex $h 0]] }
+    return $unmatched
+}
+
+# The family of inverters, buffers, delay cells, NAND and NOR: the same groups and the
+# same leakage states as the kit, but in nor3_2 (as in nor3_1), whose kit group "B&C" holds
+# both values of A.
+set family {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_buf_2 sg13g2_buf_4
+    sg13g2_buf_16 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+    sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1
+    sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2}
+set merged {{planned A=0,B=1,C=1} {planned A=1,B=1,C=1} {kit B&C}}
+foreach cell $family {
+    test logic-plan-kit-[string range $cell 7 end] "planned groups of $cell equal the kit's" {
+        plan_vs_kit $cell
+    } {}
+}
+# nand2b and nor2b drive Y from A_N (B_N) through an inner inverter: positive unate there,
+# negative from the other inputs, as in the kit.
+test logic-sense-nand2b {A_N->Y positive, B->Y negative} -body {
+    list [lmap g [plan [dict filter [kit_cell sg13g2_nand2b_1] key inputs outputs]] {
+        list [dict get $g related_pin] [dict get $g timing_sense] }] [sense_vs_kit sg13g2_nand2b_1]
+} -result {{{A_N positive_unate} {B negative_unate}} {}}
+
+test logic-sense-nor2b {A->Y negative, B_N->Y positive} -body {
+    list [lmap g [plan [dict filter [kit_cell sg13g2_nor2b_1] key inputs outputs]] {
+        list [dict get $g related_pin] [dict get $g timing_sense] }] [sense_vs_kit sg13g2_nor2b_1]
+} -result {{{A negative_unate} {B_N positive_unate}} {}}
+
+foreach cell $family {
+    test logic-sense-kit-[string range $cell 7 end] "timing_sense of $cell as the kit's" {
+        sense_vs_kit $cell
+    } {}
+}
+
+foreach cell [list sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 {*}$family] {
+    set expected [expr {$cell in {sg13g2_nor3_1 sg13g2_nor3_2} ? $merged : {}}]
+    test logic-leakage-kit-[string range $cell 7 end] "leakage states of $cell against the kit's" {
+        leakage_vs_kit $cell
+    } $expected
 }
 
 test logic-kit-scan-a21oi {the scan reads the kit's B1 when groups of a21oi_1} {
