@@ -4,9 +4,56 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 17:16 UTC
+
+Cells: sg13g2_dlygate4sd3_1
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_dlygate4sd3_1} -jobs 3 -rounds 6 -ratio 1.2`, run in 2 min 40 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_dlygate4sd3_1 | A->X | 7:  | 8: 0.00483736 | 1 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | -1.68% 18.03 ps at 1.8852 ns, 12.2 fF | -1.21% 13.10 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | -0.36% 0.40 ps at 0.9519 ns, 12.2 fF | -0.60% 0.34 ps at 0.6408 ns, 2.9187 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | -1.87% 22.73 ps at 1.8852 ns, 12.2 fF | -1.38% 16.90 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | -2.68% 2.86 ps at 2.5074 ns, 12.2 fF | -0.92% 0.55 ps at 0.6408 ns, 2.9187 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_dlygate4sd3_1 | 1 | 56 | 208 | 3.71 | 11 | 150.8 | 0.725 | 96.2 |
+| all | | 56 | 208 | 3.71 | | 150.8 | 0.725 | 96.2 |
+
+This run ran 8 of the 14 decks (study and final sweep) and read the other 6 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd3_1 A X state - at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_dlygate4sd3_1 A X state - at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 14:45 UTC
 
-Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
+
+Rows of sg13g2_dlygate4sd3_1 were taken out: midpoints 2026-12-24 17:02 UTC studied them again. Totals of this run are left out with them.
 
 Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 136 min 50 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
 
@@ -18,7 +65,6 @@ Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of
 |---|---|---|---|---:|---|
 | sg13g2_dlygate4sd1_1 | A->X | 7:  | 7:  | 0 | pass |
 | sg13g2_dlygate4sd2_1 | A->X | 7:  | 7:  | 0 | pass |
-| sg13g2_dlygate4sd3_1 | A->X | 7:  | 7:  | 0 | fail |
 | sg13g2_nand2b_1 | A_N->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
 | sg13g2_nand2b_1 | B->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713 | 2 | pass |
 | sg13g2_nand2b_2 | A_N->Y | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
@@ -65,10 +111,6 @@ Worst midpoint error of each table on the kit's grid (first round) and in the ch
 | sg13g2_dlygate4sd2_1 | A->X | default | rise_transition | +2.23% 2.09 ps at 2.5074 ns, 12.2 fF | +2.23% 2.09 ps at 2.5074 ns, 12.2 fF |
 | sg13g2_dlygate4sd2_1 | A->X | default | cell_fall | -1.88% 12.15 ps at 0.9519 ns, 12.2 fF | -1.88% 12.15 ps at 0.9519 ns, 12.2 fF |
 | sg13g2_dlygate4sd2_1 | A->X | default | fall_transition | +0.24% 0.20 ps at 1.8852 ns, 12.2 fF | +0.24% 0.20 ps at 1.8852 ns, 12.2 fF |
-| sg13g2_dlygate4sd3_1 | A->X | default | cell_rise | - | - |
-| sg13g2_dlygate4sd3_1 | A->X | default | rise_transition | - | - |
-| sg13g2_dlygate4sd3_1 | A->X | default | cell_fall | - | - |
-| sg13g2_dlygate4sd3_1 | A->X | default | fall_transition | - | - |
 | sg13g2_nand2b_1 | A_N->Y | default | cell_rise | -4.20% 20.28 ps at 1.8852 ns, 12.2 fF | -1.93% 8.13 ps at 1.8852 ns, 2.9187 fF |
 | sg13g2_nand2b_1 | A_N->Y | default | rise_transition | +5.81% 6.00 ps at 0.6408 ns, 12.2 fF | -1.75% 1.71 ps at 1.8852 ns, 2.9187 fF |
 | sg13g2_nand2b_1 | A_N->Y | default | cell_fall | -3.34% 15.93 ps at 1.8852 ns, 12.2 fF | -2.00% 8.05 ps at 1.8852 ns, 2.9187 fF |
@@ -202,7 +244,6 @@ Points are arc-state points (both output edges, a coarse and a measured transien
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | sg13g2_dlygate4sd1_1 | 1 | 49 | 169 | 3.45 | 4 | 54.6 | 0.323 | 18.5 |
 | sg13g2_dlygate4sd2_1 | 1 | 49 | 169 | 3.45 | 5 | 57.2 | 0.339 | 20.5 |
-| sg13g2_dlygate4sd3_1 | 1 | 49 | 169 | 3.45 | 7 | 70.3 | 0.416 | 33.6 |
 | sg13g2_nand2b_1 | 2 | 219 | 983 | 4.49 | 26 | 197.6 | 0.201 | 49.1 |
 | sg13g2_nand2b_2 | 2 | 303 | 1436 | 4.74 | 38 | 275.0 | 0.191 | 68.3 |
 | sg13g2_nand3_1 | 3 | 444 | 2097 | 4.72 | 56 | 449.6 | 0.214 | 94.8 |
@@ -214,7 +255,6 @@ Points are arc-state points (both output edges, a coarse and a measured transien
 | sg13g2_nor3_2 | 3 | 520 | 2505 | 4.82 | 65 | 632.4 | 0.252 | 131.2 |
 | sg13g2_nor4_1 | 4 | 590 | 2803 | 4.75 | 76 | 1170.7 | 0.418 | 253.3 |
 | sg13g2_nor4_2 | 4 | 637 | 3046 | 4.78 | 82 | 1183.0 | 0.388 | 256.2 |
-| all | | 4589 | 21433 | 4.67 | | 6122.3 | 0.286 | 1400.0 |
 
 This run ran 590 of the 595 decks (study and final sweep) and read the other 5 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
 
@@ -228,7 +268,6 @@ Every grid point was run twice: in the loop (its own deck and window) and in the
 
 Arcs whose check failed; their cells are not written at slow_1p08V_125C:
 
-- sg13g2_dlygate4sd3_1 A X: sweep failed: sg13g2_dlygate4sd3_1 slow_1p08V_125C A->X - slew 1.86e-11 s load 3.9e-14 F unsettled
 ## Run: midpoints 2026-12-24 15:18 UTC
 
 Cells: sg13g2_buf_16
