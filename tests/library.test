@@ -68,4 +68,34 @@ test library-nand2-worst-midpoint-own-run {the written table at its worst midpoi
         own [format %.2f [expr {$own * 1e12}]] ps"}
 } -result within
 
+# nor2b_1 B_N->Y cell_fall at the worst check-round midpoint of the inverter, buffer,
+# delay, NAND and NOR family's grid studies (any corner): typ_1p35V_25C, 0.0576 ns and
+# 2.9187 fF, halfway between grid points on both axes. The study's direct run gave 65.82
+# ps and its swept table 64.17 ps (-2.50%). The library beside the hand deck was written
+# by `alvos write-lib -cells sg13g2_nor2b_1 -corners typ_1p35V_25C -out
+# tests/cases/nor2b-point/alvos_typ_1p35V_25C.lib` from the records of the full library's
+# sweep (signoff/full.toml), whose nor2b_1 it equals. Its table, interpolated there, must
+# lie within half the arcs bar (2.5% or 1 ps) of the hand deck
+# tests/cases/nor2b-point/nor2b_1_BN_fall_midpoint.sp, run at a 0.1 ps step.
+test library-family-worst-midpoint-own-run {the family's worst midpoint against a hand deck} -body {
+    set own [own_run [file join $::test_dir cases nor2b-point nor2b_1_BN_fall_midpoint.sp] \
+        d_fall]
+    set full [alvos::liberty::read [file join $::test_dir cases nor2b-point \
+        alvos_typ_1p35V_25C.lib] -cells sg13g2_nor2b_1]
+    set p [alvos::liberty::group [alvos::liberty::group $full cell sg13g2_nor2b_1] pin Y]
+    set tab ""
+    foreach t [alvos::liberty::groups $p timing] {
+        if {[alvos::liberty::attr $t related_pin] eq "B_N" && [alvos::liberty::attr $t when ""] eq ""} {
+            set tab [alvos::liberty::table [alvos::liberty::group $t cell_fall]]
+        }
+    }
+    if {$tab eq ""} { error "no B_N->Y timing group without when in nor2b_1" }
+    set got [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
+        [dict get $tab values] 0.0576 0.0029186775] * 1e-9}]
+    set ps [expr {abs($got - $own) * 1e12}]
+    set pct [expr {100 * [rel_err $got $own]}]
+    expr {$pct <= 2.5 || $ps <= 1.0 ? "within" : "table [format %.3f [expr {$got * 1e12}]] ps,\
+        own [format %.3f [expr {$own * 1e12}]] ps, [format %.3f $pct]%"}
+} -result within
+
 finish

@@ -372,6 +372,31 @@ drives of the family were therefore studied from it: inv_2, inv_8 and inv_16 fro
 and inv_4 from inv_1 at the six other corners. buf_2 and buf_4 start from buf_1, and
 buf_16 from buf_8.
 
+The table below gives the family's studies at the seven locked corners (41 arc-states a
+corner), summed over the family's rows of each report's cost table. The fourteen cells
+other than the larger drives ran as one study a corner from 14:45 UTC on 2026-12-24, the
+seven studies side by side on two workers each; the larger drives ran beside them from
+15:01, and dlygate4sd3_1 ran again at three corners after the retry of section 6 was
+extended (17:02 to 17:18). CPU seconds were measured while up to 28 ngspice runs shared
+the 8 cores. The worst midpoint is the family's check-round midpoint furthest past the
+bar.
+
+| corner | study CPU s | sweep CPU s | core-minutes an arc-state | study points / final grid points | worst check-round midpoint |
+|---|---:|---:|---:|---:|---|
+| typ_1p20V_25C | 5787 | 1232 | 2.85 | 4.59 | nor2_2 B->Y cell_fall -2.49% 2.05 ps at 0.1353 ns, 17.02 fF |
+| typ_1p50V_25C | 4928 | 1041 | 2.43 | 4.57 | nor4_2 D->Y rise_transition -2.48% 1.49 ps at 0.11312 ns, 1 fF |
+| slow_1p08V_125C | 6521 | 1557 | 3.28 | 4.48 | buf_4 A->X cell_fall -2.49% 12.77 ps at 1.8852 ns, 61.846 fF |
+| slow_1p35V_125C | 5459 | 1165 | 2.69 | 4.55 | nor2_2 B->Y rise_transition +3.47% 1.00 ps at 0.030494 ns, 2.7306 fF |
+| fast_1p32V_m40C | 5247 | 1076 | 2.57 | 4.60 | nor4_2 D->Y rise_transition +2.50% 0.99 ps at 0.030494 ns, 1 fF |
+| fast_1p65V_m40C | 4973 | 1019 | 2.44 | 4.65 | nor4_1 D->Y rise_transition -2.50% 1.77 ps at 0.1353 ns, 2.7306 fF |
+| typ_1p35V_25C | 5299 | 1098 | 2.60 | 4.57 | nor2b_1 B_N->Y cell_fall -2.50% 1.64 ps at 0.0576 ns, 2.9187 fF |
+
+The family cost 2.43 to 3.28 core-minutes an arc-state a corner, against the plan's 4.3 to
+5.6 measured on the first ten cells, and 12.9 core-hours in all (1.6 h on 8 cores, against
+the plan's 2.6 to 3.3 h). No cell's study ran more than 4.99 times its final grid's points,
+under the plan's budget of six. Every arc of the 21 cells passed its check round at every
+locked corner.
+
 Each study merges its arcs by (cell, pin, output) into the grids file and adds a section
 to reports/midpoints-CORNER.md. The report holds one section per run, newest first, with
 the arcs and their verdicts, the tables, the cost in points and CPU seconds, the greatest
@@ -604,6 +629,7 @@ selection that matches no case fails.
 | grid study: each interval midpoint of a written table against its direct run, in the loop and in each check round | half the arcs bar, 2.5% and 1 ps (a midpoint misses only when past both) | the study's check round (reports/midpoints-CORNER.md, the `check` field of grids files) and write-lib's check round (section 3.4); tests/study.test |
 | a grid point run in the loop's deck against the same point in the sweep's deck | 0.25% | the study's check round, printed under "Second simulation" in every study report; tests/sweep.test |
 | a swept or sens delay against a hand-written single-point deck | 0.5% | tests/sweep.test, tests/library.test, tests/sens.test |
+| the written table at the family's worst check-round midpoint (nor2b_1 B_N->Y cell_fall at typ_1p35V_25C, 0.0576 ns and 2.9187 fF) against a hand-written deck | half the arcs bar, 2.5% or 1 ps | tests/library.test, `library-family-worst-midpoint-own-run` |
 | sens: H0 against the three-point central difference | 5% | tests/sens.test |
 | sens: H0 against the hand-written decks' own quotient, sign included | 5% | tests/sens.test |
 | pin capacitance against signoff's own runs | a factor of 1.35 | signoff `arcs` (signoff's own bar) |
@@ -1142,7 +1168,11 @@ period_factor_2 (jtf). CI then prints the reference histograms and the pending l
 when `pending-gates` finds an accuracy gate there or when signoff ends other than PASS or
 OPEN. Besides signoff, the
 tests map a small design with every committed library in Yosys (tests/yosys.test) and
-read the written Liberty in OpenSTA (tests/writelib.test). The last run of
+read the written Liberty in OpenSTA (tests/writelib.test). lib/full/alvos_typ_1p20V_25C.lib
+is the full library of signoff/full.toml at typ_1p20V_25C, 31 cells, copied from that
+run's write-lib; mapped with it, the comparator of tests/yosys.test uses nand2b_1,
+nand3_1, nand3b_1, nand4_1, nor2b_1 and nor4_1 of the family (156.04 square microns,
+`stat -liberty`). The last run of
 signoff/full.toml is reports/full-signoff.md, written by `alvos signoff-report` from the
 run's report.json. That run of 2026-12-23 08:24 UTC ended SIGNOFF PASS: the ten studied
 cells at the seven locked corners, 1764 of 1764 arcs items.
