@@ -814,6 +814,20 @@ slower. The search of the six cells took 1463 CPU seconds (308 s on 8 workers). 
 the 168 rows of the temperature table the 27 C delay lies outside the -40 C and 125 C
 ends, so a two-temperature slope does not bound the delay between them.
 
+The family of inverters, buffers, delay cells, NAND and NOR has a report of its own,
+reports/compare-family.md, made without `-temp` (its records hold the seven locked
+corners only; the session's -40 C, 27 C and 125 C sweep at the other twelve corners was
+not run for it). `alvos compare -cells {the 21 cells} -inversion all -jobs 4` ran its 44
+inversion decks at 17:39 UTC on 2026-12-24, on the records of the full library's
+write-lib of that day, in 324 s wall and 1097 CPU seconds (GNU time, the whole command).
+It gives 19 findings, all of one kind: at typ 25 C between 1.2 and 1.5 V (slow 125 C
+between 1.08 and 1.35 V for nor2_2) the kit's quotient of a falling output is 33% to 35%
+larger than ngspice's, in inv_2 to inv_16, nor2_2, nor2b_1, nor2b_2, nor3_2, nor4_1 and
+nor4_2 (nor4_2 B->Y: +0.3151 against +0.2335 ps/mV). Each of the family's 41 arcs, at both
+output edges, changes the sign of its temperature slope between 0.8 and 1.65 V. Most inversion
+supplies lie between 1.0 and 1.35 V; dlygate4sd3_1 inverts at 0.848 V (rise) and 0.869 V
+(fall), and nor2_2 at 1.387 V (A->Y rise) and 1.527 to 1.554 V (falls).
+
 The inversion search runs decks of its own (templates/sens.sp, one a cell and
 temperature), every side state, edge and supply at the arc's middle point. compare never
 reads signoff's reports. A corner without records stops it with 802, naming the sweep to
@@ -1003,7 +1017,7 @@ decks at the seven corners took 2083.6 CPU seconds without them (the 8-core CI o
 0c0c6c9, 2026-12-24 05:41 UTC) and 2039.6 s with the first power decks (the same decks
 on 8 workers, machine otherwise idle, 2026-12-24 05:55 UTC), of which the
 pin-capacitance decks took 7.2 s and 61.4 s. The final pin-capacitance deck, which runs
-each still edge from its own DC state, took 63.6 s in the run of reports/full-signoff.md.
+each still edge from its own DC state, took 63.6 s in the full run of 2026-12-24 06:43 UTC.
 Both runs wrote the same delay, transition and capacitance records at every corner
 (`cmp` of each file). On two cores, though, CI's sweep and write-lib took 951 s at 70aa407
 against 824 s and 846 s at 592e15d and 138d3e1 (the table below), 12% to 15% more, past
@@ -1174,8 +1188,9 @@ run's write-lib; mapped with it, the comparator of tests/yosys.test uses nand2b_
 nand3_1, nand3b_1, nand4_1, nor2b_1 and nor4_1 of the family (156.04 square microns,
 `stat -liberty`). The last run of
 signoff/full.toml is reports/full-signoff.md, written by `alvos signoff-report` from the
-run's report.json. That run of 2026-12-23 08:24 UTC ended SIGNOFF PASS: the ten studied
-cells at the seven locked corners, 1764 of 1764 arcs items.
+run's report.json. That run of 2026-12-24 17:39 UTC ended SIGNOFF PASS: the ten studied
+cells and the 21 of the inverter, buffer, delay, NAND and NOR family at the seven locked
+corners, 5617 of 5617 arcs items, kit medians 3.51% to 4.22%.
 
 ## 13. Timed paths
 
