@@ -239,12 +239,14 @@ test report-markdown-alignment {the first LEFT columns left, the rest right} -bo
 } -result {{| a | b | c |} |---|---|---:| {| 1 | 2 | 3 |}}
 
 test report-grids-name-own {a corner's own file in any checkout reads grids/CORNER.tsv} -body {
-    alvos::report::GridsName /elsewhere/grids/typ_1p20V_25C.tsv typ_1p20V_25C
+    alvos::report::GridsName [file join elsewhere grids typ_1p20V_25C.tsv] typ_1p20V_25C
 } -result grids/typ_1p20V_25C.tsv
 
-test report-grids-name-scratch {a scratch grids file is named by its path} -body {
-    list [alvos::report::GridsName /tmp/trial/typ_1p20V_25C.tsv typ_1p20V_25C] \
-        [alvos::report::GridsName /x/grids/typ_1p50V_25C.tsv typ_1p20V_25C]
-} -result {/tmp/trial/typ_1p20V_25C.tsv /x/grids/typ_1p50V_25C.tsv}
+test report-grids-name-scratch {a scratch grids file is named by its path from the root} -body {
+    list [alvos::report::GridsName [file join $::alvos::root build trial typ_1p20V_25C.tsv] \
+        typ_1p20V_25C] \
+        [alvos::report::GridsName [file join $::alvos::root grids typ_1p50V_25C.tsv] \
+        typ_1p20V_25C]
+} -result {build/trial/typ_1p20V_25C.tsv grids/typ_1p50V_25C.tsv}
 
 finish

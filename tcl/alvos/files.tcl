@@ -66,3 +66,11 @@ proc alvos::files::check_out {file code what name example} {
             you can write"
     }
 }
+
+# FILE under the project's root as a path from there; any other as given.
+proc alvos::files::relative {file} {
+    set root [file normalize $::alvos::root]
+    set f [file normalize $file]
+    if {[string first $root/ $f] == 0} { return [string range $f [string length $root/] end] }
+    return $file
+}

@@ -325,12 +325,13 @@ proc alvos::report::study {file d} {
     alvos::files::write $file "[join $L \n]\n" 1206 "report"
 }
 
-# grids/CORNER.tsv for a corner's own file (in this checkout or another), else the path
+# grids/CORNER.tsv for a corner's own file (in this checkout or another), else the path,
+# from the project's root where it lies under it
 proc alvos::report::GridsName {gfile corner} {
     if {[file tail $gfile] eq "$corner.tsv" && [file tail [file dirname $gfile]] eq "grids"} {
         return grids/$corner.tsv
     }
-    return $gfile
+    return [alvos::files::relative $gfile]
 }
 
 # Run sections of a report's text, each a list of lines from its "## Run: " heading

@@ -918,7 +918,7 @@ proc alvos::sweep::sweep {args} {
             lappend notes "grid: the kit's own (-grids kit)"
             set refined {}
         } else {
-            lappend notes "grid: [Relative $gfile] ($why)"
+            lappend notes "grid: [alvos::files::relative $gfile] ($why)"
             set refined [alvos::grids::read $gfile]
         }
         set range [alvos::kit::extrapolation $cd]
@@ -989,10 +989,3 @@ proc alvos::sweep::sweep {args} {
     return $failed
 }
 
-# FILE under the project's root as a path from there; any other as given.
-proc alvos::sweep::Relative {file} {
-    set root [file normalize $::alvos::root]
-    set f [file normalize $file]
-    if {[string first $root/ $f] == 0} { return [string range $f [string length $root/] end] }
-    return $file
-}

@@ -355,11 +355,11 @@ drive's loads so scale by the ratio of the two cells' kit load grids, interval b
 interval. The loop and the check round are unchanged from there. The table below gives
 the trial of sg13g2_inv_4 at typ_1p20V_25C, run both ways side by side at 14:57 UTC on
 2026-12-24 while seven studies shared the 8 cores. The kit's-grid run is in
-reports/midpoints-typ_1p20V_25C.md. The other wrote its grid to a scratch file, and its
-report, reports/scaled-start-typ_1p20V_25C.md, was written again from the trial's cache
-by the run of 15:07 UTC (no deck ran; the CPU seconds are those of the trial's runs).
-The worst midpoint is the one furthest past the bar by the smaller of its two ratios to
-5% and 2 ps.
+reports/midpoints-typ_1p20V_25C.md. The scaled run wrote its grid to a scratch folder
+that was later deleted; reports/scaled-start-typ_1p20V_25C.md is its repeat from an empty
+cache at 17:56 UTC, while CI shared the machine, with the same points, grid and errors
+and 62.9 and 17.6 CPU seconds. The worst midpoint is the one furthest past the bar by the
+smaller of its two ratios to 5% and 2 ps.
 
 | start | rounds | study points | study CPU s | final grid | sweep CPU s | worst check-round midpoint |
 |---|---:|---:|---:|---|---:|---|

@@ -4,11 +4,11 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
-## Run: midpoints 2026-12-24 15:07 UTC
+## Run: midpoints 2026-12-24 17:56 UTC
 
 Cells: sg13g2_inv_4
 
-Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 1 min 54 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in /work/main/build-trial/typ_1p20V_25C.tsv name this run.
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_inv_4} -jobs 2 -rounds 6 -ratio 1.2 -from sg13g2_inv_1`, run in 1 min 02 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in build/trial/typ_1p20V_25C.tsv name this run.
 
 Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
 
@@ -37,10 +37,10 @@ Points are arc-state points (both output edges, a coarse and a measured transien
 
 | cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| sg13g2_inv_4 | 1 | 238 | 891 | 3.74 | 18 | 72.1 | 0.081 | 19.7 |
-| all | | 238 | 891 | 3.74 | | 72.1 | 0.081 | 19.7 |
+| sg13g2_inv_4 | 1 | 238 | 891 | 3.74 | 18 | 62.9 | 0.071 | 17.6 |
+| all | | 238 | 891 | 3.74 | | 62.9 | 0.071 | 17.6 |
 
-This run ran 0 of the 19 decks (study and final sweep) and read the other 19 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+This run ran 18 of the 19 decks (study and final sweep) and read the other 1 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
 
 ### Second simulation
 
