@@ -339,11 +339,6 @@ test study-scaled-start-from-grids {inv_4 starts from inv_1's 14 x 17 final grid
         [fF [lrange [dict get $a start_loads] end-1 end]]
 } -result {14 17 {720 1200}}
 
-test study-scaled-start-unstudied-fails {a cell without a study at the corner is no start} -body {
-    set arcs [dict get [alvos::study::cell_arcs sg13g2_inv_4 typ_1p20V_25C] arcs]
-    alvos::study::scaled_start $arcs sg13g2_inv_16 typ_1p20V_25C
-} -returnCodes error -match glob -result {ALVOS-1208: sg13g2_inv_16 has no studied arc A->Y*}
-
 test study-scaled-start-other-pins-fail {buf_1 has no A->Y to start an inverter from} -body {
     set arcs [dict get [alvos::study::cell_arcs sg13g2_inv_4 typ_1p20V_25C] arcs]
     alvos::study::scaled_start $arcs sg13g2_buf_1 typ_1p20V_25C
@@ -371,6 +366,11 @@ proc grids_file {name lines {corner typ_1p20V_25C}} {
 }
 set inv {sg13g2_inv_1 A Y 1.86e-11,9.66e-11 1e-15,4.68e-14 pass - {run 1}}
 set buf {sg13g2_buf_1 A X 1.86e-11,9.66e-11 1e-15,4.68e-14 fail {cell_rise 9%} {run 1}}
+
+test study-scaled-start-unstudied-fails {a cell without a line in the grids file is no start} -body {
+    set arcs [dict get [alvos::study::cell_arcs sg13g2_inv_4 typ_1p20V_25C] arcs]
+    alvos::study::scaled_start $arcs sg13g2_inv_16 typ_1p20V_25C [grids_file u.tsv [list $inv]]
+} -returnCodes error -match glob -result {ALVOS-1208: sg13g2_inv_16 has no studied arc A->Y*}
 
 test study-scaled-start-failed-check-fails {buf_1's grid failed its check: no start for buf_4} -body {
     set arcs [dict get [alvos::study::cell_arcs sg13g2_buf_4 typ_1p20V_25C] arcs]
