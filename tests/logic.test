@@ -400,7 +400,7 @@ proc sense_vs_kit {cell} {
 }
 
 foreach cell {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1
-        sg13g2_xor2_1 sg13g2_ebufn_2} {
+        sg13g2_ebufn_2} {
     test logic-plan-kit-[string range $cell 7 end] "planned groups of $cell equal the kit's" {
         plan_vs_kit $cell
     } {}
@@ -476,6 +476,22 @@ foreach cell [list sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 {*}$family] {
     test logic-leakage-kit-[string range $cell 7 end] "leakage states of $cell against the kit's" {
         leakage_vs_kit $cell
     } $expected
+}
+
+# The AND, OR, XOR and mux2_2 family: the same groups, senses and leakage states as the kit.
+set family2 {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1
+    sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1
+    sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2}
+foreach cell $family2 {
+    test logic-plan-kit-[string range $cell 7 end] "planned groups of $cell equal the kit's" {
+        plan_vs_kit $cell
+    } {}
+    test logic-sense-kit-[string range $cell 7 end] "timing_sense of $cell as the kit's" {
+        sense_vs_kit $cell
+    } {}
+    test logic-leakage-kit-[string range $cell 7 end] "leakage states of $cell equal the kit's" {
+        leakage_vs_kit $cell
+    } {}
 }
 
 test logic-kit-scan-a21oi {the scan reads the kit's B1 when groups of a21oi_1} {

@@ -55,9 +55,11 @@ yet. Sequential cells and cells without a timing arc are refused by name.
 
 The leakage states are every assignment of the inputs. tests/logic.test compares the
 planned (`related_pin`, `timing_type`, `when`) groups and leakage states with the kit's
-typ_1p20V_25C library: the groups of inv_1, buf_1, nand2_2, a21oi_1, mux2_1, xor2_1,
-ebufn_2 and the 21 cells of the inverter, buffer, delay, NAND and NOR family, and the
-leakage states of inv_1, nand2_1, nor3_1 and that family. A kit leakage `when` that names
+typ_1p20V_25C library: the groups of inv_1, buf_1, nand2_2, a21oi_1, mux2_1, ebufn_2,
+the 21 cells of the inverter, buffer, delay, NAND and NOR family and the 14 of the AND,
+OR, XOR and mux2_2 family, and the leakage states of inv_1, nand2_1, nor3_1 and both
+families. The timing_sense of both families' groups is compared too, and equals the
+kit's. A kit leakage `when` that names
 the output ("A&!Y" in inv_2) is read with the output's function, so it holds the one state
 the planned `when` holds. The table below gives every difference found in those
 comparisons.
