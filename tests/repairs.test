@@ -156,15 +156,21 @@ test repairs-temp-tenths {27.06 and 24.96 C refused; 27.1 C taken} -body {
 
 # ---------------------------------------------------------------- 6 checked before any run
 
+# made-up grids file: inv_1 studied, and2_1 not
 test repairs-unstudied-cell-before-run {write-lib of a cell without a grid study fails with 807 before any run} -body {
     set d [work_dir unstudied]
+    set g [write_text [file join $d u.tsv] [join [list \
+        "# a grids file of this test, for each arc at typ_1p20V_25C" \
+        [join $alvos::grids::fields \t] \
+        [join {sg13g2_inv_1 A Y 1.86e-11,9.66e-11 1e-15,4.68e-14 pass - {run 1}} \t]] \n]]
     set ::env(ALVOS_FAKE_COUNT) [file join $d count]
     set ::env(ALVOS_FAKE_MODE) ok
     set saved $::env(PATH)
     set ::env(PATH) $::fake:$saved
     try {
         set code [err_code { alvos::cli::Dispatch [list write-lib -cells {sg13g2_and2_1 \
-            sg13g2_inv_1} -jobs 1 -build [file join $d b] -out [file join $d x.lib]] }]
+            sg13g2_inv_1} -jobs 1 -grids $g -build [file join $d b] \
+            -out [file join $d x.lib]] }]
     } finally {
         set ::env(PATH) $saved
         unset ::env(ALVOS_FAKE_COUNT) ::env(ALVOS_FAKE_MODE)
