@@ -4,6 +4,288 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 18:45 UTC
+
+Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2} -jobs 4 -rounds 6 -ratio 1.2`, run in 35 min 43 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_and2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_1 | B->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and2_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_1 | A->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | B->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | C->X | 9: 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_1 | A->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | B->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | C->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | D->X | 9: 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | D->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_1 | A->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_1 | A->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | B->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | D->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | D->X | 8: 0.23941 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_xor2_1 | A->X | 9: 0.042388, 1.7796 | 13: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093 | 4 | pass |
+| sg13g2_xor2_1 | B->X | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_mux2_2 | A0->X | 7:  | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | A1->X | 7:  | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | S->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | A->X | default | cell_rise | -5.05% 18.34 ps at 1.8852 ns, 12.2 fF | -1.95% 4.68 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | rise_transition | -4.41% 5.06 ps at 2.5074 ns, 12.2 fF | -2.21% 1.18 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | cell_fall | -5.27% 17.16 ps at 1.8852 ns, 12.2 fF | -2.10% 5.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | fall_transition | -4.32% 4.42 ps at 2.5074 ns, 12.2 fF | -2.17% 1.47 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_rise | -4.81% 17.75 ps at 1.8852 ns, 12.2 fF | -1.85% 3.52 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | rise_transition | -4.91% 5.42 ps at 2.5074 ns, 12.2 fF | -1.65% 1.01 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_fall | -4.63% 16.77 ps at 1.8852 ns, 12.2 fF | -1.95% 3.75 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | fall_transition | -3.68% 3.48 ps at 2.5074 ns, 12.2 fF | -1.40% 0.79 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_and2_2 | A->X | default | cell_rise | -5.28% 22.71 ps at 1.8852 ns, 23.9 fF | -2.04% 9.11 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | rise_transition | -4.91% 6.34 ps at 2.5074 ns, 23.9 fF | -1.99% 0.85 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | cell_fall | -5.40% 21.31 ps at 1.8852 ns, 23.9 fF | -2.16% 8.87 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | fall_transition | -4.69% 4.77 ps at 1.8852 ns, 23.9 fF | -1.95% 1.04 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | cell_rise | -4.99% 21.47 ps at 1.8852 ns, 23.9 fF | -1.94% 8.67 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | rise_transition | -4.92% 5.91 ps at 2.5074 ns, 23.9 fF | -2.00% 1.78 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and2_2 | B->X | default | cell_fall | -4.99% 21.32 ps at 1.8852 ns, 23.9 fF | -2.05% 9.08 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | fall_transition | -4.37% 4.25 ps at 1.8852 ns, 23.9 fF | -2.09% 1.08 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and3_1 | A->X | default | cell_rise | -4.69% 19.86 ps at 1.8852 ns, 12.2 fF | -1.80% 3.92 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | rise_transition | -5.20% 6.28 ps at 2.5074 ns, 12.2 fF | -1.61% 0.98 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | cell_fall | -5.43% 18.37 ps at 1.8852 ns, 12.2 fF | -2.04% 3.71 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | fall_transition | -5.01% 5.26 ps at 2.5074 ns, 12.2 fF | -1.71% 0.62 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_rise | -4.46% 19.33 ps at 1.8852 ns, 12.2 fF | -1.69% 3.84 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | rise_transition | -5.70% 6.72 ps at 2.5074 ns, 12.2 fF | -1.68% 0.97 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_fall | -4.83% 18.06 ps at 1.8852 ns, 12.2 fF | -1.99% 3.97 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | fall_transition | -4.42% 4.34 ps at 2.5074 ns, 12.2 fF | -1.49% 0.87 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_rise | -4.29% 17.81 ps at 1.8852 ns, 12.2 fF | -1.29% 3.17 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and3_1 | C->X | default | rise_transition | -5.80% 6.73 ps at 2.5074 ns, 12.2 fF | -1.07% 1.00 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_and3_1 | C->X | default | cell_fall | -4.46% 18.06 ps at 1.8852 ns, 12.2 fF | -1.62% 3.51 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_and3_1 | C->X | default | fall_transition | -4.06% 3.85 ps at 2.5074 ns, 12.2 fF | +1.41% 0.39 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_and3_2 | A->X | default | cell_rise | -5.08% 7.79 ps at 0.0186 ns, 23.9 fF | -1.91% 9.77 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | rise_transition | -5.28% 7.23 ps at 2.5074 ns, 23.9 fF | -1.86% 1.94 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | A->X | default | cell_fall | -5.54% 22.45 ps at 1.8852 ns, 23.9 fF | -2.25% 9.49 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | fall_transition | -5.33% 5.52 ps at 1.8852 ns, 23.9 fF | -2.06% 1.11 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | cell_rise | -4.75% 7.78 ps at 0.0186 ns, 23.9 fF | -1.80% 9.33 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | rise_transition | -5.49% 7.11 ps at 2.5074 ns, 23.9 fF | -1.97% 1.91 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | B->X | default | cell_fall | -5.15% 22.49 ps at 1.8852 ns, 23.9 fF | -2.15% 9.71 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | fall_transition | -5.05% 5.01 ps at 1.8852 ns, 23.9 fF | -2.20% 1.14 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | cell_rise | -4.69% 8.57 ps at 0.0576 ns, 23.9 fF | -1.71% 8.40 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | rise_transition | -5.47% 6.83 ps at 2.5074 ns, 23.9 fF | -1.86% 1.70 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | C->X | default | cell_fall | -4.86% 22.56 ps at 1.8852 ns, 23.9 fF | -2.08% 9.95 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | fall_transition | -4.86% 4.71 ps at 1.8852 ns, 23.9 fF | -2.19% 1.11 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_1 | A->X | default | cell_rise | -4.40% 21.24 ps at 1.8852 ns, 12.2 fF | -1.71% 4.27 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | rise_transition | -5.72% 7.27 ps at 2.5074 ns, 12.2 fF | -1.59% 1.04 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | cell_fall | -5.54% 19.44 ps at 1.8852 ns, 12.2 fF | -2.06% 3.93 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | fall_transition | -5.51% 5.92 ps at 2.5074 ns, 12.2 fF | -1.83% 0.67 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_rise | -4.17% 20.70 ps at 1.8852 ns, 12.2 fF | -1.54% 4.06 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | rise_transition | -6.19% 7.76 ps at 2.5074 ns, 12.2 fF | -1.66% 1.04 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_fall | -4.98% 19.22 ps at 1.8852 ns, 12.2 fF | -2.01% 4.18 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | fall_transition | -4.99% 5.04 ps at 2.5074 ns, 12.2 fF | -1.59% 0.95 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_rise | -3.98% 19.20 ps at 1.8852 ns, 12.2 fF | -1.36% 4.90 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_and4_1 | C->X | default | rise_transition | -6.41% 7.96 ps at 2.5074 ns, 12.2 fF | -1.11% 1.12 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_and4_1 | C->X | default | cell_fall | -4.63% 19.23 ps at 1.8852 ns, 12.2 fF | -1.83% 5.68 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_and4_1 | C->X | default | fall_transition | -4.69% 4.59 ps at 2.5074 ns, 12.2 fF | -1.58% 0.68 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_and4_1 | D->X | default | cell_rise | -3.92% 18.21 ps at 1.8852 ns, 12.2 fF | -1.07% 3.10 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and4_1 | D->X | default | rise_transition | -6.22% 7.48 ps at 2.5074 ns, 12.2 fF | -1.05% 1.02 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_and4_1 | D->X | default | cell_fall | -4.38% 19.30 ps at 1.8852 ns, 12.2 fF | -1.64% 4.07 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and4_1 | D->X | default | fall_transition | -4.52% 4.35 ps at 2.5074 ns, 12.2 fF | +2.98% 0.54 ps at 0.1353 ns, 1 fF |
+| sg13g2_and4_2 | A->X | default | cell_rise | -5.39% 10.30 ps at 0.0186 ns, 23.9 fF | -1.80% 10.38 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | rise_transition | -5.64% 7.31 ps at 1.8852 ns, 23.9 fF | -1.83% 2.03 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | A->X | default | cell_fall | -5.65% 23.49 ps at 1.8852 ns, 23.9 fF | -2.33% 10.06 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | fall_transition | -5.85% 6.16 ps at 1.8852 ns, 23.9 fF | -2.16% 1.17 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_2 | B->X | default | cell_rise | -4.97% 10.30 ps at 0.0186 ns, 23.9 fF | -1.69% 9.90 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | rise_transition | -5.91% 7.39 ps at 1.8852 ns, 23.9 fF | -1.92% 2.01 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | B->X | default | cell_fall | -5.28% 23.56 ps at 1.8852 ns, 23.9 fF | -2.23% 10.29 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | fall_transition | -5.60% 5.66 ps at 1.8852 ns, 23.9 fF | -2.29% 1.19 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | cell_rise | -4.74% 10.30 ps at 0.0186 ns, 23.9 fF | -1.58% 8.91 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | rise_transition | -5.90% 7.15 ps at 1.8852 ns, 23.9 fF | -1.81% 1.81 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | C->X | default | cell_fall | -5.00% 23.65 ps at 1.8852 ns, 23.9 fF | -2.16% 10.54 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | fall_transition | -5.43% 5.36 ps at 1.8852 ns, 23.9 fF | -2.26% 1.16 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | cell_rise | -4.72% 11.11 ps at 0.0576 ns, 23.9 fF | -1.56% 8.45 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | rise_transition | -5.74% 7.39 ps at 2.5074 ns, 23.9 fF | -1.36% 1.28 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | D->X | default | cell_fall | -4.78% 23.73 ps at 1.8852 ns, 23.9 fF | -2.10% 10.74 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | fall_transition | -5.28% 5.15 ps at 1.8852 ns, 23.9 fF | -2.25% 1.14 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_1 | A->X | default | cell_rise | -4.68% 17.87 ps at 1.8852 ns, 12.2 fF | -2.05% 5.21 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | rise_transition | +5.32% 3.43 ps at 0.4851 ns, 12.2 fF | -2.30% 1.55 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | cell_fall | -4.62% 17.27 ps at 1.8852 ns, 12.2 fF | -1.76% 5.77 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | fall_transition | -4.89% 5.16 ps at 2.5074 ns, 12.2 fF | -2.21% 1.51 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_rise | -5.44% 18.43 ps at 1.8852 ns, 12.2 fF | -2.16% 4.84 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | rise_transition | +5.49% 3.40 ps at 0.3294 ns, 12.2 fF | -2.27% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_fall | -4.61% 17.84 ps at 1.8852 ns, 12.2 fF | -1.79% 4.75 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | fall_transition | -4.24% 4.68 ps at 2.5074 ns, 12.2 fF | -1.97% 1.09 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_2 | A->X | default | cell_rise | -5.13% 22.67 ps at 1.8852 ns, 23.9 fF | -2.07% 9.49 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | rise_transition | +5.07% 3.17 ps at 0.3294 ns, 23.9 fF | -2.18% 1.15 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_2 | A->X | default | cell_fall | -4.94% 7.77 ps at 0.0186 ns, 23.9 fF | -1.85% 8.58 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | fall_transition | -4.73% 4.97 ps at 1.8852 ns, 23.9 fF | -1.72% 1.56 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or2_2 | B->X | default | cell_rise | -5.62% 22.72 ps at 1.8852 ns, 23.9 fF | -2.24% 9.46 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | rise_transition | +5.11% 3.22 ps at 0.3294 ns, 23.9 fF | -2.06% 0.80 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | cell_fall | -5.20% 7.78 ps at 0.0186 ns, 23.9 fF | -1.90% 9.30 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | fall_transition | -4.40% 5.02 ps at 1.8852 ns, 23.9 fF | -1.67% 1.69 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_1 | A->X | default | cell_rise | -4.24% 18.91 ps at 1.8852 ns, 12.2 fF | -1.71% 5.43 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or3_1 | A->X | default | rise_transition | +4.80% 3.12 ps at 0.4851 ns, 12.2 fF | -1.56% 0.68 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_or3_1 | A->X | default | cell_fall | -4.28% 16.79 ps at 1.8852 ns, 12.2 fF | -1.39% 4.36 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or3_1 | A->X | default | fall_transition | -6.09% 6.05 ps at 1.8852 ns, 12.2 fF | -1.02% 0.94 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_or3_1 | B->X | default | cell_rise | -4.64% 18.97 ps at 1.8852 ns, 12.2 fF | -2.04% 5.55 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | rise_transition | +4.89% 3.02 ps at 0.3294 ns, 12.2 fF | -2.45% 1.66 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_fall | -4.43% 18.77 ps at 1.8852 ns, 12.2 fF | -1.58% 5.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | fall_transition | -5.87% 6.70 ps at 2.5074 ns, 12.2 fF | -2.24% 1.67 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_rise | -5.35% 19.38 ps at 1.8852 ns, 12.2 fF | -2.13% 5.09 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | rise_transition | +5.14% 3.20 ps at 0.3294 ns, 12.2 fF | -2.42% 1.25 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_fall | -4.51% 19.00 ps at 1.8852 ns, 12.2 fF | -1.71% 6.34 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | fall_transition | -4.84% 5.55 ps at 2.5074 ns, 12.2 fF | -1.98% 1.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_2 | A->X | default | cell_rise | -4.76% 23.68 ps at 1.8852 ns, 23.9 fF | -1.98% 10.16 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | rise_transition | -4.69% 5.49 ps at 2.5074 ns, 23.9 fF | -2.28% 1.17 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or3_2 | A->X | default | cell_fall | -4.86% 10.95 ps at 0.0576 ns, 23.9 fF | -1.59% 7.60 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | fall_transition | -5.68% 6.21 ps at 1.8852 ns, 23.9 fF | -1.53% 1.41 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | B->X | default | cell_rise | -5.09% 23.66 ps at 1.8852 ns, 23.9 fF | -2.08% 10.01 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | rise_transition | -5.05% 6.08 ps at 2.5074 ns, 23.9 fF | -2.28% 1.19 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or3_2 | B->X | default | cell_fall | -4.88% 10.00 ps at 0.0186 ns, 23.9 fF | -1.72% 8.95 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | fall_transition | -5.54% 6.37 ps at 1.8852 ns, 23.9 fF | +1.75% 0.82 ps at 0.2517 ns, 6.8411 fF |
+| sg13g2_or3_2 | C->X | default | cell_rise | -5.56% 23.58 ps at 1.8852 ns, 23.9 fF | -2.23% 9.85 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | rise_transition | -5.35% 6.84 ps at 2.5074 ns, 23.9 fF | -2.19% 0.85 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or3_2 | C->X | default | cell_fall | -5.36% 10.02 ps at 0.0186 ns, 23.9 fF | -1.83% 9.63 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | fall_transition | -4.73% 5.67 ps at 1.8852 ns, 23.9 fF | -1.62% 1.71 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or4_1 | A->X | default | cell_rise | -4.21% 20.22 ps at 1.8852 ns, 12.2 fF | -1.75% 5.97 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or4_1 | A->X | default | rise_transition | +4.36% 2.87 ps at 0.4851 ns, 12.2 fF | -1.54% 0.68 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_or4_1 | A->X | default | cell_fall | -3.80% 17.34 ps at 1.8852 ns, 12.2 fF | -1.23% 5.12 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_or4_1 | A->X | default | fall_transition | -6.37% 7.48 ps at 2.5074 ns, 12.2 fF | +1.74% 0.62 ps at 0.2517 ns, 1 fF |
+| sg13g2_or4_1 | B->X | default | cell_rise | -4.47% 20.17 ps at 1.8852 ns, 12.2 fF | -1.79% 5.79 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or4_1 | B->X | default | rise_transition | +4.49% 2.81 ps at 0.3294 ns, 12.2 fF | -1.55% 0.69 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_or4_1 | B->X | default | cell_fall | -3.76% 15.24 ps at 0.9519 ns, 12.2 fF | -1.22% 5.18 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_or4_1 | B->X | default | fall_transition | -6.55% 7.27 ps at 1.8852 ns, 12.2 fF | +2.03% 0.84 ps at 0.2517 ns, 2.1994 fF |
+| sg13g2_or4_1 | C->X | default | cell_rise | -4.85% 20.16 ps at 1.8852 ns, 12.2 fF | -2.11% 7.72 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | rise_transition | +4.70% 2.92 ps at 0.3294 ns, 12.2 fF | -2.49% 1.73 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_fall | -3.99% 20.09 ps at 1.8852 ns, 12.2 fF | -1.38% 7.24 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | fall_transition | -6.14% 7.62 ps at 2.5074 ns, 12.2 fF | -2.11% 1.72 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | cell_rise | -5.54% 20.44 ps at 1.8852 ns, 12.2 fF | -2.23% 7.07 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | rise_transition | -5.52% 6.51 ps at 2.5074 ns, 12.2 fF | -2.49% 1.31 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | cell_fall | -4.59% 8.82 ps at 0.0186 ns, 12.2 fF | -1.60% 5.51 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | fall_transition | -5.19% 6.38 ps at 2.5074 ns, 12.2 fF | -1.92% 1.24 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_2 | A->X | default | cell_rise | -4.70% 24.83 ps at 1.8852 ns, 23.9 fF | -2.01% 10.97 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | rise_transition | -5.05% 5.95 ps at 2.5074 ns, 23.9 fF | -2.31% 1.19 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | A->X | default | cell_fall | -4.41% 13.37 ps at 0.0576 ns, 23.9 fF | -1.36% 7.43 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | fall_transition | -5.71% 5.96 ps at 1.263 ns, 23.9 fF | -1.36% 0.74 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | B->X | default | cell_rise | -4.94% 24.80 ps at 1.8852 ns, 23.9 fF | -2.09% 10.86 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | rise_transition | -5.24% 6.26 ps at 2.5074 ns, 23.9 fF | -2.30% 1.19 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | B->X | default | cell_fall | -4.42% 12.53 ps at 0.0186 ns, 23.9 fF | -1.36% 6.58 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | fall_transition | -5.95% 7.34 ps at 1.8852 ns, 23.9 fF | -1.42% 1.48 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or4_2 | C->X | default | cell_rise | -5.26% 24.74 ps at 1.8852 ns, 23.9 fF | -2.19% 10.67 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | rise_transition | -5.50% 6.76 ps at 2.5074 ns, 23.9 fF | -2.31% 1.22 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | C->X | default | cell_fall | -4.69% 12.53 ps at 0.0186 ns, 23.9 fF | -1.54% 9.39 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | fall_transition | -5.69% 7.26 ps at 1.8852 ns, 23.9 fF | +2.29% 1.00 ps at 0.2517 ns, 1 fF |
+| sg13g2_or4_2 | D->X | default | cell_rise | -5.72% 24.58 ps at 1.8852 ns, 23.9 fF | -2.33% 10.45 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | D->X | default | rise_transition | -5.78% 7.51 ps at 2.5074 ns, 23.9 fF | -2.26% 0.88 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | cell_fall | -5.29% 12.55 ps at 0.0186 ns, 23.9 fF | -1.70% 10.28 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | D->X | default | fall_transition | -5.63% 4.89 ps at 0.174 ns, 23.9 fF | -1.58% 1.81 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_xor2_1 | A->X | default | cell_rise | +5.87% 28.94 ps at 2.5074 ns, 12.2 fF | +1.59% 6.94 ps at 1.7796 ns, 13.209 fF |
+| sg13g2_xor2_1 | A->X | default | rise_transition | -6.28% 22.47 ps at 1.8852 ns, 12.2 fF | +2.37% 0.93 ps at 0.069494 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | default | cell_fall | -5.26% 23.19 ps at 1.8852 ns, 12.2 fF | +1.90% 5.34 ps at 1.5213 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | default | fall_transition | -7.19% 23.27 ps at 1.8852 ns, 12.2 fF | +2.19% 0.81 ps at 0.069494 ns, 2.1994 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_rise | -2.92% 12.85 ps at 1.8852 ns, 12.2 fF | -1.46% 4.21 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=0 | rise_transition | +5.23% 6.76 ps at 1.263 ns, 12.2 fF | -0.99% 0.52 ps at 0.9519 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_fall | -4.67% 15.90 ps at 1.8852 ns, 12.2 fF | -1.37% 2.74 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=0 | fall_transition | -4.13% 4.33 ps at 2.5074 ns, 12.2 fF | -1.15% 0.53 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_rise | -8.50% 36.14 ps at 1.8852 ns, 12.2 fF | -1.74% 3.08 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=1 | rise_transition | -6.28% 22.47 ps at 1.8852 ns, 12.2 fF | +2.37% 0.93 ps at 0.069494 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_fall | -7.77% 34.25 ps at 1.8852 ns, 12.2 fF | -1.75% 3.00 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=1 | fall_transition | -7.19% 23.27 ps at 1.8852 ns, 12.2 fF | +2.19% 0.81 ps at 0.069494 ns, 2.1994 fF |
+| sg13g2_xor2_1 | B->X | default | cell_rise | +9.16% 40.31 ps at 2.5074 ns, 12.2 fF | +1.87% 8.54 ps at 2.5074 ns, 13.209 fF |
+| sg13g2_xor2_1 | B->X | default | rise_transition | -5.67% 20.05 ps at 1.8852 ns, 12.2 fF | +2.30% 1.60 ps at 0.15182 ns, 4.8374 fF |
+| sg13g2_xor2_1 | B->X | default | cell_fall | +4.51% 9.02 ps at 0.3294 ns, 12.2 fF | +2.23% 7.11 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | default | fall_transition | -8.49% 20.89 ps at 0.9519 ns, 12.2 fF | +1.07% 15.46 ps at 2.1435 ns, 240 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_rise | -3.33% 13.18 ps at 1.8852 ns, 12.2 fF | -0.53% 1.64 ps at 1.5213 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | rise_transition | +4.31% 5.75 ps at 1.263 ns, 12.2 fF | +0.66% 0.31 ps at 0.2067 ns, 2.1994 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_fall | -4.66% 16.16 ps at 1.8852 ns, 12.2 fF | -0.54% 1.72 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | fall_transition | -3.26% 3.51 ps at 2.5074 ns, 12.2 fF | +0.57% 1.09 ps at 2.1435 ns, 51.9 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_rise | -10.97% 43.43 ps at 1.8852 ns, 12.2 fF | -1.07% 7.12 ps at 2.1435 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | A=1 | rise_transition | -5.67% 20.05 ps at 1.8852 ns, 12.2 fF | +0.80% 0.42 ps at 0.080295 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_fall | -8.15% 19.57 ps at 0.4851 ns, 12.2 fF | -1.17% 13.29 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_xor2_1 | B->X | A=1 | fall_transition | -8.49% 20.89 ps at 0.9519 ns, 12.2 fF | +1.07% 15.46 ps at 2.1435 ns, 240 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_rise | -5.35% 24.23 ps at 1.8852 ns, 23.9 fF | -2.10% 9.89 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | rise_transition | -4.82% 5.98 ps at 1.8852 ns, 23.9 fF | -2.10% 2.30 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_fall | -4.30% 7.07 ps at 0.0186 ns, 23.9 fF | -1.68% 6.26 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_mux2_2 | A0->X | default | fall_transition | -5.29% 3.57 ps at 0.0966 ns, 23.9 fF | -1.90% 1.63 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_rise | -5.35% 24.23 ps at 1.8852 ns, 23.9 fF | -2.10% 9.89 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | rise_transition | -4.83% 5.99 ps at 1.8852 ns, 23.9 fF | -2.09% 2.29 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_fall | -4.26% 7.00 ps at 0.0186 ns, 23.9 fF | -1.68% 6.26 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_mux2_2 | A1->X | default | fall_transition | -5.29% 3.57 ps at 0.0966 ns, 23.9 fF | -1.90% 1.64 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | default | cell_rise | -4.85% 22.01 ps at 1.8852 ns, 23.9 fF | -1.91% 8.98 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | default | rise_transition | -5.34% 6.01 ps at 2.5074 ns, 23.9 fF | -2.12% 1.01 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | cell_fall | -4.44% 21.35 ps at 1.8852 ns, 23.9 fF | -1.76% 8.73 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | default | fall_transition | -5.42% 5.32 ps at 1.8852 ns, 23.9 fF | -1.85% 1.27 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_rise | -4.85% 22.01 ps at 1.8852 ns, 23.9 fF | -1.91% 8.98 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | rise_transition | -5.34% 6.01 ps at 2.5074 ns, 23.9 fF | -2.12% 1.01 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_fall | -4.82% 8.89 ps at 0.0576 ns, 23.9 fF | -1.76% 8.73 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | fall_transition | -5.42% 5.32 ps at 1.8852 ns, 23.9 fF | -1.85% 1.27 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_rise | -3.33% 5.96 ps at 0.0576 ns, 23.9 fF | -1.52% 5.19 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | rise_transition | +1.54% 1.00 ps at 2.5074 ns, 23.9 fF | -1.04% 0.31 ps at 2.5074 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_fall | -4.28% 9.09 ps at 0.0576 ns, 23.9 fF | -1.26% 5.09 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | fall_transition | -3.03% 1.86 ps at 0.6408 ns, 23.9 fF | -1.27% 0.43 ps at 2.5074 ns, 3.9205 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_and2_1 | 2 | 144 | 590 | 4.10 | 16 | 107.9 | 0.183 | 38.3 |
+| sg13g2_and2_2 | 2 | 126 | 494 | 3.92 | 14 | 89.4 | 0.181 | 31.6 |
+| sg13g2_and3_1 | 3 | 252 | 1074 | 4.26 | 29 | 267.6 | 0.249 | 82.8 |
+| sg13g2_and3_2 | 3 | 189 | 741 | 3.92 | 20 | 178.5 | 0.241 | 60.5 |
+| sg13g2_and4_1 | 4 | 332 | 1411 | 4.25 | 36 | 445.8 | 0.316 | 138.6 |
+| sg13g2_and4_2 | 4 | 252 | 988 | 3.92 | 26 | 293.7 | 0.297 | 103.7 |
+| sg13g2_or2_1 | 2 | 126 | 494 | 3.92 | 14 | 83.3 | 0.169 | 31.5 |
+| sg13g2_or2_2 | 2 | 126 | 494 | 3.92 | 14 | 81.3 | 0.165 | 31.9 |
+| sg13g2_or3_1 | 3 | 206 | 831 | 4.03 | 22 | 186.7 | 0.225 | 65.1 |
+| sg13g2_or3_2 | 3 | 189 | 741 | 3.92 | 20 | 163.4 | 0.221 | 57.5 |
+| sg13g2_or4_1 | 4 | 286 | 1168 | 4.08 | 30 | 326.9 | 0.280 | 119.5 |
+| sg13g2_or4_2 | 4 | 261 | 1036 | 3.97 | 27 | 288.1 | 0.278 | 107.3 |
+| sg13g2_xor2_1 | 4 | 570 | 2704 | 4.74 | 71 | 893.3 | 0.330 | 239.1 |
+| sg13g2_mux2_2 | 6 | 406 | 1638 | 4.03 | 41 | 597.3 | 0.365 | 204.4 |
+| all | | 3465 | 14404 | 4.16 | | 4003.3 | 0.278 | 1311.8 |
+
+This run ran 394 of the 394 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 17:02 UTC
 
 Cells: sg13g2_dlygate4sd3_1
