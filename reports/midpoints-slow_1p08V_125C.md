@@ -4,6 +4,288 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 18:45 UTC
+
+Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2} -jobs 4 -rounds 6 -ratio 1.2`, run in 41 min 47 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_and2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_1 | B->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and2_2 | B->X | 9: 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_1 | A->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | B->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | C->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_2 | A->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | B->X | 9: 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | C->X | 10: 0.23941, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_1 | A->X | 9: 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | B->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | C->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | D->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | B->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | C->X | 10: 0.23941, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | D->X | 10: 0.23941, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_2 | B->X | 8: 0.23941 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | C->X | 9: 0.23941, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_2 | A->X | 8: 0.23941 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_1 | A->X | 8: 0.23941 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | C->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | D->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_2 | A->X | 8: 0.23941 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | B->X | 9: 0.23941, 0.45943 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | C->X | 8: 0.45943 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | D->X | 8: 0.45943 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_xor2_1 | A->X | 9: 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_xor2_1 | B->X | 14: 0.042388, 0.06399, 0.2041, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.00717398, 0.0106393 | 3 | pass |
+| sg13g2_mux2_2 | A0->X | 8: 0.23941 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | A1->X | 8: 0.23941 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | S->X | 9: 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | A->X | default | cell_rise | -4.91% 25.36 ps at 1.8852 ns, 12.2 fF | -2.06% 7.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | rise_transition | +4.79% 4.99 ps at 0.6408 ns, 12.2 fF | -2.36% 2.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | cell_fall | -4.92% 23.51 ps at 1.8852 ns, 12.2 fF | -2.17% 9.03 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | fall_transition | +3.35% 2.96 ps at 0.6408 ns, 12.2 fF | -2.20% 1.98 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_rise | -4.40% 23.83 ps at 1.8852 ns, 12.2 fF | -1.62% 5.93 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_and2_1 | B->X | default | rise_transition | +2.90% 2.97 ps at 0.6408 ns, 12.2 fF | +1.02% 1.37 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_and2_1 | B->X | default | cell_fall | -4.42% 23.21 ps at 1.8852 ns, 12.2 fF | -1.75% 6.26 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_and2_1 | B->X | default | fall_transition | +3.15% 2.74 ps at 0.6408 ns, 12.2 fF | -1.24% 0.68 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_and2_2 | A->X | default | cell_rise | -5.55% 33.60 ps at 1.8852 ns, 23.9 fF | -2.06% 8.03 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | rise_transition | +3.65% 4.00 ps at 0.6408 ns, 23.9 fF | -2.14% 1.63 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | cell_fall | -5.42% 30.73 ps at 1.8852 ns, 23.9 fF | -2.15% 7.96 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | fall_transition | -3.22% 4.96 ps at 2.5074 ns, 23.9 fF | -2.12% 2.10 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | cell_rise | -4.94% 30.66 ps at 1.8852 ns, 23.9 fF | -1.71% 5.13 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | rise_transition | -3.21% 5.11 ps at 2.5074 ns, 23.9 fF | +1.63% 0.81 ps at 0.2517 ns, 6.8411 fF |
+| sg13g2_and2_2 | B->X | default | cell_fall | -5.05% 30.68 ps at 1.8852 ns, 23.9 fF | -1.97% 5.78 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | fall_transition | -2.86% 4.21 ps at 2.5074 ns, 23.9 fF | +2.11% 0.89 ps at 0.2517 ns, 6.8411 fF |
+| sg13g2_and3_1 | A->X | default | cell_rise | -4.71% 28.14 ps at 1.8852 ns, 12.2 fF | -1.94% 7.74 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | rise_transition | -2.91% 4.74 ps at 2.5074 ns, 12.2 fF | -1.72% 1.34 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | cell_fall | -5.02% 25.29 ps at 1.8852 ns, 12.2 fF | -2.16% 7.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | fall_transition | -2.83% 3.97 ps at 2.5074 ns, 12.2 fF | -1.75% 1.13 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_rise | -4.27% 26.76 ps at 1.8852 ns, 12.2 fF | -1.50% 6.85 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_and3_1 | B->X | default | rise_transition | -3.48% 5.53 ps at 2.5074 ns, 12.2 fF | +2.25% 0.88 ps at 0.2517 ns, 1 fF |
+| sg13g2_and3_1 | B->X | default | cell_fall | -4.56% 25.02 ps at 1.8852 ns, 12.2 fF | -1.78% 7.11 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_and3_1 | B->X | default | fall_transition | +2.58% 2.28 ps at 0.6408 ns, 12.2 fF | -1.26% 0.70 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_and3_1 | C->X | default | cell_rise | -4.16% 25.89 ps at 1.8852 ns, 12.2 fF | -1.77% 7.49 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | rise_transition | -3.68% 5.69 ps at 2.5074 ns, 12.2 fF | +1.87% 0.73 ps at 0.2517 ns, 1 fF |
+| sg13g2_and3_1 | C->X | default | cell_fall | -4.27% 25.03 ps at 1.8852 ns, 12.2 fF | -2.06% 8.15 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | fall_transition | +2.48% 2.18 ps at 0.6408 ns, 12.2 fF | -1.48% 1.32 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_and3_2 | A->X | default | cell_rise | -5.31% 36.59 ps at 1.8852 ns, 23.9 fF | -1.00% 7.52 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | rise_transition | -4.36% 8.01 ps at 2.5074 ns, 23.9 fF | -1.37% 1.22 ps at 1.0813 ns, 3.9205 fF |
+| sg13g2_and3_2 | A->X | default | cell_fall | -5.50% 32.35 ps at 1.8852 ns, 23.9 fF | -1.04% 6.67 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | fall_transition | -3.93% 6.13 ps at 2.5074 ns, 23.9 fF | -1.41% 1.04 ps at 1.0813 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | cell_rise | -4.82% 12.60 ps at 0.0186 ns, 23.9 fF | -1.50% 5.36 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | rise_transition | -4.23% 7.33 ps at 2.5074 ns, 23.9 fF | +1.86% 0.80 ps at 0.2517 ns, 1 fF |
+| sg13g2_and3_2 | B->X | default | cell_fall | -5.15% 32.28 ps at 1.8852 ns, 23.9 fF | -1.97% 5.97 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | fall_transition | -3.56% 5.35 ps at 2.5074 ns, 23.9 fF | +2.37% 1.02 ps at 0.2517 ns, 6.8411 fF |
+| sg13g2_and3_2 | C->X | default | cell_rise | -4.68% 12.60 ps at 0.0186 ns, 23.9 fF | -1.35% 4.85 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | rise_transition | -4.08% 6.77 ps at 2.5074 ns, 23.9 fF | -1.09% 0.85 ps at 1.263 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | cell_fall | -4.89% 32.26 ps at 1.8852 ns, 23.9 fF | -1.93% 6.10 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | fall_transition | -3.29% 4.82 ps at 2.5074 ns, 23.9 fF | -1.43% 1.18 ps at 1.5213 ns, 3.9205 fF |
+| sg13g2_and4_1 | A->X | default | cell_rise | -4.55% 30.76 ps at 1.8852 ns, 12.2 fF | -1.24% 4.77 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and4_1 | A->X | default | rise_transition | -3.76% 6.52 ps at 2.5074 ns, 12.2 fF | +1.99% 0.97 ps at 0.2517 ns, 1 fF |
+| sg13g2_and4_1 | A->X | default | cell_fall | -5.09% 26.85 ps at 1.8852 ns, 12.2 fF | -1.60% 4.37 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_and4_1 | A->X | default | fall_transition | -3.46% 4.95 ps at 2.5074 ns, 12.2 fF | +0.96% 0.97 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_and4_1 | B->X | default | cell_rise | -4.13% 29.41 ps at 1.8852 ns, 12.2 fF | -1.70% 8.23 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | rise_transition | -4.29% 7.31 ps at 2.5074 ns, 12.2 fF | -1.73% 1.94 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_fall | -4.66% 26.60 ps at 1.8852 ns, 12.2 fF | -2.12% 8.20 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | fall_transition | -2.89% 3.95 ps at 2.5074 ns, 12.2 fF | -1.74% 1.09 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_rise | -4.03% 28.72 ps at 1.8852 ns, 12.2 fF | -1.59% 7.84 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | rise_transition | -4.53% 7.57 ps at 2.5074 ns, 12.2 fF | -1.63% 1.72 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_fall | -4.38% 26.59 ps at 1.8852 ns, 12.2 fF | -2.08% 8.53 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | fall_transition | -2.49% 3.33 ps at 2.5074 ns, 12.2 fF | +1.68% 0.79 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_and4_1 | D->X | default | cell_rise | -3.86% 27.26 ps at 1.8852 ns, 12.2 fF | -1.45% 7.20 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | rise_transition | -4.31% 6.90 ps at 2.5074 ns, 12.2 fF | -1.38% 1.45 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_fall | -4.20% 26.71 ps at 1.8852 ns, 12.2 fF | -2.05% 8.76 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | fall_transition | -2.25% 2.96 ps at 2.5074 ns, 12.2 fF | +2.75% 0.82 ps at 0.2517 ns, 1 fF |
+| sg13g2_and4_2 | A->X | default | cell_rise | -5.52% 17.07 ps at 0.0186 ns, 23.9 fF | -1.83% 14.67 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | rise_transition | -4.98% 9.78 ps at 2.5074 ns, 23.9 fF | -1.96% 2.44 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_and4_2 | A->X | default | cell_fall | -5.56% 33.81 ps at 1.8852 ns, 23.9 fF | -2.18% 11.45 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_and4_2 | A->X | default | fall_transition | -4.54% 7.19 ps at 2.5074 ns, 23.9 fF | -2.35% 2.35 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_and4_2 | B->X | default | cell_rise | -5.09% 17.06 ps at 0.0186 ns, 23.9 fF | -0.88% 7.68 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | rise_transition | -4.99% 9.36 ps at 2.5074 ns, 23.9 fF | -1.26% 0.92 ps at 0.55012 ns, 3.9205 fF |
+| sg13g2_and4_2 | B->X | default | cell_fall | -5.22% 33.74 ps at 1.8852 ns, 23.9 fF | -1.00% 7.00 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | fall_transition | -4.22% 6.44 ps at 2.5074 ns, 23.9 fF | -1.52% 1.30 ps at 1.5213 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | cell_rise | -4.87% 17.06 ps at 0.0186 ns, 23.9 fF | -1.18% 4.98 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | rise_transition | -5.03% 9.12 ps at 2.5074 ns, 23.9 fF | -1.25% 0.83 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | cell_fall | -4.97% 33.69 ps at 1.8852 ns, 23.9 fF | -1.93% 6.26 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | fall_transition | -3.94% 5.88 ps at 2.5074 ns, 23.9 fF | -1.50% 1.25 ps at 1.5213 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | cell_rise | -4.77% 17.06 ps at 0.0186 ns, 23.9 fF | -1.14% 4.90 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | rise_transition | -4.86% 8.40 ps at 2.5074 ns, 23.9 fF | -1.25% 0.83 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | cell_fall | -4.80% 33.74 ps at 1.8852 ns, 23.9 fF | -1.90% 6.36 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | fall_transition | -3.70% 5.44 ps at 2.5074 ns, 23.9 fF | -1.49% 1.22 ps at 1.5213 ns, 3.9205 fF |
+| sg13g2_or2_1 | A->X | default | cell_rise | -4.39% 24.16 ps at 1.8852 ns, 12.2 fF | -2.12% 10.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | rise_transition | +5.58% 5.47 ps at 0.6408 ns, 12.2 fF | -2.34% 2.08 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | cell_fall | -4.34% 23.82 ps at 1.8852 ns, 12.2 fF | -1.90% 7.24 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | fall_transition | -3.28% 4.74 ps at 2.5074 ns, 12.2 fF | -2.20% 2.01 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_rise | -5.04% 25.03 ps at 1.8852 ns, 12.2 fF | -2.20% 9.45 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | rise_transition | +5.82% 5.77 ps at 0.6408 ns, 12.2 fF | -2.42% 2.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_fall | -4.60% 25.10 ps at 1.8852 ns, 12.2 fF | -1.95% 7.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | fall_transition | -2.26% 3.37 ps at 2.5074 ns, 12.2 fF | -2.10% 2.12 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_2 | A->X | default | cell_rise | -5.18% 32.44 ps at 1.8852 ns, 23.9 fF | -2.12% 8.43 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_2 | A->X | default | rise_transition | +5.37% 5.15 ps at 0.4851 ns, 23.9 fF | -2.27% 2.21 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or2_2 | A->X | default | cell_fall | -4.91% 11.90 ps at 0.0186 ns, 23.9 fF | -1.82% 7.96 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_2 | A->X | default | fall_transition | -3.58% 5.74 ps at 2.5074 ns, 23.9 fF | +2.37% 0.99 ps at 0.2517 ns, 1 fF |
+| sg13g2_or2_2 | B->X | default | cell_rise | -5.66% 32.88 ps at 1.8852 ns, 23.9 fF | -2.17% 7.98 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | rise_transition | +5.45% 5.27 ps at 0.4851 ns, 23.9 fF | -2.19% 1.54 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | cell_fall | -5.15% 11.92 ps at 0.0186 ns, 23.9 fF | -1.95% 8.61 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | fall_transition | +3.75% 1.57 ps at 0.2517 ns, 1 fF | -1.90% 2.20 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or3_1 | A->X | default | cell_rise | -4.01% 25.35 ps at 1.8852 ns, 12.2 fF | -2.03% 11.52 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | rise_transition | +5.03% 4.96 ps at 0.6408 ns, 12.2 fF | -2.42% 2.09 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | cell_fall | -4.31% 26.05 ps at 1.8852 ns, 12.2 fF | -1.91% 10.18 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | fall_transition | -4.81% 7.30 ps at 2.5074 ns, 12.2 fF | -1.56% 1.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_rise | -4.33% 25.49 ps at 1.8852 ns, 12.2 fF | -2.08% 10.90 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | rise_transition | +5.23% 5.15 ps at 0.6408 ns, 12.2 fF | -2.46% 2.18 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_fall | -4.31% 26.57 ps at 1.8852 ns, 12.2 fF | -1.79% 7.87 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | fall_transition | -4.46% 7.03 ps at 2.5074 ns, 12.2 fF | -2.32% 2.34 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_rise | -4.96% 26.31 ps at 1.8852 ns, 12.2 fF | -1.73% 6.03 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_or3_1 | C->X | default | rise_transition | +5.38% 5.37 ps at 0.6408 ns, 12.2 fF | +1.41% 1.87 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_or3_1 | C->X | default | cell_fall | -4.56% 27.00 ps at 1.8852 ns, 12.2 fF | -1.52% 6.36 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_or3_1 | C->X | default | fall_transition | -3.03% 4.75 ps at 2.5074 ns, 12.2 fF | -1.08% 1.09 ps at 0.4851 ns, 10.639 fF |
+| sg13g2_or3_2 | A->X | default | cell_rise | -4.79% 33.37 ps at 1.8852 ns, 23.9 fF | -1.96% 12.87 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | A->X | default | rise_transition | +4.96% 4.78 ps at 0.4851 ns, 23.9 fF | -1.84% 1.76 ps at 1.8852 ns, 4.7283 fF |
+| sg13g2_or3_2 | A->X | default | cell_fall | -4.79% 15.70 ps at 0.0186 ns, 23.9 fF | -1.76% 12.64 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | fall_transition | -4.95% 8.21 ps at 2.5074 ns, 23.9 fF | +1.06% 1.08 ps at 0.4851 ns, 17.893 fF |
+| sg13g2_or3_2 | B->X | default | cell_rise | -5.10% 33.55 ps at 1.8852 ns, 23.9 fF | -2.08% 8.70 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or3_2 | B->X | default | rise_transition | +5.01% 4.82 ps at 0.4851 ns, 23.9 fF | -2.40% 2.31 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or3_2 | B->X | default | cell_fall | -4.93% 15.70 ps at 0.0186 ns, 23.9 fF | -1.74% 12.93 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | fall_transition | -4.64% 8.12 ps at 2.5074 ns, 23.9 fF | -1.77% 1.95 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or3_2 | C->X | default | cell_rise | -5.59% 33.99 ps at 1.8852 ns, 23.9 fF | -2.14% 8.21 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or3_2 | C->X | default | rise_transition | +5.00% 4.85 ps at 0.4851 ns, 23.9 fF | -2.33% 1.63 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or3_2 | C->X | default | cell_fall | -5.40% 15.73 ps at 0.0186 ns, 23.9 fF | -1.87% 13.67 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | fall_transition | -3.92% 4.47 ps at 0.174 ns, 23.9 fF | -1.89% 2.30 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or4_1 | A->X | default | cell_rise | -3.97% 26.94 ps at 1.8852 ns, 12.2 fF | -1.83% 11.91 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_or4_1 | A->X | default | rise_transition | +4.66% 4.66 ps at 0.6408 ns, 12.2 fF | -1.67% 1.34 ps at 1.8852 ns, 1.5997 fF |
+| sg13g2_or4_1 | A->X | default | cell_fall | -3.87% 27.60 ps at 1.8852 ns, 12.2 fF | -1.51% 10.25 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_or4_1 | A->X | default | fall_transition | -5.48% 8.80 ps at 2.5074 ns, 12.2 fF | +1.34% 1.10 ps at 0.4851 ns, 4.8374 fF |
+| sg13g2_or4_1 | B->X | default | cell_rise | -4.15% 26.85 ps at 1.8852 ns, 12.2 fF | -2.09% 12.11 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | rise_transition | +4.84% 4.80 ps at 0.6408 ns, 12.2 fF | -2.49% 2.20 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_fall | -4.03% 29.15 ps at 1.8852 ns, 12.2 fF | -1.69% 10.87 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | fall_transition | -5.49% 9.32 ps at 2.5074 ns, 12.2 fF | -1.55% 1.63 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_rise | -4.47% 27.02 ps at 1.8852 ns, 12.2 fF | -1.73% 6.91 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_or4_1 | C->X | default | rise_transition | +4.99% 4.95 ps at 0.6408 ns, 12.2 fF | +1.36% 0.57 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_or4_1 | C->X | default | cell_fall | -4.06% 29.20 ps at 1.8852 ns, 12.2 fF | -1.31% 7.31 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or4_1 | C->X | default | fall_transition | -5.00% 8.65 ps at 2.5074 ns, 12.2 fF | +1.19% 1.36 ps at 0.4851 ns, 10.639 fF |
+| sg13g2_or4_1 | D->X | default | cell_rise | -5.07% 27.76 ps at 1.8852 ns, 12.2 fF | -1.77% 6.88 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or4_1 | D->X | default | rise_transition | +5.07% 5.09 ps at 0.6408 ns, 12.2 fF | -1.43% 0.88 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_or4_1 | D->X | default | cell_fall | -4.55% 13.87 ps at 0.0186 ns, 12.2 fF | -1.43% 6.93 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_or4_1 | D->X | default | fall_transition | -4.19% 4.99 ps at 0.3294 ns, 12.2 fF | -0.79% 0.62 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_or4_2 | A->X | default | cell_rise | -4.70% 34.69 ps at 1.8852 ns, 23.9 fF | -2.03% 9.47 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | A->X | default | rise_transition | +4.73% 4.60 ps at 0.4851 ns, 23.9 fF | -2.42% 2.26 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or4_2 | A->X | default | cell_fall | -4.49% 20.17 ps at 0.0186 ns, 23.9 fF | -1.55% 12.91 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | fall_transition | -5.72% 10.17 ps at 2.5074 ns, 23.9 fF | +2.01% 1.38 ps at 0.4851 ns, 1 fF |
+| sg13g2_or4_2 | B->X | default | cell_rise | -4.89% 34.68 ps at 1.8852 ns, 23.9 fF | -2.06% 9.25 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | B->X | default | rise_transition | +4.76% 4.60 ps at 0.4851 ns, 23.9 fF | -2.49% 2.35 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or4_2 | B->X | default | cell_fall | -4.57% 20.18 ps at 0.0186 ns, 23.9 fF | -1.62% 13.76 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | fall_transition | -5.57% 10.45 ps at 2.5074 ns, 23.9 fF | -1.18% 0.95 ps at 0.174 ns, 3.9205 fF |
+| sg13g2_or4_2 | C->X | default | cell_rise | -5.19% 34.88 ps at 1.8852 ns, 23.9 fF | -2.10% 8.97 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | C->X | default | rise_transition | +4.74% 4.57 ps at 0.4851 ns, 23.9 fF | -2.48% 2.40 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or4_2 | C->X | default | cell_fall | -4.84% 20.18 ps at 0.0186 ns, 23.9 fF | -1.62% 13.91 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | fall_transition | -5.33% 7.32 ps at 0.3294 ns, 23.9 fF | -1.52% 1.88 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | cell_rise | -5.67% 35.30 ps at 1.8852 ns, 23.9 fF | -2.16% 8.52 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | rise_transition | +4.78% 4.42 ps at 0.3294 ns, 23.9 fF | -2.39% 1.67 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | cell_fall | -5.44% 20.21 ps at 0.0186 ns, 23.9 fF | -1.78% 14.82 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | D->X | default | fall_transition | -5.40% 7.42 ps at 0.3294 ns, 23.9 fF | -1.77% 2.36 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_xor2_1 | A->X | default | cell_rise | +5.82% 41.13 ps at 2.5074 ns, 12.2 fF | +2.13% 15.26 ps at 2.5074 ns, 13.209 fF |
+| sg13g2_xor2_1 | A->X | default | rise_transition | -5.91% 26.12 ps at 1.8852 ns, 12.2 fF | +1.46% 0.91 ps at 0.1353 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | default | cell_fall | -4.39% 31.61 ps at 2.5074 ns, 12.2 fF | +2.48% 9.53 ps at 0.89963 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | default | fall_transition | -6.86% 27.42 ps at 1.8852 ns, 12.2 fF | +1.67% 1.97 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_rise | -2.40% 15.11 ps at 1.8852 ns, 12.2 fF | -1.26% 3.52 ps at 0.4851 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | B=0 | rise_transition | +5.38% 10.86 ps at 1.8852 ns, 12.2 fF | +0.90% 1.34 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_fall | -4.22% 21.56 ps at 1.8852 ns, 12.2 fF | -1.31% 4.10 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=0 | fall_transition | -2.41% 3.46 ps at 2.5074 ns, 12.2 fF | +1.25% 0.68 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_rise | -8.65% 53.59 ps at 1.8852 ns, 12.2 fF | -1.61% 4.94 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=1 | rise_transition | -5.91% 26.12 ps at 1.8852 ns, 12.2 fF | +1.46% 0.91 ps at 0.1353 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_fall | -7.88% 49.52 ps at 1.8852 ns, 12.2 fF | -1.70% 4.83 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=1 | fall_transition | -6.86% 27.42 ps at 1.8852 ns, 12.2 fF | +1.67% 1.97 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_xor2_1 | B->X | default | cell_rise | +7.15% 46.53 ps at 2.5074 ns, 12.2 fF | -1.03% 9.71 ps at 2.1435 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | default | rise_transition | -5.70% 24.80 ps at 1.8852 ns, 12.2 fF | +2.18% 3.01 ps at 0.2844 ns, 7.174 fF |
+| sg13g2_xor2_1 | B->X | default | cell_fall | +3.26% 10.43 ps at 0.4851 ns, 12.2 fF | +2.07% 6.28 ps at 0.3294 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | default | fall_transition | -8.85% 41.04 ps at 1.8852 ns, 12.2 fF | +1.79% 1.09 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_rise | -2.53% 14.54 ps at 1.8852 ns, 12.2 fF | -0.52% 2.70 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | rise_transition | +4.70% 9.79 ps at 1.8852 ns, 12.2 fF | +1.03% 2.78 ps at 2.5074 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_fall | -4.40% 22.03 ps at 1.8852 ns, 12.2 fF | -0.74% 4.05 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=0 | fall_transition | +2.34% 2.33 ps at 0.6408 ns, 12.2 fF | +0.75% 0.97 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_rise | -10.85% 63.33 ps at 1.8852 ns, 12.2 fF | -1.85% 13.18 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=1 | rise_transition | -5.70% 24.80 ps at 1.8852 ns, 12.2 fF | +1.59% 0.82 ps at 0.1353 ns, 1 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_fall | -8.27% 36.80 ps at 0.9519 ns, 12.2 fF | -1.58% 9.96 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=1 | fall_transition | -8.85% 41.04 ps at 1.8852 ns, 12.2 fF | +1.79% 1.09 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_rise | -5.34% 34.28 ps at 1.8852 ns, 23.9 fF | -2.00% 12.03 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A0->X | default | rise_transition | -4.92% 9.26 ps at 2.5074 ns, 23.9 fF | -2.22% 3.27 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_fall | -4.45% 11.39 ps at 0.0186 ns, 23.9 fF | -1.82% 12.20 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A0->X | default | fall_transition | -5.34% 9.17 ps at 1.8852 ns, 23.9 fF | -2.14% 3.32 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_rise | -5.34% 34.28 ps at 1.8852 ns, 23.9 fF | -2.00% 12.03 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A1->X | default | rise_transition | -4.92% 9.27 ps at 2.5074 ns, 23.9 fF | -2.22% 3.27 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_fall | -4.40% 11.25 ps at 0.0186 ns, 23.9 fF | -1.82% 12.20 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | A1->X | default | fall_transition | -5.33% 9.15 ps at 1.8852 ns, 23.9 fF | -2.14% 3.32 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | default | cell_rise | -4.72% 30.93 ps at 1.8852 ns, 23.9 fF | -1.29% 4.44 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | rise_transition | -3.06% 4.58 ps at 2.5074 ns, 23.9 fF | +2.48% 0.80 ps at 0.2517 ns, 1 fF |
+| sg13g2_mux2_2 | S->X | default | cell_fall | -4.40% 30.35 ps at 1.8852 ns, 23.9 fF | -1.16% 4.57 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | fall_transition | -4.22% 6.33 ps at 2.5074 ns, 23.9 fF | -1.36% 1.31 ps at 2.1435 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_rise | -4.72% 30.93 ps at 1.8852 ns, 23.9 fF | -1.62% 5.15 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | rise_transition | -3.06% 4.58 ps at 2.5074 ns, 23.9 fF | +2.25% 0.73 ps at 0.2517 ns, 1 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_fall | -4.77% 13.32 ps at 0.0576 ns, 23.9 fF | -1.46% 5.26 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | fall_transition | -4.22% 6.33 ps at 2.5074 ns, 23.9 fF | -1.36% 1.31 ps at 2.1435 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_rise | -3.21% 8.21 ps at 0.0186 ns, 23.9 fF | -1.29% 4.44 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | rise_transition | +1.54% 1.53 ps at 2.5074 ns, 23.9 fF | -0.72% 0.32 ps at 2.5074 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_fall | -4.11% 12.53 ps at 0.0186 ns, 23.9 fF | -1.16% 4.57 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | fall_transition | -2.47% 2.41 ps at 0.4851 ns, 23.9 fF | -1.25% 0.62 ps at 0.4851 ns, 3.9205 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_and2_1 | 2 | 143 | 584 | 4.08 | 16 | 120.8 | 0.207 | 38.8 |
+| sg13g2_and2_2 | 2 | 144 | 590 | 4.10 | 16 | 120.5 | 0.204 | 43.1 |
+| sg13g2_and3_1 | 3 | 224 | 927 | 4.14 | 25 | 261.5 | 0.282 | 75.9 |
+| sg13g2_and3_2 | 3 | 270 | 1173 | 4.34 | 31 | 304.2 | 0.259 | 99.8 |
+| sg13g2_and4_1 | 4 | 306 | 1273 | 4.16 | 34 | 410.3 | 0.322 | 135.4 |
+| sg13g2_and4_2 | 4 | 342 | 1468 | 4.29 | 42 | 493.1 | 0.336 | 158.0 |
+| sg13g2_or2_1 | 2 | 126 | 494 | 3.92 | 14 | 95.7 | 0.194 | 36.1 |
+| sg13g2_or2_2 | 2 | 135 | 542 | 4.01 | 15 | 104.4 | 0.193 | 34.2 |
+| sg13g2_or3_1 | 3 | 216 | 885 | 4.10 | 23 | 228.7 | 0.258 | 77.0 |
+| sg13g2_or3_2 | 3 | 206 | 831 | 4.03 | 23 | 219.2 | 0.264 | 78.1 |
+| sg13g2_or4_1 | 4 | 303 | 1258 | 4.15 | 35 | 397.1 | 0.316 | 132.0 |
+| sg13g2_or4_2 | 4 | 297 | 1228 | 4.13 | 35 | 403.2 | 0.328 | 135.3 |
+| sg13g2_xor2_1 | 4 | 506 | 2350 | 4.64 | 61 | 979.7 | 0.417 | 257.2 |
+| sg13g2_mux2_2 | 6 | 482 | 2046 | 4.24 | 51 | 902.4 | 0.441 | 254.3 |
+| all | | 3700 | 15649 | 4.23 | | 5040.7 | 0.322 | 1555.1 |
+
+This run ran 438 of the 440 decks (study and final sweep) and read the other 2 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 17:16 UTC
 
 Cells: sg13g2_dlygate4sd3_1
