@@ -74,3 +74,10 @@ proc alvos::files::relative {file} {
     if {[string first $root/ $f] == 0} { return [string range $f [string length $root/] end] }
     return $file
 }
+
+# WORDS as one shell command line: a word with blanks, or none, in double quotes.
+proc alvos::files::shell_words {words} {
+    join [lmap w $words {
+        expr {$w eq "" || [regexp {\s} $w] ? "\"$w\"" : $w}
+    }] { }
+}
