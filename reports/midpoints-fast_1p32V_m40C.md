@@ -4,6 +4,288 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 20:04 UTC
+
+Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 72 min 28 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_and2_1 | A->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_1 | B->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and2_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_1 | A->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_2 | A->X | 8: 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_and3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_1 | A->X | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | D->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_2 | A->X | 8: 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_and4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | D->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_1 | A->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_1 | B->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_2 | B->X | 8: 0.042388 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | C->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | D->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | D->X | 8: 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_xor2_1 | A->X | 9: 0.042388, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_xor2_1 | B->X | 10: 0.042388, 0.12965, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_mux2_2 | A0->X | 10: 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | S->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | A->X | default | cell_rise | -4.63% 9.48 ps at 0.9519 ns, 12.2 fF | -1.82% 1.23 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | rise_transition | -5.14% 4.06 ps at 1.8852 ns, 12.2 fF | -1.91% 0.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | cell_fall | -5.49% 11.44 ps at 1.8852 ns, 12.2 fF | -2.31% 1.39 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | fall_transition | -4.83% 3.45 ps at 1.8852 ns, 12.2 fF | -1.92% 0.73 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_rise | -4.71% 11.91 ps at 1.8852 ns, 12.2 fF | -1.84% 4.91 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and2_1 | B->X | default | rise_transition | -5.68% 4.32 ps at 1.8852 ns, 12.2 fF | -2.14% 0.83 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_fall | -4.64% 11.29 ps at 1.8852 ns, 12.2 fF | -1.87% 1.22 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | fall_transition | -4.31% 2.83 ps at 1.8852 ns, 12.2 fF | -1.94% 0.69 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_2 | A->X | default | cell_rise | -4.81% 11.71 ps at 0.9519 ns, 23.9 fF | -1.93% 6.40 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | rise_transition | -4.88% 4.34 ps at 1.8852 ns, 23.9 fF | +5.15% 0.72 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_2 | A->X | default | cell_fall | -5.27% 11.07 ps at 0.9519 ns, 23.9 fF | -2.31% 6.27 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | fall_transition | -4.68% 3.78 ps at 1.8852 ns, 23.9 fF | +8.85% 0.95 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_2 | B->X | default | cell_rise | -4.80% 11.05 ps at 0.9519 ns, 23.9 fF | -2.02% 6.29 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | rise_transition | -5.16% 4.27 ps at 1.8852 ns, 23.9 fF | -1.66% 0.86 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_and2_2 | B->X | default | cell_fall | -4.84% 11.09 ps at 0.9519 ns, 23.9 fF | -2.05% 6.18 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | fall_transition | -4.68% 3.56 ps at 1.8852 ns, 23.9 fF | +6.14% 0.69 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_1 | A->X | default | cell_rise | -4.20% 10.26 ps at 0.9519 ns, 12.2 fF | -1.55% 5.30 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and3_1 | A->X | default | rise_transition | -5.60% 4.65 ps at 1.8852 ns, 12.2 fF | -1.84% 0.82 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | cell_fall | -5.99% 12.29 ps at 1.8852 ns, 12.2 fF | -2.45% 4.20 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | fall_transition | -5.48% 4.03 ps at 1.8852 ns, 12.2 fF | -2.05% 0.80 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_rise | -4.20% 10.09 ps at 0.9519 ns, 12.2 fF | -1.62% 5.37 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and3_1 | B->X | default | rise_transition | -6.21% 5.05 ps at 1.8852 ns, 12.2 fF | -2.05% 0.87 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_fall | -5.13% 12.23 ps at 1.8852 ns, 12.2 fF | -2.21% 1.40 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | fall_transition | -5.06% 3.47 ps at 1.8852 ns, 12.2 fF | -2.04% 0.75 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_rise | -4.36% 12.36 ps at 1.8852 ns, 12.2 fF | -1.72% 5.13 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and3_1 | C->X | default | rise_transition | -6.33% 5.06 ps at 1.8852 ns, 12.2 fF | -2.17% 0.87 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_fall | -4.50% 12.08 ps at 1.8852 ns, 12.2 fF | -1.89% 4.48 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | fall_transition | -4.84% 3.20 ps at 1.8852 ns, 12.2 fF | -2.07% 0.74 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_2 | A->X | default | cell_rise | -5.07% 5.35 ps at 0.0186 ns, 23.9 fF | -1.46% 2.13 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_and3_2 | A->X | default | rise_transition | -4.93% 4.64 ps at 1.8852 ns, 23.9 fF | -1.51% 0.92 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_and3_2 | A->X | default | cell_fall | -5.53% 14.20 ps at 1.8852 ns, 23.9 fF | -2.02% 3.97 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_and3_2 | A->X | default | fall_transition | -5.12% 4.24 ps at 1.8852 ns, 23.9 fF | +7.88% 0.87 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_2 | B->X | default | cell_rise | -4.73% 5.35 ps at 0.0186 ns, 23.9 fF | -1.78% 6.76 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | rise_transition | -5.35% 4.80 ps at 1.8852 ns, 23.9 fF | -1.67% 1.65 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | cell_fall | -5.09% 11.77 ps at 0.9519 ns, 23.9 fF | -2.27% 6.75 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | fall_transition | -5.09% 3.99 ps at 1.8852 ns, 23.9 fF | -1.70% 0.85 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_and3_2 | C->X | default | cell_rise | -4.67% 5.96 ps at 0.0576 ns, 23.9 fF | -1.85% 6.32 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | rise_transition | -5.39% 4.65 ps at 1.8852 ns, 23.9 fF | -1.67% 1.19 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | C->X | default | cell_fall | -4.75% 11.75 ps at 0.9519 ns, 23.9 fF | -2.05% 6.65 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | fall_transition | -5.12% 3.89 ps at 1.8852 ns, 23.9 fF | -1.74% 0.71 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_1 | A->X | default | cell_rise | -4.27% 4.66 ps at 0.0186 ns, 12.2 fF | -1.32% 3.89 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_and4_1 | A->X | default | rise_transition | -5.88% 5.12 ps at 1.8852 ns, 12.2 fF | -1.18% 0.70 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_and4_1 | A->X | default | cell_fall | -6.39% 13.04 ps at 1.8852 ns, 12.2 fF | -2.15% 4.08 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_and4_1 | A->X | default | fall_transition | -5.98% 4.51 ps at 1.8852 ns, 12.2 fF | -1.50% 0.62 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_and4_1 | B->X | default | cell_rise | -3.85% 4.65 ps at 0.0186 ns, 12.2 fF | -1.47% 5.77 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | B->X | default | rise_transition | -6.45% 5.56 ps at 1.8852 ns, 12.2 fF | -1.90% 0.87 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_fall | -5.53% 13.06 ps at 1.8852 ns, 12.2 fF | -2.39% 4.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | fall_transition | -5.65% 4.01 ps at 1.8852 ns, 12.2 fF | -2.13% 0.81 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_rise | -3.80% 13.25 ps at 1.8852 ns, 12.2 fF | -1.52% 5.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | C->X | default | rise_transition | -6.62% 5.67 ps at 1.8852 ns, 12.2 fF | -2.02% 0.89 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_fall | -4.90% 12.97 ps at 1.8852 ns, 12.2 fF | -2.13% 4.94 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | fall_transition | -5.45% 3.75 ps at 1.8852 ns, 12.2 fF | -2.19% 0.81 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_rise | -3.88% 12.14 ps at 1.8852 ns, 12.2 fF | -1.46% 4.79 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | D->X | default | rise_transition | -6.52% 5.44 ps at 1.8852 ns, 12.2 fF | -2.03% 1.12 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_fall | -4.43% 12.84 ps at 1.8852 ns, 12.2 fF | -1.92% 4.94 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | fall_transition | -5.29% 3.56 ps at 1.8852 ns, 12.2 fF | -2.26% 0.83 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_2 | A->X | default | cell_rise | -5.12% 6.70 ps at 0.0186 ns, 23.9 fF | -1.34% 3.12 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_and4_2 | A->X | default | rise_transition | -4.96% 4.91 ps at 1.8852 ns, 23.9 fF | +3.05% 0.73 ps at 0.1353 ns, 1 fF |
+| sg13g2_and4_2 | A->X | default | cell_fall | -5.86% 14.93 ps at 1.8852 ns, 23.9 fF | -2.13% 4.24 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_and4_2 | A->X | default | fall_transition | -5.47% 4.62 ps at 1.8852 ns, 23.9 fF | +6.86% 0.78 ps at 0.0576 ns, 1 fF |
+| sg13g2_and4_2 | B->X | default | cell_rise | -4.70% 6.70 ps at 0.0186 ns, 23.9 fF | -1.61% 7.14 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | rise_transition | -5.42% 5.18 ps at 1.8852 ns, 23.9 fF | -1.66% 1.75 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | cell_fall | -5.36% 15.18 ps at 1.8852 ns, 23.9 fF | -2.45% 7.24 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | fall_transition | -5.55% 4.48 ps at 1.8852 ns, 23.9 fF | -1.76% 0.90 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_and4_2 | C->X | default | cell_rise | -4.51% 7.22 ps at 0.0576 ns, 23.9 fF | -1.64% 6.73 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | rise_transition | -5.57% 5.19 ps at 1.8852 ns, 23.9 fF | -1.71% 1.76 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | cell_fall | -4.96% 12.38 ps at 0.9519 ns, 23.9 fF | -2.25% 7.21 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | fall_transition | -5.54% 4.34 ps at 1.8852 ns, 23.9 fF | -1.80% 0.74 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | cell_rise | -4.59% 7.49 ps at 0.0576 ns, 23.9 fF | -1.57% 5.81 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | rise_transition | -5.51% 4.94 ps at 1.8852 ns, 23.9 fF | -1.65% 1.65 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | cell_fall | -4.72% 3.88 ps at 0.0186 ns, 23.9 fF | -2.07% 7.11 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | fall_transition | -5.52% 4.24 ps at 1.8852 ns, 23.9 fF | -1.79% 0.73 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_1 | A->X | default | cell_rise | -4.61% 12.14 ps at 1.8852 ns, 12.2 fF | -1.92% 1.19 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | rise_transition | -4.79% 3.96 ps at 2.5074 ns, 12.2 fF | -2.13% 0.82 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | cell_fall | -4.60% 11.54 ps at 1.8852 ns, 12.2 fF | -1.85% 4.89 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or2_1 | A->X | default | fall_transition | -5.32% 3.84 ps at 1.8852 ns, 12.2 fF | -1.78% 0.69 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_rise | -5.50% 12.16 ps at 1.8852 ns, 12.2 fF | -2.18% 5.12 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or2_1 | B->X | default | rise_transition | -5.19% 4.09 ps at 1.8852 ns, 12.2 fF | -2.05% 0.83 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_fall | -4.27% 9.23 ps at 0.9519 ns, 12.2 fF | -1.66% 4.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or2_1 | B->X | default | fall_transition | -4.61% 3.49 ps at 1.8852 ns, 12.2 fF | -1.56% 0.65 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_2 | A->X | default | cell_rise | -4.96% 11.74 ps at 0.9519 ns, 23.9 fF | -2.05% 6.56 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | rise_transition | -5.05% 4.18 ps at 1.8852 ns, 23.9 fF | +7.89% 0.86 ps at 0.0576 ns, 1 fF |
+| sg13g2_or2_2 | A->X | default | cell_fall | -4.80% 4.99 ps at 0.0186 ns, 23.9 fF | -1.97% 6.23 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | fall_transition | -4.54% 3.68 ps at 1.8852 ns, 23.9 fF | -1.47% 1.02 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or2_2 | B->X | default | cell_rise | -5.45% 11.74 ps at 0.9519 ns, 23.9 fF | -2.36% 6.71 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | rise_transition | -4.95% 4.35 ps at 1.8852 ns, 23.9 fF | -1.76% 0.95 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or2_2 | B->X | default | cell_fall | -5.06% 4.98 ps at 0.0186 ns, 23.9 fF | -1.81% 6.37 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | fall_transition | -4.00% 3.51 ps at 1.8852 ns, 23.9 fF | -1.45% 1.37 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_1 | A->X | default | cell_rise | -4.17% 9.89 ps at 0.9519 ns, 12.2 fF | -1.84% 2.90 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | rise_transition | -5.00% 4.05 ps at 2.5074 ns, 12.2 fF | -2.32% 0.89 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | cell_fall | -4.79% 12.02 ps at 1.8852 ns, 12.2 fF | -1.88% 4.98 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | A->X | default | fall_transition | -6.08% 4.66 ps at 1.8852 ns, 12.2 fF | -1.97% 0.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_rise | -4.69% 13.03 ps at 1.8852 ns, 12.2 fF | -2.27% 1.40 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | rise_transition | -5.22% 4.39 ps at 2.5074 ns, 12.2 fF | -2.24% 0.87 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_fall | -4.26% 12.56 ps at 1.8852 ns, 12.2 fF | -1.71% 5.28 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | B->X | default | fall_transition | -5.92% 4.61 ps at 1.8852 ns, 12.2 fF | -1.82% 0.77 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_rise | -5.47% 12.84 ps at 1.8852 ns, 12.2 fF | -2.21% 5.49 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | C->X | default | rise_transition | -5.79% 4.63 ps at 1.8852 ns, 12.2 fF | -2.15% 0.88 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_fall | -4.35% 4.27 ps at 0.0186 ns, 12.2 fF | -1.60% 5.11 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | C->X | default | fall_transition | -4.96% 3.89 ps at 1.8852 ns, 12.2 fF | -1.56% 0.68 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_2 | A->X | default | cell_rise | -4.64% 12.32 ps at 0.9519 ns, 23.9 fF | -1.90% 6.94 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | rise_transition | -5.56% 4.52 ps at 1.8852 ns, 23.9 fF | -1.81% 1.25 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | A->X | default | cell_fall | -4.81% 7.14 ps at 0.0576 ns, 23.9 fF | -1.94% 6.08 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | fall_transition | -5.18% 4.36 ps at 1.8852 ns, 23.9 fF | -1.54% 1.43 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | cell_rise | -4.99% 12.35 ps at 0.9519 ns, 23.9 fF | -2.12% 7.08 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | rise_transition | -5.58% 4.67 ps at 1.8852 ns, 23.9 fF | -1.78% 0.93 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or3_2 | B->X | default | cell_fall | -4.65% 6.21 ps at 0.0186 ns, 23.9 fF | -1.82% 6.63 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | fall_transition | -4.91% 4.29 ps at 1.8852 ns, 23.9 fF | -1.53% 1.46 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | cell_rise | -5.44% 12.21 ps at 0.9519 ns, 23.9 fF | -2.37% 7.03 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | rise_transition | -5.46% 4.83 ps at 1.8852 ns, 23.9 fF | +8.94% 0.96 ps at 0.0576 ns, 1 fF |
+| sg13g2_or3_2 | C->X | default | cell_fall | -5.12% 6.21 ps at 0.0186 ns, 23.9 fF | -1.73% 6.61 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | fall_transition | -4.40% 2.12 ps at 0.0966 ns, 23.9 fF | +1.99% 0.61 ps at 0.1353 ns, 6.8411 fF |
+| sg13g2_or4_1 | A->X | default | cell_rise | -4.19% 10.61 ps at 0.9519 ns, 12.2 fF | -1.88% 3.18 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | rise_transition | -5.37% 4.46 ps at 2.5074 ns, 12.2 fF | -2.39% 0.94 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | cell_fall | -4.01% 11.45 ps at 1.8852 ns, 12.2 fF | -1.39% 4.20 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | A->X | default | fall_transition | -6.36% 5.19 ps at 1.8852 ns, 12.2 fF | -1.84% 1.04 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_rise | -4.56% 13.89 ps at 1.8852 ns, 12.2 fF | -1.95% 4.07 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | rise_transition | -5.54% 4.14 ps at 1.8852 ns, 12.2 fF | -2.33% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_fall | -3.91% 12.96 ps at 1.8852 ns, 12.2 fF | -1.54% 5.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | B->X | default | fall_transition | -6.28% 5.26 ps at 1.8852 ns, 12.2 fF | -1.80% 1.07 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_rise | -5.11% 13.85 ps at 1.8852 ns, 12.2 fF | -2.15% 6.11 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | rise_transition | -5.85% 4.49 ps at 1.8852 ns, 12.2 fF | -2.32% 0.92 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_fall | -3.86% 5.49 ps at 0.0186 ns, 12.2 fF | -1.49% 5.65 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | fall_transition | -5.96% 4.99 ps at 1.8852 ns, 12.2 fF | -1.62% 0.76 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | cell_rise | -5.91% 13.55 ps at 1.8852 ns, 12.2 fF | -2.45% 5.96 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | rise_transition | -6.28% 5.13 ps at 1.8852 ns, 12.2 fF | -2.23% 0.93 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | cell_fall | -4.49% 5.50 ps at 0.0186 ns, 12.2 fF | -1.43% 5.48 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | fall_transition | -5.01% 4.16 ps at 1.8852 ns, 12.2 fF | -1.44% 0.68 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_2 | A->X | default | cell_rise | -4.62% 12.94 ps at 0.9519 ns, 23.9 fF | -1.94% 7.46 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | rise_transition | -5.90% 4.88 ps at 1.8852 ns, 23.9 fF | -1.88% 0.98 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | A->X | default | cell_fall | -4.29% 8.44 ps at 0.0576 ns, 23.9 fF | -1.46% 5.11 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | fall_transition | -5.31% 3.07 ps at 0.174 ns, 23.9 fF | -1.61% 1.60 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | cell_rise | -4.88% 12.99 ps at 0.9519 ns, 23.9 fF | -2.13% 7.61 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | rise_transition | -5.94% 4.97 ps at 1.8852 ns, 23.9 fF | -1.89% 0.99 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | B->X | default | cell_fall | -4.24% 8.16 ps at 0.0576 ns, 23.9 fF | -1.61% 6.45 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | fall_transition | -5.31% 3.06 ps at 0.0186 ns, 23.9 fF | -1.55% 1.57 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | cell_rise | -5.21% 12.95 ps at 0.9519 ns, 23.9 fF | -2.33% 7.61 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | rise_transition | -5.97% 5.13 ps at 1.8852 ns, 23.9 fF | -1.87% 1.00 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | C->X | default | cell_fall | -4.35% 7.47 ps at 0.0186 ns, 23.9 fF | -1.59% 6.99 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | fall_transition | -5.31% 3.07 ps at 0.0966 ns, 23.9 fF | -1.63% 0.60 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | cell_rise | -5.64% 12.74 ps at 0.9519 ns, 23.9 fF | -2.10% 1.33 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | rise_transition | -5.75% 5.19 ps at 1.8852 ns, 23.9 fF | +8.29% 0.90 ps at 0.0576 ns, 1 fF |
+| sg13g2_or4_2 | D->X | default | cell_fall | -4.91% 7.48 ps at 0.0186 ns, 23.9 fF | -1.29% 2.96 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | fall_transition | -5.31% 3.07 ps at 0.0576 ns, 23.9 fF | -1.16% 0.55 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_xor2_1 | A->X | default | cell_rise | -1.98% 1.26 ps at 0.0576 ns, 1 fF | +2.18% 8.41 ps at 2.5074 ns, 19.589 fF |
+| sg13g2_xor2_1 | A->X | default | rise_transition | -5.79% 16.74 ps at 1.8852 ns, 12.2 fF | +1.89% 0.77 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | default | cell_fall | -6.55% 20.10 ps at 1.8852 ns, 12.2 fF | -1.83% 6.17 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_xor2_1 | A->X | default | fall_transition | -6.50% 17.88 ps at 1.8852 ns, 12.2 fF | -1.73% 2.77 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_rise | -3.30% 10.32 ps at 1.8852 ns, 12.2 fF | -1.34% 2.76 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=0 | rise_transition | +4.47% 3.64 ps at 0.6408 ns, 12.2 fF | -0.93% 0.39 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_fall | -5.10% 11.04 ps at 1.8852 ns, 12.2 fF | -1.66% 2.84 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=0 | fall_transition | -4.64% 3.35 ps at 1.8852 ns, 12.2 fF | -1.26% 0.51 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_rise | -8.59% 23.90 ps at 1.8852 ns, 12.2 fF | -1.92% 3.49 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=1 | rise_transition | -5.79% 16.74 ps at 1.8852 ns, 12.2 fF | +1.89% 0.77 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_fall | -7.39% 22.67 ps at 1.8852 ns, 12.2 fF | -1.92% 3.74 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | B=1 | fall_transition | -6.50% 17.88 ps at 1.8852 ns, 12.2 fF | -1.73% 2.77 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_xor2_1 | B->X | default | cell_rise | +5.58% 16.65 ps at 2.5074 ns, 12.2 fF | -1.85% 6.10 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | default | rise_transition | -5.37% 15.52 ps at 1.8852 ns, 12.2 fF | +3.73% 0.97 ps at 0.069494 ns, 1 fF |
+| sg13g2_xor2_1 | B->X | default | cell_fall | -5.80% 21.86 ps at 2.5074 ns, 12.2 fF | -2.14% 12.94 ps at 0.9519 ns, 86.4 fF |
+| sg13g2_xor2_1 | B->X | default | fall_transition | -7.51% 15.53 ps at 0.9519 ns, 12.2 fF | +2.29% 1.00 ps at 0.069494 ns, 6.0057 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_rise | -3.94% 10.66 ps at 1.8852 ns, 12.2 fF | -1.34% 2.27 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=0 | rise_transition | +3.49% 2.94 ps at 0.6408 ns, 12.2 fF | -1.15% 0.43 ps at 0.069494 ns, 3.2618 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_fall | -4.56% 10.93 ps at 1.8852 ns, 12.2 fF | -1.36% 2.21 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=0 | fall_transition | -3.85% 2.87 ps at 1.8852 ns, 12.2 fF | +2.18% 0.43 ps at 0.069494 ns, 3.2618 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_rise | -11.93% 29.81 ps at 1.8852 ns, 12.2 fF | -1.96% 0.96 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=1 | rise_transition | -5.37% 15.52 ps at 1.8852 ns, 12.2 fF | +2.12% 0.81 ps at 0.069494 ns, 4.0496 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_fall | -7.68% 10.51 ps at 0.2517 ns, 12.2 fF | -2.14% 12.94 ps at 0.9519 ns, 86.4 fF |
+| sg13g2_xor2_1 | B->X | A=1 | fall_transition | -7.51% 15.53 ps at 0.9519 ns, 12.2 fF | +2.29% 1.00 ps at 0.069494 ns, 6.0057 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_rise | -5.03% 12.79 ps at 0.9519 ns, 23.9 fF | -1.68% 2.22 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A0->X | default | rise_transition | -4.53% 4.28 ps at 1.8852 ns, 23.9 fF | -2.46% 0.73 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_fall | -4.41% 4.75 ps at 0.0186 ns, 23.9 fF | -1.51% 2.29 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A0->X | default | fall_transition | -4.50% 2.03 ps at 0.0966 ns, 23.9 fF | -2.03% 0.66 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_rise | -5.03% 12.79 ps at 0.9519 ns, 23.9 fF | -2.17% 7.31 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | rise_transition | -4.53% 4.29 ps at 1.8852 ns, 23.9 fF | -2.10% 0.81 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_fall | -4.49% 4.84 ps at 0.0186 ns, 23.9 fF | -1.66% 6.25 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | fall_transition | -4.51% 2.03 ps at 0.0966 ns, 23.9 fF | -1.97% 0.82 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | cell_rise | -4.72% 11.42 ps at 0.9519 ns, 23.9 fF | -2.48% 2.52 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | rise_transition | -5.91% 4.62 ps at 1.8852 ns, 23.9 fF | -1.93% 1.25 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | default | cell_fall | -4.96% 7.16 ps at 0.0576 ns, 23.9 fF | -2.14% 2.55 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | fall_transition | -5.42% 4.07 ps at 1.8852 ns, 23.9 fF | -1.59% 1.01 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_rise | -4.72% 11.42 ps at 0.9519 ns, 23.9 fF | -2.00% 6.48 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | rise_transition | -5.91% 4.62 ps at 1.8852 ns, 23.9 fF | -1.93% 1.25 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_fall | -4.65% 5.19 ps at 0.0186 ns, 23.9 fF | -1.83% 6.27 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | fall_transition | -5.42% 4.07 ps at 1.8852 ns, 23.9 fF | -1.59% 1.01 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_rise | -4.65% 5.83 ps at 0.0576 ns, 23.9 fF | -2.48% 2.52 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | rise_transition | +0.25% 0.10 ps at 0.9519 ns, 23.9 fF | -1.41% 0.32 ps at 2.5074 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_fall | -4.96% 7.16 ps at 0.0576 ns, 23.9 fF | -2.14% 2.55 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | fall_transition | -3.01% 1.25 ps at 0.6408 ns, 23.9 fF | -1.50% 0.37 ps at 2.5074 ns, 3.9205 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_and2_1 | 2 | 144 | 590 | 4.10 | 16 | 101.5 | 0.172 | 20.4 |
+| sg13g2_and2_2 | 2 | 126 | 494 | 3.92 | 14 | 86.1 | 0.174 | 17.2 |
+| sg13g2_and3_1 | 3 | 198 | 789 | 3.98 | 21 | 179.4 | 0.227 | 37.7 |
+| sg13g2_and3_2 | 3 | 206 | 834 | 4.05 | 23 | 189.2 | 0.227 | 39.9 |
+| sg13g2_and4_1 | 4 | 279 | 1132 | 4.06 | 30 | 330.2 | 0.292 | 78.8 |
+| sg13g2_and4_2 | 4 | 269 | 1081 | 4.02 | 29 | 306.9 | 0.284 | 75.7 |
+| sg13g2_or2_1 | 2 | 144 | 590 | 4.10 | 16 | 97.7 | 0.166 | 19.7 |
+| sg13g2_or2_2 | 2 | 135 | 542 | 4.01 | 15 | 93.9 | 0.173 | 18.4 |
+| sg13g2_or3_1 | 3 | 198 | 789 | 3.98 | 21 | 173.5 | 0.220 | 36.0 |
+| sg13g2_or3_2 | 3 | 189 | 741 | 3.92 | 20 | 170.6 | 0.230 | 34.8 |
+| sg13g2_or4_1 | 4 | 261 | 1036 | 3.97 | 27 | 294.0 | 0.284 | 63.5 |
+| sg13g2_or4_2 | 4 | 269 | 1081 | 4.02 | 29 | 299.1 | 0.277 | 66.9 |
+| sg13g2_xor2_1 | 4 | 458 | 2098 | 4.58 | 54 | 557.6 | 0.266 | 124.0 |
+| sg13g2_mux2_2 | 6 | 432 | 1770 | 4.10 | 45 | 591.5 | 0.334 | 143.9 |
+| all | | 3308 | 13567 | 4.10 | | 3471.2 | 0.256 | 776.9 |
+
+This run ran 374 of the 374 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 14:45 UTC
 
 Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
