@@ -4,6 +4,288 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 20:04 UTC
+
+Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
+
+Command: `alvos midpoints -corner typ_1p35V_25C -cells {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 73 min 53 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p35V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_and2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_1 | B->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and2_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_1 | A->X | 10: 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | D->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | D->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_1 | B->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | D->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | D->X | 8: 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_xor2_1 | A->X | 9: 0.042388, 1.7796 | 13: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_xor2_1 | B->X | 14: 0.042388, 0.06399, 0.11191, 0.12965, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_mux2_2 | A0->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | S->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | A->X | default | cell_rise | -4.91% 13.82 ps at 1.8852 ns, 12.2 fF | -1.82% 3.39 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | rise_transition | -4.74% 4.77 ps at 2.5074 ns, 12.2 fF | -1.98% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | cell_fall | -5.08% 12.90 ps at 1.8852 ns, 12.2 fF | -2.38% 1.54 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | fall_transition | -4.56% 3.60 ps at 1.8852 ns, 12.2 fF | +6.73% 0.82 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_1 | B->X | default | cell_rise | -5.02% 13.67 ps at 1.8852 ns, 12.2 fF | -1.69% 2.43 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | rise_transition | -5.21% 5.04 ps at 2.5074 ns, 12.2 fF | -1.51% 0.60 ps at 0.77021 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_fall | -4.37% 12.68 ps at 1.8852 ns, 12.2 fF | -1.80% 2.78 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | fall_transition | -3.94% 3.25 ps at 2.5074 ns, 12.2 fF | +4.75% 0.60 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_2 | A->X | default | cell_rise | -5.07% 13.22 ps at 0.9519 ns, 23.9 fF | -2.03% 7.13 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | rise_transition | -4.58% 4.54 ps at 1.8852 ns, 23.9 fF | -1.60% 1.33 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and2_2 | A->X | default | cell_fall | -5.08% 12.42 ps at 0.9519 ns, 23.9 fF | -2.13% 6.89 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | fall_transition | -4.62% 4.11 ps at 1.8852 ns, 23.9 fF | +5.07% 0.66 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_2 | B->X | default | cell_rise | -4.95% 15.87 ps at 1.8852 ns, 23.9 fF | -2.08% 6.99 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | rise_transition | -4.83% 4.50 ps at 1.8852 ns, 23.9 fF | -1.77% 1.36 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and2_2 | B->X | default | cell_fall | -4.70% 12.47 ps at 0.9519 ns, 23.9 fF | -1.93% 6.84 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | fall_transition | -4.43% 3.73 ps at 1.8852 ns, 23.9 fF | -1.63% 0.73 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and3_1 | A->X | default | cell_rise | -4.35% 14.84 ps at 1.8852 ns, 12.2 fF | -1.52% 2.10 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | rise_transition | -5.12% 5.39 ps at 2.5074 ns, 12.2 fF | -1.36% 0.62 ps at 0.77021 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | cell_fall | -5.42% 13.86 ps at 1.8852 ns, 12.2 fF | -1.94% 1.32 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | fall_transition | -5.26% 4.28 ps at 1.8852 ns, 12.2 fF | +6.28% 0.79 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_1 | B->X | default | cell_rise | -4.39% 14.81 ps at 1.8852 ns, 12.2 fF | -1.69% 5.97 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and3_1 | B->X | default | rise_transition | -5.64% 5.81 ps at 2.5074 ns, 12.2 fF | -2.11% 0.99 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_fall | -4.73% 13.73 ps at 1.8852 ns, 12.2 fF | -1.97% 4.98 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | fall_transition | -4.72% 3.59 ps at 1.8852 ns, 12.2 fF | -2.08% 0.85 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_rise | -4.59% 14.11 ps at 1.8852 ns, 12.2 fF | -1.72% 5.60 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and3_1 | C->X | default | rise_transition | -5.80% 5.29 ps at 1.8852 ns, 12.2 fF | -2.19% 0.98 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_fall | -4.25% 13.62 ps at 1.8852 ns, 12.2 fF | -1.83% 3.15 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | fall_transition | -4.32% 3.19 ps at 1.8852 ns, 12.2 fF | -2.08% 0.83 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_2 | A->X | default | cell_rise | -4.94% 5.99 ps at 0.0186 ns, 23.9 fF | -1.84% 7.61 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | rise_transition | -4.88% 5.11 ps at 1.8852 ns, 23.9 fF | -1.51% 1.33 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | A->X | default | cell_fall | -5.26% 13.12 ps at 0.9519 ns, 23.9 fF | -2.30% 7.45 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | fall_transition | -5.12% 4.66 ps at 1.8852 ns, 23.9 fF | -1.62% 0.93 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_and3_2 | B->X | default | cell_rise | -4.61% 5.99 ps at 0.0186 ns, 23.9 fF | -1.86% 7.53 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | rise_transition | -5.29% 5.32 ps at 1.8852 ns, 23.9 fF | -1.64% 1.36 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | B->X | default | cell_fall | -4.90% 13.21 ps at 0.9519 ns, 23.9 fF | -2.10% 7.44 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | fall_transition | -4.99% 4.33 ps at 1.8852 ns, 23.9 fF | -1.69% 0.77 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | cell_rise | -4.57% 6.65 ps at 0.0576 ns, 23.9 fF | -1.87% 6.91 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | rise_transition | -5.33% 5.18 ps at 1.8852 ns, 23.9 fF | -1.69% 1.34 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | C->X | default | cell_fall | -4.64% 4.37 ps at 0.0186 ns, 23.9 fF | -1.95% 7.42 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | fall_transition | -4.94% 4.17 ps at 1.8852 ns, 23.9 fF | -1.77% 0.79 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_1 | A->X | default | cell_rise | -4.14% 5.23 ps at 0.0186 ns, 12.2 fF | -1.51% 6.28 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | A->X | default | rise_transition | -5.46% 6.00 ps at 2.5074 ns, 12.2 fF | -1.83% 0.96 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | cell_fall | -5.69% 14.71 ps at 1.8852 ns, 12.2 fF | -2.36% 5.14 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | fall_transition | -5.82% 4.86 ps at 1.8852 ns, 12.2 fF | -2.13% 0.93 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_rise | -3.96% 15.74 ps at 1.8852 ns, 12.2 fF | -1.54% 6.40 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | B->X | default | rise_transition | -6.10% 5.97 ps at 1.8852 ns, 12.2 fF | -1.97% 1.01 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_fall | -5.02% 14.66 ps at 1.8852 ns, 12.2 fF | -2.15% 5.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | fall_transition | -5.33% 4.20 ps at 1.8852 ns, 12.2 fF | -2.18% 0.92 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_rise | -4.05% 15.09 ps at 1.8852 ns, 12.2 fF | -1.53% 6.00 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | C->X | default | rise_transition | -6.33% 6.18 ps at 1.8852 ns, 12.2 fF | -1.97% 0.97 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_fall | -4.55% 14.62 ps at 1.8852 ns, 12.2 fF | -1.97% 5.58 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | fall_transition | -4.93% 3.77 ps at 1.8852 ns, 12.2 fF | -2.21% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_rise | -3.98% 13.57 ps at 1.8852 ns, 12.2 fF | -1.38% 4.94 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | D->X | default | rise_transition | -6.27% 5.97 ps at 1.8852 ns, 12.2 fF | -2.26% 1.39 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_fall | -4.19% 14.54 ps at 1.8852 ns, 12.2 fF | -1.85% 4.48 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | fall_transition | -4.78% 3.60 ps at 1.8852 ns, 12.2 fF | -2.19% 0.90 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_2 | A->X | default | cell_rise | -5.12% 7.66 ps at 0.0186 ns, 23.9 fF | -1.69% 8.01 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | rise_transition | -4.99% 5.52 ps at 1.8852 ns, 23.9 fF | -1.42% 1.32 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | A->X | default | cell_fall | -5.47% 17.07 ps at 1.8852 ns, 23.9 fF | -2.43% 7.93 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | fall_transition | -5.57% 5.18 ps at 1.8852 ns, 23.9 fF | -1.70% 1.37 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | B->X | default | cell_rise | -4.71% 7.65 ps at 0.0186 ns, 23.9 fF | -1.70% 7.96 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | rise_transition | -5.47% 5.87 ps at 1.8852 ns, 23.9 fF | -1.53% 1.35 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | B->X | default | cell_fall | -5.06% 17.29 ps at 1.8852 ns, 23.9 fF | -2.25% 7.99 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | fall_transition | -5.46% 4.86 ps at 1.8852 ns, 23.9 fF | -1.75% 0.81 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | cell_rise | -4.53% 8.21 ps at 0.0576 ns, 23.9 fF | -1.66% 7.32 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | rise_transition | -5.69% 5.96 ps at 1.8852 ns, 23.9 fF | -1.60% 1.37 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | C->X | default | cell_fall | -4.78% 13.92 ps at 0.9519 ns, 23.9 fF | -2.10% 8.01 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | fall_transition | -5.40% 4.68 ps at 1.8852 ns, 23.9 fF | -1.83% 0.83 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | cell_rise | -4.57% 8.47 ps at 0.0576 ns, 23.9 fF | -1.53% 6.19 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | rise_transition | -5.62% 5.69 ps at 1.8852 ns, 23.9 fF | -1.61% 1.31 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | D->X | default | cell_fall | -4.80% 4.85 ps at 0.0186 ns, 23.9 fF | -1.97% 7.98 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | fall_transition | -5.36% 4.58 ps at 1.8852 ns, 23.9 fF | -1.88% 0.84 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_1 | A->X | default | cell_rise | -4.84% 13.75 ps at 1.8852 ns, 12.2 fF | -1.96% 3.75 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | rise_transition | +5.12% 2.69 ps at 0.3294 ns, 12.2 fF | -2.13% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | cell_fall | -4.39% 13.02 ps at 1.8852 ns, 12.2 fF | -1.72% 5.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or2_1 | A->X | default | fall_transition | -5.02% 4.08 ps at 1.8852 ns, 12.2 fF | -1.81% 0.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_rise | -5.84% 14.01 ps at 1.8852 ns, 12.2 fF | -2.24% 4.45 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | rise_transition | +5.08% 2.69 ps at 0.3294 ns, 12.2 fF | -2.07% 0.94 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_fall | -4.10% 10.32 ps at 0.9519 ns, 12.2 fF | -1.55% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or2_1 | B->X | default | fall_transition | -4.27% 3.61 ps at 1.8852 ns, 12.2 fF | -1.59% 0.75 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_2 | A->X | default | cell_rise | -5.08% 13.12 ps at 0.9519 ns, 23.9 fF | -2.11% 7.30 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | rise_transition | +4.54% 2.26 ps at 0.174 ns, 23.9 fF | -1.77% 1.38 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or2_2 | A->X | default | cell_fall | -4.81% 6.11 ps at 0.0186 ns, 23.9 fF | -1.85% 6.83 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | fall_transition | -4.44% 4.03 ps at 1.8852 ns, 23.9 fF | -1.40% 1.08 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or2_2 | B->X | default | cell_rise | -5.62% 13.23 ps at 0.9519 ns, 23.9 fF | -2.43% 7.51 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | rise_transition | -4.69% 4.61 ps at 1.8852 ns, 23.9 fF | +7.72% 0.95 ps at 0.0576 ns, 1 fF |
+| sg13g2_or2_2 | B->X | default | cell_fall | -5.09% 6.12 ps at 0.0186 ns, 23.9 fF | -1.73% 7.09 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | fall_transition | -4.01% 3.93 ps at 1.8852 ns, 23.9 fF | +2.11% 0.65 ps at 0.1353 ns, 6.8411 fF |
+| sg13g2_or3_1 | A->X | default | cell_rise | -4.32% 14.63 ps at 1.8852 ns, 12.2 fF | -1.89% 3.26 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | rise_transition | +4.58% 2.44 ps at 0.3294 ns, 12.2 fF | -2.30% 0.99 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | cell_fall | -4.40% 13.26 ps at 1.8852 ns, 12.2 fF | -1.62% 5.15 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | A->X | default | fall_transition | -5.96% 5.16 ps at 1.8852 ns, 12.2 fF | -1.81% 0.82 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_rise | -4.91% 14.79 ps at 1.8852 ns, 12.2 fF | -2.01% 4.12 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | rise_transition | -4.74% 4.51 ps at 2.5074 ns, 12.2 fF | -2.28% 0.99 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_fall | -4.09% 14.25 ps at 1.8852 ns, 12.2 fF | -1.59% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | B->X | default | fall_transition | -5.70% 5.03 ps at 1.8852 ns, 12.2 fF | -1.77% 0.85 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_rise | -5.80% 14.81 ps at 1.8852 ns, 12.2 fF | -2.40% 1.53 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | rise_transition | -5.20% 5.34 ps at 2.5074 ns, 12.2 fF | -2.18% 1.00 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_fall | -4.37% 5.28 ps at 0.0186 ns, 12.2 fF | -1.50% 5.64 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | C->X | default | fall_transition | -4.66% 4.11 ps at 1.8852 ns, 12.2 fF | -1.53% 0.76 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_2 | A->X | default | cell_rise | -4.74% 13.75 ps at 0.9519 ns, 23.9 fF | -1.96% 7.75 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | rise_transition | -4.90% 4.48 ps at 1.8852 ns, 23.9 fF | -1.83% 1.40 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | A->X | default | cell_fall | -4.72% 8.55 ps at 0.0576 ns, 23.9 fF | -1.71% 6.30 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | fall_transition | -5.17% 4.90 ps at 1.8852 ns, 23.9 fF | -1.42% 1.48 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | cell_rise | -5.10% 13.81 ps at 0.9519 ns, 23.9 fF | -2.18% 7.89 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | rise_transition | -5.06% 4.75 ps at 1.8852 ns, 23.9 fF | -1.81% 1.42 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | B->X | default | cell_fall | -4.62% 7.58 ps at 0.0186 ns, 23.9 fF | -1.71% 7.28 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | fall_transition | -4.95% 4.89 ps at 1.8852 ns, 23.9 fF | -1.36% 1.15 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | C->X | default | cell_rise | -5.61% 13.80 ps at 0.9519 ns, 23.9 fF | -2.45% 7.90 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | rise_transition | -5.27% 5.23 ps at 1.8852 ns, 23.9 fF | +6.36% 0.81 ps at 0.0576 ns, 1 fF |
+| sg13g2_or3_2 | C->X | default | cell_fall | -5.10% 7.58 ps at 0.0186 ns, 23.9 fF | -1.65% 7.35 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | fall_transition | -4.44% 2.62 ps at 0.0966 ns, 23.9 fF | +2.22% 0.60 ps at 0.1353 ns, 1 fF |
+| sg13g2_or4_1 | A->X | default | cell_rise | -4.32% 15.65 ps at 1.8852 ns, 12.2 fF | -1.93% 3.57 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | rise_transition | -4.75% 4.48 ps at 2.5074 ns, 12.2 fF | -2.33% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | cell_fall | -3.68% 7.60 ps at 0.0576 ns, 12.2 fF | -1.15% 2.40 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | fall_transition | -6.25% 5.79 ps at 1.8852 ns, 12.2 fF | -2.00% 1.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_rise | -4.75% 15.78 ps at 1.8852 ns, 12.2 fF | -2.02% 4.62 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | rise_transition | -4.89% 4.66 ps at 2.5074 ns, 12.2 fF | -2.34% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_fall | -3.65% 14.26 ps at 1.8852 ns, 12.2 fF | -1.33% 5.45 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | B->X | default | fall_transition | -6.20% 5.93 ps at 1.8852 ns, 12.2 fF | -2.10% 0.80 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_rise | -5.31% 15.77 ps at 1.8852 ns, 12.2 fF | -2.25% 5.73 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | rise_transition | -5.31% 5.22 ps at 2.5074 ns, 12.2 fF | -2.35% 1.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_fall | -3.81% 6.73 ps at 0.0186 ns, 12.2 fF | -1.40% 6.19 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | fall_transition | -5.84% 5.60 ps at 1.8852 ns, 12.2 fF | -2.41% 0.93 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | cell_rise | -6.19% 15.64 ps at 1.8852 ns, 12.2 fF | -2.10% 4.15 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or4_1 | D->X | default | rise_transition | -5.70% 5.28 ps at 1.8852 ns, 12.2 fF | +6.02% 0.80 ps at 0.0576 ns, 1 fF |
+| sg13g2_or4_1 | D->X | default | cell_fall | -4.46% 6.75 ps at 0.0186 ns, 12.2 fF | -1.28% 2.93 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | fall_transition | -4.83% 4.56 ps at 1.8852 ns, 12.2 fF | -1.58% 0.83 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_or4_2 | A->X | default | cell_rise | -4.73% 14.52 ps at 0.9519 ns, 23.9 fF | -2.01% 8.37 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | rise_transition | -5.32% 4.96 ps at 1.8852 ns, 23.9 fF | -1.86% 1.45 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or4_2 | A->X | default | cell_fall | -4.14% 10.00 ps at 0.0576 ns, 23.9 fF | -1.13% 4.70 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | fall_transition | -5.36% 4.06 ps at 0.4851 ns, 23.9 fF | -1.48% 1.67 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | cell_rise | -4.97% 14.53 ps at 0.9519 ns, 23.9 fF | -2.19% 8.53 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | rise_transition | -5.41% 5.09 ps at 1.8852 ns, 23.9 fF | -1.87% 1.47 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or4_2 | B->X | default | cell_fall | -4.10% 9.67 ps at 0.0576 ns, 23.9 fF | -1.41% 6.58 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | fall_transition | -5.33% 3.78 ps at 0.174 ns, 23.9 fF | -1.38% 1.61 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | cell_rise | -5.39% 18.48 ps at 1.8852 ns, 23.9 fF | -2.38% 8.52 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | rise_transition | -5.51% 5.30 ps at 1.8852 ns, 23.9 fF | -1.82% 1.46 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or4_2 | C->X | default | cell_fall | -4.29% 9.09 ps at 0.0186 ns, 23.9 fF | -1.50% 7.66 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | fall_transition | -5.34% 3.80 ps at 0.174 ns, 23.9 fF | +1.30% 0.84 ps at 0.2517 ns, 17.893 fF |
+| sg13g2_or4_2 | D->X | default | cell_rise | -5.92% 18.02 ps at 1.8852 ns, 23.9 fF | -2.14% 4.88 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | D->X | default | rise_transition | -5.68% 5.74 ps at 1.8852 ns, 23.9 fF | -1.84% 1.13 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | D->X | default | cell_fall | -4.86% 9.10 ps at 0.0186 ns, 23.9 fF | -1.31% 3.48 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | fall_transition | -5.48% 3.89 ps at 0.174 ns, 23.9 fF | +1.09% 0.70 ps at 0.2517 ns, 17.893 fF |
+| sg13g2_xor2_1 | A->X | default | cell_rise | +7.31% 27.64 ps at 2.5074 ns, 12.2 fF | +2.05% 7.91 ps at 2.5074 ns, 13.209 fF |
+| sg13g2_xor2_1 | A->X | default | rise_transition | -5.58% 17.79 ps at 1.8852 ns, 12.2 fF | +2.13% 0.83 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_xor2_1 | A->X | default | cell_fall | +4.14% 6.65 ps at 0.3294 ns, 12.2 fF | +2.32% 5.74 ps at 2.5074 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | default | fall_transition | -6.53% 19.23 ps at 1.8852 ns, 12.2 fF | +2.03% 0.76 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_rise | -3.13% 10.61 ps at 1.8852 ns, 12.2 fF | -1.39% 3.11 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=0 | rise_transition | +4.43% 4.70 ps at 0.9519 ns, 12.2 fF | -0.97% 0.47 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_fall | -4.71% 12.35 ps at 1.8852 ns, 12.2 fF | -1.33% 2.49 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=0 | fall_transition | -4.37% 3.54 ps at 1.8852 ns, 12.2 fF | -1.18% 0.53 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_rise | -7.95% 26.59 ps at 1.8852 ns, 12.2 fF | -1.50% 7.89 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_xor2_1 | A->X | B=1 | rise_transition | -5.58% 17.79 ps at 1.8852 ns, 12.2 fF | +2.13% 0.83 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_fall | -7.78% 25.43 ps at 1.8852 ns, 12.2 fF | -1.78% 8.32 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_xor2_1 | A->X | B=1 | fall_transition | -6.53% 19.23 ps at 1.8852 ns, 12.2 fF | +2.03% 0.76 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | default | cell_rise | +7.36% 24.83 ps at 2.5074 ns, 12.2 fF | +1.56% 3.41 ps at 0.6408 ns, 13.209 fF |
+| sg13g2_xor2_1 | B->X | default | rise_transition | -5.09% 16.14 ps at 1.8852 ns, 12.2 fF | +2.22% 5.17 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | default | cell_fall | +5.11% 8.45 ps at 0.3294 ns, 12.2 fF | +2.23% 2.95 ps at 0.0186 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | default | fall_transition | -7.57% 16.78 ps at 0.9519 ns, 12.2 fF | +2.89% 0.70 ps at 0.030494 ns, 1 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_rise | -3.79% 11.18 ps at 1.8852 ns, 12.2 fF | -0.98% 1.15 ps at 0.2517 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=0 | rise_transition | +3.65% 3.99 ps at 0.9519 ns, 12.2 fF | -0.81% 0.34 ps at 0.080295 ns, 2.1994 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_fall | -4.28% 12.32 ps at 1.8852 ns, 12.2 fF | -1.08% 1.32 ps at 0.2517 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=0 | fall_transition | -3.47% 3.28 ps at 2.5074 ns, 12.2 fF | +1.39% 0.26 ps at 0.080295 ns, 1 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_rise | -10.76% 32.92 ps at 1.8852 ns, 12.2 fF | -1.29% 1.07 ps at 0.2517 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=1 | rise_transition | +7.71% 2.11 ps at 0.0576 ns, 1 fF | +1.02% 1.66 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_fall | -7.79% 15.20 ps at 0.4851 ns, 12.2 fF | -1.53% 2.32 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_xor2_1 | B->X | A=1 | fall_transition | -7.57% 16.78 ps at 0.9519 ns, 12.2 fF | +2.89% 0.70 ps at 0.030494 ns, 1 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_rise | -5.35% 18.34 ps at 1.8852 ns, 23.9 fF | -2.26% 8.09 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | rise_transition | -4.36% 4.62 ps at 1.8852 ns, 23.9 fF | -2.24% 0.95 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_fall | -4.53% 6.01 ps at 0.0186 ns, 23.9 fF | -1.52% 3.38 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A0->X | default | fall_transition | -5.11% 2.83 ps at 0.0966 ns, 23.9 fF | -2.24% 1.06 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_rise | -5.35% 18.34 ps at 1.8852 ns, 23.9 fF | -2.26% 8.09 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | rise_transition | -4.37% 4.64 ps at 1.8852 ns, 23.9 fF | -2.24% 0.95 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_fall | -4.59% 6.09 ps at 0.0186 ns, 23.9 fF | -1.52% 3.38 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | fall_transition | -5.12% 2.84 ps at 0.0966 ns, 23.9 fF | -2.25% 1.07 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | cell_rise | -4.96% 16.64 ps at 1.8852 ns, 23.9 fF | -2.05% 7.17 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | default | rise_transition | -5.32% 4.70 ps at 1.8852 ns, 23.9 fF | -1.87% 1.35 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | default | cell_fall | -4.70% 8.15 ps at 0.0576 ns, 23.9 fF | -1.73% 2.46 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | fall_transition | -5.28% 4.47 ps at 1.8852 ns, 23.9 fF | -1.51% 1.07 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_rise | -4.96% 16.64 ps at 1.8852 ns, 23.9 fF | -2.05% 7.17 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | rise_transition | -5.32% 4.70 ps at 1.8852 ns, 23.9 fF | -1.87% 1.35 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_fall | -4.68% 6.99 ps at 0.0576 ns, 23.9 fF | -1.72% 6.87 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | fall_transition | -5.28% 4.47 ps at 1.8852 ns, 23.9 fF | -1.51% 1.07 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_rise | -3.94% 5.76 ps at 0.0576 ns, 23.9 fF | -1.89% 2.21 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | rise_transition | +1.16% 0.62 ps at 1.263 ns, 23.9 fF | +0.67% 0.45 ps at 2.5074 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_fall | -4.70% 8.15 ps at 0.0576 ns, 23.9 fF | -1.73% 2.46 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | fall_transition | -3.21% 1.62 ps at 0.2517 ns, 23.9 fF | -1.08% 0.31 ps at 2.5074 ns, 3.9205 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_and2_1 | 2 | 144 | 590 | 4.10 | 16 | 102.7 | 0.174 | 21.3 |
+| sg13g2_and2_2 | 2 | 126 | 494 | 3.92 | 14 | 84.3 | 0.171 | 19.7 |
+| sg13g2_and3_1 | 3 | 216 | 885 | 4.10 | 24 | 200.0 | 0.226 | 41.7 |
+| sg13g2_and3_2 | 3 | 189 | 741 | 3.92 | 20 | 172.1 | 0.232 | 36.9 |
+| sg13g2_and4_1 | 4 | 252 | 988 | 3.92 | 26 | 288.2 | 0.292 | 65.2 |
+| sg13g2_and4_2 | 4 | 252 | 988 | 3.92 | 26 | 289.4 | 0.293 | 64.5 |
+| sg13g2_or2_1 | 2 | 135 | 542 | 4.01 | 15 | 97.5 | 0.180 | 19.3 |
+| sg13g2_or2_2 | 2 | 126 | 494 | 3.92 | 14 | 85.3 | 0.173 | 19.4 |
+| sg13g2_or3_1 | 3 | 189 | 741 | 3.92 | 20 | 170.7 | 0.230 | 35.0 |
+| sg13g2_or3_2 | 3 | 189 | 741 | 3.92 | 20 | 177.1 | 0.239 | 35.6 |
+| sg13g2_or4_1 | 4 | 269 | 1078 | 4.01 | 29 | 302.2 | 0.280 | 71.2 |
+| sg13g2_or4_2 | 4 | 269 | 1081 | 4.02 | 29 | 307.0 | 0.284 | 70.9 |
+| sg13g2_xor2_1 | 4 | 598 | 2848 | 4.76 | 73 | 775.8 | 0.272 | 168.3 |
+| sg13g2_mux2_2 | 6 | 378 | 1482 | 3.92 | 38 | 510.5 | 0.344 | 130.9 |
+| all | | 3332 | 13693 | 4.11 | | 3562.9 | 0.260 | 800.1 |
+
+This run ran 378 of the 378 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 14:45 UTC
 
 Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
