@@ -4,6 +4,288 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 20:04 UTC
+
+Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
+
+Command: `alvos midpoints -corner slow_1p35V_125C -cells {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 79 min 15 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p35V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_and2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_1 | B->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and2_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_1 | A->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | B->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | C->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_1 | A->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | B->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | D->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | D->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | C->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | C->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | D->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | C->X | 8: 0.23941 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | D->X | 9: 0.23941, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_xor2_1 | A->X | 9: 0.042388, 1.7796 | 11: 0.00483736, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_xor2_1 | B->X | 13: 0.042388, 0.06399, 0.12965, 0.1502, 0.23941, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_mux2_2 | A0->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | S->X | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | A->X | default | cell_rise | -4.96% 15.82 ps at 1.8852 ns, 12.2 fF | -1.83% 3.88 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | rise_transition | -3.89% 4.57 ps at 2.5074 ns, 12.2 fF | -1.95% 1.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | cell_fall | -4.94% 14.86 ps at 1.8852 ns, 12.2 fF | -1.91% 4.87 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | fall_transition | -3.96% 4.22 ps at 2.5074 ns, 12.2 fF | -1.94% 0.95 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_rise | -5.03% 15.65 ps at 1.8852 ns, 12.2 fF | -1.75% 3.64 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | rise_transition | -4.45% 5.06 ps at 2.5074 ns, 12.2 fF | -2.16% 1.10 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_fall | -4.28% 14.55 ps at 1.8852 ns, 12.2 fF | -1.77% 4.07 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | fall_transition | -3.30% 3.26 ps at 2.5074 ns, 12.2 fF | -1.90% 0.89 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_2 | A->X | default | cell_rise | -5.06% 15.00 ps at 0.9519 ns, 23.9 fF | -2.01% 7.96 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | rise_transition | -3.92% 4.52 ps at 1.8852 ns, 23.9 fF | -1.55% 0.67 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | cell_fall | -5.00% 14.18 ps at 0.9519 ns, 23.9 fF | -2.06% 7.76 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | fall_transition | -4.25% 4.46 ps at 1.8852 ns, 23.9 fF | -1.68% 0.66 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | cell_rise | -5.06% 18.40 ps at 1.8852 ns, 23.9 fF | -2.03% 7.76 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | rise_transition | -4.20% 4.60 ps at 1.8852 ns, 23.9 fF | -1.67% 1.48 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and2_2 | B->X | default | cell_fall | -4.64% 14.23 ps at 0.9519 ns, 23.9 fF | -1.87% 7.69 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | fall_transition | -3.97% 3.96 ps at 1.8852 ns, 23.9 fF | -1.78% 0.68 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and3_1 | A->X | default | cell_rise | -4.41% 17.06 ps at 1.8852 ns, 12.2 fF | -1.61% 3.22 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | rise_transition | -4.58% 5.65 ps at 2.5074 ns, 12.2 fF | -1.44% 0.66 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | cell_fall | -5.26% 16.02 ps at 1.8852 ns, 12.2 fF | -1.89% 3.14 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | fall_transition | -4.57% 5.03 ps at 2.5074 ns, 12.2 fF | -1.69% 0.64 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_rise | -4.42% 17.03 ps at 1.8852 ns, 12.2 fF | -1.42% 2.90 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | rise_transition | -5.13% 6.21 ps at 2.5074 ns, 12.2 fF | -1.44% 0.64 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_fall | -4.62% 15.84 ps at 1.8852 ns, 12.2 fF | -1.83% 3.40 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | fall_transition | -4.10% 4.21 ps at 2.5074 ns, 12.2 fF | -1.68% 0.62 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_rise | -4.55% 16.08 ps at 1.8852 ns, 12.2 fF | -1.42% 2.81 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | rise_transition | -5.20% 6.23 ps at 2.5074 ns, 12.2 fF | -1.90% 1.01 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_fall | -4.18% 15.71 ps at 1.8852 ns, 12.2 fF | -1.81% 4.65 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | fall_transition | -3.77% 3.75 ps at 2.5074 ns, 12.2 fF | -2.04% 0.97 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_2 | A->X | default | cell_rise | -4.91% 7.52 ps at 0.0186 ns, 23.9 fF | -1.82% 8.52 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | rise_transition | -4.35% 5.33 ps at 1.8852 ns, 23.9 fF | +2.45% 0.67 ps at 0.1353 ns, 1 fF |
+| sg13g2_and3_2 | A->X | default | cell_fall | -5.22% 18.96 ps at 1.8852 ns, 23.9 fF | -2.21% 8.40 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | fall_transition | -4.85% 5.20 ps at 1.8852 ns, 23.9 fF | -1.78% 0.71 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | cell_rise | -4.57% 7.51 ps at 0.0186 ns, 23.9 fF | -1.82% 8.39 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | rise_transition | -4.77% 5.64 ps at 1.8852 ns, 23.9 fF | -1.57% 1.51 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | B->X | default | cell_fall | -4.83% 15.13 ps at 0.9519 ns, 23.9 fF | -2.03% 8.40 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | fall_transition | -4.62% 4.75 ps at 1.8852 ns, 23.9 fF | -1.85% 0.72 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | cell_rise | -4.58% 18.52 ps at 1.8852 ns, 23.9 fF | -1.79% 7.58 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | rise_transition | -4.89% 5.63 ps at 1.8852 ns, 23.9 fF | -1.60% 1.47 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and3_2 | C->X | default | cell_fall | -4.61% 5.50 ps at 0.0186 ns, 23.9 fF | -1.90% 8.40 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | fall_transition | -4.49% 4.51 ps at 1.8852 ns, 23.9 fF | -1.83% 0.94 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_1 | A->X | default | cell_rise | -4.12% 6.62 ps at 0.0186 ns, 12.2 fF | -1.48% 3.45 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | rise_transition | -5.02% 6.48 ps at 2.5074 ns, 12.2 fF | -1.28% 0.64 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | cell_fall | -5.50% 17.04 ps at 1.8852 ns, 12.2 fF | -1.94% 3.37 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | A->X | default | fall_transition | -5.19% 5.19 ps at 1.8852 ns, 12.2 fF | -1.82% 0.71 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_rise | -4.00% 18.14 ps at 1.8852 ns, 12.2 fF | -1.25% 3.00 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | rise_transition | -5.51% 7.06 ps at 2.5074 ns, 12.2 fF | -1.62% 0.70 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_fall | -4.88% 16.95 ps at 1.8852 ns, 12.2 fF | -1.89% 3.63 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | fall_transition | -4.67% 4.98 ps at 2.5074 ns, 12.2 fF | -1.78% 0.68 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_rise | -4.02% 17.25 ps at 1.8852 ns, 12.2 fF | -1.45% 6.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_and4_1 | C->X | default | rise_transition | -5.69% 7.27 ps at 2.5074 ns, 12.2 fF | -1.94% 1.46 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_fall | -4.45% 16.89 ps at 1.8852 ns, 12.2 fF | -1.94% 6.44 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | fall_transition | -4.43% 4.58 ps at 2.5074 ns, 12.2 fF | -2.11% 1.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_rise | -3.91% 15.44 ps at 1.8852 ns, 12.2 fF | -1.20% 3.35 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | rise_transition | -5.67% 6.46 ps at 1.8852 ns, 12.2 fF | -1.30% 0.72 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_fall | -4.13% 16.82 ps at 1.8852 ns, 12.2 fF | -1.84% 5.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | fall_transition | -4.25% 4.32 ps at 2.5074 ns, 12.2 fF | -2.13% 1.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_2 | A->X | default | cell_rise | -5.07% 9.59 ps at 0.0186 ns, 23.9 fF | -1.67% 8.98 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | rise_transition | -4.51% 5.85 ps at 1.8852 ns, 23.9 fF | -1.40% 1.50 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | A->X | default | cell_fall | -5.44% 19.96 ps at 1.8852 ns, 23.9 fF | -2.33% 8.98 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | fall_transition | -5.39% 5.91 ps at 1.8852 ns, 23.9 fF | -1.85% 0.74 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and4_2 | B->X | default | cell_rise | -4.66% 9.58 ps at 0.0186 ns, 23.9 fF | -1.66% 8.86 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | rise_transition | -5.00% 6.32 ps at 1.8852 ns, 23.9 fF | -1.44% 1.48 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | B->X | default | cell_fall | -5.04% 20.17 ps at 1.8852 ns, 23.9 fF | -2.16% 9.03 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | fall_transition | -5.20% 5.49 ps at 1.8852 ns, 23.9 fF | -1.92% 0.76 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | cell_rise | -4.47% 10.13 ps at 0.0576 ns, 23.9 fF | -1.59% 8.01 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | rise_transition | -5.26% 6.53 ps at 1.8852 ns, 23.9 fF | -1.52% 1.52 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | C->X | default | cell_fall | -4.73% 5.87 ps at 0.0186 ns, 23.9 fF | -2.04% 9.08 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | fall_transition | -5.09% 5.26 ps at 1.8852 ns, 23.9 fF | -1.93% 1.01 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | cell_rise | -4.48% 10.40 ps at 0.0576 ns, 23.9 fF | -1.44% 6.71 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | rise_transition | -5.23% 6.30 ps at 1.8852 ns, 23.9 fF | -1.45% 1.38 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_and4_2 | D->X | default | cell_fall | -4.79% 6.14 ps at 0.0186 ns, 23.9 fF | -1.93% 9.07 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | fall_transition | -4.98% 5.09 ps at 1.8852 ns, 23.9 fF | -1.89% 0.99 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_or2_1 | A->X | default | cell_rise | -4.84% 15.66 ps at 1.8852 ns, 12.2 fF | -1.96% 4.29 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | rise_transition | +5.10% 3.37 ps at 0.3294 ns, 12.2 fF | -2.07% 1.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | cell_fall | -4.32% 14.99 ps at 1.8852 ns, 12.2 fF | -1.65% 4.93 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | fall_transition | -4.43% 4.38 ps at 1.8852 ns, 12.2 fF | -1.76% 1.20 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_rise | -5.86% 16.07 ps at 1.8852 ns, 12.2 fF | -2.27% 5.12 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | rise_transition | +5.14% 3.42 ps at 0.3294 ns, 12.2 fF | -2.04% 1.07 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_fall | -3.99% 15.21 ps at 1.8852 ns, 12.2 fF | -1.52% 3.85 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | fall_transition | -3.72% 4.23 ps at 2.5074 ns, 12.2 fF | -1.54% 0.85 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_2 | A->X | default | cell_rise | -5.11% 19.21 ps at 1.8852 ns, 23.9 fF | -2.07% 8.15 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | rise_transition | +4.62% 3.00 ps at 0.2517 ns, 23.9 fF | -1.90% 0.75 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or2_2 | A->X | default | cell_fall | -4.82% 8.25 ps at 0.0576 ns, 23.9 fF | -1.78% 7.59 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | fall_transition | -4.24% 4.61 ps at 1.8852 ns, 23.9 fF | -1.34% 1.22 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or2_2 | B->X | default | cell_rise | -5.76% 19.20 ps at 1.8852 ns, 23.9 fF | -2.39% 8.41 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | rise_transition | +4.69% 2.95 ps at 0.174 ns, 23.9 fF | -1.72% 0.69 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | cell_fall | -5.06% 7.62 ps at 0.0186 ns, 23.9 fF | -1.68% 7.95 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | fall_transition | -3.73% 4.32 ps at 1.8852 ns, 23.9 fF | +2.52% 0.69 ps at 0.1353 ns, 1 fF |
+| sg13g2_or3_1 | A->X | default | cell_rise | -4.34% 16.74 ps at 1.8852 ns, 12.2 fF | -1.87% 3.72 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | rise_transition | +4.61% 3.09 ps at 0.3294 ns, 12.2 fF | -2.16% 1.09 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | cell_fall | -4.23% 15.07 ps at 1.8852 ns, 12.2 fF | -1.46% 5.52 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | A->X | default | fall_transition | -5.57% 5.89 ps at 1.8852 ns, 12.2 fF | -1.94% 1.38 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_rise | -4.92% 16.93 ps at 1.8852 ns, 12.2 fF | -2.03% 6.00 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | rise_transition | +4.76% 3.17 ps at 0.3294 ns, 12.2 fF | -2.19% 1.12 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_fall | -4.04% 16.46 ps at 1.8852 ns, 12.2 fF | -1.51% 6.47 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | B->X | default | fall_transition | -5.26% 5.65 ps at 1.8852 ns, 12.2 fF | -2.01% 0.82 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_rise | -5.82% 17.06 ps at 1.8852 ns, 12.2 fF | -2.30% 5.56 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | rise_transition | -4.73% 5.68 ps at 2.5074 ns, 12.2 fF | -2.17% 1.15 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | cell_fall | -4.34% 6.65 ps at 0.0186 ns, 12.2 fF | -1.43% 5.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or3_1 | C->X | default | fall_transition | -4.26% 5.05 ps at 2.5074 ns, 12.2 fF | +2.37% 0.69 ps at 0.1353 ns, 1 fF |
+| sg13g2_or3_2 | A->X | default | cell_rise | -4.73% 15.68 ps at 0.9519 ns, 23.9 fF | -1.94% 8.72 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | rise_transition | -4.29% 5.17 ps at 2.5074 ns, 23.9 fF | -1.95% 0.77 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or3_2 | A->X | default | cell_fall | -4.66% 10.42 ps at 0.0576 ns, 23.9 fF | -1.56% 6.77 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | fall_transition | -5.10% 5.85 ps at 1.8852 ns, 23.9 fF | -1.34% 1.27 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | B->X | default | cell_rise | -5.18% 20.43 ps at 1.8852 ns, 23.9 fF | -2.15% 8.86 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | rise_transition | -4.44% 5.49 ps at 2.5074 ns, 23.9 fF | -1.96% 0.77 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or3_2 | B->X | default | cell_fall | -4.59% 9.43 ps at 0.0186 ns, 23.9 fF | -1.64% 8.08 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | fall_transition | -4.74% 5.61 ps at 1.8852 ns, 23.9 fF | -1.30% 1.29 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or3_2 | C->X | default | cell_rise | -5.76% 20.12 ps at 1.8852 ns, 23.9 fF | -2.41% 8.88 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | rise_transition | -4.64% 5.36 ps at 1.8852 ns, 23.9 fF | -1.86% 0.75 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or3_2 | C->X | default | cell_fall | -5.07% 9.44 ps at 0.0186 ns, 23.9 fF | -1.60% 8.24 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | C->X | default | fall_transition | -4.38% 3.39 ps at 0.174 ns, 23.9 fF | -1.23% 1.29 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_or4_1 | A->X | default | cell_rise | -4.36% 18.00 ps at 1.8852 ns, 12.2 fF | -1.92% 5.37 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | rise_transition | +4.18% 2.85 ps at 0.3294 ns, 12.2 fF | -2.22% 1.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | cell_fall | -3.59% 9.23 ps at 0.0576 ns, 12.2 fF | -1.03% 2.58 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | fall_transition | -5.93% 6.75 ps at 1.8852 ns, 12.2 fF | -1.82% 1.37 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_rise | -4.75% 18.11 ps at 1.8852 ns, 12.2 fF | -2.04% 6.77 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | rise_transition | +4.36% 2.94 ps at 0.3294 ns, 12.2 fF | -2.20% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_fall | -3.53% 16.15 ps at 1.8852 ns, 12.2 fF | -1.19% 5.72 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | B->X | default | fall_transition | -5.84% 6.83 ps at 1.8852 ns, 12.2 fF | -1.78% 1.41 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_rise | -5.30% 18.12 ps at 1.8852 ns, 12.2 fF | -2.25% 6.57 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | rise_transition | -4.56% 5.27 ps at 2.5074 ns, 12.2 fF | -2.22% 1.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_fall | -3.78% 8.42 ps at 0.0186 ns, 12.2 fF | -1.32% 6.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | fall_transition | -5.35% 6.25 ps at 1.8852 ns, 12.2 fF | -1.61% 1.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | D->X | default | cell_rise | -6.18% 18.07 ps at 1.8852 ns, 12.2 fF | -2.04% 4.68 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or4_1 | D->X | default | rise_transition | -5.25% 6.46 ps at 2.5074 ns, 12.2 fF | -1.51% 0.85 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_or4_1 | D->X | default | cell_fall | -4.42% 8.45 ps at 0.0186 ns, 12.2 fF | -1.13% 4.12 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or4_1 | D->X | default | fall_transition | -4.68% 3.78 ps at 0.174 ns, 12.2 fF | -0.82% 0.34 ps at 0.2517 ns, 1.5997 fF |
+| sg13g2_or4_2 | A->X | default | cell_rise | -4.73% 16.63 ps at 0.9519 ns, 23.9 fF | -2.00% 9.47 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | rise_transition | -4.74% 5.84 ps at 2.5074 ns, 23.9 fF | -1.98% 0.80 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | A->X | default | cell_fall | -4.07% 12.15 ps at 0.0576 ns, 23.9 fF | -1.11% 4.25 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | fall_transition | -5.29% 5.11 ps at 0.4851 ns, 23.9 fF | +1.56% 0.70 ps at 0.2517 ns, 1 fF |
+| sg13g2_or4_2 | B->X | default | cell_rise | -5.05% 21.58 ps at 1.8852 ns, 23.9 fF | -2.16% 9.61 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | rise_transition | -4.80% 5.96 ps at 2.5074 ns, 23.9 fF | -1.99% 0.79 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | B->X | default | cell_fall | -4.02% 11.72 ps at 0.0576 ns, 23.9 fF | -1.27% 6.93 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | fall_transition | -5.32% 5.22 ps at 0.4851 ns, 23.9 fF | +2.31% 1.04 ps at 0.2517 ns, 1 fF |
+| sg13g2_or4_2 | C->X | default | cell_rise | -5.50% 21.53 ps at 1.8852 ns, 23.9 fF | -2.34% 9.60 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | rise_transition | -4.91% 5.54 ps at 1.8852 ns, 23.9 fF | -1.99% 0.80 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | C->X | default | cell_fall | -4.25% 11.26 ps at 0.0186 ns, 23.9 fF | -1.43% 8.40 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | fall_transition | -5.19% 4.80 ps at 0.174 ns, 23.9 fF | -1.34% 1.52 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_or4_2 | D->X | default | cell_rise | -6.06% 21.10 ps at 1.8852 ns, 23.9 fF | -2.11% 5.51 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | D->X | default | rise_transition | -5.17% 6.08 ps at 1.8852 ns, 23.9 fF | -1.91% 0.77 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | cell_fall | -4.83% 11.28 ps at 0.0186 ns, 23.9 fF | -1.26% 3.85 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | fall_transition | -5.22% 4.82 ps at 0.174 ns, 23.9 fF | -0.97% 0.72 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_xor2_1 | A->X | default | cell_rise | +6.74% 29.34 ps at 2.5074 ns, 12.2 fF | +1.73% 5.98 ps at 1.263 ns, 13.209 fF |
+| sg13g2_xor2_1 | A->X | default | rise_transition | -5.24% 18.92 ps at 1.8852 ns, 12.2 fF | +2.24% 0.98 ps at 0.069494 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | default | cell_fall | -3.33% 4.58 ps at 0.0576 ns, 12.2 fF | +1.90% 5.06 ps at 1.263 ns, 7.7383 fF |
+| sg13g2_xor2_1 | A->X | default | fall_transition | -6.27% 20.96 ps at 1.8852 ns, 12.2 fF | +2.06% 0.92 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_rise | -2.84% 11.02 ps at 1.8852 ns, 12.2 fF | -1.63% 4.12 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | rise_transition | +4.39% 6.01 ps at 1.263 ns, 12.2 fF | +1.09% 0.57 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_fall | -4.57% 14.18 ps at 1.8852 ns, 12.2 fF | -1.48% 3.19 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | fall_transition | -3.66% 4.02 ps at 2.5074 ns, 12.2 fF | -1.54% 0.81 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_rise | -7.60% 29.59 ps at 1.8852 ns, 12.2 fF | -1.73% 2.66 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | rise_transition | -5.24% 18.92 ps at 1.8852 ns, 12.2 fF | +2.24% 0.98 ps at 0.069494 ns, 1 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_fall | -7.73% 28.51 ps at 1.8852 ns, 12.2 fF | -2.06% 3.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | fall_transition | -6.27% 20.96 ps at 1.8852 ns, 12.2 fF | +2.06% 0.92 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_xor2_1 | B->X | default | cell_rise | +5.72% 17.74 ps at 1.263 ns, 12.2 fF | +1.70% 5.89 ps at 2.5074 ns, 8.9066 fF |
+| sg13g2_xor2_1 | B->X | default | rise_transition | -4.73% 16.92 ps at 1.8852 ns, 12.2 fF | +1.71% 2.49 ps at 0.2067 ns, 13.209 fF |
+| sg13g2_xor2_1 | B->X | default | cell_fall | +4.41% 11.03 ps at 0.6408 ns, 12.2 fF | -2.11% 12.14 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_xor2_1 | B->X | default | fall_transition | +8.64% 2.99 ps at 0.0576 ns, 1 fF | +1.72% 6.07 ps at 0.4851 ns, 51.9 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_rise | -3.40% 11.56 ps at 1.8852 ns, 12.2 fF | -1.40% 3.18 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | rise_transition | +3.58% 4.95 ps at 0.9519 ns, 12.2 fF | +0.72% 0.47 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_fall | -4.17% 14.13 ps at 1.8852 ns, 12.2 fF | -1.32% 3.09 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | fall_transition | -2.89% 3.25 ps at 2.5074 ns, 12.2 fF | -0.92% 0.47 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_rise | -10.21% 36.56 ps at 1.8852 ns, 12.2 fF | -1.56% 7.03 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | A=1 | rise_transition | +5.97% 2.03 ps at 0.0576 ns, 1 fF | -1.64% 2.39 ps at 0.9519 ns, 1 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_fall | -7.75% 17.27 ps at 0.4851 ns, 12.2 fF | -2.11% 12.14 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_xor2_1 | B->X | A=1 | fall_transition | +8.64% 2.99 ps at 0.0576 ns, 1 fF | +1.72% 6.07 ps at 0.4851 ns, 51.9 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_rise | -5.48% 21.25 ps at 1.8852 ns, 23.9 fF | -2.22% 9.03 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | rise_transition | -4.07% 5.05 ps at 1.8852 ns, 23.9 fF | -2.18% 1.07 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_fall | -4.68% 7.82 ps at 0.0186 ns, 23.9 fF | -1.53% 7.86 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | fall_transition | -4.89% 3.57 ps at 0.0966 ns, 23.9 fF | -2.21% 1.22 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_rise | -5.48% 21.25 ps at 1.8852 ns, 23.9 fF | -2.22% 9.03 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | rise_transition | -4.07% 5.05 ps at 1.8852 ns, 23.9 fF | -2.16% 1.07 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_fall | -4.74% 7.93 ps at 0.0186 ns, 23.9 fF | -1.54% 7.88 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | fall_transition | -4.89% 3.57 ps at 0.0966 ns, 23.9 fF | -2.22% 1.23 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | cell_rise | -4.63% 17.64 ps at 1.8852 ns, 23.9 fF | -1.14% 2.50 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | rise_transition | -4.85% 5.63 ps at 2.5074 ns, 23.9 fF | -1.48% 0.56 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | cell_fall | -4.28% 9.21 ps at 0.0576 ns, 23.9 fF | -1.01% 2.51 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | fall_transition | -4.96% 5.10 ps at 1.8852 ns, 23.9 fF | -1.28% 0.54 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_rise | -5.04% 19.21 ps at 1.8852 ns, 23.9 fF | -1.68% 3.40 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | rise_transition | -4.85% 5.63 ps at 2.5074 ns, 23.9 fF | -1.48% 0.56 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_fall | -4.74% 8.80 ps at 0.0576 ns, 23.9 fF | -1.21% 2.87 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | fall_transition | -4.96% 5.10 ps at 1.8852 ns, 23.9 fF | -1.28% 0.54 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_rise | -3.51% 6.36 ps at 0.0576 ns, 23.9 fF | -1.14% 2.50 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | rise_transition | +1.26% 0.86 ps at 1.8852 ns, 23.9 fF | -1.09% 0.33 ps at 1.7796 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_fall | -4.28% 9.21 ps at 0.0576 ns, 23.9 fF | -1.01% 2.51 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | fall_transition | -2.98% 2.00 ps at 0.6408 ns, 23.9 fF | -1.22% 0.41 ps at 0.2517 ns, 3.9205 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_and2_1 | 2 | 135 | 542 | 4.01 | 15 | 93.6 | 0.173 | 22.0 |
+| sg13g2_and2_2 | 2 | 126 | 494 | 3.92 | 14 | 91.6 | 0.185 | 20.8 |
+| sg13g2_and3_1 | 3 | 234 | 981 | 4.19 | 26 | 232.9 | 0.237 | 53.4 |
+| sg13g2_and3_2 | 3 | 189 | 741 | 3.92 | 20 | 188.9 | 0.255 | 44.1 |
+| sg13g2_and4_1 | 4 | 297 | 1228 | 4.13 | 32 | 361.3 | 0.294 | 76.8 |
+| sg13g2_and4_2 | 4 | 252 | 988 | 3.92 | 26 | 307.9 | 0.312 | 71.3 |
+| sg13g2_or2_1 | 2 | 126 | 494 | 3.92 | 14 | 93.0 | 0.188 | 20.3 |
+| sg13g2_or2_2 | 2 | 126 | 494 | 3.92 | 14 | 93.2 | 0.189 | 20.5 |
+| sg13g2_or3_1 | 3 | 189 | 741 | 3.92 | 20 | 177.5 | 0.240 | 40.6 |
+| sg13g2_or3_2 | 3 | 189 | 741 | 3.92 | 20 | 180.0 | 0.243 | 40.7 |
+| sg13g2_or4_1 | 4 | 269 | 1078 | 4.01 | 29 | 317.9 | 0.295 | 70.3 |
+| sg13g2_or4_2 | 4 | 288 | 1183 | 4.11 | 32 | 345.4 | 0.292 | 70.3 |
+| sg13g2_xor2_1 | 4 | 510 | 2380 | 4.67 | 61 | 713.3 | 0.300 | 149.7 |
+| sg13g2_mux2_2 | 6 | 432 | 1770 | 4.10 | 45 | 629.0 | 0.355 | 147.9 |
+| all | | 3362 | 13855 | 4.12 | | 3825.5 | 0.276 | 848.7 |
+
+This run ran 382 of the 382 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 17:02 UTC
 
 Cells: sg13g2_dlygate4sd3_1
