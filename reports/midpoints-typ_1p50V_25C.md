@@ -4,6 +4,288 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 20:04 UTC
+
+Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 86 min 37 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_and2_1 | A->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_1 | B->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_2 | A->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and2_2 | B->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_1 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | B->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | C->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_2 | A->X | 12: 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | B->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | C->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_1 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | B->X | 10: 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | C->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | D->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_2 | A->X | 12: 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | B->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | C->X | 11: 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | D->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_1 | A->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_1 | B->X | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_2 | B->X | 9: 0.042388, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_or3_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | B->X | 8: 0.042388 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | C->X | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | C->X | 9: 0.042388, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_or4_1 | A->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | B->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | C->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | D->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_2 | A->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | B->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | C->X | 8: 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_or4_2 | D->X | 9: 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_xor2_1 | A->X | 9: 0.042388, 1.7796 | 12: 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093 | 3 | pass |
+| sg13g2_xor2_1 | B->X | 13: 0.042388, 0.06399, 0.078622, 0.12965, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.00717398, 0.0106393 | 3 | pass |
+| sg13g2_mux2_2 | A0->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | S->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | A->X | default | cell_rise | -4.63% 8.44 ps at 0.9519 ns, 12.2 fF | -1.95% 1.26 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | rise_transition | -4.05% 3.28 ps at 1.8852 ns, 12.2 fF | -1.58% 0.65 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | cell_fall | -4.72% 9.97 ps at 1.8852 ns, 12.2 fF | -2.25% 1.34 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | fall_transition | -4.07% 2.93 ps at 1.8852 ns, 12.2 fF | -1.63% 0.61 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_rise | -5.08% 10.55 ps at 1.8852 ns, 12.2 fF | -1.38% 1.78 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and2_1 | B->X | default | rise_transition | -4.61% 3.61 ps at 1.8852 ns, 12.2 fF | -1.15% 0.36 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_and2_1 | B->X | default | cell_fall | -4.05% 7.86 ps at 0.9519 ns, 12.2 fF | -1.55% 0.96 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_and2_1 | B->X | default | fall_transition | -3.71% 2.46 ps at 1.8852 ns, 12.2 fF | +1.29% 0.32 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_and2_2 | A->X | default | cell_rise | -4.73% 10.26 ps at 0.9519 ns, 23.9 fF | -1.41% 1.26 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | rise_transition | -3.52% 3.13 ps at 1.8852 ns, 23.9 fF | +6.25% 0.86 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_2 | A->X | default | cell_fall | -4.74% 7.71 ps at 0.4851 ns, 23.9 fF | -2.10% 1.32 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | fall_transition | -3.73% 3.01 ps at 1.8852 ns, 23.9 fF | +8.57% 0.98 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_2 | B->X | default | cell_rise | -4.91% 9.87 ps at 0.9519 ns, 23.9 fF | -1.43% 1.00 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | rise_transition | -3.93% 3.30 ps at 1.8852 ns, 23.9 fF | +4.10% 0.56 ps at 0.0576 ns, 1 fF |
+| sg13g2_and2_2 | B->X | default | cell_fall | -4.48% 3.33 ps at 0.0186 ns, 23.9 fF | -1.48% 1.36 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | fall_transition | -3.78% 2.87 ps at 1.8852 ns, 23.9 fF | +6.13% 0.73 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_1 | A->X | default | cell_rise | -4.09% 9.12 ps at 0.9519 ns, 12.2 fF | -1.38% 1.61 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | rise_transition | -4.48% 3.79 ps at 1.8852 ns, 12.2 fF | +2.77% 0.46 ps at 0.069494 ns, 1 fF |
+| sg13g2_and3_1 | A->X | default | cell_fall | -5.33% 10.76 ps at 1.8852 ns, 12.2 fF | -2.18% 1.37 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | fall_transition | -4.63% 3.44 ps at 1.8852 ns, 12.2 fF | -1.02% 0.42 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_rise | -4.23% 9.14 ps at 0.9519 ns, 12.2 fF | -1.37% 1.97 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | rise_transition | -5.15% 4.29 ps at 1.8852 ns, 12.2 fF | -1.65% 0.54 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | cell_fall | -4.54% 10.85 ps at 1.8852 ns, 12.2 fF | -2.21% 1.42 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | fall_transition | -4.36% 3.04 ps at 1.8852 ns, 12.2 fF | +6.06% 0.70 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_1 | C->X | default | cell_rise | -4.64% 11.04 ps at 1.8852 ns, 12.2 fF | -1.42% 1.18 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | rise_transition | -5.21% 4.29 ps at 1.8852 ns, 12.2 fF | -1.47% 0.46 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_fall | -3.99% 8.50 ps at 0.9519 ns, 12.2 fF | -1.66% 2.42 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | fall_transition | -4.19% 2.81 ps at 1.8852 ns, 12.2 fF | +5.20% 0.63 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_2 | A->X | default | cell_rise | -4.68% 4.75 ps at 0.0186 ns, 23.9 fF | -0.91% 2.98 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | rise_transition | -3.55% 3.33 ps at 1.8852 ns, 23.9 fF | -1.03% 1.12 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | cell_fall | -5.01% 10.27 ps at 0.9519 ns, 23.9 fF | -1.83% 1.19 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_and3_2 | A->X | default | fall_transition | -4.06% 3.37 ps at 1.8852 ns, 23.9 fF | +7.82% 0.91 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_2 | B->X | default | cell_rise | -4.37% 4.75 ps at 0.0186 ns, 23.9 fF | -1.04% 1.14 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | rise_transition | -4.10% 3.69 ps at 1.8852 ns, 23.9 fF | -1.06% 1.12 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | cell_fall | -4.63% 10.43 ps at 0.9519 ns, 23.9 fF | -1.50% 1.42 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | fall_transition | -4.28% 3.37 ps at 1.8852 ns, 23.9 fF | +5.16% 0.63 ps at 0.0576 ns, 1 fF |
+| sg13g2_and3_2 | C->X | default | cell_rise | -4.44% 12.32 ps at 1.8852 ns, 23.9 fF | -1.14% 1.06 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | rise_transition | -4.24% 3.71 ps at 1.8852 ns, 23.9 fF | -1.01% 1.04 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | cell_fall | -4.59% 3.72 ps at 0.0186 ns, 23.9 fF | -1.48% 1.48 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | fall_transition | -4.27% 3.26 ps at 1.8852 ns, 23.9 fF | +3.09% 0.40 ps at 0.0576 ns, 1 fF |
+| sg13g2_and4_1 | A->X | default | cell_rise | -4.01% 4.20 ps at 0.0186 ns, 12.2 fF | -0.97% 1.22 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_and4_1 | A->X | default | rise_transition | -4.68% 4.12 ps at 1.8852 ns, 12.2 fF | -0.80% 0.56 ps at 1.5213 ns, 7.7383 fF |
+| sg13g2_and4_1 | A->X | default | cell_fall | -5.87% 11.47 ps at 1.8852 ns, 12.2 fF | -1.73% 1.08 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_and4_1 | A->X | default | fall_transition | -5.10% 3.89 ps at 1.8852 ns, 12.2 fF | +1.45% 0.37 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_and4_1 | B->X | default | cell_rise | -3.78% 9.73 ps at 0.9519 ns, 12.2 fF | -1.02% 1.20 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | rise_transition | -5.34% 4.68 ps at 1.8852 ns, 12.2 fF | -1.12% 0.46 ps at 0.77021 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | cell_fall | -5.04% 11.63 ps at 1.8852 ns, 12.2 fF | -1.93% 1.28 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | fall_transition | -4.94% 3.57 ps at 1.8852 ns, 12.2 fF | +5.71% 0.68 ps at 0.0576 ns, 1 fF |
+| sg13g2_and4_1 | C->X | default | cell_rise | -3.87% 11.89 ps at 1.8852 ns, 12.2 fF | -1.02% 1.68 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | rise_transition | -5.52% 4.83 ps at 1.8852 ns, 12.2 fF | -1.15% 0.47 ps at 0.77021 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_fall | -4.41% 11.59 ps at 1.8852 ns, 12.2 fF | -1.78% 2.63 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | fall_transition | -4.77% 3.35 ps at 1.8852 ns, 12.2 fF | +4.48% 0.56 ps at 0.0576 ns, 1 fF |
+| sg13g2_and4_1 | D->X | default | cell_rise | -4.21% 11.19 ps at 1.8852 ns, 12.2 fF | -1.19% 1.29 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | rise_transition | -5.47% 4.70 ps at 1.8852 ns, 12.2 fF | -1.75% 0.73 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_fall | -3.98% 9.11 ps at 0.9519 ns, 12.2 fF | -1.69% 2.67 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | fall_transition | -4.60% 3.16 ps at 1.8852 ns, 12.2 fF | -1.94% 0.73 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_2 | A->X | default | cell_rise | -4.75% 5.88 ps at 0.0186 ns, 23.9 fF | -0.83% 2.71 ps at 1.0813 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | rise_transition | -3.61% 3.53 ps at 1.8852 ns, 23.9 fF | -1.07% 1.21 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | A->X | default | cell_fall | -5.37% 13.00 ps at 1.8852 ns, 23.9 fF | -1.63% 1.10 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_and4_2 | A->X | default | fall_transition | -4.43% 3.76 ps at 1.8852 ns, 23.9 fF | +6.93% 0.83 ps at 0.0576 ns, 1 fF |
+| sg13g2_and4_2 | B->X | default | cell_rise | -4.36% 5.88 ps at 0.0186 ns, 23.9 fF | -0.84% 3.08 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | rise_transition | -4.15% 3.95 ps at 1.8852 ns, 23.9 fF | -1.11% 1.24 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | cell_fall | -4.88% 13.35 ps at 1.8852 ns, 23.9 fF | -1.53% 1.49 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and4_2 | B->X | default | fall_transition | -4.62% 3.76 ps at 1.8852 ns, 23.9 fF | +4.17% 0.52 ps at 0.0576 ns, 1 fF |
+| sg13g2_and4_2 | C->X | default | cell_rise | -4.21% 6.34 ps at 0.0576 ns, 23.9 fF | -0.95% 1.54 ps at 0.0576 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | rise_transition | -4.34% 4.06 ps at 1.8852 ns, 23.9 fF | -1.08% 1.19 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | cell_fall | -4.67% 3.93 ps at 0.0186 ns, 23.9 fF | -1.50% 1.53 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and4_2 | C->X | default | fall_transition | -4.67% 3.69 ps at 1.8852 ns, 23.9 fF | +0.98% 0.45 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | cell_rise | -4.33% 6.66 ps at 0.0576 ns, 23.9 fF | -0.94% 3.13 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | rise_transition | -4.40% 4.00 ps at 1.8852 ns, 23.9 fF | -1.04% 1.11 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | cell_fall | -4.71% 4.09 ps at 0.0186 ns, 23.9 fF | -1.47% 1.56 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | fall_transition | -4.62% 3.58 ps at 1.8852 ns, 23.9 fF | +1.05% 0.49 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_or2_1 | A->X | default | cell_rise | -4.95% 10.76 ps at 1.8852 ns, 12.2 fF | -1.98% 1.21 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | rise_transition | +4.62% 2.09 ps at 0.2517 ns, 12.2 fF | -1.75% 0.67 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | cell_fall | -4.04% 8.05 ps at 0.9519 ns, 12.2 fF | -1.61% 4.32 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or2_1 | A->X | default | fall_transition | -4.31% 3.16 ps at 1.8852 ns, 12.2 fF | -1.42% 0.74 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_rise | -6.43% 10.75 ps at 1.8852 ns, 12.2 fF | -2.12% 2.91 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or2_1 | B->X | default | rise_transition | +4.68% 2.06 ps at 0.174 ns, 12.2 fF | -1.31% 0.69 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or2_1 | B->X | default | cell_fall | -3.94% 3.25 ps at 0.0186 ns, 12.2 fF | -1.31% 3.09 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_or2_1 | B->X | default | fall_transition | -3.71% 2.82 ps at 1.8852 ns, 12.2 fF | +3.81% 0.59 ps at 0.069494 ns, 1 fF |
+| sg13g2_or2_2 | A->X | default | cell_rise | -5.02% 10.39 ps at 0.9519 ns, 23.9 fF | -2.15% 5.82 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | rise_transition | +4.09% 1.77 ps at 0.1353 ns, 23.9 fF | +7.71% 0.89 ps at 0.0576 ns, 1 fF |
+| sg13g2_or2_2 | A->X | default | cell_fall | -4.58% 4.92 ps at 0.0186 ns, 23.9 fF | -1.72% 5.43 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | fall_transition | -3.52% 2.87 ps at 1.8852 ns, 23.9 fF | -1.29% 1.16 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | cell_rise | -5.72% 12.23 ps at 1.8852 ns, 23.9 fF | -2.19% 1.36 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | rise_transition | +4.05% 1.80 ps at 0.174 ns, 23.9 fF | -1.49% 0.81 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or2_2 | B->X | default | cell_fall | -4.85% 4.92 ps at 0.0186 ns, 23.9 fF | -1.29% 3.25 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or2_2 | B->X | default | fall_transition | -2.98% 2.61 ps at 1.8852 ns, 23.9 fF | -1.03% 0.59 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or3_1 | A->X | default | cell_rise | -4.35% 11.54 ps at 1.8852 ns, 12.2 fF | -1.83% 1.16 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | rise_transition | -4.23% 3.60 ps at 2.5074 ns, 12.2 fF | +6.21% 0.79 ps at 0.0576 ns, 1 fF |
+| sg13g2_or3_1 | A->X | default | cell_fall | -4.16% 10.57 ps at 1.8852 ns, 12.2 fF | -1.67% 4.47 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | A->X | default | fall_transition | -5.03% 3.93 ps at 1.8852 ns, 12.2 fF | -1.61% 0.66 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_rise | -5.25% 11.71 ps at 1.8852 ns, 12.2 fF | -2.16% 5.10 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | B->X | default | rise_transition | -4.43% 3.45 ps at 1.8852 ns, 12.2 fF | -1.49% 1.00 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_or3_1 | B->X | default | cell_fall | -3.74% 4.30 ps at 0.0186 ns, 12.2 fF | -1.45% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or3_1 | B->X | default | fall_transition | -4.89% 3.86 ps at 1.8852 ns, 12.2 fF | -1.34% 0.93 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_or3_1 | C->X | default | cell_rise | -6.53% 11.42 ps at 1.8852 ns, 12.2 fF | -2.16% 3.14 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or3_1 | C->X | default | rise_transition | -4.82% 3.98 ps at 1.8852 ns, 12.2 fF | -1.44% 0.77 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_or3_1 | C->X | default | cell_fall | -4.24% 4.30 ps at 0.0186 ns, 12.2 fF | -1.23% 3.24 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_or3_1 | C->X | default | fall_transition | -3.98% 3.15 ps at 1.8852 ns, 12.2 fF | -1.55% 0.43 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_or3_2 | A->X | default | cell_rise | -4.67% 10.99 ps at 0.9519 ns, 23.9 fF | -1.95% 6.14 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | rise_transition | -4.39% 3.67 ps at 1.8852 ns, 23.9 fF | +5.35% 0.67 ps at 0.0576 ns, 1 fF |
+| sg13g2_or3_2 | A->X | default | cell_fall | -4.50% 6.81 ps at 0.0576 ns, 23.9 fF | -1.74% 5.42 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | fall_transition | -4.26% 2.29 ps at 0.2517 ns, 23.9 fF | -1.35% 1.27 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | cell_rise | -5.16% 11.10 ps at 0.9519 ns, 23.9 fF | -2.32% 6.41 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | rise_transition | -4.37% 3.75 ps at 1.8852 ns, 23.9 fF | +6.56% 0.78 ps at 0.0576 ns, 1 fF |
+| sg13g2_or3_2 | B->X | default | cell_fall | -4.28% 5.89 ps at 0.0186 ns, 23.9 fF | -1.55% 5.85 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | fall_transition | -4.22% 2.31 ps at 0.2517 ns, 23.9 fF | +1.73% 0.55 ps at 0.1353 ns, 6.8411 fF |
+| sg13g2_or3_2 | C->X | default | cell_rise | -5.85% 12.90 ps at 1.8852 ns, 23.9 fF | -2.14% 3.68 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or3_2 | C->X | default | rise_transition | -4.05% 3.64 ps at 1.8852 ns, 23.9 fF | -1.57% 0.87 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or3_2 | C->X | default | cell_fall | -4.74% 5.89 ps at 0.0186 ns, 23.9 fF | -1.21% 3.37 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or3_2 | C->X | default | fall_transition | -4.19% 2.13 ps at 0.0966 ns, 23.9 fF | +1.87% 0.60 ps at 0.1353 ns, 6.8411 fF |
+| sg13g2_or4_1 | A->X | default | cell_rise | -4.40% 12.29 ps at 1.8852 ns, 12.2 fF | -1.87% 2.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | rise_transition | -4.64% 3.65 ps at 1.8852 ns, 12.2 fF | +5.85% 0.79 ps at 0.0576 ns, 1 fF |
+| sg13g2_or4_1 | A->X | default | cell_fall | -3.66% 10.66 ps at 1.8852 ns, 12.2 fF | -1.39% 4.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | A->X | default | fall_transition | -5.21% 4.37 ps at 1.8852 ns, 12.2 fF | -1.50% 0.87 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_rise | -5.10% 12.53 ps at 1.8852 ns, 12.2 fF | -2.19% 4.58 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | rise_transition | -4.78% 3.77 ps at 1.8852 ns, 12.2 fF | -1.94% 0.78 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_fall | -3.56% 5.97 ps at 0.0576 ns, 12.2 fF | -1.33% 4.87 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_or4_1 | B->X | default | fall_transition | -5.19% 4.42 ps at 1.8852 ns, 12.2 fF | -1.48% 0.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_or4_1 | C->X | default | cell_rise | -6.02% 12.51 ps at 1.8852 ns, 12.2 fF | -2.18% 1.27 ps at 0.0576 ns, 1 fF |
+| sg13g2_or4_1 | C->X | default | rise_transition | -5.04% 4.05 ps at 1.8852 ns, 12.2 fF | +5.86% 0.73 ps at 0.0576 ns, 1 fF |
+| sg13g2_or4_1 | C->X | default | cell_fall | -3.60% 5.29 ps at 0.0186 ns, 12.2 fF | -1.12% 3.43 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | fall_transition | -4.94% 2.78 ps at 0.2517 ns, 12.2 fF | +2.01% 0.58 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_or4_1 | D->X | default | cell_rise | -7.40% 12.10 ps at 1.8852 ns, 12.2 fF | -1.97% 2.48 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_or4_1 | D->X | default | rise_transition | -5.28% 4.47 ps at 1.8852 ns, 12.2 fF | +1.15% 0.73 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | cell_fall | -4.22% 5.31 ps at 0.0186 ns, 12.2 fF | -0.99% 1.96 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | fall_transition | -4.57% 2.40 ps at 0.0966 ns, 12.2 fF | -1.38% 0.91 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or4_2 | A->X | default | cell_rise | -4.70% 11.63 ps at 0.9519 ns, 23.9 fF | -2.01% 6.56 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | rise_transition | -4.72% 4.06 ps at 1.8852 ns, 23.9 fF | -1.62% 0.87 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | A->X | default | cell_fall | -3.86% 7.78 ps at 0.0576 ns, 23.9 fF | -1.44% 5.07 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | fall_transition | -4.62% 2.82 ps at 0.174 ns, 23.9 fF | -1.32% 1.35 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | cell_rise | -5.06% 11.73 ps at 0.9519 ns, 23.9 fF | -2.33% 6.88 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | rise_transition | -4.80% 4.16 ps at 1.8852 ns, 23.9 fF | -1.63% 0.88 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | B->X | default | cell_fall | -3.81% 7.51 ps at 0.0576 ns, 23.9 fF | -1.41% 5.83 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | fall_transition | -4.62% 2.81 ps at 0.0966 ns, 23.9 fF | -1.60% 0.61 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_or4_2 | C->X | default | cell_rise | -5.71% 14.19 ps at 1.8852 ns, 23.9 fF | -2.12% 4.14 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | C->X | default | rise_transition | -4.74% 4.17 ps at 1.8852 ns, 23.9 fF | +5.78% 0.70 ps at 0.0576 ns, 1 fF |
+| sg13g2_or4_2 | C->X | default | cell_fall | -3.87% 6.83 ps at 0.0186 ns, 23.9 fF | -1.03% 3.26 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_or4_2 | C->X | default | fall_transition | -4.62% 2.81 ps at 0.0966 ns, 23.9 fF | -1.71% 0.66 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | cell_rise | -6.49% 13.57 ps at 1.8852 ns, 23.9 fF | -2.43% 1.51 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | rise_transition | -4.37% 4.01 ps at 1.8852 ns, 23.9 fF | +8.01% 0.92 ps at 0.0576 ns, 1 fF |
+| sg13g2_or4_2 | D->X | default | cell_fall | -4.40% 6.84 ps at 0.0186 ns, 23.9 fF | -1.07% 2.52 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | fall_transition | -4.62% 2.81 ps at 0.0576 ns, 23.9 fF | -1.07% 0.53 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_xor2_1 | A->X | default | cell_rise | +5.29% 12.84 ps at 1.263 ns, 12.2 fF | -1.57% 2.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | default | rise_transition | -5.06% 14.92 ps at 1.8852 ns, 12.2 fF | +1.72% 0.74 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | default | cell_fall | +4.52% 6.01 ps at 0.3294 ns, 12.2 fF | +1.82% 2.46 ps at 0.3294 ns, 13.209 fF |
+| sg13g2_xor2_1 | A->X | default | fall_transition | -5.98% 16.85 ps at 1.8852 ns, 12.2 fF | -1.75% 2.38 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_rise | -3.24% 8.82 ps at 1.8852 ns, 12.2 fF | -1.57% 2.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | rise_transition | +4.04% 3.64 ps at 0.6408 ns, 12.2 fF | -1.19% 0.59 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_fall | -4.47% 9.78 ps at 1.8852 ns, 12.2 fF | -1.66% 2.52 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | fall_transition | -3.89% 2.86 ps at 1.8852 ns, 12.2 fF | -1.44% 0.57 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_rise | -7.49% 21.33 ps at 1.8852 ns, 12.2 fF | -1.98% 2.72 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | rise_transition | -5.06% 14.92 ps at 1.8852 ns, 12.2 fF | +1.72% 0.74 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_fall | -8.09% 20.21 ps at 1.8852 ns, 12.2 fF | -2.24% 2.75 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | fall_transition | -5.98% 16.85 ps at 1.8852 ns, 12.2 fF | -1.75% 2.38 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | B->X | default | cell_rise | +5.46% 9.48 ps at 0.6408 ns, 12.2 fF | +2.33% 4.41 ps at 1.263 ns, 8.9066 fF |
+| sg13g2_xor2_1 | B->X | default | rise_transition | -4.69% 13.86 ps at 1.8852 ns, 12.2 fF | +1.78% 2.15 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | default | cell_fall | +6.65% 9.34 ps at 0.3294 ns, 12.2 fF | +2.45% 2.75 ps at 0.0186 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | default | fall_transition | -6.88% 21.69 ps at 1.8852 ns, 12.2 fF | -1.80% 2.87 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_rise | -4.15% 9.22 ps at 1.8852 ns, 12.2 fF | -1.29% 1.51 ps at 0.4851 ns, 1.5997 fF |
+| sg13g2_xor2_1 | B->X | A=0 | rise_transition | +3.20% 2.97 ps at 0.6408 ns, 12.2 fF | +0.98% 1.25 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_fall | -3.77% 7.61 ps at 0.9519 ns, 12.2 fF | -1.15% 1.59 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | fall_transition | -3.21% 2.43 ps at 1.8852 ns, 12.2 fF | +0.64% 0.36 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_rise | -10.70% 27.03 ps at 1.8852 ns, 12.2 fF | -1.92% 3.59 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=1 | rise_transition | -4.69% 13.86 ps at 1.8852 ns, 12.2 fF | -1.49% 1.20 ps at 0.4851 ns, 1 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_fall | -7.56% 9.53 ps at 0.2517 ns, 12.2 fF | -2.35% 4.43 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_xor2_1 | B->X | A=1 | fall_transition | -6.88% 21.69 ps at 1.8852 ns, 12.2 fF | -1.80% 2.87 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_rise | -5.37% 14.28 ps at 1.8852 ns, 23.9 fF | -2.42% 6.74 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | rise_transition | -4.83% 4.52 ps at 1.8852 ns, 23.9 fF | +5.78% 0.90 ps at 0.0576 ns, 1 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_fall | -4.65% 5.22 ps at 0.0186 ns, 23.9 fF | -1.45% 4.33 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | fall_transition | -4.52% 2.16 ps at 0.0966 ns, 23.9 fF | -1.54% 0.64 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_rise | -5.37% 14.27 ps at 1.8852 ns, 23.9 fF | -2.42% 6.74 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | rise_transition | -4.83% 4.52 ps at 1.8852 ns, 23.9 fF | +5.73% 0.89 ps at 0.0576 ns, 1 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_fall | -4.65% 5.22 ps at 0.0186 ns, 23.9 fF | -1.45% 4.34 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | fall_transition | -4.53% 2.16 ps at 0.0966 ns, 23.9 fF | -1.54% 0.64 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | cell_rise | -4.31% 5.37 ps at 0.0576 ns, 23.9 fF | -2.40% 2.38 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | rise_transition | -4.84% 3.89 ps at 1.8852 ns, 23.9 fF | -1.50% 0.98 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | default | cell_fall | -4.86% 7.14 ps at 0.0576 ns, 23.9 fF | -2.05% 2.46 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | fall_transition | -4.48% 3.41 ps at 1.8852 ns, 23.9 fF | -1.34% 0.85 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_rise | -5.02% 12.82 ps at 1.8852 ns, 23.9 fF | -2.17% 5.83 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | rise_transition | -4.84% 3.89 ps at 1.8852 ns, 23.9 fF | -1.50% 0.98 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_fall | -4.48% 5.21 ps at 0.0186 ns, 23.9 fF | -1.59% 5.50 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | fall_transition | -4.48% 3.41 ps at 1.8852 ns, 23.9 fF | -1.34% 0.85 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_rise | -4.31% 5.37 ps at 0.0576 ns, 23.9 fF | -2.40% 2.38 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | rise_transition | +0.76% 0.35 ps at 1.263 ns, 23.9 fF | +0.71% 0.42 ps at 2.5074 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_fall | -4.86% 7.14 ps at 0.0576 ns, 23.9 fF | -2.05% 2.46 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | fall_transition | -3.29% 1.51 ps at 1.8852 ns, 23.9 fF | -0.86% 0.31 ps at 2.5074 ns, 12.367 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_and2_1 | 2 | 172 | 734 | 4.27 | 20 | 127.5 | 0.174 | 25.4 |
+| sg13g2_and2_2 | 2 | 198 | 878 | 4.43 | 24 | 138.9 | 0.158 | 27.9 |
+| sg13g2_and3_1 | 3 | 261 | 1125 | 4.31 | 30 | 257.8 | 0.229 | 56.0 |
+| sg13g2_and3_2 | 3 | 306 | 1365 | 4.46 | 36 | 296.0 | 0.217 | 57.8 |
+| sg13g2_and4_1 | 4 | 353 | 1522 | 4.31 | 40 | 423.0 | 0.278 | 89.1 |
+| sg13g2_and4_2 | 4 | 414 | 1852 | 4.47 | 47 | 506.9 | 0.274 | 103.4 |
+| sg13g2_or2_1 | 2 | 162 | 686 | 4.23 | 18 | 114.9 | 0.167 | 23.2 |
+| sg13g2_or2_2 | 2 | 153 | 641 | 4.19 | 19 | 114.6 | 0.179 | 22.5 |
+| sg13g2_or3_1 | 3 | 233 | 975 | 4.18 | 26 | 214.0 | 0.219 | 46.1 |
+| sg13g2_or3_2 | 3 | 225 | 936 | 4.16 | 26 | 211.3 | 0.226 | 44.3 |
+| sg13g2_or4_1 | 4 | 306 | 1276 | 4.17 | 33 | 355.8 | 0.279 | 73.7 |
+| sg13g2_or4_2 | 4 | 296 | 1228 | 4.15 | 32 | 339.7 | 0.277 | 72.8 |
+| sg13g2_xor2_1 | 4 | 502 | 2332 | 4.65 | 60 | 653.2 | 0.280 | 128.8 |
+| sg13g2_mux2_2 | 6 | 378 | 1482 | 3.92 | 38 | 511.7 | 0.345 | 116.0 |
+| all | | 3959 | 17032 | 4.30 | | 4265.2 | 0.250 | 886.8 |
+
+This run ran 463 of the 463 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 14:45 UTC
 
 Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
