@@ -4,6 +4,288 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 20:04 UTC
+
+Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
+
+Command: `alvos midpoints -corner fast_1p65V_m40C -cells {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2} -jobs 2 -rounds 6 -ratio 1.2`, run in 106 min 47 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p65V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_and2_1 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_1 | B->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and2_2 | A->X | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and2_2 | B->X | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_1 | A->X | 9: 0.042388, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | B->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_1 | C->X | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and3_2 | A->X | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | B->X | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and3_2 | C->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_1 | A->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | B->X | 12: 0.042388, 0.45943, 0.89963, 1.7796, 2.1124 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | C->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_1 | D->X | 9: 0.042388, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_and4_2 | A->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_and4_2 | B->X | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | C->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_and4_2 | D->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_1 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_1 | B->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or2_2 | A->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or2_2 | B->X | 14: 0.042388, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_1 | A->X | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | B->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_1 | C->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or3_2 | A->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | B->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or3_2 | C->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_or4_1 | A->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | B->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | C->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_1 | D->X | 12: 0.042388, 0.45943, 0.89963, 1.7796, 2.1124 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_or4_2 | A->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | B->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_or4_2 | C->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_or4_2 | D->X | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_xor2_1 | A->X | 10: 0.042388, 0.12965, 1.7796 | 11: 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_xor2_1 | B->X | 11: 0.042388, 0.06399, 0.078622, 1.7796 | 14: 0.0021994, 0.00483736, 0.00717398, 0.00873647, 0.00964104, 0.0106393, 0.0157784 | 5 | pass |
+| sg13g2_mux2_2 | A0->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | A1->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_mux2_2 | S->X | 12: 0.042388, 0.23941, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_and2_1 | A->X | default | cell_rise | -5.15% 3.15 ps at 0.0576 ns, 12.2 fF | -1.75% 0.86 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | rise_transition | -2.85% 1.86 ps at 1.8852 ns, 12.2 fF | +0.95% 0.40 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_and2_1 | A->X | default | cell_fall | -6.27% 3.37 ps at 0.0576 ns, 12.2 fF | -2.07% 0.91 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | A->X | default | fall_transition | -3.36% 2.03 ps at 1.8852 ns, 12.2 fF | +0.74% 0.26 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_and2_1 | B->X | default | cell_rise | -4.74% 6.84 ps at 1.8852 ns, 12.2 fF | -1.46% 0.70 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | rise_transition | -3.49% 2.18 ps at 1.8852 ns, 12.2 fF | -1.32% 0.25 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | cell_fall | -5.64% 3.28 ps at 0.0576 ns, 12.2 fF | -2.09% 1.02 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and2_1 | B->X | default | fall_transition | -3.14% 1.74 ps at 1.8852 ns, 12.2 fF | -0.74% 0.28 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_and2_2 | A->X | default | cell_rise | -5.06% 3.56 ps at 0.0576 ns, 23.9 fF | -1.18% 0.83 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | rise_transition | -2.16% 1.18 ps at 0.9519 ns, 23.9 fF | +0.84% 0.36 ps at 0.2067 ns, 32.347 fF |
+| sg13g2_and2_2 | A->X | default | cell_fall | -6.26% 3.88 ps at 0.0576 ns, 23.9 fF | -1.35% 0.85 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and2_2 | A->X | default | fall_transition | -2.64% 1.31 ps at 0.9519 ns, 23.9 fF | +0.76% 0.26 ps at 0.174 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | cell_rise | -4.67% 3.25 ps at 0.0576 ns, 23.9 fF | -1.04% 0.67 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | rise_transition | -2.53% 1.32 ps at 0.9519 ns, 23.9 fF | -0.72% 0.50 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and2_2 | B->X | default | cell_fall | -5.60% 3.68 ps at 0.0576 ns, 23.9 fF | -1.34% 0.92 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and2_2 | B->X | default | fall_transition | -2.81% 1.78 ps at 1.8852 ns, 23.9 fF | +0.77% 0.27 ps at 0.174 ns, 32.347 fF |
+| sg13g2_and3_1 | A->X | default | cell_rise | -4.29% 3.16 ps at 0.0576 ns, 12.2 fF | -1.74% 1.06 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | rise_transition | -3.05% 2.07 ps at 1.8852 ns, 12.2 fF | -1.03% 0.46 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_and3_1 | A->X | default | cell_fall | -6.82% 7.30 ps at 1.8852 ns, 12.2 fF | -2.48% 2.13 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and3_1 | A->X | default | fall_transition | -3.56% 2.22 ps at 1.8852 ns, 12.2 fF | -1.20% 0.48 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_and3_1 | B->X | default | cell_rise | -3.75% 2.86 ps at 0.0576 ns, 12.2 fF | -1.33% 0.83 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | rise_transition | -3.70% 2.46 ps at 1.8852 ns, 12.2 fF | +0.72% 0.30 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_and3_1 | B->X | default | cell_fall | -5.65% 3.41 ps at 0.0576 ns, 12.2 fF | -2.20% 1.11 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and3_1 | B->X | default | fall_transition | -3.75% 2.20 ps at 1.8852 ns, 12.2 fF | -0.83% 0.28 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_rise | -4.28% 7.26 ps at 1.8852 ns, 12.2 fF | -1.31% 1.26 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | rise_transition | -3.80% 1.96 ps at 0.9519 ns, 12.2 fF | -1.39% 0.35 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | cell_fall | -5.13% 3.24 ps at 0.0576 ns, 12.2 fF | -2.16% 1.16 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and3_1 | C->X | default | fall_transition | -3.66% 2.07 ps at 1.8852 ns, 12.2 fF | -1.60% 0.37 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_and3_2 | A->X | default | cell_rise | -4.37% 3.24 ps at 0.0186 ns, 23.9 fF | -0.77% 1.60 ps at 0.77021 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | rise_transition | -2.16% 1.25 ps at 0.9519 ns, 23.9 fF | -0.73% 0.56 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | cell_fall | -6.24% 3.99 ps at 0.0576 ns, 23.9 fF | -1.36% 2.11 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | A->X | default | fall_transition | -3.10% 1.59 ps at 0.9519 ns, 23.9 fF | -0.74% 0.51 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | cell_rise | -4.09% 3.24 ps at 0.0186 ns, 23.9 fF | -0.91% 1.01 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | rise_transition | -2.70% 1.52 ps at 0.9519 ns, 23.9 fF | -0.81% 0.68 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | B->X | default | cell_fall | -5.53% 3.74 ps at 0.0576 ns, 23.9 fF | -1.41% 0.99 ps at 0.1353 ns, 3.9205 fF |
+| sg13g2_and3_2 | B->X | default | fall_transition | -3.22% 1.59 ps at 0.9519 ns, 23.9 fF | -0.67% 0.51 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | cell_rise | -4.17% 3.68 ps at 0.0576 ns, 23.9 fF | -0.92% 1.83 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | rise_transition | -2.89% 1.31 ps at 0.4851 ns, 23.9 fF | -0.71% 0.52 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and3_2 | C->X | default | cell_fall | -5.02% 3.53 ps at 0.0576 ns, 23.9 fF | -1.99% 1.17 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_and3_2 | C->X | default | fall_transition | -3.27% 2.10 ps at 1.8852 ns, 23.9 fF | +1.23% 0.40 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_and4_1 | A->X | default | cell_rise | -3.84% 2.90 ps at 0.0186 ns, 12.2 fF | -1.06% 1.66 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and4_1 | A->X | default | rise_transition | -3.27% 2.30 ps at 1.8852 ns, 12.2 fF | +2.03% 0.36 ps at 0.069494 ns, 2.1994 fF |
+| sg13g2_and4_1 | A->X | default | cell_fall | -9.12% 7.84 ps at 1.8852 ns, 12.2 fF | -2.03% 1.76 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and4_1 | A->X | default | fall_transition | -4.01% 2.57 ps at 1.8852 ns, 12.2 fF | -1.05% 0.33 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_and4_1 | B->X | default | cell_rise | -3.47% 2.90 ps at 0.0186 ns, 12.2 fF | -0.86% 0.92 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | rise_transition | -3.90% 2.72 ps at 1.8852 ns, 12.2 fF | +2.43% 0.36 ps at 0.069494 ns, 1 fF |
+| sg13g2_and4_1 | B->X | default | cell_fall | -6.49% 8.14 ps at 1.8852 ns, 12.2 fF | -2.28% 1.20 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and4_1 | B->X | default | fall_transition | -4.25% 2.60 ps at 1.8852 ns, 12.2 fF | -0.96% 0.33 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | cell_rise | -3.46% 3.30 ps at 0.0576 ns, 12.2 fF | -0.80% 0.63 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | rise_transition | -4.12% 2.27 ps at 0.9519 ns, 12.2 fF | +2.26% 0.33 ps at 0.069494 ns, 1 fF |
+| sg13g2_and4_1 | C->X | default | cell_fall | -5.06% 3.30 ps at 0.0576 ns, 12.2 fF | -2.20% 1.22 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and4_1 | C->X | default | fall_transition | -4.18% 2.48 ps at 1.8852 ns, 12.2 fF | -0.94% 0.38 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_rise | -3.89% 7.55 ps at 1.8852 ns, 12.2 fF | -1.43% 2.43 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_and4_1 | D->X | default | rise_transition | -4.12% 2.26 ps at 0.9519 ns, 12.2 fF | -1.37% 0.47 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | cell_fall | -4.69% 3.15 ps at 0.0576 ns, 12.2 fF | -2.12% 1.22 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_and4_1 | D->X | default | fall_transition | -4.05% 2.36 ps at 1.8852 ns, 12.2 fF | -1.74% 0.55 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_and4_2 | A->X | default | cell_rise | -4.20% 3.80 ps at 0.0186 ns, 23.9 fF | -1.08% 1.93 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_and4_2 | A->X | default | rise_transition | -3.39% 1.39 ps at 0.0186 ns, 23.9 fF | -0.80% 0.25 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_and4_2 | A->X | default | cell_fall | -6.93% 8.67 ps at 1.8852 ns, 23.9 fF | -2.38% 1.28 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_and4_2 | A->X | default | fall_transition | -3.46% 1.82 ps at 0.9519 ns, 23.9 fF | -1.18% 0.39 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_and4_2 | B->X | default | cell_rise | -3.86% 3.80 ps at 0.0186 ns, 23.9 fF | -0.73% 0.77 ps at 0.0186 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | rise_transition | -3.40% 1.39 ps at 0.0186 ns, 23.9 fF | -0.77% 0.60 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | cell_fall | -5.63% 9.04 ps at 1.8852 ns, 23.9 fF | -1.34% 2.29 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | B->X | default | fall_transition | -3.62% 1.85 ps at 0.9519 ns, 23.9 fF | -0.78% 0.53 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | cell_rise | -3.68% 3.80 ps at 0.0186 ns, 23.9 fF | -0.78% 1.01 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | rise_transition | -3.39% 1.39 ps at 0.0186 ns, 23.9 fF | -0.79% 0.70 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_and4_2 | C->X | default | cell_fall | -4.95% 3.57 ps at 0.0576 ns, 23.9 fF | -1.64% 0.95 ps at 0.069494 ns, 1.8078 fF |
+| sg13g2_and4_2 | C->X | default | fall_transition | -3.64% 2.45 ps at 1.8852 ns, 23.9 fF | +1.16% 0.38 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | cell_rise | -3.91% 4.35 ps at 0.0576 ns, 23.9 fF | -0.84% 1.87 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | rise_transition | -3.40% 1.39 ps at 0.0186 ns, 23.9 fF | -0.77% 0.53 ps at 1.0813 ns, 32.347 fF |
+| sg13g2_and4_2 | D->X | default | cell_fall | -4.62% 3.42 ps at 0.0576 ns, 23.9 fF | -1.73% 1.07 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_and4_2 | D->X | default | fall_transition | -3.63% 2.39 ps at 1.8852 ns, 23.9 fF | +2.85% 0.43 ps at 0.069494 ns, 6.8411 fF |
+| sg13g2_or2_1 | A->X | default | cell_rise | -5.13% 2.90 ps at 0.0576 ns, 12.2 fF | -2.17% 0.99 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | rise_transition | -3.37% 2.09 ps at 1.8852 ns, 12.2 fF | +1.05% 0.43 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or2_1 | A->X | default | cell_fall | -4.41% 3.03 ps at 0.0576 ns, 12.2 fF | -1.36% 0.77 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or2_1 | A->X | default | fall_transition | -3.27% 1.97 ps at 1.8852 ns, 12.2 fF | -0.61% 0.24 ps at 1.5213 ns, 2.9187 fF |
+| sg13g2_or2_1 | B->X | default | cell_rise | -7.57% 6.89 ps at 1.8852 ns, 12.2 fF | -1.97% 1.56 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_or2_1 | B->X | default | rise_transition | -2.94% 1.93 ps at 1.8852 ns, 12.2 fF | +1.04% 0.43 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or2_1 | B->X | default | cell_fall | -4.95% 3.41 ps at 0.0576 ns, 12.2 fF | -1.58% 1.04 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_or2_1 | B->X | default | fall_transition | -2.70% 1.69 ps at 1.8852 ns, 12.2 fF | +0.83% 0.29 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_or2_2 | A->X | default | cell_rise | -5.46% 3.45 ps at 0.0576 ns, 23.9 fF | -2.29% 1.16 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or2_2 | A->X | default | rise_transition | +3.77% 1.09 ps at 0.0576 ns, 23.9 fF | +1.27% 0.51 ps at 0.2067 ns, 32.347 fF |
+| sg13g2_or2_2 | A->X | default | cell_fall | -4.22% 3.10 ps at 0.0186 ns, 23.9 fF | -1.08% 0.72 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or2_2 | A->X | default | fall_transition | -2.54% 1.29 ps at 0.9519 ns, 23.9 fF | +1.83% 0.34 ps at 0.069494 ns, 6.8411 fF |
+| sg13g2_or2_2 | B->X | default | cell_rise | -6.04% 3.61 ps at 0.0576 ns, 23.9 fF | -2.34% 1.10 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | rise_transition | +3.72% 1.07 ps at 0.0576 ns, 23.9 fF | +1.28% 0.52 ps at 0.2067 ns, 32.347 fF |
+| sg13g2_or2_2 | B->X | default | cell_fall | -4.42% 3.10 ps at 0.0186 ns, 23.9 fF | -1.25% 0.85 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or2_2 | B->X | default | fall_transition | +7.23% 0.95 ps at 0.0576 ns, 1 fF | +3.91% 0.53 ps at 0.069494 ns, 1 fF |
+| sg13g2_or3_1 | A->X | default | cell_rise | -4.65% 2.91 ps at 0.0576 ns, 12.2 fF | -2.20% 1.14 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | rise_transition | -3.76% 2.36 ps at 1.8852 ns, 12.2 fF | +0.97% 0.40 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or3_1 | A->X | default | cell_fall | -4.21% 3.67 ps at 0.0576 ns, 12.2 fF | -1.17% 0.85 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or3_1 | A->X | default | fall_transition | -4.09% 2.62 ps at 1.8852 ns, 12.2 fF | -1.36% 0.35 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | cell_rise | -5.64% 7.85 ps at 1.8852 ns, 12.2 fF | -2.21% 1.09 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | rise_transition | -3.99% 2.53 ps at 1.8852 ns, 12.2 fF | +1.03% 0.42 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or3_1 | B->X | default | cell_fall | -3.67% 3.14 ps at 0.0576 ns, 12.2 fF | -1.15% 0.82 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or3_1 | B->X | default | fall_transition | -3.88% 2.48 ps at 1.8852 ns, 12.2 fF | +1.87% 0.38 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_or3_1 | C->X | default | cell_rise | -8.37% 7.40 ps at 1.8852 ns, 12.2 fF | -2.04% 1.69 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_or3_1 | C->X | default | rise_transition | -3.48% 1.75 ps at 0.9519 ns, 12.2 fF | +1.00% 0.42 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or3_1 | C->X | default | cell_fall | -4.05% 3.24 ps at 0.0576 ns, 12.2 fF | -1.35% 0.87 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_or3_1 | C->X | default | fall_transition | -3.20% 2.06 ps at 1.8852 ns, 12.2 fF | -0.94% 0.38 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_or3_2 | A->X | default | cell_rise | -4.77% 3.28 ps at 0.0576 ns, 23.9 fF | -2.14% 1.20 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or3_2 | A->X | default | rise_transition | -3.20% 1.68 ps at 0.9519 ns, 23.9 fF | +1.22% 0.46 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | cell_fall | -4.12% 4.23 ps at 0.0576 ns, 23.9 fF | -0.86% 2.02 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_or3_2 | A->X | default | fall_transition | -3.24% 1.76 ps at 0.9519 ns, 23.9 fF | +1.97% 0.33 ps at 0.069494 ns, 1 fF |
+| sg13g2_or3_2 | B->X | default | cell_rise | -5.19% 3.43 ps at 0.0576 ns, 23.9 fF | -2.26% 1.21 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or3_2 | B->X | default | rise_transition | -3.23% 1.71 ps at 0.9519 ns, 23.9 fF | +1.20% 0.49 ps at 0.2067 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | cell_fall | -3.87% 3.62 ps at 0.0186 ns, 23.9 fF | -0.93% 1.15 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_or3_2 | B->X | default | fall_transition | -3.32% 1.24 ps at 0.1353 ns, 23.9 fF | +2.83% 0.47 ps at 0.069494 ns, 1 fF |
+| sg13g2_or3_2 | C->X | default | cell_rise | -6.49% 8.17 ps at 1.8852 ns, 23.9 fF | -2.38% 1.18 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or3_2 | C->X | default | rise_transition | -2.93% 1.60 ps at 0.9519 ns, 23.9 fF | -1.26% 0.42 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_or3_2 | C->X | default | cell_fall | -4.27% 3.62 ps at 0.0186 ns, 23.9 fF | -1.06% 1.77 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_or3_2 | C->X | default | fall_transition | -3.25% 1.15 ps at 0.0186 ns, 23.9 fF | +2.94% 0.48 ps at 0.069494 ns, 1 fF |
+| sg13g2_or4_1 | A->X | default | cell_rise | -4.48% 2.95 ps at 0.0576 ns, 12.2 fF | -2.23% 1.23 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | rise_transition | -4.08% 2.69 ps at 1.8852 ns, 12.2 fF | +0.90% 0.38 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or4_1 | A->X | default | cell_fall | -3.69% 4.26 ps at 0.0576 ns, 12.2 fF | -0.75% 0.74 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_or4_1 | A->X | default | fall_transition | -4.33% 2.34 ps at 0.9519 ns, 12.2 fF | -1.68% 0.37 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_or4_1 | B->X | default | cell_rise | -5.64% 8.46 ps at 1.8852 ns, 12.2 fF | -1.92% 0.98 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_or4_1 | B->X | default | rise_transition | -4.29% 2.79 ps at 1.8852 ns, 12.2 fF | +0.95% 0.40 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or4_1 | B->X | default | cell_fall | -3.47% 3.92 ps at 0.0576 ns, 12.2 fF | -0.63% 0.82 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_or4_1 | B->X | default | fall_transition | -4.33% 2.97 ps at 1.8852 ns, 12.2 fF | -1.34% 0.41 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_or4_1 | C->X | default | cell_rise | -7.72% 8.42 ps at 1.8852 ns, 12.2 fF | -2.00% 1.95 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_or4_1 | C->X | default | rise_transition | -4.18% 2.73 ps at 1.8852 ns, 12.2 fF | +0.98% 0.41 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | cell_fall | -3.33% 3.29 ps at 0.0186 ns, 12.2 fF | -0.93% 1.71 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_or4_1 | C->X | default | fall_transition | -4.04% 2.74 ps at 1.8852 ns, 12.2 fF | -1.67% 0.53 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_or4_1 | D->X | default | cell_rise | -13.42% 5.35 ps at 2.5074 ns, 12.2 fF | -1.99% 1.19 ps at 2.3099 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | rise_transition | -4.00% 2.06 ps at 0.9519 ns, 12.2 fF | +0.97% 0.41 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | cell_fall | -3.90% 3.29 ps at 0.0186 ns, 12.2 fF | -1.01% 1.24 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_or4_1 | D->X | default | fall_transition | -3.97% 1.51 ps at 0.1353 ns, 12.2 fF | +3.08% 0.52 ps at 0.069494 ns, 1 fF |
+| sg13g2_or4_2 | A->X | default | cell_rise | -4.55% 3.26 ps at 0.0576 ns, 23.9 fF | -2.03% 1.19 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or4_2 | A->X | default | rise_transition | -3.47% 1.88 ps at 0.9519 ns, 23.9 fF | +1.22% 0.47 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | cell_fall | -3.73% 5.05 ps at 0.0576 ns, 23.9 fF | -0.82% 1.18 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_or4_2 | A->X | default | fall_transition | -3.60% 1.52 ps at 0.0966 ns, 23.9 fF | -0.80% 0.62 ps at 1.5213 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | cell_rise | -5.15% 9.28 ps at 1.8852 ns, 23.9 fF | -2.11% 1.22 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or4_2 | B->X | default | rise_transition | -3.59% 1.94 ps at 0.9519 ns, 23.9 fF | +1.24% 0.47 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | cell_fall | -3.52% 4.68 ps at 0.0576 ns, 23.9 fF | -0.72% 0.98 ps at 0.030494 ns, 32.347 fF |
+| sg13g2_or4_2 | B->X | default | fall_transition | -3.61% 1.53 ps at 0.0966 ns, 23.9 fF | -0.84% 0.43 ps at 0.2067 ns, 32.347 fF |
+| sg13g2_or4_2 | C->X | default | cell_rise | -6.48% 9.24 ps at 1.8852 ns, 23.9 fF | -2.29% 1.26 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or4_2 | C->X | default | rise_transition | -3.62% 1.97 ps at 0.9519 ns, 23.9 fF | -1.28% 0.43 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_or4_2 | C->X | default | cell_fall | -3.48% 4.13 ps at 0.0186 ns, 23.9 fF | -0.84% 1.59 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_or4_2 | C->X | default | fall_transition | -3.63% 1.54 ps at 0.0966 ns, 23.9 fF | +0.70% 0.33 ps at 0.1353 ns, 28.938 fF |
+| sg13g2_or4_2 | D->X | default | cell_rise | -8.43% 8.66 ps at 1.8852 ns, 23.9 fF | -2.47% 1.25 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_or4_2 | D->X | default | rise_transition | -3.25% 1.81 ps at 0.9519 ns, 23.9 fF | +1.13% 0.45 ps at 0.174 ns, 32.347 fF |
+| sg13g2_or4_2 | D->X | default | cell_fall | -3.94% 4.13 ps at 0.0186 ns, 23.9 fF | -1.01% 2.19 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_or4_2 | D->X | default | fall_transition | -3.78% 1.60 ps at 0.0966 ns, 23.9 fF | -0.71% 0.53 ps at 0.2517 ns, 62.4 fF |
+| sg13g2_xor2_1 | A->X | default | cell_rise | +8.03% 18.15 ps at 2.5074 ns, 12.2 fF | +1.62% 2.91 ps at 1.263 ns, 13.209 fF |
+| sg13g2_xor2_1 | A->X | default | rise_transition | -4.73% 12.41 ps at 1.8852 ns, 12.2 fF | -1.35% 1.13 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | default | cell_fall | +5.62% 5.41 ps at 0.3294 ns, 12.2 fF | -1.87% 4.13 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_xor2_1 | A->X | default | fall_transition | -5.21% 13.78 ps at 1.8852 ns, 12.2 fF | -1.50% 1.23 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_rise | -3.54% 1.67 ps at 0.0576 ns, 1 fF | -1.41% 1.46 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | rise_transition | +3.38% 2.07 ps at 0.4851 ns, 12.2 fF | -0.82% 0.25 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | cell_fall | -4.59% 6.88 ps at 1.8852 ns, 12.2 fF | -1.77% 1.87 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=0 | fall_transition | -3.50% 2.12 ps at 1.8852 ns, 12.2 fF | -1.40% 0.45 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_rise | -7.52% 15.21 ps at 1.8852 ns, 12.2 fF | -2.07% 2.01 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | rise_transition | -4.73% 12.41 ps at 1.8852 ns, 12.2 fF | -1.35% 1.13 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | cell_fall | -8.07% 14.15 ps at 1.8852 ns, 12.2 fF | -2.29% 1.96 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_xor2_1 | A->X | B=1 | fall_transition | -5.21% 13.78 ps at 1.8852 ns, 12.2 fF | -1.50% 1.23 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_xor2_1 | B->X | default | cell_rise | +7.15% 12.02 ps at 2.5074 ns, 12.2 fF | -1.89% 4.32 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | default | rise_transition | +12.43% 2.54 ps at 0.0576 ns, 1 fF | +2.00% 2.70 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_xor2_1 | B->X | default | cell_fall | +6.03% 5.21 ps at 0.174 ns, 12.2 fF | -1.97% 11.79 ps at 0.9519 ns, 144 fF |
+| sg13g2_xor2_1 | B->X | default | fall_transition | -6.38% 11.95 ps at 0.9519 ns, 12.2 fF | +1.89% 0.58 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_rise | -4.49% 6.40 ps at 1.8852 ns, 12.2 fF | -1.57% 1.61 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | rise_transition | +2.72% 1.71 ps at 0.4851 ns, 12.2 fF | +0.80% 0.36 ps at 0.1353 ns, 7.9552 fF |
+| sg13g2_xor2_1 | B->X | A=0 | cell_fall | -5.18% 3.37 ps at 0.0576 ns, 12.2 fF | -1.20% 1.66 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=0 | fall_transition | -2.81% 1.77 ps at 1.8852 ns, 12.2 fF | -1.04% 0.37 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_rise | -12.54% 19.99 ps at 1.8852 ns, 12.2 fF | -2.47% 1.81 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=1 | rise_transition | -4.56% 7.90 ps at 0.9519 ns, 12.2 fF | +2.01% 0.51 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_xor2_1 | B->X | A=1 | cell_fall | -6.89% 8.94 ps at 0.4851 ns, 12.2 fF | -1.97% 11.79 ps at 0.9519 ns, 144 fF |
+| sg13g2_xor2_1 | B->X | A=1 | fall_transition | -6.38% 11.95 ps at 0.9519 ns, 12.2 fF | +1.89% 0.58 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_rise | -4.90% 9.49 ps at 1.8852 ns, 23.9 fF | -1.85% 1.14 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A0->X | default | rise_transition | -3.86% 2.21 ps at 0.9519 ns, 23.9 fF | +1.09% 0.44 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | cell_fall | -4.33% 3.33 ps at 0.0186 ns, 23.9 fF | -1.23% 1.43 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_mux2_2 | A0->X | default | fall_transition | -3.84% 2.82 ps at 1.8852 ns, 23.9 fF | +4.73% 0.71 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_rise | -4.90% 9.49 ps at 1.8852 ns, 23.9 fF | -1.85% 1.14 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_mux2_2 | A1->X | default | rise_transition | -3.84% 2.20 ps at 0.9519 ns, 23.9 fF | +1.09% 0.44 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | cell_fall | -4.33% 3.33 ps at 0.0186 ns, 23.9 fF | -1.23% 1.43 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_mux2_2 | A1->X | default | fall_transition | -3.86% 2.83 ps at 1.8852 ns, 23.9 fF | +4.76% 0.72 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux2_2 | S->X | default | cell_rise | -4.86% 4.38 ps at 0.0576 ns, 23.9 fF | -1.20% 0.90 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | default | rise_transition | -3.39% 1.72 ps at 0.9519 ns, 23.9 fF | +0.83% 0.33 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | default | cell_fall | -4.88% 4.99 ps at 0.0576 ns, 23.9 fF | -1.02% 1.13 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | default | fall_transition | -3.62% 2.26 ps at 1.8852 ns, 23.9 fF | +2.69% 0.36 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_rise | -4.78% 8.38 ps at 1.8852 ns, 23.9 fF | -1.35% 0.79 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | rise_transition | -3.39% 1.72 ps at 0.9519 ns, 23.9 fF | -0.82% 0.62 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | cell_fall | -4.20% 3.33 ps at 0.0186 ns, 23.9 fF | -0.90% 0.98 ps at 0.1353 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=0,A1=1 | fall_transition | -3.62% 2.26 ps at 1.8852 ns, 23.9 fF | +2.56% 0.34 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_rise | -4.86% 4.38 ps at 0.0576 ns, 23.9 fF | -1.20% 0.90 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | rise_transition | -0.89% 0.32 ps at 2.5074 ns, 23.9 fF | +0.54% 0.22 ps at 1.263 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | cell_fall | -4.88% 4.99 ps at 0.0576 ns, 23.9 fF | -1.02% 1.13 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_mux2_2 | S->X | A0=1,A1=0 | fall_transition | -2.59% 0.90 ps at 2.5074 ns, 23.9 fF | -1.55% 0.28 ps at 1.5213 ns, 3.9205 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_and2_1 | 2 | 198 | 878 | 4.43 | 23 | 141.3 | 0.161 | 31.8 |
+| sg13g2_and2_2 | 2 | 234 | 1070 | 4.57 | 28 | 173.5 | 0.162 | 34.3 |
+| sg13g2_and3_1 | 3 | 270 | 1173 | 4.34 | 30 | 250.2 | 0.213 | 56.5 |
+| sg13g2_and3_2 | 3 | 365 | 1668 | 4.57 | 43 | 335.5 | 0.201 | 89.0 |
+| sg13g2_and4_1 | 4 | 388 | 1714 | 4.42 | 43 | 460.2 | 0.268 | 110.3 |
+| sg13g2_and4_2 | 4 | 468 | 2122 | 4.53 | 56 | 546.7 | 0.258 | 131.7 |
+| sg13g2_or2_1 | 2 | 199 | 884 | 4.44 | 23 | 143.4 | 0.162 | 30.9 |
+| sg13g2_or2_2 | 2 | 234 | 1070 | 4.57 | 28 | 174.5 | 0.163 | 36.6 |
+| sg13g2_or3_1 | 3 | 289 | 1275 | 4.41 | 33 | 277.8 | 0.218 | 61.5 |
+| sg13g2_or3_2 | 3 | 316 | 1422 | 4.50 | 38 | 306.2 | 0.215 | 76.7 |
+| sg13g2_or4_1 | 4 | 429 | 1927 | 4.49 | 50 | 509.1 | 0.264 | 126.4 |
+| sg13g2_or4_2 | 4 | 406 | 1813 | 4.47 | 48 | 469.6 | 0.259 | 113.8 |
+| sg13g2_xor2_1 | 4 | 528 | 2500 | 4.73 | 66 | 583.3 | 0.233 | 124.7 |
+| sg13g2_mux2_2 | 6 | 648 | 2922 | 4.51 | 74 | 899.0 | 0.308 | 196.3 |
+| all | | 4972 | 22438 | 4.51 | | 5270.2 | 0.235 | 1220.4 |
+
+This run ran 597 of the 597 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_and2_1 A X state B=1 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 14:45 UTC
 
 Cells: sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3_1 sg13g2_nand3b_1 sg13g2_nand4_1 sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2
