@@ -98,4 +98,31 @@ test library-family-worst-midpoint-own-run {the family's worst midpoint against 
         own [format %.3f [expr {$own * 1e12}]] ps, [format %.3f $pct]%"}
 } -result within
 
+# or4_1 C->X rise_transition at the worst check-round midpoint of the AND, OR, XOR and
+# mux2_2 family's grid studies (any corner): typ_1p20V_25C, 1.8852 ns and 2.9187 fF,
+# halfway between grid points on both axes. The study's direct run gave 69.22 ps and its
+# swept table 67.49 ps (-2.50%). The written table is the full library's
+# (lib/full/alvos_typ_1p20V_25C.lib, signoff/full.toml); interpolated there, it must lie
+# within half the arcs bar (2.5% or 1 ps) of the hand deck
+# tests/cases/or4-point/or4_1_C_rise_midpoint.sp, run at a 0.1 ps step.
+test library-family2-worst-midpoint-own-run {the AND, OR, XOR and mux2_2 family's worst midpoint against a hand deck} -body {
+    set own [own_run [file join $::test_dir cases or4-point or4_1_C_rise_midpoint.sp] s_rise]
+    set full [alvos::liberty::read [file join $::alvos_root lib full \
+        alvos_typ_1p20V_25C.lib] -cells sg13g2_or4_1]
+    set p [alvos::liberty::group [alvos::liberty::group $full cell sg13g2_or4_1] pin X]
+    set tab ""
+    foreach t [alvos::liberty::groups $p timing] {
+        if {[alvos::liberty::attr $t related_pin] eq "C" && [alvos::liberty::attr $t when ""] eq ""} {
+            set tab [alvos::liberty::table [alvos::liberty::group $t rise_transition]]
+        }
+    }
+    if {$tab eq ""} { error "no C->X timing group without when in or4_1" }
+    set got [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
+        [dict get $tab values] 1.8852 0.0029186775] * 1e-9}]
+    set ps [expr {abs($got - $own) * 1e12}]
+    set pct [expr {100 * [rel_err $got $own]}]
+    expr {$pct <= 2.5 || $ps <= 1.0 ? "within" : "table [format %.3f [expr {$got * 1e12}]] ps,\
+        own [format %.3f [expr {$own * 1e12}]] ps, [format %.3f $pct]%"}
+} -result within
+
 finish

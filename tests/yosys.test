@@ -116,6 +116,20 @@ test yosys-full-library-uses-family {the full library maps small.v with a cell o
     file delete -force $work
 } -result {{} 1 {family cells used} 1}
 
+set family2 {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1
+    sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1
+    sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2}
+
+test yosys-full-library-uses-family2 {the full library maps small.v with a cell of the AND, OR, XOR and mux2_2 family} -body {
+    set r [map $full full2]
+    lassign [own_cells $full [dict get $r cells]] foreign any
+    set used [lmap c [dict keys [dict get $r cells]] { expr {$c in $family2 ? $c : [continue]} }]
+    list $foreign $any [expr {[llength $used] ? "family cells used" : "no family cell in\
+        [dict keys [dict get $r cells]]"}] [expr {[llength [lib_cells $full]] >= 45}]
+} -cleanup {
+    file delete -force $work
+} -result {{} 1 {family cells used} 1}
+
 # ---------------------------------------------------------------- failures
 
 # ABC stops on an assertion in its &nf mapper when a library has no two-input NAND, NOR,

@@ -348,7 +348,9 @@ sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8. The 21 cells of the inverter, bu
 delay, NAND and NOR family were studied after them, on 2026-12-24: sg13g2_inv_2, inv_4,
 inv_8, inv_16, buf_2, buf_4, buf_16, dlygate4sd1_1, dlygate4sd2_1, dlygate4sd3_1,
 nand2b_1, nand2b_2, nand3_1, nand3b_1, nand4_1, nor2_2, nor2b_1, nor2b_2, nor3_2, nor4_1
-and nor4_2.
+and nor4_2. The 14 cells of the AND, OR, XOR and mux2_2 family followed: sg13g2_and2_1,
+and2_2, and3_1, and3_2, and4_1, and4_2, or2_1, or2_2, or3_1, or3_2, or4_1, or4_2, xor2_1
+and mux2_2.
 
 A study may start from a studied cell's final grid instead of the kit's (`-from CELL`).
 Each index value of CELL's arc of the same pins keeps its place between the two kit values
@@ -398,6 +400,33 @@ The family cost 2.43 to 3.28 core-minutes an arc-state a corner, against the pla
 the plan's 2.6 to 3.3 h). No cell's study ran more than 4.99 times its final grid's points,
 under the plan's budget of six. Every arc of the 21 cells passed its check round at every
 locked corner.
+
+The table below gives the AND, OR, XOR and mux2_2 family's studies at the seven locked
+corners (46 arc-states a corner), summed over the family's rows of each report's cost
+table. All 14 cells ran from the kit's grid as one study a corner: at typ_1p20V_25C and
+slow_1p08V_125C from 18:45 UTC on 2026-12-24 on four workers each (35 min 43 s and 41 min
+47 s wall), at the other five from 20:04 UTC side by side on two workers each (72 to 107
+min wall), while from 20:27 UTC the studies of the AND-OR family shared the 8 cores (up to
+14 workers in all). The worst midpoint is the family's check-round midpoint furthest past
+the bar.
+
+| corner | study CPU s | sweep CPU s | core-minutes an arc-state | study points / final grid points | worst check-round midpoint |
+|---|---:|---:|---:|---:|---|
+| typ_1p20V_25C | 4003 | 1312 | 1.93 | 4.16 | or4_1 C->X rise_transition -2.49% 1.73 ps at 1.8852 ns, 2.9187 fF |
+| typ_1p50V_25C | 4265 | 887 | 1.87 | 4.30 | xor2_1 B->X cell_fall +2.45% 2.75 ps at 0.0186 ns, 31.2 fF |
+| slow_1p08V_125C | 5041 | 1555 | 2.39 | 4.23 | or4_1 B->X rise_transition -2.49% 2.20 ps at 1.8852 ns, 2.9187 fF |
+| slow_1p35V_125C | 3826 | 849 | 1.69 | 4.12 | or3_2 C->X cell_rise -2.41% 8.88 ps at 1.8852 ns, 32.347 fF |
+| fast_1p32V_m40C | 3471 | 777 | 1.54 | 4.10 | mux2_2 S->X cell_rise -2.48% 2.52 ps at 0.0576 ns, 3.9205 fF |
+| fast_1p65V_m40C | 5270 | 1220 | 2.35 | 4.51 | and3_1 A->X cell_fall -2.48% 2.13 ps at 0.9519 ns, 2.9187 fF |
+| typ_1p35V_25C | 3563 | 800 | 1.58 | 4.11 | or3_2 C->X cell_rise -2.45% 7.90 ps at 1.8852 ns, 32.347 fF |
+
+The family cost 1.54 to 2.39 core-minutes an arc-state a corner, against the plan's 4.3 to
+5.6, and 10.2 core-hours in all (1.3 h on 8 cores, against the plan's 2.9 to 3.8 h). No
+cell's study ran more than 4.76 times its final grid's points, under the budget of six.
+Every arc of the 14 cells passed its check round at every locked corner. The worst of
+them, or4_1 C->X rise_transition at typ_1p20V_25C (table 67.49 ps against the direct
+run's 69.22 ps, -2.4993%; slow_1p08V_125C's or4_1 B->X is -2.4918%), is run again by a
+hand deck in tests/library.test.
 
 Each study merges its arcs by (cell, pin, output) into the grids file and adds a section
 to reports/midpoints-CORNER.md. The report holds one section per run, newest first, with
@@ -1185,14 +1214,17 @@ when `pending-gates` finds an accuracy gate there or when signoff ends other tha
 OPEN. Besides signoff, the
 tests map a small design with every committed library in Yosys (tests/yosys.test) and
 read the written Liberty in OpenSTA (tests/writelib.test). lib/full/alvos_typ_1p20V_25C.lib
-is the full library of signoff/full.toml at typ_1p20V_25C, 31 cells, copied from that
+is the full library of signoff/full.toml at typ_1p20V_25C, 45 cells, copied from that
 run's write-lib; mapped with it, the comparator of tests/yosys.test uses nand2b_1,
-nand3_1, nand3b_1, nand4_1, nor2b_1 and nor4_1 of the family (156.04 square microns,
-`stat -liberty`). The last run of
-signoff/full.toml is reports/full-signoff.md, written by `alvos signoff-report` from the
-run's report.json. That run of 2026-12-24 17:39 UTC ended SIGNOFF PASS: the ten studied
-cells and the 21 of the inverter, buffer, delay, NAND and NOR family at the seven locked
-corners, 5617 of 5617 arcs items, kit medians 3.51% to 4.22%.
+nand3_1, nand3b_1, nand4_1 and nor2b_1 of the inverter, buffer, delay, NAND and NOR
+family and or3_1 of the AND, OR, XOR and mux2_2 family (165.11 square microns, `stat
+-liberty`; 156.04 with the 31 cells before). The last run of signoff/full.toml is
+reports/full-signoff.md, written by `alvos signoff-report` from the run's report.json.
+That run of 2026-12-24 22:00 UTC ended SIGNOFF PASS in 144 s: the ten studied cells, the
+21 of the inverter, buffer, delay, NAND and NOR family and the 14 of the AND, OR, XOR and
+mux2_2 family at the seven locked corners, 9272 of 9272 arcs items, kit medians 2.78% to
+3.50%. The arcs item nearest its bar was or4_1 A->X's slew at typ_1p35V_25C, -3.09%
+and -1.37 ps between grid points.
 
 ## 13. Timed paths
 
