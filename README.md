@@ -859,6 +859,17 @@ output edges, changes the sign of its temperature slope between 0.8 and 1.65 V. 
 supplies lie between 1.0 and 1.35 V; dlygate4sd3_1 inverts at 0.848 V (rise) and 0.869 V
 (fall), and nor2_2 at 1.387 V (A->Y rise) and 1.527 to 1.554 V (falls).
 
+The AND, OR, XOR and mux2_2 family's report, reports/compare-and-or-xor.md, was made the
+same way: `alvos compare -cells "the 14 cells" -inversion all -jobs 3` ran its 28
+inversion decks at 22:01 UTC on 2026-12-24, on the records of the full library's
+write-lib of that day, in 490 s wall and 1221 CPU seconds (GNU time, the whole command,
+while grid studies shared the cores). It gives no finding: the kit's two-supply quotient
+lies between 0.933 (xor2_1 B->X rise, slow 125 C) and 1.203 times ngspice's (xor2_1 B->X
+fall, fast -40 C). The medians of the kit's tables against ngspice are +0.91% to +1.68%
+a shipped corner. Each of the family's 41 arcs, at both output edges, changes the sign
+of its temperature slope between 1.124 V (xor2_1 B->X fall) and 1.285 V (or4_1 A->X
+fall).
+
 The inversion search runs decks of its own (templates/sens.sp, one a cell and
 temperature), every side state, edge and supply at the arc's middle point. compare never
 reads signoff's reports. A corner without records stops it with 802, naming the sweep to
