@@ -60,12 +60,12 @@ test files-read-folder-fails {} -body {
     alvos::files::read [work_dir read-folder] 999 "test file" "make it first"
 } -returnCodes error -match glob -result {ALVOS-999: test file */read-folder is a folder; give the file itself}
 
-test files-shell-words-quotes-blanks {a word with blanks in double quotes, others bare} {
-    alvos::files::shell_words [list -cells "sg13g2_inv_2 sg13g2_inv_4" -jobs 4]
-} {-cells "sg13g2_inv_2 sg13g2_inv_4" -jobs 4}
+test files-command-line-braces-blanks {a word with blanks in braces, others bare} {
+    alvos::files::command_line [list -cells "sg13g2_inv_2 sg13g2_inv_4" -jobs 4]
+} {-cells {sg13g2_inv_2 sg13g2_inv_4} -jobs 4}
 
-test files-shell-words-empty {an empty word stays a word} {
-    alvos::files::shell_words [list -run "" -jobs 1]
-} {-run "" -jobs 1}
+test files-command-line-empty {an empty word stays a word} {
+    alvos::files::command_line [list -run "" -jobs 1]
+} {-run {} -jobs 1}
 
 finish

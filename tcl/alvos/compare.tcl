@@ -592,7 +592,7 @@ proc alvos::compare::command {o argv} {
     set started [clock seconds]
     set run [dict get $o -run]
     if {$run eq ""} {
-        set run "`alvos compare [alvos::files::shell_words $argv]` at [clock format $started \
+        set run "`alvos compare [alvos::files::command_line $argv]` at [clock format $started \
             -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
     }
 

@@ -75,9 +75,10 @@ proc alvos::files::relative {file} {
     return $file
 }
 
-# WORDS as one shell command line: a word with blanks, or none, in double quotes.
-proc alvos::files::shell_words {words} {
+# WORDS as one command line: a word with blanks, or none, in braces, which the command
+# line of alvos joins back (cli.tcl).
+proc alvos::files::command_line {words} {
     join [lmap w $words {
-        expr {$w eq "" || [regexp {\s} $w] ? "\"$w\"" : $w}
+        expr {$w eq "" || [regexp {\s} $w] ? "{$w}" : $w}
     }] { }
 }

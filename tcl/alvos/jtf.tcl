@@ -803,7 +803,7 @@ proc alvos::jtf::command {o argv} {
     puts [check_text $result]
     if {$report ne ""} {
         set cpu [dict get $result cpu]
-        set run "`alvos jtf [join $argv { }]` at [clock format $started \
+        set run "`alvos jtf [alvos::files::command_line $argv]` at [clock format $started \
             -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [dict get $alvos::sweep::tally run] decks\
             run and [dict get $alvos::sweep::tally cached] found in the cache,\
             [expr {$cpu eq "" ? "CPU time not recorded" : "[format %.0f $cpu] ngspice CPU\

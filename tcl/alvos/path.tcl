@@ -1019,7 +1019,7 @@ proc alvos::path::command {o argv} {
         -progress puts]
     puts [text $rows]
     if {$report ne ""} {
-        set run "`alvos path [join [lmap w $argv { expr {[llength $w] > 1 ? "{$w}" : $w} }] { }]`\
+        set run "`alvos path [alvos::files::command_line $argv]`\
             at [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC,\
             [dict get $alvos::sweep::tally run] decks run and\
             [dict get $alvos::sweep::tally cached] found in the cache"

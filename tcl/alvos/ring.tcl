@@ -822,7 +822,7 @@ proc alvos::ring::command {o argv} {
         -jobs [dict get $o -jobs] -build [dict get $o -build] -progress puts]
     puts [text $rows $measured]
     if {[dict get $o -report] ne ""} {
-        set run "`alvos ring [join [lmap w $argv { expr {[llength $w] > 1 ? "{$w}" : $w} }] { }]`\
+        set run "`alvos ring [alvos::files::command_line $argv]`\
             at [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC,\
             [dict get $alvos::sweep::tally run] decks run and\
             [dict get $alvos::sweep::tally cached] found in the cache"
