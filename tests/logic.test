@@ -494,6 +494,103 @@ foreach cell $family2 {
     } {}
 }
 
+# Side states a `when` holds
+# The states of PIN -> OUT under which WHEN is true; a kit `when` may name the constants
+# of the state ("(A2 * !B1 * B2 * !C1)" in a221oi_1), a planned one names only the pins
+# that vary.
+proc when_states {k pin out when} {
+    set o [dict get $k outputs $out]
+    set inputs [dict get $k inputs]
+    set ast [alvos::logic::parse $when]
+    set held {}
+    foreach s [side_states [dict get $o function] $pin $inputs \
+            -three_state [dict get $o three_state]] {
+        if {[alvos::logic::eval $ast [dict replace $s $pin 0]]} {
+            lappend held [alvos::sweep::state_text $s $inputs]
+        }
+    }
+    return $held
+}
+
+# Planned when groups against the kit's, by the side states each holds
+# The result lists each group without a match as {side pin out timing_type states}, and
+# is {} when both sides hold the same sets.
+proc states_vs_kit {cell} {
+    set k [kit_cell $cell]
+    set kit {}
+    foreach kg [dict get $k groups] {
+        lassign $kg pin out type when
+        if {$when eq ""} continue
+        lappend kit [list $pin $out $type [when_states $k $pin $out $when]]
+    }
+    set unmatched {}
+    foreach g [plan [dict filter $k key inputs outputs]] {
+        if {[dict get $g when] eq ""} continue
+        set p [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type] \
+            [when_states $k [dict get $g related_pin] [dict get $g out] [dict get $g when]]]
+        set hit [lsearch -exact $kit $p]
+        if {$hit < 0} {
+            lappend unmatched [list planned {*}$p]
+        } else {
+            set kit [lreplace $kit $hit $hit]
+        }
+    }
+    foreach kg $kit { lappend unmatched [list kit {*}$kg] }
+    return $unmatched
+}
+
+test logic-when-states-constants {a221oi_1's kit when "(A2 * !B1 * B2 * !C1)" holds one A1 state} {
+    when_states [kit_cell sg13g2_a221oi_1] A1 Y "(A2 * !B1 * B2 * !C1)"
+} {A2=1,B1=0,B2=1,C1=0}
+
+test logic-when-states-partial {a22oi_1's kit when "(A2 * B1)" on A1 holds the one state with B2=0} {
+    when_states [kit_cell sg13g2_a22oi_1] A1 Y "(A2 * B1)"
+} {A2=1,B1=1,B2=0}
+
+test logic-states-vs-kit-equal {xor2_1's four states on each pin are the kit's} {
+    states_vs_kit sg13g2_xor2_1
+} {}
+
+test logic-when-states-garbled {a when that does not parse fails} -body {
+    when_states [kit_cell sg13g2_a22oi_1] A1 Y "(A2 * * B1)"
+} -returnCodes error -match glob -result {ALVOS-*}
+
+# The AND-OR and OR-AND family
+# The groups' senses and the leakage states but a221oi_1's equal the kit's; the when
+# groups differ as listed, by the side states they hold. a221oi_1's A1, A2, B1 and B2
+# groups hold the kit's states, spelled with the constants; a21oi_2 equals the kit.
+set family3 {sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1 sg13g2_a22oi_1
+    sg13g2_a221oi_1}
+set a21o {{kit A1 X combinational A2=1,B1=0} {kit A2 X combinational A1=1,B1=0}}
+set expected_states [dict create sg13g2_a21o_1 $a21o sg13g2_a21o_2 $a21o sg13g2_a21oi_2 {} \
+    sg13g2_o21ai_1 {{planned B1 Y combinational A1=1,A2=0}
+        {planned B1 Y combinational A1=1,A2=1}} \
+    sg13g2_a22oi_1 {{planned A1 Y combinational A2=1,B1=0,B2=0}
+        {planned A1 Y combinational A2=1,B1=0,B2=1}
+        {planned A2 Y combinational A1=1,B1=0,B2=0}
+        {planned A2 Y combinational A1=1,B1=0,B2=1}
+        {planned B1 Y combinational A1=0,A2=0,B2=1}
+        {planned B2 Y combinational A1=0,A2=0,B1=1}} \
+    sg13g2_a221oi_1 {{planned C1 Y combinational A1=0,A2=1,B1=0,B2=1}
+        {planned C1 Y combinational A1=0,A2=1,B1=1,B2=0}
+        {planned C1 Y combinational A1=1,A2=0,B1=0,B2=1}
+        {planned C1 Y combinational A1=1,A2=0,B1=1,B2=0}}]
+# Six of a221oi_1's leakage states with C1=0 and Y=1 (2^5 = 32 planned,
+# 27 kit groups): the kit holds them in one group.
+set a221oi_leakage {{planned A1=0,A2=0,B1=0,B2=1,C1=0} {planned A1=0,A2=0,B1=1,B2=0,C1=0}
+    {planned A1=0,A2=1,B1=0,B2=0,C1=0} {planned A1=0,A2=1,B1=0,B2=1,C1=0}
+    {planned A1=1,A2=0,B1=0,B2=0,C1=0} {planned A1=1,A2=0,B1=0,B2=1,C1=0}
+    {kit A1&!A2&!B1&!C1+!A1&A2&!B1&!C1+!A1&!A2&B1&!B2&!C1+!A1&!B1&B2&!C1}}
+foreach cell $family3 {
+    test logic-states-kit-[string range $cell 7 end] "when groups of $cell against the kit's, by state" \
+        {states_vs_kit $cell} [list {*}[dict get $expected_states $cell]]
+    test logic-sense-kit-[string range $cell 7 end] "timing_sense of $cell as the kit's" {
+        sense_vs_kit $cell
+    } {}
+    test logic-leakage-kit-[string range $cell 7 end] "leakage states of $cell against the kit's" \
+        {leakage_vs_kit $cell} [list {*}[expr {$cell eq "sg13g2_a221oi_1" ? $a221oi_leakage : {}}]]
+}
+
 test logic-kit-scan-a21oi {the scan reads the kit's B1 when groups of a21oi_1} {
     lsort [lmap g [dict get [kit_cell sg13g2_a21oi_1] groups] {
         if {[lindex $g 0] ne "B1"} continue

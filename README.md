@@ -57,16 +57,24 @@ The leakage states are every assignment of the inputs. tests/logic.test compares
 planned (`related_pin`, `timing_type`, `when`) groups and leakage states with the kit's
 typ_1p20V_25C library: the groups of inv_1, buf_1, nand2_2, a21oi_1, mux2_1, ebufn_2,
 the 21 cells of the inverter, buffer, delay, NAND and NOR family and the 14 of the AND,
-OR, XOR and mux2_2 family, and the leakage states of inv_1, nand2_1, nor3_1 and both
-families. The timing_sense of both families' groups is compared too, and equals the
-kit's. A kit leakage `when` that names
-the output ("A&!Y" in inv_2) is read with the output's function, so it holds the one state
-the planned `when` holds. The table below gives every difference found in those
-comparisons.
+OR, XOR and mux2_2 family, and the leakage states of inv_1, nand2_1, nor3_1 and the
+families. The timing_sense of the families' groups is compared too, and equals the
+kit's. A kit leakage `when` that names the output ("A&!Y" in inv_2) is read with the
+output's function, so it holds the one state the planned `when` holds. The six cells of
+the AND-OR and OR-AND family (a21o_1, a21o_2, a21oi_2, o21ai_1, a22oi_1, a221oi_1) are
+compared by the side states each `when` group holds, because the kit's `when` may name
+the constants of a state ("(A2 * !B1 * B2 * !C1)" in a221oi_1, where the planner writes
+"(!B1 * B2)"); a221oi_1's A1, A2, B1 and B2 groups so hold the kit's states. The table
+below gives every difference found in those comparisons.
 
 | cell | planned | kit |
 |---|---|---|
 | sg13g2_nor3_1, sg13g2_nor3_2 | 8 leakage states, one for each assignment of A, B and C | 7 leakage groups: "B&C" holds both A=0 and A=1 |
+| sg13g2_a21o_1, sg13g2_a21o_2 | A1->X and A2->X have one side state each (A2=1 or A1=1, with B1=0): the group without `when` only | a `when` "!B1" group on A1 and on A2 besides it, holding that state |
+| sg13g2_o21ai_1 | B1->Y: three `when` groups, A1 A2 = 01, 10 and 11 | one, "(!A1 * A2)"; A1=1 has no `when` group |
+| sg13g2_a22oi_1 | A1->Y: three `when` groups (A2=1; B1 B2 = 00, 01, 10), A2->Y likewise; B1->Y: three (B2=1; A1 A2 = 00, 01, 10), B2->Y likewise | A1: one, "(A2 * B1)", which holds B1=1, B2=0 only; A2: one, "(A1 * B1)"; B1 and B2: two each, "(A1 * !A2)" and "(!A1 * A2)"; A1=A2=0 has none |
+| sg13g2_a221oi_1 | C1->Y: nine `when` groups (A1 A2 and B1 B2 each 00, 01, 10) | five: A1 A2 B1 B2 = 0101, 0110, 1001 and 1010 have none |
+| sg13g2_a221oi_1 | 32 leakage states, one for each assignment of the five inputs | 27 leakage groups: one holds the six states with C1=0 of A1 A2 B1 B2 = 0001, 0010, 0100, 0101, 1000 and 1001 |
 
 ### 1.2 Arc deck
 
@@ -866,8 +874,8 @@ write-lib of that day, in 490 s wall and 1221 CPU seconds (GNU time, the whole c
 while grid studies shared the cores). It gives no finding: the kit's two-supply quotient
 lies between 0.933 (xor2_1 B->X rise, slow 125 C) and 1.203 times ngspice's (xor2_1 B->X
 fall, fast -40 C). The medians of the kit's tables against ngspice are +0.91% to +1.68%
-a shipped corner. Each of the family's 41 arcs, at both output edges, changes the sign
-of its temperature slope between 1.124 V (xor2_1 B->X fall) and 1.285 V (or4_1 A->X
+a shipped corner. Each of the family's 41 arcs, at both output edges, inverts its
+temperature slope at a supply between 1.124 V (xor2_1 B->X fall) and 1.285 V (or4_1 A->X
 fall).
 
 The inversion search runs decks of its own (templates/sens.sp, one a cell and
