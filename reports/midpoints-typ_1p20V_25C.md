@@ -4,6 +4,224 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 20:26 UTC
+
+Cells: sg13g2_a221oi_1 sg13g2_a22oi_1
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_a221oi_1 sg13g2_a22oi_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 147 min 10 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a221oi_1 | A1->Y | 9: 0.042388, 0.06399 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | A2->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | B1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | B2->Y | 9: 0.042388, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | C1->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0502713, 0.0836564 | 2 | pass |
+| sg13g2_a22oi_1 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | A2->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | B1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B2->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | A1->Y | default | cell_rise | -6.30% 31.41 ps at 1.8852 ns, 12.2 fF | -1.98% 11.26 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | rise_transition | -2.39% 9.27 ps at 1.8852 ns, 12.2 fF | +1.17% 0.83 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | default | cell_fall | -6.12% 16.32 ps at 0.4851 ns, 12.2 fF | -2.39% 9.77 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | fall_transition | -5.06% 21.11 ps at 1.8852 ns, 12.2 fF | +2.03% 3.18 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_rise | -8.39% 38.67 ps at 1.8852 ns, 12.2 fF | -2.45% 6.20 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | rise_transition | -2.81% 10.31 ps at 1.8852 ns, 12.2 fF | +1.70% 0.85 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_fall | -6.12% 16.32 ps at 0.4851 ns, 12.2 fF | -2.39% 9.77 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | fall_transition | -6.82% 26.64 ps at 1.8852 ns, 12.2 fF | -2.21% 9.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_rise | -7.94% 37.19 ps at 1.8852 ns, 12.2 fF | -2.27% 5.80 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | rise_transition | -2.22% 8.40 ps at 1.8852 ns, 12.2 fF | +1.46% 0.85 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_fall | -6.41% 16.85 ps at 0.4851 ns, 12.2 fF | -2.45% 9.85 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | fall_transition | -6.92% 27.05 ps at 1.8852 ns, 12.2 fF | -2.21% 9.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_rise | -6.30% 31.41 ps at 1.8852 ns, 12.2 fF | -1.98% 11.26 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | rise_transition | -2.41% 9.35 ps at 1.8852 ns, 12.2 fF | +1.17% 0.83 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_fall | -6.28% 16.58 ps at 0.4851 ns, 12.2 fF | -2.42% 9.79 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | fall_transition | -5.06% 21.11 ps at 1.8852 ns, 12.2 fF | +2.03% 3.18 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_rise | -5.15% 27.16 ps at 1.8852 ns, 12.2 fF | -1.79% 10.68 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | rise_transition | -2.72% 10.80 ps at 1.8852 ns, 12.2 fF | -1.08% 2.99 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_fall | -5.78% 28.57 ps at 1.8852 ns, 12.2 fF | -2.32% 12.72 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | fall_transition | -4.27% 15.49 ps at 1.8852 ns, 12.2 fF | -1.73% 5.03 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_rise | -6.72% 32.89 ps at 1.8852 ns, 12.2 fF | -2.21% 12.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | rise_transition | -3.44% 12.84 ps at 1.8852 ns, 12.2 fF | +1.45% 0.87 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_fall | -5.78% 28.57 ps at 1.8852 ns, 12.2 fF | -2.32% 12.72 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | fall_transition | -5.80% 19.77 ps at 1.8852 ns, 12.2 fF | -1.98% 5.12 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_rise | -6.26% 31.23 ps at 1.8852 ns, 12.2 fF | -1.94% 11.04 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | rise_transition | -2.83% 10.95 ps at 1.8852 ns, 12.2 fF | +1.22% 0.87 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_fall | -6.10% 29.58 ps at 1.8852 ns, 12.2 fF | -2.38% 12.86 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | fall_transition | -5.87% 20.00 ps at 1.8852 ns, 12.2 fF | -2.01% 5.19 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_rise | -5.15% 27.16 ps at 1.8852 ns, 12.2 fF | -1.79% 10.68 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | rise_transition | -2.72% 10.80 ps at 1.8852 ns, 12.2 fF | -1.08% 2.99 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_fall | -5.91% 28.88 ps at 1.8852 ns, 12.2 fF | -2.35% 12.77 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | fall_transition | -4.27% 15.49 ps at 1.8852 ns, 12.2 fF | -1.73% 5.03 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_rise | -6.89% 36.86 ps at 1.8852 ns, 12.2 fF | -1.33% 2.37 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | default | rise_transition | -4.76% 20.95 ps at 1.8852 ns, 12.2 fF | +1.30% 1.68 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_fall | -7.60% 25.42 ps at 0.9519 ns, 12.2 fF | -2.04% 2.58 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | default | fall_transition | +5.83% 2.65 ps at 0.0576 ns, 1 fF | +1.65% 1.44 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_rise | -9.17% 41.77 ps at 1.8852 ns, 12.2 fF | -1.78% 2.56 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | rise_transition | -5.05% 19.98 ps at 1.8852 ns, 12.2 fF | +1.53% 1.06 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_fall | -7.64% 25.42 ps at 0.9519 ns, 12.2 fF | -2.06% 2.57 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | fall_transition | -7.66% 19.24 ps at 0.9519 ns, 12.2 fF | +1.85% 1.42 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_rise | -8.61% 43.09 ps at 1.8852 ns, 12.2 fF | -1.67% 2.67 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | rise_transition | -4.80% 20.64 ps at 1.8852 ns, 12.2 fF | +1.42% 1.19 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_fall | -7.82% 34.82 ps at 1.8852 ns, 12.2 fF | -2.08% 2.60 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | fall_transition | -7.61% 28.97 ps at 1.8852 ns, 12.2 fF | +1.88% 1.43 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_rise | -6.89% 36.86 ps at 1.8852 ns, 12.2 fF | -1.33% 2.37 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | rise_transition | -4.76% 20.95 ps at 1.8852 ns, 12.2 fF | +1.30% 1.68 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_fall | -7.60% 25.42 ps at 0.9519 ns, 12.2 fF | -2.04% 2.58 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | fall_transition | +5.83% 2.65 ps at 0.0576 ns, 1 fF | +1.65% 1.44 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_rise | -5.68% 32.28 ps at 1.8852 ns, 12.2 fF | -1.65% 6.27 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | rise_transition | -4.89% 21.97 ps at 1.8852 ns, 12.2 fF | -1.41% 3.05 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_fall | -7.49% 33.62 ps at 1.8852 ns, 12.2 fF | -2.16% 5.00 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | default | fall_transition | -4.52% 16.09 ps at 1.8852 ns, 12.2 fF | +1.77% 0.80 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_rise | -7.25% 35.37 ps at 1.8852 ns, 12.2 fF | -1.95% 3.91 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | rise_transition | -5.50% 22.13 ps at 1.8852 ns, 12.2 fF | -1.65% 3.10 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_fall | -7.48% 33.45 ps at 1.8852 ns, 12.2 fF | -2.14% 4.90 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | fall_transition | -6.55% 21.66 ps at 1.8852 ns, 12.2 fF | +2.38% 0.80 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_rise | -6.83% 36.57 ps at 1.8852 ns, 12.2 fF | -1.82% 4.03 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | rise_transition | -5.23% 22.96 ps at 1.8852 ns, 12.2 fF | -1.57% 3.22 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_fall | -7.71% 34.33 ps at 1.8852 ns, 12.2 fF | -2.21% 5.07 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | fall_transition | -6.48% 21.54 ps at 1.8852 ns, 12.2 fF | +2.42% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_rise | -5.68% 32.28 ps at 1.8852 ns, 12.2 fF | -1.65% 6.27 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | rise_transition | -4.89% 21.97 ps at 1.8852 ns, 12.2 fF | -1.41% 3.05 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_fall | -7.49% 33.62 ps at 1.8852 ns, 12.2 fF | -2.16% 5.00 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | fall_transition | -4.52% 16.09 ps at 1.8852 ns, 12.2 fF | +1.77% 0.80 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_rise | -6.30% 27.81 ps at 0.9519 ns, 12.2 fF | -1.31% 6.93 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | default | rise_transition | -6.51% 31.69 ps at 1.8852 ns, 12.2 fF | -1.28% 6.43 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_fall | -11.33% 29.39 ps at 0.9519 ns, 12.2 fF | -2.03% 7.50 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | default | fall_transition | +7.07% 4.06 ps at 0.0576 ns, 12.2 fF | +1.55% 1.30 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_rise | -10.19% 25.31 ps at 0.4851 ns, 12.2 fF | -1.82% 6.38 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | rise_transition | -8.61% 24.40 ps at 0.9519 ns, 12.2 fF | -1.56% 5.39 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_fall | -11.80% 40.59 ps at 1.8852 ns, 12.2 fF | -2.02% 7.42 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | fall_transition | -8.78% 18.34 ps at 0.9519 ns, 12.2 fF | +1.77% 1.15 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_rise | -9.59% 26.21 ps at 0.4851 ns, 12.2 fF | -1.75% 6.75 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | rise_transition | -8.27% 25.59 ps at 0.9519 ns, 12.2 fF | -1.48% 5.60 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_fall | -12.27% 41.79 ps at 1.8852 ns, 12.2 fF | -2.08% 7.58 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | fall_transition | -8.70% 18.24 ps at 0.9519 ns, 12.2 fF | +1.75% 1.14 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_rise | -7.71% 29.66 ps at 0.9519 ns, 12.2 fF | -1.53% 6.23 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | rise_transition | -7.65% 24.30 ps at 0.9519 ns, 12.2 fF | -1.41% 6.42 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_fall | -11.71% 40.37 ps at 1.8852 ns, 12.2 fF | -2.03% 7.48 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | fall_transition | +6.36% 3.27 ps at 0.0576 ns, 12.2 fF | +1.64% 1.28 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_rise | -9.61% 26.08 ps at 0.4851 ns, 12.2 fF | -1.76% 6.75 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | rise_transition | -8.20% 25.36 ps at 0.9519 ns, 12.2 fF | -1.48% 5.60 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_fall | -12.27% 41.79 ps at 1.8852 ns, 12.2 fF | -2.08% 7.59 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | fall_transition | -8.74% 18.30 ps at 0.9519 ns, 12.2 fF | +1.75% 1.14 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_rise | -9.11% 35.32 ps at 0.9519 ns, 12.2 fF | -1.69% 7.05 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | rise_transition | -7.72% 25.88 ps at 0.9519 ns, 12.2 fF | -1.42% 6.81 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_fall | -12.70% 42.90 ps at 1.8852 ns, 12.2 fF | -2.13% 7.74 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | fall_transition | -8.66% 18.20 ps at 0.9519 ns, 12.2 fF | +1.73% 1.12 ps at 0.11312 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_rise | -7.44% 30.92 ps at 0.9519 ns, 12.2 fF | -1.47% 6.48 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | rise_transition | -7.05% 24.32 ps at 0.9519 ns, 12.2 fF | -1.35% 6.64 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_fall | -12.12% 41.41 ps at 1.8852 ns, 12.2 fF | -2.08% 7.62 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | fall_transition | +6.24% 3.21 ps at 0.0576 ns, 12.2 fF | +1.63% 1.27 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_rise | -7.73% 29.62 ps at 0.9519 ns, 12.2 fF | -1.54% 6.22 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | rise_transition | -7.58% 24.06 ps at 0.9519 ns, 12.2 fF | -1.40% 6.40 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_fall | -11.71% 40.38 ps at 1.8852 ns, 12.2 fF | -2.03% 7.48 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | fall_transition | +6.33% 3.26 ps at 0.0576 ns, 12.2 fF | +1.63% 1.27 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_rise | -7.44% 30.92 ps at 0.9519 ns, 12.2 fF | -1.47% 6.48 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | rise_transition | -7.05% 24.32 ps at 0.9519 ns, 12.2 fF | -1.35% 6.64 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_fall | -12.12% 41.41 ps at 1.8852 ns, 12.2 fF | -2.08% 7.62 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | fall_transition | +6.24% 3.21 ps at 0.0576 ns, 12.2 fF | +1.63% 1.27 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_rise | -6.30% 27.81 ps at 0.9519 ns, 12.2 fF | -1.31% 6.93 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | rise_transition | -6.51% 31.69 ps at 1.8852 ns, 12.2 fF | -1.28% 6.43 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_fall | -11.33% 29.39 ps at 0.9519 ns, 12.2 fF | -2.03% 7.50 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | fall_transition | +7.07% 4.06 ps at 0.0576 ns, 12.2 fF | +1.55% 1.30 ps at 0.15182 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_rise | -7.68% 33.95 ps at 1.8852 ns, 12.2 fF | -1.27% 2.30 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | rise_transition | -3.41% 12.58 ps at 1.8852 ns, 12.2 fF | +1.52% 0.77 ps at 0.1353 ns, 1 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_fall | -6.28% 16.20 ps at 0.4851 ns, 12.2 fF | -1.73% 2.88 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | fall_transition | -5.38% 21.78 ps at 1.8852 ns, 12.2 fF | +1.55% 1.40 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_rise | -9.73% 39.19 ps at 1.8852 ns, 12.2 fF | -1.78% 2.84 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | rise_transition | -4.67% 11.12 ps at 0.9519 ns, 12.2 fF | +1.64% 0.90 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_fall | -6.28% 16.20 ps at 0.4851 ns, 12.2 fF | -1.73% 2.88 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | fall_transition | -7.15% 18.16 ps at 0.9519 ns, 12.2 fF | +1.66% 1.35 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_rise | -7.68% 33.95 ps at 1.8852 ns, 12.2 fF | -1.27% 2.30 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | rise_transition | -4.79% 17.64 ps at 1.8852 ns, 12.2 fF | +1.52% 0.77 ps at 0.1353 ns, 1 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_fall | -6.89% 17.36 ps at 0.4851 ns, 12.2 fF | -1.83% 2.95 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | fall_transition | -5.38% 21.78 ps at 1.8852 ns, 12.2 fF | +1.55% 1.40 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_rise | -9.58% 39.64 ps at 1.8852 ns, 12.2 fF | -1.48% 2.51 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | rise_transition | -4.75% 17.22 ps at 1.8852 ns, 12.2 fF | +1.37% 0.85 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_fall | -7.01% 17.58 ps at 0.4851 ns, 12.2 fF | -1.85% 2.96 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | fall_transition | -7.45% 18.81 ps at 0.9519 ns, 12.2 fF | +1.75% 1.38 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_rise | -6.32% 29.67 ps at 1.8852 ns, 12.2 fF | -1.82% 3.72 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | default | rise_transition | -4.32% 16.14 ps at 1.8852 ns, 12.2 fF | +1.28% 0.74 ps at 0.1353 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_fall | -6.03% 28.61 ps at 1.8852 ns, 12.2 fF | -1.84% 3.45 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | default | fall_transition | -4.64% 16.45 ps at 1.8852 ns, 12.2 fF | +1.62% 0.79 ps at 0.069494 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_rise | -7.78% 33.51 ps at 1.8852 ns, 12.2 fF | -2.25% 4.05 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | rise_transition | -5.32% 19.45 ps at 1.8852 ns, 12.2 fF | +2.49% 0.97 ps at 0.069494 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_fall | -6.03% 28.61 ps at 1.8852 ns, 12.2 fF | -1.84% 3.45 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | fall_transition | -6.15% 20.47 ps at 1.8852 ns, 12.2 fF | +2.04% 0.80 ps at 0.069494 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_rise | -6.32% 29.67 ps at 1.8852 ns, 12.2 fF | -1.82% 3.72 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | rise_transition | -5.01% 18.72 ps at 1.8852 ns, 12.2 fF | +1.28% 0.74 ps at 0.1353 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_fall | -6.53% 30.37 ps at 1.8852 ns, 12.2 fF | -1.95% 3.52 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | fall_transition | -4.64% 16.45 ps at 1.8852 ns, 12.2 fF | +1.62% 0.79 ps at 0.069494 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_rise | -7.60% 33.62 ps at 1.8852 ns, 12.2 fF | -2.07% 3.85 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | rise_transition | -5.30% 19.45 ps at 1.8852 ns, 12.2 fF | +1.48% 0.67 ps at 0.069494 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_fall | -6.71% 30.96 ps at 1.8852 ns, 12.2 fF | -1.99% 3.56 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | fall_transition | -6.41% 21.23 ps at 1.8852 ns, 12.2 fF | +2.18% 0.79 ps at 0.069494 ns, 1 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_rise | -6.82% 25.39 ps at 0.9519 ns, 12.2 fF | -1.63% 2.97 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | rise_transition | -7.34% 21.98 ps at 0.9519 ns, 12.2 fF | +1.85% 3.59 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_fall | -9.72% 40.16 ps at 1.8852 ns, 12.2 fF | -1.75% 8.79 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | fall_transition | +5.89% 2.04 ps at 0.0576 ns, 1 fF | +1.68% 2.26 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_rise | -8.66% 20.46 ps at 0.4851 ns, 12.2 fF | -2.13% 3.21 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | rise_transition | -8.40% 22.20 ps at 0.9519 ns, 12.2 fF | +1.83% 2.74 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_fall | -9.73% 40.04 ps at 1.8852 ns, 12.2 fF | -1.73% 7.41 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | fall_transition | -6.77% 21.72 ps at 1.8852 ns, 12.2 fF | +1.59% 1.97 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_rise | -8.18% 21.69 ps at 0.4851 ns, 12.2 fF | -1.94% 3.31 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | rise_transition | -7.99% 23.40 ps at 0.9519 ns, 12.2 fF | +1.94% 3.65 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_fall | -10.09% 41.28 ps at 1.8852 ns, 12.2 fF | -1.79% 8.92 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | fall_transition | -6.74% 21.77 ps at 1.8852 ns, 12.2 fF | +1.61% 1.99 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_rise | -6.82% 25.39 ps at 0.9519 ns, 12.2 fF | -1.63% 2.97 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | rise_transition | -7.34% 21.98 ps at 0.9519 ns, 12.2 fF | +1.85% 3.59 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_fall | -9.76% 40.29 ps at 1.8852 ns, 12.2 fF | -1.75% 8.79 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | fall_transition | +5.89% 2.04 ps at 0.0576 ns, 1 fF | +1.68% 2.26 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_rise | -8.19% 21.76 ps at 0.4851 ns, 12.2 fF | -1.60% 5.93 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | rise_transition | -7.69% 22.55 ps at 0.9519 ns, 12.2 fF | -1.42% 5.04 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_fall | -9.92% 22.51 ps at 0.4851 ns, 12.2 fF | -1.78% 5.73 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | fall_transition | +7.96% 2.96 ps at 0.0576 ns, 1 fF | +1.50% 2.00 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_rise | -10.75% 40.94 ps at 1.8852 ns, 12.2 fF | -1.91% 6.00 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | rise_transition | -8.54% 22.19 ps at 0.9519 ns, 12.2 fF | +3.11% 0.81 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_fall | -9.98% 22.51 ps at 0.4851 ns, 12.2 fF | -1.78% 5.71 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | fall_transition | -8.46% 20.53 ps at 0.9519 ns, 12.2 fF | +1.62% 1.99 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_rise | -10.15% 25.31 ps at 0.4851 ns, 12.2 fF | -1.82% 6.41 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | rise_transition | -8.18% 23.47 ps at 0.9519 ns, 12.2 fF | -1.49% 5.22 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_fall | -10.23% 41.66 ps at 1.8852 ns, 12.2 fF | -1.80% 5.77 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | fall_transition | -8.36% 20.36 ps at 0.9519 ns, 12.2 fF | +1.63% 2.00 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_rise | -8.19% 21.76 ps at 0.4851 ns, 12.2 fF | -1.60% 5.93 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | rise_transition | -7.69% 22.55 ps at 0.9519 ns, 12.2 fF | -1.42% 5.04 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_fall | -9.92% 22.51 ps at 0.4851 ns, 12.2 fF | -1.78% 5.73 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | fall_transition | +7.96% 2.96 ps at 0.0576 ns, 1 fF | +1.50% 2.00 ps at 0.2067 ns, 17.02 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a221oi_1 | 21 | 2844 | 13251 | 4.66 | 330 | 4299.2 | 0.324 | 1112.0 |
+| sg13g2_a22oi_1 | 12 | 1476 | 6762 | 4.58 | 168 | 1625.4 | 0.240 | 436.4 |
+| all | | 4320 | 20013 | 4.63 | | 5924.6 | 0.296 | 1548.4 |
+
+This run ran 500 of the 500 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 18:45 UTC
 
 Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
