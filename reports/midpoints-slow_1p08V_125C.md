@@ -4,6 +4,224 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 20:26 UTC
+
+Cells: sg13g2_a221oi_1 sg13g2_a22oi_1
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_a221oi_1 sg13g2_a22oi_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 153 min 10 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a221oi_1 | A1->Y | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | A2->Y | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | B1->Y | 9: 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | B2->Y | 8: 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | C1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.0106393, 0.0302093, 0.0836564 | 2 | pass |
+| sg13g2_a22oi_1 | A1->Y | 9: 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | A2->Y | 8: 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | B1->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B2->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | A1->Y | default | cell_rise | -5.53% 41.19 ps at 1.8852 ns, 12.2 fF | -1.57% 6.14 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | default | rise_transition | -2.59% 14.48 ps at 2.5074 ns, 12.2 fF | +1.50% 1.65 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | default | cell_fall | -6.12% 30.29 ps at 0.9519 ns, 12.2 fF | -2.34% 12.82 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | fall_transition | -5.10% 26.36 ps at 1.8852 ns, 12.2 fF | +2.21% 5.92 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_rise | -7.47% 51.65 ps at 1.8852 ns, 12.2 fF | -1.93% 6.94 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | rise_transition | -2.94% 15.49 ps at 2.5074 ns, 12.2 fF | +1.97% 1.58 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_fall | -6.12% 30.29 ps at 0.9519 ns, 12.2 fF | -2.34% 12.82 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | fall_transition | -7.04% 34.13 ps at 1.8852 ns, 12.2 fF | +2.18% 5.49 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_rise | -6.84% 48.31 ps at 1.8852 ns, 12.2 fF | -1.78% 6.48 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | rise_transition | -2.52% 13.76 ps at 2.5074 ns, 12.2 fF | +1.62% 1.50 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_fall | -6.40% 31.21 ps at 0.9519 ns, 12.2 fF | -2.39% 12.95 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | fall_transition | -7.14% 34.55 ps at 1.8852 ns, 12.2 fF | +2.17% 5.41 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_rise | -5.53% 41.19 ps at 1.8852 ns, 12.2 fF | -1.57% 6.14 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | rise_transition | -2.59% 14.48 ps at 2.5074 ns, 12.2 fF | +1.50% 1.65 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_fall | -6.30% 30.85 ps at 0.9519 ns, 12.2 fF | -2.37% 12.89 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | fall_transition | -5.10% 26.36 ps at 1.8852 ns, 12.2 fF | +2.21% 5.92 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_rise | -4.65% 36.32 ps at 1.8852 ns, 12.2 fF | -2.00% 11.52 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | default | rise_transition | -2.61% 14.98 ps at 2.5074 ns, 12.2 fF | +1.27% 1.62 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_fall | -5.77% 40.23 ps at 1.8852 ns, 12.2 fF | -2.29% 17.54 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | fall_transition | -3.69% 16.37 ps at 1.8852 ns, 12.2 fF | +1.76% 4.51 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_rise | -6.16% 44.72 ps at 1.8852 ns, 12.2 fF | -2.38% 12.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | rise_transition | -3.22% 17.29 ps at 2.5074 ns, 12.2 fF | +1.76% 1.64 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_fall | -5.77% 40.23 ps at 1.8852 ns, 12.2 fF | -2.29% 17.54 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | fall_transition | -5.35% 22.29 ps at 1.8852 ns, 12.2 fF | -1.80% 5.60 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_rise | -5.57% 41.49 ps at 1.8852 ns, 12.2 fF | -2.24% 11.83 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | rise_transition | -2.75% 15.42 ps at 2.5074 ns, 12.2 fF | +1.41% 1.56 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_fall | -6.04% 41.55 ps at 1.8852 ns, 12.2 fF | -2.34% 17.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | fall_transition | -5.42% 22.52 ps at 1.8852 ns, 12.2 fF | -1.82% 5.64 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_rise | -4.65% 36.32 ps at 1.8852 ns, 12.2 fF | -2.00% 11.52 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | rise_transition | -2.61% 14.98 ps at 2.5074 ns, 12.2 fF | +1.27% 1.62 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_fall | -5.94% 41.05 ps at 1.8852 ns, 12.2 fF | -2.32% 17.65 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | fall_transition | -3.69% 16.37 ps at 1.8852 ns, 12.2 fF | +1.76% 4.51 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_rise | -7.17% 54.46 ps at 1.8852 ns, 12.2 fF | -1.23% 4.01 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | default | rise_transition | -4.46% 24.66 ps at 1.8852 ns, 12.2 fF | +1.46% 3.76 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_fall | -7.74% 48.56 ps at 1.8852 ns, 12.2 fF | -2.04% 5.84 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | fall_transition | -5.49% 27.92 ps at 1.8852 ns, 12.2 fF | +1.95% 2.88 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_rise | -9.29% 61.22 ps at 1.8852 ns, 12.2 fF | -1.57% 5.21 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | rise_transition | -4.94% 24.37 ps at 1.8852 ns, 12.2 fF | +1.85% 1.34 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_fall | -7.77% 48.57 ps at 1.8852 ns, 12.2 fF | -2.05% 5.84 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | fall_transition | -7.96% 37.66 ps at 1.8852 ns, 12.2 fF | +2.10% 2.73 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_rise | -8.90% 63.57 ps at 1.8852 ns, 12.2 fF | -1.43% 3.68 ps at 0.4851 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | rise_transition | -4.65% 25.16 ps at 1.8852 ns, 12.2 fF | +1.63% 1.65 ps at 0.2517 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_fall | -7.89% 49.21 ps at 1.8852 ns, 12.2 fF | -2.05% 5.87 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | fall_transition | -7.89% 37.40 ps at 1.8852 ns, 12.2 fF | +2.14% 2.78 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_rise | -7.17% 54.46 ps at 1.8852 ns, 12.2 fF | -1.23% 4.01 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | rise_transition | -4.46% 24.66 ps at 1.8852 ns, 12.2 fF | +1.46% 3.76 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_fall | -7.74% 48.56 ps at 1.8852 ns, 12.2 fF | -2.04% 5.84 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | fall_transition | -5.49% 27.92 ps at 1.8852 ns, 12.2 fF | +1.95% 2.88 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_rise | -6.00% 48.04 ps at 1.8852 ns, 12.2 fF | -1.84% 8.13 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | default | rise_transition | -4.22% 23.84 ps at 1.8852 ns, 12.2 fF | +1.43% 3.90 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_fall | -7.36% 47.30 ps at 1.8852 ns, 12.2 fF | -2.20% 7.36 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | default | fall_transition | -4.01% 17.50 ps at 1.8852 ns, 12.2 fF | +1.64% 9.31 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_rise | -7.53% 52.64 ps at 1.8852 ns, 12.2 fF | -2.21% 8.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | rise_transition | -5.00% 25.09 ps at 1.8852 ns, 12.2 fF | +1.51% 1.88 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_fall | -7.39% 47.32 ps at 1.8852 ns, 12.2 fF | -2.21% 7.35 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | fall_transition | -6.12% 24.89 ps at 1.8852 ns, 12.2 fF | +1.67% 9.20 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_rise | -7.20% 54.63 ps at 1.8852 ns, 12.2 fF | -2.11% 8.44 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | rise_transition | -4.62% 25.55 ps at 1.8852 ns, 12.2 fF | +1.37% 3.55 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_fall | -7.48% 47.83 ps at 1.8852 ns, 12.2 fF | -2.23% 7.42 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | fall_transition | -6.05% 24.59 ps at 1.8852 ns, 12.2 fF | +1.68% 2.07 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_rise | -6.00% 48.04 ps at 1.8852 ns, 12.2 fF | -1.84% 8.13 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | rise_transition | -4.22% 23.84 ps at 1.8852 ns, 12.2 fF | +1.43% 3.90 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_fall | -7.36% 47.30 ps at 1.8852 ns, 12.2 fF | -2.20% 7.36 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | fall_transition | -4.01% 17.50 ps at 1.8852 ns, 12.2 fF | +1.64% 9.31 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_rise | -6.68% 52.93 ps at 1.8852 ns, 12.2 fF | -1.38% 13.08 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | default | rise_transition | -6.96% 43.37 ps at 1.8852 ns, 12.2 fF | -1.26% 9.53 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_fall | -11.42% 56.74 ps at 1.8852 ns, 12.2 fF | -2.02% 12.25 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | default | fall_transition | +7.85% 3.08 ps at 0.0576 ns, 1 fF | +1.73% 2.49 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_rise | -10.53% 47.42 ps at 0.9519 ns, 12.2 fF | -1.88% 12.07 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | rise_transition | -8.79% 45.34 ps at 1.8852 ns, 12.2 fF | -1.57% 9.84 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_fall | -11.59% 57.15 ps at 1.8852 ns, 12.2 fF | -2.02% 12.21 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | fall_transition | -8.84% 35.87 ps at 1.8852 ns, 12.2 fF | +1.98% 2.18 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_rise | -10.10% 49.55 ps at 0.9519 ns, 12.2 fF | -1.82% 12.66 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | rise_transition | -8.45% 47.06 ps at 1.8852 ns, 12.2 fF | -1.51% 10.22 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_fall | -11.82% 58.10 ps at 1.8852 ns, 12.2 fF | -2.05% 12.37 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | fall_transition | -8.76% 35.64 ps at 1.8852 ns, 12.2 fF | +1.96% 2.17 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_rise | -8.16% 42.61 ps at 0.9519 ns, 12.2 fF | -1.60% 11.68 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | rise_transition | -7.95% 45.16 ps at 1.8852 ns, 12.2 fF | -1.43% 9.86 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_fall | -11.55% 57.15 ps at 1.8852 ns, 12.2 fF | -2.02% 12.26 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | fall_transition | +12.44% 3.41 ps at 0.0576 ns, 1 fF | +1.70% 2.30 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_rise | -10.13% 49.44 ps at 0.9519 ns, 12.2 fF | -1.82% 12.64 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | rise_transition | -8.41% 46.81 ps at 1.8852 ns, 12.2 fF | -1.50% 10.15 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_fall | -11.82% 58.11 ps at 1.8852 ns, 12.2 fF | -2.05% 12.37 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | fall_transition | -8.77% 35.70 ps at 1.8852 ns, 12.2 fF | +1.96% 2.16 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_rise | -9.61% 67.14 ps at 1.8852 ns, 12.2 fF | -1.76% 13.16 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | rise_transition | -8.08% 48.21 ps at 1.8852 ns, 12.2 fF | -1.42% 10.39 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_fall | -12.02% 58.99 ps at 1.8852 ns, 12.2 fF | -2.08% 12.53 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | fall_transition | -8.71% 35.54 ps at 1.8852 ns, 12.2 fF | +1.95% 2.15 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_rise | -7.88% 58.85 ps at 1.8852 ns, 12.2 fF | -1.54% 12.14 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | rise_transition | -7.56% 46.11 ps at 1.8852 ns, 12.2 fF | -1.34% 9.95 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_fall | -11.76% 58.04 ps at 1.8852 ns, 12.2 fF | -2.05% 12.41 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | fall_transition | +12.28% 3.36 ps at 0.0576 ns, 1 fF | +1.69% 2.28 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_rise | -8.19% 42.54 ps at 0.9519 ns, 12.2 fF | -1.60% 11.67 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | rise_transition | -7.91% 44.92 ps at 1.8852 ns, 12.2 fF | -1.42% 9.80 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_fall | -11.56% 57.17 ps at 1.8852 ns, 12.2 fF | -2.03% 12.26 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | fall_transition | +12.29% 3.38 ps at 0.0576 ns, 1 fF | +1.70% 2.30 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_rise | -7.88% 58.86 ps at 1.8852 ns, 12.2 fF | -1.54% 12.14 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | rise_transition | -7.56% 46.10 ps at 1.8852 ns, 12.2 fF | -1.34% 9.95 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_fall | -11.76% 58.04 ps at 1.8852 ns, 12.2 fF | -2.05% 12.41 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | fall_transition | +12.28% 3.36 ps at 0.0576 ns, 1 fF | +1.69% 2.28 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_rise | -6.68% 52.93 ps at 1.8852 ns, 12.2 fF | -1.38% 13.08 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | rise_transition | -6.96% 43.37 ps at 1.8852 ns, 12.2 fF | -1.26% 9.53 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_fall | -11.42% 56.74 ps at 1.8852 ns, 12.2 fF | -2.02% 12.25 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | fall_transition | +7.85% 3.08 ps at 0.0576 ns, 1 fF | +1.73% 2.49 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_rise | -7.58% 49.14 ps at 1.8852 ns, 12.2 fF | -1.49% 4.86 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | rise_transition | -3.45% 15.49 ps at 1.8852 ns, 12.2 fF | +1.79% 1.70 ps at 0.2517 ns, 2.1994 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_fall | -6.45% 42.59 ps at 1.8852 ns, 12.2 fF | -1.87% 5.66 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | fall_transition | -5.53% 28.13 ps at 1.8852 ns, 12.2 fF | +2.08% 5.41 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_rise | -9.73% 57.96 ps at 1.8852 ns, 12.2 fF | -1.97% 5.70 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | rise_transition | -5.02% 21.88 ps at 1.8852 ns, 12.2 fF | +2.10% 2.57 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_fall | -6.45% 42.59 ps at 1.8852 ns, 12.2 fF | -1.87% 5.66 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | fall_transition | -7.43% 35.45 ps at 1.8852 ns, 12.2 fF | +2.04% 2.78 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_rise | -7.58% 49.14 ps at 1.8852 ns, 12.2 fF | -1.49% 4.86 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | rise_transition | -4.64% 20.86 ps at 1.8852 ns, 12.2 fF | +1.79% 1.70 ps at 0.2517 ns, 2.1994 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_fall | -6.97% 32.58 ps at 0.9519 ns, 12.2 fF | -1.95% 5.75 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | fall_transition | -5.53% 28.13 ps at 1.8852 ns, 12.2 fF | +2.08% 5.41 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_rise | -9.34% 57.21 ps at 1.8852 ns, 12.2 fF | -1.70% 12.54 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | rise_transition | -4.72% 20.90 ps at 1.8852 ns, 12.2 fF | +1.74% 4.82 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_fall | -7.09% 45.63 ps at 1.8852 ns, 12.2 fF | -1.97% 5.77 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | fall_transition | -7.73% 36.70 ps at 1.8852 ns, 12.2 fF | +2.10% 2.80 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_rise | -6.39% 43.53 ps at 1.8852 ns, 12.2 fF | -2.05% 7.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | default | rise_transition | -3.96% 18.10 ps at 1.8852 ns, 12.2 fF | +1.68% 1.54 ps at 0.2517 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_fall | -6.10% 40.99 ps at 1.8852 ns, 12.2 fF | -1.96% 7.08 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | default | fall_transition | -4.09% 17.90 ps at 1.8852 ns, 12.2 fF | +1.60% 9.20 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_rise | -8.02% 50.46 ps at 1.8852 ns, 12.2 fF | -2.45% 8.29 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | rise_transition | -5.25% 23.10 ps at 1.8852 ns, 12.2 fF | +1.85% 1.96 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_fall | -6.10% 40.99 ps at 1.8852 ns, 12.2 fF | -1.96% 7.08 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | fall_transition | -5.73% 23.56 ps at 1.8852 ns, 12.2 fF | +1.63% 9.12 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_rise | -6.39% 43.53 ps at 1.8852 ns, 12.2 fF | -2.05% 7.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | rise_transition | -4.55% 20.80 ps at 1.8852 ns, 12.2 fF | +1.68% 1.54 ps at 0.2517 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_fall | -6.64% 43.73 ps at 1.8852 ns, 12.2 fF | -2.06% 7.19 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | fall_transition | -4.09% 17.90 ps at 1.8852 ns, 12.2 fF | +1.60% 9.20 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_rise | -7.63% 49.37 ps at 1.8852 ns, 12.2 fF | -2.31% 8.04 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | rise_transition | -4.86% 21.83 ps at 1.8852 ns, 12.2 fF | +1.47% 1.52 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_fall | -6.74% 44.21 ps at 1.8852 ns, 12.2 fF | -2.09% 7.24 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | fall_transition | -5.96% 24.37 ps at 1.8852 ns, 12.2 fF | +1.65% 9.16 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_rise | -7.21% 49.07 ps at 1.8852 ns, 12.2 fF | -1.96% 6.34 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | rise_transition | -7.68% 41.31 ps at 1.8852 ns, 12.2 fF | +2.09% 6.54 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_fall | -9.70% 57.62 ps at 1.8852 ns, 12.2 fF | -1.89% 5.05 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | fall_transition | +4.10% 6.70 ps at 0.2517 ns, 12.2 fF | +1.74% 4.01 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_rise | -8.99% 52.48 ps at 1.8852 ns, 12.2 fF | -2.29% 6.23 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | rise_transition | -8.63% 41.77 ps at 1.8852 ns, 12.2 fF | +2.13% 4.38 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_fall | -9.72% 57.49 ps at 1.8852 ns, 12.2 fF | -1.91% 5.08 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | fall_transition | -6.65% 26.47 ps at 1.8852 ns, 12.2 fF | +1.71% 1.91 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_rise | -8.54% 54.85 ps at 1.8852 ns, 12.2 fF | -2.18% 6.62 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | rise_transition | -8.27% 43.81 ps at 1.8852 ns, 12.2 fF | +2.06% 6.28 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_fall | -9.87% 58.33 ps at 1.8852 ns, 12.2 fF | -1.90% 5.08 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | fall_transition | -6.55% 26.11 ps at 1.8852 ns, 12.2 fF | +1.73% 1.93 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_rise | -7.21% 49.07 ps at 1.8852 ns, 12.2 fF | -1.96% 6.34 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | rise_transition | -7.68% 41.31 ps at 1.8852 ns, 12.2 fF | +2.09% 6.54 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_fall | -9.70% 57.62 ps at 1.8852 ns, 12.2 fF | -1.89% 5.05 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | fall_transition | +4.10% 6.70 ps at 0.2517 ns, 12.2 fF | +1.74% 4.01 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_rise | -8.52% 54.74 ps at 1.8852 ns, 12.2 fF | -1.65% 11.15 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | rise_transition | -7.95% 42.13 ps at 1.8852 ns, 12.2 fF | +1.55% 1.61 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_fall | -10.10% 58.12 ps at 1.8852 ns, 12.2 fF | -1.81% 10.88 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | fall_transition | +6.52% 11.03 ps at 0.2517 ns, 12.2 fF | +1.63% 3.73 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_rise | -10.99% 60.19 ps at 1.8852 ns, 12.2 fF | -1.96% 11.44 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | rise_transition | -8.63% 41.33 ps at 1.8852 ns, 12.2 fF | +1.99% 2.13 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_fall | -10.12% 42.37 ps at 0.9519 ns, 12.2 fF | -1.81% 10.85 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | fall_transition | -8.57% 39.53 ps at 1.8852 ns, 12.2 fF | +2.00% 1.40 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_rise | -10.45% 47.27 ps at 0.9519 ns, 12.2 fF | -1.88% 12.08 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | rise_transition | -8.35% 43.62 ps at 1.8852 ns, 12.2 fF | +1.64% 1.54 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_fall | -10.31% 58.95 ps at 1.8852 ns, 12.2 fF | -1.83% 12.84 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | fall_transition | -8.48% 39.25 ps at 1.8852 ns, 12.2 fF | +2.06% 1.43 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_rise | -8.52% 54.74 ps at 1.8852 ns, 12.2 fF | -1.65% 11.15 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | rise_transition | -7.95% 42.13 ps at 1.8852 ns, 12.2 fF | +1.55% 1.61 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_fall | -10.10% 58.12 ps at 1.8852 ns, 12.2 fF | -1.81% 10.88 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | fall_transition | +6.52% 11.03 ps at 0.2517 ns, 12.2 fF | +1.63% 3.73 ps at 0.39442 ns, 17.02 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a221oi_1 | 21 | 2478 | 11262 | 4.54 | 293 | 4526.3 | 0.402 | 1196.2 |
+| sg13g2_a22oi_1 | 12 | 1230 | 5448 | 4.43 | 137 | 1615.2 | 0.296 | 451.9 |
+| all | | 3708 | 16710 | 4.51 | | 6141.5 | 0.368 | 1648.1 |
+
+This run ran 433 of the 433 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 18:45 UTC
 
 Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
