@@ -4,6 +4,157 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 22:53 UTC
+
+Cells: sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
+
+Command: `alvos midpoints -corner typ_1p20V_25C -cells {sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 48 min 29 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p20V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a21o_1 | A1->X | 8: 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A2->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | B1->X | 10: 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | A2->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | B1->X | 10: 0.45943, 0.89963, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A1->Y | 15: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | B1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 16: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313 | 3 | pass |
+| sg13g2_o21ai_1 | A1->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | A2->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_o21ai_1 | B1->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0836564 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a21o_1 | A1->X | default | cell_rise | -4.24% 18.39 ps at 1.8852 ns, 12.2 fF | -1.59% 4.98 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | A1->X | default | rise_transition | +4.02% 2.73 ps at 0.4851 ns, 12.2 fF | -1.47% 0.68 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_fall | -4.86% 17.29 ps at 1.8852 ns, 12.2 fF | -1.52% 4.16 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | A1->X | default | fall_transition | -5.70% 6.04 ps at 2.5074 ns, 12.2 fF | -1.22% 0.62 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_rise | -4.02% 17.48 ps at 1.8852 ns, 12.2 fF | -1.76% 5.12 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | rise_transition | -3.66% 3.74 ps at 2.5074 ns, 12.2 fF | -1.96% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_fall | -4.29% 16.85 ps at 1.8852 ns, 12.2 fF | -1.72% 4.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | fall_transition | -5.22% 5.18 ps at 2.5074 ns, 12.2 fF | -2.02% 0.94 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_rise | -6.52% 23.20 ps at 1.8852 ns, 12.2 fF | -1.53% 2.08 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | default | rise_transition | +6.88% 4.41 ps at 0.3294 ns, 12.2 fF | +4.52% 0.77 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_fall | -4.34% 17.58 ps at 1.8852 ns, 12.2 fF | -1.33% 2.86 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | default | fall_transition | -4.37% 4.61 ps at 2.5074 ns, 12.2 fF | +2.78% 0.71 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_rise | -5.38% 17.63 ps at 1.8852 ns, 12.2 fF | -1.49% 0.93 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | rise_transition | +5.51% 3.37 ps at 0.3294 ns, 12.2 fF | +4.82% 0.68 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_fall | -5.10% 16.87 ps at 1.8852 ns, 12.2 fF | -1.31% 1.88 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | fall_transition | -4.30% 4.38 ps at 2.5074 ns, 12.2 fF | +0.88% 0.55 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_rise | -5.56% 17.93 ps at 1.8852 ns, 12.2 fF | -1.51% 0.95 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | rise_transition | +5.52% 3.37 ps at 0.3294 ns, 12.2 fF | +4.74% 0.67 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_fall | -4.77% 17.36 ps at 1.8852 ns, 12.2 fF | -1.23% 2.44 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | fall_transition | -4.37% 4.61 ps at 2.5074 ns, 12.2 fF | +1.41% 0.47 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_rise | -6.52% 23.20 ps at 1.8852 ns, 12.2 fF | -1.53% 2.08 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | rise_transition | +6.88% 4.41 ps at 0.3294 ns, 12.2 fF | +4.52% 0.77 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_fall | -4.34% 17.58 ps at 1.8852 ns, 12.2 fF | -1.33% 2.86 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | fall_transition | -3.84% 3.88 ps at 2.5074 ns, 12.2 fF | +3.02% 0.65 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_rise | -5.07% 22.83 ps at 1.8852 ns, 23.9 fF | -1.98% 9.25 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | rise_transition | -4.70% 5.54 ps at 2.5074 ns, 23.9 fF | -2.18% 1.16 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_fall | -4.79% 7.36 ps at 0.0186 ns, 23.9 fF | -1.80% 8.11 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | fall_transition | -5.63% 5.75 ps at 1.8852 ns, 23.9 fF | -1.89% 1.64 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_rise | -4.76% 21.37 ps at 1.8852 ns, 23.9 fF | -1.89% 8.79 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | rise_transition | -4.73% 5.23 ps at 2.5074 ns, 23.9 fF | -2.00% 0.95 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_fall | -4.67% 8.45 ps at 0.0576 ns, 23.9 fF | -1.70% 8.29 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | fall_transition | -5.30% 5.19 ps at 1.8852 ns, 23.9 fF | -1.88% 1.28 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_rise | -7.22% 27.10 ps at 1.8852 ns, 23.9 fF | -1.72% 2.40 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | default | rise_transition | +5.66% 3.45 ps at 0.2517 ns, 23.9 fF | +4.62% 0.70 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_fall | -4.92% 7.62 ps at 0.0186 ns, 23.9 fF | -1.39% 3.05 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | fall_transition | -4.71% 5.03 ps at 1.8852 ns, 23.9 fF | +1.09% 0.88 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_rise | -6.16% 21.66 ps at 1.8852 ns, 23.9 fF | -1.56% 2.08 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | rise_transition | +5.71% 3.47 ps at 0.3294 ns, 23.9 fF | +5.74% 0.72 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_fall | -5.03% 20.96 ps at 1.8852 ns, 23.9 fF | -1.49% 2.71 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | fall_transition | -4.73% 5.45 ps at 2.5074 ns, 23.9 fF | +2.85% 0.65 ps at 0.1353 ns, 2.6155 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_rise | -6.34% 21.97 ps at 1.8852 ns, 23.9 fF | -1.57% 2.09 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | rise_transition | +5.70% 3.47 ps at 0.3294 ns, 23.9 fF | +5.55% 0.70 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_fall | -5.24% 7.37 ps at 0.0186 ns, 23.9 fF | -1.46% 2.96 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | fall_transition | -4.71% 5.03 ps at 1.8852 ns, 23.9 fF | +2.76% 0.67 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_rise | -7.22% 27.10 ps at 1.8852 ns, 23.9 fF | -1.72% 2.40 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | rise_transition | +5.66% 3.45 ps at 0.2517 ns, 23.9 fF | +4.62% 0.70 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_fall | -4.92% 7.62 ps at 0.0186 ns, 23.9 fF | -1.39% 3.05 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | fall_transition | -4.49% 5.23 ps at 2.5074 ns, 23.9 fF | +1.01% 0.69 ps at 0.2517 ns, 28.938 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_rise | -13.58% 51.35 ps at 1.8852 ns, 23.9 fF | -1.92% 4.39 ps at 1.0813 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | rise_transition | -6.73% 23.17 ps at 1.8852 ns, 23.9 fF | +1.42% 1.02 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_fall | -9.90% 22.81 ps at 0.4851 ns, 23.9 fF | -1.73% 1.75 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | fall_transition | -10.55% 25.24 ps at 0.9519 ns, 23.9 fF | -1.51% 2.59 ps at 0.77021 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_rise | -10.43% 42.25 ps at 1.8852 ns, 23.9 fF | -1.98% 2.28 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | rise_transition | -7.60% 26.44 ps at 1.8852 ns, 23.9 fF | +2.40% 0.97 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_fall | -9.44% 29.17 ps at 0.9519 ns, 23.9 fF | -2.02% 2.17 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | fall_transition | -8.90% 28.10 ps at 1.8852 ns, 23.9 fF | +2.00% 0.77 ps at 0.069494 ns, 6.8411 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_rise | -10.82% 26.96 ps at 0.4851 ns, 23.9 fF | -0.96% 15.88 ps at 2.1435 ns, 288 fF |
+| sg13g2_a21oi_2 | B1->Y | default | rise_transition | -10.64% 29.34 ps at 0.9519 ns, 23.9 fF | -1.19% 0.58 ps at 0.11312 ns, 2.6155 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_fall | -15.11% 36.91 ps at 0.9519 ns, 23.9 fF | -2.45% 0.56 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | default | fall_transition | +7.87% 3.66 ps at 0.0576 ns, 23.9 fF | +5.48% 0.69 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_rise | -14.41% 30.12 ps at 0.4851 ns, 23.9 fF | -1.28% 18.62 ps at 2.1435 ns, 288 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | rise_transition | -12.02% 20.33 ps at 0.4851 ns, 23.9 fF | +3.71% 0.82 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_fall | -15.21% 37.01 ps at 0.9519 ns, 23.9 fF | -2.47% 0.56 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | fall_transition | -12.49% 16.09 ps at 0.4851 ns, 23.9 fF | +3.44% 0.65 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_rise | -13.68% 32.02 ps at 0.4851 ns, 23.9 fF | -1.04% 0.46 ps at 0.053189 ns, 2.6155 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | rise_transition | -11.37% 30.66 ps at 0.9519 ns, 23.9 fF | +4.09% 0.97 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_fall | -15.94% 51.56 ps at 1.8852 ns, 23.9 fF | -2.50% 0.57 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | fall_transition | -12.33% 15.89 ps at 0.4851 ns, 23.9 fF | +3.40% 0.64 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_rise | -10.82% 26.96 ps at 0.4851 ns, 23.9 fF | -0.96% 15.88 ps at 2.1435 ns, 288 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | rise_transition | -10.64% 29.34 ps at 0.9519 ns, 23.9 fF | -1.19% 0.58 ps at 0.11312 ns, 2.6155 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_fall | -15.11% 36.91 ps at 0.9519 ns, 23.9 fF | -2.45% 0.56 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | fall_transition | +7.87% 3.66 ps at 0.0576 ns, 23.9 fF | +5.48% 0.69 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_rise | -6.65% 33.03 ps at 1.8852 ns, 12.2 fF | -1.77% 3.45 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_o21ai_1 | A1->Y | default | rise_transition | -5.70% 21.73 ps at 1.8852 ns, 12.2 fF | +1.42% 0.73 ps at 0.069494 ns, 1 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_fall | -8.68% 33.73 ps at 1.8852 ns, 12.2 fF | -2.34% 3.65 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_o21ai_1 | A1->Y | default | fall_transition | -6.59% 21.59 ps at 1.8852 ns, 12.2 fF | +2.12% 0.86 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_rise | -7.38% 22.11 ps at 0.4851 ns, 12.2 fF | -1.55% 2.98 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A2->Y | default | rise_transition | -8.26% 25.33 ps at 0.9519 ns, 12.2 fF | +1.87% 3.98 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_fall | -12.47% 43.67 ps at 1.8852 ns, 12.2 fF | -2.11% 9.12 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A2->Y | default | fall_transition | -6.66% 21.45 ps at 1.8852 ns, 12.2 fF | +1.51% 1.85 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_rise | -11.19% 23.99 ps at 0.4851 ns, 12.2 fF | -1.92% 5.04 ps at 0.55012 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | rise_transition | +11.26% 3.61 ps at 0.0576 ns, 1 fF | +3.11% 0.81 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_fall | -8.37% 33.55 ps at 1.8852 ns, 12.2 fF | -1.60% 5.13 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | fall_transition | -8.30% 20.35 ps at 0.9519 ns, 12.2 fF | -1.46% 4.33 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_rise | -11.57% 24.60 ps at 0.4851 ns, 12.2 fF | -1.96% 5.11 ps at 0.55012 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | rise_transition | -9.97% 15.77 ps at 0.4851 ns, 12.2 fF | +4.20% 0.85 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_fall | -11.54% 41.72 ps at 1.8852 ns, 12.2 fF | -1.92% 5.73 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | fall_transition | -9.36% 22.28 ps at 0.9519 ns, 12.2 fF | +4.15% 0.84 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_rise | -11.19% 23.99 ps at 0.4851 ns, 12.2 fF | -1.92% 5.04 ps at 0.55012 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | rise_transition | +11.26% 3.61 ps at 0.0576 ns, 1 fF | +3.11% 0.81 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_fall | -8.37% 33.55 ps at 1.8852 ns, 12.2 fF | -1.60% 5.13 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | fall_transition | -8.30% 20.35 ps at 0.9519 ns, 12.2 fF | -1.46% 4.33 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_rise | -11.47% 24.38 ps at 0.4851 ns, 12.2 fF | -1.95% 5.08 ps at 0.55012 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | rise_transition | -10.07% 15.92 ps at 0.4851 ns, 12.2 fF | +4.18% 0.84 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_fall | -12.29% 40.66 ps at 1.8852 ns, 12.2 fF | -2.03% 7.35 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | fall_transition | -9.84% 14.54 ps at 0.4851 ns, 12.2 fF | +4.44% 0.79 ps at 0.030494 ns, 1.5997 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a21o_1 | 5 | 452 | 1949 | 4.31 | 49 | 389.9 | 0.200 | 108.4 |
+| sg13g2_a21o_2 | 5 | 456 | 1991 | 4.37 | 50 | 401.3 | 0.202 | 108.2 |
+| sg13g2_a21oi_2 | 5 | 947 | 4607 | 4.86 | 117 | 692.7 | 0.150 | 168.7 |
+| sg13g2_o21ai_1 | 5 | 715 | 3335 | 4.66 | 85 | 530.9 | 0.159 | 134.2 |
+| all | | 2570 | 11882 | 4.62 | | 2014.7 | 0.170 | 519.5 |
+
+This run ran 305 of the 305 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a21o_1 A1 X state A2=1,B1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a21o_1 A1 X state A2=1,B1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 20:26 UTC
 
 Cells: sg13g2_a221oi_1 sg13g2_a22oi_1
