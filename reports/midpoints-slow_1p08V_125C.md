@@ -4,6 +4,157 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 22:59 UTC
+
+Cells: sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
+
+Command: `alvos midpoints -corner slow_1p08V_125C -cells {sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 51 min 44 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p08V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a21o_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A2->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | B1->X | 9: 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_2 | A1->X | 8: 0.23941 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | A2->X | 9: 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | B1->X | 8: 0.23941 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21oi_2 | A1->Y | 15: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A2->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21oi_2 | B1->Y | 15: 0.042388, 0.06399, 0.078622, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 15: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.167313 | 3 | pass |
+| sg13g2_o21ai_1 | A1->Y | 8: 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | A2->Y | 10: 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_o21ai_1 | B1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a21o_1 | A1->X | default | cell_rise | -4.10% 25.01 ps at 1.8852 ns, 12.2 fF | -1.95% 10.63 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | rise_transition | +4.22% 4.37 ps at 0.6408 ns, 12.2 fF | -2.33% 2.13 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_fall | -4.56% 24.45 ps at 1.8852 ns, 12.2 fF | -1.99% 7.51 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | fall_transition | -4.12% 5.94 ps at 2.5074 ns, 12.2 fF | -2.29% 2.04 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_rise | -3.72% 23.37 ps at 1.8852 ns, 12.2 fF | -1.81% 7.54 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | rise_transition | +2.56% 2.62 ps at 0.6408 ns, 12.2 fF | -1.40% 1.23 ps at 2.1435 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_fall | -4.16% 24.27 ps at 1.8852 ns, 12.2 fF | -1.90% 7.81 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | fall_transition | -3.63% 4.98 ps at 2.5074 ns, 12.2 fF | +2.08% 0.71 ps at 0.2517 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_rise | -6.55% 33.85 ps at 1.8852 ns, 12.2 fF | -1.72% 4.28 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | default | rise_transition | +7.03% 7.30 ps at 0.6408 ns, 12.2 fF | +1.73% 2.43 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_fall | -4.22% 24.06 ps at 1.8852 ns, 12.2 fF | -1.36% 4.20 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | default | fall_transition | -2.19% 3.12 ps at 2.5074 ns, 12.2 fF | +1.81% 0.98 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_rise | -5.02% 23.82 ps at 1.8852 ns, 12.2 fF | -1.55% 3.62 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | rise_transition | +5.91% 5.78 ps at 0.6408 ns, 12.2 fF | +1.40% 1.99 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_fall | -4.86% 23.20 ps at 1.8852 ns, 12.2 fF | -1.50% 3.84 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | fall_transition | +2.87% 2.62 ps at 0.6408 ns, 12.2 fF | +1.83% 0.49 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_rise | -5.10% 24.10 ps at 1.8852 ns, 12.2 fF | -1.56% 3.64 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | rise_transition | +5.90% 5.77 ps at 0.6408 ns, 12.2 fF | +1.40% 1.99 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_fall | -4.67% 24.06 ps at 1.8852 ns, 12.2 fF | -1.39% 3.89 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | fall_transition | -2.19% 3.12 ps at 2.5074 ns, 12.2 fF | +0.98% 1.06 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_rise | -6.55% 33.85 ps at 1.8852 ns, 12.2 fF | -1.72% 4.28 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | rise_transition | +7.03% 7.30 ps at 0.6408 ns, 12.2 fF | +1.73% 2.43 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_fall | -4.22% 24.06 ps at 1.8852 ns, 12.2 fF | -1.36% 4.20 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | fall_transition | +1.85% 0.66 ps at 0.2517 ns, 1 fF | +2.08% 0.86 ps at 0.2517 ns, 2.1994 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_rise | -5.15% 32.59 ps at 1.8852 ns, 23.9 fF | -2.06% 8.48 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | rise_transition | +3.88% 4.10 ps at 0.6408 ns, 23.9 fF | -2.37% 2.30 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_fall | -4.76% 30.06 ps at 1.8852 ns, 23.9 fF | -1.85% 7.94 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | fall_transition | -4.47% 6.93 ps at 2.5074 ns, 23.9 fF | -1.98% 1.86 ps at 1.8852 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_rise | -4.60% 29.78 ps at 1.8852 ns, 23.9 fF | -1.62% 5.06 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | rise_transition | -2.40% 3.53 ps at 2.5074 ns, 23.9 fF | +2.22% 0.71 ps at 0.2517 ns, 1 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_fall | -4.55% 11.64 ps at 0.0186 ns, 23.9 fF | -1.47% 5.27 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | fall_transition | -4.09% 6.13 ps at 2.5074 ns, 23.9 fF | -1.29% 1.23 ps at 2.1435 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_rise | -7.52% 40.86 ps at 1.8852 ns, 23.9 fF | -2.39% 11.94 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | rise_transition | +6.07% 5.60 ps at 0.3294 ns, 23.9 fF | +2.45% 3.31 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_fall | -4.87% 11.67 ps at 0.0186 ns, 23.9 fF | -1.79% 12.68 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | default | fall_transition | +4.16% 1.64 ps at 0.2517 ns, 1 fF | +2.13% 0.95 ps at 0.2844 ns, 2.6155 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_rise | -6.08% 30.88 ps at 1.8852 ns, 23.9 fF | -2.18% 10.23 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | rise_transition | +5.89% 5.76 ps at 0.6408 ns, 23.9 fF | +2.03% 2.60 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_fall | -5.22% 30.49 ps at 1.8852 ns, 23.9 fF | -1.90% 11.53 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | fall_transition | -3.36% 5.18 ps at 2.5074 ns, 23.9 fF | -1.67% 1.70 ps at 1.8852 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_rise | -6.16% 31.15 ps at 1.8852 ns, 23.9 fF | -2.23% 10.39 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | rise_transition | +5.89% 5.76 ps at 0.6408 ns, 23.9 fF | +2.05% 2.63 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_fall | -5.17% 11.28 ps at 0.0186 ns, 23.9 fF | -1.82% 11.93 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | fall_transition | +3.92% 1.51 ps at 0.2517 ns, 1 fF | -1.63% 1.78 ps at 1.8852 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_rise | -7.52% 40.86 ps at 1.8852 ns, 23.9 fF | -2.39% 11.94 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | rise_transition | +6.07% 5.60 ps at 0.3294 ns, 23.9 fF | +2.45% 3.31 ps at 0.9519 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_fall | -4.87% 11.67 ps at 0.0186 ns, 23.9 fF | -1.79% 12.68 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | fall_transition | -3.10% 4.86 ps at 2.5074 ns, 23.9 fF | +1.64% 0.65 ps at 0.2844 ns, 1 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_rise | -13.65% 75.73 ps at 1.8852 ns, 23.9 fF | -1.91% 6.51 ps at 1.0813 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | rise_transition | -6.91% 29.45 ps at 1.8852 ns, 23.9 fF | +1.69% 0.99 ps at 0.1353 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_fall | -10.16% 43.35 ps at 0.9519 ns, 23.9 fF | -1.45% 4.47 ps at 0.77021 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | fall_transition | -11.11% 50.13 ps at 1.8852 ns, 23.9 fF | +2.05% 1.83 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_rise | -10.79% 63.41 ps at 1.8852 ns, 23.9 fF | -2.32% 16.29 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_a21oi_2 | A2->Y | default | rise_transition | -7.44% 32.10 ps at 1.8852 ns, 23.9 fF | +1.69% 4.42 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_fall | -9.69% 58.26 ps at 1.8852 ns, 23.9 fF | -2.15% 15.35 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_a21oi_2 | A2->Y | default | fall_transition | -8.85% 34.55 ps at 1.8852 ns, 23.9 fF | +2.48% 0.85 ps at 0.069494 ns, 1 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_rise | -11.41% 51.28 ps at 0.9519 ns, 23.9 fF | -1.18% 15.21 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | default | rise_transition | -11.17% 55.85 ps at 1.8852 ns, 23.9 fF | +1.39% 0.57 ps at 0.053189 ns, 1 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_fall | -15.38% 52.01 ps at 0.9519 ns, 23.9 fF | -1.29% 12.62 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | default | fall_transition | +8.91% 7.25 ps at 0.1353 ns, 23.9 fF | +4.61% 0.76 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_rise | -15.07% 57.78 ps at 0.9519 ns, 23.9 fF | -1.29% 14.72 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | rise_transition | -12.54% 37.99 ps at 0.9519 ns, 23.9 fF | +3.04% 0.67 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_fall | -15.49% 52.16 ps at 0.9519 ns, 23.9 fF | -1.29% 12.59 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | fall_transition | -12.65% 31.02 ps at 0.9519 ns, 23.9 fF | +5.72% 0.78 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_rise | -14.37% 60.84 ps at 0.9519 ns, 23.9 fF | -1.23% 15.61 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | rise_transition | -11.70% 57.56 ps at 1.8852 ns, 23.9 fF | -1.51% 0.71 ps at 0.11312 ns, 1 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_fall | -15.83% 73.51 ps at 1.8852 ns, 23.9 fF | -1.30% 12.67 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | fall_transition | -12.51% 30.68 ps at 0.9519 ns, 23.9 fF | +5.71% 0.77 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_rise | -11.41% 51.28 ps at 0.9519 ns, 23.9 fF | -1.18% 15.21 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | rise_transition | -11.17% 55.85 ps at 1.8852 ns, 23.9 fF | +1.39% 0.57 ps at 0.053189 ns, 1 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_fall | -15.38% 52.01 ps at 0.9519 ns, 23.9 fF | -1.29% 12.62 ps at 2.1435 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | fall_transition | +8.91% 7.25 ps at 0.1353 ns, 23.9 fF | +4.61% 0.76 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_rise | -7.08% 47.59 ps at 1.8852 ns, 12.2 fF | -2.04% 7.09 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_o21ai_1 | A1->Y | default | rise_transition | -5.31% 25.43 ps at 1.8852 ns, 12.2 fF | +1.45% 1.14 ps at 0.1353 ns, 1 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_fall | -8.27% 47.70 ps at 1.8852 ns, 12.2 fF | -2.42% 7.20 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_o21ai_1 | A1->Y | default | fall_transition | -6.29% 25.57 ps at 1.8852 ns, 12.2 fF | +1.64% 1.98 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_rise | -7.95% 41.87 ps at 0.9519 ns, 12.2 fF | -1.52% 11.29 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A2->Y | default | rise_transition | -8.59% 46.79 ps at 1.8852 ns, 12.2 fF | +1.82% 3.38 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_fall | -11.33% 60.12 ps at 1.8852 ns, 12.2 fF | -1.94% 12.59 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A2->Y | default | fall_transition | -6.49% 25.82 ps at 1.8852 ns, 12.2 fF | +2.16% 0.74 ps at 0.0576 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_rise | -11.59% 45.03 ps at 0.9519 ns, 12.2 fF | -1.99% 9.46 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | rise_transition | +8.98% 3.51 ps at 0.0576 ns, 1 fF | +1.45% 2.64 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_fall | -8.44% 48.08 ps at 1.8852 ns, 12.2 fF | -1.62% 9.66 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | fall_transition | -8.55% 39.74 ps at 1.8852 ns, 12.2 fF | -1.49% 8.35 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_rise | -11.91% 45.97 ps at 0.9519 ns, 12.2 fF | -2.02% 9.56 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | rise_transition | -10.10% 28.82 ps at 0.9519 ns, 12.2 fF | +1.90% 3.08 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_fall | -11.38% 59.02 ps at 1.8852 ns, 12.2 fF | -1.95% 10.81 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | fall_transition | -9.47% 43.00 ps at 1.8852 ns, 12.2 fF | +1.63% 3.16 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_rise | -11.59% 45.03 ps at 0.9519 ns, 12.2 fF | -1.99% 9.46 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | rise_transition | +8.98% 3.51 ps at 0.0576 ns, 1 fF | +1.45% 2.64 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_fall | -8.44% 48.08 ps at 1.8852 ns, 12.2 fF | -1.62% 9.66 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | fall_transition | -8.55% 39.74 ps at 1.8852 ns, 12.2 fF | -1.49% 8.35 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_rise | -11.82% 45.62 ps at 0.9519 ns, 12.2 fF | -2.01% 9.52 ps at 1.0813 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | rise_transition | -10.18% 29.00 ps at 0.9519 ns, 12.2 fF | +1.88% 3.05 ps at 0.2844 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_fall | -11.96% 57.47 ps at 1.8852 ns, 12.2 fF | -2.04% 12.10 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | fall_transition | -9.92% 27.65 ps at 0.9519 ns, 12.2 fF | +1.83% 2.89 ps at 0.2844 ns, 17.02 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a21o_1 | 5 | 405 | 1706 | 4.21 | 43 | 376.2 | 0.221 | 117.0 |
+| sg13g2_a21o_2 | 5 | 393 | 1658 | 4.22 | 43 | 360.0 | 0.217 | 121.2 |
+| sg13g2_a21oi_2 | 5 | 940 | 4559 | 4.85 | 116 | 854.1 | 0.187 | 213.0 |
+| sg13g2_o21ai_1 | 5 | 600 | 2717 | 4.53 | 69 | 536.2 | 0.197 | 137.1 |
+| all | | 2338 | 10640 | 4.55 | | 2126.5 | 0.200 | 588.3 |
+
+This run ran 275 of the 275 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a21o_1 A1 X state A2=1,B1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a21o_1 A1 X state A2=1,B1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 20:26 UTC
 
 Cells: sg13g2_a221oi_1 sg13g2_a22oi_1
