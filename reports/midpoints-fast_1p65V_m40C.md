@@ -4,6 +4,336 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 21:51 UTC
+
+Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
+
+Command: `alvos midpoints -corner fast_1p65V_m40C -cells {sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 132 min 53 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p65V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a221oi_1 | A1->Y | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | A2->Y | 9: 0.042388, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | B1->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | B2->Y | 12: 0.042388, 0.45943, 0.89963, 1.7796, 2.1124 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | C1->Y | 14: 0.042388, 0.06399, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | A1->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | A2->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B1->Y | 12: 0.042388, 0.45943, 0.89963, 1.7796, 2.1124 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | B2->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A1->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A2->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | B1->X | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_2 | A1->X | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | A2->X | 10: 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | B1->X | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 10: 0.00261554, 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21oi_2 | A1->Y | 13: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796, 2.1124 | 13: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 11: 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | B1->Y | 14: 0.028079, 0.042388, 0.06399, 0.45943, 0.89963, 1.7796, 2.1124 | 15: 0.00261554, 0.00684105, 0.0110638, 0.01407, 0.0178931, 0.0227549, 0.0289378, 0.0604185 | 4 | pass |
+| sg13g2_o21ai_1 | A1->Y | 12: 0.042388, 0.45943, 0.89963, 1.7796, 2.1124 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | A2->Y | 13: 0.042388, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | B1->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.00148304, 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | A1->Y | default | cell_rise | -7.31% 15.48 ps at 1.8852 ns, 12.2 fF | -1.75% 3.54 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | rise_transition | +4.36% 1.61 ps at 0.0576 ns, 1 fF | +1.63% 0.62 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | default | cell_fall | -5.18% 5.83 ps at 0.2517 ns, 12.2 fF | -2.00% 0.87 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | A1->Y | default | fall_transition | +5.15% 3.28 ps at 0.0576 ns, 12.2 fF | +1.90% 1.04 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_rise | -9.53% 17.82 ps at 1.8852 ns, 12.2 fF | -2.15% 3.95 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | rise_transition | +5.85% 1.52 ps at 0.0576 ns, 1 fF | +1.86% 0.71 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_fall | -5.46% 6.14 ps at 0.2517 ns, 12.2 fF | -2.00% 0.87 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | fall_transition | -4.92% 10.16 ps at 0.9519 ns, 12.2 fF | +2.06% 1.02 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_rise | -9.23% 18.06 ps at 1.8852 ns, 12.2 fF | -1.98% 3.77 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | rise_transition | +4.94% 1.48 ps at 0.0576 ns, 1 fF | +1.48% 0.66 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_fall | -5.87% 6.44 ps at 0.2517 ns, 12.2 fF | -2.08% 3.34 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | fall_transition | -4.83% 10.19 ps at 0.9519 ns, 12.2 fF | +2.05% 0.99 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_rise | -7.31% 15.48 ps at 1.8852 ns, 12.2 fF | -1.75% 3.54 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | rise_transition | +4.36% 1.61 ps at 0.0576 ns, 1 fF | +1.63% 0.62 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_fall | -5.18% 5.83 ps at 0.2517 ns, 12.2 fF | -2.00% 3.29 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | fall_transition | +5.15% 3.28 ps at 0.0576 ns, 12.2 fF | +1.90% 1.04 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_rise | -4.83% 12.24 ps at 1.8852 ns, 12.2 fF | -1.28% 1.74 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | default | rise_transition | +3.26% 1.44 ps at 0.0576 ns, 1 fF | +1.30% 0.59 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_fall | -5.49% 10.60 ps at 1.8852 ns, 12.2 fF | -1.98% 2.12 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | default | fall_transition | +4.25% 1.48 ps at 0.0576 ns, 1 fF | +1.51% 0.62 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_rise | -6.05% 13.84 ps at 1.8852 ns, 12.2 fF | -1.69% 0.96 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | rise_transition | +5.28% 1.67 ps at 0.0576 ns, 1 fF | +1.71% 0.71 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_fall | -6.16% 11.89 ps at 1.8852 ns, 12.2 fF | -1.94% 2.05 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | fall_transition | -4.21% 12.19 ps at 1.8852 ns, 12.2 fF | +1.61% 0.65 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_rise | -5.85% 13.96 ps at 1.8852 ns, 12.2 fF | -1.55% 0.93 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | rise_transition | +4.13% 1.53 ps at 0.0576 ns, 1 fF | +1.36% 0.66 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_fall | -6.76% 12.15 ps at 1.8852 ns, 12.2 fF | -2.05% 1.98 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | fall_transition | -4.14% 12.41 ps at 1.8852 ns, 12.2 fF | +1.55% 0.61 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_rise | -4.83% 12.24 ps at 1.8852 ns, 12.2 fF | -1.28% 1.74 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | rise_transition | +3.26% 1.44 ps at 0.0576 ns, 1 fF | +1.30% 0.59 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_fall | -5.32% 10.16 ps at 1.8852 ns, 12.2 fF | -1.98% 2.12 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | fall_transition | +4.25% 1.48 ps at 0.0576 ns, 1 fF | +1.51% 0.62 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_rise | -6.13% 18.03 ps at 1.8852 ns, 12.2 fF | -1.34% 2.57 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | default | rise_transition | +5.24% 2.03 ps at 0.0576 ns, 1 fF | -1.01% 0.65 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_fall | -7.27% 15.35 ps at 1.8852 ns, 12.2 fF | -2.37% 3.58 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | default | fall_transition | +5.66% 3.21 ps at 0.0576 ns, 12.2 fF | +1.80% 0.57 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_rise | -8.94% 20.07 ps at 1.8852 ns, 12.2 fF | -1.80% 2.86 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | rise_transition | -4.14% 11.82 ps at 1.8852 ns, 12.2 fF | +2.62% 0.66 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_fall | -7.48% 15.80 ps at 1.8852 ns, 12.2 fF | -2.29% 3.40 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | fall_transition | -6.02% 11.75 ps at 0.9519 ns, 12.2 fF | -1.44% 2.07 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_rise | -7.67% 21.16 ps at 1.8852 ns, 12.2 fF | -1.53% 2.77 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | rise_transition | -3.97% 11.98 ps at 1.8852 ns, 12.2 fF | +2.11% 0.60 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_fall | -8.86% 16.78 ps at 1.8852 ns, 12.2 fF | -2.48% 3.63 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | fall_transition | -6.15% 12.21 ps at 0.9519 ns, 12.2 fF | +1.43% 6.26 ps at 0.4851 ns, 144 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_rise | -6.13% 18.03 ps at 1.8852 ns, 12.2 fF | -1.34% 2.57 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | rise_transition | +5.24% 2.03 ps at 0.0576 ns, 1 fF | -1.01% 0.65 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_fall | -6.81% 13.82 ps at 1.8852 ns, 12.2 fF | -2.37% 3.58 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | fall_transition | +5.66% 3.21 ps at 0.0576 ns, 12.2 fF | +1.80% 0.57 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_rise | -4.26% 14.28 ps at 1.8852 ns, 12.2 fF | -0.98% 0.61 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | default | rise_transition | +4.16% 1.90 ps at 0.0576 ns, 1 fF | +1.14% 0.54 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_fall | -9.40% 14.57 ps at 1.8852 ns, 12.2 fF | -1.73% 1.33 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | fall_transition | +4.02% 2.27 ps at 0.0576 ns, 12.2 fF | +1.45% 0.67 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_rise | -5.79% 15.49 ps at 1.8852 ns, 12.2 fF | -1.28% 0.72 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | rise_transition | -4.30% 12.18 ps at 1.8852 ns, 12.2 fF | +1.96% 0.56 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_fall | -9.44% 14.64 ps at 1.8852 ns, 12.2 fF | -1.73% 1.30 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | fall_transition | -5.08% 13.90 ps at 1.8852 ns, 12.2 fF | +1.35% 0.55 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_rise | -5.12% 16.31 ps at 1.8852 ns, 12.2 fF | -1.24% 0.69 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | rise_transition | +4.75% 1.85 ps at 0.0576 ns, 1 fF | +1.16% 0.51 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_fall | -11.53% 15.56 ps at 1.8852 ns, 12.2 fF | -1.88% 1.40 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | fall_transition | -5.22% 14.54 ps at 1.8852 ns, 12.2 fF | +1.39% 0.56 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_rise | -4.26% 14.28 ps at 1.8852 ns, 12.2 fF | -0.98% 0.61 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | rise_transition | +4.16% 1.90 ps at 0.0576 ns, 1 fF | +1.14% 0.54 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_fall | -8.96% 13.14 ps at 1.8852 ns, 12.2 fF | -1.73% 1.33 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | fall_transition | +4.02% 2.27 ps at 0.0576 ns, 12.2 fF | +1.45% 0.67 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_rise | -4.26% 6.39 ps at 0.2517 ns, 12.2 fF | -1.02% 1.58 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_a221oi_1 | C1->Y | default | rise_transition | -4.40% 13.81 ps at 1.8852 ns, 12.2 fF | -1.89% 1.29 ps at 0.1353 ns, 2.7306 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_fall | -22.03% 17.86 ps at 2.5074 ns, 12.2 fF | -2.16% 2.45 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | default | fall_transition | +6.11% 2.20 ps at 0.0576 ns, 12.2 fF | +1.55% 2.59 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_rise | -7.55% 6.25 ps at 0.1353 ns, 12.2 fF | -1.59% 2.71 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | rise_transition | -5.98% 5.76 ps at 0.2517 ns, 12.2 fF | +1.57% 0.64 ps at 0.030494 ns, 7.174 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_fall | -22.03% 17.86 ps at 2.5074 ns, 12.2 fF | -2.14% 2.37 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | fall_transition | -7.52% 7.76 ps at 0.4851 ns, 12.2 fF | +1.51% 3.57 ps at 0.2517 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_rise | -6.90% 8.22 ps at 0.2517 ns, 12.2 fF | -1.22% 1.83 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | rise_transition | -5.40% 10.42 ps at 0.9519 ns, 12.2 fF | -1.66% 0.68 ps at 0.080295 ns, 2.7306 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_fall | -35.44% 19.02 ps at 2.5074 ns, 12.2 fF | -2.21% 2.44 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | fall_transition | -7.65% 7.99 ps at 0.4851 ns, 12.2 fF | +1.52% 3.59 ps at 0.2517 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_rise | -5.57% 7.11 ps at 0.2517 ns, 12.2 fF | -1.21% 1.91 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | rise_transition | -5.03% 14.66 ps at 1.8852 ns, 12.2 fF | -1.73% 0.71 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_fall | -19.29% 13.33 ps at 2.5074 ns, 12.2 fF | -2.16% 2.42 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | fall_transition | +5.48% 2.57 ps at 0.0576 ns, 23.4 fF | +1.54% 2.52 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_rise | -6.93% 8.19 ps at 0.2517 ns, 12.2 fF | -2.27% 0.56 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | rise_transition | -5.36% 10.35 ps at 0.9519 ns, 12.2 fF | +1.54% 0.63 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_fall | -35.37% 19.00 ps at 2.5074 ns, 12.2 fF | -2.21% 2.44 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | fall_transition | -7.69% 8.01 ps at 0.4851 ns, 12.2 fF | +1.52% 3.59 ps at 0.2517 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_rise | -6.47% 8.46 ps at 0.2517 ns, 12.2 fF | -1.16% 1.91 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | rise_transition | -5.19% 15.29 ps at 1.8852 ns, 12.2 fF | -1.91% 0.78 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_fall | -66.05% 19.99 ps at 2.5074 ns, 12.2 fF | -2.27% 2.51 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | fall_transition | -7.76% 8.16 ps at 0.4851 ns, 12.2 fF | +1.53% 2.47 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_rise | -5.17% 7.26 ps at 0.2517 ns, 12.2 fF | -1.09% 1.89 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | rise_transition | -4.84% 14.73 ps at 1.8852 ns, 12.2 fF | -1.78% 1.22 ps at 0.1353 ns, 4.0496 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_fall | -30.70% 14.13 ps at 2.5074 ns, 12.2 fF | -2.22% 2.48 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | fall_transition | +5.51% 2.58 ps at 0.0576 ns, 23.4 fF | +1.55% 2.55 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_rise | -5.58% 7.08 ps at 0.2517 ns, 12.2 fF | -1.23% 1.93 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | rise_transition | -4.99% 14.56 ps at 1.8852 ns, 12.2 fF | -1.89% 0.78 ps at 0.080295 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_fall | -19.25% 13.31 ps at 2.5074 ns, 12.2 fF | -2.16% 2.42 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | fall_transition | +5.46% 2.56 ps at 0.0576 ns, 23.4 fF | +1.54% 2.52 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_rise | -5.17% 7.26 ps at 0.2517 ns, 12.2 fF | -1.09% 1.89 ps at 0.2517 ns, 19.589 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | rise_transition | -4.84% 14.73 ps at 1.8852 ns, 12.2 fF | -1.78% 1.22 ps at 0.1353 ns, 4.0496 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_fall | -30.70% 14.13 ps at 2.5074 ns, 12.2 fF | -2.22% 2.48 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | fall_transition | +5.51% 2.58 ps at 0.0576 ns, 23.4 fF | +1.55% 2.55 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_rise | -4.26% 6.39 ps at 0.2517 ns, 12.2 fF | -1.02% 1.58 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | rise_transition | -4.40% 13.81 ps at 1.8852 ns, 12.2 fF | -1.89% 1.29 ps at 0.1353 ns, 2.7306 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_fall | -17.95% 10.90 ps at 2.5074 ns, 12.2 fF | -2.16% 2.45 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | fall_transition | +6.11% 2.20 ps at 0.0576 ns, 12.2 fF | +1.55% 2.59 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_rise | -8.67% 15.79 ps at 1.8852 ns, 12.2 fF | -1.87% 2.67 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | rise_transition | +3.34% 2.22 ps at 0.0576 ns, 12.2 fF | +1.59% 0.66 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_fall | -5.20% 7.41 ps at 0.4851 ns, 12.2 fF | -1.90% 3.06 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | fall_transition | +5.29% 3.10 ps at 0.0576 ns, 12.2 fF | +1.91% 1.38 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_rise | -10.79% 17.12 ps at 1.8852 ns, 12.2 fF | -2.35% 3.04 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | rise_transition | +5.33% 2.67 ps at 0.0576 ns, 12.2 fF | +1.91% 1.23 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_fall | -5.21% 9.93 ps at 0.9519 ns, 12.2 fF | -1.90% 3.06 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | fall_transition | -5.33% 10.06 ps at 0.9519 ns, 12.2 fF | +1.95% 1.33 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_rise | -8.67% 15.79 ps at 1.8852 ns, 12.2 fF | -1.87% 2.67 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | rise_transition | -3.85% 10.65 ps at 1.8852 ns, 12.2 fF | +1.59% 0.66 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_fall | -5.43% 4.55 ps at 0.1353 ns, 12.2 fF | -1.95% 3.11 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | fall_transition | +5.29% 3.10 ps at 0.0576 ns, 12.2 fF | +1.91% 1.38 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_rise | -11.00% 18.35 ps at 1.8852 ns, 12.2 fF | -2.09% 2.82 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | rise_transition | +3.81% 2.34 ps at 0.0576 ns, 12.2 fF | +1.52% 0.71 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_fall | -5.99% 8.16 ps at 0.4851 ns, 12.2 fF | -2.03% 3.15 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | fall_transition | -5.63% 10.81 ps at 0.9519 ns, 12.2 fF | +2.06% 1.37 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_rise | -5.62% 12.50 ps at 1.8852 ns, 12.2 fF | -2.11% 5.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | rise_transition | -3.74% 10.30 ps at 1.8852 ns, 12.2 fF | -1.45% 4.36 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_fall | -6.08% 12.19 ps at 1.8852 ns, 12.2 fF | -2.33% 5.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | fall_transition | +3.80% 2.21 ps at 0.0576 ns, 12.2 fF | -1.47% 4.50 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_rise | -6.68% 13.36 ps at 1.8852 ns, 12.2 fF | -2.35% 5.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | rise_transition | +4.79% 2.58 ps at 0.0576 ns, 12.2 fF | +1.84% 0.81 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_fall | -6.08% 12.19 ps at 1.8852 ns, 12.2 fF | -2.33% 5.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | fall_transition | -4.69% 12.23 ps at 1.8852 ns, 12.2 fF | -1.62% 4.60 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_rise | -5.62% 12.50 ps at 1.8852 ns, 12.2 fF | -2.11% 5.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | rise_transition | -3.85% 10.60 ps at 1.8852 ns, 12.2 fF | -1.45% 4.36 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_fall | -5.62% 10.99 ps at 1.8852 ns, 12.2 fF | -2.33% 5.20 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | fall_transition | +3.80% 2.21 ps at 0.0576 ns, 12.2 fF | -1.47% 4.50 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_rise | -6.78% 14.18 ps at 1.8852 ns, 12.2 fF | -2.27% 5.46 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | rise_transition | -4.03% 10.87 ps at 1.8852 ns, 12.2 fF | -1.51% 4.45 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_fall | -7.05% 13.03 ps at 1.8852 ns, 12.2 fF | -2.48% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | fall_transition | -4.79% 12.89 ps at 1.8852 ns, 12.2 fF | -1.63% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_rise | -5.01% 6.00 ps at 0.2517 ns, 12.2 fF | -1.75% 0.80 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B1->Y | default | rise_transition | -5.17% 15.33 ps at 1.8852 ns, 12.2 fF | +1.63% 0.62 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_fall | -11.84% 17.83 ps at 1.8852 ns, 12.2 fF | -1.54% 0.79 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | default | fall_transition | +4.51% 2.28 ps at 0.0576 ns, 12.2 fF | +1.33% 0.59 ps at 0.069494 ns, 8.9066 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_rise | -6.90% 11.47 ps at 0.9519 ns, 12.2 fF | -2.06% 0.81 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | rise_transition | -6.09% 11.04 ps at 0.9519 ns, 12.2 fF | -2.00% 0.68 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_fall | -11.84% 17.84 ps at 1.8852 ns, 12.2 fF | -1.54% 0.77 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | fall_transition | -5.47% 8.80 ps at 0.9519 ns, 12.2 fF | +1.41% 0.60 ps at 0.069494 ns, 10.639 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_rise | -6.07% 12.09 ps at 0.9519 ns, 12.2 fF | -1.86% 0.85 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | rise_transition | -5.79% 16.70 ps at 1.8852 ns, 12.2 fF | -2.54% 0.88 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_fall | -14.88% 19.07 ps at 1.8852 ns, 12.2 fF | -1.78% 0.76 ps at 2.3099 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | fall_transition | -5.71% 9.38 ps at 0.9519 ns, 12.2 fF | +1.46% 0.62 ps at 0.069494 ns, 10.639 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_rise | -5.01% 6.00 ps at 0.2517 ns, 12.2 fF | -1.75% 0.80 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | rise_transition | -5.17% 15.33 ps at 1.8852 ns, 12.2 fF | +1.63% 0.62 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_fall | -11.04% 15.48 ps at 1.8852 ns, 12.2 fF | -1.54% 0.79 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | fall_transition | +4.51% 2.28 ps at 0.0576 ns, 12.2 fF | +1.33% 0.59 ps at 0.069494 ns, 8.9066 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_rise | -7.17% 17.97 ps at 1.8852 ns, 12.2 fF | -1.53% 1.59 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | rise_transition | -5.53% 11.01 ps at 0.9519 ns, 12.2 fF | +2.06% 0.68 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_fall | -9.15% 18.66 ps at 1.8852 ns, 12.2 fF | -2.15% 1.88 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | fall_transition | +5.79% 2.97 ps at 0.0576 ns, 12.2 fF | +1.93% 0.71 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_rise | -11.06% 19.83 ps at 1.8852 ns, 12.2 fF | -2.34% 1.96 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | rise_transition | -6.55% 11.84 ps at 0.9519 ns, 12.2 fF | +2.22% 0.72 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_fall | -9.48% 19.35 ps at 1.8852 ns, 12.2 fF | -2.15% 1.85 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | fall_transition | -6.79% 12.16 ps at 0.9519 ns, 12.2 fF | +2.27% 0.70 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_rise | -9.09% 21.21 ps at 1.8852 ns, 12.2 fF | -1.87% 1.83 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | rise_transition | -6.18% 11.93 ps at 0.9519 ns, 12.2 fF | +1.72% 0.74 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_fall | -11.51% 20.71 ps at 1.8852 ns, 12.2 fF | -2.22% 1.91 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | fall_transition | -7.10% 13.05 ps at 0.9519 ns, 12.2 fF | +2.28% 0.70 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_rise | -7.17% 17.97 ps at 1.8852 ns, 12.2 fF | -1.53% 1.59 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | rise_transition | -5.53% 11.01 ps at 0.9519 ns, 12.2 fF | +2.06% 0.68 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_fall | -8.39% 10.18 ps at 0.4851 ns, 12.2 fF | -2.15% 1.88 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | fall_transition | +5.79% 2.97 ps at 0.0576 ns, 12.2 fF | +1.93% 0.71 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_rise | -4.03% 2.83 ps at 0.0576 ns, 12.2 fF | -1.80% 1.06 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | rise_transition | -3.32% 2.07 ps at 1.8852 ns, 12.2 fF | +0.89% 0.38 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_fall | -5.34% 7.26 ps at 1.8852 ns, 12.2 fF | -1.53% 0.86 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | fall_transition | -4.09% 2.50 ps at 1.8852 ns, 12.2 fF | -0.81% 0.28 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_rise | -4.07% 6.01 ps at 0.9519 ns, 12.2 fF | -2.16% 1.18 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | rise_transition | -3.68% 2.21 ps at 1.8852 ns, 12.2 fF | +0.93% 0.37 ps at 0.0576 ns, 17.02 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_fall | -4.21% 3.12 ps at 0.0576 ns, 12.2 fF | -2.37% 1.42 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | fall_transition | -3.90% 2.24 ps at 1.8852 ns, 12.2 fF | +2.60% 0.44 ps at 0.0576 ns, 4.8374 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_rise | -6.10% 3.31 ps at 0.0576 ns, 12.2 fF | -1.94% 1.66 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | default | rise_transition | -3.80% 2.13 ps at 1.263 ns, 12.2 fF | +1.00% 0.42 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_fall | -4.35% 3.15 ps at 0.0576 ns, 12.2 fF | -1.56% 0.98 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | default | fall_transition | -3.01% 1.81 ps at 1.8852 ns, 12.2 fF | +1.00% 0.35 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_rise | -5.96% 6.69 ps at 1.8852 ns, 12.2 fF | -1.79% 1.43 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | rise_transition | -3.32% 2.09 ps at 1.8852 ns, 12.2 fF | +1.01% 0.41 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_fall | -5.98% 3.50 ps at 0.0576 ns, 12.2 fF | -1.56% 0.86 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | fall_transition | -3.13% 1.84 ps at 1.8852 ns, 12.2 fF | +0.72% 0.26 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_rise | -7.98% 6.85 ps at 1.8852 ns, 12.2 fF | -1.99% 1.49 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | rise_transition | -3.20% 2.04 ps at 1.8852 ns, 12.2 fF | +1.02% 0.42 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_fall | -5.35% 3.52 ps at 0.0576 ns, 12.2 fF | -1.62% 1.02 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | fall_transition | -3.01% 1.81 ps at 1.8852 ns, 12.2 fF | -1.95% 0.30 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_rise | -7.17% 7.69 ps at 1.8852 ns, 12.2 fF | -1.94% 1.66 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | rise_transition | -4.30% 2.81 ps at 1.8852 ns, 12.2 fF | +1.00% 0.42 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_fall | -4.35% 3.15 ps at 0.0576 ns, 12.2 fF | -1.56% 0.98 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | fall_transition | -4.02% 2.40 ps at 1.8852 ns, 12.2 fF | +1.00% 0.35 ps at 0.069494 ns, 17.02 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_rise | -4.55% 3.36 ps at 0.0576 ns, 23.9 fF | -1.79% 1.08 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | rise_transition | -2.71% 1.42 ps at 0.9519 ns, 23.9 fF | +0.99% 0.39 ps at 0.069494 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_fall | -4.36% 3.49 ps at 0.0576 ns, 23.9 fF | -1.25% 0.82 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | fall_transition | -3.20% 1.61 ps at 0.9519 ns, 23.9 fF | +1.27% 0.32 ps at 0.069494 ns, 17.893 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_rise | -4.74% 8.22 ps at 1.8852 ns, 23.9 fF | -2.04% 1.13 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | rise_transition | -3.03% 1.52 ps at 0.9519 ns, 23.9 fF | +1.10% 0.43 ps at 0.0576 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_fall | -4.16% 3.61 ps at 0.0576 ns, 23.9 fF | -1.21% 0.84 ps at 0.0576 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | fall_transition | -3.41% 2.13 ps at 1.8852 ns, 23.9 fF | +4.19% 0.53 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_rise | -6.99% 4.01 ps at 0.0576 ns, 23.9 fF | -2.32% 2.44 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | default | rise_transition | -3.71% 1.97 ps at 0.9519 ns, 23.9 fF | +1.36% 0.54 ps at 0.174 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_fall | -4.37% 3.19 ps at 0.0186 ns, 23.9 fF | -1.24% 2.19 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | default | fall_transition | -2.48% 1.66 ps at 1.8852 ns, 23.9 fF | +0.73% 0.68 ps at 0.4851 ns, 103.8 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_rise | -6.95% 7.48 ps at 1.8852 ns, 23.9 fF | -2.08% 2.08 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | rise_transition | -2.77% 1.39 ps at 0.9519 ns, 23.9 fF | +1.41% 0.56 ps at 0.2517 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_fall | -5.47% 3.76 ps at 0.0576 ns, 23.9 fF | -1.40% 2.02 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | fall_transition | -2.68% 1.73 ps at 1.8852 ns, 23.9 fF | -0.70% 0.52 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_rise | -9.25% 7.65 ps at 1.8852 ns, 23.9 fF | -2.31% 1.99 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | rise_transition | -2.84% 1.45 ps at 0.9519 ns, 23.9 fF | +1.39% 0.56 ps at 0.2517 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_fall | -4.55% 3.00 ps at 0.0186 ns, 23.9 fF | -1.25% 2.04 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | fall_transition | -2.48% 1.66 ps at 1.8852 ns, 23.9 fF | -0.62% 0.48 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_rise | -8.43% 8.55 ps at 1.8852 ns, 23.9 fF | -2.32% 2.44 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | rise_transition | -3.79% 2.01 ps at 0.9519 ns, 23.9 fF | +1.36% 0.54 ps at 0.174 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_fall | -4.37% 3.19 ps at 0.0186 ns, 23.9 fF | -1.24% 2.19 ps at 0.4851 ns, 32.347 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | fall_transition | -3.73% 2.49 ps at 1.8852 ns, 23.9 fF | -0.81% 0.61 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_rise | -15.23% 23.09 ps at 1.8852 ns, 23.9 fF | -1.22% 0.81 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_a21oi_2 | A1->Y | default | rise_transition | -5.43% 9.18 ps at 0.9519 ns, 23.9 fF | -1.31% 0.56 ps at 0.2517 ns, 1 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_fall | -8.27% 10.31 ps at 0.4851 ns, 23.9 fF | -1.72% 2.60 ps at 0.2517 ns, 62.4 fF |
+| sg13g2_a21oi_2 | A1->Y | default | fall_transition | -7.86% 14.37 ps at 0.9519 ns, 23.9 fF | +1.75% 0.55 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_rise | -9.01% 17.47 ps at 1.8852 ns, 23.9 fF | -1.46% 0.74 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | rise_transition | -5.59% 14.32 ps at 1.8852 ns, 23.9 fF | -1.32% 0.68 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_fall | -9.71% 16.22 ps at 1.8852 ns, 23.9 fF | -1.79% 0.84 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | fall_transition | -6.37% 10.49 ps at 0.9519 ns, 23.9 fF | -1.41% 0.69 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_rise | -7.80% 6.56 ps at 0.1353 ns, 23.9 fF | -1.41% 1.87 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | default | rise_transition | -7.00% 12.56 ps at 0.9519 ns, 23.9 fF | -1.38% 0.56 ps at 0.080295 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_fall | -20.43% 20.90 ps at 2.5074 ns, 23.9 fF | -2.15% 3.12 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | default | fall_transition | -5.93% 9.92 ps at 0.9519 ns, 23.9 fF | +1.50% 3.56 ps at 0.2517 ns, 288 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_rise | -11.29% 7.61 ps at 0.1353 ns, 23.9 fF | -1.71% 0.76 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | rise_transition | -8.75% 7.01 ps at 0.2517 ns, 23.9 fF | -1.37% 1.37 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_fall | -20.55% 21.22 ps at 1.8852 ns, 23.9 fF | -2.12% 3.05 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | fall_transition | -9.99% 9.78 ps at 0.4851 ns, 23.9 fF | -1.51% 0.63 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_rise | -10.15% 7.95 ps at 0.1353 ns, 23.9 fF | -1.50% 0.79 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | rise_transition | -7.87% 7.16 ps at 0.2517 ns, 23.9 fF | -1.99% 0.50 ps at 0.053189 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_fall | -33.07% 22.83 ps at 2.5074 ns, 23.9 fF | -72.30% 0.92 ps at 1.5213 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | fall_transition | -10.33% 10.30 ps at 0.4851 ns, 23.9 fF | -1.55% 0.65 ps at 0.2517 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_rise | -7.80% 6.56 ps at 0.1353 ns, 23.9 fF | -1.41% 1.87 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | rise_transition | -7.00% 12.56 ps at 0.9519 ns, 23.9 fF | -1.38% 0.56 ps at 0.080295 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_fall | -18.61% 15.37 ps at 2.5074 ns, 23.9 fF | -2.15% 3.12 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | fall_transition | -5.93% 9.92 ps at 0.9519 ns, 23.9 fF | +1.50% 3.56 ps at 0.2517 ns, 288 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_rise | -5.33% 10.85 ps at 0.9519 ns, 12.2 fF | -1.14% 0.62 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_o21ai_1 | A1->Y | default | rise_transition | -4.60% 12.83 ps at 1.8852 ns, 12.2 fF | +2.12% 0.58 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_fall | -12.11% 14.47 ps at 1.8852 ns, 12.2 fF | -1.83% 1.28 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A1->Y | default | fall_transition | -4.87% 13.62 ps at 1.8852 ns, 12.2 fF | +1.32% 0.63 ps at 0.069494 ns, 10.639 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_rise | -5.42% 7.25 ps at 0.2517 ns, 12.2 fF | -1.61% 0.84 ps at 0.069494 ns, 2.7306 fF |
+| sg13g2_o21ai_1 | A2->Y | default | rise_transition | -6.11% 18.02 ps at 1.8852 ns, 12.2 fF | +1.94% 0.69 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_fall | -45.93% 20.02 ps at 2.5074 ns, 12.2 fF | -3.55% 0.74 ps at 2.3099 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | A2->Y | default | fall_transition | -5.75% 9.69 ps at 0.9519 ns, 12.2 fF | +1.59% 0.67 ps at 0.069494 ns, 10.639 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_rise | -9.24% 6.35 ps at 0.1353 ns, 12.2 fF | -1.42% 1.22 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_o21ai_1 | B1->Y | default | rise_transition | +5.37% 2.50 ps at 0.0576 ns, 12.2 fF | +1.54% 0.60 ps at 0.030494 ns, 10.639 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_fall | -7.95% 16.00 ps at 1.8852 ns, 12.2 fF | -1.19% 1.15 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_o21ai_1 | B1->Y | default | fall_transition | -6.34% 11.54 ps at 0.9519 ns, 12.2 fF | +2.02% 0.63 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_rise | -11.06% 21.22 ps at 1.8852 ns, 12.2 fF | -1.44% 1.21 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | rise_transition | -7.73% 8.71 ps at 0.4851 ns, 12.2 fF | +1.64% 0.62 ps at 0.030494 ns, 13.209 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_fall | -11.26% 20.15 ps at 1.8852 ns, 12.2 fF | -1.32% 1.19 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | fall_transition | -7.54% 13.19 ps at 0.9519 ns, 12.2 fF | +1.90% 0.64 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_rise | -9.24% 6.35 ps at 0.1353 ns, 12.2 fF | -1.42% 1.22 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | rise_transition | +5.37% 2.50 ps at 0.0576 ns, 12.2 fF | +1.54% 0.60 ps at 0.030494 ns, 10.639 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_fall | -7.95% 16.00 ps at 1.8852 ns, 12.2 fF | -1.19% 1.15 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | fall_transition | -6.34% 11.54 ps at 0.9519 ns, 12.2 fF | +2.02% 0.63 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_rise | -9.78% 11.29 ps at 0.4851 ns, 12.2 fF | -1.40% 1.18 ps at 0.1353 ns, 19.589 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | rise_transition | -7.52% 5.83 ps at 0.2517 ns, 12.2 fF | +1.66% 0.63 ps at 0.030494 ns, 13.209 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_fall | -14.00% 18.96 ps at 1.8852 ns, 12.2 fF | -1.50% 1.51 ps at 0.1353 ns, 31.2 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | fall_transition | -7.83% 8.53 ps at 0.4851 ns, 12.2 fF | +1.80% 0.63 ps at 0.030494 ns, 13.209 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a221oi_1 | 21 | 2904 | 13755 | 4.74 | 342 | 3491.2 | 0.254 | 782.7 |
+| sg13g2_a22oi_1 | 12 | 1338 | 6069 | 4.54 | 153 | 1261.3 | 0.208 | 268.4 |
+| sg13g2_a21o_1 | 5 | 480 | 2117 | 4.41 | 53 | 507.1 | 0.240 | 107.8 |
+| sg13g2_a21o_2 | 5 | 519 | 2327 | 4.48 | 59 | 533.8 | 0.229 | 131.3 |
+| sg13g2_a21oi_2 | 5 | 920 | 4511 | 4.90 | 116 | 639.1 | 0.142 | 136.7 |
+| sg13g2_o21ai_1 | 5 | 847 | 4031 | 4.76 | 102 | 545.0 | 0.135 | 145.8 |
+| all | | 7008 | 32810 | 4.68 | | 6977.4 | 0.213 | 1572.6 |
+
+This run ran 831 of the 831 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 20:04 UTC
 
 Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
