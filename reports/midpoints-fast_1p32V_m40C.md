@@ -4,6 +4,336 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 21:16 UTC
+
+Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 172 min 28 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a221oi_1 | A1->Y | 9: 0.042388, 0.06399 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | A2->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | B1->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | B2->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | C1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 15: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713, 0.0836564 | 3 | pass |
+| sg13g2_a22oi_1 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | A2->Y | 10: 0.042388, 0.06399, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | B1->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | B2->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A2->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | B1->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | A2->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | B1->X | 10: 0.042388, 0.06399, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 14: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | B1->Y | 16: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 17: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542, 0.167313, 0.278855 | 3 | pass |
+| sg13g2_o21ai_1 | A1->Y | 10: 0.042388, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | B1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | A1->Y | default | cell_rise | -6.95% 21.74 ps at 1.8852 ns, 12.2 fF | -2.04% 7.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | rise_transition | -2.98% 9.68 ps at 1.8852 ns, 12.2 fF | -1.58% 3.86 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A1->Y | default | cell_fall | -5.76% 8.80 ps at 0.2517 ns, 12.2 fF | -2.22% 5.09 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | fall_transition | +6.71% 2.87 ps at 0.0576 ns, 1 fF | +1.74% 11.29 ps at 0.9519 ns, 144 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_rise | -9.19% 26.13 ps at 1.8852 ns, 12.2 fF | -2.41% 8.07 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | rise_transition | +4.31% 1.34 ps at 0.0576 ns, 1 fF | -1.77% 3.98 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_fall | -5.76% 8.80 ps at 0.2517 ns, 12.2 fF | -2.22% 5.09 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | fall_transition | +9.00% 3.09 ps at 0.0576 ns, 1 fF | -1.94% 7.11 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_rise | -8.93% 25.95 ps at 1.8852 ns, 12.2 fF | -2.34% 3.87 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | rise_transition | -2.89% 9.15 ps at 1.8852 ns, 12.2 fF | -1.63% 3.60 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_fall | -6.10% 9.16 ps at 0.2517 ns, 12.2 fF | -2.28% 5.12 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | fall_transition | +9.04% 2.99 ps at 0.0576 ns, 1 fF | -1.93% 7.10 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_rise | -6.95% 21.74 ps at 1.8852 ns, 12.2 fF | -2.04% 7.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | rise_transition | -3.06% 9.91 ps at 1.8852 ns, 12.2 fF | -1.68% 4.10 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_fall | -5.87% 8.88 ps at 0.2517 ns, 12.2 fF | -2.24% 24.38 ps at 1.8852 ns, 144 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | fall_transition | +6.71% 2.87 ps at 0.0576 ns, 1 fF | +1.74% 11.29 ps at 0.9519 ns, 144 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_rise | -5.29% 17.93 ps at 1.8852 ns, 12.2 fF | -1.71% 6.60 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | rise_transition | -3.29% 10.76 ps at 1.8852 ns, 12.2 fF | -1.65% 4.03 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_fall | -5.53% 14.15 ps at 0.9519 ns, 12.2 fF | -2.19% 8.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | fall_transition | +4.30% 1.80 ps at 0.0576 ns, 1 fF | -1.64% 5.59 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_rise | -6.78% 21.13 ps at 1.8852 ns, 12.2 fF | -2.00% 7.19 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | rise_transition | -3.70% 11.56 ps at 1.8852 ns, 12.2 fF | +1.97% 0.76 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_fall | -5.53% 14.15 ps at 0.9519 ns, 12.2 fF | -2.19% 8.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | fall_transition | -5.35% 15.73 ps at 1.8852 ns, 12.2 fF | +2.37% 0.82 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_rise | -6.53% 20.80 ps at 1.8852 ns, 12.2 fF | -1.87% 6.86 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | rise_transition | -3.44% 10.97 ps at 1.8852 ns, 12.2 fF | -1.68% 3.96 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_fall | -5.90% 14.73 ps at 0.9519 ns, 12.2 fF | -2.25% 8.44 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | fall_transition | -5.41% 16.02 ps at 1.8852 ns, 12.2 fF | +2.33% 0.77 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_rise | -5.29% 17.93 ps at 1.8852 ns, 12.2 fF | -1.71% 6.60 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | rise_transition | -3.29% 10.76 ps at 1.8852 ns, 12.2 fF | -1.65% 4.03 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_fall | -5.54% 14.03 ps at 0.9519 ns, 12.2 fF | -2.17% 8.28 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | fall_transition | +4.30% 1.80 ps at 0.0576 ns, 1 fF | -1.64% 5.59 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_rise | -6.87% 25.28 ps at 1.8852 ns, 12.2 fF | -1.42% 2.69 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | rise_transition | -4.34% 15.18 ps at 1.8852 ns, 12.2 fF | +1.01% 0.74 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_fall | -7.10% 10.01 ps at 0.2517 ns, 12.2 fF | -2.00% 5.52 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B1->Y | default | fall_transition | +7.00% 2.51 ps at 0.0576 ns, 1 fF | +1.70% 6.45 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_rise | -9.55% 28.91 ps at 1.8852 ns, 12.2 fF | -1.77% 2.75 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | rise_transition | +7.53% 2.31 ps at 0.0576 ns, 1 fF | -1.22% 1.08 ps at 0.4851 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_fall | -7.22% 10.08 ps at 0.2517 ns, 12.2 fF | -2.00% 5.47 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | fall_transition | -6.89% 14.66 ps at 0.9519 ns, 12.2 fF | +1.71% 6.34 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_rise | -8.71% 29.89 ps at 1.8852 ns, 12.2 fF | -1.59% 2.75 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | rise_transition | +6.32% 2.37 ps at 0.0576 ns, 1 fF | -1.31% 0.71 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_fall | -7.64% 24.47 ps at 1.8852 ns, 12.2 fF | -2.02% 5.54 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | fall_transition | -6.98% 22.71 ps at 1.8852 ns, 12.2 fF | +1.72% 6.39 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_rise | -6.87% 25.28 ps at 1.8852 ns, 12.2 fF | -1.42% 2.69 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | rise_transition | -4.34% 15.18 ps at 1.8852 ns, 12.2 fF | +1.01% 0.74 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_fall | -7.10% 10.01 ps at 0.2517 ns, 12.2 fF | -2.00% 5.52 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | fall_transition | +7.00% 2.51 ps at 0.0576 ns, 1 fF | +1.70% 6.45 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_rise | -5.33% 21.20 ps at 1.8852 ns, 12.2 fF | -1.26% 2.59 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | rise_transition | -4.42% 15.59 ps at 1.8852 ns, 12.2 fF | +1.98% 1.10 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_fall | -7.22% 21.99 ps at 1.8852 ns, 12.2 fF | -1.98% 2.38 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | default | fall_transition | +5.37% 1.82 ps at 0.0576 ns, 1 fF | +1.86% 0.78 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_rise | -7.07% 23.48 ps at 1.8852 ns, 12.2 fF | -1.53% 1.64 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | rise_transition | +5.49% 2.06 ps at 0.0576 ns, 1 fF | +2.18% 0.85 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_fall | -7.43% 22.64 ps at 1.8852 ns, 12.2 fF | -1.96% 2.33 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | fall_transition | -6.11% 17.34 ps at 1.8852 ns, 12.2 fF | +1.70% 0.68 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_rise | -6.48% 24.28 ps at 1.8852 ns, 12.2 fF | -1.38% 1.65 ps at 0.2517 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | rise_transition | -4.75% 16.34 ps at 1.8852 ns, 12.2 fF | +2.15% 1.01 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_fall | -7.93% 23.60 ps at 1.8852 ns, 12.2 fF | -2.08% 2.46 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | fall_transition | -6.16% 17.73 ps at 1.8852 ns, 12.2 fF | +1.73% 0.69 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_rise | -5.33% 21.20 ps at 1.8852 ns, 12.2 fF | -1.26% 2.59 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | rise_transition | -4.42% 15.59 ps at 1.8852 ns, 12.2 fF | +1.98% 1.10 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_fall | -7.27% 22.12 ps at 1.8852 ns, 12.2 fF | -1.98% 2.38 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | fall_transition | +5.37% 1.82 ps at 0.0576 ns, 1 fF | +1.86% 0.78 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_rise | -5.66% 13.84 ps at 0.4851 ns, 12.2 fF | -0.99% 14.97 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | default | rise_transition | -5.53% 15.05 ps at 0.9519 ns, 12.2 fF | -1.09% 0.78 ps at 0.15182 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_fall | -10.78% 14.86 ps at 0.4851 ns, 12.2 fF | -2.35% 0.54 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | default | fall_transition | +8.80% 3.71 ps at 0.0576 ns, 12.2 fF | +2.05% 0.56 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_rise | -9.47% 12.94 ps at 0.2517 ns, 12.2 fF | -1.20% 14.63 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | rise_transition | -7.94% 12.54 ps at 0.4851 ns, 12.2 fF | +2.28% 0.80 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_fall | -12.31% 28.06 ps at 1.8852 ns, 12.2 fF | -2.44% 0.54 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | fall_transition | -8.35% 6.35 ps at 0.2517 ns, 12.2 fF | +2.40% 0.59 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_rise | -8.66% 13.16 ps at 0.2517 ns, 12.2 fF | -1.14% 15.40 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | rise_transition | -7.40% 12.90 ps at 0.4851 ns, 12.2 fF | +2.66% 0.86 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_fall | -13.33% 29.29 ps at 1.8852 ns, 12.2 fF | -1.49% 1.72 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | fall_transition | -8.28% 9.56 ps at 0.4851 ns, 12.2 fF | +2.37% 0.58 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_rise | -7.01% 14.78 ps at 0.4851 ns, 12.2 fF | -1.12% 15.24 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | rise_transition | +6.94% 2.73 ps at 0.0576 ns, 1 fF | +1.81% 0.65 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_fall | -11.45% 20.49 ps at 0.9519 ns, 12.2 fF | -2.40% 0.54 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | fall_transition | +7.65% 2.91 ps at 0.0576 ns, 12.2 fF | +4.19% 0.59 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_rise | -8.67% 16.93 ps at 0.4851 ns, 12.2 fF | -1.14% 15.42 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | rise_transition | -7.31% 12.74 ps at 0.4851 ns, 12.2 fF | -2.18% 0.87 ps at 0.080295 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_fall | -13.32% 29.28 ps at 1.8852 ns, 12.2 fF | -1.48% 1.71 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | fall_transition | -8.32% 9.60 ps at 0.4851 ns, 12.2 fF | +2.36% 0.58 ps at 0.030494 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_rise | -8.25% 17.62 ps at 0.4851 ns, 12.2 fF | -1.05% 15.53 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | rise_transition | -6.74% 12.86 ps at 0.4851 ns, 12.2 fF | +2.32% 0.92 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_fall | -14.29% 30.38 ps at 1.8852 ns, 12.2 fF | -1.72% 1.79 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | fall_transition | -8.29% 9.60 ps at 0.4851 ns, 12.2 fF | +3.00% 0.57 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_rise | -6.71% 15.38 ps at 0.4851 ns, 12.2 fF | -1.02% 15.25 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | rise_transition | +6.02% 2.82 ps at 0.0576 ns, 1 fF | -1.05% 0.90 ps at 0.174 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_fall | -12.19% 26.86 ps at 1.8852 ns, 12.2 fF | -2.40% 0.54 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | fall_transition | +7.61% 2.89 ps at 0.0576 ns, 12.2 fF | +4.25% 0.60 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_rise | -7.03% 14.74 ps at 0.4851 ns, 12.2 fF | -1.12% 15.26 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | rise_transition | +7.07% 2.80 ps at 0.0576 ns, 1 fF | +2.21% 0.80 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_fall | -11.45% 20.48 ps at 0.9519 ns, 12.2 fF | -2.40% 0.54 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | fall_transition | +7.60% 2.89 ps at 0.0576 ns, 12.2 fF | +4.10% 0.58 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_rise | -6.70% 15.37 ps at 0.4851 ns, 12.2 fF | -1.02% 15.25 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | rise_transition | +6.02% 2.82 ps at 0.0576 ns, 1 fF | -1.05% 0.90 ps at 0.174 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_fall | -12.19% 26.86 ps at 1.8852 ns, 12.2 fF | -2.40% 0.54 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | fall_transition | +7.61% 2.89 ps at 0.0576 ns, 12.2 fF | +4.25% 0.60 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_rise | -5.66% 13.84 ps at 0.4851 ns, 12.2 fF | -0.99% 14.97 ps at 2.1435 ns, 144 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | rise_transition | -5.53% 15.05 ps at 0.9519 ns, 12.2 fF | -1.09% 0.78 ps at 0.15182 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_fall | -10.78% 14.86 ps at 0.4851 ns, 12.2 fF | -2.35% 0.54 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | fall_transition | +8.80% 3.71 ps at 0.0576 ns, 12.2 fF | +2.05% 0.56 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_rise | -8.23% 23.16 ps at 1.8852 ns, 12.2 fF | -1.51% 1.87 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | rise_transition | +6.76% 2.06 ps at 0.0576 ns, 1 fF | +1.06% 0.75 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_fall | -5.83% 8.60 ps at 0.2517 ns, 12.2 fF | -1.72% 2.22 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | fall_transition | +6.72% 2.54 ps at 0.0576 ns, 1 fF | +1.49% 2.48 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_rise | -10.36% 26.16 ps at 1.8852 ns, 12.2 fF | -2.01% 2.21 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | rise_transition | +9.29% 2.18 ps at 0.0576 ns, 1 fF | +1.44% 2.22 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_fall | -5.83% 8.60 ps at 0.2517 ns, 12.2 fF | -1.72% 2.22 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | fall_transition | -6.34% 9.36 ps at 0.4851 ns, 12.2 fF | +1.53% 2.45 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_rise | -8.23% 23.16 ps at 1.8852 ns, 12.2 fF | -1.51% 1.87 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | rise_transition | +6.76% 2.06 ps at 0.0576 ns, 1 fF | +1.06% 0.75 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_fall | -6.41% 9.25 ps at 0.2517 ns, 12.2 fF | -1.78% 2.23 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | fall_transition | +6.72% 2.54 ps at 0.0576 ns, 1 fF | +1.49% 2.48 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_rise | -10.43% 27.18 ps at 1.8852 ns, 12.2 fF | -1.72% 1.97 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | rise_transition | +7.44% 1.89 ps at 0.0576 ns, 1 fF | +1.11% 2.09 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_fall | -6.61% 9.46 ps at 0.2517 ns, 12.2 fF | -1.81% 2.24 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | fall_transition | -6.67% 14.18 ps at 0.9519 ns, 12.2 fF | -1.54% 1.37 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_rise | -6.32% 19.44 ps at 1.8852 ns, 12.2 fF | -1.62% 5.83 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A2->Y | default | rise_transition | +4.97% 1.79 ps at 0.0576 ns, 1 fF | -1.60% 2.30 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_fall | -5.69% 19.01 ps at 1.8852 ns, 12.2 fF | -1.72% 6.05 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A2->Y | default | fall_transition | +5.02% 1.81 ps at 0.0576 ns, 1 fF | -1.41% 2.55 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_rise | -7.70% 21.52 ps at 1.8852 ns, 12.2 fF | -1.99% 8.60 ps at 0.9519 ns, 51.9 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | rise_transition | +8.55% 2.33 ps at 0.0576 ns, 1 fF | -1.75% 3.15 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_fall | -5.69% 19.01 ps at 1.8852 ns, 12.2 fF | -1.72% 6.05 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | fall_transition | -5.54% 15.57 ps at 1.8852 ns, 12.2 fF | -1.58% 2.63 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_rise | -6.32% 19.44 ps at 1.8852 ns, 12.2 fF | -1.62% 5.83 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | rise_transition | -4.67% 14.22 ps at 1.8852 ns, 12.2 fF | -1.51% 2.78 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_fall | -6.05% 14.61 ps at 0.9519 ns, 12.2 fF | -1.76% 6.12 ps at 0.9519 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | fall_transition | +5.02% 1.81 ps at 0.0576 ns, 1 fF | -1.41% 2.55 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_rise | -7.69% 22.14 ps at 1.8852 ns, 12.2 fF | -1.74% 3.32 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | rise_transition | -4.95% 14.77 ps at 1.8852 ns, 12.2 fF | -1.61% 2.87 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_fall | -6.42% 20.61 ps at 1.8852 ns, 12.2 fF | -1.81% 3.74 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | fall_transition | -5.86% 16.47 ps at 1.8852 ns, 12.2 fF | -1.62% 2.68 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_rise | -6.27% 12.64 ps at 0.4851 ns, 12.2 fF | -1.29% 1.34 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | rise_transition | +7.16% 2.72 ps at 0.0576 ns, 1 fF | -1.18% 0.70 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_fall | -9.51% 26.92 ps at 1.8852 ns, 12.2 fF | -1.37% 1.12 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | fall_transition | -4.04% 11.98 ps at 1.8852 ns, 12.2 fF | +2.12% 0.51 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_rise | -8.31% 23.03 ps at 1.8852 ns, 12.2 fF | -1.89% 1.60 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | rise_transition | -7.69% 11.36 ps at 0.4851 ns, 12.2 fF | +2.15% 0.66 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_fall | -9.62% 27.23 ps at 1.8852 ns, 12.2 fF | -1.39% 1.12 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | fall_transition | -6.13% 16.64 ps at 1.8852 ns, 12.2 fF | +2.84% 0.53 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_rise | -7.55% 11.04 ps at 0.2517 ns, 12.2 fF | -1.64% 1.58 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | rise_transition | -7.20% 11.91 ps at 0.4851 ns, 12.2 fF | +2.42% 0.71 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_fall | -10.37% 28.51 ps at 1.8852 ns, 12.2 fF | -1.44% 3.39 ps at 2.1435 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | fall_transition | -6.30% 17.39 ps at 1.8852 ns, 12.2 fF | +2.82% 0.52 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_rise | -6.27% 12.64 ps at 0.4851 ns, 12.2 fF | -1.29% 1.34 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | rise_transition | +7.16% 2.72 ps at 0.0576 ns, 1 fF | -1.18% 0.70 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_fall | -9.29% 26.17 ps at 1.8852 ns, 12.2 fF | -1.37% 1.12 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | fall_transition | -4.04% 11.98 ps at 1.8852 ns, 12.2 fF | +2.12% 0.51 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_rise | -8.01% 25.07 ps at 1.8852 ns, 12.2 fF | -1.64% 1.59 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | rise_transition | -6.90% 11.44 ps at 0.4851 ns, 12.2 fF | +2.67% 0.78 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_fall | -9.28% 12.01 ps at 0.2517 ns, 12.2 fF | -1.94% 1.61 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | fall_transition | +6.07% 4.04 ps at 0.0576 ns, 12.2 fF | +1.96% 1.83 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_rise | -11.43% 28.30 ps at 1.8852 ns, 12.2 fF | -2.14% 1.66 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | rise_transition | -7.91% 11.40 ps at 0.4851 ns, 12.2 fF | +2.93% 0.78 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_fall | -9.36% 12.00 ps at 0.2517 ns, 12.2 fF | -1.94% 1.59 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | fall_transition | -7.67% 10.58 ps at 0.4851 ns, 12.2 fF | +1.95% 1.68 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_rise | -10.18% 29.52 ps at 1.8852 ns, 12.2 fF | -2.01% 1.78 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | rise_transition | -7.49% 12.03 ps at 0.4851 ns, 12.2 fF | +2.99% 0.80 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_fall | -10.00% 29.55 ps at 1.8852 ns, 12.2 fF | -1.97% 1.62 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | fall_transition | -7.61% 10.55 ps at 0.4851 ns, 12.2 fF | +2.01% 1.72 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_rise | -8.01% 25.07 ps at 1.8852 ns, 12.2 fF | -1.64% 1.59 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | rise_transition | -6.90% 11.44 ps at 0.4851 ns, 12.2 fF | +2.67% 0.78 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_fall | -9.28% 12.01 ps at 0.2517 ns, 12.2 fF | -1.94% 1.61 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | fall_transition | +6.07% 4.04 ps at 0.0576 ns, 12.2 fF | +1.96% 1.83 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_rise | -3.98% 9.70 ps at 0.9519 ns, 12.2 fF | -1.65% 2.70 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | rise_transition | -4.72% 3.91 ps at 2.5074 ns, 12.2 fF | -2.05% 0.82 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_fall | -5.41% 12.05 ps at 1.8852 ns, 12.2 fF | -2.18% 5.15 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | A1->X | default | fall_transition | -6.01% 4.39 ps at 1.8852 ns, 12.2 fF | -2.14% 0.82 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_rise | -4.02% 12.21 ps at 1.8852 ns, 12.2 fF | -1.55% 2.41 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | rise_transition | -5.01% 3.56 ps at 1.8852 ns, 12.2 fF | -1.35% 0.53 ps at 1.0813 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_fall | -4.58% 11.78 ps at 1.8852 ns, 12.2 fF | -1.52% 1.29 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | fall_transition | -5.67% 3.88 ps at 1.8852 ns, 12.2 fF | -1.78% 0.50 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_rise | -5.98% 11.32 ps at 0.9519 ns, 12.2 fF | -2.44% 1.44 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | rise_transition | +5.52% 2.25 ps at 0.174 ns, 12.2 fF | -2.48% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_fall | -4.17% 12.14 ps at 1.8852 ns, 12.2 fF | -1.65% 4.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | fall_transition | -4.78% 3.47 ps at 1.8852 ns, 12.2 fF | -1.68% 0.67 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_rise | -5.25% 11.75 ps at 1.8852 ns, 12.2 fF | -2.16% 1.20 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | rise_transition | -5.15% 3.88 ps at 1.8852 ns, 12.2 fF | -2.13% 0.82 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_fall | -4.92% 11.17 ps at 1.8852 ns, 12.2 fF | -2.14% 1.40 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | fall_transition | -4.76% 3.34 ps at 1.8852 ns, 12.2 fF | -1.84% 0.69 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_rise | -5.65% 11.99 ps at 1.8852 ns, 12.2 fF | -2.18% 1.21 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | rise_transition | -5.26% 4.01 ps at 1.8852 ns, 12.2 fF | -2.18% 0.85 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_fall | -4.42% 8.98 ps at 0.9519 ns, 12.2 fF | -1.69% 4.61 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | fall_transition | -4.78% 3.47 ps at 1.8852 ns, 12.2 fF | -1.68% 0.67 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_rise | -5.98% 11.32 ps at 0.9519 ns, 12.2 fF | -2.44% 1.44 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | rise_transition | +5.52% 2.25 ps at 0.174 ns, 12.2 fF | -2.48% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_fall | -4.17% 12.14 ps at 1.8852 ns, 12.2 fF | -1.65% 4.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | fall_transition | -4.52% 3.18 ps at 1.8852 ns, 12.2 fF | -1.73% 0.67 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_rise | -4.71% 11.98 ps at 0.9519 ns, 23.9 fF | -1.91% 6.55 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | rise_transition | -5.24% 4.30 ps at 1.8852 ns, 23.9 fF | -1.75% 1.23 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_fall | -4.68% 4.74 ps at 0.0186 ns, 23.9 fF | -2.07% 6.26 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | fall_transition | -5.42% 4.30 ps at 1.8852 ns, 23.9 fF | -1.59% 1.38 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_rise | -4.65% 11.14 ps at 0.9519 ns, 23.9 fF | -1.99% 6.38 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | rise_transition | -5.50% 4.24 ps at 1.8852 ns, 23.9 fF | -1.85% 1.19 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_fall | -4.54% 5.53 ps at 0.0576 ns, 23.9 fF | -1.83% 6.14 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | fall_transition | -5.22% 3.93 ps at 1.8852 ns, 23.9 fF | -1.56% 0.99 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_rise | -6.58% 13.23 ps at 0.9519 ns, 23.9 fF | -2.16% 3.94 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | rise_transition | -4.32% 3.81 ps at 1.8852 ns, 23.9 fF | -1.78% 1.01 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_fall | -4.83% 4.93 ps at 0.0186 ns, 23.9 fF | -1.46% 3.81 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | fall_transition | -4.54% 3.73 ps at 1.8852 ns, 23.9 fF | -1.42% 0.76 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_rise | -5.89% 11.16 ps at 0.9519 ns, 23.9 fF | -2.04% 3.52 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | rise_transition | -5.42% 4.41 ps at 1.8852 ns, 23.9 fF | -1.85% 0.92 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_fall | -4.87% 3.78 ps at 0.0186 ns, 23.9 fF | -1.59% 3.40 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | fall_transition | -4.79% 3.78 ps at 1.8852 ns, 23.9 fF | -1.52% 0.77 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_rise | -6.17% 13.86 ps at 1.8852 ns, 23.9 fF | -2.16% 3.64 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | rise_transition | -5.44% 4.48 ps at 1.8852 ns, 23.9 fF | -1.87% 0.94 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_fall | -5.11% 4.73 ps at 0.0186 ns, 23.9 fF | -1.45% 3.46 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | fall_transition | -4.54% 3.73 ps at 1.8852 ns, 23.9 fF | -1.42% 0.76 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_rise | -6.58% 13.23 ps at 0.9519 ns, 23.9 fF | -2.16% 3.94 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | rise_transition | -4.32% 3.81 ps at 1.8852 ns, 23.9 fF | -1.78% 1.01 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_fall | -4.83% 4.93 ps at 0.0186 ns, 23.9 fF | -1.46% 3.81 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | fall_transition | -4.88% 3.93 ps at 1.8852 ns, 23.9 fF | -1.38% 0.73 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_rise | -14.61% 34.88 ps at 1.8852 ns, 23.9 fF | -1.41% 1.39 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_a21oi_2 | A1->Y | default | rise_transition | -6.30% 17.76 ps at 1.8852 ns, 23.9 fF | +3.56% 0.58 ps at 0.030494 ns, 2.1164 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_fall | -9.21% 12.10 ps at 0.2517 ns, 23.9 fF | -1.75% 2.78 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | A1->Y | default | fall_transition | -9.27% 12.77 ps at 0.4851 ns, 23.9 fF | +1.54% 3.37 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_rise | -10.43% 27.68 ps at 1.8852 ns, 23.9 fF | -1.90% 1.93 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A2->Y | default | rise_transition | -6.92% 19.45 ps at 1.8852 ns, 23.9 fF | +1.87% 0.93 ps at 0.069494 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_fall | -8.89% 26.15 ps at 1.8852 ns, 23.9 fF | -1.97% 1.95 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A2->Y | default | fall_transition | -7.92% 21.23 ps at 1.8852 ns, 23.9 fF | +1.91% 0.76 ps at 0.069494 ns, 12.367 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_rise | -9.89% 13.64 ps at 0.2517 ns, 23.9 fF | -0.89% 15.00 ps at 2.3099 ns, 480 fF |
+| sg13g2_a21oi_2 | B1->Y | default | rise_transition | -9.51% 14.71 ps at 0.4851 ns, 23.9 fF | +2.44% 0.74 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_fall | -14.39% 18.65 ps at 0.4851 ns, 23.9 fF | -2.40% 0.53 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | default | fall_transition | +7.46% 2.63 ps at 0.0576 ns, 23.9 fF | +2.48% 0.56 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_rise | -13.46% 15.29 ps at 0.2517 ns, 23.9 fF | -2.47% 0.60 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | rise_transition | -10.95% 10.58 ps at 0.2517 ns, 23.9 fF | +1.99% 0.70 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_fall | -14.94% 33.29 ps at 1.8852 ns, 23.9 fF | -2.40% 0.52 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | fall_transition | -11.70% 8.55 ps at 0.2517 ns, 23.9 fF | +3.10% 0.60 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_rise | -12.62% 16.28 ps at 0.2517 ns, 23.9 fF | -2.73% 0.67 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | rise_transition | -10.38% 15.57 ps at 0.4851 ns, 23.9 fF | +2.28% 0.77 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_fall | -16.49% 35.17 ps at 1.8852 ns, 23.9 fF | -2.44% 0.53 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | fall_transition | -11.56% 8.46 ps at 0.2517 ns, 23.9 fF | +3.13% 0.60 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_rise | -9.89% 13.64 ps at 0.2517 ns, 23.9 fF | -0.89% 15.00 ps at 2.3099 ns, 480 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | rise_transition | -9.51% 14.71 ps at 0.4851 ns, 23.9 fF | +2.44% 0.74 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_fall | -14.39% 18.65 ps at 0.4851 ns, 23.9 fF | -2.40% 0.53 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | fall_transition | +7.46% 2.63 ps at 0.0576 ns, 23.9 fF | +2.48% 0.56 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_rise | -6.28% 22.56 ps at 1.8852 ns, 12.2 fF | -1.35% 2.33 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A1->Y | default | rise_transition | -5.37% 16.45 ps at 1.8852 ns, 12.2 fF | +1.96% 0.79 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_fall | -9.08% 22.71 ps at 1.8852 ns, 12.2 fF | -2.08% 2.80 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A1->Y | default | fall_transition | -6.10% 17.24 ps at 1.8852 ns, 12.2 fF | +1.81% 0.69 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_rise | -6.68% 14.92 ps at 0.4851 ns, 12.2 fF | -1.61% 0.92 ps at 0.069494 ns, 1 fF |
+| sg13g2_o21ai_1 | A2->Y | default | rise_transition | -7.16% 12.69 ps at 0.4851 ns, 12.2 fF | +2.06% 1.16 ps at 0.069494 ns, 4.0496 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_fall | -14.45% 30.60 ps at 1.8852 ns, 12.2 fF | -1.72% 0.74 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | A2->Y | default | fall_transition | -6.44% 17.97 ps at 1.8852 ns, 12.2 fF | +2.16% 0.77 ps at 0.069494 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_rise | -10.59% 12.43 ps at 0.2517 ns, 12.2 fF | -1.84% 2.29 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | rise_transition | +6.45% 3.66 ps at 0.0576 ns, 12.2 fF | +2.12% 0.68 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_fall | -8.04% 23.24 ps at 1.8852 ns, 12.2 fF | -1.53% 5.38 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | fall_transition | -7.38% 10.40 ps at 0.4851 ns, 12.2 fF | +3.55% 0.74 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_rise | -11.15% 30.23 ps at 1.8852 ns, 12.2 fF | -1.89% 2.33 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | rise_transition | -9.16% 11.93 ps at 0.4851 ns, 12.2 fF | +2.25% 0.72 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_fall | -11.29% 29.25 ps at 1.8852 ns, 12.2 fF | -1.89% 6.12 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | fall_transition | -8.51% 11.51 ps at 0.4851 ns, 12.2 fF | +3.19% 0.77 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_rise | -10.59% 12.43 ps at 0.2517 ns, 12.2 fF | -1.84% 2.29 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | rise_transition | +6.45% 3.66 ps at 0.0576 ns, 12.2 fF | +2.12% 0.68 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_fall | -8.04% 23.24 ps at 1.8852 ns, 12.2 fF | -1.53% 5.38 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | fall_transition | -7.38% 10.40 ps at 0.4851 ns, 12.2 fF | +3.55% 0.74 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_rise | -10.94% 12.69 ps at 0.2517 ns, 12.2 fF | -1.88% 2.31 ps at 0.2067 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | rise_transition | -9.25% 8.37 ps at 0.2517 ns, 12.2 fF | +2.34% 0.75 ps at 0.030494 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_fall | -12.45% 28.20 ps at 1.8852 ns, 12.2 fF | -2.08% 5.93 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | fall_transition | -9.00% 7.72 ps at 0.2517 ns, 12.2 fF | +2.44% 0.73 ps at 0.030494 ns, 7.7383 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a221oi_1 | 21 | 3012 | 14205 | 4.72 | 353 | 3706.3 | 0.261 | 890.6 |
+| sg13g2_a22oi_1 | 12 | 1545 | 7176 | 4.64 | 180 | 1426.0 | 0.199 | 336.1 |
+| sg13g2_a21o_1 | 5 | 360 | 1475 | 4.10 | 38 | 331.1 | 0.224 | 82.8 |
+| sg13g2_a21o_2 | 5 | 456 | 2000 | 4.39 | 52 | 435.5 | 0.218 | 105.1 |
+| sg13g2_a21oi_2 | 5 | 1105 | 5429 | 4.91 | 138 | 786.0 | 0.145 | 186.2 |
+| sg13g2_o21ai_1 | 5 | 673 | 3119 | 4.63 | 80 | 470.1 | 0.151 | 114.3 |
+| all | | 7151 | 33404 | 4.67 | | 7154.9 | 0.214 | 1715.1 |
+
+This run ran 847 of the 847 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 20:04 UTC
 
 Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
