@@ -4,6 +4,336 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 21:18 UTC
+
+Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
+
+Command: `alvos midpoints -corner typ_1p35V_25C -cells {sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 185 min 41 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p35V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a221oi_1 | A1->Y | 9: 0.042388, 0.06399 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | A2->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | B1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | B2->Y | 10: 0.042388, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | C1->Y | 15: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 16: 0.00148304, 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713 | 3 | pass |
+| sg13g2_a22oi_1 | A1->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a22oi_1 | A2->Y | 9: 0.042388, 0.06399 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B1->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B2->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A2->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | B1->X | 9: 0.042388, 0.45943 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | A2->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | B1->X | 9: 0.042388, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A1->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | B1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 14: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185 | 3 | pass |
+| sg13g2_o21ai_1 | A1->Y | 10: 0.042388, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | B1->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.00148304, 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | A1->Y | default | cell_rise | -6.09% 23.15 ps at 1.8852 ns, 12.2 fF | -1.72% 7.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | rise_transition | -2.43% 8.73 ps at 1.8852 ns, 12.2 fF | -1.82% 4.42 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | default | cell_fall | -6.01% 13.19 ps at 0.4851 ns, 12.2 fF | -2.29% 5.62 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | fall_transition | +6.23% 2.97 ps at 0.0576 ns, 1 fF | +1.81% 22.13 ps at 1.8852 ns, 240 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_rise | -8.20% 28.49 ps at 1.8852 ns, 12.2 fF | -2.12% 8.58 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | rise_transition | -2.64% 9.04 ps at 1.8852 ns, 12.2 fF | -2.05% 4.92 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_fall | -6.01% 13.19 ps at 0.4851 ns, 12.2 fF | -2.29% 5.62 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | fall_transition | +8.12% 3.10 ps at 0.0576 ns, 1 fF | -1.95% 7.66 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_rise | -7.83% 27.79 ps at 1.8852 ns, 12.2 fF | -1.91% 7.94 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | rise_transition | -2.25% 7.89 ps at 1.8852 ns, 12.2 fF | -1.98% 4.70 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_fall | -6.34% 13.63 ps at 0.4851 ns, 12.2 fF | -2.35% 5.67 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | fall_transition | +8.52% 3.12 ps at 0.0576 ns, 1 fF | -1.93% 7.59 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_rise | -6.09% 23.15 ps at 1.8852 ns, 12.2 fF | -1.72% 7.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | rise_transition | -2.43% 8.74 ps at 1.8852 ns, 12.2 fF | -1.83% 4.44 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_fall | -6.07% 13.20 ps at 0.4851 ns, 12.2 fF | -2.31% 5.63 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | fall_transition | +6.23% 2.97 ps at 0.0576 ns, 1 fF | +1.81% 22.13 ps at 1.8852 ns, 240 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_rise | -4.68% 19.08 ps at 1.8852 ns, 12.2 fF | -1.44% 6.68 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | rise_transition | -2.80% 10.21 ps at 1.8852 ns, 12.2 fF | -1.75% 4.65 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_fall | -5.82% 21.41 ps at 1.8852 ns, 12.2 fF | -2.30% 9.47 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | fall_transition | -3.92% 13.19 ps at 1.8852 ns, 12.2 fF | -1.61% 5.85 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_rise | -6.16% 23.12 ps at 1.8852 ns, 12.2 fF | -1.78% 7.65 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | rise_transition | -3.35% 11.56 ps at 1.8852 ns, 12.2 fF | -1.96% 5.02 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_fall | -5.82% 21.41 ps at 1.8852 ns, 12.2 fF | -2.30% 9.47 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | fall_transition | -5.30% 16.68 ps at 1.8852 ns, 12.2 fF | +2.08% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_rise | -5.80% 22.27 ps at 1.8852 ns, 12.2 fF | -1.58% 6.96 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | rise_transition | -2.91% 10.33 ps at 1.8852 ns, 12.2 fF | -1.85% 4.75 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_fall | -6.17% 22.09 ps at 1.8852 ns, 12.2 fF | -2.36% 9.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | fall_transition | -5.33% 16.87 ps at 1.8852 ns, 12.2 fF | +2.18% 0.80 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_rise | -4.68% 19.08 ps at 1.8852 ns, 12.2 fF | -1.44% 6.68 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | rise_transition | -2.80% 10.21 ps at 1.8852 ns, 12.2 fF | -1.75% 4.65 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_fall | -5.84% 16.00 ps at 0.9519 ns, 12.2 fF | -2.29% 9.37 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | fall_transition | -3.92% 13.19 ps at 1.8852 ns, 12.2 fF | -1.61% 5.85 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_rise | -6.33% 27.82 ps at 1.8852 ns, 12.2 fF | -1.07% 1.99 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | rise_transition | -3.95% 15.46 ps at 1.8852 ns, 12.2 fF | +1.21% 0.81 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_fall | -7.36% 14.78 ps at 0.4851 ns, 12.2 fF | -1.94% 2.53 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | fall_transition | +6.92% 2.72 ps at 0.0576 ns, 1 fF | +1.59% 2.88 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_rise | -8.71% 31.87 ps at 1.8852 ns, 12.2 fF | -1.41% 2.15 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | rise_transition | +5.69% 2.19 ps at 0.0576 ns, 1 fF | -1.23% 0.61 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_fall | -7.59% 26.08 ps at 1.8852 ns, 12.2 fF | -1.94% 2.51 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | fall_transition | -6.90% 23.67 ps at 1.8852 ns, 12.2 fF | +1.63% 2.82 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_rise | -8.00% 32.92 ps at 1.8852 ns, 12.2 fF | -1.29% 2.19 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | rise_transition | -4.01% 15.28 ps at 1.8852 ns, 12.2 fF | +1.10% 0.88 ps at 0.1353 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_fall | -8.10% 27.22 ps at 1.8852 ns, 12.2 fF | -1.97% 2.55 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | fall_transition | -6.96% 24.22 ps at 1.8852 ns, 12.2 fF | +1.66% 2.86 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_rise | -6.33% 27.82 ps at 1.8852 ns, 12.2 fF | -1.07% 1.99 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | rise_transition | -3.95% 15.46 ps at 1.8852 ns, 12.2 fF | +1.21% 0.81 ps at 0.1353 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_fall | -7.36% 14.78 ps at 0.4851 ns, 12.2 fF | -1.94% 2.53 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | fall_transition | +6.92% 2.72 ps at 0.0576 ns, 1 fF | +1.59% 2.88 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_rise | -5.00% 23.54 ps at 1.8852 ns, 12.2 fF | -1.19% 2.92 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | rise_transition | -4.15% 16.51 ps at 1.8852 ns, 12.2 fF | +0.97% 3.82 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_fall | -7.60% 24.85 ps at 1.8852 ns, 12.2 fF | -1.97% 3.26 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | fall_transition | +4.89% 1.85 ps at 0.0576 ns, 1 fF | +1.78% 0.70 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_rise | -6.59% 26.12 ps at 1.8852 ns, 12.2 fF | -1.44% 2.92 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | rise_transition | -4.82% 17.17 ps at 1.8852 ns, 12.2 fF | +2.23% 1.08 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_fall | -7.77% 25.38 ps at 1.8852 ns, 12.2 fF | -1.95% 3.20 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | fall_transition | -6.07% 18.43 ps at 1.8852 ns, 12.2 fF | +1.97% 0.78 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_rise | -6.07% 26.99 ps at 1.8852 ns, 12.2 fF | -1.31% 2.96 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | rise_transition | -4.47% 17.28 ps at 1.8852 ns, 12.2 fF | +1.56% 0.94 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_fall | -8.26% 26.45 ps at 1.8852 ns, 12.2 fF | -2.02% 3.30 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | fall_transition | -6.10% 18.71 ps at 1.8852 ns, 12.2 fF | +1.98% 0.78 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_rise | -5.00% 23.54 ps at 1.8852 ns, 12.2 fF | -1.19% 2.92 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | rise_transition | -4.15% 16.51 ps at 1.8852 ns, 12.2 fF | +0.97% 3.82 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_fall | -7.67% 25.07 ps at 1.8852 ns, 12.2 fF | -1.97% 3.26 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | fall_transition | +4.89% 1.85 ps at 0.0576 ns, 1 fF | +1.78% 0.70 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_rise | -5.49% 15.77 ps at 0.4851 ns, 12.2 fF | -0.80% 9.26 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | default | rise_transition | -5.76% 18.05 ps at 0.9519 ns, 12.2 fF | -1.14% 1.13 ps at 0.2067 ns, 1.483 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_fall | -11.09% 16.60 ps at 0.4851 ns, 12.2 fF | -1.32% 8.51 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | default | fall_transition | +8.33% 4.07 ps at 0.0576 ns, 12.2 fF | +1.81% 0.58 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_rise | -9.08% 18.92 ps at 0.4851 ns, 12.2 fF | -1.16% 10.71 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | rise_transition | -7.75% 13.99 ps at 0.4851 ns, 12.2 fF | +2.85% 0.87 ps at 0.030494 ns, 1.2415 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_fall | -12.98% 31.42 ps at 1.8852 ns, 12.2 fF | -1.31% 8.37 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | fall_transition | -8.22% 10.13 ps at 0.4851 ns, 12.2 fF | +2.74% 0.61 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_rise | -8.63% 19.95 ps at 0.4851 ns, 12.2 fF | -1.09% 11.20 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | rise_transition | -6.87% 18.53 ps at 0.9519 ns, 12.2 fF | +2.42% 0.90 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_fall | -13.97% 32.76 ps at 1.8852 ns, 12.2 fF | -1.33% 8.51 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | fall_transition | -8.14% 10.06 ps at 0.4851 ns, 12.2 fF | +2.69% 0.60 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_rise | -7.04% 17.46 ps at 0.4851 ns, 12.2 fF | -1.05% 10.96 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | rise_transition | -6.45% 18.00 ps at 0.9519 ns, 12.2 fF | -1.13% 0.83 ps at 0.15182 ns, 1.8412 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_fall | -12.29% 29.72 ps at 1.8852 ns, 12.2 fF | -1.32% 8.46 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | fall_transition | +7.49% 3.29 ps at 0.0576 ns, 12.2 fF | +2.43% 0.59 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_rise | -8.65% 19.86 ps at 0.4851 ns, 12.2 fF | -1.09% 11.22 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | rise_transition | -6.82% 18.39 ps at 0.9519 ns, 12.2 fF | +2.58% 0.95 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_fall | -13.96% 32.76 ps at 1.8852 ns, 12.2 fF | -1.33% 8.51 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | fall_transition | -8.20% 10.12 ps at 0.4851 ns, 12.2 fF | +2.68% 0.60 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_rise | -8.24% 20.73 ps at 0.4851 ns, 12.2 fF | -0.91% 10.24 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | rise_transition | -6.52% 19.00 ps at 0.9519 ns, 12.2 fF | +1.46% 0.67 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_fall | -14.90% 33.97 ps at 1.8852 ns, 12.2 fF | -1.35% 8.62 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | fall_transition | -8.17% 15.79 ps at 0.9519 ns, 12.2 fF | +2.66% 0.59 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_rise | -6.64% 17.92 ps at 0.4851 ns, 12.2 fF | -0.85% 9.75 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | rise_transition | -6.16% 18.63 ps at 0.9519 ns, 12.2 fF | -1.00% 1.01 ps at 0.2067 ns, 2.7306 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_fall | -13.08% 30.77 ps at 1.8852 ns, 12.2 fF | -1.34% 8.57 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | fall_transition | +7.41% 3.25 ps at 0.0576 ns, 12.2 fF | +2.39% 0.58 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_rise | -7.07% 17.40 ps at 0.4851 ns, 12.2 fF | -1.05% 10.97 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | rise_transition | -6.40% 17.87 ps at 0.9519 ns, 12.2 fF | -1.09% 0.80 ps at 0.15182 ns, 1.8412 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_fall | -12.30% 29.73 ps at 1.8852 ns, 12.2 fF | -1.32% 8.46 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | fall_transition | +7.44% 3.27 ps at 0.0576 ns, 12.2 fF | +2.39% 0.58 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_rise | -6.64% 17.92 ps at 0.4851 ns, 12.2 fF | -0.85% 9.75 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | rise_transition | -6.16% 18.63 ps at 0.9519 ns, 12.2 fF | -1.00% 1.01 ps at 0.2067 ns, 2.7306 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_fall | -13.08% 30.77 ps at 1.8852 ns, 12.2 fF | -1.34% 8.57 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | fall_transition | +7.41% 3.25 ps at 0.0576 ns, 12.2 fF | +2.39% 0.58 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_rise | -5.49% 15.77 ps at 0.4851 ns, 12.2 fF | -0.80% 9.26 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | rise_transition | -5.76% 18.05 ps at 0.9519 ns, 12.2 fF | -1.14% 1.13 ps at 0.2067 ns, 1.483 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_fall | -11.09% 16.60 ps at 0.4851 ns, 12.2 fF | -1.32% 8.51 ps at 1.5213 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | fall_transition | +8.33% 4.07 ps at 0.0576 ns, 12.2 fF | +1.81% 0.58 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_rise | -7.44% 25.44 ps at 1.8852 ns, 12.2 fF | -1.64% 3.00 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | rise_transition | +4.43% 1.71 ps at 0.0576 ns, 1 fF | +1.10% 0.77 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_fall | -6.01% 12.69 ps at 0.4851 ns, 12.2 fF | -1.90% 5.78 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | default | fall_transition | +6.53% 2.73 ps at 0.0576 ns, 1 fF | +1.61% 6.85 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_rise | -9.41% 29.09 ps at 1.8852 ns, 12.2 fF | -2.07% 3.35 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | rise_transition | +8.71% 2.48 ps at 0.0576 ns, 1 fF | +1.49% 1.03 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_fall | -6.01% 12.69 ps at 0.4851 ns, 12.2 fF | -1.90% 5.78 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | fall_transition | +8.01% 2.70 ps at 0.0576 ns, 1 fF | -1.67% 2.30 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_rise | -7.44% 25.44 ps at 1.8852 ns, 12.2 fF | -1.64% 3.00 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | rise_transition | -4.31% 14.38 ps at 1.8852 ns, 12.2 fF | +1.10% 0.77 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_fall | -6.53% 13.50 ps at 0.4851 ns, 12.2 fF | -1.93% 5.82 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | fall_transition | +6.53% 2.73 ps at 0.0576 ns, 1 fF | +1.61% 6.85 ps at 0.4851 ns, 86.4 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_rise | -9.39% 29.92 ps at 1.8852 ns, 12.2 fF | -1.84% 3.09 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | rise_transition | +6.53% 2.06 ps at 0.0576 ns, 1 fF | +1.26% 1.02 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_fall | -6.76% 13.82 ps at 0.4851 ns, 12.2 fF | -1.95% 5.84 ps at 0.4851 ns, 31.2 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | fall_transition | +8.64% 2.76 ps at 0.0576 ns, 1 fF | -1.68% 2.29 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_rise | -5.84% 21.52 ps at 1.8852 ns, 12.2 fF | -2.07% 8.66 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | rise_transition | -3.98% 13.39 ps at 1.8852 ns, 12.2 fF | -1.72% 2.60 ps at 0.9519 ns, 1 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_fall | -5.97% 21.29 ps at 1.8852 ns, 12.2 fF | -2.28% 9.14 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | fall_transition | +4.46% 1.80 ps at 0.0576 ns, 1 fF | -1.72% 6.01 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_rise | -7.18% 24.15 ps at 1.8852 ns, 12.2 fF | -2.35% 9.08 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | rise_transition | +6.37% 2.15 ps at 0.0576 ns, 1 fF | -1.89% 6.87 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_fall | -5.97% 21.29 ps at 1.8852 ns, 12.2 fF | -2.28% 9.14 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | fall_transition | -5.60% 16.84 ps at 1.8852 ns, 12.2 fF | -1.89% 6.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_rise | -5.84% 21.52 ps at 1.8852 ns, 12.2 fF | -2.07% 8.66 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | rise_transition | -4.48% 15.05 ps at 1.8852 ns, 12.2 fF | -1.66% 2.76 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_fall | -6.32% 16.51 ps at 0.9519 ns, 12.2 fF | -2.32% 9.17 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | fall_transition | +4.46% 1.80 ps at 0.0576 ns, 1 fF | -1.72% 6.01 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_rise | -7.09% 24.57 ps at 1.8852 ns, 12.2 fF | -2.23% 8.90 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | rise_transition | -4.74% 15.59 ps at 1.8852 ns, 12.2 fF | -1.82% 2.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_fall | -6.72% 23.08 ps at 1.8852 ns, 12.2 fF | -2.40% 9.33 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | fall_transition | -5.87% 17.68 ps at 1.8852 ns, 12.2 fF | -1.92% 6.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_rise | -6.24% 14.80 ps at 0.4851 ns, 12.2 fF | -1.78% 2.78 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | rise_transition | -6.45% 17.22 ps at 0.9519 ns, 12.2 fF | +2.17% 1.14 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_fall | -9.95% 30.05 ps at 1.8852 ns, 12.2 fF | -1.87% 2.91 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | fall_transition | +6.54% 1.97 ps at 0.0576 ns, 1 fF | +1.95% 0.80 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_rise | -7.90% 15.52 ps at 0.4851 ns, 12.2 fF | -2.35% 4.03 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | rise_transition | -7.67% 12.74 ps at 0.4851 ns, 12.2 fF | +2.31% 1.45 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_fall | -10.07% 30.42 ps at 1.8852 ns, 12.2 fF | -1.89% 2.91 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | fall_transition | -6.23% 18.09 ps at 1.8852 ns, 12.2 fF | +2.00% 0.98 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_rise | -7.41% 16.51 ps at 0.4851 ns, 12.2 fF | -1.92% 2.76 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | rise_transition | -7.02% 18.22 ps at 0.9519 ns, 12.2 fF | +2.13% 1.22 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_fall | -10.81% 31.84 ps at 1.8852 ns, 12.2 fF | -1.90% 2.94 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | fall_transition | -6.36% 18.74 ps at 1.8852 ns, 12.2 fF | +2.03% 0.99 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_rise | -6.24% 14.80 ps at 0.4851 ns, 12.2 fF | -1.78% 2.78 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | rise_transition | -6.45% 17.22 ps at 0.9519 ns, 12.2 fF | +2.17% 1.14 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_fall | -9.91% 29.82 ps at 1.8852 ns, 12.2 fF | -1.87% 2.91 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | fall_transition | +6.54% 1.97 ps at 0.0576 ns, 1 fF | +1.95% 0.80 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_rise | -7.50% 16.73 ps at 0.4851 ns, 12.2 fF | -1.49% 3.52 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | rise_transition | +7.41% 3.00 ps at 0.0576 ns, 1 fF | -1.70% 1.03 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_fall | -9.56% 23.12 ps at 0.9519 ns, 12.2 fF | -1.93% 1.74 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | fall_transition | +5.57% 4.43 ps at 0.0966 ns, 12.2 fF | +1.96% 2.02 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_rise | -10.32% 31.60 ps at 1.8852 ns, 12.2 fF | -2.07% 1.88 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | rise_transition | -8.02% 13.00 ps at 0.4851 ns, 12.2 fF | +3.22% 0.81 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_fall | -9.86% 31.27 ps at 1.8852 ns, 12.2 fF | -1.95% 1.73 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | fall_transition | -7.73% 11.44 ps at 0.4851 ns, 12.2 fF | +2.12% 2.01 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_rise | -9.30% 32.91 ps at 1.8852 ns, 12.2 fF | -1.70% 3.81 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | rise_transition | -7.26% 13.30 ps at 0.4851 ns, 12.2 fF | +2.97% 0.90 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_fall | -10.64% 32.81 ps at 1.8852 ns, 12.2 fF | -1.97% 1.76 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | fall_transition | -7.64% 11.33 ps at 0.4851 ns, 12.2 fF | +2.15% 2.04 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_rise | -7.50% 16.73 ps at 0.4851 ns, 12.2 fF | -1.49% 3.52 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | rise_transition | +7.41% 3.00 ps at 0.0576 ns, 1 fF | -1.70% 1.03 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_fall | -9.56% 23.12 ps at 0.9519 ns, 12.2 fF | -1.93% 1.74 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | fall_transition | +5.57% 4.43 ps at 0.0966 ns, 12.2 fF | +1.96% 2.02 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_rise | -4.16% 14.23 ps at 1.8852 ns, 12.2 fF | -1.72% 3.04 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | rise_transition | -4.06% 3.79 ps at 2.5074 ns, 12.2 fF | -2.04% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_fall | -4.96% 13.50 ps at 1.8852 ns, 12.2 fF | -1.94% 5.58 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | A1->X | default | fall_transition | -5.82% 4.78 ps at 1.8852 ns, 12.2 fF | -2.12% 0.90 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_rise | -4.21% 13.79 ps at 1.8852 ns, 12.2 fF | -1.66% 3.66 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | rise_transition | -4.41% 3.98 ps at 2.5074 ns, 12.2 fF | -2.20% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_fall | -4.28% 13.18 ps at 1.8852 ns, 12.2 fF | -1.43% 3.08 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | fall_transition | -5.32% 4.11 ps at 1.8852 ns, 12.2 fF | -2.03% 0.83 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_rise | -6.14% 15.76 ps at 1.8852 ns, 12.2 fF | -2.25% 6.15 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | default | rise_transition | +6.02% 3.19 ps at 0.2517 ns, 12.2 fF | -1.71% 0.93 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_fall | -3.96% 13.62 ps at 1.8852 ns, 12.2 fF | -1.53% 5.46 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | default | fall_transition | -4.41% 3.58 ps at 1.8852 ns, 12.2 fF | -1.44% 1.04 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_rise | -5.63% 13.46 ps at 1.8852 ns, 12.2 fF | -2.04% 5.18 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | rise_transition | +5.21% 2.71 ps at 0.3294 ns, 12.2 fF | -1.64% 1.22 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_fall | -4.63% 12.62 ps at 1.8852 ns, 12.2 fF | -1.72% 4.92 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | fall_transition | -4.44% 3.47 ps at 1.8852 ns, 12.2 fF | -1.35% 0.94 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_rise | -6.04% 13.75 ps at 1.8852 ns, 12.2 fF | -2.23% 5.42 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | rise_transition | +5.21% 2.72 ps at 0.3294 ns, 12.2 fF | -1.70% 1.28 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_fall | -4.20% 10.01 ps at 0.9519 ns, 12.2 fF | -1.56% 5.07 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | fall_transition | -4.41% 3.58 ps at 1.8852 ns, 12.2 fF | -1.44% 1.04 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_rise | -6.14% 15.76 ps at 1.8852 ns, 12.2 fF | -2.25% 6.15 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | rise_transition | +6.02% 3.19 ps at 0.2517 ns, 12.2 fF | -1.71% 0.93 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_fall | -3.96% 13.62 ps at 1.8852 ns, 12.2 fF | -1.53% 5.46 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | fall_transition | -4.11% 3.65 ps at 2.5074 ns, 12.2 fF | -1.28% 0.90 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_rise | -4.88% 13.30 ps at 0.9519 ns, 23.9 fF | -1.99% 7.23 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | rise_transition | -4.57% 4.21 ps at 1.8852 ns, 23.9 fF | -1.71% 1.32 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_fall | -4.70% 5.84 ps at 0.0186 ns, 23.9 fF | -1.90% 6.81 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | fall_transition | -5.30% 4.70 ps at 1.8852 ns, 23.9 fF | -1.57% 1.17 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_rise | -4.90% 16.24 ps at 1.8852 ns, 23.9 fF | -2.04% 7.04 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | rise_transition | -4.78% 4.17 ps at 1.8852 ns, 23.9 fF | -1.87% 1.34 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_fall | -4.62% 6.81 ps at 0.0576 ns, 23.9 fF | -1.71% 6.70 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | fall_transition | -5.07% 4.29 ps at 1.8852 ns, 23.9 fF | -1.53% 1.09 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_rise | -6.85% 15.03 ps at 0.9519 ns, 23.9 fF | -2.33% 4.10 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | rise_transition | +5.25% 2.64 ps at 0.174 ns, 23.9 fF | -2.54% 0.96 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_fall | -4.84% 6.07 ps at 0.0186 ns, 23.9 fF | -1.48% 3.19 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | fall_transition | -4.50% 4.14 ps at 1.8852 ns, 23.9 fF | +3.75% 0.79 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_rise | -6.31% 15.87 ps at 1.8852 ns, 23.9 fF | -2.13% 3.97 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | rise_transition | -4.96% 4.54 ps at 1.8852 ns, 23.9 fF | -1.71% 0.96 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_fall | -4.97% 4.69 ps at 0.0186 ns, 23.9 fF | -1.60% 2.18 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | fall_transition | -4.64% 4.08 ps at 1.8852 ns, 23.9 fF | -1.44% 0.81 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_rise | -6.70% 16.15 ps at 1.8852 ns, 23.9 fF | -2.24% 4.10 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | rise_transition | -5.01% 4.63 ps at 1.8852 ns, 23.9 fF | -1.73% 0.97 ps at 0.9519 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_fall | -5.16% 5.84 ps at 0.0186 ns, 23.9 fF | -1.47% 2.24 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | fall_transition | -4.50% 4.14 ps at 1.8852 ns, 23.9 fF | -1.44% 0.55 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_rise | -6.85% 15.03 ps at 0.9519 ns, 23.9 fF | -2.33% 4.10 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | rise_transition | +5.25% 2.64 ps at 0.174 ns, 23.9 fF | -2.54% 0.96 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_fall | -4.84% 6.07 ps at 0.0186 ns, 23.9 fF | -1.48% 3.19 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | fall_transition | -4.69% 4.23 ps at 1.8852 ns, 23.9 fF | +3.72% 0.78 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_rise | -13.27% 38.83 ps at 1.8852 ns, 23.9 fF | -1.99% 3.91 ps at 1.5213 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | rise_transition | -6.02% 18.57 ps at 1.8852 ns, 23.9 fF | +2.50% 0.43 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_fall | -9.44% 13.32 ps at 0.2517 ns, 23.9 fF | -2.07% 1.77 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | fall_transition | -9.38% 20.18 ps at 0.9519 ns, 23.9 fF | +3.08% 0.62 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_rise | -9.73% 31.07 ps at 1.8852 ns, 23.9 fF | -1.82% 0.97 ps at 0.069494 ns, 1 fF |
+| sg13g2_a21oi_2 | A2->Y | default | rise_transition | -6.74% 20.83 ps at 1.8852 ns, 23.9 fF | +1.97% 0.71 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_fall | -9.44% 29.51 ps at 1.8852 ns, 23.9 fF | -2.02% 1.67 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | fall_transition | -8.03% 23.00 ps at 1.8852 ns, 23.9 fF | +1.99% 0.88 ps at 0.069494 ns, 12.367 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_rise | -9.55% 20.03 ps at 0.4851 ns, 23.9 fF | -1.67% 2.67 ps at 0.2517 ns, 23.415 fF |
+| sg13g2_a21oi_2 | B1->Y | default | rise_transition | -9.37% 16.52 ps at 0.4851 ns, 23.9 fF | +3.18% 0.84 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_fall | -15.05% 35.27 ps at 1.8852 ns, 23.9 fF | -2.06% 2.68 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | default | fall_transition | +7.91% 3.18 ps at 0.0576 ns, 23.9 fF | +2.01% 3.09 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_rise | -13.35% 17.67 ps at 0.2517 ns, 23.9 fF | -1.93% 3.20 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | rise_transition | -11.19% 16.98 ps at 0.4851 ns, 23.9 fF | +2.40% 0.77 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_fall | -16.05% 37.62 ps at 1.8852 ns, 23.9 fF | -2.05% 2.65 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | fall_transition | -11.57% 9.09 ps at 0.2517 ns, 23.9 fF | +2.05% 3.06 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_rise | -12.17% 18.37 ps at 0.2517 ns, 23.9 fF | -1.76% 2.62 ps at 0.2517 ns, 23.415 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | rise_transition | -10.36% 17.71 ps at 0.4851 ns, 23.9 fF | +2.63% 0.85 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_fall | -17.62% 39.70 ps at 1.8852 ns, 23.9 fF | -2.08% 2.69 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | fall_transition | -11.42% 13.54 ps at 0.4851 ns, 23.9 fF | +2.07% 3.09 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_rise | -9.55% 20.03 ps at 0.4851 ns, 23.9 fF | -1.67% 2.67 ps at 0.2517 ns, 23.415 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | rise_transition | -9.37% 16.52 ps at 0.4851 ns, 23.9 fF | +3.18% 0.84 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_fall | -15.05% 27.57 ps at 0.9519 ns, 23.9 fF | -2.06% 2.68 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | fall_transition | +7.91% 3.18 ps at 0.0576 ns, 23.9 fF | +2.01% 3.09 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_rise | -6.11% 25.08 ps at 1.8852 ns, 12.2 fF | -1.30% 2.58 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A1->Y | default | rise_transition | -5.11% 17.36 ps at 1.8852 ns, 12.2 fF | +2.13% 0.96 ps at 0.069494 ns, 1 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_fall | -9.12% 25.58 ps at 1.8852 ns, 12.2 fF | -2.10% 3.18 ps at 0.4851 ns, 7.7383 fF |
+| sg13g2_o21ai_1 | A1->Y | default | fall_transition | -6.05% 18.41 ps at 1.8852 ns, 12.2 fF | +2.08% 0.78 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_rise | -6.82% 17.48 ps at 0.4851 ns, 12.2 fF | -1.35% 1.80 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_o21ai_1 | A2->Y | default | rise_transition | -7.21% 19.63 ps at 0.9519 ns, 12.2 fF | +2.29% 1.17 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_fall | -14.23% 34.33 ps at 1.8852 ns, 12.2 fF | -1.86% 1.57 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_o21ai_1 | A2->Y | default | fall_transition | -6.43% 19.24 ps at 1.8852 ns, 12.2 fF | +2.24% 0.91 ps at 0.069494 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_rise | -10.58% 14.13 ps at 0.2517 ns, 12.2 fF | -1.42% 1.27 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | default | rise_transition | +5.49% 4.18 ps at 0.0966 ns, 12.2 fF | +2.19% 0.74 ps at 0.030494 ns, 3.2618 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_fall | -8.29% 26.02 ps at 1.8852 ns, 12.2 fF | -1.22% 1.08 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | default | fall_transition | -7.50% 11.47 ps at 0.4851 ns, 12.2 fF | +3.21% 0.77 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_rise | -11.03% 14.57 ps at 0.2517 ns, 12.2 fF | -1.43% 1.26 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | rise_transition | -9.24% 13.33 ps at 0.4851 ns, 12.2 fF | +3.47% 0.75 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_fall | -11.60% 32.61 ps at 1.8852 ns, 12.2 fF | -1.36% 1.23 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | fall_transition | -8.59% 12.63 ps at 0.4851 ns, 12.2 fF | +3.14% 0.77 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_rise | -10.58% 14.13 ps at 0.2517 ns, 12.2 fF | -1.42% 1.27 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | rise_transition | +5.49% 4.18 ps at 0.0966 ns, 12.2 fF | +2.19% 0.74 ps at 0.030494 ns, 3.2618 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_fall | -8.29% 26.02 ps at 1.8852 ns, 12.2 fF | -1.22% 1.08 ps at 0.1353 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | fall_transition | -7.50% 11.47 ps at 0.4851 ns, 12.2 fF | +3.21% 0.77 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_rise | -10.90% 14.39 ps at 0.2517 ns, 12.2 fF | -1.42% 1.24 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | rise_transition | -9.32% 13.39 ps at 0.4851 ns, 12.2 fF | +2.83% 0.75 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_fall | -12.69% 31.51 ps at 1.8852 ns, 12.2 fF | -1.47% 1.40 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | fall_transition | -9.08% 12.22 ps at 0.4851 ns, 12.2 fF | +3.11% 0.72 ps at 0.030494 ns, 4.0496 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a221oi_1 | 21 | 3345 | 15870 | 4.74 | 395 | 4325.9 | 0.273 | 1101.6 |
+| sg13g2_a22oi_1 | 12 | 1326 | 5970 | 4.50 | 150 | 1352.8 | 0.227 | 350.5 |
+| sg13g2_a21o_1 | 5 | 405 | 1715 | 4.23 | 44 | 372.4 | 0.217 | 95.7 |
+| sg13g2_a21o_2 | 5 | 396 | 1676 | 4.23 | 44 | 379.4 | 0.226 | 101.9 |
+| sg13g2_a21oi_2 | 5 | 768 | 3668 | 4.78 | 94 | 598.3 | 0.163 | 132.8 |
+| sg13g2_o21ai_1 | 5 | 788 | 3719 | 4.72 | 96 | 587.8 | 0.158 | 132.8 |
+| all | | 7028 | 32618 | 4.64 | | 7616.5 | 0.234 | 1915.4 |
+
+This run ran 829 of the 829 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 20:04 UTC
 
 Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
