@@ -4,6 +4,336 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 21:31 UTC
+
+Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 174 min 49 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a221oi_1 | A1->Y | 9: 0.042388, 0.06399 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | A2->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | B1->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | B2->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | C1->Y | 14: 0.042388, 0.06399, 0.12965, 0.45943, 0.89963, 1.7796, 2.1124 | 15: 0.00148304, 0.0021994, 0.00326179, 0.00397221, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 4 | pass |
+| sg13g2_a22oi_1 | A1->Y | 10: 0.042388, 0.06399, 1.7796 | 11: 0.0021994, 0.00326179, 0.00483736, 0.0106393 | 3 | pass |
+| sg13g2_a22oi_1 | A2->Y | 9: 0.042388, 0.06399 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B1->Y | 12: 0.042388, 0.45943, 0.89963, 1.7796, 2.1124 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B2->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A1->X | 9: 0.89963, 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A2->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | B1->X | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_2 | A1->X | 10: 0.45943, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | A2->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | B1->X | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A1->Y | 14: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796, 2.1124 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 11: 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | B1->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 15: 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378, 0.0604185, 0.100542 | 3 | pass |
+| sg13g2_o21ai_1 | A1->Y | 10: 0.042388, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_o21ai_1 | A2->Y | 13: 0.042388, 0.45943, 0.89963, 1.4992, 1.7796, 2.1124 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | B1->Y | 13: 0.042388, 0.06399, 0.23941, 0.45943, 0.89963, 1.7796 | 13: 0.0021994, 0.00326179, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | A1->Y | default | cell_rise | -6.23% 19.69 ps at 1.8852 ns, 12.2 fF | -1.87% 6.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | rise_transition | -2.45% 8.32 ps at 1.8852 ns, 12.2 fF | -1.42% 2.14 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | default | cell_fall | -5.93% 8.40 ps at 0.2517 ns, 12.2 fF | -2.20% 4.58 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | fall_transition | +6.48% 2.81 ps at 0.0576 ns, 1 fF | +1.58% 10.15 ps at 0.9519 ns, 144 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_rise | -8.27% 23.70 ps at 1.8852 ns, 12.2 fF | -2.23% 7.48 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | rise_transition | +3.94% 1.42 ps at 0.0576 ns, 1 fF | -1.70% 2.46 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_fall | -5.93% 8.40 ps at 0.2517 ns, 12.2 fF | -2.20% 4.58 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | fall_transition | +8.38% 2.95 ps at 0.0576 ns, 1 fF | -1.75% 6.53 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_rise | -7.97% 23.51 ps at 1.8852 ns, 12.2 fF | -2.09% 7.23 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | rise_transition | +2.69% 1.14 ps at 0.0576 ns, 1 fF | -1.73% 2.51 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_fall | -6.30% 8.75 ps at 0.2517 ns, 12.2 fF | -2.27% 4.64 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | fall_transition | +8.04% 2.73 ps at 0.0576 ns, 1 fF | -1.70% 6.46 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_rise | -6.23% 19.69 ps at 1.8852 ns, 12.2 fF | -1.87% 6.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | rise_transition | -2.45% 8.32 ps at 1.8852 ns, 12.2 fF | -1.42% 2.14 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_fall | -5.93% 8.35 ps at 0.2517 ns, 12.2 fF | -2.20% 4.57 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | fall_transition | +6.48% 2.81 ps at 0.0576 ns, 1 fF | +1.58% 10.15 ps at 0.9519 ns, 144 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_rise | -4.60% 15.96 ps at 1.8852 ns, 12.2 fF | -1.52% 5.96 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | rise_transition | -2.67% 9.13 ps at 1.8852 ns, 12.2 fF | -1.26% 1.95 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_fall | -5.91% 12.96 ps at 0.9519 ns, 12.2 fF | -2.36% 7.52 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | fall_transition | +4.60% 1.94 ps at 0.0576 ns, 1 fF | +1.69% 0.74 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_rise | -5.95% 18.90 ps at 1.8852 ns, 12.2 fF | -1.81% 6.55 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | rise_transition | -3.00% 9.69 ps at 1.8852 ns, 12.2 fF | +1.77% 0.79 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_fall | -6.07% 17.03 ps at 1.8852 ns, 12.2 fF | -2.36% 7.52 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | fall_transition | +5.97% 2.05 ps at 0.0576 ns, 1 fF | +2.22% 0.79 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_rise | -5.68% 18.57 ps at 1.8852 ns, 12.2 fF | -1.68% 6.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | rise_transition | -2.75% 9.14 ps at 1.8852 ns, 12.2 fF | -1.54% 2.25 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_fall | -6.53% 17.57 ps at 1.8852 ns, 12.2 fF | -2.45% 7.55 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | fall_transition | +6.07% 1.98 ps at 0.0576 ns, 1 fF | +1.87% 0.76 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_rise | -4.60% 15.96 ps at 1.8852 ns, 12.2 fF | -1.52% 5.96 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | rise_transition | -2.67% 9.13 ps at 1.8852 ns, 12.2 fF | -1.26% 1.95 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_fall | -5.69% 12.39 ps at 0.9519 ns, 12.2 fF | -2.34% 7.43 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | fall_transition | +4.60% 1.94 ps at 0.0576 ns, 1 fF | +1.69% 0.74 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_rise | -5.98% 23.33 ps at 1.8852 ns, 12.2 fF | -0.94% 1.48 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | rise_transition | -3.67% 13.21 ps at 1.8852 ns, 12.2 fF | +2.06% 1.12 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_fall | -7.19% 15.54 ps at 0.9519 ns, 12.2 fF | -2.02% 0.97 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | default | fall_transition | +6.19% 2.24 ps at 0.0576 ns, 1 fF | +2.19% 1.28 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_rise | -8.38% 26.53 ps at 1.8852 ns, 12.2 fF | -1.91% 1.11 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | rise_transition | +6.62% 2.32 ps at 0.0576 ns, 1 fF | +2.07% 0.84 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_fall | -7.87% 21.45 ps at 1.8852 ns, 12.2 fF | -2.03% 0.95 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | fall_transition | -6.45% 21.14 ps at 1.8852 ns, 12.2 fF | +2.44% 1.25 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_rise | -7.54% 27.60 ps at 1.8852 ns, 12.2 fF | -1.18% 0.78 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | rise_transition | +5.61% 2.42 ps at 0.0576 ns, 1 fF | +2.11% 0.95 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_fall | -8.72% 22.60 ps at 1.8852 ns, 12.2 fF | -2.08% 0.99 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | fall_transition | -6.57% 21.94 ps at 1.8852 ns, 12.2 fF | +2.48% 1.27 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_rise | -5.98% 23.33 ps at 1.8852 ns, 12.2 fF | -0.94% 1.48 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | rise_transition | -3.67% 13.21 ps at 1.8852 ns, 12.2 fF | +2.06% 1.12 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_fall | -7.27% 19.79 ps at 1.8852 ns, 12.2 fF | -2.02% 0.97 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | fall_transition | +6.19% 2.24 ps at 0.0576 ns, 1 fF | +2.19% 1.28 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_rise | -4.53% 19.14 ps at 1.8852 ns, 12.2 fF | -1.15% 3.19 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | default | rise_transition | -3.70% 13.41 ps at 1.8852 ns, 12.2 fF | +1.77% 1.13 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_fall | -8.24% 19.88 ps at 1.8852 ns, 12.2 fF | -2.27% 4.05 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | default | fall_transition | +5.22% 1.78 ps at 0.0576 ns, 1 fF | +1.68% 0.73 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_rise | -6.06% 21.18 ps at 1.8852 ns, 12.2 fF | -1.40% 3.29 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | rise_transition | +4.85% 2.09 ps at 0.0576 ns, 1 fF | +1.86% 0.83 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_fall | -8.50% 20.53 ps at 1.8852 ns, 12.2 fF | -2.25% 3.97 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | fall_transition | -5.66% 16.51 ps at 1.8852 ns, 12.2 fF | +1.73% 0.69 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_rise | -5.50% 22.00 ps at 1.8852 ns, 12.2 fF | -1.24% 3.27 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | rise_transition | -3.98% 14.03 ps at 1.8852 ns, 12.2 fF | +1.89% 1.03 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_fall | -9.42% 21.64 ps at 1.8852 ns, 12.2 fF | -2.35% 4.14 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | fall_transition | -5.75% 17.05 ps at 1.8852 ns, 12.2 fF | +1.75% 0.70 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_rise | -4.53% 19.14 ps at 1.8852 ns, 12.2 fF | -1.15% 3.19 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | rise_transition | -3.70% 13.41 ps at 1.8852 ns, 12.2 fF | +1.77% 1.13 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_fall | -8.10% 19.42 ps at 1.8852 ns, 12.2 fF | -2.27% 4.05 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | fall_transition | +5.22% 1.78 ps at 0.0576 ns, 1 fF | +1.68% 0.73 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_rise | -4.89% 12.50 ps at 0.4851 ns, 12.2 fF | -1.11% 1.95 ps at 0.2517 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | default | rise_transition | -4.54% 17.30 ps at 1.8852 ns, 12.2 fF | -1.54% 1.93 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_fall | -10.68% 12.88 ps at 0.4851 ns, 12.2 fF | -2.13% 3.14 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | default | fall_transition | +8.14% 3.60 ps at 0.0576 ns, 12.2 fF | +1.69% 3.55 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_rise | -8.40% 11.80 ps at 0.2517 ns, 12.2 fF | -1.43% 2.08 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | rise_transition | -6.84% 11.14 ps at 0.4851 ns, 12.2 fF | +2.21% 0.78 ps at 0.030494 ns, 2.7306 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_fall | -15.45% 25.75 ps at 1.8852 ns, 12.2 fF | -2.14% 3.10 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | fall_transition | -7.70% 13.83 ps at 0.9519 ns, 12.2 fF | +1.75% 3.52 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_rise | -7.55% 11.90 ps at 0.2517 ns, 12.2 fF | -1.35% 2.21 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | rise_transition | -6.31% 11.44 ps at 0.4851 ns, 12.2 fF | +2.25% 0.87 ps at 0.030494 ns, 1.8412 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_fall | -17.57% 27.10 ps at 1.8852 ns, 12.2 fF | -2.16% 3.14 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | fall_transition | -7.83% 14.24 ps at 0.9519 ns, 12.2 fF | +1.75% 3.53 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_rise | -6.06% 13.30 ps at 0.4851 ns, 12.2 fF | -1.26% 2.20 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | rise_transition | -5.73% 10.85 ps at 0.4851 ns, 12.2 fF | -1.42% 0.80 ps at 0.11312 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_fall | -13.51% 22.35 ps at 1.8852 ns, 12.2 fF | -2.14% 3.13 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | fall_transition | +7.13% 2.85 ps at 0.0576 ns, 12.2 fF | +1.72% 3.54 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_rise | -7.54% 11.75 ps at 0.2517 ns, 12.2 fF | -1.38% 2.24 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | rise_transition | -6.20% 11.25 ps at 0.4851 ns, 12.2 fF | +2.10% 0.82 ps at 0.030494 ns, 1.8412 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_fall | -17.54% 27.06 ps at 1.8852 ns, 12.2 fF | -2.16% 3.14 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | fall_transition | -7.86% 14.29 ps at 0.9519 ns, 12.2 fF | +1.75% 3.53 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_rise | -7.10% 15.87 ps at 0.4851 ns, 12.2 fF | -1.19% 1.78 ps at 0.2517 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | rise_transition | -5.70% 11.43 ps at 0.4851 ns, 12.2 fF | +2.26% 0.91 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_fall | -20.19% 27.53 ps at 2.5074 ns, 12.2 fF | -2.19% 3.18 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | fall_transition | -7.94% 14.59 ps at 0.9519 ns, 12.2 fF | +1.76% 3.55 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_rise | -5.78% 13.86 ps at 0.4851 ns, 12.2 fF | -1.18% 1.93 ps at 0.2517 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | rise_transition | -5.13% 10.76 ps at 0.4851 ns, 12.2 fF | -1.55% 1.94 ps at 0.2517 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_fall | -15.07% 23.38 ps at 1.8852 ns, 12.2 fF | -2.16% 3.16 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | fall_transition | +7.08% 2.83 ps at 0.0576 ns, 12.2 fF | +1.73% 3.55 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_rise | -6.08% 13.26 ps at 0.4851 ns, 12.2 fF | -1.29% 2.24 ps at 0.2517 ns, 13.209 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | rise_transition | -5.66% 10.72 ps at 0.4851 ns, 12.2 fF | +1.97% 0.82 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_fall | -13.52% 22.38 ps at 1.8852 ns, 12.2 fF | -2.14% 3.13 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | fall_transition | +7.06% 2.83 ps at 0.0576 ns, 12.2 fF | +1.72% 3.54 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_rise | -5.78% 13.86 ps at 0.4851 ns, 12.2 fF | -1.18% 1.93 ps at 0.2517 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | rise_transition | -5.13% 10.76 ps at 0.4851 ns, 12.2 fF | -1.55% 1.94 ps at 0.2517 ns, 6.0057 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_fall | -15.07% 23.38 ps at 1.8852 ns, 12.2 fF | -2.16% 3.16 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | fall_transition | +7.08% 2.83 ps at 0.0576 ns, 12.2 fF | +1.73% 3.55 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_rise | -4.89% 12.50 ps at 0.4851 ns, 12.2 fF | -1.11% 1.95 ps at 0.2517 ns, 8.9066 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | rise_transition | -4.54% 17.30 ps at 1.8852 ns, 12.2 fF | -1.54% 1.93 ps at 0.2517 ns, 4.8374 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_fall | -11.17% 18.86 ps at 1.8852 ns, 12.2 fF | -2.13% 3.14 ps at 0.2517 ns, 31.2 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | fall_transition | +8.14% 3.60 ps at 0.0576 ns, 12.2 fF | +1.69% 3.55 ps at 0.2517 ns, 86.4 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_rise | -7.43% 21.01 ps at 1.8852 ns, 12.2 fF | -2.00% 5.14 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | rise_transition | +5.84% 2.05 ps at 0.0576 ns, 1 fF | -1.29% 2.40 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_fall | -5.75% 7.87 ps at 0.2517 ns, 12.2 fF | -2.13% 5.67 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | fall_transition | +6.18% 2.36 ps at 0.0576 ns, 1 fF | -1.57% 3.94 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_rise | -9.30% 23.61 ps at 1.8852 ns, 12.2 fF | -2.42% 5.67 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | rise_transition | +8.36% 2.25 ps at 0.0576 ns, 1 fF | +1.51% 1.50 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_fall | -5.75% 7.87 ps at 0.2517 ns, 12.2 fF | -2.13% 5.67 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | fall_transition | -5.78% 18.43 ps at 1.8852 ns, 12.2 fF | -1.78% 4.21 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_rise | -7.43% 21.01 ps at 1.8852 ns, 12.2 fF | -2.00% 5.14 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | rise_transition | +5.84% 2.05 ps at 0.0576 ns, 1 fF | -1.29% 2.40 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_fall | -6.27% 8.40 ps at 0.2517 ns, 12.2 fF | -2.18% 4.34 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | fall_transition | +6.18% 2.36 ps at 0.0576 ns, 1 fF | -1.57% 3.94 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_rise | -9.38% 24.66 ps at 1.8852 ns, 12.2 fF | -2.21% 5.38 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | rise_transition | +6.77% 1.96 ps at 0.0576 ns, 1 fF | -1.35% 2.44 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_fall | -6.55% 8.67 ps at 0.2517 ns, 12.2 fF | -2.26% 5.82 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | fall_transition | -6.08% 19.63 ps at 1.8852 ns, 12.2 fF | -1.78% 4.21 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_rise | -5.54% 17.30 ps at 1.8852 ns, 12.2 fF | -2.01% 7.14 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | rise_transition | +4.34% 1.80 ps at 0.0576 ns, 1 fF | -1.44% 4.98 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_fall | -6.15% 17.08 ps at 1.8852 ns, 12.2 fF | -2.34% 7.38 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | fall_transition | +5.03% 1.82 ps at 0.0576 ns, 1 fF | -1.60% 5.29 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_rise | -6.73% 19.15 ps at 1.8852 ns, 12.2 fF | -2.27% 7.42 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | rise_transition | +7.64% 2.40 ps at 0.0576 ns, 1 fF | -1.63% 5.45 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_fall | -6.15% 17.08 ps at 1.8852 ns, 12.2 fF | -2.34% 7.38 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | fall_transition | -5.18% 14.70 ps at 1.8852 ns, 12.2 fF | -1.76% 5.48 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_rise | -5.54% 17.30 ps at 1.8852 ns, 12.2 fF | -2.01% 7.14 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | rise_transition | +4.34% 1.80 ps at 0.0576 ns, 1 fF | -1.44% 4.98 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_fall | -6.11% 12.80 ps at 0.9519 ns, 12.2 fF | -2.36% 7.34 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | fall_transition | +5.03% 1.82 ps at 0.0576 ns, 1 fF | -1.60% 5.29 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_rise | -6.72% 19.75 ps at 1.8852 ns, 12.2 fF | -2.17% 7.34 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | rise_transition | +5.55% 1.95 ps at 0.0576 ns, 1 fF | -1.49% 5.06 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_fall | -7.00% 18.42 ps at 1.8852 ns, 12.2 fF | -2.47% 7.48 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | fall_transition | -5.39% 15.52 ps at 1.8852 ns, 12.2 fF | -1.77% 5.58 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_rise | -5.44% 11.31 ps at 0.4851 ns, 12.2 fF | -1.74% 3.17 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | rise_transition | +5.98% 2.59 ps at 0.0576 ns, 1 fF | +1.82% 1.06 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_fall | -10.91% 24.64 ps at 1.8852 ns, 12.2 fF | -1.96% 2.57 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | fall_transition | +4.16% 2.70 ps at 0.0576 ns, 12.2 fF | +1.81% 0.91 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_rise | -7.40% 9.68 ps at 0.2517 ns, 12.2 fF | -2.36% 3.56 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | rise_transition | -6.82% 10.38 ps at 0.4851 ns, 12.2 fF | +2.16% 1.23 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_fall | -10.97% 24.76 ps at 1.8852 ns, 12.2 fF | -1.96% 2.53 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | fall_transition | -5.86% 16.07 ps at 1.8852 ns, 12.2 fF | +2.00% 0.86 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_rise | -6.66% 10.02 ps at 0.2517 ns, 12.2 fF | -2.00% 3.48 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | rise_transition | -6.28% 10.80 ps at 0.4851 ns, 12.2 fF | +1.84% 1.37 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_fall | -12.34% 26.19 ps at 1.8852 ns, 12.2 fF | -2.02% 4.87 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | fall_transition | -6.09% 17.07 ps at 1.8852 ns, 12.2 fF | +2.03% 0.88 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_rise | -5.44% 11.31 ps at 0.4851 ns, 12.2 fF | -1.74% 3.17 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | rise_transition | +5.98% 2.59 ps at 0.0576 ns, 1 fF | +1.82% 1.06 ps at 0.069494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_fall | -10.22% 22.73 ps at 1.8852 ns, 12.2 fF | -1.96% 2.57 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | fall_transition | +4.16% 2.70 ps at 0.0576 ns, 12.2 fF | +1.81% 0.91 ps at 0.069494 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_rise | -6.94% 23.47 ps at 1.8852 ns, 12.2 fF | -1.45% 1.45 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | rise_transition | +6.68% 2.51 ps at 0.0576 ns, 1 fF | +2.36% 0.79 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_fall | -9.28% 23.66 ps at 1.8852 ns, 12.2 fF | -1.90% 1.47 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | fall_transition | +6.00% 3.91 ps at 0.0576 ns, 12.2 fF | +2.19% 0.72 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_rise | -9.98% 26.35 ps at 1.8852 ns, 12.2 fF | -1.96% 1.55 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | rise_transition | -6.95% 10.29 ps at 0.4851 ns, 12.2 fF | +2.61% 0.79 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_fall | -10.17% 25.91 ps at 1.8852 ns, 12.2 fF | -1.89% 1.44 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | fall_transition | -7.04% 14.14 ps at 0.9519 ns, 12.2 fF | +2.87% 0.73 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_rise | -8.77% 27.70 ps at 1.8852 ns, 12.2 fF | -1.82% 1.66 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | rise_transition | -6.47% 10.77 ps at 0.4851 ns, 12.2 fF | +2.42% 0.81 ps at 0.030494 ns, 2.1994 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_fall | -11.47% 27.49 ps at 1.8852 ns, 12.2 fF | -1.99% 5.96 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | fall_transition | -7.23% 14.78 ps at 0.9519 ns, 12.2 fF | +2.86% 0.73 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_rise | -6.94% 23.47 ps at 1.8852 ns, 12.2 fF | -1.45% 1.45 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | rise_transition | +6.68% 2.51 ps at 0.0576 ns, 1 fF | +2.36% 0.79 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_fall | -9.25% 18.36 ps at 0.9519 ns, 12.2 fF | -1.90% 1.47 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | fall_transition | +6.00% 3.91 ps at 0.0576 ns, 12.2 fF | +2.19% 0.72 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_rise | -3.97% 8.71 ps at 0.9519 ns, 12.2 fF | -1.61% 2.38 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | rise_transition | -3.78% 3.23 ps at 2.5074 ns, 12.2 fF | +3.84% 0.56 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_fall | -4.75% 10.55 ps at 1.8852 ns, 12.2 fF | -1.72% 1.33 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | fall_transition | -5.01% 3.72 ps at 1.8852 ns, 12.2 fF | +3.80% 0.54 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_rise | -4.28% 10.95 ps at 1.8852 ns, 12.2 fF | -1.68% 2.93 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | rise_transition | -4.20% 3.13 ps at 1.8852 ns, 12.2 fF | -1.85% 0.69 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_fall | -3.98% 10.39 ps at 1.8852 ns, 12.2 fF | -1.50% 2.69 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | fall_transition | -4.75% 3.31 ps at 1.8852 ns, 12.2 fF | -1.65% 0.61 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_rise | -6.32% 11.62 ps at 1.8852 ns, 12.2 fF | -2.09% 3.07 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | default | rise_transition | +5.66% 2.55 ps at 0.174 ns, 12.2 fF | -1.46% 0.60 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_fall | -3.75% 3.27 ps at 0.0186 ns, 12.2 fF | -1.28% 3.16 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | default | fall_transition | -3.94% 2.89 ps at 1.8852 ns, 12.2 fF | +2.75% 0.42 ps at 0.069494 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_rise | -5.92% 10.38 ps at 1.8852 ns, 12.2 fF | -1.95% 2.67 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | rise_transition | +4.72% 2.12 ps at 0.2517 ns, 12.2 fF | -1.23% 0.49 ps at 0.9519 ns, 3.5184 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_fall | -4.44% 3.56 ps at 0.0576 ns, 12.2 fF | -1.73% 1.07 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | fall_transition | -4.01% 2.84 ps at 1.8852 ns, 12.2 fF | -1.06% 0.49 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_rise | -6.73% 10.61 ps at 1.8852 ns, 12.2 fF | -2.14% 2.78 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | rise_transition | +4.73% 2.12 ps at 0.2517 ns, 12.2 fF | -1.28% 0.66 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_fall | -3.97% 3.10 ps at 0.0186 ns, 12.2 fF | -1.31% 2.94 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | fall_transition | -3.94% 2.89 ps at 1.8852 ns, 12.2 fF | +2.77% 0.48 ps at 0.069494 ns, 2.1994 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_rise | -6.32% 11.62 ps at 1.8852 ns, 12.2 fF | -2.09% 3.07 ps at 0.9519 ns, 7.7383 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | rise_transition | +5.66% 2.55 ps at 0.174 ns, 12.2 fF | -1.46% 0.60 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_fall | -3.75% 3.27 ps at 0.0186 ns, 12.2 fF | -1.28% 3.16 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | fall_transition | -4.05% 2.90 ps at 1.8852 ns, 12.2 fF | +2.75% 0.42 ps at 0.069494 ns, 1 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_rise | -4.72% 10.60 ps at 0.9519 ns, 23.9 fF | -1.59% 1.88 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | rise_transition | -4.08% 3.41 ps at 1.8852 ns, 23.9 fF | +3.85% 0.53 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_fall | -4.51% 4.74 ps at 0.0186 ns, 23.9 fF | -1.08% 1.74 ps at 0.2517 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | fall_transition | -4.31% 3.46 ps at 1.8852 ns, 23.9 fF | -0.94% 0.88 ps at 2.1435 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_rise | -4.97% 12.55 ps at 1.8852 ns, 23.9 fF | -2.16% 5.73 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | rise_transition | -4.37% 3.47 ps at 1.8852 ns, 23.9 fF | -1.47% 0.95 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_fall | -4.43% 5.53 ps at 0.0576 ns, 23.9 fF | -1.59% 5.40 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A2->X | default | fall_transition | -4.27% 3.25 ps at 1.8852 ns, 23.9 fF | -1.38% 0.89 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_rise | -6.96% 12.94 ps at 1.8852 ns, 23.9 fF | -2.11% 2.67 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | rise_transition | +4.79% 2.14 ps at 0.174 ns, 23.9 fF | -1.42% 0.49 ps at 0.4851 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_fall | -4.68% 4.96 ps at 0.0186 ns, 23.9 fF | -1.21% 2.47 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | default | fall_transition | -3.48% 2.86 ps at 1.8852 ns, 23.9 fF | +1.16% 0.44 ps at 0.1353 ns, 17.893 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_rise | -6.63% 11.90 ps at 1.8852 ns, 23.9 fF | -2.01% 2.38 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | rise_transition | +4.64% 1.99 ps at 0.174 ns, 23.9 fF | -1.09% 0.42 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_fall | -4.86% 3.91 ps at 0.0186 ns, 23.9 fF | -1.34% 2.23 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | fall_transition | -3.77% 2.96 ps at 1.8852 ns, 23.9 fF | -0.98% 0.39 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_rise | -7.46% 12.14 ps at 1.8852 ns, 23.9 fF | -2.12% 2.47 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | rise_transition | +4.64% 1.99 ps at 0.174 ns, 23.9 fF | -1.13% 0.44 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_fall | -4.96% 4.74 ps at 0.0186 ns, 23.9 fF | -1.21% 1.45 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | fall_transition | -3.48% 2.86 ps at 1.8852 ns, 23.9 fF | -0.83% 0.35 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_rise | -7.06% 13.12 ps at 1.8852 ns, 23.9 fF | -2.11% 2.67 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | rise_transition | +4.79% 2.14 ps at 0.174 ns, 23.9 fF | -1.42% 0.49 ps at 0.4851 ns, 4.7283 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_fall | -4.68% 4.96 ps at 0.0186 ns, 23.9 fF | -1.21% 2.47 ps at 0.4851 ns, 12.367 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | fall_transition | -4.27% 3.46 ps at 1.8852 ns, 23.9 fF | +1.16% 0.44 ps at 0.1353 ns, 17.893 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_rise | -13.10% 31.66 ps at 1.8852 ns, 23.9 fF | -1.99% 3.21 ps at 1.5213 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | rise_transition | -5.54% 15.94 ps at 1.8852 ns, 23.9 fF | +3.50% 0.62 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_fall | -9.12% 10.99 ps at 0.2517 ns, 23.9 fF | -2.01% 1.47 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | fall_transition | -8.54% 17.22 ps at 0.9519 ns, 23.9 fF | +2.50% 0.58 ps at 0.030494 ns, 4.7283 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_rise | -9.10% 24.79 ps at 1.8852 ns, 23.9 fF | -1.96% 1.02 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | rise_transition | -6.16% 17.61 ps at 1.8852 ns, 23.9 fF | +1.52% 0.63 ps at 0.069494 ns, 6.8411 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_fall | -9.84% 23.39 ps at 1.8852 ns, 23.9 fF | -2.05% 0.87 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | fall_transition | -7.32% 20.08 ps at 1.8852 ns, 23.9 fF | +1.67% 0.72 ps at 0.069494 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_rise | -8.78% 12.46 ps at 0.2517 ns, 23.9 fF | -1.62% 3.70 ps at 0.4851 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | default | rise_transition | -8.23% 13.14 ps at 0.4851 ns, 23.9 fF | +2.17% 0.74 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_fall | -16.22% 27.18 ps at 1.8852 ns, 23.9 fF | -2.26% 3.26 ps at 0.4851 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | default | fall_transition | +6.82% 2.52 ps at 0.0576 ns, 23.9 fF | +1.92% 6.63 ps at 0.4851 ns, 288 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_rise | -12.09% 13.94 ps at 0.2517 ns, 23.9 fF | -1.83% 2.67 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | rise_transition | -9.76% 9.85 ps at 0.2517 ns, 23.9 fF | +1.76% 0.70 ps at 0.030494 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_fall | -18.07% 30.27 ps at 1.8852 ns, 23.9 fF | -2.22% 7.16 ps at 0.4851 ns, 172.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | fall_transition | -10.70% 7.93 ps at 0.2517 ns, 23.9 fF | +1.92% 6.54 ps at 0.4851 ns, 288 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_rise | -11.22% 14.87 ps at 0.2517 ns, 23.9 fF | -2.77% 0.70 ps at 0.030494 ns, 1.8078 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | rise_transition | -8.98% 13.81 ps at 0.4851 ns, 23.9 fF | +2.03% 0.77 ps at 0.030494 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_fall | -21.24% 32.35 ps at 1.8852 ns, 23.9 fF | -2.37% 1.52 ps at 0.4851 ns, 8.9524 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | fall_transition | -10.76% 12.01 ps at 0.4851 ns, 23.9 fF | +1.93% 6.60 ps at 0.4851 ns, 288 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_rise | -8.78% 12.46 ps at 0.2517 ns, 23.9 fF | -1.62% 3.70 ps at 0.4851 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | rise_transition | -8.23% 13.14 ps at 0.4851 ns, 23.9 fF | +2.17% 0.74 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_fall | -15.31% 24.97 ps at 1.8852 ns, 23.9 fF | -2.26% 3.26 ps at 0.4851 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | fall_transition | +6.82% 2.52 ps at 0.0576 ns, 23.9 fF | +1.92% 6.63 ps at 0.4851 ns, 288 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_rise | -5.68% 20.55 ps at 1.8852 ns, 12.2 fF | -1.31% 3.01 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A1->Y | default | rise_transition | +4.98% 1.99 ps at 0.0576 ns, 1 fF | +1.71% 0.71 ps at 0.069494 ns, 1 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_fall | -10.04% 20.62 ps at 1.8852 ns, 12.2 fF | -2.36% 3.97 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A1->Y | default | fall_transition | -5.56% 16.44 ps at 1.8852 ns, 12.2 fF | +1.79% 0.70 ps at 0.069494 ns, 4.8374 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_rise | -5.91% 13.45 ps at 0.4851 ns, 12.2 fF | -1.33% 0.78 ps at 0.069494 ns, 1 fF |
+| sg13g2_o21ai_1 | A2->Y | default | rise_transition | -6.38% 22.01 ps at 1.8852 ns, 12.2 fF | -2.00% 1.21 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_fall | -17.92% 27.99 ps at 2.5074 ns, 12.2 fF | -1.71% 0.92 ps at 0.2517 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | A2->Y | default | fall_transition | -6.19% 17.81 ps at 1.8852 ns, 12.2 fF | +2.00% 0.73 ps at 0.069494 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_rise | -9.77% 11.40 ps at 0.2517 ns, 12.2 fF | -2.44% 0.60 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | default | rise_transition | +5.93% 3.74 ps at 0.0576 ns, 12.2 fF | +1.91% 0.69 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_fall | -8.36% 21.55 ps at 1.8852 ns, 12.2 fF | -1.24% 1.09 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | default | fall_transition | -6.73% 13.86 ps at 0.9519 ns, 12.2 fF | +3.11% 0.74 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_rise | -10.45% 28.27 ps at 1.8852 ns, 12.2 fF | -2.42% 0.62 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | rise_transition | -8.23% 10.96 ps at 0.4851 ns, 12.2 fF | +2.38% 0.71 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_fall | -11.80% 27.06 ps at 1.8852 ns, 12.2 fF | -1.34% 1.25 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | fall_transition | -7.89% 15.64 ps at 0.9519 ns, 12.2 fF | +2.72% 0.72 ps at 0.030494 ns, 4.0496 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_rise | -9.77% 11.40 ps at 0.2517 ns, 12.2 fF | -2.44% 0.60 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | rise_transition | +5.93% 3.74 ps at 0.0576 ns, 12.2 fF | +1.91% 0.69 ps at 0.030494 ns, 4.8374 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_fall | -8.36% 21.55 ps at 1.8852 ns, 12.2 fF | -1.24% 1.09 ps at 0.1353 ns, 8.9066 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | fall_transition | -6.73% 13.86 ps at 0.9519 ns, 12.2 fF | +3.11% 0.74 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_rise | -10.11% 11.63 ps at 0.2517 ns, 12.2 fF | -2.44% 0.61 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | rise_transition | -8.36% 7.88 ps at 0.2517 ns, 12.2 fF | +2.38% 0.71 ps at 0.030494 ns, 6.0057 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_fall | -13.42% 25.92 ps at 1.8852 ns, 12.2 fF | -1.47% 1.23 ps at 0.1353 ns, 13.209 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | fall_transition | -8.35% 7.28 ps at 0.2517 ns, 12.2 fF | +2.66% 0.69 ps at 0.030494 ns, 6.0057 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a221oi_1 | 21 | 3039 | 14574 | 4.80 | 364 | 3880.3 | 0.266 | 936.0 |
+| sg13g2_a22oi_1 | 12 | 1350 | 6105 | 4.52 | 153 | 1333.0 | 0.218 | 330.2 |
+| sg13g2_a21o_1 | 5 | 423 | 1811 | 4.28 | 46 | 427.4 | 0.236 | 113.0 |
+| sg13g2_a21o_2 | 5 | 516 | 2324 | 4.50 | 61 | 521.8 | 0.225 | 141.1 |
+| sg13g2_a21oi_2 | 5 | 770 | 3677 | 4.78 | 93 | 575.8 | 0.157 | 130.9 |
+| sg13g2_o21ai_1 | 5 | 776 | 3704 | 4.77 | 94 | 550.2 | 0.149 | 132.9 |
+| all | | 6874 | 32195 | 4.68 | | 7288.6 | 0.226 | 1784.0 |
+
+This run ran 817 of the 817 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 20:04 UTC
 
 Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
