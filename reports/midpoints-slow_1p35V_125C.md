@@ -4,6 +4,336 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-24 21:23 UTC
+
+Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
+
+Command: `alvos midpoints -corner slow_1p35V_125C -cells {sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 186 min 35 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/slow_1p35V_125C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_a221oi_1 | A1->Y | 9: 0.042388, 0.06399 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | A2->Y | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | B1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.0021994, 0.00483736, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_a221oi_1 | B2->Y | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a221oi_1 | C1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 14: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784, 0.0302093, 0.0502713 | 3 | pass |
+| sg13g2_a22oi_1 | A1->Y | 10: 0.042388, 0.06399, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | A2->Y | 9: 0.042388, 0.06399 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a22oi_1 | B2->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | A2->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_1 | B1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_a21o_2 | A1->X | 7:  | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | A2->X | 10: 0.042388, 0.89963, 1.7796 | 9: 0.00684105, 0.0178931 | 2 | pass |
+| sg13g2_a21o_2 | B1->X | 8: 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 11: 0.00261554, 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | A2->Y | 11: 0.042388, 0.45943, 0.89963, 1.7796 | 10: 0.00684105, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_a21oi_2 | B1->Y | 12: 0.042388, 0.06399, 0.45943, 0.89963, 1.7796 | 14: 0.00161726, 0.00261554, 0.00423002, 0.00684105, 0.0110638, 0.0178931, 0.0289378 | 3 | pass |
+| sg13g2_o21ai_1 | A1->Y | 9: 0.042388, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_o21ai_1 | A2->Y | 11: 0.042388, 0.06399, 0.89963, 1.7796 | 12: 0.0021994, 0.00483736, 0.00717398, 0.0106393, 0.0157784 | 3 | pass |
+| sg13g2_o21ai_1 | B1->Y | 14: 0.042388, 0.06399, 0.12965, 0.23941, 0.45943, 0.89963, 1.7796 | 10: 0.0021994, 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_a221oi_1 | A1->Y | default | cell_rise | -5.57% 24.93 ps at 1.8852 ns, 12.2 fF | -1.54% 7.91 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | rise_transition | -1.78% 7.29 ps at 1.8852 ns, 12.2 fF | -1.68% 4.55 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | default | cell_fall | -6.01% 15.07 ps at 0.4851 ns, 12.2 fF | -2.29% 8.56 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | default | fall_transition | +4.63% 2.88 ps at 0.0576 ns, 1 fF | +1.85% 3.15 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_rise | -7.68% 31.42 ps at 1.8852 ns, 12.2 fF | -1.98% 9.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | rise_transition | +2.56% 4.50 ps at 0.2517 ns, 12.2 fF | -1.91% 5.10 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | cell_fall | -6.01% 15.07 ps at 0.4851 ns, 12.2 fF | -2.29% 8.56 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=0,C1=0 | fall_transition | -5.85% 23.76 ps at 1.8852 ns, 12.2 fF | -1.90% 8.51 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_rise | -7.18% 30.06 ps at 1.8852 ns, 12.2 fF | -1.72% 8.38 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | rise_transition | +1.93% 4.02 ps at 0.2517 ns, 12.2 fF | -1.91% 5.06 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | cell_fall | -6.33% 15.58 ps at 0.4851 ns, 12.2 fF | -2.35% 8.63 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=0,B2=1,C1=0 | fall_transition | +6.19% 2.95 ps at 0.0576 ns, 1 fF | -1.87% 8.42 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_rise | -5.57% 24.93 ps at 1.8852 ns, 12.2 fF | -1.54% 7.91 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | rise_transition | -1.78% 7.29 ps at 1.8852 ns, 12.2 fF | -1.68% 4.55 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | cell_fall | -6.06% 15.08 ps at 0.4851 ns, 12.2 fF | -2.29% 8.53 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A1->Y | A2=1,B1=1,B2=0,C1=0 | fall_transition | +4.63% 2.88 ps at 0.0576 ns, 1 fF | +1.85% 3.15 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_rise | -4.28% 20.45 ps at 1.8852 ns, 12.2 fF | -1.28% 6.95 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | rise_transition | -2.21% 9.24 ps at 1.8852 ns, 12.2 fF | -1.55% 4.22 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | default | cell_fall | -5.81% 24.19 ps at 1.8852 ns, 12.2 fF | -2.28% 10.65 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | default | fall_transition | -3.61% 13.86 ps at 1.8852 ns, 12.2 fF | -1.47% 6.12 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_rise | -5.80% 25.48 ps at 1.8852 ns, 12.2 fF | -1.67% 8.38 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | rise_transition | -2.83% 11.10 ps at 1.8852 ns, 12.2 fF | -1.83% 4.82 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | cell_fall | -5.81% 24.19 ps at 1.8852 ns, 12.2 fF | -2.28% 10.65 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=0,C1=0 | fall_transition | -5.01% 17.99 ps at 1.8852 ns, 12.2 fF | -1.70% 6.70 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_rise | -5.32% 23.98 ps at 1.8852 ns, 12.2 fF | -1.41% 7.29 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | rise_transition | -2.28% 9.30 ps at 1.8852 ns, 12.2 fF | -1.75% 4.58 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | cell_fall | -6.17% 25.03 ps at 1.8852 ns, 12.2 fF | -2.35% 10.78 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=0,B2=1,C1=0 | fall_transition | -4.99% 18.02 ps at 1.8852 ns, 12.2 fF | +1.70% 0.82 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_rise | -4.28% 20.45 ps at 1.8852 ns, 12.2 fF | -1.28% 6.95 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | rise_transition | -2.21% 9.24 ps at 1.8852 ns, 12.2 fF | -1.55% 4.22 ps at 1.8852 ns, 1 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | cell_fall | -5.75% 18.05 ps at 0.9519 ns, 12.2 fF | -2.28% 10.60 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | A2->Y | A1=1,B1=1,B2=0,C1=0 | fall_transition | -3.61% 13.86 ps at 1.8852 ns, 12.2 fF | -1.47% 6.12 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_rise | -6.01% 30.66 ps at 1.8852 ns, 12.2 fF | -0.93% 1.66 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | default | rise_transition | -3.52% 15.75 ps at 1.8852 ns, 12.2 fF | +1.16% 2.02 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | cell_fall | -7.34% 28.52 ps at 1.8852 ns, 12.2 fF | -1.90% 2.85 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | default | fall_transition | +5.56% 2.78 ps at 0.0576 ns, 1 fF | +1.49% 1.41 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_rise | -8.27% 35.25 ps at 1.8852 ns, 12.2 fF | -1.28% 2.29 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | rise_transition | -3.99% 15.98 ps at 1.8852 ns, 12.2 fF | +1.11% 0.77 ps at 0.1353 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | cell_fall | -7.58% 29.31 ps at 1.8852 ns, 12.2 fF | -1.90% 2.83 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=0,B2=1,C1=0 | fall_transition | +7.62% 2.86 ps at 0.0576 ns, 1 fF | +1.64% 1.37 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_rise | -7.60% 36.30 ps at 1.8852 ns, 12.2 fF | -1.13% 2.27 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | rise_transition | -3.54% 15.41 ps at 1.8852 ns, 12.2 fF | +1.17% 1.89 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | cell_fall | -8.06% 30.56 ps at 1.8852 ns, 12.2 fF | -1.93% 2.88 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=0,A2=1,B2=1,C1=0 | fall_transition | +7.58% 2.84 ps at 0.0576 ns, 1 fF | +1.66% 1.38 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_rise | -6.01% 30.66 ps at 1.8852 ns, 12.2 fF | -0.93% 1.66 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | rise_transition | -3.52% 15.75 ps at 1.8852 ns, 12.2 fF | +1.16% 2.02 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | cell_fall | -7.34% 28.52 ps at 1.8852 ns, 12.2 fF | -1.90% 2.85 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B1->Y | A1=1,A2=0,B2=1,C1=0 | fall_transition | +5.56% 2.78 ps at 0.0576 ns, 1 fF | +1.49% 1.41 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_rise | -4.77% 25.97 ps at 1.8852 ns, 12.2 fF | -1.47% 6.99 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | default | rise_transition | -3.77% 17.22 ps at 1.8852 ns, 12.2 fF | -1.10% 2.20 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | default | cell_fall | -7.58% 28.13 ps at 1.8852 ns, 12.2 fF | -2.44% 8.01 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | default | fall_transition | -4.02% 14.97 ps at 1.8852 ns, 12.2 fF | +1.64% 0.82 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_rise | -6.29% 28.93 ps at 1.8852 ns, 12.2 fF | -1.75% 7.08 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | rise_transition | -4.42% 17.97 ps at 1.8852 ns, 12.2 fF | -1.38% 2.48 ps at 0.9519 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | cell_fall | -7.68% 28.41 ps at 1.8852 ns, 12.2 fF | -2.41% 7.86 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=0,B1=1,C1=0 | fall_transition | -5.76% 19.86 ps at 1.8852 ns, 12.2 fF | +2.09% 0.85 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_rise | -5.80% 29.80 ps at 1.8852 ns, 12.2 fF | -1.59% 7.20 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | rise_transition | -4.03% 17.89 ps at 1.8852 ns, 12.2 fF | -1.27% 2.39 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | cell_fall | -8.15% 29.64 ps at 1.8852 ns, 12.2 fF | -2.49% 8.11 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=0,A2=1,B1=1,C1=0 | fall_transition | -5.76% 20.06 ps at 1.8852 ns, 12.2 fF | +2.26% 0.85 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_rise | -4.77% 25.97 ps at 1.8852 ns, 12.2 fF | -1.47% 6.99 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | rise_transition | -3.77% 17.22 ps at 1.8852 ns, 12.2 fF | -1.10% 2.20 ps at 0.9519 ns, 1 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | cell_fall | -7.58% 28.13 ps at 1.8852 ns, 12.2 fF | -2.44% 8.01 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a221oi_1 | B2->Y | A1=1,A2=0,B1=1,C1=0 | fall_transition | -4.02% 14.97 ps at 1.8852 ns, 12.2 fF | +1.64% 0.82 ps at 0.069494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_rise | -5.24% 22.86 ps at 0.9519 ns, 12.2 fF | -0.90% 13.84 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | default | rise_transition | -5.36% 19.41 ps at 0.9519 ns, 12.2 fF | -1.01% 1.40 ps at 0.2844 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | default | cell_fall | -10.89% 18.66 ps at 0.4851 ns, 12.2 fF | -1.34% 11.48 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | default | fall_transition | +6.71% 4.38 ps at 0.0576 ns, 12.2 fF | +1.88% 0.67 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_rise | -8.99% 21.64 ps at 0.4851 ns, 12.2 fF | -1.13% 13.87 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | rise_transition | +7.29% 2.97 ps at 0.0576 ns, 1 fF | +1.78% 0.66 ps at 0.030494 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | cell_fall | -12.91% 35.10 ps at 1.8852 ns, 12.2 fF | -1.42% 2.07 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=0 | fall_transition | -8.06% 11.35 ps at 0.4851 ns, 12.2 fF | +3.22% 0.72 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_rise | -8.40% 22.47 ps at 0.4851 ns, 12.2 fF | -1.07% 14.63 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | rise_transition | -6.81% 21.05 ps at 0.9519 ns, 12.2 fF | -1.36% 1.03 ps at 0.15182 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | cell_fall | -13.85% 36.59 ps at 1.8852 ns, 12.2 fF | -1.66% 2.19 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=0,B2=1 | fall_transition | -7.96% 11.23 ps at 0.4851 ns, 12.2 fF | +3.16% 0.71 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_rise | -6.73% 19.27 ps at 0.4851 ns, 12.2 fF | -1.04% 14.40 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | rise_transition | -6.38% 20.41 ps at 0.9519 ns, 12.2 fF | -1.09% 1.09 ps at 0.2067 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | cell_fall | -12.26% 33.38 ps at 1.8852 ns, 12.2 fF | -1.33% 11.36 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=0,B1=1,B2=0 | fall_transition | +6.24% 3.66 ps at 0.0576 ns, 12.2 fF | +2.81% 0.66 ps at 0.030494 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_rise | -8.42% 22.34 ps at 0.4851 ns, 12.2 fF | -1.08% 14.65 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | rise_transition | -6.73% 20.81 ps at 0.9519 ns, 12.2 fF | -1.13% 0.85 ps at 0.15182 ns, 1.5997 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | cell_fall | -13.84% 36.56 ps at 1.8852 ns, 12.2 fF | -1.64% 2.17 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=0 | fall_transition | -8.02% 11.31 ps at 0.4851 ns, 12.2 fF | +3.16% 0.71 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_rise | -7.71% 22.44 ps at 0.4851 ns, 12.2 fF | -0.99% 14.73 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | rise_transition | -6.32% 21.27 ps at 0.9519 ns, 12.2 fF | -1.38% 1.69 ps at 0.23941 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | cell_fall | -14.72% 37.89 ps at 1.8852 ns, 12.2 fF | -1.88% 2.26 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=0,B2=1 | fall_transition | -7.93% 11.19 ps at 0.4851 ns, 12.2 fF | +3.10% 0.69 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_rise | -6.19% 25.34 ps at 0.9519 ns, 12.2 fF | -0.94% 14.29 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | rise_transition | -5.88% 20.53 ps at 0.9519 ns, 12.2 fF | -1.29% 1.29 ps at 0.2067 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | cell_fall | -13.00% 34.55 ps at 1.8852 ns, 12.2 fF | -1.41% 1.91 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=0,A2=1,B1=1,B2=0 | fall_transition | +6.13% 3.59 ps at 0.0576 ns, 12.2 fF | +2.77% 0.65 ps at 0.030494 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_rise | -6.75% 19.17 ps at 0.4851 ns, 12.2 fF | -1.05% 14.43 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | rise_transition | -6.31% 20.21 ps at 0.9519 ns, 12.2 fF | -0.99% 0.98 ps at 0.2067 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | cell_fall | -12.25% 33.37 ps at 1.8852 ns, 12.2 fF | -1.33% 11.36 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=0 | fall_transition | +6.21% 3.65 ps at 0.0576 ns, 12.2 fF | +2.78% 0.66 ps at 0.030494 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_rise | -6.19% 25.34 ps at 0.9519 ns, 12.2 fF | -0.94% 14.29 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | rise_transition | -5.88% 20.53 ps at 0.9519 ns, 12.2 fF | -1.29% 1.29 ps at 0.2067 ns, 1 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | cell_fall | -13.00% 34.55 ps at 1.8852 ns, 12.2 fF | -1.41% 1.91 ps at 2.1435 ns, 3.5184 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=0,B2=1 | fall_transition | +6.13% 3.59 ps at 0.0576 ns, 12.2 fF | +2.77% 0.65 ps at 0.030494 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_rise | -5.24% 22.86 ps at 0.9519 ns, 12.2 fF | -0.90% 13.84 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | rise_transition | -5.36% 19.41 ps at 0.9519 ns, 12.2 fF | -1.01% 1.40 ps at 0.2844 ns, 2.1994 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | cell_fall | -10.89% 18.66 ps at 0.4851 ns, 12.2 fF | -1.34% 11.48 ps at 2.1435 ns, 86.4 fF |
+| sg13g2_a221oi_1 | C1->Y | A1=1,A2=0,B1=1,B2=0 | fall_transition | +6.71% 4.38 ps at 0.0576 ns, 12.2 fF | +1.88% 0.67 ps at 0.030494 ns, 3.5184 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_rise | -7.04% 28.17 ps at 1.8852 ns, 12.2 fF | -1.97% 7.07 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | rise_transition | -2.89% 10.91 ps at 1.8852 ns, 12.2 fF | -1.67% 2.79 ps at 0.9519 ns, 1 fF |
+| sg13g2_a22oi_1 | A1->Y | default | cell_fall | -5.96% 14.40 ps at 0.4851 ns, 12.2 fF | -2.25% 8.12 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | default | fall_transition | +5.12% 2.74 ps at 0.0576 ns, 1 fF | +1.76% 2.87 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_rise | -8.98% 32.51 ps at 1.8852 ns, 12.2 fF | -2.46% 8.09 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | rise_transition | +6.15% 2.19 ps at 0.0576 ns, 1 fF | +1.75% 2.67 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | cell_fall | -5.96% 14.40 ps at 0.4851 ns, 12.2 fF | -2.25% 8.12 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=0 | fall_transition | -6.24% 16.34 ps at 0.9519 ns, 12.2 fF | -1.99% 5.83 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_rise | -7.04% 28.17 ps at 1.8852 ns, 12.2 fF | -1.97% 7.07 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | rise_transition | -3.92% 14.80 ps at 1.8852 ns, 12.2 fF | +1.30% 0.80 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | cell_fall | -6.47% 15.32 ps at 0.4851 ns, 12.2 fF | -2.32% 6.21 ps at 0.4851 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=0,B2=1 | fall_transition | +5.12% 2.74 ps at 0.0576 ns, 1 fF | +1.76% 2.87 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_rise | -8.87% 33.12 ps at 1.8852 ns, 12.2 fF | -2.15% 7.35 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | rise_transition | +4.06% 1.64 ps at 0.0576 ns, 1 fF | -1.52% 2.39 ps at 0.9519 ns, 1 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | cell_fall | -6.69% 15.68 ps at 0.4851 ns, 12.2 fF | -2.35% 8.28 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A1->Y | A2=1,B1=1,B2=0 | fall_transition | +6.88% 2.79 ps at 0.0576 ns, 1 fF | -1.98% 5.78 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_rise | -5.56% 23.85 ps at 1.8852 ns, 12.2 fF | -1.96% 9.51 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | rise_transition | -3.76% 14.31 ps at 1.8852 ns, 12.2 fF | -1.48% 4.97 ps at 1.8852 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | A2->Y | default | cell_fall | -5.92% 23.86 ps at 1.8852 ns, 12.2 fF | -2.25% 10.25 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | default | fall_transition | -4.02% 14.75 ps at 1.8852 ns, 12.2 fF | -1.60% 6.40 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_rise | -6.91% 27.07 ps at 1.8852 ns, 12.2 fF | -2.26% 10.15 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | rise_transition | -4.44% 16.43 ps at 1.8852 ns, 12.2 fF | -1.82% 7.45 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | cell_fall | -5.92% 23.86 ps at 1.8852 ns, 12.2 fF | -2.25% 10.25 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=0 | fall_transition | -5.38% 18.42 ps at 1.8852 ns, 12.2 fF | -1.81% 6.84 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_rise | -5.56% 23.85 ps at 1.8852 ns, 12.2 fF | -1.96% 9.51 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | rise_transition | -4.14% 15.76 ps at 1.8852 ns, 12.2 fF | -1.57% 4.41 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | cell_fall | -6.22% 24.61 ps at 1.8852 ns, 12.2 fF | -2.30% 10.30 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=0,B2=1 | fall_transition | -4.02% 14.75 ps at 1.8852 ns, 12.2 fF | -1.60% 6.40 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_rise | -6.75% 27.24 ps at 1.8852 ns, 12.2 fF | -2.11% 9.78 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | rise_transition | -4.38% 16.34 ps at 1.8852 ns, 12.2 fF | -1.60% 4.32 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | cell_fall | -6.65% 25.83 ps at 1.8852 ns, 12.2 fF | -2.37% 10.46 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | A2->Y | A1=1,B1=1,B2=0 | fall_transition | -5.57% 19.12 ps at 1.8852 ns, 12.2 fF | -1.80% 6.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_rise | -6.11% 16.73 ps at 0.4851 ns, 12.2 fF | -1.57% 2.83 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | default | rise_transition | -6.30% 19.17 ps at 0.9519 ns, 12.2 fF | +1.59% 3.31 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | cell_fall | -9.72% 33.18 ps at 1.8852 ns, 12.2 fF | -1.73% 6.37 ps at 1.5213 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | default | fall_transition | +5.85% 2.22 ps at 0.0576 ns, 1 fF | +1.49% 2.15 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_rise | -7.81% 17.73 ps at 0.4851 ns, 12.2 fF | -2.01% 2.94 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | rise_transition | -7.31% 19.40 ps at 0.9519 ns, 12.2 fF | +1.58% 2.22 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | cell_fall | -9.94% 33.90 ps at 1.8852 ns, 12.2 fF | -1.76% 7.38 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=0,B2=1 | fall_transition | -6.05% 19.88 ps at 1.8852 ns, 12.2 fF | +1.34% 0.95 ps at 0.1353 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_rise | -7.31% 18.82 ps at 0.4851 ns, 12.2 fF | -1.84% 3.07 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | rise_transition | -6.84% 20.22 ps at 0.9519 ns, 12.2 fF | +1.64% 3.30 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | cell_fall | -10.64% 35.49 ps at 1.8852 ns, 12.2 fF | -1.87% 7.70 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=0,A2=1,B2=1 | fall_transition | -6.14% 20.44 ps at 1.8852 ns, 12.2 fF | +1.37% 1.83 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_rise | -6.11% 16.73 ps at 0.4851 ns, 12.2 fF | -1.57% 2.83 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | rise_transition | -6.30% 19.17 ps at 0.9519 ns, 12.2 fF | +1.59% 3.31 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | cell_fall | -9.78% 33.36 ps at 1.8852 ns, 12.2 fF | -1.78% 7.46 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B1->Y | A1=1,A2=0,B2=1 | fall_transition | +5.85% 2.22 ps at 0.0576 ns, 1 fF | +1.49% 2.15 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_rise | -7.38% 19.05 ps at 0.4851 ns, 12.2 fF | -1.86% 3.11 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | rise_transition | -6.41% 19.01 ps at 0.9519 ns, 12.2 fF | +1.70% 3.41 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | default | cell_fall | -9.45% 25.93 ps at 0.9519 ns, 12.2 fF | -2.12% 2.84 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | default | fall_transition | +7.01% 2.84 ps at 0.0576 ns, 1 fF | +1.76% 2.31 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_rise | -9.87% 35.58 ps at 1.8852 ns, 12.2 fF | -2.23% 3.01 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | rise_transition | -7.47% 13.70 ps at 0.4851 ns, 12.2 fF | +3.15% 0.89 ps at 0.030494 ns, 1 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | cell_fall | -9.82% 34.96 ps at 1.8852 ns, 12.2 fF | -2.12% 2.80 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=0,B1=1 | fall_transition | -7.33% 18.07 ps at 0.9519 ns, 12.2 fF | +1.92% 2.31 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_rise | -9.09% 21.90 ps at 0.4851 ns, 12.2 fF | -2.12% 3.25 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | rise_transition | +7.39% 3.12 ps at 0.0576 ns, 1 fF | -2.02% 1.30 ps at 0.1353 ns, 1.5997 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | cell_fall | -10.57% 36.65 ps at 1.8852 ns, 12.2 fF | -2.16% 2.87 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=0,A2=1,B1=1 | fall_transition | -7.33% 18.24 ps at 0.9519 ns, 12.2 fF | +1.92% 2.31 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_rise | -7.38% 19.05 ps at 0.4851 ns, 12.2 fF | -1.86% 3.11 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | rise_transition | -6.41% 19.01 ps at 0.9519 ns, 12.2 fF | +1.70% 3.41 ps at 0.2517 ns, 17.02 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | cell_fall | -9.45% 25.93 ps at 0.9519 ns, 12.2 fF | -2.12% 2.84 ps at 0.2517 ns, 7.7383 fF |
+| sg13g2_a22oi_1 | B2->Y | A1=1,A2=0,B1=1 | fall_transition | +7.01% 2.84 ps at 0.0576 ns, 1 fF | +1.76% 2.31 ps at 0.1353 ns, 17.02 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_rise | -4.19% 16.21 ps at 1.8852 ns, 12.2 fF | -1.72% 4.49 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | rise_transition | +3.39% 2.38 ps at 0.3294 ns, 12.2 fF | -1.97% 1.02 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | cell_fall | -4.81% 15.53 ps at 1.8852 ns, 12.2 fF | -1.84% 5.01 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A1->X | default | fall_transition | -5.21% 5.19 ps at 1.8852 ns, 12.2 fF | -1.99% 1.01 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_rise | -4.20% 15.70 ps at 1.8852 ns, 12.2 fF | -1.64% 4.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | rise_transition | -3.60% 3.86 ps at 2.5074 ns, 12.2 fF | -1.95% 0.96 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | cell_fall | -4.17% 15.12 ps at 1.8852 ns, 12.2 fF | -1.36% 3.41 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | A2->X | default | fall_transition | -4.66% 4.41 ps at 1.8852 ns, 12.2 fF | -1.89% 0.92 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_rise | -6.22% 18.18 ps at 1.8852 ns, 12.2 fF | -2.34% 5.58 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | rise_transition | +6.08% 4.18 ps at 0.3294 ns, 12.2 fF | +5.23% 0.97 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | default | cell_fall | -3.88% 15.57 ps at 1.8852 ns, 12.2 fF | -1.54% 4.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | default | fall_transition | -3.90% 4.27 ps at 2.5074 ns, 12.2 fF | -1.65% 0.86 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_rise | -5.69% 15.39 ps at 1.8852 ns, 12.2 fF | -2.13% 4.74 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | rise_transition | +5.21% 3.42 ps at 0.3294 ns, 12.2 fF | -2.11% 1.06 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | cell_fall | -4.53% 14.56 ps at 1.8852 ns, 12.2 fF | -1.70% 3.64 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=0 | fall_transition | -3.88% 4.10 ps at 2.5074 ns, 12.2 fF | -1.82% 0.90 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_rise | -6.08% 15.74 ps at 1.8852 ns, 12.2 fF | -2.35% 4.93 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | rise_transition | +5.22% 3.43 ps at 0.3294 ns, 12.2 fF | -2.14% 1.08 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | cell_fall | -4.12% 14.92 ps at 1.8852 ns, 12.2 fF | -1.55% 3.71 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=0,A2=1 | fall_transition | -3.90% 4.27 ps at 2.5074 ns, 12.2 fF | -1.65% 0.86 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_rise | -6.22% 18.18 ps at 1.8852 ns, 12.2 fF | -2.34% 5.58 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | rise_transition | +6.08% 4.18 ps at 0.3294 ns, 12.2 fF | +5.23% 0.97 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | cell_fall | -3.88% 15.57 ps at 1.8852 ns, 12.2 fF | -1.54% 4.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_a21o_1 | B1->X | A1=1,A2=0 | fall_transition | -3.60% 3.82 ps at 2.5074 ns, 12.2 fF | -1.74% 1.20 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_rise | -4.99% 19.55 ps at 1.8852 ns, 23.9 fF | -1.97% 8.05 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | rise_transition | -4.06% 4.89 ps at 2.5074 ns, 23.9 fF | -1.71% 0.70 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A1->X | default | cell_fall | -4.69% 7.90 ps at 0.0576 ns, 23.9 fF | -1.81% 7.56 ps at 1.8852 ns, 32.347 fF |
+| sg13g2_a21o_2 | A1->X | default | fall_transition | -5.09% 5.43 ps at 1.8852 ns, 23.9 fF | -1.50% 1.32 ps at 1.8852 ns, 12.367 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_rise | -4.97% 18.72 ps at 1.8852 ns, 23.9 fF | -1.68% 3.36 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | rise_transition | -4.33% 4.96 ps at 2.5074 ns, 23.9 fF | -1.34% 0.50 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | cell_fall | -4.62% 8.44 ps at 0.0576 ns, 23.9 fF | -1.23% 2.87 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | A2->X | default | fall_transition | -4.79% 4.91 ps at 1.8852 ns, 23.9 fF | -1.18% 0.49 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_rise | -6.96% 20.94 ps at 1.8852 ns, 23.9 fF | -2.35% 4.66 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | rise_transition | +5.43% 3.42 ps at 0.174 ns, 23.9 fF | -2.48% 1.09 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | cell_fall | -4.82% 7.60 ps at 0.0186 ns, 23.9 fF | -1.48% 2.87 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | default | fall_transition | -4.10% 4.48 ps at 1.8852 ns, 23.9 fF | -1.42% 0.64 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_rise | -6.52% 18.45 ps at 1.8852 ns, 23.9 fF | -2.14% 4.00 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | rise_transition | +4.99% 3.25 ps at 0.3294 ns, 23.9 fF | +6.67% 0.92 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | cell_fall | -4.93% 5.87 ps at 0.0186 ns, 23.9 fF | -1.58% 2.47 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=0 | fall_transition | -4.29% 4.46 ps at 1.8852 ns, 23.9 fF | -1.60% 0.65 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_rise | -6.91% 18.79 ps at 1.8852 ns, 23.9 fF | -2.26% 4.14 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | rise_transition | +5.01% 3.26 ps at 0.3294 ns, 23.9 fF | +6.54% 0.90 ps at 0.0576 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | cell_fall | -5.14% 7.31 ps at 0.0186 ns, 23.9 fF | -1.45% 2.54 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=0,A2=1 | fall_transition | -4.10% 4.48 ps at 1.8852 ns, 23.9 fF | +3.25% 0.82 ps at 0.1353 ns, 1 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_rise | -6.96% 20.94 ps at 1.8852 ns, 23.9 fF | -2.35% 4.66 ps at 0.9519 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | rise_transition | +5.43% 3.42 ps at 0.174 ns, 23.9 fF | -2.48% 1.09 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | cell_fall | -4.82% 7.60 ps at 0.0186 ns, 23.9 fF | -1.48% 2.87 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21o_2 | B1->X | A1=1,A2=0 | fall_transition | -4.17% 4.99 ps at 2.5074 ns, 23.9 fF | -1.45% 0.65 ps at 0.4851 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_rise | -12.72% 43.47 ps at 1.8852 ns, 23.9 fF | -1.99% 5.15 ps at 2.1435 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | rise_transition | -5.68% 19.74 ps at 1.8852 ns, 23.9 fF | +1.26% 0.97 ps at 0.1353 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | cell_fall | -9.44% 20.06 ps at 0.4851 ns, 23.9 fF | -2.25% 2.85 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A1->Y | default | fall_transition | -9.21% 22.59 ps at 0.9519 ns, 23.9 fF | -1.82% 1.72 ps at 0.2517 ns, 12.367 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_rise | -9.40% 34.86 ps at 1.8852 ns, 23.9 fF | -1.73% 1.82 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | rise_transition | -6.41% 22.40 ps at 1.8852 ns, 23.9 fF | +2.29% 1.01 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | cell_fall | -9.49% 33.33 ps at 1.8852 ns, 23.9 fF | -1.97% 1.88 ps at 0.2517 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | A2->Y | default | fall_transition | -7.80% 25.35 ps at 1.8852 ns, 23.9 fF | +2.21% 0.76 ps at 0.069494 ns, 3.9205 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_rise | -9.56% 23.11 ps at 0.4851 ns, 23.9 fF | -1.51% 2.28 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | default | rise_transition | -8.88% 24.39 ps at 0.9519 ns, 23.9 fF | -1.99% 1.24 ps at 0.1353 ns, 4.23 fF |
+| sg13g2_a21oi_2 | B1->Y | default | cell_fall | -15.14% 39.57 ps at 1.8852 ns, 23.9 fF | -2.05% 3.07 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | default | fall_transition | +7.31% 3.86 ps at 0.0576 ns, 23.9 fF | +5.62% 0.78 ps at 0.030494 ns, 1 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_rise | -12.87% 19.57 ps at 0.2517 ns, 23.9 fF | -1.85% 2.78 ps at 0.2517 ns, 23.415 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | rise_transition | -10.87% 18.64 ps at 0.4851 ns, 23.9 fF | +2.84% 0.85 ps at 0.030494 ns, 5.5355 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | cell_fall | -16.24% 42.44 ps at 1.8852 ns, 23.9 fF | -2.04% 3.03 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=0 | fall_transition | -11.37% 15.29 ps at 0.4851 ns, 23.9 fF | +1.89% 3.62 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_rise | -12.03% 27.23 ps at 0.4851 ns, 23.9 fF | -1.68% 2.89 ps at 0.2517 ns, 23.415 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | rise_transition | -9.49% 25.33 ps at 0.9519 ns, 23.9 fF | +3.03% 0.97 ps at 0.030494 ns, 3.4228 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | cell_fall | -17.75% 44.70 ps at 1.8852 ns, 23.9 fF | -2.07% 3.08 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=0,A2=1 | fall_transition | -11.30% 15.25 ps at 0.4851 ns, 23.9 fF | +1.89% 3.62 ps at 0.2517 ns, 103.8 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_rise | -9.56% 23.11 ps at 0.4851 ns, 23.9 fF | -1.51% 2.28 ps at 0.2517 ns, 14.478 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | rise_transition | -8.88% 24.39 ps at 0.9519 ns, 23.9 fF | -1.99% 1.24 ps at 0.1353 ns, 4.23 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | cell_fall | -15.04% 31.08 ps at 0.9519 ns, 23.9 fF | -2.05% 3.07 ps at 0.2517 ns, 37.869 fF |
+| sg13g2_a21oi_2 | B1->Y | A1=1,A2=0 | fall_transition | +7.31% 3.86 ps at 0.0576 ns, 23.9 fF | +5.62% 0.78 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_rise | -6.07% 27.85 ps at 1.8852 ns, 12.2 fF | -1.65% 6.48 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A1->Y | default | rise_transition | -4.75% 18.51 ps at 1.8852 ns, 12.2 fF | +1.86% 1.05 ps at 0.069494 ns, 1 fF |
+| sg13g2_o21ai_1 | A1->Y | default | cell_fall | -8.60% 28.82 ps at 1.8852 ns, 12.2 fF | -2.49% 7.74 ps at 0.9519 ns, 17.02 fF |
+| sg13g2_o21ai_1 | A1->Y | default | fall_transition | -5.71% 19.97 ps at 1.8852 ns, 12.2 fF | +2.36% 0.91 ps at 0.069494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_rise | -6.66% 19.38 ps at 0.4851 ns, 12.2 fF | -1.45% 4.34 ps at 0.4851 ns, 13.209 fF |
+| sg13g2_o21ai_1 | A2->Y | default | rise_transition | -6.99% 21.78 ps at 0.9519 ns, 12.2 fF | -1.69% 1.95 ps at 0.2517 ns, 3.5184 fF |
+| sg13g2_o21ai_1 | A2->Y | default | cell_fall | -13.19% 38.45 ps at 1.8852 ns, 12.2 fF | -2.06% 2.49 ps at 0.4851 ns, 3.5184 fF |
+| sg13g2_o21ai_1 | A2->Y | default | fall_transition | -6.16% 21.10 ps at 1.8852 ns, 12.2 fF | +1.37% 4.84 ps at 0.4851 ns, 51.9 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_rise | -10.40% 15.67 ps at 0.2517 ns, 12.2 fF | -1.83% 3.90 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | rise_transition | +8.52% 3.10 ps at 0.0576 ns, 1 fF | +2.49% 0.83 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | default | cell_fall | -7.94% 29.42 ps at 1.8852 ns, 12.2 fF | -1.51% 6.81 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | default | fall_transition | +9.19% 3.22 ps at 0.0576 ns, 1 fF | -1.27% 3.28 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_rise | -10.85% 16.18 ps at 0.2517 ns, 12.2 fF | -1.88% 3.96 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | rise_transition | -9.00% 14.59 ps at 0.4851 ns, 12.2 fF | +4.03% 0.88 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | cell_fall | -11.02% 36.66 ps at 1.8852 ns, 12.2 fF | -1.85% 7.68 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=0,A2=1 | fall_transition | -8.19% 20.18 ps at 0.9519 ns, 12.2 fF | +4.05% 0.93 ps at 0.030494 ns, 1 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_rise | -10.40% 15.67 ps at 0.2517 ns, 12.2 fF | -1.83% 3.90 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | rise_transition | +8.52% 3.10 ps at 0.0576 ns, 1 fF | +2.49% 0.83 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | cell_fall | -7.94% 29.42 ps at 1.8852 ns, 12.2 fF | -1.51% 6.81 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=0 | fall_transition | +9.19% 3.22 ps at 0.0576 ns, 1 fF | -1.27% 3.28 ps at 0.77021 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_rise | -10.72% 15.97 ps at 0.2517 ns, 12.2 fF | -1.85% 3.91 ps at 0.39442 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | rise_transition | -9.07% 14.66 ps at 0.4851 ns, 12.2 fF | +3.96% 0.87 ps at 0.030494 ns, 1.5997 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | cell_fall | -12.02% 35.45 ps at 1.8852 ns, 12.2 fF | -2.02% 7.46 ps at 2.1435 ns, 17.02 fF |
+| sg13g2_o21ai_1 | B1->Y | A1=1,A2=1 | fall_transition | -8.98% 14.01 ps at 0.4851 ns, 12.2 fF | +4.28% 0.86 ps at 0.030494 ns, 1.5997 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_a221oi_1 | 21 | 2889 | 13539 | 4.69 | 339 | 4373.5 | 0.323 | 1146.0 |
+| sg13g2_a22oi_1 | 12 | 1263 | 5619 | 4.45 | 140 | 1409.2 | 0.251 | 370.6 |
+| sg13g2_a21o_1 | 5 | 324 | 1283 | 3.96 | 32 | 301.7 | 0.235 | 92.0 |
+| sg13g2_a21o_2 | 5 | 393 | 1658 | 4.22 | 42 | 397.9 | 0.240 | 115.8 |
+| sg13g2_a21oi_2 | 5 | 746 | 3551 | 4.76 | 91 | 634.6 | 0.179 | 141.1 |
+| sg13g2_o21ai_1 | 5 | 642 | 2951 | 4.60 | 76 | 540.8 | 0.183 | 133.7 |
+| all | | 6257 | 28601 | 4.57 | | 7657.6 | 0.268 | 1999.2 |
+
+This run ran 727 of the 727 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_a221oi_1 A1 Y state A2=1,B1=0,B2=0,C1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 20:04 UTC
 
 Cells: sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1 sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1 sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2
