@@ -68,61 +68,108 @@ test library-nand2-worst-midpoint-own-run {the written table at its worst midpoi
         own [format %.2f [expr {$own * 1e12}]] ps"}
 } -result within
 
+# Written table at a midpoint
+# The KIND table of the timing group PIN->OUT without when, read from FILE and
+# interpolated at SLEW ns and LOAD pF, against OWN seconds of a hand deck: "within" half
+# the arcs bar (2.5% or 1 ps), else both values and the error.
+proc midpoint_verdict {file cell out pin kind slew load own} {
+    set lib [alvos::liberty::read $file -cells $cell]
+    set p [alvos::liberty::group [alvos::liberty::group $lib cell $cell] pin $out]
+    set tab ""
+    foreach t [alvos::liberty::groups $p timing] {
+        if {[alvos::liberty::attr $t related_pin] eq $pin && [alvos::liberty::attr $t when ""] eq ""} {
+            set tab [alvos::liberty::table [alvos::liberty::group $t $kind]]
+        }
+    }
+    if {$tab eq ""} { error "no $pin->$out timing group without when in $cell" }
+    set got [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
+        [dict get $tab values] $slew $load] * 1e-9}]
+    set ps [expr {abs($got - $own) * 1e12}]
+    set pct [expr {100 * [rel_err $got $own]}]
+    expr {$pct <= 2.5 || $ps <= 1.0 ? "within" : "table [format %.3f [expr {$got * 1e12}]] ps,\
+        own [format %.3f [expr {$own * 1e12}]] ps, [format %.3f $pct]%"}
+}
+
+test library-midpoint-verdict-edge {half bar: 2.5% or 1 ps, either suffices} -body {
+    set file [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib]
+    set lib [alvos::liberty::read $file -cells sg13g2_nor2b_1]
+    set p [alvos::liberty::group [alvos::liberty::group $lib cell sg13g2_nor2b_1] pin Y]
+    foreach t [alvos::liberty::groups $p timing] {
+        if {[alvos::liberty::attr $t related_pin] eq "B_N" && [alvos::liberty::attr $t when ""] eq ""} {
+            set tab [alvos::liberty::table [alvos::liberty::group $t cell_fall]]
+        }
+    }
+    # table value T; own values that T lies 2.49% and 2.51% below
+    set t [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
+        [dict get $tab values] 0.0576 0.0029186775] * 1e-9}]
+    set near [expr {$t / (1 - 0.0249)}]
+    set far [expr {$t / (1 - 0.0251)}]
+    list [midpoint_verdict $file sg13g2_nor2b_1 Y B_N cell_fall 0.0576 0.0029186775 $near] \
+        [string match table* [midpoint_verdict $file sg13g2_nor2b_1 Y B_N cell_fall 0.0576 \
+        0.0029186775 $far]] [expr {($far - $t) * 1e12 > 1.0}]
+} -result {within 1 1}
+
+# fall_transition T = 15.6346 ps at the grid's first point: T + 0.99 ps is 0.99 / 16.6246
+# = 5.955% off but within 1 ps; T + 1.01 ps is 1.01 / 16.6446 = 6.068% off and over 1 ps
+test library-midpoint-verdict-picosecond-edge {the 1 ps half bar alone} -body {
+    set file [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib]
+    lmap extra {0.99e-12 1.01e-12} {
+        set v [midpoint_verdict $file sg13g2_nor2b_1 Y B_N fall_transition 0.0186 0.001 \
+            [expr {15.6346e-12 + $extra}]]
+        expr {$v eq "within" ? $v : [lindex $v end]}
+    }
+} -result {within 6.068%}
+
+test library-midpoint-verdict-no-group {a missing timing group fails} -body {
+    midpoint_verdict [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib] \
+        sg13g2_nor2b_1 Y NOKIT cell_fall 0.0576 0.0029186775 1e-10
+} -returnCodes error -result {no NOKIT->Y timing group without when in sg13g2_nor2b_1}
+
 # nor2b_1 B_N->Y cell_fall at the worst check-round midpoint of the inverter, buffer,
 # delay, NAND and NOR family's grid studies (any corner): typ_1p35V_25C, 0.0576 ns and
 # 2.9187 fF, halfway between grid points on both axes. The study's direct run gave 65.82
 # ps and its swept table 64.17 ps (-2.50%). The library beside the hand deck was written
 # by `alvos write-lib -cells sg13g2_nor2b_1 -corners typ_1p35V_25C -out
 # tests/cases/nor2b-point/alvos_typ_1p35V_25C.lib` from the records of the full library's
-# sweep (signoff/full.toml), whose nor2b_1 it equals. Its table, interpolated there, must
-# lie within half the arcs bar (2.5% or 1 ps) of the hand deck
-# tests/cases/nor2b-point/nor2b_1_BN_fall_midpoint.sp, run at a 0.1 ps step.
+# sweep (signoff/full.toml), whose nor2b_1 it equals.
 test library-family-worst-midpoint-own-run {the family's worst midpoint against a hand deck} -body {
     set own [own_run [file join $::test_dir cases nor2b-point nor2b_1_BN_fall_midpoint.sp] \
         d_fall]
-    set full [alvos::liberty::read [file join $::test_dir cases nor2b-point \
-        alvos_typ_1p35V_25C.lib] -cells sg13g2_nor2b_1]
-    set p [alvos::liberty::group [alvos::liberty::group $full cell sg13g2_nor2b_1] pin Y]
-    set tab ""
-    foreach t [alvos::liberty::groups $p timing] {
-        if {[alvos::liberty::attr $t related_pin] eq "B_N" && [alvos::liberty::attr $t when ""] eq ""} {
-            set tab [alvos::liberty::table [alvos::liberty::group $t cell_fall]]
-        }
-    }
-    if {$tab eq ""} { error "no B_N->Y timing group without when in nor2b_1" }
-    set got [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
-        [dict get $tab values] 0.0576 0.0029186775] * 1e-9}]
-    set ps [expr {abs($got - $own) * 1e12}]
-    set pct [expr {100 * [rel_err $got $own]}]
-    expr {$pct <= 2.5 || $ps <= 1.0 ? "within" : "table [format %.3f [expr {$got * 1e12}]] ps,\
-        own [format %.3f [expr {$own * 1e12}]] ps, [format %.3f $pct]%"}
+    midpoint_verdict [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib] \
+        sg13g2_nor2b_1 Y B_N cell_fall 0.0576 0.0029186775 $own
 } -result within
 
 # or4_1 C->X rise_transition at the worst check-round midpoint of the AND, OR, XOR and
 # mux2_2 family's grid studies (any corner): typ_1p20V_25C, 1.8852 ns and 2.9187 fF,
 # halfway between grid points on both axes. The study's direct run gave 69.22 ps and its
 # swept table 67.49 ps (-2.50%). The written table is the full library's
-# (lib/full/alvos_typ_1p20V_25C.lib, signoff/full.toml); interpolated there, it must lie
-# within half the arcs bar (2.5% or 1 ps) of the hand deck
-# tests/cases/or4-point/or4_1_C_rise_midpoint.sp, run at a 0.1 ps step.
+# (lib/full/alvos_typ_1p20V_25C.lib, signoff/full.toml).
 test library-family2-worst-midpoint-own-run {the AND, OR, XOR and mux2_2 family's worst midpoint against a hand deck} -body {
     set own [own_run [file join $::test_dir cases or4-point or4_1_C_rise_midpoint.sp] s_rise]
-    set full [alvos::liberty::read [file join $::alvos_root lib full \
-        alvos_typ_1p20V_25C.lib] -cells sg13g2_or4_1]
-    set p [alvos::liberty::group [alvos::liberty::group $full cell sg13g2_or4_1] pin X]
-    set tab ""
-    foreach t [alvos::liberty::groups $p timing] {
-        if {[alvos::liberty::attr $t related_pin] eq "C" && [alvos::liberty::attr $t when ""] eq ""} {
-            set tab [alvos::liberty::table [alvos::liberty::group $t rise_transition]]
-        }
-    }
-    if {$tab eq ""} { error "no C->X timing group without when in or4_1" }
-    set got [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
-        [dict get $tab values] 1.8852 0.0029186775] * 1e-9}]
-    set ps [expr {abs($got - $own) * 1e12}]
-    set pct [expr {100 * [rel_err $got $own]}]
-    expr {$pct <= 2.5 || $ps <= 1.0 ? "within" : "table [format %.3f [expr {$got * 1e12}]] ps,\
-        own [format %.3f [expr {$own * 1e12}]] ps, [format %.3f $pct]%"}
+    midpoint_verdict [file join $::alvos_root lib full alvos_typ_1p20V_25C.lib] \
+        sg13g2_or4_1 X C rise_transition 1.8852 0.0029186775 $own
+} -result within
+
+# The two worst check-round midpoints of the AND-OR and OR-AND family's grid studies (any
+# corner) tie at -2.49% in the study report: slow_1p35V_125C, 0.9519 ns and 17.02 fF,
+# halfway between grid points on both axes, o21ai_1 A1->Y cell_fall (study 302.45 ps
+# against 310.19 ps) and a221oi_1 B2->Y cell_fall with A1=0, A2=1, B1=1, C1=0 (317.20
+# against 325.31 ps; the group without when holds this slowest state). The library beside
+# the hand decks was written by `alvos write-lib -cells "sg13g2_o21ai_1 sg13g2_a221oi_1"
+# -corners slow_1p35V_125C -out tests/cases/and-or-point/alvos_CORNER.lib` from the
+# records of the full library's sweep (signoff/full.toml), whose two cells it equals.
+test library-family3-o21ai-worst-midpoint-own-run {o21ai_1 A1->Y cell_fall at the AND-OR family's worst midpoint against a hand deck} -body {
+    set own [own_run [file join $::test_dir cases and-or-point o21ai_1_A1_fall_midpoint.sp] \
+        d_fall]
+    midpoint_verdict [file join $::test_dir cases and-or-point alvos_slow_1p35V_125C.lib] \
+        sg13g2_o21ai_1 Y A1 cell_fall 0.9519 0.017019635 $own
+} -result within
+
+test library-family3-a221oi-worst-midpoint-own-run {a221oi_1 B2->Y cell_fall at the AND-OR family's worst midpoint against a hand deck} -body {
+    set own [own_run [file join $::test_dir cases and-or-point a221oi_1_B2_fall_midpoint.sp] \
+        d_fall]
+    midpoint_verdict [file join $::test_dir cases and-or-point alvos_slow_1p35V_125C.lib] \
+        sg13g2_a221oi_1 Y B2 cell_fall 0.9519 0.017019635 $own
 } -result within
 
 finish

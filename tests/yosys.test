@@ -97,6 +97,14 @@ test yosys-added-index-value-maps {a library with indices longer than the kit's 
 
 # ---------------------------------------------------------------- the full library
 
+# Family cells in a mapped netlist
+proc family_verdict {lib r family least} {
+    lassign [own_cells $lib [dict get $r cells]] foreign any
+    set used [lmap c [dict keys [dict get $r cells]] { expr {$c in $family ? $c : [continue]} }]
+    list $foreign $any [expr {[llength $used] ? "family cells used" : "no family cell in\
+        [dict keys [dict get $r cells]]"}] [expr {[llength [lib_cells $lib]] >= $least}]
+}
+
 # lib/full/alvos_typ_1p20V_25C.lib holds every cell signed off at the seven locked corners
 # (signoff/full.toml), the CI sample and the inverter, buffer, delay, NAND and NOR family
 # among them; ABC maps the comparator with some of that family's cells.
@@ -107,11 +115,7 @@ set family {sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 sg13g2_buf_2 sg
     sg13g2_nor2_2 sg13g2_nor2b_1 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_1 sg13g2_nor4_2}
 
 test yosys-full-library-uses-family {the full library maps small.v with a cell of the family} -body {
-    set r [map $full full]
-    lassign [own_cells $full [dict get $r cells]] foreign any
-    set used [lmap c [dict keys [dict get $r cells]] { expr {$c in $family ? $c : [continue]} }]
-    list $foreign $any [expr {[llength $used] ? "family cells used" : "no family cell in\
-        [dict keys [dict get $r cells]]"}] [expr {[llength [lib_cells $full]] >= 31}]
+    family_verdict $full [map $full full] $family 31
 } -cleanup {
     file delete -force $work
 } -result {{} 1 {family cells used} 1}
@@ -119,13 +123,22 @@ test yosys-full-library-uses-family {the full library maps small.v with a cell o
 set family2 {sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 sg13g2_and4_1
     sg13g2_and4_2 sg13g2_or2_1 sg13g2_or2_2 sg13g2_or3_1 sg13g2_or3_2 sg13g2_or4_1
     sg13g2_or4_2 sg13g2_xor2_1 sg13g2_mux2_2}
+set family3 {sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1 sg13g2_a22oi_1
+    sg13g2_a221oi_1}
 
-test yosys-full-library-uses-family2 {the full library maps small.v with a cell of the AND, OR, XOR and mux2_2 family} -body {
-    set r [map $full full2]
-    lassign [own_cells $full [dict get $r cells]] foreign any
-    set used [lmap c [dict keys [dict get $r cells]] { expr {$c in $family2 ? $c : [continue]} }]
-    list $foreign $any [expr {[llength $used] ? "family cells used" : "no family cell in\
-        [dict keys [dict get $r cells]]"}] [expr {[llength [lib_cells $full]] >= 45}]
+# With the AND-OR family in the library ABC maps the comparator with o21ai_1 in place of
+# or3_1, so the AND, OR, XOR and mux2_2 family is mapped with the full library less the
+# AND-OR family: the 45 cells signed off before it.
+test yosys-full-library-uses-family2 {the full library less the AND-OR family maps small.v with a cell of the AND, OR, XOR and mux2_2 family} -body {
+    set cells [lmap c [lib_cells $full] { expr {$c in $family3 ? [continue] : $c} }]
+    set lib [kept $full $cells full45]
+    family_verdict $lib [map $lib full2] $family2 45
+} -cleanup {
+    file delete -force $work
+} -result {{} 1 {family cells used} 1}
+
+test yosys-full-library-uses-family3 {the full library maps small.v with a cell of the AND-OR and OR-AND family} -body {
+    family_verdict $full [map $full full3] $family3 51
 } -cleanup {
     file delete -force $work
 } -result {{} 1 {family cells used} 1}

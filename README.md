@@ -444,9 +444,8 @@ a22oi_1 ran first, as one study a corner from 20:27 UTC on 2026-12-24 on two wor
 one study a corner, started from 21:16 to 21:51 UTC. Up to 14 workers shared the 8 cores.
 a221oi_1's check-round sweep is one chain deck of its 21 arc-states, and took 25 to 48 min
 wall. The table below gives each corner summed over the family's rows of the cost
-tables, and a221oi_1, whose C1 has nine side states, on its own. The library of the 51
-cells is not written yet: the family's `brief:cell` rows stay on signoff/pending until
-it is written and signed off.
+tables, and a221oi_1, whose C1 has nine side states, on its own. The 51 cells are
+written at the seven corners and signed off (section 12).
 
 | corner | cells | study CPU s | sweep CPU s | core-minutes an arc-state | study points / final grid points | worst check-round midpoint |
 |---|---|---:|---:|---:|---:|---|
@@ -468,7 +467,13 @@ it is written and signed off.
 The family cost 2.69 to 3.30 core-minutes an arc-state a corner, against the plan's 4.3
 to 5.6, and a221oi_1 alone 3.39 to 4.54; 18.4 core-hours in all (2.3 h on 8 cores,
 against the plan's 3.3 to 4.3 h). No cell's study ran more than 4.91 times its final
-grid's points, under the budget of six.
+grid's points, under the budget of six. Two check-round midpoints tie as the family's
+worst at -2.49% in the report of slow_1p35V_125C, both cell_fall at 0.9519 ns and 17.02
+fF: o21ai_1 A1->Y (table 302.45 ps against the direct run's 310.19 ps) and a221oi_1 B2->Y
+with A1=0, A2=1, B1=1, C1=0 (317.20 against 325.31 ps). Hand decks of both points, run at
+a 0.1 ps step in tests/library.test against a library of the two cells written from the
+same records, give 310.19 ps (table -2.4974%) and 325.33 ps (table -2.4996%, 0.0004% of
+the 2.5% half bar to spare).
 
 Each study merges its arcs by (cell, pin, output) into the grids file and adds a section
 to reports/midpoints-CORNER.md. The report holds one section per run, newest first, with
@@ -912,6 +917,20 @@ a shipped corner. Each of the family's 41 arcs, at both output edges, inverts it
 temperature slope at a supply between 1.124 V (xor2_1 B->X fall) and 1.285 V (or4_1 A->X
 fall).
 
+The AND-OR and OR-AND family's report, reports/compare-and-or-oai.md, was made the same
+way: `alvos compare -cells "the 6 cells" -inversion all -jobs 4` ran its 12 inversion
+decks from 01:11 UTC on 2026-12-25, on the records of the full library's write-lib of
+that night, in about 10 min wall (from the report's start to its file's time; CPU was not
+measured, and seven grid studies and a signoff run shared the cores). It gives three
+findings, each a kit quotient larger than ngspice's: a221oi_1 C1->Y fall (+35%) and
+a21oi_2 B1->Y fall (+34%), typical 25 C between 1.2 and 1.5 V, the kind found in the
+inverter and NOR family, and o21ai_1 B1->Y rise (+27%), fast -40 C between 1.32 and 1.65
+V. The kit's quotient lies between 0.824 (a221oi_1 C1->Y rise, slow 125 C) and 1.351
+times ngspice's. The medians of the kit's tables against ngspice are +1.19% to +1.84% a
+shipped corner. Each of the family's 21 arcs, at both output edges, inverts its
+temperature slope at a supply between 1.005 V (o21ai_1 B1->Y fall) and 1.266 V (a21o_1
+A1->X fall).
+
 The inversion search runs decks of its own (templates/sens.sp, one a cell and
 temperature), every side state, edge and supply at the arc's middle point. compare never
 reads signoff's reports. A corner without records stops it with 802, naming the sweep to
@@ -1267,17 +1286,24 @@ when `pending-gates` finds an accuracy gate there or when signoff ends other tha
 OPEN. Besides signoff, the
 tests map a small design with every committed library in Yosys (tests/yosys.test) and
 read the written Liberty in OpenSTA (tests/writelib.test). lib/full/alvos_typ_1p20V_25C.lib
-is the full library of signoff/full.toml at typ_1p20V_25C, 45 cells, copied from that
-run's write-lib; mapped with it, the comparator of tests/yosys.test uses nand2b_1,
-nand3_1, nand3b_1, nand4_1 and nor2b_1 of the inverter, buffer, delay, NAND and NOR
-family and or3_1 of the AND, OR, XOR and mux2_2 family (165.11 square microns, `stat
--liberty`; 156.04 with the 31 cells before). The last run of signoff/full.toml is
-reports/full-signoff.md, written by `alvos signoff-report` from the run's report.json.
-That run of 2026-12-24 22:00 UTC ended SIGNOFF PASS in 144 s: the ten studied cells, the
-21 of the inverter, buffer, delay, NAND and NOR family and the 14 of the AND, OR, XOR and
-mux2_2 family at the seven locked corners, 9272 of 9272 arcs items, kit medians 2.78% to
-3.50%. The arcs item nearest its bar was or4_1 A->X's slew at typ_1p35V_25C, -3.09%
-and -1.37 ps between grid points.
+is the full library of signoff/full.toml at typ_1p20V_25C, 51 cells, copied from that
+run's write-lib. Mapped with it, the comparator of tests/yosys.test uses nand2b_1,
+nand3_1 and nor2b_1 of the inverter, buffer, delay, NAND and NOR family and o21ai_1 of
+the AND-OR and OR-AND family, and no cell of the AND, OR, XOR and mux2_2 family; mapped
+with the 45 cells before the AND-OR family it uses or3_1, nand3b_1 and nand4_1 in their
+place. Both maps take 165.11 square microns (`stat -liberty`; 156.04 with the 31 cells
+before). The last run of signoff/full.toml is reports/full-signoff.md, written by `alvos
+signoff-report` from the run's report.json. That run of 2026-12-25 01:11 UTC ended
+SIGNOFF PASS: the ten studied cells, the 21 of the inverter, buffer, delay, NAND and NOR
+family, the 14 of the AND, OR, XOR and mux2_2 family and the 6 of the AND-OR and OR-AND
+family at the seven locked corners, 13461 of 13461 arcs items, kit medians 3.06% to
+3.84%. The arcs items nearest their bar were a221oi_1's C1->Y at the two slow corners,
+both in the table without `when`, which holds the slowest of C1's nine side states at
+each grid point: at slow_1p35V_125C its fall slew is +4.65% (+6.76 ps) past the slowest
+state's, and at slow_1p08V_125C its rise delay +4.55% (+26.18 ps, 602 ps against 366.2
+to 575.8 ps over the states), against the bar of 5%. Both points lie between grid
+points but off the midpoints the grid study's check round runs (slews 206.7 and 30.49
+ps, load 34.6 fF), so the study's 2.5% there does not bound them.
 
 ## 13. Timed paths
 

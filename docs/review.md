@@ -34,7 +34,7 @@ The table gives each finding of the design review with what carries it and its s
 | DR-20 | write_path_spice's deck cannot run as planned: the kit's netlist as `-lib_subckt_file` stops OpenSTA, the stub is included, `.print` of every node, 1e-4 ohm links | tcl/alvos/path.tcl: OpenSTA is given a stub of the kit cells' `.subckt` and `.ends` lines, and the deck's includes become the kit's netlist and the corner's model section, `.print` becomes a crossing and two voltages a path point, the 1e-4 ohm links 1 ohm, and a control block runs the deck on one thread; tests/path.test `path-stub`, `path-edit-deck`, `path-edit-unknown`, `path-deck-edits` (11 links edited without the SPEF, none with it), `path-opensta-within-10pct` | built in this issue: the 28 paths of reports/path.md (seven corners, both launches, with and without chain.spef) lie within -2.45% and +3.77% of their decks |
 | DR-21 | the path deck simulates the other sense through xnor2_1, tying a free side pin low | each side input a port set by `set_case_analysis` to the planner's state for the stage's edges (`path-side-states`: b2 = b4 = 1, a3 = 1 on the rising launch and 0 on the falling one); every path point must move in ngspice as in the STA path (`path-figures-edge`, and `path-edge-check`: chain-loose.v, whose s3/A is no port, fails on the rising launch naming s3); the own deck tests/cases/path/path.sp takes its side values from the planner (`path-second-simulation`, within 0.004% of the write_path_spice deck) | built in this issue |
 | DR-22 | the SDF round trip misses 0.1% on a path with `when` arcs | `write_sdf -digits 6` under plain case analysis; each IOPATH against OpenSTA's delay of its arc within 0.1% (`path-sdf-iopaths`, `path-iopath-bar` just past and just inside the bar); the SDF's whole-path arrival printed beside the plain Liberty arrival, not judged | built in this issue: every IOPATH equals its arc's delay at the six digits written; the arrivals differ by -0.17% to +1.30% without wires and +4.55% to +6.43% on the rising launch with them (the README, section 13) |
-| DR-23 | the growth plan's counts and costs: mux4_1 alone 64 arc-states, 4.0 to 5.2 h on 8 cores | the plan, sections 8 and 10, names each family's cells and budgets them by arc-states, mux4_1 a family of its own | built for the inverter, buffer, delay, NAND and NOR family (21 cells, 41 arc-states): its studies of 2026-12-24 cost 2.43 to 3.28 core-minutes an arc-state a corner and 12.9 core-hours in all, against the plan's 4.3 to 5.6 and 2.6 to 3.3 h on 8 cores (README, section 3.2), and signoff/full.toml passed the 31 cells; built for the AND, OR, XOR and mux2_2 family (14 cells, 46 arc-states): its studies of 2026-12-24 cost 1.54 to 2.39 core-minutes an arc-state a corner and 10.2 core-hours in all, against the plan's 4.3 to 5.6 and 2.9 to 3.8 h on 8 cores (README, section 3.2), and signoff/full.toml passed the 45 cells (reports/full-signoff.md, 2026-12-24 22:00 UTC). Issues 29 and 30 grow the rest; every cell not yet written stands on its `brief:cell` row |
+| DR-23 | the growth plan's counts and costs: mux4_1 alone 64 arc-states, 4.0 to 5.2 h on 8 cores | the plan, sections 8 and 10, names each family's cells and budgets them by arc-states, mux4_1 a family of its own | built for the inverter, buffer, delay, NAND and NOR family (21 cells, 41 arc-states): its studies of 2026-12-24 cost 2.43 to 3.28 core-minutes an arc-state a corner and 12.9 core-hours in all, against the plan's 4.3 to 5.6 and 2.6 to 3.3 h on 8 cores (README, section 3.2), and signoff/full.toml passed the 31 cells; built for the AND, OR, XOR and mux2_2 family (14 cells, 46 arc-states): its studies of 2026-12-24 cost 1.54 to 2.39 core-minutes an arc-state a corner and 10.2 core-hours in all, against the plan's 4.3 to 5.6 and 2.9 to 3.8 h on 8 cores (README, section 3.2), and signoff/full.toml passed the 45 cells (2026-12-24 22:00 UTC); built for the AND-OR and OR-AND family (6 cells, 53 arc-states): its studies begun on 2026-12-24 cost 2.69 to 3.30 core-minutes an arc-state a corner (a221oi_1 alone 3.39 to 4.54) and 18.4 core-hours in all, against the plan's 4.3 to 5.6 and 3.3 to 4.3 h on 8 cores (README, section 3.2), and signoff/full.toml passed the 51 cells (reports/full-signoff.md, 2026-12-25 01:11 UTC). Issues 30 and 31 grow the rest; every cell not yet written stands on its `brief:cell` row |
 | DR-24 | einvn timing types, leakage states and power templates | the einvn rows of signoff/pending list the kit's `three_state_enable_rise` and `three_state_disable_rise` against the planner's types, as `when` differences are listed; write-lib writes a `power_lut_template` per power table size (tests/writelib.test `writelib-power-templates`) in the energy unit `voltage_unit`^2 x `capacitive_load_unit` (`writelib-power-units`, `power-report-power-by-hand`), and leakage in every input state with `cell_leakage_power` their mean (`writelib-leakage-mean`) | the power templates, unit and leakage states are built in the power issue; the three-state cells wait on issue 31, where einvn's leakage in its disabled states is listed as a kit difference |
 
 ## Review of what landed
