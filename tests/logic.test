@@ -358,27 +358,33 @@ proc same_when {w1 w2} {
 # The result lists the groups without a match on the other side, and is {} when equal.
 proc plan_vs_kit {cell} {
     set k [kit_cell $cell]
-    set kit [dict get $k groups]
-    set unmatched {}
-    foreach g [plan [dict filter $k key inputs outputs]] {
-        set p [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type] \
-            [dict get $g when]]
-        set hit -1
-        for {set i 0} {$i < [llength $kit]} {incr i} {
-            set kg [lindex $kit $i]
-            if {[lrange $kg 0 2] eq [lrange $p 0 2] && [same_when [lindex $kg 3] [lindex $p 3]]} {
-                set hit $i
-                break
-            }
-        }
+    set planned [lmap g [plan [dict filter $k key inputs outputs]] {
+        list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type] \
+            [dict get $g when]
+    }]
+    unmatched $planned [lmap kg [dict get $k groups] { lrange $kg 0 3 }] same_group
+}
+
+# Same pins, timing type and when
+proc same_group {a b} {
+    expr {[lrange $a 0 2] eq [lrange $b 0 2] && [same_when [lindex $a 3] [lindex $b 3]]}
+}
+
+# Planned items against the kit's, each matched once
+# {planned P} for each of PLANNED and {kit K} for each of KIT left without a match by
+# the command SAME, called with a kit item and a planned one.
+proc unmatched {planned kit same} {
+    set out {}
+    foreach p $planned {
+        set hit [lsearch -exact [lmap kg $kit { {*}$same $kg $p }] 1]
         if {$hit < 0} {
-            lappend unmatched [list planned $p]
+            lappend out [list planned $p]
         } else {
             set kit [lreplace $kit $hit $hit]
         }
     }
-    foreach kg $kit { lappend unmatched [list kit [lrange $kg 0 3]] }
-    return $unmatched
+    foreach kg $kit { lappend out [list kit $kg] }
+    return $out
 }
 
 # Planned timing_sense of each group against the kit's group of the same pins and when:
@@ -523,21 +529,17 @@ proc states_vs_kit {cell} {
         if {$when eq ""} continue
         lappend kit [list $pin $out $type [when_states $k $pin $out $when]]
     }
-    set unmatched {}
+    set planned {}
     foreach g [plan [dict filter $k key inputs outputs]] {
         if {[dict get $g when] eq ""} continue
-        set p [list [dict get $g related_pin] [dict get $g out] [dict get $g timing_type] \
-            [when_states $k [dict get $g related_pin] [dict get $g out] [dict get $g when]]]
-        set hit [lsearch -exact $kit $p]
-        if {$hit < 0} {
-            lappend unmatched [list planned {*}$p]
-        } else {
-            set kit [lreplace $kit $hit $hit]
-        }
+        lappend planned [list [dict get $g related_pin] [dict get $g out] \
+            [dict get $g timing_type] [when_states $k [dict get $g related_pin] \
+            [dict get $g out] [dict get $g when]]]
     }
-    foreach kg $kit { lappend unmatched [list kit {*}$kg] }
-    return $unmatched
+    lmap u [unmatched $planned $kit same_states] { list [lindex $u 0] {*}[lindex $u 1] }
 }
+
+proc same_states {a b} { expr {$a eq $b} }
 
 test logic-when-states-constants {a221oi_1's kit when "(A2 * !B1 * B2 * !C1)" holds one A1 state} {
     when_states [kit_cell sg13g2_a221oi_1] A1 Y "(A2 * !B1 * B2 * !C1)"
@@ -590,6 +592,61 @@ foreach cell $family3 {
     test logic-leakage-kit-[string range $cell 7 end] "leakage states of $cell against the kit's" \
         {leakage_vs_kit $cell} [list {*}[expr {$cell eq "sg13g2_a221oi_1" ? $a221oi_leakage : {}}]]
 }
+
+# mux4_1
+# X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0). The data pins' groups, the senses and the
+# leakage states equal the kit's. S0 and S1 differ: the planner writes one group a side
+# state, 16 on each (the two data pins the select chooses between differ, the other two
+# and the other select take any value: 2 x 2 x 4 = 16); the kit writes four of three pins
+# ("(!A0 * A1 * !S1)"), each holding the four planned states that differ only in the two
+# data pins the arc does not pass.
+proc select_groups {cell pin} {
+    set planned {}
+    set kit {}
+    foreach u [states_vs_kit $cell] {
+        lassign $u side p out type states
+        if {$p ne $pin} continue
+        if {$side eq "planned"} { lappend planned {*}$states } else { lappend kit $states }
+    }
+    # pins that vary within each kit group
+    set free {}
+    foreach g $kit {
+        set vary {}
+        foreach s $g {
+            foreach pair [split $s ,] {
+                lassign [split $pair =] n v
+                dict lappend values $n $v
+            }
+        }
+        dict for {n vs} $values { if {[llength [lsort -unique $vs]] > 1} { lappend vary $n } }
+        unset values
+        lappend free $vary
+    }
+    list [llength $planned] [llength $kit] [lsort -unique $free] \
+        [expr {[lsort $planned] eq [lsort [concat {*}$kit]] ? "same states" : "states differ"}]
+}
+
+test logic-states-kit-mux4_1-data {mux4_1's data pins' when groups equal the kit's} {
+    lmap u [states_vs_kit sg13g2_mux4_1] {
+        expr {[lindex $u 1] in {S0 S1} ? [continue] : $u}
+    }
+} {}
+
+test logic-states-kit-mux4_1-S0 {S0: 16 planned states, the kit's 4 groups hold them four each} {
+    select_groups sg13g2_mux4_1 S0
+} {16 4 {{A0 A1} {A2 A3}} {same states}}
+
+test logic-states-kit-mux4_1-S1 {S1: 16 planned states, the kit's 4 groups hold them four each} {
+    select_groups sg13g2_mux4_1 S1
+} {16 4 {{A0 A2} {A1 A3}} {same states}}
+
+test logic-sense-kit-mux4_1 {timing_sense of mux4_1 as the kit's} {
+    sense_vs_kit sg13g2_mux4_1
+} {}
+
+test logic-leakage-kit-mux4_1 {leakage states of mux4_1 equal the kit's} {
+    leakage_vs_kit sg13g2_mux4_1
+} {}
 
 test logic-kit-scan-a21oi {the scan reads the kit's B1 when groups of a21oi_1} {
     lsort [lmap g [dict get [kit_cell sg13g2_a21oi_1] groups] {

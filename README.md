@@ -61,8 +61,8 @@ OR, XOR and mux2_2 family, and the leakage states of inv_1, nand2_1, nor3_1 and 
 families. The timing_sense of the families' groups is compared too, and equals the
 kit's. A kit leakage `when` that names the output ("A&!Y" in inv_2) is read with the
 output's function, so it holds the one state the planned `when` holds. The six cells of
-the AND-OR and OR-AND family (a21o_1, a21o_2, a21oi_2, o21ai_1, a22oi_1, a221oi_1) are
-compared by the side states each `when` group holds, because the kit's `when` may name
+the AND-OR and OR-AND family (a21o_1, a21o_2, a21oi_2, o21ai_1, a22oi_1, a221oi_1) and
+mux4_1 are compared by the side states each `when` group holds, because the kit's `when` may name
 the constants of a state ("(A2 * !B1 * B2 * !C1)" in a221oi_1, where the planner writes
 "(!B1 * B2)"); a221oi_1's A1, A2, B1 and B2 groups so hold the kit's states. The table
 below gives every difference found in those comparisons.
@@ -75,6 +75,7 @@ below gives every difference found in those comparisons.
 | sg13g2_a22oi_1 | A1->Y: three `when` groups (A2=1; B1 B2 = 00, 01, 10), A2->Y likewise; B1->Y: three (B2=1; A1 A2 = 00, 01, 10), B2->Y likewise | A1: one, "(A2 * B1)", which holds B1=1, B2=0 only; A2: one, "(A1 * B1)"; B1 and B2: two each, "(A1 * !A2)" and "(!A1 * A2)"; A1=A2=0 has none |
 | sg13g2_a221oi_1 | C1->Y: nine `when` groups (A1 A2 and B1 B2 each 00, 01, 10) | five: A1 A2 B1 B2 = 0101, 0110, 1001 and 1010 have none |
 | sg13g2_a221oi_1 | 32 leakage states, one for each assignment of the five inputs | 27 leakage groups: one holds the six states with C1=0 of A1 A2 B1 B2 = 0001, 0010, 0100, 0101, 1000 and 1001 |
+| sg13g2_mux4_1 | S0->X: 16 `when` groups of five pins, one a side state (S1=0 with A0 != A1, or S1=1 with A2 != A3, the two other data pins free); S1->X likewise | four on S0 of three pins ("(!A0 * A1 * !S1)"), each holding the four planned states that differ only in the two data pins S0 does not pass to X; S1 likewise |
 
 ### 1.2 Arc deck
 
