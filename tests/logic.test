@@ -503,10 +503,13 @@ foreach cell $family2 {
 # Side states a `when` holds
 # The states of PIN -> OUT under which WHEN is true; a kit `when` may name the constants
 # of the state ("(A2 * !B1 * B2 * !C1)" in a221oi_1), a planned one names only the pins
-# that vary.
+# that vary. A when that names PIN itself fails: no side state sets it.
 proc when_states {k pin out when} {
     set o [dict get $k outputs $out]
     set inputs [dict get $k inputs]
+    if {$pin in [alvos::logic::support $when]} {
+        error "when \"$when\" of $pin -> $out names $pin"
+    }
     set ast [alvos::logic::parse $when]
     set held {}
     foreach s [side_states [dict get $o function] $pin $inputs \
@@ -552,6 +555,10 @@ test logic-when-states-partial {a22oi_1's kit when "(A2 * B1)" on A1 holds the o
 test logic-states-vs-kit-equal {xor2_1's four states on each pin are the kit's} {
     states_vs_kit sg13g2_xor2_1
 } {}
+
+test logic-when-states-names-pin {a when that names its own related pin fails} -body {
+    when_states [kit_cell sg13g2_a22oi_1] A1 Y "(A1 * B1)"
+} -returnCodes error -result {when "(A1 * B1)" of A1 -> Y names A1}
 
 test logic-when-states-garbled {a when that does not parse fails} -body {
     when_states [kit_cell sg13g2_a22oi_1] A1 Y "(A2 * * B1)"
