@@ -1143,6 +1143,7 @@ measures energy and every pin-capacitance deck leakage and still-input energy.
 
 | run | cores | sweep and write-lib | ring libraries | tests | signoff run | CI whole |
 |---|---:|---:|---:|---:|---:|---:|
+| c2ed8dc (51 cells in lib/full), 2026-12-25 02:51 UTC, `taskset -c 6,7`, seven grid studies (14 workers) on all 8 cores, so it got 123% of its two cores (GNU time: 4153.7 s user, 99.3 s system) | 2 | 2141 s | 277 s | 907 s | 101 s | 57 min 20 s |
 | 70aa407 (power), 2026-12-24 07:01 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 951 s | 123 s | 471 s | 73 s | 27 min 5 s |
 | 70aa407 (power), 2026-12-24 06:50 UTC, machine otherwise idle | 8 | 231 s | 58 s | 142 s | 34 s | 7 min 51 s |
 | 0c0c6c9 (path), 2026-12-24 05:41 UTC, machine otherwise idle | 8 | 307 s | 85 s | 182 s | 40 s | 10 min 22 s |
@@ -1156,6 +1157,11 @@ measures energy and every pin-capacitance deck leakage and still-input energy.
 | d8c568d, 2026-12-23 10:54 UTC, `taskset -c 0,1` while test runs used the other cores | 2 | 1344 s | 173 s | 243 s | 276 s | 33 min 57 s |
 | 91da2bc (before the ring), 2026-12-23 08:30 UTC, machine otherwise idle | 8 | 330 s | | | 108 s | 9 min 28 s |
 | 2121ff7 (before the ring), 2026-12-23 08:44 UTC, `taskset -c 0,1`, machine otherwise idle | 2 | 1360 s | | | 116 s | 26 min 55 s |
+
+The c2ed8dc run is the newest CI timed on two cores. It shared them with the studies, so
+its 57 min 20 s is not CI's own time. Its 4253 CPU seconds over two cores give 35 min 26
+s, what the same run would take on two idle cores if it used the same CPU and kept both
+busy throughout; that run was not made.
 
 
 ### 10.1 Where CI's time goes
