@@ -4,6 +4,204 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-25 01:20 UTC
+
+Cells: sg13g2_mux4_1
+
+Command: `alvos midpoints -corner typ_1p35V_25C -cells {sg13g2_mux4_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 213 min 23 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p35V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_mux4_1 | A0->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | A1->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | A2->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | A3->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | S0->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux4_1 | S1->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_mux4_1 | A0->X | default | cell_rise | -3.56% 15.19 ps at 1.8852 ns, 12.2 fF | -2.33% 10.10 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A0->X | default | rise_transition | -5.17% 4.97 ps at 2.5074 ns, 12.2 fF | -2.19% 2.22 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_mux4_1 | A0->X | default | cell_fall | -3.65% 6.66 ps at 0.0576 ns, 12.2 fF | -2.32% 9.88 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A0->X | default | fall_transition | -4.92% 4.18 ps at 1.8852 ns, 12.2 fF | -2.29% 2.05 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | cell_rise | -3.57% 15.22 ps at 1.8852 ns, 12.2 fF | -2.34% 10.13 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | rise_transition | -5.15% 4.95 ps at 2.5074 ns, 12.2 fF | -2.18% 2.22 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | cell_fall | -3.60% 6.61 ps at 0.0576 ns, 12.2 fF | -2.32% 9.86 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | fall_transition | -4.93% 4.19 ps at 1.8852 ns, 12.2 fF | -2.29% 2.05 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | cell_rise | -3.59% 15.29 ps at 1.8852 ns, 12.2 fF | -2.35% 10.16 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | rise_transition | -5.22% 5.03 ps at 2.5074 ns, 12.2 fF | -2.21% 2.25 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | cell_fall | -3.60% 6.61 ps at 0.0576 ns, 12.2 fF | -2.31% 9.83 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | fall_transition | -4.92% 4.17 ps at 1.8852 ns, 12.2 fF | -2.30% 2.05 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | cell_rise | -3.59% 15.32 ps at 1.8852 ns, 12.2 fF | -2.35% 10.19 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | rise_transition | -5.20% 5.01 ps at 2.5074 ns, 12.2 fF | -2.21% 2.25 ps at 2.5074 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | cell_fall | -3.57% 14.97 ps at 1.8852 ns, 12.2 fF | -2.31% 9.82 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | fall_transition | -4.93% 4.17 ps at 1.8852 ns, 12.2 fF | -2.30% 2.05 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | S0->X | default | cell_rise | -3.61% 14.43 ps at 1.8852 ns, 12.2 fF | -1.82% 7.63 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | default | rise_transition | -5.97% 6.02 ps at 1.8852 ns, 12.2 fF | -2.02% 1.42 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | default | cell_fall | -3.63% 7.36 ps at 0.0576 ns, 12.2 fF | -1.64% 7.19 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | default | fall_transition | -5.26% 5.12 ps at 1.8852 ns, 12.2 fF | -1.84% 1.34 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | cell_rise | -4.38% 17.47 ps at 1.8852 ns, 12.2 fF | -1.83% 7.66 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | rise_transition | -6.22% 6.26 ps at 1.8852 ns, 12.2 fF | -2.07% 1.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | cell_fall | -4.01% 16.81 ps at 1.8852 ns, 12.2 fF | -1.64% 7.17 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | fall_transition | -5.40% 5.22 ps at 1.8852 ns, 12.2 fF | -1.85% 1.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | cell_rise | -3.12% 5.62 ps at 0.0576 ns, 12.2 fF | -1.35% 4.37 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | rise_transition | -0.86% 0.50 ps at 0.2517 ns, 12.2 fF | -0.78% 0.25 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | cell_fall | -3.70% 7.39 ps at 0.0576 ns, 12.2 fF | -1.32% 2.24 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | fall_transition | -3.66% 2.05 ps at 0.2517 ns, 12.2 fF | -1.08% 0.35 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | cell_rise | -4.36% 17.41 ps at 1.8852 ns, 12.2 fF | -1.83% 7.64 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | rise_transition | -6.15% 6.17 ps at 1.8852 ns, 12.2 fF | -2.07% 1.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | cell_fall | -4.02% 6.02 ps at 0.0186 ns, 12.2 fF | -1.64% 7.19 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | fall_transition | -5.41% 5.25 ps at 1.8852 ns, 12.2 fF | -1.82% 1.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | cell_rise | -4.36% 17.42 ps at 1.8852 ns, 12.2 fF | -1.82% 7.63 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | rise_transition | -5.92% 5.96 ps at 1.8852 ns, 12.2 fF | -2.03% 1.41 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | cell_fall | -4.04% 6.04 ps at 0.0186 ns, 12.2 fF | -1.65% 7.21 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | fall_transition | -5.26% 5.12 ps at 1.8852 ns, 12.2 fF | -1.84% 1.34 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | cell_rise | -4.38% 17.50 ps at 1.8852 ns, 12.2 fF | -1.83% 7.64 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | rise_transition | -5.97% 6.02 ps at 1.8852 ns, 12.2 fF | -2.02% 1.42 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | cell_fall | -4.01% 16.86 ps at 1.8852 ns, 12.2 fF | -1.64% 7.19 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | fall_transition | -5.26% 5.11 ps at 1.8852 ns, 12.2 fF | -1.83% 1.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | cell_rise | -4.33% 17.24 ps at 1.8852 ns, 12.2 fF | -1.83% 7.62 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | rise_transition | -6.60% 6.60 ps at 1.8852 ns, 12.2 fF | -2.11% 1.43 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | cell_fall | -4.01% 16.81 ps at 1.8852 ns, 12.2 fF | -1.65% 7.20 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | fall_transition | -5.67% 5.46 ps at 1.8852 ns, 12.2 fF | -1.88% 1.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | cell_rise | -3.51% 6.07 ps at 0.0576 ns, 12.2 fF | -1.63% 2.35 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | rise_transition | -0.87% 0.51 ps at 0.174 ns, 12.2 fF | -0.99% 0.32 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | cell_fall | -3.96% 7.71 ps at 0.0576 ns, 12.2 fF | -1.55% 2.56 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | fall_transition | -3.58% 2.01 ps at 0.6408 ns, 12.2 fF | -1.00% 0.35 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | cell_rise | -4.37% 17.43 ps at 1.8852 ns, 12.2 fF | -1.83% 7.64 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | rise_transition | -6.04% 6.07 ps at 1.8852 ns, 12.2 fF | -2.02% 1.40 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | cell_fall | -4.02% 6.02 ps at 0.0186 ns, 12.2 fF | -1.64% 7.19 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | fall_transition | -5.43% 5.25 ps at 1.8852 ns, 12.2 fF | -1.85% 1.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | cell_rise | -3.09% 5.59 ps at 0.0576 ns, 12.2 fF | -1.34% 4.36 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | rise_transition | -0.91% 0.53 ps at 0.2517 ns, 12.2 fF | -0.91% 0.29 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | cell_fall | -3.74% 7.44 ps at 0.0576 ns, 12.2 fF | -1.33% 2.24 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | fall_transition | -3.57% 2.00 ps at 0.2517 ns, 12.2 fF | -1.07% 0.35 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | cell_rise | -3.47% 6.05 ps at 0.0576 ns, 12.2 fF | -1.62% 2.35 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | rise_transition | -0.91% 0.53 ps at 0.174 ns, 12.2 fF | -0.89% 0.28 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | cell_fall | -4.00% 7.74 ps at 0.0576 ns, 12.2 fF | -1.56% 2.55 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | fall_transition | -3.50% 1.97 ps at 0.6408 ns, 12.2 fF | -1.05% 0.35 ps at 1.263 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | cell_rise | -4.33% 17.27 ps at 1.8852 ns, 12.2 fF | -1.83% 7.64 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | rise_transition | -6.69% 6.70 ps at 1.8852 ns, 12.2 fF | -2.12% 1.44 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | cell_fall | -4.00% 16.76 ps at 1.8852 ns, 12.2 fF | -1.65% 7.19 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | fall_transition | -5.65% 5.44 ps at 1.8852 ns, 12.2 fF | -1.85% 1.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | cell_rise | -2.96% 5.48 ps at 0.0576 ns, 12.2 fF | -1.36% 4.77 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | rise_transition | -0.92% 0.54 ps at 0.2517 ns, 12.2 fF | -0.81% 0.24 ps at 0.0186 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | cell_fall | -3.68% 7.42 ps at 0.0576 ns, 12.2 fF | -1.29% 2.21 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | fall_transition | -3.57% 2.01 ps at 0.2517 ns, 12.2 fF | -1.07% 0.35 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | cell_rise | -3.00% 5.53 ps at 0.0576 ns, 12.2 fF | -1.38% 4.80 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | rise_transition | -0.86% 0.50 ps at 0.2517 ns, 12.2 fF | -0.87% 0.30 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | cell_fall | -3.63% 7.36 ps at 0.0576 ns, 12.2 fF | -1.28% 2.20 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | fall_transition | -3.69% 2.07 ps at 0.2517 ns, 12.2 fF | -0.97% 0.36 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | cell_rise | -3.18% 5.71 ps at 0.0576 ns, 12.2 fF | -1.35% 4.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | rise_transition | -0.89% 0.52 ps at 0.0966 ns, 12.2 fF | -0.82% 0.27 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | cell_fall | -3.78% 7.52 ps at 0.0576 ns, 12.2 fF | -1.38% 2.32 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | fall_transition | -3.58% 2.01 ps at 0.2517 ns, 12.2 fF | -1.06% 0.35 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | cell_rise | -4.39% 17.51 ps at 1.8852 ns, 12.2 fF | -1.83% 7.66 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | rise_transition | -6.12% 6.16 ps at 1.8852 ns, 12.2 fF | -2.02% 1.40 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | cell_fall | -4.00% 16.79 ps at 1.8852 ns, 12.2 fF | -1.64% 7.17 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | fall_transition | -5.41% 5.23 ps at 1.8852 ns, 12.2 fF | -1.83% 1.31 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | cell_rise | -3.22% 5.75 ps at 0.0576 ns, 12.2 fF | -1.36% 4.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | rise_transition | -0.85% 0.49 ps at 0.0576 ns, 12.2 fF | -1.08% 0.35 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | cell_fall | -3.74% 7.47 ps at 0.0576 ns, 12.2 fF | -1.37% 2.32 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | fall_transition | -3.66% 2.06 ps at 0.2517 ns, 12.2 fF | -1.05% 0.36 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | cell_rise | -4.44% 5.53 ps at 0.0576 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | default | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | cell_fall | -5.18% 7.06 ps at 0.0576 ns, 12.2 fF | -1.82% 1.94 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | fall_transition | -6.65% 6.67 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | cell_fall | -5.64% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | fall_transition | -6.65% 6.67 ps at 1.8852 ns, 12.2 fF | -2.09% 1.16 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | cell_fall | -5.63% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | fall_transition | -6.65% 6.66 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | cell_fall | -5.63% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | fall_transition | -6.65% 6.66 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | cell_fall | -5.64% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | fall_transition | -6.65% 6.67 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | cell_rise | -4.44% 5.53 ps at 0.0576 ns, 12.2 fF | -1.97% 1.89 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | rise_transition | +1.22% 0.74 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | cell_fall | -5.22% 7.10 ps at 0.0576 ns, 12.2 fF | -1.86% 1.97 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | fall_transition | -4.41% 2.38 ps at 0.4851 ns, 12.2 fF | -1.66% 0.51 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | cell_fall | -5.63% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | fall_transition | -6.65% 6.66 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | cell_rise | -4.44% 5.53 ps at 0.0576 ns, 12.2 fF | -1.97% 1.89 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | rise_transition | +1.22% 0.74 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | cell_fall | -5.21% 7.10 ps at 0.0576 ns, 12.2 fF | -1.85% 1.97 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | fall_transition | -4.41% 2.38 ps at 0.4851 ns, 12.2 fF | -1.66% 0.51 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | cell_fall | -5.63% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | fall_transition | -6.65% 6.66 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | cell_rise | -4.46% 5.54 ps at 0.0576 ns, 12.2 fF | -1.99% 1.90 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | rise_transition | +1.26% 0.76 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | cell_fall | -5.18% 7.06 ps at 0.0576 ns, 12.2 fF | -1.82% 1.94 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | fall_transition | -4.39% 2.37 ps at 0.4851 ns, 12.2 fF | -1.66% 0.51 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | cell_rise | -4.46% 5.54 ps at 0.0576 ns, 12.2 fF | -1.99% 1.90 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | rise_transition | +1.26% 0.76 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | cell_fall | -5.18% 7.06 ps at 0.0576 ns, 12.2 fF | -1.82% 1.94 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | fall_transition | -4.39% 2.37 ps at 0.4851 ns, 12.2 fF | -1.66% 0.51 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | cell_fall | -5.64% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | fall_transition | -6.65% 6.67 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | cell_rise | -5.58% 12.59 ps at 0.9519 ns, 12.2 fF | -2.01% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | rise_transition | -7.24% 7.36 ps at 1.8852 ns, 12.2 fF | -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | cell_fall | -5.64% 5.99 ps at 0.0186 ns, 12.2 fF | -1.74% 5.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | fall_transition | -6.65% 6.67 ps at 1.8852 ns, 12.2 fF | -2.09% 1.17 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | cell_rise | -4.46% 5.54 ps at 0.0576 ns, 12.2 fF | -1.99% 1.90 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | rise_transition | +1.26% 0.76 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | cell_fall | -5.18% 7.06 ps at 0.0576 ns, 12.2 fF | -1.82% 1.94 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | fall_transition | -4.39% 2.37 ps at 0.4851 ns, 12.2 fF | -1.66% 0.51 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | cell_rise | -4.44% 5.53 ps at 0.0576 ns, 12.2 fF | -1.97% 1.89 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | rise_transition | +1.22% 0.74 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | cell_fall | -5.21% 7.10 ps at 0.0576 ns, 12.2 fF | -1.85% 1.97 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | fall_transition | -4.41% 2.38 ps at 0.4851 ns, 12.2 fF | -1.66% 0.51 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | cell_rise | -4.46% 5.54 ps at 0.0576 ns, 12.2 fF | -1.99% 1.90 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | rise_transition | +1.26% 0.76 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | cell_fall | -5.18% 7.06 ps at 0.0576 ns, 12.2 fF | -1.82% 1.94 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | fall_transition | -4.39% 2.37 ps at 0.4851 ns, 12.2 fF | -1.67% 0.52 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | cell_rise | -4.44% 5.53 ps at 0.0576 ns, 12.2 fF | -1.97% 1.89 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | rise_transition | +1.22% 0.74 ps at 2.5074 ns, 12.2 fF | +2.05% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | cell_fall | -5.21% 7.10 ps at 0.0576 ns, 12.2 fF | -1.85% 1.97 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | fall_transition | -4.41% 2.38 ps at 0.4851 ns, 12.2 fF | -1.66% 0.51 ps at 0.0576 ns, 2.9187 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_mux4_1 | 64 | 3808 | 14560 | 3.82 | 352 | 10443.8 | 0.717 | 3054.0 |
+| all | | 3808 | 14560 | 3.82 | | 10443.8 | 0.717 | 3054.0 |
+
+This run ran 353 of the 353 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_mux4_1 A0 X state A1=0,A2=0,A3=0,S0=0,S1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_mux4_1 A0 X state A1=0,A2=0,A3=0,S0=0,S1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 21:18 UTC
 
 Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
