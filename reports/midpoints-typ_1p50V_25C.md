@@ -4,6 +4,204 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-25 01:20 UTC
+
+Cells: sg13g2_mux4_1
+
+Command: `alvos midpoints -corner typ_1p50V_25C -cells {sg13g2_mux4_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 218 min 56 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/typ_1p50V_25C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_mux4_1 | A0->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | A1->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | A2->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | A3->X | 7:  | 8: 0.00483736 | 1 | pass |
+| sg13g2_mux4_1 | S0->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux4_1 | S1->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_mux4_1 | A0->X | default | cell_rise | -3.69% 12.42 ps at 1.8852 ns, 12.2 fF | -2.43% 8.34 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A0->X | default | rise_transition | -4.97% 3.96 ps at 1.8852 ns, 12.2 fF | -2.39% 2.02 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A0->X | default | cell_fall | -3.55% 5.42 ps at 0.0576 ns, 12.2 fF | -2.28% 8.15 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A0->X | default | fall_transition | -4.74% 3.67 ps at 1.8852 ns, 12.2 fF | -2.24% 1.82 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | cell_rise | -3.70% 12.45 ps at 1.8852 ns, 12.2 fF | -2.44% 8.35 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | rise_transition | -5.01% 4.00 ps at 1.8852 ns, 12.2 fF | -2.40% 2.03 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | cell_fall | -3.53% 12.39 ps at 1.8852 ns, 12.2 fF | -2.28% 8.14 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A1->X | default | fall_transition | -4.75% 3.69 ps at 1.8852 ns, 12.2 fF | -2.23% 1.82 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | cell_rise | -3.71% 12.48 ps at 1.8852 ns, 12.2 fF | -2.44% 8.37 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | rise_transition | -5.06% 4.04 ps at 1.8852 ns, 12.2 fF | -2.42% 2.05 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | cell_fall | -3.52% 12.37 ps at 1.8852 ns, 12.2 fF | -2.27% 8.12 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A2->X | default | fall_transition | -4.65% 3.60 ps at 1.8852 ns, 12.2 fF | -2.19% 1.78 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | cell_rise | -3.71% 12.50 ps at 1.8852 ns, 12.2 fF | -2.45% 8.40 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | rise_transition | -5.06% 4.04 ps at 1.8852 ns, 12.2 fF | -2.45% 2.08 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | cell_fall | -3.51% 12.34 ps at 1.8852 ns, 12.2 fF | -2.27% 8.11 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | A3->X | default | fall_transition | -4.66% 3.61 ps at 1.8852 ns, 12.2 fF | -2.20% 1.79 ps at 1.8852 ns, 14.119 fF |
+| sg13g2_mux4_1 | S0->X | default | cell_rise | -3.28% 5.14 ps at 0.0576 ns, 12.2 fF | -1.55% 5.82 ps at 1.8852 ns, 31.2 fF |
+| sg13g2_mux4_1 | S0->X | default | rise_transition | -5.85% 5.40 ps at 1.8852 ns, 12.2 fF | -1.93% 1.23 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | default | cell_fall | -3.85% 6.55 ps at 0.0576 ns, 12.2 fF | -1.58% 2.28 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | default | fall_transition | -5.19% 4.64 ps at 1.8852 ns, 12.2 fF | -1.86% 1.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | cell_rise | -4.42% 14.08 ps at 1.8852 ns, 12.2 fF | -1.91% 6.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | rise_transition | -6.10% 5.59 ps at 1.8852 ns, 12.2 fF | -1.87% 1.17 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | cell_fall | -3.92% 4.93 ps at 0.0186 ns, 12.2 fF | -1.57% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | fall_transition | -5.23% 4.64 ps at 1.8852 ns, 12.2 fF | -1.89% 1.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | cell_rise | -3.48% 5.31 ps at 0.0576 ns, 12.2 fF | -1.71% 2.18 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | rise_transition | -1.16% 0.58 ps at 0.174 ns, 12.2 fF | -1.19% 0.35 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | cell_fall | -3.90% 6.54 ps at 0.0576 ns, 12.2 fF | -1.60% 2.28 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | fall_transition | -3.46% 1.69 ps at 0.174 ns, 12.2 fF | -1.12% 0.32 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | cell_rise | -4.40% 14.04 ps at 1.8852 ns, 12.2 fF | -1.91% 6.39 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | rise_transition | -6.01% 5.50 ps at 1.8852 ns, 12.2 fF | -1.89% 0.89 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | cell_fall | -4.00% 4.99 ps at 0.0186 ns, 12.2 fF | -1.58% 6.01 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | fall_transition | -5.29% 4.70 ps at 1.8852 ns, 12.2 fF | -1.86% 1.23 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | cell_rise | -4.42% 14.11 ps at 1.8852 ns, 12.2 fF | -1.90% 6.37 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | rise_transition | -5.85% 5.38 ps at 1.8852 ns, 12.2 fF | -1.97% 1.25 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | cell_fall | -4.02% 5.02 ps at 0.0186 ns, 12.2 fF | -1.58% 6.03 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | fall_transition | -5.19% 4.64 ps at 1.8852 ns, 12.2 fF | -1.86% 1.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | cell_rise | -4.44% 14.15 ps at 1.8852 ns, 12.2 fF | -1.91% 6.39 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | rise_transition | -5.85% 5.40 ps at 1.8852 ns, 12.2 fF | -1.93% 1.23 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | cell_fall | -3.92% 4.93 ps at 0.0186 ns, 12.2 fF | -1.57% 6.01 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | fall_transition | -5.14% 4.59 ps at 1.8852 ns, 12.2 fF | -1.89% 1.27 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | cell_rise | -4.33% 13.79 ps at 1.8852 ns, 12.2 fF | -1.90% 6.35 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | rise_transition | -6.35% 5.77 ps at 1.8852 ns, 12.2 fF | -1.93% 0.89 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | cell_fall | -3.92% 4.90 ps at 0.0186 ns, 12.2 fF | -1.57% 6.00 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | fall_transition | -5.52% 4.85 ps at 1.8852 ns, 12.2 fF | -1.84% 1.20 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | cell_rise | -3.81% 5.57 ps at 0.0576 ns, 12.2 fF | -2.02% 2.45 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | rise_transition | -1.09% 0.55 ps at 0.1353 ns, 12.2 fF | -1.29% 0.32 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | cell_fall | -4.11% 6.71 ps at 0.0576 ns, 12.2 fF | -1.78% 2.44 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | fall_transition | -3.51% 1.71 ps at 0.174 ns, 12.2 fF | -1.33% 0.42 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | cell_rise | -4.42% 14.09 ps at 1.8852 ns, 12.2 fF | -1.91% 6.39 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | rise_transition | -5.98% 5.49 ps at 1.8852 ns, 12.2 fF | -1.89% 1.19 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | cell_fall | -3.99% 4.99 ps at 0.0186 ns, 12.2 fF | -1.58% 6.01 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | fall_transition | -5.31% 4.71 ps at 1.8852 ns, 12.2 fF | -1.86% 1.23 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | cell_rise | -3.44% 5.27 ps at 0.0576 ns, 12.2 fF | -1.69% 2.17 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | rise_transition | -1.17% 0.59 ps at 0.174 ns, 12.2 fF | -1.35% 0.39 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | cell_fall | -3.95% 6.60 ps at 0.0576 ns, 12.2 fF | -1.61% 2.27 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | fall_transition | -3.41% 1.67 ps at 0.174 ns, 12.2 fF | -1.15% 0.33 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | cell_rise | -3.77% 5.54 ps at 0.0576 ns, 12.2 fF | -2.00% 2.45 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | rise_transition | -1.12% 0.57 ps at 0.174 ns, 12.2 fF | -1.22% 0.31 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | cell_fall | -4.17% 6.76 ps at 0.0576 ns, 12.2 fF | -1.79% 2.43 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | fall_transition | -3.47% 1.70 ps at 0.174 ns, 12.2 fF | -1.28% 0.36 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | cell_rise | -4.34% 13.80 ps at 1.8852 ns, 12.2 fF | -1.90% 6.37 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | rise_transition | -6.41% 5.83 ps at 1.8852 ns, 12.2 fF | -1.96% 0.91 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | cell_fall | -3.90% 4.89 ps at 0.0186 ns, 12.2 fF | -1.57% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | fall_transition | -5.47% 4.80 ps at 1.8852 ns, 12.2 fF | -1.87% 1.21 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | cell_rise | -3.28% 5.14 ps at 0.0576 ns, 12.2 fF | -1.54% 2.03 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | rise_transition | -1.13% 0.57 ps at 0.174 ns, 12.2 fF | -0.95% 0.27 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | cell_fall | -3.91% 6.63 ps at 0.0576 ns, 12.2 fF | -1.59% 2.29 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | fall_transition | -3.31% 1.63 ps at 0.174 ns, 12.2 fF | -0.95% 0.32 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | cell_rise | -3.33% 5.19 ps at 0.0576 ns, 12.2 fF | -1.56% 2.04 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | rise_transition | -1.06% 0.54 ps at 0.174 ns, 12.2 fF | -0.83% 0.25 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | cell_fall | -3.85% 6.55 ps at 0.0576 ns, 12.2 fF | -1.58% 2.28 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | fall_transition | -3.40% 1.66 ps at 0.174 ns, 12.2 fF | -1.05% 0.30 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | cell_rise | -3.49% 5.31 ps at 0.0576 ns, 12.2 fF | -1.74% 2.22 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | rise_transition | -1.18% 0.60 ps at 0.174 ns, 12.2 fF | -1.07% 0.28 ps at 1.263 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | cell_fall | -4.02% 6.72 ps at 0.0576 ns, 12.2 fF | -1.70% 2.40 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | fall_transition | -3.43% 1.68 ps at 0.174 ns, 12.2 fF | -1.03% 0.33 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | cell_rise | -4.43% 14.12 ps at 1.8852 ns, 12.2 fF | -1.91% 6.41 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | rise_transition | -6.01% 5.52 ps at 1.8852 ns, 12.2 fF | -1.86% 1.18 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | cell_fall | -3.91% 4.92 ps at 0.0186 ns, 12.2 fF | -1.57% 5.99 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | fall_transition | -5.27% 4.66 ps at 1.8852 ns, 12.2 fF | -1.87% 1.24 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | cell_rise | -3.54% 5.36 ps at 0.0576 ns, 12.2 fF | -1.76% 2.23 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | rise_transition | -1.15% 0.58 ps at 0.174 ns, 12.2 fF | -1.16% 0.29 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | cell_fall | -3.97% 6.66 ps at 0.0576 ns, 12.2 fF | -1.69% 2.39 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | fall_transition | -3.47% 1.70 ps at 0.174 ns, 12.2 fF | -1.07% 0.34 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | cell_rise | -4.74% 4.99 ps at 0.0576 ns, 12.2 fF | -1.56% 4.22 ps at 1.8852 ns, 31.2 fF |
+| sg13g2_mux4_1 | S1->X | default | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | cell_fall | -5.20% 5.94 ps at 0.0576 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | default | fall_transition | -6.20% 5.66 ps at 1.8852 ns, 12.2 fF | -1.92% 0.96 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | cell_rise | -5.49% 9.95 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | cell_fall | -5.52% 4.89 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | fall_transition | -6.20% 5.67 ps at 1.8852 ns, 12.2 fF | +4.18% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | cell_rise | -5.49% 9.95 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | cell_fall | -5.52% 4.90 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | fall_transition | -6.20% 5.66 ps at 1.8852 ns, 12.2 fF | +4.16% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | cell_rise | -5.49% 9.95 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | cell_fall | -5.52% 4.90 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | fall_transition | -6.20% 5.66 ps at 1.8852 ns, 12.2 fF | +4.16% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | cell_rise | -5.49% 9.94 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | cell_fall | -5.52% 4.89 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | fall_transition | -6.20% 5.67 ps at 1.8852 ns, 12.2 fF | +4.18% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | cell_rise | -4.74% 4.99 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | rise_transition | -1.59% 0.79 ps at 0.0966 ns, 12.2 fF | -1.53% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | cell_fall | -5.25% 5.99 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | fall_transition | -4.36% 2.05 ps at 0.0966 ns, 12.2 fF | +1.71% 0.51 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | cell_rise | -5.49% 9.95 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | cell_fall | -5.52% 4.90 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | fall_transition | -6.20% 5.66 ps at 1.8852 ns, 12.2 fF | +4.16% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | cell_rise | -4.74% 4.99 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | rise_transition | -1.59% 0.79 ps at 0.0966 ns, 12.2 fF | -1.53% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | cell_fall | -5.25% 5.99 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | fall_transition | -4.35% 2.05 ps at 0.0966 ns, 12.2 fF | +1.71% 0.51 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | cell_rise | -5.49% 9.95 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | cell_fall | -5.52% 4.90 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | fall_transition | -6.20% 5.66 ps at 1.8852 ns, 12.2 fF | +4.16% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | cell_rise | -4.76% 5.01 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | rise_transition | -1.62% 0.80 ps at 0.0966 ns, 12.2 fF | -1.52% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | cell_fall | -5.20% 5.94 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | fall_transition | -4.33% 2.04 ps at 0.0966 ns, 12.2 fF | +1.72% 0.51 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | cell_rise | -4.76% 5.01 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | rise_transition | -1.62% 0.80 ps at 0.0966 ns, 12.2 fF | -1.52% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | cell_fall | -5.20% 5.94 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | fall_transition | -4.34% 2.04 ps at 0.0966 ns, 12.2 fF | +1.71% 0.51 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | cell_rise | -5.49% 9.94 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | cell_fall | -5.52% 4.89 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | fall_transition | -6.20% 5.67 ps at 1.8852 ns, 12.2 fF | +4.18% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | cell_rise | -5.49% 9.95 ps at 0.9519 ns, 12.2 fF | -2.06% 4.76 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | rise_transition | -5.82% 5.27 ps at 1.8852 ns, 12.2 fF | -2.23% 0.82 ps at 0.4851 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | cell_fall | -5.52% 4.89 ps at 0.0186 ns, 12.2 fF | -1.59% 4.74 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | fall_transition | -6.20% 5.67 ps at 1.8852 ns, 12.2 fF | +4.18% 0.81 ps at 0.069494 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | cell_rise | -4.76% 5.01 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | rise_transition | -1.62% 0.80 ps at 0.0966 ns, 12.2 fF | -1.52% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | cell_fall | -5.20% 5.94 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | fall_transition | -4.34% 2.04 ps at 0.0966 ns, 12.2 fF | +1.72% 0.51 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | cell_rise | -4.74% 4.99 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | rise_transition | -1.59% 0.79 ps at 0.0966 ns, 12.2 fF | -1.53% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | cell_fall | -5.25% 5.99 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | fall_transition | -4.36% 2.05 ps at 0.0966 ns, 12.2 fF | +1.72% 0.51 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | cell_rise | -4.76% 5.01 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | rise_transition | -1.62% 0.80 ps at 0.0966 ns, 12.2 fF | -1.52% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | cell_fall | -5.20% 5.94 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | fall_transition | -4.34% 2.04 ps at 0.0966 ns, 12.2 fF | +1.72% 0.51 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | cell_rise | -4.74% 4.99 ps at 0.0576 ns, 12.2 fF | -1.45% 2.89 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | rise_transition | -1.59% 0.79 ps at 0.0966 ns, 12.2 fF | -1.53% 0.36 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | cell_fall | -5.25% 5.99 ps at 0.0576 ns, 12.2 fF | -1.37% 2.84 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | fall_transition | -4.35% 2.05 ps at 0.0966 ns, 12.2 fF | +1.71% 0.51 ps at 0.1353 ns, 4.8374 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_mux4_1 | 64 | 3952 | 15328 | 3.88 | 370 | 10974.1 | 0.716 | 3109.5 |
+| all | | 3952 | 15328 | 3.88 | | 10974.1 | 0.716 | 3109.5 |
+
+This run ran 371 of the 371 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_mux4_1 A0 X state A1=0,A2=0,A3=0,S0=0,S1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_mux4_1 A0 X state A1=0,A2=0,A3=0,S0=0,S1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 21:31 UTC
 
 Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
