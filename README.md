@@ -476,6 +476,25 @@ a 0.1 ps step in tests/library.test against a library of the two cells written f
 same records, give 310.19 ps (table -2.4974%) and 325.33 ps (table -2.4996%, 0.0004% of
 the 2.5% half bar to spare).
 
+sg13g2_mux4_1 has 64 arc-states a corner by the planner's rule (S0 and S1 16 each, each
+data pin 8); ALVOS keeps that plan, where the kit writes four `when` groups on S0 and on
+S1 (section 1.1). Its studies (`alvos midpoints -cells sg13g2_mux4_1 -jobs 2 -rounds 6
+-ratio 1.2`) started at the seven locked corners at 01:20 UTC on 2026-12-25, one a corner,
+14 workers on the 8 cores; from 03:40 UTC the three furthest behind (typ_1p20V_25C,
+slow_1p08V_125C, slow_1p35V_125C) ran at nice 15, so that the other four would end first.
+The check-round sweep of mux4_1 is one chain deck of its 3808 to 3952 grid points, which
+took 3219 and 3258 s wall at the two typical corners on the shared cores. The table below gives each corner whose study has ended, against
+the first ten cells' 4.3 to 5.6 core-minutes an arc-state a corner; every arc passed its
+check round there. CPU was measured with up to 14 ngspice runs on 8 cores.
+
+| corner | study CPU s | sweep CPU s | core-minutes an arc-state | study points / final grid points | worst check-round midpoint |
+|---|---:|---:|---:|---:|---|
+| typ_1p50V_25C | 10974 | 3110 | 3.67 | 3.88 | A3->X rise_transition -2.45% 2.08 ps at 1.8852 ns, 14.119 fF |
+| typ_1p35V_25C | 10444 | 3054 | 3.52 | 3.82 | S1->X rise_transition -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+
+The studies of the five other corners had not ended when this was written; mux4_1 is not
+written into a library yet, and its `brief:cell` row stays on signoff/pending.
+
 Each study merges its arcs by (cell, pin, output) into the grids file and adds a section
 to reports/midpoints-CORNER.md. The report holds one section per run, newest first, with
 the arcs and their verdicts, the tables, the cost in points and CPU seconds, the greatest
