@@ -68,20 +68,26 @@ test library-nand2-worst-midpoint-own-run {the written table at its worst midpoi
         own [format %.2f [expr {$own * 1e12}]] ps"}
 } -result within
 
-# Written table at a midpoint
-# The KIND table of the timing group PIN->OUT without when, read from FILE and
-# interpolated at SLEW ns and LOAD pF, against OWN seconds of a hand deck: "within" half
-# the arcs bar (2.5% or 1 ps), else both values and the error.
-proc midpoint_verdict {file cell out pin kind slew load own} {
+# Timing table of a group
+# The KIND table of the timing group PIN->OUT with WHEN ("" for the group without when)
+# in FILE.
+proc timing_table {file cell out pin when kind} {
     set lib [alvos::liberty::read $file -cells $cell]
     set p [alvos::liberty::group [alvos::liberty::group $lib cell $cell] pin $out]
-    set tab ""
     foreach t [alvos::liberty::groups $p timing] {
-        if {[alvos::liberty::attr $t related_pin] eq $pin && [alvos::liberty::attr $t when ""] eq ""} {
-            set tab [alvos::liberty::table [alvos::liberty::group $t $kind]]
+        if {[alvos::liberty::attr $t related_pin] eq $pin
+                && [alvos::liberty::attr $t when ""] eq $when} {
+            return [alvos::liberty::table [alvos::liberty::group $t $kind]]
         }
     }
-    if {$tab eq ""} { error "no $pin->$out timing group without when in $cell" }
+    error "no $pin->$out timing group with when \"$when\" in $cell"
+}
+
+# Written table at a midpoint
+# The table of timing_table interpolated at SLEW ns and LOAD pF against OWN seconds of a
+# hand deck: "within" half the arcs bar (2.5% or 1 ps), else both values and the error.
+proc midpoint_verdict {file cell out pin when kind slew load own} {
+    set tab [timing_table $file $cell $out $pin $when $kind]
     set got [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
         [dict get $tab values] $slew $load] * 1e-9}]
     set ps [expr {abs($got - $own) * 1e12}]
@@ -92,20 +98,14 @@ proc midpoint_verdict {file cell out pin kind slew load own} {
 
 test library-midpoint-verdict-edge {half bar: 2.5% or 1 ps, either suffices} -body {
     set file [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib]
-    set lib [alvos::liberty::read $file -cells sg13g2_nor2b_1]
-    set p [alvos::liberty::group [alvos::liberty::group $lib cell sg13g2_nor2b_1] pin Y]
-    foreach t [alvos::liberty::groups $p timing] {
-        if {[alvos::liberty::attr $t related_pin] eq "B_N" && [alvos::liberty::attr $t when ""] eq ""} {
-            set tab [alvos::liberty::table [alvos::liberty::group $t cell_fall]]
-        }
-    }
+    set tab [timing_table $file sg13g2_nor2b_1 Y B_N "" cell_fall]
     # table value T; own values that T lies 2.49% and 2.51% below
     set t [expr {[alvos::table::lookup [dict get $tab index_1] [dict get $tab index_2] \
         [dict get $tab values] 0.0576 0.0029186775] * 1e-9}]
     set near [expr {$t / (1 - 0.0249)}]
     set far [expr {$t / (1 - 0.0251)}]
-    list [midpoint_verdict $file sg13g2_nor2b_1 Y B_N cell_fall 0.0576 0.0029186775 $near] \
-        [string match table* [midpoint_verdict $file sg13g2_nor2b_1 Y B_N cell_fall 0.0576 \
+    list [midpoint_verdict $file sg13g2_nor2b_1 Y B_N "" cell_fall 0.0576 0.0029186775 $near] \
+        [string match table* [midpoint_verdict $file sg13g2_nor2b_1 Y B_N "" cell_fall 0.0576 \
         0.0029186775 $far]] [expr {($far - $t) * 1e12 > 1.0}]
 } -result {within 1 1}
 
@@ -114,7 +114,7 @@ test library-midpoint-verdict-edge {half bar: 2.5% or 1 ps, either suffices} -bo
 test library-midpoint-verdict-picosecond-edge {the 1 ps half bar alone} -body {
     set file [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib]
     lmap extra {0.99e-12 1.01e-12} {
-        set v [midpoint_verdict $file sg13g2_nor2b_1 Y B_N fall_transition 0.0186 0.001 \
+        set v [midpoint_verdict $file sg13g2_nor2b_1 Y B_N "" fall_transition 0.0186 0.001 \
             [expr {15.6346e-12 + $extra}]]
         expr {$v eq "within" ? $v : [lindex $v end]}
     }
@@ -122,8 +122,8 @@ test library-midpoint-verdict-picosecond-edge {the 1 ps half bar alone} -body {
 
 test library-midpoint-verdict-no-group {a missing timing group fails} -body {
     midpoint_verdict [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib] \
-        sg13g2_nor2b_1 Y NOKIT cell_fall 0.0576 0.0029186775 1e-10
-} -returnCodes error -result {no NOKIT->Y timing group without when in sg13g2_nor2b_1}
+        sg13g2_nor2b_1 Y NOKIT "" cell_fall 0.0576 0.0029186775 1e-10
+} -returnCodes error -result {no NOKIT->Y timing group with when "" in sg13g2_nor2b_1}
 
 # nor2b_1 B_N->Y cell_fall at the worst check-round midpoint of the inverter, buffer,
 # delay, NAND and NOR family's grid studies (any corner): typ_1p35V_25C, 0.0576 ns and
@@ -136,7 +136,7 @@ test library-family-worst-midpoint-own-run {the family's worst midpoint against 
     set own [own_run [file join $::test_dir cases nor2b-point nor2b_1_BN_fall_midpoint.sp] \
         d_fall]
     midpoint_verdict [file join $::test_dir cases nor2b-point alvos_typ_1p35V_25C.lib] \
-        sg13g2_nor2b_1 Y B_N cell_fall 0.0576 0.0029186775 $own
+        sg13g2_nor2b_1 Y B_N "" cell_fall 0.0576 0.0029186775 $own
 } -result within
 
 # or4_1 C->X rise_transition at the worst check-round midpoint of the AND, OR, XOR and
@@ -147,14 +147,18 @@ test library-family-worst-midpoint-own-run {the family's worst midpoint against 
 test library-family2-worst-midpoint-own-run {the AND, OR, XOR and mux2_2 family's worst midpoint against a hand deck} -body {
     set own [own_run [file join $::test_dir cases or4-point or4_1_C_rise_midpoint.sp] s_rise]
     midpoint_verdict [file join $::alvos_root lib full alvos_typ_1p20V_25C.lib] \
-        sg13g2_or4_1 X C rise_transition 1.8852 0.0029186775 $own
+        sg13g2_or4_1 X C "" rise_transition 1.8852 0.0029186775 $own
 } -result within
 
 # The two worst check-round midpoints of the AND-OR and OR-AND family's grid studies (any
 # corner) tie at -2.49% in the study report: slow_1p35V_125C, 0.9519 ns and 17.02 fF,
 # halfway between grid points on both axes, o21ai_1 A1->Y cell_fall (study 302.45 ps
-# against 310.19 ps) and a221oi_1 B2->Y cell_fall with A1=0, A2=1, B1=1, C1=0 (317.20
-# against 325.31 ps; the group without when holds this slowest state). The library beside
+# against 310.19 ps; A1 has one side state, so only the group without when) and a221oi_1
+# B2->Y cell_fall in its when "(!A1 * A2)" table, the state A1=0, A2=1, B1=1, C1=0 (317.20
+# against 325.31 ps; the table without when, the greatest of B2's three states at each
+# grid point, gives 320.74 ps there). At the exact midpoint load the hand decks give
+# 310.19 ps against o21ai_1's table 302.44 ps (-2.4984%) and 325.33 ps against
+# a221oi_1's 317.20 ps (-2.5005%, 8.14 ps): the second is a listed miss. The library beside
 # the hand decks was written by `alvos write-lib -cells "sg13g2_o21ai_1 sg13g2_a221oi_1"
 # -corners slow_1p35V_125C -out tests/cases/and-or-point/alvos_CORNER.lib` from the
 # records of the full library's sweep (signoff/full.toml), whose two cells it equals.
@@ -162,14 +166,14 @@ test library-family3-o21ai-worst-midpoint-own-run {o21ai_1 A1->Y cell_fall at th
     set own [own_run [file join $::test_dir cases and-or-point o21ai_1_A1_fall_midpoint.sp] \
         d_fall]
     midpoint_verdict [file join $::test_dir cases and-or-point alvos_slow_1p35V_125C.lib] \
-        sg13g2_o21ai_1 Y A1 cell_fall 0.9519 0.017019635 $own
+        sg13g2_o21ai_1 Y A1 "" cell_fall 0.9519 0.017019635 $own
 } -result within
 
 test library-family3-a221oi-worst-midpoint-own-run {a221oi_1 B2->Y cell_fall at the AND-OR family's worst midpoint against a hand deck} -body {
     set own [own_run [file join $::test_dir cases and-or-point a221oi_1_B2_fall_midpoint.sp] \
         d_fall]
     midpoint_verdict [file join $::test_dir cases and-or-point alvos_slow_1p35V_125C.lib] \
-        sg13g2_a221oi_1 Y B2 cell_fall 0.9519 0.017019635 $own
+        sg13g2_a221oi_1 Y B2 "(!A1 * A2)" cell_fall 0.9519 0.017019635 $own
 } -result within
 
 # Literals of a when

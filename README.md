@@ -471,10 +471,14 @@ against the plan's 3.3 to 4.3 h). No cell's study ran more than 4.91 times its f
 grid's points, under the budget of six. Two check-round midpoints tie as the family's
 worst at -2.49% in the report of slow_1p35V_125C, both cell_fall at 0.9519 ns and 17.02
 fF: o21ai_1 A1->Y (table 302.45 ps against the direct run's 310.19 ps) and a221oi_1 B2->Y
-with A1=0, A2=1, B1=1, C1=0 (317.20 against 325.31 ps). Hand decks of both points, run at
-a 0.1 ps step in tests/library.test against a library of the two cells written from the
-same records, give 310.19 ps (table -2.4974%) and 325.33 ps (table -2.4996%, 0.0004% of
-the 2.5% half bar to spare).
+with A1=0, A2=1, B1=1, C1=0, in its when "(!A1 * A2)" table (317.20 against 325.31 ps).
+Hand decks of both points, run at a 0.1 ps step in tests/library.test against a library
+of the two cells written from the same records at the exact midpoint load of 17.019635
+fF, give 310.19 ps against the table's 302.44 ps (-2.4984%, within the 2.5% half bar) and
+325.33 ps against 317.20 ps (-2.5005%, 8.14 ps: past the half bar by 0.0005%, though
+within the arcs bar of 5%). The second case stays in as a listed miss
+(miss:library:library-family3-a221oi-worst-midpoint-own-run); the study's own direct run,
+at its coarser step, put the same point at 325.31 ps.
 
 sg13g2_mux4_1 has 64 arc-states a corner by the planner's rule (S0 and S1 16 each, each
 data pin 8); ALVOS keeps that plan, where the kit writes four `when` groups on S0 and on
