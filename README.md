@@ -487,7 +487,8 @@ S1 (section 1.1). Its studies (`alvos midpoints -cells sg13g2_mux4_1 -jobs 2 -ro
 14 workers on the 8 cores; from 03:40 UTC the three furthest behind (typ_1p20V_25C,
 slow_1p08V_125C, slow_1p35V_125C) ran at nice 15, so that the other four would end first.
 The check-round sweep of mux4_1 is one chain deck of its 3808 to 3952 grid points, which
-took 3219 and 3258 s wall at the two typical corners on the shared cores. The table below gives each corner whose study has ended, against
+took 3219, 3258 and 3743 s wall at typ_1p35V_25C, typ_1p50V_25C and fast_1p32V_m40C on
+the shared cores. The table below gives each corner whose study has ended, against
 the first ten cells' 4.3 to 5.6 core-minutes an arc-state a corner; every arc passed its
 check round there. CPU was measured with up to 14 ngspice runs on 8 cores.
 
@@ -495,8 +496,9 @@ check round there. CPU was measured with up to 14 ngspice runs on 8 cores.
 |---|---:|---:|---:|---:|---|
 | typ_1p50V_25C | 10974 | 3110 | 3.67 | 3.88 | A3->X rise_transition -2.45% 2.08 ps at 1.8852 ns, 14.119 fF |
 | typ_1p35V_25C | 10444 | 3054 | 3.52 | 3.82 | S1->X rise_transition -2.49% 1.32 ps at 0.9519 ns, 2.9187 fF |
+| fast_1p32V_m40C | 13114 | 3422 | 4.31 | 4.06 | S1->X rise_transition -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
 
-The studies of the five other corners had not ended when this was written; mux4_1 is not
+The studies of the four other corners had not ended when this was written; mux4_1 is not
 written into a library yet, and its `brief:cell` row stays on signoff/pending.
 
 Each study merges its arcs by (cell, pin, output) into the grids file and adds a section

@@ -4,6 +4,204 @@ Method: from the kit's grid of each arc, every interval midpoint of every table 
 
 Each run below has its own section, the newest first. A later run of some of a run's cells takes their rows out of the earlier section.
 
+## Run: midpoints 2026-12-25 01:20 UTC
+
+Cells: sg13g2_mux4_1
+
+Command: `alvos midpoints -corner fast_1p32V_m40C -cells {sg13g2_mux4_1} -jobs 2 -rounds 6 -ratio 1.2`, run in 246 min 26 s wall on this machine (decks found in the cache are not run again) with ngspice-45. Its lines in grids/fast_1p32V_m40C.tsv name this run.
+
+Limits: at most 6 insertion rounds; an interval whose ends lie within a ratio of 1.2 is not split.
+
+### Arcs
+
+| cell | arc | index_1 (ns) count, added | index_2 (pF) count, added | rounds | check |
+|---|---|---|---|---:|---|
+| sg13g2_mux4_1 | A0->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux4_1 | A1->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux4_1 | A2->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux4_1 | A3->X | 8: 1.7796 | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux4_1 | S0->X | 7:  | 9: 0.00483736, 0.0106393 | 2 | pass |
+| sg13g2_mux4_1 | S1->X | 8: 0.042388 | 9: 0.00483736, 0.0106393 | 2 | pass |
+
+### Tables
+
+Worst midpoint error of each table on the kit's grid (first round) and in the check round; the worst is the point furthest past the bar (the smaller of its two ratios to 5% and 2 ps). Errors are table minus ngspice.
+
+| cell | arc | group | table | kit grid | check round |
+|---|---|---|---|---|---|
+| sg13g2_mux4_1 | A0->X | default | cell_rise | -3.47% 13.58 ps at 1.8852 ns, 12.2 fF | -1.47% 3.96 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A0->X | default | rise_transition | -5.30% 4.03 ps at 1.8852 ns, 12.2 fF | -1.58% 0.61 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A0->X | default | cell_fall | -3.82% 13.48 ps at 1.8852 ns, 12.2 fF | -1.50% 3.81 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A0->X | default | fall_transition | -5.32% 3.94 ps at 1.8852 ns, 12.2 fF | -1.50% 0.61 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A1->X | default | cell_rise | -3.48% 13.60 ps at 1.8852 ns, 12.2 fF | -1.48% 3.98 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A1->X | default | rise_transition | -5.36% 4.08 ps at 1.8852 ns, 12.2 fF | -1.61% 0.62 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A1->X | default | cell_fall | -3.81% 13.46 ps at 1.8852 ns, 12.2 fF | -1.49% 3.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A1->X | default | fall_transition | -5.31% 3.94 ps at 1.8852 ns, 12.2 fF | -1.49% 0.60 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A2->X | default | cell_rise | -3.49% 13.65 ps at 1.8852 ns, 12.2 fF | -1.48% 3.98 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A2->X | default | rise_transition | -5.40% 4.11 ps at 1.8852 ns, 12.2 fF | -1.58% 0.62 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A2->X | default | cell_fall | -3.79% 13.40 ps at 1.8852 ns, 12.2 fF | -1.49% 3.79 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A2->X | default | fall_transition | -5.26% 3.89 ps at 1.8852 ns, 12.2 fF | -1.45% 0.58 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A3->X | default | cell_rise | -3.50% 13.67 ps at 1.8852 ns, 12.2 fF | -1.49% 4.00 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A3->X | default | rise_transition | -5.43% 4.14 ps at 1.8852 ns, 12.2 fF | -1.60% 0.62 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A3->X | default | cell_fall | -3.79% 13.39 ps at 1.8852 ns, 12.2 fF | -1.48% 3.78 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | A3->X | default | fall_transition | -5.28% 3.90 ps at 1.8852 ns, 12.2 fF | -1.48% 0.60 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | default | cell_rise | -4.16% 15.43 ps at 1.8852 ns, 12.2 fF | -1.76% 6.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | default | rise_transition | -6.33% 5.69 ps at 1.8852 ns, 12.2 fF | -2.08% 1.35 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | default | cell_fall | -3.87% 6.50 ps at 0.0576 ns, 12.2 fF | -1.62% 2.34 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | default | fall_transition | -5.66% 4.88 ps at 1.8852 ns, 12.2 fF | -1.92% 1.25 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | cell_rise | -4.16% 15.40 ps at 1.8852 ns, 12.2 fF | -1.77% 6.84 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | rise_transition | -6.64% 5.92 ps at 1.8852 ns, 12.2 fF | -2.04% 1.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | cell_fall | -4.27% 14.90 ps at 1.8852 ns, 12.2 fF | -1.78% 6.50 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=0,A3=1,S1=1 | fall_transition | -5.82% 4.98 ps at 1.8852 ns, 12.2 fF | -1.92% 1.23 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | cell_rise | -3.70% 5.70 ps at 0.0576 ns, 12.2 fF | -1.78% 2.31 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | rise_transition | -1.61% 0.76 ps at 0.174 ns, 12.2 fF | -1.15% 0.32 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | cell_fall | -3.96% 6.54 ps at 0.0576 ns, 12.2 fF | -1.69% 2.39 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=0,A2=1,A3=0,S1=1 | fall_transition | -3.54% 1.61 ps at 0.174 ns, 12.2 fF | -1.14% 0.29 ps at 0.174 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | cell_rise | -4.15% 15.36 ps at 1.8852 ns, 12.2 fF | -1.77% 6.82 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | rise_transition | -6.57% 5.85 ps at 1.8852 ns, 12.2 fF | -2.11% 1.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | cell_fall | -4.28% 14.95 ps at 1.8852 ns, 12.2 fF | -1.79% 6.52 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=0,S1=0 | fall_transition | -5.84% 5.00 ps at 1.8852 ns, 12.2 fF | -1.94% 1.24 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | cell_rise | -4.16% 15.43 ps at 1.8852 ns, 12.2 fF | -1.76% 6.81 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | rise_transition | -6.31% 5.66 ps at 1.8852 ns, 12.2 fF | -2.08% 1.34 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | cell_fall | -4.29% 15.01 ps at 1.8852 ns, 12.2 fF | -1.79% 6.54 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=0 | fall_transition | -5.66% 4.88 ps at 1.8852 ns, 12.2 fF | -1.92% 1.25 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | cell_rise | -4.18% 15.49 ps at 1.8852 ns, 12.2 fF | -1.77% 6.83 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | rise_transition | -6.33% 5.69 ps at 1.8852 ns, 12.2 fF | -2.08% 1.35 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | cell_fall | -4.27% 14.96 ps at 1.8852 ns, 12.2 fF | -1.79% 6.52 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=0,A3=1,S1=1 | fall_transition | -5.66% 4.87 ps at 1.8852 ns, 12.2 fF | -1.95% 1.26 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | cell_rise | -4.10% 11.73 ps at 0.9519 ns, 12.2 fF | -1.76% 6.79 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | rise_transition | -7.02% 6.21 ps at 1.8852 ns, 12.2 fF | -2.07% 1.28 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | cell_fall | -4.26% 14.88 ps at 1.8852 ns, 12.2 fF | -1.79% 6.52 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=0 | fall_transition | -6.22% 5.30 ps at 1.8852 ns, 12.2 fF | -1.98% 1.24 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | cell_rise | -4.08% 6.03 ps at 0.0576 ns, 12.2 fF | -2.13% 2.65 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | rise_transition | -1.62% 0.76 ps at 0.174 ns, 12.2 fF | -1.31% 0.32 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | cell_fall | -4.22% 6.78 ps at 0.0576 ns, 12.2 fF | -1.92% 2.63 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=0,S1=1 | fall_transition | -3.65% 1.66 ps at 0.174 ns, 12.2 fF | -1.30% 0.34 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | cell_rise | -4.16% 15.41 ps at 1.8852 ns, 12.2 fF | -1.77% 6.82 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | rise_transition | -6.47% 5.78 ps at 1.8852 ns, 12.2 fF | -2.09% 1.33 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | cell_fall | -4.27% 14.93 ps at 1.8852 ns, 12.2 fF | -1.79% 6.52 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=0,A1=1,A2=1,A3=1,S1=0 | fall_transition | -5.87% 5.02 ps at 1.8852 ns, 12.2 fF | -1.95% 1.25 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | cell_rise | -3.66% 5.66 ps at 0.0576 ns, 12.2 fF | -1.76% 2.31 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | rise_transition | -1.64% 0.77 ps at 0.174 ns, 12.2 fF | -1.25% 0.35 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | cell_fall | -4.00% 6.58 ps at 0.0576 ns, 12.2 fF | -1.70% 2.39 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=0,S1=0 | fall_transition | -3.46% 1.58 ps at 0.174 ns, 12.2 fF | -1.17% 0.35 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | cell_rise | -4.04% 6.00 ps at 0.0576 ns, 12.2 fF | -2.12% 2.65 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | rise_transition | -1.65% 0.77 ps at 0.174 ns, 12.2 fF | -1.25% 0.30 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | cell_fall | -4.26% 6.81 ps at 0.0576 ns, 12.2 fF | -1.93% 2.62 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=0 | fall_transition | -3.58% 1.63 ps at 0.174 ns, 12.2 fF | -1.31% 0.34 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | cell_rise | -4.11% 11.77 ps at 0.9519 ns, 12.2 fF | -1.76% 6.79 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | rise_transition | -7.10% 6.29 ps at 1.8852 ns, 12.2 fF | -2.06% 1.27 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | cell_fall | -4.25% 14.84 ps at 1.8852 ns, 12.2 fF | -1.79% 6.50 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=0,A3=1,S1=1 | fall_transition | -6.17% 5.24 ps at 1.8852 ns, 12.2 fF | -1.97% 1.23 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | cell_rise | -3.50% 5.53 ps at 0.0576 ns, 12.2 fF | -1.61% 2.17 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | rise_transition | -1.55% 0.73 ps at 0.174 ns, 12.2 fF | -0.93% 0.23 ps at 0.174 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | cell_fall | -3.92% 6.55 ps at 0.0576 ns, 12.2 fF | -1.64% 2.34 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=0 | fall_transition | -3.37% 1.54 ps at 0.174 ns, 12.2 fF | -1.00% 0.31 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | cell_rise | -3.55% 5.57 ps at 0.0576 ns, 12.2 fF | -1.63% 2.18 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | rise_transition | -1.50% 0.71 ps at 0.174 ns, 12.2 fF | -0.95% 0.28 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | cell_fall | -3.87% 6.50 ps at 0.0576 ns, 12.2 fF | -1.62% 2.34 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=0,S1=1 | fall_transition | -3.48% 1.59 ps at 0.174 ns, 12.2 fF | -0.98% 0.30 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | cell_rise | -3.72% 5.73 ps at 0.0576 ns, 12.2 fF | -1.82% 2.37 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | rise_transition | -1.66% 0.78 ps at 0.174 ns, 12.2 fF | -1.27% 0.34 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | cell_fall | -4.05% 6.66 ps at 0.0576 ns, 12.2 fF | -1.76% 2.47 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=0,A2=1,A3=1,S1=0 | fall_transition | -3.47% 1.58 ps at 0.174 ns, 12.2 fF | -1.14% 0.33 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | cell_rise | -4.18% 15.45 ps at 1.8852 ns, 12.2 fF | -1.77% 6.84 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | rise_transition | -6.56% 5.87 ps at 1.8852 ns, 12.2 fF | -2.04% 1.30 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | cell_fall | -4.26% 14.88 ps at 1.8852 ns, 12.2 fF | -1.78% 6.51 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=0,A3=1,S1=1 | fall_transition | -5.83% 4.98 ps at 1.8852 ns, 12.2 fF | -1.91% 1.22 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | cell_rise | -3.77% 5.76 ps at 0.0576 ns, 12.2 fF | -1.84% 2.37 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | rise_transition | -1.62% 0.76 ps at 0.174 ns, 12.2 fF | -1.05% 0.30 ps at 2.5074 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | cell_fall | -4.00% 6.62 ps at 0.0576 ns, 12.2 fF | -1.75% 2.47 ps at 0.0576 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S0->X | A0=1,A1=1,A2=1,A3=0,S1=1 | fall_transition | -3.54% 1.61 ps at 0.174 ns, 12.2 fF | -1.13% 0.29 ps at 0.1353 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | cell_rise | -5.15% 10.77 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | default | rise_transition | -7.53% 6.80 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | cell_fall | -5.34% 6.14 ps at 0.0576 ns, 12.2 fF | -1.32% 1.25 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | default | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.07% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | rise_transition | -7.53% 6.80 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | cell_fall | -5.58% 4.86 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=0,A3=1,S0=1 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.07% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | rise_transition | -7.53% 6.81 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | cell_fall | -5.58% 4.87 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=0,S0=0 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.06% 1.02 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | rise_transition | -7.53% 6.81 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | cell_fall | -5.58% 4.87 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=0 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.06% 1.02 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | rise_transition | -7.53% 6.80 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | cell_fall | -5.58% 4.86 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=0,A2=1,A3=1,S0=1 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.07% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | cell_rise | -5.05% 5.39 ps at 0.0576 ns, 12.2 fF | -1.71% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | rise_transition | -2.12% 0.97 ps at 0.0966 ns, 12.2 fF | +1.35% 0.37 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | cell_fall | -5.39% 6.18 ps at 0.0576 ns, 12.2 fF | -1.34% 1.27 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=0,A3=0,S0=1 | fall_transition | -4.13% 1.82 ps at 0.4851 ns, 12.2 fF | +2.24% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | rise_transition | -7.53% 6.81 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | cell_fall | -5.58% 4.87 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=0 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.07% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | cell_rise | -5.05% 5.39 ps at 0.0576 ns, 12.2 fF | -1.71% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | rise_transition | -2.12% 0.97 ps at 0.0966 ns, 12.2 fF | +1.35% 0.37 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | cell_fall | -5.39% 6.18 ps at 0.0576 ns, 12.2 fF | -1.34% 1.27 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=0,S0=1 | fall_transition | -4.13% 1.82 ps at 0.4851 ns, 12.2 fF | +2.24% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | rise_transition | -7.53% 6.81 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | cell_fall | -5.58% 4.87 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=0,A1=1,A2=1,A3=1,S0=0 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.07% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | cell_rise | -5.08% 5.42 ps at 0.0576 ns, 12.2 fF | -1.72% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | rise_transition | -2.15% 0.98 ps at 0.0966 ns, 12.2 fF | +1.34% 0.36 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | cell_fall | -5.34% 6.14 ps at 0.0576 ns, 12.2 fF | -1.32% 1.25 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=0,S0=0 | fall_transition | -4.12% 1.82 ps at 0.4851 ns, 12.2 fF | +2.27% 0.42 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | cell_rise | -5.08% 5.42 ps at 0.0576 ns, 12.2 fF | -1.72% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | rise_transition | -2.15% 0.99 ps at 0.0966 ns, 12.2 fF | +1.36% 0.37 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | cell_fall | -5.34% 6.14 ps at 0.0576 ns, 12.2 fF | -1.32% 1.25 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=0 | fall_transition | -4.12% 1.82 ps at 0.4851 ns, 12.2 fF | +2.27% 0.42 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | rise_transition | -7.53% 6.80 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | cell_fall | -5.58% 4.86 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=0,A3=1,S0=1 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.07% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | cell_rise | -5.38% 11.25 ps at 0.9519 ns, 12.2 fF | -1.88% 5.31 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | rise_transition | -7.53% 6.80 ps at 1.8852 ns, 12.2 fF | -2.40% 1.14 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | cell_fall | -5.58% 4.86 ps at 0.0186 ns, 12.2 fF | -1.92% 5.27 ps at 1.8852 ns, 17.02 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=0,A2=1,A3=1,S0=1 | fall_transition | -6.78% 6.05 ps at 1.8852 ns, 12.2 fF | -2.07% 1.03 ps at 0.9519 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | cell_rise | -5.08% 5.42 ps at 0.0576 ns, 12.2 fF | -1.72% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | rise_transition | -2.15% 0.99 ps at 0.0966 ns, 12.2 fF | +1.36% 0.37 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | cell_fall | -5.34% 6.14 ps at 0.0576 ns, 12.2 fF | -1.32% 1.25 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=0 | fall_transition | -4.12% 1.82 ps at 0.4851 ns, 12.2 fF | +2.27% 0.42 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | cell_rise | -5.05% 5.39 ps at 0.0576 ns, 12.2 fF | -1.71% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | rise_transition | -2.12% 0.97 ps at 0.0966 ns, 12.2 fF | +1.35% 0.37 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | cell_fall | -5.39% 6.18 ps at 0.0576 ns, 12.2 fF | -1.34% 1.27 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=0,S0=1 | fall_transition | -4.13% 1.82 ps at 0.4851 ns, 12.2 fF | +2.24% 0.41 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | cell_rise | -5.08% 5.42 ps at 0.0576 ns, 12.2 fF | -1.72% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | rise_transition | -2.15% 0.99 ps at 0.0966 ns, 12.2 fF | +1.34% 0.36 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | cell_fall | -5.34% 6.14 ps at 0.0576 ns, 12.2 fF | -1.31% 1.24 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=0,A3=1,S0=0 | fall_transition | -4.12% 1.82 ps at 0.4851 ns, 12.2 fF | +2.27% 0.42 ps at 0.1353 ns, 1 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | cell_rise | -5.05% 5.39 ps at 0.0576 ns, 12.2 fF | -1.71% 3.29 ps at 1.8852 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | rise_transition | -2.12% 0.97 ps at 0.0966 ns, 12.2 fF | +1.35% 0.37 ps at 0.1353 ns, 4.8374 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | cell_fall | -5.39% 6.18 ps at 0.0576 ns, 12.2 fF | -1.34% 1.27 ps at 0.069494 ns, 2.9187 fF |
+| sg13g2_mux4_1 | S1->X | A0=1,A1=1,A2=1,A3=0,S0=1 | fall_transition | -4.13% 1.82 ps at 0.4851 ns, 12.2 fF | +2.24% 0.41 ps at 0.1353 ns, 1 fF |
+
+### Cost
+
+Points are arc-state points (both output edges, a coarse and a measured transient each). CPU seconds are GNU time's user plus system seconds of each ngspice deck, as the deck's cache entry recorded them when it ran (so a study read back from the cache states the cost of the runs behind it), summed; the study's decks and the final sweep's are counted apart. The check round alone runs (n1 - 1) n2 + n1 (n2 - 1) + (n1 - 1)(n2 - 1) midpoints on an n1 x n2 grid: 120 on 7 x 7, 2.45 times its 49 points.
+
+| cell | arc-states | final grid points | study points | study / grid | study decks | study CPU s | CPU s a point | sweep CPU s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sg13g2_mux4_1 | 64 | 4464 | 18112 | 4.06 | 440 | 13113.8 | 0.724 | 3421.8 |
+| all | | 4464 | 18112 | 4.06 | | 13113.8 | 0.724 | 3421.8 |
+
+This run ran 441 of the 441 decks (study and final sweep) and read the other 0 from the cache, where an earlier run of the same deck text left them with their CPU seconds.
+
+### Second simulation
+
+Every grid point was run twice: in the loop (its own deck and window) and in the final sweep (a chain deck). The two must agree within 0.25% at every grid point (an arc past it fails its check). Greatest differences:
+- 0.000%, 0.000 ps: rise_delay of sg13g2_mux4_1 A0 X state A1=0,A2=0,A3=0,S0=0,S1=0 at slew 0.0186 ns, load 1 fF
+- 0.000%, 0.000 ps: rise_delay of sg13g2_mux4_1 A0 X state A1=0,A2=0,A3=0,S0=0,S1=0 at slew 0.0186 ns, load 1 fF
+
+### Left out
+
+None: every arc's check round passed.
 ## Run: midpoints 2026-12-24 21:16 UTC
 
 Cells: sg13g2_a221oi_1 sg13g2_a22oi_1 sg13g2_a21o_1 sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_o21ai_1
