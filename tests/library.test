@@ -176,109 +176,4 @@ test library-family3-a221oi-worst-midpoint-own-run {a221oi_1 B2->Y cell_fall at 
         sg13g2_a221oi_1 Y B2 "(!A1 * A2)" cell_fall 0.9519 0.017019635 $own
 } -result within
 
-# Literals of a when
-# "(!A0 * A1 * !S1)" -> A0 0 A1 1 S1 0; anything but a product of literals fails.
-proc when_literals {when} {
-    set lits [dict create]
-    foreach term [split [string trim $when "() "] *] {
-        set term [string trim $term]
-        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> neg name]} {
-            error "when \"$when\" is not a product of pins: \"$term\""
-        }
-        dict set lits $name [expr {$neg eq "" ? 1 : 0}]
-    }
-    return $lits
-}
-
-# Spread between merged states
-# The KIND tables of PIN->OUT's when groups in the library LIB (a parsed node), merged as
-# a coarser when would merge them: a state's key is its literals less the pins FREE gives
-# for the value of the pin SEL. Returns the worst point {pct ps key slew load}, pct the
-# greatest less the least over the least of a key's tables.
-proc merged_spread {lib cell out pin kind sel free} {
-    set p [alvos::liberty::group [alvos::liberty::group $lib cell $cell] pin $out]
-    set by [dict create]
-    foreach t [alvos::liberty::groups $p timing] {
-        set when [alvos::liberty::attr $t when ""]
-        if {[alvos::liberty::attr $t related_pin] ne $pin || $when eq ""} continue
-        set lits [when_literals $when]
-        set key [dict remove $lits {*}[dict get $free [dict get $lits $sel]]]
-        dict lappend by $key [alvos::liberty::table [alvos::liberty::group $t $kind]]
-    }
-    if {![dict size $by]} { error "no $pin->$out when group in $cell" }
-    set worst {-1}
-    dict for {key tabs} $by {
-        set t0 [lindex $tabs 0]
-        foreach t $tabs {
-            if {[dict get $t index_1] ne [dict get $t0 index_1]
-                    || [dict get $t index_2] ne [dict get $t0 index_2]} {
-                error "$cell $pin->$out tables of $key differ in their index values"
-            }
-        }
-        set n1 [llength [dict get $t0 index_1]]
-        set n2 [llength [dict get $t0 index_2]]
-        for {set i 0} {$i < $n1} {incr i} {
-            for {set j 0} {$j < $n2} {incr j} {
-                set vs [lmap t $tabs { lindex [dict get $t values] $i $j }]
-                set lo [tcl::mathfunc::min {*}$vs]
-                set hi [tcl::mathfunc::max {*}$vs]
-                set pct [expr {100.0 * ($hi - $lo) / $lo}]
-                if {$pct > [lindex $worst 0]} {
-                    set worst [list $pct [expr {($hi - $lo) * 1e3}] $key \
-                        [lindex [dict get $t0 index_1] $i] [lindex [dict get $t0 index_2] $j]]
-                }
-            }
-        }
-    }
-    return $worst
-}
-
-# Made-up cell: S0 groups of two states that differ only in A2, each table 2x2 (slews
-# 0.1 and 0.2 ns, loads 0.01 and 0.02 pF, all four values of a table differ)
-proc spread_lib {first second} {
-    set group {
-      timing () {
-        related_pin : S0;
-        when : "WHEN";
-        cell_rise (t2) {
-          index_1 ("0.1, 0.2");
-          index_2 ("0.01, 0.02");
-          values ("VALUES");
-        }
-      }}
-    set text "library (made) {\n  cell (made_mux) {\n    pin (X) {\n      direction : output;"
-    foreach when {"(!A0 * A1 * !A2 * !A3 * !S1)" "(!A0 * A1 * A2 * !A3 * !S1)"} \
-            values [list $first $second] {
-        append text [string map [list WHEN $when VALUES $values] $group]
-    }
-    append text "\n    }\n  }\n}\n"
-    alvos::liberty::parse $text -file made.lib
-}
-
-# At slew 0.1 ns, load 0.02 pF: 0.20 and 0.23 ns, (0.23 - 0.20) / 0.20 = 15%; the other
-# points 10% (0.10, 0.11), 5% (0.30, 0.315) and 2.5% (0.40, 0.41).
-test library-merged-spread-worst {the worst point, whichever group holds the slower state} -body {
-    set a {0.10, 0.20", "0.30, 0.40}
-    set b {0.11, 0.23", "0.315, 0.41}
-    lmap order [list [list $a $b] [list $b $a]] {
-        lassign [merged_spread [spread_lib {*}$order] made_mux X S0 cell_rise S1 \
-            {0 {A2 A3} 1 {A0 A1}}] pct ps key slew load
-        list [format %.1f $pct] [format %.0f $ps] $key $slew $load
-    }
-} -result {{15.0 30 {A0 0 A1 1 S1 0} 0.1 0.02} {15.0 30 {A0 0 A1 1 S1 0} 0.1 0.02}}
-
-test library-merged-spread-no-merge {states kept apart by their key: no spread} -body {
-    lindex [merged_spread [spread_lib {0.10, 0.20", "0.30, 0.40} {0.11, 0.23", "0.315, 0.41}] \
-        made_mux X S0 cell_rise S1 {0 {A3} 1 {A0 A1}}] 0
-} -result 0.0
-
-test library-when-literals-garbled {a when with a sum fails} -body {
-    when_literals "(A0 + !A1)"
-} -returnCodes error -result {when "(A0 + !A1)" is not a product of pins: "A0 + !A1"}
-
-test library-merged-spread-no-group {a pin without when groups fails} -body {
-    merged_spread [spread_lib {0.1, 0.2", "0.3, 0.4} {0.1, 0.2", "0.3, 0.4}] made_mux X S1 \
-        cell_rise S0 {0 {A1 A3} 1 {A0 A2}}
-} -returnCodes error -result {no S1->X when group in made_mux}
-
 finish

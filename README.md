@@ -62,10 +62,10 @@ families. The timing_sense of the families' groups is compared too, and equals t
 kit's. A kit leakage `when` that names the output ("A&!Y" in inv_2) is read with the
 output's function, so it holds the one state the planned `when` holds. The six cells of
 the AND-OR and OR-AND family (a21o_1, a21o_2, a21oi_2, o21ai_1, a22oi_1, a221oi_1) and
-mux4_1 are compared by the side states each `when` group holds, because the kit's `when` may name
-the constants of a state ("(A2 * !B1 * B2 * !C1)" in a221oi_1, where the planner writes
-"(!B1 * B2)"); a221oi_1's A1, A2, B1 and B2 groups so hold the kit's states. The table
-below gives every difference found in those comparisons.
+mux4_1 are compared by the side states each `when` group holds, because the kit's
+`when` may name the constants of a state ("(A2 * !B1 * B2 * !C1)" in a221oi_1, where the
+planner writes "(!B1 * B2)"); a221oi_1's A1, A2, B1 and B2 groups so hold the kit's
+states. The table below gives every difference found in those comparisons.
 
 | cell | planned | kit |
 |---|---|---|
@@ -485,8 +485,9 @@ data pin 8); ALVOS keeps that plan, where the kit writes four `when` groups on S
 S1 (section 1.1). Its studies (`alvos midpoints -cells sg13g2_mux4_1 -jobs 2 -rounds 6
 -ratio 1.2`) started at the seven locked corners at 01:20 UTC on 2026-12-25, one a corner,
 14 workers on the 8 cores; from 03:40 UTC the three furthest behind (typ_1p20V_25C,
-slow_1p08V_125C, slow_1p35V_125C) ran at nice 15, so that the other four would end first.
-The check-round sweep of mux4_1 is one chain deck of its 3808 to 3952 grid points, which
+slow_1p08V_125C, slow_1p35V_125C) ran at nice 15, so that the other four would end first,
+and fast_1p65V_m40C too from 05:06 UTC, while CI ran. The check-round sweep of mux4_1 is
+one chain deck of its 3808 to 4464 final grid points, which
 took 3219, 3258 and 3743 s wall at typ_1p35V_25C, typ_1p50V_25C and fast_1p32V_m40C on
 the shared cores. The table below gives each corner whose study has ended, against
 the first ten cells' 4.3 to 5.6 core-minutes an arc-state a corner; every arc passed its
