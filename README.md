@@ -132,10 +132,13 @@ write-lib writes the kit header's units and thresholds, the corner's `nom_voltag
 `nom_temperature` and `operating_conditions`, and the library name `alvos_CORNER`. Each
 cell gets its area, pins, `function`, `three_state` and pin capacitances. Each arc gets a
 default timing group, which holds point by point the slowest side state, and one `when`
-group per side state where a pin has more than one. One `lu_table_template` is written for
-each table size, because ABC asserts that a table's index length equals its template's.
-Each output's `max_capacitance` is the greatest load of its grid. The library's
-`default_max_transition` and `default_max_capacitance` are the least over its cells.
+group per side state where a pin has more than one. OpenSTA 3.1.0 merges into an output
+pin the slew of a `when` group that a constant side input disables, so a path through such
+a cell is timed with those edges disabled (section 13, step 3). One `lu_table_template`
+is written for each table size, because ABC asserts that a table's index length equals
+its template's. Each output's `max_capacitance` is the greatest load of its grid. The
+library's `default_max_transition` and `default_max_capacitance` are the least over its
+cells.
 
 Power follows the kit's form. Each cell has a `leakage_power` group with a `when` for
 every input state and a `cell_leakage_power` of their mean, in the header's
@@ -749,7 +752,7 @@ selection that matches no case fails.
 | OpenSTA's ring period against the test's own 21 lookups per edge in the written tables | 1% | tests/ring.test |
 | the ring's stage load against the charge into a stage's input in a second deck | 1% | tests/ring.test |
 | the ring stage's delays against a stage driving a capacitor of the stage load | 5% | tests/ring.test, a listed miss (section 8) |
-| mixed-cell path, OpenSTA through ALVOS's Liberty against its write_path_spice deck in ngspice, at the seven locked corners, both launches, with and without the SPEF | 10% | tests/path.test, `path-opensta-within-10pct` |
+| mixed-cell path, OpenSTA through ALVOS's Liberty with the edges that constants disable set disabled (section 13, step 3), against its write_path_spice deck in ngspice, at the seven locked corners, both launches, with and without the SPEF | 10% | tests/path.test, `path-opensta-within-10pct` |
 | the path's own deck (tests/cases/path/path.sp) against the write_path_spice deck with the SPEF, both launches, typ_1p20V_25C | 1% | tests/path.test, `path-second-simulation` |
 | each IOPATH of the path's SDF against OpenSTA's delay of its arc | 0.1% | tests/path.test, `path-sdf-iopaths` |
 | jtf: \|H\| and \|Hperiod\| against the hand value of section 7.1 | 0.1% | tests/jtf.test, `jtf-hand-value` |
@@ -1421,11 +1424,12 @@ Every path lies within 3.8% of ngspice through ALVOS's Liberty. Under plain case
 the rising launch lies 8.2% to 13.8% slow without wires. That path holds xnor2_1 with
 A = 1, and OpenSTA merges into Y the slew of the disabled `when "!A"` group, 0.0950 ns at
 typ_1p20V_25C where the path's own group gives 0.0457 ns, so nand2_1 after it is timed
-81.8 ps against 61.7 ps in ngspice. A designer timing with case analysis in OpenSTA 3.1.0
-should disable such edges as step 3 does. The first stage, inv_1 at a 100 ps input, is
-13% to 16% slow without wires at every corner. This was not measured further; it matches
-the mechanism of the listed miss ring-stage-load-delay, in which a gate load has drawn
-less charge by its driver's 50% crossing than its Liberty capacitance gives.
+81.8 ps against 61.7 ps in ngspice. A designer timing in OpenSTA 3.1.0 with case
+analysis, or with side inputs tied in the netlist, should disable such edges as step 3
+does. The first stage, inv_1 at a 100 ps input, is 13% to 16% slow without wires at
+every corner. This was not measured further; it matches the mechanism of the listed miss
+ring-stage-load-delay, in which a gate load has drawn less charge by its driver's 50%
+crossing than its Liberty capacitance gives.
 
 The SDF read back lies -0.17% to +1.30% from the plain arrival without wires, and +4.55%
 to +6.43% on the rising launch with them: at typ_1p20V_25C its xnor2_1 stage takes
